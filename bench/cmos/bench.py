@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""CMOS back end bench: converters, clock divider, deserialiser and error subsampler."""
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import kit  # noqa: E402
+from cmos import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CELLS = ["cml2cmos", "cmos_deser18", "cmos_deser18_input", "cmos_clkdiv", "err_subsampler"]
+
+BIT = 500e-12          # 2 Gb/s
+ERROR_BIT = 125e-12    # 8 GHz ck0 period
+FIRST_EDGE = 0.3e-9    # first rising edge of the 2 GHz clock
+DATA_LAG = 30e-12      # demux output change after the 2 GHz clock edge
+FOLLOWER_LAG = 5e-12   # qp/qn behind qdp/qdn
+CK0_LEAD = 80e-12      # ck0 rises this long before ck2: a quarter period and two divider delays
+EDGE = 20e-12
+SWING = 0.3
+SEED = 7
+CLOCK_SOURCE_LAG = 200e-12
+
+
+def prbs7(count):
+    state = 0x7F
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits)
+
+
+def pwl(times, levels, high, low, initial):
+    """Piecewise-linear text for a stream that moves to levels[i] at times[i]."""
+    points = [(0.0, high if initial else low)]
+    current = initial
+    for when, level in zip(times, levels):
+        if level == current:
+            continue
+        points.append((when, high if current else low))
+        points.append((when + EDGE, high if level else low))
+        current = level
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
+
+
+def differential(name, plus, minus, anchor, times, levels, offset):
+    """Two sources hung from the anchor rail, swing SWING a side below offset, 50 ohm each."""
+    high, low = -offset, -offset - SWING
+    return [f"v{name}p {name}pa {anchor} {pwl(times, levels, high, low, levels[0])}",
+            f"v{name}n {name}na {anchor} {pwl(times, [1 - b for b in levels], high, low, 1 - levels[0])}",
+            f"r{name}p {name}pa {plus} 50",
+            f"r{name}n {name}na {minus} 50"]
+
+
+def build(settings, words, clock_source=False):
+    stop = FIRST_EDGE + (8 * words + 18) * BIT
+    periods = int(stop / BIT) + 2
+    clock_edges = FIRST_EDGE + BIT * np.arange(periods)
+    data = prbs7(periods)
+    ck0_first = FIRST_EDGE + FOLLOWER_LAG - CK0_LEAD
+    error_count = int(stop / ERROR_BIT) + 4
+    ck0_rise = ck0_first + ERROR_BIT * np.arange(-1, error_count)
+    errors = np.random.RandomState(SEED).randint(0, 2, ck0_rise.size)
+    vbe = 0.85 - 1.8e-3 * (settings["temp"] - 25)
+
+    # clock as two half-period levels per period
+    clock_times, clock_levels = [], []
+    for edge in clock_edges:
+        clock_times += [edge - EDGE / 2, edge + BIT / 2 - EDGE / 2]
+        clock_levels += [1, 0]
+    ck2_times = [t + FOLLOWER_LAG for t in clock_times]
+    ck0_times, ck0_levels = [], []
+    for edge in ck0_rise:
+        ck0_times += [edge - EDGE / 2, edge + ERROR_BIT / 2 - EDGE / 2]
+        ck0_levels += [1, 0]
+    # error latch output settles a quarter period into its transparent (ck0 low) half
+    error_times = ck0_rise - ERROR_BIT / 2 + ERROR_BIT / 4
+
+    lines = ["* cmos back end bench",
+             f".include {kit.prepare(settings['run_dir'], settings)}"]
+    lines += [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in CELLS]
+    lines += [
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "vccc vccc 0 {vcc}",
+        "vddc vddc 0 {vdd}",
+        "* bias stand-in: one unit device on the bench's 100 uA",
+        "iref vdd vbn 100u",
+        "xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=1u",
+    ]
+    lines += differential("ckd", "qdp", "qdn", "vcc", clock_times, clock_levels, 0.0)
+    lines += differential("ck2", "ck2p", "ck2n", "vcc", ck2_times, clock_levels, vbe)
+    lines += differential("ck0", "ck0p", "ck0n", "vcc", ck0_times, ck0_levels, vbe)
+    lines += differential("dat", "dp", "dn", "vcc", clock_edges + DATA_LAG, list(data), 0.0)
+    lines += differential("err", "ep", "en", "vcc", error_times, list(errors), 0.0)
+    lines += [
+        "* converters on their own supplies, so that their currents can be read",
+        "xcvd dp dn din vbn vccc vddc 0 cml2cmos",
+        *(["* clk2g from a 50 ohm source, one data converter delay after qdp/qdn",
+           "vck2 ck2src 0 " + pwl([t + CLOCK_SOURCE_LAG for t in clock_times], clock_levels,
+                                  settings["vdd"], 0.0, 1),
+           "rck2 ck2src clk2g 50",
+           "xcvk qdp qdn spare vbn vccc vddc 0 cml2cmos"] if clock_source
+          else ["xcvk qdp qdn clk2g vbn vccc vddc 0 cml2cmos"]),
+        "xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18",
+        "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv",
+        "xsub ep en ck0p ck0n ck2p ck2n clk250 rx_err vbn vcc vdd 0 err_subsampler",
+        "* seven more deserialiser input stages on clk2g, and the clock wire across them",
+        *[f"xcopy{k} 0 clk2g vdd 0 cmos_deser18_input" for k in range(7)],
+        "ck2w clk2g 0 100f",
+        "* clk250 also feeds seven more word registers, the logic clock tree and its wire",
+        "ck250w clk250 0 150f",
+        "ck125w clk125 0 50f",
+        *[f"cq{k} q{k} 0 5f" for k in range(8)],
+        "crx rx_err 0 5f",
+        f".tran 2p {stop:.4e}",
+        ".control",
+        "save v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) " + " ".join(f"v(q{k})" for k in range(8))
+        + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn)",
+        "run",
+        "wrdata waves.txt v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) "
+        + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)",
+        ".endc",
+        ".end",
+    ]
+    truth = {"clock_edges": clock_edges, "data": data, "ck0_rise": ck0_rise,
+             "errors": errors, "stop": stop}
+    return "\n".join(lines) + "\n", truth
+
+
+COLUMNS = ["clk2g", "clk250", "clk125", "din", "rx_err"] + [f"q{k}" for k in range(8)] + [
+    "ivcc", "ivdd", "data_in", "clock_in"]
+
+
+def load(path):
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 2 * len(COLUMNS):
+        raise measure.MeasureError(f"{path}: unexpected columns")
+    time = table[:, 0]
+    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+
+
+def evaluate(time, waves, truth, vdd):
+    half = vdd / 2
+    settle = truth["clock_edges"][12]
+    result = {}
+
+    # converters
+    result["clk2g_duty"] = measure.duty_cycle(time, waves["clk2g"], half, settle)
+    clock_in = measure.crossings(time, waves["clock_in"], 0.0, True)
+    clock_out = measure.crossings(time, waves["clk2g"], half, True)
+    data_in = measure.crossings(time, waves["data_in"], 0.0, True)
+    data_out = measure.crossings(time, waves["din"], half, True)
+    result["clock_converter_delay"] = float(np.median([clock_out[clock_out > t][0] - t for t in clock_in[clock_in > settle][:4]]))
+    result["data_converter_delay"] = float(np.median([data_out[data_out > t][0] - t for t in data_in[data_in > settle][:4]]))
+    window = time > settle
+    result["converter_vcc_ma"] = float(-np.mean(waves["ivcc"][window]) * 1e3 / 2)
+    result["converter_vdd_ma"] = float(-np.mean(waves["ivdd"][window]) * 1e3 / 2)
+
+    # clk125 against clk250
+    fall250 = measure.crossings(time, waves["clk250"], half, False)
+    rise250 = measure.crossings(time, waves["clk250"], half, True)
+    edges125 = np.sort(np.concatenate([measure.crossings(time, waves["clk125"], half, True),
+                                       measure.crossings(time, waves["clk125"], half, False)]))
+    edges125 = edges125[edges125 > settle]
+    kind, phase = measure.edge_phase(rise250, fall250, edges125)
+    result["clk125_follows"] = kind
+    result["clk125_after_clk250"] = (float(phase.min()), float(phase.max()))
+    result["clk250_duty"] = measure.duty_cycle(time, waves["clk250"], half, settle)
+
+    # words
+    # the first word out after start-up precedes the first load of the word register
+    launches = fall250[fall250 > settle][1:]
+    launches = launches[launches + 2e-9 < time[-1]]
+    if launches.size < 4:
+        raise measure.MeasureError("fewer than four words")
+    output_edges = [np.sort(np.concatenate([measure.crossings(time, waves[f"q{k}"], half, True),
+                                            measure.crossings(time, waves[f"q{k}"], half, False)]))
+                    for k in range(8)]
+    result["launch_delay"] = measure.launch_delays(launches, output_edges, 2e-9)
+    samples = launches + 1e-9
+    words = np.array([measure.logic_at(time, waves[f"q{k}"], samples, vdd) for k in range(8)]).T
+    received = words.reshape(-1)
+    offsets = measure.stream_offsets(received, truth["data"])
+    result["words"] = int(words.shape[0])
+    result["data_offsets"] = offsets
+
+    # error subsampler
+    errors = measure.logic_at(time, waves["rx_err"], samples, vdd)
+    index = np.floor((samples - truth["ck0_rise"][0]) / ERROR_BIT).astype(int)
+    lags = measure.slot_offsets(errors, truth["errors"], index, range(0, 64))
+    result["error_lags"] = lags
+    result["error_words"] = int(errors.size)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--words", type=int, default=12)
+    parser.add_argument("--no-run", action="store_true",
+                        help="evaluate the waveforms already in the run folder")
+    parser.add_argument("--clock-source", action="store_true",
+                        help="drive clk2g from a bench source, to check the CMOS blocks apart from the clock converter")
+    args = parser.parse_args()
+    run_dir = pathlib.Path(args.dir).resolve()
+    settings = kit.corner_settings(args.corner)
+    settings["run_dir"] = run_dir
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck, truth = build(settings, args.words, args.clock_source)
+    (run_dir / "cmos.sp").write_text(deck)
+    waves = run_dir / "waves.txt"
+    if args.no_run:
+        cpu = float("nan")
+    else:
+        if waves.exists():
+            waves.unlink()
+        _, cpu = kit.run_ngspice(run_dir / "cmos.sp", run_dir)
+    time, table = load(waves)
+    result = evaluate(time, table, truth, settings["vdd"])
+
+    source = "bench source" if args.clock_source else "clock converter"
+    print(f"corner {args.corner}, clk2g from the {source}, {result['words']} words, cpu {cpu:.0f} s")
+    if not args.clock_source:
+        print(f"clk2g duty cycle            {result['clk2g_duty'] * 100:.1f} %")
+    print(f"clk250 duty cycle           {result['clk250_duty'] * 100:.1f} %")
+    if not args.clock_source:
+        print(f"converter delay, clock      {result['clock_converter_delay'] * 1e12:.0f} ps")
+    print(f"converter delay, data       {result['data_converter_delay'] * 1e12:.0f} ps")
+    print(f"converter current           vcc {result['converter_vcc_ma']:.2f} mA, vdd {result['converter_vdd_ma']:.2f} mA each")
+    low, high = result["clk125_after_clk250"]
+    print(f"clk125 edges at clk250 {result['clk125_follows']} edges, {low * 1e12:+.0f} to {high * 1e12:+.0f} ps")
+    low, high = result["launch_delay"]
+    print(f"clk250 fall to q0..q7       {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    print(f"data offsets                {result['data_offsets']}")
+    print(f"error lags                  {result['error_lags']} over {result['error_words']} words")
+    failures = []
+    if len(result["data_offsets"]) != 1:
+        failures.append("deserialised words do not match the sent stream at exactly one offset")
+    if len(result["error_lags"]) != 1:
+        failures.append("rx_err does not match exactly one slot of the error stream")
+    if not args.clock_source and not 0.45 <= result["clk2g_duty"] <= 0.55:
+        failures.append("clk2g duty cycle outside 45 to 55%")
+    if result["clk125_follows"] != "rise":
+        failures.append("clk125 does not follow the rising edge of clk250")
+    for failure in failures:
+        print("FAIL:", failure)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

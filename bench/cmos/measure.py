@@ -1,0 +1,111 @@
+"""Edge, word and slot measurements for the CMOS back end bench."""
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def crossings(time, value, threshold, rising):
+    """Times where value crosses threshold in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform missing or garbled")
+    above = value > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    return time[index] + (threshold - value[index]) / slope
+
+
+def logic_at(time, value, instants, supply):
+    """Logic levels at the given instants; a level between 30% and 70% of supply is an error."""
+    level = np.interp(instants, time, value)
+    if np.any((level > 0.3 * supply) & (level < 0.7 * supply)):
+        raise MeasureError("output not settled at a sampling instant")
+    return (level > 0.5 * supply).astype(int)
+
+
+def duty_cycle(time, value, threshold, start):
+    """Mean high fraction over whole periods after start."""
+    rise = crossings(time, value, threshold, True)
+    fall = crossings(time, value, threshold, False)
+    rise = rise[rise > start]
+    if rise.size < 3:
+        raise MeasureError("too few clock periods")
+    highs = []
+    for first, second in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > first) & (fall < second)]
+        if inside.size != 1:
+            raise MeasureError("clock not a clean square wave")
+        highs.append((inside[0] - first) / (second - first))
+    return float(np.mean(highs))
+
+
+def launch_delays(edges, output_edges, window):
+    """Delays from each clock edge to every output edge within window after it.
+
+    Returns (minimum, maximum); raises if no output moved.
+    """
+    delays = []
+    for edge in edges:
+        for times in output_edges:
+            inside = times[(times > edge) & (times < edge + window)]
+            delays.extend(inside - edge)
+    if not delays:
+        raise MeasureError("no output edge follows the clock")
+    return float(np.min(delays)), float(np.max(delays))
+
+
+def edge_phase(reference_rise, reference_fall, edges):
+    """For each edge, the nearest reference edge on either side.
+
+    Returns ('rise' or 'fall', signed delays, positive when the edge comes after it).
+    """
+    reference_rise = np.asarray(reference_rise, dtype=float)
+    reference_fall = np.asarray(reference_fall, dtype=float)
+    if reference_rise.size == 0 or reference_fall.size == 0 or len(edges) == 0:
+        raise MeasureError("no edge to compare")
+    kinds = set()
+    delays = []
+    for edge in edges:
+        to_rise = edge - reference_rise[np.argmin(np.abs(edge - reference_rise))]
+        to_fall = edge - reference_fall[np.argmin(np.abs(edge - reference_fall))]
+        if abs(to_rise) < abs(to_fall):
+            kinds.add("rise")
+            delays.append(to_rise)
+        else:
+            kinds.add("fall")
+            delays.append(to_fall)
+    if len(kinds) != 1:
+        raise MeasureError("edges follow both reference edges")
+    return kinds.pop(), np.array(delays)
+
+
+def stream_offsets(received, sent):
+    """Every offset k with received[i] == sent[k + i] for all i."""
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if received.size == 0 or received.size > sent.size:
+        raise MeasureError("no bits to align")
+    span = received.size
+    return [k for k in range(sent.size - span + 1) if np.array_equal(sent[k:k + span], received)]
+
+
+def slot_offsets(samples, stream, indices, lags):
+    """Lags L for which samples[n] == stream[indices[n] - L] for every word n."""
+    samples = np.asarray(samples, dtype=int)
+    indices = np.asarray(indices, dtype=int)
+    if samples.size == 0 or samples.size != indices.size:
+        raise MeasureError("no words to compare")
+    found = []
+    for lag in lags:
+        position = indices - lag
+        if position.min() < 0 or position.max() >= len(stream):
+            continue
+        if np.array_equal(np.asarray(stream)[position], samples):
+            found.append(lag)
+    return found

@@ -1,0 +1,151 @@
+"""DFE core testbench deck: core, L2 and L3 as in the lane, error latch, DAC sinks and loads."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import dfebench  # noqa: E402
+
+UI = dfebench.UI
+INPUT_COMMON_MODE_DROP = 0.2
+# summer input bits are centred this far ahead of their sampling edge
+INPUT_LEAD = 8e-12
+# estimated output capacitance of one idac cascode drain
+DAC_DRAIN = "10f"
+# a code-zero DAC output keeps a trickle so that its node stays defined
+DAC_TRICKLE = 0.5e-6
+
+TAP_NODES = {
+    "h1": ("t1_0", "t1_1"),
+    "h2": ("t2_0", "t2_1"),
+    "h3": ("t3_0", "t3_1"),
+}
+
+SAVED_PAIRS = {
+    # summer phase, tap: devices of the straight pair (collector on s_p, on s_n)
+    (0, "h1"): ("xq10a", "xq10b"), (1, "h1"): ("xq11a", "xq11b"),
+    (0, "h2"): ("xq20a", "xq20b"), (1, "h2"): ("xq21a", "xq21b"),
+    (0, "h3"): ("xq30a", "xq30b"), (1, "h3"): ("xq31a", "xq31b"),
+}
+
+
+def sampling_instant(bit):
+    """Bit j is sampled at j UI: odd bits on the rising edge of ck0 (phase 0), even bits on its falling edge."""
+    return bit * UI
+
+
+def phase_of(bit):
+    return 0 if bit % 2 else 1
+
+
+def signed_sink(name, node_p, node_n, current):
+    """An ideal sign-magnitude DAC: sinks from node_p for a positive value, node_n for a negative one."""
+    positive = max(current, 0.0) + DAC_TRICKLE
+    negative = max(-current, 0.0) + DAC_TRICKLE
+    return "\n".join([
+        f"i{name}p {node_p} 0 {positive:.4e}",
+        f"i{name}n {node_n} 0 {negative:.4e}",
+        f"c{name}p {node_p} 0 {DAC_DRAIN}",
+        f"c{name}n {node_n} 0 {DAC_DRAIN}",
+    ])
+
+
+def pair_current_vectors():
+    names = []
+    for first, second in SAVED_PAIRS.values():
+        names += [f"@q.xdfe.{first}.qnpn13g2[ic]", f"@q.xdfe.{second}.qnpn13g2[ic]"]
+    return names
+
+
+def summer_input(settings, bits, amplitude):
+    """The summer input driven directly, as CTLE2 would drive it."""
+    common = settings["vcc"] - INPUT_COMMON_MODE_DROP
+    high, low = common + amplitude / 4, common - amplitude / 4
+    return "\n".join([
+        "* summer input, as CTLE2 would drive it",
+        dfebench.pwl_bits("sig", "inp", "inn", bits, UI, high, low, delay=-0.5 * UI - INPUT_LEAD),
+    ])
+
+
+def front_end_input(settings, bits, amplitude, lead=INPUT_LEAD):
+    """Pads, CTLE1 and CTLE2 at code 0 ahead of the summer, the source DC-coupled at the centre tap."""
+    half = amplitude / 4
+    return "\n".join([
+        "* line source about the termination centre tap, 50 ohm a side",
+        dfebench.pwl_bits("line", "pad_p", "pad_n", bits, UI, half, -half, delay=-0.5 * UI - lead)
+        .replace("_src 0 pwl", "_src vct pwl"),
+        "xinput pad_p pad_n vct vcc 0 rx_input",
+        "xctle1 pad_p pad_n c1p c1n 0 0 0 vbn vbnh vcc 0 ctle1",
+        "xctle2 c1p c1n inp inn 0 0 0 vbn vbnh vcc 0 ctle2",
+    ])
+
+
+def deck(settings, header, bits, amplitude, taps, dlev=0.0, trims=(0.0, 0.0, 0.0),
+         stop=None, step=0.25e-12, raw_name="core.raw", extra_save=(), front_end=False, save_all=False):
+    """taps: {'h1': amps, ...} applied to both phases; amplitude: peak-to-peak input difference, volts."""
+    if stop is None:
+        stop = (len(bits) + 1) * UI
+    circuits = ["dfe_core", "cml_latch", "err_latch"]
+    if front_end:
+        circuits += ["rx_input", "ctle1", "ctle2"]
+        source = front_end_input(settings, bits, amplitude)
+    else:
+        source = summer_input(settings, bits, amplitude)
+    lines = [
+        "* DFE core with L2, L3 and the error latch",
+        f".include {header}",
+        dfebench.circuit_includes(circuits),
+        dfebench.supply_lines(),
+        dfebench.bias_lines(),
+        dfebench.clock_lines(settings),
+        source,
+        "vmute mute_h 0 0",
+        "* core, retimers as in the lane",
+        "xdfe inp inn mute_h ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n",
+        "+ l2_0p l2_0n l2_1p l2_1n l3_0p l3_0n l3_1p l3_1n",
+        "+ t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n",
+        "+ tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core",
+        "xl2_0 d0p d0n ck0p ck0n l2_0p l2_0n vbn vcc 0 cml_latch",
+        "xl3_0 l2_0p l2_0n ck0n ck0p l3_0p l3_0n vbn vcc 0 cml_latch",
+        "xl2_1 d1p d1n ck0n ck0p l2_1p l2_1n vbn vcc 0 cml_latch",
+        "xl3_1 l2_1p l2_1n ck0p ck0n l3_1p l3_1n vbn vcc 0 cml_latch",
+        "* demultiplexer inputs on L3",
+        "xdm0 l3_0p l3_0n ck0p ck0n dm0p dm0n vbn vcc 0 cml_latch",
+        "xdm1 l3_1p l3_1n ck0p ck0n dm1p dm1n vbn vcc 0 cml_latch",
+        "* error latch on s0, the subsampler input estimated as one latch",
+        "xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch",
+        "xsub ep en ck0p ck0n sbp sbn vbn vcc 0 cml_latch",
+        "* DAC outputs",
+    ]
+    for tap, (node0, node1) in TAP_NODES.items():
+        current = taps.get(tap, 0.0)
+        lines.append(signed_sink(f"{tap}_0", f"{node0}p", f"{node0}n", current))
+        lines.append(signed_sink(f"{tap}_1", f"{node1}p", f"{node1}n", current))
+    lines.append(signed_sink("dlev", "thp", "thn", dlev))
+    lines.append(signed_sink("tr0", "tr0p", "tr0n", trims[0]))
+    lines.append(signed_sink("tr1", "tr1p", "tr1n", trims[1]))
+    lines.append(signed_sink("tre", "trep", "tren", trims[2]))
+    saved = ["v(ck0p)", "v(ck0n)", "v(inp)", "v(inn)", "v(s0p)", "v(s0n)", "v(s1p)", "v(s1n)",
+             "v(d0p)", "v(d0n)", "v(d1p)", "v(d1n)", "v(l2_0p)", "v(l2_0n)", "v(l2_1p)", "v(l2_1n)",
+             "v(l3_0p)", "v(l3_0n)", "v(l3_1p)", "v(l3_1n)", "v(ep)", "v(en)", "i(vvcc)"]
+    saved += pair_current_vectors() + list(extra_save)
+    lines += [
+        ".options method=gear",
+        ".save all" if save_all else f".save {' '.join(saved)}",
+        f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        ".control",
+        "set filetype=binary",
+        "run",
+        f"write {raw_name}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def differential(raw, name):
+    return raw[f"v({name}p)"] - raw[f"v({name}n)"]
+
+
+def pair_current(raw, phase, tap):
+    first, second = SAVED_PAIRS[(phase, tap)]
+    return raw[f"i(@q.xdfe.{first}.qnpn13g2[ic])"] - raw[f"i(@q.xdfe.{second}.qnpn13g2[ic])"]

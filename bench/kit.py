@@ -1,0 +1,136 @@
+"""Kit corners and ngspice runs for the project's own block benches.
+
+Block benches that are not sign-off benches (make targets) use this to build the same
+model header that a sign-off run hands to a command bench, so that a bench run by hand
+and one run by signoff see the same kit.
+"""
+import os
+import pathlib
+import resource
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+PROCESS_DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+
+def corners():
+    """The locked corners, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_settings(name, temp=None, vdd=None, vcc=None):
+    """Process, temperature and supplies of a corner, with optional overrides for crossed runs."""
+    corner = dict(corners()[name])
+    settings = {
+        "name": name,
+        "process": corner["process"],
+        "res": corner.get("res", "typ"),
+        "cap": corner.get("cap", "typ"),
+        "hbt": corner.get("hbt", "typ"),
+        "temp": corner["temp"] if temp is None else temp,
+        "vdd": corner["vdd"] if vdd is None else vdd,
+        "vcc": corner.get("params", {}).get("vcc", 2.5) if vcc is None else vcc,
+    }
+    return settings
+
+
+def header_text(settings, mismatch=False):
+    process = settings["process"]
+    suffix = "_mismatch" if mismatch else ""
+    lib = MODELS / "models"
+    lines = [
+        f"* {settings['name']}",
+        f".lib {lib}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {lib}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {lib}/cornerRES.lib res_{settings['res']}{suffix}",
+        f".lib {lib}/cornerCAP.lib cap_{settings['cap']}{suffix}",
+        f".lib {lib}/cornerHBT.lib hbt_{settings['hbt']}{suffix}",
+        f".lib {lib}/cornerDIO.lib dio_{PROCESS_DIODE[process]}",
+        f".include {lib}/sg13g2_bondpad.lib",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        f".param vcc={settings['vcc']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = """set num_threads=1
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+
+def prepare(run_dir, settings=None, header=None):
+    """Make a run folder with .spiceinit and header.spice; returns the header path.
+
+    Under signoff the header it hands over is used as it is.
+    """
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi"))
+    target = run_dir / "header.spice"
+    if header is not None:
+        text = pathlib.Path(header).read_text()
+    else:
+        text = header_text(settings)
+    target.write_text(text)
+    return target
+
+
+def run_ngspice(deck, run_dir, timeout_count=None):
+    """Run one deck in batch mode, one thread; returns (log text, CPU seconds).
+
+    A non-zero exit or an 'Error' line in the log raises, because a failed run must
+    never read as a result.
+    """
+    run_dir = pathlib.Path(run_dir).resolve()
+    deck = pathlib.Path(deck).resolve()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (run_dir / (pathlib.Path(deck).stem + ".log")).write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    fatal = [line for line in log.splitlines()
+             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or fatal:
+        raise RuntimeError(f"ngspice failed on {deck}: exit {result.returncode}; "
+                           + "; ".join(fatal[:5]))
+    return log, cpu
+
+
+def leaf_files():
+    """Every leaf block file; the lane top is included by the decks that use it."""
+    return sorted(path for path in (ROOT / "circuits").glob("*.sp") if path.stem != "rx_lane")
+
+
+def simulate(deck, corner, run_dir):
+    """Run a plain bench deck by hand as signoff would: kit header and leaf cells ahead of it."""
+    run_dir = pathlib.Path(run_dir).resolve()
+    header = prepare(run_dir, corner_settings(corner))
+    body = pathlib.Path(deck).read_text().splitlines()
+    cells = "\n".join(f".include {path}" for path in leaf_files())
+    text = "\n".join([body[0], f".include {header}", cells] + body[1:]) + "\n"
+    target = run_dir / pathlib.Path(deck).name
+    target.write_text(text)
+    return run_ngspice(target, run_dir)
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser(description="run a plain bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args()
+    log, cpu = simulate(args.deck, args.corner, args.dir)
+    print(log)
+    print(f"cpu_seconds = {cpu:.1f}")

@@ -1,0 +1,691 @@
+#!/usr/bin/env python3
+"""piatrack-rx lane bench: block figures, codes, the transistor lane and its compare.
+
+Under signoff it runs once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR;
+by hand, `python3 bench/lane.py lane --corner tt --dir build/lane/tt` builds the same
+header from the kit and reads the leaf cells from circuits/.
+"""
+import argparse
+import json
+import os
+import pathlib
+import resource
+import sys
+import time as wallclock
+
+import numpy as np
+
+import budget
+import ctle_ac
+import kit
+import lanecheck as lc
+import rawfile
+import transmitter
+
+ROOT = kit.ROOT
+UI = lc.UI
+RATE = 1 / UI
+
+# bench clocks: 600 mVppd differential about vcc - 0.3 V, 50 ohm, 15 ps edges
+CLOCK_SWING = 0.15
+CLOCK_CM_DROP = 0.3
+CLOCK_EDGE = 15e-12
+IREF = 100e-6
+
+# run plan, in UI: idle, preamble, compared window
+TX_START = 200e-12
+PREAMBLE_BITS = 96
+COMPARE_BITS = 576
+PIPELINE_MARGIN = 7.0e-9
+SETTLE_AFTER_SWITCH = 2.0e-9
+DECISION_MARGIN_V = 0.010
+
+# supply ramp at power-up
+RAMP = 100e-12
+
+# the lossless line carries only latency, so the lane runs it short
+CHANNEL_DELAY = 1.0e-9
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# context
+
+class Context:
+    def __init__(self, corner, run_dir, header, netlist, vdd, vcc, temp):
+        self.corner = corner
+        self.dir = pathlib.Path(run_dir)
+        self.header = pathlib.Path(header)
+        self.netlist = pathlib.Path(netlist)
+        self.vdd = vdd
+        self.vcc = vcc
+        self.temp = temp
+        self.cpu = {}
+
+    @classmethod
+    def from_environment(cls):
+        env = os.environ
+        run_dir = pathlib.Path(env["SIGNOFF_DIR"])
+        kit.prepare(run_dir, header=env["SIGNOFF_HEADER"])
+        return cls(env["SIGNOFF_CORNER"], run_dir, run_dir / "header.spice",
+                   env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCC"]),
+                   float(env["SIGNOFF_TEMP"]))
+
+    @classmethod
+    def by_hand(cls, corner, run_dir):
+        run_dir = pathlib.Path(run_dir)
+        settings = kit.corner_settings(corner)
+        header = kit.prepare(run_dir, settings)
+        netlist = run_dir / "cells.spice"
+        netlist.write_text("".join(path.read_text() for path in kit.leaf_files()))
+        return cls(corner, run_dir, header, netlist, settings["vdd"], settings["vcc"],
+                   settings["temp"])
+
+    def step_dir(self, name):
+        path = self.dir / name
+        kit.prepare(path, header=self.header)
+        return path
+
+    def includes(self, top=False):
+        lines = [f".include {self.dir / 'header.spice'}", f".include {self.netlist}"]
+        if top:
+            lines.append(f".include {ROOT / 'circuits' / 'rx_lane.sp'}")
+        return "\n".join(lines)
+
+    def run(self, name, text):
+        """Run one deck in its own folder, adding its CPU time to the step's."""
+        folder = self.step_dir(name)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log, cpu = kit.run_ngspice(deck, folder)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+        return folder, log
+
+
+def cpu_now():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+# IP check
+
+def check_ip(ctx):
+    text = ctx.netlist.read_text() + (ROOT / "circuits" / "rx_lane.sp").read_text()
+    found = lc.behavioural_lines(text)
+    if found:
+        for number, block, line in found[:20]:
+            print(f"behavioural element in {block}: {line}", file=sys.stderr)
+        raise LaneError(f"{len(found)} behavioural or ideal elements inside the IP")
+
+
+# codes from the budget on the transistor CTLE
+
+def ctle_response(ctx):
+    folder = ctx.step_dir("ctle_ac")
+    deck = folder / "ctle_ac.sp"
+    deck.write_text(ctle_ac.deck_text(folder / "header.spice", [ctx.netlist]))
+    _, cpu = kit.run_ngspice(deck, folder)
+    ctx.cpu["ctle_ac"] = cpu
+    freq, gain, gain1 = ctle_ac.collect(folder)
+    target = ctx.dir / f"ctle_ac_{ctx.corner}.npz"
+    ctle_ac.write_npz(target, freq, gain, gain1, ctx.corner)
+    return target
+
+
+def equaliser_codes(ctx, ctle_file):
+    start = cpu_now()
+    codes = budget.run(ctx.corner, ctx.dir / "budget", ctle_file=ctle_file)
+    ctx.cpu["budget"] = cpu_now() - start
+    return codes
+
+
+# operating-point guide
+
+BIAS_NETS = ["iref", "vbn", "vbnh", "ir_t1_0", "ir_t1_1", "ir_t2_0", "ir_t2_1", "ir_t3_0",
+             "ir_t3_1", "ir_dlev", "ir_tr0", "ir_tr1", "ir_tre"]
+
+
+DAC_REFERENCES = {"xdac_t1_0": "ir_t1_0", "xdac_t1_1": "ir_t1_1", "xdac_t2_0": "ir_t2_0",
+                  "xdac_t2_1": "ir_t2_1", "xdac_t3_0": "ir_t3_0", "xdac_t3_1": "ir_t3_1",
+                  "xdac_dlev": "ir_dlev", "xdac_tr0": "ir_tr0", "xdac_tr1": "ir_tr1",
+                  "xdac_tre": "ir_tre"}
+
+
+def bias_point(ctx):
+    """Operating point of the bias block, its ten DACs and the termination, solved alone.
+
+    The whole lane's operating point does not converge in ngspice from a cold first
+    guess, so the lane powers up by a supply ramp instead. These slow nodes (the bias
+    filters, the DAC reference caps and the centre-tap bypass) start charged to this
+    solution, and everything else settles within the ramp.
+    """
+    loads = "\n".join(f"{name} 0 0 0 0 0 0 0 dacout dacout {net} vdd vcc 0 idac"
+                       for name, net in DAC_REFERENCES.items())
+    text = f"""* bias point
+{ctx.includes()}
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+iiref vcc iref {IREF}
+xbias {' '.join(BIAS_NETS)} vcc vdd 0 bias
+vdacout dacout 0 {{vcc-0.5}}
+{loads}
+xinput inp inn vct vcc 0 rx_input
+.control
+op
+set width=240
+print all > bias_point.txt
+.endc
+.end
+"""
+    folder, _ = ctx.run("bias_point", text)
+    values = {}
+    for line in (folder / "bias_point.txt").read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name, value = parts[0].strip(), parts[1].strip()
+        if "#" in name or name in ("vcc", "vdd", "dacout", "inp", "inn"):
+            continue
+        if name.count(".") > 1 or (name.count(".") == 1 and not name.startswith(("xbias.", "xdac_", "xinput."))):
+            continue
+        values[name] = float(value)
+    missing = [net for net in BIAS_NETS + ["vct"] if net not in values]
+    if missing:
+        raise LaneError(f"bias point lacks {missing}")
+    return values
+
+
+def nodesets(values, prefix=""):
+    """.nodeset of the bias nets; iref is a port of the lane top, so it keeps its name."""
+    nets = {net: volts for net, volts in values.items() if net in BIAS_NETS}
+    names = {net: net if net == "iref" else prefix + net for net in nets}
+    return ".nodeset " + " ".join(f"v({names[net]})={volts:.4f}" for net, volts in nets.items())
+
+
+def initial_conditions(values, prefix="xlane."):
+    """.ic lines for the lane's slow nodes; ports of the lane top keep their names."""
+    lines = []
+    for net, volts in values.items():
+        name = net if net in ("iref", "vct") else prefix + net
+        lines.append(f".ic v({name})={volts:.5f}")
+    return "\n".join(lines)
+
+
+def power_up_state(ctx):
+    """First guess for the two free-running dividers, drawn from the run's seed.
+
+    The dividers have no reset; their state at power-up is arbitrary. A 20 mV tilt at
+    the start of the supply ramp picks one of the four, so that the run does not rest
+    on the symmetric metastable point.
+    """
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    rng = np.random.default_rng(seed)
+    lines = []
+    for divider in ("k4d", "k2d"):
+        high, low = ("p", "n") if rng.integers(2) else ("n", "p")
+        lines.append(f"v(xlane.{divider}{high})=0.02 v(xlane.{divider}{low})=0")
+    return ".ic " + " ".join(lines)
+
+
+# block figures that the lane needs
+
+BIAS_AND_DACS = """
+iiref vcc iref {iref}
+xbias iref vbn vbnh ir_t1_0 ir_t1_1 ir_t2_0 ir_t2_1 ir_t3_0 ir_t3_1 ir_dlev ir_tr0 ir_tr1 ir_tre vcc vdd 0 bias
+xdac_t1_0 t1b0 t1b1 t1b2 t1b3 t1b4 t1b5 t1b6 t1_0p t1_0n ir_t1_0 vdd vcc 0 idac
+xdac_t2_0 t2b0 t2b1 t2b2 t2b3 t2b4 t2b5 t2b6 t2_0p t2_0n ir_t2_0 vdd vcc 0 idac
+xdac_t3_0 t3b0 t3b1 t3b2 t3b3 t3b4 t3b5 t3b6 t3_0p t3_0n ir_t3_0 vdd vcc 0 idac
+xdac_t1_1 0 0 0 0 0 0 0 t1_1p t1_1n ir_t1_1 vdd vcc 0 idac
+xdac_t2_1 0 0 0 0 0 0 0 t2_1p t2_1n ir_t2_1 vdd vcc 0 idac
+xdac_t3_1 0 0 0 0 0 0 0 t3_1p t3_1n ir_t3_1 vdd vcc 0 idac
+xdac_dlev dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 thp thn ir_dlev vdd vcc 0 idac
+xdac_tr0 0 0 0 0 0 0 0 tr0p tr0n ir_tr0 vdd vcc 0 idac
+xdac_tr1 0 0 0 0 0 0 0 tr1p tr1n ir_tr1 vdd vcc 0 idac
+xdac_tre 0 0 0 0 0 0 0 trep tren ir_tre vdd vcc 0 idac
+"""
+
+
+def code_sources(prefix, nodes, code):
+    """DC sources for a 7-bit sign and magnitude code (bit 6 is the sign)."""
+    bits = encode(code)
+    return "\n".join(f"v{prefix}{index} {node} 0 {{vdd*{bit}}}"
+                     for index, (node, bit) in enumerate(zip(nodes, bits)))
+
+
+def encode(code):
+    magnitude = abs(int(code))
+    if magnitude > 63:
+        raise LaneError(f"code {code} is out of the 6-bit range")
+    bits = [(magnitude >> index) & 1 for index in range(6)]
+    return bits + [1 if code < 0 else 0]
+
+
+def static_dfe_deck(ctx, codes, clock_high, guide):
+    """DFE core, error latch, retimers, bias and DACs with a static clock.
+
+    With ck0 high, L1 of phase 1 is transparent, so the h1 pair of phase 0 follows the
+    sign of the input; L2 and L3 outputs are driven as static ones from the bench.
+    """
+    clock = (ctx.vcc - 0.15 - 0.9 + 0.15, ctx.vcc - 0.15 - 0.9 - 0.15)
+    high, low = clock if clock_high else clock[::-1]
+    nodes = lambda stem: [f"{stem}{index}" for index in range(7)]
+    return f"""* static DFE figures
+{ctx.includes()}
+{guide}
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+{BIAS_AND_DACS.format(iref=IREF)}
+{code_sources('t1', nodes('t1b'), codes.get('tap1', 0))}
+{code_sources('t2', nodes('t2b'), codes.get('tap2', 0))}
+{code_sources('t3', nodes('t3b'), codes.get('tap3', 0))}
+{code_sources('dl', nodes('dlb'), codes.get('dlev', 0))}
+vin inp inn dc 0
+vcm inn 0 {{vcc-0.25}}
+vckp ck0p 0 {high}
+vckn ck0n 0 {low}
+vl2p l2p 0 {{vcc}}
+vl2n l2n 0 {{vcc-0.3}}
+xdfe inp inn 0 ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2p l2n l2p l2n l2p l2n l2p l2n
++ t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
++ tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
+xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
+"""
+
+
+def dc_transfer(ctx, name, codes, probe, guide, clock_high=True, span=0.1, points=41):
+    """Sweep the differential summer input and return (vin, probe) pairs."""
+    text = static_dfe_deck(ctx, codes, clock_high, guide) + f"""
+.control
+set filetype=binary
+dc vin {-span} {span} {2 * span / (points - 1)}
+let probe = {probe}
+write {name}.raw v(inp) v(inn) probe
+.endc
+.end
+"""
+    folder, _ = ctx.run(name, text)
+    data = rawfile.read(folder / f"{name}.raw")
+    return data["v(inp)"] - data["v(inn)"], data["probe"]
+
+
+def slope_and_value(vin, out, at=0.05):
+    gain = np.polyfit(vin[np.abs(vin) <= 0.02], out[np.abs(vin) <= 0.02], 1)[0]
+    return gain, float(np.interp(at, vin, out))
+
+
+def summer_figures(ctx, guide):
+    """Summer gain, tap and threshold LSBs at the summer output, at this corner."""
+    probe = "v(s0p)-v(s0n)"
+    vin, base = dc_transfer(ctx, "summer_base", {}, probe, guide)
+    gain, base_at = slope_and_value(vin, base)
+    figures = {"summer_gain": gain}
+    for tap, code in (("tap1", 32), ("tap2", 32), ("tap3", 32)):
+        vin, out = dc_transfer(ctx, f"summer_{tap}", {tap: code}, probe, guide)
+        shifted = float(np.interp(0.05, vin, out))
+        figures[f"{tap}_lsb_mv"] = (base_at - shifted) / code * 1e3
+    # threshold: the error latch's preamplifier output crosses zero at the threshold
+    span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, guide, span=0.3, points=121)
+    for code in (0, 32):
+        vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code},
+                               "v(xerr.pp)-v(xerr.pn)", guide, span=0.3, points=121)
+        s0 = np.interp(vin, span_in, span_out)
+        crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
+        if crossing.size != 1:
+            raise LaneError(f"error latch threshold at code {code}: {crossing.size} crossings")
+        figures[f"threshold_{code}_mv"] = float(crossing[0]) * 1e3
+    figures["dlev_lsb_mv"] = (figures["threshold_32_mv"] - figures["threshold_0_mv"]) / 32
+    for key in ("tap1_lsb_mv", "tap2_lsb_mv", "tap3_lsb_mv", "dlev_lsb_mv"):
+        if not figures[key] > 0:
+            raise LaneError(f"{key} = {figures[key]:.3f}: a positive code must cancel a positive cursor")
+    return figures
+
+
+def clock_figures(ctx, guide):
+    """Delay of the I clock buffer under the lane's clock load, and of the summer."""
+    cm = ctx.vcc - CLOCK_CM_DROP
+    period = 2 * UI
+    text = f"""* clock buffer and summer delays
+{ctx.includes()}
+{guide}
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+{BIAS_AND_DACS.format(iref=IREF)}
+{code_sources('t1', [f't1b{i}' for i in range(7)], 0)}
+{code_sources('t2', [f't2b{i}' for i in range(7)], 0)}
+{code_sources('t3', [f't3b{i}' for i in range(7)], 0)}
+{code_sources('dl', [f'dlb{i}' for i in range(7)], 0)}
+vckp ckps 0 pulse({cm - CLOCK_SWING} {cm + CLOCK_SWING} 100p {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {period})
+vckn ckns 0 pulse({cm + CLOCK_SWING} {cm - CLOCK_SWING} 100p {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {period})
+rckp ckps ck0p 50
+rckn ckns ck0n 50
+xck ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
+vstep inp inn pulse(-0.1 0.1 400p 15p 15p 1 2)
+vcm inn 0 {{vcc-0.25}}
+xdfe inp inn 0 k0p k0n s0p s0n s1p s1n d0p d0n d1p d1n l2_0p l2_0n l2_1p l2_1n l3_0p l3_0n l3_1p l3_1n
++ t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
++ tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
+xl2_0 d0p d0n k0p k0n l2_0p l2_0n vbn vcc 0 cml_latch
+xl3_0 l2_0p l2_0n k0n k0p l3_0p l3_0n vbn vcc 0 cml_latch
+xl2_1 d1p d1n k0n k0p l2_1p l2_1n vbn vcc 0 cml_latch
+xl3_1 l2_1p l2_1n k0p k0n l3_1p l3_1n vbn vcc 0 cml_latch
+xerr s0p s0n k0n k0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
+xsub ep en k0p k0n k0p k0n clk250 rx_err vbn vcc vdd 0 err_subsampler
+vclk250 clk250 0 0
+.control
+set filetype=binary
+tran 0.2p 700p
+write clock.raw v(ck0p) v(ck0n) v(k0p) v(k0n) v(s0p) v(s0n) v(inp) v(inn)
+.endc
+.end
+"""
+    folder, _ = ctx.run("clock", text)
+    data = rawfile.read(folder / "clock.raw")
+    time = data["time"]
+    source = lc.crossings(time, data["v(ck0p)"] - data["v(ck0n)"], rising=True)
+    buffered = lc.crossings(time, data["v(k0p)"] - data["v(k0n)"], rising=True)
+    source = source[source > 300e-12]
+    if source.size == 0:
+        raise LaneError("no clock edge after start-up")
+    later = buffered[buffered > source[0]]
+    if later.size == 0:
+        raise LaneError("the clock buffer output does not switch")
+    step_in = lc.crossings(time, data["v(inp)"] - data["v(inn)"], rising=True)
+    step_out = lc.crossings(time, data["v(s0p)"] - data["v(s0n)"], rising=True)
+    step_out = step_out[step_out > step_in[0]]
+    if step_in.size != 1 or step_out.size == 0:
+        raise LaneError("the summer step was not seen")
+    return {"clock_delay_ps": float(later[0] - source[0]) * 1e12,
+            "summer_delay_ps": float(step_out[0] - step_in[0]) * 1e12}
+
+
+# codes in DAC steps
+
+def dac_codes(codes, figures):
+    """Budget cursors (mV at the summer input) to DAC codes through the measured LSBs."""
+    gain = figures["summer_gain"]
+    result = {"ctle1": int(codes["ctle1"]), "ctle2": int(codes["ctle2"])}
+    for tap in ("tap1", "tap2", "tap3"):
+        key = tap.replace("tap", "h") + "_mv"
+        result[tap] = int(np.clip(np.rint(codes[key] * gain / figures[f"{tap}_lsb_mv"]), -63, 63))
+    result["dlev"] = int(np.clip(np.rint(codes["dlev_mv"] * gain / figures["dlev_lsb_mv"]), -63, 63))
+    for trim in ("trim0", "trim1", "trime"):
+        result[trim] = int(codes.get(trim, 0))
+    return result
+
+
+# the lane deck
+
+def clock_source(name, node, delay, invert):
+    """Bench clock referred to vcc, so that it follows the supply ramp."""
+    low, high = -CLOCK_CM_DROP - CLOCK_SWING, -CLOCK_CM_DROP + CLOCK_SWING
+    if invert:
+        low, high = high, low
+    return (f"v{name} {name}_s vcc pulse({low:.3f} {high:.3f} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+            f"{UI - CLOCK_EDGE} {2 * UI})\nr{name} {name}_s {node} 50")
+
+
+def code_lines(name, stem, code, width=7, switch=None, later=None):
+    """Code pins from DC sources; with switch, the code changes to `later` at that time."""
+    bits = encode(code) if width == 7 else [(code >> i) & 1 for i in range(width)]
+    after = encode(later) if later is not None else bits
+    lines = []
+    for index in range(width):
+        pin = f"{stem}{index}"
+        if switch is None or bits[index] == after[index]:
+            lines.append(f"v{name}{index} {pin} 0 {{vdd*{bits[index]}}}")
+        else:
+            a, b = bits[index], after[index]
+            lines.append(f"v{name}{index} {pin} 0 pwl(0 {{vdd*{a}}} {switch:.4e} {{vdd*{a}}} "
+                         f"{switch + 50e-12:.4e} {{vdd*{b}}})")
+    return "\n".join(lines)
+
+
+SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(xlane.s1n)",
+         "v(xlane.k0p)", "v(xlane.k0n)", "v(xlane.d0p)", "v(xlane.d0n)", "v(xlane.d1p)",
+         "v(xlane.d1n)", "v(xlane.ep)", "v(xlane.en)"] + \
+    [f"v(st{index})" for index in range(8)] + ["v(clk2g)", "v(clk250)", "v(clk125)", "v(rx_err)"] + \
+    [f"v(q{stream}_{bit})" for stream in (0, 4) for bit in range(8)] + \
+    ["i(vvcc)", "i(vvdd)", "i(vvddd)"]
+
+
+def lane_deck(ctx, codes, plan, guide):
+    bits = plan["bits"]
+    tx = transmitter.netlist(transmitter.bit_levels(bits), TX_START, outp="txp", outn="txn",
+                             vct="vct", ref="0")
+    code_pins = [
+        code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
+        code_lines("c2", "ctle2_code", codes["ctle2"], width=3),
+        code_lines("t1", "tap1_", codes["tap1"]),
+        code_lines("t2", "tap2_", codes["tap2"]),
+        code_lines("t3", "tap3_", codes["tap3"]),
+        code_lines("dl", "dlev", 0, switch=plan["dlev_switch"], later=codes["dlev"]),
+        code_lines("r0", "trim0_", codes["trim0"]),
+        code_lines("r1", "trim1_", codes["trim1"]),
+        code_lines("re", "trime", codes["trime"]),
+    ]
+    ports = ["inp", "inn", "ck0p", "ck0n", "ck90p", "ck90n", "iref"]
+    ports += [f"ctle1_code{i}" for i in range(3)] + [f"ctle2_code{i}" for i in range(3)]
+    for stem in ("tap1_", "tap2_", "tap3_", "dlev", "trim0_", "trim1_", "trime"):
+        ports += [f"{stem}{i}" for i in range(7)]
+    ports += ["mute"] + [f"st{i}" for i in range(8)]
+    ports += ["clk2g", "clk250", "clk125", "rx_err", "vct", "vcc", "vdd", "0"]
+    deser = []
+    for stream in range(8):
+        if stream in (0, 4):
+            outputs = " ".join(f"q{stream}_{bit}" for bit in range(8))
+            deser.append(f"xdes{stream} st{stream} clk2g clk250 {outputs} vddd 0 cmos_deser18")
+        else:
+            deser.append(f"xcopy{stream} st{stream} clk2g vddc 0 cmos_deser18_input")
+    save = " ".join(SAVED)
+    return f"""* piatrack-rx lane, {ctx.corner}, PRBS7 at 16 Gb/s through the channel
+{ctx.includes(top=True)}
+.include {ROOT / 'channel' / 'channel.sp'}
+{guide}
+
+* supplies, ramped at power-up; the two full deserialisers and the six input-stage
+* copies have their own
+vvcc vcc 0 pwl(0 0 {RAMP:.3e} {{vcc}})
+vvdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+vvddd vddd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+vvddc vddc 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+iiref vcc iref {IREF}
+
+* transmitter and channel
+{tx}xchannel txp txn inp inn 0 channel delay={CHANNEL_DELAY}
+
+* half-rate I and Q clocks, sampling phase from the budget and block delays
+{clock_source('ck0p', 'ck0p', plan['clock_delay'], False)}
+{clock_source('ck0n', 'ck0n', plan['clock_delay'], True)}
+{clock_source('ck90p', 'ck90p', plan['clock_delay'] + UI / 2, False)}
+{clock_source('ck90n', 'ck90n', plan['clock_delay'] + UI / 2, True)}
+
+* codes
+{chr(10).join(code_pins)}
+vmute mute 0 0
+
+xlane {' '.join(ports)} rx_lane
+
+* deserialisers
+{chr(10).join(deser)}
+
+.control
+set filetype=binary
+save {save}
+tran 0.5p {plan['stop']:.4e} 0 2p uic
+write lane.raw {save}
+.endc
+.end
+"""
+
+
+def run_plan(codes, figures, budget_codes):
+    """Sampling phase, run length and threshold switch, from the budget and block delays."""
+    peak = budget_codes["peak_delay_ps"] * 1e-12 - budget_codes["channel_delay_ps"] * 1e-12
+    peak += CHANNEL_DELAY + budget_codes["sample_ps"] * 1e-12
+    at_summer = peak + figures["summer_delay_ps"] * 1e-12
+    # phase 0 takes even bits: its rising clock edge reaches L1 when bit 0's sample does
+    edge = TX_START + at_summer - figures["clock_delay_ps"] * 1e-12
+    clock_delay = edge % (2 * UI)
+    total_bits = PREAMBLE_BITS + COMPARE_BITS
+    stop = TX_START + at_summer + total_bits * UI + PIPELINE_MARGIN
+    bits = transmitter.prbs7(int(np.ceil((stop - TX_START) / UI)) + 8)
+    half = PREAMBLE_BITS + COMPARE_BITS // 2
+    return {
+        "bits": bits,
+        "clock_delay": clock_delay,
+        "at_summer": at_summer,
+        "stop": stop,
+        "dlev_switch": TX_START + at_summer + half * UI,
+        "half_bit": half,
+    }
+
+
+# measurements on the lane waveforms
+
+def bit_index(plan, instants):
+    """Index of the transmitted bit that sits at the summer at each instant."""
+    return np.rint((np.asarray(instants) - TX_START - plan["at_summer"]) / UI).astype(int)
+
+
+def measure(ctx, plan, codes, figures, data):
+    time = data["time"]
+    bits = plan["bits"]
+    results = {}
+
+    def diff(name):
+        return data[f"v(xlane.{name}p)"] - data[f"v(xlane.{name}n)"]
+
+    clock = diff("k0")
+    rising = lc.crossings(time, clock, rising=True)
+    falling = lc.crossings(time, clock, rising=False)
+    first = TX_START + plan["at_summer"] + PREAMBLE_BITS * UI
+    last = TX_START + plan["at_summer"] + (PREAMBLE_BITS + COMPARE_BITS) * UI
+    rising = rising[(rising > first) & (rising < last)]
+    falling = falling[(falling > first) & (falling < last)]
+
+    # L1 decisions, held half a UI after their edge
+    hold = 0.6 * UI
+    d0 = lc.bits_at(time, diff("d0"), rising + hold)
+    d1 = lc.bits_at(time, diff("d1"), falling + hold)
+    index0 = bit_index(plan, rising)
+    index1 = bit_index(plan, falling)
+    results["l1_errors"] = int(np.count_nonzero(d0 != bits[index0]) +
+                               np.count_nonzero(d1 != bits[index1]))
+
+    # eye at the summer outputs, labelled by the sent bits
+    h0, w0 = lc.eye(time, diff("s0"), rising, bits[index0])
+    h1, w1 = lc.eye(time, diff("s1"), falling, bits[index1])
+    results["eye_height_mv"] = min(h0, h1) * 1e3
+    results["eye_width_ui"] = min(w0, w1)
+
+    # all eight streams at the deserialiser's sampling edges
+    clk2g = data["v(clk2g)"]
+    edges = lc.crossings(time, clk2g, rising=True, level=ctx.vdd / 2)
+    window = edges[(edges > first + PIPELINE_MARGIN / 2) & (edges < time[-1] - 1e-9)]
+    streams = [lc.bits_at(time, data[f"v(st{index})"] - ctx.vdd / 2, window) for index in range(8)]
+    line = lc.interleave(streams)
+    offset, errors = lc.align(line, bits[:127])
+    results["bit_errors"] = errors
+    results["bits_compared"] = int(line.size)
+    margins = []
+    for index in range(8):
+        changes = lc.crossings(time, data[f"v(st{index})"], rising=True, level=ctx.vdd / 2)
+        changes = np.concatenate([changes, lc.crossings(time, data[f"v(st{index})"], rising=False,
+                                                        level=ctx.vdd / 2)])
+        if changes.size:
+            margins.append(np.min(np.abs(window[:, None] - changes[None, :])))
+    results["stream_margin_ps"] = float(min(margins)) * 1e12 if margins else float("nan")
+
+    # the two real deserialisers against the sampled streams
+    launch = lc.crossings(time, data["v(clk250)"], rising=False, level=ctx.vdd / 2)
+    capture = launch + 2e-9
+    capture = capture[(capture > window[0] + 4.5e-9) & (capture < time[-1] - 0.1e-9)]
+    if capture.size < 2:
+        raise LaneError("fewer than two deserialised words in the window")
+    mismatches = 0
+    for stream in (0, 4):
+        words = np.array([lc.bits_at(time, data[f"v(q{stream}_{bit})"] - ctx.vdd / 2, capture)
+                          for bit in range(8)]).T.reshape(-1)
+        mismatches += lc.best_shift(words, streams[stream])[1]
+    results["deser_mismatches"] = mismatches
+    results["words_deserialised"] = int(capture.size)
+
+    # error path: zero threshold, then the trained dLev
+    error = diff("e")
+    summer = diff("s0")
+    e_bits = lc.bits_at(time, error, rising + hold)
+    s_values = lc.sample(time, summer, rising)
+    switch = plan["dlev_switch"]
+    first_half = (rising < switch - 0.2e-9)
+    second_half = (rising > switch + SETTLE_AFTER_SWITCH)
+    clear = np.abs(s_values) > DECISION_MARGIN_V
+    results["err_zero_threshold_mismatches"] = int(np.count_nonzero(
+        (e_bits != d0) & first_half & clear))
+    threshold = codes["dlev"] * figures["dlev_lsb_mv"] * 1e-3 + figures["threshold_0_mv"] * 1e-3
+    clear2 = np.abs(s_values - threshold) > DECISION_MARGIN_V
+    expected = (s_values > threshold).astype(np.int8)
+    results["err_threshold_mismatches"] = int(np.count_nonzero(
+        (e_bits != expected) & second_half & clear2))
+    results["err_threshold_samples"] = int(np.count_nonzero(second_half & clear2))
+
+    # supplies and pads over the compared window
+    vcc_power = -lc.mean_over(time, data["i(vvcc)"], first, last) * ctx.vcc
+    vdd_power = -lc.mean_over(time, data["i(vvdd)"], first, last) * ctx.vdd
+    deser_power = -lc.mean_over(time, data["i(vvddd)"], first, last) * ctx.vdd * 4
+    results["energy_pj"] = lc.energy_pj(vcc_power + vdd_power + deser_power, RATE)
+    results["vcc_ma"] = vcc_power / ctx.vcc * 1e3
+    results["vdd_ma"] = (vdd_power + deser_power) / ctx.vdd * 1e3
+    pads = data["v(inp)"] - data["v(inn)"]
+    results["pad_mean_abs_mv"] = abs(lc.mean_over(time, pads, first, last)) * 1e3
+    results["latency_offset"] = offset
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="piatrack-rx lane bench")
+    parser.add_argument("mode", choices=["lane"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+
+    if "SIGNOFF_DIR" in os.environ:
+        ctx = Context.from_environment()
+    else:
+        ctx = Context.by_hand(args.corner, args.dir or ROOT / "build" / "lane" / args.corner)
+
+    check_ip(ctx)
+    bias = bias_point(ctx)
+    ctle_file = ctle_response(ctx)
+    budget_codes = equaliser_codes(ctx, ctle_file)
+    figures = summer_figures(ctx, nodesets(bias))
+    figures.update(clock_figures(ctx, nodesets(bias)))
+    codes = dac_codes(budget_codes, figures)
+    plan = run_plan(codes, figures, budget_codes)
+    (ctx.dir / "lane_codes.json").write_text(json.dumps(
+        {"codes": codes, "figures": figures, "clock_delay_ps": plan["clock_delay"] * 1e12,
+         "at_summer_ps": plan["at_summer"] * 1e12}, indent=2))
+    for key, value in figures.items():
+        print(f"block_{key} = {value:.4g}")
+    for key, value in codes.items():
+        print(f"code_{key} = {value}")
+    print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
+
+    guide = initial_conditions(bias) + "\n" + power_up_state(ctx)
+    folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, guide))
+    data = rawfile.read(folder / "lane.raw")
+    results = measure(ctx, plan, codes, figures, data)
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    for step, cpu in ctx.cpu.items():
+        print(f"cpu_{step}_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, lc.MeasurementError, rawfile.RawError, RuntimeError, KeyError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,34 @@
+* cml2cmos: CML (level D) to CMOS converter
+.subckt cml2cmos inp inn out vbn vcc vdd vss
+
+* level shift
+xq1 vcc inp ep vss npn13G2 Nx=1  $ one stripe at 0.3 mA
+xq2 vcc inn en vss npn13G2 Nx=1
+* 6 squares at 300 uA puts the pair's gates near 1.0 V, so the tail keeps 0.2 V at slow and the gates stay under 1.26 V at fast
+xr1 ep sp vss rppd w=1u l=6u b=0  $ 1.6 kohm
+xr2 en sn vss rppd w=1u l=6u b=0
+* bypass across the shift resistor: passes the edge before the gate load can slow it
+xc1 ep sp cap_cmim w=8u l=8u  $ 96 fF, four times the gate load
+xc2 en sn cap_cmim w=8u l=8u
+xm1 sp vbn vss vss sg13_lv_nmos w=4u l=1u m=3  $ 3 units: 300 uA
+xm2 sn vbn vss vss sg13_lv_nmos w=4u l=1u m=3
+
+* differential amplifier
+xm3 a sn tail vss sg13_lv_nmos w=10u l=0.13u  $ wide pair: low overdrive keeps 0.2 V on the tail at slow
+xm4 b sp tail vss sg13_lv_nmos w=10u l=0.13u
+xm5 tail vbn vss vss sg13_lv_nmos w=4u l=1u m=4  $ 4 units: 400 uA
+* wide mirror: a low Vsg leaves the pair out of triode at 1.14 V, which keeps the duty cycle flat over corners
+xm6 a a vdd vdd sg13_lv_pmos w=16u l=0.13u
+xm7 b a vdd vdd sg13_lv_pmos w=16u l=0.13u
+
+* output buffer
+xm8 c b vss vss sg13_lv_nmos w=0.7u l=0.13u  $ pmos ratio sets the threshold on b and centres the clock duty cycle
+xm9 c b vdd vdd sg13_lv_pmos w=2.8u l=0.13u
+xm10 d c vss vss sg13_lv_nmos w=3u l=0.13u  $ strong pull-down, weak pull-up: lengthens the output high phase
+xm11 d c vdd vdd sg13_lv_pmos w=4u l=0.13u
+xm12 out d vss vss sg13_lv_nmos w=10u l=0.13u  $ drives the whole clk2g net, about 250 fF
+xm13 out d vdd vdd sg13_lv_pmos w=22u l=0.13u
+xcw1 sp vss cparasitic c=3f
+xcw2 sn vss cparasitic c=3f
+xcw3 out vss cparasitic c=10f
+.ends cml2cmos

@@ -1,0 +1,63 @@
+* ctle1: low-frequency shelf equaliser, HBT pair with a switched RC bank
+.subckt ctle1 inp inn outp outn sw0 sw1 sw2 vbn vbnh vcc vss
+
+* loads
+* 100 ohm at 2.5 mA a side puts the output common mode at vcc - 0.25 V
+xrlp vcc outp vss rppd w=6u l=2.038u b=0
+xrln vcc outn vss rppd w=6u l=2.038u b=0
+
+* input pair
+* Nx=4: 7 ohm extrinsic emitter resistance, so the shelf is set by the bank
+xq1 outn inp ep vss npn13G2 Nx=4
+xq2 outp inn en vss npn13G2 Nx=4
+
+* emitter degeneration
+* 2 x 100 ohm: 2.5 mA x 200 ohm keeps the pair linear to 700 mVppd at DC
+xrdp ep em vss rppd w=3u l=0.885u b=0
+xrdn em en vss rppd w=3u l=0.885u b=0
+
+* tails
+* 200 ohm between each emitter and its tail hides the tail drain capacitance from
+* the emitter and drops the tail node to about 0.8 V, so sg13_lv units from vbn can be used
+* 25 units: 2.5 mA a side
+xrsp ep tp vss rppd w=6u l=4.35u b=0
+xrsn en tn vss rppd w=6u l=4.35u b=0
+xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=25
+xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=25
+
+* boost bank
+* Each bit is a series RC across the emitters, binary in R and C, so every bit
+* has the same 2.1 GHz pole and the code sets the height of the shelf (500 ohm,
+* 152 fF for bit 0 with the switch). The switch sits at the differential null
+* and its channel is held at vss by rhigh, so it sees the full vcc gate drive.
+xrb0p ep b0p vss rppd w=2u l=0.846u b=0
+xcb0p b0p s0p cap_cmim w=14.2u l=14.2u
+xms0 s0p sw0 s0n vss sg13_hv_nmos w=8u l=0.45u
+xcb0n s0n b0n cap_cmim w=14.2u l=14.2u
+xrb0n b0n en vss rppd w=2u l=0.846u b=0
+xrh0p s0p vss vss rhigh w=0.5u l=7.4u b=0
+xrh0n s0n vss vss rhigh w=0.5u l=7.4u b=0
+
+xrb1p ep b1p vss rppd w=4u l=0.84u b=0
+xcb1p b1p s1p cap_cmim w=20.1u l=20.1u
+xms1 s1p sw1 s1n vss sg13_hv_nmos w=16u l=0.45u ng=2
+xcb1n s1n b1n cap_cmim w=20.1u l=20.1u
+xrb1n b1n en vss rppd w=4u l=0.84u b=0
+xrh1p s1p vss vss rhigh w=0.5u l=7.4u b=0
+xrh1n s1n vss vss rhigh w=0.5u l=7.4u b=0
+
+xrb2p ep b2p vss rppd w=8u l=0.84u b=0
+xcb2p b2p s2p cap_cmim w=28.4u l=28.4u
+xms2 s2p sw2 s2n vss sg13_hv_nmos w=32u l=0.45u ng=4
+xcb2n s2n b2n cap_cmim w=28.4u l=28.4u
+xrb2n b2n en vss rppd w=8u l=0.84u b=0
+xrh2p s2p vss vss rhigh w=0.5u l=7.4u b=0
+xrh2n s2n vss vss rhigh w=0.5u l=7.4u b=0
+
+* wire loads
+xcwop outp vss cparasitic c=5f
+xcwon outn vss cparasitic c=5f
+xcwep ep vss cparasitic c=3f
+xcwen en vss cparasitic c=3f
+
+.ends ctle1

@@ -1,0 +1,69 @@
+* ctle2: high-frequency peaking stage, HBT pair with switched emitter capacitance
+.subckt ctle2 inp inn outp outn sw0 sw1 sw2 vbn vbnh vcc vss
+
+* loads
+* 83 ohm at 3 mA a side, output common mode vcc - 0.25 V for the summer bases
+xrlp vcc outp vss rppd w=6u l=1.646u b=0
+xrln vcc outn vss rppd w=6u l=1.646u b=0
+
+* input pair
+* Nx=4 keeps the extrinsic emitter resistance (7 ohm) well under the 75 ohm half degeneration
+xq1 outn inp ep vss npn13G2 Nx=4
+xq2 outp inn en vss npn13G2 Nx=4
+
+* emitter degeneration
+* 2 x 75 ohm sets the DC gain near 0 dB and a peaking ceiling of about 4
+xrdp ep em vss rppd w=3u l=0.596u b=0
+xrdn em en vss rppd w=3u l=0.596u b=0
+
+* tails
+* 200 ohm between each emitter and its tail hides the tail drain capacitance from
+* the emitter and drops the tail node to about 0.8 V, so sg13_lv units from vbn can be used
+* 30 units: 3 mA a side for 600 mVppd into the summer
+xrsp ep tp vss rppd w=6u l=4.35u b=0
+xrsn en tn vss rppd w=6u l=4.35u b=0
+xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=30
+xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=30
+
+* fixed branch
+* Every RC branch across the emitters has an 8 ps time constant (20 GHz pole), so
+* the peaking rolls off above 8 GHz instead of riding on the output pole.
+* 65 ohm and 123 fF put the code-0 zero near 4 GHz (fitted), the highest of the bank.
+xrfp ep fp vss rppd w=8u l=0.73u b=0
+xcf fp fn cap_cmim w=9u l=9u
+xrfn fn en vss rppd w=8u l=0.73u b=0
+
+* boost bank
+* binary in R and C with the switch resistance counted in R, switch channel held
+* at vss by rhigh so that it sees the full vcc gate drive
+xrb0p ep b0p vss rppd w=2u l=0.55u b=0
+xcb0p b0p s0p cap_cmim w=5.6u l=5.6u
+xms0 s0p sw0 s0n vss sg13_hv_nmos w=16u l=0.45u ng=2
+xcb0n s0n b0n cap_cmim w=5.6u l=5.6u
+xrb0n b0n en vss rppd w=2u l=0.55u b=0
+xrh0p s0p vss vss rhigh w=0.5u l=7.4u b=0
+xrh0n s0n vss vss rhigh w=0.5u l=7.4u b=0
+
+xrb1p ep b1p vss rppd w=4u l=0.55u b=0
+xcb1p b1p s1p cap_cmim w=8u l=8u
+xms1 s1p sw1 s1n vss sg13_hv_nmos w=32u l=0.45u ng=4
+xcb1n s1n b1n cap_cmim w=8u l=8u
+xrb1n b1n en vss rppd w=4u l=0.55u b=0
+xrh1p s1p vss vss rhigh w=0.5u l=7.4u b=0
+xrh1n s1n vss vss rhigh w=0.5u l=7.4u b=0
+
+xrb2p ep b2p vss rppd w=8u l=0.56u b=0
+xcb2p b2p s2p cap_cmim w=11.4u l=11.4u
+xms2 s2p sw2 s2n vss sg13_hv_nmos w=64u l=0.45u ng=8
+xcb2n s2n b2n cap_cmim w=11.4u l=11.4u
+xrb2n b2n en vss rppd w=8u l=0.56u b=0
+xrh2p s2p vss vss rhigh w=0.5u l=7.4u b=0
+xrh2n s2n vss vss rhigh w=0.5u l=7.4u b=0
+
+* wire loads
+xcwop outp vss cparasitic c=10f
+xcwon outn vss cparasitic c=10f
+xcwep ep vss cparasitic c=3f
+xcwen en vss cparasitic c=3f
+
+.ends ctle2

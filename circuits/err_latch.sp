@@ -1,0 +1,39 @@
+* err_latch: error slicer on the phase-0 summer output, signed threshold and trim
+.subckt err_latch inp inn ckp ckn qp qn thp thn trp trn vbn vbnh vcc vss
+
+* preamplifier: loads
+xrpp vcc pp vss rppd w=2u l=1.27u b=0  $ 200 ohm: keeps the latch inputs above vcc - 0.5 V with the threshold at full scale
+xrpn vcc pn vss rppd w=2u l=1.27u b=0  $ 200 ohm
+
+* preamplifier: degenerated pair
+xqpa pn inp epa vss npn13G2 Nx=1  $ 0.7 mA a side
+xqpb pp inn epb vss npn13G2 Nx=1  $ 0.7 mA a side
+xrdeg epa epb vss rppd w=1u l=3.96u b=0  $ 1.1 kohm: 1.01 mA of threshold balances about 590 mV at s0, 350 mV at the summer input at the highest gain
+xmpa epa vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA: linear past the full threshold of 0.5 mA through the degeneration
+xmpb epb vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA
+
+* threshold and trim wires, both on the positive output
+xwthp thp pp Rparasitic r=5  $ dLev DAC wire; thp lowers pp, so a positive code raises the threshold
+xwthn thn pn Rparasitic r=5  $ dLev DAC wire
+xwtrp trp pp Rparasitic r=5  $ trim DAC wire; a positive code moves the decision as the summer trims do
+xwtrn trn pn Rparasitic r=5  $ trim DAC wire
+
+* latch: loads
+xrlp vcc qp vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA
+xrln vcc qn vss rppd w=2u l=0.88u b=0  $ 150 ohm
+
+* latch: track, hold and clock pairs
+xq1 qn pp et vss npn13G2 Nx=1  $ as in cml_latch
+xq2 qp pn et vss npn13G2 Nx=1  $ as in cml_latch
+xq3 qn qp eh vss npn13G2 Nx=1  $ as in cml_latch
+xq4 qp qn eh vss npn13G2 Nx=1  $ as in cml_latch
+xq5 et ckp tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
+xq6 eh ckn tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
+xmt tail vbn vss vss sg13_lv_nmos w=4u l=1u m=20  $ 2 mA
+
+* wire loads
+xcwp qp vss cparasitic c=10f  $ output wire to the subsampler
+xcwn qn vss cparasitic c=10f  $ output wire to the subsampler
+xcwi_p inp vss cparasitic c=5f  $ tap from the phase-0 summer output
+xcwi_n inn vss cparasitic c=5f  $ tap from the phase-0 summer output
+.ends err_latch

@@ -1,0 +1,25 @@
+# DFE core, latches and error latch: block benches (run folder build/dfe)
+DFE_BUILD := $(BUILD)/dfe
+
+.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom
+
+dfe: dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains
+
+dfe-latch:
+	$(PYTHON) bench/dfe/latch.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+dfe-pulse:
+	$(PYTHON) bench/dfe/pulse.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+dfe-h1loop:
+	$(PYTHON) bench/dfe/h1loop.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+dfe-errlevel:
+	$(PYTHON) bench/dfe/errlevel.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+dfe-gains:
+	$(PYTHON) bench/dfe/gains.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+# three crossed supply and temperature points; rewrites doc/headroom.md
+headroom:
+	$(PYTHON) bench/dfe/headroom.py --dir $(DFE_BUILD) --report doc/headroom.md

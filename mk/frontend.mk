@@ -1,0 +1,25 @@
+# front end: pads, termination and the two CTLE stages
+FRONTEND := $(CURDIR)/$(BUILD)/frontend
+
+.PHONY: ctle-ac ctle-op input-rl input-fault
+
+# 8 x 8 code table for the budget, one ngspice run
+ctle-ac:
+	$(PYTHON) bench/ctle_ac.py --corner $(CORNER) --build $(FRONTEND)
+
+# Vce and tail nodes at the corners and the crossed headroom cases
+ctle-op:
+	$(PYTHON) bench/ctle_op.py --build $(FRONTEND)
+
+# return loss bench by hand, as the sign-off run does it
+input-rl:
+	$(PYTHON) bench/kit.py bench/input.sp --corner $(CORNER) --dir $(FRONTEND)/input_$(CORNER)
+
+# planted pad-capacitance fault on a copy of the project; return loss must drop under 8 dB
+input-fault:
+	rm -rf $(FRONTEND)/fault
+	mkdir -p $(FRONTEND)/fault/project
+	cp -r circuits bench signoff $(FRONTEND)/fault/project/
+	cd $(FRONTEND)/fault/project && patch -p1 < $(CURDIR)/tests/faults/input_pad_cap_tenfold.patch
+	cd $(FRONTEND)/fault/project && $(PYTHON) bench/kit.py bench/input.sp --corner $(CORNER) \
+		--dir $(FRONTEND)/fault/run_$(CORNER) | grep return_loss_db

@@ -1,0 +1,68 @@
+# piatrack-rx
+
+piatrack-rx is a 16 Gb/s NRZ receiver slice in IHP SG13G2 for the copper-cable
+Ethernet ports of a switch chip. It takes the differential pad pair and delivers
+64 streams at 250 Mb/s (a 128-bit word at 125 MHz after the logic's gearbox). The
+data path is npn13G2 current-mode logic on a 2.5 V supply; the deserialiser, DACs
+and logic are sg13_lv CMOS on 1.2 V. Two CTLE stages and a half-rate three-tap
+DFE equalise a 16 dB channel. The equaliser is trained once and then tracks in the
+background by data-filtered sign-sign LMS (the sign of the error times the sign of
+the data), with no ADC and no multiplier.
+
+```
+ pads+ESD   CTLE1 (low zero)  CTLE2 (high zero)
+ inp/inn -> 100R -> ----------> ----------+--> summer 0 --+--> L1 0 -> L2 0 -> L3 0 -> 1:4 CML demux -> 4x CML2CMOS -> 1:8 CMOS
+                                          |               +--> error latch (+-dLev) -> subsampler -> rx_err
+                                          +--> summer 1 -----> L1 1 -> L2 1 -> L3 1 -> 1:4 CML demux -> 4x CML2CMOS -> 1:8 CMOS
+ ck0 (I) -> clock buffer -> L1 L2 L3, error latch      ck90 (Q) -> clock buffer -> /2 -> /2 -> demuxes, CML2CMOS -> /8 -> clk250, /2 -> clk125
+ iref -> bias -> tails, DAC references (PTAT for the trims); 7-bit DACs for taps, dLev and trims; level shifters for the CTLE switches
+```
+
+Every block is one hand-written SPICE subcircuit of kit devices in `circuits/`
+(ports and levels in `doc/blocks.md`). The lane top `circuits/rx_lane.sp` wires
+them together.
+
+## Results
+
+Every figure below is from the schematic (no layout exists yet) and names the run
+that made it. The lane row comes from `bench/lane.py` under `signoff run`; block
+figures come from the block benches named.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and the parts that are not built yet, stand in
+`signoff/pending` with their reasons. CI prints that list.
+
+## Running
+
+Two commands cover the normal work:
+
+| Command | What it does |
+|---|---|
+| `make lane CORNER=tt` | builds the channel and the budget, then runs the transistor lane at one corner (`signoff sim`) |
+| `make test` | builds everything, runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
+
+`make test` is the test command that CI runs (`.ci/run`). Block benches have their
+own targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`,
+`make clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`.
+
+## Tools
+
+The project needs ngspice 45 with the OSDI models of IHP SG13G2 (`PDK_ROOT`),
+Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, the
+sign-off command installed on the build machine. `signoff run` judges the
+project's benches against the locked limits in `signoff/lane.limits.toml`. Only
+a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+## Documents
+
+| Document | Subject |
+|---|---|
+| `doc/blocks.md` | block ports, signal levels, clock phases, bias contract |
+| `doc/datasheet.md` | operating conditions and measured figures |
+| `doc/design_review.rst` | review findings, fixes and the runs that cover them |
+| `doc/frontend.md`, `doc/dfe.md`, `doc/clocks.md`, `doc/cmos.md`, `doc/dac.md` | block designs |
+| `doc/budget.md` | channel model, pulse response, cursors and the LMS code search |
+| `doc/headroom.md` | headroom of the linear chain at the supply and temperature extremes |
+| `doc/failures/` | design failures met so far, with cause and fix |

@@ -1,0 +1,177 @@
+# Channel, bench transmitter and link budget
+
+The receiver is judged on our own model of a copper link, 2 m of 100 ohm twinax with
+package and board traces at both ends. This page describes that channel model, the bench
+transmitter that drives it, and the budget script that turns the two into pulse
+responses, cursors and the equaliser codes that the lane starts from. Every figure here
+comes from the model of the channel, not from a measured cable, and no compliance with a
+standard is claimed.
+
+## Channel model
+
+`channel/make_channel.py` writes `channel/channel.sp`, a subcircuit
+`channel ip in op on ref` where `ref` is the return. Both files are committed, and a test
+fails if the netlist differs from what the generator writes. A balanced differential
+drive needs no coupling between the sides, so each side is the odd-mode line alone,
+50 ohm to `ref`.
+
+Each side is a 12-section RLGC ladder followed by a lossless `T` line (rel=10). The ladder
+keeps only 48 ps of the line's delay and all of its loss. The T line carries the other
+9.752 ns. A ladder with so little inductance would stop looking like 50 ohm as soon as its
+series loss became comparable with its reactance, so we give every series arm a dual in
+the shunt arm. The series arm holds the DC resistance, the small inductance and six
+parallel R-L sections with corners from 50 MHz to 51 GHz, a factor 4 apart. The shunt arm
+holds the small capacitance and, for each R-L section, a series R-C section with
+R = Z0^2 N / R_i and C = L_i / (N Z0^2). With series and shunt in that ratio the ladder is
+a distortionless line, 50 ohm at every frequency, and its loss exponent is simply the
+series loss over Z0. The R-L sections are fitted by non-negative least squares to the
+sum of the skin loss (rising as the square root of frequency) and the dielectric loss
+(rising linearly), so the shunt R-C sections make G rise with frequency. The fit is within
+0.2 dB from 50 MHz to 30 GHz. The DC resistance stays in the series arm only, because a
+DC path to `ref` would pull current from the receiver's centre tap.
+
+The line is built from this segment table, and the skin and dielectric columns are then
+scaled by one factor (1.0565) so that the link with its pads has exactly 16.0 dB of loss at
+8 GHz.
+
+| Segment | Length | Delay | DC resistance a side | Skin loss at 8 GHz | Dielectric loss at 8 GHz |
+|---|---|---|---|---|---|
+| package traces, 2 x 15 mm | 30 mm | 6.5 ns/m | 30 ohm/m | 25 dB/m | 20 dB/m |
+| board traces, 2 x 75 mm | 150 mm | 6.7 ns/m | 12 ohm/m | 13 dB/m | 17 dB/m |
+| twinax, 26 AWG | 2 m | 4.3 ns/m | 0.14 ohm/m | 3.9 dB/m | 0.35 dB/m |
+
+That gives 9.80 ns of delay and 2.98 ohm a side at DC. Insertion loss is the differential
+S21 between 100 ohm ports, with the transmitter's 200 fF and the receiver's 150 fF pads
+(ideal capacitors a side) counted as part of the channel.
+
+| Frequency | With pads | Line alone |
+|---|---|---|
+| 1 GHz | 4.74 dB | 4.73 dB |
+| 4 GHz | 10.30 dB | 10.17 dB |
+| 8 GHz | 16.00 dB | 15.55 dB |
+| 16 GHz | 27.22 dB | 25.45 dB |
+
+![channel loss](plots/channel_loss.png)
+
+*Insertion loss of the model of the channel, with and without the pads, from
+`make budget CORNER=tt` (build/budget/channel_loss.png, copied by `make budget-plot`).
+The dot marks the 16 dB target at 8 GHz.*
+
+The `delay` parameter of the subcircuit holds the T line's share. A lane bench may set it
+shorter, for example `xch ... channel delay=0.5n`, because a pure delay changes nothing
+but the latency, and every nanosecond saved is 16 UI less to simulate.
+
+### Pulse check
+
+`make channel_check` (also run by the tests) drives one 62.5 ps bit from the bench
+transmitter through the channel into 150 fF and 50 ohm a side, once as an ngspice
+transient at 1 ps steps and once as an AC run of the same netlist from 30.5 MHz to
+150 GHz. The inverse FFT of the AC transfer, times the spectrum of the transmitter's EMF
+pulse, is compared with the transient. On build/budget/channel_check the pulse peaks at
+136.9 mV (9.984 ns after launch) in the transient and at 135.9 mV at the same time in the
+FFT, and the worst difference over the whole record is 0.76% of the peak against a 2%
+tolerance. Both ngspice runs together take about 6 CPU seconds.
+
+## Bench transmitter
+
+`bench/transmitter.py` gives the PRBS generators and writes the transmitter's ngspice
+lines.
+
+| Item | Value |
+|---|---|
+| PRBS7 | x^7 + x^6 + 1, bit(n) = bit(n-7) XOR bit(n-6), seed all ones, first bits 0000001000001100 |
+| PRBS31 | x^31 + x^28 + 1, bit(n) = bit(n-31) XOR bit(n-28), seed all ones, first 28 bits zero then 111 |
+| Swing | each side's EMF +-400 mV about `vct`, 800 mVppd into a matched 100 ohm load |
+| Source | 50 ohm a side (ideal resistor), 200 fF pad a side to `ref` |
+| Edges | linear ramps of 15 ps from 0 to 100% (12 ps from 10 to 90%), centred on the bit boundary |
+| Idle | zero difference from time zero to the start time, so the operating point sees no data |
+
+The EMF sources are referenced to the receiver's centre tap `vct`, so the transmitter is
+DC-coupled at the receiver's own common mode and draws no common-mode current. Bit k
+crosses 50% exactly at start + k x 62.5 ps.
+
+## Budget
+
+`make budget CORNER=c` runs `budget/budget.py` and writes `build/budget/codes_c.json`,
+`residual_c.csv`, `pulses_c.npz` and `channel_loss.png`. The channel's S21 comes from the
+same element values as channel.sp, turned into an S-matrix by scikit-rf. The CTLE is the
+transistor AC response `build/frontend/ctle_ac_c.npz` from the bases of CTLE1 to the
+summer input when that file is there. Without it the script uses a stand-in with one zero
+at 0.8 GHz and one at 3 GHz (boost 0 to 6 dB and 0 to 9 dB over the codes, poles at 18 and
+25 GHz) and says so in its output and in the JSON. A file that is there but garbled stops
+the script.
+
+The pulse is the response to one bit of the bench transmitter (EMF difference 800 mV for
+one UI), taken by inverse FFT at 1 ps over a 32.8 ns window. For each code pair the
+sampling instant is chosen within 16 ps of the pulse peak as the instant that leaves the
+widest eye behind an ideal three-tap DFE, h0 less the residual. The residual is the sum of
+the magnitudes of h-3 to h-1 and h4 to h96. The skin-effect tail is long, and about two
+thirds of the residual lies beyond h10.
+
+### Adaptation
+
+The taps and dLev come from a data-filtered sign-sign LMS run on a PRBS7 stream (seed all
+ones) through the pulse, with the summer feeding back its own decisions. A UI takes part
+only when its decision has the threshold's sign. It then gives sign(e) x d(k-i) for each
+tap and sign(e) for dLev, where e = summer output - dLev. After 16 such UIs each code
+moves one LSB towards the majority of its 16 products, and stays on a tie. Codes are the
+mean over the last quarter of the run, rounded.
+
+The CTLE pair is chosen by a background search. All 64 pairs adapt from zero for 24000
+UI, and the pair with the largest inner eye as a fraction of twice its adapted dLev wins.
+Using the fraction stops CTLE gain alone from winning. Pairs that still make errors, or
+whose dLev sits at full scale, rank below the rest. The trims are zero because the
+budget's lane has no mismatch.
+
+The chosen pair is then adapted for 40000 UI twice, once from taps and dLev at zero and
+once from every code at +63. From +63 the loop locks on wrong decisions (see
+doc/failures/budget-sslms-false-lock.md). The PRBS7 check on the decisions shows it, so
+training zeroes the taps, keeps dLev and adapts again, and both starts then end within
+2 LSB of each other.
+
+We don't have the DFE core's measured gain yet, so the LSBs at the summer input are derived
+from the dLev range (350 mV in 63 steps of 16 uA, 0.347 mV per uA). That gives 5.56 mV for
+h1 and dLev, 2.78 mV for h2 and 1.74 mV for h3.
+
+### Codes at typical
+
+From `make budget CORNER=tt` (build/budget/codes_tt.json), on the model of the channel
+with the transistor CTLE's AC response from build/frontend/ctle_ac_tt.npz as it stood at
+the run.
+
+| Figure | Value |
+|---|---|
+| Pulse at the receiver pads, peak and h0 | 136.9 mV, 135.0 mV |
+| CTLE1, CTLE2 codes | 5, 7 |
+| h0 at the summer input | 311.7 mV |
+| Sampling instant | 3 ps before the pulse peak, which lies 9846.8 ps after the centre of the sent bit |
+| Pulse cursors h-1, h1, h2, h3 | 5.7, -14.9, -27.2, -11.3 mV |
+| Tap codes h1, h2, h3 | -3, -9, -6 (-16.7, -25.0, -10.4 mV, or -0.054, -0.080, -0.033 of h0) |
+| dLev | code 56, 311.1 mV, 89% of full scale |
+| Residual beyond h3 plus pre-cursor | 51.1 mV, 16.4% of h0 (limit 20%) |
+| Eye about the slicer threshold after adaptation | 574 mV |
+| From full scale | the same codes (0 LSB apart), with no restart needed at this pair |
+
+This CTLE pair slightly over-equalises, so h1 to h3 are negative and the taps cancel them
+with negative codes. The search score is flat near its top (ten or so pairs within 3% of
+one another), so a small change in the CTLE's response can move the chosen pair by a code
+or two without changing the eye much.
+
+### Other corners
+
+The same run at the other corners, with the front end's AC files for those corners.
+
+| Corner | Codes | h0 | Taps | dLev | Residual | From full scale |
+|---|---|---|---|---|---|---|
+| slow | 4, 5 | 264.8 mV | 2, -6, -2 | 48 (76%) | 18.3% | locked falsely at 34, 62, 0, then within 2 LSB after the restart |
+| fast | 6, 4 | 315.3 mV | -3, -10, -6 | 56 (89%) | 16.0% | the same codes, no restart needed |
+
+The chosen dLev sits at 89% of full scale at typical and fast, just under the plan's 90%.
+At the highest codes the main cursor leaves the dLev range (354 mV at typical and 360 mV
+at fast for codes 7, 7), and the search then skips those pairs because their dLev can no
+longer measure the main cursor. The LSBs are still derived from the dLev range, so this
+margin needs a second look once the DFE core's gain is measured.
+
+### Not covered
+
+The noise, jitter and offset budget is not in the script yet.
