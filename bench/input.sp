@@ -14,10 +14,14 @@ vtn tn vct dc 0 ac -0.5
 rtp tp inp 50
 rtn tn inn 50
 
-* receiver front end, both stages at full boost
+* receiver front end, both stages at full boost through the level shifters, as in the lane
+vdd vdd 0 {vdd}
+xls0 vdd sw0 sw0b vdd vcc 0 lvl_shift
+xls1 vdd sw1 sw1b vdd vcc 0 lvl_shift
+xls2 vdd sw2 sw2b vdd vcc 0 lvl_shift
 xin inp inn vct vcc 0 rx_input
-x1 inp inn c1p c1n vcc vcc vcc vbn vbnh vcc 0 ctle1
-x2 c1p c1n c2p c2n vcc vcc vcc vbn vbnh vcc 0 ctle2
+x1 inp inn c1p c1n sw0 sw1 sw2 vbn vbnh vcc 0 ctle1
+x2 c1p c1n c2p c2n sw0 sw1 sw2 vbn vbnh vcc 0 ctle2
 
 * summer input estimate
 cl1 c2p 0 40f

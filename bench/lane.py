@@ -11,16 +11,19 @@ import os
 import pathlib
 import resource
 import sys
-import time as wallclock
 
 import numpy as np
 
-import budget
-import ctle_ac
-import kit
-import lanecheck as lc
-import rawfile
-import transmitter
+# the budget and the channel generator live beside the benches
+for _folder in ("bench", "budget", "channel"):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / _folder))
+
+import budget  # noqa: E402
+import ctle_ac  # noqa: E402
+import kit  # noqa: E402
+import lanecheck as lc  # noqa: E402
+import rawfile  # noqa: E402
+import transmitter  # noqa: E402
 
 ROOT = kit.ROOT
 UI = lc.UI

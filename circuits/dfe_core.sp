@@ -90,10 +90,10 @@ xql1f eh1 ck0n tl1 vss npn13G2 Nx=2  $ two stripes carry the whole tail current 
 xml1 tl1 vbn vss vss sg13_lv_nmos w=4u l=1u m=30  $ 3 mA
 
 * trim wires to the summer outputs
-xwtr0p tr0p s0p Rparasitic r=5  $ trim DAC wire; tr0p on the positive side, so a positive code moves s0 negative
-xwtr0n tr0n s0n Rparasitic r=5  $ trim DAC wire
-xwtr1p tr1p s1p Rparasitic r=5  $ trim DAC wire; tr1p on the positive side
-xwtr1n tr1n s1n Rparasitic r=5  $ trim DAC wire
+xwtr0p tr0p s0p vss rsil w=2u l=1u b=0  $ about 5 ohm of trim DAC wire; tr0p on the positive side, so a positive code moves s0 negative
+xwtr0n tr0n s0n vss rsil w=2u l=1u b=0  $ trim DAC wire
+xwtr1p tr1p s1p vss rsil w=2u l=1u b=0  $ trim DAC wire; tr1p on the positive side
+xwtr1n tr1n s1n vss rsil w=2u l=1u b=0  $ trim DAC wire
 
 * wire loads
 xcwi_p inp vss cparasitic c=12f  $ CTLE2 output wire across both summers

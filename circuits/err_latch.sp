@@ -13,10 +13,10 @@ xmpa epa vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA: linear past the full
 xmpb epb vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA
 
 * threshold and trim wires, both on the positive output
-xwthp thp pp Rparasitic r=5  $ dLev DAC wire; thp lowers pp, so a positive code raises the threshold
-xwthn thn pn Rparasitic r=5  $ dLev DAC wire
-xwtrp trp pp Rparasitic r=5  $ trim DAC wire; a positive code moves the decision as the summer trims do
-xwtrn trn pn Rparasitic r=5  $ trim DAC wire
+xwthp thp pp vss rsil w=2u l=1u b=0  $ dLev DAC wire; thp lowers pp, so a positive code raises the threshold
+xwthn thn pn vss rsil w=2u l=1u b=0  $ dLev DAC wire
+xwtrp trp pp vss rsil w=2u l=1u b=0  $ trim DAC wire; a positive code moves the decision as the summer trims do
+xwtrn trn pn vss rsil w=2u l=1u b=0  $ trim DAC wire
 
 * latch: loads
 xrlp vcc qp vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA

@@ -25,7 +25,7 @@ First review
        over-cancelling and leaving about half the trained eye.
      - high
      - The error latch reads the phase-0 summer output, beside L1 of phase 0.
-     - ``make dfe-r1``: the error decision moves with the h1 and dLev codes.
+     - ``make dfe-errlevel``: the error decision moves with the h1 and dLev codes.
        The model's convergence from zero and full-scale taps comes with the
        model (pending).
    * - R2
@@ -33,7 +33,7 @@ First review
        so h1 and h3 both acted on d(k-1) and h3 stayed uncancelled.
      - high
      - A third latch L3 on each phase; h3 comes from L3 of the other phase.
-     - ``make dfe-r2``: isolated-pulse transient of the DFE core with its
+     - ``make dfe-pulse``: isolated-pulse transient of the DFE core with its
        retimers; each tap pair switches 1, 2 and 3 UI after its bit. The lane's
        model agreement row comes with the model (pending).
    * - R3
@@ -51,16 +51,18 @@ First review
      - The lane runs the first half of its window at zero threshold and the
        second half at the trained dLev; all eight streams are reassembled in one
        documented order at one latency.
-     - Lane bench figures ``err_zero_threshold_mismatches`` and
-       ``err_threshold_mismatches``; the compare test with a planted slip between
-       the phases (``tests/test_lanecheck.py``).
+     - The compare test with a planted slip between the phases
+       (``tests/test_lanecheck.py``). The lane bench figures
+       ``err_zero_threshold_mismatches`` and ``err_threshold_mismatches`` are
+       written, but the lane does not run yet (pending).
    * - R5
      - An AC-coupled bench charges its coupling capacitors to the first bit at
        the operating point and shifts the pattern for microseconds.
      - high
      - The bench transmitter is DC-coupled at the termination centre tap and
        idles at zero difference through the operating point.
-     - Lane bench ``pad_mean_abs_mv`` (own row, under 5 mV) with zero bit errors.
+     - Lane bench ``pad_mean_abs_mv`` (own row, under 5 mV) with zero bit errors;
+       written, but the lane does not run yet (pending).
    * - R6
      - An emitter follower between linear stages puts about 1.9 V across the next
        pair at -40 C, and no load drop meets both the Vce limit and the tail
@@ -69,15 +71,17 @@ First review
      - CTLE1, CTLE2 and the summer couple collector to base.
      - ``make headroom``: the CTLE, summer and L1 chain at 2.375 V/-40 C,
        2.625 V/-40 C and 2.625 V/105 C with a run of 31 ones, recorded in
-       ``doc/headroom.md``.
+       ``doc/headroom.md``. It still fails at 2.375 V/-40 C, where the L1 tails
+       reach 0.289 V (listed).
    * - R7
      - A divider reset driven from a clk125 flop stops clk125 and hangs training.
      - high
      - The dividers free-run with no reset; the PRBS checker does not care where
        the word starts and the logic finds the error slot.
-     - The lane starts its dividers from the operating point; the slot check at
-       zero threshold. The model run with a random divider state comes with the
-       model (pending).
+     - The clock tree bench starts both dividers from power-up
+       (``make clocks-powerup``). The lane's seeded divider state and its slot
+       check at zero threshold are written but the lane does not run yet; the
+       model run with a random divider state comes with the model (pending).
    * - R8
      - HBT offset grows with absolute temperature while a flat trim does not, so
        an offset trimmed cold returns hot.
@@ -91,15 +95,16 @@ First review
      - high
      - A budget per bench; no planted fault re-runs a lane; the lane trains but
        does not run the ramp.
-     - CI logs the CPU time of every lane step. The whole run's time is in the
-       README.
+     - The lane bench prints the CPU time of every step. The first 3 ns of the
+       lane took about 80 CPU seconds a nanosecond, about five times the plan's
+       figure; the whole run's time will follow once the lane runs.
    * - R10
      - The h1 loop was budgeted at typical only; slow resistors alone use most
        of the margin.
      - medium
      - h1 loop budgeted at the slow corner on the extracted core, to 95%
        settling, with a duty-cycle limit.
-     - ``make dfe-r10`` at typical on the schematic. The slow, extracted bench
+     - ``make dfe-h1loop`` at typical on the schematic. The slow, extracted bench
        comes with the DFE core layout (pending).
    * - R11
      - On a skin-effect channel with one high-frequency CTLE zero, the ISI

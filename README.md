@@ -28,7 +28,18 @@ Every figure below is from the schematic (no layout exists yet) and names the ru
 that made it. The lane row comes from `bench/lane.py` under `signoff run`; block
 figures come from the block benches named.
 
-RESULTS_TABLE
+| Figure | Value | Source | Run |
+|---|---|---|---|
+| PRBS7 at 16 Gb/s on the transistor lane | not run yet: ngspice finds no operating point for the whole lane | | `make lane CORNER=tt` |
+| Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
+| Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
+| CTLE boost at 8 GHz over DC | 6.1 to 15.2 dB over the codes at tt | schematic | `make ctle-ac` |
+| Residual ISI beyond h3 at the chosen codes | 16.4% of the main cursor (plan: at most 20%) | model of the channel, transistor CTLE response | `make budget` |
+| Summer gain, h1 LSB at the summer output | 1.32, 2.71 mV at tt | schematic | `make dfe-gains` |
+| h1 loop at typical | 36.1 ps of 56.25 ps | schematic | `make dfe-h1loop` |
+| 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
+| Deserialiser | words recovered at tt and fast, fails at slow | schematic | `make cmos CORNER=...` |
+| Energy per bit | not measured yet (needs the lane) | | |
 
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.

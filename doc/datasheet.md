@@ -1,0 +1,81 @@
+# piatrack-rx datasheet
+
+A 16 Gb/s NRZ receiver slice in IHP SG13G2: pads and termination, two CTLE stages,
+a half-rate three-tap DFE with one error latch, 1:4 CML demultiplexers per phase,
+CML-to-CMOS converters and 1:8 CMOS deserialisers to 64 streams at 250 Mb/s.
+
+Every figure on this page is from the schematic (no block is drawn yet) and names
+the run that made it. A figure from the channel model or the budget says so.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vcc (HBT CML, hv switches) | 2.375 | 2.5 | 2.625 | V |
+| vdd (sg13_lv back end, DACs) | 1.14 | 1.2 | 1.26 | V |
+| Junction temperature | -40 | 25 | 105 | C |
+| Data rate | | 16 | | Gb/s |
+| Half-rate clocks ck0, ck90 | | 8 | | GHz |
+| Reference current `iref` | | 100 | | uA |
+
+## Input
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Differential return loss, worst to 8 GHz | 13.0 dB | 12.0 dB | 13.9 dB | `make input-rl CORNER=...` (`bench/input.sp`) |
+| Pad and ESD capacitance a side | 150 fF | | | `circuits/rx_input.sp` (100 fF metal stated, diodes about 48 fF) |
+| Centre tap `vct` | 2.13 V (6/7 vcc) | | | `doc/frontend.md` |
+
+## Channel (model)
+
+The channel is the project's own model of 2 m of 100 ohm twinax with package and
+board traces (`channel/make_channel.py`). Its loss, pads included, is 4.74 dB at
+1 GHz, 10.30 dB at 4 GHz, 16.00 dB at 8 GHz and 27.22 dB at 16 GHz (`make budget`).
+Its ngspice pulse response agrees with the inverse FFT of its S21 within 0.76% of
+the peak (`make channel_check`).
+
+![Channel loss](plots/channel_loss.png)
+
+## Equaliser
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| CTLE boost at 8 GHz over DC, over the 64 code pairs | 6.1 to 15.2 dB | 6.2 to 14.1 dB | 5.9 to 15.9 dB | `make ctle-ac CORNER=...` |
+| CTLE cascade DC gain | -2.3 dB | -2.4 dB | -2.2 dB | same |
+| Summer gain | 1.32 | 1.22 | 1.43 | `make dfe-gains CORNER=...` |
+| h1, h2, h3 LSB at the summer output | 2.71, 1.35, 0.85 mV | 2.90, 1.45, 0.91 mV | 2.51, 1.26, 0.79 mV | same |
+| dLev LSB at the summer input | 7.39 mV | 8.97 mV | 6.02 mV | same |
+| L1 trim LSB at the summer input | 1.02 mV | 1.18 mV | 0.87 mV | same |
+| cml_latch clock-to-Q at 8 GHz | 7.45 ps | | | `make dfe-latch` |
+| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance) | 36.1 ps of 56.25 ps | | | `make dfe-h1loop` (aperture and duty taken from the plan, not measured) |
+
+At typical the budget on the channel model with the transistor CTLE's AC response
+picks CTLE codes 5 and 7. The main cursor at the summer input is then 311.7 mV and
+the residual beyond h3, pre-cursor included, is 16.4% of it against 20%
+(`make budget`).
+
+## Clocks and back end
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| I clock buffer duty cycle | 49.65% | 49.69% | 49.59% | `make clocks-tree CORNER=...` |
+| I clock buffer 20-80% edge | 9.9 ps | 12.3 ps | 7.8 ps | same |
+| 1:4 tree, PRBS7 of each phase recovered | yes | yes | yes | same |
+| 2 GHz CMOS clock duty cycle (45 to 55%) | 46.7% | 57.2% | 42.4% | `make cmos CORNER=...` |
+| Deserialiser words recovered | yes | no | yes | same |
+| clk250 falling edge to q0..q7 | 322 to 323 ps | | 227 to 228 ps | same |
+
+## Bias and DACs
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| h1 DAC full scale | 982 uA | 958 uA | 994 uA | `make dac` |
+| Worst DNL, INL (h1) | 0.016, 0.25 LSB | 0.014, 0.20 LSB | 0.033, 0.40 LSB | same |
+| Trim reference (PTAT) | 31.8 uA | 36.6 uA | 27.5 uA | same |
+| Trim reference slope, -40 to 105 C at tt | 3357 ppm/K | | | same |
+
+## Not measured yet
+
+The whole lane at any corner, the energy per bit, the eye at the summer output,
+the offset after trim and the model's figures are not measured yet. The reasons
+stand in `signoff/pending`.
