@@ -43,9 +43,6 @@ PIPELINE_MARGIN = 7.0e-9
 SETTLE_AFTER_SWITCH = 2.0e-9
 DECISION_MARGIN_V = 0.010
 
-# supply ramp at power-up
-RAMP = 100e-12
-
 # the lossless line carries only latency, so the lane runs it short
 CHANNEL_DELAY = 1.0e-9
 
@@ -159,10 +156,8 @@ DAC_REFERENCES = {"xdac_t1_0": "ir_t1_0", "xdac_t1_1": "ir_t1_1", "xdac_t2_0": "
 def bias_point(ctx):
     """Operating point of the bias block, its ten DACs and the termination, solved alone.
 
-    The whole lane's operating point does not converge in ngspice from a cold first
-    guess, so the lane powers up by a supply ramp instead. These slow nodes (the bias
-    filters, the DAC reference caps and the centre-tap bypass) start charged to this
-    solution, and everything else settles within the ramp.
+    The lane's operating point diverges from an all-zero first guess on the bias nets,
+    so the larger decks take this solution as their .nodeset.
     """
     loads = "\n".join(f"{name} 0 0 0 0 0 0 0 dacout dacout {net} vdd vcc 0 idac"
                        for name, net in DAC_REFERENCES.items())
@@ -207,29 +202,39 @@ def nodesets(values, prefix=""):
     return ".nodeset " + " ".join(f"v({names[net]})={volts:.4f}" for net, volts in nets.items())
 
 
-def initial_conditions(values, prefix="xlane."):
-    """.ic lines for the lane's slow nodes; ports of the lane top keep their names."""
-    lines = []
-    for net, volts in values.items():
-        name = net if net in ("iref", "vct") else prefix + net
-        lines.append(f".ic v({name})={volts:.5f}")
-    return "\n".join(lines)
-
-
 def power_up_state(ctx):
     """First guess for the two free-running dividers, drawn from the run's seed.
 
-    The dividers have no reset; their state at power-up is arbitrary. A 20 mV tilt at
-    the start of the supply ramp picks one of the four, so that the run does not rest
-    on the symmetric metastable point.
+    The dividers have no reset; their state at power-up is arbitrary. A first guess
+    with one side high picks one of the four, so that the run does not rest on the
+    symmetric metastable point.
     """
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     rng = np.random.default_rng(seed)
     lines = []
     for divider in ("k4d", "k2d"):
         high, low = ("p", "n") if rng.integers(2) else ("n", "p")
-        lines.append(f"v(xlane.{divider}{high})=0.02 v(xlane.{divider}{low})=0")
-    return ".ic " + " ".join(lines)
+        lines.append(f"v(xlane.{divider}{high})={ctx.vcc:.3f} v(xlane.{divider}{low})={ctx.vcc - 0.3:.3f}")
+    return ".nodeset " + " ".join(lines)
+
+
+def shifter_nodesets(ctx, codes):
+    """First guess for every level shifter, from the code at its input.
+
+    The cross-coupled shifters are what stops the lane's operating point from
+    converging from a cold guess; with their state given, it converges.
+    """
+    shifters = [(f"xls_c{stage}_{bit}", f"c{stage}s{bit}", (codes[f"ctle{stage}"] >> bit) & 1)
+                for stage in (1, 2) for bit in range(3)]
+    shifters.append(("xls_mute", "mute_h", 0))
+    parts = []
+    for instance, out, level in shifters:
+        name = f"xlane.{instance}"
+        high, low = (ctx.vcc, 0.0) if level else (0.0, ctx.vcc)
+        inner_high, inner_low = (ctx.vdd, 0.0) if level else (0.0, ctx.vdd)
+        parts.append(f"v({name}.xa)={low:.3f} v({name}.xb)={high:.3f} v({name}.inb)={inner_low:.3f} "
+                     f"v({name}.inbuf)={inner_high:.3f} v(xlane.{out})={high:.3f} v(xlane.{out}b)={low:.3f}")
+    return ".nodeset " + " ".join(parts)
 
 
 # block figures that the lane needs
@@ -487,12 +492,11 @@ def lane_deck(ctx, codes, plan, guide):
 .include {ROOT / 'channel' / 'channel.sp'}
 {guide}
 
-* supplies, ramped at power-up; the two full deserialisers and the six input-stage
-* copies have their own
-vvcc vcc 0 pwl(0 0 {RAMP:.3e} {{vcc}})
-vvdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
-vvddd vddd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
-vvddc vddc 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+* supplies; the two full deserialisers and the six input-stage copies have their own
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vvddd vddd 0 {{vdd}}
+vvddc vddc 0 {{vdd}}
 iiref vcc iref {IREF}
 
 * transmitter and channel
@@ -514,9 +518,11 @@ xlane {' '.join(ports)} rx_lane
 {chr(10).join(deser)}
 
 .control
+* bounded transient operating point after gmin and source stepping: 10 ps steps for 1 ns
+optran 1 1 1 10p 1n 0
 set filetype=binary
 save {save}
-tran 0.5p {plan['stop']:.4e} 0 2p uic
+tran 0.5p {plan['stop']:.4e} 0 2p
 write lane.raw {save}
 .endc
 .end
@@ -675,7 +681,8 @@ def main(argv=None):
         print(f"code_{key} = {value}")
     print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
 
-    guide = initial_conditions(bias) + "\n" + power_up_state(ctx)
+    guide = "\n".join([nodesets(bias, prefix="xlane."), shifter_nodesets(ctx, codes),
+                       power_up_state(ctx)])
     folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, guide))
     data = rawfile.read(folder / "lane.raw")
     results = measure(ctx, plan, codes, figures, data)

@@ -15,7 +15,19 @@ clocks held at their common mode for the operating point; `gmin`, `rshunt`,
 `itl1`, `gminsteps`, `srcsteps` and `noopiter` options; the transient operating
 point with 1 ps and 5 ps steps; KLU. A power-up ramp from `uic` with the slow
 nodes charged fails at its first time point, in the bias block's PTAT core,
-because the HBTs' internal nodes start at zero.
+because the HBTs' internal nodes start at zero. The lane bench bounds the
+transient operating point to 1 ns of 10 ps steps, so that a failing run ends in
+minutes.
+
+Bisecting with a reduced deck (DFE core, retimers, error latch, clock buffer,
+bias and DACs, front end and channel) found one trigger: the static level
+shifters. The reduced deck converges in about 6 s with its CTLE gates and mute
+from ideal sources, and fails once all seven come from `lvl_shift`. With a
+`.nodeset` on each shifter's inner nodes and outputs, taken from its input code,
+the reduced deck converges again in 5 s, so the lane bench now gives the same
+first guess. The whole lane still does not converge with it, so a second trigger
+remains in the blocks that the reduced deck leaves out (dividers, demultiplexers,
+converters and the CMOS back end).
 
 One earlier run of the same lane (before the clock buffer, divider, CMOS back-end
 and DAC keep-alive changes of the same day) did converge, by dynamic gmin
