@@ -239,6 +239,10 @@ def shifter_nodesets(ctx, codes):
 
 # block figures that the lane needs
 
+# dLev code for the threshold slope: mid-range, so that the threshold stays inside the
+# sweep at the corner with the largest LSB
+THRESHOLD_CODE = 16
+
 BIAS_AND_DACS = """
 iiref vcc iref {iref}
 xbias iref vbn vbnh ir_t1_0 ir_t1_1 ir_t2_0 ir_t2_1 ir_t3_0 ir_t3_1 ir_dlev ir_tr0 ir_tr1 ir_tre vcc vdd 0 bias
@@ -335,7 +339,7 @@ def summer_figures(ctx, guide):
         figures[f"{tap}_lsb_mv"] = (base_at - shifted) / code * 1e3
     # threshold: the error latch's preamplifier output crosses zero at the threshold
     span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, guide, span=0.3, points=121)
-    for code in (0, 32):
+    for code in (0, THRESHOLD_CODE):
         vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code},
                                "v(xerr.pp)-v(xerr.pn)", guide, span=0.3, points=121)
         s0 = np.interp(vin, span_in, span_out)
@@ -343,7 +347,7 @@ def summer_figures(ctx, guide):
         if crossing.size != 1:
             raise LaneError(f"error latch threshold at code {code}: {crossing.size} crossings")
         figures[f"threshold_{code}_mv"] = float(crossing[0]) * 1e3
-    figures["dlev_lsb_mv"] = (figures["threshold_32_mv"] - figures["threshold_0_mv"]) / 32
+    figures["dlev_lsb_mv"] = (figures[f"threshold_{THRESHOLD_CODE}_mv"] - figures["threshold_0_mv"]) / THRESHOLD_CODE
     for key in ("tap1_lsb_mv", "tap2_lsb_mv", "tap3_lsb_mv", "dlev_lsb_mv"):
         if not figures[key] > 0:
             raise LaneError(f"{key} = {figures[key]:.3f}: a positive code must cancel a positive cursor")

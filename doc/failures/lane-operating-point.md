@@ -29,6 +29,10 @@ first guess. The whole lane still does not converge with it, so a second trigger
 remains in the blocks that the reduced deck leaves out (dividers, demultiplexers,
 converters and the CMOS back end).
 
+At the slow corner even the lane bench's clock-delay deck (clock buffer, DFE core,
+retimers, error latch, subsampler, bias and DACs) fails its operating point with
+the bias first guess, so the slow lane stops before its transistor deck.
+
 One earlier run of the same lane (before the clock buffer, divider, CMOS back-end
 and DAC keep-alive changes of the same day) did converge, by dynamic gmin
 stepping, and ran 3 ns at about 80 CPU seconds a nanosecond. The cause is still
