@@ -25,9 +25,9 @@ shifters. The reduced deck converges in about 6 s with its CTLE gates and mute
 from ideal sources, and fails once all seven come from `lvl_shift`. With a
 `.nodeset` on each shifter's inner nodes and outputs, taken from its input code,
 the reduced deck converges again in 5 s, so the lane bench now gives the same
-first guess. The whole lane still does not converge with it, so a second trigger
-remains in the blocks that the reduced deck leaves out (dividers, demultiplexers,
-converters and the CMOS back end).
+first guess. The whole lane still does not converge with it, nor with every shifter replaced
+by a fixed gate level, so a second trigger remains in the blocks that the reduced
+deck leaves out (dividers, demultiplexers, converters and the CMOS back end).
 
 At the slow corner even the lane bench's clock-delay deck (clock buffer, DFE core,
 retimers, error latch, subsampler, bias and DACs) fails its operating point with
