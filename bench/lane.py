@@ -221,8 +221,9 @@ def power_up_state(ctx):
 def shifter_nodesets(ctx, codes):
     """First guess for every level shifter, from the code at its input.
 
-    The cross-coupled shifters are what stops the lane's operating point from
-    converging from a cold guess; with their state given, it converges.
+    In a reduced deck (DFE core, retimers, clock buffer, front end, bias and DACs) the
+    cross-coupled shifters stopped the operating point from converging, and their
+    state as a first guess fixed it. The whole lane needs more than this yet.
     """
     shifters = [(f"xls_c{stage}_{bit}", f"c{stage}s{bit}", (codes[f"ctle{stage}"] >> bit) & 1)
                 for stage in (1, 2) for bit in range(3)]
