@@ -154,9 +154,9 @@ DAC_REFERENCES = {"xdac_t1_0": "ir_t1_0", "xdac_t1_1": "ir_t1_1", "xdac_t2_0": "
 
 
 def bias_point(ctx):
-    """Operating point of the bias block, its ten DACs and the termination, solved alone.
+    """Bias nets of the bias block with its ten DAC loads, solved alone.
 
-    The lane's operating point diverges from an all-zero first guess on the bias nets,
+    The lane's operating point diverges from an all-zero first guess on these nets,
     so the larger decks take this solution as their .nodeset.
     """
     loads = "\n".join(f"{name} 0 0 0 0 0 0 0 dacout dacout {net} vdd vcc 0 idac"
@@ -169,27 +169,19 @@ iiref vcc iref {IREF}
 xbias {' '.join(BIAS_NETS)} vcc vdd 0 bias
 vdacout dacout 0 {{vcc-0.5}}
 {loads}
-xinput inp inn vct vcc 0 rx_input
 .control
 op
-set width=240
-print all > bias_point.txt
+print {' '.join(f'v({net})' for net in BIAS_NETS)}
 .endc
 .end
 """
-    folder, _ = ctx.run("bias_point", text)
+    _, log = ctx.run("bias_point", text)
     values = {}
-    for line in (folder / "bias_point.txt").read_text().splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        name, value = parts[0].strip(), parts[1].strip()
-        if "#" in name or name in ("vcc", "vdd", "dacout", "inp", "inn"):
-            continue
-        if name.count(".") > 1 or (name.count(".") == 1 and not name.startswith(("xbias.", "xdac_", "xinput."))):
-            continue
-        values[name] = float(value)
-    missing = [net for net in BIAS_NETS + ["vct"] if net not in values]
+    for line in log.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0].startswith("v(") and parts[0][2:-1] in BIAS_NETS:
+            values[parts[0][2:-1]] = float(parts[1])
+    missing = [net for net in BIAS_NETS if net not in values]
     if missing:
         raise LaneError(f"bias point lacks {missing}")
     return values
@@ -197,9 +189,8 @@ print all > bias_point.txt
 
 def nodesets(values, prefix=""):
     """.nodeset of the bias nets; iref is a port of the lane top, so it keeps its name."""
-    nets = {net: volts for net, volts in values.items() if net in BIAS_NETS}
-    names = {net: net if net == "iref" else prefix + net for net in nets}
-    return ".nodeset " + " ".join(f"v({names[net]})={volts:.4f}" for net, volts in nets.items())
+    names = {net: net if net == "iref" else prefix + net for net in values}
+    return ".nodeset " + " ".join(f"v({names[net]})={volts:.4f}" for net, volts in values.items())
 
 
 def power_up_state(ctx):
