@@ -1,0 +1,8 @@
+# DFE core and error latch: trim and threshold wires
+
+The trim and dLev ports of `dfe_core` and `err_latch` reached the summer and
+preamplifier outputs through the kit's `Rparasitic` at 5 ohm, because a subcircuit
+cannot short two of its own ports. The sign-off netlist check refused the cells,
+since it finds no `.subckt Rparasitic` among the cells it is given, so no lane bench
+ran at all. The wires are now short `rsil` resistors (w=2u, l=1u, about 5 ohm),
+which the check accepts and which behave the same at DC and at 8 GHz.
