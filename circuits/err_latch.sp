@@ -12,11 +12,21 @@ xrdeg epa epb vss rppd w=1u l=3.96u b=0  $ 1.1 kohm: 1.01 mA of threshold balanc
 xmpa epa vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA: linear past the full threshold of 0.5 mA through the degeneration
 xmpb epb vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA
 
-* threshold and trim wires, both on the positive output
-xwthp thp pp vss rsil w=2u l=1u b=0  $ dLev DAC wire; thp lowers pp, so a positive code raises the threshold
-xwthn thn pn vss rsil w=2u l=1u b=0  $ dLev DAC wire
-xwtrp trp pp vss rsil w=2u l=1u b=0  $ trim DAC wire; a positive code moves the decision as the summer trims do
-xwtrn trn pn vss rsil w=2u l=1u b=0  $ trim DAC wire
+* threshold and trim cascodes
+* the DAC outputs carry about 100 fF each; straight on pp and pn they made the preamplifier
+* cross 29 ps after s0, so the DACs sink through common-base devices instead
+xqcthp pp cb cthp vss npn13G2 Nx=1  $ up to 1.01 mA, Vce about 1 V
+xqcthn pn cb cthn vss npn13G2 Nx=1  $ up to 1.01 mA
+xqctrp pp cb ctrp vss npn13G2 Nx=1  $ error trim
+xqctrn pn cb ctrn vss npn13G2 Nx=1  $ error trim
+xrcb vcc cb vss rppd w=1u l=11u b=0  $ 2.9 kohm at 100 uA: bases 0.3 V below vcc, out of saturation at full threshold
+xmcb cb vbnh vss vss sg13_hv_nmos w=8u l=1u  $ one hv tail unit, 100 uA
+
+* threshold and trim wires
+xwthp thp cthp vss rsil w=2u l=1u b=0  $ dLev DAC wire; thp lowers pp, so a positive code raises the threshold
+xwthn thn cthn vss rsil w=2u l=1u b=0  $ dLev DAC wire
+xwtrp trp ctrp vss rsil w=2u l=1u b=0  $ trim DAC wire; a positive code moves the decision as the summer trims do
+xwtrn trn ctrn vss rsil w=2u l=1u b=0  $ trim DAC wire
 
 * latch: loads
 xrlp vcc qp vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA

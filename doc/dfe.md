@@ -61,7 +61,16 @@ threshold and the latch decides the sign of (s0 - dLev). The degeneration sets
 the threshold range, and it keeps the load on `s0` to one base per side behind
 a large emitter resistance, lighter than the L1 0 track pair.
 
-Current of L2, L3 and the error latch: 4 x 2 mA + 1.4 mA + 2 mA = 11.4 mA.
+The DACs reach the preamplifier outputs through common-base npn13G2 devices,
+whose bases sit 0.3 V below vcc (a 2.9 kohm rppd from vcc into one 100 uA
+sg13_hv tail unit). The DAC output devices carry about 100 fF each, and on the
+200 ohm outputs directly they delayed the preamplifier by 29 ps, so that the
+error latch decided on the previous bit in a fifth of the lane's samples
+(`doc/failures/err_latch-slow-preamplifier.md`). Behind the cascodes the
+preamplifier output crosses zero 9.5 ps ahead of `s0` in a step test at tt.
+
+Current of L2, L3 and the error latch: 4 x 2 mA + 1.4 mA + 0.1 mA + 2 mA =
+11.5 mA.
 
 ## Gains for the lane
 
