@@ -35,13 +35,17 @@ CLOCK_CM_DROP = 0.3
 CLOCK_EDGE = 15e-12
 IREF = 100e-6
 
-# run plan, in UI: idle, preamble, compared window
+# run plan: idle, preamble at the summer, then 65 cycles of 2 GHz on the streams
 TX_START = 200e-12
-PREAMBLE_BITS = 96
-COMPARE_BITS = 576
-PIPELINE_MARGIN = 7.0e-9
+PREAMBLE_BITS = 40
+STREAM_CYCLES = 65
+CYCLE = 8 * UI
+STREAM_DELAY = 2.0e-9
+END_MARGIN = 0.3e-9
 SETTLE_AFTER_SWITCH = 2.0e-9
 DECISION_MARGIN_V = 0.010
+MIN_WORDS = 4
+PAD_PERIODS = 4
 
 # the lossless line carries only latency, so the lane runs it short
 CHANNEL_DELAY = 1.0e-9
@@ -141,94 +145,6 @@ def equaliser_codes(ctx, ctle_file):
     return codes
 
 
-# operating-point guide
-
-BIAS_NETS = ["iref", "vbn", "vbnh", "ir_t1_0", "ir_t1_1", "ir_t2_0", "ir_t2_1", "ir_t3_0",
-             "ir_t3_1", "ir_dlev", "ir_tr0", "ir_tr1", "ir_tre"]
-
-
-DAC_REFERENCES = {"xdac_t1_0": "ir_t1_0", "xdac_t1_1": "ir_t1_1", "xdac_t2_0": "ir_t2_0",
-                  "xdac_t2_1": "ir_t2_1", "xdac_t3_0": "ir_t3_0", "xdac_t3_1": "ir_t3_1",
-                  "xdac_dlev": "ir_dlev", "xdac_tr0": "ir_tr0", "xdac_tr1": "ir_tr1",
-                  "xdac_tre": "ir_tre"}
-
-
-def bias_point(ctx):
-    """Bias nets of the bias block with its ten DAC loads, solved alone.
-
-    The lane's operating point diverges from an all-zero first guess on these nets,
-    so the larger decks take this solution as their .nodeset.
-    """
-    loads = "\n".join(f"{name} 0 0 0 0 0 0 0 dacout dacout {net} vdd vcc 0 idac"
-                       for name, net in DAC_REFERENCES.items())
-    text = f"""* bias point
-{ctx.includes()}
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-iiref vcc iref {IREF}
-xbias {' '.join(BIAS_NETS)} vcc vdd 0 bias
-vdacout dacout 0 {{vcc-0.5}}
-{loads}
-.control
-op
-print {' '.join(f'v({net})' for net in BIAS_NETS)}
-.endc
-.end
-"""
-    _, log = ctx.run("bias_point", text)
-    values = {}
-    for line in log.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0].startswith("v(") and parts[0][2:-1] in BIAS_NETS:
-            values[parts[0][2:-1]] = float(parts[1])
-    missing = [net for net in BIAS_NETS if net not in values]
-    if missing:
-        raise LaneError(f"bias point lacks {missing}")
-    return values
-
-
-def nodesets(values, prefix=""):
-    """.nodeset of the bias nets; iref is a port of the lane top, so it keeps its name."""
-    names = {net: net if net == "iref" else prefix + net for net in values}
-    return ".nodeset " + " ".join(f"v({names[net]})={volts:.4f}" for net, volts in values.items())
-
-
-def power_up_state(ctx):
-    """First guess for the two free-running dividers, drawn from the run's seed.
-
-    The dividers have no reset; their state at power-up is arbitrary. A first guess
-    with one side high picks one of the four, so that the run does not rest on the
-    symmetric metastable point.
-    """
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    rng = np.random.default_rng(seed)
-    lines = []
-    for divider in ("k4d", "k2d"):
-        high, low = ("p", "n") if rng.integers(2) else ("n", "p")
-        lines.append(f"v(xlane.{divider}{high})={ctx.vcc:.3f} v(xlane.{divider}{low})={ctx.vcc - 0.3:.3f}")
-    return ".nodeset " + " ".join(lines)
-
-
-def shifter_nodesets(ctx, codes):
-    """First guess for every level shifter, from the code at its input.
-
-    In a reduced deck (DFE core, retimers, clock buffer, front end, bias and DACs) the
-    cross-coupled shifters stopped the operating point from converging, and their
-    state as a first guess fixed it. The whole lane needs more than this yet.
-    """
-    shifters = [(f"xls_c{stage}_{bit}", f"c{stage}s{bit}", (codes[f"ctle{stage}"] >> bit) & 1)
-                for stage in (1, 2) for bit in range(3)]
-    shifters.append(("xls_mute", "mute_h", 0))
-    parts = []
-    for instance, out, level in shifters:
-        name = f"xlane.{instance}"
-        high, low = (ctx.vcc, 0.0) if level else (0.0, ctx.vcc)
-        inner_high, inner_low = (ctx.vdd, 0.0) if level else (0.0, ctx.vdd)
-        parts.append(f"v({name}.xa)={low:.3f} v({name}.xb)={high:.3f} v({name}.inb)={inner_low:.3f} "
-                     f"v({name}.inbuf)={inner_high:.3f} v(xlane.{out})={high:.3f} v(xlane.{out}b)={low:.3f}")
-    return ".nodeset " + " ".join(parts)
-
-
 # block figures that the lane needs
 
 # dLev code for the threshold slope: mid-range, so that the threshold stays inside the
@@ -236,7 +152,6 @@ def shifter_nodesets(ctx, codes):
 THRESHOLD_CODE = 16
 
 BIAS_AND_DACS = """
-iiref vcc iref {iref}
 xbias iref vbn vbnh ir_t1_0 ir_t1_1 ir_t2_0 ir_t2_1 ir_t3_0 ir_t3_1 ir_dlev ir_tr0 ir_tr1 ir_tre vcc vdd 0 bias
 xdac_t1_0 t1b0 t1b1 t1b2 t1b3 t1b4 t1b5 t1b6 t1_0p t1_0n ir_t1_0 vdd vcc 0 idac
 xdac_t2_0 t2b0 t2b1 t2b2 t2b3 t2b4 t2b5 t2b6 t2_0p t2_0n ir_t2_0 vdd vcc 0 idac
@@ -266,52 +181,65 @@ def encode(code):
     return bits + [1 if code < 0 else 0]
 
 
-def static_dfe_deck(ctx, codes, clock_high, guide):
-    """DFE core, error latch, retimers, bias and DACs with a static clock.
+def static_dfe_deck(ctx, codes, clock_high, vin):
+    """DFE core, error latch, bias and DACs with a static clock, powered up from zero.
 
     With ck0 high, L1 of phase 1 is transparent, so the h1 pair of phase 0 follows the
     sign of the input; L2 and L3 outputs are driven as static ones from the bench.
+    Every bench level is referred to vcc, so that it follows the power-up ramp.
     """
-    clock = (ctx.vcc - 0.15 - 0.9 + 0.15, ctx.vcc - 0.15 - 0.9 - 0.15)
-    high, low = clock if clock_high else clock[::-1]
+    high, low = (-0.9, -1.2) if clock_high else (-1.2, -0.9)
     nodes = lambda stem: [f"{stem}{index}" for index in range(7)]
     return f"""* static DFE figures
 {ctx.includes()}
-{guide}
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-{BIAS_AND_DACS.format(iref=IREF)}
+{supplies(True, BLOCK_SUPPLIES)}
+{BIAS_AND_DACS}
 {code_sources('t1', nodes('t1b'), codes.get('tap1', 0))}
 {code_sources('t2', nodes('t2b'), codes.get('tap2', 0))}
 {code_sources('t3', nodes('t3b'), codes.get('tap3', 0))}
 {code_sources('dl', nodes('dlb'), codes.get('dlev', 0))}
-vin inp inn dc 0
-vcm inn 0 {{vcc-0.25}}
-vckp ck0p 0 {high}
-vckn ck0n 0 {low}
-vl2p l2p 0 {{vcc}}
-vl2n l2n 0 {{vcc-0.3}}
+vin inp inn {vin}
+vcm inn vcc -0.25
+vckp ck0p vcc {high}
+vckn ck0n vcc {low}
+vl2p l2p vcc 0
+vl2n l2n vcc -0.3
 xdfe inp inn 0 ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2p l2n l2p l2n l2p l2n l2p l2n
 + t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
 + tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
 xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
-"""
-
-
-def dc_transfer(ctx, name, codes, probe, guide, clock_high=True, span=0.1, points=41):
-    """Sweep the differential summer input and return (vin, probe) pairs."""
-    text = static_dfe_deck(ctx, codes, clock_high, guide) + f"""
 .control
-set filetype=binary
-dc vin {-span} {span} {2 * span / (points - 1)}
-let probe = {probe}
-write {name}.raw v(inp) v(inn) probe
+{{control}}
 .endc
 .end
 """
-    folder, _ = ctx.run(name, text)
-    data = rawfile.read(folder / f"{name}.raw")
-    return data["v(inp)"] - data["v(inn)"], data["probe"]
+
+
+# quasi-static sweeps: one input level every 2 ns after the power-up, read at its end
+SWEEP_STEP = 2e-9
+SWEEP_EDGE = 0.2e-9
+
+
+def dc_transfer(ctx, name, codes, probe, clock_high=True, span=0.1, points=41):
+    """Sweep the differential summer input and return (vin, probe) pairs.
+
+    The sweep is a slow staircase in the power-up transient, not a DC analysis: Newton
+    from a guess failed on these decks at the slow corner, and the power-up needs none.
+    """
+    levels = np.linspace(-span, span, points)
+    starts = SETTLE_TIME + SWEEP_STEP * np.arange(points)
+    corners = [(0.0, levels[0])]
+    for start, before, level in zip(starts[1:], levels[:-1], levels[1:]):
+        corners += [(start, before), (start + SWEEP_EDGE, level)]
+    wave = "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in corners) + ")"
+    at = starts + SWEEP_STEP
+    data = run_from_power_up(ctx, name, static_dfe_deck(ctx, codes, clock_high, wave),
+                             stop=at[-1], vectors="v(inp) v(inn) probe",
+                             before_write=f"let probe = {probe}")
+    vin = np.interp(at, data["time"], data["v(inp)"] - data["v(inn)"])
+    if np.max(np.abs(vin - levels)) > 1e-6:
+        raise LaneError(f"{name}: the sweep source was not read at its levels")
+    return vin, np.interp(at, data["time"], data["probe"])
 
 
 def slope_and_value(vin, out, at=0.05):
@@ -319,21 +247,21 @@ def slope_and_value(vin, out, at=0.05):
     return gain, float(np.interp(at, vin, out))
 
 
-def summer_figures(ctx, guide):
+def summer_figures(ctx):
     """Summer gain, tap and threshold LSBs at the summer output, at this corner."""
     probe = "v(s0p)-v(s0n)"
-    vin, base = dc_transfer(ctx, "summer_base", {}, probe, guide)
+    vin, base = dc_transfer(ctx, "summer_base", {}, probe)
     gain, base_at = slope_and_value(vin, base)
     figures = {"summer_gain": gain}
     for tap, code in (("tap1", 32), ("tap2", 32), ("tap3", 32)):
-        vin, out = dc_transfer(ctx, f"summer_{tap}", {tap: code}, probe, guide)
+        vin, out = dc_transfer(ctx, f"summer_{tap}", {tap: code}, probe)
         shifted = float(np.interp(0.05, vin, out))
         figures[f"{tap}_lsb_mv"] = (base_at - shifted) / code * 1e3
     # threshold: the error latch's preamplifier output crosses zero at the threshold
-    span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, guide, span=0.3, points=121)
+    span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, span=0.3, points=121)
     for code in (0, THRESHOLD_CODE):
         vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code},
-                               "v(xerr.pp)-v(xerr.pn)", guide, span=0.3, points=121)
+                               "v(xerr.pp)-v(xerr.pn)", span=0.3, points=121)
         s0 = np.interp(vin, span_in, span_out)
         crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
         if crossing.size != 1:
@@ -346,27 +274,25 @@ def summer_figures(ctx, guide):
     return figures
 
 
-def clock_figures(ctx, guide):
-    """Delay of the I clock buffer under the lane's clock load, and of the summer."""
-    cm = ctx.vcc - CLOCK_CM_DROP
-    period = 2 * UI
-    text = f"""* clock buffer and summer delays
+def clock_deck(ctx):
+    """Clock buffer, DFE core, retimers, error latch and subsampler with the lane's loads.
+
+    The deck powers up with static sources; the clock starts 100 ps after the power-up
+    and the summer step 400 ps after it.
+    """
+    return f"""* clock buffer and summer delays
 {ctx.includes()}
-{guide}
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-{BIAS_AND_DACS.format(iref=IREF)}
+{supplies(True, BLOCK_SUPPLIES)}
+{BIAS_AND_DACS}
 {code_sources('t1', [f't1b{i}' for i in range(7)], 0)}
 {code_sources('t2', [f't2b{i}' for i in range(7)], 0)}
 {code_sources('t3', [f't3b{i}' for i in range(7)], 0)}
 {code_sources('dl', [f'dlb{i}' for i in range(7)], 0)}
-vckp ckps 0 pulse({cm - CLOCK_SWING} {cm + CLOCK_SWING} 100p {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {period})
-vckn ckns 0 pulse({cm + CLOCK_SWING} {cm - CLOCK_SWING} 100p {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {period})
-rckp ckps ck0p 50
-rckn ckns ck0n 50
+{clock_source('ck0p', 'ck0p', SETTLE_TIME + 100e-12, False)}
+{clock_source('ck0n', 'ck0n', SETTLE_TIME + 100e-12, True)}
 xck ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
-vstep inp inn pulse(-0.1 0.1 400p 15p 15p 1 2)
-vcm inn 0 {{vcc-0.25}}
+vstep inp inn pulse(-0.1 0.1 {SETTLE_TIME + 400e-12:.6g} 15p 15p 1 2)
+vcm inn vcc -0.25
 xdfe inp inn 0 k0p k0n s0p s0n s1p s1n d0p d0n d1p d1n l2_0p l2_0n l2_1p l2_1n l3_0p l3_0n l3_1p l3_1n
 + t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
 + tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
@@ -378,16 +304,20 @@ xerr s0p s0n k0n k0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
 xsub ep en k0p k0n k0p k0n clk250 rx_err vbn vcc vdd 0 err_subsampler
 vclk250 clk250 0 0
 .control
-set filetype=binary
-tran 0.2p 700p
-write clock.raw v(ck0p) v(ck0n) v(k0p) v(k0n) v(s0p) v(s0n) v(inp) v(inn)
+{{control}}
 .endc
 .end
 """
-    folder, _ = ctx.run("clock", text)
-    data = rawfile.read(folder / "clock.raw")
-    time = data["time"]
-    source = lc.crossings(time, data["v(ck0p)"] - data["v(ck0n)"], rising=True)
+
+
+def clock_figures(ctx):
+    """Delay of the I clock buffer under the lane's clock load, and of the summer."""
+    data = run_from_power_up(ctx, "clock", clock_deck(ctx), stop=SETTLE_TIME + 700e-12,
+                             vectors="v(ck0p_s) v(ck0n_s) v(k0p) v(k0n) v(s0p) v(s0n) v(inp) v(inn)",
+                             pace=2e-12)
+    time = data["time"] - SETTLE_TIME
+    # from the source EMF, as the lane's clock phase is set there
+    source = lc.crossings(time, data["v(ck0p_s)"] - data["v(ck0n_s)"], rising=True)
     buffered = lc.crossings(time, data["v(k0p)"] - data["v(k0n)"], rising=True)
     source = source[source > 300e-12]
     if source.size == 0:
@@ -421,13 +351,18 @@ def dac_codes(codes, figures):
 
 # the lane deck
 
-def clock_source(name, node, delay, invert):
-    """Bench clock referred to vcc, so that it follows the supply ramp."""
+def clock_source(name, node, delay, invert, static=False):
+    """Bench clock referred to vcc, so that it follows the supply ramp; static holds its
+    level at time zero."""
     low, high = -CLOCK_CM_DROP - CLOCK_SWING, -CLOCK_CM_DROP + CLOCK_SWING
     if invert:
         low, high = high, low
-    return (f"v{name} {name}_s vcc pulse({low:.3f} {high:.3f} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
-            f"{UI - CLOCK_EDGE} {2 * UI})\nr{name} {name}_s {node} 50")
+    if static:
+        wave = f"dc {low:.3f}"
+    else:
+        wave = (f"pulse({low:.3f} {high:.3f} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                f"{UI - CLOCK_EDGE} {2 * UI})")
+    return f"v{name} {name}_s vcc {wave}\nr{name} {name}_s {node} 50"
 
 
 def code_lines(name, stem, code, width=7, switch=None, later=None):
@@ -454,17 +389,21 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
     ["i(vvcc)", "i(vvdd)", "i(vvddd)"]
 
 
-def lane_deck(ctx, codes, plan, guide):
-    bits = plan["bits"]
-    tx = transmitter.netlist(transmitter.bit_levels(bits), TX_START, outp="txp", outn="txn",
-                             vct="vct", ref="0")
+def lane_deck(ctx, codes, plan, guide, control, power_up=False):
+    """The whole lane with its bench. power_up ramps the supplies and holds every other
+    source at its level at time zero (idle transmitter, static clocks, dLev at zero)."""
+    levels = transmitter.bit_levels(plan["bits"])
+    if power_up:
+        levels = np.zeros(1)
+    tx = transmitter.netlist(levels, TX_START, outp="txp", outn="txn", vct="vct", ref="0")
+    switch = None if power_up else plan["dlev_switch"]
     code_pins = [
         code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
         code_lines("c2", "ctle2_code", codes["ctle2"], width=3),
         code_lines("t1", "tap1_", codes["tap1"]),
         code_lines("t2", "tap2_", codes["tap2"]),
         code_lines("t3", "tap3_", codes["tap3"]),
-        code_lines("dl", "dlev", 0, switch=plan["dlev_switch"], later=codes["dlev"]),
+        code_lines("dl", "dlev", 0, switch=switch, later=codes["dlev"]),
         code_lines("r0", "trim0_", codes["trim0"]),
         code_lines("r1", "trim1_", codes["trim1"]),
         code_lines("re", "trime", codes["trime"]),
@@ -482,27 +421,22 @@ def lane_deck(ctx, codes, plan, guide):
             deser.append(f"xdes{stream} st{stream} clk2g clk250 {outputs} vddd 0 cmos_deser18")
         else:
             deser.append(f"xcopy{stream} st{stream} clk2g vddc 0 cmos_deser18_input")
-    save = " ".join(SAVED)
     return f"""* piatrack-rx lane, {ctx.corner}, PRBS7 at 16 Gb/s through the channel
 {ctx.includes(top=True)}
 .include {ROOT / 'channel' / 'channel.sp'}
 {guide}
 
 * supplies; the two full deserialisers and the six input-stage copies have their own
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vvddd vddd 0 {{vdd}}
-vvddc vddc 0 {{vdd}}
-iiref vcc iref {IREF}
+{supplies(power_up, LANE_SUPPLIES)}
 
 * transmitter and channel
 {tx}xchannel txp txn inp inn 0 channel delay={CHANNEL_DELAY}
 
 * half-rate I and Q clocks, sampling phase from the budget and block delays
-{clock_source('ck0p', 'ck0p', plan['clock_delay'], False)}
-{clock_source('ck0n', 'ck0n', plan['clock_delay'], True)}
-{clock_source('ck90p', 'ck90p', plan['clock_delay'] + UI / 2, False)}
-{clock_source('ck90n', 'ck90n', plan['clock_delay'] + UI / 2, True)}
+{clock_source('ck0p', 'ck0p', plan['clock_delay'], False, power_up)}
+{clock_source('ck0n', 'ck0n', plan['clock_delay'], True, power_up)}
+{clock_source('ck90p', 'ck90p', plan['clock_delay'] + UI / 2, False, power_up)}
+{clock_source('ck90n', 'ck90n', plan['clock_delay'] + UI / 2, True, power_up)}
 
 * codes
 {chr(10).join(code_pins)}
@@ -514,36 +448,136 @@ xlane {' '.join(ports)} rx_lane
 {chr(10).join(deser)}
 
 .control
-* bounded transient operating point after gmin and source stepping: 10 ps steps for 1 ns
-optran 1 1 1 10p 1n 0
-set filetype=binary
-save {save}
-tran 0.5p {plan['stop']:.4e} 0 2p
-write lane.raw {save}
+{control}
 .endc
 .end
 """
 
 
+BLOCK_SUPPLIES = (("vvcc", "vcc", "vcc"), ("vvdd", "vdd", "vdd"))
+LANE_SUPPLIES = BLOCK_SUPPLIES + (("vvddd", "vddd", "vdd"), ("vvddc", "vddc", "vdd"))
+
+
+def supplies(power_up, names):
+    """Supply sources and iref; power_up ramps them from zero over {ramp}, which
+    run_from_power_up fills in."""
+    if power_up:
+        lines = [f"{name} {node} 0 pwl(0 0 {{ramp}} {{{value}}})" for name, node, value in names]
+        lines.append(f"iiref vcc iref pwl(0 0 {{ramp}} {IREF})")
+    else:
+        lines = [f"{name} {node} 0 {{{value}}}" for name, node, value in names]
+        lines.append(f"iiref vcc iref {IREF}")
+    return "\n".join(lines)
+
+
+# power-up from zero
+
+# Newton from zero fails on the whole lane: its first iteration gives NaN, and gmin and
+# source stepping stall on the latches, dividers and the PTAT core. So every deck of
+# this bench powers up from zero under uic with its signal sources static, for long
+# enough that the 200 ns bias filters and the DAC references settle. The block decks
+# then run their stimulus in the same transient; the lane deck starts Newton from the
+# last point of its power-up.
+SETTLE_TIME = 2e-6
+
+# Supply ramp and largest step of each attempt, in order. A power-up can stop with
+# "timestep too small" in a cml2cmos follower while vdd passes 0.5 to 0.9 V (seen at
+# 10.4 ns of a 20 ns ramp of the tt lane, and at 3 ns of a 5 ns ramp of the clock deck
+# at fast); another ramp or smaller steps carry it through.
+POWER_UP_ATTEMPTS = ((1e-9, 10e-9), (20e-9, 10e-9), (20e-9, 1e-9), (1e-9, 1e-9))
+
+# 5 ps steps at most: against 2 ps, 40% fewer time points over 3 ns at tt, with the summer
+# outputs within 4 mV and the L1 and clock edges within half a picosecond
+MAX_STEP = 5e-12
+
+
+def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None):
+    """Run a deck (its control section as {control}) from zero under uic and read it.
+
+    The record starts 10 ns before the end of the power-up. Where an attempt stops, the
+    next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
+    transient measured after the power-up gets a pacing source whose corners, every
+    `pace` seconds from the end of the power-up, are breakpoints.
+    """
+    if pace is not None:
+        corners = np.arange(SETTLE_TIME, stop + pace / 2, pace)
+        points = " ".join(f"{time:.9g} 0" for time in corners)
+        text = text.replace(".control\n", f"vpace pace 0 pwl(0 0 {points})\nrpace pace 0 1k\n.control\n", 1)
+    for ramp, step in POWER_UP_ATTEMPTS:
+        control = (f"set filetype=binary\ntran 1n {stop:.6g} {SETTLE_TIME - 10e-9:.6g} {step:.3g} uic\n"
+                   f"{before_write}\nwrite {name}.raw {vectors}")
+        try:
+            folder, _ = ctx.run(name, text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}"))
+        except RuntimeError as error:
+            print(f"{name}: power-up over {ramp * 1e9:g} ns with {step * 1e9:g} ns steps failed: {error}",
+                  file=sys.stderr)
+            continue
+        return rawfile.read(folder / f"{name}.raw")
+    raise LaneError(f"{name}: no power-up point")
+
+
+# The front end and the channel are left free in the second step: their nodes settle in
+# nanoseconds, and leaving them to Newton keeps the channel's lines out of the guess.
+FREE_NODES = ("vct", "inp", "inn", "txp", "txn", "tx_emfp", "tx_emfn",
+              "xlane.c1p", "xlane.c1n", "xlane.c2p", "xlane.c2n")
+FREE_PREFIXES = ("xchannel.", "xlane.xinput.", "xlane.xctle1.", "xlane.xctle2.")
+
+
+def settled_nodesets(raw):
+    """.nodeset lines for every node of the settling run outside the front end."""
+    values = []
+    for name, value in raw.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node in ("time", "0") or node.startswith("i("):
+            continue
+        if node in FREE_NODES or node.startswith(FREE_PREFIXES):
+            continue
+        if not np.isfinite(value[-1]):
+            raise LaneError(f"settling run left {node} at {value[-1]}")
+        values.append(f"v({node})={value[-1]:.6g}")
+    if len(values) < 100:
+        raise LaneError(f"settling run gave only {len(values)} node voltages")
+    lines = [".nodeset " + " ".join(values[:8])]
+    lines += ["+ " + " ".join(values[index:index + 8]) for index in range(8, len(values), 8)]
+    return "\n".join(lines), len(values)
+
+
+def transient_control(plan):
+    save = " ".join(SAVED)
+    return f"""set filetype=binary
+save {save}
+tran 0.5p {plan['stop']:.4e} 0 {MAX_STEP:.3g}
+write lane.raw {save}"""
+
+
 def run_plan(codes, figures, budget_codes):
-    """Sampling phase, run length and threshold switch, from the budget and block delays."""
-    peak = budget_codes["peak_delay_ps"] * 1e-12 - budget_codes["channel_delay_ps"] * 1e-12
+    """Sampling phase, run length and threshold switch, from the budget and block delays.
+
+    at_summer runs from the start of a bit at the transmitter to its sampling instant at
+    the summer output. The budget gives the pulse peak from the middle of the bit.
+    """
+    peak = UI / 2 + budget_codes["peak_delay_ps"] * 1e-12 - budget_codes["channel_delay_ps"] * 1e-12
     peak += CHANNEL_DELAY + budget_codes["sample_ps"] * 1e-12
     at_summer = peak + figures["summer_delay_ps"] * 1e-12
+
     # phase 0 takes even bits: its rising clock edge reaches L1 when bit 0's sample does
     edge = TX_START + at_summer - figures["clock_delay_ps"] * 1e-12
-    clock_delay = edge % (2 * UI)
-    total_bits = PREAMBLE_BITS + COMPARE_BITS
-    stop = TX_START + at_summer + total_bits * UI + PIPELINE_MARGIN
+    clock_delay = (edge - CLOCK_EDGE / 2) % (2 * UI)
+
+    first = TX_START + at_summer + PREAMBLE_BITS * UI
+    window = (first + STREAM_DELAY, first + STREAM_DELAY + STREAM_CYCLES * CYCLE)
+    stop = window[1] + END_MARGIN
     bits = transmitter.prbs7(int(np.ceil((stop - TX_START) / UI)) + 8)
-    half = PREAMBLE_BITS + COMPARE_BITS // 2
+    half = int(round(((first + stop) / 2 - TX_START - at_summer) / UI))
     return {
         "bits": bits,
         "clock_delay": clock_delay,
         "at_summer": at_summer,
+        "first": first,
+        "last": stop - 2 * UI,
+        "window": window,
         "stop": stop,
         "dlev_switch": TX_START + at_summer + half * UI,
-        "half_bit": half,
     }
 
 
@@ -565,8 +599,7 @@ def measure(ctx, plan, codes, figures, data):
     clock = diff("k0")
     rising = lc.crossings(time, clock, rising=True)
     falling = lc.crossings(time, clock, rising=False)
-    first = TX_START + plan["at_summer"] + PREAMBLE_BITS * UI
-    last = TX_START + plan["at_summer"] + (PREAMBLE_BITS + COMPARE_BITS) * UI
+    first, last = plan["first"], plan["last"]
     rising = rising[(rising > first) & (rising < last)]
     falling = falling[(falling > first) & (falling < last)]
 
@@ -585,37 +618,42 @@ def measure(ctx, plan, codes, figures, data):
     results["eye_height_mv"] = min(h0, h1) * 1e3
     results["eye_width_ui"] = min(w0, w1)
 
-    # all eight streams at the deserialiser's sampling edges
-    clk2g = data["v(clk2g)"]
-    edges = lc.crossings(time, clk2g, rising=True, level=ctx.vdd / 2)
-    window = edges[(edges > first + PIPELINE_MARGIN / 2) & (edges < time[-1] - 1e-9)]
-    streams = [lc.bits_at(time, data[f"v(st{index})"] - ctx.vdd / 2, window) for index in range(8)]
+    # all eight streams at the deserialiser's own sampling edge, the falling edge of clk2g
+    level = ctx.vdd / 2
+    edges = lc.crossings(time, data["v(clk2g)"], rising=False, level=level)
+    window = edges[(edges > plan["window"][0]) & (edges <= plan["window"][1])]
+    if window.size < STREAM_CYCLES - 1:
+        raise LaneError(f"only {window.size} clk2g edges in the compared window")
+    streams = [lc.bits_at(time, data[f"v(st{index})"] - level, window) for index in range(8)]
     line = lc.interleave(streams)
-    offset, errors = lc.align(line, bits[:127])
-    results["bit_errors"] = errors
-    results["bits_compared"] = int(line.size)
+    period = bits[:127]
+    offset, line_errors = lc.align(line, period)
     margins = []
     for index in range(8):
-        changes = lc.crossings(time, data[f"v(st{index})"], rising=True, level=ctx.vdd / 2)
-        changes = np.concatenate([changes, lc.crossings(time, data[f"v(st{index})"], rising=False,
-                                                        level=ctx.vdd / 2)])
-        if changes.size:
-            margins.append(np.min(np.abs(window[:, None] - changes[None, :])))
-    results["stream_margin_ps"] = float(min(margins)) * 1e12 if margins else float("nan")
+        changes = np.concatenate([lc.crossings(time, data[f"v(st{index})"], rising=edge, level=level)
+                                  for edge in (True, False)])
+        if changes.size == 0:
+            raise LaneError(f"stream {index} never changes")
+        margins.append(np.min(np.abs(window[:, None] - changes[None, :])))
+    results["stream_margin_ps"] = float(min(margins)) * 1e12
 
-    # the two real deserialisers against the sampled streams
-    launch = lc.crossings(time, data["v(clk250)"], rising=False, level=ctx.vdd / 2)
-    capture = launch + 2e-9
-    capture = capture[(capture > window[0] + 4.5e-9) & (capture < time[-1] - 0.1e-9)]
-    if capture.size < 2:
-        raise LaneError("fewer than two deserialised words in the window")
-    mismatches = 0
-    for stream in (0, 4):
-        words = np.array([lc.bits_at(time, data[f"v(q{stream}_{bit})"] - ctx.vdd / 2, capture)
-                          for bit in range(8)]).T.reshape(-1)
-        mismatches += lc.best_shift(words, streams[stream])[1]
-    results["deser_mismatches"] = mismatches
-    results["words_deserialised"] = int(capture.size)
+    # the two transistor deserialisers, read 2 ns after each falling edge of clk250; a word
+    # holds bits of the 16 cycles before its launch, so one launched 6 ns into the window
+    # starts no earlier than 4 cycles ahead of it
+    launch = lc.crossings(time, data["v(clk250)"], rising=False, level=level)
+    launch = launch[(launch > window[0] + 6e-9) & (launch + 2e-9 < time[-1])]
+    if launch.size < MIN_WORDS:
+        raise LaneError(f"{launch.size} deserialised words in the window, {MIN_WORDS} needed")
+    words = {stream: np.array([lc.bits_at(time, data[f"v(q{stream}_{bit})"] - level, launch + 2e-9)
+                               for bit in range(8)]).T.reshape(-1)
+             for stream in (0, 4)}
+    first_cycle = -8
+    deser_errors, deser_bits = lc.deserialiser_errors(words, period, offset, first_cycle, window.size)
+    results["stream_errors"] = line_errors
+    results["deser_errors"] = deser_errors
+    results["bit_errors"] = line_errors + deser_errors
+    results["bits_compared"] = int(line.size)
+    results["deser_bits_compared"] = deser_bits
 
     # error path: zero threshold, then the trained dLev
     error = diff("e")
@@ -642,10 +680,42 @@ def measure(ctx, plan, codes, figures, data):
     results["energy_pj"] = lc.energy_pj(vcc_power + vdd_power + deser_power, RATE)
     results["vcc_ma"] = vcc_power / ctx.vcc * 1e3
     results["vdd_ma"] = (vdd_power + deser_power) / ctx.vdd * 1e3
+    # whole PRBS7 periods, so that the pattern's own imbalance is one bit in 127
     pads = data["v(inp)"] - data["v(inn)"]
-    results["pad_mean_abs_mv"] = abs(lc.mean_over(time, pads, first, last)) * 1e3
+    span = PAD_PERIODS * 127 * UI
+    if last - span < first:
+        raise LaneError("the compared window is shorter than the pad-mean window")
+    results["pad_mean_abs_mv"] = abs(lc.mean_over(time, pads, last - span, last)) * 1e3
     results["latency_offset"] = offset
     return results
+
+
+def eye_plot(path, ctx, plan, data):
+    """Both summer outputs folded on their L1 sampling instants over two UI."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = data["time"]
+    clock = data["v(xlane.k0p)"] - data["v(xlane.k0n)"]
+    grid = np.arange(-UI, UI, 0.5e-12)
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for phase, rising in ((0, True), (1, False)):
+        instants = lc.crossings(time, clock, rising=rising)
+        instants = instants[(instants > plan["first"]) & (instants < plan["last"] - UI)]
+        summer = data[f"v(xlane.s{phase}p)"] - data[f"v(xlane.s{phase}n)"]
+        for instant in instants:
+            axes.plot(grid * 1e12, np.interp(instant + grid, time, summer) * 1e3,
+                      color=("tab:blue", "tab:orange")[phase], linewidth=0.3, alpha=0.4)
+    axes.axvline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("time from the L1 clock crossing (ps)")
+    axes.set_ylabel("summer output (mV)")
+    axes.set_title(f"DFE summer eye, both phases, {ctx.corner}, schematic\n"
+                   f"PRBS7 at 16 Gb/s, lane bench (bench/lane.py)", fontsize=9)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def main(argv=None):
@@ -653,19 +723,23 @@ def main(argv=None):
     parser.add_argument("mode", choices=["lane"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the waveforms of an earlier run in --dir again, by hand")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
         ctx = Context.from_environment()
     else:
-        ctx = Context.by_hand(args.corner, args.dir or ROOT / "build" / "lane" / args.corner)
+        run_dir = pathlib.Path(args.dir).resolve() if args.dir else ROOT / "build" / "lane" / args.corner
+        ctx = Context.by_hand(args.corner, run_dir)
+        if args.measure_only:
+            return measure_again(ctx)
 
     check_ip(ctx)
-    bias = bias_point(ctx)
     ctle_file = ctle_response(ctx)
     budget_codes = equaliser_codes(ctx, ctle_file)
-    figures = summer_figures(ctx, nodesets(bias))
-    figures.update(clock_figures(ctx, nodesets(bias)))
+    figures = summer_figures(ctx)
+    figures.update(clock_figures(ctx))
     codes = dac_codes(budget_codes, figures)
     plan = run_plan(codes, figures, budget_codes)
     (ctx.dir / "lane_codes.json").write_text(json.dumps(
@@ -677,15 +751,28 @@ def main(argv=None):
         print(f"code_{key} = {value}")
     print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
 
-    guide = "\n".join([nodesets(bias, prefix="xlane."), shifter_nodesets(ctx, codes),
-                       power_up_state(ctx)])
-    folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, guide))
-    data = rawfile.read(folder / "lane.raw")
-    results = measure(ctx, plan, codes, figures, data)
-    for key, value in results.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    deck = lane_deck(ctx, codes, plan, "", "{control}", power_up=True)
+    settled, count = settled_nodesets(run_from_power_up(ctx, "settle", deck, stop=SETTLE_TIME))
+    print(f"settled_nodes = {count}")
+    folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, settled, transient_control(plan)))
+    report(ctx, plan, codes, figures, rawfile.read(folder / "lane.raw"))
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
+    return 0
+
+
+def report(ctx, plan, codes, figures, data):
+    results = measure(ctx, plan, codes, figures, data)
+    eye_plot(ctx.dir / "eye.png", ctx, plan, data)
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def measure_again(ctx):
+    saved = json.loads((ctx.dir / "lane_codes.json").read_text())
+    budget_codes = json.loads((ctx.dir / "budget" / f"codes_{ctx.corner}.json").read_text())
+    plan = run_plan(saved["codes"], saved["figures"], budget_codes)
+    report(ctx, plan, saved["codes"], saved["figures"], rawfile.read(ctx.dir / "lane" / "lane.raw"))
     return 0
 
 

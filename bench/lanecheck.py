@@ -74,6 +74,45 @@ def interleave(streams, phase1_lead=False):
     return line
 
 
+def expected_stream(period, offset, stream, cycles):
+    """Sent bits of one 2 Gb/s stream at the given cycles, for a line aligned at offset.
+
+    Cycle 0 is the first cycle of the aligned line; earlier cycles are negative. Bit
+    8n + 2i + p of the line is stream 4p + i of cycle n, as interleave builds it.
+    """
+    period = np.asarray(period, dtype=np.int8)
+    if not 0 <= stream < 8:
+        raise MeasurementError(f"no stream {stream}")
+    phase, position = divmod(stream, 4)
+    index = BITS_PER_CYCLE * np.asarray(cycles) + 2 * position + phase
+    return period[(index + offset) % period.size]
+
+
+def deserialiser_errors(words, period, offset, first_cycle, cycles):
+    """Disagreements of the deserialised words with the sent bits, at one latency for all.
+
+    words maps a stream to its bits in capture order (q0 of each word first). The
+    latency is found on the first stream over cycles first_cycle .. cycles - 1 of the
+    aligned line and held for the others, so a slip between deserialisers counts as
+    errors. Returns (errors, bits compared).
+    """
+    streams = sorted(words)
+    if not streams:
+        raise MeasurementError("no deserialised words")
+    span = np.arange(first_cycle, cycles)
+    reference = streams[0]
+    shift, _ = best_shift(words[reference], expected_stream(period, offset, reference, span))
+    errors = compared = 0
+    for stream in streams:
+        received = np.asarray(words[stream], dtype=np.int8)
+        if received.size != len(words[reference]):
+            raise MeasurementError("the deserialisers delivered different word counts")
+        expected = expected_stream(period, offset, stream, span[shift:shift + received.size])
+        errors += int(np.count_nonzero(received != expected))
+        compared += received.size
+    return errors, compared
+
+
 def word_from_streams(streams, word):
     """rx_data[63:0] of one word: bit 8j + 2i + p is cycle j of stream 4p + i."""
     data = np.empty(64, dtype=np.int8)

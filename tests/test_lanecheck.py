@@ -169,3 +169,61 @@ def test_best_shift():
     assert lc.best_shift(damaged, whole) == (37, 2)
     with pytest.raises(lc.MeasurementError):
         lc.best_shift(whole, whole[:10])
+
+
+# deserialised words
+
+def words_of(stream_bits, start, count):
+    return np.array(stream_bits[start:start + 8 * count], dtype=np.int8)
+
+
+def test_expected_stream_matches_interleave():
+    line = lc.prbs7(8 * 60)
+    streams = streams_from_line(line)
+    period = lc.prbs7(127)
+    for stream in (0, 3, 4, 7):
+        assert np.array_equal(lc.expected_stream(period, 0, stream, np.arange(60)), streams[stream])
+    # cycles ahead of the aligned line are the pattern's earlier bits
+    later = streams_from_line(lc.prbs7(8 * 70)[80:])
+    assert np.array_equal(lc.expected_stream(period, 80, 5, np.arange(-10, 50)), streams[5][:60])
+    assert np.array_equal(lc.expected_stream(period, 80, 5, np.arange(0, 50)), later[5][:50])
+
+
+def test_deserialised_words_at_one_latency():
+    period = lc.prbs7(127)
+    streams = streams_from_line(lc.prbs7(8 * 64))
+    words = {0: words_of(streams[0], 13, 5), 4: words_of(streams[4], 13, 5)}
+    assert lc.deserialiser_errors(words, period, 0, 0, 64) == (0, 80)
+    # the same words with the line aligned 16 bits later sit two cycles earlier
+    shifted = streams_from_line(lc.prbs7(8 * 70)[16:])
+    words = {0: words_of(shifted[0], 13, 5), 4: words_of(shifted[4], 13, 5)}
+    assert lc.deserialiser_errors(words, period, 16, -4, 60) == (0, 80)
+
+
+def test_deserialiser_bit_error_counted_in_either_stream():
+    period = lc.prbs7(127)
+    streams = streams_from_line(lc.prbs7(8 * 64))
+    for damaged in (0, 4):
+        words = {0: words_of(streams[0], 9, 4), 4: words_of(streams[4], 9, 4)}
+        words[damaged][5] ^= 1
+        assert lc.deserialiser_errors(words, period, 0, 0, 64) == (1, 64)
+
+
+def test_slip_between_deserialisers_fails():
+    period = lc.prbs7(127)
+    streams = streams_from_line(lc.prbs7(8 * 64))
+    words = {0: words_of(streams[0], 9, 4), 4: words_of(streams[4], 10, 4)}
+    errors, compared = lc.deserialiser_errors(words, period, 0, 0, 64)
+    assert compared == 64 and errors > 10
+
+
+def test_deserialiser_words_garbled():
+    period = lc.prbs7(127)
+    streams = streams_from_line(lc.prbs7(8 * 64))
+    with pytest.raises(lc.MeasurementError):
+        lc.deserialiser_errors({}, period, 0, 0, 64)
+    with pytest.raises(lc.MeasurementError):
+        lc.deserialiser_errors({0: words_of(streams[0], 0, 3), 4: words_of(streams[4], 0, 2)},
+                               period, 0, 0, 64)
+    with pytest.raises(lc.MeasurementError):
+        lc.expected_stream(period, 0, 8, np.arange(4))

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+import lane
+
+
+# operating point from the power-up run
+
+def power_up_point(count=150):
+    raw = {"time": np.array([0.0, 1e-9])}
+    for index in range(count):
+        raw[f"v(xlane.n{index})"] = np.array([0.0, 1.0 + index / 1000])
+    return raw
+
+
+def test_nodesets_take_the_last_point():
+    raw = power_up_point()
+    text, count = lane.settled_nodesets(raw)
+    assert count == 150
+    assert text.startswith(".nodeset ")
+    assert "v(xlane.n7)=1.007" in text
+    assert "=0 " not in text + " "
+    assert all(line.startswith(("+ ", ".nodeset ")) for line in text.split("\n"))
+
+
+def test_nodesets_leave_out_front_end_inner_nodes_and_currents():
+    raw = power_up_point()
+    for name in ("v(vct)", "v(inp)", "v(xlane.c2p)", "v(xchannel.n3)", "v(xlane.xctle1.e1)",
+                 "v(xlane.xinput.pad)", "v(xlane.xbias.xqa#t)", "i(vvcc)", "xlane.xq1#branch"):
+        raw[name] = np.array([0.0, 2.0])
+    raw["xlane.k0p"] = np.array([0.0, 2.2])
+    text, count = lane.settled_nodesets(raw)
+    assert count == 151
+    assert "v(xlane.k0p)=2.2" in text
+    for name in ("vct", "inp", "xlane.c2p", "xchannel.n3", "xctle1", "xinput", "#", "vvcc"):
+        assert name not in text
+
+
+def test_nodesets_refuse_a_bad_point():
+    raw = power_up_point()
+    raw["v(xlane.n3)"] = np.array([0.0, np.nan])
+    with pytest.raises(lane.LaneError):
+        lane.settled_nodesets(raw)
+    with pytest.raises(lane.LaneError):
+        lane.settled_nodesets(power_up_point(20))
+
+
+# sampling phase
+
+BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
+FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0}
+
+
+def test_sampling_instant_counts_from_the_start_of_the_bit():
+    plan = lane.run_plan({}, FIGURES, BUDGET)
+    # half a UI to the middle of the bit, 94.8 ps of channel and CTLE beyond the line,
+    # the 1 ns line, -3 ps from the peak and 18 ps through the summer
+    expected = 31.25e-12 + 94.8e-12 + lane.CHANNEL_DELAY - 3e-12 + 18e-12
+    assert plan["at_summer"] == pytest.approx(expected, abs=1e-15)
+    edge = lane.TX_START + expected - 7e-12
+    assert plan["clock_delay"] == pytest.approx((edge - lane.CLOCK_EDGE / 2) % (2 * lane.UI), abs=1e-15)
+
+
+def test_later_clock_buffer_moves_the_source_earlier():
+    slow = dict(FIGURES, clock_delay_ps=17.0)
+    early = lane.run_plan({}, slow, BUDGET)["clock_delay"]
+    late = lane.run_plan({}, FIGURES, BUDGET)["clock_delay"]
+    assert (late - early) % (2 * lane.UI) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_plan_windows_hold_the_bit_floor():
+    plan = lane.run_plan({}, FIGURES, BUDGET)
+    start, stop = plan["window"]
+    assert round((stop - start) / lane.CYCLE) * 8 >= 508
+    assert plan["first"] < start < stop < plan["stop"]
+    assert plan["first"] < plan["dlev_switch"] < plan["last"]
+    assert len(plan["bits"]) * lane.UI >= plan["stop"] - lane.TX_START
+
+
+# codes
+
+def test_sign_and_magnitude():
+    assert lane.encode(5) == [1, 0, 1, 0, 0, 0, 0]
+    assert lane.encode(-5) == [1, 0, 1, 0, 0, 0, 1]
+    with pytest.raises(lane.LaneError):
+        lane.encode(64)
