@@ -51,18 +51,22 @@ First review
      - The lane runs the first half of its window at zero threshold and the
        second half at the trained dLev; all eight streams are reassembled in one
        documented order at one latency.
-     - The compare test with a planted slip between the phases
-       (``tests/test_lanecheck.py``). The lane bench figures
-       ``err_zero_threshold_mismatches`` and ``err_threshold_mismatches`` are
-       written, but the lane does not run yet (pending).
+     - The compare test with a planted slip between the phases, and one between
+       the two deserialisers (``tests/test_lanecheck.py``). The lane bench rows
+       ``lane_err_zero_threshold`` (error latch against L1 0 at zero threshold)
+       and ``lane_err_threshold`` (error latch against the summer output at the
+       trained dLev), met at tt; slow and fast are pending with the corners.
+       The slot of ``rx_err`` in the words is checked by ``make cmos`` (12 words);
+       the lane's half window holds only four words, too few to single out one
+       slot of 32.
    * - R5
      - An AC-coupled bench charges its coupling capacitors to the first bit at
        the operating point and shifts the pattern for microseconds.
      - high
      - The bench transmitter is DC-coupled at the termination centre tap and
        idles at zero difference through the operating point.
-     - Lane bench ``pad_mean_abs_mv`` (own row, under 5 mV) with zero bit errors;
-       written, but the lane does not run yet (pending).
+     - Lane bench ``pad_mean_abs_mv`` over four whole PRBS7 periods (own row,
+       under 5 mV) with zero bit errors, met at tt.
    * - R6
      - An emitter follower between linear stages puts about 1.9 V across the next
        pair at -40 C, and no load drop meets both the Vce limit and the tail
@@ -79,8 +83,9 @@ First review
      - The dividers free-run with no reset; the PRBS checker does not care where
        the word starts and the logic finds the error slot.
      - The clock tree bench starts both dividers from power-up
-       (``make clocks-powerup``). The lane's seeded divider state and its slot
-       check at zero threshold are written but the lane does not run yet; the
+       (``make clocks-powerup``). The lane powers up from zero before its
+       transient, so its dividers take whatever state the ramp leaves, and the
+       compare accepts any word boundary at one latency for all streams. The
        model run with a random divider state comes with the model (pending).
    * - R8
      - HBT offset grows with absolute temperature while a flat trim does not, so
@@ -95,9 +100,12 @@ First review
      - high
      - A budget per bench; no planted fault re-runs a lane; the lane trains but
        does not run the ramp.
-     - The lane bench prints the CPU time of every step. The first 3 ns of the
-       lane took about 80 CPU seconds a nanosecond, about five times the plan's
-       figure; the whole run's time will follow once the lane runs.
+     - The lane bench prints the CPU time of every step. At tt the whole bench
+       takes about 53 CPU minutes, 48 of them in the 38.6 ns lane transient (75
+       CPU seconds a nanosecond, about 4.7 CPU seconds a bit), against the plan's
+       18 CPU minutes, and about 71 CPU minutes at fast. With the three corners
+       side by side CI takes over an hour, beyond its aim of 30 minutes; the
+       lane's time-out is 100 minutes.
    * - R10
      - The h1 loop was budgeted at typical only; slow resistors alone use most
        of the margin.

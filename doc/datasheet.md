@@ -74,8 +74,22 @@ the residual beyond h3, pre-cursor included, is 16.4% of it against 20%
 | Trim reference (PTAT) | 31.8 uA | 36.6 uA | 27.5 uA | same |
 | Trim reference slope, -40 to 105 C at tt | 3357 ppm/K | | | same |
 
+## Lane
+
+Transistor lane with PRBS7 at 16 Gb/s through the channel model and the pads, from
+the lane bench (`bench/lane.py`, recorded from `make lane-bench CORNER=tt`). The
+equaliser codes come from the budget, not yet from the logic. The bench and its
+figures are described in `doc/lane.md`.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Bit errors, bits compared (eight streams) | 0 of 520 | no power-up point | 0 of 520 | `make lane-bench CORNER=...` |
+| Transistor deserialiser words | 0 errors in 96 bits | | 0 errors in 96 bits | same |
+| Eye at the DFE summer output (schematic) | 284 mV, 0.89 UI | | 304 mV, 0.90 UI | same |
+| Energy per bit, both supplies, clock buffers included | 13.8 pJ | | 15.0 pJ | same |
+| vcc, vdd current | 82.0 mA, 13.2 mA | | 84.5 mA, 14.2 mA | same |
+
 ## Not measured yet
 
-The whole lane at any corner, the energy per bit, the eye at the summer output,
-the offset after trim and the model's figures are not measured yet. The reasons
-stand in `signoff/pending`.
+The lane at the slow corner, the extracted eye at slow, the offset after trim and
+the model's figures are not measured yet. The reasons stand in `signoff/pending`.

@@ -1,0 +1,104 @@
+# Lane bench
+
+`bench/lane.py` runs the whole receiver as transistors at one corner: the bench
+transmitter sends PRBS7 at 16 Gb/s through the channel model and the pads, and the
+bench compares what comes out of the 64 streams with what was sent. `signoff run`
+calls it once a corner as the command bench `lane`, with the kit header and the
+leaf cells in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. By hand, `make lane-bench
+CORNER=tt` runs the same steps in `build/lane/tt`.
+
+## Steps
+
+1. **IP check.** The leaf cells and the lane top may hold kit-device instances
+   only. Any R, C, L, B, E, F, G, H, S, W, T, A, D, Q, M, V or I element inside a
+   subcircuit stops the bench.
+2. **Codes.** An AC run of CTLE1 into CTLE2 over all 64 code pairs feeds the budget
+   (`budget/budget.py`), whose sign-sign LMS picks the CTLE codes, taps and dLev
+   in mV. Staircase sweeps of the DFE core with the error latch give the summer
+   gain and the tap and dLev steps at this corner, which turn the budget's mV
+   into DAC codes.
+3. **Clock phase.** A transient of the clock buffer with the lane's clock load
+   gives the delay from the bench clock's EMF to the buffered crossing, and a step
+   through the summer gives its delay. The rising edge of the I clock reaches L1
+   when the budget's sampling instant of bit 0 does: half a UI to the middle of the
+   bit, the pulse peak from the budget with the channel line at 1 ns, the
+   budget's offset from the peak, and the summer delay.
+4. **Power-up.** The lane deck runs 2 us from zero under `uic` with its signal
+   sources static, so that the bias filters and the DAC references settle
+   (`doc/failures/lane-operating-point.md`).
+5. **Lane transient.** Newton starts from the power-up's last point, and the lane
+   runs 38.6 ns at tt with steps of at most 5 ps. The threshold code is zero
+   until the middle of the compared window and the trained dLev after it.
+6. **Compare** on the saved waveforms, then the figures below.
+
+Every deck of the bench, the sweeps and the clock deck included, powers up from
+zero the same way, because Newton from a guess failed on them at the slow corner.
+
+## Run plan
+
+The transmitter is idle until 200 ps. Its first 40 bits are a preamble for the
+channel's memory. The compared window on the streams then starts 2 ns after the
+first compared bit reaches the summer output (the summer-to-converter latency is
+about 1.2 ns) and holds 65 cycles of the 2 GHz clock, 520 bits. The run stops
+0.3 ns after that. The channel's lossless line carries only latency, so the lane
+runs it at 1 ns instead of 9.75 ns.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| `bit_errors` | errors of the eight streams, read at each falling edge of `clk2g` (the deserialiser's own sampling edge), reassembled in the documented bit order and aligned with PRBS7 at one latency for all eight, plus the disagreements of the two transistor deserialisers' words with the sent bits at one latency for both |
+| `bits_compared` | bits of the eight reassembled streams (520 at tt) |
+| `deser_bits_compared` | bits of the words of the two transistor deserialisers, read 2 ns after each falling edge of `clk250` from 6 ns into the window |
+| `l1_errors` | L1 decisions of both phases against the sent bits, read 0.6 UI after their edges |
+| `eye_height_mv` | at the DFE summer output of each phase, the smallest sample of a sent one less the largest sample of a sent zero, taken at the crossings of the buffered I clock (rising for phase 0, falling for phase 1) over the compared bits; the lower of the two phases |
+| `eye_width_ui` | the span of offsets around those crossings, in 0.5 ps steps, over which that opening stays positive; the lower of the two phases |
+| `energy_pj` | mean power of vcc and vdd over the compared bits, divided by 16 Gb/s; the vdd of the two transistor deserialisers counts four times for the eight streams, and the six input-stage copies are left out |
+| `pad_mean_abs_mv` | magnitude of the mean differential pad voltage over the last four whole PRBS7 periods of the window |
+| `err_zero_threshold_mismatches` | error latch against L1 0 in the first half, on samples whose summer output is more than 10 mV from zero |
+| `err_threshold_mismatches` | error latch against the sign of the summer output less the trained threshold in the second half, from 2 ns after the switch, on samples more than 10 mV from the threshold |
+| `stream_margin_ps` | closest approach of a stream transition to a sampling edge of `clk2g` |
+
+The measurement code is tested in `tests/test_lanecheck.py` and
+`tests/test_lane.py`: a planted slip between the phases and one between the two
+deserialisers fail the compare, and the sampling phase is checked against a
+hand-worked plan.
+
+## Results at tt
+
+Schematic, `make lane-bench CORNER=tt` (run folder `build/lane/tt`), ngspice 45
+with one thread.
+
+| Figure | Value |
+|---|---|
+| CTLE codes, taps (h1, h2, h3), dLev | 5 and 7; -9, -25, -16; 43 |
+| Clock phase (rising EMF crossing, modulo 125 ps) | 76.4 ps |
+| Bit errors, bits compared | 0 of 520, and 0 of 96 deserialised |
+| L1 errors | 0 |
+| Eye at the summer output | 284 mV, 0.89 UI |
+| Error latch against L1 0 at zero threshold | 0 disagreements |
+| Error latch against the trained threshold | 0 disagreements in 122 samples |
+| Closest stream transition to a `clk2g` falling edge | 234 ps |
+| Energy per bit | 13.8 pJ (vcc 82.0 mA, vdd 13.2 mA) |
+| Mean pad voltage | 2.8 mV |
+| CPU | 53 minutes: lane transient 2898 s, power-up 95 s, block figures 191 s |
+
+![Summer eye at tt](plots/eye_tt.png)
+
+The summer output peaks at about 380 mV, which is its clipping level at the codes
+the budget picked. The taps come out negative because those codes over-equalise
+the channel.
+
+## Other corners
+
+At the fast corner (`make lane-bench CORNER=fast`, run folder `build/lane/fast`)
+the lane also carries every bit: 0 errors in 520 bits and in 96 deserialised bits,
+eye 304 mV and 0.90 UI, both error-latch checks without a disagreement, 15.0 pJ a
+bit (vcc 84.5 mA, vdd 14.2 mA), pad mean 2.7 mV. Its power-up needed the fourth
+attempt (1 ns ramp, 1 ns steps), and the whole bench took about 71 CPU minutes, 61
+of them in the lane transient.
+
+At the slow corner the lane deck finds no power-up point: the dividers stay on
+their metastable point through the power-up and tip over late, and ngspice stops
+in the clock converter (`doc/failures/lane-operating-point.md`), so the rows that
+hold at every corner stay in `signoff/pending`.
