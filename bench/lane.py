@@ -474,10 +474,11 @@ def supplies(power_up, names):
 
 # Newton from zero fails on the whole lane: its first iteration gives NaN, and gmin and
 # source stepping stall on the latches, dividers and the PTAT core. So every deck of
-# this bench powers up from zero under uic with its signal sources static, for long
-# enough that the 200 ns bias filters and the DAC references settle. The block decks
-# then run their stimulus in the same transient; the lane deck starts Newton from the
-# last point of its power-up.
+# this bench powers up from zero under uic with its signal sources static. After 2 us
+# vbn is within 31 mV of its final 0.625 V at tt (the 20 kohm filter into the tail
+# gates settles with about 0.8 us), close enough for Newton. The block decks then run
+# their stimulus in the same transient; the lane deck starts Newton from the last
+# point of its power-up.
 SETTLE_TIME = 2e-6
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
