@@ -8,5 +8,5 @@ for config in signoff/*.toml; do
   signoff run "$config" || status=1
 done
 echo "== signoff/pending"
-cat signoff/pending
+cat signoff/pending || status=1
 exit $status

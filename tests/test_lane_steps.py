@@ -1,0 +1,236 @@
+import types
+
+import numpy as np
+import pytest
+
+import lane
+import lanecheck as lc
+
+
+BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
+FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "dlev_lsb_mv": 5.0,
+           "threshold_0_mv": 1.0, "summer_gain": 1.25}
+
+
+# budget cursors into DAC codes
+
+def test_codes_follow_gain_over_step():
+    figures = {"summer_gain": 1.5, "tap1_lsb_mv": 3.0, "tap2_lsb_mv": 1.5, "tap3_lsb_mv": 1.0,
+               "dlev_lsb_mv": 10.0}
+    codes = {"ctle1": 5, "ctle2": 7, "h1_mv": -20.0, "h2_mv": 10.0, "h3_mv": 2.0, "dlev_mv": 100.0}
+    result = lane.dac_codes(codes, figures)
+    assert result["tap1"] == -10
+    assert result["tap2"] == 10
+    assert result["tap3"] == 3
+    assert result["dlev"] == 15
+    assert (result["ctle1"], result["ctle2"]) == (5, 7)
+    assert result["trim0"] == result["trim1"] == result["trime"] == 0
+
+
+def test_codes_clip_at_full_scale():
+    figures = {"summer_gain": 1.0, "tap1_lsb_mv": 1.0, "tap2_lsb_mv": 1.0, "tap3_lsb_mv": 1.0,
+               "dlev_lsb_mv": 1.0}
+    codes = {"ctle1": 0, "ctle2": 0, "h1_mv": 100.0, "h2_mv": -100.0, "h3_mv": 0.0, "dlev_mv": 500.0}
+    result = lane.dac_codes(codes, figures)
+    assert (result["tap1"], result["tap2"], result["dlev"]) == (63, -63, 63)
+
+
+def test_codes_need_every_cursor():
+    figures = {"summer_gain": 1.0, "tap1_lsb_mv": 1.0, "tap2_lsb_mv": 1.0, "tap3_lsb_mv": 1.0,
+               "dlev_lsb_mv": 1.0}
+    with pytest.raises(KeyError):
+        lane.dac_codes({"ctle1": 0, "ctle2": 0, "h1_mv": 1.0, "dlev_mv": 1.0}, figures)
+
+
+# block figures from the staircase sweeps
+
+def fake_transfers(gain=1.3, steps=(2.5, 1.3, 0.8), threshold0=0.2, dlev_step=9.5, sign=1.0):
+    """Stand-in for dc_transfer: a linear summer whose taps and threshold shift known amounts."""
+    def transfer(ctx, name, codes, probe, clock_high=True, span=0.1, points=41):
+        vin = np.linspace(-span, span, points)
+        out = gain * vin
+        for index, tap in enumerate(("tap1", "tap2", "tap3")):
+            out = out - sign * steps[index] * 1e-3 * codes.get(tap, 0)
+        if name.startswith("threshold"):
+            threshold = (threshold0 + dlev_step * codes.get("dlev", 0)) * 1e-3
+            return vin, 0.33 * (gain * vin - threshold)
+        return vin, out
+    return transfer
+
+
+def test_summer_figures_known_answer(monkeypatch):
+    monkeypatch.setattr(lane, "dc_transfer", fake_transfers())
+    figures = lane.summer_figures(None)
+    assert figures["summer_gain"] == pytest.approx(1.3, rel=1e-6)
+    assert figures["tap1_lsb_mv"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["tap2_lsb_mv"] == pytest.approx(1.3, rel=1e-6)
+    assert figures["tap3_lsb_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["threshold_0_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["dlev_lsb_mv"] == pytest.approx(9.5, rel=1e-3)
+
+
+def test_summer_figures_refuse_a_reversed_tap(monkeypatch):
+    monkeypatch.setattr(lane, "dc_transfer", fake_transfers(sign=-1.0))
+    with pytest.raises(lane.LaneError):
+        lane.summer_figures(None)
+
+
+def test_summer_figures_need_a_threshold_crossing(monkeypatch):
+    # a threshold beyond the sweep: the preamplifier never crosses zero
+    monkeypatch.setattr(lane, "dc_transfer", fake_transfers(threshold0=900.0))
+    with pytest.raises(lane.LaneError):
+        lane.summer_figures(None)
+
+
+# the run plan
+
+def test_plan_switches_the_threshold_between_two_bits():
+    plan = lane.run_plan({}, FIGURES, BUDGET)
+    offset = (plan["dlev_switch"] - lane.TX_START - plan["at_summer"]) / lane.UI
+    assert offset == pytest.approx(round(offset), abs=1e-9)
+    middle = (plan["first"] + plan["stop"]) / 2
+    assert abs(plan["dlev_switch"] - middle) <= lane.UI
+
+
+def test_plan_follows_the_summer_delay():
+    later = lane.run_plan({}, dict(FIGURES, summer_delay_ps=28.0), BUDGET)
+    plan = lane.run_plan({}, FIGURES, BUDGET)
+    assert later["at_summer"] - plan["at_summer"] == pytest.approx(10e-12, abs=1e-15)
+    assert (later["clock_delay"] - plan["clock_delay"]) % (2 * lane.UI) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_plan_needs_the_budget_peak():
+    with pytest.raises(KeyError):
+        lane.run_plan({}, FIGURES, {"channel_delay_ps": 9752.0, "sample_ps": 0})
+
+
+# the compare on an ideal lane
+
+AMPLITUDE = 0.3
+LATENCY = 37
+VDD = 1.2
+VCC = 2.5
+
+
+def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None):
+    """Waveforms of a lane that decides every bit right, on a 1 ps grid."""
+    ui = lane.UI
+    bits = plan["bits"].astype(np.int8)
+    time = np.arange(0.0, plan["stop"], 1e-12)
+    start = lane.TX_START + plan["at_summer"]
+    data = {"time": time}
+
+    # summer outputs hold the bit at the summer; the I clock rises on even bits
+    index = np.clip(np.rint((time - start) / ui).astype(int), 0, bits.size - 1)
+    summer = AMPLITUDE * (2.0 * bits[index] - 1)
+    if low_one is not None:
+        summer = np.where((index == low_one) & (bits[index] == 1), 0.05, summer)
+    for phase in range(2):
+        data[f"v(xlane.s{phase}p)"] = summer / 2
+        data[f"v(xlane.s{phase}n)"] = -summer / 2
+    clock = np.sin(np.pi * (time - start) / ui)
+    data["v(xlane.k0p)"], data["v(xlane.k0n)"] = clock / 2, -clock / 2
+
+    # L1 of each phase holds its last bit; the error latch agrees with L1 0
+    for phase, name in ((0, "d0"), (1, "d1")):
+        held = 2 * np.floor((time - start - phase * ui) / (2 * ui)).astype(int) + phase
+        held = np.clip(held, 0, bits.size - 1)
+        level = AMPLITUDE * (2.0 * bits[held] - 1)
+        data[f"v(xlane.{name}p)"], data[f"v(xlane.{name}n)"] = level / 2, -level / 2
+        if phase == 0:
+            data["v(xlane.ep)"], data["v(xlane.en)"] = level / 2, -level / 2
+
+    # eight 2 Gb/s streams, changing half a cycle away from the falling clk2g edges
+    cycle = lane.CYCLE
+    first_edge = plan["window"][0] - 0.5 * cycle
+    clk2g = np.where(((time - first_edge) % cycle) < cycle / 2, 0.0, VDD)
+    data["v(clk2g)"] = clk2g
+    count = np.floor((time - first_edge + cycle / 2) / cycle).astype(int)
+    for stream in range(8):
+        phase, position = divmod(stream, 4)
+        if swap_phases:
+            phase = 1 - phase
+        line = np.clip(8 * count + 2 * position + phase + LATENCY, 0, bits.size - 1)
+        value = bits[line].astype(float)
+        if flip_stream_bit is not None and stream == flip_stream_bit[0]:
+            value = np.where(count == flip_stream_bit[1], 1 - value, value)
+        data[f"v(st{stream})"] = VDD * value
+
+    # two deserialisers: the word launched at a falling clk250 edge holds the 8 cycles ending
+    # 8 cycles before it
+    word = 8 * cycle
+    clk250 = np.where(((time - first_edge - 0.25 * cycle) % word) < word / 2, VDD, 0.0)
+    data["v(clk250)"] = clk250
+    launches = np.floor((time - first_edge - 0.25 * cycle - word / 2) / word).astype(int)
+    for stream in (0, 4):
+        phase, position = divmod(stream, 4)
+        for bit in range(8):
+            cycle_index = 8 * launches + bit
+            line = np.clip(8 * cycle_index + 2 * position + phase + LATENCY, 0, bits.size - 1)
+            data[f"v(q{stream}_{bit})"] = VDD * bits[line].astype(float)
+
+    # supplies and pads
+    data["i(vvcc)"] = np.full(time.size, -0.080)
+    data["i(vvdd)"] = np.full(time.size, -0.010)
+    data["i(vvddd)"] = np.full(time.size, -0.001)
+    data["v(inp)"] = np.full(time.size, 0.002)
+    data["v(inn)"] = np.zeros(time.size)
+    return data
+
+
+CODES = {"dlev": 20}
+CONTEXT = types.SimpleNamespace(vdd=VDD, vcc=VCC)
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return lane.run_plan({}, FIGURES, BUDGET)
+
+
+def test_ideal_lane_has_no_errors(plan):
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan))
+    assert results["bit_errors"] == 0
+    assert results["l1_errors"] == 0
+    assert results["bits_compared"] >= 508
+    assert results["deser_bits_compared"] > 0
+    assert results["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=1e-6)
+    assert results["err_zero_threshold_mismatches"] == 0
+    assert results["err_threshold_mismatches"] == 0
+    assert results["err_threshold_samples"] > 0
+    assert results["pad_mean_abs_mv"] == pytest.approx(2.0, rel=1e-6)
+    expected = (0.080 * VCC + 0.010 * VDD + 0.004 * VDD) / 16e9 * 1e12
+    assert results["energy_pj"] == pytest.approx(expected, rel=1e-6)
+    assert results["vdd_ma"] == pytest.approx(14.0, rel=1e-6)
+
+
+def test_one_stream_bit_is_one_error(plan):
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan, flip_stream_bit=(3, 40)))
+    assert results["stream_errors"] == 1
+
+
+def test_swapped_phases_fail(plan):
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan, swap_phases=True))
+    assert results["bit_errors"] > 50
+
+
+def test_a_low_one_closes_the_eye_by_its_level(plan):
+    target = int(np.rint((plan["first"] + 3e-9 - lane.TX_START - plan["at_summer"]) / lane.UI))
+    bits = plan["bits"]
+    while bits[target] != 1:
+        target += 1
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan, low_one=target))
+    assert results["eye_height_mv"] == pytest.approx((0.05 + AMPLITUDE) * 1e3, rel=1e-6)
+
+
+def test_a_missing_waveform_fails(plan):
+    data = ideal_lane(plan)
+    del data["v(q4_7)"]
+    with pytest.raises(KeyError):
+        lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+
+
+def test_a_stopped_clk2g_fails(plan):
+    data = ideal_lane(plan)
+    data["v(clk2g)"] = np.zeros(data["time"].size)
+    with pytest.raises((lane.LaneError, lc.MeasurementError)):
+        lane.measure(CONTEXT, plan, CODES, FIGURES, data)
