@@ -12,7 +12,11 @@ import pathlib
 import resource
 import sys
 
-import numpy as np
+# one thread for numpy too: the benches share the machine's cores
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
 
 # the budget and the channel generator live beside the benches
 for _folder in ("bench", "budget", "channel"):
@@ -22,6 +26,7 @@ import budget  # noqa: E402
 import ctle_ac  # noqa: E402
 import kit  # noqa: E402
 import lanecheck as lc  # noqa: E402
+import model_params as mp  # noqa: E402
 import rawfile  # noqa: E402
 import transmitter  # noqa: E402
 
@@ -259,6 +264,7 @@ def summer_figures(ctx):
         figures[f"{tap}_lsb_mv"] = (base_at - shifted) / code * 1e3
     # threshold: the error latch's preamplifier output crosses zero at the threshold
     span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, span=0.3, points=121)
+    figures["summer_limit_mv"] = mp.tanh_limit(span_in, span_out, gain) * 1e3
     for code in (0, THRESHOLD_CODE):
         vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code},
                                "v(xerr.pp)-v(xerr.pn)", span=0.3, points=121)
@@ -510,8 +516,13 @@ def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pac
         try:
             folder, _ = ctx.run(name, text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}"))
         except RuntimeError as error:
-            print(f"{name}: power-up over {ramp * 1e9:g} ns with {step * 1e9:g} ns steps failed: {error}",
-                  file=sys.stderr)
+            # the simulator's own message stays in the step folder: a sign-off run reads
+            # such lines in a bench's output as a failed run, though the next attempt may hold
+            record = ctx.dir / name / "power_up_attempts.txt"
+            with record.open("a") as handle:
+                handle.write(f"ramp {ramp:.3g} s, step {step:.3g} s: {error}\n")
+            print(f"{name}: power-up over {ramp * 1e9:g} ns with {step * 1e9:g} ns steps did not "
+                  f"finish; next attempt (see {name}/power_up_attempts.txt)", file=sys.stderr)
             continue
         return rawfile.read(folder / f"{name}.raw")
     raise LaneError(f"{name}: no power-up point")
@@ -719,9 +730,144 @@ def eye_plot(path, ctx, plan, data):
     plt.close(figure)
 
 
+# model runs
+
+MODEL_SEED = 1
+
+
+def model_parameters(ctx, budget_codes, ctle_file, figures):
+    """Write the model's parameter file for this corner into the run folder and print its
+    main figures; returns its path."""
+    start = cpu_now()
+    entries, summary = mp.extract(ctx, budget_codes, ctle_file, figures)
+    path = ctx.dir / "model_params.txt"
+    mp.write_parameters(path, entries, [f"piatrack-rx model parameters, corner {ctx.corner}, "
+                                        "from the block benches of bench/lane.py (schematic)"])
+    ctx.cpu["model_parameters"] = cpu_now() - start
+    print(f"param_h0_mv = {summary['h0_mv']:.4g}")
+    print(f"param_summer_gain = {summary['summer_gain']:.4g}")
+    print(f"param_summer_limit_mv = {summary['summer_limit_mv']:.4g}")
+    for slicer, value in zip(("trim0", "trim1", "trime"), summary["trim_lsb_mv"]):
+        print(f"param_{slicer}_lsb_mv = {value:.4g}")
+    for slicer, value in zip(("l1_0", "l1_1", "error"), summary["offset_mv"]):
+        print(f"param_offset_{slicer}_mv = {value:.4g}")
+    for slicer, value in zip(("l1_0", "l1_1", "error"), summary["offset_tc_uv_per_k"]):
+        print(f"param_offset_tc_{slicer}_uv_per_k = {value:.4g}")
+    for key in ("gain_tc", "gain_vc", "tap_tc", "tap_vc", "trim_tc", "pulse_tc", "pulse_vc"):
+        print(f"param_{key} = {summary[key]:.4g}")
+    print(f"noise_mv = {summary['noise_mv']:.4g}")
+    print(f"jitter_ps = {summary['jitter_ps']:.4g}")
+    return path
+
+
+MODEL_FIGURES = ("training_us", "prbs31_errors", "prbs31_bits")
+
+
+def model_bench(ctx):
+    """Parameters from the blocks, then training and the temperature and supply ramp."""
+    check_ip(ctx)
+    ctle_file = ctle_response(ctx)
+    budget_codes = equaliser_codes(ctx, ctle_file)
+    figures = summer_figures(ctx)
+    parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
+
+    trained, cpu, output = mp.run_model(parameters, "train", MODEL_SEED)
+    (ctx.dir / "model_train.log").write_text(output)
+    ctx.cpu["model_train"] = cpu
+    ramp, cpu, output = mp.run_model(parameters, "ramp", MODEL_SEED)
+    (ctx.dir / "model_ramp.log").write_text(output)
+    ctx.cpu["model_ramp"] = cpu
+    for key in MODEL_FIGURES:
+        if key not in trained:
+            raise LaneError(f"the model's train scenario printed no {key}")
+        print(f"{key} = {trained[key]:.6g}")
+    for key in ("tracking_margin_pct", "trained_margin_mv", "worst_margin_mv"):
+        if key not in ramp:
+            raise LaneError(f"the model's ramp scenario printed no {key}")
+        print(f"{key} = {ramp[key]:.6g}")
+    for key in ("inner_eye_mv", "margin_mv", "sigma_mv", "noise_mv", "jitter_ps"):
+        if key in trained:
+            print(f"train_{key} = {trained[key]:.6g}")
+    for name in CODE_NAMES:
+        if f"code_{name}" in trained:
+            print(f"code_{name} = {int(trained[f'code_{name}'])}")
+    for key, value in dac_codes(budget_codes, figures).items():
+        print(f"budget_code_{key} = {value}")
+    for scenario, figures_of in (("train", trained), ("ramp", ramp)):
+        for key in ("ui_simulated", "ui_per_s"):
+            if key in figures_of:
+                print(f"model_{scenario}_{key} = {figures_of[key]:.6g}")
+    for step, cpu in ctx.cpu.items():
+        print(f"cpu_{step}_s = {cpu:.1f}")
+    return 0
+
+
+CODE_NAMES = ("ctle1", "ctle2", "tap1", "tap2", "tap3", "dlev", "trim0", "trim1", "trime")
+
+
+# Where the lane's codes come from: "logic" trains the logic on the model at this corner,
+# "budget" takes the budget's sign-sign LMS on the channel model.
+CODE_SOURCE = "budget"
+
+
+def logic_codes(parameters):
+    """Codes that the logic found in the model's train scenario, as DAC codes."""
+    trained, cpu, output = mp.run_model(parameters, "train", MODEL_SEED)
+    missing = [name for name in CODE_NAMES if f"code_{name}" not in trained]
+    if missing:
+        raise LaneError(f"the model's train scenario printed no code for {', '.join(missing)}")
+    return {name: int(trained[f"code_{name}"]) for name in CODE_NAMES}, cpu, output
+
+
+def lane_codes(ctx, budget_codes, ctle_file, figures, budget_dac):
+    """The model's parameters and the lane's codes; the other source is printed beside them.
+
+    With the budget as the source, a model that cannot run leaves the lane's own figures
+    alone, and the model's lines say why they are missing.
+    """
+    try:
+        parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
+        logic, cpu, output = logic_codes(parameters)
+        (ctx.dir / "model_train.log").write_text(output)
+        ctx.cpu["model_train"] = cpu
+    except (mp.ParameterError, RuntimeError, KeyError) as error:
+        if CODE_SOURCE == "logic":
+            raise
+        print(f"logic codes not found on the model: {error}", file=sys.stderr)
+        print("logic codes: not run")
+        return None, budget_dac
+    for key, value in logic.items():
+        print(f"logic_code_{key} = {value}")
+    return parameters, (logic if CODE_SOURCE == "logic" else budget_dac)
+
+
+def model_eye(ctx, parameters, codes, eye_height_mv):
+    """The model's inner eye at the lane's codes against the transistor eye, in %.
+
+    The comparison is printed only when the model ran; the row stays open otherwise.
+    """
+    if parameters is None:
+        print("model eye: not run")
+        return
+    try:
+        code_file = ctx.dir / "lane_codes.txt"
+        mp.write_codes(code_file, {name: codes[name] for name in CODE_NAMES})
+        result, cpu, output = mp.run_model(parameters, "eye", MODEL_SEED, codes=code_file)
+        (ctx.dir / "model_eye.log").write_text(output)
+        ctx.cpu["model_eye"] = cpu
+        if "inner_eye_mv" not in result:
+            raise LaneError("the model's eye scenario printed no inner_eye_mv")
+    except (mp.ParameterError, RuntimeError) as error:
+        print(f"model eye not compared: {error}", file=sys.stderr)
+        print("model eye: not run")
+        return
+    print(f"model_inner_eye_mv = {result['inner_eye_mv']:.6g}")
+    print(f"model_eye_error_pct = {mp.eye_error_pct(result['inner_eye_mv'], eye_height_mv):.4g}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="piatrack-rx lane bench")
-    parser.add_argument("mode", choices=["lane"])
+    parser = argparse.ArgumentParser(description="piatrack-rx lane and model benches")
+    parser.add_argument("mode", choices=["lane", "model"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--measure-only", action="store_true",
@@ -731,17 +877,23 @@ def main(argv=None):
     if "SIGNOFF_DIR" in os.environ:
         ctx = Context.from_environment()
     else:
-        run_dir = pathlib.Path(args.dir).resolve() if args.dir else ROOT / "build" / "lane" / args.corner
+        part = "lane" if args.mode == "lane" else "model_params"
+        run_dir = pathlib.Path(args.dir).resolve() if args.dir else ROOT / "build" / part / args.corner
         ctx = Context.by_hand(args.corner, run_dir)
         if args.measure_only:
             return measure_again(ctx)
+    if args.mode == "model":
+        return model_bench(ctx)
 
     check_ip(ctx)
     ctle_file = ctle_response(ctx)
     budget_codes = equaliser_codes(ctx, ctle_file)
     figures = summer_figures(ctx)
     figures.update(clock_figures(ctx))
-    codes = dac_codes(budget_codes, figures)
+    budget_dac = dac_codes(budget_codes, figures)
+    parameters, codes = lane_codes(ctx, budget_codes, ctle_file, figures, budget_dac)
+    for key, value in budget_dac.items():
+        print(f"budget_code_{key} = {value}")
     plan = run_plan(codes, figures, budget_codes)
     (ctx.dir / "lane_codes.json").write_text(json.dumps(
         {"codes": codes, "figures": figures, "clock_delay_ps": plan["clock_delay"] * 1e12,
@@ -756,7 +908,8 @@ def main(argv=None):
     settled, count = settled_nodesets(run_from_power_up(ctx, "settle", deck, stop=SETTLE_TIME))
     print(f"settled_nodes = {count}")
     folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, settled, transient_control(plan)))
-    report(ctx, plan, codes, figures, rawfile.read(folder / "lane.raw"))
+    results = report(ctx, plan, codes, figures, rawfile.read(folder / "lane.raw"))
+    model_eye(ctx, parameters, codes, results["eye_height_mv"])
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
     return 0
@@ -767,6 +920,7 @@ def report(ctx, plan, codes, figures, data):
     eye_plot(ctx.dir / "eye.png", ctx, plan, data)
     for key, value in results.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return results
 
 
 def measure_again(ctx):

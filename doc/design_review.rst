@@ -26,8 +26,8 @@ First review
      - high
      - The error latch reads the phase-0 summer output, beside L1 of phase 0.
      - ``make dfe-errlevel``: the error decision moves with the h1 and dLev codes.
-       The model's convergence from zero and full-scale taps comes with the
-       model (pending).
+       Logic bench cases ``r1_taps_0`` and ``r1_taps_63``: training from taps at
+       zero and at full scale ends within 2 LSB of the same codes on the model.
    * - R2
      - h3 was taken from L2, which holds d(k-1) while phase 0 evaluates bit k,
        so h1 and h3 both acted on d(k-1) and h3 stayed uncancelled.
@@ -42,8 +42,11 @@ First review
      - high
      - Data-filtered sign-sign LMS: a sample counts only when d(k) has the
        threshold's sign.
-     - The budget's LMS and its unit test on a d(k) = -1 sample. The logic and
-       model tests come with those parts (pending).
+     - The budget's LMS and its unit test on a d(k) = -1 sample. Logic bench
+       cases ``r3_zeros`` (a run of zeros moves neither dLev nor the taps),
+       ``r3_dlev_0`` and ``r3_dlev_63`` (dLev from 0 and from full scale ends
+       within 2 LSB of the main cursor), and a unit test of the update on a
+       d(k) = -1 sample (``tests/test_logic.py``).
    * - R4
      - Checking the error slot at the trained threshold fails a correct design,
        and aligning each stream on its own misses a two-UI slip between phases.
@@ -85,16 +88,20 @@ First review
      - The clock tree bench starts both dividers from power-up
        (``make clocks-powerup``). The lane powers up from zero before its
        transient, so its dividers take whatever state the ramp leaves, and the
-       compare accepts any word boundary at one latency for all streams. The
-       model run with a random divider state comes with the model (pending).
+       compare accepts any word boundary at one latency for all streams. Logic
+       bench cases ``r7_seed_2`` to ``r7_seed_5``: the model's divider state
+       drawn from the seed, training finishes and the slot found is the true
+       one.
    * - R8
      - HBT offset grows with absolute temperature while a flat trim does not, so
        an offset trimmed cold returns hot.
      - medium
      - PTAT trim references; the model takes each slicer's offset slope from
        the block bench.
-     - ``make dac``: the trim reference's PTAT slope. The offset bench (trim
-       cold, read hot) comes with the offset bench (pending).
+     - ``make dac``: the trim reference's PTAT slope. The model bench measures
+       the trim step's slope (3.9e-3 /K at tt) and each slicer's offset slope and
+       runs the ramp with them. The offset bench (trim cold, read hot) is
+       pending.
    * - R9
      - The first CPU budget left most of CI's work uncounted.
      - high
@@ -121,7 +128,8 @@ First review
      - CTLE1 carries a low-frequency zero, CTLE2 the high one; dLev range 0 to
        350 mV.
      - ``make budget``: h0, h1 to h3 and the residual for every CTLE code pair.
-       The model's dLev assertion comes with the model (pending).
+       The model stops (exit 3) when dLev is above 56 codes, 90% of full scale,
+       in MISSION.
    * - R12
      - A trim injected in the summer is divided by the summer gain, so the
        planned range fell under 30 mV at the summer input.
@@ -162,3 +170,104 @@ Second review
        delays measured on the transistors.
      - ``make cmos``: launch delays measured on the deserialiser. The flow's
        constraints come with the logic (pending).
+
+Third review
+------------
+
+A review of the first transistor lane read the netlists and ran the block benches.
+Each finding is a case that it showed. Where the fix is marked open, a trial of it
+has been measured on block benches but has not yet been run in the whole lane, so
+the committed cells still carry the fault and it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every CTLE code pair holds the DC gain at -2.3 dB, so at the budget's
+       codes (5, 7) h0 is 312 mV and a run of ones sits at +-299 mV at the summer
+       input, where the summer output is 0.72 (fast) to 0.87 (slow) of its linear
+       extrapolation. The codes also over-equalise, because the ranking has no
+       noise term.
+     - high
+     - Open. Trial: CTLE1 degeneration 2 x 180 ohm (cascade DC gain -6.4 dB) and
+       a code search held under the summer's 10% compression level (252 mV tt,
+       282 mV slow, 222 mV fast) that scores the eye less 2 x 7.03 sigma; the
+       largest PRBS7 level at the chosen codes is then 0.77 to 0.97 of the 10%
+       level.
+     - Trial on block benches (``make summer-range``, ``make frontend-levels``).
+       The lane has not run the trial cells with the budget's codes.
+   * - T2
+     - ``make dfe-h1loop CORNER=slow`` gives 86.0 ps against 56.25 ps, and the
+       bench drives the latch clock straight from 50 ohm, times clock-to-Q from
+       the opening edge with a full input and has no 1010 or 1100 pattern or
+       duty-cycle skew.
+     - high
+     - Open. Trial: bench through ``clk_buffer`` with marginal (+-20 mV)
+       decisions, 1100 and 1010 patterns at 48 and 52% duty, and L1 pairs at
+       Nx=2; the direct loop then reads 66.6 ps with 4 wrong decisions in 21 at
+       48% duty. A speculative first tap needs a review of the changed plan.
+     - Pending ``r10_slow``.
+   * - T3
+     - The hv pmos across the CTLE2 outputs leaves 82% of the difference under
+       mute (about 0.75 kohm, not 200 ohm), so calibration with the far end
+       transmitting lands wherever the data balance puts it.
+     - high
+     - Open. Trial: both CTLEs steer their tails into their own loads under
+       mute; residual 0.19 to 0.40 mV against a 0.8 mV trim step. It needs a
+       mute port on both CTLEs and an off level for the steering bases.
+     - Pending ``mute_residual``.
+   * - T4
+     - ``bench/ctle_ac.py`` looks for a 3 dB drop below the DC gain above the
+       peak, finds none on a peaked stage and returns ``inf`` for every pair.
+     - medium
+     - Open. Trial: bandwidth taken 3 dB under the peak over a sweep to
+       100 GHz, an error when no crossing is found, CTLE2 loaded by the DFE core.
+     - Pending ``ctle_bandwidth_check``.
+   * - T5
+     - The second-stage gate node of ``cml2cmos`` (and its copy in
+       ``err_subsampler``) reaches 1.342 V at tt and 1.396 V at ff, at 2.625 V
+       and 105 C, against 1.32 V. The fast corner is cold, so no bench saw it.
+     - high
+     - Open. Trial: the level comes from an rppd divider (two thirds of the
+       follower output), 1.272 V worst at 2.625 V/105 C; it still follows vcc.
+     - Pending ``cml2cmos_level``.
+   * - T6
+     - The headroom bench applied the 0.3 V floor at low supply only and passed
+       an h3 pair at 0.207 V Vce at 2.625 V/105 C.
+     - medium
+     - Open. Trial bench applies every floor at every point and adds
+       2.375 V/105 C and 2.375 V/-40 C with full-scale codes; tap pairs then
+       read 0.121 V at 2.375 V/105 C.
+     - Pending ``tap_headroom``.
+   * - T7
+     - L1's track and hold pairs carry the full 3 mA at Nx=1, one at 3.02 mA
+       with +0.61 V internal Vbc; ``cml_latch`` shows +0.51 V at 2 mA.
+     - medium
+     - Open. Trial: L1 pairs and the ``cml_latch`` hold pair at Nx=2; internal
+       Vbc still +0.20 to +0.59 V.
+     - Pending ``l1_vbc``.
+   * - T8
+     - ``bit_errors`` counted the converter outputs as the bench sampled them
+       (within 2.2 ps of their clk2g edge), not the deserialisers' words.
+     - high
+     - The compare reads every stream at the deserialiser's own falling clk2g
+       edge and adds the two transistor deserialisers' words at one latency.
+     - Lane bench ``bit_errors`` and ``stream_margin_ps`` (234 ps at tt);
+       ``tests/test_lanecheck.py`` and ``tests/test_lane_steps.py``.
+   * - T9
+     - Lesser findings: an error-latch trim step of 3.0 to 4.5 mV, no dummy load
+       on the phase-1 summer, ideal loads in the CTLE AC bench, comments that no
+       bench confirms, untested lane steps, a pending-list print whose failure
+       was ignored, and the README calling generated cells hand-written.
+     - low
+     - The lane steps have tests with known answers, the pending list's print
+       fails CI, the README names the generated cells. The rest is open
+       (trials measured: error-latch trim step 0.85 to 1.27 mV, phase-1 dummy
+       load).
+     - ``tests/test_lane_steps.py``; pending ``review_lesser``.

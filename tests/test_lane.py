@@ -84,3 +84,37 @@ def test_sign_and_magnitude():
     assert lane.encode(-5) == [1, 0, 1, 0, 0, 0, 1]
     with pytest.raises(lane.LaneError):
         lane.encode(64)
+
+
+# codes from the logic on the model
+
+def fake_model(tmp_path, lines, status=0):
+    script = tmp_path / "rx_model_sim"
+    body = "".join(f"echo '{line}'\n" for line in lines)
+    script.write_text(f"#!/bin/sh\n{body}exit {status}\n")
+    script.chmod(0o755)
+    return script
+
+
+TRAINED = ["training_us = 127.05", "code_ctle1 = 4", "code_ctle2 = 3", "code_tap1 = -7",
+           "code_tap2 = -25", "code_tap3 = 12", "code_dlev = 31", "code_trim0 = -1",
+           "code_trim1 = 0", "code_trime = 2", "mean_code_tap1 = 2.50"]
+
+
+def test_logic_codes_come_from_the_train_scenario(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.mp, "MODEL", fake_model(tmp_path, TRAINED))
+    codes, _, _ = lane.logic_codes(tmp_path / "params.txt")
+    assert codes == {"ctle1": 4, "ctle2": 3, "tap1": -7, "tap2": -25, "tap3": 12, "dlev": 31,
+                     "trim0": -1, "trim1": 0, "trime": 2}
+
+
+def test_logic_codes_need_every_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.mp, "MODEL", fake_model(tmp_path, TRAINED[:-3]))
+    with pytest.raises(lane.LaneError):
+        lane.logic_codes(tmp_path / "params.txt")
+
+
+def test_a_failed_model_run_stops_the_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.mp, "MODEL", fake_model(tmp_path, TRAINED, status=1))
+    with pytest.raises(lane.mp.ParameterError):
+        lane.logic_codes(tmp_path / "params.txt")

@@ -44,16 +44,19 @@ def test_codes_need_every_cursor():
 
 # block figures from the staircase sweeps
 
+LIMIT = 0.55
+
+
 def fake_transfers(gain=1.3, steps=(2.5, 1.3, 0.8), threshold0=0.2, dlev_step=9.5, sign=1.0):
-    """Stand-in for dc_transfer: a linear summer whose taps and threshold shift known amounts."""
+    """Stand-in for dc_transfer: a tanh summer whose taps and threshold shift known amounts."""
     def transfer(ctx, name, codes, probe, clock_high=True, span=0.1, points=41):
         vin = np.linspace(-span, span, points)
-        out = gain * vin
+        out = LIMIT * np.tanh(gain * vin / LIMIT)
         for index, tap in enumerate(("tap1", "tap2", "tap3")):
             out = out - sign * steps[index] * 1e-3 * codes.get(tap, 0)
         if name.startswith("threshold"):
             threshold = (threshold0 + dlev_step * codes.get("dlev", 0)) * 1e-3
-            return vin, 0.33 * (gain * vin - threshold)
+            return vin, 0.33 * (LIMIT * np.tanh(gain * vin / LIMIT) - threshold)
         return vin, out
     return transfer
 
@@ -61,7 +64,8 @@ def fake_transfers(gain=1.3, steps=(2.5, 1.3, 0.8), threshold0=0.2, dlev_step=9.
 def test_summer_figures_known_answer(monkeypatch):
     monkeypatch.setattr(lane, "dc_transfer", fake_transfers())
     figures = lane.summer_figures(None)
-    assert figures["summer_gain"] == pytest.approx(1.3, rel=1e-6)
+    assert figures["summer_gain"] == pytest.approx(1.3, rel=2e-3)
+    assert figures["summer_limit_mv"] == pytest.approx(LIMIT * 1e3, rel=0.02)
     assert figures["tap1_lsb_mv"] == pytest.approx(2.5, rel=1e-6)
     assert figures["tap2_lsb_mv"] == pytest.approx(1.3, rel=1e-6)
     assert figures["tap3_lsb_mv"] == pytest.approx(0.8, rel=1e-6)

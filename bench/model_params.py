@@ -1,0 +1,481 @@
+"""Parameters of the real-number model from block benches at one corner, and the model runs."""
+import contextlib
+import io
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+import budget
+import ctle_ac
+import kit
+import lane as bench
+import lanecheck as lc
+import make_channel
+
+ROOT = kit.ROOT
+MODEL = ROOT / "build" / "model" / "rx_model_sim"
+UI = lc.UI
+
+# pulse rows: the budget's cursor span
+PULSE_PRE = budget.PRE_CURSORS
+PULSE_LEN = budget.PRE_CURSORS + 1 + budget.POST_CURSORS
+
+# Stated, not measured: the bench clocks are ideal sources and ngspice's devices are silent
+# in transient. The figure covers a clean 8 GHz reference and its two CML buffers.
+JITTER_S = 0.5e-12
+
+# temperatures of the drift runs, and the supply drop
+TEMP_LOW = -40.0
+TEMP_HIGH = 105.0
+SUPPLY_DROP = 0.05
+
+# drift staircase: (vin, tap1, trim) per level; code 32 is bit 5 alone
+DRIFT_CODE = 32
+DRIFT_LEVELS = ((-0.02, 0, 0), (0.02, 0, 0), (0.05, 0, 0), (0.05, DRIFT_CODE, 0), (0.05, 0, DRIFT_CODE))
+TRIM_CODE = 32
+
+# noise band
+NOISE_START = 10e6
+NOISE_STOP = 40e9
+NOISE_POINTS = 20
+
+
+class ParameterError(RuntimeError):
+    pass
+
+
+# pure figures
+
+def relative_slope(low, high, span, reference):
+    """(high - low) / span as a share of reference, per unit of span."""
+    if not np.isfinite([low, high, reference]).all() or reference == 0 or span == 0:
+        raise ParameterError(f"no slope from {low}, {high} over {span} with reference {reference}")
+    return (high - low) / span / reference
+
+
+def tanh_limit(vin, out, gain):
+    """Output level L of out = L tanh(gain vin / L), fitted over the whole sweep.
+
+    A sweep that never bends gives no limit, so a fit at the search's upper end raises.
+    """
+    vin = np.asarray(vin, float)
+    out = np.asarray(out, float)
+    if vin.size < 5 or vin.shape != out.shape or not np.all(np.isfinite(out)) or gain <= 0:
+        raise ParameterError("the summer sweep is too short or broken")
+    out = out - np.interp(0.0, vin, out)
+    linear = gain * np.max(np.abs(vin))
+    upper = 20 * linear
+
+    def error(level):
+        return np.sum((level * np.tanh(gain * vin / level) - out) ** 2)
+
+    fit = optimize.minimize_scalar(error, bounds=(0.05 * linear, upper), method="bounded",
+                                   options={"xatol": 1e-6})
+    if fit.x > 0.9 * upper:
+        raise ParameterError("the summer output does not bend over the sweep: no limit found")
+    return float(fit.x)
+
+
+def pulse_rows(after_ctle, chosen, sample_offset, step=budget.STEP, ui=UI):
+    """Pulse and its time slope at one sampling instant for every code pair.
+
+    The instant is the one of the chosen pair (its peak plus the budget's offset), because
+    the lane's clock phase is fixed there and does not move with the CTLE code.
+    """
+    after_ctle = np.asarray(after_ctle, float)
+    if after_ctle.ndim != 3 or after_ctle.shape[:2] != (budget.CODES, budget.CODES):
+        raise ParameterError(f"pulses must be [8, 8, time], got {after_ctle.shape}")
+    first, second = chosen
+    index = int(np.argmax(after_ctle[first, second])) + int(round(sample_offset))
+    pulse = np.empty((budget.CODES * budget.CODES, PULSE_LEN))
+    slope = np.empty_like(pulse)
+    for pair in range(budget.CODES * budget.CODES):
+        row = after_ctle[pair // budget.CODES, pair % budget.CODES]
+        pulse[pair] = budget.cursors_at(row, index, step, ui)
+        slope[pair] = budget.cursors_at(np.gradient(row, step), index, step, ui)
+    return pulse, slope, index
+
+
+def pair_index(first, second):
+    return first * budget.CODES + second
+
+
+# parameter file
+
+def write_parameters(path, entries, comments=()):
+    """One `name index value` line per entry, after `#` comment lines."""
+    lines = [f"# {text}" for text in comments]
+    for name, index, value in entries:
+        value = float(value)
+        if not np.isfinite(value):
+            raise ParameterError(f"{name} {index} is {value}")
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise ParameterError(f"bad parameter name {name!r}")
+        lines.append(f"{name} {int(index)} {value:.9g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """{name: {index: value}} from a parameter file; raises on a malformed line."""
+    table = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            name, index, value = words[0], int(words[1]), float(words[2])
+        except (IndexError, ValueError) as error:
+            raise ParameterError(f"{path}:{number}: not `name index value`: {line!r}") from error
+        if len(words) != 3 or not np.isfinite(value):
+            raise ParameterError(f"{path}:{number}: not `name index value`: {line!r}")
+        table.setdefault(name, {})[index] = value
+    return table
+
+
+def read_figures(text):
+    """`name = value` lines of a model run, numbers only."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            continue
+    return figures
+
+
+# decks
+
+def overrides(temp=None, supply=None, ctx=None):
+    """Deck lines that move the temperature or both supplies from the corner's own."""
+    lines = []
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    if supply is not None:
+        lines.append(f".param vcc={ctx.vcc * supply:.6g} vdd={ctx.vdd * supply:.6g}")
+    return "\n".join(lines)
+
+
+def level_wave(values, scale=None):
+    """pwl through `values`, one a level, each held SWEEP_STEP after the power-up; with
+    scale, every value is a multiple of that parameter, so that it follows the supply."""
+    starts = bench.SETTLE_TIME + bench.SWEEP_STEP * np.arange(len(values))
+    edge = bench.SWEEP_EDGE
+    text = [f"{{{scale}*{value:g}}}" if scale else f"{value:.6g}" for value in values]
+    corners = [f"0 {text[0]}"]
+    for start, before, value in zip(starts[1:], text[:-1], text[1:]):
+        corners += [f"{start:.9g} {before}", f"{start + edge:.9g} {value}"]
+    return "pwl(" + " ".join(corners) + ")"
+
+
+def code_wave_lines(name, stem, codes):
+    """Seven code pins whose code changes level by level."""
+    bits = np.array([bench.encode(code) for code in codes])
+    lines = []
+    for index in range(7):
+        column = bits[:, index]
+        if np.all(column == column[0]):
+            lines.append(f"v{name}{index} {stem}{index} 0 {{vdd*{column[0]}}}")
+        else:
+            lines.append(f"v{name}{index} {stem}{index} 0 {level_wave(column, scale='vdd')}")
+    return "\n".join(lines)
+
+
+DFE_BENCH = """xdfe inp inn 0 ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2p l2n l2p l2n l2p l2n l2p l2n
++ t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
++ tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
+xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
+vcm inn vcc -0.25
+vckp ck0p vcc -0.9
+vckn ck0n vcc -1.2
+vl2p l2p vcc 0
+vl2n l2n vcc -0.3
+"""
+
+
+def trim_dacs(text):
+    """The bench's bias and DACs with the three trim DACs on code pins."""
+    for dac, stem in (("xdac_tr0", "r0b"), ("xdac_tr1", "r1b"), ("xdac_tre", "reb")):
+        old = f"{dac} 0 0 0 0 0 0 0 "
+        if old not in text:
+            raise ParameterError(f"{dac} is not in the bench's DAC list")
+        text = text.replace(old, f"{dac} " + " ".join(f"{stem}{bit}" for bit in range(7)) + " ")
+    return text
+
+
+def dfe_deck(ctx, vin, taps, trims, extra=""):
+    """DFE core and error latch at a static clock (L1 of phase 1 transparent), from zero.
+
+    taps and trims are per-level code lists (or one code), vin a pwl or a level.
+    """
+    nodes = {"t1": "t1b", "t2": "t2b", "t3": "t3b", "dl": "dlb", "r0": "r0b", "r1": "r1b", "re": "reb"}
+    lines = []
+    for name, codes in (("t1", taps), ("t2", [0]), ("t3", [0]), ("dl", [0]),
+                        ("r0", trims), ("r1", trims), ("re", trims)):
+        codes = list(np.atleast_1d(codes))
+        lines.append(code_wave_lines(name, nodes[name], codes))
+    return f"""* DFE core and error latch for the model's parameters
+{ctx.includes()}
+{extra}
+{bench.supplies(True, bench.BLOCK_SUPPLIES)}
+{trim_dacs(bench.BIAS_AND_DACS)}
+{chr(10).join(lines)}
+vin inp inn {vin}
+{DFE_BENCH}
+.control
+{{control}}
+.endc
+.end
+"""
+
+
+def power_up(ctx, name, text, **options):
+    """The bench's power-up run, with the messages of failed attempts kept in the step's
+    folder. signoff reads an ngspice error line in a bench's output as a failed run, while
+    a failed attempt here is only followed by the next one."""
+    messages = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(messages):
+            return bench.run_from_power_up(ctx, name, text, **options)
+    finally:
+        if messages.getvalue():
+            (ctx.dir / name).mkdir(parents=True, exist_ok=True)
+            (ctx.dir / name / "attempts.txt").write_text(messages.getvalue())
+            count = messages.getvalue().count("power-up over")
+            print(f"{name}: power-up took {count} retries, messages in {name}/attempts.txt", file=sys.stderr)
+
+
+def drift_figures(ctx, name, temp=None, supply=None):
+    """Summer gain, h1 step and trim steps of both phases from one staircase, at the output."""
+    vin = [level[0] for level in DRIFT_LEVELS]
+    taps = [level[1] for level in DRIFT_LEVELS]
+    trims = [level[2] for level in DRIFT_LEVELS]
+    text = dfe_deck(ctx, level_wave(vin), taps, trims, overrides(temp, supply, ctx))
+    at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(len(DRIFT_LEVELS)) + 1)
+    data = power_up(ctx, name, text, stop=at[-1],
+                                   vectors="v(inp) v(inn) s0 s1",
+                                   before_write="let s0 = v(s0p)-v(s0n)\nlet s1 = v(s1p)-v(s1n)")
+    read = {key: np.interp(at, data["time"], data[key]) for key in ("s0", "s1")}
+    vin_read = np.interp(at, data["time"], data["v(inp)"] - data["v(inn)"])
+    if np.max(np.abs(vin_read - vin)) > 1e-6:
+        raise ParameterError(f"{name}: the staircase was not read at its levels")
+    return staircase_figures(read["s0"], read["s1"])
+
+
+def staircase_figures(s0, s1):
+    """Figures of the drift staircase (levels as DRIFT_LEVELS), volts at the summer output."""
+    gain = (s0[1] - s0[0]) / (DRIFT_LEVELS[1][0] - DRIFT_LEVELS[0][0])
+    figures = {
+        "gain": gain,
+        "tap1_out": (s0[2] - s0[3]) / DRIFT_CODE,
+        "trim0_out": (s0[2] - s0[4]) / DRIFT_CODE,
+        "trim1_out": (s1[2] - s1[4]) / DRIFT_CODE,
+    }
+    for key, value in figures.items():
+        if not value > 0:
+            raise ParameterError(f"drift staircase: {key} = {value:.4g}, a positive figure was expected")
+    figures["tap1_in"] = figures["tap1_out"] / gain
+    figures["trim_in"] = figures["trim0_out"] / gain
+    figures["offset0_in"] = (s0[0] + s0[1]) / 2 / gain
+    figures["offset1_in"] = (s1[0] + s1[1]) / 2 / gain
+    return figures
+
+
+def error_trim(ctx, threshold_0_mv):
+    """Trim step of the error latch at the summer output, from its threshold crossing."""
+    span, points = 0.3, 121
+    levels = np.linspace(-span, span, points)
+    text = dfe_deck(ctx, level_wave(levels), 0, TRIM_CODE)
+    at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(points) + 1)
+    data = power_up(ctx, "error_trim", text, stop=at[-1],
+                                   vectors="v(inp) v(inn) s0 pre",
+                                   before_write="let s0 = v(s0p)-v(s0n)\nlet pre = v(xerr.pp)-v(xerr.pn)")
+    s0 = np.interp(at, data["time"], data["s0"])
+    pre = np.interp(at, data["time"], data["pre"])
+    crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
+    if crossing.size != 1:
+        raise ParameterError(f"error latch with trim {TRIM_CODE}: {crossing.size} threshold crossings")
+    step = (float(crossing[0]) - threshold_0_mv * 1e-3) / TRIM_CODE
+    if not step > 0:
+        raise ParameterError(f"error latch trim step {step * 1e3:.3f} mV: a positive trim must raise the decision")
+    return step
+
+
+def ctle_pair_deck(ctx, pair, extra=""):
+    """The front end's AC deck reduced to one code pair, with optional overrides."""
+    text = ctle_ac.deck_text(ctx.dir / "header.spice", [ctx.netlist])
+    first, second = pair
+    full = " ".join(str(code) for code in range(ctle_ac.CODES))
+    for old, new in ((f"foreach i {full}", f"foreach i {first}"), (f"foreach j {full}", f"foreach j {second}")):
+        if old not in text:
+            raise ParameterError("the CTLE AC deck has no code loop to narrow")
+        text = text.replace(old, new)
+    return text.replace(".param c1=0 c2=0", f".param c1=0 c2=0\n{extra}", 1)
+
+
+def pair_main_cursor(ctx, name, pair, index, temp=None, supply=None):
+    """Main cursor at the fixed sampling index for one pair, from its own AC run."""
+    folder = ctx.step_dir(name)
+    deck = folder / f"{name}.sp"
+    deck.write_text(ctle_pair_deck(ctx, pair, overrides(temp, supply, ctx)))
+    _, cpu = kit.run_ngspice(deck, folder)
+    ctx.cpu[name] = cpu
+    freq, _, gain = ctle_ac.read_table(folder / f"ac_{pair[0]}{pair[1]}")
+    bins, time = budget.fft_grid()
+    shaped = budget.ctle_on_grid(freq, gain[None, None, :], bins)
+    _, after = budget.pulses(make_channel.build(), shaped, bins, time)
+    return float(after[0, 0, index])
+
+
+def noise_deck(ctx, pair):
+    """The front end's AC deck at one code pair with a noise analysis at the summer input.
+
+    The DFE core is left out: its operating point does not converge by Newton (NaN at the
+    first iteration, as on the whole lane), and .noise has no other way to one.
+    """
+    text = ctle_ac.deck_text(ctx.dir / "header.spice", [ctx.netlist])
+    if ".param c1=0 c2=0" not in text or ".control" not in text:
+        raise ParameterError("the CTLE AC deck has changed shape")
+    text = text.replace(".param c1=0 c2=0", f".param c1={pair[0]} c2={pair[1]}", 1)
+    control = f"""noise v(c2p,c2n) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}
+setplot noise2
+print onoise_total
+"""
+    return text[:text.index(".control")] + ".control\n" + control + ".endc\n.end\n"
+
+
+def printed(log, name):
+    """Last `name = number` value that ngspice printed; raises when there is none."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise ParameterError(f"ngspice printed no {name}")
+    return float(found[-1])
+
+
+def front_end_noise(ctx, pair):
+    """rms noise of pads, termination and both CTLE stages at the summer input."""
+    _, log = ctx.run("noise", noise_deck(ctx, pair))
+    total = printed(log, "onoise_total")
+    if not total > 0:
+        raise ParameterError(f"noise run gave {total} V rms")
+    return total
+
+
+# the whole extraction
+
+def extract(ctx, budget_codes, ctle_file, figures):
+    """Every parameter of the model at ctx's corner; returns (entries, summary)."""
+    pair = (int(budget_codes["ctle1"]), int(budget_codes["ctle2"]))
+    gain = figures["summer_gain"]
+
+    # pulses at the lane's sampling instant
+    start = bench.cpu_now()
+    freq, ctle_gain = budget.load_ctle(ctle_file)
+    bins, time = budget.fft_grid()
+    _, after = budget.pulses(make_channel.build(), budget.ctle_on_grid(freq, ctle_gain, bins), bins, time)
+    sample = budget_codes["sample_ps"] * 1e-12 / budget.STEP
+    pulse, slope, index = pulse_rows(after, pair, sample)
+    del after
+    ctx.cpu["pulses"] = bench.cpu_now() - start
+
+    # drift of the pulse, the summer and the DACs
+    h0 = pulse[pair_index(*pair), PULSE_PRE]
+    cursor = {"low": pair_main_cursor(ctx, "pulse_cold", pair, index, temp=TEMP_LOW),
+              "high": pair_main_cursor(ctx, "pulse_hot", pair, index, temp=TEMP_HIGH),
+              "supply": pair_main_cursor(ctx, "pulse_supply", pair, index, supply=1 - SUPPLY_DROP)}
+    drift = {"corner": drift_figures(ctx, "drift_corner"),
+             "low": drift_figures(ctx, "drift_cold", temp=TEMP_LOW),
+             "high": drift_figures(ctx, "drift_hot", temp=TEMP_HIGH),
+             "supply": drift_figures(ctx, "drift_supply", supply=1 - SUPPLY_DROP)}
+    span_t = TEMP_HIGH - TEMP_LOW
+    span_v = -SUPPLY_DROP * ctx.vcc
+
+    def slopes(key, reference):
+        return (relative_slope(drift["low"][key], drift["high"][key], span_t, reference),
+                relative_slope(drift["corner"][key], drift["supply"][key], span_v, reference))
+
+    gain_tc, gain_vc = slopes("gain", drift["corner"]["gain"])
+    tap_tc, tap_vc = slopes("tap1_in", drift["corner"]["tap1_in"])
+    trim_tc, _ = slopes("trim_in", drift["corner"]["trim_in"])
+    pulse_tc = relative_slope(cursor["low"], cursor["high"], span_t, h0)
+    pulse_vc = relative_slope(h0, cursor["supply"], span_v, h0)
+
+    # trims at the summer input
+    trim_e = error_trim(ctx, figures["threshold_0_mv"]) / gain
+    trims = (drift["corner"]["trim0_out"] / drift["corner"]["gain"],
+             drift["corner"]["trim1_out"] / drift["corner"]["gain"], trim_e)
+
+    # Systematic offsets of the schematic: the summer's own at zero input, and for the error
+    # latch also its threshold at dLev zero. The error latch's drift is the summer's alone,
+    # because its threshold is not swept at the drift temperatures.
+    corner = drift["corner"]
+    offsets = (corner["offset0_in"], corner["offset1_in"],
+               corner["offset0_in"] - figures["threshold_0_mv"] * 1e-3 / gain)
+    offset_tcs = tuple((drift["high"][key] - drift["low"][key]) / span_t
+                       for key in ("offset0_in", "offset1_in", "offset0_in"))
+
+    # noise
+    noise_v = front_end_noise(ctx, pair)
+
+    entries = [("corner_temp_c", 0, ctx.temp), ("ui_s", 0, UI),
+               ("pulse_pre", 0, PULSE_PRE), ("pulse_len", 0, PULSE_LEN)]
+    entries += [("pulse", position, value) for position, value in enumerate(pulse.reshape(-1))]
+    entries += [("pulse_slope", position, value) for position, value in enumerate(slope.reshape(-1))]
+    entries += [("summer_gain", 0, gain), ("summer_limit", 0, figures["summer_limit_mv"] * 1e-3)]
+    entries += [("tap_lsb", tap, figures[f"tap{tap}_lsb_mv"] * 1e-3 / gain) for tap in (1, 2, 3)]
+    entries += [("dlev_lsb", 0, figures["dlev_lsb_mv"] * 1e-3 / gain)]
+    entries += [("trim_lsb", slicer, value) for slicer, value in enumerate(trims)]
+    entries += [("offset", slicer, value) for slicer, value in enumerate(offsets)]
+    entries += [("offset_tc", slicer, value) for slicer, value in enumerate(offset_tcs)]
+    entries += [("trim_tc", 0, trim_tc), ("gain_tc", 0, gain_tc), ("gain_vc", 0, gain_vc),
+                ("pulse_tc", 0, pulse_tc), ("pulse_vc", 0, pulse_vc),
+                ("noise_v", 0, noise_v), ("jitter_s", 0, JITTER_S)]
+    summary = {"pair": pair, "h0_mv": h0 * 1e3, "summer_gain": gain,
+               "summer_limit_mv": figures["summer_limit_mv"], "trim_lsb_mv": [t * 1e3 for t in trims],
+               "offset_mv": [value * 1e3 for value in offsets],
+               "offset_tc_uv_per_k": [value * 1e6 for value in offset_tcs],
+               "gain_tc": gain_tc, "gain_vc": gain_vc, "tap_tc": tap_tc, "tap_vc": tap_vc,
+               "trim_tc": trim_tc, "pulse_tc": pulse_tc, "pulse_vc": pulse_vc,
+               "noise_mv": noise_v * 1e3, "jitter_ps": JITTER_S * 1e12}
+    return entries, summary
+
+
+# model runs
+
+def run_model(parameters, scenario, seed=1, codes=None, executable=None):
+    """One scenario of the model executable; returns (figures, CPU seconds, output)."""
+    executable = pathlib.Path(executable or MODEL)
+    if not executable.exists():
+        raise ParameterError(f"{executable} is missing: build it with `make model-build`")
+    command = [str(executable), f"+params={parameters}", f"+seed={seed}", f"+scenario={scenario}"]
+    if codes is not None:
+        command.append(f"+codes={codes}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise ParameterError(f"model scenario {scenario} exited {result.returncode}: "
+                             + " | ".join(output.strip().splitlines()[-5:]))
+    return read_figures(result.stdout), cpu, output
+
+
+def write_codes(path, codes):
+    pathlib.Path(path).write_text("".join(f"code_{name} = {int(value)}\n" for name, value in codes.items()))
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    """Model inner eye against the transistor eye, as a share of the transistor eye."""
+    if not transistor_mv > 0:
+        raise ParameterError(f"the transistor eye is {transistor_mv} mV: nothing to compare")
+    if not np.isfinite(model_mv):
+        raise ParameterError(f"the model eye is {model_mv}")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100

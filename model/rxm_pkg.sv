@@ -1,0 +1,132 @@
+// Model parameters (doc/model.md) and shared helpers
+package rxm_pkg;
+
+  localparam int PAIRS   = 64;
+  localparam int MAX_LEN = 128;
+
+  real corner_temp_c, ui_s, summer_gain, summer_limit, dlev_lsb, trim_tc;
+  real gain_tc, gain_vc, pulse_tc, pulse_vc, noise_v, jitter_s;
+  real tap_lsb [4];
+  real trim_lsb [3];
+  real offset [3];
+  real offset_tc [3];
+  int  pulse_pre, pulse_len;
+  real pulse [PAIRS * MAX_LEN];
+  real pulse_slope [PAIRS * MAX_LEN];
+
+  // the file is read twice, sizes first, because pulse indices depend on pulse_len
+  function automatic int read_entries(input string path, input bit sizes_only, ref int seen [string]);
+    int    fd, fields, index, line_number;
+    string line, name, key;
+    real   value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      $display("error: cannot open parameter file %s", path);
+      return 1;
+    end
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n" || line[0] == " ") continue;
+      fields = $sscanf(line, "%s %d %f", name, index, value);
+      if (fields != 3) begin
+        $display("error: %s line %0d: expected 'name index value'", path, line_number);
+        $fclose(fd);
+        return 1;
+      end
+      if (sizes_only && name != "pulse_pre" && name != "pulse_len") continue;
+      if (!sizes_only && (name == "pulse_pre" || name == "pulse_len")) continue;
+      if (store(name, index, value) != 0) begin
+        $display("error: %s line %0d: unknown entry %s %0d", path, line_number, name, index);
+        $fclose(fd);
+        return 1;
+      end
+      key = $sformatf("%s %0d", name, index);
+      seen[key] = 1;
+    end
+    $fclose(fd);
+    return 0;
+  endfunction
+
+  function automatic int store(input string name, input int index, input real value);
+    int row_limit;
+    row_limit = PAIRS * pulse_len;
+    case (name)
+      "corner_temp_c": if (index == 0) corner_temp_c = value; else return 1;
+      "ui_s":          if (index == 0) ui_s = value; else return 1;
+      "pulse_pre":     if (index == 0) pulse_pre = int'(value); else return 1;
+      "pulse_len":     if (index == 0) pulse_len = int'(value); else return 1;
+      "pulse":         if (index >= 0 && index < row_limit) pulse[index] = value; else return 1;
+      "pulse_slope":   if (index >= 0 && index < row_limit) pulse_slope[index] = value; else return 1;
+      "summer_gain":   if (index == 0) summer_gain = value; else return 1;
+      "summer_limit":  if (index == 0) summer_limit = value; else return 1;
+      "tap_lsb":       if (index >= 1 && index <= 3) tap_lsb[index] = value; else return 1;
+      "dlev_lsb":      if (index == 0) dlev_lsb = value; else return 1;
+      "trim_lsb":      if (index >= 0 && index <= 2) trim_lsb[index] = value; else return 1;
+      "offset":        if (index >= 0 && index <= 2) offset[index] = value; else return 1;
+      "offset_tc":     if (index >= 0 && index <= 2) offset_tc[index] = value; else return 1;
+      "trim_tc":       if (index == 0) trim_tc = value; else return 1;
+      "gain_tc":       if (index == 0) gain_tc = value; else return 1;
+      "gain_vc":       if (index == 0) gain_vc = value; else return 1;
+      "pulse_tc":      if (index == 0) pulse_tc = value; else return 1;
+      "pulse_vc":      if (index == 0) pulse_vc = value; else return 1;
+      "noise_v":       if (index == 0) noise_v = value; else return 1;
+      "jitter_s":      if (index == 0) jitter_s = value; else return 1;
+      default:         return 1;
+    endcase
+    return 0;
+  endfunction
+
+  function automatic int load(input string path);
+    int    seen [string];
+    int    missing;
+    string singles [$];
+
+    pulse_pre = -1;
+    pulse_len = -1;
+    if (read_entries(path, 1, seen) != 0) return 1;
+    if (pulse_len < 1 || pulse_len > MAX_LEN || pulse_pre < 0 || pulse_pre >= pulse_len || pulse_pre > 63) begin
+      $display("error: %s: pulse_len must be 1 to %0d, pulse_pre below it and at most 63", path, MAX_LEN);
+      return 1;
+    end
+    for (int i = 0; i < PAIRS * MAX_LEN; i++) begin
+      pulse[i] = 0.0;
+      pulse_slope[i] = 0.0;
+    end
+    if (read_entries(path, 0, seen) != 0) return 1;
+
+    // every entry must be there
+    singles = '{"corner_temp_c 0", "ui_s 0", "summer_gain 0", "summer_limit 0", "tap_lsb 1", "tap_lsb 2",
+                "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0", "offset 1",
+                "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "trim_tc 0", "gain_tc 0", "gain_vc 0",
+                "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0"};
+    missing = 0;
+    foreach (singles[i]) if (!seen.exists(singles[i])) begin
+      $display("error: %s: missing %s", path, singles[i]);
+      missing++;
+    end
+    for (int i = 0; i < PAIRS * pulse_len; i++) begin
+      if (!seen.exists($sformatf("pulse %0d", i)) || !seen.exists($sformatf("pulse_slope %0d", i))) begin
+        $display("error: %s: missing pulse or pulse_slope %0d", path, i);
+        missing++;
+        break;
+      end
+    end
+    if (summer_limit <= 0.0 || summer_gain <= 0.0 || dlev_lsb <= 0.0) begin
+      $display("error: %s: summer_gain, summer_limit and dlev_lsb must be positive", path);
+      missing++;
+    end
+    return missing == 0 ? 0 : 1;
+  endfunction
+
+  // signed value of a sign-and-magnitude code
+  function automatic int code_value(input logic [6:0] code);
+    return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
+  endfunction
+
+  function automatic logic [6:0] value_code(input int value);
+    return value < 0 ? {1'b1, 6'(-value)} : {1'b0, 6'(value)};
+  endfunction
+
+endpackage

@@ -1,0 +1,212 @@
+"""Tests of the logic bench's own measurements and of the parameter case generator."""
+import io
+import pathlib
+import shutil
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import logic  # noqa: E402
+import logic_case  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_parse_figures_reads_name_value_lines():
+    text = "training_us = 127.05\nsome log line\nprbs31_errors = 0\ncode_tap2 = -7\n"
+    figures = logic.parse_figures(text)
+    assert figures == {"training_us": 127.05, "prbs31_errors": 0.0, "code_tap2": -7.0}
+
+
+def test_parse_figures_refuses_a_garbled_value():
+    with pytest.raises(logic.BenchError):
+        logic.parse_figures("prbs31_errors = many\n")
+
+
+def test_need_refuses_a_missing_figure():
+    assert logic.need({"a": 1.0, "b": 2.0}, "b", "a") == [2.0, 1.0]
+    with pytest.raises(logic.BenchError):
+        logic.need({"a": 1.0}, "a", "mode")
+
+
+def test_within_is_symmetric_and_tight():
+    assert logic.within(32.7, 33.2, 2)
+    assert logic.within(33.2, 32.7, 2)
+    assert not logic.within(30.0, 33.2, 2)
+    assert not logic.within(33.2, 30.0, 2)
+    # a factor of 2 on the code is caught
+    assert not logic.within(16.6, 33.2, 2)
+
+
+def _runner(tmp_path, exit_code, output):
+    model = tmp_path / "fake_model"
+    model.write_text(f"#!/bin/sh\nprintf '{output}'\nexit {exit_code}\n")
+    model.chmod(model.stat().st_mode | stat.S_IEXEC)
+    return logic.Runner(model, tmp_path, tmp_path / "params.txt")
+
+
+def test_runner_counts_failed_checks(tmp_path):
+    runner = _runner(tmp_path, 0, "mode = 5\\nstatus = 6\\n")
+    figures = runner.run("case")
+    runner.case("case", figures, mode=5, status=4)
+    assert runner.checks == 2
+    assert runner.failures == ["case.status"]
+
+
+def test_runner_takes_a_design_failure_as_a_failed_check(tmp_path):
+    runner = _runner(tmp_path, logic.DESIGN_FAILED, "mode = 5\\n")
+    figures = runner.run("case")
+    assert figures is None
+    runner.case("case", figures, mode=4)
+    assert runner.failures == ["case"]
+
+
+def test_runner_raises_when_a_case_cannot_run(tmp_path):
+    runner = _runner(tmp_path, 2, "")
+    with pytest.raises(logic.BenchError):
+        runner.run("case")
+
+
+def test_derived_case_appends_the_replacement(tmp_path, monkeypatch):
+    base = tmp_path / "base.txt"
+    base.write_text("offset 0 0\n")
+    monkeypatch.setattr(logic, "CASE", base)
+    path = logic.derived_case(tmp_path, "high", ["offset 0 0.09"])
+    assert path.read_text().splitlines() == ["offset 0 0", "offset 0 0.09"]
+
+
+def test_case_generator_writes_volts_at_the_documented_index():
+    cursors = np.zeros((8, 8, 5))
+    cursors[5, 7] = [0.0, 1.0, 6.0, 311.7, -14.9]
+    cursors[0, 1, 3] = 150.0
+    out = io.StringIO()
+    logic_case.write(cursors, out)
+    lines = {tuple(line.split()[:2]): float(line.split()[2])
+             for line in out.getvalue().splitlines() if not line.startswith("#")}
+    assert lines[("pulse_len", "0")] == 5
+    assert lines[("pulse_pre", "0")] == 3
+    pair = 5 * 8 + 7
+    assert lines[("pulse", str(pair * 5 + 3))] == pytest.approx(0.3117)
+    assert lines[("pulse", str(pair * 5 + 4))] == pytest.approx(-0.0149)
+    assert lines[("pulse", str(1 * 5 + 3))] == pytest.approx(0.150)
+    assert lines[("tap_lsb", "1")] == pytest.approx(2.71e-3 / 1.317, rel=1e-5)
+
+
+def test_case_generator_refuses_a_garbled_table():
+    with pytest.raises(ValueError):
+        logic_case.write(np.zeros((8, 7, 10)), io.StringIO())
+    bad = np.zeros((8, 8, 10))
+    bad[0, 0, 0] = np.nan
+    with pytest.raises(ValueError):
+        logic_case.write(bad, io.StringIO())
+
+
+def test_committed_case_holds_every_pulse_row():
+    text = (ROOT / "tests" / "cases" / "logic_params_tt.txt").read_text()
+    entries = [line.split() for line in text.splitlines() if line and not line.startswith("#")]
+    length = int(next(float(e[2]) for e in entries if e[0] == "pulse_len"))
+    assert sum(1 for e in entries if e[0] == "pulse") == 64 * length
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_reset_test_counts_an_output_left_without_reset(tmp_path):
+    assert logic.reset_test(ROOT, tmp_path) == 0
+
+    # the gearbox word without its reset value stays unknown until the first clk125 edge after reset
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "logic", copy / "logic")
+    shutil.copytree(ROOT / "model", copy / "model")
+    gearbox = copy / "logic" / "rx_gearbox.sv"
+    text = gearbox.read_text()
+    assert "      word <= '0;\n" in text
+    gearbox.write_text(text.replace("      word <= '0;\n", "", 1))
+    run = tmp_path / "run"
+    run.mkdir()
+    assert logic.reset_test(copy, run) == 128
+
+
+def test_trace_reader_refuses_a_foreign_file(tmp_path):
+    import logic_plot
+    good = tmp_path / "trace.txt"
+    good.write_text(" ".join(logic_plot.COLUMNS) + "\n0.0 0 0 4 0 0 0 0 0 0 0\n2.0 1 0 4 0 0 0 0 1 -1 1\n")
+    trace = logic_plot.read_trace(good)
+    assert trace["trim1"].tolist() == [0.0, -1.0]
+    assert trace["mode"].tolist() == [0.0, 1.0]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time mode\n0 0\n")
+    with pytest.raises(ValueError):
+        logic_plot.read_trace(bad)
+
+
+SSLMS_TESTBENCH = """
+`timescale 1ns/1ps
+module sslms_tb;
+  logic clk = 0, rst_n = 0, load = 0, adapt = 0;
+  logic [127:0] word = '0;
+  logic [1:0] err = '0;
+  logic signed [6:0] tap1, tap2, tap3, dlev;
+  logic [11:0] probe_low;
+  logic [1:0] sampled;
+
+  rx_sslms dut (.clk, .rst_n, .word, .err, .slot(6'd10), .load, .tap1_start(7'sd0), .tap2_start(7'sd0),
+                .tap3_start(7'sd0), .dlev_start(7'sd%(dlev)d), .adapt, .majority(6'd4), .probe_clear(1'b0),
+                .probe(1'b0), .tap1, .tap2, .tap3, .dlev, .probe_low, .sampled);
+
+  always #4 clk = ~clk;
+
+  initial begin
+    #10 rst_n = 1;
+    @(negedge clk) load = 1;
+    @(negedge clk) load = 0;
+    adapt = 1;
+    // d(k) at the slot, d(k-1) one below it; e as given
+    for (int i = 0; i < 16; i++) begin
+      @(negedge clk);
+      word = '0;
+      word[10] = %(d)d;
+      word[74] = %(d)d;
+      word[9] = 1;
+      word[73] = 1;
+      err = {2{1'b%(e)d}};
+    end
+    @(negedge clk);
+    $display("dlev = %%0d", dlev);
+    $display("tap1 = %%0d", tap1);
+    $finish;
+  end
+endmodule
+"""
+
+
+def _sslms(tmp_path, d, e, dlev):
+    import subprocess
+    bench = tmp_path / "sslms_tb.sv"
+    bench.write_text(SSLMS_TESTBENCH % {"d": d, "e": e, "dlev": dlev})
+    image = tmp_path / "sslms.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "logic" / "rx_sslms.sv")],
+                   check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    return logic.parse_figures(run.stdout)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_sslms_ignores_samples_against_the_threshold_sign(tmp_path):
+    # d(k) = -1 under a positive threshold: 32 samples with e = 0 must move nothing (review R3)
+    figures = _sslms(tmp_path, d=0, e=0, dlev=20)
+    assert figures == {"dlev": 20.0, "tap1": 0.0}
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_sslms_steps_once_per_majority(tmp_path):
+    # d(k) = +1, e = 1 and d(k-1) = +1: 32 samples at a majority of 4 give 8 steps up
+    figures = _sslms(tmp_path, d=1, e=1, dlev=20)
+    assert figures["dlev"] == 28.0
+    assert figures["tap1"] == 8.0
+    # e = 0 moves dLev down and h1 the other way
+    figures = _sslms(tmp_path, d=1, e=0, dlev=20)
+    assert figures["dlev"] == 12.0
+    assert figures["tap1"] == -8.0

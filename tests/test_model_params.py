@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+import budget
+import model_params as mp
+
+
+# slopes
+
+def test_relative_slope_keeps_its_sign():
+    assert mp.relative_slope(0.9, 1.1, 145.0, 1.0) == pytest.approx(0.2 / 145)
+    assert mp.relative_slope(1.1, 0.9, 145.0, 1.0) == pytest.approx(-0.2 / 145)
+    # per volt of a 5% drop of 2.5 V: 2% less gain is +0.16 /V
+    assert mp.relative_slope(1.0, 0.98, -0.125, 1.0) == pytest.approx(0.16)
+
+
+def test_relative_slope_refuses_nothing_to_divide_by():
+    with pytest.raises(mp.ParameterError):
+        mp.relative_slope(1.0, 1.1, 145.0, 0.0)
+    with pytest.raises(mp.ParameterError):
+        mp.relative_slope(np.nan, 1.1, 145.0, 1.0)
+
+
+# summer limit
+
+def test_tanh_limit_finds_the_level():
+    vin = np.linspace(-0.3, 0.3, 121)
+    for level in (0.25, 0.5):
+        out = level * np.tanh(1.3 * vin / level) + 0.002
+        assert mp.tanh_limit(vin, out, 1.3) == pytest.approx(level, rel=0.01)
+
+
+def test_tanh_limit_needs_a_bend():
+    vin = np.linspace(-0.3, 0.3, 121)
+    with pytest.raises(mp.ParameterError):
+        mp.tanh_limit(vin, 1.3 * vin, 1.3)
+    with pytest.raises(mp.ParameterError):
+        mp.tanh_limit(vin[:3], 1.3 * vin[:3], 1.3)
+    with pytest.raises(mp.ParameterError):
+        mp.tanh_limit(vin, np.full_like(vin, np.nan), 1.3)
+
+
+# pulse rows
+
+def triangle(length, peak, height, width=40):
+    time = np.arange(length)
+    return height * np.clip(1 - np.abs(time - peak) / width, 0, None)
+
+
+def pulse_set(length=8000):
+    """Each pair peaks 2 steps later per ctle2 code and is 10 mV higher per ctle1 code."""
+    table = np.zeros((8, 8, length))
+    for first in range(8):
+        for second in range(8):
+            table[first, second] = triangle(length, 1000 + 2 * second, 0.1 + 0.01 * first)
+    return table
+
+
+def test_every_pair_is_read_at_the_chosen_pairs_instant():
+    table = pulse_set()
+    pulse, slope, index = mp.pulse_rows(table, (2, 3), 0, step=1.0, ui=62.5)
+    assert index == 1006
+    # pair (2, 3) at its own peak, pair (2, 7) 8 steps ahead of its peak
+    assert pulse[mp.pair_index(2, 3), mp.PULSE_PRE] == pytest.approx(0.12)
+    assert pulse[mp.pair_index(2, 7), mp.PULSE_PRE] == pytest.approx(0.12 * (1 - 8 / 40))
+    # ahead of the peak the pulse rises: +height / width per step
+    assert slope[mp.pair_index(2, 7), mp.PULSE_PRE] == pytest.approx(0.12 / 40)
+    assert pulse.shape == (64, mp.PULSE_LEN) and slope.shape == pulse.shape
+
+
+def test_sampling_offset_moves_the_instant():
+    table = pulse_set()
+    _, slope, index = mp.pulse_rows(table, (0, 0), -5, step=1.0, ui=62.5)
+    assert index == 995
+    assert slope[0, mp.PULSE_PRE] > 0
+    _, slope, index = mp.pulse_rows(table, (0, 0), 5, step=1.0, ui=62.5)
+    assert slope[0, mp.PULSE_PRE] < 0
+
+
+def test_pulse_rows_refuse_a_wrong_table():
+    with pytest.raises(mp.ParameterError):
+        mp.pulse_rows(np.zeros((8, 7, 100)), (0, 0), 0)
+
+
+def test_pulse_row_length_fits_the_model():
+    assert mp.PULSE_PRE == budget.PRE_CURSORS
+    assert mp.PULSE_LEN <= 128
+
+
+# parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    mp.write_parameters(path, [("summer_gain", 0, 1.32), ("tap_lsb", 2, 1.05e-3), ("pulse", 130, -2.5e-3)],
+                        ["corner tt"])
+    text = path.read_text()
+    assert text.startswith("# corner tt\n")
+    table = mp.read_parameters(path)
+    assert table["summer_gain"][0] == pytest.approx(1.32)
+    assert table["tap_lsb"][2] == pytest.approx(1.05e-3)
+    assert table["pulse"][130] == pytest.approx(-2.5e-3)
+
+
+def test_parameter_file_refuses_bad_values(tmp_path):
+    with pytest.raises(mp.ParameterError):
+        mp.write_parameters(tmp_path / "a.txt", [("noise_v", 0, np.nan)])
+    with pytest.raises(mp.ParameterError):
+        mp.write_parameters(tmp_path / "b.txt", [("Noise V", 0, 1.0)])
+    garbled = tmp_path / "c.txt"
+    garbled.write_text("summer_gain 0 1.3\ntap_lsb one 2e-3\n")
+    with pytest.raises(mp.ParameterError):
+        mp.read_parameters(garbled)
+    short = tmp_path / "d.txt"
+    short.write_text("summer_gain 1.3\n")
+    with pytest.raises(mp.ParameterError):
+        mp.read_parameters(short)
+
+
+def test_model_output_is_read_by_name():
+    text = "scenario train\ntraining_us = 181.5\nprbs31_errors = 0\nmode = MISSION\ncode_tap1 = -9\n"
+    figures = mp.read_figures(text)
+    assert figures == {"training_us": 181.5, "prbs31_errors": 0.0, "code_tap1": -9.0}
+
+
+# staircase of the drift runs
+
+def staircase(gain=1.3, tap=2.5e-3, trim=1.4e-3):
+    vin = np.array([level[0] for level in mp.DRIFT_LEVELS])
+    s0 = gain * vin
+    s1 = gain * vin
+    s0[3] -= tap * mp.DRIFT_CODE
+    s0[4] -= trim * mp.DRIFT_CODE
+    s1[4] -= 0.5 * trim * mp.DRIFT_CODE
+    return s0, s1
+
+
+def test_staircase_figures():
+    figures = mp.staircase_figures(*staircase())
+    assert figures["gain"] == pytest.approx(1.3)
+    assert figures["tap1_out"] == pytest.approx(2.5e-3)
+    assert figures["trim0_out"] == pytest.approx(1.4e-3)
+    assert figures["trim1_out"] == pytest.approx(0.7e-3)
+    assert figures["trim_in"] == pytest.approx(1.4e-3 / 1.3)
+    assert figures["offset0_in"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_staircase_offset_keeps_its_sign():
+    s0, s1 = staircase()
+    figures = mp.staircase_figures(s0 + 0.0026, s1 - 0.0013)
+    assert figures["offset0_in"] == pytest.approx(0.002)
+    assert figures["offset1_in"] == pytest.approx(-0.001)
+    assert figures["gain"] == pytest.approx(1.3)
+
+
+def test_staircase_refuses_a_trim_of_the_wrong_sign():
+    with pytest.raises(mp.ParameterError):
+        mp.staircase_figures(*staircase(trim=-1.4e-3))
+    with pytest.raises(mp.ParameterError):
+        mp.staircase_figures(*staircase(tap=-2.5e-3))
+
+
+def test_code_pins_follow_the_levels():
+    text = mp.code_wave_lines("t1", "t1b", [0, 0, 32, -1])
+    lines = text.split("\n")
+    assert lines[0].startswith("vt10 t1b0 0 pwl(") and lines[0].endswith("{vdd*1})")
+    assert lines[5].startswith("vt15 t1b5 0 pwl(") and "{vdd*1} " in lines[5]
+    assert lines[6].startswith("vt16 t1b6 0 pwl(") and lines[6].endswith("{vdd*1})")
+    assert lines[3] == "vt13 t1b3 0 {vdd*0}"
+
+
+# agreement
+
+def test_eye_error_both_ways():
+    assert mp.eye_error_pct(240.0, 200.0) == pytest.approx(20.0)
+    assert mp.eye_error_pct(160.0, 200.0) == pytest.approx(20.0)
+    assert mp.eye_error_pct(200.0, 100.0) == pytest.approx(100.0)
+
+
+def test_eye_error_needs_an_open_transistor_eye():
+    with pytest.raises(mp.ParameterError):
+        mp.eye_error_pct(200.0, 0.0)
+    with pytest.raises(mp.ParameterError):
+        mp.eye_error_pct(np.nan, 200.0)
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(mp.ParameterError):
+        mp.run_model(tmp_path / "params.txt", "train", executable=tmp_path / "nothing")

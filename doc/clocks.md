@@ -210,13 +210,32 @@ Vbe near 0.6 V leaves the conducting hold pair at 0.29 V.
 
 ### Currents
 
-The three blocks take 39.5 mA of vcc at tt against 39 mA in the budget (clock
-buffers 14, dividers 5, demultiplexers 20). The buffers are 1.8 mA over their
-share, because the I buffer needs three-stripe followers at 2.6 mA to keep its
-single-ended edges under 15 ps at slow, and the Q buffer is the same circuit.
-The dividers are 3.3 mA over, because their follower delay sets how far the
-4 GHz edge sits from the centre between the two phases' transitions. The
-demultiplexers are 4.6 mA under, at 0.5 mA a latch.
+The three blocks take 39.5 mA of vcc at tt. The first budget gave them 39 mA
+(clock buffers 14, dividers 5, demultiplexers 20), and the shares are now set as
+follows, from the tree testbench at tt.
+
+| Block | First share | Share | Measured at tt (slow, fast) |
+|---|---|---|---|
+| both clock buffers | 14 mA | 16 mA | 15.8 mA (15.2, 16.4) |
+| both dividers | 5 mA | 8.5 mA | 8.3 mA (8.1, 8.6) |
+| six demultiplexers | 20 mA | 15.5 mA | 15.4 mA (15.0, 15.8) |
+| together | 39 mA | 40 mA | 39.5 mA |
+
+The buffers need the extra current because the I buffer's three-stripe followers
+at 2.6 mA are what keep its single-ended edges under 15 ps at slow (13.0 ps now,
+16 ps with the first buffer's two-stripe followers at 2.5 mA). The Q buffer is the same
+cell, because the lane has one `clk_buffer` for both clocks, so it pays the same
+current although it drives only the first divider. The dividers need theirs
+because the follower delay sets where the 4 GHz edge sits between the two
+phases' transitions. With 0.6 mA latches and 0.8 mA followers the phase-0 hold
+side fell to 16 ps at slow, against 21 to 24 ps now. The demultiplexers give
+back 4.5 mA, at 0.5 mA a latch.
+
+The clock blocks thus take 1 mA more than the first budget, which raises the
+vcc allocation from 94 to 95 mA. With vdd at 12 mA that is 252 mW, or 15.7 pJ a
+bit at 16 Gb/s, still under the specification's 20 pJ. The lane measures
+13.8 pJ at tt on both supplies (vcc 82.0 mA, vdd 13.2 mA, `make lane-bench
+CORNER=tt`, schematic).
 
 ## Make targets
 

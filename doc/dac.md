@@ -87,7 +87,10 @@ has its own lv switch (1u of width per unit, gate straight from the 1.2 V code)
 into a summing node. When a bit is off its path is open, so the cell draws no
 current from vdd or vcc for unused bits. Two wide lv switches (96u) steer the sum
 to the `outp` or `outn` side, and an sg13_hv_nmos cascode (16 x 10u, l=0.5u) on
-each side takes the output voltage. The `iref` pin is lifted by an hv diode
+each side takes the output voltage. A keep-alive sink of about LSB / 8 (w=1u l=8u on
+the common gate) on each cascode source keeps the off cascode conducting, so that
+its source cannot float up towards the gate. The two sinks are equal and cancel at
+the differential pair that the DAC feeds. The `iref` pin is lifted by an hv diode
 (w=8u l=0.5u, two fingers) to about 1.7 V, and that voltage is the cascode gate. The cell's
 `vcc` pin is not used.
 
@@ -100,36 +103,44 @@ of the final current.
 
 | Reference | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| 64 uA (h1, dLev) | full scale (uA) | 982.4 | 957.5 | 993.9 |
+| 64 uA (h1, dLev) | full scale (uA) | 982.3 | 957.4 | 993.8 |
 | | LSB / iref | 0.244 | 0.238 | 0.247 |
-| | worst DNL (LSB) | 0.016 | 0.014 | 0.033 |
+| | worst DNL (LSB) | 0.016 | 0.013 | 0.032 |
 | | worst INL (LSB) | 0.25 | 0.20 | 0.40 |
-| 32 uA (h2, trims at 25 C) | full scale (uA) | 499.0 | 493.5 | 500.7 |
-| | worst DNL / INL (LSB) | 0.034 / 0.39 | 0.018 / 0.26 | 0.047 / 0.45 |
-| 20 uA (h3) | full scale (uA) | 313.5 | 312.0 | 313.9 |
-| | worst DNL / INL (LSB) | 0.048 / 0.44 | 0.031 / 0.38 | 0.053 / 0.46 |
+| 32 uA (h2, trims at 25 C) | full scale (uA) | 498.9 | 493.4 | 500.6 |
+| | worst DNL / INL (LSB) | 0.033 / 0.39 | 0.017 / 0.26 | 0.045 / 0.44 |
+| 20 uA (h3) | full scale (uA) | 313.5 | 312.0 | 313.8 |
+| | worst DNL / INL (LSB) | 0.046 / 0.44 | 0.029 / 0.38 | 0.050 / 0.46 |
 
-Both signs give the same figures to the digits shown, and the off output carries
-under 0.11 nA at every code. DNL and INL use the end-point line. These are
+Both signs give the same figures to the digits shown. The off output carries the
+keep-alive current and nothing else: 2.85 uA at tt, 2.75 uA at slow and 2.95 uA at
+fast with the h1 reference (0.18 to 0.19 LSB), the same on both sides at every
+code. DNL and INL use the end-point line. These are
 schematic figures without mismatch. Full scale at h1 is 2.5% under the ideal
 63 x 16 uA at tt, mostly because the unit drains sit at a lower Vds than the
 reference diode.
 
 ### Output compliance and settling (run folder `build/dac/idac/CORNER`, h1 reference)
 
+The highest lv switch node is the highest voltage that the summing node or either
+cascode source reaches in the code sweep and in the compliance sweeps, with one
+output swept from 1.2 V to vcc. The sign switch that is off has its gate at 0 V and
+its drain on that node, so the node must stay under the 1.32 V lv rating.
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | full-scale current, 1.2 V to vcc, spread | 0.20% | 0.05% | 0.52% |
-| code 1 current, 1.2 V to vcc, spread | 0.01% | 0.01% | 0.15% |
-| settling, code 0 to 63 (ns) | 2.52 | 2.78 | 2.15 |
-| settling, code 63 to 0 (ns) | 1.60 | 1.67 | 1.61 |
-| highest lv switch node (V) | 1.12 | 1.31 | 0.95 |
+| code 1 current, 1.2 V to vcc, spread | 0.04% | 0.03% | 0.17% |
+| settling, code 0 to 63 (ns) | 3.26 | 3.11 | 3.23 |
+| settling, code 63 to 0 (ns) | 1.53 | 1.59 | 1.54 |
+| highest lv switch node (V) | 0.86 | 0.99 | 0.75 |
 
 The rising step overshoots by about 15% because the off sources' drains sit at
 0 V and kick the common gate when they all switch on together. The 2.4 pF
-cap_cmim on that gate limits the kick. The off side's cascode source creeps up
-to 1.31 V at the slow corner with an h1 reference, just under the 1.32 V lv
-rating. Both are described in doc/failures.
+cap_cmim on that gate limits the kick. The highest node is the off side's
+cascode source at code 0, 0.99 V at the slow corner with an h1 reference, which
+leaves 0.33 V to the lv rating. Without the keep-alive it crept up to 1.31 V there.
+Both are described in doc/failures.
 
 ## lvl_shift
 

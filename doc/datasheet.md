@@ -24,7 +24,7 @@ the run that made it. A figure from the channel model or the budget says so.
 |---|---|---|---|---|
 | Differential return loss, worst to 8 GHz | 13.0 dB | 12.0 dB | 13.9 dB | `make input-rl CORNER=...` (`bench/input.sp`) |
 | Pad and ESD capacitance a side | 150 fF | | | `circuits/rx_input.sp` (100 fF metal stated, diodes about 48 fF) |
-| Centre tap `vct` | 2.13 V (6/7 vcc) | | | `doc/frontend.md` |
+| Centre tap `vct` | 2.142 V open circuit (6/7 vcc), 2.134 V with CTLE1's bases | | | `make ctle-op`, recorded |
 
 ## Channel (model)
 
@@ -47,7 +47,7 @@ the peak (`make channel_check`).
 | dLev LSB at the summer input | 7.39 mV | 8.97 mV | 6.02 mV | same |
 | L1 trim LSB at the summer input | 1.02 mV | 1.18 mV | 0.87 mV | same |
 | cml_latch clock-to-Q at 8 GHz | 7.45 ps | | | `make dfe-latch` |
-| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance) | 36.1 ps of 56.25 ps | | | `make dfe-h1loop` (aperture and duty taken from the plan, not measured) |
+| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance) | 36.4 ps of 56.25 ps | 86.0 ps of 56.25 ps | | `make dfe-h1loop CORNER=...`, recorded; the bench drives the latch clock from 50 ohm with a full input and no duty skew, so these figures are optimistic (third review, T2) |
 
 At typical the budget on the channel model with the transistor CTLE's AC response
 picks CTLE codes 5 and 7. The main cursor at the summer input is then 311.7 mV and

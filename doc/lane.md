@@ -13,10 +13,13 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    only. Any R, C, L, B, E, F, G, H, S, W, T, A, D, Q, M, V or I element inside a
    subcircuit stops the bench.
 2. **Codes.** An AC run of CTLE1 into CTLE2 over all 64 code pairs feeds the budget
-   (`budget/budget.py`), whose sign-sign LMS picks the CTLE codes, taps and dLev
-   in mV. Staircase sweeps of the DFE core with the error latch give the summer
-   gain and the tap and dLev steps at this corner, which turn the budget's mV
-   into DAC codes.
+   (`budget/budget.py`), whose sign-sign LMS picks the CTLE codes, taps and dLev in mV.
+   Staircase sweeps of the DFE core with the error latch give the summer gain and the tap
+   and dLev steps at this corner, which turn the budget's mV into DAC codes. The model's
+   parameters are then measured at the same corner (doc/model_params.md) and the logic is
+   trained on the model (`train` scenario, seed 1). The lane still runs the budget's
+   codes (`CODE_SOURCE` in `bench/lane.py`); the logic's codes are printed beside them as
+   `logic_code_*`, and the section below says why the lane has not been switched to them.
 3. **Clock phase.** A transient of the clock buffer with the lane's clock load
    gives the delay from the bench clock's EMF to the buffered crossing, and a step
    through the summer gives its delay. The rising edge of the I clock reaches L1
@@ -30,6 +33,8 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    runs 38.6 ns at tt with steps of at most 5 ps. The threshold code is zero
    until the middle of the compared window and the trained dLev after it.
 6. **Compare** on the saved waveforms, then the figures below.
+7. **Model eye.** The model's `eye` scenario runs at the lane's codes on the same
+   parameter file, and its inner eye is compared with the transistor eye.
 
 Every deck of the bench, the sweeps and the clock deck included, powers up from
 zero the same way, because Newton from a guess failed on them at the slow corner.
@@ -57,7 +62,17 @@ runs it at 1 ns instead of 9.75 ns.
 | `pad_mean_abs_mv` | magnitude of the mean differential pad voltage over the last four whole PRBS7 periods of the window |
 | `err_zero_threshold_mismatches` | error latch against L1 0 in the first half, on samples whose summer output is more than 10 mV from zero |
 | `err_threshold_mismatches` | error latch against the sign of the summer output less the trained threshold in the second half, from 2 ns after the switch, on samples more than 10 mV from the threshold |
+| `model_eye_error_pct` | the model's `inner_eye_mv` from the `eye` scenario at the lane's codes, less `eye_height_mv`, in magnitude, as a share of `eye_height_mv` |
 | `stream_margin_ps` | closest approach of a stream transition to a sampling edge of `clk2g` |
+
+Both eyes have the same definition: at the summer output, the smallest sample of a sent
+one less the largest sample of a sent zero at the sampling instants, the lower of the two
+phases, with no noise (ngspice's devices are silent in transient, and the model's eye is
+taken from its noiseless summer output). The model uses PRBS7 over 65536 UI, the lane the
+compared window. If the `eye` scenario cannot run, the bench prints `model eye: not run`
+with the reason, and the row stays open. While the lane runs the budget's codes, a
+model that cannot train leaves the lane's own figures alone and prints `logic codes: not
+run`. With the logic's codes in use, it stops the bench.
 
 The measurement code is tested in `tests/test_lanecheck.py` and
 `tests/test_lane.py`: a planted slip between the phases and one between the two
@@ -88,6 +103,39 @@ with one thread.
 The summer output peaks at about 380 mV, which is its clipping level at the codes
 the budget picked. The taps come out negative because those codes over-equalise
 the channel.
+
+## Codes from the logic at tt
+
+One by-hand run at tt used the logic's codes from the model (`python3 bench/lane.py lane
+--corner tt --dir build/model_params/lane_tt` with `CODE_SOURCE = "logic"`, schematic).
+It ran on trial versions of four leaf cells that are not committed: CTLE1 with 2 x 180 ohm
+degeneration (cascade DC gain about -6.4 dB), a divider with a 3% load offset, and a
+reworked `cml2cmos` and `cmos_clkdiv`. Its figures therefore stand for that trial, not
+for the committed lane. The logic chose CTLE codes 4 and 4, taps -7, -25, -23, dLev 31
+and trims -1, -1, -1; the budget's LMS on the same cells gave 2 and 3, taps -3, -8, -3
+and dLev 24 in the same DAC steps.
+
+| Figure | Value |
+|---|---|
+| Bit errors, bits compared | 0 of 520, and 0 of 96 deserialised |
+| L1 errors | 0 |
+| Eye at the summer output | 221.8 mV, 0.848 UI |
+| Error latch against L1 0 at zero threshold | 0 disagreements |
+| Error latch against the trained threshold | 2 disagreements in 116 samples (row: 0) |
+| Energy per bit | 13.8 pJ (vcc 81.8 mA, vdd 13.2 mA) |
+| Mean pad voltage | 2.8 mV |
+| Model inner eye at the same codes, and its error | 513.8 mV, 131.7% (row: at most 20) |
+| CPU | lane transient 2551 s, power-up 68 s, block figures and model parameters 390 s |
+
+The two disagreements are the two largest summer samples of the second half (310 and
+314 mV), which the error latch read below a threshold of 295 mV. That threshold is
+extrapolated from the step between dLev codes 0 and 16, and at code 31 the real decision
+point lies higher. So the lane stays on the budget's codes until the threshold check uses
+a decision point measured at the trained code, or the error latch's threshold is shown
+linear to code 31. The model's eye is more than twice the transistor eye: the model's
+pulse comes from the CTLE's small-signal response and its summer limit from a ±0.3 V
+sweep, so it carries none of the front end's large-signal compression. Both stand in
+`signoff/pending`.
 
 ## Other corners
 

@@ -55,13 +55,10 @@ settle. No operating point is solved.
   point needed true gmin stepping (9 CPU minutes).
 - At the slow corner every attempt fails. With its clock static and its circuit
   symmetric, each divider sits exactly on its metastable point through the
-  power-up (`k2dp` = `k2dn` to the last digit at 500 ns), its loop gain grows with
-  the slowly rising tail current, and the 4 GHz divider finally tips over near
-  500 ns. The clock converter, whose inputs are then exactly balanced and whose
-  CMOS stages sit at their switching threshold, stops ngspice at 573 ns
-  (`xc2cck.xq2`, 1 ns ramp and 1 ns steps). A bench-side way to tip the dividers
-  early, or a start-up bias in the divider, is still to be found; until then the
-  slow lane has no power-up point.
+  power-up (`k2dp` = `k2dn` to the last digit at 500 ns), and the 4 GHz divider
+  tips over near 500 ns. ngspice then stops at 573 ns in `xc2cck.xq2` (1 ns ramp
+  and 1 ns steps). The slow section below shows that the dividers are not the
+  cause. Until the cause is found the slow lane has no power-up point.
 - The clocks at the same static level in both the power-up and the lane
   transient. Any difference, such as a sinusoidal clock whose value at time zero
   is not its low level, flips the latches between the two points and Newton
@@ -73,3 +70,71 @@ NaN in `xc2cck.xq2`, while the trapezoidal clocks ran every test.
 
 The DAC keep-alive that came out of the first search stays: a small equal sink on
 both cascode sources of every `idac`, so that no node floats at code zero.
+
+## Slow corner: the power-up stops at one bias state
+
+These runs used the lane bench's own power-up deck at slow (`settle`, as written
+by `python3 bench/lane.py lane --corner slow`), run by hand from copies in
+`build/clk/`, one change at a time. The first row is the bench's own run in
+`build/lane/slow`; the others use trial versions of several leaf cells (not committed), and from the third row on they keep the divider offset of
+the second. Each stops with "timestep too small" and the message "The temperature
+limiting function received NaN".
+
+| Change to the power-up deck | Stops at |
+|---|---|
+| none (trapezoidal, 1 ns ramp, 1 ns steps) | 573 ns |
+| both latches of each `cml_div2` given a 3% load offset, so that the dividers leave their balanced point as the tails come up (4 GHz divider outputs 58 mV apart at 561 ns, against 0 without it) | 562 ns |
+| the same, with gear integration, steps of 10 ns or 1 ns | 562 ns, 574 ns |
+| gear with `reltol=1e-4`, with `gmin=1e-10`, with `rshunt=1e9` | 537 ns, 531 ns, 444 ns |
+| gear with supplies and `iref` ramped over 200 ns | 559 ns |
+| gear with every vdd supply held at zero until 1.2 us | 539 ns |
+
+So neither the dividers' metastable point nor the integration method, the step,
+the ramp or the CMOS back end decides it. The bias does. In a copy whose `vbn` and
+`vbnh` filter resistors were cut to a quarter (5 kohm), the run stops at 169 to
+193 ns instead. With the 20 kohm filter `vbn` follows nearly the same curve in
+every run and is at 0.45 to 0.49 V, of its final 0.71 V, where the runs stop. With
+KLU in place of the default solver, and with 100 Newton iterations a step instead
+of 10, that copy stops at exactly the same time point
+(173.677 ns), so a device evaluation returns NaN at that state and no solver
+setting avoids it.
+
+The device that ngspice names only reports the NaN. It is the first self-heating
+HBT that ngspice evaluates: `xc2cck.xq2` in the lane; a demultiplexer latch
+transistor with self-heating off in `cml2cmos`; the PTAT core's diode `xqa` with
+self-heating off in every HBT. Replacing the `cml2cmos` level-shift rppd by plain
+resistors, or removing its cap_cmim, changed nothing.
+
+Removing blocks from a copy of the lane, with the quick filter, narrowed it down
+without naming a device. In copies without the DACs, the error path and the CMOS
+back end, the run stops when the DFE core, the L2 and L3 retimers and the 2 GHz
+divider are all present, and finishes its 400 ns when the retimers, the 2 GHz
+divider or the whole clock chain is removed. A 3% load offset in `cml_latch` and
+a clock-pair offset in `cml_div2` did not help. The same power-up of the clock
+chain alone (bias block, both buffers, both dividers, two demultiplexers and the
+2 GHz converter) runs its 2 us at slow with gear, with either divider.
+
+The same stop is not confined to the slow corner. On the slow models at 25 C
+(`option temp=25` in the same deck) the power-up stops at 417 ns. At tt the bench's
+first attempt (1 ns ramp, 10 ns steps) runs its 2 us with the committed leaf cells,
+but with the trial versions of the leaf cells it stops at
+355 ns, at 370 ns with the committed `cml2cmos` and at 837 ns with the committed
+`cml_latch`. The power-up from zero is therefore fragile wherever the tails pass
+that bias state, and which decks get through depends on small changes in any block.
+
+With every rppd, rhigh and rsil replaced by a plain resistor of about the same
+value (a diagnostic copy only), that tt run with the trial versions went through
+its 2 us, but the slow run with the committed cells still stopped at 533 ns (20 ns
+ramp, 1 ns steps). With self-heating off in every HBT the quick-filter copy at slow
+still stopped. So neither the kit's resistor model nor self-heating is the whole
+cause, and the MOS models are the part not yet tested.
+
+With a 1 ns ramp the slow power-up stops earlier, during the ramp itself, at 0.64
+to 0.68 ns with vcc near 1.5 V. That happened with the committed cells and plain
+resistors, and with the trial cells (whose `cml2cmos` takes its level shift from
+an rppd divider to vss) with kit or plain resistors and with vdd held at zero until
+50 ns. The trial cells also stop at 12.7 ns of a 20 ns ramp.
+
+Still to try: find the NaN at the stopping state with a debug build of ngspice, and
+a power-up that does not rest on the slow growth of `vbn`.
+

@@ -1,0 +1,228 @@
+# Receiver logic
+
+The logic in `logic/` trains the lane at link-up and then keeps it trained in the
+background. It takes the 64-bit word and the error bit from the deserialiser on
+`clk250`, pairs the words into a 128-bit word on `clk125`, and drives every code
+of the lane: the CTLE boosts, the three tap DACs, the error threshold and the three
+offset trims. Everything except the gearbox's first stage runs on `clk125`, and
+every flop has an asynchronous reset on `rst_n`. No output of the logic reaches
+the dividers, which free-run (review R7).
+
+| Module | Function |
+|---|---|
+| `rx_gearbox` | two `clk250` words into one `clk125` word, earlier word in bits 63:0, with both error bits |
+| `rx_train` | sequencer, error-slot search, CTLE search, time-outs and status |
+| `rx_sslms` | data-filtered sign-sign LMS for h1, h2, h3 and dLev, and the eye probe of the CTLE search |
+| `rx_offset_cal` | trim search of one slicer (three instances) |
+| `prbs_gen`, `prbs_chk` | PRBS7 and PRBS31, 128 bits a cycle |
+| `rx_regs` | control and status registers |
+| `rx_logic` | top: the lane's code ports and the register port |
+
+Codes leave the logic in the lane's sign-and-magnitude form (bit 6 is the sign, 1
+is negative) with the conventions of doc/blocks.md ("Bias"). Inside, they are
+two's complement from -63 to +63.
+
+## Sequencer
+
+After reset, and after every start request, `rx_train` steps through the modes
+below. A start request (CONTROL bit 0) from any mode, FROZEN included, restarts at
+RESET and clears the status and `cal_fail`.
+
+| Mode | Code | What happens | Ends |
+|---|---|---|---|
+| RESET | 0 | codes at zero, trims cleared, `mute` asserted | after 16 cycles |
+| OFFSET_CAL | 1 | trim search of L1 0, L1 1 and the error latch together under `mute`, then the error-slot search with `mute` released, dLev and taps at zero | slot found |
+| CTLE_SEARCH | 2 | 16 CTLE candidates, each adapted and probed | best pair set |
+| DFE_ADAPT | 3 | taps and dLev from their start registers, majority of 4 | after 2000 cycles |
+| MISSION | 4 | background tracking of h1 to h3, dLev and CTLE2, majority of 16 | start request or time-out |
+| FROZEN | 5 | every code held, every loop stopped | start request |
+
+Every step except FROZEN has a time-out counted in `clk125` cycles (8 ns) from the
+step's first cycle. In MISSION it counts quiet cycles instead, in windows of 64
+cycles. A window is quiet when fewer than 8 of its 128 error samples are usable, or
+when dLev is under half the code it had on entering MISSION. An idle line first
+shows as a run of zeros, and if noise then gets the taps going, the loops lock onto
+their own decisions at a small dLev (doc/failures/rx_train-idle-watchdog.md). A time-out, a trim at the end of its range, a missing error slot, a
+dLev outside its range after DFE_ADAPT or a CTLE search without a usable pair ends
+in FROZEN, so the link never enters MISSION after a failed calibration.
+
+| Status | Meaning | `cal_fail` |
+|---|---|---|
+| 0 | no fault | 0 |
+| 1 | RESET time-out | 0 |
+| 2 | OFFSET_CAL time-out | 0 |
+| 3 | CTLE_SEARCH time-out | 0 |
+| 4 | DFE_ADAPT time-out | 0 |
+| 5 | MISSION time-out: quiet windows (signal lost) | 0 |
+| 6 | a trim reached +63 or -63 without its majority changing | 1 |
+| 7 | no unique error slot | 1 |
+| 8 | dLev at 0 or at 63 at the end of DFE_ADAPT | 0 |
+| 9 | no CTLE pair with dLev inside its range | 0 |
+
+The default time-outs follow the training budget of the plan, 20 us for offset
+calibration and the slot search, 60 us for the CTLE search and 40 us for DFE
+adaptation. The steps themselves take about 2 us, 47 us and 16 us with the
+typical parameter case.
+
+| Register | Default | Time |
+|---|---|---|
+| TIMEOUT_RESET | 64 | 0.5 us |
+| TIMEOUT_OFFSET | 2500 | 20 us |
+| TIMEOUT_CTLE | 7500 | 60 us |
+| TIMEOUT_DFE | 5000 | 40 us |
+| TIMEOUT_MISSION | 1250 | 10 us of quiet windows |
+
+### Offset calibration
+
+Each slicer has its own `rx_offset_cal`. The trim starts at code 0. A step waits
+8 cycles for the DAC and the pipeline to settle, then takes the majority of 32
+decisions of that slicer: the 32 even bits (L1 0) or odd bits (L1 1) of the first
+half of one word, or 32 error bits, which arrive two a cycle. More than 16 ones
+means the slicer output sits positive, so the trim goes one code up (a positive
+trim moves the summer output negative), otherwise one code down. The search stops
+at the first step whose majority differs from the previous one and keeps the
+later of the two codes, the one at which the majority turned. A trim that would
+have to pass +63 or -63 raises `cal_fail` with status 6. With no offset the noise
+decides the first step, so a trim of +1 or -1 is the normal result.
+
+### Error slot
+
+With the threshold at zero the error latch is a second phase-0 slicer. For 128
+cycles (256 error samples) the sequencer counts, for each of the 32 even positions
+p of the word, how often `rx_err` equals bit p. The slot is the position with the
+most agreements, and it must agree on at least 240 of the 256 samples while every
+other position stays under 192 (75%), otherwise `cal_fail` is set with status 7.
+The taps then use the bits at slot - 1, slot - 2 and slot - 3, reaching into the
+previous word where the slot is below 3.
+
+### CTLE search
+
+CTLE1 is swept from 0 to 7 with CTLE2 at its start code (4), then CTLE2 from 0 to
+7 with the best CTLE1. Taps and dLev start at zero for the first candidate and
+carry over from one candidate to the next. Each candidate gets 8 settling cycles,
+250 cycles of adaptation, 8 more and a probe of 100 cycles in which the loops
+stand still and the error threshold is lowered to 15/16 of the adapted dLev. The
+score is the number of usable samples that fall below that lowered threshold, so
+a pair whose ones spread less about their level wins. A pair whose dLev ended at 0
+or at full scale is never chosen, and the earlier candidate wins a tie.
+
+### Sign-sign LMS
+
+Each `clk125` word carries two error samples, one in each half, at the slot. A
+sample is used only when its own decision d(k) has the threshold's sign (review
+R3). It then votes sign(e) for dLev and sign(e) x sign(d(k-i)) for tap i. Once the
+majority count of samples (4 in training, 16 in MISSION, register MAJORITY) has been
+used, every code moves one LSB towards its vote and stays on a tie. dLev never
+steps below 0: a negative threshold would turn the data filter to the zeros and
+the loop would settle on the negative level (doc/failures/rx_sslms-dlev-sign-flip.md).
+
+In MISSION, every 4096 cycles CTLE2 moves one code up when h1 is above +24 codes
+and one code down when it is below -24, so that a drifting channel moves the CTLE
+before it uses up the h1 range.
+
+### PRBS
+
+`prbs_gen` and `prbs_chk` use x^7 + x^6 + 1 or x^31 + x^28 + 1 (CONTROL bit 1,
+PRBS31 after reset), with bit 0 of the word first. The checker predicts each word
+from the received bits until two clean, non-zero words in a row, then runs its own
+generator from that state, so every wrong bit counts once. A word with more than 32
+wrong bits drops the lock. Writing CONTROL bit 2 clears both counters and the lock.
+
+## Registers
+
+The register port is synchronous to `clk125`. A write takes `reg_addr`,
+`reg_wdata` and `reg_write` at a rising edge. `reg_rdata` follows `reg_addr` one
+cycle later.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0 | CONTROL | write | 0 start (pulse), 1 PRBS31, 2 clear the checker (pulse) |
+| 1 | STATUS | read | 2:0 mode, 6:3 status, 7 `cal_fail`, 13:8 error slot, 14 checker locked |
+| 2 | CODES0 | read | 2:0 CTLE1, 5:3 CTLE2, 12:6 tap1, 19:13 tap2, 26:20 tap3 |
+| 3 | CODES1 | read | 6:0 dLev, 13:7 trim0, 20:14 trim1, 27:21 trime |
+| 4 | START_TAPS | read, write | start codes of DFE_ADAPT: 6:0 tap1, 13:7 tap2, 20:14 tap3, 27:21 dLev (reset 0) |
+| 5 | START_CTLE | read, write | 2:0 CTLE1 (reset 0), 5:3 CTLE2 (reset 4) |
+| 6 to 10 | TIMEOUT_RESET to TIMEOUT_MISSION | read, write | 15:0 cycles, defaults above |
+| 11 | MAJORITY | read, write | 5:0 training (4), 11:6 MISSION (16) |
+| 12 | PRBS_ERRORS | read | wrong bits since the last clear |
+| 13 | PRBS_WORDS | read | locked words checked since the last clear |
+
+## Checks
+
+| Target | What it does |
+|---|---|
+| `make logic-lint` | Verilator lint of `logic/` |
+| `make logic-synth` | yosys `read_slang` and `synth`, log in `build/logic/synth.log` |
+| `make model-build` | the model executable `build/model/rx_model_sim` (also part of `make all`) |
+| `make logic-bench` | the logic bench in `build/logic/bench` |
+| `make logic-reset` | the Icarus reset test alone |
+| `make training-plot` | the training trace below |
+
+`make logic-lint` runs `verilator --lint-only -Wall` (clean), and `make
+logic-synth` reads the logic with yosys's built-in `read_slang` and maps it with
+`synth` (11934 generic cells, 1256 of them flops). The kit's OpenROAD flow
+is a separate step. `python3 -m pytest -q tests/test_logic.py` tests the bench's
+own measurements and, in Icarus, the update of `rx_sslms`: 32 samples whose
+decision is against the threshold's sign move nothing (review R3), and 32 usable
+samples at a majority of 4 move dLev and h1 by exactly 8 codes in the right
+direction.
+
+## Logic bench
+
+`bench/logic.py` is the command bench `logic`. It builds the model of doc/model.md
+from the current `logic/` and `model/` sources in its run folder, runs the cases
+below on the parameter case `tests/cases/logic_params_tt.txt`, and prints
+`failures` (failed checks) and `reset_unknowns`. A case whose model run cannot be
+made, or whose figures are missing, stops the bench with a non-zero exit. A model
+run that stops because the design failed (exit 3) counts as a failed check.
+
+The parameter case comes from the budget's cursor table at tt (`make budget
+CORNER=tt`) and the DFE core's gains at tt in doc/dfe.md, written by
+`bench/logic_case.py`. It has a stated noise of 2 mV rms and no jitter, and no
+temperature or supply slopes, because it tests the loops, not the margins.
+
+| Case | Checks |
+|---|---|
+| `train` | MISSION, status 0, PRBS31 error-free over at least 1e6 bits, training at most 200 us, slot found equals the true slot, positive margin |
+| `offset_l1_0`, `offset_error` | an offset of +90 mV on L1 0 or -300 mV on the error latch, beyond the trim range: FROZEN, status 6, `cal_fail`, MISSION never reached |
+| `start_0` to `start_5` | a start request in each mode: RESET on the next cycle, then MISSION again |
+| `timeout_reset`, `timeout_offset`, `timeout_ctle`, `timeout_dfe` | a time-out shorter than the step: FROZEN with statuses 1 to 4, MISSION never reached |
+| `timeout_mission_1`, `timeout_mission_2` | the transmitter goes idle in MISSION (seeds 1 and 2): FROZEN with status 5 |
+| `prbs_planted_1`, `prbs_planted_7` | 1 and 7 bits flipped at the deserialiser output in MISSION are counted exactly |
+| `r3_zeros` | 1000 cycles (128000 UI) of zeros in MISSION move no tap, dLev or CTLE code |
+| `r3_dlev_0`, `r3_dlev_63` | dLev started at 0 and at 63 ends within 2 LSB of the main cursor (mean over the PRBS window) |
+| `r1_taps_0`, `r1_taps_63` | taps started at 0 and at +63 end within 2 LSB of each other, CTLE codes equal |
+| `r7_seed_2` to `r7_seed_5` | divider power-up state from four more seeds: MISSION, PRBS31 error-free, slot found equals the true slot |
+
+The reset test compiles the logic in Icarus (`iverilog -g2012`) with a testbench
+that drives every input from time zero (random data and error bits, clocks
+running, reset low for 10 `clk125` cycles) and samples every one of the 353 output
+bits at each `clk125` edge from 2 cycles after power-up to 400 cycles. The figure
+`reset_unknowns` counts the output bits that were unknown at any of those edges.
+So every output must be known within 2 `clk125` cycles of power-up with reset
+asserted.
+
+### Results
+
+From `signoff sim signoff/lane.toml logic --corner tt` (model, typical parameter
+case): 93 checks, `failures = 0`, `reset_unknowns = 0`, about 45 s.
+
+| Figure (seed 1) | Value |
+|---|---|
+| Training to the end of the PRBS31 window | 127.05 us (MISSION reached at 64.5 us) |
+| PRBS31 bits and errors | 1000320 bits, 0 errors |
+| Codes at the end (CTLE1, CTLE2, tap1, tap2, tap3, dLev) | 3, 4, 3, -8, -6, 33 |
+| Trims (trim0, trim1, trime) | -1, -1, -1 |
+| Mean dLev over the window against the main cursor | 33.7 against 33.2 codes |
+| Inner eye and margin at an estimated 1e-12 | 470 mV and 433 mV at the summer output, 2 mV rms noise, no jitter |
+
+![Training trace](plots/training_trace.png)
+
+The trace comes from `make training-plot` (model, seed 1, typical parameter case).
+
+### Planted fault
+
+`tests/faults/logic_filter_sign.patch` inverts the data filter's sign test in
+`rx_sslms`, so the loops learn from the zeros. dLev then runs down to 0 and
+training ends in FROZEN. On a patched copy the bench gave 25 failed checks of 60
+(`[[fault]]` entry `logic_filter_sign`, row `logic_bench`).

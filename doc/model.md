@@ -1,0 +1,153 @@
+# Real-number model
+
+The model is a real-number SystemVerilog copy of the data path, one value per UI,
+wrapped around the real logic (`rx_logic` from `logic/`). Verilator compiles it
+together with a small C++ harness (`model/rx_model_main.cpp`) that drives `clk250`
+and `clk125` and runs the scenarios below. `make model-build` builds
+`build/model/rx_model_sim`.
+
+The data path works a word at a time: at every rising edge of `clk250` each block
+computes the 64 UIs of that word in order, so the DFE feedback still closes UI by
+UI. For a sent bit stream a(k) of +1 and -1 and the pulse row of the CTLE pair
+(ctle1, ctle2), the summer input is
+
+    x(k) = p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j)
+           + n(k) + t_j(k) * p_scale * sum_j pulse_slope[pair][j] * a(k + pulse_pre - j)
+
+with n(k) Gaussian of rms `noise_v` and t_j(k) Gaussian of rms `jitter_s`, both
+seeded (xorshift64* and Marsaglia's polar method). The equalised summer input and the decisions are
+
+    u(k)  = x(k) - g_scale * (tap1 * tap_lsb[1] * d(k-1) + tap2 * tap_lsb[2] * d(k-2) + tap3 * tap_lsb[3] * d(k-3))
+    d(k)  = sign(u(k) + offset[p] - trim_p * trim_lsb[p])            p = 0 on even UIs, 1 on odd UIs
+    e(k)  = sign(u(k) + offset[2] - trime * trim_lsb[2] - dlev * dlev_lsb * g_scale)   even UIs only
+    s(k)  = summer_limit * tanh(g_scale * summer_gain * u(k) / summer_limit)
+
+where d(k) are the receiver's own decisions, `mute` forces x(k) to zero, and the
+codes are the signed values of the logic's sign-and-magnitude outputs. The error
+latch sits on phase 0. The deserialiser delivers the decisions as 64-bit words
+whose boundary is set by the divider's power-up state, and the subsampler passes
+on one error decision a word, at an even position (the true error slot) that is
+also drawn from that state. Both are drawn from `+seed`.
+
+## Temperature and supply
+
+At temperature T and supply vcc, with dT = T - `corner_temp_c` and dV = vcc less
+the corner's vcc:
+
+| Quantity | Scale |
+|---|---|
+| pulse and pulse slope | p_scale = 1 + `pulse_tc` dT + `pulse_vc` dV |
+| summer gain, tap and dLev steps | g_scale = 1 + `gain_tc` dT + `gain_vc` dV |
+| trim steps | 1 + `trim_tc` dT |
+| slicer offsets | `offset[i]` + `offset_tc[i]` dT |
+
+## Parameter file
+
+One entry a line, `name index value`, with `#` comment lines. SI units, voltages
+at the summer input. A later line for the same name and index replaces an
+earlier one. A name the model does not know, a missing entry or a value that is
+not a number stops the run.
+
+| Name | Index | Meaning |
+|---|---|---|
+| `corner_temp_c` | 0 | temperature of the corner, C |
+| `ui_s` | 0 | unit interval, s |
+| `pulse_pre` | 0 | cursors before the main one in each pulse row, at most 63 |
+| `pulse_len` | 0 | cursors a row, at most 128 |
+| `pulse` | pair * pulse_len + k | channel, CTLE1 and CTLE2 pulse response at the sampling phase, V; pair = ctle1 * 8 + ctle2, k = 0 is `pulse_pre` UI before the main cursor |
+| `pulse_slope` | as `pulse` | its time derivative at the sampling phase, V/s |
+| `summer_gain` | 0 | small-signal gain of the summer |
+| `summer_limit` | 0 | output level of the summer's tanh limit, V |
+| `tap_lsb` | 1, 2, 3 | h1, h2, h3 step per code, V |
+| `dlev_lsb` | 0 | error threshold step per code, V |
+| `trim_lsb` | 0, 1, 2 | trim step of L1 0, L1 1 and the error latch at the corner temperature, V |
+| `offset` | 0, 1, 2 | slicer offsets at the corner temperature, V |
+| `offset_tc` | 0, 1, 2 | their slopes, V/K |
+| `trim_tc` | 0 | relative slope of the trim step, 1/K |
+| `gain_tc`, `gain_vc` | 0 | relative slopes of summer gain, tap and dLev steps, 1/K and 1/V |
+| `pulse_tc`, `pulse_vc` | 0 | relative slopes of the pulse response, 1/K and 1/V |
+| `noise_v` | 0 | rms noise at the summer input, V |
+| `jitter_s` | 0 | rms clock jitter, s |
+
+Every entry must be there (all 64 pulse rows, every index). The file that the
+logic bench uses, `tests/cases/logic_params_tt.txt`, is an example.
+
+## Running it
+
+    build/model/rx_model_sim +params=FILE +seed=N +scenario=NAME [+codes=FILE] [+trace=FILE]
+
+It prints `name = value` lines. It exits with 3 when the design fails the
+scenario (training ends outside MISSION, the checker never locks, an assertion
+fires), and with any other non-zero code when the run cannot be made (a missing or
+garbled parameter or codes file, an unknown scenario). `+trace=FILE` writes the
+mode and every code each 16 `clk125` cycles.
+
+The seed sets the noise and jitter and the dividers' power-up state, which gives
+the word boundary and the true error slot (even positions 0 to 62). At the start
+of every scenario reset is held for 4 `clk125` cycles, and times are counted from
+its release. The temperature is the corner's unless the scenario says otherwise.
+
+The margin at an estimated 1e-12 is
+
+    margin = inner eye - 2 * 7.03 * g_scale * summer_gain * sigma
+    sigma  = sqrt(noise_v^2 + (jitter_s * slope_rms)^2)
+
+where the inner eye is taken at the summer output from the noiseless s(k) on the
+sent bits (smallest one less largest zero, the lower of the two phases, offsets
+and trims included) and slope_rms is the rms of the summed pulse slope at the
+sampling instants over the same window. The tanh of the summer is applied to the
+extremes only, which gives the same result because it is monotonic.
+
+### Scenarios
+
+| Scenario | What it does |
+|---|---|
+| `train` | training to MISSION, then PRBS31 until the checker has counted 1e6 bits (7813 words) after a clear |
+| `ramp` | `train` at -40 C, then -40 to 105 C over 1.6e8 UI (10 ms) in 153 steps of 2^20 UI, with vcc falling linearly by 0.125 V (5% of 2.5 V), background tracking on |
+| `eye` | codes from `+codes=FILE` (lines `code_NAME = value`, NAME one of ctle1 ctle2 tap1 tap2 tap3 dlev trim0 trim1 trime, signed integers, every one needed), no training, PRBS7 for 65536 UI after 16 cycles |
+| `start` | a start request in mode `+start_mode=M` (0 to 5), then training again; FROZEN is reached by a 100-cycle DFE time-out |
+| `timeout` | training with the time-outs given by `+timeout_reset=`, `+timeout_offset=`, `+timeout_ctle=`, `+timeout_dfe=`, `+timeout_mission=` (cycles); `+idle_in_mission=1` makes the transmitter idle once MISSION is reached |
+| `prbs` | training, then `+planted=N` single bits flipped at the deserialiser output, 8 cycles apart |
+| `zeros` | training, then 1000 cycles of all zeros (`+zero_cycles=N`) |
+| `trace` | training and 5000 cycles of MISSION, for `+trace=FILE` |
+
+`+start_taps=tap1,tap2,tap3,dlev` (signed) sets the START_TAPS register of the
+logic for every training scenario.
+
+### Outputs
+
+| Name | Scenarios | Meaning |
+|---|---|---|
+| `training_us` | train, ramp | from the release of reset to the end of the first window of 1e6 PRBS31 bits, us |
+| `training_mode_us` | train, ramp | from the release of reset to MISSION or FROZEN, us |
+| `prbs31_errors`, `prbs31_bits` | train, ramp | errors and bits of the checker over that window |
+| `code_ctle1`, `code_ctle2`, `code_tap1`, `code_tap2`, `code_tap3`, `code_dlev`, `code_trim0`, `code_trim1`, `code_trime` | train, ramp, eye, start | codes at the end of the window (signed) |
+| `mean_code_NAME` | train, ramp | mean of each code over the PRBS31 window |
+| `mode`, `status`, `cal_fail`, `error_slot` | train, ramp, start, timeout, zeros, trace | sequencer state at the end (doc/logic.md) |
+| `true_slot` | as above | the error slot drawn from the seed |
+| `reached_mission` | as above | 1 if MISSION was seen |
+| `main_cursor_code` | as above | the main cursor of the present CTLE pair in dLev codes |
+| `inner_eye_mv` | train, ramp, eye | inner eye at the summer output, mV |
+| `margin_mv` | train, ramp, eye | margin at an estimated 1e-12, mV at the summer output |
+| `noise_mv`, `jitter_ps`, `slope_rms_v_per_ps`, `sigma_mv` | train, ramp, eye | the noise and jitter that the margin used, and sigma at the summer input |
+| `trained_margin_mv`, `worst_margin_mv` | ramp | margin over the PRBS31 window after training and the lowest margin of the ramp's steps |
+| `tracking_margin_pct` | ramp | worst margin as a share of the trained margin, % |
+| `reached_mode`, `mode_after_start`, `final_mode` | start | the mode was reached, the mode after the request, the mode at the end |
+| `errors_before`, `planted`, `counted`, `locked` | prbs | checker errors before planting, bits flipped, errors counted for them |
+| `moved_NAME` | zeros | change of each code over the run of zeros |
+| `ui_simulated`, `ui_per_s` | all | UI run and model speed in UI a second of CPU |
+
+## Assertions
+
+At the end of the PRBS31 window and of every ramp step, the model stops with exit 3
+when the inner eye is closed while the logic is in MISSION, or when dLev is above
+56 codes (90% of full scale) in MISSION (review R11). It reports an unknown bit from the data path into the logic, or an
+unknown code from the logic. Verilator is two-state, so the unknown checks matter
+only in a four-state simulator; the Icarus reset test of doc/logic.md covers the
+logic's outputs. Every code is in range by its width (3 bits, or sign and 6 bits).
+
+## Speed
+
+The `ramp` scenario of the logic bench's parameter case ran 1.625e8 UI in 44 s
+(3.70 million UI a second, one thread). The case has no temperature or supply
+slopes, so its tracking figure (99.4%) says nothing about the lane.
