@@ -46,19 +46,32 @@ named.
 | CTLE boost at 8 GHz over DC | 6.1 to 15.2 dB over the codes at tt | schematic | `make ctle-ac` |
 | Residual ISI beyond h3 at the chosen codes | 16.4% of the main cursor (plan: at most 20%) | model of the channel, transistor CTLE response | `make budget` |
 | Summer gain, h1 LSB at the summer output | 1.32, 2.71 mV at tt | schematic | `make dfe-gains` |
-| h1 loop at typical | 36.1 ps of 56.25 ps | schematic | `make dfe-h1loop` |
+| h1 loop | 36.4 ps at tt and 86.0 ps at slow, of 56.25 ps; the bench is optimistic (third review, T2) | schematic | `make dfe-h1loop CORNER=...`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
-| Deserialiser | words recovered at tt and fast, fails at slow | schematic | `make cmos CORNER=...` |
+| Deserialiser | words recovered at tt and fast, fails at slow | schematic | `make cmos CORNER=...`, recorded |
+| Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
+| Logic reset test in Icarus | 0 unknown output bits | logic | same |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt, slow and fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) |
+| PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 76.6% tt, 80.1% slow, 75.5% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 
-The lane's equaliser codes do not come from the logic yet, because the logic and
-the model do not exist. They come from the budget's data-filtered sign-sign LMS on
-the channel model with the transistor CTLE's AC response at the corner (CTLE codes
-5 and 7 at tt), converted to DAC codes through the tap and threshold steps that the
-lane bench measures at the same corner. The bench places the I clock from the
+The lane's equaliser codes do not come from the logic yet. The lane bench measures
+the model's parameters at its corner and trains the logic on the model, and prints
+the logic's codes beside the budget's, but the lane still runs the budget's: the
+budget's data-filtered sign-sign LMS on the channel model with the transistor
+CTLE's AC response at the corner (CTLE codes 5 and 7 at tt), converted to DAC codes
+through the tap and threshold steps that the lane bench measures at the same corner
+(`doc/lane.md` says what stops the switch). The model's inner eye does not yet
+agree with the transistors' (`signoff/pending`). The bench places the I clock from the
 budget's sampling instant and the measured clock buffer and summer delays (76.4 ps
 at tt); it is not swept on the transistor eye.
 
 ![Summer eye at tt](doc/plots/eye_tt.png)
+
+The logic trains on the model from reset to MISSION in about 65 us; the trace below is
+the model with the logic bench's typical parameter case (`make training-plot`).
+
+![Training trace](doc/plots/training_trace.png)
 
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.
@@ -70,7 +83,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make lane CORNER=tt` | builds the channel and the budget, then runs the transistor lane at one corner (`signoff sim`) |
-| `make test` | builds everything, runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
+| `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`). The lane bench takes
 about 53 CPU minutes at tt (48 of them in the 38.6 ns lane transient) and about
@@ -79,12 +92,16 @@ about 53 CPU minutes at tt (48 of them in the 38.6 ns lane transient) and about
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
 eye (`make eye-plot` copies it to `doc/plots`). Block benches have their own
 targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make
-clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`.
+clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`. The logic
+has `make logic-lint` (Verilator, `-Wall`), `make logic-synth` (Yosys with
+`read_slang`) and `make model-build`; `make model-bench CORNER=tt` runs the model
+bench by hand.
 
 ## Tools
 
 The project needs ngspice 45 with the OSDI models of IHP SG13G2 (`PDK_ROOT`),
-Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, the
+Verilator 5, Icarus Verilog 13 and Yosys with `read_slang` for the logic and the
+model, Python 3.11 with numpy, scipy, scikit-rf and matplotlib, and `signoff`, the
 sign-off command installed on the build machine. `signoff run` judges the
 project's benches against the locked limits in `signoff/lane.limits.toml`. Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
@@ -100,5 +117,7 @@ everything that failed is on the pending list.
 | `doc/lane.md` | the lane bench: steps, run plan, figure definitions and results |
 | `doc/frontend.md`, `doc/dfe.md`, `doc/clocks.md`, `doc/cmos.md`, `doc/dac.md` | block designs |
 | `doc/budget.md` | channel model, pulse response, cursors and the LMS code search |
+| `doc/logic.md` | the receiver logic: sequencer, loops, registers, its bench and reset test |
+| `doc/model.md`, `doc/model_params.md` | the real-number model and how its parameters are measured |
 | `doc/headroom.md` | headroom of the linear chain at the supply and temperature extremes |
 | `doc/failures/` | design failures met so far, with cause and fix |

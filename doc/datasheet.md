@@ -89,7 +89,23 @@ figures are described in `doc/lane.md`.
 | Energy per bit, both supplies, clock buffers included | 13.8 pJ | | 15.0 pJ | same |
 | vcc, vdd current | 82.0 mA, 13.2 mA | | 84.5 mA, 14.2 mA | same |
 
+## Logic and model
+
+The logic is synthesisable SystemVerilog (`doc/logic.md`); the real-number model around
+it takes its parameters from block benches at each corner (`doc/model_params.md`).
+Figures from the model are estimates with the noise and jitter stated.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Logic bench checks, failures | 93, 0 | | | `signoff run` (bench `logic`, typical parameter case) |
+| Output bits unknown after reset (Icarus) | 0 | | | same |
+| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.05 us | `signoff run` (bench `model`), model with schematic parameters |
+| PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
+| Tracking margin through the ramp, share of trained | 76.6% | 80.1% | 75.5% | same |
+| Noise (front end, rms) and clock jitter (stated, rms) | 1.39 mV, 0.5 ps | 1.31 mV, 0.5 ps | 1.31 mV, 0.5 ps | same |
+| Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
+
 ## Not measured yet
 
-The lane at the slow corner, the extracted eye at slow, the offset after trim and
-the model's figures are not measured yet. The reasons stand in `signoff/pending`.
+The lane at the slow corner, the extracted eye at slow, the offset after trim, the
+model's agreement with the transistor eye and the logic's flow are not measured yet. The reasons stand in `signoff/pending`.
