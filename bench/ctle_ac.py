@@ -11,17 +11,44 @@ import kit
 
 CODES = 8
 F_START = 10e6
-F_STOP = 40e9
+F_STOP = 100e9
 POINTS_PER_DECADE = 60
-SUMMER_LOAD = "40f"
+# noise at the summer input is integrated to the baud rate
+NOISE_BAND = 16e9
+NOISE_STOP = 20e9
+NOISE_POINTS_PER_DECADE = 20
+# taps and trims at code zero keep a trickle so that their emitter nodes stay defined
+TRICKLE = 0.5e-6
+DAC_NODES = ("t1_0p", "t1_0n", "t1_1p", "t1_1n", "t2_0p", "t2_0n", "t2_1p", "t2_1n",
+             "t3_0p", "t3_0n", "t3_1p", "t3_1n", "tr0p", "tr0n", "tr1p", "tr1n")
 
 
 class ResponseError(RuntimeError):
     pass
 
 
+def summer_load_lines():
+    """dfe_core as CTLE2's load: both summers and the mute device, mute off, clock static."""
+    return [
+        "* next stage: both summers and the mute switch, mute off",
+        "vmute mute_h 0 0",
+        "vckp ck0p 0 {vcc-0.9}",
+        "vckn ck0n 0 {vcc-1.2}",
+        *(f"v{name}p {name}p 0 {{vcc}}\nv{name}n {name}n 0 {{vcc-0.3}}"
+          for name in ("l2_0", "l2_1", "l3_0", "l3_1")),
+        *(f"i{node} {node} 0 {TRICKLE:g}" for node in DAC_NODES),
+        "xdfe c2p c2n mute_h ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n",
+        "+ l2_0p l2_0n l2_1p l2_1n l3_0p l3_0n l3_1p l3_1n",
+        "+ t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n",
+        "+ tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core",
+    ]
+
+
 def deck_text(header, circuits):
-    """One ngspice deck that sweeps all 64 code pairs in its own loop."""
+    """One ngspice deck that sweeps all 64 code pairs in its own loop.
+
+    circuits must hold rx_input, ctle1, ctle2 and dfe_core.
+    """
     lines = [
         "ctle1 into ctle2, ac over every code pair",
         f".include {header}",
@@ -52,9 +79,7 @@ def deck_text(header, circuits):
         "x1 inp inn c1p c1n s10 s11 s12 vbn vbnh vcc 0 ctle1",
         "x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh vcc 0 ctle2",
         "",
-        "* summer input estimate",
-        f"cl1 c2p 0 {SUMMER_LOAD}",
-        f"cl2 c2n 0 {SUMMER_LOAD}",
+        *summer_load_lines(),
         "",
         ".control",
         "set wr_singlescale",
@@ -74,6 +99,10 @@ def deck_text(header, circuits):
         "    let gre = real(g)",
         "    let gim = imag(g)",
         "    wrdata ac_$i$j g1re g1im gre gim",
+        f"    noise v(c2p,c2n) vtp dec {NOISE_POINTS_PER_DECADE} {F_START:g} {NOISE_STOP:g}",
+        "    setplot previous",
+        "    let density = onoise_spectrum",
+        "    wrdata noise_$i$j density",
         "  end",
         "end",
         ".endc",
@@ -137,29 +166,87 @@ def boost_db(freq, gain, at=8e9):
 
 
 def bandwidth_hz(freq, gain, drop_db=3.0):
-    """First frequency above the peak where the gain falls drop_db under its DC value."""
-    magnitude = 20 * np.log10(np.abs(gain))
-    limit = magnitude[0] - drop_db
+    """First frequency above the peak where the gain falls drop_db under the peak.
+
+    A peaked CTLE never falls 3 dB under its DC gain near the band, so the drop is taken
+    from the peak. A sweep that ends before the drop raises.
+    """
+    freq = np.asarray(freq, float)
+    magnitude = 20 * np.log10(np.abs(np.asarray(gain)))
+    if freq.shape != magnitude.shape or freq.size < 3 or not np.all(np.isfinite(magnitude)):
+        raise ResponseError("need a finite response on its frequency grid")
     peak = int(np.argmax(magnitude))
+    limit = magnitude[peak] - drop_db
     below = np.nonzero(magnitude[peak:] < limit)[0]
     if below.size == 0:
-        return float("inf")
+        raise ResponseError(f"no {drop_db:g} dB drop from the peak at {freq[peak] / 1e9:.2f} GHz "
+                            f"up to {freq[-1] / 1e9:.1f} GHz")
     k = peak + below[0]
-    if k == 0:
-        return float(freq[0])
     x0, x1 = np.log10(freq[k - 1]), np.log10(freq[k])
     y0, y1 = magnitude[k - 1], magnitude[k]
     return float(10 ** (x0 + (limit - y0) * (x1 - x0) / (y1 - y0)))
 
 
-def write_npz(path, freq, gain, gain1, corner):
+def read_noise(path):
+    """Frequency and output noise density (V/sqrt(Hz)) from one wrdata file."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ResponseError(f"{path}: missing")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ResponseError(f"{path}: unreadable data") from error
+    if names[1:] != ["density"] or data.shape[1] != 2 or data.shape[0] < 2:
+        raise ResponseError(f"{path}: expected frequency and density, got {names} {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
+        raise ResponseError(f"{path}: non-finite or negative values")
+    return data[:, 0], data[:, 1]
+
+
+def collect_noise(run_dir, codes=CODES):
+    """Noise density at the summer input, [ctle1_code, ctle2_code, freq]."""
+    freq = density = None
+    for first in range(codes):
+        for second in range(codes):
+            f, d = read_noise(pathlib.Path(run_dir) / f"noise_{first}{second}")
+            if freq is None:
+                freq = f
+                density = np.zeros((codes, codes, f.size))
+            elif f.shape != freq.shape or not np.allclose(f, freq, rtol=1e-9):
+                raise ResponseError(f"code pair {first}{second}: noise grid differs")
+            density[first, second] = d
+    return freq, density
+
+
+def rms_noise(freq, density, band=NOISE_BAND):
+    """Integrated noise in volts rms from the density up to `band`."""
+    freq = np.asarray(freq, float)
+    density = np.asarray(density, float)
+    if freq[-1] < band:
+        raise ResponseError(f"noise sweep ends at {freq[-1]:g} Hz, under {band:g} Hz")
+    inside = freq < band
+    grid = np.append(freq[inside], band)
+    power = np.stack([np.interp(grid, freq, row ** 2) for row in density.reshape(-1, freq.size)])
+    return np.sqrt(np.trapezoid(power, grid, axis=-1)).reshape(density.shape[:-1])
+
+
+def write_npz(path, freq, gain, gain1, corner, noise=None):
+    """The response table; noise is (freq, density[ctle1, ctle2, freq]) when the run made it."""
     freq = np.asarray(freq, float)
     gain = np.asarray(gain, complex)
     if freq.ndim != 1 or gain.shape != (CODES, CODES, freq.size):
         raise ResponseError(f"gain shape {gain.shape} does not fit {freq.size} points")
     if np.any(np.diff(freq) <= 0):
         raise ResponseError("frequencies are not increasing")
-    np.savez(path, freq=freq, gain=gain, gain_ctle1=np.asarray(gain1, complex), corner=corner)
+    arrays = {"freq": freq, "gain": gain, "gain_ctle1": np.asarray(gain1, complex), "corner": corner}
+    if noise is not None:
+        noise_freq, density = (np.asarray(part, float) for part in noise)
+        if density.shape != (CODES, CODES, noise_freq.size):
+            raise ResponseError(f"noise shape {density.shape} does not fit {noise_freq.size} points")
+        arrays.update(noise_freq=noise_freq, noise_density=density)
+    np.savez(path, **arrays)
 
 
 def main(argv=None):
@@ -170,16 +257,17 @@ def main(argv=None):
 
     run_dir = pathlib.Path(args.build) / f"ctle_ac_{args.corner}"
     header = kit.prepare(run_dir, kit.corner_settings(args.corner))
-    for stale in run_dir.glob("ac_[0-9][0-9]"):
+    for stale in [*run_dir.glob("ac_[0-9][0-9]"), *run_dir.glob("noise_[0-9][0-9]")]:
         stale.unlink()
-    circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2")]
+    circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
     deck = run_dir / "ctle_ac.sp"
     deck.write_text(deck_text(header, circuits))
     kit.run_ngspice(deck, run_dir)
 
     freq, gain, gain1 = collect(run_dir)
+    noise = collect_noise(run_dir)
     target = pathlib.Path(args.build) / f"ctle_ac_{args.corner}.npz"
-    write_npz(target, freq, gain, gain1, args.corner)
+    write_npz(target, freq, gain, gain1, args.corner, noise)
 
     print(f"corner {args.corner}: boost at 8 GHz over DC, dB (rows ctle1 code, columns ctle2 code)")
     print("      " + "".join(f"{j:7d}" for j in range(CODES)))
@@ -187,8 +275,15 @@ def main(argv=None):
         print(f"{i:5d} " + "".join(f"{boost_db(freq, gain[i, j]):7.2f}" for j in range(CODES)))
     dc = 20 * np.log10(np.abs(gain[:, :, 0]))
     bandwidth = np.array([[bandwidth_hz(freq, gain[i, j]) for j in range(CODES)] for i in range(CODES)])
-    print(f"DC gain {dc.min():.2f} to {dc.max():.2f} dB, "
-          f"least bandwidth {bandwidth.min() / 1e9:.1f} GHz, wrote {target}")
+    sigma = rms_noise(*noise) * 1e3
+    print(f"DC gain {dc.min():.2f} to {dc.max():.2f} dB, bandwidth (3 dB under the peak) "
+          f"{bandwidth.min() / 1e9:.1f} to {bandwidth.max() / 1e9:.1f} GHz, noise at the summer input "
+          f"{sigma.min():.2f} to {sigma.max():.2f} mV rms to {NOISE_BAND / 1e9:g} GHz")
+    for i, j in ((0, 0), (7, 7)):
+        peak = int(np.argmax(np.abs(gain[i, j])))
+        print(f"codes {i} {j}: peak {20 * np.log10(abs(gain[i, j, peak] / gain[i, j, 0])):.1f} dB over DC "
+              f"at {freq[peak] / 1e9:.1f} GHz, bandwidth {bandwidth[i, j] / 1e9:.1f} GHz")
+    print(f"wrote {target}")
     return 0
 
 

@@ -1,11 +1,20 @@
 #!/usr/bin/env python3
-"""Operating points of the front end: HBT Vce and tail nodes of both CTLEs, idle and at full input."""
+"""Operating points of the front end: HBT Vce and tail nodes of both CTLEs, idle and at full input.
+
+With --mute it instead runs PRBS7 through the channel with mute asserted and reports what
+is left of the difference at the summer input against its idle value.
+"""
 import argparse
 import pathlib
 import re
 import sys
 
+import numpy as np
+
+import ctle_ac
 import kit
+import rawfile
+import transmitter
 
 # corner name, base corner, overrides
 CASES = [
@@ -49,8 +58,7 @@ def deck_text(header, circuits, drive):
         "xin inp inn vct vcc 0 rx_input",
         "x1 inp inn c1p c1n vcc vcc vcc vbn vbnh vcc 0 ctle1",
         "x2 c1p c1n c2p c2n vcc vcc vcc vbn vbnh vcc 0 ctle2",
-        "cl1 c2p 0 40f",
-        "cl2 c2n 0 40f",
+        *ctle_ac.summer_load_lines(),
         ".control",
         "op",
     ]
@@ -59,6 +67,88 @@ def deck_text(header, circuits, drive):
         lines.append(f"echo \"{name} = $&{name}\"")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# mute residual run
+MUTE_CODES = (2, 3)
+MUTE_BITS = 127
+MUTE_START = 0.3e-9
+MUTE_CHANNEL_DELAY = 0.5e-9
+# the lane's channel keeps 48 ps in its ladder; the pulse has left the summer input
+# well within 1 ns after its bit
+MUTE_SETTLE = 1.0e-9
+TRIM_STEP_MV = 0.8
+
+
+def mute_deck_text(header, circuits, codes=MUTE_CODES):
+    levels = transmitter.bit_levels(transmitter.prbs7(MUTE_BITS))
+    lines = [
+        "front end under mute, PRBS7 on the line",
+        f".include {header}",
+        *(f".include {path}" for path in circuits),
+        "vcc vcc 0 {vcc}",
+        "ibn vcc vbn 100u",
+        "xmbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u",
+        "ibnh vcc vbnh 100u",
+        "xmbnh vbnh vbnh 0 0 sg13_hv_nmos w=8u l=1u",
+        transmitter.netlist(levels, MUTE_START).rstrip(),
+        f"xchannel txp txn inp inn 0 channel delay={MUTE_CHANNEL_DELAY:g}",
+        "xin inp inn vct vcc 0 rx_input",
+    ]
+    for stage, code in zip((1, 2), codes):
+        for bit in range(3):
+            lines.append(f"vs{stage}{bit} s{stage}{bit} 0 {{{'vcc' if code >> bit & 1 else 0}}}")
+    lines += [
+        "x1 inp inn c1p c1n s10 s11 s12 vbn vbnh vcc 0 ctle1",
+        "x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh vcc 0 ctle2",
+        *(line.replace("vmute mute_h 0 0", "vmute mute_h 0 {vcc}") for line in ctle_ac.summer_load_lines()),
+        ".save v(c2p) v(c2n) v(inp) v(inn)",
+        ".control",
+        "set filetype=binary",
+        f"tran 1p {MUTE_START + MUTE_CHANNEL_DELAY + MUTE_SETTLE + MUTE_BITS * transmitter.UI:.4e}",
+        "write mute.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mute_residual(time, summer, pads, window_start):
+    """Peak of the summer difference against its idle value, and the pad swing, from window_start on.
+
+    The idle value is the difference at time zero, where the transmitter is idle.
+    """
+    time, summer, pads = (np.asarray(v, float) for v in (time, summer, pads))
+    if time.ndim != 1 or summer.shape != time.shape or pads.shape != time.shape or np.any(np.diff(time) <= 0):
+        raise RuntimeError("need rising time and matching waveforms")
+    inside = time >= window_start
+    if np.count_nonzero(inside) < 10:
+        raise RuntimeError("no samples in the judged window")
+    swing = float(np.max(np.abs(pads[inside])))
+    if swing < 1e-3:
+        raise RuntimeError("no data reached the pads")
+    return float(np.max(np.abs(summer[inside] - summer[0]))), swing
+
+
+def mute_run(corner, build):
+    run_dir = pathlib.Path(build) / f"mute_{corner}"
+    header = kit.prepare(run_dir, kit.corner_settings(corner))
+    circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
+    circuits.append(kit.ROOT / "channel" / "channel.sp")
+    stale = run_dir / "mute.raw"
+    if stale.exists():
+        stale.unlink()
+    deck = run_dir / "mute.sp"
+    deck.write_text(mute_deck_text(header, circuits))
+    kit.run_ngspice(deck, run_dir)
+    raw = rawfile.read(run_dir / "mute.raw")
+    residual, swing = mute_residual(raw["time"], raw["v(c2p)"] - raw["v(c2n)"], raw["v(inp)"] - raw["v(inn)"],
+                                    MUTE_START + MUTE_CHANNEL_DELAY)
+    print(f"corner {corner}: codes {MUTE_CODES[0]} {MUTE_CODES[1]}, mute asserted, PRBS7 at the pads "
+          f"+-{swing * 1e3:.1f} mV peak (schematic)")
+    print(f"mute_residual_mv = {residual * 1e3:.2f}")
+    print(f"trim step {TRIM_STEP_MV} mV: {'within' if residual * 1e3 <= TRIM_STEP_MV else 'over'}")
+    return residual
 
 
 def parse(log):
@@ -76,8 +166,12 @@ def parse(log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(kit.ROOT / "build" / "frontend"))
+    parser.add_argument("--mute", metavar="CORNER", help="run the mute residual at one corner instead")
     args = parser.parse_args(argv)
-    circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2")]
+    if args.mute:
+        mute_run(args.mute, args.build)
+        return 0
+    circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
 
     rows = []
     for label, corner, overrides in CASES:

@@ -9,6 +9,7 @@ import pathlib
 import numpy as np
 import skrf
 
+import ctle_ac
 import make_channel
 import sslms
 import transmitter
@@ -33,6 +34,13 @@ MV_PER_UA = 350.0 / (63 * 16.0)
 TAP_LSB_MV = MV_PER_UA * np.array([16.0, 8.0, 5.0])
 DLEV_LSB_MV = MV_PER_UA * 16.0
 
+# Summer input level where the summer's output falls 10% under its linear extrapolation:
+# 221.9 mV at fast, 252.0 at tt and 282.3 at slow (schematic, make summer-range). The
+# smallest of the three stands in when no measured level is passed to run().
+SUMMER_LINEAR_MV = 221.9
+# 1e-12 on a Gaussian, each side of the eye
+Q_BER = 7.03
+
 MAJORITY = 16
 SEARCH_BITS = 24000
 CONVERGE_BITS = 40000
@@ -46,6 +54,17 @@ STANDIN = {"zero1": 0.8e9, "zero2": 3.0e9, "boost1_db": 6.0, "boost2_db": 9.0,
 
 def ctle_path(corner):
     return ROOT / "build" / "frontend" / f"ctle_ac_{corner}.npz"
+
+
+def load_noise(path):
+    """Integrated noise at the summer input, volts rms [ctle1, ctle2], or None if the file has none."""
+    data = np.load(path)
+    if "noise_density" not in data.files:
+        return None
+    sigma = ctle_ac.rms_noise(data["noise_freq"], data["noise_density"])
+    if sigma.shape != (CODES, CODES) or np.any(~np.isfinite(sigma)) or np.any(sigma <= 0):
+        raise ValueError(f"{path}: noise must be positive and finite for every code pair")
+    return sigma
 
 
 def load_ctle(path):
@@ -174,6 +193,33 @@ def sampling_instant(pulse, step=STEP, ui=UI):
     return best, best - peak
 
 
+def largest_level(pulse, step=STEP, ui=UI, period=127):
+    """Largest |level| of a periodic PRBS7 waveform at the summer input, and the any-data bound.
+
+    The pulse is sampled every UI at each 1 ps phase. Folding the cursors modulo the
+    pattern's period gives the steady-state waveform of the repeating pattern exactly;
+    the sum of the cursor magnitudes bounds any data.
+    """
+    pulse = np.asarray(pulse, float)
+    spacing = ui / step
+    count = int((len(pulse) - 1) // spacing)
+    if count < period:
+        raise ValueError("the pulse window is shorter than one pattern period")
+    data = transmitter.bit_levels(transmitter.prbs7(period))
+    data_spectrum = np.fft.fft(data)
+    worst = bound = 0.0
+    for phase in range(int(np.ceil(spacing))):
+        positions = phase + spacing * np.arange(count)
+        positions = positions[positions <= len(pulse) - 1]
+        cursors = np.interp(positions, np.arange(len(pulse)), pulse)
+        folded = np.zeros(period)
+        np.add.at(folded, np.arange(len(cursors)) % period, cursors)
+        wave = np.fft.ifft(data_spectrum * np.fft.fft(folded)).real
+        worst = max(worst, float(np.max(np.abs(wave))))
+        bound = max(bound, float(np.sum(np.abs(cursors))))
+    return worst, bound
+
+
 def best_pair(score):
     """(ctle1, ctle2) with the highest score; the lowest codes win a tie."""
     score = np.asarray(score, dtype=float)
@@ -221,7 +267,7 @@ def loss_plot(ladder, path, run_name):
     plt.close(figure)
 
 
-def run(corner, out_dir, plot=None, ctle_file=None):
+def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=SUMMER_LINEAR_MV):
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ladder = make_channel.build()
@@ -231,14 +277,20 @@ def run(corner, out_dir, plot=None, ctle_file=None):
     source = pathlib.Path(ctle_file) if ctle_file is not None else ctle_path(corner)
     if ctle_file is not None and not source.exists():
         raise FileNotFoundError(f"{source}: no CTLE response")
+    sigma_mv = np.zeros((CODES, CODES))
+    noise_name = "none (no transistor noise run)"
     if source.exists():
         freq, gain = load_ctle(source)
         ctle_gain = ctle_on_grid(freq, gain, bins)
         ctle_name = str(source.relative_to(ROOT)) if source.is_relative_to(ROOT) else str(source)
+        sigma = load_noise(source)
+        if sigma is not None:
+            sigma_mv = sigma * 1e3
+            noise_name = f"{ctle_name}, to {ctle_ac.NOISE_BAND / 1e9:g} GHz"
     else:
         ctle_gain = standin_ctle(bins)
         ctle_name = "two-zero stand-in (no transistor AC file)"
-    print(f"CTLE response: {ctle_name}")
+    print(f"CTLE response: {ctle_name}; noise: {noise_name}")
 
     # channel loss
     loss_freq = np.array([1e9, 4e9, 8e9, 16e9])
@@ -253,6 +305,8 @@ def run(corner, out_dir, plot=None, ctle_file=None):
     cursor_table = np.empty((CODES, CODES, PRE_CURSORS + POST_CURSORS + 1))
     offsets = np.empty((CODES, CODES), dtype=int)
     peaks = np.empty((CODES, CODES), dtype=int)
+    level_mv = np.empty((CODES, CODES))
+    bound_mv = np.empty((CODES, CODES))
     for first in range(CODES):
         for second in range(CODES):
             pulse = after_ctle[first, second]
@@ -260,6 +314,9 @@ def run(corner, out_dir, plot=None, ctle_file=None):
             cursor_table[first, second] = cursors_at(pulse, index)
             offsets[first, second] = offset
             peaks[first, second] = int(np.argmax(pulse))
+            worst, bound = largest_level(pulse)
+            level_mv[first, second] = worst * 1e3
+            bound_mv[first, second] = bound * 1e3
     cursor_mv = cursor_table * 1e3
 
     # background search: adapt every pair from zero, keep the widest inner eye
@@ -269,12 +326,18 @@ def run(corner, out_dir, plot=None, ctle_file=None):
     settle = int(0.75 * SEARCH_BITS)
     eye = sslms.inner_eye(summer, data, settle).reshape(CODES, CODES)
     errors = np.sum(decision[:, settle:] != data[settle:], axis=1).reshape(CODES, CODES)
-    # Rank by the eye as a fraction of twice the adapted dLev (the main cursor), so that
-    # CTLE gain alone does not win. A pair that still makes errors, or whose dLev sits at
-    # full scale and so no longer measures the main cursor, ranks below the rest.
+    # Rank by the eye less the noise at 1e-12, as a fraction of twice the adapted dLev (the
+    # main cursor), so that CTLE gain alone does not win and boost that only adds noise
+    # loses. A pair that still makes errors, whose dLev sits at full scale, whose residual
+    # is over the limit, or whose PRBS7 level leaves the summer's linear range ranks below
+    # the rest.
     main_cursor = np.maximum(loop.mean_dlev, 1.0).reshape(CODES, CODES) * DLEV_LSB_MV
-    opening = eye / (2 * main_cursor)
-    usable = (errors == 0) & (loop.mean_dlev.reshape(CODES, CODES) < sslms.FULL_SCALE - 0.5)
+    opening = (eye - 2 * Q_BER * sigma_mv) / (2 * main_cursor)
+    linear = level_mv <= summer_linear_mv
+    h0_table = cursor_mv[..., PRE_CURSORS]
+    within = np.array([[residual(cursor_mv[a, b]) for b in range(CODES)] for a in range(CODES)]) \
+        <= RESIDUAL_LIMIT * h0_table
+    usable = (errors == 0) & (loop.mean_dlev.reshape(CODES, CODES) < sslms.FULL_SCALE - 0.5) & linear & within
     first, second = best_pair(np.where(usable, opening, opening - 10.0))
     chosen = cursor_mv[first, second]
 
@@ -305,7 +368,8 @@ def run(corner, out_dir, plot=None, ctle_file=None):
     with open(out_dir / f"residual_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["ctle1", "ctle2", "sample_ps", "h0_mv", "hm1_mv", "h1_mv", "h2_mv", "h3_mv",
-                         "residual_mv", "residual_of_h0", "lms_inner_eye_mv", "lms_opening", "lms_bit_errors"])
+                         "residual_mv", "residual_of_h0", "lms_inner_eye_mv", "lms_opening", "lms_bit_errors",
+                         "noise_mv_rms", "prbs7_level_mv", "level_bound_mv"])
         for a in range(CODES):
             for b in range(CODES):
                 c = cursor_mv[a, b]
@@ -314,7 +378,8 @@ def run(corner, out_dir, plot=None, ctle_file=None):
                 writer.writerow([a, b, int(offsets[a, b]), f"{h0:.2f}", f"{c[PRE_CURSORS - 1]:.2f}",
                                  f"{c[PRE_CURSORS + 1]:.2f}", f"{c[PRE_CURSORS + 2]:.2f}",
                                  f"{c[PRE_CURSORS + 3]:.2f}", f"{res:.2f}", f"{res / h0:.4f}",
-                                 f"{eye[a, b]:.2f}", f"{opening[a, b]:.4f}", int(errors[a, b])])
+                                 f"{eye[a, b]:.2f}", f"{opening[a, b]:.4f}", int(errors[a, b]),
+                                 f"{sigma_mv[a, b]:.3f}", f"{level_mv[a, b]:.1f}", f"{bound_mv[a, b]:.1f}"])
 
     h0 = chosen[PRE_CURSORS]
     taps_mv = taps_codes[0] * TAP_LSB_MV
@@ -352,6 +417,12 @@ def run(corner, out_dir, plot=None, ctle_file=None):
         "residual_mv": round(float(residual(chosen)), 2),
         "residual_ok": bool(residual(chosen) / h0 <= RESIDUAL_LIMIT),
         "inner_eye_mv": round(float(final_eye[0]), 2),
+        "noise_mv_rms": round(float(sigma_mv[first, second]), 3),
+        "noise_source": noise_name,
+        "largest_level_mv": round(float(level_mv[first, second]), 1),
+        "level_bound_mv": round(float(bound_mv[first, second]), 1),
+        "summer_linear_mv": round(float(summer_linear_mv), 1),
+        "linear_pairs": int(np.count_nonzero(linear)),
         "start_spread_lsb": spread,
         "from_full_scale": {"tap1": int(taps_codes[1][0]), "tap2": int(taps_codes[1][1]),
                             "tap3": int(taps_codes[1][2]), "dlev": int(dlev_codes[1]),
@@ -380,6 +451,9 @@ def run(corner, out_dir, plot=None, ctle_file=None):
           f"{taps_codes[1].tolist()} dLev {dlev_codes[1]} from full scale, spread {spread} LSB")
     if abs(dlev_codes[0]) >= sslms.FULL_SCALE:
         print(f"dLev is at full scale: h0 {h0:.1f} mV is beyond its {sslms.FULL_SCALE * DLEV_LSB_MV:.0f} mV range")
+    print(f"largest PRBS7 level at the summer input {level_mv[first, second]:.1f} mV "
+          f"(any data {bound_mv[first, second]:.1f} mV) against {summer_linear_mv:.1f} mV at 10% compression; "
+          f"{np.count_nonzero(linear)} of 64 pairs inside; noise {sigma_mv[first, second]:.2f} mV rms")
     print(f"residual {residual(chosen):.1f} mV, {residual(chosen) / h0:.1%} of h0 "
           f"(limit {RESIDUAL_LIMIT:.0%}), inner eye {final_eye[0]:.1f} mV")
     return codes

@@ -12,9 +12,10 @@ xq1 outn inp ep vss npn13G2 Nx=4
 xq2 outp inn en vss npn13G2 Nx=4
 
 * emitter degeneration
-* 2 x 100 ohm: 2.5 mA x 200 ohm keeps the pair linear to 700 mVppd at DC
-xrdp ep em vss rppd w=3u l=0.885u b=0
-xrdn em en vss rppd w=3u l=0.885u b=0
+* 2 x 180 ohm puts the DC gain at -5.6 dB, so that a run of ones at full swing stays
+* inside the summer's linear range (cascade -6.4 dB, 212 mV at the summer input at tt)
+xrdp ep em vss rppd w=3u l=1.815u b=0
+xrdn em en vss rppd w=3u l=1.815u b=0
 
 * tails
 * 200 ohm between each emitter and its tail hides the tail drain capacitance from

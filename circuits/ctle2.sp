@@ -26,9 +26,9 @@ xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=30
 xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=30
 
 * fixed branch
-* Every RC branch across the emitters has an 8 ps time constant (20 GHz pole), so
-* the peaking rolls off above 8 GHz instead of riding on the output pole.
-* 65 ohm and 123 fF put the code-0 zero near 4 GHz (fitted), the highest of the bank.
+* Every RC branch across the emitters has the same 8 ps time constant, so the code
+* moves the zero and not the pole. The cascade peaks at 12.1 GHz at codes 7, 7 and
+* falls 3 dB under the peak at 27.8 GHz (tt).
 xrfp ep fp vss rppd w=8u l=0.73u b=0
 xcf fp fn cap_cmim w=9u l=9u
 xrfn fn en vss rppd w=8u l=0.73u b=0

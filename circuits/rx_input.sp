@@ -20,7 +20,8 @@ xrtp inp vct vss rppd w=10u l=1.654u b=0
 xrtn inn vct vss rppd w=10u l=1.654u b=0
 
 * centre tap
-* 6:1 divider of one unit body, vct = 6/7 vcc (vcc - 0.36 V), 1.23 kohm source
+* 6:1 divider of one unit body, vct = 6/7 vcc (2.142 V at 2.5 V), 1.23 kohm source;
+* the CTLE1 base currents pull it to 2.134 V
 xrtop vcc vct vss rppd w=1u l=5.23u b=0
 xrbot vct vss vss rppd w=1u l=32.7u b=0
 * 2 pF bypass: 80 ohm at 1 GHz against a 1.23 kohm divider

@@ -1,7 +1,7 @@
 # front end: pads, termination and the two CTLE stages
 FRONTEND := $(CURDIR)/$(BUILD)/frontend
 
-.PHONY: ctle-ac ctle-op input-rl input-fault
+.PHONY: ctle-ac ctle-op input-rl input-fault summer-range frontend-levels mute-residual
 
 # 8 x 8 code table for the budget, one ngspice run
 ctle-ac:
@@ -23,3 +23,18 @@ input-fault:
 	cd $(FRONTEND)/fault/project && patch -p1 < $(CURDIR)/tests/faults/input_pad_cap_tenfold.patch
 	cd $(FRONTEND)/fault/project && $(PYTHON) bench/kit.py bench/input.sp --corner $(CORNER) \
 		--dir $(FRONTEND)/fault/run_$(CORNER) | grep return_loss_db
+
+# summer's 10% compression level at one corner (dfe_core schematic, DC sweep)
+summer-range:
+	$(PYTHON) budget/summer_range.py --corner $(CORNER) --build $(FRONTEND)
+
+# largest summer input level at the chosen codes against that level, every corner
+frontend-levels:
+	for corner in tt slow fast; do \
+		$(MAKE) --no-print-directory ctle-ac summer-range budget CORNER=$$corner || exit 1; \
+	done
+	$(PYTHON) budget/summer_range.py --table tt slow fast --build $(FRONTEND) --budget $(CURDIR)/$(BUILD)/budget
+
+# what mute leaves at the summer input with PRBS7 on the line, against the idle value
+mute-residual:
+	$(PYTHON) bench/ctle_op.py --mute $(CORNER) --build $(FRONTEND)

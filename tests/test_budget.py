@@ -23,6 +23,16 @@ def as_text(bits):
     return "".join(str(int(bit)) for bit in bits)
 
 
+def test_prbs7_is_x7_x6_1_from_all_ones():
+    bits = transmitter.prbs7(300).astype(int)
+    # the seed's seven ones are the bits before the first
+    history = np.concatenate([np.ones(7, dtype=int), bits])
+    assert np.array_equal(history[7:], history[:-7] ^ history[1:-6])
+    # first word of x^7 + x^6 + 1 from all ones: six zeros, then the first one
+    assert as_text(bits[:16]) == "0000001000001100"
+    assert as_text(bits[:7]) != as_text(transmitter.prbs7(7, seed=0x3F))
+
+
 def test_prbs7_first_word_and_period():
     bits = transmitter.prbs7(3 * 127)
     assert as_text(bits[:16]) == "0000001000001100"
@@ -191,6 +201,32 @@ def test_best_pair_breaks_ties_towards_low_codes_and_refuses_bad_tables():
         budget.best_pair(score)
 
 
+# signal level at the summer input
+
+def rectangle(uis, height=1.0, length=9000):
+    pulse = np.zeros(length)
+    pulse[100:100 + int(uis * 62.5)] = height
+    return pulse
+
+
+@pytest.mark.parametrize("height", [1.0, -2.0])
+def test_largest_level_of_eight_equal_cursors(height):
+    # PRBS7 runs at most seven equal bits, so eight equal cursors reach 6, any data 8
+    worst, bound = budget.largest_level(rectangle(8, height), step=1e-12, ui=62.5e-12)
+    assert worst == pytest.approx(6 * abs(height), rel=1e-6)
+    assert bound == pytest.approx(8 * abs(height), rel=1e-6)
+
+
+def test_largest_level_of_one_cursor_is_its_height():
+    worst, bound = budget.largest_level(rectangle(1, 0.3), step=1e-12, ui=62.5e-12)
+    assert worst == pytest.approx(0.3) and bound == pytest.approx(0.3)
+
+
+def test_largest_level_refuses_a_short_window():
+    with pytest.raises(ValueError):
+        budget.largest_level(np.ones(1000), step=1e-12, ui=62.5e-12)
+
+
 # CTLE file
 
 def write_ctle(path, **override):
@@ -223,6 +259,19 @@ def test_ctle_file_read_and_put_on_the_grid(tmp_path):
 def test_garbled_ctle_file_fails(tmp_path, override):
     with pytest.raises(ValueError):
         budget.load_ctle(write_ctle(tmp_path / "bad.npz", **override))
+
+
+def test_noise_from_the_ctle_file(tmp_path):
+    freq = np.geomspace(10e6, 20e9, 40)
+    density = np.full((8, 8, 40), 1e-9)
+    density[3, 5] *= 3
+    sigma = budget.load_noise(write_ctle(tmp_path / "noise.npz", noise_freq=freq, noise_density=density))
+    assert sigma[0, 0] == pytest.approx(1e-9 * np.sqrt(16e9 - 10e6), rel=1e-3)
+    assert sigma[3, 5] == pytest.approx(3 * sigma[0, 0])
+    assert budget.load_noise(write_ctle(tmp_path / "plain.npz")) is None
+    density[2, 2] = 0
+    with pytest.raises(ValueError):
+        budget.load_noise(write_ctle(tmp_path / "zero.npz", noise_freq=freq, noise_density=density))
 
 
 def test_ctle_file_without_gain_fails(tmp_path):
@@ -338,7 +387,21 @@ def test_codes_file_from_make_budget():
     path = ROOT / "build" / "budget" / "codes_tt.json"
     assert path.exists(), "run make budget first"
     codes = json.loads(path.read_text())
-    for key in ("ctle1", "ctle2", "h0_mv", "h1_mv", "h2_mv", "h3_mv", "dlev_mv", "sample_ps", "residual"):
-        assert key in codes
     assert 0 <= codes["ctle1"] <= 7 and 0 <= codes["ctle2"] <= 7
     assert codes["start_spread_lsb"] <= 2
+    assert -16 <= codes["sample_ps"] <= 16
+    lsb = codes["lsb_mv"]
+    for tap in ("tap1", "tap2", "tap3"):
+        assert codes[f"h{tap[-1]}_mv"] == pytest.approx(codes[tap] * lsb[tap], abs=0.01)
+        assert codes[f"h{tap[-1]}"] == pytest.approx(codes[f"h{tap[-1]}_mv"] / codes["h0_mv"], abs=1e-3)
+    assert codes["dlev_mv"] == pytest.approx(codes["dlev"] * lsb["dlev"], abs=0.01)
+    # dLev adapts to the main cursor within a few LSB, under 90% of its range
+    assert abs(codes["dlev_mv"] - codes["h0_mv"]) < 4 * lsb["dlev"]
+    assert codes["dlev_of_full_scale"] < 0.9 and not codes["dlev_saturated"]
+    assert codes["residual"] == pytest.approx(codes["residual_mv"] / codes["h0_mv"], abs=1e-3)
+    assert codes["residual_ok"] and codes["residual"] <= budget.RESIDUAL_LIMIT
+    # the chosen pair keeps the summer input inside its linear range
+    assert codes["largest_level_mv"] <= codes["summer_linear_mv"]
+    assert codes["h0_mv"] < codes["largest_level_mv"] <= codes["level_bound_mv"]
+    assert 0 < codes["inner_eye_mv"] < 2 * codes["h0_mv"]
+    assert 0 < codes["noise_mv_rms"] < 0.05 * codes["h0_mv"]

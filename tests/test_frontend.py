@@ -1,13 +1,20 @@
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-import ctle_ac
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+for folder in ("bench", "budget", "channel"):
+    if str(ROOT / folder) not in sys.path:
+        sys.path.insert(0, str(ROOT / folder))
+
+import ctle_ac  # noqa: E402
+import ctle_op  # noqa: E402
+import summer_range  # noqa: E402
+
 INPUT_DECK = ROOT / "bench" / "input.sp"
 
 
@@ -117,18 +124,85 @@ def test_bandwidth_of_a_single_pole():
     assert ctle_ac.bandwidth_hz(FREQ, 1 / (1 + 1j * FREQ / 5e9)) == pytest.approx(5e9, rel=0.02)
 
 
-def test_bandwidth_is_found_above_the_peak():
-    # zero at 3 GHz, triple pole at 10 GHz: rises first, then falls 3 dB under DC
-    response = single_zero(3e9) / (1 + 1j * FREQ / 10e9) ** 3
-    magnitude = 20 * np.log10(np.abs(response / response[0]))
-    assert np.any(magnitude < -3)
-    expected = FREQ[np.argmax(magnitude < -3)]
-    assert ctle_ac.bandwidth_hz(FREQ, response) == pytest.approx(expected, rel=0.04)
-    assert ctle_ac.bandwidth_hz(FREQ, response) > 12e9
+def peaked(freq):
+    # zero at 3 GHz, double pole at 12 GHz: peaks near 10 GHz, well over its DC gain
+    return single_zero(3e9, dc=0.4)[: freq.size] / (1 + 1j * freq / 12e9) ** 2
 
 
-def test_bandwidth_beyond_the_sweep_is_infinite():
-    assert ctle_ac.bandwidth_hz(FREQ, single_zero(4e9)) == float("inf")
+def test_bandwidth_is_measured_from_the_peak():
+    response = peaked(FREQ)
+    magnitude = 20 * np.log10(np.abs(response))
+    peak = int(np.argmax(magnitude))
+    assert magnitude[peak] - magnitude[0] > 6
+    dense = np.logspace(np.log10(FREQ[peak]), np.log10(40e9), 20000)
+    dense_mag = 20 * np.log10(np.abs(0.4 * (1 + 1j * dense / 3e9) / (1 + 1j * dense / 12e9) ** 2))
+    expected = dense[np.argmax(dense_mag < dense_mag.max() - 3)]
+    found = ctle_ac.bandwidth_hz(FREQ, response)
+    assert found == pytest.approx(expected, rel=0.02)
+    # 3 dB under DC would lie far higher, beyond the sweep
+    assert not np.any(magnitude[peak:] < magnitude[0] - 3)
+
+
+def test_bandwidth_with_a_lower_peak_is_lower():
+    higher = ctle_ac.bandwidth_hz(FREQ, single_zero(3e9) / (1 + 1j * FREQ / 16e9) ** 2)
+    lower = ctle_ac.bandwidth_hz(FREQ, single_zero(1.5e9) / (1 + 1j * FREQ / 8e9) ** 2)
+    assert lower == pytest.approx(higher / 2, rel=0.05)
+
+
+@pytest.mark.parametrize("response", [single_zero(4e9), np.ones(FREQ.size)])
+def test_bandwidth_without_a_drop_raises(response):
+    with pytest.raises(ctle_ac.ResponseError, match="no 3 dB drop"):
+        ctle_ac.bandwidth_hz(FREQ, response)
+
+
+def test_bandwidth_refuses_a_garbled_response():
+    response = 1 / (1 + 1j * FREQ / 10e9)
+    response[5] = np.nan
+    with pytest.raises(ctle_ac.ResponseError):
+        ctle_ac.bandwidth_hz(FREQ, response)
+    with pytest.raises(ctle_ac.ResponseError):
+        ctle_ac.bandwidth_hz(FREQ[:10], 1 / (1 + 1j * FREQ / 10e9))
+
+
+# noise at the summer input
+
+def test_rms_of_a_white_density():
+    freq = np.logspace(7, np.log10(20e9), 81)
+    density = np.full((2, 3, freq.size), 2e-9)
+    density[1] *= 2
+    sigma = ctle_ac.rms_noise(freq, density, band=16e9)
+    assert sigma.shape == (2, 3)
+    assert sigma[0, 0] == pytest.approx(2e-9 * np.sqrt(16e9 - 1e7), rel=1e-3)
+    assert sigma[1, 2] == pytest.approx(2 * sigma[0, 0], rel=1e-9)
+
+
+def test_rms_needs_the_whole_band():
+    freq = np.logspace(7, 10, 31)
+    with pytest.raises(ctle_ac.ResponseError):
+        ctle_ac.rms_noise(freq, np.ones(freq.size), band=16e9)
+
+
+def test_noise_table_read_and_refused(tmp_path):
+    path = tmp_path / "noise_00"
+    path.write_text(" frequency density\n1e7 1e-9\n1e8 2e-9\n")
+    freq, density = ctle_ac.read_noise(path)
+    assert freq.tolist() == [1e7, 1e8] and density[1] == pytest.approx(2e-9)
+    for text in (" frequency density\n1e7 nan\n1e8 1e-9\n", " frequency other\n1e7 1\n1e8 1\n",
+                 " frequency density\n1e7 -1e-9\n1e8 1e-9\n", ""):
+        path.write_text(text)
+        with pytest.raises(ctle_ac.ResponseError):
+            ctle_ac.read_noise(path)
+    path.unlink()
+    with pytest.raises(ctle_ac.ResponseError, match="missing"):
+        ctle_ac.read_noise(path)
+
+
+def test_deck_loads_ctle2_with_the_dfe_core():
+    deck = ctle_ac.deck_text("header.spice", ["a.sp"])
+    assert "xdfe c2p c2n mute_h" in deck and "dfe_core" in deck
+    assert "vmute mute_h 0 0" in deck
+    assert not any(line.startswith("cl") for line in deck.splitlines())
+    assert "noise v(c2p,c2n) vtp" in deck
 
 
 def write_table(path, freq, first, second):
@@ -189,3 +263,101 @@ def test_npz_round_trip_and_shape_check(tmp_path):
         ctle_ac.write_npz(target, freq, gain[:, :7], gain, "tt")
     with pytest.raises(ctle_ac.ResponseError):
         ctle_ac.write_npz(target, freq[::-1], gain, gain, "tt")
+
+
+# summer linear range
+
+def tanh_stage(level):
+    vin = np.linspace(-0.8, 0.8, 801)
+    return vin, 1.3 * level * np.tanh(vin / level)
+
+
+def test_compression_level_of_a_tanh():
+    # tanh(x)/x = 0.9 at x = 0.5838
+    for level in (0.2, 0.4):
+        vin, vout = tanh_stage(level)
+        found, gain = summer_range.compression_level(vin, vout)
+        assert gain == pytest.approx(1.3, rel=1e-3)
+        assert found == pytest.approx(0.5838 * level, rel=0.01)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_compression_takes_the_worse_side(flip):
+    vin = np.linspace(-0.8, 0.8, 801)
+    vout = np.where(vin > 0, 0.2 * np.tanh(vin / 0.2), 0.4 * np.tanh(vin / 0.4))
+    if flip:
+        vout = -vout[::-1]
+    found, _ = summer_range.compression_level(vin, vout)
+    assert found == pytest.approx(0.5838 * 0.2, rel=0.01)
+
+
+def test_compression_of_an_inverting_stage():
+    vin, vout = tanh_stage(0.3)
+    found, gain = summer_range.compression_level(vin, -vout)
+    assert gain < 0 and found == pytest.approx(0.5838 * 0.3, rel=0.01)
+
+
+def test_no_compression_in_the_sweep_raises():
+    vin = np.linspace(-0.8, 0.8, 801)
+    with pytest.raises(summer_range.RangeError, match="no 10% compression"):
+        summer_range.compression_level(vin, 1.3 * vin)
+    with pytest.raises(summer_range.RangeError):
+        summer_range.compression_level(vin, np.zeros_like(vin))
+    with pytest.raises(summer_range.RangeError):
+        summer_range.compression_level(vin[::-1], 1.3 * vin)
+
+
+def test_sweep_file_read_and_refused(tmp_path):
+    path = tmp_path / "summer_dc"
+    vin, vout = tanh_stage(0.3)
+    rows = "\n".join(f"{a:.6e} {a:.6e} {b:.6e}" for a, b in zip(vin, vout))
+    path.write_text(" v-sweep vin vout\n" + rows + "\n")
+    found_in, found_out = summer_range.read_sweep(path)
+    assert np.allclose(found_out, vout, rtol=1e-5)
+    path.write_text(" v-sweep vin other\n" + rows + "\n")
+    with pytest.raises(summer_range.RangeError):
+        summer_range.read_sweep(path)
+    path.write_text(" v-sweep vin vout\n" + rows.replace("e", "x", 1) + "\n")
+    with pytest.raises(summer_range.RangeError):
+        summer_range.read_sweep(path)
+    path.unlink()
+    with pytest.raises(summer_range.RangeError, match="missing"):
+        summer_range.read_sweep(path)
+
+
+# mute residual
+
+
+def mute_waveforms(residual):
+    time = np.linspace(0, 10e-9, 2001)
+    pads = 0.3 * np.sign(np.sin(2 * np.pi * time / 1e-9))
+    summer = 0.004 + residual * np.sin(2 * np.pi * time / 0.3e-9) * (time > 2e-9)
+    return time, summer, pads
+
+
+@pytest.mark.parametrize("residual", [0.5e-3, 5e-3])
+def test_mute_residual_is_taken_against_the_idle_value(residual):
+    time, summer, pads = mute_waveforms(residual)
+    found, swing = ctle_op.mute_residual(time, summer, pads, 1e-9)
+    assert found == pytest.approx(residual, rel=0.01)
+    assert swing == pytest.approx(0.3)
+    # a negative idle offset must not count
+    found, _ = ctle_op.mute_residual(time, summer - 0.008, pads, 1e-9)
+    assert found == pytest.approx(residual, rel=0.01)
+
+
+def test_mute_residual_refuses_a_dead_line_or_an_empty_window():
+    time, summer, pads = mute_waveforms(1e-3)
+    with pytest.raises(RuntimeError, match="no data"):
+        ctle_op.mute_residual(time, summer, 0 * pads, 1e-9)
+    with pytest.raises(RuntimeError, match="window"):
+        ctle_op.mute_residual(time, summer, pads, 20e-9)
+    with pytest.raises(RuntimeError):
+        ctle_op.mute_residual(time[::-1], summer, pads, 1e-9)
+
+
+def test_mute_deck_asserts_mute_and_drives_prbs7():
+    deck = ctle_op.mute_deck_text("header.spice", ["a.sp"])
+    assert "vmute mute_h 0 {vcc}" in deck and "vmute mute_h 0 0" not in deck
+    assert "xchannel txp txn inp inn 0 channel" in deck
+    assert "vs11 s11 0 {vcc}" in deck and "vs20 s20 0 {vcc}" in deck and "vs22 s22 0 {0}" in deck

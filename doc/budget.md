@@ -79,7 +79,7 @@ lines.
 
 | Item | Value |
 |---|---|
-| PRBS7 | x^7 + x^6 + 1, bit(n) = bit(n-7) XOR bit(n-6), seed all ones, first bits 0000001000001100 |
+| PRBS7 | x^7 + x^6 + 1, bit(n) = bit(n-7) XOR bit(n-6), seed all ones, first bits 0000001000001100 (both pinned by a test) |
 | PRBS31 | x^31 + x^28 + 1, bit(n) = bit(n-31) XOR bit(n-28), seed all ones, first 28 bits zero then 111 |
 | Swing | each side's EMF +-400 mV about `vct`, 800 mVppd into a matched 100 ohm load |
 | Source | 50 ohm a side (ideal resistor), 200 fF pad a side to `ref` |
@@ -118,10 +118,21 @@ moves one LSB towards the majority of its 16 products, and stays on a tie. Codes
 mean over the last quarter of the run, rounded.
 
 The CTLE pair is chosen by a background search. All 64 pairs adapt from zero for 24000
-UI, and the pair with the largest inner eye as a fraction of twice its adapted dLev wins.
-Using the fraction stops CTLE gain alone from winning. Pairs that still make errors, or
-whose dLev sits at full scale, rank below the rest. The trims are zero because the
-budget's lane has no mismatch.
+UI, and the pair with the largest score wins. The score is the inner eye less the noise
+at 1e-12 (2 x 7.03 sigma, sigma from the transistor CTLE's noise at the summer input
+integrated to 16 GHz), as a fraction of twice the adapted dLev. Using the fraction stops
+CTLE gain alone from winning, and the noise term makes boost that only adds noise lose.
+A pair ranks below the rest if it still makes errors, if its dLev sits at full scale, if
+its residual is over 20% of h0, or if its largest PRBS7 level at the summer input leaves
+the summer's linear range. That range is 221.9 mV, the smallest 10% compression level of
+the three corners (fast, `make summer-range`); `run()` takes a measured level instead
+when one is passed. The largest level is the peak of the steady-state PRBS7 waveform at
+the summer input over every 1 ps phase. The trims are zero because the budget's lane has
+no mismatch.
+
+Without the linear range and noise terms the search chose codes 5 and 7 at typical, where
+h0 was 312 mV, the PRBS7 level 346 mV and the summer's output 0.72 of linear at fast, and
+the pulse was over-equalised (h1 to h3 of -14.9, -27.2 and -11.3 mV).
 
 The chosen pair is then adapted for 40000 UI twice, once from taps and dLev at zero and
 once from every code at +63. From +63 the loop locks on wrong decisions (see
@@ -136,42 +147,42 @@ h1 and dLev, 2.78 mV for h2 and 1.74 mV for h3.
 ### Codes at typical
 
 From `make budget CORNER=tt` (build/budget/codes_tt.json), on the model of the channel
-with the transistor CTLE's AC response from build/frontend/ctle_ac_tt.npz as it stood at
-the run.
+with the transistor CTLE's AC response and noise from build/frontend/ctle_ac_tt.npz as it
+stood at the run.
 
 | Figure | Value |
 |---|---|
 | Pulse at the receiver pads, peak and h0 | 136.9 mV, 135.0 mV |
-| CTLE1, CTLE2 codes | 5, 7 |
-| h0 at the summer input | 311.7 mV |
-| Sampling instant | 3 ps before the pulse peak, which lies 9846.8 ps after the centre of the sent bit |
-| Pulse cursors h-1, h1, h2, h3 | 5.7, -14.9, -27.2, -11.3 mV |
-| Tap codes h1, h2, h3 | -3, -9, -6 (-16.7, -25.0, -10.4 mV, or -0.054, -0.080, -0.033 of h0) |
-| dLev | code 56, 311.1 mV, 89% of full scale |
-| Residual beyond h3 plus pre-cursor | 51.1 mV, 16.4% of h0 (limit 20%) |
-| Eye about the slicer threshold after adaptation | 574 mV |
-| From full scale | the same codes (0 LSB apart), with no restart needed at this pair |
+| CTLE1, CTLE2 codes | 2, 3 |
+| h0 at the summer input | 171.1 mV |
+| Sampling instant | 3 ps before the pulse peak |
+| Pulse cursors h-1, h1, h2, h3 | 2.9, -4.8, -9.4, -3.8 mV |
+| Tap codes h1, h2, h3 | -1, -3, -1 |
+| dLev | code 31, 49% of full scale |
+| Residual beyond h3 plus pre-cursor | 18.2% of h0 (limit 20%) |
+| Largest PRBS7 level at the summer input | 212.2 mV (any data 239.0 mV), against 221.9 mV |
+| Noise at the summer input | 0.77 mV rms |
+| Eye about the slicer threshold after adaptation | 308 mV |
+| From full scale | locks falsely first, then within 1 LSB of the start from zero after the restart |
 
-This CTLE pair slightly over-equalises, so h1 to h3 are negative and the taps cancel them
-with negative codes. The search score is flat near its top (ten or so pairs within 3% of
-one another), so a small change in the CTLE's response can move the chosen pair by a code
-or two without changing the eye much.
+The pulse is now slightly over-equalised only at h2, and 20 of the 64 pairs keep the summer
+input inside its linear range.
 
 ### Other corners
 
 The same run at the other corners, with the front end's AC files for those corners.
 
-| Corner | Codes | h0 | Taps | dLev | Residual | From full scale |
-|---|---|---|---|---|---|---|
-| slow | 4, 5 | 264.8 mV | 2, -6, -2 | 48 (76%) | 18.3% | locked falsely at 34, 62, 0, then within 2 LSB after the restart |
-| fast | 6, 4 | 315.3 mV | -3, -10, -6 | 56 (89%) | 16.0% | the same codes, no restart needed |
+| Corner | Codes | h0 | Taps | dLev | Residual | Largest level | From full scale |
+|---|---|---|---|---|---|---|---|
+| slow | 2, 4 | 171.5 mV | 0, -4, -2 | 30 (48%) | 17.7% | 218.5 mV | false lock, then within 1 LSB after the restart |
+| fast | 2, 4 | 174.9 mV | -2, -2, -1 | 32 (51%) | 19.1% | 215.9 mV | false lock, then within 1 LSB after the restart |
 
-The chosen dLev sits at 89% of full scale at typical and fast, just under the plan's 90%.
-At the highest codes the main cursor leaves the dLev range (354 mV at typical and 360 mV
-at fast for codes 7, 7), and the search then skips those pairs because their dLev can no
-longer measure the main cursor. The LSBs are still derived from the dLev range, so this
-margin needs a second look once the DFE core's gain is measured.
+`make frontend-levels` compares these levels with each corner's own summer range (the
+table is in the front-end document). dLev now sits near half of its range at every corner.
+The tap LSBs are still derived from the dLev range rather than from the DFE core's measured
+gain.
 
 ### Not covered
 
-The noise, jitter and offset budget is not in the script yet.
+The jitter and offset budget is not in the script yet. The noise term covers the
+front end's noise at the summer input only, not the summer's and latch's own.

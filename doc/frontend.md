@@ -13,7 +13,7 @@ The front end is three leaves: `rx_input` (pads, ESD, termination and centre tap
 
 ## rx_input
 
-Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model is empty) and one `diodevdd_2kv` and one `diodevss_2kv`. The diodes add about 48 fF at the pad common mode, so pad and ESD come to about 150 fF a side. The 50 ohm rppd halves (w=10u) meet at `vct`. A 6:1 rppd divider from vcc sets `vct` to 6/7 vcc (2.13 V at tt, vcc - 0.36 V) with 1.23 kohm source resistance, bypassed by a 2 pF cap_cmim. The transmitter in every bench is DC-coupled with its common mode at `vct`.
+Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model is empty) and one `diodevdd_2kv` and one `diodevss_2kv`. The diodes add about 48 fF at the pad common mode, so pad and ESD come to about 150 fF a side. The 50 ohm rppd halves (w=10u) meet at `vct`. A 6:1 rppd divider from vcc sets `vct` to 6/7 vcc (2.142 V at 2.5 V) with 1.23 kohm source resistance, bypassed by a 2 pF cap_cmim. The CTLE1 base currents pull it to 2.134 V at tt (`make ctle-op`). The transmitter in every bench is DC-coupled with its common mode at `vct`.
 
 ## ctle1
 
@@ -21,14 +21,14 @@ Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model 
 |---|---|---|
 | pair | npn13G2 Nx=4, 2.5 mA a side | 7 ohm extrinsic emitter resistance |
 | loads | 100 ohm rppd | output common mode vcc - 0.25 V |
-| degeneration | 2 x 100 ohm rppd | 0.5 V of I x R, linear to 700 mVppd |
+| degeneration | 2 x 180 ohm rppd | DC gain -5.6 dB, so a run of ones stays inside the summer's linear range |
 | tails | 200 ohm rppd to 25 sg13_lv units each | hides the tail capacitance, tail node near 0.77 V |
 | bank | bit k: 500/2^k ohm (switch included) with 152 x 2^k fF | same pole for every bit, code sets the shelf height |
 | switches | sg13_hv_nmos 8u, 16u, 32u at l=0.45u | about 210, 105, 53 ohm at a 2.5 V gate |
 
 Each bank bit is split around its switch (rppd, cap_cmim, switch, cap_cmim, rppd), so that the switch sits at the differential null. Its channel is held at vss by two 20 kohm rhigh resistors, so it sees the full vcc gate drive.
 
-At DC the gain is -1.4 dB. A DC sweep at tt shows 1.3% compression at 700 mVppd (350 mV peak), and the same at slow and fast.
+At DC the gain is -5.6 dB at tt (-5.8 to -5.4 dB over the corners and codes, `make ctle-ac`). The degeneration was 2 x 100 ohm (-1.4 dB) until the summer's linear range was measured; see the section on the signal level below. With 0.9 V of I x R the pair is more linear than before, so the 1.3% compression at 700 mVppd measured with the old degeneration is an upper bound; the DC sweep has not been rerun.
 
 ## ctle2
 
@@ -42,34 +42,37 @@ At DC the gain is -1.4 dB. A DC sweep at tt shows 1.3% compression at 700 mVppd 
 | bank | bit k: 320/2^k ohm (switch included), 25 x 2^k fF | every branch has an 8 ps time constant |
 | switches | sg13_hv_nmos 16u, 32u, 64u at l=0.45u | |
 
-The common time constant puts a pole near 20 GHz into the degeneration, so the peaking rolls off above the band instead of riding up to the output pole. The summer input is estimated as 40 fF a side in every bench, and ctle2 has 10 fF of wire on each output.
+Because every branch has the same time constant, the code moves the zero and leaves the pole. ctle2 has 10 fF of wire on each output, and every front-end bench loads it with `dfe_core` itself (both summers and the mute switch, mute off, clock static, taps at zero).
 
 ## Measured response
 
-`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs (about 8 s) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (217 points, 10 MHz to 40 GHz), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases) and `gain_ctle1` (ctle1's output over the same input). The drive comes through the real pads and termination from a 50 ohm a side source. The boost at 8 GHz over DC, schematic, from `build/frontend/ctle_ac_CORNER/`:
+`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs (about 10 s) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 20 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic:
 
-| Corner | codes 0, 0 | codes 7, 7 | DC gain of the cascade |
-|---|---|---|---|
-| tt | 6.11 dB | 15.23 dB | -2.3 dB |
-| slow | 6.16 dB | 14.12 dB | -2.4 dB |
-| fast | 5.87 dB | 15.87 dB | -2.2 dB |
-
-The cascade never falls 3 dB under its DC gain below 40 GHz at any code. At codes 0, 0 it peaks at 15.3 GHz (7.6 dB over DC) and at codes 7, 7 at 11.7 GHz (15.8 dB over DC), at tt. The full 8 x 8 table is printed by the target.
-
-Zero and pole per code at tt, from a fit of one zero and one pole to each stage's magnitude between 100 MHz and 12 GHz (fit error under 0.2 dB):
-
-| Code | ctle1 zero | ctle1 pole | ctle1 boost at 8 GHz | ctle2 zero | ctle2 pole | ctle2 boost at 8 GHz |
+| Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
-| 0 | 4.8 GHz | 6.4 GHz | 1.8 dB | 4.1 GHz | 8.6 GHz | 4.3 dB |
-| 1 | 1.9 GHz | 2.9 GHz | 3.5 dB | 3.8 GHz | 8.6 GHz | 4.7 dB |
-| 2 | 1.2 GHz | 2.1 GHz | 4.8 dB | 3.6 GHz | 8.6 GHz | 5.1 dB |
-| 3 | 0.95 GHz | 1.9 GHz | 5.8 dB | 3.3 GHz | 8.1 GHz | 5.5 dB |
-| 4 | 0.78 GHz | 1.6 GHz | 6.6 dB | 3.0 GHz | 7.6 GHz | 5.9 dB |
-| 5 | 0.69 GHz | 1.6 GHz | 7.3 dB | 2.9 GHz | 7.4 GHz | 6.2 dB |
-| 6 | 0.60 GHz | 1.5 GHz | 7.9 dB | 2.7 GHz | 7.2 GHz | 6.5 dB |
-| 7 | 0.54 GHz | 1.4 GHz | 8.4 dB | 2.7 GHz | 7.6 GHz | 6.8 dB |
+| tt | -6.4 dB | 7.7 dB | 18.9 dB | 19.6 dB at 12.1 GHz | 28.0 to 46.4 GHz | 0.63 to 1.04 mV rms |
+| slow | -6.6 dB | 7.8 dB | 17.8 dB | 17.9 dB at 9.6 GHz | 22.8 to 36.2 GHz | 0.71 to 1.09 mV rms |
+| fast | -6.3 dB | 7.3 dB | 19.6 dB | 21.2 dB at 15.3 GHz | 34.5 to 60.4 GHz | 0.55 to 0.95 mV rms |
 
-ctle1 at code 0 has no bank zero, and the fitted pair is its residual parasitic bump. Note that ctle1's code-1 zero (1.9 GHz) lies above the 0.5 to 1.5 GHz window and ctle2's zeros for codes 5 to 7 lie a little under 3 GHz. Moving them in costs maximum boost, and the slow corner reaches 14 dB only just. The lowest boost, 5.9 to 6.2 dB over the corners, sits at the bottom of the 6 to 14 dB range.
+The bandwidth is measured from the peak, because a peaked stage never falls 3 dB under its DC gain near the band. A sweep that ends before the drop is an error, not an infinite bandwidth. Noise is integrated to 16 GHz. The full 8 x 8 boost table is printed by the target.
+
+The boost now runs from 7.3 to 19.6 dB at 8 GHz over the corners, so the 6 to 14 dB range of the plan is covered at the top but not at the bottom (codes 0, 0 give at least 7.3 dB). The channel never asks for less: the search picks 12.5 to 13.7 dB at every corner.
+
+The zero and pole table of the earlier CTLE1 (code 1 at 1.9 GHz, outside the 0.5 to 1.5 GHz window) was not refitted after the degeneration change. The larger degeneration moves every CTLE1 bank zero down by the ratio of (180 + 500/2^k) to (100 + 500/2^k) ohm in the first-order formula, which brings code 1 towards the window, but no fit has confirmed it. ctle2 is unchanged.
+
+## Signal level at the summer input
+
+The summer compresses early: its output falls 10% under its linear extrapolation at 252 mV of differential input at tt, 282 mV at slow and 222 mV at fast (`make summer-range CORNER=...`, a DC sweep of `dfe_core`'s phase-0 summer about ctle2's output common mode). With the old CTLE1 the cascade's DC gain was -2.3 dB at every code, so a run of ones reached about 300 mV and the largest PRBS7 level 346 mV at the codes then chosen (5, 7), where the summer's output was 0.72 of linear at fast.
+
+CTLE1's DC gain is now 4.2 dB lower, and the budget's code search only accepts pairs whose largest PRBS7 level at the summer input stays under 221.9 mV, the fast corner's 10% level. `make frontend-levels` runs the CTLE table, the summer sweep and the budget at every corner and prints this table (model of the channel with the schematic CTLE and summer):
+
+| Corner | CTLE codes | h0 | Largest PRBS7 level | Any-data bound | Summer 10% compression | Level over compression |
+|---|---|---|---|---|---|---|
+| tt | 2, 3 | 171.1 mV | 212.2 mV | 239.0 mV | 252.0 mV | 0.84 |
+| slow | 2, 4 | 171.5 mV | 218.5 mV | 243.8 mV | 282.3 mV | 0.77 |
+| fast | 2, 4 | 174.9 mV | 215.9 mV | 245.0 mV | 221.9 mV | 0.97 |
+
+The largest level is the peak of the steady-state PRBS7 waveform over every 1 ps phase, and the any-data bound is the sum of the cursor magnitudes. The bound lies above the 10% level at fast, so a pattern with longer runs than PRBS7 (PRBS31 in mission) can reach about 11% compression there. At h0 itself the summer stays within 5% of linear at every corner.
 
 ## Input match
 
@@ -85,18 +88,28 @@ The planted fault `tests/faults/input_pad_cap_tenfold.patch` enters the pad meta
 
 ## Operating points
 
-`make ctle-op` runs the operating point idle and with the transmitter held at +0.8 V open-circuit difference (a long run of ones at full swing), both CTLEs at code 7. Results, schematic:
+`make ctle-op` runs the operating point idle and with the transmitter held at +0.8 V open-circuit difference (a long run of ones at full swing), both CTLEs at code 7, ctle2 loaded by `dfe_core`. Results, schematic:
 
 | Case | vcc | temp | HBT Vce, idle | HBT Vce, full input | tail nodes, idle | tail nodes, full input | vcc current |
 |---|---|---|---|---|---|---|---|
-| tt | 2.5 | 25 | 0.97 / 0.87 | 0.57 to 1.30 | 0.77 / 0.77 | 0.62 to 0.93 | 11.7 mA |
-| slow | 2.375 | 105 | 0.90 / 0.82 | 0.52 to 1.23 | 0.66 / 0.64 | 0.52 to 0.82 | 11.3 mA |
-| fast | 2.625 | -40 | 1.04 / 0.90 | 0.61 to 1.36 | 0.87 / 0.91 | 0.73 to 1.04 | 12.2 mA |
-| slow, -40 C | 2.375 | -40 | 1.00 / 0.93 | 0.61 to 1.35 | 0.58 / 0.55 | 0.42 to 0.74 | 11.2 mA |
-| fast, 105 C | 2.625 | 105 | 0.92 / 0.79 | 0.52 to 1.22 | 0.99 / 1.02 | 0.85 to 1.14 | 12.1 mA |
+| tt | 2.5 | 25 | 0.97 / 0.87 | 0.68 to 1.25 | 0.77 / 0.77 | 0.60 to 0.94 | 23.2 mA |
+| slow | 2.375 | 105 | 0.90 / 0.82 | 0.60 to 1.19 | 0.66 / 0.64 | 0.50 to 0.83 | 22.6 mA |
+| fast | 2.625 | -40 | 1.04 / 0.90 | 0.72 to 1.31 | 0.87 / 0.91 | 0.71 to 1.04 | 24.0 mA |
+| slow, -40 C | 2.375 | -40 | 1.00 / 0.93 | 0.70 to 1.30 | 0.58 / 0.55 | 0.41 to 0.75 | 22.5 mA |
+| fast, 105 C | 2.625 | 105 | 0.92 / 0.79 | 0.62 to 1.18 | 0.99 / 1.02 | 0.83 to 1.15 | 23.8 mA |
 
-Idle figures are ctle1 / ctle2. The vcc current includes the centre-tap divider (0.25 mA) and the 0.2 mA of bench bias references. Every HBT stays under 1.5 V Vce and above 0.5 V, and every tail node stays between 0.42 V and 1.14 V, so the sg13_lv tails keep both their 0.25 V minimum and the 1.2 V ceiling.
+Idle figures are ctle1 / ctle2. The vcc current now includes `dfe_core` (its summers and L1s), the centre-tap divider and the bench's bias references. Every CTLE HBT stays under 1.5 V Vce and above 0.6 V, and every tail node between 0.41 V and 1.15 V, inside both the 0.25 V minimum and the 1.2 V ceiling of the sg13_lv tails.
+
+The chain's headroom bench (`bench/dfe/headroom.py`, CTLEs at code 0, 31 ones at 700 mVppd into CTLE1) was run with the new CTLE1 at its three crossed points. At the two -40 C points every worst figure belongs to the DFE core or the error latch. At 2.625 V and 105 C ctle1 holds the highest Vce (1.204 V), the largest sg13_lv voltage (1.091 V, a tail) and the lowest tail (0.768 V), all inside their limits. The one failure is the L1 tail in `dfe_core` at 2.375 V and -40 C (0.289 V against 0.3 V).
+
+## Mute
+
+`mute` should zero the difference at the summer inputs. Today it does so through an sg13_hv_pmos across ctle2's outputs inside `dfe_core`, which is about 0.75 kohm on, so most of ctle2's difference is left. Offset calibration with the far end transmitting would then land wherever the data balance puts it.
+
+`make mute-residual CORNER=...` runs PRBS7 from the bench transmitter through the channel into the front end with `mute` asserted, codes 2 and 3, and prints the largest difference at the summer input against its idle value (the operating point, where the transmitter is idle). The trim step it must stay under is 0.8 mV. At tt it gives 175.1 mV (schematic), so the row is far from met.
+
+Steering each CTLE's tail currents into its own loads needs a mute gate on the CTLE ports and a change in the lane top, which has not been made yet.
 
 ## Not yet done
 
-The CTLEs have been run with the 40 fF summer estimate only, not with `dfe_core`. No transient with a 31-ones pattern has been run; the DC case with the transmitter held at full difference stands in for it. The CTLE table has no mismatch run.
+The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute fix above is open.
