@@ -6,12 +6,12 @@ xrlp vcc qp vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA
 xrln vcc qn vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA
 
 * track pair
-xq1 qn dp et vss npn13G2 Nx=1  $ 2 mA peak sits near peak fT for one emitter stripe
+xq1 qn dp et vss npn13G2 Nx=1  $ one stripe keeps the load on the driving latch small; peaks at 3.18 mA on the clock edge
 xq2 qp dn et vss npn13G2 Nx=1  $ matches xq1
 
 * hold pair
-xq3 qn qp eh vss npn13G2 Nx=1  $ same size as the track pair so the hold gain exceeds 1 with margin
-xq4 qp qn eh vss npn13G2 Nx=1  $ matches xq3
+xq3 qn qp eh vss npn13G2 Nx=2  $ two stripes: one reached 3.08 mA as the hold pair takes over
+xq4 qp qn eh vss npn13G2 Nx=2  $ matches xq3
 
 * clock pair
 xq5 et ckp tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT

@@ -41,10 +41,10 @@ xq30d s0p l3_1n t3_0n vss npn13G2 Nx=1  $ crossed pair, 315 uA full scale
 * phase 0 L1: samples on the rising edge of ck0
 xrl0p vcc d0p vss rppd w=3u l=0.88u b=0  $ 100 ohm: 300 mV a side at 3 mA, short h1 time constant
 xrl0n vcc d0n vss rppd w=3u l=0.88u b=0  $ 100 ohm: 300 mV a side at 3 mA, short h1 time constant
-xql0a d0n s0p et0 vss npn13G2 Nx=1  $ one stripe keeps the load on s0 small
-xql0b d0p s0n et0 vss npn13G2 Nx=1  $ one stripe keeps the load on s0 small
-xql0c d0n d0p eh0 vss npn13G2 Nx=1  $ hold pair matches the track pair
-xql0d d0p d0n eh0 vss npn13G2 Nx=1  $ hold pair matches the track pair
+xql0a d0n s0p et0 vss npn13G2 Nx=2  $ 1.5 mA a stripe; one stripe at 3 mA reached +0.61 V internal Vbc
+xql0b d0p s0n et0 vss npn13G2 Nx=2  $ matches xql0a
+xql0c d0n d0p eh0 vss npn13G2 Nx=2  $ hold pair matches the track pair
+xql0d d0p d0n eh0 vss npn13G2 Nx=2  $ hold pair matches the track pair
 xql0e et0 ck0n tl0 vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 xql0f eh0 ck0p tl0 vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 xml0 tl0 vbn vss vss sg13_lv_nmos w=4u l=1u m=30  $ 3 mA
@@ -81,13 +81,25 @@ xq31d s1p l3_0n t3_1n vss npn13G2 Nx=1  $ crossed pair, 315 uA full scale
 * phase 1 L1: samples on the falling edge of ck0
 xrl1p vcc d1p vss rppd w=3u l=0.88u b=0  $ 100 ohm: 300 mV a side at 3 mA, short h1 time constant
 xrl1n vcc d1n vss rppd w=3u l=0.88u b=0  $ 100 ohm: 300 mV a side at 3 mA, short h1 time constant
-xql1a d1n s1p et1 vss npn13G2 Nx=1  $ one stripe keeps the load on s1 small
-xql1b d1p s1n et1 vss npn13G2 Nx=1  $ one stripe keeps the load on s1 small
-xql1c d1n d1p eh1 vss npn13G2 Nx=1  $ hold pair matches the track pair
-xql1d d1p d1n eh1 vss npn13G2 Nx=1  $ hold pair matches the track pair
+xql1a d1n s1p et1 vss npn13G2 Nx=2  $ 1.5 mA a stripe; one stripe at 3 mA reached +0.61 V internal Vbc
+xql1b d1p s1n et1 vss npn13G2 Nx=2  $ matches xql1a
+xql1c d1n d1p eh1 vss npn13G2 Nx=2  $ hold pair matches the track pair
+xql1d d1p d1n eh1 vss npn13G2 Nx=2  $ hold pair matches the track pair
 xql1e et1 ck0p tl1 vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 xql1f eh1 ck0n tl1 vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 xml1 tl1 vbn vss vss sg13_lv_nmos w=4u l=1u m=30  $ 3 mA
+
+* error latch input copy on the phase 1 summer
+* only s0 carries the error latch, so s1 gets the same degenerated pair to keep both phases alike
+xrdlp vcc dlp vss rppd w=2u l=1.27u b=0  $ as the error latch preamplifier load
+xrdln vcc dln vss rppd w=2u l=1.27u b=0  $ as the error latch preamplifier load
+xqdla dln s1p edla vss npn13G2 Nx=1  $ as the error latch preamplifier
+xqdlb dlp s1n edlb vss npn13G2 Nx=1  $ as the error latch preamplifier
+xrddl edla edlb vss rppd w=1u l=3.96u b=0  $ 1.1 kohm, as the error latch
+xmdla edla vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA, as the error latch
+xmdlb edlb vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA, as the error latch
+xcwdl_p s1p vss cparasitic c=5f  $ as the error latch input wire
+xcwdl_n s1n vss cparasitic c=5f  $ as the error latch input wire
 
 * trim wires to the summer outputs
 xwtr0p tr0p s0p vss rsil w=2u l=1u b=0  $ about 5 ohm of trim DAC wire; tr0p on the positive side, so a positive code moves s0 negative

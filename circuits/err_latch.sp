@@ -17,8 +17,14 @@ xmpb epb vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA
 * cross 29 ps after s0, so the DACs sink through common-base devices instead
 xqcthp pp cb cthp vss npn13G2 Nx=1  $ up to 1.01 mA, Vce about 1 V
 xqcthn pn cb cthn vss npn13G2 Nx=1  $ up to 1.01 mA
-xqctrp pp cb ctrp vss npn13G2 Nx=1  $ error trim
-xqctrn pn cb ctrn vss npn13G2 Nx=1  $ error trim
+xqctrp pp cb ctrp vss npn13G2 Nx=2  $ error trim: 2 of 7 stripes reach the preamplifier
+xqctrn pn cb ctrn vss npn13G2 Nx=2  $ error trim: 2 of 7 stripes reach the preamplifier
+
+* trim divider
+* the other 5 of 7 stripes dump the trim current into vcc, so the trim step at the summer
+* input falls from 3.7 mV to about 1 mV behind the preamplifier's gain of 0.33
+xqcdrp vcc cb ctrp vss npn13G2 Nx=5  $ trim dump
+xqcdrn vcc cb ctrn vss npn13G2 Nx=5  $ trim dump
 xrcb vcc cb vss rppd w=1u l=11u b=0  $ 2.9 kohm at 100 uA: bases 0.3 V below vcc, out of saturation at full threshold
 xmcb cb vbnh vss vss sg13_hv_nmos w=8u l=1u  $ one hv tail unit, 100 uA
 
@@ -33,10 +39,10 @@ xrlp vcc qp vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA
 xrln vcc qn vss rppd w=2u l=0.88u b=0  $ 150 ohm
 
 * latch: track, hold and clock pairs
-xq1 qn pp et vss npn13G2 Nx=1  $ as in cml_latch
-xq2 qp pn et vss npn13G2 Nx=1  $ as in cml_latch
-xq3 qn qp eh vss npn13G2 Nx=1  $ as in cml_latch
-xq4 qp qn eh vss npn13G2 Nx=1  $ as in cml_latch
+xq1 qn pp et vss npn13G2 Nx=2  $ two stripes: unlike L2 it loads only the preamplifier
+xq2 qp pn et vss npn13G2 Nx=2  $ matches xq1
+xq3 qn qp eh vss npn13G2 Nx=2  $ as in cml_latch
+xq4 qp qn eh vss npn13G2 Nx=2  $ as in cml_latch
 xq5 et ckp tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 xq6 eh ckn tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 xmt tail vbn vss vss sg13_lv_nmos w=4u l=1u m=20  $ 2 mA

@@ -11,6 +11,7 @@ dfe-latch:
 dfe-pulse:
 	$(PYTHON) bench/dfe/pulse.py --corner $(CORNER) --dir $(DFE_BUILD)
 
+# marginal decisions at 48% and 52% clock duty, about 5 CPU minutes at slow
 dfe-h1loop:
 	$(PYTHON) bench/dfe/h1loop.py --corner $(CORNER) --dir $(DFE_BUILD)
 
@@ -20,6 +21,6 @@ dfe-errlevel:
 dfe-gains:
 	$(PYTHON) bench/dfe/gains.py --corner $(CORNER) --dir $(DFE_BUILD)
 
-# three crossed supply and temperature points; rewrites doc/headroom.md
+# five supply, temperature and tap-code points; rewrites doc/headroom.md
 headroom:
 	$(PYTHON) bench/dfe/headroom.py --dir $(DFE_BUILD) --report doc/headroom.md

@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench" / "dfe"))
 import core_bench  # noqa: E402
 import dfemeasure  # noqa: E402
+import dfebench  # noqa: E402
+import h1loop  # noqa: E402
 import headroom  # noqa: E402
 import pulse  # noqa: E402
 
@@ -166,7 +168,8 @@ def test_node_names_map_ports_and_internal_nodes():
 
 
 def test_headroom_summary_picks_worst_and_flags_limits():
-    hbt = {"xa.q1": (1.2, 0.5), "xb.q2": (1.55, 0.25)}
+    # (highest Vce, lowest conducting Vce, highest internal Vbc, Ic per rating)
+    hbt = {"xa.q1": (1.2, 0.5, -0.2, 0.5), "xb.q2": (1.55, 0.25, 0.1, 1.2), "xc.q3": (0.9, None, None, 0.0)}
     tails = {"xa.m1": 0.45, "xb.m2": 0.28}
     lv = {"xa.m1": 0.9, "xb.m2": 1.4}
     for order in (1, -1):
@@ -175,9 +178,142 @@ def test_headroom_summary_picks_worst_and_flags_limits():
         low_supply = headroom.summary(2.375, -40, result)
         assert low_supply["vce_max"] == (1.55, "xb.q2")
         assert low_supply["vce_min"] == (0.25, "xb.q2")
+        assert low_supply["vbc_max"] == (0.1, "xb.q2")
+        assert low_supply["ic_max"] == (1.2, "xb.q2")
         assert low_supply["tail_min"] == (0.28, "xb.m2")
         assert low_supply["lv_max"] == (1.4, "xb.m2")
-        assert len(low_supply["failures"]) == 4
-        # the 0.3 V floors hold at the low supply only
-        high_supply = headroom.summary(2.625, -40, result)
-        assert len(high_supply["failures"]) == 2
+        assert len(low_supply["failures"]) == 5
+        # the floors hold at every supply, not only the low one
+        high_supply = headroom.summary(2.625, 105, result)
+        assert len(high_supply["failures"]) == 5
+
+
+def test_headroom_flags_forward_vbc_on_l1_only():
+    hbt = {"xdfe.xql0a": (1.0, 0.6, 0.05, 0.4), "xl2_0.xq3": (1.0, 0.6, 0.3, 0.6),
+           "xdfe.xql0e": (1.0, 0.6, 0.2, 0.6), "xdfe.xql1d": (1.0, 0.6, -0.1, 0.6)}
+    result = headroom.summary(2.5, 25, (hbt, {"xa.m1": 0.5}, {"xa.m1": 0.5}))
+    assert result["failures"] == ["xdfe.xql0a internal Vbc +0.050 V above 0.0 V"]
+    assert result["vbc_max"] == (0.3, "xl2_0.xq3")
+
+
+def test_stripes_read_from_a_cell():
+    sizes = headroom.stripes(CELL + "xq2 c2 b2 e2 vss npn13G2 Nx=4\n")
+    assert sizes == {"xq1": 1, "xq2": 4}
+
+
+def test_internal_node_names():
+    raw = {"v(q.xdfe.xql0a.qnpn13g2#collci)": np.ones(3)}
+    assert headroom.internal_vector(raw, "xdfe.xql0a", "collci")[0] == 1
+    with pytest.raises(dfemeasure.MeasurementError):
+        headroom.internal_vector(raw, "xdfe.xql0b", "collci")
+    with pytest.raises(dfemeasure.MeasurementError):
+        headroom.collector_current(raw, "xdfe.xql0a")
+
+
+# h1 loop
+
+def test_input_levels_carry_the_post_cursor():
+    levels = h1loop.input_levels([1, 1, 0, 1], 0.02, 0.15)
+    assert levels == pytest.approx([0.17, 0.17, 0.13, -0.13])
+    targets = h1loop.main_targets([1, 0, 0], 0.02, 0.18)
+    assert targets == pytest.approx([0.2, 0.16, -0.2])
+    eyes = h1loop.eye_halves([1, 0, 0, 1], 0.02, 0.1, 2)
+    assert eyes == [0.1, 0.1, 0.02, 0.02]
+    assert h1loop.input_levels([1, 0, 0, 1], eyes, 0.15) == pytest.approx([0.25, 0.05, -0.17, -0.13])
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.input_levels([1, 0], [0.02], 0.15)
+
+
+def test_pwl_levels_text():
+    text = dfebench.pwl_levels("sig", "inp", "inn", [0.2, 0.2, -0.2], 10e-12, 2.3, edge=2e-12)
+    first = text.splitlines()[0]
+    assert "pwl(0.00000e+00 2.40000 1.90000e-11 2.40000 2.10000e-11 2.20000)" in first
+    with pytest.raises(ValueError):
+        dfebench.pwl_levels("sig", "inp", "inn", [], 10e-12, 2.3)
+
+
+def test_settled_from_early_late_and_never():
+    time = np.linspace(0, 200e-12, 20001)
+    tau = 8e-12
+    start = 50e-12
+    signal = np.where(time < start, -0.2, 0.2 - 0.4 * np.exp(-(time - start) / tau))
+    band = 0.05 * 0.4
+    # settled well before the check: 5% of the whole step after tau ln 20
+    settled = h1loop.settled_from(time, signal, 0.2, band, start, start + 60e-12, start + 90e-12)
+    assert settled - start == pytest.approx(tau * np.log(20), rel=0.01)
+    # a check before the band is reached reads the later entry, not the check time
+    late = h1loop.settled_from(time, signal, 0.2, band, start, start + 10e-12, start + 90e-12)
+    assert late == pytest.approx(settled, rel=1e-3)
+    # a falling step of the same shape gives the same time
+    falling = h1loop.settled_from(time, -signal, -0.2, band, start, start + 60e-12, start + 90e-12)
+    assert falling == pytest.approx(settled, rel=1e-6)
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.settled_from(time, signal, 0.3, band, start, start + 60e-12, start + 90e-12)
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.settled_from(time, signal, 0.2, band, start, start + 60e-12, 300e-12)
+
+
+def test_loop_figures_take_the_worst_edge_in_either_order():
+    # (bit, flipped, clock-to-Q, settled after edge, interval to the next edge, right)
+    rows = [(17, True, 10e-12, 40e-12, 62.5e-12, True), (19, True, 12e-12, 38e-12, 60e-12, True),
+            (21, False, None, 5e-12, 60e-12, True)]
+    for order in (1, -1):
+        figures = h1loop.loop_figures(rows[::order], 8e-12)
+        assert figures["loop"] == pytest.approx(38e-12 + 8e-12 + 2.5e-12)
+        assert figures["bit"] == 19
+        assert figures["clock_to_q"] == pytest.approx(12e-12)
+        assert figures["settling"] == pytest.approx(30e-12)
+        assert figures["duty_loss"] == pytest.approx(2.5e-12)
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.loop_figures([], 8e-12)
+    # a wrong decision is counted and left out of the timing
+    wrong = rows + [(23, False, None, None, 60e-12, False)]
+    figures = h1loop.loop_figures(wrong, 8e-12)
+    assert figures["errors"] == 1 and figures["decisions"] == 4
+    assert figures["bit"] == 19
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.loop_figures([(23, False, None, None, 60e-12, False)], 8e-12)
+
+
+def synthetic_loop(delay):
+    """Clock, an L1 output of phase 0 and the h1 share it makes in summer 1, for a 1100 pattern."""
+    time = np.linspace(0, 16 * UI, 16001)
+    clock = 0.3 * np.sin(np.pi * (time - UI) / UI)
+    bits = [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 0]
+    latch = np.full_like(time, -0.3)
+    share = np.full_like(time, 0.18)
+    for bit in range(1, len(bits)):
+        if bit % 2 == 0:
+            continue
+        edge = bit * UI
+        level = 0.3 if bits[bit] else -0.3
+        after = time >= edge + 5e-12
+        latch[after] = level
+        target = -0.18 if bits[bit] else 0.18
+        grow = time >= edge + delay
+        share[grow] = target - (target - share[np.searchsorted(time, edge + delay) - 1]) * np.exp(
+            -(time[grow] - edge - delay) / 5e-12)
+    return time, clock, latch, share, bits
+
+
+def test_loop_edges_on_a_known_loop():
+    for delay, expected in ((5e-12, 5e-12 + 5e-12 * np.log(20)), (10e-12, 10e-12 + 5e-12 * np.log(20))):
+        time, clock, latch, share, bits = synthetic_loop(delay)
+        rows = h1loop.loop_edges(time, clock, latch, share, bits, 0, {1: -0.18, 0: 0.18}, 4)
+        flipped = [row for row in rows if row[1]]
+        assert flipped
+        assert all(row[5] for row in rows)
+        assert max(row[3] for row in flipped) == pytest.approx(expected, rel=0.02)
+        assert max(row[2] for row in flipped) == pytest.approx(5e-12, abs=0.2e-12)
+    # with the share's sign swapped the loop never settles to its targets
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.loop_edges(time, clock, latch, -share, bits, 0, {1: -0.18, 0: 0.18}, 4)
+
+
+def test_edge_offset_of_the_buffered_clock():
+    time = np.linspace(0, 12 * UI, 12001)
+    for shift in (-2.5e-12, 3e-12):
+        clock = 0.3 * np.sin(np.pi * (time - UI - shift) / UI)
+        assert h1loop.edge_offset(time, clock) == pytest.approx(shift, abs=0.05e-12)
+    with pytest.raises(dfemeasure.MeasurementError):
+        h1loop.edge_offset(time, np.ones_like(time))

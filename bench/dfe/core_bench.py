@@ -13,6 +13,9 @@ INPUT_LEAD = 8e-12
 DAC_DRAIN = "10f"
 # a code-zero DAC output keeps a trickle so that its node stays defined
 DAC_TRICKLE = 0.5e-6
+# bench clock ahead of clk_buffer, as the lane drives it: EMF vcc - 0.3 V +-0.15 V through 50 ohm
+BUFFER_INPUT_DROP = 0.3
+BUFFER_INPUT_SWING = 0.15
 
 TAP_NODES = {
     "h1": ("t1_0", "t1_1"),
@@ -49,6 +52,32 @@ def signed_sink(name, node_p, node_n, current):
     ])
 
 
+def buffered_clock(settings, duty=0.5, lead=0.0):
+    """Half-rate clock through clk_buffer; ck0p rises at (2k + 1) UI - lead at the source.
+
+    duty is the high fraction of the source clock, so 0.48 shortens the half cycle from a
+    phase-0 sampling edge to the next phase-1 edge.
+    """
+    period = dfebench.CLOCK_PERIOD
+    edge = dfebench.EDGE
+    if not 0.3 < duty < 0.7:
+        raise ValueError(f"duty {duty} out of range")
+    width = duty * period - edge
+    start = period / 2 - edge / 2 - lead
+    while start < 0:
+        start += period
+    low = -BUFFER_INPUT_DROP - BUFFER_INPUT_SWING
+    high = -BUFFER_INPUT_DROP + BUFFER_INPUT_SWING
+    return "\n".join([
+        f"* bench clock at {duty * 100:.0f}% duty through 50 ohm into the lane's clock buffer",
+        f"vcksp cks_p_src vcc pulse({low:.4f} {high:.4f} {start:.4e} {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
+        f"vcksn cks_n_src vcc pulse({high:.4f} {low:.4f} {start:.4e} {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
+        "rcksp cks_p_src cks_p 50",
+        "rcksn cks_n_src cks_n 50",
+        "xck cks_p cks_n ck0p ck0n vbn vcc 0 clk_buffer",
+    ])
+
+
 def pair_current_vectors():
     names = []
     for first, second in SAVED_PAIRS.values():
@@ -56,13 +85,22 @@ def pair_current_vectors():
     return names
 
 
-def summer_input(settings, bits, amplitude):
-    """The summer input driven directly, as CTLE2 would drive it."""
+def summer_input(settings, bits, amplitude, levels=None, lead=INPUT_LEAD):
+    """The summer input driven directly, as CTLE2 would drive it.
+
+    levels, if given, holds the differential input of every bit (volts) in place of
+    +-amplitude / 2, so that a bench can build a post-cursor into the input.
+    """
     common = settings["vcc"] - INPUT_COMMON_MODE_DROP
-    high, low = common + amplitude / 4, common - amplitude / 4
+    if levels is None:
+        high, low = common + amplitude / 4, common - amplitude / 4
+        return "\n".join([
+            "* summer input, as CTLE2 would drive it",
+            dfebench.pwl_bits("sig", "inp", "inn", bits, UI, high, low, delay=-0.5 * UI - lead),
+        ])
     return "\n".join([
-        "* summer input, as CTLE2 would drive it",
-        dfebench.pwl_bits("sig", "inp", "inn", bits, UI, high, low, delay=-0.5 * UI - INPUT_LEAD),
+        "* summer input with a post-cursor, as CTLE2 would drive it",
+        dfebench.pwl_levels("sig", "inp", "inn", levels, UI, common, delay=-0.5 * UI - lead),
     ])
 
 
@@ -80,23 +118,34 @@ def front_end_input(settings, bits, amplitude, lead=INPUT_LEAD):
 
 
 def deck(settings, header, bits, amplitude, taps, dlev=0.0, trims=(0.0, 0.0, 0.0),
-         stop=None, step=0.25e-12, raw_name="core.raw", extra_save=(), front_end=False, save_all=False):
-    """taps: {'h1': amps, ...} applied to both phases; amplitude: peak-to-peak input difference, volts."""
+         stop=None, step=0.25e-12, raw_name="core.raw", extra_save=(), front_end=False, save_all=False,
+         clock_buffer=False, duty=0.5, clock_lead=0.0, levels=None, input_lead=INPUT_LEAD):
+    """taps: {'h1': amps, ...} applied to both phases; amplitude: peak-to-peak input difference, volts.
+
+    With clock_buffer the clock comes through the lane's clk_buffer at the given duty,
+    its source advanced by clock_lead so that the buffered edges land near the bits'
+    sampling instants.
+    """
     if stop is None:
         stop = (len(bits) + 1) * UI
     circuits = ["dfe_core", "cml_latch", "err_latch"]
+    if clock_buffer:
+        circuits.append("clk_buffer")
+        clock = buffered_clock(settings, duty, clock_lead)
+    else:
+        clock = dfebench.clock_lines(settings)
     if front_end:
         circuits += ["rx_input", "ctle1", "ctle2"]
-        source = front_end_input(settings, bits, amplitude)
+        source = front_end_input(settings, bits, amplitude, lead=input_lead)
     else:
-        source = summer_input(settings, bits, amplitude)
+        source = summer_input(settings, bits, amplitude, levels=levels, lead=input_lead)
     lines = [
         "* DFE core with L2, L3 and the error latch",
         f".include {header}",
         dfebench.circuit_includes(circuits),
         dfebench.supply_lines(),
         dfebench.bias_lines(),
-        dfebench.clock_lines(settings),
+        clock,
         source,
         "vmute mute_h 0 0",
         "* core, retimers as in the lane",
@@ -130,7 +179,8 @@ def deck(settings, header, bits, amplitude, taps, dlev=0.0, trims=(0.0, 0.0, 0.0
     saved += pair_current_vectors() + list(extra_save)
     lines += [
         ".options method=gear",
-        ".save all" if save_all else f".save {' '.join(saved)}",
+        (".save all" + "".join(f"\n.save {name}" for name in extra_save)) if save_all
+        else f".save {' '.join(saved)}",
         f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         ".control",
         "set filetype=binary",

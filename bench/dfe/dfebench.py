@@ -89,6 +89,28 @@ def pwl_bits(name, node_p, node_n, bits, bit_time, high, low, delay=0.0, edge=ED
     ])
 
 
+def pwl_levels(name, node_p, node_n, levels, bit_time, common, delay=0.0, edge=EDGE):
+    """A differential stream of given levels (volts, one a bit) about common, through 50 ohm each."""
+    if len(levels) == 0:
+        raise ValueError("no levels")
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        t0 = delay + index * bit_time - edge / 2
+        points += [(t0, levels[index - 1]), (t0 + edge, levels[index])]
+
+    def text(sign):
+        return " ".join(f"{t:.5e} {common + sign * v / 2:.5f}" for t, v in points)
+
+    return "\n".join([
+        f"v{name}p {node_p}_src 0 pwl({text(+1)})",
+        f"v{name}n {node_n}_src 0 pwl({text(-1)})",
+        f"r{name}p {node_p}_src {node_p} {SOURCE_OHMS}",
+        f"r{name}n {node_n}_src {node_n} {SOURCE_OHMS}",
+    ])
+
+
 def prepare(run_dir, settings):
     return kit.prepare(pathlib.Path(run_dir).resolve(), settings)
 

@@ -59,7 +59,8 @@ def deck(settings, header, case):
     lines.append(core_bench.signed_sink("tre", "trep", "tren", trims[2]))
     lines += [
         ".save v(vd) v(s0p) v(s0n) v(s1p) v(s1n) v(xerr.pp) v(xerr.pn)",
-        ".dc vdiff -0.8 0.8 2m",
+        # starting at -0.8 V the operating point failed at slow with h1 on; 0.5 V still covers the dLev point
+        ".dc vdiff -0.5 0.5 2m",
         ".control",
         "set filetype=binary",
         "run",
@@ -68,6 +69,22 @@ def deck(settings, header, case):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def summer_and_h1(raws):
+    """Summer gain and h1 LSB at the summer output from the base and h1 sweeps alone."""
+    base, h1 = raws["base"], raws["h1"]
+    vd = base["v(vd)"]
+    s0 = base["v(s0p)"] - base["v(s0n)"]
+    middle = np.abs(vd) <= 0.02
+    gain = np.polyfit(vd[middle], s0[middle], 1)[0]
+    if not 0.2 < gain < 5:
+        raise dfemeasure.MeasurementError(f"summer gain {gain:.3f} is implausible")
+    shifted = np.interp(0.3, h1["v(vd)"], h1["v(s0p)"] - h1["v(s0n)"])
+    lsb = (np.interp(0.3, vd, s0) - shifted) / CODE
+    if not lsb > 0:
+        raise dfemeasure.MeasurementError("a positive h1 code must lower the summer output")
+    return gain, lsb
 
 
 def analyse(raws):

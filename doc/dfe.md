@@ -10,9 +10,10 @@ and sg13_hv tails from `vbnh` where the tail node sits higher.
 
 Each summer is a main pair driven collector-to-base from CTLE2, with split
 emitter degeneration (144 ohm) and one 1 mA sg13_hv tail per emitter. The rppd
-loads are 170 ohm. That is low enough for the tap pairs to keep 0.36 V Vce at
-2.375 V and -40 C (200 ohm left them at 0.29 V), and above the 150 ohm that the
-trim range needs.
+loads are 170 ohm. That is low enough for the tap pairs to keep 0.38 V Vce at
+2.375 V and -40 C with half-scale codes (200 ohm left them at 0.29 V), and above
+the 150 ohm that the trim range needs. Hot and at full-scale codes they fall short
+(see the open points).
 Three tap pairs (h1, h2, h3) and the trim DAC sink from the same
 output nodes:
 
@@ -33,33 +34,54 @@ output negative. `mute_h` drives an sg13_hv inverter whose output gates one
 sg13_hv_pmos (w=10u, ng=2) across `inp`/`inn`. A PMOS is used because an NMOS
 gate at vcc would have only about 0.2 V of drive at the CTLE2 output common mode.
 
-The L1 latches take 3 mA each with 100 ohm loads (300 mV a side). L1 0 is
+The L1 latches take 3 mA each with 100 ohm loads (300 mV a side). Their track and
+hold pairs have two stripes (Nx=2). With one stripe each device ran at the card's
+3 mA limit, in high injection (the knee current is 2.25 mA a stripe) and with an
+internal Vbc of +0.61 V, and at slow L1 then failed to follow a marginal summer
+output (`doc/failures/dfe_core-h1-loop-slow.md`). L1 0 is
 transparent while `ck0n` is above `ck0p` and samples on the rising edge of ck0;
 L1 1 uses the opposite clock. The core carries 15 fF of estimated wire on each
 `d0`/`d1` line (the h1 wires between the phases), 12 fF on each input and 6 fF
 on each summer output. The trim inputs reach the summer outputs through a 5 ohm
-`Rparasitic` wire, because a subcircuit cannot short two ports otherwise.
+`rsil` wire, because a subcircuit cannot short two ports otherwise.
+
+Only `s0` carries the error latch, so `s1` carries a copy of the error latch's
+input stage inside the core: the same degenerated pair (1.1 kohm, two 0.7 mA
+sg13_hv tails), 200 ohm collector loads and 5 fF of wire a side. Both summers then
+see the same load and the same settling.
 
 In the benches `s0` is loaded by L1 0, the error latch and the core's own 6 fF
 of wire. The eye measurement is taken as an ideal voltage probe with no load.
 
-The core draws 10 mA of vcc of its own (two summers at 2 mA, two L1 at 3 mA),
-plus the DAC currents that flow through the summer loads.
+The core draws 11.4 mA of vcc of its own (two summers at 2 mA, two L1 at 3 mA,
+the 1.4 mA error latch copy), plus the DAC currents that flow through the summer
+loads.
 
 ## Latches
 
 `cml_latch` is a track pair over a clock pair, with a cross-coupled hold pair,
-150 ohm loads and a 2 mA tail (20 units). The clock pair uses two-stripe devices.
+150 ohm loads and a 2 mA tail (20 units). The clock and hold pairs use two-stripe
+devices, because a single-stripe hold device peaked at 3.08 mA on the clock edge
+(`doc/failures/cml_latch-hold-current.md`). The track pair keeps one stripe,
+because it loads the latch before it: with two stripes on L2 the h1 loop at slow
+and 52% duty went from 58.4 to 69.6 ps. Its peak of 3.18 mA on the clock edge at 2.625 V and -40 C
+stays 6% over the card's rating (see the open points).
 Each output carries 12 fF of wire for the next latch, one tap pair and the
 demultiplexer.
 
 `err_latch` has a degenerated preamplifier (1.1 kohm between the emitters, two
-0.7 mA sg13_hv tails, 200 ohm loads) ahead of the same latch as `cml_latch`.
+0.7 mA sg13_hv tails, 200 ohm loads) ahead of a latch like `cml_latch` (its track pair has two stripes, since it loads only the preamplifier).
 The dLev DAC (`thp`/`thn`) and the error trim (`trp`/`trn`) sink from the
 preamplifier outputs, `thp` on the positive one, so a positive code raises the
 threshold and the latch decides the sign of (s0 - dLev). The degeneration sets
 the threshold range, and it keeps the load on `s0` to one base per side behind
 a large emitter resistance, lighter than the L1 0 track pair.
+
+The error trim is divided before it reaches the preamplifier. Its common-base
+device has two stripes on the preamplifier output and five more on vcc, all on
+the same base and emitter, so 2/7 of the trim current moves the threshold. Without
+the divider a trim step was 3.0 to 4.5 mV at the summer input (the preamplifier's
+gain is 0.33), against about 1 mV for the L1 trims.
 
 The DACs reach the preamplifier outputs through common-base npn13G2 devices,
 whose bases sit 0.3 V below vcc (a 2.9 kohm rppd from vcc into one 100 uA
@@ -85,29 +107,65 @@ dLev steps are referred to the summer input.
 | h2 LSB at the summer output | 1.35 mV | 1.26 mV | 1.45 mV |
 | h3 LSB at the summer output | 0.85 mV | 0.79 mV | 0.91 mV |
 | L1 trim LSB at the summer input | 1.02 mV | 0.87 mV | 1.18 mV |
-| dLev LSB at the summer input | 7.39 mV | 6.02 mV | 8.97 mV |
-| Error trim LSB at the summer input | 3.68 mV | 3.00 mV | 4.47 mV |
+| dLev LSB at the summer input | 7.38 mV | 6.02 mV | 8.94 mV |
+| Error trim LSB at the summer input | 1.05 mV | 0.85 mV | 1.27 mV |
 
 The DAC currents in these runs are the 25 C values at every corner, so the PTAT
 drift of the trims is not in the table. A tap step at the summer output is the
 DAC step times the 170 ohm load, so the lane turns a budget tap fraction into a
 code as code = fraction x main cursor at the summer output / tap LSB. The
 highest gain found is 1.430 at the fast corner, where 63 codes of L1 trim cover
-55 mV at the summer input (at least 50 mV is needed) and 63 codes of dLev cover
-379 mV (at least 350 mV is needed). Crossed points (typical resistors at -40 C)
+55 mV at the summer input (at least 50 mV is needed), 63 codes of error trim 54 mV,
+and 63 codes of dLev 379 mV (at least 350 mV is needed). Crossed points (typical resistors at -40 C)
 were not run, and the trim margin there is small.
 
 ## Measured figures
 
-All at typical on schematic unless stated.
+All on schematic.
 
-| Check | Result | Run folder |
+| Check | Result | Run |
 |---|---|---|
-| `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 7.45 ps (limit 15 ps), 300 mV a side | `build/dfe/latch_tt_25C` |
-| Isolated pulse (R2), one on each phase | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `build/dfe/pulse_tt_25C` |
-| Error decision against tap and dLev codes (R1) | table below | `build/dfe/errlevel_tt_25C` |
-| h1 loop (R10), h1 at full code | L1 clock-to-Q 5.7 ps + summer settling to 95% 21.1 ps + aperture 8 ps + duty 1.3 ps (both from the budget) = 36.1 ps against 56.25 ps | `build/dfe/h1loop_tt_25C` |
-| Headroom (R6) | L1 tails at 0.289 V at 2.375 V and -40 C (limit 0.3 V), every other figure met; see doc/headroom.md | `build/dfe/headroom_*` |
+| `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.11 ps at tt, 10.40 ps at slow (limit 15 ps), 354 mV a side | `make dfe-latch`, `build/dfe/latch_*` |
+| Isolated pulse (R2), one on each phase, tt | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
+| Error decision against tap and dLev codes (R1), tt | table below | `make dfe-errlevel`, `build/dfe/errlevel_tt_25C` |
+| h1 loop (R10) at slow, h1 at full code, marginal decisions | 66.6 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
+| h1 loop (R10) at tt | 80.6 ps from phase 1 to 0 and 50.5 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
+| Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
+
+### h1 loop
+
+The h1 bench drives the summer inputs of both phases and clocks the core through
+`clk_buffer` from a 50 ohm source at 48% and 52% duty, so that each phase in turn
+gets the short half cycle. The input carries a post-cursor that h1 at full scale
+(63 codes) cancels. One run without h1 corrects each bit's input level so that the
+summer output at its sampling edge is exactly +-20 mV once h1 is subtracted, half of
+the 40 mV eye that the specification asks for at slow. The judged bits are 1100 and
+1010 patterns, after a run of ones and a run of zeros with a 100 mV eye that give
+the settled h1 share of each summer. The h1 share is the difference of the summer
+output between the runs with and without h1.
+
+For every judged decision the bench finds the time after the sampling edge from
+which the h1 share in the other summer stays within 5% of its step, adds the 8 ps
+aperture of the budget, and adds the shortfall of that half cycle from one UI
+(measured on the buffered clock). The loop figure is the worst of these. Wrong
+decisions are counted and left out of the timing.
+
+| Corner, duty | Loop | Phase | L1 output crossing after the edge | Wrong decisions |
+|---|---|---|---|---|
+| slow, 48% | 66.6 ps | 0 to 1 | 4.8 ps | 4 of 21 |
+| slow, 52% | 58.4 ps | 1 to 0 | -2.5 ps | 0 of 21 |
+| tt, 48% | 50.5 ps | 0 to 1 | -2.9 ps | 0 of 21 |
+| tt, 48% and 52% | 80.6 ps | 1 to 0 | -5.6 and -10.7 ps | 0 of 21 |
+
+The tt figure from phase 1 to 0 is the same at both duty cycles and comes from one
+bit (24), where the h1 share settles about 15 mV beyond the level read in the run of
+ones ahead of the patterns, just outside the 5% band. The share is a difference of two
+runs whose L1 decisions differ, so it carries their kickback; that figure is more
+likely a limit of the method than of the loop, and it is not resolved.
+
+At slow the loop is limited by L1's regeneration from a marginal input while the
+buffered clock swings (about 20 ps at slow), and then by the summer's own time
+constant of 8 to 10 ps. `doc/failures/dfe_core-h1-loop-slow.md` has the attempts.
 
 Isolated pulse, tap current windows in UI after the bit's sampling edge (taps
 at 0.4, 0.2 and 0.12 mA, input 400 mVppd):
@@ -141,22 +199,29 @@ above it. The error latch therefore sees the summer output after the taps.
 
 ## Open points
 
-- The headroom bench fails at 2.375 V and -40 C on the L1 tails, which reach
-  0.289 V at the clock crossings. The tail node follows the clock common mode,
-  which the bench places one modelled Vbe below D as `clk_buffer` does. Four
-  clock stripes instead of two did not raise it (0.279 V in that run, before the
-  bench start-up was excluded) and cost 1 ps of clock-to-Q, so they were
-  dropped. A clock common mode about 20 mV higher would clear it. At 2.625 V
-  and 105 C a conducting h3 device still reaches 0.21 V Vce, which no limit
-  covers but which costs speed at the hot corner.
+- The direct h1 loop does not close at slow: 66.6 ps against 56.25 ps, with wrong
+  decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
+  the plan and waits for its review. The extracted core is not drawn yet.
+- Tap pairs are short of headroom when hot or at full-scale codes. A conducting tap
+  device has a Vce of its Vbe less the summer drop on its side, whatever vcc is, and
+  its base is a latch output whose high level is vcc. At 2.375 V and 105 C with every
+  tap at full scale the lowest is 0.121 V (h3 of phase 1), and at 2.625 V and 105 C
+  with half-scale codes 0.229 V, against the 0.3 V floor. Raising it needs a lower
+  summer drop (smaller loads, which cost tap range, trim range and the output common
+  mode) or tap bases below vcc (a level shift in the latches, which costs their own
+  Vbc). Neither is done.
+- At full-scale codes the summer's main pair reaches an internal Vbc of +0.88 V and
+  the error latch preamplifier a Vce of 1.503 V, over the 1.5 V limit.
+- The single-stripe track pair of `cml_latch` peaks at 3.18 mA on the clock edge at
+  2.625 V and -40 C, 6% over the card's 3 mA.
+- The L1 track and hold pairs now run inside the model's current range, but their
+  internal Vbc (base terminal to the VBIC node collCI) still reaches +0.20 to +0.59 V.
+  A conducting hold device has its base on the high output and its collector on the
+  low one, so its Vbc is at least the 300 mV swing in this topology; a track device
+  has its base on the summer output, which sits above the L1 low level. An emitter
+  follower level shift would need two Vbe above the clock pair and its tail, which
+  2.375 V does not leave at -40 C.
 - The mute switch resistance and the mute common mode were not simulated.
-- The isolated-pulse and h1 runs were made before the error-latch degeneration
-  went from 1.0 to 1.1 kohm. The error latch is only a load on `s0` there, so
-  they were not repeated.
-- The h1 loop was measured at typical only; the slow corner and the extracted
-  core are still to do, as is a duty-cycle sweep of the clock.
+- The isolated-pulse and error-decision runs and the error latch step test were not
+  repeated after the L1, latch, error trim and `s1` load changes.
 - Aperture is taken from the budget (8 ps), not measured.
-- In the h1 run the L1 0 output had already crossed during its transparent half,
-  so the h1 share of s1 was inside its 5% band at the sampling edge. The loop
-  figure above therefore adds the clock-to-Q and the summer settling as the
-  budget does, rather than timing a marginal decision.
