@@ -4,14 +4,15 @@
 * level shift
 xq1 vcc inp ep vss npn13G2 Nx=1  $ one stripe at 0.3 mA
 xq2 vcc inn en vss npn13G2 Nx=1
-* 6 squares at 300 uA puts the pair's gates near 1.0 V, so the tail keeps 0.2 V at slow and the gates stay under 1.26 V at fast
+* a 2:1 rppd divider puts the pair's gates at two thirds of the follower output, which keeps them
+* under 1.32 V at 2.625 V and 105 C, where a fixed shift current left them at 1.34 V
 xr1 ep sp vss rppd w=1u l=6u b=0  $ 1.6 kohm
 xr2 en sn vss rppd w=1u l=6u b=0
-* bypass across the shift resistor: passes the edge before the gate load can slow it
+xr3 sp vss vss rppd w=1u l=12u b=0  $ 3.2 kohm, about 0.3 mA
+xr4 sn vss vss rppd w=1u l=12u b=0
+* bypass across the upper resistor: passes the edge before the gate load can slow it
 xc1 ep sp cap_cmim w=8u l=8u  $ 96 fF, four times the gate load
 xc2 en sn cap_cmim w=8u l=8u
-xm1 sp vbn vss vss sg13_lv_nmos w=4u l=1u m=3  $ 3 units: 300 uA
-xm2 sn vbn vss vss sg13_lv_nmos w=4u l=1u m=3
 
 * differential amplifier
 xm3 a sn tail vss sg13_lv_nmos w=10u l=0.13u  $ wide pair: low overdrive keeps 0.2 V on the tail at slow

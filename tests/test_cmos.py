@@ -106,3 +106,102 @@ def test_prbs7_period_and_balance():
     bits = prbs7(254)
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
+
+
+def test_capture_margins_known_answer():
+    edges = np.array([250e-12, 750e-12, 1250e-12])
+    changes = np.array([30e-12, 530e-12, 1020e-12, 1540e-12])
+    setup, hold = measure.capture_margins(edges, changes)
+    assert setup == pytest.approx(220e-12)
+    assert hold == pytest.approx(270e-12)
+
+
+def test_capture_margins_take_the_worst_in_either_order():
+    changes = np.array([0.0, 500e-12, 1000e-12])
+    early = measure.capture_margins(np.array([200e-12, 900e-12]), changes)
+    late = measure.capture_margins(np.array([900e-12, 200e-12]), changes)
+    assert early == pytest.approx(late)
+    assert early == pytest.approx((200e-12, 100e-12))
+
+
+def test_capture_margins_tell_setup_from_hold():
+    setup, hold = measure.capture_margins(np.array([460e-12]), np.array([0.0, 500e-12]))
+    assert setup == pytest.approx(460e-12)
+    assert hold == pytest.approx(40e-12)
+
+
+def test_capture_margins_fail_without_changes_around_an_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.capture_margins(np.array([1e-9]), np.array([]))
+    with pytest.raises(measure.MeasureError):
+        measure.capture_margins(np.array([1e-9]), np.array([2e-9, 3e-9]))
+
+
+def test_terminal_stress_finds_the_worst_pair():
+    voltages = {"g": np.array([1.0, 1.4]), "d": np.array([1.2, 0.1]), "s": np.array([0.2, 0.2])}
+    devices = {"a": ["d", "g", "s", "0"], "b": ["s", "s", "0", "0"]}
+    volts, where = measure.terminal_stress(devices, voltages)
+    assert volts == pytest.approx(1.4)
+    assert where == "a"
+    volts, where = measure.terminal_stress(dict(reversed(list(devices.items()))), voltages)
+    assert (volts, where) == (pytest.approx(1.4), "a")
+
+
+def test_terminal_stress_counts_gate_to_drain():
+    voltages = {"g": np.array([1.3]), "d": np.array([-0.1]), "s": np.array([0.6])}
+    volts, _ = measure.terminal_stress({"m": ["d", "g", "s", "s"]}, voltages)
+    assert volts == pytest.approx(1.4)
+
+
+def test_terminal_stress_rejects_missing_or_garbled_nodes():
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress({"m": ["d", "g", "0", "0"]}, {"d": np.array([1.0])})
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress({"m": ["d", "0"]}, {"d": np.array([np.nan])})
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress({}, {})
+
+
+def test_lv_devices_flatten_the_converter():
+    from cmos.bench import lv_devices
+    devices = lv_devices("xcvd dp dn din vbn vccc vddc 0 cml2cmos\n")
+    assert devices["xcvd.xm4"] == ["xcvd.b", "xcvd.sp", "xcvd.tail", "0"]
+    assert devices["xcvd.xm13"] == ["din", "xcvd.d", "vddc", "vddc"]
+    assert not any(name.startswith("xcvd.xq") for name in devices)
+
+
+def test_stress_deck_keeps_only_the_converters():
+    from cmos.bench import converters_only
+    deck = ("xcvk qdp qdn clk2g vbn vccc vddc 0 cml2cmos\n"
+            "xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18\n"
+            "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n"
+            "xcopy0 0 clk2g vdd 0 cmos_deser18_input\n")
+    kept = converters_only(deck).split()
+    assert "cml2cmos" in kept and "cmos_deser18_input" in kept
+    assert "cmos_deser18" not in kept and "cmos_clkdiv" not in kept
+
+
+def test_converter_evaluation_rejects_a_garbled_table():
+    from cmos import converter
+    with pytest.raises(measure.MeasureError):
+        converter.evaluate(np.zeros((10, 3)), 1.2)
+
+
+def test_converter_evaluation_known_answer():
+    from cmos import converter
+    step = 1e-12
+    time = np.arange(0, 7e-9, step)
+    period = 500e-12
+    clock_in = np.where((time % period) < period / 2, 0.3, -0.3)
+    clk2g = np.where(((time - 280e-12) % period) < 0.45 * period, 1.2, 0.0)
+    data_in = np.where((time // period) % 2 == 0, -0.3, 0.3)
+    din = np.where(((time - 230e-12) // period) % 2 == 0, 0.0, 1.2)
+    columns = [clk2g, din, clock_in, data_in, np.full_like(time, 1.1), np.full_like(time, 0.9),
+               np.full_like(time, 0.3)]
+    table = np.column_stack([x for column in columns for x in (time, column)])
+    result = converter.evaluate(table, 1.2)
+    assert result["duty"] == pytest.approx(0.45, abs=0.01)
+    assert result["clock_delay"] == pytest.approx(280e-12, abs=2e-12)
+    assert result["data_delay"] == pytest.approx(230e-12, abs=2e-12)
+    assert result["gate"] == pytest.approx((0.9, 1.1))
+    assert result["capture"] == pytest.approx((275e-12, 225e-12), abs=2e-12)

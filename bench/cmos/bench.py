@@ -23,6 +23,9 @@ EDGE = 20e-12
 SWING = 0.3
 SEED = 7
 CLOCK_SOURCE_LAG = 200e-12
+STRESS = {"temp": 105, "vcc": 2.625, "vdd": 1.26}   # the highest supplies, hot
+STRESS_STOP = 4e-9
+LV_LIMIT = 1.32
 
 
 def prbs7(count):
@@ -57,8 +60,8 @@ def differential(name, plus, minus, anchor, times, levels, offset):
             f"r{name}n {name}na {minus} 50"]
 
 
-def build(settings, words, clock_source=False):
-    stop = FIRST_EDGE + (8 * words + 18) * BIT
+def build(settings, words, clock_source=False, probe=None):
+    stop = STRESS_STOP if probe else FIRST_EDGE + (8 * words + 18) * BIT
     periods = int(stop / BIT) + 2
     clock_edges = FIRST_EDGE + BIT * np.arange(periods)
     data = prbs7(periods)
@@ -118,19 +121,102 @@ def build(settings, words, clock_source=False):
         "ck125w clk125 0 50f",
         *[f"cq{k} q{k} 0 5f" for k in range(8)],
         "crx rx_err 0 5f",
+        "* 1 Gohm from every node to ground: without it the operating point meets nodes between off",
+        "* transistors (transmission gates, stacks) and fails; 1 nA a volt moves a 1 fF node 1 mV a ns",
+        ".option rshunt=1e9",
         f".tran 2p {stop:.4e}",
         ".control",
-        "save v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) " + " ".join(f"v(q{k})" for k in range(8))
-        + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn)",
-        "run",
-        "wrdata waves.txt v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) "
-        + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)",
-        ".endc",
-        ".end",
     ]
+    if probe:
+        vectors = " ".join(f"v({node})" for node in probe)
+        lines += [f"save {vectors}", "run", f"wrdata stress.txt {vectors}"]
+    else:
+        lines += [
+            "save v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) " + " ".join(f"v(q{k})" for k in range(8))
+            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn)",
+            "run",
+            "wrdata waves.txt v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) "
+            + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)"]
+    lines += [".endc", ".end"]
     truth = {"clock_edges": clock_edges, "data": data, "ck0_rise": ck0_rise,
              "errors": errors, "stop": stop}
     return "\n".join(lines) + "\n", truth
+
+
+def instances(deck):
+    """Cell instances of the bench deck: (name, cell, nets)."""
+    found = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in CELLS:
+            found.append((words[0], words[-1], words[1:-1]))
+    return found
+
+
+def lv_devices(deck):
+    """Terminal nodes of every sg13_lv device inside the bench's cells, by flattened name."""
+    ports, bodies = {}, {}
+    for cell in CELLS:
+        current = None
+        for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                ports[current] = words[2:]
+                bodies[current] = []
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and len(words) > 5 and words[5].startswith("sg13_lv_"):
+                bodies[current].append((words[0], words[1:5]))
+    devices = {}
+    for name, cell, nets in instances(deck):
+        mapping = dict(zip(ports[cell], nets))
+        for device, nodes in bodies[cell]:
+            devices[f"{name}.{device}"] = [mapping.get(node, f"{name}.{node}") for node in nodes]
+    return devices
+
+
+def converters_only(deck):
+    """The bench deck without the cells that run from vdd alone.
+
+    Their sg13_lv devices cannot see more than vdd (1.26 V) between two terminals, and
+    their flops keep the operating point from converging at 105 C and 2.625 V. The
+    subsampler's converter is a generated copy of cml2cmos, so the two converters of
+    the deck stand for it.
+    """
+    keep = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[-1] in ("cmos_deser18", "cmos_clkdiv", "err_subsampler"):
+            continue
+        keep.append(line)
+    return "\n".join(keep) + "\n"
+
+
+def stress(settings_name, clock_source, run_dir):
+    """Short run at the highest supplies and 105 C; the largest sg13_lv terminal voltage."""
+    settings = kit.corner_settings(settings_name, **STRESS)
+    run_dir = run_dir / "stress"
+    settings["run_dir"] = run_dir
+    deck, _ = build(settings, 1, clock_source, probe=["0"])
+    deck = converters_only(deck)
+    devices = lv_devices(deck)
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    deck, _ = build(settings, 1, clock_source, probe=nodes)
+    deck = converters_only(deck)
+    (run_dir / "stress.sp").write_text(deck)
+    target = run_dir / "stress.txt"
+    if target.exists():
+        target.unlink()
+    _, cpu = kit.run_ngspice(run_dir / "stress.sp", run_dir)
+    table = np.loadtxt(target)
+    if table.ndim != 2 or table.shape[1] != 2 * len(nodes):
+        raise measure.MeasureError(f"{target}: unexpected columns")
+    voltages = {node: table[:, 2 * k + 1] for k, node in enumerate(nodes)}
+    volts, device = measure.terminal_stress(devices, voltages)
+    return volts, device, len(devices), cpu
 
 
 COLUMNS = ["clk2g", "clk250", "clk125", "din", "rx_err"] + [f"q{k}" for k in range(8)] + [
@@ -158,6 +244,11 @@ def evaluate(time, waves, truth, vdd):
     data_out = measure.crossings(time, waves["din"], half, True)
     result["clock_converter_delay"] = float(np.median([clock_out[clock_out > t][0] - t for t in clock_in[clock_in > settle][:4]]))
     result["data_converter_delay"] = float(np.median([data_out[data_out > t][0] - t for t in data_in[data_in > settle][:4]]))
+    # deserialiser capture: din against the falling edge of clk2g, both at the cell's ports
+    falling = measure.crossings(time, waves["clk2g"], half, False)
+    changes = np.sort(np.concatenate([data_out, measure.crossings(time, waves["din"], half, False)]))
+    result["capture_setup"], result["capture_hold"] = measure.capture_margins(
+        falling[falling > settle], changes[changes > settle])
     window = time > settle
     result["converter_vcc_ma"] = float(-np.mean(waves["ivcc"][window]) * 1e3 / 2)
     result["converter_vdd_ma"] = float(-np.mean(waves["ivdd"][window]) * 1e3 / 2)
@@ -206,6 +297,8 @@ def main():
     parser.add_argument("--words", type=int, default=12)
     parser.add_argument("--no-run", action="store_true",
                         help="evaluate the waveforms already in the run folder")
+    parser.add_argument("--no-stress", action="store_true",
+                        help="leave out the terminal-voltage run at 2.625 V, 1.26 V and 105 C")
     parser.add_argument("--clock-source", action="store_true",
                         help="drive clk2g from a bench source, to check the CMOS blocks apart from the clock converter")
     args = parser.parse_args()
@@ -224,6 +317,8 @@ def main():
         _, cpu = kit.run_ngspice(run_dir / "cmos.sp", run_dir)
     time, table = load(waves)
     result = evaluate(time, table, truth, settings["vdd"])
+    if not args.no_stress:
+        result["stress"] = stress(args.corner, args.clock_source, run_dir)
 
     source = "bench source" if args.clock_source else "clock converter"
     print(f"corner {args.corner}, clk2g from the {source}, {result['words']} words, cpu {cpu:.0f} s")
@@ -238,6 +333,8 @@ def main():
     print(f"clk125 edges at clk250 {result['clk125_follows']} edges, {low * 1e12:+.0f} to {high * 1e12:+.0f} ps")
     low, high = result["launch_delay"]
     print(f"clk250 fall to q0..q7       {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    print(f"din setup to clk2g fall     {result['capture_setup'] * 1e12:.0f} ps")
+    print(f"din hold after clk2g fall   {result['capture_hold'] * 1e12:.0f} ps")
     print(f"data offsets                {result['data_offsets']}")
     print(f"error lags                  {result['error_lags']} over {result['error_words']} words")
     failures = []
@@ -249,6 +346,14 @@ def main():
         failures.append("clk2g duty cycle outside 45 to 55%")
     if result["clk125_follows"] != "rise":
         failures.append("clk125 does not follow the rising edge of clk250")
+    if "stress" in result:
+        volts, device, count, stress_cpu = result["stress"]
+        print(f"largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C: {volts:.3f} V ({device}, "
+              f"{count} devices, cpu {stress_cpu:.0f} s)")
+        if volts > LV_LIMIT:
+            failures.append(f"sg13_lv terminal voltage {volts:.3f} V over {LV_LIMIT} V")
+    else:
+        print("sg13_lv terminal check: not run (--no-stress)")
     for failure in failures:
         print("FAIL:", failure)
     return 1 if failures else 0

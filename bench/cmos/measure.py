@@ -109,3 +109,52 @@ def slot_offsets(samples, stream, indices, lags):
         if np.array_equal(np.asarray(stream)[position], samples):
             found.append(lag)
     return found
+
+
+def capture_margins(edges, changes):
+    """Setup and hold of a signal at its sampling edges.
+
+    Setup is the time from the last change before an edge to the edge, hold the time from
+    the edge to the next change. Edges without a change on both sides are left out.
+    Returns (smallest setup, smallest hold).
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    changes = np.sort(np.asarray(changes, dtype=float))
+    if edges.size == 0 or changes.size == 0:
+        raise MeasureError("no sampling edge or no data change")
+    inside = edges[(edges > changes[0]) & (edges < changes[-1])]
+    if inside.size == 0:
+        raise MeasureError("no sampling edge between two data changes")
+    after = np.searchsorted(changes, inside, side="right")
+    setup = inside - changes[after - 1]
+    hold = changes[after] - inside
+    return float(setup.min()), float(hold.min())
+
+
+def terminal_stress(devices, voltages):
+    """Largest voltage between any two terminals of any device.
+
+    devices maps a device name to its terminal nodes, voltages a node to its waveform
+    (node 0 is ground). Returns (volts, device name).
+    """
+    if not devices:
+        raise MeasureError("no devices to check")
+    worst, where = -1.0, None
+    for name, nodes in devices.items():
+        waves = []
+        for node in nodes:
+            if node == "0":
+                continue
+            if node not in voltages:
+                raise MeasureError(f"{name}: node {node} not saved")
+            wave = np.asarray(voltages[node], dtype=float)
+            if wave.size == 0 or not np.all(np.isfinite(wave)):
+                raise MeasureError(f"{name}: node {node} missing or garbled")
+            waves.append(wave)
+        if "0" in nodes:
+            waves.append(np.zeros_like(waves[0]))
+        stack = np.array(waves)
+        spread = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+        if spread > worst:
+            worst, where = spread, name
+    return worst, where

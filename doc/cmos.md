@@ -20,41 +20,56 @@ loads), made by `make cmos CORNER=...` (`bench/cmos/bench.py`) with run folders
 
 ## cml2cmos
 
-Two npn13G2 followers take the level D inputs one Vbe down, and a 6-square rppd
-(1.6 kohm) with a 300 uA sink from `vbn` drops them another 0.5 V, so the gates of
-the sg13_lv pair sit near 1.0 V at tt (0.80 to 1.03 V at slow, 1.01 to 1.25 V at
-fast, under the 1.32 V limit). An 8u x 8u cap_cmim across each shift resistor
-carries the edges past the RC of the resistor and the gate load. The pair (w=10u,
-400 uA tail from `vbn`) has a wide pmos mirror load (w=16u), and three inverters
-(0.7u/2.8u, 3u/4u, 10u/22u) give the CMOS output.
+Two npn13G2 followers take the level D inputs one Vbe down, and each drives a
+rppd divider of 1.6 kohm over 3.2 kohm to ground (about 300 uA), so the gates of
+the sg13_lv pair sit at two thirds of the follower output (0.93 to 1.19 V at
+fast, `make cmos-converter CORNER=fast`, which runs the clock and data converters
+alone with the `clk2g` load). An 8u x 8u cap_cmim across
+each upper resistor carries the edges past the divider and the gate load. The
+pair (w=10u, 400 uA tail from `vbn`) has a wide pmos mirror load (w=16u), and
+three inverters (0.7u/2.8u, 3u/4u, 10u/22u) give the CMOS output.
+
+The divider replaced a fixed 300 uA shift current in 1.6 kohm. That drop did not
+follow `vcc` or the Vbe of a hot follower, and at 2.625 V and 105 C it left the
+pair's gates at 1.342 V (tt) and 1.396 V (ff), over the 1.32 V rating, at a
+condition that no corner of the testbench reaches. With the divider they reach
+1.272 V (tt) and 1.271 V (ff) there (`make cmos-converter CMOS_STRESS=--stress`). With the divider the gates move
+by two thirds of any change of `vcc` or Vbe, and the ratio does not depend on the
+resistor corner. The gate level still follows `vcc`, not `vdd`. The testbench
+checks every sg13_lv terminal pair at 2.625 V, 1.26 V and 105 C (see Testbench).
 
 The duty cycle of the clock converter is the hard part. The mirror amplifier's
 rising and falling edges differ, and the difference grows at slow, where the
-pair's common mode is lowest and `vdd` is 1.14 V. We widened the mirror to
-16u to lower its diode's Vsg and keep the pair out of triode at slow, and skewed
-the first and second inverters to centre the duty cycle. In the full testbench the
-duty cycle is still 42.4% at fast and 46.7% at tt (slow in the results table), so
-the converter misses its 45 to 55% range at fast. The converters also carry the whole `clk2g` net (about
-250 fF), so the output stage is large even though the eight data converters drive
-a single inverter each.
-
-At tt a converter draws 0.63 mA of `vcc` and 0.89 mA of `vdd`, the mean of the
-clock and data converters in the testbench, so the nine converters take about
-5.7 mA of `vcc` and 8 mA of `vdd`. The `vdd` figure is above the few mA we aimed
-at, mostly the 400 uA tail and the large output stage.
+pair's common mode is lowest and `vdd` is 1.14 V. The 16u mirror keeps the pair
+out of triode at slow, and the first and second inverters are skewed to centre
+the duty cycle. Stronger skews tried in a standalone deck of two converters with
+the `clk2g` load (a weaker pmos in the second inverter, a narrower nmos in the
+first) moved tt and fast into range but drove the slow output off the rails. Two
+mirror amplifiers with crossed inputs and cross-coupled inverters between them
+were also tried there, at 200 uA each, and made the slow output worse. The
+converters also carry the whole `clk2g` net (about 250 fF), so the output stage is
+large even though the eight data converters drive a single inverter each.
 
 ## Clocks
 
-`cmos_clkdiv` is a synchronous 4-bit binary counter on the rising edge of
-`clk2g`. Every one of its 16 states is legal, so it needs no reset and starts
-counting from whatever state it powers up in. `clk250` is bit 2, and bit 3
-toggles on the count where bit 2 rises, so `clk125` changes on the same `clk2g`
-edge as each rising edge of `clk250`. Both leave through identical flops and
-identical two-inverter buffers. The toggle conditions of bits 2 and 3 are decoded
-one count early and registered, so that no path between flops holds more than
-one gate. A first cut decoded them in the same cycle (flop, nand, inverter and
-xor), and at slow its `clk125` edges wandered by up to 125 ps from count to count,
-a sign of that path running into the 500 ps period.
+`cmos_clkdiv` is a 4-stage Johnson counter on the rising edge of `clk2g`, with a
+toggle flop for `clk125`. In its eight legal states the feedback into the first
+stage is the inverted last stage. One and-or-invert gate adds a term (q2 and not
+q1), which never changes the feedback in a legal state (where it is true, q3 is
+high as well) and pulls any illegal state into the legal cycle within five counts, so the divider needs no reset and starts counting from
+whatever state it powers up in (checked over all 16 states by enumeration).
+`clk250` is stage 1. The enable of the `clk125` toggle is a 2-input nor of stages
+0 and 3, registered, which is high only in the state before stage 1 rises, so
+`clk125` changes on the same `clk2g` edge as each rising edge of `clk250`. Both
+leave through identical flops and identical two-inverter buffers.
+
+Every path between flops is a flop and at most one gate (two for the toggle, an
+inverter and the xor). A binary counter with registered toggle decodes failed at
+slow: a flop there takes 227 ps from its clock to its output, and the decode of
+bit 3 (complement inverter, 3-input nand, inverter) settled 449 ps after the edge,
+too late for the next one, so `clk125` toggled at the `clk250` rate. In the
+Johnson counter the slowest path settles about 290 ps after the buffered clock
+edge at slow.
 
 | Edge | Follows | Delay at tt |
 |---|---|---|
@@ -69,11 +84,26 @@ about 200 fF on `clk250`). The logic's clock tree balances the two.
 The demultiplexer outputs change within 40 ps after the rising edge of the 2 GHz
 CML clock, and the clock converter is fed from `qdp/qdn`, which are in phase with
 that clock. Data and clock pass through identical converters, so `din` changes
-close to the rising edge of `clk2g` (from 5 ps before to 3 ps after it at tt,
-where the clock converter is 38 ps slower than the data converter because it
-drives the whole `clk2g` net). The shift register therefore samples on the falling edge of `clk2g`, in the
-middle of the 500 ps bit, which leaves about 230 ps either way for the spread of
-the converters.
+close to the rising edge of `clk2g` (the clock converter is 30 to 50 ps slower
+than the data converter because it drives the whole `clk2g` net). The shift
+register therefore samples on the falling edge of `clk2g`, in the middle of the
+500 ps bit. The lane has the same timing: its compare reads the converter outputs
+at the same falling edge.
+
+The testbench measures the capture margin at the ports of the deserialiser, with
+the converters between the CML sources and `din` and `clk2g` as in the lane: setup
+is the time from the last change of `din` to a falling edge of `clk2g`, hold the
+time from that edge to the next change, each the smallest over the run.
+
+| Capture margin at `din` | tt | slow | fast |
+|---|---|---|---|
+| setup (ps) | 240 | 242 | 222 (`make cmos-converter`) |
+| hold (ps) | 256 | 232 | 257 (`make cmos-converter`) |
+
+The flops add their own setup and hold inside the cell (an input inverter on
+`din` and one on `clk2g`, then the flop's local clock inverters), a few tens of ps
+at slow, so more than 150 ps remain on both sides at every corner and no change
+of the timing was needed.
 
 ## cmos_deser18
 
@@ -82,31 +112,28 @@ first flop, `clk2g` into a 3u inverter whose rising output (the falling edge of
 `clk2g`) clocks every flop of the shift side. The shift register has eight
 stages. A word register of eight flops on the same clock takes the shift register
 once every eight cycles through a transmission-gate mux, so that transfer is an
-ordinary flop-to-flop path with no race. Its load select comes from `clk250`: two flops on
-the shift clock see `clk250` fall, and a third registers the select so that the
-mux and the word register get a whole cycle. The output register (eight flops on
-the falling edge of `clk250`, after one 1u inverter) then reads a word register
-that has been still for at least 2.5 ns, and a 1u inverter on each output drives
-the route to the logic. Word flop `i` takes shift stage `7 - i`, so `q0` holds the
+ordinary flop-to-flop path with no race. The output register (eight flops on the
+falling edge of `clk250`, after one 1u inverter) then reads a word register that
+has been still for at least 2 ns, and a 1u inverter on each output drives the
+route to the logic. Word flop `i` takes shift stage `7 - i`, so `q0` holds the
 oldest bit. The flops are static transmission-gate master-slave flops with 0.3u
 keepers.
 
-We sample `clk250` on the falling edge of `clk2g` because it changes one divider
-delay (about 340 ps at fast to 600 ps at slow) after a rising edge, which keeps it
-clear of the sampling edge at every corner.
+The load select comes from `clk250`. It changes one divider delay after a rising
+edge of `clk2g`, 300 ps at fast to about 590 ps at slow, so no edge of `clk2g` is
+clear of it at every corner. Three flops on the shift clock take the inverted
+`clk250` (`ckw`, the output register's clock): the first may sample it mid-edge,
+and the other two only see its output after it has had a whole cycle to settle.
+A nand of the second and third marks the falling edge, and a fourth flop
+registers the select, which drives the sixteen mux gates through two 2u/4.4u
+inverters. A sample one cycle late only moves the load by one cycle, which the
+output register does not see. In the previous version the flop's own output
+inverter drove the mux gates, and at slow `load` rose only 73 ps ahead of the
+capturing edge.
 
 `cmos_deser18_input` contains exactly the two input inverters. Their outputs carry
 cparasitic loads for the fan-out that is missing (2 fF on the data side, 60 fF on
-the clock side for the nineteen flop clock inverters and the clock wire).
-
-| Delay, falling edge of `clk250` to `q0`..`q7` | tt | slow | fast |
-|---|---|---|---|
-| minimum (ps) | 322 | none | 227 |
-| maximum (ps) | 323 | none | 228 |
-
-The logic captures on the rising edge of `clk250`, 2 ns after the launching
-edge, so at tt these outputs leave about 1.7 ns of setup and 2.3 ns of hold
-margin, less the insertion delay of the logic's clock tree.
+the clock side for the twenty flop clock inverters and the clock wire).
 
 ## err_subsampler
 
@@ -149,50 +176,68 @@ the words, in order, to match the sent stream at exactly one offset. It requires
 `rx_err` to match the error stream at exactly one lag (0 to 63 decisions) over all
 words. It also checks the `clk2g` duty cycle (45 to 55%) and that `clk125` moves
 with the rising edge of `clk250`. The first word after start-up is skipped because
-it leaves before the first load of the word register. Twelve words take about 18
-CPU minutes at tt. `--no-run` evaluates the waveforms already in a run folder, and
-`--clock-source` drives `clk2g` from a 50 ohm source (200 ps after `qdp/qdn`)
-instead of the converter, to check the CMOS blocks apart from it.
+it leaves before the first load of the word register. It prints the capture
+margin of `din` at the falling edge of `clk2g` (see above). Twelve words take
+about 18 CPU minutes at tt; `--words 5` (the least that gives four words to
+compare) takes about a third of that. `--no-run` evaluates the waveforms already in
+a run folder, and `--clock-source` drives `clk2g` from a 50 ohm source (200 ps
+after `qdp/qdn`) instead of the converter, to check the CMOS blocks apart from it.
+
+After the main run the bench repeats 4 ns of the same deck at 2.625 V, 1.26 V
+and 105 C with the corner's devices (run folder `stress`) and fails if any two
+terminals of any sg13_lv device are more than 1.32 V apart at any time point.
+That run keeps the converters and the deserialiser input stages only: the cells
+that run from `vdd` alone cannot see more than 1.26 V, their flops keep the
+operating point from converging there, and the subsampler's converter is a
+generated copy of `cml2cmos`. `--no-stress` leaves that run out and says so. Both decks carry
+`.option rshunt=1e9`: without it the operating point meets nodes between off
+transistors (transmission gates, stacks) and fails, at tt as well as at 105 C.
 
 ## Results
 
-Schematic, full testbench with the clock converter driving `clk2g`, run folders
-`build/cmos/tt`, `build/cmos/slow` and `build/cmos/fast`.
+Schematic, full testbench with the clock converter driving `clk2g`, `--words 5`
+(four words compared after the first), run folders `build/cmos/tt` and
+`build/cmos/slow`; the slow run left out the terminal-voltage run. The fast
+corner of this version was not run in the testbench. Some of its figures come from
+`make cmos-converter CORNER=fast` (the two converters alone with the `clk2g` load
+of eight deserialiser input stages, the divider's input inverter and 100 fF).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| words compared, after the first | 12 | none | 12 |
-| words match the sent stream at exactly one offset | yes | no (outputs never move) | yes |
-| `rx_err` matches exactly one lag (decisions) | yes (12) | not measured | yes (11) |
-| `clk2g` duty cycle (45 to 55% required) | 46.7% | 57.2% (fails) | 42.4% (fails) |
-| `clk250` duty cycle | 50.2% | not measured | 50.1% |
-| converter delay, clock / data | 288 / 250 ps | not measured | 252 / 223 ps |
-| converter current, `vcc` / `vdd` | 0.63 / 0.89 mA | not measured | 0.65 / 0.98 mA |
-| `clk125` edges against `clk250` rising edges | -30 to -22 ps | fails (toggles at 250 MHz) | -21 to -17 ps |
-| CPU | 1102 s | not printed (the bench stopped at the delay check) | 1301 s |
+| words match the sent stream at exactly one offset | yes (offset 10) | no: the word launched at 20.7 ns repeats the one before it, and the first compared word is not in the stream | not run |
+| `rx_err` lags that match all four words | 12, 27, 33 (four words cannot tell them apart; lag 12 matched alone over 12 words of the previous version) | 3, 8, 14, 25 (not conclusive) | not run |
+| `clk2g` duty cycle (45 to 55% required) | 46.5% | 55.6% (fails) | not run (44.8% in `make cmos-converter`) |
+| `clk250` duty cycle | 50.1% | 50.0% | not run |
+| converter delay, clock / data | 279 / 232 ps | 317 / 289 ps | not run (233 / 195 ps in `make cmos-converter`) |
+| converter current, `vcc` / `vdd` | 0.64 / 0.89 mA | 0.55 / 0.73 mA | not run |
+| `clk125` edges against `clk250` rising edges | -25 to -17 ps | -40 to -34 ps | not run |
+| `clk250` falling edge to `q0`..`q7` | 317 to 318 ps | 472 to 473 ps | not run |
+| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (output nmos of a converter, overshoot) | not run | not run in the testbench; pair gates 1.016 to 1.271 V in `make cmos-converter CORNER=fast CMOS_STRESS=--stress` |
 
-The final version fails at slow. There `clk2g` comes out of the converter at
-57.2% duty cycle with its low level at 0.09 V, `clk125` toggles as often as
-`clk250`, and the deserialiser outputs never move. The cause has not been found
-yet. The previous version of the deserialiser and divider (smaller `clk2g` input
-inverter, same-cycle toggle decode) did work at slow with this converter: 12 words
-matched, `rx_err` matched lag 14, and the delay from `clk250` to `q0`..`q7` was
-452 to 455 ps. The `clk2g` duty cycle also misses its range at fast. The slot that `rx_err` carries moves by a decision between
-corners, which the logic's slot search absorbs.
+The logic captures on the rising edge of `clk250`, 2 ns after the launching
+edge, so at tt the outputs leave about 1.7 ns of setup and 2.3 ns of hold margin,
+less the insertion delay of the logic's clock tree.
 
 ## Open items
 
-- The slow corner of the final version, described above. The next run is
-  `bench.py --corner slow --clock-source`, which separates the CMOS blocks from
-  the clock converter, with the flop clock nodes saved.
-- The clock converter's duty cycle spreads by about 12% between slow and fast. A
-  converter with a symmetric output stage (both edges driven by mirrored
-  currents) or a duty-cycle corrector after it is the next step.
+- The clock converter's duty cycle. It reads 46.5% at tt and 55.6% at slow in
+  the testbench, and 44.8% at fast in `make cmos-converter`, against 45 to 55%.
+  Skewing the inverters further breaks the slow corner. Two matched amplifiers
+  with crossed inputs whose outputs are averaged (two inverters driving one node),
+  at the full 400 uA each, would cancel the mirror's edge asymmetry and were not
+  tried yet; so would a duty-cycle corrector after the converter.
+- The slow corner still fails. With the Johnson divider, the buffered load select
+  and the third sync flop the outputs move and three of five words are
+  consecutive eight-bit pieces of the stream, but the word launched at 20.7 ns
+  repeats the one before it (a load was missed about 18 ns into the run) and the
+  word at 12.7 ns is not in the stream. The cause is not found; the next run saves
+  the load select, the word register and the sync flops over the whole run.
+- The fast corner of this version in the full testbench, and twelve-word runs at
+  every corner, which also pin the `rx_err` slot down to one lag.
 - The error subsampler's CMOS flop samples the converted decision one clock
   converter and one divider delay after the `ck2` edge that made it, and those
   delays spread by about 400 ps over the corners against a 500 ps period. The
-  testbench passes at tt and fast, but the margin has not been measured. A fix is
-  a local 2 GHz CMOS clock in the subsampler with the same load-select scheme as
-  the deserialiser, which needs a converter that takes `ck2` at level K.
+  margin has not been measured.
 - The `ck0` to `ck2` phase is a testbench assumption until the lane runs.
-- No mismatch or crossed supply and temperature runs were made.
+- No mismatch or crossed supply and temperature runs were made, apart from the
+  terminal-voltage run at 2.625 V and 105 C.
