@@ -76,10 +76,11 @@ First review
        headroom.
      - high
      - CTLE1, CTLE2 and the summer couple collector to base.
-     - ``make headroom``: the CTLE, summer and L1 chain at 2.375 V/-40 C,
-       2.625 V/-40 C and 2.625 V/105 C with a run of 31 ones, recorded in
-       ``doc/headroom.md``. It still fails at 2.375 V/-40 C, where the L1 tails
-       reach 0.289 V (listed).
+     - ``make headroom``: the CTLE, summer and L1 chain at 2.375 V and 2.625 V,
+       -40 C and 105 C, with a run of 31 ones and full-scale codes, recorded in
+       ``doc/headroom.md``. The L1 tails keep 0.424 V at 2.375 V/-40 C; the tap
+       pairs' Vce and the error preamplifier's Vce at full-scale codes are listed
+       (third review, T6).
    * - R7
      - A divider reset driven from a clk125 flop stops clk125 and hangs training.
      - high
@@ -107,20 +108,23 @@ First review
      - high
      - A budget per bench; no planted fault re-runs a lane; the lane trains but
        does not run the ramp.
-     - The lane bench prints the CPU time of every step. At tt the whole bench
-       takes about 53 CPU minutes, 48 of them in the 38.6 ns lane transient (75
-       CPU seconds a nanosecond, about 4.7 CPU seconds a bit), against the plan's
-       18 CPU minutes, and about 71 CPU minutes at fast. With the three corners
-       side by side CI takes over an hour, beyond its aim of 30 minutes; the
-       lane's time-out is 100 minutes.
+     - The lane bench prints the CPU time of every step. In CI the whole bench
+       took about 42 CPU minutes at tt, 35 of them in the 38.6 ns lane transient
+       (about 4.1 CPU seconds a compared bit), against the plan's 18 CPU minutes,
+       and about 57 CPU minutes at fast. A whole ``.ci/run`` in a clean clone on
+       8 cores took 64 minutes of wall time and 156 CPU minutes, the three lanes
+       running side by side, beyond the aim of 30 minutes (listed as
+       ``ci_time``); the lane's time-out is 100 minutes.
    * - R10
      - The h1 loop was budgeted at typical only; slow resistors alone use most
        of the margin.
      - medium
      - h1 loop budgeted at the slow corner on the extracted core, to 95%
        settling, with a duty-cycle limit.
-     - ``make dfe-h1loop`` at typical on the schematic. The slow, extracted bench
-       comes with the DFE core layout (pending).
+     - ``make dfe-h1loop CORNER=slow`` on the schematic, with the clock through
+       ``clk_buffer``, 1010 and 1100 patterns and 48/52% duty: 66.6 ps, not met
+       (third review, T2). The extracted bench comes with the DFE core layout
+       (pending).
    * - R11
      - On a skin-effect channel with one high-frequency CTLE zero, the ISI
        beyond h3 is 26 to 37% of the main cursor.
@@ -175,9 +179,8 @@ Third review
 ------------
 
 A review of the first transistor lane read the netlists and ran the block benches.
-Each finding is a case that it showed. Where the fix is marked open, a trial of it
-has been measured on block benches but has not yet been run in the whole lane, so
-the committed cells still carry the fault and it stands in ``signoff/pending``.
+Each finding is a case that it showed. Where a fix is marked open, the committed
+cells still carry the fault and it stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -189,85 +192,96 @@ the committed cells still carry the fault and it stands in ``signoff/pending``.
      - Fix
      - Covered by
    * - T1
-     - Every CTLE code pair holds the DC gain at -2.3 dB, so at the budget's
-       codes (5, 7) h0 is 312 mV and a run of ones sits at +-299 mV at the summer
-       input, where the summer output is 0.72 (fast) to 0.87 (slow) of its linear
-       extrapolation. The codes also over-equalise, because the ranking has no
-       noise term.
+     - Every CTLE code pair held the DC gain at -2.3 dB, so at the budget's
+       codes (5, 7) h0 was 312 mV and a run of ones sat at +-299 mV at the summer
+       input, where the summer output is 0.72 (fast) to 0.87 (slow) of its
+       linear extrapolation. The codes also over-equalised, because the ranking
+       had no noise term.
      - high
-     - Open. Trial: CTLE1 degeneration 2 x 180 ohm (cascade DC gain -6.4 dB) and
-       a code search held under the summer's 10% compression level (252 mV tt,
-       282 mV slow, 222 mV fast) that scores the eye less 2 x 7.03 sigma; the
-       largest PRBS7 level at the chosen codes is then 0.77 to 0.97 of the 10%
-       level.
-     - Trial on block benches (``make summer-range``, ``make frontend-levels``).
-       The lane has not run the trial cells with the budget's codes.
+     - CTLE1 degeneration 2 x 180 ohm (cascade DC gain -6.4 dB at tt). The code
+       search keeps the largest PRBS7 level under the summer's 10% compression
+       level (252 mV tt, 282 mV slow, 222 mV fast), holds the residual under 20%
+       and scores the eye less 2 x 7.03 sigma. At the chosen codes the level is
+       0.84, 0.77 and 0.97 of the 10% level.
+     - ``make summer-range``, ``make frontend-levels``; the lane at tt carries
+       PRBS7 with a 190 mV summer eye at codes 2 and 3.
    * - T2
-     - ``make dfe-h1loop CORNER=slow`` gives 86.0 ps against 56.25 ps, and the
-       bench drives the latch clock straight from 50 ohm, times clock-to-Q from
-       the opening edge with a full input and has no 1010 or 1100 pattern or
-       duty-cycle skew.
+     - ``make dfe-h1loop CORNER=slow`` gave 86.0 ps against 56.25 ps, from a bench
+       that drove the latch clock straight from 50 ohm, timed clock-to-Q from the
+       opening edge with a full input and had no 1010 or 1100 pattern or duty
+       skew.
      - high
-     - Open. Trial: bench through ``clk_buffer`` with marginal (+-20 mV)
-       decisions, 1100 and 1010 patterns at 48 and 52% duty, and L1 pairs at
-       Nx=2; the direct loop then reads 66.6 ps with 4 wrong decisions in 21 at
-       48% duty. A speculative first tap needs a review of the changed plan.
-     - Pending ``r10_slow``.
+     - The bench now takes its clock through ``clk_buffer`` at 48 and 52% duty,
+       judges +-20 mV marginal decisions on 1100 and 1010 patterns, and L1's
+       pairs are Nx=2. The direct loop still reads 66.6 ps at slow, with 4 wrong
+       decisions in 21 at 48% duty. Open: a speculative first tap needs a review
+       of the changed plan.
+     - ``make dfe-h1loop CORNER=slow``; pending ``r10_slow``.
    * - T3
      - The hv pmos across the CTLE2 outputs leaves 82% of the difference under
        mute (about 0.75 kohm, not 200 ohm), so calibration with the far end
        transmitting lands wherever the data balance puts it.
      - high
-     - Open. Trial: both CTLEs steer their tails into their own loads under
-       mute; residual 0.19 to 0.40 mV against a 0.8 mV trim step. It needs a
-       mute port on both CTLEs and an off level for the steering bases.
-     - Pending ``mute_residual``.
+     - Open. A trial that steers both CTLEs' tails into their own loads under
+       mute left 0.19 to 0.40 mV against a 0.8 mV trim step; it needs a mute port
+       on both CTLEs and an off level for the steering bases.
+     - ``make mute-residual`` (175.1 mV at tt with the committed cells); pending
+       ``mute_residual``.
    * - T4
-     - ``bench/ctle_ac.py`` looks for a 3 dB drop below the DC gain above the
-       peak, finds none on a peaked stage and returns ``inf`` for every pair.
+     - ``bench/ctle_ac.py`` looked for a 3 dB drop below the DC gain above the
+       peak, found none on a peaked stage and returned ``inf`` for every pair.
      - medium
-     - Open. Trial: bandwidth taken 3 dB under the peak over a sweep to
-       100 GHz, an error when no crossing is found, CTLE2 loaded by the DFE core.
-     - Pending ``ctle_bandwidth_check``.
+     - The bandwidth is taken 3 dB under the peak over a sweep to 100 GHz, and a
+       missing crossing raises an error. CTLE2 is loaded by the DFE core.
+     - ``tests/test_frontend.py``; ``make ctle-ac`` (28.0 to 46.4 GHz at tt).
    * - T5
      - The second-stage gate node of ``cml2cmos`` (and its copy in
-       ``err_subsampler``) reaches 1.342 V at tt and 1.396 V at ff, at 2.625 V
+       ``err_subsampler``) reached 1.342 V at tt and 1.396 V at ff, at 2.625 V
        and 105 C, against 1.32 V. The fast corner is cold, so no bench saw it.
      - high
-     - Open. Trial: the level comes from an rppd divider (two thirds of the
-       follower output), 1.272 V worst at 2.625 V/105 C; it still follows vcc.
-     - Pending ``cml2cmos_level``.
+     - The gate level comes from an rppd divider, two thirds of the follower
+       output: 1.272 V worst at 2.625 V/105 C. The CMOS bench checks every
+       sg13_lv terminal pair at that point. Open: the level follows vcc, not vdd.
+     - ``make cmos-converter``, ``make cmos``; pending ``cml2cmos_level``.
    * - T6
      - The headroom bench applied the 0.3 V floor at low supply only and passed
        an h3 pair at 0.207 V Vce at 2.625 V/105 C.
      - medium
-     - Open. Trial bench applies every floor at every point and adds
-       2.375 V/105 C and 2.375 V/-40 C with full-scale codes; tap pairs then
-       read 0.121 V at 2.375 V/105 C.
-     - Pending ``tap_headroom``.
+     - The bench applies every floor at every point and adds 2.375 V/105 C and
+       2.375 V/-40 C with full-scale codes. Open: tap pairs read 0.229 V at
+       2.625 V/105 C and 0.121 V at 2.375 V/105 C.
+     - ``make headroom``; pending ``tap_headroom``.
    * - T7
-     - L1's track and hold pairs carry the full 3 mA at Nx=1, one at 3.02 mA
-       with +0.61 V internal Vbc; ``cml_latch`` shows +0.51 V at 2 mA.
+     - L1's track and hold pairs carried the full 3 mA at Nx=1, one at 3.02 mA
+       with +0.61 V internal Vbc; ``cml_latch`` showed +0.51 V at 2 mA.
      - medium
-     - Open. Trial: L1 pairs and the ``cml_latch`` hold pair at Nx=2; internal
-       Vbc still +0.20 to +0.59 V.
-     - Pending ``l1_vbc``.
+     - L1's pairs and the ``cml_latch`` hold pair are Nx=2, inside the model's
+       current range. Open: internal Vbc stays +0.20 to +0.59 V, which a CML hold
+       device cannot avoid in this topology.
+     - ``make headroom``; pending ``l1_vbc``.
    * - T8
      - ``bit_errors`` counted the converter outputs as the bench sampled them
        (within 2.2 ps of their clk2g edge), not the deserialisers' words.
      - high
      - The compare reads every stream at the deserialiser's own falling clk2g
        edge and adds the two transistor deserialisers' words at one latency.
-     - Lane bench ``bit_errors`` and ``stream_margin_ps`` (234 ps at tt);
-       ``tests/test_lanecheck.py`` and ``tests/test_lane_steps.py``.
+       The CMOS bench states the capture's setup and hold margin (240 and 256 ps
+       at tt, 242 and 232 ps at slow).
+     - Lane bench ``bit_errors`` and ``stream_margin_ps`` (242 ps at tt);
+       ``tests/test_lanecheck.py``, ``tests/test_lane_steps.py``; ``make cmos``.
    * - T9
      - Lesser findings: an error-latch trim step of 3.0 to 4.5 mV, no dummy load
        on the phase-1 summer, ideal loads in the CTLE AC bench, comments that no
-       bench confirms, untested lane steps, a pending-list print whose failure
-       was ignored, and the README calling generated cells hand-written.
+       bench confirms, untested lane steps and budget codes, PRBS tests without a
+       polynomial, a pending-list print whose failure was ignored, and the
+       README calling generated cells hand-written.
      - low
-     - The lane steps have tests with known answers, the pending list's print
-       fails CI, the README names the generated cells. The rest is open
-       (trials measured: error-latch trim step 0.85 to 1.27 mV, phase-1 dummy
-       load).
-     - ``tests/test_lane_steps.py``; pending ``review_lesser``.
+     - The error latch's trim path divides its current (0.85 to 1.27 mV at the
+       summer input), the phase-1 summer carries a copy of the error latch's
+       input stage, the CTLE AC bench loads CTLE2 with the DFE core, the lane
+       steps and the budget's codes have tests with known answers, the PRBS7
+       test pins x^7 + x^6 + 1 and its first word, the pending list's print fails
+       CI, and the README names the generated cells. Open: the trim step is
+       still above 0.8 mV.
+     - ``make dfe-gains``; ``tests/test_lane_steps.py``,
+       ``tests/test_budget.py``; pending ``review_lesser``.

@@ -35,35 +35,37 @@ named.
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | PRBS7 at 16 Gb/s through pads and channel, transistor lane, tt | 0 errors in 520 bits of the eight streams and 96 bits of the two transistor deserialisers | schematic | `signoff run`, recorded from `make lane-bench CORNER=tt` |
-| Eye at the DFE summer output, tt | 284 mV, 0.89 UI | schematic | same |
-| Energy per bit, tt, both supplies | 13.8 pJ (vcc 82.0 mA, vdd 13.2 mA) | schematic | same |
-| Error latch against L1 0 at zero threshold, and against the summer output at the trained dLev, tt | 0 and 0 disagreements (122 clear samples in the second half) | schematic | same |
+| Eye at the DFE summer output, tt | 190 mV, 0.89 UI | schematic | same |
+| Energy per bit, tt, both supplies | 14.0 pJ (vcc 82.9 mA, vdd 13.7 mA) | schematic | same |
+| Error latch against L1 0 at zero threshold, and against the summer output at the trained dLev, tt | 0 and 0 disagreements (115 clear samples in the second half) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods, tt | 2.8 mV | schematic | same |
-| Transistor lane at fast (-40 C, 1.26 V and 2.625 V) | 0 errors in 520 + 96 bits, eye 304 mV and 0.90 UI, 15.0 pJ | schematic | `signoff run`, recorded from `make lane-bench CORNER=fast` |
-| Transistor lane at slow | no result: the lane deck finds no power-up point | schematic | `signoff run` |
+| Transistor lane at fast (-40 C, 1.26 V and 2.625 V) | 0 errors in 520 + 96 bits, eye 249 mV and 0.92 UI, 15.3 pJ | schematic | `signoff run` in CI, recorded |
+| Model's inner eye against the transistor lane's, tt and fast | 401.0 against 189.9 mV (111%), 424.1 against 249.4 mV (70%); not met (row: within 20%) | model and schematic | `signoff run` in CI, recorded |
+| Transistor lane at slow | no result: the power-up runs through, but the lane's operating point from it fails | schematic | `signoff run` in CI |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
-| CTLE boost at 8 GHz over DC | 6.1 to 15.2 dB over the codes at tt | schematic | `make ctle-ac` |
-| Residual ISI beyond h3 at the chosen codes | 16.4% of the main cursor (plan: at most 20%) | model of the channel, transistor CTLE response | `make budget` |
-| Summer gain, h1 LSB at the summer output | 1.32, 2.71 mV at tt | schematic | `make dfe-gains` |
-| h1 loop | 36.4 ps at tt and 86.0 ps at slow, of 56.25 ps; the bench is optimistic (third review, T2) | schematic | `make dfe-h1loop CORNER=...`, recorded |
+| CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
+| Largest PRBS7 level at the summer input at the chosen codes, share of the summer's 10% compression level | 0.84 tt, 0.77 slow, 0.97 fast | schematic blocks, channel model | `make frontend-levels`, recorded |
+| Residual ISI beyond h3 at the chosen codes | 18.2% of the main cursor at tt (plan: at most 20%) | model of the channel, transistor CTLE response | `make budget`, recorded |
+| Summer gain, h1 LSB at the summer output | 1.32, 2.64 mV at tt | schematic | lane bench at each corner (`block_*` figures) |
+| h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 66.6 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
-| Deserialiser | words recovered at tt and fast, fails at slow | schematic | `make cmos CORNER=...`, recorded |
+| Deserialiser | words recovered at tt; at slow the divider counts but one word in five repeats | schematic | `make cmos CORNER=...`, recorded |
 | Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
-| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt, slow and fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 76.6% tt, 80.1% slow, 75.5% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 77.8% tt, 80.0% slow, 78.0% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 
 The lane's equaliser codes do not come from the logic yet. The lane bench measures
 the model's parameters at its corner and trains the logic on the model, and prints
 the logic's codes beside the budget's, but the lane still runs the budget's: the
 budget's data-filtered sign-sign LMS on the channel model with the transistor
-CTLE's AC response at the corner (CTLE codes 5 and 7 at tt), converted to DAC codes
+CTLE's AC response at the corner (CTLE codes 2 and 3 at tt), converted to DAC codes
 through the tap and threshold steps that the lane bench measures at the same corner
 (`doc/lane.md` says what stops the switch). The model's inner eye does not yet
 agree with the transistors' (`signoff/pending`). The bench places the I clock from the
-budget's sampling instant and the measured clock buffer and summer delays (76.4 ps
+budget's sampling instant and the measured clock buffer and summer delays (75.2 ps
 at tt); it is not swept on the transistor eye.
 
 ![Summer eye at tt](doc/plots/eye_tt.png)
@@ -85,10 +87,12 @@ Two commands cover the normal work:
 | `make lane CORNER=tt` | builds the channel and the budget, then runs the transistor lane at one corner (`signoff sim`) |
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
-`make test` is the test command that CI runs (`.ci/run`). The lane bench takes
-about 53 CPU minutes at tt (48 of them in the 38.6 ns lane transient) and about
-71 at fast, so its time-out in `signoff/lane.toml` is 100 minutes, and a whole
-`make test` takes over an hour with the three corners side by side. `make lane-bench CORNER=tt` runs the
+`make test` is the test command that CI runs (`.ci/run`). In CI the lane bench took
+about 42 CPU minutes at tt (35 of them in the 38.6 ns lane transient) and about 57
+at fast, so its time-out in `signoff/lane.toml` is 100 minutes, and a whole `.ci/run`
+in a clean clone took 64 minutes on 8 cores with the three corners side by side
+(recorded). The model bench takes about 7 CPU minutes a corner and the logic bench
+under a minute. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
 eye (`make eye-plot` copies it to `doc/plots`). Block benches have their own
 targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make

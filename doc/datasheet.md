@@ -40,19 +40,22 @@ the peak (`make channel_check`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| CTLE boost at 8 GHz over DC, over the 64 code pairs | 6.1 to 15.2 dB | 6.2 to 14.1 dB | 5.9 to 15.9 dB | `make ctle-ac CORNER=...` |
-| CTLE cascade DC gain | -2.3 dB | -2.4 dB | -2.2 dB | same |
+| CTLE boost at 8 GHz over DC, over the 64 code pairs | 7.7 to 18.9 dB | 7.8 to 17.8 dB | 7.3 to 19.6 dB | `make ctle-ac CORNER=...`, recorded |
+| CTLE cascade DC gain | -6.4 dB | -6.6 dB | -6.3 dB | same |
+| Summer input level at 10% compression | 252.0 mV | 282.3 mV | 221.9 mV | `make summer-range`, recorded |
+| Largest PRBS7 level at the summer input at the chosen codes | 212.2 mV | 218.5 mV | 215.9 mV | `make frontend-levels`, recorded |
 | Summer gain | 1.32 | 1.22 | 1.43 | `make dfe-gains CORNER=...` |
 | h1, h2, h3 LSB at the summer output | 2.71, 1.35, 0.85 mV | 2.90, 1.45, 0.91 mV | 2.51, 1.26, 0.79 mV | same |
 | dLev LSB at the summer input | 7.39 mV | 8.97 mV | 6.02 mV | same |
 | L1 trim LSB at the summer input | 1.02 mV | 1.18 mV | 0.87 mV | same |
+| Error latch trim LSB at the summer input | 1.05 mV | 1.27 mV | 0.85 mV | same |
 | cml_latch clock-to-Q at 8 GHz | 7.45 ps | | | `make dfe-latch` |
-| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance) | 36.4 ps of 56.25 ps | 86.0 ps of 56.25 ps | | `make dfe-h1loop CORNER=...`, recorded; the bench drives the latch clock from 50 ohm with a full input and no duty skew, so these figures are optimistic (third review, T2) |
+| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance), worst of 48 and 52% duty | | 66.6 ps of 56.25 ps, 4 wrong decisions in 21 | | `make dfe-h1loop CORNER=slow`, recorded |
 
 At typical the budget on the channel model with the transistor CTLE's AC response
-picks CTLE codes 5 and 7. The main cursor at the summer input is then 311.7 mV and
-the residual beyond h3, pre-cursor included, is 16.4% of it against 20%
-(`make budget`).
+picks CTLE codes 2 and 3. The main cursor at the summer input is then 171.1 mV and
+the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
+(`make budget`, recorded).
 
 ## Clocks and back end
 
@@ -61,9 +64,10 @@ the residual beyond h3, pre-cursor included, is 16.4% of it against 20%
 | I clock buffer duty cycle | 49.65% | 49.69% | 49.59% | `make clocks-tree CORNER=...` |
 | I clock buffer 20-80% edge | 9.9 ps | 12.3 ps | 7.8 ps | same |
 | 1:4 tree, PRBS7 of each phase recovered | yes | yes | yes | same |
-| 2 GHz CMOS clock duty cycle (45 to 55%) | 46.7% | 57.2% | 42.4% | `make cmos CORNER=...` |
-| Deserialiser words recovered | yes | no | yes | same |
-| clk250 falling edge to q0..q7 | 322 to 323 ps | | 227 to 228 ps | same |
+| 2 GHz CMOS clock duty cycle (45 to 55%) | 46.5% | 55.6% | 44.8% (converter deck) | `make cmos CORNER=...`, `make cmos-converter`, recorded |
+| Deserialiser words recovered (5 words) | yes | no, one word in five repeats | not run | `make cmos CORNER=...`, recorded |
+| Capture setup and hold at the deserialiser input | 240, 256 ps | 242, 232 ps | 222, 257 ps (converter deck) | same |
+| clk250 falling edge to q0..q7 | 317 to 318 ps | 472 to 473 ps | | `make cmos CORNER=...`, recorded |
 
 ## Bias and DACs
 
@@ -83,11 +87,12 @@ figures are described in `doc/lane.md`.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Bit errors, bits compared (eight streams) | 0 of 520 | no power-up point | 0 of 520 | `make lane-bench CORNER=...` |
+| Bit errors, bits compared (eight streams) | 0 of 520 | no operating point | 0 of 520 | `make lane-bench CORNER=tt` and `signoff run` in CI, recorded |
 | Transistor deserialiser words | 0 errors in 96 bits | | 0 errors in 96 bits | same |
-| Eye at the DFE summer output (schematic) | 284 mV, 0.89 UI | | 304 mV, 0.90 UI | same |
-| Energy per bit, both supplies, clock buffers included | 13.8 pJ | | 15.0 pJ | same |
-| vcc, vdd current | 82.0 mA, 13.2 mA | | 84.5 mA, 14.2 mA | same |
+| Eye at the DFE summer output (schematic) | 190 mV, 0.89 UI | | 249 mV, 0.92 UI | same |
+| Energy per bit, both supplies, clock buffers included | 14.0 pJ | | 15.3 pJ | same |
+| vcc, vdd current | 82.9 mA, 13.7 mA | | 86.4 mA, 14.6 mA | same |
+| Model's inner eye against the lane's | 401.0 against 189.9 mV | | 424.1 against 249.4 mV | `signoff run` in CI, recorded |
 
 ## Logic and model
 
@@ -99,10 +104,10 @@ Figures from the model are estimates with the noise and jitter stated.
 |---|---|---|---|---|
 | Logic bench checks, failures | 93, 0 | | | `signoff run` (bench `logic`, typical parameter case) |
 | Output bits unknown after reset (Icarus) | 0 | | | same |
-| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.05 us | `signoff run` (bench `model`), model with schematic parameters |
+| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`), model with schematic parameters |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 76.6% | 80.1% | 75.5% | same |
-| Noise (front end, rms) and clock jitter (stated, rms) | 1.39 mV, 0.5 ps | 1.31 mV, 0.5 ps | 1.31 mV, 0.5 ps | same |
+| Tracking margin through the ramp, share of trained | 77.8% | 80.0% | 78.0% | same |
+| Noise (front end, rms) and clock jitter (stated, rms) | 1.13 mV, 0.5 ps | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps | same |
 | Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
 
 ## Not measured yet

@@ -82,36 +82,36 @@ hand-worked plan.
 ## Results at tt
 
 Schematic, `make lane-bench CORNER=tt` (run folder `build/lane/tt`), ngspice 45
-with one thread.
+with one thread, on the present cells.
 
 | Figure | Value |
 |---|---|
-| CTLE codes, taps (h1, h2, h3), dLev | 5 and 7; -9, -25, -16; 43 |
-| Clock phase (rising EMF crossing, modulo 125 ps) | 76.4 ps |
+| CTLE codes, taps (h1, h2, h3), dLev | 2 and 3; -3, -8, -3; 24 |
+| Clock phase (rising EMF crossing, modulo 125 ps) | 75.2 ps |
 | Bit errors, bits compared | 0 of 520, and 0 of 96 deserialised |
 | L1 errors | 0 |
-| Eye at the summer output | 284 mV, 0.89 UI |
+| Eye at the summer output | 190 mV, 0.89 UI |
 | Error latch against L1 0 at zero threshold | 0 disagreements |
-| Error latch against the trained threshold | 0 disagreements in 122 samples |
-| Closest stream transition to a `clk2g` falling edge | 234 ps |
-| Energy per bit | 13.8 pJ (vcc 82.0 mA, vdd 13.2 mA) |
+| Error latch against the trained threshold | 0 disagreements in 115 samples |
+| Closest stream transition to a `clk2g` falling edge | 242 ps |
+| Energy per bit | 14.0 pJ (vcc 82.9 mA, vdd 13.7 mA) |
 | Mean pad voltage | 2.8 mV |
-| CPU | 53 minutes: lane transient 2898 s, power-up 95 s, block figures 191 s |
+| Model's inner eye at the same codes, and its error | 401.0 mV, 111.2% (row: at most 20) |
+| CPU | 49 minutes: lane transient 2371 s, power-up 72 s, block figures and model parameters 467 s |
 
 ![Summer eye at tt](plots/eye_tt.png)
 
-The summer output peaks at about 380 mV, which is its clipping level at the codes
-the budget picked. The taps come out negative because those codes over-equalise
-the channel.
+The summer output swings about +-220 mV and stays inside its linear range. The taps
+are small and negative: codes 2 and 3 equalise slightly beyond the channel's own
+post-cursors.
 
 ## Codes from the logic at tt
 
 One by-hand run at tt used the logic's codes from the model (`python3 bench/lane.py lane
 --corner tt --dir build/model_params/lane_tt` with `CODE_SOURCE = "logic"`, schematic).
-It ran on trial versions of four leaf cells that are not committed: CTLE1 with 2 x 180 ohm
-degeneration (cascade DC gain about -6.4 dB), a divider with a 3% load offset, and a
-reworked `cml2cmos` and `cmos_clkdiv`. Its figures therefore stand for that trial, not
-for the committed lane. The logic chose CTLE codes 4 and 4, taps -7, -25, -23, dLev 31
+It ran on an earlier state of the cells: CTLE1 as now, the DFE core and latches as
+before their repairs, a divider with a 3% load offset that was later dropped, and an
+earlier `cml2cmos` and `cmos_clkdiv`. Its figures therefore stand for that state. The logic chose CTLE codes 4 and 4, taps -7, -25, -23, dLev 31
 and trims -1, -1, -1; the budget's LMS on the same cells gave 2 and 3, taps -3, -8, -3
 and dLev 24 in the same DAC steps.
 
@@ -139,14 +139,13 @@ sweep, so it carries none of the front end's large-signal compression. Both stan
 
 ## Other corners
 
-At the fast corner (`make lane-bench CORNER=fast`, run folder `build/lane/fast`)
-the lane also carries every bit: 0 errors in 520 bits and in 96 deserialised bits,
-eye 304 mV and 0.90 UI, both error-latch checks without a disagreement, 15.0 pJ a
-bit (vcc 84.5 mA, vdd 14.2 mA), pad mean 2.7 mV. Its power-up needed the fourth
-attempt (1 ns ramp, 1 ns steps), and the whole bench took about 71 CPU minutes, 61
-of them in the lane transient.
+At the fast corner `signoff run` in CI (clean clone, present cells) carried every bit:
+0 errors in 520 bits and in 96 deserialised bits, eye 249 mV and 0.92 UI, both
+error-latch checks without a disagreement (122 samples in the second half), 15.3 pJ a
+bit (vcc 86.4 mA, vdd 14.6 mA), pad mean 2.7 mV, model eye 424.1 mV (70.1%). The whole
+bench took about 57 CPU minutes, 46 of them in the lane transient.
 
-At the slow corner the lane deck finds no power-up point: the dividers stay on
-their metastable point through the power-up and tip over late, and ngspice stops
-in the clock converter (`doc/failures/lane-operating-point.md`), so the rows that
-hold at every corner stay in `signoff/pending`.
+At the slow corner the lane's power-up from zero now runs through, but the transient
+operating point that starts the lane from it fails (timestep too small at the bias
+block's PTAT diode), so the rows that hold at every corner stay in `signoff/pending`
+(`doc/failures/lane-operating-point.md`).

@@ -88,38 +88,38 @@ scenario that exits non-zero or a figure that the model does not print stops the
 
 ## Results
 
-The model bench was run at each corner with `signoff sim signoff/lane.toml model
---corner CORNER` on the committed cells (schematic parameters, seed 1). All four rows are
-met at every corner; the 85% stretch row is missed.
+The model bench ran at each corner in CI (`signoff run` in a clean clone, schematic
+parameters, seed 1). All four rows are met at every corner; the 85% stretch row is
+missed.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.05 us |
+| Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 76.6% | 80.1% | 75.5% |
-| Trained and worst margin at an estimated 1e-12 | 527.1, 403.8 mV | 591.5, 474.0 mV | 480.9, 363.0 mV |
-| Main cursor at the budget's codes | 311.7 mV | 264.8 mV | 315.3 mV |
-| Summer gain and fitted limit | 1.32, 557 mV | 1.23, 618 mV | 1.44, 477 mV |
-| Trim steps at the summer input (L1 0, L1 1, error latch) | 1.11, 1.09, 3.65 mV | 1.42, 1.40, 4.98 mV | 0.83, 0.81, 2.58 mV |
-| Schematic offsets (L1 0, L1 1, error latch) | -0.84, -0.81, -1.00 mV | -0.66, -0.60, -0.77 mV | -1.07, -1.06, -1.28 mV |
-| Slopes of gain and trim step | -6.2e-4 /K, 3.9e-3 /K | -5.4e-4 /K, 2.9e-3 /K | -7.3e-4 /K, 5.3e-3 /K |
-| Noise (front end) and jitter used | 1.39 mV, 0.5 ps rms | 1.31 mV, 0.5 ps | 1.31 mV, 0.5 ps |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 77.8% | 80.0% | 78.0% |
+| Trained and worst margin at an estimated 1e-12 | 352.3, 274.0 mV | 402.0, 321.7 mV | 445.0, 347.1 mV |
+| Budget's CTLE codes, main cursor at the summer input | 2 and 3, 171.1 mV | 2 and 4, 171.5 mV | 2 and 4, 174.9 mV |
+| Logic's CTLE codes on the model | 1 and 0 | 2 and 1 | 3 and 4 |
+| Summer gain and fitted limit | 1.32, 557 mV | 1.23, 617 mV | 1.44, 476 mV |
+| Trim steps at the summer input (L1 0, L1 1, error latch) | 1.12, 1.09, 1.04 mV | 1.43, 1.40, 1.42 mV | 0.83, 0.81, 0.73 mV |
+| Schematic offsets (L1 0, L1 1, error latch) | -0.84, -0.83, -1.00 mV | -0.66, -0.62, -0.77 mV | -1.08, -1.07, -1.29 mV |
+| Slopes of gain and trim step | -6.2e-4 /K, 3.8e-3 /K | -5.4e-4 /K, 2.9e-3 /K | -7.3e-4 /K, 5.3e-3 /K |
+| Noise (front end) and jitter used | 1.13 mV, 0.5 ps rms | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps |
+| Model speed over the ramp | 3.9e6 UI/s | 4.1e6 UI/s | 4.7e6 UI/s |
 
 Training ends at the same time at every corner because each step of the sequencer runs
 for a fixed number of cycles. A bench takes about 390 CPU seconds at tt: the 64-pair CTLE
 AC run about 150 s, the summer sweeps about 100 s, the drift, pulse and trim runs about
-55 s, the budget 13 s and the ramp about 60 s. Over the ramp the model ran at 3.2 to
-4.7 million UI a second in these three runs (the model bench prints it as
-`model_ramp_ui_per_s`; it moves with the machine's load), about the architecture's
-3 million, so the 1.6e8-UI ramp takes under a minute.
+55 s, the budget 13 s and the ramp about 60 s. The model's speed moves with the machine's load; at the rates above the 1.6e8-UI
+ramp takes under a minute.
 
-The model does not yet agree with the transistors. A trial lane run at tt, on trial CTLE1
-and back-end cells with the logic's codes (doc/lane.md), gave a model inner eye of
-513.8 mV against 221.8 mV on transistors, an error of 131.7% against the row's 20%. The
-pulse rows come from the CTLE's small-signal response, and the summer limit from a sweep
-over +-0.3 V that hardly bends, so neither carries the compression of the front end at
-full swing. A large-signal measurement of the CTLE and a wider summer sweep are the next
-steps. The lane bench compares the two eyes at every corner in sign-off.
+The model does not yet agree with the transistors. In the same CI run the lane bench
+compared the model's inner eye at the lane's codes with the transistor lane's: 401.0
+against 189.9 mV at tt (111.2%) and 424.1 against 249.4 mV at fast (70.1%), against the
+row's 20%. The pulse rows come from the CTLE's small-signal response, and the summer
+limit from a sweep over +-0.3 V that hardly bends, so neither carries the compression
+of the front end at full swing, and the model leaves out the summer's own settling,
+which adds a first post-cursor of its own.
 
 ## Planted fault
 

@@ -138,3 +138,14 @@ an rppd divider to vss) with kit or plain resistors and with vdd held at zero un
 Still to try: find the NaN at the stopping state with a debug build of ngspice, and
 a power-up that does not rest on the slow growth of `vbn`.
 
+
+## Slow corner with the repaired cells
+
+With the cells of the third review's repairs (CTLE1, DFE core, latches and CMOS back end),
+the slow power-up in a clean-clone `signoff run` went through its 2 us and gave 2096
+nodes for the first guess. The lane's transient operating point from that guess then
+failed ("Transient op failed, timestep too small", at the bias block's PTAT diode
+`xlane.xbias.xqa`), so the slow lane still has no result. Both failures are numerical
+and start where balanced latches pass unity loop gain; holding the transmitter at half
+its swing through the power-up, and starting the lane transient without a new
+operating point, are the next things to try.
