@@ -1,11 +1,8 @@
 """Parameters of the real-number model from block benches at one corner, and the model runs."""
-import contextlib
-import io
 import pathlib
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 from scipy import optimize
@@ -236,22 +233,6 @@ vin inp inn {vin}
 """
 
 
-def power_up(ctx, name, text, **options):
-    """The bench's power-up run, with the messages of failed attempts kept in the step's
-    folder. signoff reads an ngspice error line in a bench's output as a failed run, while
-    a failed attempt here is only followed by the next one."""
-    messages = io.StringIO()
-    try:
-        with contextlib.redirect_stderr(messages):
-            return bench.run_from_power_up(ctx, name, text, **options)
-    finally:
-        if messages.getvalue():
-            (ctx.dir / name).mkdir(parents=True, exist_ok=True)
-            (ctx.dir / name / "attempts.txt").write_text(messages.getvalue())
-            count = messages.getvalue().count("power-up over")
-            print(f"{name}: power-up took {count} retries, messages in {name}/attempts.txt", file=sys.stderr)
-
-
 def drift_figures(ctx, name, temp=None, supply=None):
     """Summer gain, h1 step and trim steps of both phases from one staircase, at the output."""
     vin = [level[0] for level in DRIFT_LEVELS]
@@ -259,7 +240,7 @@ def drift_figures(ctx, name, temp=None, supply=None):
     trims = [level[2] for level in DRIFT_LEVELS]
     text = dfe_deck(ctx, level_wave(vin), taps, trims, overrides(temp, supply, ctx))
     at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(len(DRIFT_LEVELS)) + 1)
-    data = power_up(ctx, name, text, stop=at[-1],
+    data = bench.run_from_power_up(ctx, name, text, stop=at[-1],
                                    vectors="v(inp) v(inn) s0 s1",
                                    before_write="let s0 = v(s0p)-v(s0n)\nlet s1 = v(s1p)-v(s1n)")
     read = {key: np.interp(at, data["time"], data[key]) for key in ("s0", "s1")}
@@ -294,7 +275,7 @@ def error_trim(ctx, threshold_0_mv):
     levels = np.linspace(-span, span, points)
     text = dfe_deck(ctx, level_wave(levels), 0, TRIM_CODE)
     at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(points) + 1)
-    data = power_up(ctx, "error_trim", text, stop=at[-1],
+    data = bench.run_from_power_up(ctx, "error_trim", text, stop=at[-1],
                                    vectors="v(inp) v(inn) s0 pre",
                                    before_write="let s0 = v(s0p)-v(s0n)\nlet pre = v(xerr.pp)-v(xerr.pn)")
     s0 = np.interp(at, data["time"], data["s0"])
@@ -337,8 +318,8 @@ def pair_main_cursor(ctx, name, pair, index, temp=None, supply=None):
 def noise_deck(ctx, pair):
     """The front end's AC deck at one code pair with a noise analysis at the summer input.
 
-    The DFE core is left out: its operating point does not converge by Newton (NaN at the
-    first iteration, as on the whole lane), and .noise has no other way to one.
+    The deck carries the DFE core as CTLE2's load, but the noise is read at the summer
+    input, so the summers' own noise is not in the figure.
     """
     text = ctle_ac.deck_text(ctx.dir / "header.spice", [ctx.netlist])
     if ".param c1=0 c2=0" not in text or ".control" not in text:
