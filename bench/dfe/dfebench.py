@@ -64,29 +64,10 @@ def clock_lines(settings, delay=0.0, name="ck0"):
 
 
 def pwl_bits(name, node_p, node_n, bits, bit_time, high, low, delay=0.0, edge=EDGE):
-    """A differential bit stream as two PWL sources through 50 ohm each."""
-    points_p, points_n = [], []
-    previous = bits[0]
-    points_p.append((0.0, high if previous else low))
-    points_n.append((0.0, low if previous else high))
-    for index, bit in enumerate(bits[1:], start=1):
-        if bit == previous:
-            continue
-        t0 = delay + index * bit_time - edge / 2
-        for points, first, second in ((points_p, previous, bit), (points_n, not previous, not bit)):
-            points.append((t0, high if first else low))
-            points.append((t0 + edge, high if second else low))
-        previous = bit
-
-    def text(points):
-        return " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
-
-    return "\n".join([
-        f"v{name}p {node_p}_src 0 pwl({text(points_p)})",
-        f"v{name}n {node_n}_src 0 pwl({text(points_n)})",
-        f"r{name}p {node_p}_src {node_p} {SOURCE_OHMS}",
-        f"r{name}n {node_n}_src {node_n} {SOURCE_OHMS}",
-    ])
+    """A differential bit stream between high and low on each side, through 50 ohm each."""
+    swing = high - low
+    levels = [swing if bit else -swing for bit in bits]
+    return pwl_levels(name, node_p, node_n, levels, bit_time, (high + low) / 2, delay, edge)
 
 
 def pwl_levels(name, node_p, node_n, levels, bit_time, common, delay=0.0, edge=EDGE):
