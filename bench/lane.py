@@ -397,11 +397,13 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
 
 def lane_deck(ctx, codes, plan, guide, control, power_up=False):
     """The whole lane with its bench. power_up ramps the supplies and holds every other
-    source at its level at time zero (idle transmitter, static clocks, dLev at zero)."""
-    levels = transmitter.bit_levels(plan["bits"])
+    source static (transmitter at POWER_UP_LEVEL, clocks at their level at time zero,
+    dLev at zero)."""
     if power_up:
-        levels = np.zeros(1)
-    tx = transmitter.netlist(levels, TX_START, outp="txp", outn="txn", vct="vct", ref="0")
+        tx = transmitter.held_netlist(POWER_UP_LEVEL)
+    else:
+        tx = transmitter.netlist(transmitter.bit_levels(plan["bits"]), TX_START,
+                                 outp="txp", outn="txn", vct="vct", ref="0")
     switch = None if power_up else plan["dlev_switch"]
     code_pins = [
         code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
@@ -492,6 +494,14 @@ SETTLE_TIME = 2e-6
 # 10.4 ns of a 20 ns ramp of the tt lane, and at 3 ns of a 5 ns ramp of the clock deck
 # at fast); another ramp or smaller steps carry it through.
 POWER_UP_ATTEMPTS = ((1e-9, 10e-9), (20e-9, 10e-9), (20e-9, 1e-9), (1e-9, 1e-9))
+
+# The lane's transmitter holds a static difference through the power-up. With an idle
+# input the data path is balanced, and its latches cross unity hold gain together as the
+# tails pass about a fifth of their current (vbn 0.45 to 0.49 V at slow). A balanced latch
+# then makes the Newton matrix singular once its growth rate reaches 2/h, so one step blows
+# its difference up to volts and a NaN iterate follows, which no retry clears. Held at a
+# level, every data-path latch follows its own stable branch through that bias.
+POWER_UP_LEVEL = 0.5
 
 # 5 ps steps at most: against 2 ps, 40% fewer time points over 3 ns at tt, with the summer
 # outputs within 4 mV and the L1 and clock edges within half a picosecond

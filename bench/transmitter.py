@@ -128,6 +128,22 @@ def netlist(levels, start, outp="txp", outn="txn", vct="vct", ref="0", ui=UI, ed
     return "\n".join(lines) + "\n"
 
 
+def held_netlist(level, vct="vct", ref="0", outp="txp", outn="txn", swing=SWING, prefix="tx"):
+    """The same transmitter with its EMFs held at level * swing about vct from time zero."""
+    if not -1 <= level <= 1:
+        raise ValueError("the level must lie between -1 and +1")
+    lines = [
+        f"* bench transmitter held at {2 * level * swing * 1e3:.0f} mV of difference",
+        f"v{prefix}p {prefix}_emfp {vct} dc {level * swing:.6g}",
+        f"v{prefix}n {prefix}_emfn {vct} dc {-level * swing:.6g}",
+        f"r{prefix}p {prefix}_emfp {outp} {SOURCE_R:g}",
+        f"r{prefix}n {prefix}_emfn {outn} {SOURCE_R:g}",
+        f"c{prefix}p {outp} {ref} {PAD_C:g}",
+        f"c{prefix}n {outn} {ref} {PAD_C:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def emf_waveform(levels, start, time, ui=UI, edge=EDGE, swing=SWING):
     """Positive-side EMF about vct sampled at `time`, for checks and for the budget."""
     times, values = pwl_points(levels, start, ui, edge, swing)

@@ -5,6 +5,7 @@ import pytest
 
 import lane
 import lanecheck as lc
+import transmitter
 
 
 BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
@@ -238,3 +239,14 @@ def test_a_stopped_clk2g_fails(plan):
     data["v(clk2g)"] = np.zeros(data["time"].size)
     with pytest.raises((lane.LaneError, lc.MeasurementError)):
         lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+
+
+# transmitter held through the power-up
+
+def test_held_transmitter_is_static_and_mirrored():
+    text = transmitter.held_netlist(0.5)
+    assert "vtxp tx_emfp vct dc 0.2\n" in text
+    assert "vtxn tx_emfn vct dc -0.2\n" in text
+    assert "pwl" not in text
+    with pytest.raises(ValueError):
+        transmitter.held_netlist(1.5)

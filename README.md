@@ -40,7 +40,7 @@ named.
 | Error latch against L1 0 at zero threshold, and against the summer output at the trained dLev, tt | 0 and 0 disagreements (122 clear samples in the second half) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods, tt | 2.8 mV | schematic | same |
 | Transistor lane at fast (-40 C, 1.26 V and 2.625 V) | 0 errors in 520 + 96 bits, eye 304 mV and 0.90 UI, 15.0 pJ | schematic | `signoff run`, recorded from `make lane-bench CORNER=fast` |
-| Transistor lane at slow | no result: the lane deck finds no power-up point | schematic | `signoff run` |
+| Transistor lane at slow | no result: the power-up runs through, but Newton finds no operating point from it | schematic | `signoff run` |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC | 6.1 to 15.2 dB over the codes at tt | schematic | `make ctle-ac` |

@@ -83,7 +83,7 @@ figures are described in `doc/lane.md`.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Bit errors, bits compared (eight streams) | 0 of 520 | no power-up point | 0 of 520 | `make lane-bench CORNER=...` |
+| Bit errors, bits compared (eight streams) | 0 of 520 | no start point for the lane transient | 0 of 520 | `make lane-bench CORNER=...` |
 | Transistor deserialiser words | 0 errors in 96 bits | | 0 errors in 96 bits | same |
 | Eye at the DFE summer output (schematic) | 284 mV, 0.89 UI | | 304 mV, 0.90 UI | same |
 | Energy per bit, both supplies, clock buffers included | 13.8 pJ | | 15.0 pJ | same |

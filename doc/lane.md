@@ -27,7 +27,9 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    bit, the pulse peak from the budget with the channel line at 1 ns, the
    budget's offset from the peak, and the summer delay.
 4. **Power-up.** The lane deck runs 2 us from zero under `uic` with its signal
-   sources static, so that the bias filters and the DAC references settle
+   sources static, so that the bias filters and the DAC references settle. The
+   transmitter is held at half its swing through it, which keeps the data-path
+   latches off their balanced point while their hold gain passes one
    (`doc/failures/lane-operating-point.md`).
 5. **Lane transient.** Newton starts from the power-up's last point, and the lane
    runs 38.6 ns at tt with steps of at most 5 ps. The threshold code is zero
@@ -146,7 +148,7 @@ bit (vcc 84.5 mA, vdd 14.2 mA), pad mean 2.7 mV. Its power-up needed the fourth
 attempt (1 ns ramp, 1 ns steps), and the whole bench took about 71 CPU minutes, 61
 of them in the lane transient.
 
-At the slow corner the lane deck finds no power-up point: the dividers stay on
-their metastable point through the power-up and tip over late, and ngspice stops
-in the clock converter (`doc/failures/lane-operating-point.md`), so the rows that
-hold at every corner stay in `signoff/pending`.
+At the slow corner the power-up now runs through with the held transmitter (by hand,
+second attempt, 66 CPU s), but Newton from its last point does not converge yet, so the
+lane transient has no start point (`doc/failures/lane-operating-point.md`). The rows
+that hold at every corner stay in `signoff/pending`.

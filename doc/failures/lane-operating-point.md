@@ -24,8 +24,9 @@ message alone proves little, because it also appears in runs that then converge.
 
 Every deck of the lane bench powers up from zero under `uic`: the supplies and
 `iref` ramp from zero, every other source is static at its value at time zero
-(idle transmitter, clocks at their starting level, dLev at zero, the sweep input
-at its first level), and 2 us of transient with steps of up to 10 ns let the bias
+(clocks at their starting level, dLev at zero, the sweep input at its first
+level, and in the lane deck a transmitter held at a static difference, see the
+last section), and 2 us of transient with steps of up to 10 ns let the bias
 filters (20 kohm into the 3.75 pF cap and the tail gates) and the DAC references
 settle. No operating point is solved.
 
@@ -57,8 +58,9 @@ settle. No operating point is solved.
   symmetric, each divider sits exactly on its metastable point through the
   power-up (`k2dp` = `k2dn` to the last digit at 500 ns), and the 4 GHz divider
   tips over near 500 ns. ngspice then stops at 573 ns in `xc2cck.xq2` (1 ns ramp
-  and 1 ns steps). The slow section below shows that the dividers are not the
-  cause. Until the cause is found the slow lane has no power-up point.
+  and 1 ns steps). The slow sections below show that the dividers are not the
+  cause, and that the power-up runs through once the data path is held off its
+  balanced point.
 - The clocks at the same static level in both the power-up and the lane
   transient. Any difference, such as a sinusoidal clock whose value at time zero
   is not its low level, flips the latches between the two points and Newton
@@ -135,6 +137,53 @@ resistors, and with the trial cells (whose `cml2cmos` takes its level shift from
 an rppd divider to vss) with kit or plain resistors and with vdd held at zero until
 50 ns. The trial cells also stop at 12.7 ns of a 20 ns ramp.
 
-Still to try: find the NaN at the stopping state with a debug build of ngspice, and
-a power-up that does not rest on the slow growth of `vbn`.
+## Slow corner: the cause
+
+The stop starts as a numerical blow-up at balanced latches, not in one faulty device.
+Every CML latch and divider of the lane is sized for 300 mV a side, so each one's hold
+pair reaches a loop gain of one at the same share of its tail current (2 VT over
+300 mV, about 22% at 105 C). At slow that happens while `vbn` passes 0.45 to 0.49 V.
+With an idle transmitter and static clocks the data path is balanced, so its latches
+sit on their metastable point as their gain passes one, and from there each has a
+mode that grows at a rate λ. The trapezoidal rule's Newton matrix (G + 2C/h) is
+singular along that mode where hλ = 2 (1.5 for gear), and with steps of 1 to 10 ns
+that is just past unity gain. Near it, one step multiplies a latch's difference by
+1/(1 - hλ/2). The truncation-error check does not shorten the step, because the
+difference is microvolts on a node whose charge is set by a 2.3 V common mode.
+
+One NaN iterate then ends the run. ngspice keeps the failed iterate in its solution
+vector when it rejects a step (its transient loop does not go back to the last
+accepted point), and the devices read it back at every retry, so the step shrinks to
+1e-21 s. The HBT that ngspice names is only the first
+device that checks its inputs for NaN.
+
+These runs used the lane bench's power-up deck at slow with every node saved, one
+change at a time, by hand in `build/diag`.
+
+| Run | Result |
+|---|---|
+| bench deck, 1 ns ramp, 1 ns steps | stops at 573.5 ns with `vbn` 0.485 V. In the last 3 ns the differences of L2 0 and L3 0 grow from 0.6 to 5.1 and 5.5 mV and `s0` from 0.15 to 1.3 mV. No node is outside the rails, and the hottest HBT is 7.7 K above ambient |
+| the same with `set ngdebug` | the NaN appears first in the HBT temperature limiter and then in every node |
+| the same with a pacing source from 540 ns, so that the steps differ | stops at 513.6 ns with `vbn` 0.467 V |
+| one `cml_latch` in hold and one `cml_div2` with a static clock, tail gates ramped from 0.3 to 0.75 V over 1 us, 10 ns steps | runs through. The held latch's difference jumps from 0.003 uV to 2.7 uV in two steps as `vbn` passes 0.49 V, then decays |
+| a deck with one of each kit device, ops at ±100 V and then at 0 V | after the first op fails with a NaN, every later op of the run fails, at 0 V too |
+| `vbn` and `vbnh` given an `.ic` at their final value | charge sharing with the tail gates takes `vbn` to 0.23 V in the first step. Stops at 391 ns with `vbn` 0.482 V, while the demultiplexer latches (clocked by the balanced 2 GHz divider) change sign every step and grow, as the trapezoidal rule does past hλ = 2 |
+| supplies at zero until `iref` alone has charged `vbn` (1 or 1.5 us), then ramped over 1 or 20 ns | stops in the supply ramp with vcc at 0.7 to 1.5 V, the level shifters and the bias start-up moving fastest |
+| transmitter held at ±0.2 V EMF a side, 1 ns ramp | stops at 0.83 ns, in the ramp |
+| transmitter held at ±0.2 V EMF a side, 20 ns ramp, 10 ns steps | runs its 2 us (`vbn` 0.669 V, `vbnh` 1.170 V). The data-path latches follow their own side from 300 ns on |
+
+The fix is in the power-up. The lane deck now holds the transmitter at half its swing
+through the power-up (`POWER_UP_LEVEL` in the lane bench), so the summers, L1, L2, L3
+and the demultiplexers leave their balanced point long before their gain passes one,
+and their Jacobian keeps its sign. The 2 GHz divider still stays balanced through the
+whole 2 us and passed the window without harm in that run. With it the bench's power-up
+at slow runs through on its second attempt (20 ns ramp, 10 ns steps, 66 CPU s).
+
+Still open at slow: Newton from that point. The lane transient starts with an idle
+transmitter, and its operating point from the `.nodeset` of the held power-up hit a
+singular matrix at the CTLE resistors' inner nodes, then failed dynamic and true gmin
+stepping and went on into source stepping; it was stopped by hand after 9 CPU minutes.
+Whether the held input (a latch state that the idle input does not hold) or `vbn` still
+40 mV short of its final value is the cause is not known yet. Holding the transmitter
+at the same level until its first bit in the lane transient is the next thing to try.
 
