@@ -176,14 +176,27 @@ The fix is in the power-up. The lane deck now holds the transmitter at half its 
 through the power-up (`POWER_UP_LEVEL` in the lane bench), so the summers, L1, L2, L3
 and the demultiplexers leave their balanced point long before their gain passes one,
 and their Jacobian keeps its sign. The 2 GHz divider still stays balanced through the
-whole 2 us and passed the window without harm in that run. With it the bench's power-up
-at slow runs through on its second attempt (20 ns ramp, 10 ns steps, 66 CPU s).
+whole 2 us and passed the window without harm in that run. With the held transmitter
+the power-up of the lane deck, as the bench writes it, gave these results. They are the
+power-up and the operating point only; the lane transients were not run.
+
+| Corner | Power-up | Newton from its last point, idle transmitter |
+|---|---|---|
+| slow | second attempt (20 ns ramp, 10 ns steps), 66 CPU s, `vbn` 0.669 V | fails, see below |
+| tt | first attempt, `vbn` 0.594 V | converges with no gmin or source stepping, 17 CPU s, `vbn` 0.625 V |
+| fast | third attempt (20 ns ramp, 1 ns steps), `vbn` 0.536 V | converges with no gmin or source stepping, 28 CPU s, `vbn` 0.555 V |
 
 Still open at slow: Newton from that point. The lane transient starts with an idle
-transmitter, and its operating point from the `.nodeset` of the held power-up hit a
-singular matrix at the CTLE resistors' inner nodes, then failed dynamic and true gmin
-stepping and went on into source stepping; it was stopped by hand after 9 CPU minutes.
-Whether the held input (a latch state that the idle input does not hold) or `vbn` still
-40 mV short of its final value is the cause is not known yet. Holding the transmitter
-at the same level until its first bit in the lane transient is the next thing to try.
+transmitter, and its operating point from the `.nodeset` of the held power-up reports a
+singular matrix at an inner node of a CTLE degeneration resistor (`xctle1.xrdn`) at its
+first iteration, then fails dynamic and true gmin stepping and goes on into source
+stepping. It was stopped by hand after 9 CPU minutes. With the transmitter of the lane
+deck held at the same level until its first bit, the first iteration is singular at
+`xctle2.xrdn` instead, and dynamic gmin stepping meets the NaN again (stopped after
+3 CPU minutes). With every node in the `.nodeset`, the front end and channel included,
+there is no singular matrix, but plain Newton does not converge and dynamic gmin
+stepping meets the NaN and fails (stopped in true gmin stepping after 9 CPU minutes).
+The singular first iteration does not occur at tt or fast. The next thing to try is a
+lane transient that needs no operating point: the power-up deck itself going on into
+the bit stream, with the clocks starting after the power-up as in the clock-delay deck.
 
