@@ -231,6 +231,12 @@ def dc_transfer(ctx, name, codes, probe, clock_high=True, span=0.1, points=41):
     The sweep is a slow staircase in the power-up transient, not a DC analysis: Newton
     from a guess failed on these decks at the slow corner, and the power-up needs none.
     """
+    vin, (out,) = dc_transfers(ctx, name, codes, [probe], clock_high, span, points)
+    return vin, out
+
+
+def dc_transfers(ctx, name, codes, probes, clock_high=True, span=0.1, points=41):
+    """As dc_transfer, with several probes read from the same staircase."""
     levels = np.linspace(-span, span, points)
     starts = SETTLE_TIME + SWEEP_STEP * np.arange(points)
     corners = [(0.0, levels[0])]
@@ -238,13 +244,15 @@ def dc_transfer(ctx, name, codes, probe, clock_high=True, span=0.1, points=41):
         corners += [(start, before), (start + SWEEP_EDGE, level)]
     wave = "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in corners) + ")"
     at = starts + SWEEP_STEP
+    names = [f"probe{index}" for index in range(len(probes))]
     data = run_from_power_up(ctx, name, static_dfe_deck(ctx, codes, clock_high, wave),
-                             stop=at[-1], vectors="v(inp) v(inn) probe",
-                             before_write=f"let probe = {probe}")
+                             stop=at[-1], vectors="v(inp) v(inn) " + " ".join(names),
+                             before_write="\n".join(f"let {key} = {probe}"
+                                                    for key, probe in zip(names, probes)))
     vin = np.interp(at, data["time"], data["v(inp)"] - data["v(inn)"])
     if np.max(np.abs(vin - levels)) > 1e-6:
         raise LaneError(f"{name}: the sweep source was not read at its levels")
-    return vin, np.interp(at, data["time"], data["probe"])
+    return vin, [np.interp(at, data["time"], data[key]) for key in names]
 
 
 def slope_and_value(vin, out, at=0.05):
@@ -278,6 +286,38 @@ def summer_figures(ctx):
         if not figures[key] > 0:
             raise LaneError(f"{key} = {figures[key]:.3f}: a positive code must cancel a positive cursor")
     return figures
+
+
+# The trained threshold can lie above the summer's own output range, so its sweep lifts s0
+# with h2 and h3 at full scale against the threshold's sign. Those two pairs see static
+# L2 and L3 outputs here, so the lift is a constant shift and s0 stays monotonic.
+LIFT_CODE = 63
+DECISION_SPAN = 0.5
+DECISION_POINTS = 161
+
+
+def decision_point(ctx, code):
+    """Decision point of the error latch at one dLev code, in mV at the summer output."""
+    lift = -LIFT_CODE * int(np.sign(code))
+    vin, (s0, pre) = dc_transfers(ctx, f"threshold_{code}_lifted",
+                                  {"dlev": code, "tap2": lift, "tap3": lift},
+                                  ["v(s0p)-v(s0n)", "v(xerr.pp)-v(xerr.pn)"],
+                                  span=DECISION_SPAN, points=DECISION_POINTS)
+    return {"threshold_code": int(code), "threshold_trained_mv": crossing_mv(s0, pre, code)}
+
+
+def crossing_mv(s0, pre, code):
+    """Summer output at which the preamplifier output crosses zero, exactly once."""
+    s0 = np.asarray(s0, float)
+    pre = np.asarray(pre, float)
+    if s0.size < 5 or s0.shape != pre.shape or not np.all(np.isfinite(s0) & np.isfinite(pre)):
+        raise LaneError(f"error latch sweep at code {code} is short or broken")
+    if np.any(np.diff(s0) <= 0):
+        raise LaneError(f"error latch sweep at code {code}: the summer output does not rise")
+    crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
+    if crossing.size != 1:
+        raise LaneError(f"error latch threshold at code {code}: {crossing.size} crossings")
+    return float(crossing[0]) * 1e3
 
 
 def clock_deck(ctx):
@@ -678,7 +718,10 @@ def measure(ctx, plan, codes, figures, data):
     clear = np.abs(s_values) > DECISION_MARGIN_V
     results["err_zero_threshold_mismatches"] = int(np.count_nonzero(
         (e_bits != d0) & first_half & clear))
-    threshold = codes["dlev"] * figures["dlev_lsb_mv"] * 1e-3 + figures["threshold_0_mv"] * 1e-3
+    if figures["threshold_code"] != codes["dlev"]:
+        raise LaneError(f"decision point measured at dLev {figures['threshold_code']}, "
+                        f"the lane runs {codes['dlev']}")
+    threshold = figures["threshold_trained_mv"] * 1e-3
     clear2 = np.abs(s_values - threshold) > DECISION_MARGIN_V
     expected = (s_values > threshold).astype(np.int8)
     results["err_threshold_mismatches"] = int(np.count_nonzero(
@@ -892,6 +935,7 @@ def main(argv=None):
     figures.update(clock_figures(ctx))
     budget_dac = dac_codes(budget_codes, figures)
     parameters, codes = lane_codes(ctx, budget_codes, ctle_file, figures, budget_dac)
+    figures.update(decision_point(ctx, codes["dlev"]))
     for key, value in budget_dac.items():
         print(f"budget_code_{key} = {value}")
     plan = run_plan(codes, figures, budget_codes)

@@ -9,7 +9,8 @@ import lanecheck as lc
 
 BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
 FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "dlev_lsb_mv": 5.0,
-           "threshold_0_mv": 1.0, "summer_gain": 1.25}
+           "threshold_0_mv": 1.0, "summer_gain": 1.25, "threshold_code": 20,
+           "threshold_trained_mv": 101.0}
 
 
 # budget cursors into DAC codes
@@ -84,6 +85,49 @@ def test_summer_figures_need_a_threshold_crossing(monkeypatch):
     monkeypatch.setattr(lane, "dc_transfer", fake_transfers(threshold0=900.0))
     with pytest.raises(lane.LaneError):
         lane.summer_figures(None)
+
+
+# decision point of the error latch at the trained code
+
+def fake_lifted_sweep(point_mv, lift_v=0.14, seen=None):
+    """A summer with h2 and h3 lifting its output, and a preamplifier that crosses zero at
+    point_mv of summer output."""
+    def transfers(ctx, name, codes, probes, clock_high=True, span=0.1, points=41):
+        if seen is not None:
+            seen.append(dict(codes, span=span))
+        vin = np.linspace(-span, span, points)
+        lift = -lift_v * np.sign(codes.get("tap2", 0))
+        s0 = LIMIT * np.tanh(1.3 * vin / LIMIT) + lift
+        return vin, [s0, 0.4 * (s0 - point_mv * 1e-3)]
+    return transfers
+
+
+def test_decision_point_known_answer(monkeypatch):
+    seen = []
+    monkeypatch.setattr(lane, "dc_transfers", fake_lifted_sweep(425.0, seen=seen))
+    figures = lane.decision_point(None, 43)
+    assert figures == {"threshold_code": 43, "threshold_trained_mv": pytest.approx(425.0, abs=0.5)}
+    # the lift raises s0 for a positive threshold and lowers it for a negative one
+    assert seen[0]["dlev"] == 43 and seen[0]["tap2"] == seen[0]["tap3"] == -lane.LIFT_CODE
+    monkeypatch.setattr(lane, "dc_transfers", fake_lifted_sweep(-380.0, seen=seen))
+    assert lane.decision_point(None, -40)["threshold_trained_mv"] == pytest.approx(-380.0, abs=0.5)
+    assert seen[1]["tap2"] == lane.LIFT_CODE
+
+
+def test_decision_point_beyond_the_sweep_fails(monkeypatch):
+    monkeypatch.setattr(lane, "dc_transfers", fake_lifted_sweep(900.0))
+    with pytest.raises(lane.LaneError):
+        lane.decision_point(None, 60)
+
+
+def test_decision_point_refuses_a_broken_sweep():
+    s0 = np.linspace(-0.3, 0.3, 41)
+    with pytest.raises(lane.LaneError):
+        lane.crossing_mv(s0, np.full(41, np.nan), 10)
+    with pytest.raises(lane.LaneError):
+        lane.crossing_mv(s0[::-1], s0 - 0.1, 10)
+    with pytest.raises(lane.LaneError):
+        lane.crossing_mv(s0, np.sin(40 * s0), 10)
 
 
 # the run plan
@@ -224,6 +268,27 @@ def test_a_low_one_closes_the_eye_by_its_level(plan):
         target += 1
     results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan, low_one=target))
     assert results["eye_height_mv"] == pytest.approx((0.05 + AMPLITUDE) * 1e3, rel=1e-6)
+
+
+def test_threshold_check_uses_the_measured_point(plan):
+    # an error latch that never fires: right for a decision point of 350 mV above the
+    # 300 mV summer, wrong for the 101 mV that the dLev step extrapolates to
+    data = ideal_lane(plan)
+    data["v(xlane.ep)"] = np.full(data["time"].size, -0.15)
+    data["v(xlane.en)"] = np.full(data["time"].size, 0.15)
+    results = lane.measure(CONTEXT, plan, CODES, dict(FIGURES, threshold_trained_mv=350.0), data)
+    assert results["err_threshold_mismatches"] == 0
+    assert results["err_threshold_samples"] > 50
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+    assert results["err_threshold_mismatches"] > 0.3 * results["err_threshold_samples"]
+
+
+def test_threshold_check_needs_the_lane_code(plan):
+    with pytest.raises(lane.LaneError):
+        lane.measure(CONTEXT, plan, {"dlev": 21}, FIGURES, ideal_lane(plan))
+    with pytest.raises(KeyError):
+        lane.measure(CONTEXT, plan, CODES, {key: value for key, value in FIGURES.items()
+                                            if key != "threshold_trained_mv"}, ideal_lane(plan))
 
 
 def test_a_missing_waveform_fails(plan):
