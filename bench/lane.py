@@ -312,12 +312,16 @@ def crossing_mv(s0, pre, code):
     pre = np.asarray(pre, float)
     if s0.size < 5 or s0.shape != pre.shape or not np.all(np.isfinite(s0) & np.isfinite(pre)):
         raise LaneError(f"error latch sweep at code {code} is short or broken")
-    if np.any(np.diff(s0) <= 0):
-        raise LaneError(f"error latch sweep at code {code}: the summer output does not rise")
-    crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
+    # the summer saturates flat at the ends of the sweep, so the crossing is found along
+    # the sweep and s0 read there, where it must still rise
+    steps = np.arange(s0.size, dtype=float)
+    crossing = lc.crossings(steps, pre, rising=pre[-1] > pre[0])
     if crossing.size != 1:
         raise LaneError(f"error latch threshold at code {code}: {crossing.size} crossings")
-    return float(crossing[0]) * 1e3
+    below = int(crossing[0])
+    if not s0[below + 1] > s0[below]:
+        raise LaneError(f"error latch threshold at code {code} lies where the summer output is flat")
+    return float(np.interp(crossing[0], steps, s0)) * 1e3
 
 
 def clock_deck(ctx):
@@ -789,7 +793,11 @@ def model_parameters(ctx, budget_codes, ctle_file, figures):
     ctx.cpu["model_parameters"] = cpu_now() - start
     print(f"param_h0_mv = {summary['h0_mv']:.4g}")
     print(f"param_summer_gain = {summary['summer_gain']:.4g}")
+    print(f"param_h0_ctle_mv = {summary['h0_ctle_mv']:.4g}")
     print(f"param_summer_limit_mv = {summary['summer_limit_mv']:.4g}")
+    print(f"param_summer_max_mv = {summary['summer_max_mv']:.4g}")
+    print(f"param_summer_delay_ps = {summary['summer_delay_ps']:.4g}")
+    print(f"param_ctle_limit_mv = {summary['ctle_limit_mv']:.4g}")
     for slicer, value in zip(("trim0", "trim1", "trime"), summary["trim_lsb_mv"]):
         print(f"param_{slicer}_lsb_mv = {value:.4g}")
     for slicer, value in zip(("l1_0", "l1_1", "error"), summary["offset_mv"]):

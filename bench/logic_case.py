@@ -12,6 +12,9 @@ TAP_LSB_OUT_V = (2.71e-3, 1.35e-3, 0.85e-3)
 DLEV_LSB_V = 7.39e-3
 TRIM_LSB_V = (1.02e-3, 1.02e-3, 3.68e-3)
 SUMMER_LIMIT_V = 0.40
+SUMMER_SPAN_V = 0.5
+CURVE_POINTS = 101
+CTLE_LIMIT_V = 100.0
 NOISE_V = 2e-3
 PULSE_PRE = 3
 
@@ -22,7 +25,8 @@ HEADER = """\
 #   the transistor CTLE's AC response, all 64 CTLE pairs, 3 pre-cursors and 97 more.
 # summer_gain, tap_lsb, dlev_lsb, trim_lsb: doc/dfe.md at tt, schematic; tap steps divided by the
 #   summer gain to refer them to the summer input.
-# summer_limit: the summer's clipping level of the transistor lane at tt (about 0.40 V).
+# summer_curve: 0.40 V tanh(1.317 v / 0.40 V) over +-0.5 V, 0.40 V being the summer's clipping
+#   level of the transistor lane at tt. ctle_limit: 100 V, so the CTLE does not compress.
 # noise_v: a stated 2 mV rms, not measured. pulse_slope and jitter_s are zero because the
 #   budget's table has no slopes, so this case carries no jitter.
 # offsets and every temperature and supply slope are zero except the PTAT trim step (1/298.15 K).
@@ -38,13 +42,17 @@ def write(cursors_mv, out):
         raise ValueError("cursor rows must hold 4 to 128 cursors")
     lines = [HEADER.rstrip("\n")]
     single = [("corner_temp_c", 0, 25.0), ("ui_s", 0, 62.5e-12), ("pulse_pre", 0, PULSE_PRE),
-              ("pulse_len", 0, length), ("summer_gain", 0, SUMMER_GAIN), ("summer_limit", 0, SUMMER_LIMIT_V),
+              ("pulse_len", 0, length), ("summer_gain", 0, SUMMER_GAIN), ("ctle_limit", 0, CTLE_LIMIT_V),
+              ("summer_span", 0, SUMMER_SPAN_V),
               ("dlev_lsb", 0, DLEV_LSB_V), ("trim_tc", 0, 1 / 298.15), ("gain_tc", 0, 0.0),
               ("gain_vc", 0, 0.0), ("pulse_tc", 0, 0.0), ("pulse_vc", 0, 0.0), ("noise_v", 0, NOISE_V),
               ("jitter_s", 0, 0.0)]
     single += [("tap_lsb", i + 1, TAP_LSB_OUT_V[i] / SUMMER_GAIN) for i in range(3)]
     single += [("trim_lsb", i, TRIM_LSB_V[i]) for i in range(3)]
     single += [("offset", i, 0.0) for i in range(3)] + [("offset_tc", i, 0.0) for i in range(3)]
+    grid = np.linspace(-SUMMER_SPAN_V, SUMMER_SPAN_V, CURVE_POINTS)
+    curve = SUMMER_LIMIT_V * np.tanh(SUMMER_GAIN * grid / SUMMER_LIMIT_V)
+    single += [("summer_curve", i, value) for i, value in enumerate(curve)]
     lines += [f"{name} {index} {value:.6g}" for name, index, value in single]
     for ctle1 in range(8):
         for ctle2 in range(8):

@@ -16,6 +16,8 @@ import kit
 import lane as bench
 import lanecheck as lc
 import make_channel
+import rawfile
+import transmitter
 
 ROOT = kit.ROOT
 MODEL = ROOT / "build" / "model" / "rx_model_sim"
@@ -38,6 +40,21 @@ SUPPLY_DROP = 0.05
 DRIFT_CODE = 32
 DRIFT_LEVELS = ((-0.02, 0, 0), (0.02, 0, 0), (0.05, 0, 0), (0.05, DRIFT_CODE, 0), (0.05, 0, DRIFT_CODE))
 TRIM_CODE = 32
+
+# summer curve: a sweep wide enough for the largest summer input of any pair to bend
+CURVE_SPAN = 0.5
+CURVE_POINTS = 101
+CURVE_RIPPLE = 0.5e-3
+
+# summer step: small enough to stay linear, read on the budget's time grid
+STEP_LEVEL = 0.02
+STEP_START = 100e-12
+STEP_RECORD = 400e-12
+
+# front-end transient for the CTLE's large-signal limit: a preamble for the channel's
+# memory, then two PRBS7 periods, the second one read
+FRONT_PREAMBLE = 40
+FRONT_PERIODS = 3
 
 # noise band
 NOISE_START = 10e6
@@ -81,23 +98,99 @@ def tanh_limit(vin, out, gain):
     return float(fit.x)
 
 
-def pulse_rows(after_ctle, chosen, sample_offset, step=budget.STEP, ui=UI):
+def ctle_limit(linear, measured):
+    """Output level L of measured = L tanh(linear / L), both at the same sampling instants.
+
+    As for the summer, a front end that never bends gives no limit and raises.
+    """
+    linear = np.asarray(linear, float)
+    measured = np.asarray(measured, float)
+    if linear.size < 20 or linear.shape != measured.shape or \
+            not np.all(np.isfinite(linear) & np.isfinite(measured)):
+        raise ParameterError("the front-end samples are too few or broken")
+    if np.corrcoef(linear, measured)[0, 1] < 0.9:
+        raise ParameterError("the front-end samples do not follow the pulse response")
+    peak = np.max(np.abs(linear))
+    upper = 20 * peak
+
+    def error(level):
+        return np.sum((level * np.tanh(linear / level) - measured) ** 2)
+
+    fit = optimize.minimize_scalar(error, bounds=(0.3 * peak, upper), method="bounded",
+                                   options={"xatol": 1e-6})
+    if fit.x > 0.9 * upper:
+        raise ParameterError("the front end does not compress at the sampling instants: no limit found")
+    return float(fit.x)
+
+
+def summer_curve(vin, out, span=CURVE_SPAN, points=CURVE_POINTS):
+    """The static summer output on a uniform input grid over +-span, less its value at zero
+    input, because the model adds the summer's offset on its own."""
+    vin = np.asarray(vin, float)
+    out = np.asarray(out, float)
+    if vin.size < 5 or vin.shape != out.shape or not np.all(np.isfinite(vin) & np.isfinite(out)):
+        raise ParameterError("the summer curve sweep is too short or broken")
+    if vin[0] > -span + 1e-9 or vin[-1] < span - 1e-9 or np.any(np.diff(vin) <= 0):
+        raise ParameterError(f"the summer curve sweep must rise through +-{span} V")
+    if np.any(np.diff(out) < -CURVE_RIPPLE) or not out[-1] - out[0] > 0:
+        raise ParameterError("the summer output does not rise with its input")
+    # the flat ends ripple by a few microvolts, which the running maximum takes out
+    out = np.maximum.accumulate(out)
+    grid = np.linspace(-span, span, points)
+    return np.interp(grid, vin, out) - np.interp(0.0, vin, out)
+
+
+def summer_kernel(time, out, start, step=budget.STEP):
+    """Impulse response of the summer, unit area on the `step` grid, from its small step.
+
+    The input step sits at `start`; returns the kernel from there and the delay to half the
+    swing. A step that has not settled by the end of the record raises.
+    """
+    time = np.asarray(time, float)
+    out = np.asarray(out, float)
+    if time.size < 10 or time.shape != out.shape or not np.all(np.isfinite(out)):
+        raise ParameterError("the summer step is too short or broken")
+    before = out[time < start]
+    if before.size == 0 or time[-1] < start + 200 * step:
+        raise ParameterError("the summer step record does not span the step")
+    grid = start + step * np.arange(int((time[-1] - start) / step) + 1)
+    response = np.interp(grid, time, out)
+    tail = response[int(0.8 * response.size):]
+    swing = np.mean(tail) - before[-1]
+    if not swing > 0:
+        raise ParameterError(f"the summer step swings {swing * 1e3:.3g} mV: a rising input must raise s0")
+    if np.ptp(tail) > 0.02 * swing:
+        raise ParameterError("the summer step has not settled by the end of its record")
+    normalised = (response - before[-1]) / swing
+    kernel = np.diff(np.concatenate([[0.0], normalised]))
+    half = lc.crossings(grid, normalised, rising=True, level=0.5)
+    if half.size == 0:
+        raise ParameterError("the summer step never reaches half its swing")
+    return kernel / np.sum(kernel), float(half[0] - start)
+
+
+def pulse_rows(after_ctle, chosen, sample_offset, step=budget.STEP, ui=UI, kernel=None, delay=0.0):
     """Pulse and its time slope at one sampling instant for every code pair.
 
     The instant is the one of the chosen pair (its peak plus the budget's offset), because
-    the lane's clock phase is fixed there and does not move with the CTLE code.
+    the lane's clock phase is fixed there and does not move with the CTLE code. With the
+    summer's kernel, the rows are those of the summer output referred to its input, read
+    `delay` after that instant, where the lane's clock samples the summer.
     """
     after_ctle = np.asarray(after_ctle, float)
     if after_ctle.ndim != 3 or after_ctle.shape[:2] != (budget.CODES, budget.CODES):
         raise ParameterError(f"pulses must be [8, 8, time], got {after_ctle.shape}")
     first, second = chosen
     index = int(np.argmax(after_ctle[first, second])) + int(round(sample_offset))
+    read = index + int(round(delay / step))
     pulse = np.empty((budget.CODES * budget.CODES, PULSE_LEN))
     slope = np.empty_like(pulse)
     for pair in range(budget.CODES * budget.CODES):
         row = after_ctle[pair // budget.CODES, pair % budget.CODES]
-        pulse[pair] = budget.cursors_at(row, index, step, ui)
-        slope[pair] = budget.cursors_at(np.gradient(row, step), index, step, ui)
+        if kernel is not None:
+            row = np.convolve(row, kernel)[:row.size]
+        pulse[pair] = budget.cursors_at(row, read, step, ui)
+        slope[pair] = budget.cursors_at(np.gradient(row, step), read, step, ui)
     return pulse, slope, index
 
 
@@ -334,6 +427,68 @@ def pair_main_cursor(ctx, name, pair, index, temp=None, supply=None):
     return float(after[0, 0, index])
 
 
+def summer_step(ctx):
+    """Kernel and half-swing delay of the summer from a small step at its input."""
+    start = bench.SETTLE_TIME + STEP_START
+    wave = (f"pwl(0 {-STEP_LEVEL:g} {start - budget.STEP / 2:.12g} {-STEP_LEVEL:g} "
+            f"{start + budget.STEP / 2:.12g} {STEP_LEVEL:g})")
+    data = power_up(ctx, "summer_step", dfe_deck(ctx, wave, 0, 0), stop=start + STEP_RECORD,
+                    vectors="v(inp) v(inn) s0", before_write="let s0 = v(s0p)-v(s0n)",
+                    pace=budget.STEP)
+    return summer_kernel(data["time"], data["s0"], start)
+
+
+def front_end_deck(ctx, pair, bits):
+    """Transmitter, channel, pads and both CTLE stages at one code pair, loaded as in the
+    AC deck, with PRBS7 from the bench transmitter."""
+    tx = transmitter.netlist(transmitter.bit_levels(bits), bench.TX_START, outp="txp", outn="txn",
+                             vct="vct", ref="0")
+    stop = bench.TX_START + bench.CHANNEL_DELAY + (len(bits) + 4) * UI
+    code_pins = [f"vs{stage}{bit} s{stage}{bit} 0 {{vcc*{(code >> bit) & 1}}}"
+                 for stage, code in ((1, pair[0]), (2, pair[1])) for bit in range(3)]
+    return f"""* front end at one code pair, PRBS7 through the channel
+{ctx.includes()}
+.include {ROOT / 'channel' / 'channel.sp'}
+vcc vcc 0 {{vcc}}
+
+* tail bias as in the AC deck
+ibn vcc vbn 100u
+xmbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
+ibnh vcc vbnh 100u
+xmbnh vbnh vbnh 0 0 sg13_hv_nmos w=8u l=1u
+{chr(10).join(code_pins)}
+
+{tx}xchannel txp txn inp inn 0 channel delay={bench.CHANNEL_DELAY}
+xin inp inn vct vcc 0 rx_input
+x1 inp inn c1p c1n s10 s11 s12 vbn vbnh vcc 0 ctle1
+x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh vcc 0 ctle2
+cl1 c2p 0 {ctle_ac.SUMMER_LOAD}
+cl2 c2n 0 {ctle_ac.SUMMER_LOAD}
+
+.control
+set filetype=binary
+tran 1p {stop:.6g} 0 {bench.MAX_STEP:.3g}
+write front_end.raw v(c2p) v(c2n)
+.endc
+.end
+"""
+
+
+def front_end_limit(ctx, pair, cursors, budget_codes):
+    """The CTLE pair's output limit, from PRBS7 at the summer input against the pulse."""
+    bits = transmitter.prbs7(FRONT_PREAMBLE + FRONT_PERIODS * 127)
+    folder, _ = ctx.run("front_end", front_end_deck(ctx, pair, bits))
+    data = rawfile.read(folder / "front_end.raw")
+    plan = bench.run_plan({}, {"summer_delay_ps": 0.0, "clock_delay_ps": 0.0}, budget_codes)
+    read = np.arange(FRONT_PREAMBLE + 127, FRONT_PREAMBLE + 2 * 127)
+    measured = lc.sample(data["time"], data["v(c2p)"] - data["v(c2n)"],
+                         bench.TX_START + plan["at_summer"] + read * UI)
+    levels = transmitter.bit_levels(bits)
+    linear = np.array([sum(cursors[j] * levels[k + PULSE_PRE - j] for j in range(PULSE_LEN)
+                           if 0 <= k + PULSE_PRE - j < levels.size) for k in read])
+    return ctle_limit(linear, measured)
+
+
 def noise_deck(ctx, pair):
     """The front end's AC deck at one code pair with a noise analysis at the summer input.
 
@@ -375,18 +530,29 @@ def extract(ctx, budget_codes, ctle_file, figures):
     pair = (int(budget_codes["ctle1"]), int(budget_codes["ctle2"]))
     gain = figures["summer_gain"]
 
-    # pulses at the lane's sampling instant
+    # summer output pulses at the lane's sampling instant, and the summer's static curve
+    # The lane bench reads its summer at the clock deck's summer delay, so the model does too;
+    # the model bench has no clock deck and takes the step's own.
+    kernel, summer_delay = summer_step(ctx)
+    if "summer_delay_ps" in figures:
+        summer_delay = figures["summer_delay_ps"] * 1e-12
     start = bench.cpu_now()
     freq, ctle_gain = budget.load_ctle(ctle_file)
     bins, time = budget.fft_grid()
     _, after = budget.pulses(make_channel.build(), budget.ctle_on_grid(freq, ctle_gain, bins), bins, time)
     sample = budget_codes["sample_ps"] * 1e-12 / budget.STEP
-    pulse, slope, index = pulse_rows(after, pair, sample)
+    pulse, slope, index = pulse_rows(after, pair, sample, kernel=kernel, delay=summer_delay)
+    at_ctle = budget.cursors_at(after[pair], index)
     del after
     ctx.cpu["pulses"] = bench.cpu_now() - start
+    limit = front_end_limit(ctx, pair, at_ctle, budget_codes)
+    vin, out = bench.dc_transfer(ctx, "summer_curve", {}, "v(s0p)-v(s0n)", span=CURVE_SPAN,
+                                 points=CURVE_POINTS)
+    curve = summer_curve(vin, out)
 
     # drift of the pulse, the summer and the DACs
     h0 = pulse[pair_index(*pair), PULSE_PRE]
+    h0_ctle = at_ctle[PULSE_PRE]
     cursor = {"low": pair_main_cursor(ctx, "pulse_cold", pair, index, temp=TEMP_LOW),
               "high": pair_main_cursor(ctx, "pulse_hot", pair, index, temp=TEMP_HIGH),
               "supply": pair_main_cursor(ctx, "pulse_supply", pair, index, supply=1 - SUPPLY_DROP)}
@@ -404,8 +570,8 @@ def extract(ctx, budget_codes, ctle_file, figures):
     gain_tc, gain_vc = slopes("gain", drift["corner"]["gain"])
     tap_tc, tap_vc = slopes("tap1_in", drift["corner"]["tap1_in"])
     trim_tc, _ = slopes("trim_in", drift["corner"]["trim_in"])
-    pulse_tc = relative_slope(cursor["low"], cursor["high"], span_t, h0)
-    pulse_vc = relative_slope(h0, cursor["supply"], span_v, h0)
+    pulse_tc = relative_slope(cursor["low"], cursor["high"], span_t, h0_ctle)
+    pulse_vc = relative_slope(h0_ctle, cursor["supply"], span_v, h0_ctle)
 
     # trims at the summer input
     trim_e = error_trim(ctx, figures["threshold_0_mv"]) / gain
@@ -428,7 +594,8 @@ def extract(ctx, budget_codes, ctle_file, figures):
                ("pulse_pre", 0, PULSE_PRE), ("pulse_len", 0, PULSE_LEN)]
     entries += [("pulse", position, value) for position, value in enumerate(pulse.reshape(-1))]
     entries += [("pulse_slope", position, value) for position, value in enumerate(slope.reshape(-1))]
-    entries += [("summer_gain", 0, gain), ("summer_limit", 0, figures["summer_limit_mv"] * 1e-3)]
+    entries += [("ctle_limit", 0, limit), ("summer_gain", 0, gain), ("summer_span", 0, CURVE_SPAN)]
+    entries += [("summer_curve", point, value) for point, value in enumerate(curve)]
     entries += [("tap_lsb", tap, figures[f"tap{tap}_lsb_mv"] * 1e-3 / gain) for tap in (1, 2, 3)]
     entries += [("dlev_lsb", 0, figures["dlev_lsb_mv"] * 1e-3 / gain)]
     entries += [("trim_lsb", slicer, value) for slicer, value in enumerate(trims)]
@@ -437,8 +604,9 @@ def extract(ctx, budget_codes, ctle_file, figures):
     entries += [("trim_tc", 0, trim_tc), ("gain_tc", 0, gain_tc), ("gain_vc", 0, gain_vc),
                 ("pulse_tc", 0, pulse_tc), ("pulse_vc", 0, pulse_vc),
                 ("noise_v", 0, noise_v), ("jitter_s", 0, JITTER_S)]
-    summary = {"pair": pair, "h0_mv": h0 * 1e3, "summer_gain": gain,
-               "summer_limit_mv": figures["summer_limit_mv"], "trim_lsb_mv": [t * 1e3 for t in trims],
+    summary = {"pair": pair, "h0_mv": h0 * 1e3, "h0_ctle_mv": h0_ctle * 1e3, "summer_gain": gain,
+               "summer_limit_mv": figures["summer_limit_mv"], "ctle_limit_mv": limit * 1e3,
+               "summer_delay_ps": summer_delay * 1e12, "summer_max_mv": curve[-1] * 1e3, "trim_lsb_mv": [t * 1e3 for t in trims],
                "offset_mv": [value * 1e3 for value in offsets],
                "offset_tc_uv_per_k": [value * 1e6 for value in offset_tcs],
                "gain_tc": gain_tc, "gain_vc": gain_vc, "tap_tc": tap_tc, "tap_vc": tap_vc,

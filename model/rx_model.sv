@@ -49,7 +49,7 @@ module rx_model
   logic [2:0] ctle1, ctle2;
 
   // temperature and supply
-  real dt, p_scale, g_scale, trim_scale;
+  real dt, p_scale, g_scale, trim_scale, main_slope;
   real offset_v [3];
 
   always_comb begin
@@ -62,7 +62,8 @@ module rx_model
     noise_rms  = noise_v;
     corner_temp = corner_temp_c;
     jitter_rms = jitter_s;
-    main_cursor_code = p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre] / (dlev_lsb * g_scale);
+    main_cursor_code = summer_output(ctle_output(p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre]), main_slope)
+                       / (summer_gain * dlev_lsb);
   end
 
   // logic
@@ -118,7 +119,7 @@ module rx_model
   );
 
   rxm_dfe dfe (
-      .clk250, .x, .slope, .noise, .jitter, .mute, .tap_v, .dlev_v, .trim_v, .offset_v,
+      .clk250, .x, .slope, .noise, .jitter, .mute, .g_scale, .tap_v, .dlev_v, .trim_v, .offset_v,
       .decisions, .errors, .clean, .rate
   );
 
@@ -128,7 +129,7 @@ module rx_model
 
   rxm_monitor monitor (
       .clk250, .clean, .rate, .sent, .clear(monitor_clear), .check(monitor_check),
-      .mission(mode == 3'd4), .dlev, .gain(gain_now), .one_min, .zero_max, .slope_square_sum, .samples, .failed
+      .mission(mode == 3'd4), .dlev, .one_min, .zero_max, .slope_square_sum, .samples, .failed
   );
 
   // nothing unknown may reach the logic or the lane

@@ -1,4 +1,4 @@
-// Channel with CTLE1 and CTLE2: x(k) = p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j)
+// Channel with CTLE1 and CTLE2: x(k) = ctle_limit * tanh(p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j) / ctle_limit)
 module rxm_channel
   import rxm_pkg::*;
 (
@@ -53,7 +53,7 @@ module rxm_channel
 
   always_ff @(posedge clk250) begin
     int  pair;
-    real level, rate;
+    real level, rate, limited;
     pair = int'({ctle1, ctle2});
     if (pair != pair_built) build(pair);
 
@@ -67,8 +67,9 @@ module rxm_channel
       for (int g = 0; g < groups; g++) level += level_sum[g][group(g)];
       if (has_slope)
         for (int g = 0; g < groups; g++) rate += slope_sum[g][group(g)];
-      x[i]     <= idle ? 0.0 : p_scale * level;
-      slope[i] <= idle ? 0.0 : p_scale * rate;
+      limited  = ctle_output(p_scale * level) / ctle_limit;
+      x[i]     <= idle ? 0.0 : ctle_limit * limited;
+      slope[i] <= idle ? 0.0 : p_scale * rate * (1.0 - limited * limited);
       sent[i]  <= recent[pulse_pre];
     end
   end

@@ -8,6 +8,7 @@ module rxm_dfe
     input  real         noise [64],
     input  real         jitter [64],
     input  logic        mute,
+    input  real         g_scale,
     input  real         tap_v [4],
     input  real         dlev_v,
     input  real         trim_v [3],
@@ -25,26 +26,29 @@ module rxm_dfe
     return value ? 1.0 : -1.0;
   endfunction
 
+  // Everything below is at the summer output. The main pair follows the static curve, and
+  // the tap, trim and threshold currents add to its output linearly, as in the circuit.
   always_ff @(posedge clk250) begin
     logic [2:0] d;
-    real        input_v, feedback, u, u_clean, slicer;
+    real        gain, input_v, feedback, s, s_clean, slicer, local_gain;
     int         phase;
-    d = past;
+    d    = past;
+    gain = g_scale * summer_gain;
     for (int i = 0; i < 64; i++) begin
       phase    = i % 2;
       input_v  = mute ? 0.0 : x[i];
-      feedback = tap_v[1] * level(d[0]) + tap_v[2] * level(d[1]) + tap_v[3] * level(d[2]);
-      u_clean  = input_v - feedback;
-      u        = u_clean + noise[i] + (mute ? 0.0 : jitter[i] * slope[i]);
+      feedback = summer_gain * (tap_v[1] * level(d[0]) + tap_v[2] * level(d[1]) + tap_v[3] * level(d[2]));
+      s_clean  = g_scale * summer_output(input_v, local_gain) - feedback;
+      // Noise and jitter are millivolts against the curve's 10 mV steps, so they take the
+      // curve's local slope instead of a second look-up.
+      s        = s_clean + g_scale * local_gain * (noise[i] + (mute ? 0.0 : jitter[i] * slope[i]));
 
-      slicer       = u + offset_v[phase] - trim_v[phase];
+      slicer       = s + gain * (offset_v[phase] - trim_v[phase]);
       decisions[i] <= slicer > 0.0;
-      if (phase == 0) errors[i] <= u + offset_v[2] - trim_v[2] - dlev_v > 0.0;
+      if (phase == 0) errors[i] <= s + gain * (offset_v[2] - trim_v[2]) - summer_gain * dlev_v > 0.0;
       else            errors[i] <= 1'b0;
 
-      // Noiseless slicer input, referred to the summer input. The monitor applies the
-      // summer's tanh to the extremes only, which is exact because tanh is monotonic.
-      clean[i] <= u_clean + offset_v[phase] - trim_v[phase];
+      clean[i] <= s_clean + gain * (offset_v[phase] - trim_v[phase]);
       rate[i]  <= mute ? 0.0 : slope[i];
       d = {d[1:0], slicer > 0.0};
     end

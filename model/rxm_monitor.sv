@@ -10,7 +10,6 @@ module rxm_monitor
     input  logic        check,
     input  logic        mission,
     input  logic [6:0]  dlev,
-    input  real         gain,
     output real         one_min [2],
     output real         zero_max [2],
     output real         slope_square_sum,
@@ -25,14 +24,10 @@ module rxm_monitor
   real         one_low [2];
   real         zero_high [2];
 
-  function automatic real summer_output(input real v);
-    return summer_limit * $tanh(gain * v / summer_limit);
-  endfunction
-
   always_comb begin
     for (int p = 0; p < 2; p++) begin
-      one_min[p]  = one_low[p] > 1.0e8 ? one_low[p] : summer_output(one_low[p]);
-      zero_max[p] = zero_high[p] < -1.0e8 ? zero_high[p] : summer_output(zero_high[p]);
+      one_min[p]  = one_low[p];
+      zero_max[p] = zero_high[p];
     end
   end
 

@@ -3,8 +3,9 @@ package rxm_pkg;
 
   localparam int PAIRS   = 64;
   localparam int MAX_LEN = 128;
+  localparam int CURVE_POINTS = 101;
 
-  real corner_temp_c, ui_s, summer_gain, summer_limit, dlev_lsb, trim_tc;
+  real corner_temp_c, ui_s, ctle_limit, summer_gain, summer_span, dlev_lsb, trim_tc;
   real gain_tc, gain_vc, pulse_tc, pulse_vc, noise_v, jitter_s;
   real tap_lsb [4];
   real trim_lsb [3];
@@ -13,6 +14,14 @@ package rxm_pkg;
   int  pulse_pre, pulse_len;
   real pulse [PAIRS * MAX_LEN];
   real pulse_slope [PAIRS * MAX_LEN];
+  real summer_curve [CURVE_POINTS];
+  real curve_scale;
+
+  // tanh of the CTLE limit by table: the library's tanh took a seventh of the model's time
+  localparam int  LIMIT_POINTS = 4097;
+  localparam real LIMIT_SPAN = 4.0;
+  real limit_table [LIMIT_POINTS];
+  real limit_scale;
 
   // the file is read twice, sizes first, because pulse indices depend on pulse_len
   function automatic int read_entries(input string path, input bit sizes_only, ref int seen [string]);
@@ -60,7 +69,9 @@ package rxm_pkg;
       "pulse":         if (index >= 0 && index < row_limit) pulse[index] = value; else return 1;
       "pulse_slope":   if (index >= 0 && index < row_limit) pulse_slope[index] = value; else return 1;
       "summer_gain":   if (index == 0) summer_gain = value; else return 1;
-      "summer_limit":  if (index == 0) summer_limit = value; else return 1;
+      "ctle_limit":    if (index == 0) ctle_limit = value; else return 1;
+      "summer_span":   if (index == 0) summer_span = value; else return 1;
+      "summer_curve":  if (index >= 0 && index < CURVE_POINTS) summer_curve[index] = value; else return 1;
       "tap_lsb":       if (index >= 1 && index <= 3) tap_lsb[index] = value; else return 1;
       "dlev_lsb":      if (index == 0) dlev_lsb = value; else return 1;
       "trim_lsb":      if (index >= 0 && index <= 2) trim_lsb[index] = value; else return 1;
@@ -97,7 +108,7 @@ package rxm_pkg;
     if (read_entries(path, 0, seen) != 0) return 1;
 
     // every entry must be there
-    singles = '{"corner_temp_c 0", "ui_s 0", "summer_gain 0", "summer_limit 0", "tap_lsb 1", "tap_lsb 2",
+    singles = '{"corner_temp_c 0", "ui_s 0", "ctle_limit 0", "summer_gain 0", "summer_span 0", "tap_lsb 1", "tap_lsb 2",
                 "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0", "offset 1",
                 "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "trim_tc 0", "gain_tc 0", "gain_vc 0",
                 "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0"};
@@ -113,11 +124,52 @@ package rxm_pkg;
         break;
       end
     end
-    if (summer_limit <= 0.0 || summer_gain <= 0.0 || dlev_lsb <= 0.0) begin
-      $display("error: %s: summer_gain, summer_limit and dlev_lsb must be positive", path);
+    for (int i = 0; i < CURVE_POINTS; i++) begin
+      if (!seen.exists($sformatf("summer_curve %0d", i))) begin
+        $display("error: %s: missing summer_curve %0d", path, i);
+        missing++;
+        break;
+      end
+      if (i > 0 && summer_curve[i] < summer_curve[i - 1]) begin
+        $display("error: %s: summer_curve must not fall, it does at %0d", path, i);
+        missing++;
+        break;
+      end
+    end
+    if (ctle_limit <= 0.0 || summer_span <= 0.0 || summer_gain <= 0.0 || dlev_lsb <= 0.0) begin
+      $display("error: %s: ctle_limit, summer_span, summer_gain and dlev_lsb must be positive", path);
       missing++;
     end
+    curve_scale = real'(CURVE_POINTS - 1) / (2.0 * summer_span);
+    limit_scale = real'(LIMIT_POINTS - 1) / (2.0 * LIMIT_SPAN * ctle_limit);
+    for (int i = 0; i < LIMIT_POINTS; i++)
+      limit_table[i] = ctle_limit * $tanh(LIMIT_SPAN * (2.0 * real'(i) / real'(LIMIT_POINTS - 1) - 1.0));
     return missing == 0 ? 0 : 1;
+  endfunction
+
+  // static summer curve, held at its ends beyond the span; slope is its local dF/dv
+  function automatic real summer_output(input real v, output real slope);
+    real position, fraction;
+    int  below;
+    position = (v + summer_span) * curve_scale;
+    slope    = 0.0;
+    if (position <= 0.0) return summer_curve[0];
+    if (position >= real'(CURVE_POINTS - 1)) return summer_curve[CURVE_POINTS - 1];
+    below    = $rtoi(position);
+    fraction = position - real'(below);
+    slope    = (summer_curve[below + 1] - summer_curve[below]) * curve_scale;
+    return summer_curve[below] + fraction * (summer_curve[below + 1] - summer_curve[below]);
+  endfunction
+
+  // ctle_limit * tanh(v / ctle_limit)
+  function automatic real ctle_output(input real v);
+    real position, fraction;
+    int  below;
+    position = (v + LIMIT_SPAN * ctle_limit) * limit_scale;
+    if (position <= 0.0 || position >= real'(LIMIT_POINTS - 1)) return ctle_limit * $tanh(v / ctle_limit);
+    below    = $rtoi(position);
+    fraction = position - real'(below);
+    return limit_table[below] + fraction * (limit_table[below + 1] - limit_table[below]);
   endfunction
 
   // signed value of a sign-and-magnitude code

@@ -125,7 +125,7 @@ def test_decision_point_refuses_a_broken_sweep():
     with pytest.raises(lane.LaneError):
         lane.crossing_mv(s0, np.full(41, np.nan), 10)
     with pytest.raises(lane.LaneError):
-        lane.crossing_mv(s0[::-1], s0 - 0.1, 10)
+        lane.crossing_mv(np.minimum(s0, 0.05), s0 - 0.1, 10)
     with pytest.raises(lane.LaneError):
         lane.crossing_mv(s0, np.sin(40 * s0), 10)
 

@@ -40,6 +40,75 @@ def test_tanh_limit_needs_a_bend():
         mp.tanh_limit(vin, np.full_like(vin, np.nan), 1.3)
 
 
+# summer curve
+
+def test_summer_curve_on_its_grid_less_its_offset():
+    vin = np.linspace(-0.5, 0.5, 201)
+    out = 0.34 * np.tanh(1.3 * vin / 0.34) + 0.004
+    curve = mp.summer_curve(vin, out)
+    assert curve.size == mp.CURVE_POINTS
+    assert curve[mp.CURVE_POINTS // 2] == pytest.approx(0.0, abs=1e-9)
+    assert curve[-1] == pytest.approx(0.34 * np.tanh(1.3 * 0.5 / 0.34), abs=1e-4)
+    assert curve[0] == pytest.approx(-curve[-1], abs=1e-4)
+
+
+def test_summer_curve_refuses_a_short_or_falling_sweep():
+    vin = np.linspace(-0.5, 0.5, 201)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_curve(vin[50:150], 1.3 * vin[50:150])
+    with pytest.raises(mp.ParameterError):
+        mp.summer_curve(vin, -1.3 * vin)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_curve(vin, np.full_like(vin, np.nan))
+
+
+# CTLE limit
+
+def test_ctle_limit_finds_the_level():
+    linear = 0.38 * np.sin(np.arange(200) * 0.37)
+    for level in (0.5, 0.83):
+        assert mp.ctle_limit(linear, level * np.tanh(linear / level)) == pytest.approx(level, rel=0.01)
+
+
+def test_ctle_limit_refuses_a_straight_or_unrelated_front_end():
+    linear = 0.38 * np.sin(np.arange(200) * 0.37)
+    with pytest.raises(mp.ParameterError):
+        mp.ctle_limit(linear, linear)
+    with pytest.raises(mp.ParameterError):
+        mp.ctle_limit(linear, np.roll(linear, 7))
+    with pytest.raises(mp.ParameterError):
+        mp.ctle_limit(linear[:5], linear[:5])
+
+
+# summer step
+
+def first_order_step(tau, start=100.0, length=400.0, level=0.02, gain=1.3):
+    time = np.arange(0.0, start + length, 0.5)
+    rising = np.clip(time - start, 0, None)
+    out = -gain * level + 2 * gain * level * (1 - np.exp(-rising / tau))
+    return time, out
+
+
+def test_summer_kernel_of_a_first_order_step():
+    for tau in (8.0, 26.0):
+        time, out = first_order_step(tau)
+        kernel, delay = mp.summer_kernel(time, out, 100.0, step=1.0)
+        assert delay == pytest.approx(tau * np.log(2), abs=0.1)
+        assert np.sum(kernel) == pytest.approx(1.0)
+        assert kernel[1] == pytest.approx(1 - np.exp(-1 / tau), rel=0.05)
+
+
+def test_summer_kernel_refuses_a_falling_or_unsettled_step():
+    time, out = first_order_step(10.0)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_kernel(time, -out, 100.0, step=1.0)
+    time, out = first_order_step(300.0)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_kernel(time, out, 100.0, step=1.0)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_kernel(time, out, 1000.0, step=1.0)
+
+
 # pulse rows
 
 def triangle(length, peak, height, width=40):
@@ -75,6 +144,20 @@ def test_sampling_offset_moves_the_instant():
     assert slope[0, mp.PULSE_PRE] > 0
     _, slope, index = mp.pulse_rows(table, (0, 0), 5, step=1.0, ui=62.5)
     assert slope[0, mp.PULSE_PRE] < 0
+
+
+def test_summer_kernel_delays_and_spreads_the_rows():
+    table = pulse_set()
+    plain, _, index = mp.pulse_rows(table, (2, 3), 0, step=1.0, ui=62.5)
+    # a pure delay of 6 steps read 6 steps later gives the same rows
+    kernel = np.zeros(10)
+    kernel[6] = 1.0
+    delayed, _, same = mp.pulse_rows(table, (2, 3), 0, step=1.0, ui=62.5, kernel=kernel, delay=6.0)
+    assert same == index
+    assert delayed == pytest.approx(plain)
+    # a two-step average lowers the peak of a 40-step triangle by a quarter step's share
+    averaged, _, _ = mp.pulse_rows(table, (2, 3), 0, step=1.0, ui=62.5, kernel=np.array([0.5, 0.5]))
+    assert averaged[mp.pair_index(2, 3), mp.PULSE_PRE] == pytest.approx(0.12 * (1 - 0.5 / 40))
 
 
 def test_pulse_rows_refuse_a_wrong_table():

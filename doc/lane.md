@@ -20,6 +20,8 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    trained on the model (`train` scenario, seed 1). The lane still runs the budget's
    codes (`CODE_SOURCE` in `bench/lane.py`); the logic's codes are printed beside them as
    `logic_code_*`, and the section below says why the lane has not been switched to them.
+   Once the codes are chosen, one more staircase finds the error latch's decision point
+   at the lane's own dLev code (`threshold_CODE_lifted`, below).
 3. **Clock phase.** A transient of the clock buffer with the lane's clock load
    gives the delay from the bench clock's EMF to the buffered crossing, and a step
    through the summer gives its delay. The rising edge of the I clock reaches L1
@@ -61,9 +63,22 @@ runs it at 1 ns instead of 9.75 ns.
 | `energy_pj` | mean power of vcc and vdd over the compared bits, divided by 16 Gb/s; the vdd of the two transistor deserialisers counts four times for the eight streams, and the six input-stage copies are left out |
 | `pad_mean_abs_mv` | magnitude of the mean differential pad voltage over the last four whole PRBS7 periods of the window |
 | `err_zero_threshold_mismatches` | error latch against L1 0 in the first half, on samples whose summer output is more than 10 mV from zero |
-| `err_threshold_mismatches` | error latch against the sign of the summer output less the trained threshold in the second half, from 2 ns after the switch, on samples more than 10 mV from the threshold |
+| `err_threshold_mismatches` | error latch against the sign of the summer output less the decision point measured at the trained dLev code, in the second half, from 2 ns after the switch, on samples more than 10 mV from that point |
 | `model_eye_error_pct` | the model's `inner_eye_mv` from the `eye` scenario at the lane's codes, less `eye_height_mv`, in magnitude, as a share of `eye_height_mv` |
 | `stream_margin_ps` | closest approach of a stream transition to a sampling edge of `clk2g` |
+
+The decision point for `err_threshold_mismatches` is measured, not extrapolated from the
+dLev step. The staircase sweeps the summer input over ±0.5 V with dLev at the lane's code
+and reads where the error latch's preamplifier output crosses zero, as a summer output
+level. A trained threshold can lie above what the summer reaches on its own (about 332 mV
+at tt), so the sweep also sets h2 and h3 at full scale against the threshold's sign. Their
+pairs see static L2 and L3 outputs in this deck, so they shift s0 by a constant (about
+140 mV at tt) and the crossing is still found on a rising summer output. At tt the lift
+moves the decision point at code 16 by 0.06 mV (152.55 mV without it, 152.49 mV with it),
+and on the committed cells the measured points at codes 31 and 43 (294.6 and 408.4 mV) lie
+within 1.3 mV of the dLev step's line (295.4 and 409.7 mV). The dLev step itself
+(`block_dlev_lsb_mv`, 9.52 mV at tt) is still measured between codes 0 and 16 and turns
+the budget's dLev into a code.
 
 Both eyes have the same definition: at the summer output, the smallest sample of a sent
 one less the largest sample of a sent zero at the sampling instants, the lower of the two
@@ -128,14 +143,15 @@ and dLev 24 in the same DAC steps.
 | CPU | lane transient 2551 s, power-up 68 s, block figures and model parameters 390 s |
 
 The two disagreements are the two largest summer samples of the second half (310 and
-314 mV), which the error latch read below a threshold of 295 mV. That threshold is
-extrapolated from the step between dLev codes 0 and 16, and at code 31 the real decision
-point lies higher. So the lane stays on the budget's codes until the threshold check uses
-a decision point measured at the trained code, or the error latch's threshold is shown
-linear to code 31. The model's eye is more than twice the transistor eye: the model's
-pulse comes from the CTLE's small-signal response and its summer limit from a ±0.3 V
-sweep, so it carries none of the front end's large-signal compression. Both stand in
-`signoff/pending`.
+314 mV), which the error latch read below a threshold of 295 mV. That threshold was then
+extrapolated from the step between dLev codes 0 and 16, and at code 31 the trial cells'
+decision point lay higher. The check now uses the decision point measured at the trained
+code (see the figure definitions above). On the committed cells that point lies within
+1.3 mV of the line at codes 31 and 43, so the trial's deviation belongs to its cells; the
+trial has not been run again with the measured point. The model's eye was more than twice
+the transistor eye; doc/model_params.md ("Agreement with the transistor lane") takes that
+apart and gives the model's figure since its summer gained its settling and its measured
+curve. Both stand in `signoff/pending`.
 
 ## Other corners
 

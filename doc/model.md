@@ -11,23 +11,36 @@ computes the 64 UIs of that word in order, so the DFE feedback still closes UI b
 UI. For a sent bit stream a(k) of +1 and -1 and the pulse row of the CTLE pair
 (ctle1, ctle2), the summer input is
 
-    x(k) = p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j)
-           + n(k) + t_j(k) * p_scale * sum_j pulse_slope[pair][j] * a(k + pulse_pre - j)
+    y(k) = p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j)
+    x(k) = ctle_limit * tanh(y(k) / ctle_limit)
 
-with n(k) Gaussian of rms `noise_v` and t_j(k) Gaussian of rms `jitter_s`, both
-seeded (xorshift64* and Marsaglia's polar method). The equalised summer input and the decisions are
+Noise and jitter add w(k) = n(k) + t_j(k) * r(k) to it, where r(k) is the pulse slope
+summed the same way and scaled by the tanh's derivative, n(k) is Gaussian of rms
+`noise_v` and t_j(k) Gaussian of rms `jitter_s`, both seeded (xorshift64* and
+Marsaglia's polar method). The pulse rows already hold the summer's own settling (see
+below), so the summer itself is static. Its main pair follows the measured curve F, and
+the tap, trim and threshold currents add at its output, as they do in the circuit. With
+G = g_scale * `summer_gain`:
 
-    u(k)  = x(k) - g_scale * (tap1 * tap_lsb[1] * d(k-1) + tap2 * tap_lsb[2] * d(k-2) + tap3 * tap_lsb[3] * d(k-3))
-    d(k)  = sign(u(k) + offset[p] - trim_p * trim_lsb[p])            p = 0 on even UIs, 1 on odd UIs
-    e(k)  = sign(u(k) + offset[2] - trime * trim_lsb[2] - dlev * dlev_lsb * g_scale)   even UIs only
-    s(k)  = summer_limit * tanh(g_scale * summer_gain * u(k) / summer_limit)
+    s(k)  = g_scale * (F(x(k)) + F'(x(k)) * w(k)) - G * (tap1 * tap_lsb[1] * d(k-1) + tap2 * tap_lsb[2] * d(k-2) + tap3 * tap_lsb[3] * d(k-3))
+    d(k)  = sign(s(k) + G * (offset[p] - trim_p * trim_lsb[p]))            p = 0 on even UIs, 1 on odd UIs
+    e(k)  = sign(s(k) + G * (offset[2] - trime * trim_lsb[2] - dlev * dlev_lsb))   even UIs only
 
-where d(k) are the receiver's own decisions, `mute` forces x(k) to zero, and the
-codes are the signed values of the logic's sign-and-magnitude outputs. The error
-latch sits on phase 0. The deserialiser delivers the decisions as 64-bit words
-whose boundary is set by the divider's power-up state, and the subsampler passes
-on one error decision a word, at an even position (the true error slot) that is
-also drawn from that state. Both are drawn from `+seed`.
+F interpolates linearly between the 101 points of `summer_curve`, which span
+±`summer_span` at the summer input, and holds its end values beyond them. F' is the
+slope of the segment that x(k) falls in. d(k) are the receiver's own decisions, `mute`
+forces x(k) to zero, and the codes are the signed values of the logic's sign-and-magnitude
+outputs. The error latch sits on phase 0. The deserialiser delivers the
+decisions as 64-bit words whose boundary is set by the divider's power-up state, and the
+subsampler passes on one error decision a word, at an even position (the true error
+slot) that is also drawn from that state. Both are drawn from `+seed`.
+
+The pulse rows are the response of channel, CTLE and summer to one bit, referred to the
+summer input and read at the lane's sampling instant of the summer output. That puts the
+summer's settling (about 16 ps to half of a small step at tt, with a tail of several tens
+of picoseconds) into the linear part ahead of F. In the circuit the order is the other
+way round: the main pair limits its current first, and the load settles after it. Doing
+it in this order keeps one value per UI.
 
 ## Temperature and supply
 
@@ -54,10 +67,12 @@ not a number stops the run.
 | `ui_s` | 0 | unit interval, s |
 | `pulse_pre` | 0 | cursors before the main one in each pulse row, at most 63 |
 | `pulse_len` | 0 | cursors a row, at most 128 |
-| `pulse` | pair * pulse_len + k | channel, CTLE1 and CTLE2 pulse response at the sampling phase, V; pair = ctle1 * 8 + ctle2, k = 0 is `pulse_pre` UI before the main cursor |
+| `pulse` | pair * pulse_len + k | pulse response of channel, CTLE1, CTLE2 and the summer's settling at the sampling phase, referred to the summer input, V; pair = ctle1 * 8 + ctle2, k = 0 is `pulse_pre` UI before the main cursor |
 | `pulse_slope` | as `pulse` | its time derivative at the sampling phase, V/s |
+| `ctle_limit` | 0 | output level of the CTLE pair's tanh limit at the summer input, V |
 | `summer_gain` | 0 | small-signal gain of the summer |
-| `summer_limit` | 0 | output level of the summer's tanh limit, V |
+| `summer_span` | 0 | half the input span of `summer_curve`, V |
+| `summer_curve` | 0 to 100 | static summer output at evenly spaced inputs from -`summer_span` to +`summer_span`, zero at zero input, V; it must not fall |
 | `tap_lsb` | 1, 2, 3 | h1, h2, h3 step per code, V |
 | `dlev_lsb` | 0 | error threshold step per code, V |
 | `trim_lsb` | 0, 1, 2 | trim step of L1 0, L1 1 and the error latch at the corner temperature, V |
@@ -92,11 +107,10 @@ The margin at an estimated 1e-12 is
     margin = inner eye - 2 * 7.03 * g_scale * summer_gain * sigma
     sigma  = sqrt(noise_v^2 + (jitter_s * slope_rms)^2)
 
-where the inner eye is taken at the summer output from the noiseless s(k) on the
-sent bits (smallest one less largest zero, the lower of the two phases, offsets
-and trims included) and slope_rms is the rms of the summed pulse slope at the
-sampling instants over the same window. The tanh of the summer is applied to the
-extremes only, which gives the same result because it is monotonic.
+where the inner eye is taken at the summer output from the noiseless s(k) (w(k) left
+out) on the sent bits, as the smallest one less the largest zero, the
+lower of the two phases, offsets and trims included, and slope_rms is the rms of r(k) at
+the sampling instants over the same window.
 
 ### Scenarios
 
@@ -126,7 +140,7 @@ logic for every training scenario.
 | `mode`, `status`, `cal_fail`, `error_slot` | train, ramp, start, timeout, zeros, trace | sequencer state at the end (doc/logic.md) |
 | `true_slot` | as above | the error slot drawn from the seed |
 | `reached_mission` | as above | 1 if MISSION was seen |
-| `main_cursor_code` | as above | the main cursor of the present CTLE pair in dLev codes |
+| `main_cursor_code` | as above | the main cursor of the present CTLE pair at the summer output, through the CTLE limit and F, in dLev codes |
 | `inner_eye_mv` | train, ramp, eye | inner eye at the summer output, mV |
 | `margin_mv` | train, ramp, eye | margin at an estimated 1e-12, mV at the summer output |
 | `noise_mv`, `jitter_ps`, `slope_rms_v_per_ps`, `sigma_mv` | train, ramp, eye | the noise and jitter that the margin used, and sigma at the summer input |
@@ -148,6 +162,10 @@ logic's outputs. Every code is in range by its width (3 bits, or sign and 6 bits
 
 ## Speed
 
-The `ramp` scenario of the logic bench's parameter case ran 1.625e8 UI in 44 s
-(3.70 million UI a second, one thread). The case has no temperature or supply
-slopes, so its tracking figure (99.4%) says nothing about the lane.
+The `ramp` scenario of the logic bench's parameter case ran 1.625e8 UI at 5.8 million
+UI a second (one thread), against 7.0 million for the model before the CTLE limit and
+the summer curve, both run back to back on the same machine. The case has no
+temperature or supply slopes, so its tracking figure (99.0%) says nothing about the
+lane. Two choices keep the cost down: the CTLE's tanh comes from a table of 4097 points
+over ±4 `ctle_limit`, and the noise takes the summer curve's local slope instead of a
+second look-up.

@@ -15,9 +15,10 @@ is divided by the summer gain of the same run.
 
 | Parameter | Bench step | How |
 |---|---|---|
-| `pulse`, `pulse_slope` | `ctle_ac`, `budget` | the budget's pulse of channel and CTLE for all 64 code pairs (FFT of the channel model times the transistor CTLE's AC response), read every UI from 3 UI before to 96 UI after one common sampling instant; the slope is the time derivative of the same pulse |
+| `pulse`, `pulse_slope` | `ctle_ac`, `budget`, `summer_step` | the budget's pulse of channel and CTLE for all 64 code pairs (FFT of the channel model times the transistor CTLE's AC response), convolved with the summer's step response, read every UI from 3 UI before to 96 UI after one common sampling instant; the slope is the time derivative of the same pulse |
+| `ctle_limit` | `front_end` | L of x = L tanh(y / L), fitted between the CTLE2 output of a PRBS7 transient through the channel at the chosen pair and the same pair's pulse response y, at the sampling instants |
 | `summer_gain` | `summer_base` | slope of the static summer sweep within ±20 mV (the lane's own figure) |
-| `summer_limit` | `summer_span` | L of L tanh(g v / L) fitted to the ±0.3 V sweep with g held at the small-signal gain |
+| `summer_curve`, `summer_span` | `summer_curve` | the static summer sweep over ±0.5 V, 101 levels, less its output at zero input |
 | `tap_lsb` 1 to 3 | `summer_tap1` to `summer_tap3` | shift of the summer output at 50 mV in for code 32 (the lane's own figures) |
 | `dlev_lsb` | `threshold_0`, `threshold_16` | move of the error latch's decision point from code 0 to code 16 |
 | `trim_lsb` 0, 1 | `drift_corner` | shift of each summer output for trim code 32 at 50 mV in |
@@ -35,6 +36,20 @@ The sampling instant is that of the budget's chosen pair: its pulse peak plus th
 offset from the peak. Every other pair is read at that same instant, because the lane's
 clock phase is set there once and does not follow the CTLE code. A pair whose peak lies
 later therefore shows a smaller main cursor and a pre-cursor, as it would on the lane.
+
+The summer's settling enters the pulse rows, not the summer. `summer_step` powers up the
+DFE core with the taps at zero and steps its input from -20 to +20 mV in 1 ps. The output,
+normalised to its settled swing and differentiated on the budget's 1 ps grid, is the
+kernel that every pulse row is convolved with, and the rows are read that step's delay to
+half swing after the budget's sampling instant, where the lane's clock samples the summer
+output. A step that has not settled within 2% over the last fifth of its 400 ps record
+stops the bench.
+
+`front_end` runs the pads, both CTLE stages at the chosen pair and the channel (line at
+1 ns, as in the lane) with the bench transmitter's PRBS7, and reads the CTLE2 output at the
+budget's sampling instants over the second of three PRBS7 periods. The bias is ideal, as in
+the AC deck, so Newton finds its operating point. The fit raises when the samples do not
+follow the pulse (correlation under 0.9) or do not bend.
 
 The drift runs are one staircase deck each (`drift_corner`, `drift_cold`, `drift_hot`,
 `drift_supply`): the DFE core and the error latch with the bias block and every DAC,
@@ -89,8 +104,10 @@ scenario that exits non-zero or a figure that the model does not print stops the
 ## Results
 
 The model bench was run at each corner with `signoff sim signoff/lane.toml model
---corner CORNER` on the committed cells (schematic parameters, seed 1). All four rows are
-met at every corner; the 85% stretch row is missed.
+--corner CORNER` on the committed cells (schematic parameters, seed 1), before the summer's
+step, its static curve and the CTLE limit entered the model. All four rows were met at
+every corner; the 85% stretch row was missed. The tt column of the second table below is
+the only run since.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -113,13 +130,72 @@ AC run about 150 s, the summer sweeps about 100 s, the drift, pulse and trim run
 `model_ramp_ui_per_s`; it moves with the machine's load), about the architecture's
 3 million, so the 1.6e8-UI ramp takes under a minute.
 
-The model does not yet agree with the transistors. A trial lane run at tt, on trial CTLE1
-and back-end cells with the logic's codes (doc/lane.md), gave a model inner eye of
-513.8 mV against 221.8 mV on transistors, an error of 131.7% against the row's 20%. The
-pulse rows come from the CTLE's small-signal response, and the summer limit from a sweep
-over +-0.3 V that hardly bends, so neither carries the compression of the front end at
-full swing. A large-signal measurement of the CTLE and a wider summer sweep are the next
-steps. The lane bench compares the two eyes at every corner in sign-off.
+### Since the summer's settling and curve
+
+`python3 bench/lane.py model --corner tt --dir build/model_params/tt2` (schematic, seed 1,
+the bench by hand) on the committed cells, with the train and ramp scenarios run again on
+its parameter file by the final model executable:
+
+| Figure | tt |
+|---|---|
+| Training from reset to the end of the first clean PRBS31 window | 127.05 us, 0 errors in 1,000,320 bits |
+| Codes found by the logic (CTLE, h1 h2 h3, dLev, trims) | 4 and 2; 21, -4, -5; 25; -2, -1, -1 |
+| Tracking margin through the ramp | 78.8% (trained 435.1 mV, worst 343.0 mV) |
+| Main cursor at the budget's codes, at the CTLE output and after the summer's settling | 311.7 mV, 247.8 mV |
+| Summer step delay to half swing, summer output at +0.5 V in, CTLE limit | 16.3 ps, 360 mV, 829 mV |
+| Model speed over the ramp | 3.7 million UI a second, against 4.5 million for the model before the change on the old parameter file, run back to back |
+| CPU of the bench | 249 s |
+
+The logic now trains h1 positive, because the summer's settling adds a first post-cursor
+of +38.8 mV at the summer input to the chosen pair, where the CTLE's pulse alone has
+-14.9 mV.
+
+## Agreement with the transistor lane
+
+The committed lane at tt (budget codes 5 and 7, taps -9, -25, -16, dLev 43, trims 0) measured
+284 mV at the summer output (doc/lane.md). The model's `eye` scenario with the same codes
+on the tt parameter file above gives 389.7 mV, 37% too high (row: 20%). Before the change it
+gave 665.6 mV (134%). The figures below take the difference apart. Each comes from a run at
+tt on the schematic: the model bench's own steps, a front-end transient at codes 5 and 7
+with PRBS7 through the channel, and the DFE core of the static deck driven with the
+recorded CTLE2 output of that transient, taps at zero.
+
+| Step | Eye or figure | Source |
+|---|---|---|
+| Pulse response at the summer input, no DFE | 485.1 mV | model of the channel, transistor CTLE AC |
+| Front-end transient at the summer input, no DFE | 473.5 mV (ones peak at 355 mV against 381 mV), fitted CTLE limit 829 mV | transistor front end |
+| Static summer curve on those input samples | 575 mV | transistor sweep |
+| Summer output, taps at zero, at the lane's instant (16 ps after the input's) | 329 mV, best 356 mV at 24 ps | transistor DFE core |
+| Summer output with the budget's taps | 284 mV | transistor lane |
+| Model before the change at the lane's codes | 665.6 mV | tanh fitted to ±0.3 V (557 mV), no settling |
+| Model now, taps at zero | 388.1 mV | model |
+| Model now, lane's codes | 389.7 mV | model |
+
+The old summer tanh was fitted over ±0.3 V, where the degenerated pair has barely bent
+(0.84 of linear at 0.3 V), so it put the summer's ceiling at 557 mV while the pair stops
+at about 340 mV with the taps at zero. The front end compresses by only 2.4% at the
+sampling instants. The largest loss is the summer's own settling: a small step reaches
+half its swing in 16 ps, 79% in 40 ps and 95% in 80 ps, and the same shape holds for a
+±0.3 V step (doc/failures/dfe_core-summer-settling.md). Three differences remain, each
+measured on the same recorded input:
+
+- Order. The model settles first and limits after, the circuit the other way round. With
+  the measured step as the kernel, limiting first gives 348 mV and settling first 370 mV
+  against 329 mV on the transistors, so the order is worth about 6%, and the step alone
+  still leaves 6% between the transistors and the better order.
+- Front end between the samples. Through the summer's kernel, the front-end transient
+  gives a 288 mV eye at the summer input where the pulse gives 304 mV. A tanh at the
+  sampling instants cannot hold this, because the kernel also weighs the waveform between
+  them.
+- Taps. On the transistors the budget's taps take the eye from about 329 mV to 284 mV; in
+  the model they move it by 1.5 mV. The h1 of -9 codes adds to the summer's positive first
+  post-cursor in both, so the rest must come from the taps' own timing through the slow
+  summer output or from the latches' kickback at the clock edges, which the static-clock
+  decks cannot show. Neither has been measured.
+
+The lane reads the eye at the clock deck's summer delay, and the model bench at its own
+step's 16.3 ps; 4 ps of difference moves the transistor eye by about 40 mV, so the lane
+bench passes its own delay to the model.
 
 ## Planted fault
 
