@@ -156,16 +156,18 @@ The committed lane at tt (budget codes 5 and 7, taps -9, -25, -16, dLev 43, trim
 284 mV at the summer output (doc/lane.md). The model's `eye` scenario with the same codes
 on the tt parameter file above gives 389.7 mV, 37% too high (row: 20%). Before the change it
 gave 665.6 mV (134%). The figures below take the difference apart. Each comes from a run at
-tt on the schematic: the model bench's own steps, a front-end transient at codes 5 and 7
-with PRBS7 through the channel, and the DFE core of the static deck driven with the
-recorded CTLE2 output of that transient, taps at zero.
+tt on the schematic: the model bench's own steps, and two decks run by hand in
+`build/model_params/tt` from scripts that are not in the repository. `fe_tran` is the
+same front end as the bench's `front_end` step, at codes 5 and 7. `summer_tran` is
+the bench's static DFE deck (taps at zero) with the CTLE2 output of `fe_tran` as its input
+source. A ±0.3 V version of `summer_step` was run the same way.
 
 | Step | Eye or figure | Source |
 |---|---|---|
 | Pulse response at the summer input, no DFE | 485.1 mV | model of the channel, transistor CTLE AC |
 | Front-end transient at the summer input, no DFE | 473.5 mV (ones peak at 355 mV against 381 mV), fitted CTLE limit 829 mV | transistor front end |
 | Static summer curve on those input samples | 575 mV | transistor sweep |
-| Summer output, taps at zero, at the lane's instant (16 ps after the input's) | 329 mV, best 356 mV at 24 ps | transistor DFE core |
+| Summer output, taps at zero, 16 ps after the input's instant | 329 mV, best 356 mV at 24 ps | transistor DFE core |
 | Summer output with the budget's taps | 284 mV | transistor lane |
 | Model before the change at the lane's codes | 665.6 mV | tanh fitted to ±0.3 V (557 mV), no settling |
 | Model now, taps at zero | 388.1 mV | model |
@@ -195,7 +197,10 @@ measured on the same recorded input:
 
 The lane reads the eye at the clock deck's summer delay, and the model bench at its own
 step's 16.3 ps; 4 ps of difference moves the transistor eye by about 40 mV, so the lane
-bench passes its own delay to the model.
+bench passes its own delay to the model. The lane bench's steps up to the lane deck, run by
+hand at tt in `build/lane_front/tt` (the transistor lane itself not run), measured that
+delay at 18.1 ps and gave a model eye of 397.8 mV at the lane's codes, 40% above 284 mV.
+This is the figure that `model_eye_error_pct` would print at tt.
 
 ## Planted fault
 
