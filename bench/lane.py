@@ -197,7 +197,7 @@ def static_dfe_deck(ctx, codes, clock_high, vin):
     nodes = lambda stem: [f"{stem}{index}" for index in range(7)]
     return f"""* static DFE figures
 {ctx.includes()}
-{supplies(True, BLOCK_SUPPLIES)}
+{supplies(BLOCK_SUPPLIES)}
 {BIAS_AND_DACS}
 {code_sources('t1', nodes('t1b'), codes.get('tap1', 0))}
 {code_sources('t2', nodes('t2b'), codes.get('tap2', 0))}
@@ -332,7 +332,7 @@ def clock_deck(ctx):
     """
     return f"""* clock buffer and summer delays
 {ctx.includes()}
-{supplies(True, BLOCK_SUPPLIES)}
+{supplies(BLOCK_SUPPLIES)}
 {BIAS_AND_DACS}
 {code_sources('t1', [f't1b{i}' for i in range(7)], 0)}
 {code_sources('t2', [f't2b{i}' for i in range(7)], 0)}
@@ -436,19 +436,17 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
          "v(xlane.d1n)", "v(xlane.ep)", "v(xlane.en)"] + \
     [f"v(st{index})" for index in range(8)] + ["v(clk2g)", "v(clk250)", "v(clk125)", "v(rx_err)"] + \
     [f"v(q{stream}_{bit})" for stream in (0, 4) for bit in range(8)] + \
-    ["i(vvcc)", "i(vvdd)", "i(vvddd)"]
+    ["v(xlane.vbn)", "i(vvcc)", "i(vvdd)", "i(vvddd)"]
 
 
-def lane_deck(ctx, codes, plan, guide, control, power_up=False):
-    """The whole lane with its bench. power_up ramps the supplies and holds every other
-    source static (transmitter at POWER_UP_LEVEL, clocks at their level at time zero,
-    dLev at zero)."""
-    if power_up:
-        tx = transmitter.held_netlist(POWER_UP_LEVEL)
-    else:
-        tx = transmitter.netlist(transmitter.bit_levels(plan["bits"]), TX_START,
-                                 outp="txp", outn="txn", vct="vct", ref="0")
-    switch = None if power_up else plan["dlev_switch"]
+def lane_deck(ctx, codes, plan):
+    """The whole lane with its bench, from zero supplies. Until LANE_ORIGIN the transmitter
+    holds POWER_UP_LEVEL, the clocks their low level and dLev zero; every time of the plan
+    is counted from LANE_ORIGIN."""
+    tx = transmitter.netlist(transmitter.bit_levels(plan["bits"]), LANE_ORIGIN + TX_START,
+                             outp="txp", outn="txn", vct="vct", ref="0", initial=POWER_UP_LEVEL)
+    switch = LANE_ORIGIN + plan["dlev_switch"]
+    clock_delay = LANE_ORIGIN + plan["clock_delay"]
     code_pins = [
         code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
         code_lines("c2", "ctle2_code", codes["ctle2"], width=3),
@@ -476,19 +474,18 @@ def lane_deck(ctx, codes, plan, guide, control, power_up=False):
     return f"""* piatrack-rx lane, {ctx.corner}, PRBS7 at 16 Gb/s through the channel
 {ctx.includes(top=True)}
 .include {ROOT / 'channel' / 'channel.sp'}
-{guide}
 
 * supplies; the two full deserialisers and the six input-stage copies have their own
-{supplies(power_up, LANE_SUPPLIES)}
+{supplies(LANE_SUPPLIES)}
 
 * transmitter and channel
 {tx}xchannel txp txn inp inn 0 channel delay={CHANNEL_DELAY}
 
 * half-rate I and Q clocks, sampling phase from the budget and block delays
-{clock_source('ck0p', 'ck0p', plan['clock_delay'], False, power_up)}
-{clock_source('ck0n', 'ck0n', plan['clock_delay'], True, power_up)}
-{clock_source('ck90p', 'ck90p', plan['clock_delay'] + UI / 2, False, power_up)}
-{clock_source('ck90n', 'ck90n', plan['clock_delay'] + UI / 2, True, power_up)}
+{clock_source('ck0p', 'ck0p', clock_delay, False)}
+{clock_source('ck0n', 'ck0n', clock_delay, True)}
+{clock_source('ck90p', 'ck90p', clock_delay + UI / 2, False)}
+{clock_source('ck90n', 'ck90n', clock_delay + UI / 2, True)}
 
 * codes
 {chr(10).join(code_pins)}
@@ -500,7 +497,7 @@ xlane {' '.join(ports)} rx_lane
 {chr(10).join(deser)}
 
 .control
-{control}
+{{control}}
 .endc
 .end
 """
@@ -510,15 +507,10 @@ BLOCK_SUPPLIES = (("vvcc", "vcc", "vcc"), ("vvdd", "vdd", "vdd"))
 LANE_SUPPLIES = BLOCK_SUPPLIES + (("vvddd", "vddd", "vdd"), ("vvddc", "vddc", "vdd"))
 
 
-def supplies(power_up, names):
-    """Supply sources and iref; power_up ramps them from zero over {ramp}, which
-    run_from_power_up fills in."""
-    if power_up:
-        lines = [f"{name} {node} 0 pwl(0 0 {{ramp}} {{{value}}})" for name, node, value in names]
-        lines.append(f"iiref vcc iref pwl(0 0 {{ramp}} {IREF})")
-    else:
-        lines = [f"{name} {node} 0 {{{value}}}" for name, node, value in names]
-        lines.append(f"iiref vcc iref {IREF}")
+def supplies(names):
+    """Supply sources and iref, ramped from zero over {ramp}, which run_from_power_up fills in."""
+    lines = [f"{name} {node} 0 pwl(0 0 {{ramp}} {{{value}}})" for name, node, value in names]
+    lines.append(f"iiref vcc iref pwl(0 0 {{ramp}} {IREF})")
     return "\n".join(lines)
 
 
@@ -526,11 +518,10 @@ def supplies(power_up, names):
 
 # Newton from zero fails on the whole lane: its first iteration gives NaN, and gmin and
 # source stepping stall on the latches, dividers and the PTAT core. So every deck of
-# this bench powers up from zero under uic with its signal sources static. After 2 us
-# vbn is within 31 mV of its final 0.625 V at tt (the 20 kohm filter into the tail
-# gates settles with about 0.8 us), close enough for Newton. The block decks then run
-# their stimulus in the same transient; the lane deck starts Newton from the last
-# point of its power-up.
+# this bench powers up from zero under uic with its signal sources static, and runs its
+# stimulus in the same transient. After 2 us vbn is within 31 mV of its final 0.625 V at
+# tt (the 20 kohm filter into the tail gates settles with about 0.8 us), which the block
+# decks' figures allow.
 SETTLE_TIME = 2e-6
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
@@ -547,25 +538,29 @@ POWER_UP_ATTEMPTS = ((1e-9, 10e-9), (20e-9, 10e-9), (20e-9, 1e-9), (1e-9, 1e-9))
 # level, every data-path latch follows its own stable branch through that bias.
 POWER_UP_LEVEL = 0.5
 
-# 5 ps steps at most: against 2 ps, 40% fewer time points over 3 ns at tt, with the summer
-# outputs within 4 mV and the L1 and clock edges within half a picosecond
-MAX_STEP = 5e-12
+# The lane needs its bias settled, not close: it starts its stimulus after 6 us, when vbn
+# is about 0.2 mV from its final value at tt. Newton from the power-up point had served
+# at tt and fast but fails at slow (doc/failures/lane-operating-point.md).
+LANE_ORIGIN = 6e-6
 
 
-def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None):
+def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None,
+                      origin=SETTLE_TIME, save=False):
     """Run a deck (its control section as {control}) from zero under uic and read it.
 
-    The record starts 10 ns before the end of the power-up. Where an attempt stops, the
-    next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
+    The stimulus starts at origin, and the record 10 ns before it. Where an attempt stops,
+    the next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
     transient measured after the power-up gets a pacing source whose corners, every
-    `pace` seconds from the end of the power-up, are breakpoints.
+    `pace` seconds from origin, are breakpoints. save keeps only the written vectors in
+    memory.
     """
     if pace is not None:
-        corners = np.arange(SETTLE_TIME, stop + pace / 2, pace)
+        corners = np.arange(origin, stop + pace / 2, pace)
         points = " ".join(f"{time:.9g} 0" for time in corners)
         text = text.replace(".control\n", f"vpace pace 0 pwl(0 0 {points})\nrpace pace 0 1k\n.control\n", 1)
+    kept = f"save {vectors}\n" if save else ""
     for ramp, step in POWER_UP_ATTEMPTS:
-        control = (f"set filetype=binary\ntran 1n {stop:.6g} {SETTLE_TIME - 10e-9:.6g} {step:.3g} uic\n"
+        control = (f"set filetype=binary\n{kept}tran 1n {stop:.6g} {origin - 10e-9:.6g} {step:.3g} uic\n"
                    f"{before_write}\nwrite {name}.raw {vectors}")
         try:
             folder, _ = ctx.run(name, text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}"))
@@ -582,38 +577,17 @@ def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pac
     raise LaneError(f"{name}: no power-up point")
 
 
-# The front end and the channel are left free in the second step: their nodes settle in
-# nanoseconds, and leaving them to Newton keeps the channel's lines out of the guess.
-FREE_NODES = ("vct", "inp", "inn", "txp", "txn", "tx_emfp", "tx_emfn",
-              "xlane.c1p", "xlane.c1n", "xlane.c2p", "xlane.c2n")
-FREE_PREFIXES = ("xchannel.", "xlane.xinput.", "xlane.xctle1.", "xlane.xctle2.")
+def run_lane(ctx, codes, plan):
+    """The lane transient, with its time counted from LANE_ORIGIN."""
+    data = run_from_power_up(ctx, "lane", lane_deck(ctx, codes, plan), LANE_ORIGIN + plan["stop"],
+                             vectors=" ".join(SAVED), origin=LANE_ORIGIN, save=True)
+    return lane_time(data)
 
 
-def settled_nodesets(raw):
-    """.nodeset lines for every node of the settling run outside the front end."""
-    values = []
-    for name, value in raw.items():
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if "#" in node or node in ("time", "0") or node.startswith("i("):
-            continue
-        if node in FREE_NODES or node.startswith(FREE_PREFIXES):
-            continue
-        if not np.isfinite(value[-1]):
-            raise LaneError(f"settling run left {node} at {value[-1]}")
-        values.append(f"v({node})={value[-1]:.6g}")
-    if len(values) < 100:
-        raise LaneError(f"settling run gave only {len(values)} node voltages")
-    lines = [".nodeset " + " ".join(values[:8])]
-    lines += ["+ " + " ".join(values[index:index + 8]) for index in range(8, len(values), 8)]
-    return "\n".join(lines), len(values)
-
-
-def transient_control(plan):
-    save = " ".join(SAVED)
-    return f"""set filetype=binary
-save {save}
-tran 0.5p {plan['stop']:.4e} 0 {MAX_STEP:.3g}
-write lane.raw {save}"""
+def lane_time(data):
+    data = dict(data)
+    data["time"] = data["time"] - LANE_ORIGIN
+    return data
 
 
 def run_plan(codes, figures, budget_codes):
@@ -756,6 +730,14 @@ def measure(ctx, plan, codes, figures, data):
         raise LaneError("the compared window is shorter than the pad-mean window")
     results["pad_mean_abs_mv"] = abs(lc.mean_over(time, pads, last - span, last)) * 1e3
     results["latency_offset"] = offset
+
+    # the tail bias from the start of the stimulus to the end of the window
+    vbn = data["v(xlane.vbn)"]
+    start = int(np.searchsorted(time, 0.0))
+    if start >= time.size or time[-1] < last:
+        raise LaneError("the record does not span the stimulus")
+    results["vbn_v"] = float(vbn[start])
+    results["vbn_drift_mv"] = float(np.interp(last, time, vbn) - vbn[start]) * 1e3
     return results
 
 
@@ -868,7 +850,7 @@ CODE_NAMES = ("ctle1", "ctle2", "tap1", "tap2", "tap3", "dlev", "trim0", "trim1"
 
 # Where the lane's codes come from: "logic" trains the logic on the model at this corner,
 # "budget" takes the budget's sign-sign LMS on the channel model.
-CODE_SOURCE = "budget"
+CODE_SOURCE = "logic"
 
 
 def logic_codes(parameters):
@@ -966,11 +948,7 @@ def main(argv=None):
         print(f"code_{key} = {value}")
     print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
 
-    deck = lane_deck(ctx, codes, plan, "", "{control}", power_up=True)
-    settled, count = settled_nodesets(run_from_power_up(ctx, "settle", deck, stop=SETTLE_TIME))
-    print(f"settled_nodes = {count}")
-    folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, settled, transient_control(plan)))
-    results = report(ctx, plan, codes, figures, rawfile.read(folder / "lane.raw"))
+    results = report(ctx, plan, codes, figures, run_lane(ctx, codes, plan))
     model_eye(ctx, parameters, codes, results["eye_height_mv"])
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
@@ -989,7 +967,7 @@ def measure_again(ctx):
     saved = json.loads((ctx.dir / "lane_codes.json").read_text())
     budget_codes = json.loads((ctx.dir / "budget" / f"codes_{ctx.corner}.json").read_text())
     plan = run_plan(saved["codes"], saved["figures"], budget_codes)
-    report(ctx, plan, saved["codes"], saved["figures"], rawfile.read(ctx.dir / "lane" / "lane.raw"))
+    report(ctx, plan, saved["codes"], saved["figures"], lane_time(rawfile.read(ctx.dir / "lane" / "lane.raw")))
     return 0
 
 
