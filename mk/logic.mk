@@ -20,6 +20,7 @@ logic-synth:
 model-build: $(MODEL_BUILD)/rx_model_sim
 
 $(MODEL_BUILD)/rx_model_sim: $(LOGIC_SOURCES) $(MODEL_SOURCES) model/rx_model_main.cpp
+	mkdir -p $(BUILD)
 	verilator --cc --exe --build -j 2 -O3 --x-assign fast --x-initial fast -Wno-fatal \
 		--top-module rx_model -Mdir $(MODEL_BUILD) -o rx_model_sim \
 		-CFLAGS -O2 $(MODEL_SOURCES) $(LOGIC_SOURCES) model/rx_model_main.cpp > $(MODEL_BUILD).log 2>&1 \
