@@ -413,9 +413,9 @@ def summer_step(ctx):
     start = bench.SETTLE_TIME + STEP_START
     wave = (f"pwl(0 {-STEP_LEVEL:g} {start - budget.STEP / 2:.12g} {-STEP_LEVEL:g} "
             f"{start + budget.STEP / 2:.12g} {STEP_LEVEL:g})")
-    data = power_up(ctx, "summer_step", dfe_deck(ctx, wave, 0, 0), stop=start + STEP_RECORD,
-                    vectors="v(inp) v(inn) s0", before_write="let s0 = v(s0p)-v(s0n)",
-                    pace=budget.STEP)
+    data = bench.run_from_power_up(ctx, "summer_step", dfe_deck(ctx, wave, 0, 0), stop=start + STEP_RECORD,
+                                   vectors="v(inp) v(inn) s0", before_write="let s0 = v(s0p)-v(s0n)",
+                                   pace=budget.STEP)
     return summer_kernel(data["time"], data["s0"], start)
 
 
