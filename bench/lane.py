@@ -952,6 +952,8 @@ def main(argv=None):
     model_eye(ctx, parameters, codes, results["eye_height_mv"])
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
+    # the lane step holds its power-up too
+    print(f"lane_cpu_per_bit_s = {ctx.cpu['lane'] / results['bits_compared']:.3g}")
     return 0
 
 
