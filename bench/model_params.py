@@ -52,6 +52,7 @@ STEP_RECORD = 400e-12
 # memory, then two PRBS7 periods, the second one read
 FRONT_PREAMBLE = 40
 FRONT_PERIODS = 3
+FRONT_MAX_STEP = 5e-12
 
 # noise band
 NOISE_START = 10e6
@@ -443,12 +444,11 @@ xmbnh vbnh vbnh 0 0 sg13_hv_nmos w=8u l=1u
 xin inp inn vct vcc 0 rx_input
 x1 inp inn c1p c1n s10 s11 s12 vbn vbnh vcc 0 ctle1
 x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh vcc 0 ctle2
-cl1 c2p 0 {ctle_ac.SUMMER_LOAD}
-cl2 c2n 0 {ctle_ac.SUMMER_LOAD}
+{chr(10).join(ctle_ac.summer_load_lines())}
 
 .control
 set filetype=binary
-tran 1p {stop:.6g} 0 {bench.MAX_STEP:.3g}
+tran 1p {stop:.6g} 0 {FRONT_MAX_STEP:.3g}
 write front_end.raw v(c2p) v(c2n)
 .endc
 .end
