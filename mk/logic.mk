@@ -3,7 +3,7 @@ LOGIC_SOURCES := $(sort $(wildcard logic/*.sv))
 MODEL_SOURCES := model/rxm_pkg.sv $(filter-out model/rxm_pkg.sv,$(sort $(wildcard model/*.sv)))
 MODEL_BUILD := $(BUILD)/model
 
-.PHONY: logic-lint logic-synth model-build logic-bench logic-reset training-plot
+.PHONY: logic-lint logic-synth model-build logic-bench logic-reset training-plot ramp-plot
 
 # the model bench runs build/model/rx_model_sim, so a plain build makes it too
 all: model-build
@@ -35,3 +35,9 @@ logic-reset:
 # the committed figure in doc/plots
 training-plot: model-build
 	$(PYTHON) bench/logic_plot.py --model $(MODEL_BUILD)/rx_model_sim --dir $(BUILD)/logic/trace --out doc/plots/training_trace.png
+
+# RAMP_PARAMS: the parameter file that a model or lane bench wrote into its run folder
+RAMP_PARAMS ?= tests/cases/logic_params_tt.txt
+ramp-plot: model-build
+	$(PYTHON) bench/logic_plot.py --ramp --model $(MODEL_BUILD)/rx_model_sim --params $(RAMP_PARAMS) \
+		--dir $(BUILD)/logic/ramp --out doc/plots/ramp_margin.png

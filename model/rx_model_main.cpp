@@ -92,6 +92,7 @@ struct Lane {
     }
 
     std::FILE *trace = nullptr;
+    std::FILE *ramp_trace = nullptr;
     long traced = 0;
 
     void cycle() {
@@ -291,7 +292,11 @@ int scenario_train(Lane &lane, bool ramp) {
         top->monitor_check = 1;
         lane.cycle();
         if (top->mode != MISSION) design_fail("the lane left MISSION during the ramp");
-        worst = std::min(worst, eye_of(top).margin_v);
+        double margin = eye_of(top).margin_v;
+        worst = std::min(worst, margin);
+        if (lane.ramp_trace != nullptr)
+            std::fprintf(lane.ramp_trace, "%.3f %.2f %.4f %.3f\n", lane.time_us(), top->temp_c,
+                         top->vcc_delta, margin * 1e3);
     }
     std::printf("trained_margin_mv = %.2f\n", trained.margin_v * 1e3);
     std::printf("worst_margin_mv = %.2f\n", worst * 1e3);
@@ -461,6 +466,13 @@ int main(int argc, char **argv) {
         std::fprintf(lane.trace, "time_us mode ctle1 ctle2 tap1 tap2 tap3 dlev trim0 trim1 trime\n");
     }
 
+    std::string ramp_trace = plusarg("ramp_trace");
+    if (!ramp_trace.empty()) {
+        lane.ramp_trace = std::fopen(ramp_trace.c_str(), "w");
+        if (lane.ramp_trace == nullptr) fail("cannot write " + ramp_trace);
+        std::fprintf(lane.ramp_trace, "time_us temp_c vcc_delta_v margin_mv\n");
+    }
+
     std::clock_t started = std::clock();
     int result;
     if (scenario == "train") {
@@ -487,6 +499,7 @@ int main(int argc, char **argv) {
     std::printf("ui_simulated = %.0f\n", ui);
     std::printf("ui_per_s = %.0f\n", seconds > 0 ? ui / seconds : 0.0);
     if (lane.trace != nullptr) std::fclose(lane.trace);
+    if (lane.ramp_trace != nullptr) std::fclose(lane.ramp_trace);
     top->final();
     delete top;
     return result;

@@ -142,6 +142,20 @@ def test_trace_reader_refuses_a_foreign_file(tmp_path):
         logic_plot.read_trace(bad)
 
 
+def test_ramp_reader_takes_its_own_columns(tmp_path):
+    import logic_plot
+    good = tmp_path / "ramp.txt"
+    good.write_text(" ".join(logic_plot.RAMP_COLUMNS) + "\n200.0 -39.55 -0.0004 431.2\n400.0 -39.0 -0.0009 430.0\n")
+    ramp = logic_plot.read_ramp(good)
+    assert ramp["margin_mv"].tolist() == [431.2, 430.0]
+    with pytest.raises(ValueError):
+        logic_plot.read_trace(good)
+    short = tmp_path / "short.txt"
+    short.write_text(" ".join(logic_plot.RAMP_COLUMNS) + "\n200.0 -39.55 -0.0004\n1 2 3 4\n")
+    with pytest.raises(ValueError):
+        logic_plot.read_ramp(short)
+
+
 SSLMS_TESTBENCH = """
 `timescale 1ns/1ps
 module sslms_tb;
