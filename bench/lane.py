@@ -471,6 +471,13 @@ def lane_deck(ctx, codes, plan):
             deser.append(f"xdes{stream} st{stream} clk2g clk250 {outputs} vddd 0 cmos_deser18")
         else:
             deser.append(f"xcopy{stream} st{stream} clk2g vddc 0 cmos_deser18_input")
+    kick = f"pwl(0 {KICK_CURRENT:g} {LANE_ORIGIN - 1.1e-6:.6g} {KICK_CURRENT:g} {LANE_ORIGIN - 1e-6:.6g} 0)"
+    kicks = []
+    for divider in DIVIDERS:
+        # the slave copies the master, and the master inverts the slave: qdp high, mp low
+        name = divider.split(".")[-1]
+        kicks.append(f"ik{name}s 0 {divider}.qdp {kick}")
+        kicks.append(f"ik{name}m {divider}.mp 0 {kick}")
     return f"""* piatrack-rx lane, {ctx.corner}, PRBS7 at 16 Gb/s through the channel
 {ctx.includes(top=True)}
 .include {ROOT / 'channel' / 'channel.sp'}
@@ -492,6 +499,9 @@ def lane_deck(ctx, codes, plan):
 vmute mute 0 0
 
 xlane {' '.join(ports)} rx_lane
+
+* divider kicks through the power-up
+{chr(10).join(kicks)}
 
 * deserialisers
 {chr(10).join(deser)}
@@ -543,6 +553,16 @@ POWER_UP_LEVEL = 0.5
 # at tt and fast but fails at slow (doc/failures/lane-operating-point.md).
 LANE_ORIGIN = 6e-6
 
+# With static clocks the 4 and 2 GHz dividers have no input that tells their two sides
+# apart, so each holding latch sits on its balanced point through the power-up, and the
+# clock converter behind them at its switching point while vdd ramps. ngspice stops there
+# (timestep too small in xc2cck's follower, at 11 ns in the ramp or at 408 ns). On the
+# chip mismatch and noise tip them; here 20 uA into one output and out of the other
+# (7.5 mV on 375 ohm, against 300 mV a side) stands in until a microsecond before the
+# clocks start.
+DIVIDERS = ("xlane.xdiv4", "xlane.xdiv2")
+KICK_CURRENT = 20e-6
+
 
 def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None,
                       origin=SETTLE_TIME, save=False):
@@ -570,6 +590,10 @@ def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pac
             record = ctx.dir / name / "power_up_attempts.txt"
             with record.open("a") as handle:
                 handle.write(f"ramp {ramp:.3g} s, step {step:.3g} s: {error}\n")
+            attempt = sum(1 for _ in record.open())
+            log = ctx.dir / name / f"{name}.log"
+            if log.exists():
+                log.rename(ctx.dir / name / f"{name}_attempt{attempt}.log")
             print(f"{name}: power-up over {ramp * 1e9:g} ns with {step * 1e9:g} ns steps did not "
                   f"finish; next attempt (see {name}/power_up_attempts.txt)", file=sys.stderr)
             continue

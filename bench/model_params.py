@@ -99,7 +99,7 @@ def tanh_limit(vin, out, gain):
 def ctle_limit(linear, measured):
     """Output level L of measured = L tanh(linear / L), both at the same sampling instants.
 
-    As for the summer, a front end that never bends gives no limit and raises.
+    Samples that do not follow the pulse response raise.
     """
     linear = np.asarray(linear, float)
     measured = np.asarray(measured, float)
@@ -116,8 +116,10 @@ def ctle_limit(linear, measured):
 
     fit = optimize.minimize_scalar(error, bounds=(0.3 * peak, upper), method="bounded",
                                    options={"xatol": 1e-6})
+    # A front end that stays straight up to its largest sample gets the top of the search,
+    # 20 times that sample, where L tanh(x / L) falls short of x by under 0.1%.
     if fit.x > 0.9 * upper:
-        raise ParameterError("the front end does not compress at the sampling instants: no limit found")
+        return float(upper)
     return float(fit.x)
 
 

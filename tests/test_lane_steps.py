@@ -324,6 +324,11 @@ def test_lane_deck_holds_its_stimulus_until_the_origin(plan):
     assert float(emf.group(3)) > origin
     clock = re.search(r"vck0p ck0p_s vcc pulse\(\S+ \S+ (\S+)", text)
     assert float(clock.group(1)) == pytest.approx(origin + plan["clock_delay"], rel=1e-4)
+    for divider in ("xdiv4", "xdiv2"):
+        kick = re.search(rf"ik{divider}s 0 xlane\.{divider}\.qdp pwl\(0 (\S+) \S+ \S+ (\S+) 0\)", text)
+        assert float(kick.group(1)) == lane.KICK_CURRENT
+        assert float(kick.group(2)) < origin + plan["clock_delay"] - 0.5e-6
+        assert f"ik{divider}m xlane.{divider}.mp 0 pwl(" in text
     switch = re.search(r"vdl\d dlev\d 0 pwl\(0 \S+ (\S+)", text)
     assert float(switch.group(1)) == pytest.approx(origin + plan["dlev_switch"], rel=1e-4)
 

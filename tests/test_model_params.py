@@ -70,10 +70,15 @@ def test_ctle_limit_finds_the_level():
         assert mp.ctle_limit(linear, level * np.tanh(linear / level)) == pytest.approx(level, rel=0.01)
 
 
-def test_ctle_limit_refuses_a_straight_or_unrelated_front_end():
+def test_a_straight_front_end_gets_a_limit_far_above_its_samples():
     linear = 0.38 * np.sin(np.arange(200) * 0.37)
-    with pytest.raises(mp.ParameterError):
-        mp.ctle_limit(linear, linear)
+    limit = mp.ctle_limit(linear, linear)
+    assert limit == pytest.approx(20 * np.max(np.abs(linear)))
+    assert np.max(np.abs(limit * np.tanh(linear / limit) - linear)) < 1e-3 * 0.38
+
+
+def test_ctle_limit_refuses_an_unrelated_or_short_front_end():
+    linear = 0.38 * np.sin(np.arange(200) * 0.37)
     with pytest.raises(mp.ParameterError):
         mp.ctle_limit(linear, np.roll(linear, 7))
     with pytest.raises(mp.ParameterError):
