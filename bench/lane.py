@@ -560,6 +560,11 @@ LANE_ORIGIN = 6e-6
 # chip mismatch and noise tip them; here 20 uA into one output and out of the other
 # (7.5 mV on 375 ohm, against 300 mV a side) stands in until a microsecond before the
 # clocks start.
+# Steps of 5 ps at most once the stimulus starts, as breakpoints, because the step limit
+# holds for the whole run. With the power-up's 10 ns limit left in place the first
+# clock edges stop ngspice (timestep too small in xc2cck's follower at 6.001 us, tt).
+LANE_PACE = 5e-12
+
 DIVIDERS = ("xlane.xdiv4", "xlane.xdiv2")
 KICK_CURRENT = 20e-6
 
@@ -604,7 +609,8 @@ def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pac
 def run_lane(ctx, codes, plan):
     """The lane transient, with its time counted from LANE_ORIGIN."""
     data = run_from_power_up(ctx, "lane", lane_deck(ctx, codes, plan), LANE_ORIGIN + plan["stop"],
-                             vectors=" ".join(SAVED), origin=LANE_ORIGIN, save=True)
+                             vectors=" ".join(SAVED), origin=LANE_ORIGIN, save=True,
+                             pace=LANE_PACE)
     return lane_time(data)
 
 
