@@ -17,25 +17,42 @@ MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 PROCESS_DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 
+# Crossed cases, each a locked corner with some of its settings moved to the other end of
+# the specification's ranges. They are run by make crossed and never enter sign-off.
+CROSSED = {
+    "slow_cold": ("slow", {"temp": -40}),
+    "fast_hot_low": ("fast", {"temp": 105, "vdd": 1.14, "vcc": 2.375}),
+    "fast_passives_wcs": ("fast", {"res": "wcs", "cap": "wcs", "temp": 25, "vdd": 1.2, "vcc": 2.5}),
+    "slow_passives_bcs": ("slow", {"res": "bcs", "cap": "bcs", "temp": 25, "vdd": 1.2, "vcc": 2.5}),
+}
+
+
 def corners():
     """The locked corners, by name."""
     table = tomllib.loads(LIMITS.read_text())
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner_settings(name, temp=None, vdd=None, vcc=None):
-    """Process, temperature and supplies of a corner, with optional overrides for crossed runs."""
-    corner = dict(corners()[name])
+def corner_settings(name, temp=None, vdd=None, vcc=None, process=None, res=None, cap=None, hbt=None):
+    """Process, temperature and supplies of a locked corner or a crossed case, with optional overrides."""
+    base, moved = CROSSED.get(name, (name, {}))
+    locked = corners()
+    if base not in locked:
+        raise KeyError(f"unknown corner {name}")
+    corner = locked[base]
     settings = {
         "name": name,
         "process": corner["process"],
         "res": corner.get("res", "typ"),
         "cap": corner.get("cap", "typ"),
         "hbt": corner.get("hbt", "typ"),
-        "temp": corner["temp"] if temp is None else temp,
-        "vdd": corner["vdd"] if vdd is None else vdd,
-        "vcc": corner.get("params", {}).get("vcc", 2.5) if vcc is None else vcc,
+        "temp": corner["temp"],
+        "vdd": corner["vdd"],
+        "vcc": corner.get("params", {}).get("vcc", 2.5),
     }
+    settings.update(moved)
+    given = {"temp": temp, "vdd": vdd, "vcc": vcc, "process": process, "res": res, "cap": cap, "hbt": hbt}
+    settings.update({key: value for key, value in given.items() if value is not None})
     return settings
 
 
@@ -44,7 +61,8 @@ def header_text(settings, mismatch=False):
     suffix = "_mismatch" if mismatch else ""
     lib = MODELS / "models"
     lines = [
-        f"* {settings['name']}",
+        f"* {settings['name']}: {process} devices, res {settings['res']}, cap {settings['cap']}, "
+        f"hbt {settings['hbt']}",
         f".lib {lib}/cornerMOSlv.lib mos_{process}{suffix}",
         f".lib {lib}/cornerMOShv.lib mos_{process}{suffix}",
         f".lib {lib}/cornerRES.lib res_{settings['res']}{suffix}",
