@@ -167,14 +167,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(kit.ROOT / "build" / "frontend"))
     parser.add_argument("--mute", metavar="CORNER", help="run the mute residual at one corner instead")
+    parser.add_argument("--case", help="one locked corner or crossed case instead of the table's five")
     args = parser.parse_args(argv)
     if args.mute:
         mute_run(args.mute, args.build)
         return 0
     circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
+    cases = [(args.case, args.case, {})] if args.case else CASES
 
     rows = []
-    for label, corner, overrides in CASES:
+    for label, corner, overrides in cases:
         settings = kit.corner_settings(corner, **overrides)
         for drive_label, drive in (("idle", 0.0), ("full", 0.8)):
             run_dir = pathlib.Path(args.build) / "op" / f"{label}_{drive_label}"

@@ -40,7 +40,7 @@ def run_deck(run_dir, name, lines):
 
 
 def settings_for(corner, vdd=None, vcc=None):
-    if corner not in kit.corners():
+    if corner not in kit.corners() and corner not in kit.CROSSED:
         raise ValueError(f"unknown corner {corner}")
     return kit.corner_settings(corner, vdd=vdd, vcc=vcc)
 
@@ -359,6 +359,8 @@ def main():
             result[f"codes_{label}"] = run_idac_codes(corner, build / "idac" / corner / label, iref)
     else:
         cases = {name: case for name, case in LVL_CASES.items() if case[0] == corner}
+        if corner in kit.CROSSED:
+            cases = {corner: (corner, None, None)}
         result = {name: run_lvl_shift(name, case[0], build / "lvl_shift" / name, vdd=case[1], vcc=case[2])
                   for name, case in cases.items()}
         failed = [name for name, entry in result.items() if not entry["full_swing"]]
