@@ -1,0 +1,12 @@
+# crossed corners outside CI: each block's shortest bench once at each case of kit.CROSSED
+CROSSED_BUILD := $(BUILD)/crossed
+CROSSED_BLOCKS ?=
+
+.PHONY: crossed crossed-table
+
+# about an hour of CPU, clock tree and h1 loop the most; CROSSED_BLOCKS="latch pulse" for a subset
+crossed:
+	$(PYTHON) bench/crossed.py --build $(CROSSED_BUILD) $(if $(CROSSED_BLOCKS),--blocks $(CROSSED_BLOCKS))
+
+crossed-table:
+	$(PYTHON) bench/crossed.py --build $(CROSSED_BUILD) --table
