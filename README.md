@@ -96,7 +96,8 @@ under a minute. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
 eye (`make eye-plot` copies it to `doc/plots`). Block benches have their own
 targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make
-clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`. The logic
+clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`, and `make
+crossed` runs each block's shortest bench once at the crossed corners. The logic
 has `make logic-lint` (Verilator, `-Wall`), `make logic-synth` (Yosys with
 `read_slang`) and `make model-build`; `make model-bench CORNER=tt` runs the model
 bench by hand.
@@ -121,6 +122,7 @@ everything that failed is on the pending list.
 | `doc/lane.md` | the lane bench: steps, run plan, figure definitions and results |
 | `doc/frontend.md`, `doc/dfe.md`, `doc/clocks.md`, `doc/cmos.md`, `doc/dac.md` | block designs |
 | `doc/budget.md` | channel model, pulse response, cursors and the LMS code search |
+| `doc/crossed_corners.md` | each block's shortest bench at the crossed corners, outside sign-off |
 | `doc/logic.md` | the receiver logic: sequencer, loops, registers, its bench and reset test |
 | `doc/model.md`, `doc/model_params.md` | the real-number model and how its parameters are measured |
 | `doc/headroom.md` | headroom of the linear chain at the supply and temperature extremes |
