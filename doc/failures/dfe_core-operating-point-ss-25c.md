@@ -2,14 +2,14 @@
 
 At the crossed case slow_passives_bcs (ss devices, hbt wcs, res and cap bcs, 25 C, 1.2 V and 2.5 V) ngspice finds no operating point for any deck that holds `dfe_core`. Newton does not converge, and dynamic gmin, true gmin and source stepping and the transient operating point all fail ("timestep too small"). The log carries the NaN message of the HBT temperature limiter, but so do runs that converge, so it proves little. The benches stop before they measure anything, so `make crossed` gives no figure for the CTLE operating point, the CTLE AC table, the isolated pulse and the error decisions there. Decks without `dfe_core` converge at the same case (`bench/input.sp`, `cml_latch` alone, the DAC benches, the converters).
 
-Variants of the failing decks (operating point only, run folder `build/crossed/diag`, schematic) narrow it down:
+Variants of the failing decks narrow it down. `bench/crossed_variants.py` solves the operating point alone of the CTLE deck and of the isolated-pulse deck that `make crossed` wrote, with one setting changed at a time (run folders `build/crossed/variants/*`, schematic):
 
 | Deck | Changed from slow_passives_bcs | Operating point |
 |---|---|---|
 | CTLE operating point, idle | none | fails |
 | | res typ, cap typ or hbt typ (one at a time) | fails |
 | | 24 C | fails |
-| | gminsteps and srcsteps 100 | fails |
+| | 100 gmin and source steps | fails |
 | | tt MOS devices | converges (Vce 1.008 / 0.878 V, tail nodes 0.79 / 0.83 V) |
 | isolated pulse | none, hbt typ, res typ, 24 C | fails |
 | | the locked slow corner at 25 C (ss, wcs, 1.14 V and 2.375 V) | fails |
