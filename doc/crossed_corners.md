@@ -1,0 +1,76 @@
+# Crossed corners
+
+The locked corners move everything together. Slow puts ss devices, wcs resistors, capacitors and HBTs, 105 C and the low supplies into one case, and fast puts ff devices, bcs passives, -40 C and the high supplies into another. The specification's ranges allow any mix of these, and a block can be worst at a mix that neither locked corner reaches. Before the corners are taken as closed, each block's shortest bench is run once at four crossed cases. These runs are a make target outside CI. The crossed cases are not sign-off corners, and the locked corner list and its rows are unchanged.
+
+## Cases
+
+| Case | MOS | HBT | Resistors and capacitors | Temperature | vdd | vcc |
+|---|---|---|---|---|---|---|
+| `slow_cold` | ss | wcs | wcs | -40 C | 1.14 V | 2.375 V |
+| `fast_hot_low` | ff | bcs | bcs | 105 C | 1.14 V | 2.375 V |
+| `fast_passives_wcs` | ff | bcs | wcs | 25 C | 1.2 V | 2.5 V |
+| `slow_passives_bcs` | ss | wcs | bcs | 25 C | 1.2 V | 2.5 V |
+
+The two passive cases run at 25 C and the nominal supplies. They are there to separate the passives from the transistors, and the temperature end that hurts differs from block to block (cold for tail headroom and the converter's gates, hot for Vce and the tap pairs). Both temperature ends are already taken with skewed devices by the first two cases, so we keep the passive cases at room temperature rather than pick an end that suits some blocks and not others.
+
+The cases are defined in `kit.CROSSED` (`bench/kit.py`), each as a locked corner plus the settings it moves, and `kit.corner_settings` returns them by name like a locked corner. Every block bench that takes `--corner` therefore accepts a case name (for example `python3 bench/dfe/latch.py --corner slow_cold`), and `bench/ctle_op.py` takes `--case` for one case instead of its own table. At the locked corners the benches behave as before.
+
+## Running
+
+`make crossed` runs `bench/crossed.py`, which calls each block's bench once at each case, one ngspice run at a time, with run folders `build/crossed/CASE/BLOCK/` (the bench's own output is kept there as `bench.out`). The results are collected in `build/crossed/results.json` and `build/crossed/table.md`, and `make crossed-table` prints the table again. `make crossed CROSSED_BLOCKS="latch pulse"` runs a subset and keeps the stored results of the others. Every result is judged against the limit that the bench's own page holds it to at the locked corners:
+
+| Block | Bench | Limit |
+|---|---|---|
+| `rx_input` | `bench/input.sp` through `bench/kit.py`, return loss to 8 GHz | at least 8 dB (the specification's row) |
+| `ctle1`, `ctle2` | `bench/ctle_op.py`, operating point idle and at full input, codes 7 | HBT Vce 0.3 to 1.5 V, tail nodes 0.25 to 1.2 V |
+| `ctle1`, `ctle2` | `bench/ctle_ac.py`, all 64 code pairs | boost at 8 GHz at least 14 dB at codes 7, 7, bandwidth at least 12 GHz at every pair, ctle1 DC gain -6 to 0 dB |
+| `cml_latch` | `bench/dfe/latch.py`, clock-to-Q at 8 GHz | at most 15 ps |
+| `dfe_core` | `bench/dfe/pulse.py`, isolated pulse | each tap subtracts exactly 1, 2 and 3 UI after its bit, every L1 decision right |
+| `err_latch` | `bench/dfe/errlevel.py`, four tap and threshold code pairs | with h1 at 25 and dLev at 22, no error one after a one and every one after a zero; all ones for the other pairs |
+| `bias` | `bench/dac/run.py bias`, operating point and start-up | every reference within 50% of nominal, vcc under 3 mA, vdd under 2 mA |
+| `idac` | `bench/dac/run.py idac`, code sweeps, compliance and step | worst DNL under 1 LSB, every lv switch node under 1.32 V |
+| `lvl_shift` | `bench/dac/run.py lvl_shift` | both outputs within 5% of each rail |
+| `cml2cmos` | `bench/cmos/converter.py`, clock and data converters with the `clk2g` load | `clk2g` duty 45 to 55%, positive setup and hold at `din`, pair gates under 1.32 V |
+| `clk_buffer`, `cml_div2`, `cml_demux12` | `bench/clocks/clocktree.py`, 88 bits a phase | every compared bit of both phases in order at one offset |
+| `dfe_core` (h1 loop) | `bench/dfe/h1loop.py` | loop at most 56.25 ps with no wrong decision |
+
+The h1 loop is the longest of these (about 5 CPU minutes at slow), and the clock tree takes 6 to 10 minutes a case. The error-decision bench is the shortest that shows the error latch reading the summer after the taps. For the DACs the whole bench of each cell is short, so it runs as it is.
+
+## Results
+
+All figures are from the schematic, made by `make crossed` with run folders `build/crossed/CASE/BLOCK`.
+
+| Block | Bench | `slow_cold` | `fast_hot_low` | `fast_passives_wcs` | `slow_passives_bcs` |
+|---|---|---|---|---|---|
+| `rx_input` | return loss | pass, 12.22 dB | pass, 13.78 dB | pass, 12.29 dB | pass, 13.66 dB |
+| `ctle1`, `ctle2` | operating point | pass, Vce 0.697 to 1.297 V, tails 0.409 to 0.746 V | pass, Vce 0.620 to 1.153 V, tails 0.628 to 0.946 V | pass, Vce 0.624 to 1.229 V, tails 0.561 to 0.910 V | fail, no operating point |
+| `ctle1`, `ctle2` | AC table | pass, boost 8.0 to 19.7 dB, bandwidth at least 24.4 GHz, ctle1 -5.36 to -5.29 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 32.6 GHz, ctle1 -5.82 to -5.76 dB | pass, boost 8.4 to 20.5 dB, bandwidth at least 26.5 GHz, ctle1 -5.35 to -5.27 dB | fail, no operating point |
+| `cml_latch` | clock-to-Q | pass, 9.03 ps, 354 mV | pass, 7.42 ps, 334 mV | pass, 7.38 ps, 383 mV | pass, 8.92 ps, 321 mV |
+| `dfe_core` | isolated pulse | pass | pass | pass | fail, no operating point |
+| `err_latch` | error decisions | pass, 0/7 after a one, 4/4 after a zero | pass, 0/7 and 4/4 | fail, no operating point in the third of four decks | fail, no operating point |
+| `bias` | operating point, start-up | pass, `ir_t1_0` 63.61 uA, `ir_tr0` 22.64 uA, vcc 607 uA, settled by 225 ns | pass, 63.84 uA, 44.53 uA, 719 uA, 202 ns | pass, 63.95 uA, 28.98 uA, 642 uA, 204 ns | pass, 63.71 uA, 35.26 uA, 671 uA, 200 ns |
+| `idac` | transfer, compliance, step | pass, DNL 0.017 LSB, INL 0.27 LSB, highest node 0.85 V | pass, 0.053 LSB, 0.49 LSB, 0.88 V | pass, 0.052 LSB, 0.47 LSB, 0.81 V | pass, 0.031 LSB, 0.38 LSB, 0.91 V |
+| `lvl_shift` | rail to rail | pass, delays 735 to 954 ps | pass, 644 to 884 ps | pass, 536 to 722 ps | pass, 724 to 964 ps |
+| `cml2cmos` | converters | fail, duty 61.7%, setup / hold 253 / 204 ps, gates 0.759 to 1.027 V | fail, duty 43.7%, 226 / 255 ps, gates 0.855 to 1.108 V | fail, duty 44.3%, 226 / 255 ps, gates 0.888 to 1.154 V | pass, duty 51.1%, 243 / 240 ps, gates 0.873 to 1.131 V |
+| `clk_buffer`, `cml_div2`, `cml_demux12` | clock tree | pass, 76 bits a phase, k0 edges 11.2 ps, phase-0 hold 22.3 ps, phase-1 setup 38.8 ps | pass, 76 bits, 9.5 ps, 23.9 ps, 37.4 ps | pass, 76 bits, 10.3 ps, 23.4 ps, 37.6 ps | pass, 72 bits, 11.6 ps, 22.8 ps, 38.4 ps |
+| `dfe_core` | h1 loop | fail, 75.2 ps, 6 wrong decisions, phase 0 to 1 not timed | fail, 97.6 ps, no wrong decision | fail, no operating point | fail, no operating point |
+
+The k0 edges are the worse single-ended 20-80% edge of the I buffer, and the setup and hold figures are those of the first demultiplexer stage, the tight sides at the locked corners. The boost range is given from codes 0, 0 to codes 7, 7. The lower end of the plan's 6 to 14 dB range is not met at the locked corners either (7.3 dB at fast), and the budget's code search never asks for less, so it is not held here. The slow_cold operating point agrees with the front-end page's own slow, -40 C row (0.70 to 1.30 V and 0.41 to 0.75 V).
+
+## Failures
+
+### Clock converter duty cycle
+
+`cml2cmos` misses the 45 to 55% `clk2g` duty cycle at slow_cold (61.7%), fast_hot_low (43.7%) and fast_passives_wcs (44.3%). At slow_cold the converter pair's tail is left with 0.140 V, because cold followers and cold ss devices both lower the pair's headroom, and the starved pair slows the mirror's rising edge. The two fast cases fail as the locked fast corner already does in the same bench (44.8%). The proposed fixes (a tail with a lower saturation voltage, and the duty-cycle fix that the CMOS back end page lists as open) change the circuit and are left to the block. See `doc/failures/cml2cmos-duty-crossed.md`.
+
+### No operating point with `dfe_core` at 25 C
+
+At slow_passives_bcs ngspice finds no operating point for any deck that holds `dfe_core`, so the CTLE operating point and AC table (whose load is `dfe_core`), the isolated pulse, the error decisions and the h1 loop give no figure. Variants of the same decks fail with typical resistors, capacitors or HBTs and at 24 C, and converge with tt MOS devices, so the trigger there is the ss MOS models near room temperature. At fast_passives_wcs (ff at 25 C) the error-decision bench and the h1 loop bench each lost one deck the same way. Nothing here shows that the circuit works at these cases, or that it does not. The proposed fix is in the benches: start these decks from a power-up under `uic`, as the lane bench does, or from a `.nodeset`. See `doc/failures/dfe_core-operating-point-25c.md`.
+
+### h1 loop
+
+The h1 loop misses its 56.25 ps at both crossed cases that gave a figure. At slow_cold it reads 75.2 ps with 6 wrong decisions, and the loop from phase 0 to phase 1 could not be timed because no right decision flipped the h1 pair. This is the slow corner's open failure (66.6 ps there) made worse by the cold, and the L1 tails are known to sit under their floor at 2.375 V and -40 C. At fast_hot_low it reads 97.6 ps with no wrong decision. The whole figure comes from one bit (16) from phase 1 to phase 0, whose h1 share took 120 ps to settle within 5% at both duty cycles, while phase 0 to phase 1 gives 38.9 to 44.2 ps. That looks like the tt figure from phase 1 to 0 (80.6 ps from one bit, no wrong decision), which the DFE page takes to be a limit of the method more than of the loop. Its cause was not found here. At slow_cold the proposed fix is the speculative first tap that the DFE page names, which waits for a review of the plan. The fast_hot_low figure first needs the h1 share of bit 16 read from the waveforms, to tell the method from the loop. See `doc/failures/dfe_core-h1-loop-crossed.md`.
+
+## Not covered
+
+These runs use no mismatch. Each bench ran once at each crossed case. Only the operating points of the failing decks were run again, as the variants above. The summer range, the gains table, the headroom bench and the full CMOS back end testbench were not run at the crossed cases, because they are longer than one bench a block or repeat what a shorter bench shows.
