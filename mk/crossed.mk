@@ -4,7 +4,7 @@ CROSSED_BLOCKS ?=
 
 .PHONY: crossed crossed-table
 
-# about an hour of CPU, clock tree and h1 loop the most; CROSSED_BLOCKS="latch pulse" for a subset
+# about 90 minutes, most of it clock tree, CTLE table and h1 loop; CROSSED_BLOCKS="latch pulse" for a subset
 crossed:
 	$(PYTHON) bench/crossed.py --build $(CROSSED_BUILD) $(if $(CROSSED_BLOCKS),--blocks $(CROSSED_BLOCKS))
 
