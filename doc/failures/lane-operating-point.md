@@ -211,3 +211,16 @@ failed ("Transient op failed, timestep too small", at the bias block's PTAT diod
 and start where balanced latches pass unity loop gain; holding the transmitter at half
 its swing through the power-up, and starting the lane transient without a new
 operating point, are the next things to try.
+
+## One transient from zero
+
+The lane deck now solves no operating point at all. It powers up from zero and goes on
+into the bit stream in the same transient: for 6 us every signal source is static (the
+transmitter at half its swing), and the stimulus starts at 6 us. Two more failures came
+up on the way, both at the same device, the follower `xq2` of the `clk2g` converter
+`xc2cck`, and both were mended in the bench.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (idle clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. With it the first attempt at tt ran its 5 us power-up in 104 CPU s |
+| Timestep too small at 6.001 us, the first clock edges (tt, first attempt) | The power-up's 10 ns step limit was still in force when the clocks started | breakpoints every 5 ps from the start of the stimulus, the step limit that the Newton-started lane had |
