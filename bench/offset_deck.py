@@ -5,101 +5,83 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset.sp"
 
-# slow bench clock in the walks: one trim code a period
-PERIOD = 2e-9
+# bench clock: one search step a period for each slicer; time between edges costs
+# few time points, so the half period is long enough for the trim to settle
+PERIOD = 3e-9
 CLOCK_EDGE = 15e-12
+STOP_LEAD = 2e-12
 CLOCK_SWING = 0.15
 CLOCK_CM_DROP = 0.3
 FIRST_EDGE = 1e-9
-# code and input changes follow the rising edge, so both halves see a settled value
-CHANGE_DELAY = 0.1e-9
-CHANGE_EDGE = 50e-12
-# values are read this long before the edge that ends tracking
-READ_LEAD = 50e-12
+# bit lines, mute and pad EMF follow their altered sources through this RC
+SMOOTH_R = 1e3
+SMOOTH_C = 20e-15
+# pad EMF levels need no fast edge, and a slower one takes fewer time points
+PAD_SMOOTH_R = 5e3
 
 RAMP = 20e-9
 IREF = 100e-6
-# vbn settles with about 0.4 us through its filter and the tail gates
-SETTLE = 3e-6
+# vbn is within 0.4% of its final value after 2 us (tt, nominal devices)
+SETTLE = 2e-6
 
-# The slicers sit at code 0 for a while before each walk, so that the heating of their
-# own devices matches that of a search that starts there.
+# The slicers sit at code 0 for a while before their search, so that the heating of
+# their own devices matches that of a search that starts there.
 DWELL_PERIODS = 4
-WALK_CODES = 63
 FULL_CODE = 63
-# the error trim step is three to four times the L1 one, so its range is read at a
-# lower code that keeps its trip point inside the input window
-ERROR_RANGE_CODE = 12
+# error search: DWELL_PERIODS after L1 0 is done, up to FULL_CODE + 1 steps
+MAX_PERIODS = 2 * DWELL_PERIODS + 2 * (FULL_CODE + 2)
 
-# pad EMF per volt at the summer input (tt, nominal devices); it only places the windows
-PAD_PER_SUMMER = 4.08
+# mission windows: one pad EMF level a slot, read at the end of the slot; flat time
+# is cheap, and the track pairs' heating lags each level by a few nanoseconds
+LEVEL = 3e-9
+CODE_SETTLE_SLOTS = 5
+READ_LEAD = 50e-12
 MUTE_RELEASE = 6e-9
-CENTRE_WINDOW_MV = [-96 + 12 * index for index in range(17)]
-RANGE_WINDOW_MV = [-20 + 20 * index for index in range(11)]
+# pad EMF per volt at the summer input (tt, nominal devices); it only places levels
+PAD_PER_SUMMER = 4.08
+# track gain used for the first step of a trip search, per volt at the summer input
+GUESS_GAIN = {"l1_0": 3.8, "l1_1": 3.7, "error": 1.5}
+# a trip search stops once it has both sides and a level this close, at the summer input
+CLOSE = 0.0015
+MAX_STEP = 0.03
+# Until the crossing is bracketed, steps overshoot the guessed gain and are never
+# smaller than LEAST_STEP, because the track output creeps back towards its old value
+# for several nanoseconds after each level (heating of the track pair).
+OVERSHOOT = 1.5
+LEAST_STEP = 0.001
+MAX_LEVELS = 7
+# first level of each window, summer input in volts; the range windows start near a
+# step of 1 mV a code
+WINDOWS = {"final": 0.0, "up": 0.06, "down": -0.06}
 
 SLICERS = ("l1_0", "l1_1", "error")
-# stands for the deck parameters hold_l1_0, hold_l1_1 and hold_error
-HOLD = "hold"
+PROBES = {"l1_0": ("d0p", "d0n"), "l1_1": ("d1p", "d1n"), "error": ("ep", "en")}
+BIT_STEMS = {"l1_0": "ta", "l1_1": "tb", "error": "te"}
+# L1 1 decides on the falling edge of ck0, L1 0 and the error latch on the rising one
+GROUP = {"l1_0": "rise", "l1_1": "fall", "error": "rise"}
+# window passes: the clock is held high while L1 1 tracks, then low
+PASSES = (("high", ("l1_1",)), ("low", ("l1_0", "error")))
 
 
-def walk_slots():
-    """Clocked slots under mute: (start, walk, l1 code, error code)."""
-    slots = []
-    start = SETTLE
-    for name, sign in (("up", 1), ("down", -1)):
-        for code in [0] * DWELL_PERIODS + [sign * step for step in range(1, WALK_CODES + 1)]:
-            slots.append((start, name, code, code))
-            start += PERIOD
-    return slots
+def read_time(period, group):
+    """A held decision is read where its hold phase ends, at the start of the next
+    clock edge, and the new code follows at once, for the whole track phase to settle.
+    A stop restarts ngspice's steps from a small one, so a stop at an edge that needs
+    small steps anyway costs the least. A stop on the edge's own breakpoint fired again
+    on resume, so it comes STOP_LEAD earlier. The decision was made at the edge before,
+    in the given period."""
+    start = SETTLE + period * PERIOD - CLOCK_EDGE / 2 - STOP_LEAD
+    return start + (PERIOD / 2 if group == "rise" else PERIOD)
 
 
-def window_levels():
-    """Static-clock levels in mission mode: (window, l1 code, error code, summer mV).
-
-    The centre window runs at HOLD, the codes held from another run (zero by default).
-    """
-    levels = [("centre", HOLD, HOLD, level) for level in CENTRE_WINDOW_MV]
-    levels += [("up", FULL_CODE, ERROR_RANGE_CODE, level) for level in RANGE_WINDOW_MV]
-    levels += [("down", -FULL_CODE, -ERROR_RANGE_CODE, -level) for level in RANGE_WINDOW_MV]
-    return levels
+def windows_start(last_period):
+    """First window slot after the search loop ended with period = last_period: mute is
+    released a period later, and the clock stops high a quarter period after that."""
+    return SETTLE + (last_period + 1) * PERIOD + MUTE_RELEASE + PERIOD / 4
 
 
-def window_slots():
-    """Both passes of the mission windows: (start, clock phase, window, l1, error, pad EMF).
-
-    With ck0 high only L1 1 tracks, with ck0 low L1 0 and the error latch do.
-    """
-    slots = []
-    start = walk_slots()[-1][0] + PERIOD + MUTE_RELEASE
-    for phase in ("high", "low"):
-        for window, l1, error, level in window_levels():
-            slots.append((start, phase, window, l1, error, level * 1e-3 * PAD_PER_SUMMER))
-            start += PERIOD
-    return slots
-
-
-def mute_off_time():
-    return walk_slots()[-1][0] + PERIOD + CHANGE_DELAY
-
-
-def stop_time():
-    return window_slots()[-1][0] + PERIOD
-
-
-def walk_reads(start):
-    """L1 1 tracks in the first half of a slot and decides on the falling edge; L1 0 and
-    the error latch track in the second half and decide on the next rising edge. Each
-    holds its decision through the half after."""
-    return {
-        "track1": start + PERIOD / 2 - READ_LEAD,
-        "held1": start + PERIOD - READ_LEAD,
-        "track0": start + PERIOD - READ_LEAD,
-        "held0": start + 3 * PERIOD / 2 - READ_LEAD,
-    }
-
-
-def window_read(start):
-    return start + PERIOD - READ_LEAD
+def level_read(start, slot):
+    return start + (slot + 1) * LEVEL - READ_LEAD
 
 
 def bits(code):
@@ -109,70 +91,211 @@ def bits(code):
     return [(magnitude >> index) & 1 for index in range(6)] + [1 if code < 0 else 0]
 
 
-def bit_level(code, index, slicer):
-    """The bit as a PWL value; a held code becomes an expression of its deck parameter."""
-    if code != HOLD:
-        return f"{{vdd*{bits(code)[index]}}}"
-    name = f"hold_{slicer}"
-    if index == 6:
-        return f"{{vdd*({name}<0)}}"
-    return f"{{vdd*(floor(abs({name})/{2 ** index})-2*floor(abs({name})/{2 ** (index + 1)}))}}"
+def smoothed(name, node, resistance=SMOOTH_R):
+    """A DC source that .control alters, and the RC that turns its steps into edges."""
+    return (f"v{name} {node}_s 0 dc 0\n"
+            f"r{name} {node}_s {node} {resistance:g}\n"
+            f"c{name} {node} 0 {SMOOTH_C:g}")
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+def code_lines(slicer, code_var):
+    """nutmeg: drive a slicer's seven bit lines from the vector code_var."""
+    stem = BIT_STEMS[slicer]
+    lines = [f"let magnitude = abs({code_var})"]
+    for index in range(6):
+        lines.append(f"let bit = floor(magnitude/{2 ** index}) - 2*floor(magnitude/{2 ** (index + 1)})")
+        lines.append(f"alter v{stem}{index} dc = $&bit")
+    lines.append(f"let bit = {code_var} lt 0")
+    lines.append(f"alter v{stem}6 dc = $&bit")
+    return lines
 
 
-def code_sources(prefix, nodes, codes, slicer):
-    """One PWL source a bit; codes is a list of (time, code), the first at time zero."""
-    lines = []
-    for index, node in enumerate(nodes):
-        corners, level = [], None
-        for time, code in codes:
-            bit = bit_level(code, index, slicer)
-            if level is None:
-                corners.append((0.0, bit))
-            elif bit != level:
-                corners += [(time, level), (time + CHANGE_EDGE, bit)]
-            level = bit
-        lines.append(f"v{prefix}{index} {node} 0 {pwl(corners)}")
-    return "\n".join(lines)
+def decision_lines(slicer):
+    positive, negative = PROBES[slicer]
+    return ["let last = length(time) - 1",
+            f"let held = v({positive})[last] - v({negative})[last]",
+            "let one = held gt 0"]
 
 
-def stimulus():
-    """Code and pad EMF changes as (time, value) lists: L1 codes, error codes, pad EMF."""
-    l1_codes, error_codes, pad = [(0.0, 0)], [(0.0, 0)], [(0.0, 0.0)]
-    changes = [(start, l1, error, 0.0) for start, _, l1, error in walk_slots()]
-    changes += [(start, l1, error, emf) for start, _, _, l1, error, emf in window_slots()]
-    for start, l1, error, emf in changes:
-        change = start + CHANGE_DELAY
-        if l1 != l1_codes[-1][1]:
-            l1_codes.append((change, l1))
-        if error != error_codes[-1][1]:
-            error_codes.append((change, error))
-        if emf != pad[-1][1]:
-            pad += [(change, pad[-1][1]), (change + 2 * CHANGE_EDGE, emf)]
-    return l1_codes, error_codes, pad
+def step_lines(slicer):
+    """One step of rx_offset_cal for a slicer: a one moves the code up and a zero down,
+    and the first decision that differs from the one before ends the search with the
+    code it was made at. A step past full code ends it with cal_fail."""
+    short = {"l1_0": "a", "l1_1": "b", "error": "e"}[slicer]
+    code, prev, first, done, fail = (f"{name}_{short}" for name in ("code", "prev", "first", "done", "fail"))
+    lines = decision_lines(slicer)
+    lines += [f"echo offset_step {slicer} $&period $&{code} $&one",
+              f"if ({first} eq 0) and (one ne {prev})",
+              f"  let {done} = 1",
+              "else",
+              f"  if ((one eq 1) and ({code} eq {FULL_CODE})) or ((one eq 0) and ({code} eq {-FULL_CODE}))",
+              f"    let {done} = 1",
+              f"    let {fail} = 1",
+              "  else",
+              f"    let {code} = {code} + 2*one - 1"]
+    lines += ["    " + line for line in code_lines(slicer, code)]
+    lines += ["  end",
+              "end",
+              f"let {first} = 0",
+              f"let {prev} = one",
+              f"if {done} eq 1",
+              f"  echo offset_final {slicer} $&{code} $&{fail}",
+              "end"]
+    return lines
 
 
-def clock_source(name, node, invert):
-    """Bench clock referred to vcc: clocked through the walks, then held high for the
-    first pass of the windows and low for the second.
+def stop_at(time_var):
+    """Stop at the time in time_var and resume to it; a run that ended early (an ngspice
+    error) leaves the loops at once, and the measurement finds its waveforms short."""
+    return [f"stop when time = $&{time_var}", "resume",
+            f"if time[length(time) - 1] lt {time_var} - 1e-12",
+            "  echo offset_stopped_early",
+            "  quit 1",
+            "end"]
+
+
+def search_lines():
+    """Both L1 searches from the first period after the dwell; the error search starts
+    a dwell after L1 0 is done, with L1 0's code held."""
+    lines = [f"let period = {DWELL_PERIODS}",
+             "let start_e = 1000"]
+    for short in "abe":
+        lines += [f"let code_{short} = 0", f"let prev_{short} = 0", f"let first_{short} = 1",
+                  f"let done_{short} = 0", f"let fail_{short} = 0"]
+    lines += [f"let when = {read_time(DWELL_PERIODS, 'rise')!r}",
+              "stop when time = $&when",
+              "tran 1n $&stop_bound $&save_from 10n uic",
+              f"while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt {MAX_PERIODS})",
+              f"  if (period ge {DWELL_PERIODS}) and (done_a eq 0)"]
+    lines += ["    " + line for line in step_lines("l1_0")]
+    lines += ["    if done_a eq 1",
+              f"      let start_e = period + {DWELL_PERIODS}",
+              "    end",
+              "  end",
+              "  if (period ge start_e) and (done_e eq 0)"]
+    lines += ["    " + line for line in step_lines("error")]
+    lines += ["  end",
+              f"  let when = when + {PERIOD / 2!r}"]
+    lines += ["  " + line for line in stop_at("when")]
+    lines += [f"  if (period ge {DWELL_PERIODS}) and (done_b eq 0)"]
+    lines += ["    " + line for line in step_lines("l1_1")]
+    lines += ["  end",
+              "  let period = period + 1",
+              f"  let when = when + {PERIOD / 2!r}"]
+    lines += ["  " + line for line in stop_at("when")]
+    lines += ["end",
+              "echo offset_search_end $&period"]
+    return lines
+
+
+def trip_lines(slicer, window):
+    """Pad EMF levels that close in on the slicer's trip point: steps from the guessed
+    gain until a crossing is bracketed, then interpolation between the two sides, with
+    the kept side's output halved when the same side moves twice (Illinois), until a
+    level lands within CLOSE of the trip."""
+    positive, negative = PROBES[slicer]
+    gain = GUESS_GAIN[slicer] / PAD_PER_SUMMER
+    step = MAX_STEP * PAD_PER_SUMMER
+    least = LEAST_STEP * PAD_PER_SUMMER
+    # the first level also settles the new code, which takes the trim DAC and the
+    # track pair's heating tens of nanoseconds after a step to full code
+    lines = [f"let emf = {WINDOWS[window] * PAD_PER_SUMMER!r}",
+             f"let slot = slot + {CODE_SETTLE_SLOTS}",
+             "let have_low = 0", "let have_high = 0", "let levels = 0", "let going = 1", "let moved = 0",
+             "while going eq 1",
+             "  alter vemf dc = $&emf",
+             f"  let when = {level_read(0, 0)!r} + window_start + slot*{LEVEL!r}"]
+    lines += ["  " + line for line in stop_at("when")]
+    lines += ["  let last = length(time) - 1",
+              f"  let out = v({positive})[last] - v({negative})[last]",
+              f"  echo offset_level {slicer} {window} $&slot $&emf",
+              "  let slot = slot + 1",
+              "  let levels = levels + 1",
+              "  if out lt 0",
+              "    if (moved eq -1) and (have_high eq 1)",
+              "      let out_high = out_high/2",
+              "    end",
+              "    let have_low = 1", "    let emf_low = emf", "    let out_low = out", "    let moved = -1",
+              "  else",
+              "    if (moved eq 1) and (have_low eq 1)",
+              "      let out_low = out_low/2",
+              "    end",
+              "    let have_high = 1", "    let emf_high = emf", "    let out_high = out", "    let moved = 1",
+              "  end",
+              f"  if ((have_low eq 1) and (have_high eq 1) and (abs(out) lt {CLOSE * GUESS_GAIN[slicer]!r})) or (levels ge {MAX_LEVELS})",
+              "    let going = 0",
+              "  else",
+              "    if (have_low eq 1) and (have_high eq 1)",
+              "      let emf = emf_low - out_low*(emf_high - emf_low)/(out_high - out_low)",
+              "    else",
+              f"      let move = -{OVERSHOOT}*out/{gain!r}",
+              f"      if abs(move) lt {least!r}",
+              f"        let move = {least!r}*(1 - 2*(out gt 0))",
+              "      end",
+              f"      if move gt {step!r}",
+              f"        let move = {step!r}",
+              "      end",
+              f"      if move lt {-step!r}",
+              f"        let move = {-step!r}",
+              "      end",
+              "      let emf = emf + move",
+              "    end",
+              "  end",
+              "end"]
+    return lines
+
+
+def window_lines():
+    """Mission mode: mute off, then each slicer's trip at its final code and at full
+    code either way, with the others at their final codes."""
+    codes = {"l1_0": "code_a", "l1_1": "code_b", "error": "code_e"}
+    lines = ["let release = " f"{SETTLE!r} + (period + 1)*{PERIOD!r}"]
+    lines += stop_at("release")
+    lines += ["alter vmute dc = -1",
+              f"let window_start = {SETTLE!r} + (period + 1)*{PERIOD!r} + {MUTE_RELEASE + PERIOD / 4!r}",
+              "echo offset_windows $&period",
+              "let when = window_start - 10e-12"]
+    lines += stop_at("when")
+    lines += ["alter venable dc = -1", "let slot = 0"]
+    for phase, slicers in PASSES:
+        if phase == "low":
+            lines += [f"let when = {level_read(0, 0)!r} + window_start + (slot - 1)*{LEVEL!r} + {READ_LEAD + 10e-12!r}"]
+            lines += stop_at("when")
+            lines += ["alter vhold dc = -2"]
+        for slicer in slicers:
+            for window in WINDOWS:
+                value = {"final": codes[slicer], "up": str(FULL_CODE), "down": str(-FULL_CODE)}[window]
+                lines += [f"let code_w = {value}"] + code_lines(slicer, "code_w")
+                lines += trip_lines(slicer, window)
+            lines += code_lines(slicer, codes[slicer])
+    lines += ["echo offset_levels $&slot"]
+    return lines
+
+
+def clock_lines():
+    """Bench clock referred to vcc, as running clock, held level and enable.
 
     The first edge is slow, because a 15 ps edge straight after the power-up's long
-    steps stopped the run with a NaN in the bias block.
+    steps stopped the run with a NaN in the bias block. .control takes the enable away
+    while the clock is high, and then lowers the held level for the second pass.
     """
-    low, high = -CLOCK_CM_DROP - CLOCK_SWING, -CLOCK_CM_DROP + CLOCK_SWING
-    if invert:
-        low, high = high, low
-    corners = [(0.0, low), (SETTLE - FIRST_EDGE, low), (SETTLE, high)]
-    for start, *_ in walk_slots():
-        fall, rise = start + PERIOD / 2, start + PERIOD
-        corners += [(fall, high), (fall + CLOCK_EDGE, low), (rise, low), (rise + CLOCK_EDGE, high)]
-    second = next(start for start, phase, *_ in window_slots() if phase == "low")
-    corners += [(second, high), (second + CLOCK_EDGE, low)]
-    text = pwl([(time, f"{value:.3f}") for time, value in corners])
-    return f"v{name} {name}_s vcc {text}\nr{name} {name}_s {node} 50"
+    half = PERIOD / 2
+    run = (f"pulse(-1 1 {SETTLE - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+           f"{half - CLOCK_EDGE:.6e} {PERIOD:g})")
+    first = f"pwl(0 -1 {SETTLE - FIRST_EDGE:.6e} -1 {SETTLE:.6e} 1)"
+    switch = f"pwl(0 0 {SETTLE + half / 2:.6e} 0 {SETTLE + half / 2 + 1e-12:.6e} 1)"
+    clock = "(v(enable_p)+v(enable))*v(run) + (1-v(enable_p)-v(enable))*(v(first)+v(hold))"
+    return f"""vrun run 0 {run}
+vfirst first 0 {first}
+venable_p enable_p 0 {switch}
+venable enable 0 dc 0
+vhold hold_s 0 dc 0
+rhold hold_s hold 400
+chold hold 0 {SMOOTH_C:g}
+bck0p ck0p_s vcc v = {-CLOCK_CM_DROP} + {CLOCK_SWING}*({clock})
+bck0n ck0n_s vcc v = {-CLOCK_CM_DROP} - {CLOCK_SWING}*({clock})
+rck0p ck0p_s ck0p 50
+rck0n ck0n_s ck0n 50"""
 
 
 def pacing():
@@ -181,18 +304,18 @@ def pacing():
     the bias block, with gear and reltol 1e-4 both set."""
     corners = [0.0] + [SETTLE - FIRST_EDGE - 100e-9 / 2 ** step for step in range(12)]
     corners += [SETTLE - FIRST_EDGE + step * 0.25e-9 for step in range(44)]
-    return pwl([(time, 0) for time in sorted(set(corners))])
+    return "pwl(" + " ".join(f"{time:.6e} 0" for time in sorted(set(corners))) + ")"
 
 
 def deck():
-    l1_codes, error_codes, pad = stimulus()
-    half = [(time, f"{value / 2:.6g}") for time, value in pad]
-    minus = [(time, f"{-value / 2:.6g}") for time, value in pad]
-    nodes = {slicer: [f"{stem}{index}" for index in range(7)]
-             for slicer, stem in (("l1_0", "ta"), ("l1_1", "tb"), ("error", "te"))}
-    saved = "v(c2p) v(c2n) v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(vbn)"
-    mute = mute_off_time()
-    return f"""slicer offset bench: trim walks under mute, then trip points in mission mode
+    nodes = {slicer: [f"{BIT_STEMS[slicer]}{index}" for index in range(7)] for slicer in SLICERS}
+    bit_lines = []
+    for slicer in SLICERS:
+        for node in nodes[slicer]:
+            bit_lines += [smoothed(node, f"{node}_c"), f"b{node} {node} 0 v = v(vdd)*v({node}_c)"]
+    saved = " ".join(f"v({node})" for pair in PROBES.values() for node in pair) + " v(c2p) v(c2n)"
+    control = "\n".join(search_lines() + window_lines())
+    return f"""slicer offset bench: trim searches under mute, then trip points in mission mode
 * Written by bench/offset_deck.py; edit that and run it again.
 
 * supplies from zero
@@ -201,18 +324,21 @@ vvdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})
 iiref vcc iref pwl(0 0 {RAMP:.3g} {IREF:.3g})
 
 * bench transmitter, DC-coupled at the centre tap
-vtxp txp vct {pwl(half)}
-vtxn txn vct {pwl(minus)}
+{smoothed('emf', 'emf', PAD_SMOOTH_R)}
+etxp txp vct emf 0 0.5
+etxn txn vct emf 0 -0.5
 rtxp txp inp 50
 rtxn txn inn 50
 
 * bench clock through the I clock buffer
-{clock_source('ck0p', 'ck0p', False)}
-{clock_source('ck0n', 'ck0n', True)}
+{clock_lines()}
 xck ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
 
-* mute through the walks; follows vdd up
-vmute mute vdd pwl(0 0 {mute:.6e} 0 {mute + CHANGE_EDGE:.6e} {{-vdd}})
+* mute while the source is at zero; follows vdd up
+vmute mute_s 0 dc 0
+bmute mute_r 0 v = v(vdd)*(1+v(mute_s))
+rmute mute_r mute {SMOOTH_R:g}
+cmute mute 0 {SMOOTH_C:g}
 xlsm mute mute_h mute_hb vdd vcc 0 lvl_shift
 
 * front end; CTLE codes at zero, since the banks are capacitive and move no DC level
@@ -234,11 +360,8 @@ xdac_tr0 {' '.join(nodes['l1_0'])} tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 {' '.join(nodes['l1_1'])} tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre {' '.join(nodes['error'])} trep tren ir_tre vdd vcc 0 idac
 
-* trim codes; the centre window holds the codes given here (make offset-hold)
-.param hold_l1_0=0 hold_l1_1=0 hold_error=0
-{code_sources('ta', nodes['l1_0'], l1_codes, 'l1_0')}
-{code_sources('tb', nodes['l1_1'], l1_codes, 'l1_1')}
-{code_sources('te', nodes['error'], error_codes, 'error')}
+* trim bits, set by .control
+{chr(10).join(bit_lines)}
 
 * breakpoints ahead of the first clock edges
 vpace pace 0 {pacing()}
@@ -251,7 +374,10 @@ rpace pace 0 1k
 .control
 set filetype=binary
 save {saved}
-tran 1n {stop_time():.6e} {SETTLE - 20e-9:.6e} 10n uic
+* the stop time is only a bound; the run ends after the last window level
+let stop_bound = {windows_start(MAX_PERIODS) + 40 * MAX_LEVELS * LEVEL:.6e}
+let save_from = {SETTLE - 20e-9:.6e}
+{control}
 write offset.raw {saved}
 rusage time
 .endc

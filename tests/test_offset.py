@@ -1,5 +1,6 @@
 """Tests of the offset bench measurements on made-up slicers with known answers."""
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -10,55 +11,84 @@ import offset_deck as plan  # noqa: E402
 import offset_measure as measure  # noqa: E402
 
 MV = 1e-3
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 # the search
 
-def test_search_walks_up_and_keeps_the_first_changed_code():
-    steps = [(1, True), (2, True), (3, False), (4, False)]
-    assert measure.search(True, steps) == (3, False)
+def test_search_walks_up_and_keeps_the_changed_code():
+    steps = [(0, True), (1, True), (2, True), (3, False)]
+    assert measure.search(steps) == (3, False)
 
 
 def test_search_walks_down_after_a_zero():
-    steps = [(-1, False), (-2, True), (-3, True)]
-    assert measure.search(False, steps) == (-2, False)
+    steps = [(0, False), (-1, False), (-2, True)]
+    assert measure.search(steps) == (-2, False)
 
 
-def test_search_rejects_a_walk_the_wrong_way():
+def test_search_rejects_a_step_the_wrong_way():
     with pytest.raises(measure.MeasurementError):
-        measure.search(True, [(-1, True), (-2, False)])
+        measure.search([(0, True), (-1, True), (-2, False)])
+
+
+def test_search_rejects_steps_after_the_end():
+    with pytest.raises(measure.MeasurementError):
+        measure.search([(0, True), (1, False), (0, False)])
 
 
 def test_search_saturates_with_cal_fail():
-    steps = [(code, True) for code in range(1, 64)]
-    assert measure.search(True, steps) == (63, True)
+    steps = [(code, True) for code in range(0, 64)]
+    assert measure.search(steps) == (63, True)
 
 
-def test_search_fails_when_the_walk_is_too_short():
+def test_search_fails_when_it_never_ends():
     with pytest.raises(measure.MeasurementError):
-        measure.search(False, [(-1, False), (-2, False)])
+        measure.search([(0, False), (-1, False), (-2, False)])
 
 
 # trip points
 
-def test_trip_of_a_known_line():
-    levels = np.arange(-20, 21, 8) * MV
+def test_trip_of_a_known_line_in_any_order():
+    levels = np.array([9, -20, 1, 17, -7]) * MV
     level, slope = measure.trip(levels, 3.0 * (levels - 5 * MV))
     assert level == pytest.approx(5 * MV, abs=1e-9)
     assert slope == pytest.approx(3.0)
 
 
-def test_trip_of_a_falling_line_keeps_its_sign():
-    levels = np.arange(-20, 21, 8) * MV
-    level, slope = measure.trip(levels, -2.0 * (levels + 7 * MV))
-    assert level == pytest.approx(-7 * MV, abs=1e-9)
-    assert slope == pytest.approx(-2.0)
+def test_trip_starts_from_the_nearest_level():
+    # a bent response: the far level is in saturation, the near one on the line
+    levels = np.array([-30, 4.5]) * MV
+    outputs = np.array([-0.1, -0.5 * MV * 3])
+    level, _ = measure.trip(np.append(levels, 6 * MV), np.append(outputs, 3 * MV))
+    assert level == pytest.approx(5 * MV, abs=1e-9)
 
 
 @pytest.mark.parametrize("outputs", [[1.0, 2.0, 3.0], [1.0, -1.0, 1.0], [1.0, np.nan, -1.0], [1.0]])
 def test_trip_rejects_none_two_or_garbled(outputs):
     with pytest.raises(measure.MeasurementError):
         measure.trip(np.arange(len(outputs)) * MV, outputs)
+
+
+# the trace in the run log
+
+def test_trace_reads_a_known_log():
+    found = measure.trace((CASES / "offset_trace.log").read_text())
+    assert found["step"][:2] == [("l1_0", 4, 0, 1), ("l1_1", 4, 0, 1)]
+    assert found["final"] == {"l1_1": (2, 0), "l1_0": (2, 0), "error": (-1, 0)}
+    assert found["windows"] == [9]
+    assert found["level"][1] == ("l1_1", "final", 2, 0.0101649)
+
+
+def test_trace_rejects_a_garbled_line():
+    text = (CASES / "offset_trace.log").read_text().replace("offset_step l1_0 5 1 1", "offset_step l1_0 5 x")
+    with pytest.raises(measure.MeasurementError):
+        measure.trace(text)
+
+
+def test_trace_needs_its_window_start():
+    text = (CASES / "offset_trace.log").read_text().replace("offset_windows 9", "")
+    with pytest.raises(measure.MeasurementError):
+        measure.trace(text)
 
 
 # whole figures on made-up waveforms
@@ -68,114 +98,119 @@ ZERO = 2 * MV   # summer input with the pads at zero, mission mode
 MUTED = 0.4 * MV  # summer input left by mute
 
 
-def slicer(offset, step, error=False):
+def slicer(offset, step):
     """A slicer that trips at offset + step * code at the summer input."""
-    return {"offset": offset, "step": step, "error": error}
+    return {"offset": offset, "step": step}
 
 
 def trip_at(model, code):
     return model["offset"] + model["step"] * code
 
 
-def make_data(models):
-    """Waveforms sampled at the bench's reads, from one model a slicer."""
-    own = {name: [] for name in measure.PROBES}
-    summer = []
-    for start, _, l1, error in plan.walk_slots():
-        reads = plan.walk_reads(start)
-        summer += [(reads["track0"], MUTED), (reads["track1"], MUTED)]
-        for name, model in models.items():
-            code = error if name == "error" else l1
-            track, held, _ = measure.PHASES[name]
-            value = GAIN * (MUTED - trip_at(model, code))
-            own[name] += [(reads[track], value), (reads[held], 0.3 if value > 0 else -0.3)]
-    for start, phase, window, l1, error, emf in plan.window_slots():
-        l1, error = (0 if code == plan.HOLD else code for code in (l1, error))
-        time = plan.window_read(start)
-        level = ZERO + emf / plan.PAD_PER_SUMMER
-        summer.append((time, level))
-        for name, model in models.items():
-            if measure.PHASES[name][2] == phase:
-                code = error if name == "error" else l1
-                own[name].append((time, GAIN * (level - trip_at(model, code))))
-    times = np.array(sorted({time for pairs in [summer, *own.values()] for time, _ in pairs}))
-    times = np.append(times, times[-1] + plan.PERIOD)
+def run(models):
+    """What the deck's .control would do with these slicers: the log it echoes and
+    the waveforms at its reads."""
+    points = {name: [] for slicer_name in plan.SLICERS for name in measure.probes(slicer_name)}
+    points.update({name: [] for name in measure.SUMMER})
+    log, codes = [], {}
 
-    def wave(pairs):
+    def put(time, summer, outputs):
+        points["v(c2p)"].append((time, summer))
+        points["v(c2n)"].append((time, 0.0))
+        for name, value in outputs.items():
+            positive, negative = measure.probes(name)
+            points[positive].append((time, value))
+            points[negative].append((time, 0.0))
+
+    period = plan.DWELL_PERIODS
+    for name in ("l1_0", "l1_1", "error"):
+        code, previous = 0, None
+        while True:
+            one = MUTED > trip_at(models[name], code)
+            time = plan.read_time(period, plan.GROUP[name])
+            put(time, MUTED, {name: 0.3 if one else -0.3})
+            log.append(f"offset_step {name} {period} {code} {int(one)}")
+            period += 1
+            if previous is not None and one != previous:
+                break
+            previous = one
+            code += 1 if one else -1
+        codes[name] = code
+        log.append(f"offset_final {name} {code} 0")
+    log.append(f"offset_windows {period}")
+    start, slot = plan.windows_start(period), 0
+    for name in plan.SLICERS:
+        for window, code in (("final", codes[name]), ("up", plan.FULL_CODE), ("down", -plan.FULL_CODE)):
+            centre = trip_at(models[name], code)
+            for emf in (0.0, (centre - ZERO + 7 * MV) * plan.PAD_PER_SUMMER, (centre - ZERO - 2 * MV) * plan.PAD_PER_SUMMER):
+                slot += 1
+                level = ZERO + emf / plan.PAD_PER_SUMMER
+                put(plan.level_read(start, slot), level, {name: GAIN * (level - centre)})
+                log.append(f"offset_level {name} {window} {slot} {emf:.6g}")
+    times = sorted({time for pairs in points.values() for time, _ in pairs})
+    times.append(times[-1] + plan.LEVEL)
+    data = {"time": np.array(times)}
+    for name, pairs in points.items():
         pairs = sorted(pairs)
-        return np.interp(times, [time for time, _ in pairs], [value for _, value in pairs])
-
-    data = {"time": times, "v(c2p)": wave(summer), "v(c2n)": np.zeros_like(times)}
-    for name, (positive, negative) in measure.PROBES.items():
-        data[positive], data[negative] = wave(own[name]), np.zeros_like(times)
-    return data
-
-
-def expected_code(model):
-    """The search by hand: count codes until the decision changes."""
-    first = MUTED > trip_at(model, 0)
-    code = 0
-    while (MUTED > trip_at(model, code)) == first:
-        code += 1 if first else -1
-    return code
+        data[name] = np.interp(times, [time for time, _ in pairs], [value for _, value in pairs])
+    log.append("Total analysis time (seconds) = 12.5")
+    return data, "\n".join(log) + "\n"
 
 
 BASE = {"l1_0": slicer(-10.3 * MV, 1.0 * MV), "l1_1": slicer(4.6 * MV, 1.1 * MV),
-        "error": slicer(-5.0 * MV, 3.7 * MV, error=True)}
+        "error": slicer(-5.0 * MV, 0.9 * MV)}
 
 
 def test_known_slicers():
-    result = measure.figures(make_data(BASE))
-    assert result["code_l1_0"] == expected_code(BASE["l1_0"]) == 11
-    assert result["code_l1_1"] == expected_code(BASE["l1_1"]) == -4
-    assert result["code_error"] == expected_code(BASE["error"]) == 2
-    assert result["residual_l1_0_mv"] == pytest.approx((-10.3 + 11.0 - 2.0), abs=1e-6)
-    assert result["residual_l1_1_mv"] == pytest.approx((4.6 - 4.4 - 2.0), abs=1e-6)
-    assert result["residual_error_mv"] == pytest.approx((-5.0 + 7.4 - 2.0), abs=1e-6)
+    result = measure.figures(*run(BASE))
+    assert result["code_l1_0"] == 11
+    assert result["code_l1_1"] == -4
+    assert result["code_error"] == 6
+    assert result["residual_l1_0_mv"] == pytest.approx(-10.3 + 11.0 - 2.0, abs=1e-6)
+    assert result["residual_l1_1_mv"] == pytest.approx(4.6 - 4.4 - 2.0, abs=1e-6)
+    assert result["residual_error_mv"] == pytest.approx(-5.0 + 5.4 - 2.0, abs=1e-6)
     assert result["residual_mv"] == pytest.approx(1.8, abs=1e-6)
+    assert result["untrimmed_l1_0_mv"] == pytest.approx(-12.3, abs=1e-6)
     assert result["range_up_l1_0_mv"] == pytest.approx(63.0, abs=1e-6)
-    assert result["range_up_error_mv"] == pytest.approx(12 * 3.7, abs=1e-6)
-    assert result["trim_range_mv"] == pytest.approx(44.4, abs=1e-6)
+    assert result["range_down_error_mv"] == pytest.approx(63 * 0.9, abs=1e-6)
+    assert result["trim_range_mv"] == pytest.approx(63 * 0.9, abs=1e-6)
+    assert result["step_l1_1_mv"] == pytest.approx(1.1, abs=1e-6)
+    assert result["track_gain_l1_0"] == pytest.approx(GAIN)
     assert result["summer_zero_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert measure.analysis_seconds(run(BASE)[1]) == 12.5
 
 
-def test_worst_residual_in_either_slicer():
-    first = dict(BASE, l1_0=slicer(2.4 * MV, 1.5 * MV))
-    last = dict(BASE, error=slicer(5.0 * MV, 4.0 * MV, error=True))
-    worst_first = measure.figures(make_data(first))
-    assert worst_first["residual_l1_0_mv"] == pytest.approx(-2.6, abs=1e-6)
-    assert worst_first["residual_mv"] == pytest.approx(2.6, abs=1e-6)
-    worst_last = measure.figures(make_data(last))
-    assert worst_last["residual_error_mv"] == pytest.approx(-5.0, abs=1e-6)
-    assert worst_last["residual_mv"] == pytest.approx(5.0, abs=1e-6)
+def test_a_deck_that_kept_another_code_fails():
+    data, log = run(BASE)
+    with pytest.raises(measure.MeasurementError):
+        measure.figures(data, log.replace("offset_final l1_0 11 0", "offset_final l1_0 12 0"))
 
 
-def test_least_range_in_either_slicer():
-    narrow_first = dict(BASE, l1_0=slicer(0.2 * MV, 0.44 * MV))
-    assert measure.figures(make_data(narrow_first))["trim_range_mv"] == pytest.approx(63 * 0.44, abs=1e-6)
-    narrow_last = dict(BASE, error=slicer(-1.0 * MV, 2.0 * MV, error=True))
-    assert measure.figures(make_data(narrow_last))["trim_range_mv"] == pytest.approx(12 * 2.0, abs=1e-6)
+def test_a_decision_the_waveform_does_not_show_fails():
+    data, log = run(BASE)
+    with pytest.raises(measure.MeasurementError):
+        measure.figures(data, re.sub(r"(offset_step l1_1 \d+ 0) 0", r"\1 1", log, count=1))
 
 
 def test_missing_probe_fails():
-    data = make_data(BASE)
+    data, log = run(BASE)
     del data["v(ep)"]
     with pytest.raises(measure.MeasurementError):
-        measure.figures(data)
+        measure.figures(data, log)
 
 
 def test_cut_run_fails():
-    data = make_data(BASE)
-    keep = data["time"] < plan.window_slots()[-1][0]
+    data, log = run(BASE)
+    keep = data["time"] < data["time"][-3]
     with pytest.raises(measure.MeasurementError):
-        measure.figures({name: values[keep] for name, values in data.items()})
+        measure.figures({name: values[keep] for name, values in data.items()}, log)
 
 
 def test_undecided_latch_fails():
-    data = make_data(BASE)
+    data, log = run(BASE)
     data["v(d1p)"] = np.clip(data["v(d1p)"], -0.05, 0.05)
     with pytest.raises(measure.MeasurementError):
-        measure.figures(data)
+        measure.figures(data, log)
 
 
 def test_analysis_time_from_the_log():
@@ -193,36 +228,22 @@ def test_code_bits_are_sign_and_magnitude():
         plan.bits(64)
 
 
-def test_held_code_expressions_give_the_same_bits():
+def test_deck_bit_expressions_give_the_same_bits():
     import math
+    lines = plan.code_lines("l1_0", "code")
     for code in (-63, -37, -1, 0, 1, 22, 63):
-        for index in range(7):
-            text = plan.bit_level(plan.HOLD, index, "l1_0")[1:-1].replace("hold_l1_0", f"({code})")
-            value = eval(text, {"floor": math.floor, "abs": abs, "vdd": 1.0})
-            assert value == plan.bits(code)[index], (code, index)
+        found = []
+        magnitude = abs(code)
+        for line in lines:
+            if line.startswith("let bit = "):
+                text = line[len("let bit = "):].replace("magnitude", str(magnitude))
+                text = text.replace("code lt 0", str(int(code < 0)))
+                found.append(int(eval(text, {"floor": math.floor})))
+        assert found == plan.bits(code), code
 
 
-def walk_rows(first_up, first_down, path_decisions):
-    """Walk rows of a slicer whose track output crosses zero at code 2.5."""
-    def output(code):
-        return 0.003 * (2.5 - code)
-    rows = [("up", 0, 0.0, output(0), first_up)]
-    rows += [("up", code, 0.0, output(code), one) for code, one in path_decisions]
-    rows += [("down", 0, 0.0, output(0), first_down)]
-    rows += [("down", -code, 0.0, output(-code), not one) for code, one in path_decisions]
-    return rows
-
-
-def test_code_zero_may_change_after_a_walk_up_that_is_the_path():
-    windows = {"centre": ([-0.01, 0.01], [-0.03, 0.03]), "up": ([0.05, 0.07], [-0.03, 0.03]),
-               "down": ([-0.07, -0.05], [-0.03, 0.03])}
-    steps = [(code, code < 3) for code in range(1, 64)]
-    found = measure.slicer_figures(walk_rows(True, False, steps), windows, 0.0)
-    assert found["code"] == 3
-    # windows give a step of 0.12 / 126 V a code; the trip is half a step past zero
-    assert found["residual"] == pytest.approx(0.5 * 0.12 / 126, rel=1e-9)
-    with pytest.raises(measure.MeasurementError):
-        measure.slicer_figures(walk_rows(False, True, steps), windows, 0.0)
+def test_committed_deck_is_the_generators():
+    assert (pathlib.Path(plan.DECK)).read_text() == plan.deck()
 
 
 # review R8 runner
