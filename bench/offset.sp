@@ -21,7 +21,7 @@ vfirst first 0 pwl(0 -1 1.999000e-06 -1 2.000000e-06 1)
 venable_p enable_p 0 pwl(0 0 2.000750e-06 0 2.000751e-06 1)
 venable enable 0 dc 0
 vhold hold_s 0 dc 0
-rhold hold_s hold 400
+rhold hold_s hold 5000
 chold hold 0 2e-14
 bck0p ck0p_s vcc v = -0.3 + 0.15*((v(enable_p)+v(enable))*v(run) + (1-v(enable_p)-v(enable))*(v(first)+v(hold)))
 bck0n ck0n_s vcc v = -0.3 - 0.15*((v(enable_p)+v(enable))*v(run) + (1-v(enable_p)-v(enable))*(v(first)+v(hold)))
@@ -32,7 +32,7 @@ xck ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
 * mute while the source is at zero; follows vdd up
 vmute mute_s 0 dc 0
 bmute mute_r 0 v = v(vdd)*(1+v(mute_s))
-rmute mute_r mute 1000
+rmute mute_r mute 10000
 cmute mute 0 2e-14
 xlsm mute mute_h mute_hb vdd vcc 0 lvl_shift
 
@@ -55,7 +55,12 @@ xdac_tr0 ta0 ta1 ta2 ta3 ta4 ta5 ta6 tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre te0 te1 te2 te3 te4 te5 te6 trep tren ir_tre vdd vcc 0 idac
 
-* trim bits, set by .control
+* trim bits, set by .control; hold_codes=1 holds the codes given here in place of the searches
+.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0
+.csparam hold_codes={hold_codes}
+.csparam hold_l1_0={hold_l1_0}
+.csparam hold_l1_1={hold_l1_1}
+.csparam hold_error={hold_error}
 vta0 ta0_c_s 0 dc 0
 rta0 ta0_c_s ta0_c 1000
 cta0 ta0_c 0 2e-14
@@ -153,7 +158,7 @@ rpace pace 0 1k
 set filetype=binary
 save v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(c2p) v(c2n)
 * the stop time is only a bound; the run ends after the last window level
-let stop_bound = 3.263750e-06
+let stop_bound = 3.261490e-06
 let save_from = 1.980000e-06
 let period = 4
 let start_e = 1000
@@ -172,6 +177,63 @@ let prev_e = 0
 let first_e = 1
 let done_e = 0
 let fail_e = 0
+if hold_codes eq 1
+  let code_a = hold_l1_0
+  let done_a = 1
+  let magnitude = abs(code_a)
+  let bit = floor(magnitude/1) - 2*floor(magnitude/2)
+  alter vta0 dc = $&bit
+  let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+  alter vta1 dc = $&bit
+  let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+  alter vta2 dc = $&bit
+  let bit = floor(magnitude/8) - 2*floor(magnitude/16)
+  alter vta3 dc = $&bit
+  let bit = floor(magnitude/16) - 2*floor(magnitude/32)
+  alter vta4 dc = $&bit
+  let bit = floor(magnitude/32) - 2*floor(magnitude/64)
+  alter vta5 dc = $&bit
+  let bit = code_a lt 0
+  alter vta6 dc = $&bit
+  echo offset_final l1_0 $&code_a 0
+  let code_b = hold_l1_1
+  let done_b = 1
+  let magnitude = abs(code_b)
+  let bit = floor(magnitude/1) - 2*floor(magnitude/2)
+  alter vtb0 dc = $&bit
+  let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+  alter vtb1 dc = $&bit
+  let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+  alter vtb2 dc = $&bit
+  let bit = floor(magnitude/8) - 2*floor(magnitude/16)
+  alter vtb3 dc = $&bit
+  let bit = floor(magnitude/16) - 2*floor(magnitude/32)
+  alter vtb4 dc = $&bit
+  let bit = floor(magnitude/32) - 2*floor(magnitude/64)
+  alter vtb5 dc = $&bit
+  let bit = code_b lt 0
+  alter vtb6 dc = $&bit
+  echo offset_final l1_1 $&code_b 0
+  let code_e = hold_error
+  let done_e = 1
+  let magnitude = abs(code_e)
+  let bit = floor(magnitude/1) - 2*floor(magnitude/2)
+  alter vte0 dc = $&bit
+  let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+  alter vte1 dc = $&bit
+  let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+  alter vte2 dc = $&bit
+  let bit = floor(magnitude/8) - 2*floor(magnitude/16)
+  alter vte3 dc = $&bit
+  let bit = floor(magnitude/16) - 2*floor(magnitude/32)
+  alter vte4 dc = $&bit
+  let bit = floor(magnitude/32) - 2*floor(magnitude/64)
+  alter vte5 dc = $&bit
+  let bit = code_e lt 0
+  alter vte6 dc = $&bit
+  echo offset_final error $&code_e 0
+  echo offset_held
+end
 let when = 2.0134904999999997e-06
 stop when time = $&when
 tran 1n $&stop_bound $&save_from 10n uic
@@ -304,24 +366,10 @@ while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 138)
   end
 end
 echo offset_search_end $&period
-let release = 2e-06 + (period + 1)*3e-09
-stop when time = $&release
-resume
-if time[length(time) - 1] lt release - 1e-12
-  echo offset_stopped_early
-  quit 1
-end
-alter vmute dc = -1
-let window_start = 2e-06 + (period + 1)*3e-09 + 6.75e-09
-echo offset_windows $&period
-let when = window_start - 10e-12
-stop when time = $&when
-resume
-if time[length(time) - 1] lt when - 1e-12
-  echo offset_stopped_early
-  quit 1
-end
 alter venable dc = -1
+alter vmute dc = -1
+let window_start = when + 6e-09
+echo offset_windows $&period
 let slot = 0
 let code_w = code_b
 let magnitude = abs(code_w)

@@ -16,8 +16,11 @@ FIRST_EDGE = 1e-9
 # bit lines, mute and pad EMF follow their altered sources through this RC
 SMOOTH_R = 1e3
 SMOOTH_C = 20e-15
-# pad EMF levels need no fast edge, and a slower one takes fewer time points
+# pad EMF, mute and the held clock's one edge need no fast edge, and a slow one takes
+# fewer time points
 PAD_SMOOTH_R = 5e3
+MUTE_SMOOTH_R = 10e3
+HOLD_SMOOTH_R = 5e3
 
 RAMP = 20e-9
 IREF = 100e-6
@@ -75,9 +78,9 @@ def read_time(period, group):
 
 
 def windows_start(last_period):
-    """First window slot after the search loop ended with period = last_period: mute is
-    released a period later, and the clock stops high a quarter period after that."""
-    return SETTLE + (last_period + 1) * PERIOD + MUTE_RELEASE + PERIOD / 4
+    """Start of the window slots after the search loop ended with period = last_period,
+    at the stop that holds the clock and releases mute."""
+    return read_time(last_period, "rise") + MUTE_RELEASE
 
 
 def level_read(start, slot):
@@ -162,6 +165,14 @@ def search_lines():
     for short in "abe":
         lines += [f"let code_{short} = 0", f"let prev_{short} = 0", f"let first_{short} = 1",
                   f"let done_{short} = 0", f"let fail_{short} = 0"]
+    # held codes from another run (review R8) take the place of the searches
+    lines += ["if hold_codes eq 1"]
+    for slicer, short in (("l1_0", "a"), ("l1_1", "b"), ("error", "e")):
+        lines += [f"  let code_{short} = hold_{slicer}", f"  let done_{short} = 1"]
+        lines += ["  " + line for line in code_lines(slicer, f"code_{short}")]
+        lines += [f"  echo offset_final {slicer} $&code_{short} 0"]
+    lines += ["  echo offset_held",
+              "end"]
     lines += [f"let when = {read_time(DWELL_PERIODS, 'rise')!r}",
               "stop when time = $&when",
               "tran 1n $&stop_bound $&save_from 10n uic",
@@ -246,17 +257,16 @@ def trip_lines(slicer, window):
 
 
 def window_lines():
-    """Mission mode: mute off, then each slicer's trip at its final code and at full
-    code either way, with the others at their final codes."""
+    """Mission mode: clock held, mute off, then each slicer's trip at its final code and
+    at full code either way, with the others at their final codes."""
     codes = {"l1_0": "code_a", "l1_1": "code_b", "error": "code_e"}
-    lines = ["let release = " f"{SETTLE!r} + (period + 1)*{PERIOD!r}"]
-    lines += stop_at("release")
-    lines += ["alter vmute dc = -1",
-              f"let window_start = {SETTLE!r} + (period + 1)*{PERIOD!r} + {MUTE_RELEASE + PERIOD / 4!r}",
-              "echo offset_windows $&period",
-              "let when = window_start - 10e-12"]
-    lines += stop_at("when")
-    lines += ["alter venable dc = -1", "let slot = 0"]
+    # the clock stops high before mute is released, because the release with the
+    # clock running stopped tt sample 3 with the NaN of the bias block
+    lines = ["alter venable dc = -1",
+             "alter vmute dc = -1",
+             f"let window_start = when + {MUTE_RELEASE!r}",
+             "echo offset_windows $&period",
+             "let slot = 0"]
     for phase, slicers in PASSES:
         if phase == "low":
             lines += [f"let when = {level_read(0, 0)!r} + window_start + (slot - 1)*{LEVEL!r} + {READ_LEAD + 10e-12!r}"]
@@ -290,7 +300,7 @@ vfirst first 0 {first}
 venable_p enable_p 0 {switch}
 venable enable 0 dc 0
 vhold hold_s 0 dc 0
-rhold hold_s hold 400
+rhold hold_s hold {HOLD_SMOOTH_R:g}
 chold hold 0 {SMOOTH_C:g}
 bck0p ck0p_s vcc v = {-CLOCK_CM_DROP} + {CLOCK_SWING}*({clock})
 bck0n ck0n_s vcc v = {-CLOCK_CM_DROP} - {CLOCK_SWING}*({clock})
@@ -337,7 +347,7 @@ xck ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
 * mute while the source is at zero; follows vdd up
 vmute mute_s 0 dc 0
 bmute mute_r 0 v = v(vdd)*(1+v(mute_s))
-rmute mute_r mute {SMOOTH_R:g}
+rmute mute_r mute {MUTE_SMOOTH_R:g}
 cmute mute 0 {SMOOTH_C:g}
 xlsm mute mute_h mute_hb vdd vcc 0 lvl_shift
 
@@ -360,7 +370,12 @@ xdac_tr0 {' '.join(nodes['l1_0'])} tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 {' '.join(nodes['l1_1'])} tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre {' '.join(nodes['error'])} trep tren ir_tre vdd vcc 0 idac
 
-* trim bits, set by .control
+* trim bits, set by .control; hold_codes=1 holds the codes given here in place of the searches
+.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0
+.csparam hold_codes={{hold_codes}}
+.csparam hold_l1_0={{hold_l1_0}}
+.csparam hold_l1_1={{hold_l1_1}}
+.csparam hold_error={{hold_error}}
 {chr(10).join(bit_lines)}
 
 * breakpoints ahead of the first clock edges

@@ -84,12 +84,12 @@ def at(data, time, names):
     return float(np.interp(time, data["time"], data[positive] - data[negative]))
 
 
-TRACE = re.compile(r"^offset_(step|final|level|windows)\s+(.*)$")
+TRACE = re.compile(r"^offset_(step|final|level|windows|held)\b\s*(.*)$")
 
 
 def trace(log):
     """The search and window records that .control echoed into the run log."""
-    found = {"step": [], "final": {}, "level": [], "windows": []}
+    found = {"step": [], "final": {}, "level": [], "windows": [], "held": False}
     for line in log.splitlines():
         match = TRACE.match(line.strip())
         if not match:
@@ -100,6 +100,8 @@ def trace(log):
                 found["step"].append((words[0], int(float(words[1])), int(float(words[2])), int(float(words[3]))))
             elif kind == "final":
                 found["final"][words[0]] = (int(float(words[1])), int(float(words[2])))
+            elif kind == "held":
+                found["held"] = True
             elif kind == "level":
                 found["level"].append((words[0], words[1], int(float(words[2])), float(words[3])))
             else:
@@ -162,7 +164,10 @@ def figures(data, log):
     result = {"summer_zero_mv": zero * 1e3}
     residuals, ranges = [], []
     for slicer in plan.SLICERS:
-        final, failed = searched(data, records, slicer)
+        if records["held"]:
+            final, failed = records["final"][slicer][0], False
+        else:
+            final, failed = searched(data, records, slicer)
         for window in plan.WINDOWS:
             if (slicer, window) not in windows:
                 raise MeasurementError(f"{slicer} has no {window} window")
