@@ -55,9 +55,11 @@ xdac_tr0 ta0 ta1 ta2 ta3 ta4 ta5 ta6 tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre te0 te1 te2 te3 te4 te5 te6 trep tren ir_tre vdd vcc 0 idac
 
-* trim bits, set by .control; hold_codes=1 holds the codes given here in place of the searches
-.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0
+* trim bits, set by .control; hold_codes=1 holds the codes given here in place of the
+* searches, and both_sides=1 runs the proposed two-sided search
+.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0 both_sides=0
 .csparam hold_codes={hold_codes}
+.csparam both_sides={both_sides}
 .csparam hold_l1_0={hold_l1_0}
 .csparam hold_l1_1={hold_l1_1}
 .csparam hold_error={hold_error}
@@ -158,7 +160,7 @@ rpace pace 0 1k
 set filetype=binary
 save v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(c2p) v(c2n)
 * the stop time is only a bound; the run ends after the last window level
-let stop_bound = 3.261490e-06
+let stop_bound = 3.652240e-06
 let save_from = 1.980000e-06
 let period = 4
 let start_e = 1000
@@ -167,16 +169,25 @@ let prev_a = 0
 let first_a = 1
 let done_a = 0
 let fail_a = 0
+let turned_a = 0
+let turn_a = 0
 let code_b = 0
 let prev_b = 0
 let first_b = 1
 let done_b = 0
 let fail_b = 0
+let turned_b = 0
+let turn_b = 0
 let code_e = 0
 let prev_e = 0
 let first_e = 1
 let done_e = 0
 let fail_e = 0
+let turned_e = 0
+let turn_e = 0
+if both_sides eq 1
+  echo offset_both_sides
+end
 if hold_codes eq 1
   let code_a = hold_l1_0
   let done_a = 1
@@ -237,15 +248,39 @@ end
 let when = 2.0134904999999997e-06
 stop when time = $&when
 tran 1n $&stop_bound $&save_from 10n uic
-while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 138)
+while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 268)
   if (period ge 4) and (done_a eq 0)
     let last = length(time) - 1
     let held = v(d0p)[last] - v(d0n)[last]
     let one = held gt 0
     echo offset_step l1_0 $&period $&code_a $&one
-    if (first_a eq 0) and (one ne prev_a)
+    let changed = (first_a eq 0) and (one ne prev_a)
+    if (changed eq 1) and ((both_sides eq 0) or (turned_a eq 1))
       let done_a = 1
+      if both_sides eq 1
+        let code_a = floor((code_a + turn_a)/2)
+        let magnitude = abs(code_a)
+        let bit = floor(magnitude/1) - 2*floor(magnitude/2)
+        alter vta0 dc = $&bit
+        let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+        alter vta1 dc = $&bit
+        let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+        alter vta2 dc = $&bit
+        let bit = floor(magnitude/8) - 2*floor(magnitude/16)
+        alter vta3 dc = $&bit
+        let bit = floor(magnitude/16) - 2*floor(magnitude/32)
+        alter vta4 dc = $&bit
+        let bit = floor(magnitude/32) - 2*floor(magnitude/64)
+        alter vta5 dc = $&bit
+        let bit = code_a lt 0
+        alter vta6 dc = $&bit
+      end
     else
+      if changed eq 1
+        let turned_a = 1
+        let turn_a = code_a
+        echo offset_turn l1_0 $&code_a
+      end
       if ((one eq 1) and (code_a eq 63)) or ((one eq 0) and (code_a eq -63))
         let done_a = 1
         let fail_a = 1
@@ -282,9 +317,33 @@ while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 138)
     let held = v(ep)[last] - v(en)[last]
     let one = held gt 0
     echo offset_step error $&period $&code_e $&one
-    if (first_e eq 0) and (one ne prev_e)
+    let changed = (first_e eq 0) and (one ne prev_e)
+    if (changed eq 1) and ((both_sides eq 0) or (turned_e eq 1))
       let done_e = 1
+      if both_sides eq 1
+        let code_e = floor((code_e + turn_e)/2)
+        let magnitude = abs(code_e)
+        let bit = floor(magnitude/1) - 2*floor(magnitude/2)
+        alter vte0 dc = $&bit
+        let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+        alter vte1 dc = $&bit
+        let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+        alter vte2 dc = $&bit
+        let bit = floor(magnitude/8) - 2*floor(magnitude/16)
+        alter vte3 dc = $&bit
+        let bit = floor(magnitude/16) - 2*floor(magnitude/32)
+        alter vte4 dc = $&bit
+        let bit = floor(magnitude/32) - 2*floor(magnitude/64)
+        alter vte5 dc = $&bit
+        let bit = code_e lt 0
+        alter vte6 dc = $&bit
+      end
     else
+      if changed eq 1
+        let turned_e = 1
+        let turn_e = code_e
+        echo offset_turn error $&code_e
+      end
       if ((one eq 1) and (code_e eq 63)) or ((one eq 0) and (code_e eq -63))
         let done_e = 1
         let fail_e = 1
@@ -316,7 +375,7 @@ while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 138)
   let when = when + 1.5e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -325,9 +384,33 @@ while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 138)
     let held = v(d1p)[last] - v(d1n)[last]
     let one = held gt 0
     echo offset_step l1_1 $&period $&code_b $&one
-    if (first_b eq 0) and (one ne prev_b)
+    let changed = (first_b eq 0) and (one ne prev_b)
+    if (changed eq 1) and ((both_sides eq 0) or (turned_b eq 1))
       let done_b = 1
+      if both_sides eq 1
+        let code_b = floor((code_b + turn_b)/2)
+        let magnitude = abs(code_b)
+        let bit = floor(magnitude/1) - 2*floor(magnitude/2)
+        alter vtb0 dc = $&bit
+        let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+        alter vtb1 dc = $&bit
+        let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+        alter vtb2 dc = $&bit
+        let bit = floor(magnitude/8) - 2*floor(magnitude/16)
+        alter vtb3 dc = $&bit
+        let bit = floor(magnitude/16) - 2*floor(magnitude/32)
+        alter vtb4 dc = $&bit
+        let bit = floor(magnitude/32) - 2*floor(magnitude/64)
+        alter vtb5 dc = $&bit
+        let bit = code_b lt 0
+        alter vtb6 dc = $&bit
+      end
     else
+      if changed eq 1
+        let turned_b = 1
+        let turn_b = code_b
+        echo offset_turn l1_1 $&code_b
+      end
       if ((one eq 1) and (code_b eq 63)) or ((one eq 0) and (code_b eq -63))
         let done_b = 1
         let fail_b = 1
@@ -360,7 +443,7 @@ while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 138)
   let when = when + 1.5e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -368,7 +451,7 @@ end
 echo offset_search_end $&period
 alter venable dc = -1
 alter vmute dc = -1
-let window_start = when + 6e-09
+let window_start = when + 6.75e-09
 echo offset_windows $&period
 let slot = 0
 let code_w = code_b
@@ -399,7 +482,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -442,6 +525,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -473,7 +559,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -516,6 +602,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -547,7 +636,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -590,6 +679,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -611,7 +703,7 @@ alter vtb6 dc = $&bit
 let when = 2.95e-09 + window_start + (slot - 1)*3e-09 + 6e-11
 stop when time = $&when
 resume
-if time[length(time) - 1] lt when - 1e-12
+if abs(time[length(time) - 1] - when) gt 1e-12
   echo offset_stopped_early
   quit 1
 end
@@ -644,7 +736,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -687,6 +779,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -718,7 +813,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -761,6 +856,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -792,7 +890,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -835,6 +933,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -881,7 +982,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -924,6 +1025,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -955,7 +1059,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -998,6 +1102,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end
@@ -1029,7 +1136,7 @@ while going eq 1
   let when = 2.95e-09 + window_start + slot*3e-09
   stop when time = $&when
   resume
-  if time[length(time) - 1] lt when - 1e-12
+  if abs(time[length(time) - 1] - when) gt 1e-12
     echo offset_stopped_early
     quit 1
   end
@@ -1072,6 +1179,9 @@ while going eq 1
         let move = -0.1224
       end
       let emf = emf + move
+      if abs(move) gt 0.01632
+        let slot = slot + 2
+      end
     end
   end
 end

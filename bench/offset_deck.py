@@ -31,11 +31,12 @@ SETTLE = 2e-6
 # their own devices matches that of a search that starts there.
 DWELL_PERIODS = 4
 FULL_CODE = 63
-# error search: DWELL_PERIODS after L1 0 is done, up to FULL_CODE + 1 steps
-MAX_PERIODS = 2 * DWELL_PERIODS + 2 * (FULL_CODE + 2)
+# error search: DWELL_PERIODS after L1 0 is done; a two-sided search may walk the range twice
+MAX_PERIODS = 2 * DWELL_PERIODS + 4 * (FULL_CODE + 2)
 
 # mission windows: one pad EMF level a slot, read at the end of the slot; flat time
-# is cheap, and the track pairs' heating lags each level by a few nanoseconds
+# is cheap, and the track pairs' heating lags each level by a few nanoseconds. A slot
+# is a whole number of half periods, which keeps its stops clear of clock breakpoints.
 LEVEL = 3e-9
 CODE_SETTLE_SLOTS = 5
 READ_LEAD = 50e-12
@@ -52,6 +53,10 @@ MAX_STEP = 0.03
 # for several nanoseconds after each level (heating of the track pair).
 OVERSHOOT = 1.5
 LEAST_STEP = 0.001
+# a step larger than BIG_MOVE gets BIG_MOVE_SLOTS more slots to settle, because after
+# a 30 mV step the track output of tt sample 3 still moved by 7 mV in 6 ns
+BIG_MOVE = 0.004
+BIG_MOVE_SLOTS = 2
 MAX_LEVELS = 7
 # first level of each window, summer input in volts; the range windows start near a
 # step of 1 mV a code
@@ -79,8 +84,10 @@ def read_time(period, group):
 
 def windows_start(last_period):
     """Start of the window slots after the search loop ended with period = last_period,
-    at the stop that holds the clock and releases mute."""
-    return read_time(last_period, "rise") + MUTE_RELEASE
+    at the stop that holds the clock and releases mute. The disabled clock source
+    still sets breakpoints at its edges, and a stop 8 ps after one of them was missed,
+    so the slots sit a quarter period away from them."""
+    return read_time(last_period, "rise") + MUTE_RELEASE + PERIOD / 4
 
 
 def level_read(start, slot):
@@ -123,14 +130,29 @@ def decision_lines(slicer):
 def step_lines(slicer):
     """One step of rx_offset_cal for a slicer: a one moves the code up and a zero down,
     and the first decision that differs from the one before ends the search with the
-    code it was made at. A step past full code ends it with cal_fail."""
+    code it was made at. A step past full code ends it with cal_fail.
+
+    With both_sides=1 (a proposal, not the logic) the first change does not end the
+    search: it turns back and ends at the next change, keeping the lower middle of
+    the two changed codes, so that a hysteresis that is alike both ways cancels."""
     short = {"l1_0": "a", "l1_1": "b", "error": "e"}[slicer]
-    code, prev, first, done, fail = (f"{name}_{short}" for name in ("code", "prev", "first", "done", "fail"))
+    code, prev, first, done, fail, turned, turn = (
+        f"{name}_{short}" for name in ("code", "prev", "first", "done", "fail", "turned", "turn"))
     lines = decision_lines(slicer)
     lines += [f"echo offset_step {slicer} $&period $&{code} $&one",
-              f"if ({first} eq 0) and (one ne {prev})",
+              f"let changed = ({first} eq 0) and (one ne {prev})",
+              f"if (changed eq 1) and ((both_sides eq 0) or ({turned} eq 1))",
               f"  let {done} = 1",
+              "  if both_sides eq 1",
+              f"    let {code} = floor(({code} + {turn})/2)"]
+    lines += ["    " + line for line in code_lines(slicer, code)]
+    lines += ["  end",
               "else",
+              "  if changed eq 1",
+              f"    let {turned} = 1",
+              f"    let {turn} = {code}",
+              f"    echo offset_turn {slicer} $&{code}",
+              "  end",
               f"  if ((one eq 1) and ({code} eq {FULL_CODE})) or ((one eq 0) and ({code} eq {-FULL_CODE}))",
               f"    let {done} = 1",
               f"    let {fail} = 1",
@@ -148,10 +170,11 @@ def step_lines(slicer):
 
 
 def stop_at(time_var):
-    """Stop at the time in time_var and resume to it; a run that ended early (an ngspice
-    error) leaves the loops at once, and the measurement finds its waveforms short."""
+    """Stop at the time in time_var and resume to it. A run that ended early (an ngspice
+    error) or ran past the stop leaves the loops at once, and the measurement finds its
+    trace short."""
     return [f"stop when time = $&{time_var}", "resume",
-            f"if time[length(time) - 1] lt {time_var} - 1e-12",
+            f"if abs(time[length(time) - 1] - {time_var}) gt 1e-12",
             "  echo offset_stopped_early",
             "  quit 1",
             "end"]
@@ -164,7 +187,9 @@ def search_lines():
              "let start_e = 1000"]
     for short in "abe":
         lines += [f"let code_{short} = 0", f"let prev_{short} = 0", f"let first_{short} = 1",
-                  f"let done_{short} = 0", f"let fail_{short} = 0"]
+                  f"let done_{short} = 0", f"let fail_{short} = 0", f"let turned_{short} = 0",
+                  f"let turn_{short} = 0"]
+    lines += ["if both_sides eq 1", "  echo offset_both_sides", "end"]
     # held codes from another run (review R8) take the place of the searches
     lines += ["if hold_codes eq 1"]
     for slicer, short in (("l1_0", "a"), ("l1_1", "b"), ("error", "e")):
@@ -250,6 +275,9 @@ def trip_lines(slicer, window):
               f"        let move = {-step!r}",
               "      end",
               "      let emf = emf + move",
+              f"      if abs(move) gt {BIG_MOVE * PAD_PER_SUMMER!r}",
+              f"        let slot = slot + {BIG_MOVE_SLOTS}",
+              "      end",
               "    end",
               "  end",
               "end"]
@@ -264,7 +292,7 @@ def window_lines():
     # clock running stopped tt sample 3 with the NaN of the bias block
     lines = ["alter venable dc = -1",
              "alter vmute dc = -1",
-             f"let window_start = when + {MUTE_RELEASE!r}",
+             f"let window_start = when + {MUTE_RELEASE + PERIOD / 4!r}",
              "echo offset_windows $&period",
              "let slot = 0"]
     for phase, slicers in PASSES:
@@ -370,9 +398,11 @@ xdac_tr0 {' '.join(nodes['l1_0'])} tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 {' '.join(nodes['l1_1'])} tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre {' '.join(nodes['error'])} trep tren ir_tre vdd vcc 0 idac
 
-* trim bits, set by .control; hold_codes=1 holds the codes given here in place of the searches
-.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0
+* trim bits, set by .control; hold_codes=1 holds the codes given here in place of the
+* searches, and both_sides=1 runs the proposed two-sided search
+.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0 both_sides=0
 .csparam hold_codes={{hold_codes}}
+.csparam both_sides={{both_sides}}
 .csparam hold_l1_0={{hold_l1_0}}
 .csparam hold_l1_1={{hold_l1_1}}
 .csparam hold_error={{hold_error}}

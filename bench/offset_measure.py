@@ -32,19 +32,25 @@ def decision(value):
     return value > 0
 
 
-def search(steps, full=plan.FULL_CODE):
+def search(steps, full=plan.FULL_CODE, both_sides=False):
     """The trim search of rx_offset_cal from code 0 on (code, decision) pairs in the
     order they were made. A one moves the code up and a zero down; the first decision
     that differs from the one before ends the search at the code it was made at, and a
-    step past full code ends it with cal_fail. Returns (final code, cal_fail)."""
-    expected, previous = 0, None
+    step past full code ends it with cal_fail. Returns (final code, cal_fail).
+
+    both_sides: the proposed search, which turns back at the first change and keeps
+    the lower middle of the two changed codes."""
+    expected, previous, turned = 0, None, None
     for index, (code, one) in enumerate(steps):
         if code != expected:
             raise MeasurementError(f"step {index} was made at code {code} where the search is at {expected}")
-        if previous is not None and one != previous:
+        changed = previous is not None and one != previous
+        if changed and (not both_sides or turned is not None):
             if index != len(steps) - 1:
                 raise MeasurementError("the search went on after its decision changed")
-            return code, False
+            return (code + turned) // 2 if both_sides else code, False
+        if changed:
+            turned = code
         if abs(code) == full and one == (code > 0):
             if index != len(steps) - 1:
                 raise MeasurementError("the search went on past full code")
@@ -84,12 +90,12 @@ def at(data, time, names):
     return float(np.interp(time, data["time"], data[positive] - data[negative]))
 
 
-TRACE = re.compile(r"^offset_(step|final|level|windows|held)\b\s*(.*)$")
+TRACE = re.compile(r"^offset_(step|final|level|windows|held|both_sides)\b\s*(.*)$")
 
 
 def trace(log):
     """The search and window records that .control echoed into the run log."""
-    found = {"step": [], "final": {}, "level": [], "windows": [], "held": False}
+    found = {"step": [], "final": {}, "level": [], "windows": [], "held": False, "both_sides": False}
     for line in log.splitlines():
         match = TRACE.match(line.strip())
         if not match:
@@ -100,8 +106,8 @@ def trace(log):
                 found["step"].append((words[0], int(float(words[1])), int(float(words[2])), int(float(words[3]))))
             elif kind == "final":
                 found["final"][words[0]] = (int(float(words[1])), int(float(words[2])))
-            elif kind == "held":
-                found["held"] = True
+            elif kind in ("held", "both_sides"):
+                found[kind] = True
             elif kind == "level":
                 found["level"].append((words[0], words[1], int(float(words[2])), float(words[3])))
             else:
@@ -124,7 +130,7 @@ def searched(data, records, slicer):
         if held != bool(one):
             raise MeasurementError(f"{slicer}: the waveform disagrees with the decision at period {period}")
         steps.append((code, held))
-    final, failed = search(steps)
+    final, failed = search(steps, both_sides=records["both_sides"])
     if records["final"].get(slicer) != (final, int(failed)):
         raise MeasurementError(f"{slicer}: the deck kept {records['final'].get(slicer)}, the search gives {final}")
     return final, failed

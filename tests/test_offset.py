@@ -41,6 +41,15 @@ def test_search_saturates_with_cal_fail():
     assert measure.search(steps) == (63, True)
 
 
+def test_two_sided_search_keeps_the_lower_middle():
+    steps = [(0, True), (1, True), (2, True), (3, True), (4, False), (3, False), (2, False), (1, True)]
+    assert measure.search(steps, both_sides=True) == (2, False)
+    down = [(0, False), (-1, False), (-2, True), (-1, True), (0, False)]
+    assert measure.search(down, both_sides=True) == (-1, False)
+    with pytest.raises(measure.MeasurementError):
+        measure.search(steps[:5], both_sides=True)
+
+
 def test_search_fails_when_it_never_ends():
     with pytest.raises(measure.MeasurementError):
         measure.search([(0, False), (-1, False), (-2, False)])
