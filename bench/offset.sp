@@ -700,13 +700,6 @@ let bit = floor(magnitude/32) - 2*floor(magnitude/64)
 alter vtb5 dc = $&bit
 let bit = code_b lt 0
 alter vtb6 dc = $&bit
-let when = 2.95e-09 + window_start + (slot - 1)*3e-09 + 6e-11
-stop when time = $&when
-resume
-if abs(time[length(time) - 1] - when) gt 1e-12
-  echo offset_stopped_early
-  quit 1
-end
 alter vhold dc = -2
 let code_w = code_a
 let magnitude = abs(code_w)

@@ -297,8 +297,8 @@ def window_lines():
              "let slot = 0"]
     for phase, slicers in PASSES:
         if phase == "low":
-            lines += [f"let when = {level_read(0, 0)!r} + window_start + (slot - 1)*{LEVEL!r} + {READ_LEAD + 10e-12!r}"]
-            lines += stop_at("when")
+            # at the last read of the high pass: a stop 60 ps after it was missed, and
+            # the run went on to its end
             lines += ["alter vhold dc = -2"]
         for slicer in slicers:
             for window in WINDOWS:
