@@ -1,29 +1,29 @@
 # Offset bench
 
-The offset bench measures what is left of each slicer's offset after the trim
-search, and how far each trim can move its slicer, both referred to the summer
-input. It serves the specification's rows `offset_residual` (at most 8 mV) and
-`offset_trim_range` (at least 30 mV), each with 30 fixed-seed mismatch samples at
-tt, slow and fast. Every figure here is from the schematic.
+The offset bench runs the trim search of `rx_offset_cal` on the transistor slicers,
+with the CTLE in front, under mute and with fixed-seed mismatch. It then measures
+what is left of each slicer's offset at the code the search kept, and how far each
+trim moves its slicer, both referred to the summer input. It serves the
+specification's rows `offset_residual` (at most 8 mV) and `offset_trim_range` (at
+least 30 mV), each with 30 samples at tt, slow and fast. Every figure here is from
+the schematic.
 
 ## What the deck holds
 
 `bench/offset.sp` is a plain deck, written by `bench/offset_deck.py` (`make
-offset-deck`). `signoff sim` runs it once for every sample and corner, and
-`bench/offset_measure.py` reads its waveforms afterwards and prints the figures. The
-bench is not in `signoff/lane.toml` yet: a run takes 109 to 195 CPU seconds, which
-90 runs in CI cannot afford, and its rows are not met. `make offset` adds it to a copy
-of the configuration in `build/offset/offset.toml` for runs by hand.
+offset-deck`). It is the bench `offset` of `signoff/lane.toml`, so `signoff sim` runs
+it once for every sample and corner, and `bench/offset_measure.py` reads its run log
+and waveforms afterwards and prints the figures.
 
 | Part | In the deck |
 |---|---|
-| bench transmitter | pad EMF through 50 ohm a side, DC-coupled at the centre tap `vct` |
+| bench transmitter | pad EMF through 50 ohm a side, DC-coupled at the centre tap `vct`; the EMF follows its source through a 100 ps RC |
 | `rx_input`, `ctle1`, `ctle2` | as in the lane, CTLE codes at 0 (the boost banks are capacitive, so the code moves no DC level) |
 | `dfe_core` | both summers and both L1, h2 and h3 tap inputs held at a static one (vcc and vcc - 0.3 V) |
 | `err_latch` | on `s0`, as in the lane |
-| `clk_buffer` | I clock from a bench source (vcc - 0.3 V +-0.15 V through 50 ohm) |
+| `clk_buffer` | I clock from a bench source (vcc - 0.3 V +-0.15 V through 50 ohm, 15 ps edges) |
 | `lvl_shift` | drives `mute_h` from the bench's `mute` |
-| `bias`, three `idac` | trims of L1 0, L1 1 and the error latch, each with its own code |
+| `bias`, three `idac` | trims of L1 0, L1 1 and the error latch; each bit line follows a source that `.control` sets, through a 20 ps RC |
 
 The tap and dLev DACs are left out. At code zero their only current is the
 keep-alive sink of about an eighth of an LSB (2 uA for h1 and dLev), equal on the
@@ -35,88 +35,112 @@ the L1 and error latch outputs carry only their own wire.
 ## Sequence
 
 The supplies and `iref` ramp from zero in 20 ns under `uic`, because Newton from
-zero fails on these circuits (see the lane's operating-point note). After 3 us,
-when `vbn` has settled through its filter, the bench clock starts with a period of
-2 ns, and one trim code lasts one period. L1 1 tracks while ck0 is high and
-decides on its falling edge, while L1 0 and the error latch track while ck0 is low
-and decide on the next rising edge. Each latch then holds its decision for half a
-period, where the bench reads it.
+zero fails on these circuits (see the lane's operating-point note). After 2 us,
+when `vbn` is within 0.4% of its final value, the bench clock starts with a period
+of 3 ns. L1 1 tracks while ck0 is high and decides on its falling edge, while L1 0
+and the error latch track while ck0 is low and decide on the next rising edge.
 
-1. Under mute, all three slicers sit at code 0 for 4 periods and then walk up one
-   code a period to +63. They return to 0, sit there for 4 periods and walk down
-   to -63.
-2. Mute is released, and the clock is held high (L1 1 tracking) and then low (L1 0
-   and the error latch tracking). In each pass the pad EMF steps through three
-   windows of 2 ns levels: the centre window at code 0 (-96 to +96 mV at the summer
-   input in 12 mV steps), and the range windows at L1 code +-63 and error code +-12
-   (-20 to 180 mV in 20 mV steps, mirrored for the negative codes).
+The searches run in the deck's `.control` block. It stops the transient where a
+latch's hold phase ends, just before the next clock edge, reads the held decision,
+applies the search rule and sets the next code at once, so the new code settles
+for the whole track phase that follows. The steps are:
+
+1. Under mute, all slicers sit at code 0 for 4 periods (12 ns).
+2. L1 0 and L1 1 then search together, one step a period each.
+3. When L1 0 is done, the error latch waits 4 more periods at code 0 and then
+   searches, with L1 0 held at its final code. L1 1 goes on meanwhile if it is not
+   done.
+4. When all three are done, the clock is held high and mute is released. The
+   windows start 6.75 ns later.
+5. With the clock held high (L1 1 tracking) and then low (L1 0 and the error latch
+   tracking), each slicer's trip point is found at its final code and at code +63
+   and -63, with the other slicers at their final codes.
+
+Each trip point is found by a short search over pad EMF levels of 3 ns each. The
+first level of a window comes 15 ns after its code changes, because the trim DAC
+and the track pair's heating take tens of nanoseconds to settle after a step to
+full code (with 2 ns the range windows read up and down ranges that differed by up
+to 18 mV). The search first steps by 1.5 times the output over the guessed track
+gain, never by less than 1 mV, until the output changes sign. Then it interpolates
+between the two sides (Illinois), until a level lands within 1.5 mV of the trip. A
+step of more than 4 mV gets two more slots to settle, because after a 30 mV step
+the track output still moved by 7 mV in 6 ns. Usually 2 to 3 levels a window are
+needed, 24 to 29 in all.
+
+Two details of ngspice shape the timing. A stop that falls 8 ps after a breakpoint
+of the clock source, or 60 ps after the stop before it, was missed, and the run went
+on to its end. The window slots therefore sit a quarter period away from the clock
+source's edges (which it keeps setting while disabled), the clock goes low at the
+last read of the high pass, and every stop checks that it landed on its time, so a
+missed stop voids the run.
 
 The pad EMF for a summer input level uses 4.08 V/V, the tt figure on nominal
-devices. It only places the windows, because every level is read back at the
+devices. It only places the levels, because every level is read back at the
 summer input itself.
+
+The deck parameters `hold_codes=1` and `hold_l1_0`, `hold_l1_1`, `hold_error` set
+the codes in place of the searches (review R8 below).
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
 | `code_l1_0`, `code_l1_1`, `code_error` | final code of the trim search |
+| `cal_fail_SLICER` | 1 where the search saturated |
 | `residual_SLICER_mv` | trip point at the final code less the summer input with the pads at zero, mission mode |
 | `residual_mv` | the largest magnitude of the three (row `offset_residual`) |
-| `untrimmed_SLICER_mv` | trip point at code 0, mission mode, against the same zero |
-| `range_up_SLICER_mv`, `range_down_SLICER_mv` | trip point at the full code less that at code 0 (error latch: at code 12; see the open points) |
+| `range_up_SLICER_mv`, `range_down_SLICER_mv` | trip point at code +63 less that at code 0, and at code 0 less that at -63 |
 | `trim_range_mv` | the least of the six (row `offset_trim_range`) |
-| `summer_zero_mv` | summer input difference with the pads at zero, mission mode (the CTLE offset) |
-| `track_gain_SLICER` | track output per volt at the summer input near the centre trip |
-| `step_SLICER_mv` | trim step at the summer input, from the range windows |
-| `cal_fail_SLICER` | 1 where the search saturated |
+| `untrimmed_SLICER_mv` | trip point at code 0 less the summer zero |
+| `summer_zero_mv` | summer input difference with the pads at zero, mission mode (the CTLE offset), the mean of all such levels |
+| `step_SLICER_mv` | trim step at the summer input, the two full-code trips' difference over 126 |
+| `track_gain_SLICER` | track output per volt at the summer input at the final-code trip |
+| `search_periods` | clock periods from the start of the clock to the end of the searches |
+| `window_levels` | pad EMF levels in all windows |
 | `cpu_seconds` | ngspice analysis time of the run |
 
-A trip point is where a slicer's output in track mode crosses zero, interpolated
-between the two window levels around the one crossing. The step at the summer
-input is the difference of the two range trips over twice the code. The residual
-at the final code starts where the walks' track outputs under mute cross zero
-(there the trip equals the muted summer input), found from a straight line through
-the track outputs under 100 mV, and adds the steps from that code to the final one:
+A trip point is where a slicer's output in track mode crosses zero. It is taken
+from the level nearest the crossing and the slope to the nearest level on the other
+side. The trip at code 0 is not measured but taken back from the final code along
+the mean step (trip at the final code less the final code times the step). This
+saves three windows, and it errs only by the DAC's nonlinearity between code 0 and
+the final code.
 
-    residual = muted summer input + (final code - zero code) x step - summer zero
+The measurement reads every decision that `.control` acted on back from the
+waveforms, applies the search rule to them by itself and requires the code that
+the deck kept. A held output under 100 mV, a decision the waveform does not show, a
+search that does not end, a window with no crossing or with two, a garbled trace
+line or waveforms that stop early raise an error, so the run gives no figures.
 
-A missing crossing, a second crossing, a held output under 100 mV, a decision at
-code 0 that differs between the walks where the walk down is the search's path, or
-waveforms that stop early raise an error, so the run gives no figures.
-
-## How the walk equals the logic's search
+## How the search equals the logic's
 
 The search of `rx_offset_cal` starts at code 0 under mute, takes the majority of
 32 decisions at each code, moves up after a majority of ones and down after a
 majority of zeros, and stops at the first step whose majority differs from the
 one before, keeping that later code. Transient noise is absent in ngspice, so the
 32 decisions at one code are all equal and one held decision stands for their
-majority. The walk in the direction of the decision at code 0 visits the same
-codes in the same order as the search, from the same start, and `search()` in
-`bench/offset_measure.py` applies the stopping rule to its decisions. The other
-walk is not used. Because the walk starts from a dwell at code 0, each latch has
-made the same decision for many periods before the first step, as it has under
-mute before the search starts.
+majority. The deck applies exactly this rule, and the dwell at code 0 gives each
+latch a run of equal decisions before the first step, as mute does before the
+logic's search starts.
 
 This matters, because the latches' own heating moves their decisions. The hold
 pair device that carries a held state dissipates about 2.7 mW while it holds (3 mA
 at about 0.9 V in L1), and the kit's npn13G2 (Nx=1) has about 11 kK/W with a
 thermal time constant near 5 ns. A run of equal decisions therefore keeps that
-device about 15 K warmer than its partner, a Vbe shift of some 25 mV in favour of
-the same decision. On nominal devices at tt (an earlier version of this deck with
-walks of 24 codes) the held decision changed only when the track output had passed
-zero by 18 to 21 mV (L1) and 14 mV (the error latch as drawn before its trim
-divider), which is 5 to 7 mV and about 12 mV at the summer input. With mismatch the hold pair adds its own offset: in tt
-sample 1 L1 0 changed to zeros at code 12 while its track output was still +21 mV.
-With data, both devices of the pair warm alike, so in mission the trip sits near
-the track crossing, and the residual carries the difference.
+device warmer than its partner, which favours the same decision, so the search
+stops late. With data, both devices of the pair warm alike, so in mission the trip
+sits near the track crossing, and the residual carries the difference.
 
-The walk steps every 2 ns, faster than the logic's steps, but the decisions
-before the step that changes are all equal in both, so the heating at that step is
-the same. The walks cover the whole code range, so a search that saturates is
-seen as the logic sees it, and its residual is the offset left at the end code
-(for the error latch, whose range windows stop at code 12, such a run gives no
-figures).
+The deck steps every 3 ns, faster than the logic's steps (72 ns for L1 and 192 ns
+for the error latch), but the decisions before the step that changes are all equal
+in both, so the heating at that step is the same.
+
+The error latch reads `s0`, which L1 0's trim moves by about 1 mV a code, so its
+search is only valid with L1 0 at its final code. The deck therefore runs it after
+L1 0's. The logic runs the three searches together, L1 0 a step every 9 cycles and
+the error latch every 24, so the logic reaches the same error code only where L1 0
+finishes first, which is where the error code is more than 3/8 of L1 0's (see the
+open points).
 
 ## What the residual leaves out
 
@@ -124,107 +148,95 @@ The mission trip point is read in track mode. It holds every offset of the CTLE,
 summer and track pair, and the trim, but not the hold pair's own offset, which a
 decision with balanced heating would add. The kit's 10% sigma of emitter area gives
 that pair about 3.6 mV of sigma at the latch output, about 1 mV at the summer input
-through the track gain of 3 to 4, but sample 1 above shows a larger shift, which
-this bench does not separate from the heating.
+through the track gain of 3 to 4.
 
 ## Results
 
-Schematic, `signoff sim build/offset/offset.toml offset --corner CORNER --samples N -j 1`
-(`make offset CORNER=... OFFSET_SAMPLES=N`), with sample k at seed k as in `signoff
-run`. These are the runs that were made: samples 1 to 4 at tt and 1 to 3 at fast and slow. Residuals and trips are
-signed, referred to the summer input, and the error latch columns are wrong for the
-reason given under the open points.
+Schematic, `signoff sim signoff/lane.toml offset --corner CORNER --samples N -j 1
+--out build/signoff/offset_CORNER` (`make offset CORNER=... OFFSET_SAMPLES=N`), with
+sample k at seed k as in `signoff run`. These are the runs that were made: samples
+1 to 3 at tt and 1 and 2 at slow and fast. Residuals and trips are signed and
+referred to the summer input.
 
-| Corner, sample | Final code L1 0 / L1 1 / error | Residual (mV) | Untrimmed trip (mV) | Summer zero (mV) | `residual_mv` | `trim_range_mv` | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt 1 | 12 / 11 / -4 | -7.2 / 2.9 / -44.0 | -14.3 / -5.3 / -3.2 | 8.3 | 44.0 | 56.8 | 155.8 |
-| tt 2 | 21 / 11 / 8 | -0.7 / 1.4 / 10.4 | -18.4 / -6.6 / -12.4 | 8.5 | 10.4 | 61.0 | 152.2 |
-| tt 3 | -24 / 16 / -21 | -12.2 / 6.1 / -2.3 | 21.4 / -8.2 / 52.5 | -0.9 | 12.2 | 65.5 | 139.1 |
-| tt 4 | 30 / 8 / 13 | 6.3 / 2.5 / 6.9 | -21.5 / -3.8 / -21.0 | 11.4 | 6.9 | 62.3 | 153.4 |
-| fast 1 | 15 / 12 / 3 | -3.6 / 2.3 / -2.5 | -9.0 / -3.0 / -1.3 | 6.5 | 3.6 | 39.6 | 195.2 |
-| fast 2 | 21 / 10 / 8 | -0.6 / 0.8 / 9.0 | -11.4 / -2.7 / -6.5 | 6.2 | 9.0 | 43.2 | 166.8 |
-| fast 3 | -23 / 15 / -22 | -7.7 / 3.9 / -7.3 | 19.2 / -4.2 / 40.6 | -0.8 | 7.7 | 46.5 | 183.7 |
-| slow 1 | 10 / 11 / -5 | -10.8 / 4.9 / -59.3 | -19.7 / -7.2 / -4.0 | 10.3 | 59.3 | 76.5 | 131.9 |
-| slow 2 | 20 / 11 / 8 | -1.7 / 1.4 / 15.1 | -25.5 / -10.6 / -17.9 | 10.9 | 15.1 | 81.4 | 153.2 |
-| slow 3 | -25 / 16 / -21 | -18.6 / 7.8 / -3.1 | 23.9 / -12.4 / 67.6 | -1.0 | 18.6 | 87.4 | 109.4 |
+| Corner, sample | Final code L1 0 / L1 1 / error | Residual (mV) | Untrimmed trip (mV) | Summer zero (mV) | `residual_mv` | `trim_range_mv` | Step (mV) | Periods / levels | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 12 / 11 / -17 | -6.5 / 2.2 / -13.1 | -17.8 / -8.2 / 4.1 | 8.2 | 13.1 | 59.1 | 0.94 / 0.95 / 1.01 | 38 / 25 | 87.1 |
+| tt 2 | 21 / 11 / -10 | -0.0 / 1.4 / -6.7 | -21.6 / -9.4 / 5.7 | 8.3 | 6.7 | 61.6 | 1.03 / 0.98 / 1.24 | 40 / 25 | 92.4 |
+| tt 3 | -24 / 16 / -18 | -10.5 / 6.0 / -1.1 | 16.9 / -10.8 / 17.9 | -1.1 | 10.5 | 60.6 | 1.14 / 1.05 / 1.06 | 51 / 25 | 115.4 |
+| slow 1 | 9 / 10 / -17 | -11.4 / 2.8 / -20.4 | -22.5 / -9.7 / 3.5 | 10.1 | 20.4 | 76.8 | 1.23 / 1.25 / 1.41 | 35 / 26 | 83.1 |
+| slow 2 | 20 / 11 / -9 | -1.2 / 1.5 / -9.3 | -28.2 / -12.8 / 6.2 | 10.7 | 9.3 | 81.2 | 1.35 / 1.29 / 1.72 | 38 / 26 | 96.5 |
+| fast 1 | 15 / 12 / -17 | -2.9 / 1.4 / -7.5 | -13.3 / -7.0 / 4.6 | 6.4 | 7.5 | 42.2 | 0.70 / 0.71 / 0.71 | 41 / 27 | 105.5 |
+| fast 2 | 21 / 10 / -11 | 0.1 / 0.8 / -4.6 | -15.4 / -6.5 / 5.0 | 6.1 | 4.6 | 45.1 | 0.74 / 0.73 / 0.88 | 41 / 25 | 104.8 |
 
-On L1 alone the worst residual is 12.2 mV at tt, 7.7 mV at fast and 18.6 mV at
-slow, so `offset_residual` is not met even without the error latch. The least
-range is 56.8 mV at tt, 39.6 mV at fast and 76.5 mV at slow, over the 30 mV of
-`offset_trim_range` in every run made. A run takes 109 to 195 CPU s.
+In these runs the worst residual is 20.4 mV (slow sample 1), and only the two fast
+runs meet the 8 mV of `offset_residual`. The error latch decides the worst residual
+in six of the seven runs, and its residual is always negative: its untrimmed trip
+sits 3.5 to 17.9 mV above the summer zero, but its search stops 9 to 18 codes down,
+so it ends 1.1 to 20.4 mV below. Its held decision therefore changes up to 14 codes
+after its track output did, more than L1's, whose residuals lie between -11.4 and
++6.0 mV. The least range is 59.1 mV at tt, 76.8 mV at slow
+and 42.2 mV at fast, over the 30 mV of `offset_trim_range` in every run made. With
+the windows settled, each slicer's up and down ranges now agree within 3.2 mV, except
+the error latch of tt sample 3 (12.2 mV).
+
+Where the earlier deck ran the same samples, the L1 codes agree within one code (tt
+1, 2 and 3, fast 1 and 2, slow 1 and 2), and the L1 residuals within 2.1 mV. The error
+codes differ, because L1 0 no longer moves with them.
+
+## Run time
+
+A run takes 80 to 110 CPU s (tt sample 2: 86.5 s, 26400 Newton iterations at 7350
+time points). About 3 ms goes to an iteration, 80% of it in device evaluation, so
+the cost follows the time points:
+
+| Part | Time points |
+|---|---|
+| power-up, 2 us | about 1000 |
+| search, 35 to 41 periods | about 100 a period, nearly all in the 100 ps after each clock edge |
+| windows, 24 to 29 levels | about 60 a level, of which about 20 come from ngspice's restart after the stop |
+
+The earlier deck spent 268 ns on walks over every code and 78 window levels, for 109
+to 195 CPU s. The searches now end where the logic's end, and the error search no
+longer needs a walk of its own for each L1 0 code, but the error latch searches after
+L1 0, so a sample with codes near 20 still takes about 40 periods. The levers that
+were measured are listed in the failure note on the run time. The plan's 10 CPU s a
+run, or even 30, is not reached.
 
 ## Review R8 and R12
 
 R12 asks for the trim range at the summer input at the highest summer gain of any
 corner, the fast corner (1.43 in the DFE document's gains), against the plan's
-+-50 mV in 0.8 mV steps. In the three fast runs above the L1 step from the range
-windows is 0.77 to 0.95 mV, near the plan, but the range read upward is 39.6 to
-51.0 mV, mostly under the plan's 50 mV and over the row's 30 mV. Read downward it
-is 57.8 to 68.8 mV; the difference is the window error described under the open
-points. The error latch's
-own range is not measured (see the same section).
++-50 mV in 0.8 mV steps. In the two fast runs the step is 0.70 to 0.74 mV on L1
+and 0.71 to 0.88 mV on the error latch, and the ranges are 42.2 to 48.0 mV on L1 and
+43.9 to 55.9 mV on the error latch, against the plan's 50 mV and over the row's
+30 mV.
 
 R8 asks for the residual at 105 C with the codes found at -40 C. `make offset-r8
-OFFSET_SAMPLES=N` runs the deck at tt process and supplies at -40 C, passes the
-final codes to a second run of the same sample at 105 C (the deck parameters
-`hold_l1_0`, `hold_l1_1` and `hold_error` set the centre window's codes), and
-prints the hot trip point at the held codes against the hot summer zero.
-
-One sample was run (sample 1 of `--samples 2`, tt process and supplies; the
-target's runner stopped on signoff's failing exit after the cold run, so the hot
-run was made by hand with the same `signoff sim` command and the codes below, and
-the runner now ignores that exit):
-
-| Slicer | Code at -40 C | Residual at -40 C (mV) | Trip less zero at 105 C, code held (mV) |
-|---|---|---|---|
-| L1 0 | 16 | -5.3 | 2.9 |
-| L1 1 | 14 | 2.9 | 11.6 |
-| error latch | 3 | -5.4 | 21.4 |
-
-The L1 trips move by 8 to 9 mV from -40 to 105 C with the codes held, so R8 is not
-met on this sample either. The error latch row carries the fault described under
-the open points. The hot figure is the centre window's trip, the cold one the walk
-residual, so the two are measured in slightly different ways.
+OFFSET_SAMPLES=N` runs the bench at tt process and supplies at -40 C, passes the
+final codes to a second run of the same sample at 105 C with `hold_codes=1`, and
+prints both residuals. R8FIGURES
 
 ## Open points
 
-- The row `offset_residual` is not met in the runs above. The search stops where
-  the held decision changes, and the latches' heating moves that point by several
-  trim steps. Two remedies are open, neither applied here: a search that
-  approaches the trip from both sides and keeps the middle of the two stopping
-  codes, which cancels a symmetric hysteresis at the cost of a second search, and
-  hold pairs with more emitter stripes (the kit's thermal resistance falls roughly
-  as Nx^-0.9), which shrinks it.
-- The error latch's figures are not the logic's. L1 0's trim moves `s0`, which
-  the error latch reads, and this deck moves L1 0's code with the error latch's
-  (in the walks, and at +-63 against +-12 in the range windows). The error latch
-  therefore sees L1 0's step of about 1 mV a code on top of its own, which is also
-  about 1 mV a code: in tt sample 1 its track output moves about 3 mV a code in
-  the walks (about 2 mV at the summer input) and its range window at code 12
-  reads 71 mV, close to 63 + 12 steps of 1 mV. The logic runs the three searches
-  together, L1 0 a step every 9 word clocks and the error latch every 24, so L1 0
-  reaches its own final code early and then holds it. A faithful error latch figure
-  needs L1 0 held at its final code through the error latch's walk, which one
-  transient without a controller cannot know in advance. Until then the error latch
-  residual and range printed here are wrong, and the error residual decides
-  `residual_mv` in six of the ten runs above.
-- The windows step their levels upward, except the negative range window, which
-  steps downward, most likely with the track pairs' heating lagging each level.
-  The two range
-  directions therefore differ by more than the DAC explains (fast sample 1: 39.6
-  mV up and 57.8 mV down on L1 0, against a step of 0.77 mV from both), and the
-  centre trip moves with the step size (tt sample 1: -17.1 mV with 8 mV steps in an
-  earlier version, -14.3 mV with 12 mV steps). The range and untrimmed figures
-  carry errors of several millivolts until the windows are swept both ways.
-- The first code after a sign change (0 to -1 and back) has not settled within its
-  2 ns, so a decision there may differ from the logic's, whose steps are longer.
-- The same sample run twice, with decks that differed only in their breakpoints,
-  ended up to 2 codes apart on L1 (tt sample 1: 10 and 12 on L1 0), so a run's
-  final codes carry that much numerical uncertainty.
-- Mute leaves most of the CTLE offset at the summer input (6.7 of 8.1 mV in tt
-  sample 1 of the 24-code deck), not under 20% as the mute switch's comment in
-  `dfe_core` says. The trims then cancel what mute leaves.
-- A run takes 109 to 195 CPU s, against the 10 s of the CI budget, so 90 runs
-  take about 4 CPU hours. The walks cost most of it (about 1 s a code, the clock
-  edges being slow to integrate).
+- The row `offset_residual` is not met. The search stops where the held decision
+  changes, and the latches' heating moves that point by several trim steps. Two
+  remedies are open, neither applied here: a search that approaches the trip from
+  both sides and keeps the middle of the two stopping codes, which cancels a
+  symmetric hysteresis at the cost of a second search, and hold pairs with more
+  emitter stripes (the kit's thermal resistance falls roughly as Nx^-0.9), which
+  shrinks it.
+- `rx_logic` starts the error latch's search with L1 0's. Where the error search
+  ends first (error code under 3/8 of L1 0's), the error latch is trimmed against
+  an L1 0 code that later moves by a few codes, about 1 mV each at `s0`. Starting
+  the error search when L1 0's is done fits the offset time-out (at most 64 x 9 +
+  64 x 24 = 2112 cycles against 2500) and makes the logic's error code the bench's.
+- A run takes 80 to 110 CPU s, against under 10 s in the plan's CI budget, so 90
+  runs take about 2.5 CPU hours (see the failure note on the run time).
+- The bias block's PTAT core can stop a run with a NaN ("Timestep too small ...
+  xbias.xqb8"). It happened when mute was released with the clock running (now held
+  first), when a stop came 0.7 ns before an edge (now just before it), and with
+  relaxed tolerances. No run of the present deck has shown it, but it is a
+  numerical hazard of every deck that clocks this bias block.
+- Mute leaves most of the CTLE offset at the summer input, not under 20% as the
+  mute switch's comment in `dfe_core` says. The trims then cancel what mute leaves.
 - The full 30 samples at each corner were not run.
