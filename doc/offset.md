@@ -216,15 +216,47 @@ OFFSET_SAMPLES=N` runs the bench at tt process and supplies at -40 C, passes the
 final codes to a second run of the same sample at 105 C with `hold_codes=1`, and
 prints both residuals. R8FIGURES
 
+## Proposal: a search from both sides
+
+The residual comes from the slicers' own decisions: a held decision changes some
+codes away from the code where the track output changes sign, mostly late (the
+heating of a long run of equal decisions), and for some samples early (the hold
+pair's own offset, as L1 0 of tt sample 1). A search that does not stop at the first
+change but turns back there, and stops at the next change, brackets the trip from
+both sides. Keeping the lower middle of the two changed codes cancels a hysteresis
+that is alike both ways. In `rx_offset_cal` this is one more state and a 7-bit
+register for the first changed code. The search takes about twice the hysteresis
+in extra steps (8 to 13 more periods in the deck), well inside the offset time-out.
+
+The deck runs this search with `both_sides=1` (`signoff sim signoff/lane.toml
+offset --corner CORNER --samples N -j 1 --at both_sides=1 --out
+build/signoff/offset_both_CORNER`), on the same samples:
+
+| Corner, sample | Final code L1 0 / L1 1 / error | Residual (mV) | `residual_mv`, both sides (one side) | Periods, both sides (one side) | CPU (s) |
+|---|---|---|---|---|---|
+| tt 1 | 9 / 8 / -10 | -9.3 / -0.9 / -8.5 | 9.3 (13.1) | 48 (38) | 101.7 |
+| tt 2 | 19 / 8 / -5 | -2.5 / -1.8 / -2.5 | 2.5 (6.7) | 49 (40) | 101.7 |
+| tt 3 | -22 / 13 / -17 | -8.4 / 2.8 / 2.7 | 8.4 (10.5) | 64 (51) | 130.8 |
+| slow 1 | 7 / 8 / -12 | -13.9 / 0.2 / -15.3 | 15.3 (20.4) | 43 (35) | 93.3 |
+| slow 2 | 18 / 9 / -3 | -4.2 / -1.3 / -1.4 | 4.2 (9.3) | 47 (38) | 93.4 |
+
+The proposal is not applied to the logic. Over these five runs it lowers the worst
+residual from 20.4 to 15.3 mV and meets 8 mV in two runs against none. It helps most
+where the error latch's late change dominates (slow sample 2: -9.3 to -1.4 mV), but
+it moves L1 0 of tt sample 1 and slow sample 1 further from zero (-6.5 to -9.3 mV
+and -11.4 to -13.9 mV), because there the first change comes early, not late. The 8 mV row needs
+both this and a smaller difference between the held decision and the track trip,
+for example hold pairs with more emitter stripes (the kit's thermal resistance falls
+roughly as Nx^-0.9).
+
 ## Open points
 
 - The row `offset_residual` is not met. The search stops where the held decision
-  changes, and the latches' heating moves that point by several trim steps. Two
-  remedies are open, neither applied here: a search that approaches the trip from
-  both sides and keeps the middle of the two stopping codes, which cancels a
-  symmetric hysteresis at the cost of a second search, and hold pairs with more
-  emitter stripes (the kit's thermal resistance falls roughly as Nx^-0.9), which
-  shrinks it.
+  changes, which the latches' heating and hold-pair offsets move by several trim
+  steps (see the proposal above).
+- The mission trip is read in track mode, so the residual leaves out the hold pair's
+  offset, which the decision in mission carries. A figure from clocked decisions
+  with data-like heating would settle which of the two the row should judge.
 - `rx_logic` starts the error latch's search with L1 0's. Where the error search
   ends first (error code under 3/8 of L1 0's), the error latch is trimmed against
   an L1 0 code that later moves by a few codes, about 1 mV each at `s0`. Starting
