@@ -58,7 +58,8 @@ def main(argv=None):
         cold = figures(base / "cold", sample)
         codes = {slicer: int(cold[f"code_{slicer}"]) for slicer in measure.plan.SLICERS}
         hot_folder = base / f"hot_{sample}"
-        run(hot_folder, args.samples,
+        # signoff draws samples 1 to N, so the hot run needs no more than this one
+        run(hot_folder, sample,
             [f"temp={args.hot:g}", "hold_codes=1"] + [f"hold_{slicer}={code}" for slicer, code in codes.items()])
         hot = figures(hot_folder, sample)
         for slicer, code in codes.items():

@@ -214,7 +214,22 @@ and 0.71 to 0.88 mV on the error latch, and the ranges are 42.2 to 48.0 mV on L1
 R8 asks for the residual at 105 C with the codes found at -40 C. `make offset-r8
 OFFSET_SAMPLES=N` runs the bench at tt process and supplies at -40 C, passes the
 final codes to a second run of the same sample at 105 C with `hold_codes=1`, and
-prints both residuals. R8FIGURES
+prints both residuals. The hot residual is the trip at the held code less the hot
+summer zero, found in the same windows as the cold one.
+
+One sample was run (`make offset-r8 OFFSET_SAMPLES=1`, runs in `build/offset/r8`,
+tt process and supplies):
+
+| Slicer | Code at -40 C | Residual at -40 C (mV) | Residual at 105 C, code held (mV) |
+|---|---|---|---|
+| L1 0 | 16 | -4.5 | 0.3 |
+| L1 1 | 14 | 2.0 | 9.1 |
+| error latch | -18 | -9.0 | -12.3 |
+
+The residuals move by 4.8 mV (L1 0), 7.1 mV (L1 1) and 3.4 mV (error latch) from
+-40 to 105 C with the codes held, so R8 is not met on this sample, and L1 1 alone
+would already exceed 8 mV hot. The cold run took 94.9 CPU s, and the hot run, which
+has no search, 40.6 CPU s.
 
 ## Proposal: a search from both sides
 
