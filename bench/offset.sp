@@ -450,7 +450,6 @@ while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt 268)
 end
 echo offset_search_end $&period
 alter venable dc = -1
-alter @vrun[pulse] = [ -1 1 0 1e-12 1e-12 0.5 1 ]
 alter vmute dc = -1
 let window_start = when + 6.75e-09
 echo offset_windows $&period

@@ -290,10 +290,7 @@ def window_lines():
     codes = {"l1_0": "code_a", "l1_1": "code_b", "error": "code_e"}
     # the clock stops high before mute is released, because the release with the
     # clock running stopped tt sample 3 with the NaN of the bias block
-    # The disabled clock source still set a breakpoint at every edge, which took
-    # about 15 time points each; a one-second period ends them.
     lines = ["alter venable dc = -1",
-             "alter @vrun[pulse] = [ -1 1 0 1e-12 1e-12 0.5 1 ]",
              "alter vmute dc = -1",
              f"let window_start = when + {MUTE_RELEASE + PERIOD / 4!r}",
              "echo offset_windows $&period",
