@@ -59,8 +59,8 @@ for the whole track phase that follows. The steps are:
 Each trip point is found by a short search over pad EMF levels of 3 ns each. The
 first level of a window comes 15 ns after its code changes, because the trim DAC
 and the track pair's heating take tens of nanoseconds to settle after a step to
-full code (with 2 ns the range windows read up and down ranges that differed by up
-to 18 mV). The search first steps by 1.5 times the output over the guessed track
+full code (the earlier deck, with 2 ns levels right after each code change, read
+ranges 18 mV apart up and down on L1 0 of fast sample 1). The search first steps by 1.5 times the output over the guessed track
 gain, never by less than 1 mV, until the output changes sign. Then it interpolates
 between the two sides (Illinois), until a level lands within 1.5 mV of the trip. A
 step of more than 4 mV gets two more slots to settle, because after a 30 mV step
@@ -72,7 +72,12 @@ of the clock source, or 60 ps after the stop before it, was missed, and the run 
 on to its end. The window slots therefore sit a quarter period away from the clock
 source's edges (which it keeps setting while disabled), the clock goes low at the
 last read of the high pass, and every stop checks that it landed on its time, so a
-missed stop voids the run.
+missed stop voids the run. The disabled clock's breakpoints cost about 15 time points
+each, but they must stay: with the source's period lifted for the windows, the steps
+there grew to 600 ps and more, and tt sample 3 and both slow samples stopped in the
+windows with the NaN of the bias block (runs in
+`build/signoff/tried_no_clock_breakpoints`), while tt samples 1 and 2 ran 20% faster
+with the same figures.
 
 The pad EMF for a summer input level uses 4.08 V/V, the tt figure on nominal
 devices. It only places the levels, because every level is read back at the
@@ -185,15 +190,15 @@ codes differ, because L1 0 no longer moves with them.
 
 ## Run time
 
-A run takes 80 to 110 CPU s (tt sample 2: 86.5 s, 26400 Newton iterations at 7350
-time points). About 3 ms goes to an iteration, 80% of it in device evaluation, so
+A run takes 83 to 115 CPU s (tt sample 2 in `build/exp`: 86.5 s, 26400 Newton
+iterations at 7350 time points). About 3 ms goes to an iteration, 80% of it in device evaluation, so
 the cost follows the time points:
 
 | Part | Time points |
 |---|---|
 | power-up, 2 us | about 1000 |
 | search, 35 to 41 periods | about 100 a period, nearly all in the 100 ps after each clock edge |
-| windows, 24 to 29 levels | about 60 a level, of which about 20 come from ngspice's restart after the stop |
+| windows, 24 to 29 levels | about 100 a level, mostly the small steps after each breakpoint of the disabled clock source |
 
 The earlier deck spent 268 ns on walks over every code and 78 window levels, for 109
 to 195 CPU s. The searches now end where the logic's end, and the error search no
@@ -245,7 +250,7 @@ in extra steps (8 to 13 more periods in the deck), well inside the offset time-o
 
 The deck runs this search with `both_sides=1` (`signoff sim signoff/lane.toml
 offset --corner CORNER --samples N -j 1 --at both_sides=1 --out
-build/signoff/offset_both_CORNER`), on the same samples:
+build/signoff/offset_both_CORNER`), on the same samples (slow and tt only):
 
 | Corner, sample | Final code L1 0 / L1 1 / error | Residual (mV) | `residual_mv`, both sides (one side) | Periods, both sides (one side) | CPU (s) |
 |---|---|---|---|---|---|
@@ -277,13 +282,14 @@ roughly as Nx^-0.9).
   an L1 0 code that later moves by a few codes, about 1 mV each at `s0`. Starting
   the error search when L1 0's is done fits the offset time-out (at most 64 x 9 +
   64 x 24 = 2112 cycles against 2500) and makes the logic's error code the bench's.
-- A run takes 80 to 110 CPU s, against under 10 s in the plan's CI budget, so 90
+- A run takes 83 to 115 CPU s, against under 10 s in the plan's CI budget, so 90
   runs take about 2.5 CPU hours (see the failure note on the run time).
 - The bias block's PTAT core can stop a run with a NaN ("Timestep too small ...
   xbias.xqb8"). It happened when mute was released with the clock running (now held
   first), when a stop came 0.7 ns before an edge (now just before it), and with
-  relaxed tolerances. No run of the present deck has shown it, but it is a
-  numerical hazard of every deck that clocks this bias block.
+  relaxed tolerances (see the failure notes). None of the runs reported here showed
+  it, but it remains a numerical hazard of every deck that clocks this bias block,
+  and a voided run leaves both rows unmeasured.
 - Mute leaves most of the CTLE offset at the summer input, not under 20% as the
   mute switch's comment in `dfe_core` says. The trims then cancel what mute leaves.
 - The full 30 samples at each corner were not run.

@@ -3,8 +3,8 @@
 The plan allows the offset bench under 10 CPU s a run, 90 runs in CI. The earlier
 deck took 109 to 195 CPU s, because it walked every trim over all 126 codes and swept
 78 window levels. The deck now stops each search where the logic stops, and finds
-each trip point with a short level search, but a run still takes about 90 to 110 CPU
-s at tt.
+each trip point with a short level search, but a run still takes 83 to 115 CPU
+s (seven sample runs at tt, slow and fast).
 
 The cost is set by time points, not by simulated time. Each Newton iteration costs
 about 3 ms (80% in device evaluation), with 3.6 iterations a time point. Each half
@@ -24,6 +24,7 @@ Tried and measured on tt samples 1 and 2 (schematic, `build/exp`):
 | both together | NaN in the bias block at the fifth edge |
 | `reltol=3e-4` or `1e-3` | NaN in the bias block at the first edges |
 | 40 ps clock edges | fewer points, but twice the iterations |
+| the disabled clock source's breakpoints removed in the windows | 20% less CPU (tt samples 1 and 2, same figures), but three of five runs stopped in the windows with the NaN of the bias block, so this was undone |
 
 The remaining lever is the number of clock periods. A search can skip the codes whose
 track output is far from zero, but the hold pairs' own offset shifts a held decision
