@@ -24,7 +24,7 @@ HOLD_SMOOTH_R = 5e3
 
 RAMP = 20e-9
 IREF = 100e-6
-# vbn is within 0.4% of its final value after 2 us (tt, nominal devices)
+# vbn is within 0.4% of its final value after 2 us (tt sample 1)
 SETTLE = 2e-6
 
 # The slicers sit at code 0 for a while before their search, so that the heating of

@@ -36,7 +36,7 @@ the L1 and error latch outputs carry only their own wire.
 
 The supplies and `iref` ramp from zero in 20 ns under `uic`, because Newton from
 zero fails on these circuits (see the lane's operating-point note). After 2 us,
-when `vbn` is within 0.4% of its final value, the bench clock starts with a period
+when `vbn` is within 0.4% of its final value (tt sample 1), the bench clock starts with a period
 of 3 ns. L1 1 tracks while ck0 is high and decides on its falling edge, while L1 0
 and the error latch track while ck0 is low and decide on the next rising edge.
 
