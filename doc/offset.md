@@ -11,8 +11,10 @@ the schematic.
 ## What the deck holds
 
 `bench/offset.sp` is a plain deck, written by `bench/offset_deck.py` (`make
-offset-deck`). It is the bench `offset` of `signoff/lane.toml`, so `signoff sim` runs
-it once for every sample and corner, and `bench/offset_measure.py` reads its run log
+offset-deck`). `make offset` adds it as the bench `offset` to a copy of
+`signoff/lane.toml` in `build/offset/offset.toml` and runs `signoff sim` on that copy,
+once for every sample. The bench is not in `signoff/lane.toml` itself yet, because its 90
+runs of 83 to 115 CPU s would add about 2.5 CPU hours to CI. `signoff sim` runs it and `bench/offset_measure.py` reads its run log
 and waveforms afterwards and prints the figures.
 
 | Part | In the deck |
@@ -157,7 +159,7 @@ through the track gain of 3 to 4.
 
 ## Results
 
-Schematic, `signoff sim signoff/lane.toml offset --corner CORNER --samples N -j 1
+Schematic, `signoff sim build/offset/offset.toml offset --corner CORNER --samples N -j 1
 --out build/signoff/offset_CORNER` (`make offset CORNER=... OFFSET_SAMPLES=N`), with
 sample k at seed k as in `signoff run`. These are the runs that were made: samples
 1 to 3 at tt and 1 and 2 at slow and fast. Residuals and trips are signed and
