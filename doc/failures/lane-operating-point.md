@@ -222,5 +222,5 @@ up on the way, both at the same device, the follower `xq2` of the `clk2g` conver
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (idle clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. With it the first attempt at tt ran its 5 us power-up in 104 CPU s |
+| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (idle clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. With it the first attempt at tt ran its 5 us power-up in 104 CPU s (by hand). At fast the first three attempts still stopped in the ramp (9.5 to 65 ns, same device) and the fourth, a 1 ns ramp with 1 ns steps, ran through; with the two-amplifier `cml2cmos` of the CMOS repairs every attempt at tt stopped there (3.9 to 14.5 ns), so that converter's follower remains the weak point of the power-up |
 | Timestep too small at 6.001 us, the first clock edges (tt, first attempt) | The power-up's 10 ns step limit was still in force when the clocks started | breakpoints every 5 ps from the start of the stimulus, the step limit that the Newton-started lane had |
