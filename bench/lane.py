@@ -197,7 +197,7 @@ def static_dfe_deck(ctx, codes, clock_high, vin):
     nodes = lambda stem: [f"{stem}{index}" for index in range(7)]
     return f"""* static DFE figures
 {ctx.includes()}
-{supplies(BLOCK_SUPPLIES)}
+{supplies(True, BLOCK_SUPPLIES)}
 {BIAS_AND_DACS}
 {code_sources('t1', nodes('t1b'), codes.get('tap1', 0))}
 {code_sources('t2', nodes('t2b'), codes.get('tap2', 0))}
@@ -332,7 +332,7 @@ def clock_deck(ctx):
     """
     return f"""* clock buffer and summer delays
 {ctx.includes()}
-{supplies(BLOCK_SUPPLIES)}
+{supplies(True, BLOCK_SUPPLIES)}
 {BIAS_AND_DACS}
 {code_sources('t1', [f't1b{i}' for i in range(7)], 0)}
 {code_sources('t2', [f't2b{i}' for i in range(7)], 0)}
@@ -436,17 +436,15 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
          "v(xlane.d1n)", "v(xlane.ep)", "v(xlane.en)"] + \
     [f"v(st{index})" for index in range(8)] + ["v(clk2g)", "v(clk250)", "v(clk125)", "v(rx_err)"] + \
     [f"v(q{stream}_{bit})" for stream in (0, 4) for bit in range(8)] + \
-    ["v(xlane.vbn)", "i(vvcc)", "i(vvdd)", "i(vvddd)"]
+    ["i(vvcc)", "i(vvdd)", "i(vvddd)"]
 
 
-def lane_deck(ctx, codes, plan):
-    """The whole lane with its bench, from zero supplies. Until LANE_ORIGIN the transmitter
-    holds POWER_UP_LEVEL, the clocks their low level and dLev zero; every time of the plan
-    is counted from LANE_ORIGIN."""
-    tx = transmitter.netlist(transmitter.bit_levels(plan["bits"]), LANE_ORIGIN + TX_START,
-                             outp="txp", outn="txn", vct="vct", ref="0", initial=POWER_UP_LEVEL)
-    switch = LANE_ORIGIN + plan["dlev_switch"]
-    clock_delay = LANE_ORIGIN + plan["clock_delay"]
+def lane_deck(ctx, codes, plan, guide, control, power_up=False):
+    """The whole lane with its bench. power_up ramps the supplies and holds every other
+    source at its level at time zero (idle transmitter, static clocks, dLev at zero)."""
+    levels = np.zeros(1) if power_up else transmitter.bit_levels(plan["bits"])
+    tx = transmitter.netlist(levels, TX_START, outp="txp", outn="txn", vct="vct", ref="0")
+    switch = None if power_up else plan["dlev_switch"]
     code_pins = [
         code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
         code_lines("c2", "ctle2_code", codes["ctle2"], width=3),
@@ -471,28 +469,22 @@ def lane_deck(ctx, codes, plan):
             deser.append(f"xdes{stream} st{stream} clk2g clk250 {outputs} vddd 0 cmos_deser18")
         else:
             deser.append(f"xcopy{stream} st{stream} clk2g vddc 0 cmos_deser18_input")
-    kick = f"pwl(0 {KICK_CURRENT:g} {LANE_ORIGIN - 1.1e-6:.6g} {KICK_CURRENT:g} {LANE_ORIGIN - 1e-6:.6g} 0)"
-    kicks = []
-    for divider in DIVIDERS:
-        # the slave copies the master, and the master inverts the slave: qdp high, mp low
-        name = divider.split(".")[-1]
-        kicks.append(f"ik{name}s 0 {divider}.qdp {kick}")
-        kicks.append(f"ik{name}m {divider}.mp 0 {kick}")
     return f"""* piatrack-rx lane, {ctx.corner}, PRBS7 at 16 Gb/s through the channel
 {ctx.includes(top=True)}
 .include {ROOT / 'channel' / 'channel.sp'}
+{guide}
 
 * supplies; the two full deserialisers and the six input-stage copies have their own
-{supplies(LANE_SUPPLIES)}
+{supplies(power_up, LANE_SUPPLIES)}
 
 * transmitter and channel
 {tx}xchannel txp txn inp inn 0 channel delay={CHANNEL_DELAY}
 
 * half-rate I and Q clocks, sampling phase from the budget and block delays
-{clock_source('ck0p', 'ck0p', clock_delay, False)}
-{clock_source('ck0n', 'ck0n', clock_delay, True)}
-{clock_source('ck90p', 'ck90p', clock_delay + UI / 2, False)}
-{clock_source('ck90n', 'ck90n', clock_delay + UI / 2, True)}
+{clock_source('ck0p', 'ck0p', plan['clock_delay'], False, power_up)}
+{clock_source('ck0n', 'ck0n', plan['clock_delay'], True, power_up)}
+{clock_source('ck90p', 'ck90p', plan['clock_delay'] + UI / 2, False, power_up)}
+{clock_source('ck90n', 'ck90n', plan['clock_delay'] + UI / 2, True, power_up)}
 
 * codes
 {chr(10).join(code_pins)}
@@ -500,14 +492,11 @@ vmute mute 0 0
 
 xlane {' '.join(ports)} rx_lane
 
-* divider kicks through the power-up
-{chr(10).join(kicks)}
-
 * deserialisers
 {chr(10).join(deser)}
 
 .control
-{{control}}
+{control}
 .endc
 .end
 """
@@ -517,10 +506,15 @@ BLOCK_SUPPLIES = (("vvcc", "vcc", "vcc"), ("vvdd", "vdd", "vdd"))
 LANE_SUPPLIES = BLOCK_SUPPLIES + (("vvddd", "vddd", "vdd"), ("vvddc", "vddc", "vdd"))
 
 
-def supplies(names):
-    """Supply sources and iref, ramped from zero over {ramp}, which run_from_power_up fills in."""
-    lines = [f"{name} {node} 0 pwl(0 0 {{ramp}} {{{value}}})" for name, node, value in names]
-    lines.append(f"iiref vcc iref pwl(0 0 {{ramp}} {IREF})")
+def supplies(power_up, names):
+    """Supply sources and iref; power_up ramps them from zero over {ramp}, which
+    run_from_power_up fills in."""
+    if power_up:
+        lines = [f"{name} {node} 0 pwl(0 0 {{ramp}} {{{value}}})" for name, node, value in names]
+        lines.append(f"iiref vcc iref pwl(0 0 {{ramp}} {IREF})")
+    else:
+        lines = [f"{name} {node} 0 {{{value}}}" for name, node, value in names]
+        lines.append(f"iiref vcc iref {IREF}")
     return "\n".join(lines)
 
 
@@ -528,10 +522,11 @@ def supplies(names):
 
 # Newton from zero fails on the whole lane: its first iteration gives NaN, and gmin and
 # source stepping stall on the latches, dividers and the PTAT core. So every deck of
-# this bench powers up from zero under uic with its signal sources static, and runs its
-# stimulus in the same transient. After 2 us vbn is within 31 mV of its final 0.625 V at
-# tt (the 20 kohm filter into the tail gates settles with about 0.8 us), which the block
-# decks' figures allow.
+# this bench powers up from zero under uic with its signal sources static. After 2 us
+# vbn is within 31 mV of its final 0.625 V at tt (the 20 kohm filter into the tail
+# gates settles with about 0.8 us), close enough for Newton. The block decks then run
+# their stimulus in the same transient; the lane deck starts Newton from the last
+# point of its power-up.
 SETTLE_TIME = 2e-6
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
@@ -540,52 +535,25 @@ SETTLE_TIME = 2e-6
 # at fast); another ramp or smaller steps carry it through.
 POWER_UP_ATTEMPTS = ((1e-9, 10e-9), (20e-9, 10e-9), (20e-9, 1e-9), (1e-9, 1e-9))
 
-# The lane's transmitter holds a static difference through the power-up. With an idle
-# input the data path is balanced, and its latches cross unity hold gain together as the
-# tails pass about a fifth of their current (vbn 0.45 to 0.49 V at slow). A balanced latch
-# then makes the Newton matrix singular once its growth rate reaches 2/h, so one step blows
-# its difference up to volts and a NaN iterate follows, which no retry clears. Held at a
-# level, every data-path latch follows its own stable branch through that bias.
-POWER_UP_LEVEL = 0.5
-
-# The lane needs its bias settled, not close: it starts its stimulus after 6 us, when vbn
-# is about 0.2 mV from its final value at tt. Newton from the power-up point had served
-# at tt and fast but fails at slow (doc/failures/lane-operating-point.md).
-LANE_ORIGIN = 6e-6
-
-# With static clocks the 4 and 2 GHz dividers have no input that tells their two sides
-# apart, so each holding latch sits on its balanced point through the power-up, and the
-# clock converter behind them at its switching point while vdd ramps. ngspice stops there
-# (timestep too small in xc2cck's follower, at 11 ns in the ramp or at 408 ns). On the
-# chip mismatch and noise tip them; here 20 uA into one output and out of the other
-# (7.5 mV on 375 ohm, against 300 mV a side) stands in until a microsecond before the
-# clocks start.
-# Steps of 5 ps at most once the stimulus starts, as breakpoints, because the step limit
-# holds for the whole run. With the power-up's 10 ns limit left in place the first
-# clock edges stop ngspice (timestep too small in xc2cck's follower at 6.001 us, tt).
-LANE_PACE = 5e-12
-
-DIVIDERS = ("xlane.xdiv4", "xlane.xdiv2")
-KICK_CURRENT = 20e-6
+# 5 ps steps at most: against 2 ps, 40% fewer time points over 3 ns at tt, with the summer
+# outputs within 4 mV and the L1 and clock edges within half a picosecond
+MAX_STEP = 5e-12
 
 
-def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None,
-                      origin=SETTLE_TIME, save=False):
+def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None):
     """Run a deck (its control section as {control}) from zero under uic and read it.
 
-    The stimulus starts at origin, and the record 10 ns before it. Where an attempt stops,
-    the next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
+    The record starts 10 ns before the end of the power-up. Where an attempt stops, the
+    next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
     transient measured after the power-up gets a pacing source whose corners, every
-    `pace` seconds from origin, are breakpoints. save keeps only the written vectors in
-    memory.
+    `pace` seconds from the end of the power-up, are breakpoints.
     """
     if pace is not None:
-        corners = np.arange(origin, stop + pace / 2, pace)
+        corners = np.arange(SETTLE_TIME, stop + pace / 2, pace)
         points = " ".join(f"{time:.9g} 0" for time in corners)
         text = text.replace(".control\n", f"vpace pace 0 pwl(0 0 {points})\nrpace pace 0 1k\n.control\n", 1)
-    kept = f"save {vectors}\n" if save else ""
     for ramp, step in POWER_UP_ATTEMPTS:
-        control = (f"set filetype=binary\n{kept}tran 1n {stop:.6g} {origin - 10e-9:.6g} {step:.3g} uic\n"
+        control = (f"set filetype=binary\ntran 1n {stop:.6g} {SETTLE_TIME - 10e-9:.6g} {step:.3g} uic\n"
                    f"{before_write}\nwrite {name}.raw {vectors}")
         try:
             folder, _ = ctx.run(name, text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}"))
@@ -595,10 +563,6 @@ def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pac
             record = ctx.dir / name / "power_up_attempts.txt"
             with record.open("a") as handle:
                 handle.write(f"ramp {ramp:.3g} s, step {step:.3g} s: {error}\n")
-            attempt = sum(1 for _ in record.open())
-            log = ctx.dir / name / f"{name}.log"
-            if log.exists():
-                log.rename(ctx.dir / name / f"{name}_attempt{attempt}.log")
             print(f"{name}: power-up over {ramp * 1e9:g} ns with {step * 1e9:g} ns steps did not "
                   f"finish; next attempt (see {name}/power_up_attempts.txt)", file=sys.stderr)
             continue
@@ -606,18 +570,38 @@ def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pac
     raise LaneError(f"{name}: no power-up point")
 
 
-def run_lane(ctx, codes, plan):
-    """The lane transient, with its time counted from LANE_ORIGIN."""
-    data = run_from_power_up(ctx, "lane", lane_deck(ctx, codes, plan), LANE_ORIGIN + plan["stop"],
-                             vectors=" ".join(SAVED), origin=LANE_ORIGIN, save=True,
-                             pace=LANE_PACE)
-    return lane_time(data)
+# The front end and the channel are left free in the second step: their nodes settle in
+# nanoseconds, and leaving them to Newton keeps the channel's lines out of the guess.
+FREE_NODES = ("vct", "inp", "inn", "txp", "txn", "tx_emfp", "tx_emfn",
+              "xlane.c1p", "xlane.c1n", "xlane.c2p", "xlane.c2n")
+FREE_PREFIXES = ("xchannel.", "xlane.xinput.", "xlane.xctle1.", "xlane.xctle2.")
 
 
-def lane_time(data):
-    data = dict(data)
-    data["time"] = data["time"] - LANE_ORIGIN
-    return data
+def settled_nodesets(raw):
+    """.nodeset lines for every node of the settling run outside the front end."""
+    values = []
+    for name, value in raw.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node in ("time", "0") or node.startswith("i("):
+            continue
+        if node in FREE_NODES or node.startswith(FREE_PREFIXES):
+            continue
+        if not np.isfinite(value[-1]):
+            raise LaneError(f"settling run left {node} at {value[-1]}")
+        values.append(f"v({node})={value[-1]:.6g}")
+    if len(values) < 100:
+        raise LaneError(f"settling run gave only {len(values)} node voltages")
+    lines = [".nodeset " + " ".join(values[:8])]
+    lines += ["+ " + " ".join(values[index:index + 8]) for index in range(8, len(values), 8)]
+    return "\n".join(lines), len(values)
+
+
+def transient_control(plan):
+    save = " ".join(SAVED)
+    return f"""set filetype=binary
+save {save}
+tran 0.5p {plan['stop']:.4e} 0 {MAX_STEP:.3g}
+write lane.raw {save}"""
 
 
 def run_plan(codes, figures, budget_codes):
@@ -760,14 +744,6 @@ def measure(ctx, plan, codes, figures, data):
         raise LaneError("the compared window is shorter than the pad-mean window")
     results["pad_mean_abs_mv"] = abs(lc.mean_over(time, pads, last - span, last)) * 1e3
     results["latency_offset"] = offset
-
-    # the tail bias from the start of the stimulus to the end of the window
-    vbn = data["v(xlane.vbn)"]
-    start = int(np.searchsorted(time, 0.0))
-    if start >= time.size or time[-1] < last:
-        raise LaneError("the record does not span the stimulus")
-    results["vbn_v"] = float(vbn[start])
-    results["vbn_drift_mv"] = float(np.interp(last, time, vbn) - vbn[start]) * 1e3
     return results
 
 
@@ -880,7 +856,7 @@ CODE_NAMES = ("ctle1", "ctle2", "tap1", "tap2", "tap3", "dlev", "trim0", "trim1"
 
 # Where the lane's codes come from: "logic" trains the logic on the model at this corner,
 # "budget" takes the budget's sign-sign LMS on the channel model.
-CODE_SOURCE = "logic"
+CODE_SOURCE = "budget"
 
 
 def logic_codes(parameters):
@@ -978,11 +954,14 @@ def main(argv=None):
         print(f"code_{key} = {value}")
     print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
 
-    results = report(ctx, plan, codes, figures, run_lane(ctx, codes, plan))
+    deck = lane_deck(ctx, codes, plan, "", "{control}", power_up=True)
+    settled, count = settled_nodesets(run_from_power_up(ctx, "settle", deck, stop=SETTLE_TIME))
+    print(f"settled_nodes = {count}")
+    folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, settled, transient_control(plan)))
+    results = report(ctx, plan, codes, figures, rawfile.read(folder / "lane.raw"))
     model_eye(ctx, parameters, codes, results["eye_height_mv"])
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
-    # the lane step holds its power-up too
     print(f"lane_cpu_per_bit_s = {ctx.cpu['lane'] / results['bits_compared']:.3g}")
     return 0
 
@@ -999,7 +978,7 @@ def measure_again(ctx):
     saved = json.loads((ctx.dir / "lane_codes.json").read_text())
     budget_codes = json.loads((ctx.dir / "budget" / f"codes_{ctx.corner}.json").read_text())
     plan = run_plan(saved["codes"], saved["figures"], budget_codes)
-    report(ctx, plan, saved["codes"], saved["figures"], lane_time(rawfile.read(ctx.dir / "lane" / "lane.raw")))
+    report(ctx, plan, saved["codes"], saved["figures"], rawfile.read(ctx.dir / "lane" / "lane.raw"))
     return 0
 
 

@@ -317,7 +317,7 @@ def dfe_deck(ctx, vin, taps, trims, extra=""):
     return f"""* DFE core and error latch for the model's parameters
 {ctx.includes()}
 {extra}
-{bench.supplies(bench.BLOCK_SUPPLIES)}
+{bench.supplies(True, bench.BLOCK_SUPPLIES)}
 {trim_dacs(bench.BIAS_AND_DACS)}
 {chr(10).join(lines)}
 vin inp inn {vin}

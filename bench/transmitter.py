@@ -60,23 +60,23 @@ def _levels(symbols):
     return symbols
 
 
-def pwl_points(levels, start, ui=UI, edge=EDGE, swing=SWING, initial=0.0):
+def pwl_points(levels, start, ui=UI, edge=EDGE, swing=SWING):
     """Breakpoints (time, EMF of the positive side about vct) for a list of levels in -1..+1.
 
-    Level 0 is idle. The EMF sits at initial * swing until start, then holds level * swing
-    for one ui each, with a linear ramp of `edge` centred on each boundary where the level
-    changes. The last level holds after the final bit.
+    Level 0 is idle. The EMF sits at zero until start, then holds level * swing for one
+    ui each, with a linear ramp of `edge` centred on each boundary where the level changes.
+    The last level holds after the final bit.
     """
     levels = _levels(levels).astype(float)
-    if np.any(np.abs(levels) > 1) or not -1 <= initial <= 1:
+    if np.any(np.abs(levels) > 1):
         raise ValueError("levels must lie between -1 and +1")
     if not 0 < edge < ui:
         raise ValueError("the edge must be positive and shorter than a UI")
     if start < edge:
         raise ValueError("start must leave room for the first edge after the operating point")
     times = [0.0]
-    values = [initial * swing]
-    previous = float(initial)
+    values = [0.0]
+    previous = 0.0
     for index, level in enumerate(levels):
         if level == previous:
             continue
@@ -109,14 +109,13 @@ def _pwl_text(times, values, per_line=4):
 
 
 def netlist(levels, start, outp="txp", outn="txn", vct="vct", ref="0", ui=UI, edge=EDGE,
-            swing=SWING, prefix="tx", initial=0.0):
+            swing=SWING, prefix="tx"):
     """ngspice lines for the transmitter: PWL EMFs about vct, 50 ohm a side, 200 fF pads to ref.
 
     levels are -1, 0 or +1 per UI (use bit_levels for a bit stream). The negative side
-    carries the mirror image, so the common mode stays at vct. Before start the EMFs hold
-    initial * swing.
+    carries the mirror image, so the common mode stays at vct.
     """
-    times, values = pwl_points(levels, start, ui, edge, swing, initial)
+    times, values = pwl_points(levels, start, ui, edge, swing)
     lines = [
         f"* bench transmitter, {2 * swing * 1e3:.0f} mVppd into 100 ohm, {edge * 1e12:g} ps edges 0-100%",
         f"v{prefix}p {prefix}_emfp {vct} {_pwl_text(times, values)}",
@@ -127,6 +126,7 @@ def netlist(levels, start, outp="txp", outn="txn", vct="vct", ref="0", ui=UI, ed
         f"c{prefix}n {outn} {ref} {PAD_C:g}",
     ]
     return "\n".join(lines) + "\n"
+
 
 
 def emf_waveform(levels, start, time, ui=UI, edge=EDGE, swing=SWING):

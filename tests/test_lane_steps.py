@@ -1,4 +1,3 @@
-import re
 import types
 
 import numpy as np
@@ -225,7 +224,6 @@ def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None):
     data["i(vvddd)"] = np.full(time.size, -0.001)
     data["v(inp)"] = np.full(time.size, 0.002)
     data["v(inn)"] = np.zeros(time.size)
-    data["v(xlane.vbn)"] = 0.625 + 1e-4 * time / plan["stop"]
     return data
 
 
@@ -308,49 +306,3 @@ def test_a_stopped_clk2g_fails(plan):
         lane.measure(CONTEXT, plan, CODES, FIGURES, data)
 
 
-# one transient from zero supplies into the bit stream
-
-def test_lane_deck_holds_its_stimulus_until_the_origin(plan):
-    codes = {"ctle1": 2, "ctle2": 3, "tap1": -3, "tap2": -8, "tap3": -3, "dlev": 24,
-             "trim0": 0, "trim1": 0, "trime": 0}
-    ctx = types.SimpleNamespace(corner="tt", includes=lambda top=False: "* kit")
-    text = lane.lane_deck(ctx, codes, plan)
-    origin = lane.LANE_ORIGIN
-    assert "{control}" in text and "{ramp}" in text
-    assert ".nodeset" not in text and ".ic" not in text
-    emf = re.search(r"vtxp tx_emfp vct pwl\(\n\+ (\S+) (\S+) (\S+) (\S+)", text)
-    assert float(emf.group(1)) == 0.0
-    assert float(emf.group(2)) == pytest.approx(lane.POWER_UP_LEVEL * transmitter.SWING)
-    assert float(emf.group(3)) > origin
-    clock = re.search(r"vck0p ck0p_s vcc pulse\(\S+ \S+ (\S+)", text)
-    assert float(clock.group(1)) == pytest.approx(origin + plan["clock_delay"], rel=1e-4)
-    for divider in ("xdiv4", "xdiv2"):
-        kick = re.search(rf"ik{divider}s 0 xlane\.{divider}\.qdp pwl\(0 (\S+) \S+ \S+ (\S+) 0\)", text)
-        assert float(kick.group(1)) == lane.KICK_CURRENT
-        assert float(kick.group(2)) < origin + plan["clock_delay"] - 0.5e-6
-        assert f"ik{divider}m xlane.{divider}.mp 0 pwl(" in text
-    switch = re.search(r"vdl\d dlev\d 0 pwl\(0 \S+ (\S+)", text)
-    assert float(switch.group(1)) == pytest.approx(origin + plan["dlev_switch"], rel=1e-4)
-
-
-def test_lane_time_counts_from_the_origin():
-    raw = {"time": lane.LANE_ORIGIN + np.array([-1e-9, 0.0, 2e-9]), "v(x)": np.ones(3)}
-    data = lane.lane_time(raw)
-    assert data["time"] == pytest.approx([-1e-9, 0.0, 2e-9], abs=1e-18)
-    assert raw["time"][0] == lane.LANE_ORIGIN - 1e-9
-
-
-def test_bias_drift_over_the_window(plan):
-    results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan))
-    assert results["vbn_v"] == pytest.approx(0.625, abs=1e-6)
-    assert 0 < results["vbn_drift_mv"] < 0.1
-
-
-def test_transmitter_starts_from_its_initial_level():
-    times, values = transmitter.pwl_points([1, -1], 1e-9, initial=0.5)
-    assert values[0] == pytest.approx(0.5 * transmitter.SWING)
-    assert values[2] == pytest.approx(transmitter.SWING)
-    times, values = transmitter.pwl_points([0.5, 1], 1e-9, initial=0.5)
-    assert values[1] == pytest.approx(0.5 * transmitter.SWING) and times[1] > 1e-9
-    with pytest.raises(ValueError):
-        transmitter.pwl_points([1], 1e-9, initial=1.5)

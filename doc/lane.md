@@ -17,9 +17,9 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    Staircase sweeps of the DFE core with the error latch give the summer gain and the tap
    and dLev steps at this corner, which turn the budget's mV into DAC codes. The model's
    parameters are then measured at the same corner (doc/model_params.md) and the logic is
-   trained on the model (`train` scenario, seed 1), and the lane runs the codes that the
-   logic found (`CODE_SOURCE` in `bench/lane.py`). The budget's codes are printed beside
-   them as `budget_code_*`, as a cross-check.
+   trained on the model (`train` scenario, seed 1). The lane still runs the budget's
+   codes (`CODE_SOURCE` in `bench/lane.py`); the logic's codes are printed beside them as
+   `logic_code_*`, and the section below says why the lane has not been switched to them.
    Once the codes are chosen, one more staircase finds the error latch's decision point
    at the lane's own dLev code (`threshold_CODE_lifted`, below).
 3. **Clock phase.** A transient of the clock buffer with the lane's clock load
@@ -28,25 +28,18 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    when the budget's sampling instant of bit 0 does: half a UI to the middle of the
    bit, the pulse peak from the budget with the channel line at 1 ns, the
    budget's offset from the peak, and the summer delay.
-4. **Power-up.** The lane deck runs from zero supplies under `uic`, and no operating
-   point is solved. For 6 us every signal source is static: the transmitter holds half
-   its swing, the clocks their low level and dLev zero, so that the bias filters and the
-   DAC references settle and every data-path latch sits on a defined side. A small
-   current tips each of the two clock dividers, which nothing else tells apart, until
-   a microsecond before the clocks start (`doc/failures/lane-operating-point.md`).
-5. **Lane transient.** The stimulus starts at 6 us in the same transient, and every
-   time of the run plan counts from there. From that instant the steps are held to 5 ps
-   or less by breakpoints, because the step limit of a transient holds for its whole
-   length. The threshold code is zero until the middle of the compared window and the
-   trained dLev after it. `vbn_drift_mv` shows how far the tail bias still moves over
-   the window.
+4. **Power-up.** The lane deck runs 2 us from zero under `uic` with its signal
+   sources static, so that the bias filters and the DAC references settle
+   (`doc/failures/lane-operating-point.md`).
+5. **Lane transient.** Newton starts from the power-up's last point, and the lane
+   runs 38.6 ns at tt with steps of at most 5 ps. The threshold code is zero
+   until the middle of the compared window and the trained dLev after it.
 6. **Compare** on the saved waveforms, then the figures below.
 7. **Model eye.** The model's `eye` scenario runs at the lane's codes on the same
    parameter file, and its inner eye is compared with the transistor eye.
 
 Every deck of the bench, the sweeps and the clock deck included, powers up from
-zero the same way, because Newton from a guess failed on them at the slow corner. The
-block decks start their stimulus after 2 us.
+zero the same way, because Newton from a guess failed on them at the slow corner.
 
 ## Run plan
 
@@ -73,8 +66,7 @@ runs it at 1 ns instead of 9.75 ns.
 | `err_threshold_mismatches` | error latch against the sign of the summer output less the decision point measured at the trained dLev code, in the second half, from 2 ns after the switch, on samples more than 10 mV from that point |
 | `model_eye_error_pct` | the model's `inner_eye_mv` from the `eye` scenario at the lane's codes, less `eye_height_mv`, in magnitude, as a share of `eye_height_mv` |
 | `stream_margin_ps` | closest approach of a stream transition to a sampling edge of `clk2g` |
-| `vbn_v`, `vbn_drift_mv` | the tail bias `vbn` when the stimulus starts, and its change from there to the end of the compared window |
-| `lane_cpu_per_bit_s` | CPU seconds of the lane deck, its power-up included, over `bits_compared` |
+| `lane_cpu_per_bit_s` | CPU seconds of the lane transient over `bits_compared` |
 
 The decision point for `err_threshold_mismatches` is measured, not extrapolated from the
 dLev step. The staircase sweeps the summer input over ±0.5 V with dLev at the lane's code
