@@ -212,15 +212,32 @@ and start where balanced latches pass unity loop gain; holding the transmitter a
 its swing through the power-up, and starting the lane transient without a new
 operating point, are the next things to try.
 
-## One transient from zero
+## One transient from zero (tried, not in the bench)
 
-The lane deck now solves no operating point at all. It powers up from zero and goes on
-into the bit stream in the same transient: for 6 us every signal source is static (the
-transmitter at half its swing), and the stimulus starts at 6 us. Two more failures came
-up on the way, both at the same device, the follower `xq2` of the `clk2g` converter
-`xc2cck`, and both were mended in the bench.
+A lane deck that solves no operating point at all was tried and is kept apart from the
+bench (branch `wip/continued-lane`). It powers up from zero and goes on into the bit
+stream in the same transient: for 6 us every signal source is static (the transmitter at
+half its swing), and the stimulus starts at 6 us. The runs were made by hand at each
+corner with the logic's codes (run folders under `/work/runs`, schematic). Two failures
+came up on the way, both at the same device, the follower `xq2` of the `clk2g`
+converter `xc2cck`, and both were met in the bench.
 
-| Failure | Cause | Fix |
+| Failure | Cause | Remedy tried |
 |---|---|---|
-| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (idle clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. With it the first attempt at tt ran its 5 us power-up in 104 CPU s (by hand). At fast the first three attempts still stopped in the ramp (9.5 to 65 ns, same device) and the fourth, a 1 ns ramp with 1 ns steps, ran through; with the two-amplifier `cml2cmos` of the CMOS repairs every attempt at tt stopped there (3.9 to 14.5 ns), so that converter's follower remains the weak point of the power-up |
-| Timestep too small at 6.001 us, the first clock edges (tt, first attempt) | The power-up's 10 ns step limit was still in force when the clocks started | breakpoints every 5 ps from the start of the stimulus, the step limit that the Newton-started lane had |
+| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (static clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. The first attempt at tt then ran its 5 us power-up in 104 CPU s. At fast the first three attempts still stopped in the ramp (9.5 to 65 ns, same device) and the fourth, a 1 ns ramp with 1 ns steps, ran through. With the two-amplifier `cml2cmos` of the CMOS repairs (branch `wip/cmos-slow`) every attempt at tt stopped there (3.9 to 14.5 ns) |
+| Timestep too small at 6.001 us, the first clock edges (tt), and at 6.004 us with 5 ps breakpoints over the first 2 ns only | The power-up's 10 ns step limit is still in force once the clocks run | breakpoints every 5 ps from the start of the stimulus to its end |
+
+The tt run with breakpoints over the whole stimulus then ran through, but it is not a
+result yet. Its L1 decided every bit (0 errors), and the error latch agreed in both
+halves (0 of 114 in the second), but 132 of the 520 stream bits and 44 of the 96
+deserialised bits disagreed, about two streams in eight. The kicked dividers start the
+1:4 demultiplexers in another phase than the one the bench's fixed stream order
+assumes, so two streams arrive a cycle off. The summer eye at the clock crossing read
+-21.7 mV at the logic's codes (taps +10, -9, -7), with every L1 decision right, which was
+not looked into. The 5 ps breakpoints also double the CPU of the lane transient against
+the Newton-started lane (about 95 CPU minutes at tt against 40), because ngspice cuts the
+step to a tenth after every breakpoint. The slow and fast runs of this deck had not
+ended when the bench went back to the Newton start. So the slow lane still has no
+result, and the next step is a stream order taken from the divider's state (or a kick
+that gives the order the bench expects), and a step limit that does not rest on
+breakpoints.
