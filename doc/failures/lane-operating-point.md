@@ -235,7 +235,7 @@ deserialised bits disagreed, about two streams in eight. The kicked dividers sta
 assumes, so two streams arrive a cycle off. The summer eye at the clock crossing read
 -21.7 mV at the logic's codes (taps +10, -9, -7), with every L1 decision right, which was
 not looked into. The 5 ps breakpoints also double the CPU of the lane transient against
-the Newton-started lane (about 95 CPU minutes at tt against 40), because ngspice cuts the
+the Newton-started lane (about 90 CPU minutes at tt, power-up included, against 40), because ngspice cuts the
 step to a tenth after every breakpoint. The slow and fast runs of this deck had not
 ended when the bench went back to the Newton start. So the slow lane still has no
 result, and the next step is a stream order taken from the divider's state (or a kick
