@@ -97,7 +97,7 @@ def main():
     if params.parent == ROOT / "tests" / "cases":
         source = "typical parameter case"
     else:
-        source = f"parameters of run folder {params.parent.name}"
+        source = f"parameters from the bench run folder {params.parent.name}"
     try:
         if args.ramp:
             trace = directory / "ramp.txt"

@@ -75,6 +75,14 @@ the model with the logic bench's typical parameter case (`make training-plot`).
 
 ![Training trace](doc/plots/training_trace.png)
 
+Through the ramp (-40 to 105 C over 10 ms with both supplies falling 5%) the tracking loops
+hold the margin at an estimated 1e-12 above 70% of its trained value. The plot below is the
+model with the parameters that the model bench measured at tt (`signoff sim signoff/lane.toml
+model --corner tt`, by hand, then `make ramp-plot RAMP_PARAMS=<its model_params.txt>`): trained
+94.5 mV, worst 71.5 mV near 100 C, 75.7%.
+
+![Margin through the ramp](doc/plots/ramp_margin.png)
+
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.
 
