@@ -236,8 +236,16 @@ assumes, so two streams arrive a cycle off. The summer eye at the clock crossing
 -21.7 mV at the logic's codes (taps +10, -9, -7), with every L1 decision right, which was
 not looked into. The 5 ps breakpoints also double the CPU of the lane transient against
 the Newton-started lane (about 90 CPU minutes at tt, power-up included, against 40), because ngspice cuts the
-step to a tenth after every breakpoint. The slow and fast runs of this deck had not
-ended when the bench went back to the Newton start. So the slow lane still has no
-result, and the next step is a stream order taken from the divider's state (or a kick
-that gives the order the bench expects), and a step limit that does not rest on
-breakpoints.
+step to a tenth after every breakpoint. The slow run of this deck (logic codes: CTLE 7 and 3, taps +20, -17, -23, dLev 21)
+did end: 0 L1 errors, error latch 0 disagreements at zero threshold and 0 in 118 at
+dLev, eye 33.6 mV and 0.528 UI at the summer output, 12.86 pJ a bit, pad mean 2.8 mV,
+and 8.85 CPU s a compared bit (4602 CPU s in the lane deck), but again 130 stream and 43
+deserialised disagreements. Read one by one from the same waveforms, each of the eight
+streams carries PRBS7 with no error at both corners, and their offsets run st4, st0,
+st5, st1, st6, st2, st7, st3 in consecutive bits, where the bench expects st0, st4, st1,
+st5 and so on. So the phase-1 streams lead by one bit: which of the two half-rate
+phases the demultiplexers count first follows the dividers' power-up state, and a fixed
+order in the bench (or in the logic's gearbox) cannot hold for every state. The fast run
+was stopped to leave the cores to CI. The next steps are a stream order that does not
+rest on the dividers' start (a bit slip in the gearbox, or the order read from the
+divider's state), and a step limit that does not rest on breakpoints.
