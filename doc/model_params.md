@@ -104,31 +104,31 @@ scenario that exits non-zero or a figure that the model does not print stops the
 ## Results
 
 The model bench was run at each corner with `signoff sim signoff/lane.toml model
---corner CORNER` on the committed cells (schematic parameters, seed 1), before the summer's
-step, its static curve and the CTLE limit entered the model. All four rows were met at
-every corner; the 85% stretch row was missed. The tt column of the second table below is
-the only run since.
+--corner CORNER` on the present model (the summer's step, its static curve and the CTLE
+limit included), schematic parameters, seed 1. All four rows are met at every corner; the
+85% stretch row is missed.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.05 us |
+| Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 76.6% | 80.1% | 75.5% |
-| Trained and worst margin at an estimated 1e-12 | 527.1, 403.8 mV | 591.5, 474.0 mV | 480.9, 363.0 mV |
-| Main cursor at the budget's codes | 311.7 mV | 264.8 mV | 315.3 mV |
-| Summer gain and fitted limit | 1.32, 557 mV | 1.23, 618 mV | 1.44, 477 mV |
-| Trim steps at the summer input (L1 0, L1 1, error latch) | 1.11, 1.09, 3.65 mV | 1.42, 1.40, 4.98 mV | 0.83, 0.81, 2.58 mV |
-| Schematic offsets (L1 0, L1 1, error latch) | -0.84, -0.81, -1.00 mV | -0.66, -0.60, -0.77 mV | -1.07, -1.06, -1.28 mV |
-| Slopes of gain and trim step | -6.2e-4 /K, 3.9e-3 /K | -5.4e-4 /K, 2.9e-3 /K | -7.3e-4 /K, 5.3e-3 /K |
-| Noise (front end) and jitter used | 1.39 mV, 0.5 ps rms | 1.31 mV, 0.5 ps | 1.31 mV, 0.5 ps |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 75.68% | 79.7% | 75.06% |
+| Trained and worst margin at an estimated 1e-12 | 94.5, 71.5 mV | 281.9, 224.7 mV | 342.2, 256.8 mV |
+| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 4; 11, -7, -7; 19; -2, -1, -1 | 5, 5; 18, -16, -21; 21; -1, -1, -1 | 3, 4; 8, -14, -12; 25; -2, -2, -2 |
+| Main cursor at the summer input, CTLE limit | 135.3 mV, 867 mV | 130.2 mV, 3944 mV (no bend, see below) | 143.1 mV, 459 mV |
+| Noise (front end) and jitter used | 1.13 mV, 0.5 ps rms | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps |
+| Model speed over the ramp | 3.1 million UI a second | 2.6 million | 2.6 million |
 
-Training ends at the same time at every corner because each step of the sequencer runs
-for a fixed number of cycles. A bench takes about 390 CPU seconds at tt: the 64-pair CTLE
-AC run about 150 s, the summer sweeps about 100 s, the drift, pulse and trim runs about
-55 s, the budget 13 s and the ramp about 60 s. Over the ramp the model ran at 3.2 to
-4.7 million UI a second in these three runs (the model bench prints it as
-`model_ramp_ui_per_s`; it moves with the machine's load), about the architecture's
-3 million, so the 1.6e8-UI ramp takes under a minute.
+At slow the front end's PRBS7 samples follow the pulse response without a bend, so the
+fit of its limit reaches the top of its search, 20 times the largest sample, where the
+tanh departs from a straight line by under 0.1%; the model then treats that front end as
+linear. The trained margin at tt (94.5 mV) sits far below the train scenario's inner eye
+(280.3 mV) because training at -40 C ends on other codes; the tracking margin is a
+share of that trained value. The model ran slower than the architecture's 3 million UI a
+second at slow and fast while the machine carried about ten simulations on eight cores.
+
+Training ends at nearly the same time at every corner because each step of the sequencer
+runs for a fixed number of cycles.
 
 ### Since the summer's settling and curve
 
