@@ -123,8 +123,9 @@ At slow the front end's PRBS7 samples follow the pulse response without a bend, 
 fit of its limit reaches the top of its search, 20 times the largest sample, where the
 tanh departs from a straight line by under 0.1%; the model then treats that front end as
 linear. The trained margin at tt (94.5 mV) sits far below the train scenario's inner eye
-(280.3 mV) because training at -40 C ends on other codes; the tracking margin is a
-share of that trained value. The model ran slower than the architecture's 3 million UI a
+(280.3 mV) because the ramp trains at -40 C and ends on other codes there (CTLE 0 and 4,
+taps 12, 10, 10, dLev 14, inner eye 118.7 mV); the tracking margin is a share of that
+trained value. The model ran slower than the architecture's 3 million UI a
 second at slow and fast while the machine carried about ten simulations on eight cores.
 
 Training ends at nearly the same time at every corner because each step of the sequencer
