@@ -41,7 +41,7 @@ named.
 | Mean differential pad voltage over four PRBS7 periods, tt | 2.8 mV | schematic | same |
 | Transistor lane at fast (-40 C, 1.26 V and 2.625 V) | 0 errors in 520 + 96 bits, eye 249 mV and 0.92 UI, 15.3 pJ | schematic | `signoff run` in CI, recorded |
 | Model's inner eye against the transistor lane's, tt and fast | 401.0 against 189.9 mV (111%), 424.1 against 249.4 mV (70%); not met (row: within 20%) | model and schematic | `signoff run` in CI, recorded |
-| Transistor lane at slow | no result: the power-up runs through, but the lane's operating point from it fails | schematic | `signoff run` in CI |
+| Transistor lane at slow | no result in the bench: the power-up runs through, but the lane's operating point from it fails. A one-transient lane with no operating point, kept apart from the bench, decided every bit at L1 and carried each of the eight streams error-free, with the two phases' streams in the other order (`doc/failures/lane-operating-point.md`) | schematic | `signoff run` in CI; the trial by hand |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
@@ -55,7 +55,8 @@ named.
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
 | Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 77.8% tt, 80.0% slow, 78.0% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.68% tt, 79.7% slow, 75.06% fast of trained (row: at least 70; stretch 85 missed) | same | `signoff sim ... model` by hand on the CI tree, recorded |
+| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane's equaliser codes do not come from the logic yet. The lane bench measures
 the model's parameters at its corner and trains the logic on the model, and prints
