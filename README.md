@@ -84,6 +84,15 @@ model --corner tt`, by hand, then `make ramp-plot RAMP_PARAMS=<its model_params.
 
 ![Margin through the ramp](doc/plots/ramp_margin.png)
 
+The slicer offset bench (`make offset CORNER=...`, `doc/offset.md`) runs the trim search
+of `rx_offset_cal` on the transistor slicers with fixed-seed mismatch. It is not in
+`signoff/lane.toml` yet, because a run takes 83 to 115 CPU seconds and the rows want 90.
+
+`signoff run` also plants three faults in copies of the project, each of which must fail
+its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
+filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
+coefficient pulls the tracking margin down to 51% at tt (model bench, by hand).
+
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.
 
