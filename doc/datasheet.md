@@ -106,7 +106,7 @@ Figures from the model are estimates with the noise and jitter stated.
 | Output bits unknown after reset (Icarus) | 0 | | | same |
 | Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`), model with schematic parameters |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 77.8% | 80.0% | 78.0% | same |
+| Tracking margin through the ramp, share of trained | 75.68% | 79.7% | 75.06% | `signoff sim signoff/lane.toml model` by hand on the CI tree, recorded |
 | Noise (front end, rms) and clock jitter (stated, rms) | 1.13 mV, 0.5 ps | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps | same |
 | Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
 
