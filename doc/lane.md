@@ -166,3 +166,10 @@ At the slow corner the lane's power-up from zero now runs through, but the trans
 operating point that starts the lane from it fails (timestep too small at the bias
 block's PTAT diode), so the rows that hold at every corner stay in `signoff/pending`
 (`doc/failures/lane-operating-point.md`).
+
+A lane deck that needs no operating point (the power-up going on into the bit stream in
+one transient) was run by hand at tt and slow with the logic's codes, and is kept apart
+from the bench. At slow it decided every bit at L1, its error latch agreed in both halves,
+and each of the eight streams was error-free on its own, but the two phases' streams came
+in the other order, and its step limit doubles the lane's CPU. The same note gives its
+figures and what it still needs.
