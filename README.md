@@ -40,7 +40,7 @@ named.
 | Error latch against L1 0 at zero threshold, and against the summer output at the trained dLev, tt | 0 and 0 disagreements (115 clear samples in the second half) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods, tt | 2.8 mV | schematic | same |
 | Transistor lane at fast (-40 C, 1.26 V and 2.625 V) | 0 errors in 520 + 96 bits, eye 249 mV and 0.92 UI, 15.3 pJ | schematic | `signoff run` in CI, recorded |
-| Model's inner eye against the transistor lane's, tt and fast | 401.0 against 189.9 mV (111%), 424.1 against 249.4 mV (70%); not met (row: within 20%) | model and schematic | `signoff run` in CI, recorded |
+| Model's inner eye against the transistor lane's, tt and fast | 231.4 against 189.9 mV (21.9%), 296.7 against 249.4 mV (19.0%); not met at tt, and no lane at slow (row: within 20%) | model and schematic | `signoff run` in CI, recorded |
 | Transistor lane at slow | no result in the bench: the power-up runs through, but the lane's operating point from it fails. A one-transient lane with no operating point, kept apart from the bench, decided every bit at L1 and carried each of the eight streams error-free, with the two phases' streams in the other order (`doc/failures/lane-operating-point.md`) | schematic | `signoff run` in CI; the trial by hand |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |

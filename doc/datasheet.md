@@ -92,7 +92,7 @@ figures are described in `doc/lane.md`.
 | Eye at the DFE summer output (schematic) | 190 mV, 0.89 UI | | 249 mV, 0.92 UI | same |
 | Energy per bit, both supplies, clock buffers included | 14.0 pJ | | 15.3 pJ | same |
 | vcc, vdd current | 82.9 mA, 13.7 mA | | 86.4 mA, 14.6 mA | same |
-| Model's inner eye against the lane's | 401.0 against 189.9 mV | | 424.1 against 249.4 mV | `signoff run` in CI, recorded |
+| Model's inner eye against the lane's | 231.4 against 189.9 mV (21.9%) | | 296.7 against 249.4 mV (19.0%) | `signoff run` in CI, recorded |
 
 ## Logic and model
 
