@@ -108,7 +108,7 @@ Two commands cover the normal work:
 `make test` is the test command that CI runs (`.ci/run`). In CI the lane bench took
 about 42 CPU minutes at tt (35 of them in the 38.6 ns lane transient) and about 57
 at fast, so its time-out in `signoff/lane.toml` is 100 minutes, and a whole `.ci/run`
-in a clean clone took 64 minutes on 8 cores with the three corners side by side
+in a clean clone took 89 minutes on 8 cores with the three corners side by side
 (recorded). The model bench takes about 7 CPU minutes a corner and the logic bench
 under a minute. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
