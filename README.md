@@ -106,8 +106,8 @@ Two commands cover the normal work:
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`). In CI the lane bench took
-about 42 CPU minutes at tt (35 of them in the 38.6 ns lane transient) and about 57
-at fast, so its time-out in `signoff/lane.toml` is 100 minutes, and a whole `.ci/run`
+about 51 CPU minutes at tt (42 of them in the 38.6 ns lane transient) and about 66
+at fast (53 in the transient; the bench's printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 100 minutes, and a whole `.ci/run`
 in a clean clone took 89 minutes on 8 cores with the three corners side by side
 (recorded). The model bench takes about 7 CPU minutes a corner and the logic bench
 under a minute. `make lane-bench CORNER=tt` runs the
