@@ -10,7 +10,7 @@ from scipy import optimize
 import budget
 import ctle_ac
 import kit
-import lane as bench
+import lanebase as bench
 import lanecheck as lc
 import make_channel
 import rawfile
