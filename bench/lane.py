@@ -29,8 +29,8 @@ import lanecheck as lc  # noqa: E402
 import model_params as mp  # noqa: E402
 from lanebase import (  # noqa: E402
     BIAS_AND_DACS, BLOCK_SUPPLIES, CHANNEL_DELAY, CLOCK_CM_DROP, CLOCK_EDGE, CLOCK_SWING, CYCLE,
-    LANE_SUPPLIES, MAX_STEP, PREAMBLE_BITS, SETTLE_TIME, STREAM_CYCLES, TX_START, LaneError,
-    code_sources, cpu_now, dc_transfer, dc_transfers, encode, run_from_power_up, run_plan,
+    LANE_SUPPLIES, PREAMBLE_BITS, SETTLE_TIME, STREAM_CYCLES, TX_START, LaneError,
+    code_sources, cpu_now, dc_transfer, dc_transfers, encode, exact, run_from_power_up, run_plan,
     supplies)
 import rawfile  # noqa: E402
 import transmitter  # noqa: E402
@@ -282,17 +282,14 @@ def dac_codes(codes, figures):
 
 # the lane deck
 
-def clock_source(name, node, delay, invert, static=False):
-    """Bench clock referred to vcc, so that it follows the supply ramp; static holds its
-    level at time zero."""
+def clock_source(name, node, delay, invert):
+    """Bench clock referred to vcc, so that it follows the supply ramp; it holds its first
+    level until `delay`."""
     low, high = -CLOCK_CM_DROP - CLOCK_SWING, -CLOCK_CM_DROP + CLOCK_SWING
     if invert:
         low, high = high, low
-    if static:
-        wave = f"dc {low:.3f}"
-    else:
-        wave = (f"pulse({low:.3f} {high:.3f} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                f"{UI - CLOCK_EDGE} {2 * UI})")
+    wave = (f"pulse({low:.3f} {high:.3f} {exact(delay)} {CLOCK_EDGE} {CLOCK_EDGE} "
+            f"{exact(UI - CLOCK_EDGE)} {exact(2 * UI)})")
     return f"v{name} {name}_s vcc {wave}\nr{name} {name}_s {node} 50"
 
 
@@ -307,8 +304,8 @@ def code_lines(name, stem, code, width=7, switch=None, later=None):
             lines.append(f"v{name}{index} {pin} 0 {{vdd*{bits[index]}}}")
         else:
             a, b = bits[index], after[index]
-            lines.append(f"v{name}{index} {pin} 0 pwl(0 {{vdd*{a}}} {switch:.4e} {{vdd*{a}}} "
-                         f"{switch + 50e-12:.4e} {{vdd*{b}}})")
+            lines.append(f"v{name}{index} {pin} 0 pwl(0 {{vdd*{a}}} {exact(switch)} {{vdd*{a}}} "
+                         f"{exact(switch + 50e-12)} {{vdd*{b}}})")
     return "\n".join(lines)
 
 
@@ -317,22 +314,35 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
          "v(xlane.d1n)", "v(xlane.ep)", "v(xlane.en)"] + \
     [f"v(st{index})" for index in range(8)] + ["v(clk2g)", "v(clk250)", "v(clk125)", "v(rx_err)"] + \
     [f"v(q{stream}_{bit})" for stream in (0, 4) for bit in range(8)] + \
-    ["i(vvcc)", "i(vvdd)", "i(vvddd)"]
+    ["v(xlane.l3_0p)", "v(xlane.l3_0n)", "v(xlane.l3_1p)", "v(xlane.l3_1n)", "v(xlane.k4p)",
+     "v(xlane.k4n)", "i(vvcc)", "i(vvdd)", "i(vvddd)"]
 
 
-def lane_deck(ctx, codes, plan, guide, control, power_up=False):
-    """The whole lane with its bench. power_up ramps the supplies and holds every other
-    source at its level at time zero (idle transmitter, static clocks, dLev at zero)."""
-    levels = np.zeros(1) if power_up else transmitter.bit_levels(plan["bits"])
-    tx = transmitter.netlist(levels, TX_START, outp="txp", outn="txn", vct="vct", ref="0")
-    switch = None if power_up else plan["dlev_switch"]
+# Pacing: the truncation error of two isolated capacitors driven by sines keeps the steps
+# near 1.4 ps (3.5 ps at most) once the stimulus starts, with no breakpoints. Breakpoints
+# every 5 ps cut the step to a tenth after each and doubled the lane's CPU, and one sine
+# alone let a power-up stop at 496 ns.
+PACING = ((0, 31e9), (1, 43e9))
+
+# Gear with second order needs about 2.6 times fewer Newton iterations a point than the
+# trapezoidal rule on the lane (doc/lane.md has the figures of both).
+INTEGRATION = ".option method=gear maxord=2"
+
+
+def lane_deck(ctx, codes, plan, integration=INTEGRATION):
+    """The whole lane with its bench in one transient: the supplies ramp from zero with every
+    signal source static (idle transmitter, clocks at their first level, dLev at zero), and
+    the stimulus starts SETTLE_TIME later. No operating point is solved."""
+    start = SETTLE_TIME
+    tx = transmitter.netlist(transmitter.bit_levels(plan["bits"]), TX_START, outp="txp",
+                             outn="txn", vct="vct", ref="0", delay=start)
     code_pins = [
         code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
         code_lines("c2", "ctle2_code", codes["ctle2"], width=3),
         code_lines("t1", "tap1_", codes["tap1"]),
         code_lines("t2", "tap2_", codes["tap2"]),
         code_lines("t3", "tap3_", codes["tap3"]),
-        code_lines("dl", "dlev", 0, switch=switch, later=codes["dlev"]),
+        code_lines("dl", "dlev", 0, switch=start + plan["dlev_switch"], later=codes["dlev"]),
         code_lines("r0", "trim0_", codes["trim0"]),
         code_lines("r1", "trim1_", codes["trim1"]),
         code_lines("re", "trime", codes["trime"]),
@@ -350,22 +360,27 @@ def lane_deck(ctx, codes, plan, guide, control, power_up=False):
             deser.append(f"xdes{stream} st{stream} clk2g clk250 {outputs} vddd 0 cmos_deser18")
         else:
             deser.append(f"xcopy{stream} st{stream} clk2g vddc 0 cmos_deser18_input")
+    pacing = "\n".join(f"vpace{index} pace{index} 0 sin(0 1 {frequency:.6g} {exact(start)})\n"
+                        f"cpace{index} pace{index} 0 1p" for index, frequency in PACING)
     return f"""* piatrack-rx lane, {ctx.corner}, PRBS7 at 16 Gb/s through the channel
 {ctx.includes(top=True)}
 .include {ROOT / 'channel' / 'channel.sp'}
-{guide}
+{integration}
 
 * supplies; the two full deserialisers and the six input-stage copies have their own
-{supplies(power_up, LANE_SUPPLIES)}
+{supplies(True, LANE_SUPPLIES)}
 
 * transmitter and channel
 {tx}xchannel txp txn inp inn 0 channel delay={CHANNEL_DELAY}
 
 * half-rate I and Q clocks, sampling phase from the budget and block delays
-{clock_source('ck0p', 'ck0p', plan['clock_delay'], False, power_up)}
-{clock_source('ck0n', 'ck0n', plan['clock_delay'], True, power_up)}
-{clock_source('ck90p', 'ck90p', plan['clock_delay'] + UI / 2, False, power_up)}
-{clock_source('ck90n', 'ck90n', plan['clock_delay'] + UI / 2, True, power_up)}
+{clock_source('ck0p', 'ck0p', start + plan['clock_delay'], False)}
+{clock_source('ck0n', 'ck0n', start + plan['clock_delay'], True)}
+{clock_source('ck90p', 'ck90p', start + plan['clock_delay'] + UI / 2, False)}
+{clock_source('ck90n', 'ck90n', start + plan['clock_delay'] + UI / 2, True)}
+
+* pacing nodes, isolated
+{pacing}
 
 * codes
 {chr(10).join(code_pins)}
@@ -377,44 +392,24 @@ xlane {' '.join(ports)} rx_lane
 {chr(10).join(deser)}
 
 .control
-{control}
+{{control}}
 .endc
 .end
 """
 
 
-# The front end and the channel are left free in the second step: their nodes settle in
-# nanoseconds, and leaving them to Newton keeps the channel's lines out of the guess.
-FREE_NODES = ("vct", "inp", "inn", "txp", "txn", "tx_emfp", "tx_emfn",
-              "xlane.c1p", "xlane.c1n", "xlane.c2p", "xlane.c2n")
-FREE_PREFIXES = ("xchannel.", "xlane.xinput.", "xlane.xctle1.", "xlane.xctle2.")
+
+def run_lane(ctx, codes, plan, integration=INTEGRATION):
+    """Power-up and bit stream in one transient; times come back from the stimulus start."""
+    data = run_from_power_up(ctx, "lane", lane_deck(ctx, codes, plan, integration),
+                             stop=SETTLE_TIME + plan["stop"], vectors=" ".join(SAVED),
+                             save=" ".join(SAVED))
+    return from_stimulus(data)
 
 
-def settled_nodesets(raw):
-    """.nodeset lines for every node of the settling run outside the front end."""
-    values = []
-    for name, value in raw.items():
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if "#" in node or node in ("time", "0") or node.startswith("i("):
-            continue
-        if node in FREE_NODES or node.startswith(FREE_PREFIXES):
-            continue
-        if not np.isfinite(value[-1]):
-            raise LaneError(f"settling run left {node} at {value[-1]}")
-        values.append(f"v({node})={value[-1]:.6g}")
-    if len(values) < 100:
-        raise LaneError(f"settling run gave only {len(values)} node voltages")
-    lines = [".nodeset " + " ".join(values[:8])]
-    lines += ["+ " + " ".join(values[index:index + 8]) for index in range(8, len(values), 8)]
-    return "\n".join(lines), len(values)
-
-
-def transient_control(plan):
-    save = " ".join(SAVED)
-    return f"""set filetype=binary
-save {save}
-tran 0.5p {plan['stop']:.4e} 0 {MAX_STEP:.3g}
-write lane.raw {save}"""
+def from_stimulus(data):
+    data["time"] = data["time"] - SETTLE_TIME
+    return data
 
 
 # measurements on the lane waveforms
@@ -453,6 +448,13 @@ def measure(ctx, plan, codes, figures, data):
     h1, w1 = lc.eye(time, diff("s1"), falling, bits[index1])
     results["eye_height_mv"] = min(h0, h1) * 1e3
     results["eye_width_ui"] = min(w0, w1)
+
+    # first demultiplexer stage of each phase: a one-UI change of the streams' order is a
+    # capture failure there, so its margins are printed at every corner
+    for phase in (0, 1):
+        setup, hold = lc.capture_margins(time, diff(f"l3_{phase}"), diff("k4"), first, last)
+        results[f"phase{phase}_setup_ps"] = setup * 1e12
+        results[f"phase{phase}_hold_ps"] = hold * 1e12
 
     # all eight streams at the deserialiser's own sampling edge, the falling edge of clk2g
     level = ctx.vdd / 2
@@ -736,11 +738,7 @@ def main(argv=None):
         print(f"code_{key} = {value}")
     print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
 
-    deck = lane_deck(ctx, codes, plan, "", "{control}", power_up=True)
-    settled, count = settled_nodesets(run_from_power_up(ctx, "settle", deck, stop=SETTLE_TIME))
-    print(f"settled_nodes = {count}")
-    folder, _ = ctx.run("lane", lane_deck(ctx, codes, plan, settled, transient_control(plan)))
-    results = report(ctx, plan, codes, figures, rawfile.read(folder / "lane.raw"))
+    results = report(ctx, plan, codes, figures, run_lane(ctx, codes, plan))
     model_eye(ctx, parameters, codes, results["eye_height_mv"])
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
@@ -760,7 +758,8 @@ def measure_again(ctx):
     saved = json.loads((ctx.dir / "lane_codes.json").read_text())
     budget_codes = json.loads((ctx.dir / "budget" / f"codes_{ctx.corner}.json").read_text())
     plan = run_plan(saved["codes"], saved["figures"], budget_codes)
-    report(ctx, plan, saved["codes"], saved["figures"], rawfile.read(ctx.dir / "lane" / "lane.raw"))
+    report(ctx, plan, saved["codes"], saved["figures"],
+           from_stimulus(rawfile.read(ctx.dir / "lane" / "lane.raw")))
     return 0
 
 

@@ -155,12 +155,11 @@ def supplies(power_up, names):
 # power-up from zero
 
 # Newton from zero fails on the whole lane: its first iteration gives NaN, and gmin and
-# source stepping stall on the latches, dividers and the PTAT core. So every deck of
-# this bench powers up from zero under uic with its signal sources static. After 2 us
-# vbn is within 31 mV of its final 0.625 V at tt (the 20 kohm filter into the tail
-# gates settles with about 0.8 us), close enough for Newton. The block decks then run
-# their stimulus in the same transient; the lane deck starts Newton from the last
-# point of its power-up.
+# source stepping stall on the latches, dividers and the PTAT core; at slow Newton fails
+# from every guess. So every deck of these benches powers up from zero under uic with its
+# signal sources static, and runs its stimulus in the same transient, shifted by
+# SETTLE_TIME. After 2 us vbn is within 31 mV of its final 0.625 V at tt (the 20 kohm
+# filter into the tail gates settles with about 0.8 us).
 SETTLE_TIME = 2e-6
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
@@ -169,26 +168,29 @@ SETTLE_TIME = 2e-6
 # at fast); another ramp or smaller steps carry it through.
 POWER_UP_ATTEMPTS = ((1e-9, 10e-9), (20e-9, 10e-9), (20e-9, 1e-9), (1e-9, 1e-9))
 
-# 5 ps steps at most: against 2 ps, 40% fewer time points over 3 ns at tt, with the summer
-# outputs within 4 mV and the L1 and clock edges within half a picosecond
-MAX_STEP = 5e-12
+
+def exact(value):
+    """A time in a deck at full precision: at a 2 us offset six digits lose picoseconds."""
+    return repr(float(value))
 
 
-def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None):
+def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None, save=None):
     """Run a deck (its control section as {control}) from zero under uic and read it.
 
     The record starts 10 ns before the end of the power-up. Where an attempt stops, the
     next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
     transient measured after the power-up gets a pacing source whose corners, every
-    `pace` seconds from the end of the power-up, are breakpoints.
+    `pace` seconds from the end of the power-up, are breakpoints. `save` limits the
+    vectors kept in memory.
     """
     if pace is not None:
         corners = np.arange(SETTLE_TIME, stop + pace / 2, pace)
         points = " ".join(f"{time:.9g} 0" for time in corners)
         text = text.replace(".control\n", f"vpace pace 0 pwl(0 0 {points})\nrpace pace 0 1k\n.control\n", 1)
+    keep = f"save {save}\n" if save else ""
     for ramp, step in POWER_UP_ATTEMPTS:
-        control = (f"set filetype=binary\ntran 1n {stop:.6g} {SETTLE_TIME - 10e-9:.6g} {step:.3g} uic\n"
-                   f"{before_write}\nwrite {name}.raw {vectors}")
+        control = (f"set filetype=binary\n{keep}tran 1n {exact(stop)} {exact(SETTLE_TIME - 10e-9)} "
+                   f"{step:.3g} uic\n{before_write}\nwrite {name}.raw {vectors}")
         try:
             folder, _ = ctx.run(name, text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}"))
         except RuntimeError as error:

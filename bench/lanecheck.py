@@ -175,6 +175,27 @@ def crossings(time, signal, rising=True, level=0.0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def capture_margins(time, data, clock, start, stop):
+    """Setup and hold of a latch pair that captures on both clock edges, in seconds.
+
+    Every data transition in [start, stop] is timed against the clock edges on either side
+    of it: setup is the least time to the next edge, hold the least time from the one
+    before. A transition with no edge on one side fails, so a run that misses a capture
+    cannot read as a wide margin.
+    """
+    edges = np.sort(np.concatenate([crossings(time, clock, rising=edge) for edge in (True, False)]))
+    changes = np.sort(np.concatenate([crossings(time, data, rising=edge) for edge in (True, False)]))
+    changes = changes[(changes > start) & (changes < stop)]
+    if changes.size == 0:
+        raise MeasurementError("no data transition in the window")
+    after = np.searchsorted(edges, changes)
+    if after[0] == 0 or after[-1] == edges.size:
+        raise MeasurementError("a data transition has no clock edge on one side")
+    setup = float(np.min(edges[after] - changes))
+    hold = float(np.min(changes - edges[after - 1]))
+    return setup, hold
+
+
 def sample(time, signal, instants):
     time = np.asarray(time, dtype=float)
     instants = np.asarray(instants, dtype=float)

@@ -109,17 +109,19 @@ def _pwl_text(times, values, per_line=4):
 
 
 def netlist(levels, start, outp="txp", outn="txn", vct="vct", ref="0", ui=UI, edge=EDGE,
-            swing=SWING, prefix="tx"):
+            swing=SWING, prefix="tx", delay=0.0):
     """ngspice lines for the transmitter: PWL EMFs about vct, 50 ohm a side, 200 fF pads to ref.
 
     levels are -1, 0 or +1 per UI (use bit_levels for a bit stream). The negative side
-    carries the mirror image, so the common mode stays at vct.
+    carries the mirror image, so the common mode stays at vct. A delay shifts the whole
+    pattern in the simulator (td=), so that the breakpoints keep their precision.
     """
     times, values = pwl_points(levels, start, ui, edge, swing)
+    shift = f" td={delay!r}" if delay else ""
     lines = [
         f"* bench transmitter, {2 * swing * 1e3:.0f} mVppd into 100 ohm, {edge * 1e12:g} ps edges 0-100%",
-        f"v{prefix}p {prefix}_emfp {vct} {_pwl_text(times, values)}",
-        f"v{prefix}n {prefix}_emfn {vct} {_pwl_text(times, 0.0 - values)}",
+        f"v{prefix}p {prefix}_emfp {vct} {_pwl_text(times, values)}{shift}",
+        f"v{prefix}n {prefix}_emfn {vct} {_pwl_text(times, 0.0 - values)}{shift}",
         f"r{prefix}p {prefix}_emfp {outp} {SOURCE_R:g}",
         f"r{prefix}n {prefix}_emfn {outn} {SOURCE_R:g}",
         f"c{prefix}p {outp} {ref} {PAD_C:g}",

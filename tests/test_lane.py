@@ -4,47 +4,6 @@ import pytest
 import lane
 
 
-# operating point from the power-up run
-
-def power_up_point(count=150):
-    raw = {"time": np.array([0.0, 1e-9])}
-    for index in range(count):
-        raw[f"v(xlane.n{index})"] = np.array([0.0, 1.0 + index / 1000])
-    return raw
-
-
-def test_nodesets_take_the_last_point():
-    raw = power_up_point()
-    text, count = lane.settled_nodesets(raw)
-    assert count == 150
-    assert text.startswith(".nodeset ")
-    assert "v(xlane.n7)=1.007" in text
-    assert "=0 " not in text + " "
-    assert all(line.startswith(("+ ", ".nodeset ")) for line in text.split("\n"))
-
-
-def test_nodesets_leave_out_front_end_inner_nodes_and_currents():
-    raw = power_up_point()
-    for name in ("v(vct)", "v(inp)", "v(xlane.c2p)", "v(xchannel.n3)", "v(xlane.xctle1.e1)",
-                 "v(xlane.xinput.pad)", "v(xlane.xbias.xqa#t)", "i(vvcc)", "xlane.xq1#branch"):
-        raw[name] = np.array([0.0, 2.0])
-    raw["xlane.k0p"] = np.array([0.0, 2.2])
-    text, count = lane.settled_nodesets(raw)
-    assert count == 151
-    assert "v(xlane.k0p)=2.2" in text
-    for name in ("vct", "inp", "xlane.c2p", "xchannel.n3", "xctle1", "xinput", "#", "vvcc"):
-        assert name not in text
-
-
-def test_nodesets_refuse_a_bad_point():
-    raw = power_up_point()
-    raw["v(xlane.n3)"] = np.array([0.0, np.nan])
-    with pytest.raises(lane.LaneError):
-        lane.settled_nodesets(raw)
-    with pytest.raises(lane.LaneError):
-        lane.settled_nodesets(power_up_point(20))
-
-
 # sampling phase
 
 BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}

@@ -189,6 +189,14 @@ def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None):
         if phase == 0:
             data["v(xlane.ep)"], data["v(xlane.en)"] = level / 2, -level / 2
 
+    # L3 outputs a UI later, each changing 0.7 UI after an edge of the 4 GHz clock
+    k4 = np.sin(np.pi * (time - start) / (2 * ui))
+    data["v(xlane.k4p)"], data["v(xlane.k4n)"] = k4 / 2, -k4 / 2
+    for phase in range(2):
+        held = 2 * np.floor((time - start - phase * ui - 0.7 * ui) / (2 * ui)).astype(int) + phase
+        level = AMPLITUDE * (2.0 * bits[np.clip(held, 0, bits.size - 1)] - 1)
+        data[f"v(xlane.l3_{phase}p)"], data[f"v(xlane.l3_{phase}n)"] = level / 2, -level / 2
+
     # eight 2 Gb/s streams, changing half a cycle away from the falling clk2g edges
     cycle = lane.CYCLE
     first_edge = plan["window"][0] - 0.5 * cycle
@@ -250,6 +258,10 @@ def test_ideal_lane_has_no_errors(plan):
     expected = (0.080 * VCC + 0.010 * VDD + 0.004 * VDD) / 16e9 * 1e12
     assert results["energy_pj"] == pytest.approx(expected, rel=1e-6)
     assert results["vdd_ma"] == pytest.approx(14.0, rel=1e-6)
+    # phase 1 changes a UI after phase 0, so 1.7 UI after the 4 GHz edge
+    for phase, setup in ((0, 1.3), (1, 0.3)):
+        assert results[f"phase{phase}_setup_ps"] == pytest.approx(setup * lane.UI * 1e12, abs=1.0)
+        assert results[f"phase{phase}_hold_ps"] == pytest.approx((2 - setup) * lane.UI * 1e12, abs=1.0)
 
 
 def test_one_stream_bit_is_one_error(plan):

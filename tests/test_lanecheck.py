@@ -227,3 +227,40 @@ def test_deserialiser_words_garbled():
                                period, 0, 0, 64)
     with pytest.raises(lc.MeasurementError):
         lc.expected_stream(period, 0, 8, np.arange(4))
+
+
+# capture margins of the first demultiplexer stage
+
+def square(time, period, delay):
+    return np.where(((time - delay) % period) < period / 2, 1.0, -1.0)
+
+
+def test_capture_margins_known_answer():
+    time = np.arange(0, 4e-9, 0.1e-12)
+    clock = square(time, 250e-12, 0.0)              # edges every 125 ps from 0
+    data = square(time, 500e-12, 30e-12)            # changes 30 ps after an edge
+    setup, hold = lc.capture_margins(time, data, clock, 0.2e-9, 3.8e-9)
+    assert setup == pytest.approx(95e-12, abs=0.2e-12)
+    assert hold == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_capture_margins_take_the_worst_transition():
+    time = np.arange(0, 4e-9, 0.1e-12)
+    clock = square(time, 250e-12, 0.0)
+    late = square(time, 500e-12, 30e-12)
+    late[time > 2e-9] = square(time, 500e-12, 110e-12)[time > 2e-9]
+    setup, hold = lc.capture_margins(time, late, clock, 0.2e-9, 3.8e-9)
+    assert setup == pytest.approx(15e-12, abs=0.2e-12)
+    assert hold == pytest.approx(30e-12, abs=0.2e-12)
+    early = square(time, 500e-12, 110e-12)
+    early[time > 2e-9] = square(time, 500e-12, 30e-12)[time > 2e-9]
+    assert lc.capture_margins(time, early, clock, 0.2e-9, 3.8e-9)[0] == pytest.approx(15e-12, abs=0.2e-12)
+
+
+def test_capture_margins_need_transitions_and_edges():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    clock = square(time, 250e-12, 0.0)
+    with pytest.raises(lc.MeasurementError):
+        lc.capture_margins(time, np.ones_like(time), clock, 0.2e-9, 1.8e-9)
+    with pytest.raises(lc.MeasurementError):
+        lc.capture_margins(time, square(time, 500e-12, 30e-12), np.ones_like(time), 0.2e-9, 1.8e-9)
