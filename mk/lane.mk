@@ -6,6 +6,6 @@ LANE_BUILD := $(BUILD)/lane
 lane-bench: all
 	$(PYTHON) bench/lane.py lane --corner $(CORNER) --dir $(LANE_BUILD)/$(CORNER)
 
-# the committed figure in doc/plots, from `make lane-bench CORNER=tt`
+# the committed figures in doc/plots, from `make lane-bench CORNER=...` at tt, slow and fast
 eye-plot:
-	cp $(LANE_BUILD)/tt/eye.png doc/plots/eye_tt.png
+	for corner in tt slow fast; do cp $(LANE_BUILD)/$$corner/eye.png doc/plots/eye_$$corner.png || exit 1; done
