@@ -13,9 +13,11 @@ CODES = 8
 F_START = 10e6
 F_STOP = 100e9
 POINTS_PER_DECADE = 60
-# noise at the summer input is integrated to the baud rate
-NOISE_BAND = 16e9
-NOISE_STOP = 20e9
+# Noise at the summer input is integrated to 40 GHz, well past the CTLE's roll-off, because
+# nothing between the summer input and the latch is modelled as a filter. The budget and the
+# model's noise_v both take this one figure.
+NOISE_BAND = 40e9
+NOISE_STOP = 50e9
 NOISE_POINTS_PER_DECADE = 20
 # taps and trims at code zero keep a trickle so that their emitter nodes stay defined
 TRICKLE = 0.5e-6

@@ -119,14 +119,31 @@ def ctle_response(ctx):
     ctx.cpu["ctle_ac"] = cpu
     freq, gain, gain1 = ctle_ac.collect(folder)
     target = ctx.dir / f"ctle_ac_{ctx.corner}.npz"
-    ctle_ac.write_npz(target, freq, gain, gain1, ctx.corner)
+    ctle_ac.write_npz(target, freq, gain, gain1, ctx.corner, ctle_ac.collect_noise(folder))
     return target
 
 
-def equaliser_codes(ctx, ctle_file):
+def equaliser_codes(ctx, ctle_file, figures):
+    """The budget on this run's CTLE response, with its noise and the summer's measured
+    compression level; raises when no code pair meets the budget's rules."""
+    try:
+        noise = budget.load_noise(ctle_file)
+    except (OSError, ValueError, ctle_ac.ResponseError) as error:
+        raise LaneError(f"{ctle_file}: no usable noise for the budget: {error}") from error
+    if noise is None:
+        raise LaneError(f"{ctle_file} holds no noise run for the budget")
+    if "summer_compression_mv" not in figures:
+        raise LaneError("the summer's compression level is not measured yet")
     start = cpu_now()
-    codes = budget.run(ctx.corner, ctx.dir / "budget", ctle_file=ctle_file)
+    try:
+        codes = budget.run(ctx.corner, ctx.dir / "budget", ctle_file=ctle_file, noise_v=noise,
+                           summer_linear_mv=figures["summer_compression_mv"])
+    except ValueError as error:
+        raise LaneError(f"budget: {error}") from error
     ctx.cpu["budget"] = cpu_now() - start
+    if codes.get("rules_met") is not True:
+        raise LaneError(f"budget: no CTLE pair meets its rules; codes {codes.get('ctle1')} "
+                        f"{codes.get('ctle2')} break {', '.join(codes.get('rules_broken', ['?']))}")
     return codes
 
 
@@ -142,7 +159,7 @@ def slope_and_value(vin, out, at=0.05):
 
 
 def summer_figures(ctx):
-    """Summer gain, tap and threshold LSBs at the summer output, at this corner."""
+    """Summer gain, compression, tap and threshold LSBs at the summer output, at this corner."""
     probe = "v(s0p)-v(s0n)"
     vin, base = dc_transfer(ctx, "summer_base", {}, probe)
     gain, base_at = slope_and_value(vin, base)
@@ -151,9 +168,18 @@ def summer_figures(ctx):
         vin, out = dc_transfer(ctx, f"summer_{tap}", {tap: code}, probe)
         shifted = float(np.interp(0.05, vin, out))
         figures[f"{tap}_lsb_mv"] = (base_at - shifted) / code * 1e3
-    # threshold: the error latch's preamplifier output crosses zero at the threshold
     span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, span=0.3, points=121)
     figures["summer_limit_mv"] = mp.tanh_limit(span_in, span_out, gain) * 1e3
+
+    # 10% compression, about the output at zero input
+    import summer_range
+    try:
+        level, _ = summer_range.compression_level(span_in, span_out - np.interp(0.0, span_in, span_out))
+    except summer_range.RangeError as error:
+        raise LaneError(f"summer compression: {error}") from error
+    figures["summer_compression_mv"] = level * 1e3
+
+    # threshold: the error latch's preamplifier output crosses zero at the threshold
     for code in (0, THRESHOLD_CODE):
         vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code},
                                "v(xerr.pp)-v(xerr.pn)", span=0.3, points=121)
@@ -598,8 +624,8 @@ def model_bench(ctx):
     """Parameters from the blocks, then training and the temperature and supply ramp."""
     check_ip(ctx)
     ctle_file = ctle_response(ctx)
-    budget_codes = equaliser_codes(ctx, ctle_file)
     figures = summer_figures(ctx)
+    budget_codes = equaliser_codes(ctx, ctle_file, figures)
     parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
 
     trained, cpu, output = mp.run_model(parameters, "train", MODEL_SEED)
@@ -718,8 +744,8 @@ def main(argv=None):
 
     check_ip(ctx)
     ctle_file = ctle_response(ctx)
-    budget_codes = equaliser_codes(ctx, ctle_file)
     figures = summer_figures(ctx)
+    budget_codes = equaliser_codes(ctx, ctle_file, figures)
     figures.update(clock_figures(ctx))
     budget_dac = dac_codes(budget_codes, figures)
     parameters, codes = lane_codes(ctx, budget_codes, ctle_file, figures, budget_dac)

@@ -54,11 +54,6 @@ FRONT_PREAMBLE = 40
 FRONT_PERIODS = 3
 FRONT_MAX_STEP = 5e-12
 
-# noise band
-NOISE_START = 10e6
-NOISE_STOP = 40e9
-NOISE_POINTS = 20
-
 
 class ParameterError(RuntimeError):
     pass
@@ -472,38 +467,16 @@ def front_end_limit(ctx, pair, cursors, budget_codes):
     return ctle_limit(linear, measured)
 
 
-def noise_deck(ctx, pair):
-    """The front end's AC deck at one code pair with a noise analysis at the summer input.
-
-    The deck carries the DFE core as CTLE2's load, but the noise is read at the summer
-    input, so the summers' own noise is not in the figure.
-    """
-    text = ctle_ac.deck_text(ctx.dir / "header.spice", [ctx.netlist])
-    if ".param c1=0 c2=0" not in text or ".control" not in text:
-        raise ParameterError("the CTLE AC deck has changed shape")
-    text = text.replace(".param c1=0 c2=0", f".param c1={pair[0]} c2={pair[1]}", 1)
-    control = f"""noise v(c2p,c2n) vtp dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}
-setplot noise2
-print onoise_total
-"""
-    return text[:text.index(".control")] + ".control\n" + control + ".endc\n.end\n"
-
-
-def printed(log, name):
-    """Last `name = number` value that ngspice printed; raises when there is none."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-    if not found:
-        raise ParameterError(f"ngspice printed no {name}")
-    return float(found[-1])
-
-
-def front_end_noise(ctx, pair):
-    """rms noise of pads, termination and both CTLE stages at the summer input."""
-    _, log = ctx.run("noise", noise_deck(ctx, pair))
-    total = printed(log, "onoise_total")
-    if not total > 0:
-        raise ParameterError(f"noise run gave {total} V rms")
-    return total
+def front_end_noise(ctle_file, pair):
+    """rms noise of pads, termination and both CTLE stages at the summer input, from the
+    noise run in the CTLE AC file, integrated exactly as the budget integrates it."""
+    try:
+        noise = budget.load_noise(ctle_file)
+    except (OSError, ValueError, ctle_ac.ResponseError) as error:
+        raise ParameterError(f"{ctle_file}: no usable noise: {error}") from error
+    if noise is None:
+        raise ParameterError(f"{ctle_file} holds no noise run")
+    return float(noise[pair])
 
 
 # the whole extraction
@@ -571,7 +544,7 @@ def extract(ctx, budget_codes, ctle_file, figures):
                        for key in ("offset0_in", "offset1_in", "offset0_in"))
 
     # noise
-    noise_v = front_end_noise(ctx, pair)
+    noise_v = front_end_noise(ctle_file, pair)
 
     entries = [("corner_temp_c", 0, ctx.temp), ("ui_s", 0, UI),
                ("pulse_pre", 0, PULSE_PRE), ("pulse_len", 0, PULSE_LEN)]

@@ -36,7 +36,8 @@ DLEV_LSB_MV = MV_PER_UA * 16.0
 
 # Summer input level where the summer's output falls 10% under its linear extrapolation:
 # 221.9 mV at fast, 252.0 at tt and 282.3 at slow (schematic, make summer-range). The
-# smallest of the three stands in when no measured level is passed to run().
+# smallest of the three stands in for make budget; the lane and model benches pass the
+# level that they measured at their own corner.
 SUMMER_LINEAR_MV = 221.9
 # 1e-12 on a Gaussian, each side of the eye
 Q_BER = 7.03
@@ -61,10 +62,29 @@ def load_noise(path):
     data = np.load(path)
     if "noise_density" not in data.files:
         return None
-    sigma = ctle_ac.rms_noise(data["noise_freq"], data["noise_density"])
+    return checked_noise(ctle_ac.rms_noise(data["noise_freq"], data["noise_density"]), path)
+
+
+def checked_noise(sigma, source):
+    """The noise table as floats; raises unless it is positive and finite for every code pair."""
+    try:
+        sigma = np.asarray(sigma, dtype=float)
+    except (TypeError, ValueError) as problem:
+        raise ValueError(f"{source}: noise is not a table of numbers") from problem
     if sigma.shape != (CODES, CODES) or np.any(~np.isfinite(sigma)) or np.any(sigma <= 0):
-        raise ValueError(f"{path}: noise must be positive and finite for every code pair")
+        raise ValueError(f"{source}: noise must be positive and finite for every code pair")
     return sigma
+
+
+def checked_level(level_mv):
+    """The summer's 10% compression level in mV; raises unless it is a positive finite number."""
+    try:
+        level = float(level_mv)
+    except (TypeError, ValueError) as problem:
+        raise ValueError(f"summer compression level {level_mv!r} is not a number") from problem
+    if not np.isfinite(level) or level <= 0:
+        raise ValueError(f"summer compression level {level} mV must be positive and finite")
+    return level
 
 
 def load_ctle(path):
@@ -229,6 +249,32 @@ def best_pair(score):
     return divmod(flat, CODES)
 
 
+def choose_pair(score, rules):
+    """Best-scoring pair among those that meet every rule, else the best of all.
+
+    rules maps a rule's name to an [8, 8] table of booleans. Returns (ctle1, ctle2, met,
+    broken), where met says whether any pair met every rule and broken names the rules
+    that the chosen pair breaks.
+    """
+    score = np.asarray(score, dtype=float)
+    tables = {}
+    for name, table in rules.items():
+        table = np.asarray(table)
+        if table.shape != (CODES, CODES) or table.dtype != bool:
+            raise ValueError(f"rule {name}: need an [8, 8] table of booleans")
+        tables[name] = table
+    if not tables:
+        raise ValueError("no rules to choose by")
+    usable = np.logical_and.reduce(list(tables.values()))
+    met = bool(np.any(usable))
+    if met:
+        first, second = best_pair(np.where(usable, score, np.min(score) - 1.0))
+    else:
+        first, second = best_pair(score)
+    broken = [name for name, table in tables.items() if not table[first, second]]
+    return first, second, met, broken
+
+
 def raw_stream(cursors_mv, data):
     """Summer input with no taps for the data stream, one row per lane: sum of h(j) d(k-j)."""
     lanes = cursors_mv.shape[0]
@@ -267,7 +313,21 @@ def loss_plot(ladder, path, run_name):
     plt.close(figure)
 
 
-def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=SUMMER_LINEAR_MV):
+def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise_v=None):
+    """The budget at one corner; writes its files into out_dir and returns the codes.
+
+    summer_linear_mv and noise_v ([ctle1, ctle2], volts rms) are the measured figures of
+    a bench run. Without them the documented default level and the noise in the CTLE file,
+    if any, are used, and the output says so.
+    """
+    if summer_linear_mv is None:
+        summer_linear_mv = SUMMER_LINEAR_MV
+        linear_name = "default, fast corner of make summer-range"
+    else:
+        summer_linear_mv = checked_level(summer_linear_mv)
+        linear_name = "measured by the calling bench at this corner"
+    if noise_v is not None:
+        noise_v = checked_noise(noise_v, "noise passed to the budget")
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ladder = make_channel.build()
@@ -283,14 +343,18 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=SUMMER_LINE
         freq, gain = load_ctle(source)
         ctle_gain = ctle_on_grid(freq, gain, bins)
         ctle_name = str(source.relative_to(ROOT)) if source.is_relative_to(ROOT) else str(source)
-        sigma = load_noise(source)
+        sigma = load_noise(source) if noise_v is None else None
         if sigma is not None:
             sigma_mv = sigma * 1e3
             noise_name = f"{ctle_name}, to {ctle_ac.NOISE_BAND / 1e9:g} GHz"
     else:
         ctle_gain = standin_ctle(bins)
         ctle_name = "two-zero stand-in (no transistor AC file)"
+    if noise_v is not None:
+        sigma_mv = noise_v * 1e3
+        noise_name = f"measured by the calling bench, to {ctle_ac.NOISE_BAND / 1e9:g} GHz"
     print(f"CTLE response: {ctle_name}; noise: {noise_name}")
+    print(f"summer 10% compression level: {summer_linear_mv:.1f} mV ({linear_name})")
 
     # channel loss
     loss_freq = np.array([1e9, 4e9, 8e9, 16e9])
@@ -328,17 +392,20 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=SUMMER_LINE
     errors = np.sum(decision[:, settle:] != data[settle:], axis=1).reshape(CODES, CODES)
     # Rank by the eye less the noise at 1e-12, as a fraction of twice the adapted dLev (the
     # main cursor), so that CTLE gain alone does not win and boost that only adds noise
-    # loses. A pair that still makes errors, whose dLev sits at full scale, whose residual
-    # is over the limit, or whose PRBS7 level leaves the summer's linear range ranks below
-    # the rest.
+    # loses. Only pairs that meet every rule compete; where none does, the best score is
+    # taken and the codes file says which rules it breaks.
     main_cursor = np.maximum(loop.mean_dlev, 1.0).reshape(CODES, CODES) * DLEV_LSB_MV
     opening = (eye - 2 * Q_BER * sigma_mv) / (2 * main_cursor)
     linear = level_mv <= summer_linear_mv
     h0_table = cursor_mv[..., PRE_CURSORS]
     within = np.array([[residual(cursor_mv[a, b]) for b in range(CODES)] for a in range(CODES)]) \
         <= RESIDUAL_LIMIT * h0_table
-    usable = (errors == 0) & (loop.mean_dlev.reshape(CODES, CODES) < sslms.FULL_SCALE - 0.5) & linear & within
-    first, second = best_pair(np.where(usable, opening, opening - 10.0))
+    rules = {"error-free": errors == 0,
+             "dLev inside its range": loop.mean_dlev.reshape(CODES, CODES) < sslms.FULL_SCALE - 0.5,
+             "residual within its limit": within,
+             "summer input inside its linear range": linear}
+    first, second, rules_met, broken = choose_pair(opening, rules)
+    meeting = int(np.count_nonzero(np.logical_and.reduce(list(rules.values()))))
     chosen = cursor_mv[first, second]
 
     # convergence of the chosen pair from zero and from full scale
@@ -422,7 +489,12 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=SUMMER_LINE
         "largest_level_mv": round(float(level_mv[first, second]), 1),
         "level_bound_mv": round(float(bound_mv[first, second]), 1),
         "summer_linear_mv": round(float(summer_linear_mv), 1),
+        "summer_linear_source": linear_name,
+        "level_of_linear": round(float(level_mv[first, second] / summer_linear_mv), 3),
         "linear_pairs": int(np.count_nonzero(linear)),
+        "rules_met": rules_met,
+        "pairs_meeting_rules": meeting,
+        "rules_broken": broken,
         "start_spread_lsb": spread,
         "from_full_scale": {"tap1": int(taps_codes[1][0]), "tap2": int(taps_codes[1][1]),
                             "tap3": int(taps_codes[1][2]), "dlev": int(dlev_codes[1]),
@@ -456,6 +528,11 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=SUMMER_LINE
           f"{np.count_nonzero(linear)} of 64 pairs inside; noise {sigma_mv[first, second]:.2f} mV rms")
     print(f"residual {residual(chosen):.1f} mV, {residual(chosen) / h0:.1%} of h0 "
           f"(limit {RESIDUAL_LIMIT:.0%}), inner eye {final_eye[0]:.1f} mV")
+    if rules_met:
+        print(f"rules met: {meeting} of 64 CTLE pairs meet every rule, codes {first} {second} chosen among them")
+    else:
+        print(f"RULES NOT MET: no CTLE pair meets every rule; codes {first} {second} have the best score "
+              f"and break: {', '.join(broken)}")
     return codes
 
 

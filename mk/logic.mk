@@ -19,7 +19,7 @@ logic-synth:
 
 model-build: $(MODEL_BUILD)/rx_model_sim
 
-$(MODEL_BUILD)/rx_model_sim: $(LOGIC_SOURCES) $(MODEL_SOURCES) model/rx_model_main.cpp
+$(MODEL_BUILD)/rx_model_sim: $(LOGIC_SOURCES) $(MODEL_SOURCES) model/rx_model_main.cpp model/rxm_margin.h
 	mkdir -p $(BUILD)
 	verilator --cc --exe --build -j 2 -O3 --x-assign fast --x-initial fast -Wno-fatal \
 		--top-module rx_model -Mdir $(MODEL_BUILD) -o rx_model_sim \

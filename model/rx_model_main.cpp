@@ -1,5 +1,6 @@
 // Harness of the real-number model: clocks, power-up, scenarios and figures
 #include "Vrx_model.h"
+#include "rxm_margin.h"
 #include "verilated.h"
 
 #include <cmath>
@@ -168,17 +169,15 @@ struct Eye {
 
 Eye eye_of(Vrx_model *top) {
     if (top->samples <= 0) fail("no samples in the eye window");
-    double lowest = 1e9;
-    for (int phase = 0; phase < 2; phase++) {
+    for (int phase = 0; phase < 2; phase++)
         if (top->one_min[phase] > 1e8 || top->zero_max[phase] < -1e8) fail("eye window without both levels");
-        lowest = std::min(lowest, top->one_min[phase] - top->zero_max[phase]);
-    }
     Eye eye;
-    eye.inner_v = lowest;
+    eye.inner_v = rxm::lower_eye(top->one_min[0], top->zero_max[0], top->one_min[1], top->zero_max[1]);
     eye.slope_rms = std::sqrt(top->slope_square_sum / static_cast<double>(top->samples));
-    double jitter_v = top->jitter_rms * eye.slope_rms;
-    eye.sigma_v = std::sqrt(top->noise_rms * top->noise_rms + jitter_v * jitter_v);
-    eye.margin_v = lowest - 2 * 7.03 * top->gain_now * eye.sigma_v;
+    rxm::Margin margin = rxm::margin_at_1e12(eye.inner_v, top->noise_rms, top->jitter_rms, eye.slope_rms,
+                                             top->gain_now);
+    eye.sigma_v = margin.sigma_v;
+    eye.margin_v = margin.margin_v;
     return eye;
 }
 

@@ -12,6 +12,7 @@ for folder in ("bench", "budget", "channel"):
 
 import budget  # noqa: E402
 import channel_check  # noqa: E402
+import ctle_ac  # noqa: E402
 import make_channel  # noqa: E402
 import sslms  # noqa: E402
 import transmitter  # noqa: E402
@@ -201,6 +202,95 @@ def test_best_pair_breaks_ties_towards_low_codes_and_refuses_bad_tables():
         budget.best_pair(score)
 
 
+
+# choice under the rules
+
+def rule_tables(**broken):
+    """Every rule met by every pair, except the (ctle1, ctle2) pairs listed per rule."""
+    tables = {name: np.ones((8, 8), dtype=bool) for name in ("residual", "linear")}
+    for name, pairs in broken.items():
+        for pair in pairs:
+            tables[name][pair] = False
+    return tables
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_best_pair_that_meets_the_rules_in_either_order(order):
+    score = np.zeros((8, 8))
+    score[1, 4] = 2.0 + order
+    score[5, 2] = 2.0 - order
+    score[7, 7] = 9.0
+    first, second, met, broken = budget.choose_pair(score, rule_tables(linear=[(7, 7)]))
+    assert (first, second) == ((1, 4) if order > 0 else (5, 2))
+    assert met and broken == []
+
+
+def test_choice_without_a_pair_meeting_the_rules_takes_the_best_and_says_which_it_breaks():
+    score = np.zeros((8, 8))
+    score[3, 6] = 1.0
+    everything = [(a, b) for a in range(8) for b in range(8)]
+    first, second, met, broken = budget.choose_pair(
+        score, rule_tables(linear=everything, residual=[(3, 6), (0, 0)]))
+    assert (first, second) == (3, 6)
+    assert not met
+    assert broken == ["residual", "linear"]
+    # one rule broken everywhere is enough, even when the other holds at the chosen pair
+    first, second, met, broken = budget.choose_pair(score, rule_tables(residual=everything))
+    assert ((first, second), met, broken) == ((3, 6), False, ["residual"])
+
+
+def test_choice_refuses_garbled_rules():
+    score = np.zeros((8, 8))
+    with pytest.raises(ValueError):
+        budget.choose_pair(score, {})
+    with pytest.raises(ValueError):
+        budget.choose_pair(score, {"residual": np.ones((8, 7), dtype=bool)})
+    with pytest.raises(ValueError):
+        budget.choose_pair(score, {"residual": np.ones((8, 8))})
+    with pytest.raises(ValueError):
+        budget.choose_pair(np.full((8, 8), np.nan), rule_tables())
+
+
+@pytest.mark.parametrize("level", ["abc", None, float("nan"), float("inf"), 0.0, -200.0, [1.0, 2.0]])
+def test_garbled_compression_level_fails(level):
+    with pytest.raises(ValueError):
+        budget.checked_level(level)
+
+
+@pytest.mark.parametrize("noise", [
+    np.full((8, 7), 1e-3), np.full((8, 8), -1e-3), np.zeros((8, 8)), np.full((8, 8), np.nan),
+    np.full((8, 8), "x"), None,
+])
+def test_garbled_noise_fails(noise):
+    with pytest.raises(ValueError):
+        budget.checked_noise(noise, "test")
+
+
+def test_budget_reports_when_no_pair_meets_the_rules(tmp_path, capsys):
+    # a 50 mV compression level leaves every pair's PRBS7 level outside the summer's range
+    codes = budget.run("tt", tmp_path, ctle_file=write_ctle(tmp_path / "flat.npz"),
+                       summer_linear_mv=50.0, noise_v=np.full((8, 8), 1e-3))
+    printed = capsys.readouterr().out
+    assert codes["rules_met"] is False
+    assert codes["pairs_meeting_rules"] == 0
+    assert "summer input inside its linear range" in codes["rules_broken"]
+    assert codes["summer_linear_mv"] == 50.0
+    assert codes["summer_linear_source"].startswith("measured")
+    assert codes["noise_mv_rms"] == pytest.approx(1.0)
+    saved = json.loads((tmp_path / "codes_tt.json").read_text())
+    assert saved["rules_met"] is False and saved["rules_broken"] == codes["rules_broken"]
+    assert "RULES NOT MET" in printed and "summer input inside its linear range" in printed
+
+
+def test_budget_refuses_garbled_measured_figures(tmp_path):
+    ctle = write_ctle(tmp_path / "flat.npz")
+    with pytest.raises(ValueError):
+        budget.run("tt", tmp_path, ctle_file=ctle, summer_linear_mv=float("nan"))
+    with pytest.raises(ValueError):
+        budget.run("tt", tmp_path, ctle_file=ctle, noise_v=np.full((8, 8), -1e-3))
+    assert not (tmp_path / "codes_tt.json").exists()
+
+
 # signal level at the summer input
 
 def rectangle(uis, height=1.0, length=9000):
@@ -262,16 +352,23 @@ def test_garbled_ctle_file_fails(tmp_path, override):
 
 
 def test_noise_from_the_ctle_file(tmp_path):
-    freq = np.geomspace(10e6, 20e9, 40)
+    freq = np.geomspace(10e6, 50e9, 40)
     density = np.full((8, 8, 40), 1e-9)
     density[3, 5] *= 3
     sigma = budget.load_noise(write_ctle(tmp_path / "noise.npz", noise_freq=freq, noise_density=density))
-    assert sigma[0, 0] == pytest.approx(1e-9 * np.sqrt(16e9 - 10e6), rel=1e-3)
+    assert sigma[0, 0] == pytest.approx(1e-9 * np.sqrt(40e9 - 10e6), rel=1e-3)
     assert sigma[3, 5] == pytest.approx(3 * sigma[0, 0])
     assert budget.load_noise(write_ctle(tmp_path / "plain.npz")) is None
     density[2, 2] = 0
     with pytest.raises(ValueError):
         budget.load_noise(write_ctle(tmp_path / "zero.npz", noise_freq=freq, noise_density=density))
+
+
+def test_noise_that_stops_short_of_the_band_fails(tmp_path):
+    freq = np.geomspace(10e6, 20e9, 40)
+    short = write_ctle(tmp_path / "short.npz", noise_freq=freq, noise_density=np.full((8, 8, 40), 1e-9))
+    with pytest.raises(ctle_ac.ResponseError):
+        budget.load_noise(short)
 
 
 def test_ctle_file_without_gain_fails(tmp_path):
@@ -405,3 +502,4 @@ def test_codes_file_from_make_budget():
     assert codes["h0_mv"] < codes["largest_level_mv"] <= codes["level_bound_mv"]
     assert 0 < codes["inner_eye_mv"] < 2 * codes["h0_mv"]
     assert 0 < codes["noise_mv_rms"] < 0.05 * codes["h0_mv"]
+    assert codes["rules_met"] and codes["pairs_meeting_rules"] >= 1 and codes["rules_broken"] == []

@@ -2,6 +2,7 @@ import types
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 import lane
 import lanecheck as lc
@@ -73,6 +74,17 @@ def test_summer_figures_known_answer(monkeypatch):
     assert figures["tap3_lsb_mv"] == pytest.approx(0.8, rel=1e-6)
     assert figures["threshold_0_mv"] == pytest.approx(0.2, abs=1e-3)
     assert figures["dlev_lsb_mv"] == pytest.approx(9.5, rel=1e-3)
+    # L tanh(g v / L) falls 10% under g v where tanh(x) = 0.9 x
+    x = optimize.brentq(lambda x: np.tanh(x) - 0.9 * x, 0.1, 1.0)
+    assert figures["summer_compression_mv"] == pytest.approx(x * LIMIT / 1.3 * 1e3, rel=2e-3)
+
+
+def test_summer_figures_need_the_compression_inside_the_sweep(monkeypatch):
+    # a summer four times as wide stays within 10% of straight over the +-300 mV sweep
+    monkeypatch.setitem(globals(), "LIMIT", 4 * LIMIT)
+    monkeypatch.setattr(lane, "dc_transfer", fake_transfers())
+    with pytest.raises(lane.LaneError, match="compression"):
+        lane.summer_figures(None)
 
 
 def test_summer_figures_refuse_a_reversed_tap(monkeypatch):
@@ -86,6 +98,103 @@ def test_summer_figures_need_a_threshold_crossing(monkeypatch):
     monkeypatch.setattr(lane, "dc_transfer", fake_transfers(threshold0=900.0))
     with pytest.raises(lane.LaneError):
         lane.summer_figures(None)
+
+
+
+# the budget inside the benches
+
+BUDGET_FIGURES = {"summer_compression_mv": 240.0}
+
+
+def noise_file(path, with_noise=True):
+    freq = np.geomspace(10e6, 100e9, 60)
+    arrays = {"freq": freq, "gain": np.ones((8, 8, freq.size), dtype=complex)}
+    if with_noise:
+        arrays.update(noise_freq=np.geomspace(10e6, 50e9, 40), noise_density=np.full((8, 8, 40), 5e-12))
+    np.savez(path, **arrays)
+    return path
+
+
+def budget_context(tmp_path):
+    return types.SimpleNamespace(corner="tt", dir=tmp_path, cpu={})
+
+
+def fake_budget(met, seen=None):
+    def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise_v=None):
+        if seen is not None:
+            seen.update(level=summer_linear_mv, noise=noise_v, ctle_file=ctle_file)
+        return {"ctle1": 2, "ctle2": 3, "rules_met": met, "pairs_meeting_rules": 4 if met else 0,
+                "rules_broken": [] if met else ["residual within its limit"]}
+    return run
+
+
+def test_budget_takes_the_runs_noise_and_measured_compression(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(lane.budget, "run", fake_budget(True, seen))
+    ctle = noise_file(tmp_path / "ctle.npz")
+    codes = lane.equaliser_codes(budget_context(tmp_path), ctle, BUDGET_FIGURES)
+    assert codes["rules_met"]
+    assert seen["level"] == 240.0
+    assert seen["noise"].shape == (8, 8)
+    assert seen["noise"][4, 1] == pytest.approx(5e-12 * np.sqrt(40e9 - 10e6), rel=1e-3)
+
+
+def test_budget_without_a_pair_meeting_its_rules_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.budget, "run", fake_budget(False))
+    with pytest.raises(lane.LaneError, match="no CTLE pair meets its rules"):
+        lane.equaliser_codes(budget_context(tmp_path), noise_file(tmp_path / "ctle.npz"), BUDGET_FIGURES)
+
+
+def test_budget_that_does_not_report_its_rules_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.budget, "run", lambda *args, **kwargs: {"ctle1": 2, "ctle2": 3})
+    with pytest.raises(lane.LaneError):
+        lane.equaliser_codes(budget_context(tmp_path), noise_file(tmp_path / "ctle.npz"), BUDGET_FIGURES)
+
+
+def test_budget_needs_the_runs_noise_and_compression(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.budget, "run", fake_budget(True))
+    ctx = budget_context(tmp_path)
+    with pytest.raises(lane.LaneError, match="no noise"):
+        lane.equaliser_codes(ctx, noise_file(tmp_path / "plain.npz", with_noise=False), BUDGET_FIGURES)
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_text("not a numpy file")
+    with pytest.raises(lane.LaneError):
+        lane.equaliser_codes(ctx, garbled, BUDGET_FIGURES)
+    with pytest.raises(lane.LaneError):
+        lane.equaliser_codes(ctx, tmp_path / "missing.npz", BUDGET_FIGURES)
+    with pytest.raises(lane.LaneError, match="compression"):
+        lane.equaliser_codes(ctx, noise_file(tmp_path / "ctle.npz"), {})
+
+
+def test_budget_refuses_a_garbled_compression_level(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.equaliser_codes(budget_context(tmp_path), noise_file(tmp_path / "ctle.npz"),
+                             {"summer_compression_mv": float("nan")})
+
+
+def benches_up_to_the_budget(tmp_path, monkeypatch, order):
+    """Both benches' steps before the budget as fakes; later steps must not be reached."""
+    ctle = noise_file(tmp_path / "ctle.npz")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lane.Context, "by_hand", classmethod(lambda cls, corner, run_dir: budget_context(tmp_path)))
+    monkeypatch.setattr(lane, "check_ip", lambda ctx: order.append("ip"))
+    monkeypatch.setattr(lane, "ctle_response", lambda ctx: order.append("ctle") or ctle)
+    monkeypatch.setattr(lane, "summer_figures", lambda ctx: order.append("summer") or dict(BUDGET_FIGURES))
+
+    def later(*args, **kwargs):
+        raise AssertionError("a step after the budget ran")
+    for name in ("clock_figures", "model_parameters", "lane_codes"):
+        monkeypatch.setattr(lane, name, later)
+
+
+@pytest.mark.parametrize("mode", ["lane", "model"])
+def test_both_benches_stop_when_no_pair_meets_the_rules(tmp_path, monkeypatch, mode):
+    order = []
+    benches_up_to_the_budget(tmp_path, monkeypatch, order)
+    monkeypatch.setattr(lane.budget, "run", fake_budget(False))
+    with pytest.raises(lane.LaneError, match="no CTLE pair meets its rules"):
+        lane.main([mode, "--corner", "tt", "--dir", str(tmp_path)])
+    assert order == ["ip", "ctle", "summer"]
 
 
 # decision point of the error latch at the trained code
@@ -306,3 +415,58 @@ def test_a_stopped_clk2g_fails(plan):
         lane.measure(CONTEXT, plan, CODES, FIGURES, data)
 
 
+
+# eye of the lane: the lower of the two phases
+
+def phase_summer(data, plan, phase, low_one=None, delay=0.0):
+    """Replace one phase's summer output with the ideal one, optionally with a low one on
+    a bit of that phase and every transition `delay` late."""
+    ui = lane.UI
+    bits = plan["bits"].astype(np.int8)
+    time = data["time"]
+    start = lane.TX_START + plan["at_summer"]
+    index = np.clip(np.rint((time - delay - start) / ui).astype(int), 0, bits.size - 1)
+    summer = AMPLITUDE * (2.0 * bits[index] - 1)
+    if low_one is not None:
+        summer = np.where((index == low_one) & (bits[index] == 1), 0.05, summer)
+    data[f"v(xlane.s{phase}p)"] = summer / 2
+    data[f"v(xlane.s{phase}n)"] = -summer / 2
+
+
+def sampled_one(plan, phase):
+    """A bit of value one that the given phase samples, a few ns into the compared window."""
+    target = int(np.rint((plan["first"] + 3e-9 - lane.TX_START - plan["at_summer"]) / lane.UI))
+    target += (target - phase) % 2
+    while plan["bits"][target] != 1:
+        target += 2
+    return target
+
+
+# An ideal phase opens over +-31 ps (the eye search stops at half a UI each side); one whose
+# transitions come 12 ps late closes 12 ps sooner on the left.
+FULL_WIDTH_UI = 124 * 0.5e-12 / 62.5e-12
+LATE_WIDTH_UI = (31.25e-12 - 12e-12 + 31e-12) / 62.5e-12
+
+
+@pytest.mark.parametrize("low_phase, late_phase", [(0, 1), (1, 0), (0, 0), (1, 1)])
+def test_lane_eye_is_the_lower_phase_in_either_order(plan, low_phase, late_phase):
+    data = ideal_lane(plan)
+    other = 1 - low_phase
+    phase_summer(data, plan, low_phase, low_one=sampled_one(plan, low_phase),
+                 delay=12e-12 if late_phase == low_phase else 0.0)
+    if late_phase != low_phase:
+        phase_summer(data, plan, other, delay=12e-12)
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+    assert results["eye_height_mv"] == pytest.approx((0.05 + AMPLITUDE) * 1e3, rel=1e-6)
+    assert results["eye_width_ui"] == pytest.approx(LATE_WIDTH_UI, abs=0.02)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_lane_eye_of_one_clean_phase_does_not_hide_the_other(plan, phase):
+    data = ideal_lane(plan)
+    clean = lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+    assert clean["eye_width_ui"] == pytest.approx(FULL_WIDTH_UI, abs=0.02)
+    phase_summer(data, plan, phase, low_one=sampled_one(plan, phase))
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+    assert results["eye_height_mv"] == pytest.approx((0.05 + AMPLITUDE) * 1e3, rel=1e-6)
+    assert results["eye_width_ui"] == pytest.approx(FULL_WIDTH_UI, abs=0.02)

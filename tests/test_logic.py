@@ -112,8 +112,16 @@ def test_committed_case_holds_every_pulse_row():
     assert sum(1 for e in entries if e[0] == "pulse") == 64 * length
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def need_icarus():
+    """The Icarus tests fail, never skip, on a machine without it."""
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"{' and '.join(missing)} not found: the Icarus tests need Icarus Verilog "
+                    "(CI installs it in .ci/run)", pytrace=False)
+
+
 def test_reset_test_counts_an_output_left_without_reset(tmp_path):
+    need_icarus()
     assert logic.reset_test(ROOT, tmp_path) == 0
 
     # the gearbox word without its reset value stays unknown until the first clk125 edge after reset
@@ -198,6 +206,7 @@ endmodule
 
 def _sslms(tmp_path, d, e, dlev):
     import subprocess
+    need_icarus()
     bench = tmp_path / "sslms_tb.sv"
     bench.write_text(SSLMS_TESTBENCH % {"d": d, "e": e, "dlev": dlev})
     image = tmp_path / "sslms.vvp"
@@ -207,14 +216,12 @@ def _sslms(tmp_path, d, e, dlev):
     return logic.parse_figures(run.stdout)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_sslms_ignores_samples_against_the_threshold_sign(tmp_path):
     # d(k) = -1 under a positive threshold: 32 samples with e = 0 must move nothing (review R3)
     figures = _sslms(tmp_path, d=0, e=0, dlev=20)
     assert figures == {"dlev": 20.0, "tap1": 0.0}
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_sslms_steps_once_per_majority(tmp_path):
     # d(k) = +1, e = 1 and d(k-1) = +1: 32 samples at a majority of 4 give 8 steps up
     figures = _sslms(tmp_path, d=1, e=1, dlev=20)
@@ -224,3 +231,9 @@ def test_sslms_steps_once_per_majority(tmp_path):
     figures = _sslms(tmp_path, d=1, e=0, dlev=20)
     assert figures["dlev"] == 12.0
     assert figures["tap1"] == -8.0
+
+
+def test_missing_icarus_fails_rather_than_skips(monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
+    with pytest.raises(pytest.fail.Exception, match="iverilog and vvp not found"):
+        need_icarus()

@@ -274,3 +274,32 @@ def test_eye_error_needs_an_open_transistor_eye():
 def test_missing_model_fails(tmp_path):
     with pytest.raises(mp.ParameterError):
         mp.run_model(tmp_path / "params.txt", "train", executable=tmp_path / "nothing")
+
+
+# noise at the summer input
+
+def test_front_end_noise_is_the_budgets_figure_at_the_pair(tmp_path):
+    freq = np.geomspace(10e6, 50e9, 40)
+    density = np.full((8, 8, 40), 4e-12)
+    density[2, 3] *= 2
+    path = tmp_path / "ctle.npz"
+    np.savez(path, freq=freq, gain=np.ones((8, 8, 40), dtype=complex), noise_freq=freq, noise_density=density)
+    assert mp.front_end_noise(path, (2, 3)) == pytest.approx(8e-12 * np.sqrt(40e9 - 10e6), rel=1e-3)
+    assert mp.front_end_noise(path, (3, 2)) == pytest.approx(4e-12 * np.sqrt(40e9 - 10e6), rel=1e-3)
+    assert mp.front_end_noise(path, (2, 3)) == budget.load_noise(path)[2, 3]
+
+
+def test_front_end_noise_needs_a_noise_run(tmp_path):
+    freq = np.geomspace(10e6, 50e9, 40)
+    plain = tmp_path / "plain.npz"
+    np.savez(plain, freq=freq, gain=np.ones((8, 8, 40), dtype=complex))
+    with pytest.raises(mp.ParameterError):
+        mp.front_end_noise(plain, (2, 3))
+    short = tmp_path / "short.npz"
+    np.savez(short, noise_freq=freq[:30], noise_density=np.full((8, 8, 30), 4e-12))
+    with pytest.raises(mp.ParameterError):
+        mp.front_end_noise(short, (2, 3))
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_text("no numbers here")
+    with pytest.raises(mp.ParameterError):
+        mp.front_end_noise(garbled, (2, 3))

@@ -118,17 +118,31 @@ moves one LSB towards the majority of its 16 products, and stays on a tie. Codes
 mean over the last quarter of the run, rounded.
 
 The CTLE pair is chosen by a background search. All 64 pairs adapt from zero for 24000
-UI, and the pair with the largest score wins. The score is the inner eye less the noise
-at 1e-12 (2 x 7.03 sigma, sigma from the transistor CTLE's noise at the summer input
-integrated to 16 GHz), as a fraction of twice the adapted dLev. Using the fraction stops
-CTLE gain alone from winning, and the noise term makes boost that only adds noise lose.
-A pair ranks below the rest if it still makes errors, if its dLev sits at full scale, if
-its residual is over 20% of h0, or if its largest PRBS7 level at the summer input leaves
-the summer's linear range. That range is 221.9 mV, the smallest 10% compression level of
-the three corners (fast, `make summer-range`); `run()` takes a measured level instead
-when one is passed. The largest level is the peak of the steady-state PRBS7 waveform at
-the summer input over every 1 ps phase. The trims are zero because the budget's lane has
-no mismatch.
+UI and are scored. The score is the inner eye less the noise at 1e-12 (2 x 7.03 sigma, sigma
+from the transistor CTLE's noise at the summer input integrated from 10 MHz to 40 GHz), as
+a fraction of twice the adapted dLev. Using the fraction stops CTLE gain alone from winning,
+and the noise term makes boost that only adds noise lose. The model's `noise_v` is the same
+figure at the chosen pair. A pair competes only if it meets four rules: it makes no errors,
+its dLev is below full scale, its residual is at most 20% of h0, and its largest PRBS7 level
+at the summer input stays under the summer's 10% compression level. The best score among
+them wins. The largest level is the peak of the steady-state PRBS7 waveform at the summer
+input over every 1 ps phase. The trims are zero because the budget's lane has no mismatch.
+
+Where no pair meets every rule, the best score is still taken, but the budget says so. The
+codes file then holds `rules_met` false and the rules that the chosen pair breaks
+(`rules_broken`), and the output prints a line starting with RULES NOT MET. The lane and
+model benches stop with an error on it.
+
+The noise and the compression level come from the run that calls the budget:
+
+| Caller | Noise | Summer 10% compression level |
+|---|---|---|
+| lane and model benches (sign-off) | the noise analysis in the bench's own CTLE AC run | the bench's own summer staircase (+-300 mV in 5 mV steps) at its corner, `block_summer_compression_mv` |
+| `make budget` | `noise_density` in `build/frontend/ctle_ac_CORNER.npz` when it is there, none otherwise | 221.9 mV, the smallest of the three corners (fast, `make summer-range`) |
+
+The benches run the summer staircases before the budget for this reason. A bench whose CTLE
+file holds no noise, or whose staircase does not reach 10% compression, stops, and so does
+a garbled figure.
 
 Without the linear range and noise terms the search chose codes 5 and 7 at typical, where
 h0 was 312 mV, the PRBS7 level 346 mV and the summer's output 0.72 of linear at fast, and
@@ -161,16 +175,23 @@ stood at the run.
 | dLev | code 31, 49% of full scale |
 | Residual beyond h3 plus pre-cursor | 18.2% of h0 (limit 20%) |
 | Largest PRBS7 level at the summer input | 212.2 mV (any data 239.0 mV), against 221.9 mV |
-| Noise at the summer input | 0.77 mV rms |
+| Noise at the summer input, to 40 GHz | 1.13 mV rms |
 | Eye about the slicer threshold after adaptation | 308 mV |
 | From full scale | locks falsely first, then within 1 LSB of the start from zero after the restart |
 
-The pulse is now slightly over-equalised only at h2, and 20 of the 64 pairs keep the summer
-input inside its linear range.
+The pulse is now slightly over-equalised only at h2. 20 of the 64 pairs keep the summer
+input inside its linear range, and 4 meet every rule.
+
+The lane bench's first steps at tt (the CTLE AC run, the summer staircases and the budget,
+schematic) measure a compression level of 248.5 mV and 1.16 mV rms of noise at the chosen
+pair. With these the search picks codes 2 and 4: h0 176.6 mV, residual 17.5% of h0, largest
+PRBS7 level 222.0 mV (0.89 of the compression level), taps -1, -4, -2 and dLev 32. 10 of
+the 64 pairs meet every rule there.
 
 ### Other corners
 
-The same run at the other corners, with the front end's AC files for those corners.
+The same run at the other corners, with the front end's AC files for those corners. These
+were recorded with the noise integrated to 16 GHz and have not been rerun since.
 
 | Corner | Codes | h0 | Taps | dLev | Residual | Largest level | From full scale |
 |---|---|---|---|---|---|---|---|

@@ -46,7 +46,7 @@ Because every branch has the same time constant, the code moves the zero and lea
 
 ## Measured response
 
-`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs (about 10 s) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 20 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic:
+`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs (about 10 s) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 50 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic:
 
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Because every branch has the same time constant, the code moves the zero and lea
 | slow | -6.6 dB | 7.8 dB | 17.8 dB | 17.9 dB at 9.6 GHz | 22.8 to 36.2 GHz | 0.71 to 1.09 mV rms |
 | fast | -6.3 dB | 7.3 dB | 19.6 dB | 21.2 dB at 15.3 GHz | 34.5 to 60.4 GHz | 0.55 to 0.95 mV rms |
 
-The bandwidth is measured from the peak, because a peaked stage never falls 3 dB under its DC gain near the band. A sweep that ends before the drop is an error, not an infinite bandwidth. Noise is integrated to 16 GHz. The full 8 x 8 boost table is printed by the target.
+The bandwidth is measured from the peak, because a peaked stage never falls 3 dB under its DC gain near the band. A sweep that ends before the drop is an error, not an infinite bandwidth. Noise is integrated from 10 MHz to 40 GHz, for the budget and the model alike. The full 8 x 8 boost table is printed by the target.
 
 The boost now runs from 7.3 to 19.6 dB at 8 GHz over the corners, so the 6 to 14 dB range of the plan is covered at the top but not at the bottom (codes 0, 0 give at least 7.3 dB). The channel never asks for less: the search picks 12.5 to 13.7 dB at every corner.
 
@@ -64,7 +64,7 @@ The zero and pole table of the earlier CTLE1 (code 1 at 1.9 GHz, outside the 0.5
 
 The summer compresses early: its output falls 10% under its linear extrapolation at 252 mV of differential input at tt, 282 mV at slow and 222 mV at fast (`make summer-range CORNER=...`, a DC sweep of `dfe_core`'s phase-0 summer about ctle2's output common mode). With the old CTLE1 the cascade's DC gain was -2.3 dB at every code, so a run of ones reached about 300 mV and the largest PRBS7 level 346 mV at the codes then chosen (5, 7), where the summer's output was 0.72 of linear at fast.
 
-CTLE1's DC gain is now 4.2 dB lower, and the budget's code search only accepts pairs whose largest PRBS7 level at the summer input stays under 221.9 mV, the fast corner's 10% level. `make frontend-levels` runs the CTLE table, the summer sweep and the budget at every corner and prints this table (model of the channel with the schematic CTLE and summer):
+CTLE1's DC gain is now 4.2 dB lower, and the budget's code search only accepts pairs whose largest PRBS7 level at the summer input stays under the summer's 10% level. In the lane and model benches that level is measured at the bench's corner; `make budget` takes 221.9 mV, the fast corner's. `make frontend-levels` runs the CTLE table, the summer sweep and the budget at every corner and prints this table (model of the channel with the schematic CTLE and summer):
 
 | Corner | CTLE codes | h0 | Largest PRBS7 level | Any-data bound | Summer 10% compression | Level over compression |
 |---|---|---|---|---|---|---|

@@ -29,7 +29,7 @@ is divided by the summer gain of the same run.
 | `gain_tc`, `gain_vc` | `drift_*` | summer gain at -40 and 105 C, and with both supplies 5% down |
 | `trim_tc` | `drift_*` | trim step of L1 0 at -40 and 105 C |
 | `pulse_tc`, `pulse_vc` | `pulse_cold`, `pulse_hot`, `pulse_supply` | main cursor of the chosen pair from one-pair AC runs of the CTLE at the same temperatures and supplies |
-| `noise_v` | `noise` | `.noise` of pads, termination and both CTLE stages at the chosen pair, integrated from 10 MHz to 40 GHz at the summer input |
+| `noise_v` | `ctle_ac` | `.noise` of pads, termination and both CTLE stages at the chosen pair, integrated from 10 MHz to 40 GHz at the summer input, the budget's own noise figure |
 | `jitter_s` | stated | 0.5 ps rms, see below |
 
 The sampling instant is that of the budget's chosen pair: its pulse peak plus the budget's
@@ -69,12 +69,12 @@ slopes. The tracking loops adapt the taps anyway, so this moves the margin littl
 ## Noise and jitter
 
 `noise_v` is the rms noise at the summer input of the front end alone: pads, ESD, the 100
-ohm termination, the 50 ohm source of the line and both CTLE stages at the chosen code pair,
-loaded by 40 fF a side. The DFE core is not in the noise deck. Its operating point does not
-converge by Newton (every node is NaN after the first iteration, as on the whole lane; with
-the DACs removed too), and `.noise` has no other way to an operating point. So the summer's
-own noise, and that of the latches, is missing from the model's margin. The CTLE's degenerated
-pairs and the termination are expected to dominate, but this is not shown by a run.
+ohm termination, the 50 ohm source of the line and both CTLE stages at the chosen code pair.
+It is read from the noise analysis of the bench's CTLE AC run, which also feeds the budget.
+That deck loads CTLE2 with the DFE core, but the noise is read at the summer input, so the
+summer's own noise, and that of the latches, is missing from the model's margin. The CTLE's
+degenerated pairs and the termination are expected to dominate, but this is not shown by a
+run.
 
 `jitter_s` is stated, not measured: 0.5 ps rms. The bench clocks are ideal pulse sources
 and ngspice's devices are silent in transient, so no run here can give a clock jitter. We
@@ -85,8 +85,8 @@ buffers, about 0.8% of the UI. The model turns it into voltage through the pulse
 
 `signoff run` calls `python3 bench/lane.py model` once a corner as the command bench
 `model`. By hand, `make model-bench CORNER=tt` runs the same bench in
-`build/model_params/tt`. It runs the IP check, the CTLE AC run and the budget, the summer
-sweeps, then the steps above. It writes `model_params.txt` and runs the model executable
+`build/model_params/tt`. It runs the IP check, the CTLE AC run, the summer
+sweeps and the budget, then the steps above. It writes `model_params.txt` and runs the model executable
 (`make model-build`) twice with seed 1: `train` and `ramp`. A missing executable, a
 scenario that exits non-zero or a figure that the model does not print stops the bench.
 
