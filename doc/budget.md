@@ -182,16 +182,10 @@ stood at the run.
 The pulse is now slightly over-equalised only at h2. 20 of the 64 pairs keep the summer
 input inside its linear range, and 4 meet every rule.
 
-The lane bench's first steps at tt (the CTLE AC run, the summer staircases and the budget,
-schematic) measure a compression level of 248.5 mV and 1.16 mV rms of noise at the chosen
-pair. With these the search picks codes 2 and 4: h0 176.6 mV, residual 17.5% of h0, largest
-PRBS7 level 222.0 mV (0.89 of the compression level), taps -1, -4, -2 and dLev 32. 10 of
-the 64 pairs meet every rule there.
-
 ### Other corners
 
-The same run at the other corners, with the front end's AC files for those corners. These
-were recorded with the noise integrated to 16 GHz and have not been rerun since.
+The same run at the other corners, with the front end's AC files for those corners. 5 of
+the 64 pairs meet every rule at slow and 2 at fast.
 
 | Corner | Codes | h0 | Taps | dLev | Residual | Largest level | From full scale |
 |---|---|---|---|---|---|---|---|
@@ -202,6 +196,22 @@ were recorded with the noise integrated to 16 GHz and have not been rerun since.
 table is in the front-end document). dLev now sits near half of its range at every corner.
 The tap LSBs are still derived from the dLev range rather than from the DFE core's measured
 gain.
+
+### In the benches
+
+The lane and model benches give the budget their own noise and compression level. The
+figures below are from the lane bench's first steps at each corner (the CTLE AC run, the
+summer staircases and the budget, schematic).
+
+| Corner | Compression level | Noise at the pair | Codes | Taps, dLev | Residual | Largest level | Share of the level | Pairs meeting every rule |
+|---|---|---|---|---|---|---|---|---|
+| tt | 248.5 mV | 1.16 mV | 2, 4 | -1, -4, -2, 32 | 17.5% | 222.0 mV | 0.89 | 10 |
+| slow | 278.2 mV | 1.18 mV | 2, 4 | 0, -4, -2, 30 | 17.7% | 218.5 mV | 0.79 | 10 |
+| fast | 218.3 mV | 1.13 mV | 2, 4 | -2, -2, -1, 32 | 19.1% | 215.9 mV | 0.99 | 2 |
+
+At tt the benches pick 2 and 4, where `make budget` with its default level picks 2 and 3.
+At fast the chosen pair comes within 2.4 mV of the compression level and 0.9 points of
+the residual limit.
 
 ### Not covered
 
