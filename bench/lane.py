@@ -478,9 +478,9 @@ def measure(ctx, plan, codes, figures, data):
     # first demultiplexer stage of each phase: a one-UI change of the streams' order is a
     # capture failure there, so its margins are printed at every corner
     for phase in (0, 1):
-        setup, hold = lc.capture_margins(time, diff(f"l3_{phase}"), diff("k4"), first, last)
-        results[f"phase{phase}_setup_ps"] = setup * 1e12
-        results[f"phase{phase}_hold_ps"] = hold * 1e12
+        setup_s, hold_s = lc.capture_margins(time, diff(f"l3_{phase}"), diff("k4"), first, last)
+        results[f"phase{phase}_setup_ps"] = setup_s * 1e12
+        results[f"phase{phase}_hold_ps"] = hold_s * 1e12
 
     # all eight streams at the deserialiser's own sampling edge, the falling edge of clk2g
     level = ctx.vdd / 2

@@ -296,7 +296,10 @@ def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None):
         level = AMPLITUDE * (2.0 * bits[held] - 1)
         data[f"v(xlane.{name}p)"], data[f"v(xlane.{name}n)"] = level / 2, -level / 2
         if phase == 0:
-            data["v(xlane.ep)"], data["v(xlane.en)"] = level / 2, -level / 2
+            # the error latch holds its decision for less than a UI, and reads wrong after it
+            valid = ((time - start) % (2 * ui) >= 0.3 * ui) & ((time - start) % (2 * ui) < 1.0 * ui)
+            error = np.where(valid, level, -level)
+            data["v(xlane.ep)"], data["v(xlane.en)"] = error / 2, -error / 2
 
     # L3 outputs a UI later, each changing 0.7 UI after an edge of the 4 GHz clock
     k4 = np.sin(np.pi * (time - start) / (2 * ui))
