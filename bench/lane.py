@@ -731,6 +731,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=None)
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the waveforms of an earlier run in --dir again, by hand")
+    parser.add_argument("--trapezoidal", action="store_true",
+                        help="run the lane transient with the trapezoidal rule, for comparison by hand")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
@@ -764,7 +766,8 @@ def main(argv=None):
         print(f"code_{key} = {value}")
     print(f"clock_phase_ps = {plan['clock_delay'] * 1e12:.2f}")
 
-    results = report(ctx, plan, codes, figures, run_lane(ctx, codes, plan))
+    integration = "" if args.trapezoidal else INTEGRATION
+    results = report(ctx, plan, codes, figures, run_lane(ctx, codes, plan, integration))
     model_eye(ctx, parameters, codes, results["eye_height_mv"])
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
