@@ -205,13 +205,15 @@ def crossing_mv(s0, pre, code):
     return float(np.interp(crossing[0], steps, s0)) * 1e3
 
 
-def clock_deck(ctx):
+def clock_deck(ctx, stimulus=None):
     """Clock buffer, DFE core, retimers, error latch and subsampler with the lane's loads.
 
     The deck powers up with static sources; the clock starts 100 ps after the power-up
-    and the summer step 400 ps after it.
+    and, unless another summer input is given, the summer step 400 ps after it.
     """
-    return f"""* clock buffer and summer delays
+    if stimulus is None:
+        stimulus = f"pulse(-0.1 0.1 {SETTLE_TIME + 400e-12!r} 15p 15p 1 2)"
+    return f"""* clock buffer, summer and first latch timing
 {ctx.includes()}
 {supplies(True, BLOCK_SUPPLIES)}
 {BIAS_AND_DACS}
@@ -219,10 +221,10 @@ def clock_deck(ctx):
 {code_sources('t2', [f't2b{i}' for i in range(7)], 0)}
 {code_sources('t3', [f't3b{i}' for i in range(7)], 0)}
 {code_sources('dl', [f'dlb{i}' for i in range(7)], 0)}
-{clock_source('ck0p', 'ck0p', SETTLE_TIME + 100e-12, False)}
-{clock_source('ck0n', 'ck0n', SETTLE_TIME + 100e-12, True)}
+{clock_source('ck0p', 'ck0p', CLOCK_START, False)}
+{clock_source('ck0n', 'ck0n', CLOCK_START, True)}
 xck ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
-vstep inp inn pulse(-0.1 0.1 {SETTLE_TIME + 400e-12:.6g} 15p 15p 1 2)
+vstep inp inn {stimulus}
 vcm inn vcc -0.25
 xdfe inp inn 0 k0p k0n s0p s0n s1p s1n d0p d0n d1p d1n l2_0p l2_0n l2_1p l2_1n l3_0p l3_0n l3_1p l3_1n
 + t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
@@ -239,6 +241,10 @@ vclk250 clk250 0 0
 .endc
 .end
 """
+
+
+# bench clock start after the power-up; 2.0001e-06 s is exact in the clock source's format
+CLOCK_START = SETTLE_TIME + 100e-12
 
 
 def clock_figures(ctx):
@@ -263,6 +269,106 @@ def clock_figures(ctx):
         raise LaneError("the summer step was not seen")
     return {"clock_delay_ps": float(later[0] - source[0]) * 1e12,
             "summer_delay_ps": float(step_out[0] - step_in[0]) * 1e12}
+
+
+# L1 aperture from a vernier
+
+# The summer input makes one transition a clock cycle, alternately up and down, each
+# VERNIER_STEP later against its rising clock edge than the one before, so that the
+# summer output's zero crossing walks through L1's sampling instant. Every transition
+# has a whole cycle to settle.
+VERNIER_FIRST = -25e-12
+VERNIER_STEP = 1e-12
+VERNIER_CYCLES = 61
+VERNIER_LEAD = 4
+VERNIER_LEVEL = 0.1
+VERNIER_EDGE = 15e-12
+
+
+def vernier_wave(first_crossing, summer_delay, cycles=VERNIER_CYCLES, first=VERNIER_FIRST,
+                 step=VERNIER_STEP, level=VERNIER_LEVEL, edge=VERNIER_EDGE):
+    """PWL of the summer input whose output crosses zero at first_crossing + n (2 UI + step)
+    + first, alternately rising and falling, starting from -level."""
+    corners = [(0.0, -level)]
+    value = -level
+    for cycle in range(cycles):
+        middle = first_crossing + cycle * 2 * UI + first + cycle * step - summer_delay
+        corners += [(middle - edge / 2, value), (middle + edge / 2, -value)]
+        value = -value
+    return "pwl(" + " ".join(f"{float(time)!r} {float(volts)!r}" for time, volts in corners) + ")"
+
+
+def vernier_cycles(time, clock, summer, decision, start):
+    """Per rising clock crossing after start that has a summer zero crossing within half a
+    cycle: (summer crossing less clock crossing, summer rising, L1 decision).
+
+    The decision is read 0.6 UI after the clock crossing, inside L1's hold half.
+    """
+    edges = lc.crossings(time, clock, rising=True)
+    edges = edges[(edges > start) & (edges + 0.6 * UI < time[-1])]
+    up = lc.crossings(time, summer, rising=True)
+    down = lc.crossings(time, summer, rising=False)
+    offsets, rising, decisions = [], [], []
+    for edge in edges:
+        near = [(value, direction) for values, direction in ((up, True), (down, False))
+                for value in values[np.abs(values - edge) < UI]]
+        if not near:
+            continue
+        if len(near) > 1:
+            raise LaneError(f"{len(near)} summer crossings around the clock edge at {edge!r} s")
+        offsets.append(near[0][0] - edge)
+        rising.append(near[0][1])
+        decisions.append(bool(lc.sample(time, decision, [edge + 0.6 * UI])[0] > 0))
+    return np.array(offsets), np.array(rising, bool), np.array(decisions, bool)
+
+
+MIN_EACH_SIDE = 3
+
+
+def flip_offset(offsets, took_new):
+    """Offset at which L1 stops taking the new level: the middle between the latest offset
+    that it took and the earliest that it missed. Every earlier transition must be taken
+    and every later one missed, with MIN_EACH_SIDE of each."""
+    offsets = np.asarray(offsets, float)
+    took_new = np.asarray(took_new, bool)
+    if offsets.size != took_new.size or not np.all(np.isfinite(offsets)):
+        raise LaneError("vernier offsets and decisions do not match")
+    order = np.argsort(offsets)
+    offsets, took_new = offsets[order], took_new[order]
+    taken = np.count_nonzero(took_new)
+    if taken < MIN_EACH_SIDE or offsets.size - taken < MIN_EACH_SIDE:
+        raise LaneError(f"the vernier found no flip: {taken} of {offsets.size} transitions taken")
+    if not np.all(took_new[:taken]) or np.any(took_new[taken:]):
+        raise LaneError("L1 took a later transition and missed an earlier one")
+    return float(offsets[taken - 1] + offsets[taken]) / 2
+
+
+def aperture_from_cycles(offsets, rising, decisions):
+    """L1's aperture delay after the clock crossing, the mean of the rising and falling flips."""
+    offsets = np.asarray(offsets, float)
+    rising = np.asarray(rising, bool)
+    decisions = np.asarray(decisions, bool)
+    flips = [flip_offset(offsets[rising == direction], decisions[rising == direction] == direction)
+             for direction in (True, False)]
+    return float(np.mean(flips)), flips
+
+
+def aperture_figures(ctx, figures):
+    """L1's aperture delay at this corner, measured at the summer output."""
+    clock_delay = figures["clock_delay_ps"] * 1e-12
+    first_crossing = CLOCK_START + CLOCK_EDGE / 2 + clock_delay + VERNIER_LEAD * 2 * UI
+    wave = vernier_wave(first_crossing, figures["summer_delay_ps"] * 1e-12)
+    stop = first_crossing + (VERNIER_CYCLES + 1) * 2 * UI
+    data = run_from_power_up(ctx, "aperture", clock_deck(ctx, wave), stop=stop,
+                             vectors="v(k0p) v(k0n) v(s0p) v(s0n) v(d0p) v(d0n)", pace=2e-12)
+    offsets, rising, decisions = vernier_cycles(
+        data["time"], data["v(k0p)"] - data["v(k0n)"], data["v(s0p)"] - data["v(s0n)"],
+        data["v(d0p)"] - data["v(d0n)"], first_crossing - UI)
+    if offsets.size != VERNIER_CYCLES:
+        raise LaneError(f"the vernier saw {offsets.size} of {VERNIER_CYCLES} transitions")
+    aperture, (up, down) = aperture_from_cycles(offsets, rising, decisions)
+    return {"l1_aperture_ps": aperture * 1e12, "l1_aperture_rising_ps": up * 1e12,
+            "l1_aperture_falling_ps": down * 1e12}
 
 
 # codes in DAC steps
@@ -439,18 +545,21 @@ def measure(ctx, plan, codes, figures, data):
     rising = rising[(rising > first) & (rising < last)]
     falling = falling[(falling > first) & (falling < last)]
 
-    # L1 decisions, held half a UI after their edge
+    # L1 decisions, held half a UI after their edge, labelled by the bit at L1's sampling
+    # instant, its aperture delay after the clock crossing
     hold = 0.6 * UI
     d0 = lc.bits_at(time, diff("d0"), rising + hold)
     d1 = lc.bits_at(time, diff("d1"), falling + hold)
-    index0 = bit_index(plan, rising)
-    index1 = bit_index(plan, falling)
+    instants0 = rising + plan["aperture"]
+    instants1 = falling + plan["aperture"]
+    index0 = bit_index(plan, instants0)
+    index1 = bit_index(plan, instants1)
     results["l1_errors"] = int(np.count_nonzero(d0 != bits[index0]) +
                                np.count_nonzero(d1 != bits[index1]))
 
-    # eye at the summer outputs, labelled by the sent bits
-    h0, w0 = lc.eye(time, diff("s0"), rising, bits[index0])
-    h1, w1 = lc.eye(time, diff("s1"), falling, bits[index1])
+    # eye at the summer outputs at those instants, labelled by the sent bits
+    h0, w0 = lc.eye(time, diff("s0"), instants0, bits[index0])
+    h1, w1 = lc.eye(time, diff("s1"), instants1, bits[index1])
     results["eye_height_mv"] = min(h0, h1) * 1e3
     results["eye_width_ui"] = min(w0, w1)
 
@@ -530,7 +639,8 @@ def measure(ctx, plan, codes, figures, data):
 
 
 def eye_plot(path, ctx, plan, data):
-    """Both summer outputs folded on their L1 sampling instants over two UI."""
+    """Both summer outputs folded over two UI on L1's sampling instants (clock crossing
+    plus aperture)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -540,14 +650,14 @@ def eye_plot(path, ctx, plan, data):
     grid = np.arange(-UI, UI, 0.5e-12)
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for phase, rising in ((0, True), (1, False)):
-        instants = lc.crossings(time, clock, rising=rising)
+        instants = lc.crossings(time, clock, rising=rising) + plan["aperture"]
         instants = instants[(instants > plan["first"]) & (instants < plan["last"] - UI)]
         summer = data[f"v(xlane.s{phase}p)"] - data[f"v(xlane.s{phase}n)"]
         for instant in instants:
             axes.plot(grid * 1e12, np.interp(instant + grid, time, summer) * 1e3,
                       color=("tab:blue", "tab:orange")[phase], linewidth=0.3, alpha=0.4)
     axes.axvline(0, color="black", linewidth=0.6)
-    axes.set_xlabel("time from the L1 clock crossing (ps)")
+    axes.set_xlabel("time from L1's sampling instant (ps)")
     axes.set_ylabel("summer output (mV)")
     axes.set_title(f"DFE summer eye, both phases, {ctx.corner}, schematic\n"
                    f"PRBS7 at 16 Gb/s, lane bench (bench/lane.py)", fontsize=9)
@@ -636,11 +746,6 @@ def model_bench(ctx):
 CODE_NAMES = ("ctle1", "ctle2", "tap1", "tap2", "tap3", "dlev", "trim0", "trim1", "trime")
 
 
-# Where the lane's codes come from: "logic" trains the logic on the model at this corner,
-# "budget" takes the budget's sign-sign LMS on the channel model.
-CODE_SOURCE = "budget"
-
-
 def logic_codes(parameters):
     """Codes that the logic found in the model's train scenario, as DAC codes."""
     trained, cpu, output = mp.run_model(parameters, "train", MODEL_SEED)
@@ -650,36 +755,23 @@ def logic_codes(parameters):
     return {name: int(trained[f"code_{name}"]) for name in CODE_NAMES}, cpu, output
 
 
-def lane_codes(ctx, budget_codes, ctle_file, figures, budget_dac):
-    """The model's parameters and the lane's codes; the other source is printed beside them.
+def lane_codes(ctx, budget_codes, ctle_file, figures):
+    """The model's parameters at this corner and the codes that the logic trains on it.
 
-    With the budget as the source, a model that cannot run leaves the lane's own figures
-    alone, and the model's lines say why they are missing.
+    A model that cannot be built or trained stops the bench.
     """
-    try:
-        parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
-        logic, cpu, output = logic_codes(parameters)
-        (ctx.dir / "model_train.log").write_text(output)
-        ctx.cpu["model_train"] = cpu
-    except (mp.ParameterError, RuntimeError, KeyError) as error:
-        if CODE_SOURCE == "logic":
-            raise
-        print(f"logic codes not found on the model: {error}", file=sys.stderr)
-        print("logic codes: not run")
-        return None, budget_dac
-    for key, value in logic.items():
-        print(f"logic_code_{key} = {value}")
-    return parameters, (logic if CODE_SOURCE == "logic" else budget_dac)
+    parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
+    codes, cpu, output = logic_codes(parameters)
+    (ctx.dir / "model_train.log").write_text(output)
+    ctx.cpu["model_train"] = cpu
+    return parameters, codes
 
 
 def model_eye(ctx, parameters, codes, eye_height_mv):
     """The model's inner eye at the lane's codes against the transistor eye, in %.
 
-    The comparison is printed only when the model ran; the row stays open otherwise.
+    The comparison is printed only when the eye scenario ran; the row stays open otherwise.
     """
-    if parameters is None:
-        print("model eye: not run")
-        return
     try:
         code_file = ctx.dir / "lane_codes.txt"
         mp.write_codes(code_file, {name: codes[name] for name in CODE_NAMES})
@@ -721,10 +813,10 @@ def main(argv=None):
     budget_codes = equaliser_codes(ctx, ctle_file)
     figures = summer_figures(ctx)
     figures.update(clock_figures(ctx))
-    budget_dac = dac_codes(budget_codes, figures)
-    parameters, codes = lane_codes(ctx, budget_codes, ctle_file, figures, budget_dac)
+    figures.update(aperture_figures(ctx, figures))
+    parameters, codes = lane_codes(ctx, budget_codes, ctle_file, figures)
     figures.update(decision_point(ctx, codes["dlev"]))
-    for key, value in budget_dac.items():
+    for key, value in dac_codes(budget_codes, figures).items():
         print(f"budget_code_{key} = {value}")
     plan = run_plan(codes, figures, budget_codes)
     (ctx.dir / "lane_codes.json").write_text(json.dumps(

@@ -214,8 +214,10 @@ def run_plan(codes, figures, budget_codes):
     peak += CHANNEL_DELAY + budget_codes["sample_ps"] * 1e-12
     at_summer = peak + figures["summer_delay_ps"] * 1e-12
 
-    # phase 0 takes even bits: its rising clock edge reaches L1 when bit 0's sample does
-    edge = TX_START + at_summer - figures["clock_delay_ps"] * 1e-12
+    # L1 0 samples its aperture delay after the rising crossing of the buffered I clock,
+    # and that instant falls on bit 0's sample at the summer output
+    aperture = figures["l1_aperture_ps"] * 1e-12
+    edge = TX_START + at_summer - aperture - figures["clock_delay_ps"] * 1e-12
     clock_delay = (edge - CLOCK_EDGE / 2) % (2 * UI)
 
     first = TX_START + at_summer + PREAMBLE_BITS * UI
@@ -227,6 +229,7 @@ def run_plan(codes, figures, budget_codes):
         "bits": bits,
         "clock_delay": clock_delay,
         "at_summer": at_summer,
+        "aperture": aperture,
         "first": first,
         "last": stop - 2 * UI,
         "window": window,

@@ -462,7 +462,8 @@ def front_end_limit(ctx, pair, cursors, budget_codes):
     bits = transmitter.prbs7(FRONT_PREAMBLE + FRONT_PERIODS * 127)
     folder, _ = ctx.run("front_end", front_end_deck(ctx, pair, bits))
     data = rawfile.read(folder / "front_end.raw")
-    plan = bench.run_plan({}, {"summer_delay_ps": 0.0, "clock_delay_ps": 0.0}, budget_codes)
+    plan = bench.run_plan({}, {"summer_delay_ps": 0.0, "clock_delay_ps": 0.0, "l1_aperture_ps": 0.0},
+                          budget_codes)
     read = np.arange(FRONT_PREAMBLE + 127, FRONT_PREAMBLE + 2 * 127)
     measured = lc.sample(data["time"], data["v(c2p)"] - data["v(c2n)"],
                          bench.TX_START + plan["at_summer"] + read * UI)

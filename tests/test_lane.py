@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -48,7 +50,7 @@ def test_nodesets_refuse_a_bad_point():
 # sampling phase
 
 BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
-FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0}
+FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "l1_aperture_ps": 4.0}
 
 
 def test_sampling_instant_counts_from_the_start_of_the_bit():
@@ -57,8 +59,22 @@ def test_sampling_instant_counts_from_the_start_of_the_bit():
     # the 1 ns line, -3 ps from the peak and 18 ps through the summer
     expected = 31.25e-12 + 94.8e-12 + lane.CHANNEL_DELAY - 3e-12 + 18e-12
     assert plan["at_summer"] == pytest.approx(expected, abs=1e-15)
-    edge = lane.TX_START + expected - 7e-12
+    # the buffered crossing comes 4 ps of aperture ahead of that instant
+    edge = lane.TX_START + expected - 4e-12 - 7e-12
     assert plan["clock_delay"] == pytest.approx((edge - lane.CLOCK_EDGE / 2) % (2 * lane.UI), abs=1e-15)
+    assert plan["aperture"] == pytest.approx(4e-12, abs=1e-18)
+
+
+def test_longer_aperture_moves_the_clock_earlier():
+    late = lane.run_plan({}, dict(FIGURES, l1_aperture_ps=9.5), BUDGET)
+    plan = lane.run_plan({}, FIGURES, BUDGET)
+    assert late["at_summer"] == plan["at_summer"]
+    assert (plan["clock_delay"] - late["clock_delay"]) % (2 * lane.UI) == pytest.approx(5.5e-12, abs=1e-15)
+
+
+def test_plan_needs_the_aperture():
+    with pytest.raises(KeyError):
+        lane.run_plan({}, {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0}, BUDGET)
 
 
 def test_later_clock_buffer_moves_the_source_earlier():
@@ -118,3 +134,31 @@ def test_a_failed_model_run_stops_the_codes(tmp_path, monkeypatch):
     monkeypatch.setattr(lane.mp, "MODEL", fake_model(tmp_path, TRAINED, status=1))
     with pytest.raises(lane.mp.ParameterError):
         lane.logic_codes(tmp_path / "params.txt")
+
+
+def test_lane_runs_the_logic_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.mp, "MODEL", fake_model(tmp_path, TRAINED))
+    monkeypatch.setattr(lane, "model_parameters", lambda *args: tmp_path / "params.txt")
+    ctx = types.SimpleNamespace(dir=tmp_path, cpu={})
+    parameters, codes = lane.lane_codes(ctx, {}, None, {})
+    assert parameters == tmp_path / "params.txt"
+    assert codes["tap1"] == -7 and codes["dlev"] == 31 and codes["ctle1"] == 4
+    assert "model_train" in ctx.cpu
+    assert not hasattr(lane, "CODE_SOURCE")
+
+
+def test_a_model_that_cannot_train_stops_the_lane(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.mp, "MODEL", fake_model(tmp_path, TRAINED, status=1))
+    monkeypatch.setattr(lane, "model_parameters", lambda *args: tmp_path / "params.txt")
+    ctx = types.SimpleNamespace(dir=tmp_path, cpu={})
+    with pytest.raises(lane.mp.ParameterError):
+        lane.lane_codes(ctx, {}, None, {})
+
+
+def test_missing_model_parameters_stop_the_lane(tmp_path, monkeypatch):
+    def broken(*args):
+        raise lane.mp.ParameterError("the summer step has not settled")
+    monkeypatch.setattr(lane, "model_parameters", broken)
+    ctx = types.SimpleNamespace(dir=tmp_path, cpu={})
+    with pytest.raises(lane.mp.ParameterError):
+        lane.lane_codes(ctx, {}, None, {})

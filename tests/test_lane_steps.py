@@ -9,7 +9,7 @@ import transmitter
 
 
 BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
-FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "dlev_lsb_mv": 5.0,
+FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "l1_aperture_ps": 4.0, "dlev_lsb_mv": 5.0,
            "threshold_0_mv": 1.0, "summer_gain": 1.25, "threshold_code": 20,
            "threshold_trained_mv": 101.0}
 
@@ -131,6 +131,84 @@ def test_decision_point_refuses_a_broken_sweep():
         lane.crossing_mv(s0, np.sin(40 * s0), 10)
 
 
+# L1 aperture from the vernier
+
+def vernier_record(aperture, cycles=41, first=-20e-12, step=1e-12, invert=False, period=2 * lane.UI):
+    """A summer that crosses zero at first + n (period + step) after each rising clock
+    crossing, alternately up and down, and an L1 that holds the summer's sign at the
+    crossing plus `aperture`, from 10 ps after the crossing; 0.1 ps grid."""
+    start = 100e-12
+    time = np.arange(0.0, start + (cycles + 1) * period, 0.1e-12)
+    clock = np.sin(2 * np.pi * (time - start) / period)
+    crossings = start + np.arange(cycles) * period + first + np.arange(cycles) * step
+    summer = np.full(time.size, -0.2)
+    for index, crossing in enumerate(crossings):
+        sign = 1.0 if index % 2 == 0 else -1.0
+        summer = np.where(time >= crossing - 0.5 * period / 2, sign * 0.2 * np.tanh((time - crossing) / 5e-12), summer)
+    cycle = np.floor((time - start - 10e-12) / period).astype(int)
+    held = np.interp(start + np.clip(cycle, 0, None) * period + aperture, time, summer)
+    decision = np.where(cycle >= 0, np.sign(held), -1.0) * (-1.0 if invert else 1.0)
+    return time, clock, summer, decision
+
+
+def test_vernier_known_aperture():
+    time, clock, summer, decision = vernier_record(3.3e-12)
+    offsets, rising, decisions = lane.vernier_cycles(time, clock, summer, decision, 50e-12)
+    assert offsets.size == 41
+    assert np.allclose(offsets, -20e-12 + np.arange(41) * 1e-12, atol=0.05e-12)
+    assert list(rising[:4]) == [True, False, True, False]
+    aperture, (up, down) = lane.aperture_from_cycles(offsets, rising, decisions)
+    # rising transitions sit at even offsets, falling ones at odd offsets
+    assert up == pytest.approx(3e-12, abs=0.05e-12)
+    assert down == pytest.approx(4e-12, abs=0.05e-12)
+    assert aperture == pytest.approx(3.5e-12, abs=0.05e-12)
+
+
+def test_vernier_follows_a_negative_aperture():
+    time, clock, summer, decision = vernier_record(-7.6e-12)
+    aperture, _ = lane.aperture_from_cycles(*lane.vernier_cycles(time, clock, summer, decision, 50e-12))
+    assert aperture == pytest.approx(-7.5e-12, abs=0.05e-12)
+
+
+def test_vernier_refuses_an_inverted_latch():
+    time, clock, summer, decision = vernier_record(3.3e-12, invert=True)
+    with pytest.raises(lane.LaneError):
+        lane.aperture_from_cycles(*lane.vernier_cycles(time, clock, summer, decision, 50e-12))
+
+
+def test_vernier_refuses_an_aperture_outside_the_sweep():
+    time, clock, summer, decision = vernier_record(30e-12)
+    with pytest.raises(lane.LaneError):
+        lane.aperture_from_cycles(*lane.vernier_cycles(time, clock, summer, decision, 50e-12))
+
+
+def test_vernier_refuses_a_garbled_or_missing_record():
+    time, clock, summer, decision = vernier_record(3.3e-12)
+    offsets, rising, decisions = lane.vernier_cycles(time, clock, summer, decision, 50e-12)
+    garbled = decisions.copy()
+    garbled[[4, 36]] = ~garbled[[4, 36]]
+    with pytest.raises(lane.LaneError):
+        lane.aperture_from_cycles(offsets, rising, garbled)
+    with pytest.raises(lane.LaneError):
+        lane.aperture_from_cycles(*lane.vernier_cycles(time, clock, np.full(time.size, 0.2), decision, 50e-12))
+    with pytest.raises(lane.LaneError):
+        lane.flip_offset(offsets[:-1], decisions)
+    with pytest.raises((lane.LaneError, lc.MeasurementError)):
+        lane.vernier_cycles(time, clock[:-5], summer, decision, 50e-12)
+
+
+def test_vernier_wave_walks_the_summer_crossing():
+    wave = lane.vernier_wave(2.0005387e-6, 17.3e-12, cycles=5)
+    values = [float(word) for word in wave[len("pwl("):-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    middles = (times[1::2] + times[2::2]) / 2
+    expected = 2.0005387e-6 + np.arange(5) * (2 * lane.UI + lane.VERNIER_STEP) + lane.VERNIER_FIRST - 17.3e-12
+    # full precision: a rounded corner at a 2 us offset would move a transition by picoseconds
+    assert np.max(np.abs(middles - expected)) < 1e-20
+    assert list(levels[:5]) == [-0.1, -0.1, 0.1, 0.1, -0.1]
+    assert np.all(np.diff(times) > 0)
+
+
 # the run plan
 
 def test_plan_switches_the_threshold_between_two_bits():
@@ -161,8 +239,9 @@ VDD = 1.2
 VCC = 2.5
 
 
-def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None):
-    """Waveforms of a lane that decides every bit right, on a 1 ps grid."""
+def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None, wrong_at_crossing=False):
+    """Waveforms of a lane that decides every bit right, on a 1 ps grid; the I clock crosses
+    the aperture delay ahead of each bit's middle at the summer."""
     ui = lane.UI
     bits = plan["bits"].astype(np.int8)
     time = np.arange(0.0, plan["stop"], 1e-12)
@@ -177,8 +256,15 @@ def ideal_lane(plan, flip_stream_bit=None, swap_phases=False, low_one=None):
     for phase in range(2):
         data[f"v(xlane.s{phase}p)"] = summer / 2
         data[f"v(xlane.s{phase}n)"] = -summer / 2
-    clock = np.sin(np.pi * (time - start) / ui)
+    clock = np.sin(np.pi * (time - start + plan["aperture"]) / ui)
     data["v(xlane.k0p)"], data["v(xlane.k0n)"] = clock / 2, -clock / 2
+    if wrong_at_crossing:
+        # the summer reads the other bit within 2 ps of every clock crossing
+        near = np.abs((time - start + plan["aperture"] + ui / 2) % ui - ui / 2) < 2e-12
+        for phase in range(2):
+            for side in "pn":
+                wave = data[f"v(xlane.s{phase}{side})"]
+                data[f"v(xlane.s{phase}{side})"] = np.where(near, -wave, wave)
 
     # L1 of each phase holds its last bit; the error latch agrees with L1 0
     for phase, name in ((0, "d0"), (1, "d1")):
@@ -269,6 +355,17 @@ def test_a_low_one_closes_the_eye_by_its_level(plan):
         target += 1
     results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan, low_one=target))
     assert results["eye_height_mv"] == pytest.approx((0.05 + AMPLITUDE) * 1e3, rel=1e-6)
+
+
+def test_eye_is_read_at_the_aperture_after_the_crossing(plan):
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, ideal_lane(plan, wrong_at_crossing=True))
+    assert results["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=1e-6)
+    assert results["l1_errors"] == 0
+    # under 2 ps of good summer ahead of the instant, half a UI after it
+    assert 0.5 < results["eye_width_ui"] < 0.5 + 2e-12 / lane.UI
+    early = dict(plan, aperture=0.0)
+    results = lane.measure(CONTEXT, early, CODES, FIGURES, ideal_lane(plan, wrong_at_crossing=True))
+    assert results["eye_height_mv"] < 0
 
 
 def test_threshold_check_uses_the_measured_point(plan):

@@ -58,16 +58,19 @@ named.
 | Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.68% tt, 79.7% slow, 75.06% fast of trained (row: at least 70; stretch 85 missed) | same | `signoff sim ... model` by hand on the CI tree, recorded |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
-The lane's equaliser codes do not come from the logic yet. The lane bench measures
-the model's parameters at its corner and trains the logic on the model, and prints
-the logic's codes beside the budget's, but the lane still runs the budget's: the
-budget's data-filtered sign-sign LMS on the channel model with the transistor
-CTLE's AC response at the corner (CTLE codes 2 and 3 at tt), converted to DAC codes
-through the tap and threshold steps that the lane bench measures at the same corner
-(`doc/lane.md` says what stops the switch). The model's inner eye does not yet
-agree with the transistors' (`signoff/pending`). The bench places the I clock from the
-budget's sampling instant and the measured clock buffer and summer delays (75.2 ps
-at tt); it is not swept on the transistor eye.
+The lane bench runs the equaliser codes that the logic trains on the model at the
+same corner. It measures the model's parameters at its corner from the block benches,
+trains the logic on the model, and runs the codes that the logic ends with (CTLE 2
+and 4, taps +10, -9, -7, dLev 18 at tt, from the bench's steps run by hand up to the
+lane deck). The budget's codes are printed beside them
+for reference. Its h1 has the other sign, because the budget takes its cursors ahead
+of the summer, whose slow settling adds a positive first post-cursor (`doc/lane.md`,
+"Sign of h1"). The lane figures above predate this switch: they ran the budget's codes
+(CTLE 2 and 3 at tt) and read the eye at the clock crossing. The model's inner eye does
+not yet agree with the transistors' (`signoff/pending`). The bench places the I clock
+so that L1's sampling instant, the buffered crossing plus L1's aperture delay measured
+at the same corner (-4.1 ps at tt), falls on the budget's sampling instant; it is not
+swept on the transistor eye.
 
 ![Summer eye at tt](doc/plots/eye_tt.png)
 

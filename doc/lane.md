@@ -13,21 +13,22 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    only. Any R, C, L, B, E, F, G, H, S, W, T, A, D, Q, M, V or I element inside a
    subcircuit stops the bench.
 2. **Codes.** An AC run of CTLE1 into CTLE2 over all 64 code pairs feeds the budget
-   (`budget/budget.py`), whose sign-sign LMS picks the CTLE codes, taps and dLev in mV.
-   Staircase sweeps of the DFE core with the error latch give the summer gain and the tap
-   and dLev steps at this corner, which turn the budget's mV into DAC codes. The model's
-   parameters are then measured at the same corner (doc/model_params.md) and the logic is
-   trained on the model (`train` scenario, seed 1). The lane still runs the budget's
-   codes (`CODE_SOURCE` in `bench/lane.py`); the logic's codes are printed beside them as
-   `logic_code_*`, and the section below says why the lane has not been switched to them.
-   Once the codes are chosen, one more staircase finds the error latch's decision point
-   at the lane's own dLev code (`threshold_CODE_lifted`, below).
+   (`budget/budget.py`), whose sign-sign LMS picks the CTLE codes, the sampling instant,
+   taps and dLev in mV. Staircase sweeps of the DFE core with the error latch give the
+   summer gain and the tap and dLev steps at this corner. The model's parameters are then
+   measured at the same corner (doc/model_params.md), and the logic is trained on the
+   model (`train` scenario, seed 1). The lane runs the logic's codes. The budget's codes,
+   turned into DAC codes through the measured steps, are printed beside them as
+   `budget_code_*` for reference. A model that cannot be built or trained stops the
+   bench. Once the codes are known, one more staircase finds the error latch's decision
+   point at the logic's dLev code (`threshold_CODE_lifted`, below).
 3. **Clock phase.** A transient of the clock buffer with the lane's clock load
    gives the delay from the bench clock's EMF to the buffered crossing, and a step
-   through the summer gives its delay. The rising edge of the I clock reaches L1
-   when the budget's sampling instant of bit 0 does: half a UI to the middle of the
-   bit, the pulse peak from the budget with the channel line at 1 ns, the
-   budget's offset from the peak, and the summer delay.
+   through the summer gives its delay. A second transient of the same deck measures
+   L1's aperture delay (below). The I clock is placed so that L1's sampling instant
+   of bit 0 falls on the budget's sampling instant at the summer output: half a UI
+   to the middle of the bit, the pulse peak from the budget with the channel line
+   at 1 ns, the budget's offset from the peak, and the summer delay.
 4. **Power-up.** The lane deck runs 2 us from zero under `uic` with its signal
    sources static, so that the bias filters and the DAC references settle
    (`doc/failures/lane-operating-point.md`).
@@ -40,6 +41,35 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 
 Every deck of the bench, the sweeps and the clock deck included, powers up from
 zero the same way, because Newton from a guess failed on them at the slow corner.
+
+## L1's sampling instant
+
+L1 does not decide at the crossing of its clock. The aperture bench (`aperture`, in the
+clock deck: clock buffer, DFE core, the L2 and L3 retimers, error latch, subsampler,
+bias and real `idac` cells at code zero) finds where it does. The summer input makes
+one transition per clock cycle, alternately up and down, and each one comes 1 ps later
+against its rising clock edge than the one before. Over 61 cycles the summer output's
+zero crossing walks from about 25 ps before the buffered crossing to 34 ps after it,
+and L1 0's decision is read 0.6 UI after each edge. Transitions early enough are taken
+and later ones are missed. The aperture delay is the middle between the last transition
+taken and the first missed, averaged over the rising and the falling transitions. The
+two differ by about 3.4 ps, as an input offset of L1 would make them. A sweep that finds
+no flip, or an L1 that takes a later transition after missing an earlier one, stops the
+bench.
+
+L1 decides about 4 ps before the buffered crossing:
+
+| Corner | `block_l1_aperture_ps` (rising, falling) | CPU of the aperture run |
+|---|---|---|
+| tt | -4.12 ps (-5.79, -2.44) | 169 s |
+| slow | -4.45 ps (-6.22, -2.69) | 164 s |
+
+These come from the bench's steps run by hand up to the lane deck (schematic), which
+then placed the rising EMF crossing of the I clock at 79.34 ps at tt and 84.34 ps at
+slow, modulo 125 ps.
+
+Phase 1 is taken to sample the same delay after the falling crossing, as its latch
+mirrors phase 0's.
 
 ## Run plan
 
@@ -58,8 +88,9 @@ runs it at 1 ns instead of 9.75 ns.
 | `bits_compared` | bits of the eight reassembled streams (520 at tt) |
 | `deser_bits_compared` | bits of the words of the two transistor deserialisers, read 2 ns after each falling edge of `clk250` from 6 ns into the window |
 | `l1_errors` | L1 decisions of both phases against the sent bits, read 0.6 UI after their edges |
-| `eye_height_mv` | at the DFE summer output of each phase, the smallest sample of a sent one less the largest sample of a sent zero, taken at the crossings of the buffered I clock (rising for phase 0, falling for phase 1) over the compared bits; the lower of the two phases |
-| `eye_width_ui` | the span of offsets around those crossings, in 0.5 ps steps, over which that opening stays positive; the lower of the two phases |
+| `block_l1_aperture_ps` | L1's aperture delay: the offset of a summer output zero crossing from the buffered I clock crossing at which L1 0 stops taking it, from the aperture bench. L1's sampling instant is the crossing of the buffered I clock (rising for phase 0, falling for phase 1) plus this delay |
+| `eye_height_mv` | at the DFE summer output of each phase, the smallest sample of a sent one less the largest sample of a sent zero, taken at L1's sampling instants over the compared bits; the lower of the two phases |
+| `eye_width_ui` | the span of offsets around those instants, in 0.5 ps steps, over which that opening stays positive; the lower of the two phases |
 | `energy_pj` | mean power of vcc and vdd over the compared bits, divided by 16 Gb/s; the vdd of the two transistor deserialisers counts four times for the eight streams, and the six input-stage copies are left out |
 | `pad_mean_abs_mv` | magnitude of the mean differential pad voltage over the last four whole PRBS7 periods of the window |
 | `err_zero_threshold_mismatches` | error latch against L1 0 in the first half, on samples whose summer output is more than 10 mV from zero |
@@ -78,27 +109,29 @@ pairs see static L2 and L3 outputs in this deck, so they shift s0 by a constant 
 moves the decision point at code 16 by 0.06 mV (152.55 mV without it, 152.49 mV with it),
 and on the committed cells the measured points at codes 31 and 43 (294.6 and 408.4 mV) lie
 within 1.3 mV of the dLev step's line (295.4 and 409.7 mV). The dLev step itself
-(`block_dlev_lsb_mv`, 9.52 mV at tt) is still measured between codes 0 and 16 and turns
-the budget's dLev into a code.
+(`block_dlev_lsb_mv`, 9.52 mV at tt) is still measured between codes 0 and 16, and it
+turns the budget's dLev into the printed `budget_code_dlev`.
 
 Both eyes have the same definition: at the summer output, the smallest sample of a sent
 one less the largest sample of a sent zero at the sampling instants, the lower of the two
 phases, with no noise (ngspice's devices are silent in transient, and the model's eye is
 taken from its noiseless summer output). The model uses PRBS7 over 65536 UI, the lane the
 compared window. If the `eye` scenario cannot run, the bench prints `model eye: not run`
-with the reason, and the row stays open. While the lane runs the budget's codes, a
-model that cannot train leaves the lane's own figures alone and prints `logic codes: not
-run`. With the logic's codes in use, it stops the bench.
+with the reason, and the row stays open.
 
-The measurement code is tested in `tests/test_lanecheck.py` and
-`tests/test_lane.py`: a planted slip between the phases and one between the two
-deserialisers fail the compare, and the sampling phase is checked against a
-hand-worked plan.
+The measurement code is tested in `tests/test_lanecheck.py`, `tests/test_lane.py` and
+`tests/test_lane_steps.py`: a planted slip between the phases and one between the two
+deserialisers fail the compare, the sampling phase is checked against a hand-worked
+plan, and the aperture vernier reads known apertures from made-up waveforms and refuses
+an inverted latch, a garbled record and an aperture outside its sweep.
 
 ## Results at tt
 
 Schematic, `make lane-bench CORNER=tt` (run folder `build/lane/tt`), ngspice 45
-with one thread, on the present cells.
+with one thread, on the present cells. This run predates the switch to the logic's codes
+and to L1's sampling instant: it ran the budget's codes, placed the buffered clock
+crossing on the budget's sampling instant and read the eye there. The lane has not been
+run since.
 
 | Figure | Value |
 |---|---|
@@ -121,10 +154,52 @@ The summer output swings about +-220 mV and stays inside its linear range. The t
 are small and negative: codes 2 and 3 equalise slightly beyond the channel's own
 post-cursors.
 
+## Sign of h1
+
+At tt the logic trains h1 to +10 or +11 and the budget asks for -3. The budget's code is the
+wrong one for the lane, but no sign convention differs along the way. The budget takes
+its cursors at the CTLE output, ahead of the summer, while the taps act at the summer
+output, after the summer's slow settling (half its swing in 16 ps and 79% in 40 ps, as
+"Model parameters and the model bench" gives it under "Agreement with the transistor
+lane"). That settling carries part of every bit into the next, a positive first
+post-cursor that the budget never sees. The model's pulse rows are convolved with the
+summer's measured step, so the logic trained on the model does see it.
+
+The conventions, by reading:
+
+| Place | A positive code |
+|---|---|
+| budget LMS (`budget/sslms.py`) | subtracts code × LSB × d(k-i) from the summer |
+| model (`rxm_dfe`) | subtracts code × LSB × level(d(k-i)) from the summer output |
+| logic (`rx_sslms`) | rises when sign(e) × d(k-i) votes plus, so a positive residual cursor raises it |
+| code words (`to_code` in `rx_logic`, the model's `code_value`, the bench's `encode`) | bit 6 clear; bit 6 set means negative, bits 0 to 5 the magnitude |
+| `idac` into `dfe_core` | steers the current to `outp`, the straight pair's tail, which pulls `s0p` down while the previous decision is a one; `summer_figures` measures all three tap steps positive |
+
+The runs, schematic and by hand, at tt unless stated:
+
+| Run | Result |
+|---|---|
+| model bench (`python3 bench/lane.py model --corner tt`) | logic: CTLE 2 and 4, taps +11, -7, -7, dLev 19, trims -2, -1, -1; budget: CTLE 2 and 3, taps -3, -8, -3, dLev 24 |
+| cursors at the budget's pair (2, 3), at the summer input | budget, CTLE output: h0 171.1 mV, h1 -4.8 mV; model row, through the summer's step: h0 135.3 mV, h1 +23.6 mV (+11.8 codes), h2 -6.3 mV, h3 -4.1 mV |
+| the same at the logic's pair (2, 4) | model row: h1 +21.4 mV (+10.7 codes) |
+| lane bench's steps up to the lane deck | logic: CTLE 2 and 4, taps +10, -9, -7, dLev 18, because the lane bench gives the model the clock deck's summer delay (18.9 ps) in place of the step's own (16.8 ps); at slow CTLE 7 and 3, taps +20, -17, -23, dLev 21, against the budget's 2 and 4, 0, -10, -5, 20 |
+| model `eye` scenario on the model bench's parameters, inner eye | logic's codes 316.1 mV; with h1 at -11, 211.9 mV; with h1 at 0, 269.9 mV; budget's codes 228.3 mV; budget's codes with h1 at +12, 301.0 mV |
+| the clock deck of the aperture bench, driven with the recorded CTLE2 output of the model bench's `front_end` run at (2, 3), the clock placed with the measured aperture, phase-0 h2 -8 and h3 -3, phase-1 taps at zero, 59 phase-0 samples (a script kept outside the bench) | h1 -3: 206.2 mV at L1's sampling instant, 208.2 mV at the crossing; h1 +12: 254.3 mV at L1's instant, 229.8 mV at the crossing; no wrong L1 decision in either (209 CPU s each) |
+
+The transistors agree with the model: at the budget's own CTLE codes, h1 at +12 opens the
+summer eye by 48 mV over the budget's -3. With the large positive h1 the eye also falls
+by 24 mV in the 4 ps from L1's instant to the crossing, where with h1 at -3 it does not
+move. This is what we expect if the first tap's current starts to follow the other
+phase's next decision near the crossing (d1 was not recorded in this trial). The
+by-hand lane with the logic's codes (taps +10, -9, -7) read -21.7 mV at the crossing
+while every L1 decision was right; that eye was read after L1 had decided. The lane has
+not been run again with its eye at L1's instant, so that figure has no replacement yet.
+
 ## Codes from the logic at tt
 
 One by-hand run at tt used the logic's codes from the model (`python3 bench/lane.py lane
---corner tt --dir build/model_params/lane_tt` with `CODE_SOURCE = "logic"`, schematic).
+--corner tt --dir build/model_params/lane_tt`, with the bench switched to the logic's
+codes, schematic).
 It ran on an earlier state of the cells: CTLE1 as now, the DFE core and latches as
 before their repairs, a divider with a 3% load offset that was later dropped, and an
 earlier `cml2cmos` and `cmos_clkdiv`. Its figures therefore stand for that state. The logic chose CTLE codes 4 and 4, taps -7, -25, -23, dLev 31
