@@ -189,11 +189,18 @@ The runs, schematic and by hand, at tt unless stated:
 The transistors agree with the model: at the budget's own CTLE codes, h1 at +12 opens the
 summer eye by 48 mV over the budget's -3. With the large positive h1 the eye also falls
 by 24 mV in the 4 ps from L1's instant to the crossing, where with h1 at -3 it does not
-move. This is what we expect if the first tap's current starts to follow the other
-phase's next decision near the crossing (d1 was not recorded in this trial). The
-by-hand lane with the logic's codes (taps +10, -9, -7) read -21.7 mV at the crossing
-while every L1 decision was right; that eye was read after L1 had decided. The lane has
-not been run again with its eye at L1's instant, so that figure has no replacement yet.
+move, because the first tap's current starts to follow the other phase's next decision
+near the crossing. A rerun at h1 +12 that recorded d1 shows it: L1 1 opens on the rising
+edge, and wherever its next decision differs, its output crosses zero 6.5 to 7.3 ps
+after the crossing. The same rerun read the summer eye at other instants with the clock
+held (268.4 mV 8 ps before the crossing, 243.2 mV 2 ps before, 213.9 mV 2 ps after).
+Moving the clock would move the h1 update with it, so this does not yet name a better
+phase, and the phase is not swept.
+
+The by-hand lane with the logic's codes (taps +10, -9, -7) read -21.7 mV at the
+crossing while every L1 decision was right. That eye was read after L1 had decided,
+where the trial above shows the first tap already moving the summer output. The lane has not been run again
+with its eye at L1's instant, so that figure has no replacement yet.
 
 ## Codes from the logic at tt
 
