@@ -63,10 +63,12 @@ L1 decides about 4 ps before the buffered crossing:
 |---|---|---|
 | tt | -4.12 ps (-5.79, -2.44) | 169 s |
 | slow | -4.45 ps (-6.22, -2.69) | 164 s |
+| fast | -4.01 ps (-5.63, -2.40) | 158 s |
 
-These come from the bench's steps run by hand up to the lane deck (schematic), which
-then placed the rising EMF crossing of the I clock at 79.34 ps at tt and 84.34 ps at
-slow, modulo 125 ps.
+The tt and slow figures come from the bench's steps run by hand up to the lane deck
+(schematic), which then placed the rising EMF crossing of the I clock at 79.34 ps at tt
+and 84.34 ps at slow, modulo 125 ps. The fast figure comes from the clock and aperture
+steps alone.
 
 Phase 1 is taken to sample the same delay after the falling crossing, as its latch
 mirrors phase 0's.
