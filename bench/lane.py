@@ -578,6 +578,12 @@ def model_parameters(ctx, budget_codes, ctle_file, figures):
     print(f"param_summer_max_mv = {summary['summer_max_mv']:.4g}")
     print(f"param_summer_delay_ps = {summary['summer_delay_ps']:.4g}")
     print(f"param_ctle_limit_mv = {summary['ctle_limit_mv']:.4g}")
+    print(f"param_summer_tail = {summary['summer_tail']:.4g}")
+    print(f"param_summer_tail_ns = {summary['summer_tail_ns']:.4g}")
+    mean, lowest, highest = summary["h1_share"]
+    print(f"param_h1_share = {mean:.4g}")
+    print(f"param_h1_share_lowest = {lowest:.4g}")
+    print(f"param_h1_share_highest = {highest:.4g}")
     for slicer, value in zip(("trim0", "trim1", "trime"), summary["trim_lsb_mv"]):
         print(f"param_{slicer}_lsb_mv = {value:.4g}")
     for slicer, value in zip(("l1_0", "l1_1", "error"), summary["offset_mv"]):

@@ -30,6 +30,7 @@ HEADER = """\
 # noise_v: a stated 2 mV rms, not measured. pulse_slope and jitter_s are zero because the
 #   budget's table has no slopes, so this case carries no jitter.
 # offsets and every temperature and supply slope are zero except the PTAT trim step (1/298.15 K).
+# summer_tail is zero and h1_share one: the summer has no slow tail and h1 settles within the UI.
 """
 
 
@@ -46,7 +47,7 @@ def write(cursors_mv, out):
               ("summer_span", 0, SUMMER_SPAN_V),
               ("dlev_lsb", 0, DLEV_LSB_V), ("trim_tc", 0, 1 / 298.15), ("gain_tc", 0, 0.0),
               ("gain_vc", 0, 0.0), ("pulse_tc", 0, 0.0), ("pulse_vc", 0, 0.0), ("noise_v", 0, NOISE_V),
-              ("jitter_s", 0, 0.0)]
+              ("jitter_s", 0, 0.0), ("summer_tail", 0, 0.0), ("summer_tail_s", 0, 1e-8), ("h1_share", 0, 1.0)]
     single += [("tap_lsb", i + 1, TAP_LSB_OUT_V[i] / SUMMER_GAIN) for i in range(3)]
     single += [("trim_lsb", i, TRIM_LSB_V[i]) for i in range(3)]
     single += [("offset", i, 0.0) for i in range(3)] + [("offset_tc", i, 0.0) for i in range(3)]

@@ -48,6 +48,22 @@ STEP_LEVEL = 0.02
 STEP_START = 100e-12
 STEP_RECORD = 400e-12
 
+# The main pair's self-heating goes on for tens of nanoseconds after the step has settled
+# electrically, so the same deck records on at a coarser pace. A tail under a tenth of a
+# percent of the step is taken as a record that shows none.
+TAIL_RECORD = 50e-9
+TAIL_PACE = 100e-12
+TAIL_FLOOR = 1e-3
+
+# The h1 loop follows the tail in the same run, with the clock through clk_buffer and bits
+# at the summer input. Only summer 0 has h1 (from L1 1), so s0 - s1 is its h1 share.
+LOOP_CODE = 32
+LOOP_LEVEL = 0.05
+LOOP_DAC_SETTLE = 2e-9
+LOOP_BITS = 48
+LOOP_RUN = 6
+LOOP_PACE = 1e-12
+
 # front-end transient for the CTLE's large-signal limit: a preamble for the channel's
 # memory, then two PRBS7 periods, the second one read
 FRONT_PREAMBLE = 40
@@ -167,6 +183,87 @@ def summer_kernel(time, out, start, step=budget.STEP):
     if half.size == 0:
         raise ParameterError("the summer step never reaches half its swing")
     return kernel / np.sum(kernel), float(half[0] - start)
+
+
+def summer_tail(time, out, start, settled=STEP_RECORD, floor=TAIL_FLOOR):
+    """Share and time constant of the slow part of the summer's step, from `settled` after
+    the step at `start` to the end of the record.
+
+    The slow part is fitted as one exponential, c S (1 - exp(-t / tau)), where S is the
+    whole swing; c is negative for a step that droops. A tail under `floor`, a record
+    shorter than three time constants or a falling step raises.
+    """
+    time = np.asarray(time, float)
+    out = np.asarray(out, float)
+    if time.size < 20 or time.shape != out.shape or not np.all(np.isfinite(out)):
+        raise ParameterError("the summer tail record is too short or broken")
+    before = out[time < start]
+    late = time >= start + settled
+    if before.size == 0 or np.count_nonzero(late) < 20:
+        raise ParameterError("the summer tail record does not span the step and its tail")
+    t = time[late] - start
+    y = out[late]
+    guess = (y[-1], y[-1] - y[0], (t[-1] - t[0]) / 4)
+
+    def model(t, final, amount, tau):
+        return final - amount * np.exp(-t / tau)
+
+    try:
+        (final, amount, tau), _ = optimize.curve_fit(model, t, y, p0=guess, maxfev=5000)
+    except (RuntimeError, ValueError) as error:
+        raise ParameterError(f"no tail fitted to the summer step: {error}") from error
+    swing = final - before[-1]
+    if not swing > 0:
+        raise ParameterError(f"the summer step swings {swing * 1e3:.3g} mV: a rising input must raise s0")
+    share = amount / swing
+    if not tau > 0 or abs(share) < floor:
+        raise ParameterError(f"the summer step shows no slow tail (share {share:.2g})")
+    if t[-1] < 3 * tau:
+        raise ParameterError(f"the summer tail ({tau * 1e9:.3g} ns) has not settled within its record")
+    return float(share), float(tau)
+
+
+def h1_share(time, clock, decision, share, bits, first, ui=UI, run=LOOP_RUN):
+    """Settled share of the h1 step at the receiving latch's clock crossing.
+
+    L1 1 decides bit j at the j-th falling crossing of `clock` after `first`, and L1 0
+    takes bit j + 1 at the next rising crossing, where `share` (the h1 part of summer 0) is
+    read. The levels for a settled one and zero come from the runs of ones and zeros that
+    open `bits`. Returns the mean share over L1 1's changes of decision, and its lowest
+    and highest value. A wrong decision or a pattern without changes raises.
+    """
+    time = np.asarray(time, float)
+    bits = list(bits)
+    if time.size < 10 or not all(np.shape(x) == time.shape for x in (clock, decision, share)):
+        raise ParameterError("the h1 loop record is too short or broken")
+    if bits[:2 * run] != [1] * run + [0] * run:
+        raise ParameterError(f"the h1 loop pattern must open with {run} ones and {run} zeros")
+    falling = lc.crossings(time, clock, rising=False)
+    rising = lc.crossings(time, clock, rising=True)
+    falling = falling[falling > first - ui / 2]
+    if falling.size < len(bits) // 2:
+        raise ParameterError("the h1 loop clock does not switch through the pattern")
+    read, decided = {}, {}
+    for j in range(0, len(bits) - 1, 2):
+        edge = falling[j // 2]
+        later = rising[rising > edge]
+        if later.size == 0 or later[0] > edge + 1.5 * ui or edge + 0.6 * ui > time[-1]:
+            raise ParameterError(f"no receiving edge after bit {j}")
+        decided[j] = int(np.interp(edge + 0.6 * ui, time, decision) > 0)
+        read[j] = float(np.interp(later[0], time, share))
+    wrong = [j for j in decided if decided[j] != bits[j]]
+    if wrong:
+        raise ParameterError(f"L1 1 decided bits {wrong} wrong in the h1 loop")
+    ones = [read[j] for j in decided if 0 < j < run]
+    zeros = [read[j] for j in decided if run < j < 2 * run]
+    level = {1: np.mean(ones), 0: np.mean(zeros)}
+    if abs(level[1] - level[0]) < 1e-3:
+        raise ParameterError("the h1 share shows no step")
+    shares = [(read[j] - level[decided[j - 2]]) / (level[decided[j]] - level[decided[j - 2]])
+              for j in decided if j >= 2 * run and decided[j] != decided[j - 2]]
+    if not shares:
+        raise ParameterError("L1 1 never changes its decision in the h1 loop")
+    return float(np.mean(shares)), float(np.min(shares)), float(np.max(shares))
 
 
 def pulse_rows(after_ctle, chosen, sample_offset, step=budget.STEP, ui=UI, kernel=None, delay=0.0):
@@ -411,15 +508,85 @@ def pair_main_cursor(ctx, name, pair, index, temp=None, supply=None):
     return float(after[0, 0, index])
 
 
+def loop_bits():
+    """Runs of ones and zeros for the settled h1 levels, then PRBS7."""
+    return [1] * LOOP_RUN + [0] * LOOP_RUN + list(transmitter.prbs7(LOOP_BITS - 2 * LOOP_RUN))
+
+
+def summer_step_deck(ctx, start):
+    """DFE deck whose clock comes through clk_buffer, held high for the step and its tail
+    and then running, with h1 of summer 0 at LOOP_CODE and bits at the summer input."""
+    tail_end = start + TAIL_RECORD
+    code_on = tail_end + UI
+    clock_on = code_on + LOOP_DAC_SETTLE
+    bits = loop_bits()
+    edge = budget.STEP
+    corners = [(0.0, -STEP_LEVEL), (start - edge / 2, -STEP_LEVEL), (start + edge / 2, STEP_LEVEL)]
+    level = STEP_LEVEL
+    for index, bit in enumerate(bits):
+        change = clock_on + (index - 0.5) * UI
+        new = LOOP_LEVEL if bit else -LOOP_LEVEL
+        corners += [(change - edge / 2, level), (change + edge / 2, new)]
+        level = new
+    wave = "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in corners) + ")"
+    stop = clock_on + (len(bits) + 1) * UI
+
+    low, high = -bench.CLOCK_CM_DROP - bench.CLOCK_SWING, -bench.CLOCK_CM_DROP + bench.CLOCK_SWING
+    clock_edge = bench.CLOCK_EDGE
+    first = clock_on - clock_edge / 2
+    clock = []
+    for node, (one, other) in (("ckp", (high, low)), ("ckn", (low, high))):
+        clock.append(f"v{node} {node}_s vcc pulse({one:.3f} {other:.3f} {first:.6e} {clock_edge} {clock_edge} "
+                     f"{UI - clock_edge:.6e} {2 * UI:.6e})")
+        clock.append(f"r{node} {node}_s {node} 50")
+    clock.append("xck ckp ckn ck0p ck0n vbn vcc 0 clk_buffer")
+
+    text = dfe_deck(ctx, wave, 0, 0).replace("vckp ck0p vcc -0.9\nvckn ck0n vcc -1.2\n", "\n".join(clock) + "\n")
+    if "xck ckp ckn" not in text:
+        raise ParameterError("the DFE deck's static clock lines have changed")
+    tap_static = code_wave_lines("t1", "t1b", [0])
+    if tap_static not in text:
+        raise ParameterError("the DFE deck's h1 code lines have changed")
+    text = text.replace(tap_static, code_pins_switched("t1", "t1b", LOOP_CODE, code_on))
+
+    pace = np.concatenate([np.arange(bench.SETTLE_TIME, start + STEP_RECORD, budget.STEP),
+                           np.arange(start + STEP_RECORD, clock_on - UI, TAIL_PACE),
+                           np.arange(clock_on - UI, stop + LOOP_PACE / 2, LOOP_PACE)])
+    points = " ".join(f"{t:.12g} 0" for t in pace)
+    text = text.replace(".control\n", f"vpace pace 0 pwl({points})\nrpace pace 0 1k\n.control\n", 1)
+    return text, stop, clock_on, bits
+
+
+def code_pins_switched(name, stem, code, at):
+    """Seven code pins at zero that take `code` at `at`, over 50 ps."""
+    bits = bench.encode(code)
+    lines = []
+    for index in range(7):
+        if bits[index]:
+            lines.append(f"v{name}{index} {stem}{index} 0 pwl(0 0 {at:.12g} 0 {at + 50e-12:.12g} {{vdd}})")
+        else:
+            lines.append(f"v{name}{index} {stem}{index} 0 {{vdd*0}}")
+    return "\n".join(lines)
+
+
 def summer_step(ctx):
-    """Kernel and half-swing delay of the summer from a small step at its input."""
+    """The summer's kernel, half-swing delay and self-heating tail from a small step at its
+    input, and the h1 share from the loop that follows in the same run."""
     start = bench.SETTLE_TIME + STEP_START
-    wave = (f"pwl(0 {-STEP_LEVEL:g} {start - budget.STEP / 2:.12g} {-STEP_LEVEL:g} "
-            f"{start + budget.STEP / 2:.12g} {STEP_LEVEL:g})")
-    data = bench.run_from_power_up(ctx, "summer_step", dfe_deck(ctx, wave, 0, 0), stop=start + STEP_RECORD,
-                                   vectors="v(inp) v(inn) s0", before_write="let s0 = v(s0p)-v(s0n)",
-                                   pace=budget.STEP)
-    return summer_kernel(data["time"], data["s0"], start)
+    text, stop, clock_on, bits = summer_step_deck(ctx, start)
+    data = bench.run_from_power_up(ctx, "summer_step", text, stop=stop,
+                                   vectors="v(inp) v(inn) s0 s1 ck d1",
+                                   before_write="let s0 = v(s0p)-v(s0n)\nlet s1 = v(s1p)-v(s1n)\n"
+                                                "let ck = v(ck0p)-v(ck0n)\nlet d1 = v(d1p)-v(d1n)")
+    time = data["time"]
+    step = time <= start + STEP_RECORD
+    kernel, delay = summer_kernel(time[step], data["s0"][step], start)
+    tail = time <= start + TAIL_RECORD
+    share, tau = summer_tail(time[tail], data["s0"][tail], start)
+    loop = time >= clock_on - UI
+    h1 = h1_share(time[loop], data["ck"][loop], data["d1"][loop], (data["s0"] - data["s1"])[loop],
+                  bits, clock_on)
+    return kernel, delay, share, tau, h1
 
 
 def front_end_deck(ctx, pair, bits):
@@ -516,7 +683,7 @@ def extract(ctx, budget_codes, ctle_file, figures):
     # summer output pulses at the lane's sampling instant, and the summer's static curve
     # The lane bench reads its summer at the clock deck's summer delay, so the model does too;
     # the model bench has no clock deck and takes the step's own.
-    kernel, summer_delay = summer_step(ctx)
+    kernel, summer_delay, tail_share, tail_tau, h1 = summer_step(ctx)
     if "summer_delay_ps" in figures:
         summer_delay = figures["summer_delay_ps"] * 1e-12
     start = bench.cpu_now()
@@ -578,6 +745,7 @@ def extract(ctx, budget_codes, ctle_file, figures):
     entries += [("pulse", position, value) for position, value in enumerate(pulse.reshape(-1))]
     entries += [("pulse_slope", position, value) for position, value in enumerate(slope.reshape(-1))]
     entries += [("ctle_limit", 0, limit), ("summer_gain", 0, gain), ("summer_span", 0, CURVE_SPAN)]
+    entries += [("summer_tail", 0, tail_share), ("summer_tail_s", 0, tail_tau), ("h1_share", 0, h1[0])]
     entries += [("summer_curve", point, value) for point, value in enumerate(curve)]
     entries += [("tap_lsb", tap, figures[f"tap{tap}_lsb_mv"] * 1e-3 / gain) for tap in (1, 2, 3)]
     entries += [("dlev_lsb", 0, figures["dlev_lsb_mv"] * 1e-3 / gain)]
@@ -589,7 +757,8 @@ def extract(ctx, budget_codes, ctle_file, figures):
                 ("noise_v", 0, noise_v), ("jitter_s", 0, JITTER_S)]
     summary = {"pair": pair, "h0_mv": h0 * 1e3, "h0_ctle_mv": h0_ctle * 1e3, "summer_gain": gain,
                "summer_limit_mv": figures["summer_limit_mv"], "ctle_limit_mv": limit * 1e3,
-               "summer_delay_ps": summer_delay * 1e12, "summer_max_mv": curve[-1] * 1e3, "trim_lsb_mv": [t * 1e3 for t in trims],
+               "summer_delay_ps": summer_delay * 1e12, "summer_tail": tail_share,
+               "summer_tail_ns": tail_tau * 1e9, "h1_share": h1, "summer_max_mv": curve[-1] * 1e3, "trim_lsb_mv": [t * 1e3 for t in trims],
                "offset_mv": [value * 1e3 for value in offsets],
                "offset_tc_uv_per_k": [value * 1e6 for value in offset_tcs],
                "gain_tc": gain_tc, "gain_vc": gain_vc, "tap_tc": tap_tc, "tap_vc": tap_vc,

@@ -17,6 +17,7 @@ module rx_model
     input  logic [5:0]   boundary,
     input  logic [5:0]   true_slot,
     input  logic         force_codes,
+    input  logic         quiet,
     input  logic [55:0]  forced,
     input  logic         flip,
     input  logic [5:0]   flip_bit,
@@ -119,7 +120,7 @@ module rx_model
   );
 
   rxm_dfe dfe (
-      .clk250, .x, .slope, .noise, .jitter, .mute, .g_scale, .tap_v, .dlev_v, .trim_v, .offset_v,
+      .clk250, .x, .slope, .noise, .jitter, .mute, .quiet, .g_scale, .tap_v, .dlev_v, .trim_v, .offset_v,
       .decisions, .errors, .clean, .rate
   );
 

@@ -329,8 +329,10 @@ int scenario_eye(Lane &lane) {
             forced |= static_cast<uint64_t>(code_bits(value)) << (7 + 7 * (i - 2));
         }
     }
+    // noiseless, as the transistor lane's eye
     lane.top->force_codes = 1;
     lane.top->forced = forced;
+    lane.top->quiet = 1;
     lane.power_up(plusarg_int("seed", 1));
     lane.top->pattern = PRBS7;
     lane.cycles(16);
@@ -454,6 +456,7 @@ int main(int argc, char **argv) {
     Vrx_model *top = new Vrx_model;
     Lane lane(top);
     top->reg_write = 0;
+    top->quiet = 0;
     top->rst_n = 0;
     top->vcc_delta = 0.0;
     top->eval();

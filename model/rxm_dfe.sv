@@ -8,6 +8,7 @@ module rxm_dfe
     input  real         noise [64],
     input  real         jitter [64],
     input  logic        mute,
+    input  logic        quiet,
     input  real         g_scale,
     input  real         tap_v [4],
     input  real         dlev_v,
@@ -20,6 +21,7 @@ module rxm_dfe
 );
 
   logic [2:0] past = '0;
+  real        heat = 0.0;
 
   // d(k-1), d(k-2), d(k-3) as +1 or -1
   function automatic real level(input logic value);
@@ -28,20 +30,28 @@ module rxm_dfe
 
   // Everything below is at the summer output. The main pair follows the static curve, and
   // the tap, trim and threshold currents add to its output linearly, as in the circuit.
+  // The static curve holds the main pair's self-heating in full, which data sees only as a
+  // slow share (summer_tail) that follows the output's low-pass (heat). h1 takes the share
+  // that has settled at the sampling instant; the rest still carries the decision before.
   always_ff @(posedge clk250) begin
     logic [2:0] d;
-    real        gain, input_v, feedback, s, s_clean, slicer, local_gain;
+    real        gain, input_v, main, feedback, s, s_clean, slicer, local_gain, h1;
     int         phase;
     d    = past;
     gain = g_scale * summer_gain;
     for (int i = 0; i < 64; i++) begin
       phase    = i % 2;
       input_v  = mute ? 0.0 : x[i];
-      feedback = summer_gain * (tap_v[1] * level(d[0]) + tap_v[2] * level(d[1]) + tap_v[3] * level(d[2]));
-      s_clean  = g_scale * summer_output(input_v, local_gain) - feedback;
+      main     = summer_output(input_v, local_gain);
+      h1       = h1_share * level(d[0]) + (1.0 - h1_share) * level(d[1]);
+      feedback = summer_gain * (tap_v[1] * h1 + tap_v[2] * level(d[1]) + tap_v[3] * level(d[2]));
+      s_clean  = g_scale * ((1.0 - summer_tail) * main + summer_tail * heat) - feedback;
+      heat    += tail_step * (main - heat);
       // Noise and jitter are millivolts against the curve's 10 mV steps, so they take the
       // curve's local slope instead of a second look-up.
-      s        = s_clean + g_scale * local_gain * (noise[i] + (mute ? 0.0 : jitter[i] * slope[i]));
+      s        = s_clean;
+      if (!quiet)
+        s += g_scale * (1.0 - summer_tail) * local_gain * (noise[i] + (mute ? 0.0 : jitter[i] * slope[i]));
 
       slicer       = s + gain * (offset_v[phase] - trim_v[phase]);
       decisions[i] <= slicer > 0.0;

@@ -7,6 +7,8 @@ package rxm_pkg;
 
   real corner_temp_c, ui_s, ctle_limit, summer_gain, summer_span, dlev_lsb, trim_tc;
   real gain_tc, gain_vc, pulse_tc, pulse_vc, noise_v, jitter_s;
+  real summer_tail, summer_tail_s, h1_share;
+  real tail_step;
   real tap_lsb [4];
   real trim_lsb [3];
   real offset [3];
@@ -84,6 +86,9 @@ package rxm_pkg;
       "pulse_vc":      if (index == 0) pulse_vc = value; else return 1;
       "noise_v":       if (index == 0) noise_v = value; else return 1;
       "jitter_s":      if (index == 0) jitter_s = value; else return 1;
+      "summer_tail":   if (index == 0) summer_tail = value; else return 1;
+      "summer_tail_s": if (index == 0) summer_tail_s = value; else return 1;
+      "h1_share":      if (index == 0) h1_share = value; else return 1;
       default:         return 1;
     endcase
     return 0;
@@ -111,7 +116,8 @@ package rxm_pkg;
     singles = '{"corner_temp_c 0", "ui_s 0", "ctle_limit 0", "summer_gain 0", "summer_span 0", "tap_lsb 1", "tap_lsb 2",
                 "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0", "offset 1",
                 "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "trim_tc 0", "gain_tc 0", "gain_vc 0",
-                "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0"};
+                "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0", "summer_tail 0", "summer_tail_s 0",
+                "h1_share 0"};
     missing = 0;
     foreach (singles[i]) if (!seen.exists(singles[i])) begin
       $display("error: %s: missing %s", path, singles[i]);
@@ -140,7 +146,12 @@ package rxm_pkg;
       $display("error: %s: ctle_limit, summer_span, summer_gain and dlev_lsb must be positive", path);
       missing++;
     end
+    if (summer_tail <= -0.5 || summer_tail >= 0.5 || summer_tail_s <= 0.0 || h1_share <= 0.0 || h1_share > 1.5) begin
+      $display("error: %s: summer_tail must lie within +-0.5, summer_tail_s be positive and h1_share 0 to 1.5", path);
+      missing++;
+    end
     curve_scale = real'(CURVE_POINTS - 1) / (2.0 * summer_span);
+    tail_step   = 1.0 - $exp(-ui_s / summer_tail_s);
     limit_scale = real'(LIMIT_POINTS - 1) / (2.0 * LIMIT_SPAN * ctle_limit);
     for (int i = 0; i < LIMIT_POINTS; i++)
       limit_table[i] = ctle_limit * $tanh(LIMIT_SPAN * (2.0 * real'(i) / real'(LIMIT_POINTS - 1) - 1.0));

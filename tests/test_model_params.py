@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -112,6 +114,84 @@ def test_summer_kernel_refuses_a_falling_or_unsettled_step():
         mp.summer_kernel(time, out, 100.0, step=1.0)
     with pytest.raises(mp.ParameterError):
         mp.summer_kernel(time, out, 1000.0, step=1.0)
+
+
+# summer tail
+
+def tailed_step(share, tau, length=50e-9, start=1e-9, fast=8e-12, level=0.02, gain=1.3):
+    time = np.concatenate([np.arange(0.0, start + 400e-12, 1e-12), np.arange(start + 400e-12, start + length, 50e-12)])
+    rising = np.clip(time - start, 0, None)
+    swing = 2 * gain * level
+    out = -gain * level + swing * ((1 - share) * (1 - np.exp(-rising / fast)) + share * (1 - np.exp(-rising / tau)))
+    return time, out
+
+
+def test_summer_tail_finds_share_and_time_constant():
+    for share, tau in ((0.045, 12e-9), (0.09, 6e-9), (-0.03, 10e-9)):
+        found, time_constant = mp.summer_tail(*tailed_step(share, tau), 1e-9)
+        assert found == pytest.approx(share, rel=0.03)
+        assert time_constant == pytest.approx(tau, rel=0.03)
+
+
+def test_summer_tail_refuses_no_tail_a_short_record_or_a_falling_step():
+    time, out = tailed_step(0.0, 12e-9)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_tail(time, out, 1e-9)
+    time, out = tailed_step(0.045, 12e-9, length=15e-9)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_tail(time, out, 1e-9)
+    time, out = tailed_step(0.045, 12e-9)
+    with pytest.raises(mp.ParameterError):
+        mp.summer_tail(time, -out, 1e-9)
+    out[len(out) // 2] = np.nan
+    with pytest.raises(mp.ParameterError):
+        mp.summer_tail(time, out, 1e-9)
+
+
+# h1 share
+
+UI = mp.UI
+
+
+def h1_record(share, bits, step_ps=0.5, first=200e-12, h1=0.08, wrong=()):
+    """Clock falling at first + j UI for even bits j, L1 1 deciding them, and an h1 share
+    that ramps to `share` of its step by the next rising crossing and to all of it half a UI
+    later."""
+    time = np.arange(0.0, first + (len(bits) + 2) * UI, step_ps * 1e-12)
+    clock = np.cos(np.pi * (time - first) / UI + np.pi / 2)
+    decided = [bit ^ (j in wrong) for j, bit in enumerate(bits)]
+    decision = np.full_like(time, 0.2 if decided[0] else -0.2)
+    value = np.full_like(time, h1 if decided[0] else -h1)
+    for j in range(2, len(bits), 2):
+        at = first + j * UI
+        decision[time >= at + 0.1 * UI] = 0.2 if decided[j] else -0.2
+        before, goal = (h1 if decided[j - 2] else -h1), (h1 if decided[j] else -h1)
+        after = time >= at
+        moved = np.interp(time[after] - at, [0.0, UI, 1.5 * UI], [0.0, share, 1.0])
+        value[after] = before + (goal - before) * moved
+    return time, clock, decision, value
+
+
+def test_h1_share_reads_the_settled_part():
+    bits = mp.loop_bits()
+    for share in (0.9, 0.6):
+        mean, lowest, highest = mp.h1_share(*h1_record(share, bits), bits, 200e-12)
+        assert mean == pytest.approx(share, abs=0.03)
+        assert lowest <= mean <= highest
+
+
+def test_h1_share_refuses_wrong_decisions_and_broken_records():
+    bits = mp.loop_bits()
+    with pytest.raises(mp.ParameterError):
+        mp.h1_share(*h1_record(0.9, bits, wrong=(20,)), bits, 200e-12)
+    time, clock, decision, value = h1_record(0.9, bits)
+    with pytest.raises(mp.ParameterError):
+        mp.h1_share(time, clock, decision, value, list(reversed(bits)), 200e-12)
+    with pytest.raises(mp.ParameterError):
+        mp.h1_share(time, clock, decision, np.zeros_like(value), bits, 200e-12)
+    with pytest.raises(mp.ParameterError):
+        mp.h1_share(time[: time.size // 2], clock[: time.size // 2], decision[: time.size // 2],
+                    value[: time.size // 2], bits, 200e-12)
 
 
 # pulse rows
@@ -274,3 +354,52 @@ def test_eye_error_needs_an_open_transistor_eye():
 def test_missing_model_fails(tmp_path):
     with pytest.raises(mp.ParameterError):
         mp.run_model(tmp_path / "params.txt", "train", executable=tmp_path / "nothing")
+
+
+# the model's summer tail and h1 share
+
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "logic_params_tt.txt"
+needs_model = pytest.mark.skipif(not mp.MODEL.exists(), reason="the model is not built (make model-build)")
+
+
+def model_eye(tmp_path, name, overrides, codes):
+    params = tmp_path / f"{name}.txt"
+    params.write_text(CASE.read_text() + "".join(f"{key} {value}\n" for key, value in overrides))
+    code_file = tmp_path / f"{name}_codes.txt"
+    mp.write_codes(code_file, {"ctle1": 2, "ctle2": 3, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 20,
+                               "trim0": 0, "trim1": 0, "trime": 0, **codes})
+    figures, _, _ = mp.run_model(params, "eye", codes=code_file)
+    return figures["inner_eye_mv"]
+
+
+@needs_model
+def test_model_tail_takes_its_share_off_a_fast_eye(tmp_path):
+    # with no taps and a time constant of a second the slow part never moves
+    slow = [("summer_tail_s 0", 1.0)]
+    plain = model_eye(tmp_path, "plain", slow, {})
+    tailed = model_eye(tmp_path, "tailed", slow + [("summer_tail 0", 0.2)], {})
+    assert tailed == pytest.approx(0.8 * plain, rel=1e-3)
+
+
+@needs_model
+def test_model_h1_share_leaves_the_rest_on_the_bit_before(tmp_path):
+    # Equal h1 and h2 steps: with three quarters of h1 settled, h1 40 and h2 -20 act as h1 30
+    # and h2 -10. With the shares swapped they would act as 10 and 10.
+    equal = [("tap_lsb 2", 2.71e-3 / 1.317)]
+    split = model_eye(tmp_path, "split", equal + [("h1_share 0", 0.75)], {"tap1": 40, "tap2": -20})
+    whole = model_eye(tmp_path, "whole", equal, {"tap1": 30, "tap2": -10})
+    swapped = model_eye(tmp_path, "swapped", equal, {"tap1": 10, "tap2": 10})
+    assert split == pytest.approx(whole, rel=1e-6)
+    assert abs(swapped - whole) > 5.0
+
+
+@needs_model
+def test_model_refuses_a_missing_or_impossible_tail(tmp_path):
+    lines = [line for line in CASE.read_text().splitlines() if not line.startswith("summer_tail ")]
+    params = tmp_path / "missing.txt"
+    params.write_text("\n".join(lines) + "\n")
+    with pytest.raises(mp.ParameterError):
+        mp.run_model(params, "train")
+    params.write_text(CASE.read_text() + "h1_share 0 0\n")
+    with pytest.raises(mp.ParameterError):
+        mp.run_model(params, "train")

@@ -18,11 +18,13 @@ Noise and jitter add w(k) = n(k) + t_j(k) * r(k) to it, where r(k) is the pulse 
 summed the same way and scaled by the tanh's derivative, n(k) is Gaussian of rms
 `noise_v` and t_j(k) Gaussian of rms `jitter_s`, both seeded (xorshift64* and
 Marsaglia's polar method). The pulse rows already hold the summer's own settling (see
-below), so the summer itself is static. Its main pair follows the measured curve F, and
-the tap, trim and threshold currents add at its output, as they do in the circuit. With
-G = g_scale * `summer_gain`:
+below), so the summer is static apart from its self-heating. Its main pair follows the
+measured curve F, and the tap, trim and threshold currents add at its output, as they do
+in the circuit. With G = g_scale * `summer_gain`, c = `summer_tail`,
+a = 1 - exp(-`ui_s` / `summer_tail_s`) and σ = `h1_share`:
 
-    s(k)  = g_scale * (F(x(k)) + F'(x(k)) * w(k)) - G * (tap1 * tap_lsb[1] * d(k-1) + tap2 * tap_lsb[2] * d(k-2) + tap3 * tap_lsb[3] * d(k-3))
+    m(k)  = (1 - c) * F(x(k)) + c * h(k)            h(k+1) = h(k) + a * (F(x(k)) - h(k)),  h(0) = 0
+    s(k)  = g_scale * (m(k) + (1 - c) * F'(x(k)) * w(k)) - G * (tap1 * tap_lsb[1] * (σ d(k-1) + (1 - σ) d(k-2)) + tap2 * tap_lsb[2] * d(k-2) + tap3 * tap_lsb[3] * d(k-3))
     d(k)  = sign(s(k) + G * (offset[p] - trim_p * trim_lsb[p]))            p = 0 on even UIs, 1 on odd UIs
     e(k)  = sign(s(k) + G * (offset[2] - trime * trim_lsb[2] - dlev * dlev_lsb))   even UIs only
 
@@ -41,6 +43,17 @@ summer's settling (about 16 ps to half of a small step at tt, with a tail of sev
 of picoseconds) into the linear part ahead of F. In the circuit the order is the other
 way round: the main pair limits its current first, and the load settles after it. Doing
 it in this order keeps one value per UI.
+
+The static curve F is swept slowly, so it holds the main pair's self-heating in full. Data
+moves faster than the pair's thermal time constant (about 12 ns), so only the fast part
+1 - c of a step follows the bits, and the slow part c follows h(k), a first-order low-pass
+of the summer's own output. On balanced data h(k) stays near zero, so the eye shrinks by
+about c, and a run of equal bits lifts it back a little. At tt c is about 5%.
+
+The first tap has to travel round the loop from L1 of one phase to the summer of the other
+within a UI. At the sampling instant only the share σ of its step has arrived, and the rest
+still carries the decision before, so h1 is split between d(k-1) and d(k-2). The logic
+trains on this, so it finds the h1 and h2 codes that the transistors need with a late loop.
 
 ## Temperature and supply
 
@@ -83,6 +96,9 @@ not a number stops the run.
 | `pulse_tc`, `pulse_vc` | 0 | relative slopes of the pulse response, 1/K and 1/V |
 | `noise_v` | 0 | rms noise at the summer input, V |
 | `jitter_s` | 0 | rms clock jitter, s |
+| `summer_tail` | 0 | share of the summer's settled step that comes with its self-heating, c above, within ±0.5 |
+| `summer_tail_s` | 0 | time constant of that slow part, s |
+| `h1_share` | 0 | share of the h1 step settled at the sampling instant of the other phase, σ above, above 0 and at most 1.5 |
 
 Every entry must be there (all 64 pulse rows, every index). The file that the
 logic bench uses, `tests/cases/logic_params_tt.txt`, is an example.
@@ -118,7 +134,7 @@ the sampling instants over the same window.
 |---|---|
 | `train` | training to MISSION, then PRBS31 until the checker has counted 1e6 bits (7813 words) after a clear |
 | `ramp` | `train` at -40 C, then -40 to 105 C over 1.6e8 UI (10 ms) in 153 steps of 2^20 UI, with vcc falling linearly by 0.125 V (5% of 2.5 V), background tracking on |
-| `eye` | codes from `+codes=FILE` (lines `code_NAME = value`, NAME one of ctle1 ctle2 tap1 tap2 tap3 dlev trim0 trim1 trime, signed integers, every one needed), no training, PRBS7 for 65536 UI after 16 cycles |
+| `eye` | codes from `+codes=FILE` (lines `code_NAME = value`, NAME one of ctle1 ctle2 tap1 tap2 tap3 dlev trim0 trim1 trime, signed integers, every one needed), no training, no noise or jitter (the decisions too, as on the transistor lane), PRBS7 for 65536 UI after 16 cycles |
 | `start` | a start request in mode `+start_mode=M` (0 to 5), then training again; FROZEN is reached by a 100-cycle DFE time-out |
 | `timeout` | training with the time-outs given by `+timeout_reset=`, `+timeout_offset=`, `+timeout_ctle=`, `+timeout_dfe=`, `+timeout_mission=` (cycles); `+idle_in_mission=1` makes the transmitter idle once MISSION is reached |
 | `prbs` | training, then `+planted=N` single bits flipped at the deserialiser output, 8 cycles apart |

@@ -30,6 +30,8 @@ is divided by the summer gain of the same run.
 | `trim_tc` | `drift_*` | trim step of L1 0 at -40 and 105 C |
 | `pulse_tc`, `pulse_vc` | `pulse_cold`, `pulse_hot`, `pulse_supply` | main cursor of the chosen pair from one-pair AC runs of the CTLE at the same temperatures and supplies |
 | `noise_v` | `noise` | `.noise` of pads, termination and both CTLE stages at the chosen pair, integrated from 10 MHz to 40 GHz at the summer input |
+| `summer_tail`, `summer_tail_s` | `summer_step` | one exponential fitted to the summer's step from 400 ps to 50 ns after it: its share of the whole swing and its time constant |
+| `h1_share` | `summer_step` | mean settled share of the h1 step of summer 0 at L1 0's clock crossing, over the changes of L1 1's decision in a short clocked loop |
 | `jitter_s` | stated | 0.5 ps rms, see below |
 
 The sampling instant is that of the budget's chosen pair: its pulse peak plus the budget's
@@ -44,6 +46,24 @@ kernel that every pulse row is convolved with, and the rows are read that step's
 half swing after the budget's sampling instant, where the lane's clock samples the summer
 output. A step that has not settled within 2% over the last fifth of its 400 ps record
 stops the bench.
+
+The same deck goes on to two more measurements, so that they share its power-up. The
+clock comes through `clk_buffer` from the lane's bench clock, held high for the step (L1 1
+transparent, as in the static decks). The input stays at +20 mV for 50 ns while the record
+goes on at a 100 ps pace, and the main pair's self-heating shows as a slow rise of the
+output after the electrical settling, a single exponential of about 12 ns that adds about
+4% to the swing. The fit starts 400 ps after the step and raises when the tail is under
+0.1% of the swing or the record is shorter than three time constants.
+
+Then h1 of summer 0 is set to code 32 (summer 1 has no taps), and 2 ns later the clock
+starts and the input carries 48 bits of ±50 mV at 1 ps pace: six ones, six zeros and
+PRBS7. L1 1 decides the even bits on the falling crossings of the buffered clock and
+steers h1 into summer 0, so s0 - s1 is the h1 share there. It is read at the next rising
+crossing, where L1 0 takes the following bit, and compared with its settled levels after
+the runs of ones and zeros. `h1_share` is the mean over L1 1's changes of decision; the
+bench prints the lowest and highest as well. A wrong decision of L1 1 stops the bench.
+The input is three times the h1 loop bench's marginal one, so L1 regenerates about as fast
+as on a lane eye, and the share is read at the clock crossing, without L1's aperture.
 
 `front_end` runs the pads, both CTLE stages at the chosen pair and the channel (line at
 1 ns, as in the lane) with the bench transmitter's PRBS7, and reads the CTLE2 output at the
@@ -103,30 +123,39 @@ scenario that exits non-zero or a figure that the model does not print stops the
 
 ## Results
 
-The model bench was run at each corner with `signoff sim signoff/lane.toml model
---corner CORNER` on the present model (the summer's step, its static curve and the CTLE
-limit included), schematic parameters, seed 1. All four rows are met at every corner; the
-85% stretch row is missed.
+The model bench was run by hand at each corner with `python3 bench/lane.py model --corner
+CORNER --dir build/model_params/CORNER` on the present model (the summer's step, tail and
+static curve, the h1 share and the CTLE limit), schematic parameters, seed 1. All four rows
+are met at every corner; the 85% stretch row is missed. Before the tail and the h1 share,
+`signoff sim` gave tracking margins of 75.68%, 79.7% and 75.06%.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 75.68% | 79.7% | 75.06% |
-| Trained and worst margin at an estimated 1e-12 | 94.5, 71.5 mV | 281.9, 224.7 mV | 342.2, 256.8 mV |
-| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 4; 11, -7, -7; 19; -2, -1, -1 | 5, 5; 18, -16, -21; 21; -1, -1, -1 | 3, 4; 8, -14, -12; 25; -2, -2, -2 |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 76.83% | 77.39% | 76.48% |
+| Trained and worst margin at an estimated 1e-12 | 280.5, 215.5 mV | 268.4, 207.8 mV | 255.7, 195.5 mV |
+| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 7; 8, -12, -10; 18; -2, -1, -1 | 2, 4; 14, -8, -6; 14; -1, -1, -1 | 2, 4; 8, -7, -6; 21; -2, -2, -2 |
 | Main cursor at the summer input, CTLE limit | 135.3 mV, 867 mV | 130.2 mV, 3944 mV (no bend, see below) | 143.1 mV, 459 mV |
+| Summer step delay to half swing | 16.8 ps | 19.8 ps | 14.2 ps |
+| Summer tail: share of the step, time constant | 4.71%, 11.9 ns | 3.68%, 11.7 ns | 5.95%, 12.1 ns |
+| h1 share at the receiving clock crossing: mean, lowest, highest | 0.972, 0.961, 0.990 | 0.946, 0.930, 0.972 | 0.995, 0.985, 1.000 |
+| CPU of `summer_step` (step, tail and h1 loop in one deck) | 108 s | 110 s | 128 s |
 | Noise (front end) and jitter used | 1.13 mV, 0.5 ps rms | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps |
-| Model speed over the ramp | 3.1 million UI a second | 2.6 million | 2.6 million |
+| Model speed over the ramp | 6.4 million UI a second | 6.6 million | 5.9 million |
+
+The step deck alone took about 14 s of CPU at tt before it gained the tail and the loop,
+so the two add about 95 s a corner to each of the model and lane benches. The summer's
+delay is 0.5 ps longer at tt than with the bench's old static clock (16.3 ps), because the
+clock now comes through `clk_buffer`. The h1 share is lowest at slow, where the loop is
+the slowest (failure note "dfe_core: the direct h1 loop does not close at the slow corner"), but with ±66 mV at the summer output
+L1 regenerates fast enough that 95% of the step has arrived at the next crossing.
 
 At slow the front end's PRBS7 samples follow the pulse response without a bend, so the
 fit of its limit reaches the top of its search, 20 times the largest sample, where the
 tanh departs from a straight line by under 0.1%; the model then treats that front end as
-linear. The trained margin at tt (94.5 mV) sits far below the train scenario's inner eye
-(280.3 mV) because the ramp trains at -40 C and ends on other codes there (CTLE 0 and 4,
-taps 12, 10, 10, dLev 14, inner eye 118.7 mV); the tracking margin is a share of that
-trained value. The model ran slower than the architecture's 3 million UI a
-second at slow and fast while the machine carried about ten simulations on eight cores.
+linear. The ramp trains at -40 C, so its trained margin belongs to the codes found cold;
+the tracking margin is a share of that trained value.
 
 Training ends at nearly the same time at every corner because each step of the sequencer
 runs for a fixed number of cycles.
@@ -152,6 +181,26 @@ of +38.8 mV at the summer input to the chosen pair, where the CTLE's pulse alone
 -14.9 mV.
 
 ## Agreement with the transistor lane
+
+The lane runs the budget's codes, so the comparison is made there. The model's figures
+below come from the model bench's parameter files of the results above, with the pulse
+rows read again at the lane bench's own summer delay (its clock deck, `clock_figures` in
+`bench/lane.py`, run by hand: 18.9 ps at tt, 21.7 ps at slow, 16.3 ps at fast) by a script
+not in the repository, and the `eye` scenario at the budget's codes. The transistor eyes
+are those of the last clean CI run.
+
+| Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model before | Model with the tail and h1 share | Error |
+|---|---|---|---|---|
+| tt, 2, 3; -3, -8, -3; 24 | 189.9 mV | 231.5 mV | 218.9 mV | 15.2% (was 21.9%) |
+| fast, 2, 4; -6, -6, -3; 30 | 249.4 mV | 296.8 mV | 278.4 mV | 11.6% (was 19.0%) |
+| slow, 2, 4; 0, -10, -5; 20 | no lane | 186.8 mV | 179.0 mV | not compared |
+
+"Model before" is the same parameter file with `summer_tail` at zero and `h1_share` at one,
+and it reproduces the CI run's 231.4 and 296.7 mV. Almost the whole change is the tail,
+which takes about its own share off the eye. The h1 share moves the eye by 0.3 mV at fast
+and not at all at tt and slow, because the budget's h1 codes are small there.
+
+The figures below are older. They were taken on earlier cells and codes, before the tail.
 
 The committed lane at tt (budget codes 5 and 7, taps -9, -25, -16, dLev 43, trims 0) measured
 284 mV at the summer output (doc/lane.md). The model's `eye` scenario with the same codes
@@ -212,4 +261,6 @@ warms, and no loop of the logic restores gain. With a tt parameter file and only
 `gain_tc` set to -2.9e-3 /K (the resistor's coefficient added to the measured one), the
 ramp gave 58.4% against the row's 70%. A patched copy run with `signoff sim` stopped in
 the one-pair CTLE AC operating point at 105 C (`pulse_hot`), a step that does not depend
-on the patched file, so the catch is not shown and the fault is not yet in the sign-off.
+on the patched file. On the present model a patched copy of the tree runs through by hand
+(`python3 bench/lane.py model --corner tt`) and gives a tracking margin of 51.47% at tt
+(trained 101.2 mV, worst 52.1 mV), so the row catches it.
