@@ -577,6 +577,7 @@ def model_parameters(ctx, budget_codes, ctle_file, figures):
     print(f"param_summer_limit_mv = {summary['summer_limit_mv']:.4g}")
     print(f"param_summer_max_mv = {summary['summer_max_mv']:.4g}")
     print(f"param_summer_delay_ps = {summary['summer_delay_ps']:.4g}")
+    print(f"param_ctle_gain = {summary['ctle_gain']:.4g}")
     print(f"param_ctle_limit_mv = {summary['ctle_limit_mv']:.4g}")
     print(f"param_summer_tail = {summary['summer_tail']:.4g}")
     print(f"param_summer_tail_ns = {summary['summer_tail_ns']:.4g}")

@@ -26,7 +26,8 @@ HEADER = """\
 # summer_gain, tap_lsb, dlev_lsb, trim_lsb: doc/dfe.md at tt, schematic; tap steps divided by the
 #   summer gain to refer them to the summer input.
 # summer_curve: 0.40 V tanh(1.317 v / 0.40 V) over +-0.5 V, 0.40 V being the summer's clipping
-#   level of the transistor lane at tt. ctle_limit: 100 V, so the CTLE does not compress.
+#   level of the transistor lane at tt. ctle_limit: 100 V and ctle_gain 1, so the CTLE does not
+#   compress and follows its pulse response.
 # noise_v: a stated 2 mV rms, not measured. pulse_slope and jitter_s are zero because the
 #   budget's table has no slopes, so this case carries no jitter.
 # offsets and every temperature and supply slope are zero except the PTAT trim step (1/298.15 K).
@@ -43,7 +44,7 @@ def write(cursors_mv, out):
         raise ValueError("cursor rows must hold 4 to 128 cursors")
     lines = [HEADER.rstrip("\n")]
     single = [("corner_temp_c", 0, 25.0), ("ui_s", 0, 62.5e-12), ("pulse_pre", 0, PULSE_PRE),
-              ("pulse_len", 0, length), ("summer_gain", 0, SUMMER_GAIN), ("ctle_limit", 0, CTLE_LIMIT_V),
+              ("pulse_len", 0, length), ("summer_gain", 0, SUMMER_GAIN), ("ctle_gain", 0, 1.0), ("ctle_limit", 0, CTLE_LIMIT_V),
               ("summer_span", 0, SUMMER_SPAN_V),
               ("dlev_lsb", 0, DLEV_LSB_V), ("trim_tc", 0, 1 / 298.15), ("gain_tc", 0, 0.0),
               ("gain_vc", 0, 0.0), ("pulse_tc", 0, 0.0), ("pulse_vc", 0, 0.0), ("noise_v", 0, NOISE_V),

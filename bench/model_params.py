@@ -69,6 +69,9 @@ LOOP_PACE = 1e-12
 FRONT_PREAMBLE = 40
 FRONT_PERIODS = 3
 FRONT_MAX_STEP = 5e-12
+# At the transmitter's own swing the front end barely bends at the chosen pair, so a second
+# run at twice the swing finds the limit, and the first pins the gain.
+FRONT_STRONG = 2.0
 
 # noise band
 NOISE_START = 10e6
@@ -113,9 +116,12 @@ def tanh_limit(vin, out, gain):
 
 
 def ctle_limit(linear, measured):
-    """Output level L of measured = L tanh(linear / L), both at the same sampling instants.
+    """Gain g and output level L of measured = L tanh(g linear / L), both at the same
+    sampling instants.
 
-    Samples that do not follow the pulse response raise.
+    The gain takes up a difference between the transient and the AC run that holds at every
+    level, and the limit only a bend. Samples that do not follow the pulse response, or a
+    gain at the edge of its search, raise.
     """
     linear = np.asarray(linear, float)
     measured = np.asarray(measured, float)
@@ -126,17 +132,23 @@ def ctle_limit(linear, measured):
         raise ParameterError("the front-end samples do not follow the pulse response")
     peak = np.max(np.abs(linear))
     upper = 20 * peak
+    gains = (0.5, 2.0)
 
-    def error(level):
-        return np.sum((level * np.tanh(linear / level) - measured) ** 2)
+    def gain_at(level):
+        def error(gain):
+            return np.sum((level * np.tanh(gain * linear / level) - measured) ** 2)
+        fit = optimize.minimize_scalar(error, bounds=gains, method="bounded", options={"xatol": 1e-7})
+        return float(fit.x), float(fit.fun)
 
-    fit = optimize.minimize_scalar(error, bounds=(0.3 * peak, upper), method="bounded",
-                                   options={"xatol": 1e-6})
+    fit = optimize.minimize_scalar(lambda level: gain_at(level)[1], bounds=(0.3 * peak, upper),
+                                   method="bounded", options={"xatol": 1e-6})
     # A front end that stays straight up to its largest sample gets the top of the search,
     # 20 times that sample, where L tanh(x / L) falls short of x by under 0.1%.
-    if fit.x > 0.9 * upper:
-        return float(upper)
-    return float(fit.x)
+    level = float(upper) if fit.x > 0.9 * upper else float(fit.x)
+    gain = gain_at(level)[0]
+    if not gains[0] * 1.01 < gain < gains[1] * 0.99:
+        raise ParameterError(f"the front-end gain against the pulse response is {gain:.3g}")
+    return gain, level
 
 
 def summer_curve(vin, out, span=CURVE_SPAN, points=CURVE_POINTS):
@@ -589,11 +601,11 @@ def summer_step(ctx):
     return kernel, delay, share, tau, h1
 
 
-def front_end_deck(ctx, pair, bits):
+def front_end_deck(ctx, pair, bits, drive=1.0):
     """Transmitter, channel, pads and both CTLE stages at one code pair, loaded as in the
-    AC deck, with PRBS7 from the bench transmitter."""
+    AC deck, with PRBS7 from the bench transmitter at `drive` times its swing."""
     tx = transmitter.netlist(transmitter.bit_levels(bits), bench.TX_START, outp="txp", outn="txn",
-                             vct="vct", ref="0")
+                             vct="vct", ref="0", swing=drive * transmitter.SWING)
     stop = bench.TX_START + bench.CHANNEL_DELAY + (len(bits) + 4) * UI
     code_pins = [f"vs{stage}{bit} s{stage}{bit} 0 {{vcc*{(code >> bit) & 1}}}"
                  for stage, code in ((1, pair[0]), (2, pair[1])) for bit in range(3)]
@@ -625,18 +637,22 @@ write front_end.raw v(c2p) v(c2n)
 
 
 def front_end_limit(ctx, pair, cursors, budget_codes):
-    """The CTLE pair's output limit, from PRBS7 at the summer input against the pulse."""
+    """The CTLE pair's gain against its pulse response and its output limit, from PRBS7 at
+    the summer input at the transmitter's swing and at FRONT_STRONG times it."""
     bits = transmitter.prbs7(FRONT_PREAMBLE + FRONT_PERIODS * 127)
-    folder, _ = ctx.run("front_end", front_end_deck(ctx, pair, bits))
-    data = rawfile.read(folder / "front_end.raw")
     plan = bench.run_plan({}, {"summer_delay_ps": 0.0, "clock_delay_ps": 0.0}, budget_codes)
     read = np.arange(FRONT_PREAMBLE + 127, FRONT_PREAMBLE + 2 * 127)
-    measured = lc.sample(data["time"], data["v(c2p)"] - data["v(c2n)"],
-                         bench.TX_START + plan["at_summer"] + read * UI)
     levels = transmitter.bit_levels(bits)
     linear = np.array([sum(cursors[j] * levels[k + PULSE_PRE - j] for j in range(PULSE_LEN)
                            if 0 <= k + PULSE_PRE - j < levels.size) for k in read])
-    return ctle_limit(linear, measured)
+    predicted, measured = [], []
+    for name, drive in (("front_end", 1.0), ("front_end_strong", FRONT_STRONG)):
+        folder, _ = ctx.run(name, front_end_deck(ctx, pair, bits, drive))
+        data = rawfile.read(folder / "front_end.raw")
+        measured.append(lc.sample(data["time"], data["v(c2p)"] - data["v(c2n)"],
+                                  bench.TX_START + plan["at_summer"] + read * UI))
+        predicted.append(drive * linear)
+    return ctle_limit(np.concatenate(predicted), np.concatenate(measured))
 
 
 def noise_deck(ctx, pair):
@@ -695,7 +711,7 @@ def extract(ctx, budget_codes, ctle_file, figures):
     at_ctle = budget.cursors_at(after[pair], index)
     del after
     ctx.cpu["pulses"] = bench.cpu_now() - start
-    limit = front_end_limit(ctx, pair, at_ctle, budget_codes)
+    front_gain, limit = front_end_limit(ctx, pair, at_ctle, budget_codes)
     vin, out = bench.dc_transfer(ctx, "summer_curve", {}, "v(s0p)-v(s0n)", span=CURVE_SPAN,
                                  points=CURVE_POINTS)
     curve = summer_curve(vin, out)
@@ -744,7 +760,8 @@ def extract(ctx, budget_codes, ctle_file, figures):
                ("pulse_pre", 0, PULSE_PRE), ("pulse_len", 0, PULSE_LEN)]
     entries += [("pulse", position, value) for position, value in enumerate(pulse.reshape(-1))]
     entries += [("pulse_slope", position, value) for position, value in enumerate(slope.reshape(-1))]
-    entries += [("ctle_limit", 0, limit), ("summer_gain", 0, gain), ("summer_span", 0, CURVE_SPAN)]
+    entries += [("ctle_gain", 0, front_gain), ("ctle_limit", 0, limit), ("summer_gain", 0, gain),
+                ("summer_span", 0, CURVE_SPAN)]
     entries += [("summer_tail", 0, tail_share), ("summer_tail_s", 0, tail_tau), ("h1_share", 0, h1[0])]
     entries += [("summer_curve", point, value) for point, value in enumerate(curve)]
     entries += [("tap_lsb", tap, figures[f"tap{tap}_lsb_mv"] * 1e-3 / gain) for tap in (1, 2, 3)]
@@ -758,7 +775,7 @@ def extract(ctx, budget_codes, ctle_file, figures):
     summary = {"pair": pair, "h0_mv": h0 * 1e3, "h0_ctle_mv": h0_ctle * 1e3, "summer_gain": gain,
                "summer_limit_mv": figures["summer_limit_mv"], "ctle_limit_mv": limit * 1e3,
                "summer_delay_ps": summer_delay * 1e12, "summer_tail": tail_share,
-               "summer_tail_ns": tail_tau * 1e9, "h1_share": h1, "summer_max_mv": curve[-1] * 1e3, "trim_lsb_mv": [t * 1e3 for t in trims],
+               "summer_tail_ns": tail_tau * 1e9, "h1_share": h1, "summer_max_mv": curve[-1] * 1e3, "ctle_gain": front_gain, "trim_lsb_mv": [t * 1e3 for t in trims],
                "offset_mv": [value * 1e3 for value in offsets],
                "offset_tc_uv_per_k": [value * 1e6 for value in offset_tcs],
                "gain_tc": gain_tc, "gain_vc": gain_vc, "tap_tc": tap_tc, "tap_vc": tap_vc,

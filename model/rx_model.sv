@@ -63,7 +63,7 @@ module rx_model
     noise_rms  = noise_v;
     corner_temp = corner_temp_c;
     jitter_rms = jitter_s;
-    main_cursor_code = summer_output(ctle_output(p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre]), main_slope)
+    main_cursor_code = summer_output(ctle_output(ctle_gain * p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre]), main_slope)
                        / (summer_gain * dlev_lsb);
   end
 

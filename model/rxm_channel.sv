@@ -1,4 +1,4 @@
-// Channel with CTLE1 and CTLE2: x(k) = ctle_limit * tanh(p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j) / ctle_limit)
+// Channel with CTLE1 and CTLE2: x(k) = ctle_limit * tanh(ctle_gain * p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j) / ctle_limit)
 module rxm_channel
   import rxm_pkg::*;
 (
@@ -67,9 +67,9 @@ module rxm_channel
       for (int g = 0; g < groups; g++) level += level_sum[g][group(g)];
       if (has_slope)
         for (int g = 0; g < groups; g++) rate += slope_sum[g][group(g)];
-      limited  = ctle_output(p_scale * level) / ctle_limit;
+      limited  = ctle_output(ctle_gain * p_scale * level) / ctle_limit;
       x[i]     <= idle ? 0.0 : ctle_limit * limited;
-      slope[i] <= idle ? 0.0 : p_scale * rate * (1.0 - limited * limited);
+      slope[i] <= idle ? 0.0 : ctle_gain * p_scale * rate * (1.0 - limited * limited);
       sent[i]  <= recent[pulse_pre];
     end
   end

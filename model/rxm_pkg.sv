@@ -7,7 +7,7 @@ package rxm_pkg;
 
   real corner_temp_c, ui_s, ctle_limit, summer_gain, summer_span, dlev_lsb, trim_tc;
   real gain_tc, gain_vc, pulse_tc, pulse_vc, noise_v, jitter_s;
-  real summer_tail, summer_tail_s, h1_share;
+  real summer_tail, summer_tail_s, h1_share, ctle_gain;
   real tail_step;
   real tap_lsb [4];
   real trim_lsb [3];
@@ -72,6 +72,7 @@ package rxm_pkg;
       "pulse_slope":   if (index >= 0 && index < row_limit) pulse_slope[index] = value; else return 1;
       "summer_gain":   if (index == 0) summer_gain = value; else return 1;
       "ctle_limit":    if (index == 0) ctle_limit = value; else return 1;
+      "ctle_gain":     if (index == 0) ctle_gain = value; else return 1;
       "summer_span":   if (index == 0) summer_span = value; else return 1;
       "summer_curve":  if (index >= 0 && index < CURVE_POINTS) summer_curve[index] = value; else return 1;
       "tap_lsb":       if (index >= 1 && index <= 3) tap_lsb[index] = value; else return 1;
@@ -117,7 +118,7 @@ package rxm_pkg;
                 "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0", "offset 1",
                 "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "trim_tc 0", "gain_tc 0", "gain_vc 0",
                 "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0", "summer_tail 0", "summer_tail_s 0",
-                "h1_share 0"};
+                "h1_share 0", "ctle_gain 0"};
     missing = 0;
     foreach (singles[i]) if (!seen.exists(singles[i])) begin
       $display("error: %s: missing %s", path, singles[i]);
@@ -142,8 +143,8 @@ package rxm_pkg;
         break;
       end
     end
-    if (ctle_limit <= 0.0 || summer_span <= 0.0 || summer_gain <= 0.0 || dlev_lsb <= 0.0) begin
-      $display("error: %s: ctle_limit, summer_span, summer_gain and dlev_lsb must be positive", path);
+    if (ctle_limit <= 0.0 || ctle_gain <= 0.0 || summer_span <= 0.0 || summer_gain <= 0.0 || dlev_lsb <= 0.0) begin
+      $display("error: %s: ctle_limit, ctle_gain, summer_span, summer_gain and dlev_lsb must be positive", path);
       missing++;
     end
     if (summer_tail <= -0.5 || summer_tail >= 0.5 || summer_tail_s <= 0.0 || h1_share <= 0.0 || h1_share > 1.5) begin

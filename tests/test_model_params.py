@@ -64,27 +64,45 @@ def test_summer_curve_refuses_a_short_or_falling_sweep():
         mp.summer_curve(vin, np.full_like(vin, np.nan))
 
 
-# CTLE limit
+# CTLE gain and limit
 
 def test_ctle_limit_finds_the_level():
     linear = 0.38 * np.sin(np.arange(200) * 0.37)
     for level in (0.5, 0.83):
-        assert mp.ctle_limit(linear, level * np.tanh(linear / level)) == pytest.approx(level, rel=0.01)
+        gain, limit = mp.ctle_limit(linear, level * np.tanh(linear / level))
+        assert limit == pytest.approx(level, rel=0.01)
+        assert gain == pytest.approx(1.0, rel=0.003)
+
+
+def test_ctle_limit_tells_a_gain_from_a_bend():
+    linear = 0.2 * np.sin(np.arange(254) * 0.37)
+    for gain in (0.95, 1.02):
+        found, limit = mp.ctle_limit(linear, gain * linear)
+        assert found == pytest.approx(gain, rel=0.002)
+        assert limit == pytest.approx(20 * np.max(np.abs(linear)))
+    found, limit = mp.ctle_limit(linear, 0.45 * np.tanh(0.95 * linear / 0.45))
+    assert found == pytest.approx(0.95, rel=0.005)
+    assert limit == pytest.approx(0.45, rel=0.02)
 
 
 def test_a_straight_front_end_gets_a_limit_far_above_its_samples():
     linear = 0.38 * np.sin(np.arange(200) * 0.37)
-    limit = mp.ctle_limit(linear, linear)
+    gain, limit = mp.ctle_limit(linear, linear)
     assert limit == pytest.approx(20 * np.max(np.abs(linear)))
+    assert gain == pytest.approx(1.0, rel=1e-3)
     assert np.max(np.abs(limit * np.tanh(linear / limit) - linear)) < 1e-3 * 0.38
 
 
-def test_ctle_limit_refuses_an_unrelated_or_short_front_end():
+def test_ctle_limit_refuses_an_unrelated_short_or_inverted_front_end():
     linear = 0.38 * np.sin(np.arange(200) * 0.37)
     with pytest.raises(mp.ParameterError):
         mp.ctle_limit(linear, np.roll(linear, 7))
     with pytest.raises(mp.ParameterError):
         mp.ctle_limit(linear[:5], linear[:5])
+    with pytest.raises(mp.ParameterError):
+        mp.ctle_limit(linear, -linear)
+    with pytest.raises(mp.ParameterError):
+        mp.ctle_limit(linear, 3 * linear)
 
 
 # summer step
