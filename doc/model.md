@@ -12,10 +12,10 @@ UI. For a sent bit stream a(k) of +1 and -1 and the pulse row of the CTLE pair
 (ctle1, ctle2), the summer input is
 
     y(k) = p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j)
-    x(k) = ctle_limit * tanh(y(k) / ctle_limit)
+    x(k) = ctle_limit * tanh(ctle_gain * y(k) / ctle_limit)
 
 Noise and jitter add w(k) = n(k) + t_j(k) * r(k) to it, where r(k) is the pulse slope
-summed the same way and scaled by the tanh's derivative, n(k) is Gaussian of rms
+summed the same way and scaled by `ctle_gain` and the tanh's derivative, n(k) is Gaussian of rms
 `noise_v` and t_j(k) Gaussian of rms `jitter_s`, both seeded (xorshift64* and
 Marsaglia's polar method). The pulse rows already hold the summer's own settling (see
 below), so the summer is static apart from its self-heating. Its main pair follows the
@@ -82,6 +82,7 @@ not a number stops the run.
 | `pulse_len` | 0 | cursors a row, at most 128 |
 | `pulse` | pair * pulse_len + k | pulse response of channel, CTLE1, CTLE2 and the summer's settling at the sampling phase, referred to the summer input, V; pair = ctle1 * 8 + ctle2, k = 0 is `pulse_pre` UI before the main cursor |
 | `pulse_slope` | as `pulse` | its time derivative at the sampling phase, V/s |
+| `ctle_gain` | 0 | gain of the front end's transient against its pulse response, ahead of the limit |
 | `ctle_limit` | 0 | output level of the CTLE pair's tanh limit at the summer input, V |
 | `summer_gain` | 0 | small-signal gain of the summer |
 | `summer_span` | 0 | half the input span of `summer_curve`, V |

@@ -16,7 +16,7 @@ is divided by the summer gain of the same run.
 | Parameter | Bench step | How |
 |---|---|---|
 | `pulse`, `pulse_slope` | `ctle_ac`, `budget`, `summer_step` | the budget's pulse of channel and CTLE for all 64 code pairs (FFT of the channel model times the transistor CTLE's AC response), convolved with the summer's step response, read every UI from 3 UI before to 96 UI after one common sampling instant; the slope is the time derivative of the same pulse |
-| `ctle_limit` | `front_end` | L of x = L tanh(y / L), fitted between the CTLE2 output of a PRBS7 transient through the channel at the chosen pair and the same pair's pulse response y, at the sampling instants |
+| `ctle_gain`, `ctle_limit` | `front_end`, `front_end_strong` | g and L of x = L tanh(g y / L), fitted between the CTLE2 output of PRBS7 transients through the channel at the chosen pair, at the transmitter's swing and at twice it, and the same pair's pulse response y, at the sampling instants |
 | `summer_gain` | `summer_base` | slope of the static summer sweep within ±20 mV (the lane's own figure) |
 | `summer_curve`, `summer_span` | `summer_curve` | the static summer sweep over ±0.5 V, 101 levels, less its output at zero input |
 | `tap_lsb` 1 to 3 | `summer_tap1` to `summer_tap3` | shift of the summer output at 50 mV in for code 32 (the lane's own figures) |
@@ -68,8 +68,16 @@ as on a lane eye, and the share is read at the clock crossing, without L1's aper
 `front_end` runs the pads, both CTLE stages at the chosen pair and the channel (line at
 1 ns, as in the lane) with the bench transmitter's PRBS7, and reads the CTLE2 output at the
 budget's sampling instants over the second of three PRBS7 periods. The bias is ideal, as in
-the AC deck, so Newton finds its operating point. The fit raises when the samples do not
-follow the pulse (correlation under 0.9) or do not bend.
+the AC deck, so Newton finds its operating point. `front_end_strong` is the same run at
+twice the transmitter's swing. At the lane's own swing the front end hardly bends, but its
+samples differ from the pulse response by a gain that is the same for small and large
+samples (0.987 at tt, 1.020 at slow and 0.950 at fast, fitted by hand on that run alone), which a
+tanh alone can only mimic with a limit far too low (459 mV at fast). So both runs are
+fitted together, and the gain comes out of the first and the limit out of the second. The
+fit raises when the samples do not follow the pulse (correlation under 0.9) or the gain
+reaches the end of its search (0.5 to 2). Where even the strong run does not bend, the
+limit is set 20 times above its largest sample, where the tanh departs from a straight
+line by under 0.1%. Each run costs about 14 s of CPU.
 
 The drift runs are one staircase deck each (`drift_corner`, `drift_cold`, `drift_hot`,
 `drift_supply`): the DFE core and the error latch with the bias block and every DAC,
@@ -125,36 +133,37 @@ scenario that exits non-zero or a figure that the model does not print stops the
 
 The model bench was run by hand at each corner with `python3 bench/lane.py model --corner
 CORNER --dir build/model_params/CORNER` on the present model (the summer's step, tail and
-static curve, the h1 share and the CTLE limit), schematic parameters, seed 1. All four rows
-are met at every corner; the 85% stretch row is missed. Before the tail and the h1 share,
-`signoff sim` gave tracking margins of 75.68%, 79.7% and 75.06%.
+static curve, the h1 share, and the front end's gain and limit), schematic parameters,
+seed 1. All four rows are met at every corner; the 85% stretch row is missed. Before the
+tail, the h1 share and the front end's gain, `signoff sim` gave tracking margins of
+75.68%, 79.7% and 75.06%.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 76.83% | 77.39% | 76.48% |
-| Trained and worst margin at an estimated 1e-12 | 280.5, 215.5 mV | 268.4, 207.8 mV | 255.7, 195.5 mV |
-| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 7; 8, -12, -10; 18; -2, -1, -1 | 2, 4; 14, -8, -6; 14; -1, -1, -1 | 2, 4; 8, -7, -6; 21; -2, -2, -2 |
-| Main cursor at the summer input, CTLE limit | 135.3 mV, 867 mV | 130.2 mV, 3944 mV (no bend, see below) | 143.1 mV, 459 mV |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 74.35% | 76.87% | 74.22% |
+| Trained and worst margin at an estimated 1e-12 | 283.1, 210.5 mV | 275.1, 211.5 mV | 254.9, 189.2 mV |
+| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 4; 10, -8, -7; 18; -2, -1, -1 | 5, 5; 17, -14, -19; 21; -1, -1, -1 | 2, 4; 7, -8, -4; 21; -2, -2, -2 |
+| Main cursor at the summer input | 135.3 mV | 130.2 mV | 143.1 mV |
+| Front end's gain against its pulse response, its limit | 0.999, 943 mV | 1.032, 921 mV | 0.959, 1025 mV |
 | Summer step delay to half swing | 16.8 ps | 19.8 ps | 14.2 ps |
 | Summer tail: share of the step, time constant | 4.71%, 11.9 ns | 3.68%, 11.7 ns | 5.95%, 12.1 ns |
 | h1 share at the receiving clock crossing: mean, lowest, highest | 0.972, 0.961, 0.990 | 0.946, 0.930, 0.972 | 0.995, 0.985, 1.000 |
-| CPU of `summer_step` (step, tail and h1 loop in one deck) | 108 s | 110 s | 128 s |
+| CPU of `summer_step` (step, tail and h1 loop in one deck) | 107 s | 105 s | 118 s |
+| CPU of `front_end` and `front_end_strong` | 13.5, 13.1 s | 11.5, 11.5 s | 14.5, 15.0 s |
 | Noise (front end) and jitter used | 1.13 mV, 0.5 ps rms | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps |
-| Model speed over the ramp | 6.4 million UI a second | 6.6 million | 5.9 million |
+| Model speed over the ramp | 6.5 million UI a second | 6.3 million | 6.2 million |
 
 The step deck alone took about 14 s of CPU at tt before it gained the tail and the loop,
-so the two add about 95 s a corner to each of the model and lane benches. The summer's
-delay is 0.5 ps longer at tt than with the bench's old static clock (16.3 ps), because the
-clock now comes through `clk_buffer`. The h1 share is lowest at slow, where the loop is
-the slowest (failure note "dfe_core: the direct h1 loop does not close at the slow corner"), but with ±66 mV at the summer output
-L1 regenerates fast enough that 95% of the step has arrived at the next crossing.
+so with the second front-end run the bench takes about 105 to 120 s more CPU a corner,
+and the lane bench the same. The summer's delay is 0.5 ps longer at tt than with the
+bench's old static clock (16.3 ps), because the clock now comes through `clk_buffer`.
+The h1 share is lowest at slow, where the loop is the slowest (failure note "dfe_core:
+the direct h1 loop does not close at the slow corner"), but with ±66 mV at the summer
+output L1 regenerates fast enough that 95% of the step has arrived at the next crossing.
 
-At slow the front end's PRBS7 samples follow the pulse response without a bend, so the
-fit of its limit reaches the top of its search, 20 times the largest sample, where the
-tanh departs from a straight line by under 0.1%; the model then treats that front end as
-linear. The ramp trains at -40 C, so its trained margin belongs to the codes found cold;
+The ramp trains at -40 C, so its trained margin belongs to the codes found cold;
 the tracking margin is a share of that trained value.
 
 Training ends at nearly the same time at every corner because each step of the sequencer
@@ -183,22 +192,25 @@ of +38.8 mV at the summer input to the chosen pair, where the CTLE's pulse alone
 ## Agreement with the transistor lane
 
 The lane runs the budget's codes, so the comparison is made there. The model's figures
-below come from the model bench's parameter files of the results above, with the pulse
-rows read again at the lane bench's own summer delay (its clock deck, `clock_figures` in
-`bench/lane.py`, run by hand: 18.9 ps at tt, 21.7 ps at slow, 16.3 ps at fast) by a script
-not in the repository, and the `eye` scenario at the budget's codes. The transistor eyes
-are those of the last clean CI run.
+below come from the parameter files of the results above, with the pulse rows read again
+at the lane bench's own summer delay (its clock deck, `clock_figures` in `bench/lane.py`,
+run by hand: 18.9 ps at tt, 21.7 ps at slow, 16.3 ps at fast) by a script not in the
+repository, and the `eye` scenario at the budget's codes. The transistor eyes and the
+earlier model eyes are those of the last clean CI run.
 
-| Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model before | Model with the tail and h1 share | Error |
+| Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model in CI | Model now | Error (row: at most 20%) |
 |---|---|---|---|---|
-| tt, 2, 3; -3, -8, -3; 24 | 189.9 mV | 231.5 mV | 218.9 mV | 15.2% (was 21.9%) |
-| fast, 2, 4; -6, -6, -3; 30 | 249.4 mV | 296.8 mV | 278.4 mV | 11.6% (was 19.0%) |
-| slow, 2, 4; 0, -10, -5; 20 | no lane | 186.8 mV | 179.0 mV | not compared |
+| tt, 2, 3; -3, -8, -3; 24 | 189.9 mV | 231.4 mV | 218.8 mV | 15.2% (was 21.9%) |
+| fast, 2, 4; -6, -6, -3; 30 | 249.4 mV | 296.7 mV | 271.0 mV | 8.7% (was 19.0%) |
+| slow, 2, 4; 0, -10, -5; 20 | no lane | none | 184.8 mV | not compared |
 
-"Model before" is the same parameter file with `summer_tail` at zero and `h1_share` at one,
-and it reproduces the CI run's 231.4 and 296.7 mV. Almost the whole change is the tail,
-which takes about its own share off the eye. The h1 share moves the eye by 0.3 mV at fast
-and not at all at tt and slow, because the budget's h1 codes are small there.
+The same parameter files with `summer_tail` at zero and `h1_share` at one give 231.4 mV
+at tt and 288.9 mV at fast. So the tail takes 12.6 mV off at tt and 18.2 mV at fast, about
+its own share of the eye, and the front end's gain takes 7.8 mV off at fast, where the
+transient runs 4% below the pulse response. The h1 share moves the eye by 0.3 mV at fast
+and not at all at tt and slow, because the budget's h1 codes are small there. What is left
+is mostly the order of limiting and settling in the summer and the taps' own timing (see
+below).
 
 The figures below are older. They were taken on earlier cells and codes, before the tail.
 
@@ -262,5 +274,5 @@ warms, and no loop of the logic restores gain. With a tt parameter file and only
 ramp gave 58.4% against the row's 70%. A patched copy run with `signoff sim` stopped in
 the one-pair CTLE AC operating point at 105 C (`pulse_hot`), a step that does not depend
 on the patched file. On the present model a patched copy of the tree runs through by hand
-(`python3 bench/lane.py model --corner tt`) and gives a tracking margin of 51.47% at tt
-(trained 101.2 mV, worst 52.1 mV), so the row catches it.
+(`python3 bench/lane.py model --corner tt`) and gives a tracking margin of 55.37% at tt
+(trained 347.4 mV, worst 192.4 mV), so the row catches it.
