@@ -3,6 +3,7 @@ import pathlib
 import re
 import resource
 import subprocess
+import warnings
 
 import numpy as np
 from scipy import optimize
@@ -220,8 +221,11 @@ def summer_tail(time, out, start, settled=STEP_RECORD, floor=TAIL_FLOOR):
     def model(t, final, amount, tau):
         return final - amount * np.exp(-t / tau)
 
+    # a record without a tail leaves the covariance undefined, which the checks below catch
     try:
-        (final, amount, tau), _ = optimize.curve_fit(model, t, y, p0=guess, maxfev=5000)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", optimize.OptimizeWarning)
+            (final, amount, tau), _ = optimize.curve_fit(model, t, y, p0=guess, maxfev=5000)
     except (RuntimeError, ValueError) as error:
         raise ParameterError(f"no tail fitted to the summer step: {error}") from error
     swing = final - before[-1]
