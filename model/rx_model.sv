@@ -17,6 +17,7 @@ module rx_model
     input  logic [5:0]   boundary,
     input  logic [5:0]   true_slot,
     input  logic         force_codes,
+    input  logic         quiet,
     input  logic [55:0]  forced,
     input  logic         flip,
     input  logic [5:0]   flip_bit,
@@ -62,7 +63,7 @@ module rx_model
     noise_rms  = noise_v;
     corner_temp = corner_temp_c;
     jitter_rms = jitter_s;
-    main_cursor_code = summer_output(ctle_output(p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre]), main_slope)
+    main_cursor_code = summer_output(ctle_output(ctle_gain * p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre]), main_slope)
                        / (summer_gain * dlev_lsb);
   end
 
@@ -119,7 +120,7 @@ module rx_model
   );
 
   rxm_dfe dfe (
-      .clk250, .x, .slope, .noise, .jitter, .mute, .g_scale, .tap_v, .dlev_v, .trim_v, .offset_v,
+      .clk250, .x, .slope, .noise, .jitter, .mute, .quiet, .g_scale, .tap_v, .dlev_v, .trim_v, .offset_v,
       .decisions, .errors, .clean, .rate
   );
 
