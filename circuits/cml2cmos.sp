@@ -10,9 +10,11 @@ xr1 ep sp vss rppd w=1u l=6u b=0  $ 1.6 kohm
 xr2 en sn vss rppd w=1u l=6u b=0
 xr3 sp vss vss rppd w=1u l=12u b=0  $ 3.2 kohm, about 0.3 mA
 xr4 sn vss vss rppd w=1u l=12u b=0
-* bypass across the upper resistor: passes the edge before the gate load can slow it
-xc1 ep sp cap_cmim w=8u l=8u  $ 96 fF, four times the gate load
-xc2 en sn cap_cmim w=8u l=8u
+* Speed-up capacitors go from the follower's base, so that the CML stage's load charges the
+* gate on each edge. Across the upper resistor they drew up to 0.37 mA from the follower on
+* a falling edge from cml_div2 and cut it off. From the base it keeps 86% of its bias or more.
+xc1 inp sp cap_cmim w=8u l=8u  $ 96 fF, four times the gate load: peaks the gates on each edge
+xc2 inn sn cap_cmim w=8u l=8u
 
 * differential amplifier
 xm3 a sn tail vss sg13_lv_nmos w=10u l=0.13u  $ wide pair: low overdrive keeps 0.2 V on the tail at slow

@@ -13,6 +13,6 @@ cmos-corners:
 	$(MAKE) cmos CORNER=slow
 	$(MAKE) cmos CORNER=fast
 
-# the two converters alone with the clk2g load; CMOS_STRESS=--stress for 2.625 V, 1.26 V, 105 C
+# the converters alone with the clk2g load, one fed from a cml_div2; CMOS_STRESS=--stress for 2.625 V, 1.26 V, 105 C
 cmos-converter:
-	$(PYTHON) bench/cmos/converter.py --corner $(CORNER) --dir $(CMOS_BUILD)/converter_$(CORNER) $(CMOS_STRESS)
+	$(PYTHON) bench/cmos/converter.py --corner $(CORNER) --dir $(CMOS_BUILD)/converter_$(CORNER)$(if $(CMOS_STRESS),_stress) $(CMOS_STRESS)

@@ -205,3 +205,39 @@ def test_converter_evaluation_known_answer():
     assert result["data_delay"] == pytest.approx(230e-12, abs=2e-12)
     assert result["gate"] == pytest.approx((0.9, 1.1))
     assert result["capture"] == pytest.approx((275e-12, 225e-12), abs=2e-12)
+
+
+def follower_table(current_dip):
+    from cmos import converter
+    step = 1e-12
+    time = np.arange(0, 7e-9, step)
+    clock = np.where(((time - 280e-12) % 500e-12) < 250e-12, 1.2, 0.0)
+    current = np.where((time % 500e-12) < 10e-12, 300e-6 - current_dip, 300e-6)
+    vbe = np.where((time % 500e-12) < 10e-12, 0.75, 0.83)
+    gates = [np.full_like(time, 1.1), np.where(time > 5e-9, 1.25, 1.0)]
+    columns = [clock] + [x for _ in converter.FOLLOWERS for x in (current, vbe)] + gates
+    return np.column_stack([x for column in columns for x in (time, column)])
+
+
+def test_follower_evaluation_known_answer():
+    from cmos import converter
+    result = converter.followers(follower_table(200e-6), 1.2)
+    assert result["duty"] == pytest.approx(0.5, abs=0.01)
+    assert set(result["followers"]) == {f"{c}.{q}" for c, q, _, _ in converter.FOLLOWERS}
+    lowest, mean, vbe = result["followers"]["xcvl.xq2"]
+    assert lowest == pytest.approx(100e-6)
+    assert 290e-6 < mean < 300e-6
+    assert vbe == pytest.approx(0.75)
+    assert result["gate"] == pytest.approx(1.25)
+
+
+def test_follower_evaluation_rejects_a_garbled_table():
+    from cmos import converter
+    with pytest.raises(measure.MeasureError):
+        converter.followers(np.zeros((10, 5)), 1.2)
+    table = follower_table(0.0)
+    table[-5, 3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        converter.followers(table, 1.2)
+    with pytest.raises(measure.MeasureError):
+        converter.followers(table[table[:, 0] < 2e-9], 1.2)

@@ -22,10 +22,15 @@ loads), made by `make cmos CORNER=...` (`bench/cmos/bench.py`) with run folders
 
 Two npn13G2 followers take the level D inputs one Vbe down, and each drives a
 rppd divider of 1.6 kohm over 3.2 kohm to ground (about 300 uA), so the gates of
-the sg13_lv pair sit at two thirds of the follower output (0.93 to 1.19 V at
+the sg13_lv pair sit at two thirds of the follower output (0.92 to 1.19 V at
 fast, `make cmos-converter CORNER=fast`, which runs the clock and data converters
-alone with the `clk2g` load). An 8u x 8u cap_cmim across
-each upper resistor carries the edges past the divider and the gate load. The
+alone with the `clk2g` load). An 8u x 8u cap_cmim (96 fF) from each follower's
+base to its gate carries the edges past the divider and the gate load, and
+peaks the gate swing on each edge. Its charge comes from the load resistor of
+the CML stage that drives the converter, not from the follower. Placed across
+the upper resistor it cut the follower off on every falling edge from a
+`cml_div2` (see the failure note on follower cut-off). From the base the
+followers keep at least 86% of their bias at every corner. The
 pair (w=10u, 400 uA tail from `vbn`) has a wide pmos mirror load (w=16u), and
 three inverters (0.7u/2.8u, 3u/4u, 10u/22u) give the CMOS output.
 
@@ -33,7 +38,7 @@ The divider replaced a fixed 300 uA shift current in 1.6 kohm. That drop did not
 follow `vcc` or the Vbe of a hot follower, and at 2.625 V and 105 C it left the
 pair's gates at 1.342 V (tt) and 1.396 V (ff), over the 1.32 V rating, at a
 condition that no corner of the testbench reaches. With the divider they reach
-1.272 V (tt) and 1.271 V (ff) there (`make cmos-converter CMOS_STRESS=--stress`). With the divider the gates move
+1.279 V (tt) and 1.277 V (ff) there (`make cmos-converter CMOS_STRESS=--stress`). With the divider the gates move
 by two thirds of any change of `vcc` or Vbe, and the ratio does not depend on the
 resistor corner. The gate level still follows `vcc`, not `vdd`. The testbench
 checks every sg13_lv terminal pair at 2.625 V, 1.26 V and 105 C (see Testbench).
@@ -97,8 +102,8 @@ time from that edge to the next change, each the smallest over the run.
 
 | Capture margin at `din` | tt | slow | fast |
 |---|---|---|---|
-| setup (ps) | 240 | 242 | 222 (`make cmos-converter`) |
-| hold (ps) | 256 | 232 | 257 (`make cmos-converter`) |
+| setup (ps) | 240 | 242 | 221 (`make cmos-converter`) |
+| hold (ps) | 256 | 232 | 258 (`make cmos-converter`) |
 
 The flops add their own setup and hold inside the cell (an input inverter on
 `din` and one on `clk2g`, then the flop's local clock inverters), a few tens of ps
@@ -193,6 +198,18 @@ generated copy of `cml2cmos`. `--no-stress` leaves that run out and says so. Bot
 `.option rshunt=1e9`: without it the operating point meets nodes between off
 transistors (transmission gates, stacks) and fails, at tt as well as at 105 C.
 
+`make cmos-converter` runs the clock and data converters from 20 ps sources
+through 50 ohm, with eight deserialiser input stages, the divider's input
+inverter and 100 fF on `clk2g`. Next to them a third converter is fed from a
+`cml_div2` on a 4 GHz CML source and carries the lane's own `clk2g` load (two
+`cmos_deser18`, six `cmos_deser18_input` and `cmos_clkdiv`). The divider's edges
+are much faster than the sources', so this is the converter that shows the
+followers' worst case. The deck prints the lowest and mean collector current and
+the lowest Vbe of all six followers, and the duty cycle of both clock outputs.
+The divider's operating point is its metastable state, so the deck is retried
+with other first guesses for `vbn` when the operating point fails. It takes about
+two CPU minutes.
+
 ## Results
 
 Schematic, full testbench with the clock converter driving `clk2g`, `--words 5`
@@ -206,13 +223,13 @@ of eight deserialiser input stages, the divider's input inverter and 100 fF).
 |---|---|---|---|
 | words match the sent stream at exactly one offset | yes (offset 10) | no: the word launched at 20.7 ns repeats the one before it, and the first compared word is not in the stream | not run |
 | `rx_err` lags that match all four words | 12, 27, 33 (four words cannot tell them apart; lag 12 matched alone over 12 words of the previous version) | 3, 8, 14, 25 (not conclusive) | not run |
-| `clk2g` duty cycle (45 to 55% required) | 46.5% | 55.6% (fails) | not run (44.8% in `make cmos-converter`) |
+| `clk2g` duty cycle (45 to 55% required) | 46.5% | 55.6% (fails) | not run (44.6% in `make cmos-converter`) |
 | `clk250` duty cycle | 50.1% | 50.0% | not run |
-| converter delay, clock / data | 279 / 232 ps | 317 / 289 ps | not run (233 / 195 ps in `make cmos-converter`) |
+| converter delay, clock / data | 279 / 232 ps | 317 / 289 ps | not run (231 / 193 ps in `make cmos-converter`) |
 | converter current, `vcc` / `vdd` | 0.64 / 0.89 mA | 0.55 / 0.73 mA | not run |
 | `clk125` edges against `clk250` rising edges | -25 to -17 ps | -40 to -34 ps | not run |
 | `clk250` falling edge to `q0`..`q7` | 317 to 318 ps | 472 to 473 ps | not run |
-| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (output nmos of a converter, overshoot) | not run | not run in the testbench; pair gates 1.016 to 1.271 V in `make cmos-converter CORNER=fast CMOS_STRESS=--stress` |
+| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (output nmos of a converter, overshoot) | not run | not run in the testbench; pair gates 1.008 to 1.277 V in `make cmos-converter CORNER=fast CMOS_STRESS=--stress` |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching
 edge, so at tt the outputs leave about 1.7 ns of setup and 2.3 ns of hold margin,
@@ -221,7 +238,7 @@ less the insertion delay of the logic's clock tree.
 ## Open items
 
 - The clock converter's duty cycle. It reads 46.5% at tt and 55.6% at slow in
-  the testbench, and 44.8% at fast in `make cmos-converter`, against 45 to 55%.
+  the testbench, and 44.6% at fast in `make cmos-converter`, against 45 to 55%.
   Skewing the inverters further breaks the slow corner. Two matched amplifiers
   with crossed inputs whose outputs are averaged (two inverters driving one node),
   at the full 400 uA each, would cancel the mirror's edge asymmetry and were not

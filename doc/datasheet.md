@@ -64,9 +64,9 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 | I clock buffer duty cycle | 49.65% | 49.69% | 49.59% | `make clocks-tree CORNER=...` |
 | I clock buffer 20-80% edge | 9.9 ps | 12.3 ps | 7.8 ps | same |
 | 1:4 tree, PRBS7 of each phase recovered | yes | yes | yes | same |
-| 2 GHz CMOS clock duty cycle (45 to 55%) | 46.5% | 55.6% | 44.8% (converter deck) | `make cmos CORNER=...`, `make cmos-converter`, recorded |
+| 2 GHz CMOS clock duty cycle (45 to 55%) | 46.5% | 55.6% | 44.6% (converter deck) | `make cmos CORNER=...`, `make cmos-converter`, recorded |
 | Deserialiser words recovered (5 words) | yes | no, one word in five repeats | not run | `make cmos CORNER=...`, recorded |
-| Capture setup and hold at the deserialiser input | 240, 256 ps | 242, 232 ps | 222, 257 ps (converter deck) | same |
+| Capture setup and hold at the deserialiser input | 240, 256 ps | 242, 232 ps | 221, 258 ps (converter deck) | same |
 | clk250 falling edge to q0..q7 | 317 to 318 ps | 472 to 473 ps | | `make cmos CORNER=...`, recorded |
 
 ## Bias and DACs
