@@ -32,6 +32,6 @@ Schematic, `make cmos-converter` at each corner, run folders `build/cmos/convert
 | tt, 2.625 V, 1.26 V, 105 C | 318 / 353 uA | 0.754 V | 322 / 356 uA | 38.9% (38.8%) | 42.2% (41.7%) | 1.279 V |
 | fast, 2.625 V, 1.26 V, 105 C | 356 / 394 uA | 0.749 V | 357 / 396 uA | 36.3% (35.9%) | 36.3% (36.2%) | 1.277 V |
 
-The table shows `xq1` of the lane-driven and of the clock converter. Every follower of the three converters keeps at least 86% of its bias through every edge. The highest gate is read on the converter with 20 ps sources. The lane-driven converter's gates stay lower (1.260 V at tt and 1.258 V at fast under stress). Setup and hold at `din` stay at 240 / 256 ps (tt), 242 / 236 ps (slow) and 221 / 258 ps (fast). The clock delay fell by 3 to 4 ps. The duty cycle with 20 ps sources moved into the 45 to 55% range at slow and improved slightly at fast, while it went 0.3 points lower at tt. With the lane drive it went 0.9 points higher at slow, to 57.3%.
+The table shows `xq1` of the lane-driven and of the clock converter. Every follower of the three converters keeps at least 86% of its bias through every edge. The highest gate is read on the converter with 20 ps sources. The lane-driven converter's gates stay lower, at 1.260 V (tt) and 1.258 V (fast) under stress, against 1.266 and 1.267 V with the old circuit in the same deck. Setup and hold at `din` stay at 240 / 256 ps (tt), 242 / 236 ps (slow) and 221 / 258 ps (fast). The clock delay fell by 3 to 4 ps. The duty cycle with 20 ps sources moved into the 45 to 55% range at slow and improved slightly at fast, while it went 0.3 points lower at tt. With the lane drive it went 0.9 points higher at slow, to 57.3%.
 
 The error subsampler's generated copy of the converter has the same change.
