@@ -35,3 +35,5 @@ Schematic, `make cmos-converter` at each corner, run folders `build/cmos/convert
 The table shows `xq1` of the lane-driven and of the clock converter. Every follower of the three converters keeps at least 86% of its bias through every edge. The highest gate is read on the converter with 20 ps sources. The lane-driven converter's gates stay lower, at 1.260 V (tt) and 1.258 V (fast) under stress, against 1.266 and 1.267 V with the old circuit in the same deck. Setup and hold at `din` stay at 240 / 256 ps (tt), 242 / 236 ps (slow) and 221 / 258 ps (fast). The clock delay fell by 3 to 4 ps. The duty cycle with 20 ps sources moved into the 45 to 55% range at slow and improved slightly at fast, while it went 0.3 points lower at tt. With the lane drive it went 0.9 points higher at slow, to 57.3%.
 
 The error subsampler's generated copy of the converter has the same change.
+
+The full CMOS testbench at tt (`make cmos CORNER=tt CMOS_WORDS=5`, run folder `build/cmos/tt`) still recovers the words at one offset (10), with a `clk2g` duty cycle of 46.4%, converter delays of 276 / 228 ps, setup and hold at `din` of 240 / 255 ps and converter currents of 0.64 mA (`vcc`) and 0.89 mA (`vdd`) as before. The `rx_err` slot is still not pinned down by four words (lags 12, 27 and 33 match), as with the old circuit, so the run reports a failure. The largest sg13_lv terminal voltage in its stress run is 1.298 V. The slow and fast corners of the full testbench were not run.
