@@ -158,9 +158,9 @@ def supplies(power_up, names):
 # source stepping stall on the latches, dividers and the PTAT core; at slow Newton fails
 # from every guess. So every deck of these benches powers up from zero under uic with its
 # signal sources static, and runs its stimulus in the same transient, shifted by
-# SETTLE_TIME. After 2 us vbn is within 31 mV of its final 0.625 V at tt (the 20 kohm
-# filter into the tail gates settles with about 0.8 us).
-SETTLE_TIME = 2e-6
+# SETTLE_TIME. The bias settles with a time constant of about 0.8 us: at tt the lane's vcc
+# current is 10.6% short of its final 82.6 mA after 2 us and 0.06% short after 6 us.
+SETTLE_TIME = 6e-6
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
 # "timestep too small" in a cml2cmos follower while vdd passes 0.5 to 0.9 V (seen at

@@ -212,19 +212,19 @@ and start where balanced latches pass unity loop gain; holding the transmitter a
 its swing through the power-up, and starting the lane transient without a new
 operating point, are the next things to try.
 
-## One transient from zero (tried, not in the bench)
+## One transient from zero, first trial with a divider kick
 
-A lane deck that solves no operating point at all was tried and is kept apart from the
-bench (branch `wip/continued-lane`). It powers up from zero and goes on into the bit
-stream in the same transient: for 6 us every signal source is static (the transmitter at
-half its swing), and the stimulus starts at 6 us. The runs were made by hand at each
-corner with the logic's codes (run folders under `/work/runs`, schematic). Two failures
+A lane deck that solves no operating point at all was first tried by hand, outside the
+bench, and that trial deck was not kept. It powered up from zero and went on into the bit
+stream in the same transient: for 6 us every signal source was static (the transmitter at
+half its swing), and the stimulus started at 6 us. The runs used the logic's codes at each
+corner (schematic). Two failures
 came up on the way, both at the same device, the follower `xq2` of the `clk2g`
 converter `xc2cck`, and both were met in the bench.
 
 | Failure | Cause | Remedy tried |
 |---|---|---|
-| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (static clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. The first attempt at tt then ran its 5 us power-up in 104 CPU s. At fast the first three attempts still stopped in the ramp (9.5 to 65 ns, same device) and the fourth, a 1 ns ramp with 1 ns steps, ran through. With the two-amplifier `cml2cmos` of the CMOS repairs (branch `wip/cmos-slow`) every attempt at tt stopped there (3.9 to 14.5 ns) |
+| Timestep too small at 11 to 14 ns of the supply ramp, or at 408 ns, in every attempt at tt, slow and fast (static clocks, transmitter held) | With static clocks the 4 and 2 GHz dividers have no input that tells their sides apart. Their holding latches stay balanced, and the clock converter behind them sits at its switching point while vdd ramps | 20 uA into one output and out of the other of each divider (7.5 mV on the 375 ohm loads) until 1 us before the clocks start, a stand-in for the mismatch and noise that tip them on the chip. The first attempt at tt then ran its 5 us power-up in 104 CPU s. At fast the first three attempts still stopped in the ramp (9.5 to 65 ns, same device) and the fourth, a 1 ns ramp with 1 ns steps, ran through. With a trial two-amplifier `cml2cmos` (not kept) every attempt at tt stopped there (3.9 to 14.5 ns) |
 | Timestep too small at 6.001 us, the first clock edges (tt), and at 6.004 us with 5 ps breakpoints over the first 2 ns only | The power-up's 10 ns step limit is still in force once the clocks run | breakpoints every 5 ps from the start of the stimulus to its end |
 
 The tt run with breakpoints over the whole stimulus then ran through, but it is not a

@@ -3,8 +3,8 @@
 At slow the front end's PRBS7 samples at the summer input followed its pulse response
 without a bend, so the fit of the CTLE output limit ran to the top of its search and the
 step raised "the front end does not compress at the sampling instants". With the logic's
-codes as the lane's source that stopped the whole lane bench at slow (by hand, run folder
-`/work/runs/lane_slow` of the first attempt).
+codes as the lane's source that stopped the whole lane bench at slow (by hand, first
+attempt).
 
 Cause: the fit treated "no bend over the measured levels" as a failed measurement,
 though a straight front end is a result.
