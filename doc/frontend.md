@@ -46,7 +46,7 @@ Because every branch has the same time constant, the code moves the zero and lea
 
 ## Measured response
 
-`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs (about 10 s) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 50 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic:
+`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs (about 90 CPU s with its noise analysis at tt) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 50 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic:
 
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
