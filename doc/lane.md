@@ -12,16 +12,19 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 1. **IP check.** The leaf cells and the lane top may hold kit-device instances
    only. Any R, C, L, B, E, F, G, H, S, W, T, A, D, Q, M, V or I element inside a
    subcircuit stops the bench.
-2. **Codes.** An AC run of CTLE1 into CTLE2 over all 64 code pairs feeds the budget
-   (`budget/budget.py`), whose sign-sign LMS picks the CTLE codes, the sampling instant,
-   taps and dLev in mV. Staircase sweeps of the DFE core with the error latch give the
-   summer gain and the tap and dLev steps at this corner. The model's parameters are then
-   measured at the same corner (doc/model_params.md), and the logic is trained on the
-   model (`train` scenario, seed 1). The lane runs the logic's codes. The budget's codes,
-   turned into DAC codes through the measured steps, are printed beside them as
-   `budget_code_*` for reference. A model that cannot be built or trained stops the
-   bench. Once the codes are known, one more staircase finds the error latch's decision
-   point at the logic's dLev code (`threshold_CODE_lifted`, below).
+2. **Codes.** An AC and noise run of CTLE1 into CTLE2 over all 64 code pairs, and
+   staircase sweeps of the DFE core with the error latch, give the front end's response
+   and noise, the summer gain, its 10% compression level and the tap and dLev steps at
+   this corner. The budget (`budget/budget.py`) takes the response, the noise and the
+   compression level, and its sign-sign LMS picks the CTLE codes, the sampling instant,
+   taps and dLev in mV. Where no code pair meets its residual and compression rules the
+   budget says so and the bench stops. The model's parameters are then measured at the
+   same corner (doc/model_params.md), and the logic is trained on the model (`train`
+   scenario, seed 1). The lane runs the logic's codes. The budget's codes, turned into
+   DAC codes through the measured steps, are printed beside them as `budget_code_*` for
+   reference. A model that cannot be built or trained stops the bench. Once the codes
+   are known, one more staircase finds the error latch's decision point at the logic's
+   dLev code (`threshold_CODE_lifted`, below).
 3. **Clock phase.** A transient of the clock buffer with the lane's clock load
    gives the delay from the bench clock's EMF to the buffered crossing, and a step
    through the summer gives its delay. A second transient of the same deck measures
@@ -29,18 +32,26 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    of bit 0 falls on the budget's sampling instant at the summer output: half a UI
    to the middle of the bit, the pulse peak from the budget with the channel line
    at 1 ns, the budget's offset from the peak, and the summer delay.
-4. **Power-up.** The lane deck runs 2 us from zero under `uic` with its signal
-   sources static, so that the bias filters and the DAC references settle
-   (`doc/failures/lane-operating-point.md`).
-5. **Lane transient.** Newton starts from the power-up's last point, and the lane
-   runs 38.6 ns at tt with steps of at most 5 ps. The threshold code is zero
-   until the middle of the compared window and the trained dLev after it.
+4. **Power-up and lane transient, in one run.** The lane deck solves no operating
+   point. The supplies and `iref` ramp from zero under `uic` with every signal source
+   static (idle transmitter, clocks at their first level, dLev at zero), and 6 us later,
+   where the bias has settled, the stimulus starts in the same transient: the
+   transmitter's PWL moved by `td=`, the clock delays and the dLev switch written at full
+   precision. Two isolated pacing nodes (sines at 31 and 43 GHz on 1 pF, starting with the
+   stimulus) keep the steps near 1.4 ps without breakpoints, and the run is integrated
+   with `.option method=gear maxord=2`. A power-up that stops is tried again with another
+   ramp or step (`POWER_UP_ATTEMPTS`). The threshold code is zero until the middle of the
+   compared window and the trained dLev after it.
+5. **Time axis.** The record starts 10 ns before the stimulus, and the bench takes 6 us off
+   its time axis, so that every figure below is timed from the start of the stimulus.
 6. **Compare** on the saved waveforms, then the figures below.
 7. **Model eye.** The model's `eye` scenario runs at the lane's codes on the same
    parameter file, and its inner eye is compared with the transistor eye.
 
 Every deck of the bench, the sweeps and the clock deck included, powers up from
-zero the same way, because Newton from a guess failed on them at the slow corner.
+zero the same way and starts its stimulus 6 us later, because Newton from a guess failed
+on them at the slow corner (`doc/failures/lane-operating-point.md`,
+`doc/failures/lane-bias-settling.md`).
 
 ## L1's sampling instant
 
