@@ -461,13 +461,20 @@ PACING = ((0, 31e9), (1, 43e9))
 INTEGRATION = ".option method=gear maxord=2"
 
 
+# The transmitter holds half its swing through the power-up. With an idle one the data
+# path's latches sit on their balanced point as their loop gain passes one, where a step of
+# the integration grows their difference until an iterate goes NaN (slow, at about 0.5 us).
+POWER_UP_LEVEL = 0.5
+
+
 def lane_deck(ctx, codes, plan, integration=INTEGRATION):
     """The whole lane with its bench in one transient: the supplies ramp from zero with every
-    signal source static (idle transmitter, clocks at their first level, dLev at zero), and
+    signal source static (transmitter at half swing, clocks at their first level, dLev at
+    zero), and
     the stimulus starts SETTLE_TIME later. No operating point is solved."""
     start = SETTLE_TIME
     tx = transmitter.netlist(transmitter.bit_levels(plan["bits"]), TX_START, outp="txp",
-                             outn="txn", vct="vct", ref="0", delay=start)
+                             outn="txn", vct="vct", ref="0", delay=start, idle=POWER_UP_LEVEL)
     code_pins = [
         code_lines("c1", "ctle1_code", codes["ctle1"], width=3),
         code_lines("c2", "ctle2_code", codes["ctle2"], width=3),

@@ -60,11 +60,11 @@ def _levels(symbols):
     return symbols
 
 
-def pwl_points(levels, start, ui=UI, edge=EDGE, swing=SWING):
+def pwl_points(levels, start, ui=UI, edge=EDGE, swing=SWING, idle=0.0):
     """Breakpoints (time, EMF of the positive side about vct) for a list of levels in -1..+1.
 
-    Level 0 is idle. The EMF sits at zero until start, then holds level * swing for one
-    ui each, with a linear ramp of `edge` centred on each boundary where the level changes.
+    Level 0 is idle. The EMF sits at idle * swing (zero unless given) until start, then holds
+    level * swing for one ui each, with a linear ramp of `edge` centred on each boundary where the level changes.
     The last level holds after the final bit.
     """
     levels = _levels(levels).astype(float)
@@ -75,8 +75,8 @@ def pwl_points(levels, start, ui=UI, edge=EDGE, swing=SWING):
     if start < edge:
         raise ValueError("start must leave room for the first edge after the operating point")
     times = [0.0]
-    values = [0.0]
-    previous = 0.0
+    values = [idle * swing]
+    previous = idle
     for index, level in enumerate(levels):
         if level == previous:
             continue
@@ -109,14 +109,15 @@ def _pwl_text(times, values, per_line=4):
 
 
 def netlist(levels, start, outp="txp", outn="txn", vct="vct", ref="0", ui=UI, edge=EDGE,
-            swing=SWING, prefix="tx", delay=0.0):
+            swing=SWING, prefix="tx", delay=0.0, idle=0.0):
     """ngspice lines for the transmitter: PWL EMFs about vct, 50 ohm a side, 200 fF pads to ref.
 
     levels are -1, 0 or +1 per UI (use bit_levels for a bit stream). The negative side
     carries the mirror image, so the common mode stays at vct. A delay shifts the whole
-    pattern in the simulator (td=), so that the breakpoints keep their precision.
+    pattern in the simulator (td=), so that the breakpoints keep their precision; idle is
+    the level held until the first bit.
     """
-    times, values = pwl_points(levels, start, ui, edge, swing)
+    times, values = pwl_points(levels, start, ui, edge, swing, idle)
     shift = f" td={delay!r}" if delay else ""
     lines = [
         f"* bench transmitter, {2 * swing * 1e3:.0f} mVppd into 100 ohm, {edge * 1e12:g} ps edges 0-100%",

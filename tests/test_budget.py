@@ -503,3 +503,14 @@ def test_codes_file_from_make_budget():
     assert 0 < codes["inner_eye_mv"] < 2 * codes["h0_mv"]
     assert 0 < codes["noise_mv_rms"] < 0.05 * codes["h0_mv"]
     assert codes["rules_met"] and codes["pairs_meeting_rules"] >= 1 and codes["rules_broken"] == []
+
+
+def test_transmitter_holds_its_idle_level_until_the_first_bit():
+    times, values = transmitter.pwl_points(transmitter.bit_levels([0, 1]), 200e-12, idle=0.5)
+    assert values[0] == pytest.approx(0.5 * transmitter.SWING)
+    assert times[1] == pytest.approx(200e-12 - transmitter.EDGE / 2)
+    assert values[1] == pytest.approx(0.5 * transmitter.SWING)
+    assert values[2] == pytest.approx(-transmitter.SWING)
+    text = transmitter.netlist(transmitter.bit_levels([1]), 200e-12, idle=-0.5, delay=6e-6)
+    assert "td=6e-06" in text
+    assert "0 -0.2" in text and "0 0.2" in text

@@ -34,7 +34,8 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
    at 1 ns, the budget's offset from the peak, and the summer delay.
 4. **Power-up and lane transient, in one run.** The lane deck solves no operating
    point. The supplies and `iref` ramp from zero under `uic` with every signal source
-   static (idle transmitter, clocks at their first level, dLev at zero), and 6 us later,
+   static (the transmitter at half its swing, clocks at their first level, dLev at
+   zero), and 6 us later,
    where the bias has settled, the stimulus starts in the same transient: the
    transmitter's PWL moved by `td=`, the clock delays and the dLev switch written at full
    precision. Two isolated pacing nodes (sines at 31 and 43 GHz on 1 pF, starting with the
