@@ -94,6 +94,24 @@ about 1.2 ns) and holds 65 cycles of the 2 GHz clock, 520 bits. The run stops
 0.3 ns after that. The channel's lossless line carries only latency, so the lane
 runs it at 1 ns instead of 9.75 ns.
 
+## Integration and CPU
+
+The lane transient runs with gear integration of second order, which carried whole lanes
+at tt, slow and fast. One tt deck was also run both ways, by hand, on the same machine at
+the same time (budget codes, 2 us power-up, the converter before its follower fix,
+`--trapezoidal` run as a copy of the bench's deck):
+
+| Integration | CPU of the whole deck | Time points after the stimulus start (mean step) | Summer eye, width | Errors |
+|---|---|---|---|---|
+| gear, `maxord=2` | 30.3 min | 27163 (1.42 ps) | 180.4 mV, 0.888 UI | 0 of 520 and 96 |
+| trapezoidal | 22.5 min | 20980 (1.84 ps) | 181.0 mV, 0.888 UI | 0 of 520 and 96 |
+
+The two agree within 0.6 mV, and each point costs about the same. Gear takes 30% more
+points because its truncation-error estimate keeps the steps shorter around the pacing
+sines. Earlier short windows had put gear at 0.67 of the trapezoidal rule's CPU, with
+the Newton-started deck. The trapezoidal rule has not been run at slow or fast with this
+start, so gear stays in the bench.
+
 ## Figures
 
 | Figure | Definition |
