@@ -67,7 +67,9 @@ First review
        the operating point and shifts the pattern for microseconds.
      - high
      - The bench transmitter is DC-coupled at the termination centre tap and
-       idles at zero difference through the operating point.
+       is DC-coupled, so nothing charges to a pattern. The lane solves no
+       operating point: the transmitter holds half its swing through the 6 us
+       power-up, and the line settles in nanoseconds after the first bit.
      - Lane bench ``pad_mean_abs_mv`` over four whole PRBS7 periods (own row,
        under 5 mV) with zero bit errors, met at tt.
    * - R6
