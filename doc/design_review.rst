@@ -66,8 +66,8 @@ First review
      - An AC-coupled bench charges its coupling capacitors to the first bit at
        the operating point and shifts the pattern for microseconds.
      - high
-     - The bench transmitter is DC-coupled at the termination centre tap and
-       is DC-coupled, so nothing charges to a pattern. The lane solves no
+     - The bench transmitter is DC-coupled at the termination centre tap, so
+       nothing charges to a pattern. The lane solves no
        operating point: the transmitter holds half its swing through the 6 us
        power-up, and the line settles in nanoseconds after the first bit.
      - Lane bench ``pad_mean_abs_mv`` over four whole PRBS7 periods (own row,
