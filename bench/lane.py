@@ -303,9 +303,9 @@ def clock_figures(ctx):
 # VERNIER_STEP later against its rising clock edge than the one before, so that the
 # summer output's zero crossing walks through L1's sampling instant. Every transition
 # has a whole cycle to settle.
-VERNIER_FIRST = -25e-12
+VERNIER_FIRST = -20e-12
 VERNIER_STEP = 1e-12
-VERNIER_CYCLES = 61
+VERNIER_CYCLES = 31
 VERNIER_LEAD = 4
 VERNIER_LEVEL = 0.1
 VERNIER_EDGE = 15e-12

@@ -60,27 +60,27 @@ L1 does not decide at the crossing of its clock. The aperture bench (`aperture`,
 clock deck: clock buffer, DFE core, the L2 and L3 retimers, error latch, subsampler,
 bias and real `idac` cells at code zero) finds where it does. The summer input makes
 one transition per clock cycle, alternately up and down, and each one comes 1 ps later
-against its rising clock edge than the one before. Over 61 cycles the summer output's
-zero crossing walks from about 25 ps before the buffered crossing to 34 ps after it,
+against its rising clock edge than the one before. Over 31 cycles the summer output's
+zero crossing walks from about 20 ps before the buffered crossing to 10 ps after it,
 and L1 0's decision is read 0.6 UI after each edge. Transitions early enough are taken
 and later ones are missed. The aperture delay is the middle between the last transition
 taken and the first missed, averaged over the rising and the falling transitions. The
-two differ by about 3.4 ps, as an input offset of L1 would make them. A sweep that finds
+two differ by about 5 ps, as an input offset of L1 would make them, and each direction
+is resolved in 2 ps steps, since the transitions alternate. A sweep that finds
 no flip, or an L1 that takes a later transition after missing an earlier one, stops the
 bench.
 
-L1 decides about 4 ps before the buffered crossing:
+L1 decides about 4 ps before the buffered crossing (schematic, the aperture step run
+alone by hand on the clock and summer delays of the lane runs below):
 
 | Corner | `block_l1_aperture_ps` (rising, falling) | CPU of the aperture run |
 |---|---|---|
-| tt | -4.12 ps (-5.79, -2.44) | 169 s |
-| slow | -4.45 ps (-6.22, -2.69) | 164 s |
-| fast | -4.01 ps (-5.63, -2.40) | 158 s |
+| tt | -4.11 ps (-6.73, -1.48) | 107 s |
+| slow | -4.44 ps (-7.16, -1.73) | 101 s |
+| fast | -4.00 ps (-6.56, -1.44) | 113 s |
 
-The tt and slow figures come from the bench's steps run by hand up to the lane deck
-(schematic), which then placed the rising EMF crossing of the I clock at 79.34 ps at tt
-and 84.34 ps at slow, modulo 125 ps. The fast figure comes from the clock and aperture
-steps alone.
+An earlier vernier of 61 cycles from 25 ps before the crossing gave the same means within
+0.01 ps (-4.12, -4.45 and -4.01 ps) for 158 to 176 CPU s.
 
 Phase 1 is taken to sample the same delay after the falling crossing, as its latch
 mirrors phase 0's.
