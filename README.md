@@ -28,51 +28,53 @@ their first lines. The lane top `circuits/rx_lane.sp` wires them together.
 
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
-at each corner; the values quoted here were recorded from `make lane-bench
-CORNER=tt`, the same bench run by hand. Block figures come from the block benches
-named.
+at each corner on the codes that the logic trained on the model at that corner.
+README_SOURCE Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s through pads and channel, transistor lane, tt | 0 errors in 520 bits of the eight streams and 96 bits of the two transistor deserialisers | schematic | `signoff run`, recorded from `make lane-bench CORNER=tt` |
-| Eye at the DFE summer output, tt | 190 mV, 0.89 UI | schematic | same |
-| Energy per bit, tt, both supplies | 14.0 pJ (vcc 82.9 mA, vdd 13.7 mA) | schematic | same |
-| Error latch against L1 0 at zero threshold, and against the summer output at the trained dLev, tt | 0 and 0 disagreements (115 clear samples in the second half) | schematic | same |
-| Mean differential pad voltage over four PRBS7 periods, tt | 2.8 mV | schematic | same |
-| Transistor lane at fast (-40 C, 1.26 V and 2.625 V) | 0 errors in 520 + 96 bits, eye 249 mV and 0.92 UI, 15.3 pJ | schematic | `signoff run` in CI, recorded |
-| Model's inner eye against the transistor lane's, tt and fast | 231.4 against 189.9 mV (21.9%), 296.7 against 249.4 mV (19.0%); not met at tt, and no lane at slow (row: within 20%) | model and schematic | `signoff run` in CI, recorded |
-| Transistor lane at slow | no result in the bench: the power-up runs through, but the lane's operating point from it fails. A one-transient lane with no operating point, kept apart from the bench, decided every bit at L1 and carried each of the eight streams error-free, with the two phases' streams in the other order (`doc/failures/lane-operating-point.md`) | schematic | `signoff run` in CI; the trial by hand |
+| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams and 0 in 96 bits of the two transistor deserialisers, at tt, slow and fast | schematic | LANE_RUN |
+| Eye at the DFE summer output at L1's sampling instant | 294.1 mV and 0.920 UI at tt, 269.4 mV and 0.856 UI at slow, 346.2 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 316.6 mV (7.7%) at tt, 300.6 mV (11.6%) at slow, 375.9 mV (8.6%) at fast (row: within 20%) | model and schematic | same |
+| Energy per bit, both supplies | 14.03 pJ at tt (vcc 83.1 mA, vdd 13.8 mA; row: at most 20), 12.85 pJ at slow, 15.39 pJ at fast | schematic | same |
+| Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
+| Error latch against the summer output at the trained dLev | 4 of 108 clear samples at tt, 0 of 106 at slow, 7 of 101 at fast; not met (row: 0) | schematic | same |
+| Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
+| Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.8 ps at tt, slow and fast | schematic | same |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
-| Largest PRBS7 level at the summer input at the chosen codes, share of the summer's 10% compression level | 0.84 tt, 0.77 slow, 0.97 fast | schematic blocks, channel model | `make frontend-levels`, recorded |
-| Residual ISI beyond h3 at the chosen codes | 18.2% of the main cursor at tt (plan: at most 20%) | model of the channel, transistor CTLE response | `make budget`, recorded |
+| Budget at the lane bench's own noise and summer compression level | CTLE 2 and 4 at every corner; residual beyond h3 17.5%, 17.7% and 19.1% of the main cursor (plan: at most 20%); largest PRBS7 level 0.89, 0.79 and 0.99 of the 10% compression level; 10, 10 and 2 pairs meet both rules | schematic blocks, channel model | lane bench's first steps, recorded (`doc/budget.md`) |
 | Summer gain, h1 LSB at the summer output | 1.32, 2.64 mV at tt | schematic | lane bench at each corner (`block_*` figures) |
 | h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 66.6 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
-| Deserialiser | words recovered at tt; at slow the divider counts but one word in five repeats | schematic | `make cmos CORNER=...`, recorded |
+| Clock converter follower, least current through an edge from `cml_div2` | 282, 242 and 331 uA of about 320, 270 and 375 uA at tt, slow and fast | schematic | `make cmos-converter CORNER=...`, recorded |
+| Deserialiser | words recovered at tt; at slow the divider counts but one word in five repeats (before the converter's follower fix) | schematic | `make cmos CORNER=...`, recorded |
 | Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
-| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | MODEL_RUN |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.68% tt, 79.7% slow, 75.06% fast of trained (row: at least 70; stretch 85 missed) | same | `signoff sim ... model` by hand on the CI tree, recorded |
-| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 76.79% tt, 76.86% slow, 74.56% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`, before the converter's follower fix) | schematic | `make crossed`, recorded |
 
-The lane bench runs the equaliser codes that the logic trains on the model at the
-same corner. It measures the model's parameters at its corner from the block benches,
-trains the logic on the model, and runs the codes that the logic ends with (CTLE 2
-and 4, taps +10, -9, -7, dLev 18 at tt, from the bench's steps run by hand up to the
-lane deck). The budget's codes are printed beside them
-for reference. Its h1 has the other sign, because the budget takes its cursors ahead
-of the summer, whose slow settling adds a positive first post-cursor (`doc/lane.md`,
-"Sign of h1"). The lane figures above predate this switch: they ran the budget's codes
-(CTLE 2 and 3 at tt) and read the eye at the clock crossing. The model's inner eye does
-not yet agree with the transistors' (`signoff/pending`). The bench places the I clock
-so that L1's sampling instant, the buffered crossing plus L1's aperture delay measured
-at the same corner (-4.1 ps at tt), falls on the budget's sampling instant; it is not
-swept on the transistor eye.
+The lane bench runs the equaliser codes that the logic trains on the model at the same
+corner. It measures the model's parameters at its corner from the block benches, trains
+the logic on the model, and runs the codes that the logic ends with (CTLE 2 and 7, taps
++7, -12, -7, dLev 18 at tt). The budget's codes are printed beside them for reference.
+Its h1 has the other sign, because the budget takes its cursors ahead of the summer,
+whose slow settling adds a positive first post-cursor (`doc/lane.md`, "Sign of h1"). The
+bench places the I clock so that L1's sampling instant, the buffered crossing plus L1's
+aperture delay measured at the same corner (-4.1 ps at tt), falls on the budget's
+sampling instant, and reads the eye there; it is not swept on the transistor eye.
+
+The lane solves no operating point. The supplies ramp from zero with every signal
+source static, and 6 us later, where the bias has settled, the bit stream starts in
+the same transient, paced by two isolated sine nodes and integrated with gear
+(`doc/lane.md`).
 
 ![Summer eye at tt](doc/plots/eye_tt.png)
+
+The eyes at slow and fast are in `doc/plots` beside it (`eye_slow.png`, `eye_fast.png`).
 
 The logic trains on the model from reset to MISSION in about 65 us; the trace below is
 the model with the logic bench's typical parameter case (`make training-plot`).
@@ -81,9 +83,9 @@ the model with the logic bench's typical parameter case (`make training-plot`).
 
 Through the ramp (-40 to 105 C over 10 ms with both supplies falling 5%) the tracking loops
 hold the margin at an estimated 1e-12 above 70% of its trained value. The plot below is the
-model with the parameters that the model bench measured at tt (`signoff sim signoff/lane.toml
-model --corner tt`, by hand, then `make ramp-plot RAMP_PARAMS=<its model_params.txt>`): trained
-94.5 mV, worst 71.5 mV near 100 C, 75.7%.
+model with the parameters that the model bench measured at tt (`python3 bench/lane.py model
+--corner tt`, by hand, then `make ramp-plot RAMP_PARAMS=<its model_params.txt>`): trained
+293.7 mV, worst 225.5 mV near 100 C, 76.8%.
 
 ![Margin through the ramp](doc/plots/ramp_margin.png)
 
@@ -94,7 +96,7 @@ of `rx_offset_cal` on the transistor slicers with fixed-seed mismatch. It is not
 `signoff run` also plants three faults in copies of the project, each of which must fail
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
-coefficient pulls the tracking margin down to 51% at tt (model bench, by hand).
+coefficient pulls the tracking margin down to FAULT_FIGURE.
 
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.
@@ -108,14 +110,11 @@ Two commands cover the normal work:
 | `make lane CORNER=tt` | builds the channel and the budget, then runs the transistor lane at one corner (`signoff sim`) |
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
-`make test` is the test command that CI runs (`.ci/run`). In CI the lane bench took
-about 51 CPU minutes at tt (42 of them in the 38.6 ns lane transient) and about 66
-at fast (53 in the transient; the bench's printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 100 minutes, and a whole `.ci/run`
-in a clean clone took 89 minutes on 8 cores with the three corners side by side
-(recorded). The model bench takes about 7 CPU minutes a corner and the logic bench
+`make test` is the test command that CI runs (`.ci/run`), which prints its own CPU
+minutes at its end. CI_CPU_TEXT The model bench takes about 7 CPU minutes a corner and the logic bench
 under a minute. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
-eye (`make eye-plot` copies it to `doc/plots`). Block benches have their own
+eye (`make eye-plot` copies the three corners' eyes to `doc/plots`). Block benches have their own
 targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make
 clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`, and `make
 crossed` runs each block's shortest bench once at the crossed corners. The logic

@@ -157,34 +157,44 @@ deserialisers fail the compare, the sampling phase is checked against a hand-wor
 plan, and the aperture vernier reads known apertures from made-up waveforms and refuses
 an inverted latch, a garbled record and an aperture outside its sweep.
 
-## Results at tt
+## Results
 
-Schematic, `make lane-bench CORNER=tt` (run folder `build/lane/tt`), ngspice 45
-with one thread, on the present cells. This run predates the switch to the logic's codes
-and to L1's sampling instant: it ran the budget's codes, placed the buffered clock
-crossing on the budget's sampling instant and read the eye there. The lane has not been
-run since.
+Schematic, ngspice 45 with one thread, the logic's codes trained on the model at each
+corner, the one-transient start with gear. RESULTS_SOURCE
 
-| Figure | Value |
-|---|---|
-| CTLE codes, taps (h1, h2, h3), dLev | 2 and 3; -3, -8, -3; 24 |
-| Clock phase (rising EMF crossing, modulo 125 ps) | 75.2 ps |
-| Bit errors, bits compared | 0 of 520, and 0 of 96 deserialised |
-| L1 errors | 0 |
-| Eye at the summer output | 190 mV, 0.89 UI |
-| Error latch against L1 0 at zero threshold | 0 disagreements |
-| Error latch against the trained threshold | 0 disagreements in 115 samples |
-| Closest stream transition to a `clk2g` falling edge | 242 ps |
-| Energy per bit | 14.0 pJ (vcc 82.9 mA, vdd 13.7 mA) |
-| Mean pad voltage | 2.8 mV |
-| Model's inner eye at the same codes, and its error | 401.0 mV, 111.2% (row: at most 20) |
-| CPU | 49 minutes: lane transient 2371 s, power-up 72 s, block figures and model parameters 467 s |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| CTLE codes; taps h1, h2, h3; dLev; trims | 2 and 7; +7, -12, -7; 18; -2, -1, -1 | 3 and 7; +13, -16, -13; 19; -1, -1, -1 | 3 and 4; +5, -14, -13; 25; -2, -2, -2 |
+| Budget's codes, for reference | 2 and 4; -3, -11, -5; 25 | 2 and 4; +0, -10, -5; 20 | 2 and 4; -6, -6, -3; 30 |
+| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.12 ps, 79.34 ps | -4.45 ps, 84.35 ps | -4.01 ps, 74.24 ps |
+| Bit errors of the eight streams, bits compared | 0 of 520 | 0 of 520 | 0 of 520 |
+| Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 96 |
+| L1 errors | 0 | 0 | 0 |
+| Summer eye at L1's sampling instant | 294.1 mV, 0.920 UI | 269.4 mV, 0.856 UI | 346.2 mV, 0.928 UI |
+| Model's inner eye, error (row: at most 20%) | 316.6 mV, 7.7% | 300.6 mV, 11.6% | 375.9 mV, 8.6% |
+| Error latch against L1 0 at zero threshold | 0 disagreements | 0 disagreements | 0 disagreements |
+| Error latch against the decision point at the trained dLev (row: 0) | 4 of 108 | 0 of 106 | 7 of 101 |
+| First demultiplexer stage, setup and hold, phase 0 | 99.6, 24.0 ps | 101.1, 22.6 ps | 98.6, 25.1 ps |
+| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.8, 88.6 ps |
+| Closest stream transition to a `clk2g` falling edge | 234 ps | 227 ps | 220 ps |
+| Energy per bit (vcc, vdd current) | 14.03 pJ (83.1 mA, 13.8 mA) | 12.85 pJ (80.7 mA, 12.3 mA) | 15.39 pJ (86.7 mA, 14.7 mA) |
+| Mean pad voltage (row: under 5 mV) | 3.5 mV | 3.7 mV | 3.4 mV |
+| CPU of the lane transient, a compared bit | 1932 s, 3.72 s | 1924 s, 3.70 s | 2422 s, 4.66 s |
+
+Every lane carried every bit: the eight streams in the designed order at one latency, and
+the two transistor deserialisers' words. The phase-1 streams reach their first
+demultiplexer stage one UI later against the 4 GHz clock than phase 0's, so phase 1 has
+the shorter setup, 36 to 38 ps, and phase 0 the shorter hold, 23 to 25 ps. A phase-1
+capture one UI late would show as a setup near zero and as errors of the fixed-order
+compare.
+
+The error latch's threshold check misses at tt and fast: near its decision point the
+latch follows the bit before as well as the summer output
+(`doc/failures/err_latch-threshold-memory.md`).
 
 ![Summer eye at tt](plots/eye_tt.png)
-
-The summer output swings about +-220 mV and stays inside its linear range. The taps
-are small and negative: codes 2 and 3 equalise slightly beyond the channel's own
-post-cursors.
+![Summer eye at slow](plots/eye_slow.png)
+![Summer eye at fast](plots/eye_fast.png)
 
 ## Sign of h1
 
@@ -229,61 +239,7 @@ held (268.4 mV 8 ps before the crossing, 243.2 mV 2 ps before, 213.9 mV 2 ps aft
 Moving the clock would move the h1 update with it, so this does not yet name a better
 phase, and the phase is not swept.
 
-The by-hand lane with the logic's codes (taps +10, -9, -7) read -21.7 mV at the
+An earlier by-hand lane with the logic's codes (taps +10, -9, -7) read -21.7 mV at the
 crossing while every L1 decision was right. That eye was read after L1 had decided,
-where the trial above shows the first tap already moving the summer output. The lane has not been run again
-with its eye at L1's instant, so that figure has no replacement yet.
-
-## Codes from the logic at tt
-
-One by-hand run at tt used the logic's codes from the model (`python3 bench/lane.py lane
---corner tt --dir build/model_params/lane_tt`, with the bench switched to the logic's
-codes, schematic).
-It ran on an earlier state of the cells: CTLE1 as now, the DFE core and latches as
-before their repairs, a divider with a 3% load offset that was later dropped, and an
-earlier `cml2cmos` and `cmos_clkdiv`. Its figures therefore stand for that state. The logic chose CTLE codes 4 and 4, taps -7, -25, -23, dLev 31
-and trims -1, -1, -1; the budget's LMS on the same cells gave 2 and 3, taps -3, -8, -3
-and dLev 24 in the same DAC steps.
-
-| Figure | Value |
-|---|---|
-| Bit errors, bits compared | 0 of 520, and 0 of 96 deserialised |
-| L1 errors | 0 |
-| Eye at the summer output | 221.8 mV, 0.848 UI |
-| Error latch against L1 0 at zero threshold | 0 disagreements |
-| Error latch against the trained threshold | 2 disagreements in 116 samples (row: 0) |
-| Energy per bit | 13.8 pJ (vcc 81.8 mA, vdd 13.2 mA) |
-| Mean pad voltage | 2.8 mV |
-| Model inner eye at the same codes, and its error | 513.8 mV, 131.7% (row: at most 20) |
-| CPU | lane transient 2551 s, power-up 68 s, block figures and model parameters 390 s |
-
-The two disagreements are the two largest summer samples of the second half (310 and
-314 mV), which the error latch read below a threshold of 295 mV. That threshold was then
-extrapolated from the step between dLev codes 0 and 16, and at code 31 the trial cells'
-decision point lay higher. The check now uses the decision point measured at the trained
-code (see the figure definitions above). On the committed cells that point lies within
-1.3 mV of the line at codes 31 and 43, so the trial's deviation belongs to its cells; the
-trial has not been run again with the measured point. The model's eye was more than twice
-the transistor eye; doc/model_params.md ("Agreement with the transistor lane") takes that
-apart and gives the model's figure since its summer gained its settling and its measured
-curve. Both stand in `signoff/pending`.
-
-## Other corners
-
-At the fast corner `signoff run` in CI (clean clone, present cells) carried every bit:
-0 errors in 520 bits and in 96 deserialised bits, eye 249 mV and 0.92 UI, both
-error-latch checks without a disagreement (122 samples in the second half), 15.3 pJ a
-bit (vcc 86.4 mA, vdd 14.6 mA), pad mean 2.7 mV, model eye 424.1 mV (70.1%). The whole
-bench took about 57 CPU minutes, 46 of them in the lane transient.
-
-At the slow corner the lane's power-up from zero now runs through, but the transient
-operating point that starts the lane from it fails (timestep too small at the bias
-block's PTAT diode), so the rows that hold at every corner stay in `signoff/pending`
-(`doc/failures/lane-operating-point.md`).
-
-A lane deck that needs no operating point (the power-up going on into the bit stream in
-one transient) was run by hand at tt and slow with the logic's codes, and is kept apart
-from the bench. At slow it decided every bit at L1, its error latch agreed in both halves,
-and each of the eight streams was error-free on its own, but the two phases' streams came
-in the other order, and its step limit doubles the lane's CPU. The same note gives its
-figures and what it still needs.
+where the trial above shows the first tap already moving the summer output. Read at L1's
+instant, the lanes above on the logic's codes open 270 to 346 mV.
