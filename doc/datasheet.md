@@ -81,18 +81,18 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 ## Lane
 
 Transistor lane with PRBS7 at 16 Gb/s through the channel model and the pads, from
-the lane bench (`bench/lane.py`, recorded from `make lane-bench CORNER=tt`). The
-equaliser codes come from the budget, not yet from the logic. The bench and its
-figures are described in `doc/lane.md`.
+the lane bench (`bench/lane.py`), on the codes that the logic trained on the model at
+each corner. The bench and its figures are described in `doc/lane.md`. LANE_SOURCE
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Bit errors, bits compared (eight streams) | 0 of 520 | no operating point | 0 of 520 | `make lane-bench CORNER=tt` and `signoff run` in CI, recorded |
-| Transistor deserialiser words | 0 errors in 96 bits | | 0 errors in 96 bits | same |
-| Eye at the DFE summer output (schematic) | 190 mV, 0.89 UI | | 249 mV, 0.92 UI | same |
-| Energy per bit, both supplies, clock buffers included | 14.0 pJ | | 15.3 pJ | same |
-| vcc, vdd current | 82.9 mA, 13.7 mA | | 86.4 mA, 14.6 mA | same |
-| Model's inner eye against the lane's | 231.4 against 189.9 mV (21.9%) | | 296.7 against 249.4 mV (19.0%) | `signoff run` in CI, recorded |
+| Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | LANE_RUN |
+| Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 294.1 mV, 0.920 UI | 269.4 mV, 0.856 UI | 346.2 mV, 0.928 UI | same |
+| Energy per bit, both supplies, clock buffers included | 14.03 pJ | 12.85 pJ | 15.39 pJ | same |
+| vcc, vdd current | 83.1 mA, 13.8 mA | 80.7 mA, 12.3 mA | 86.7 mA, 14.7 mA | same |
+| Model's inner eye against the lane's | 316.6 mV (7.7%) | 300.6 mV (11.6%) | 375.9 mV (8.6%) | same |
+| Error latch against the trained threshold, clear samples | 4 of 108 disagree | 0 of 106 | 7 of 101 disagree | same |
 
 ## Logic and model
 
@@ -104,13 +104,14 @@ Figures from the model are estimates with the noise and jitter stated.
 |---|---|---|---|---|
 | Logic bench checks, failures | 93, 0 | | | `signoff run` (bench `logic`, typical parameter case) |
 | Output bits unknown after reset (Icarus) | 0 | | | same |
-| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`), model with schematic parameters |
+| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | MODEL_RUN |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 75.68% | 79.7% | 75.06% | `signoff sim signoff/lane.toml model` by hand on the CI tree, recorded |
-| Noise (front end, rms) and clock jitter (stated, rms) | 1.13 mV, 0.5 ps | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps | same |
+| Tracking margin through the ramp, share of trained | 76.79% | 76.86% | 74.56% | MODEL_RUN |
+| Noise (front end, rms) and clock jitter (stated, rms) | 1.16 mV, 0.5 ps | 1.18 mV, 0.5 ps | 1.13 mV, 0.5 ps | same |
 | Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
 
 ## Not measured yet
 
-The lane at the slow corner, the extracted eye at slow, the offset after trim, the
-model's agreement with the transistor eye and the logic's flow are not measured yet. The reasons stand in `signoff/pending`.
+The extracted eye at slow (the DFE core is not drawn), the offset after trim (its bench
+is not in sign-off yet) and the logic's flow are not measured yet. The reasons stand in
+`signoff/pending`.

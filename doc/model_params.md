@@ -169,100 +169,34 @@ the tracking margin is a share of that trained value.
 Training ends at nearly the same time at every corner because each step of the sequencer
 runs for a fixed number of cycles.
 
-### Since the summer's settling and curve
-
-`python3 bench/lane.py model --corner tt --dir build/model_params/tt2` (schematic, seed 1,
-the bench by hand) on the committed cells, with the train and ramp scenarios run again on
-its parameter file by the final model executable:
-
-| Figure | tt |
-|---|---|
-| Training from reset to the end of the first clean PRBS31 window | 127.05 us, 0 errors in 1,000,320 bits |
-| Codes found by the logic (CTLE, h1 h2 h3, dLev, trims) | 4 and 2; 21, -4, -5; 25; -2, -1, -1 |
-| Tracking margin through the ramp | 78.8% (trained 435.1 mV, worst 343.0 mV) |
-| Main cursor at the budget's codes, at the CTLE output and after the summer's settling | 311.7 mV, 247.8 mV |
-| Summer step delay to half swing, summer output at +0.5 V in, CTLE limit | 16.3 ps, 360 mV, 829 mV |
-| Model speed over the ramp | 3.7 million UI a second, against 4.5 million for the model before the change on the old parameter file, run back to back |
-| CPU of the bench | 249 s |
-
-The logic now trains h1 positive, because the summer's settling adds a first post-cursor
-of +38.8 mV at the summer input to the chosen pair, where the CTLE's pulse alone has
--14.9 mV.
-
 ## Agreement with the transistor lane
 
-The lane runs the budget's codes, so the comparison is made there. The model's figures
-below come from the parameter files of the results above, with the pulse rows read again
-at the lane bench's own summer delay (its clock deck, `clock_figures` in `bench/lane.py`,
-run by hand: 18.9 ps at tt, 21.7 ps at slow, 16.3 ps at fast) by a script not in the
-repository, and the `eye` scenario at the budget's codes. The transistor eyes and the
-earlier model eyes are those of the last clean CI run.
+The lane bench compares the model's `eye` scenario with the transistor lane at the lane's
+own codes, the logic's, on the parameter file that the same bench measured
+(`model_eye_error_pct`). Both eyes are noiseless and read at the sampling instant, the
+lane's at L1's sampling instant (doc/lane.md). AGREEMENT_SOURCE
 
-| Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model in CI | Model now | Error (row: at most 20%) |
-|---|---|---|---|---|
-| tt, 2, 3; -3, -8, -3; 24 | 189.9 mV | 231.4 mV | 218.8 mV | 15.2% (was 21.9%) |
-| fast, 2, 4; -6, -6, -3; 30 | 249.4 mV | 296.7 mV | 271.0 mV | 8.7% (was 19.0%) |
-| slow, 2, 4; 0, -10, -5; 20 | no lane | none | 184.8 mV | not compared |
+| Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model | Error (row: at most 20%) |
+|---|---|---|---|
+| tt, 2 and 7; +7, -12, -7; 18 | 294.1 mV | 316.6 mV | 7.7% |
+| slow, 3 and 7; +13, -16, -13; 19 | 269.4 mV | 300.6 mV | 11.6% |
+| fast, 3 and 4; +5, -14, -13; 25 | 346.2 mV | 375.9 mV | 8.6% |
 
-The same parameter files with `summer_tail` at zero and `h1_share` at one give 231.4 mV
-at tt and 288.9 mV at fast. So the tail takes 12.6 mV off at tt and 18.2 mV at fast, about
-its own share of the eye, and the front end's gain takes 7.8 mV off at fast, where the
-transient runs 4% below the pulse response. The h1 share moves the eye by 0.3 mV at fast
-and not at all at tt and slow, because the budget's h1 codes are small there. What is left
-is mostly the order of limiting and settling in the summer and the taps' own timing (see
-below).
+The model is higher at every corner. What it still leaves out is the order of limiting and
+settling in the summer (the model settles first and limits after, the circuit the other
+way round) and the taps' own timing through the slow summer output, neither of which is
+measured yet.
 
-The figures below are older. They were taken on earlier cells and codes, before the tail.
-
-The committed lane at tt (budget codes 5 and 7, taps -9, -25, -16, dLev 43, trims 0) measured
-284 mV at the summer output (doc/lane.md). The model's `eye` scenario with the same codes
-on the tt parameter file above gives 389.7 mV, 37% too high (row: 20%). Before the change it
-gave 665.6 mV (134%). The figures below take the difference apart. Each comes from a run at
-tt on the schematic: the model bench's own steps, and two decks run by hand in
-`build/model_params/tt` from scripts that are not in the repository. `fe_tran` is the
-same front end as the bench's `front_end` step, at codes 5 and 7. `summer_tran` is
-the bench's static DFE deck (taps at zero) with the CTLE2 output of `fe_tran` as its input
-source. A ±0.3 V version of `summer_step` was run the same way.
-
-| Step | Eye or figure | Source |
-|---|---|---|
-| Pulse response at the summer input, no DFE | 485.1 mV | model of the channel, transistor CTLE AC |
-| Front-end transient at the summer input, no DFE | 473.5 mV (ones peak at 355 mV against 381 mV), fitted CTLE limit 829 mV | transistor front end |
-| Static summer curve on those input samples | 575 mV | transistor sweep |
-| Summer output, taps at zero, 16 ps after the input's instant | 329 mV, best 356 mV at 24 ps | transistor DFE core |
-| Summer output with the budget's taps | 284 mV | transistor lane |
-| Model before the change at the lane's codes | 665.6 mV | tanh fitted to ±0.3 V (557 mV), no settling |
-| Model now, taps at zero | 388.1 mV | model |
-| Model now, lane's codes | 389.7 mV | model |
-
-The old summer tanh was fitted over ±0.3 V, where the degenerated pair has barely bent
-(0.84 of linear at 0.3 V), so it put the summer's ceiling at 557 mV while the pair stops
-at about 340 mV with the taps at zero. The front end compresses by only 2.4% at the
-sampling instants. The largest loss is the summer's own settling: a small step reaches
-half its swing in 16 ps, 79% in 40 ps and 95% in 80 ps, and the same shape holds for a
-±0.3 V step (doc/failures/dfe_core-summer-settling.md). Three differences remain, each
-measured on the same recorded input:
-
-- Order. The model settles first and limits after, the circuit the other way round. With
-  the measured step as the kernel, limiting first gives 348 mV and settling first 370 mV
-  against 329 mV on the transistors, so the order is worth about 6%, and the step alone
-  still leaves 6% between the transistors and the better order.
-- Front end between the samples. Through the summer's kernel, the front-end transient
-  gives a 288 mV eye at the summer input where the pulse gives 304 mV. A tanh at the
-  sampling instants cannot hold this, because the kernel also weighs the waveform between
-  them.
-- Taps. On the transistors the budget's taps take the eye from about 329 mV to 284 mV; in
-  the model they move it by 1.5 mV. The h1 of -9 codes adds to the summer's positive first
-  post-cursor in both, so the rest must come from the taps' own timing through the slow
-  summer output or from the latches' kickback at the clock edges, which the static-clock
-  decks cannot show. Neither has been measured.
-
-The lane reads the eye at the clock deck's summer delay, and the model bench at its own
-step's 16.3 ps; 4 ps of difference moves the transistor eye by about 40 mV, so the lane
-bench passes its own delay to the model. The lane bench's steps up to the lane deck, run by
-hand at tt in `build/lane_front/tt` (the transistor lane itself not run), measured that
-delay at 18.1 ps and gave a model eye of 397.8 mV at the lane's codes, 40% above 284 mV.
-This is the figure that `model_eye_error_pct` would print at tt.
+Three measured terms brought the model there. Before them, on the budget's codes and the
+eye read at the clock crossing, the last clean CI had the model at 231.4 against 189.9 mV
+at tt (21.9%) and 296.7 against 249.4 mV at fast (19.0%). The summer's self-heating tail
+takes about its own share (4.7% at tt, 5.9% at fast) off the fast eye, because the static
+curve holds the heating in full and the data see only its fast part. The front end's gain
+against its pulse response takes about 8 mV off at fast, where the transient runs 4% below
+the pulse. The settled share of h1 matters where h1 is large: it moves the budget-code eye
+by 0.3 mV, but the logic trains against the tap that the transistors apply. The earliest
+model, with a tanh summer fitted over ±0.3 V and no settling, read more than twice the
+transistor eye; `doc/failures/dfe_core-summer-settling.md` gives that step.
 
 ## Planted fault
 
