@@ -127,11 +127,9 @@ def equaliser_codes(ctx, ctle_file, figures):
     """The budget on this run's CTLE response, with its noise and the summer's measured
     compression level; raises when no code pair meets the budget's rules."""
     try:
-        noise = budget.load_noise(ctle_file)
-    except (OSError, ValueError, ctle_ac.ResponseError) as error:
-        raise LaneError(f"{ctle_file}: no usable noise for the budget: {error}") from error
-    if noise is None:
-        raise LaneError(f"{ctle_file} holds no noise run for the budget")
+        noise = mp.noise_table(ctle_file)
+    except mp.ParameterError as error:
+        raise LaneError(f"no noise for the budget: {error}") from error
     if "summer_compression_mv" not in figures:
         raise LaneError("the summer's compression level is not measured yet")
     start = cpu_now()

@@ -655,16 +655,21 @@ def front_end_limit(ctx, pair, cursors, budget_codes):
     return ctle_limit(np.concatenate(predicted), np.concatenate(measured))
 
 
-def front_end_noise(ctle_file, pair):
-    """rms noise of pads, termination and both CTLE stages at the summer input, from the
-    noise run in the CTLE AC file, integrated exactly as the budget integrates it."""
+def noise_table(ctle_file):
+    """rms noise at the summer input for every CTLE code pair, from the noise run in the
+    CTLE AC file, integrated exactly as the budget integrates it."""
     try:
         noise = budget.load_noise(ctle_file)
     except (OSError, ValueError, ctle_ac.ResponseError) as error:
         raise ParameterError(f"{ctle_file}: no usable noise: {error}") from error
     if noise is None:
         raise ParameterError(f"{ctle_file} holds no noise run")
-    return float(noise[pair])
+    return noise
+
+
+def front_end_noise(ctle_file, pair):
+    """rms noise of pads, termination and both CTLE stages at the summer input."""
+    return float(noise_table(ctle_file)[pair])
 
 
 # the whole extraction
