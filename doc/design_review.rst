@@ -58,7 +58,10 @@ First review
        the two deserialisers (``tests/test_lanecheck.py``). The lane bench rows
        ``lane_err_zero_threshold`` (error latch against L1 0 at zero threshold)
        and ``lane_err_threshold`` (error latch against the summer output at the
-       trained dLev), met at tt; slow and fast are pending with the corners.
+       trained dLev). On the logic's codes the first is met at tt, slow and
+       fast; the second is met at slow and missed at tt (4 of 108) and fast
+       (7 of 101), where the error latch's threshold follows the bit before
+       (pending, with its failure note).
        The slot of ``rx_err`` in the words is checked by ``make cmos`` (12 words);
        the lane's half window holds only four words, too few to single out one
        slot of 32.
@@ -71,7 +74,8 @@ First review
        operating point: the transmitter holds half its swing through the 6 us
        power-up, and the line settles in nanoseconds after the first bit.
      - Lane bench ``pad_mean_abs_mv`` over four whole PRBS7 periods (own row,
-       under 5 mV) with zero bit errors, met at tt.
+       under 5 mV) with zero bit errors, met at tt, slow and fast (3.4 to
+       3.7 mV).
    * - R6
      - An emitter follower between linear stages puts about 1.9 V across the next
        pair at -40 C, and no load drop meets both the Vce limit and the tail
@@ -110,13 +114,8 @@ First review
      - high
      - A budget per bench; no planted fault re-runs a lane; the lane trains but
        does not run the ramp.
-     - The lane bench prints the CPU time of every step. In CI the whole bench
-       took about 42 CPU minutes at tt, 35 of them in the 38.6 ns lane transient
-       (about 4.1 CPU seconds a compared bit), against the plan's 18 CPU minutes,
-       and about 57 CPU minutes at fast. A whole ``.ci/run`` in a clean clone on
-       8 cores took 64 minutes of wall time and 156 CPU minutes, the three lanes
-       running side by side, beyond the aim of 30 minutes (listed as
-       ``ci_time``); the lane's time-out is 100 minutes.
+     - The lane bench prints the CPU time of every step, and ``.ci/run`` its
+       own CPU minutes. R9_FIGURES
    * - R10
      - The h1 loop was budgeted at typical only; slow resistors alone use most
        of the margin.
@@ -287,3 +286,76 @@ cells still carry the fault and it stands in ``signoff/pending``.
        still above 0.8 mV.
      - ``make dfe-gains``; ``tests/test_lane_steps.py``,
        ``tests/test_budget.py``; pending ``review_lesser``.
+
+Review of the landed lanes and of the speculative revision
+----------------------------------------------------------
+
+A fourth review read the circuits and ran short block benches at slow, and a fifth read
+the revised plan. The speculative first tap that answers U1 to U4 and V1 to V4 is not
+built yet; those entries stand open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1, U2
+     - The trim and tap DAC outputs (105 to 118 fF) sit on the summer outputs
+       and tap emitters, which takes the summer's bandwidth at slow from 12.3 to
+       5.0 GHz and the h1 loop to 82 ps.
+     - high
+     - Open: DAC outputs behind a common-base npn13G2 in the speculative core.
+     - Pending ``r10_slow``.
+   * - U3
+     - The DFE block benches load the DAC nodes with 10 fF, so their figures
+       flatter the lane.
+     - high
+     - Open for the block benches. The lane bench's own block figures (summer
+       gain, tap and dLev steps, aperture, decision point) load the core with
+       real ``idac`` cells.
+     - Pending ``dfe_bench_dac_load``.
+   * - U4
+     - The direct first-tap loop does not close at slow, and the loop bench
+       timed only right decisions.
+     - high
+     - Open: speculative first tap.
+     - Pending ``r10_slow``.
+   * - U5
+     - Summer and tap pairs run with forward internal Vbc.
+     - medium
+     - Open, with the speculative core's level plan.
+     - Pending ``tap_headroom``, ``l1_vbc``.
+   * - U6
+     - The budget took a code pair that failed its own rules without a word.
+     - medium
+     - The budget reports whether any pair meets its residual and compression
+       rules, and the lane and model benches stop where none does. It takes the
+       front-end noise and the summer's compression level that the same bench
+       run measured.
+     - ``tests/test_budget.py`` and ``tests/test_lane_steps.py``: a case where
+       no pair meets the rules, missing and garbled noise and levels.
+   * - U7
+     - Cold training takes CTLE1 to its lowest code with positive h2 and h3.
+     - medium
+     - Open, with the speculative core's model.
+     - Not covered yet.
+   * - V1 to V4
+     - Error samples from the other branch, selectors that select each other,
+       calibration of a latch that a selector hides, and the sign alternation
+       that books every constant into h1.
+     - high
+     - Open: the speculative core, its error latch and its logic.
+     - Not covered yet.
+   * - V5
+     - A one-UI slip would hide a phase-1 capture failure.
+     - high
+     - No slip in the gearbox; the lane keeps its fixed-order compare at one
+       latency, writes every clock delay and stimulus time at full precision,
+       and prints the setup and hold of each phase's first demultiplexer stage.
+     - The lane at tt, slow and fast: eight streams in the designed order with
+       no error, phase-1 setup 36 to 38 ps; ``tests/test_lanecheck.py`` for the
+       margins and the planted slips.
