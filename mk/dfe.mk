@@ -1,7 +1,7 @@
 # DFE core, latches and error latch: block benches (run folder build/dfe)
 DFE_BUILD := $(BUILD)/dfe
 
-.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom
+.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom err-replay
 
 dfe: dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains
 
@@ -24,3 +24,9 @@ dfe-gains:
 # five supply, temperature and tap-code points; rewrites doc/headroom.md
 headroom:
 	$(PYTHON) bench/dfe/headroom.py --dir $(DFE_BUILD) --report doc/headroom.md
+
+# the error latch alone on a lane run's recorded summer output and clock, about 15 CPU
+# minutes; LANE_RUN is the lane bench's run folder
+LANE_RUN ?= $(BUILD)/lane/$(CORNER)
+err-replay:
+	$(PYTHON) bench/dfe/errreplay.py --lane $(LANE_RUN) --corner $(CORNER) --dir $(DFE_BUILD)/err_replay_$(CORNER)

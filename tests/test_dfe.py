@@ -317,3 +317,25 @@ def test_edge_offset_of_the_buffered_clock():
         assert h1loop.edge_offset(time, clock) == pytest.approx(shift, abs=0.05e-12)
     with pytest.raises(dfemeasure.MeasurementError):
         h1loop.edge_offset(time, np.ones_like(time))
+
+
+# error latch replay of a lane run
+
+def test_replay_sources_follow_the_record_from_vcc():
+    import errreplay
+    time = np.arange(0, 30e-9, 1e-12)
+    data = {"time": time}
+    for index, name in enumerate(("s0p", "s0n", "k0p", "k0n")):
+        data[f"v(xlane.{name})"] = 2.3 - 0.1 * index + 0.0 * time
+    data["v(xlane.s0p)"] = 2.3 + 1e6 * (time - 25e-9) * (time > 25e-9)
+    text, grid = errreplay.recorded_sources(data, 2.5, 6e-6)
+    lines = text.split("\n")
+    assert [line.split()[0] for line in lines] == ["vs0p", "vs0n", "vk0p", "vk0n"]
+    assert all(" vcc pwl(0 " in line for line in lines)
+    assert grid[0] > errreplay.FIRST and grid[1] - grid[0] == pytest.approx(errreplay.GRID)
+    first = lines[0].split("pwl(")[1].split()
+    assert float(first[1]) == pytest.approx(-0.2)
+    assert float(first[2]) == pytest.approx(grid[0] + 6e-6, abs=1e-18)
+    last_value = float(first[-1].rstrip(")"))
+    assert last_value == pytest.approx(-0.2 + 1e6 * (grid[-1] - 25e-9), abs=1e-4)
+    assert float(lines[3].split()[-1].rstrip(")")) == pytest.approx(2.0 - 2.5)
