@@ -131,32 +131,36 @@ scenario that exits non-zero or a figure that the model does not print stops the
 
 ## Results
 
-The model bench was run by hand at each corner with `python3 bench/lane.py model --corner
-CORNER --dir build/model_params/CORNER` on the present model (the summer's step, tail and
-static curve, the h1 share, and the front end's gain and limit), schematic parameters,
-seed 1. All four rows are met at every corner; the 85% stretch row is missed. Before the
-tail, the h1 share and the front end's gain, `signoff sim` gave tracking margins of
-75.68%, 79.7% and 75.06%.
+`signoff run` in the clean-clone CI of this tree ran the model bench at each corner
+(bench `model`, schematic parameters, seed 1). All four rows are met at every corner; the
+85% stretch row is missed. Before the tail, the h1 share and the front end's gain, and with
+the block decks started 2 us after the power-up, the tracking margins were 75.68%, 79.7%
+and 75.06%.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 74.35% | 76.87% | 74.22% |
-| Trained and worst margin at an estimated 1e-12 | 283.1, 210.5 mV | 275.1, 211.5 mV | 254.9, 189.2 mV |
-| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 4; 10, -8, -7; 18; -2, -1, -1 | 5, 5; 17, -14, -19; 21; -1, -1, -1 | 2, 4; 7, -8, -4; 21; -2, -2, -2 |
-| Main cursor at the summer input | 135.3 mV | 130.2 mV | 143.1 mV |
-| Front end's gain against its pulse response, its limit | 0.999, 943 mV | 1.032, 921 mV | 0.959, 1025 mV |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 76.79% | 76.86% | 74.56% |
+| Trained and worst margin at an estimated 1e-12 | 293.7, 225.5 mV | 275.2, 211.5 mV | 253.8, 189.2 mV |
+| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 5; 10, -9, -8; 18; -2, -1, -1 | 5, 3; 20, -13, -18; 20; -1, -1, -1 | 2, 4; 7, -8, -4; 21; -2, -2, -2 |
+| Main cursor at the summer input | 139.5 mV | 130.2 mV | 143.1 mV |
+| Front end's gain against its pulse response, its limit | 1.001, 917 mV | 1.032, 921 mV | 0.959, 1025 mV |
 | Summer step delay to half swing | 16.8 ps | 19.8 ps | 14.2 ps |
 | Summer tail: share of the step, time constant | 4.71%, 11.9 ns | 3.68%, 11.7 ns | 5.95%, 12.1 ns |
-| h1 share at the receiving clock crossing: mean, lowest, highest | 0.972, 0.961, 0.990 | 0.946, 0.930, 0.972 | 0.995, 0.985, 1.000 |
-| CPU of `summer_step` (step, tail and h1 loop in one deck) | 107 s | 105 s | 118 s |
-| CPU of `front_end` and `front_end_strong` | 13.5, 13.1 s | 11.5, 11.5 s | 14.5, 15.0 s |
-| Noise (front end) and jitter used | 1.13 mV, 0.5 ps rms | 1.17 mV, 0.5 ps | 1.12 mV, 0.5 ps |
-| Model speed over the ramp | 6.5 million UI a second | 6.3 million | 6.2 million |
+| h1 share at the receiving clock crossing: mean, lowest, highest | 0.972, 0.961, 0.990 | 0.946, 0.930, 0.972 | 0.996, 0.985, 1.000 |
+| CPU of `summer_step` (step, tail and h1 loop in one deck) | 121 s | 119 s | 134 s |
+| CPU of `front_end` and `front_end_strong` | 13.3, 13.7 s | 12.9, 11.9 s | 14.1, 14.4 s |
+| Noise (front end) and jitter used | 1.16 mV, 0.5 ps rms | 1.18 mV, 0.5 ps | 1.13 mV, 0.5 ps |
+| Model speed over the ramp | 6.5 million UI a second | 6.5 million | 6.6 million |
+| CPU of the whole bench | 366 s | 405 s | 482 s |
+
+The codes differ from the lane bench's at the same corner, because the lane bench gives
+the model the summer delay of its own clock deck (18.9 ps at tt), where the model bench
+uses its step's (16.8 ps).
 
 The step deck alone took about 14 s of CPU at tt before it gained the tail and the loop,
-so with the second front-end run the bench takes about 105 to 120 s more CPU a corner,
+so with the second front-end run the bench takes about 120 to 135 s more CPU a corner,
 and the lane bench the same. The summer's delay is 0.5 ps longer at tt than with the
 bench's old static clock (16.3 ps), because the clock now comes through `clk_buffer`.
 The h1 share is lowest at slow, where the loop is the slowest (failure note "dfe_core:
