@@ -29,13 +29,13 @@ their first lines. The lane top `circuits/rx_lane.sp` wires them together.
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
 at each corner on the codes that the logic trained on the model at that corner.
-README_SOURCE Block figures come from the block benches named.
+The values quoted here are those of `signoff run` in the clean-clone CI of this tree (`.ci/run`, recorded). Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams and 0 in 96 bits of the two transistor deserialisers, at tt, slow and fast | schematic | LANE_RUN |
-| Eye at the DFE summer output at L1's sampling instant | 294.1 mV and 0.920 UI at tt, 269.4 mV and 0.856 UI at slow, 346.2 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
-| Model's inner eye against the lane's | 316.6 mV (7.7%) at tt, 300.6 mV (11.6%) at slow, 375.9 mV (8.6%) at fast (row: within 20%) | model and schematic | same |
+| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams and 0 in 96 bits of the two transistor deserialisers, at tt, slow and fast | schematic | `signoff run` (bench `lane`) in CI, recorded |
+| Eye at the DFE summer output at L1's sampling instant | 294.1 mV and 0.920 UI at tt, 269.5 mV and 0.856 UI at slow, 346.2 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 316.6 mV (7.7%) at tt, 300.6 mV (11.5%) at slow, 375.9 mV (8.6%) at fast (row: within 20%) | model and schematic | same |
 | Energy per bit, both supplies | 14.03 pJ at tt (vcc 83.1 mA, vdd 13.8 mA; row: at most 20), 12.85 pJ at slow, 15.39 pJ at fast | schematic | same |
 | Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
 | Error latch against the summer output at the trained dLev | 4 of 108 clear samples at tt, 0 of 106 at slow, 7 of 101 at fast; not met (row: 0) | schematic | same |
@@ -52,7 +52,7 @@ README_SOURCE Block figures come from the block benches named.
 | Deserialiser | words recovered at tt; at slow the divider counts but one word in five repeats (before the converter's follower fix) | schematic | `make cmos CORNER=...`, recorded |
 | Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
-| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | MODEL_RUN |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
 | Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 76.79% tt, 76.86% slow, 74.56% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`, before the converter's follower fix) | schematic | `make crossed`, recorded |

@@ -82,16 +82,16 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 
 Transistor lane with PRBS7 at 16 Gb/s through the channel model and the pads, from
 the lane bench (`bench/lane.py`), on the codes that the logic trained on the model at
-each corner. The bench and its figures are described in `doc/lane.md`. LANE_SOURCE
+each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of this tree.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | LANE_RUN |
+| Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | `signoff run` (bench `lane`) in CI, recorded |
 | Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
-| Eye at the DFE summer output at L1's sampling instant (schematic) | 294.1 mV, 0.920 UI | 269.4 mV, 0.856 UI | 346.2 mV, 0.928 UI | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 294.1 mV, 0.920 UI | 269.5 mV, 0.856 UI | 346.2 mV, 0.928 UI | same |
 | Energy per bit, both supplies, clock buffers included | 14.03 pJ | 12.85 pJ | 15.39 pJ | same |
 | vcc, vdd current | 83.1 mA, 13.8 mA | 80.7 mA, 12.3 mA | 86.7 mA, 14.7 mA | same |
-| Model's inner eye against the lane's | 316.6 mV (7.7%) | 300.6 mV (11.6%) | 375.9 mV (8.6%) | same |
+| Model's inner eye against the lane's | 316.6 mV (7.7%) | 300.6 mV (11.5%) | 375.9 mV (8.6%) | same |
 | Error latch against the trained threshold, clear samples | 4 of 108 disagree | 0 of 106 | 7 of 101 disagree | same |
 
 ## Logic and model
@@ -104,9 +104,9 @@ Figures from the model are estimates with the noise and jitter stated.
 |---|---|---|---|---|
 | Logic bench checks, failures | 93, 0 | | | `signoff run` (bench `logic`, typical parameter case) |
 | Output bits unknown after reset (Icarus) | 0 | | | same |
-| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | MODEL_RUN |
+| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 76.79% | 76.86% | 74.56% | MODEL_RUN |
+| Tracking margin through the ramp, share of trained | 76.79% | 76.86% | 74.56% | `signoff run` (bench `model`) in CI, recorded |
 | Noise (front end, rms) and clock jitter (stated, rms) | 1.16 mV, 0.5 ps | 1.18 mV, 0.5 ps | 1.13 mV, 0.5 ps | same |
 | Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
 

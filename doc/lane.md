@@ -160,26 +160,26 @@ an inverted latch, a garbled record and an aperture outside its sweep.
 ## Results
 
 Schematic, ngspice 45 with one thread, the logic's codes trained on the model at each
-corner, the one-transient start with gear. RESULTS_SOURCE
+corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of this tree; the same bench by hand (`make lane-bench CORNER=...`) drew the eyes below, on an aperture vernier of 61 cycles whose mean differed by 0.01 ps.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | CTLE codes; taps h1, h2, h3; dLev; trims | 2 and 7; +7, -12, -7; 18; -2, -1, -1 | 3 and 7; +13, -16, -13; 19; -1, -1, -1 | 3 and 4; +5, -14, -13; 25; -2, -2, -2 |
 | Budget's codes, for reference | 2 and 4; -3, -11, -5; 25 | 2 and 4; +0, -10, -5; 20 | 2 and 4; -6, -6, -3; 30 |
-| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.12 ps, 79.34 ps | -4.45 ps, 84.35 ps | -4.01 ps, 74.24 ps |
+| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.11 ps, 79.33 ps | -4.44 ps, 84.34 ps | -4.00 ps, 74.23 ps |
 | Bit errors of the eight streams, bits compared | 0 of 520 | 0 of 520 | 0 of 520 |
 | Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 96 |
 | L1 errors | 0 | 0 | 0 |
-| Summer eye at L1's sampling instant | 294.1 mV, 0.920 UI | 269.4 mV, 0.856 UI | 346.2 mV, 0.928 UI |
-| Model's inner eye, error (row: at most 20%) | 316.6 mV, 7.7% | 300.6 mV, 11.6% | 375.9 mV, 8.6% |
+| Summer eye at L1's sampling instant | 294.1 mV, 0.920 UI | 269.5 mV, 0.856 UI | 346.2 mV, 0.928 UI |
+| Model's inner eye, error (row: at most 20%) | 316.6 mV, 7.7% | 300.6 mV, 11.5% | 375.9 mV, 8.6% |
 | Error latch against L1 0 at zero threshold | 0 disagreements | 0 disagreements | 0 disagreements |
 | Error latch against the decision point at the trained dLev (row: 0) | 4 of 108 | 0 of 106 | 7 of 101 |
 | First demultiplexer stage, setup and hold, phase 0 | 99.6, 24.0 ps | 101.1, 22.6 ps | 98.6, 25.1 ps |
-| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.8, 88.6 ps |
+| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.8, 88.7 ps |
 | Closest stream transition to a `clk2g` falling edge | 234 ps | 227 ps | 220 ps |
 | Energy per bit (vcc, vdd current) | 14.03 pJ (83.1 mA, 13.8 mA) | 12.85 pJ (80.7 mA, 12.3 mA) | 15.39 pJ (86.7 mA, 14.7 mA) |
 | Mean pad voltage (row: under 5 mV) | 3.5 mV | 3.7 mV | 3.4 mV |
-| CPU of the lane transient, a compared bit | 1932 s, 3.72 s | 1924 s, 3.70 s | 2422 s, 4.66 s |
+| CPU of the lane transient, a compared bit | 1805 s, 3.47 s | 1794 s, 3.45 s | 2226 s, 4.28 s |
 
 Every lane carried every bit: the eight streams in the designed order at one latency, and
 the two transistor deserialisers' words. The phase-1 streams reach their first

@@ -178,12 +178,12 @@ runs for a fixed number of cycles.
 The lane bench compares the model's `eye` scenario with the transistor lane at the lane's
 own codes, the logic's, on the parameter file that the same bench measured
 (`model_eye_error_pct`). Both eyes are noiseless and read at the sampling instant, the
-lane's at L1's sampling instant (doc/lane.md). AGREEMENT_SOURCE
+lane's at L1's sampling instant (doc/lane.md). The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of this tree, schematic.
 
 | Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model | Error (row: at most 20%) |
 |---|---|---|---|
 | tt, 2 and 7; +7, -12, -7; 18 | 294.1 mV | 316.6 mV | 7.7% |
-| slow, 3 and 7; +13, -16, -13; 19 | 269.4 mV | 300.6 mV | 11.6% |
+| slow, 3 and 7; +13, -16, -13; 19 | 269.5 mV | 300.6 mV | 11.5% |
 | fast, 3 and 4; +5, -14, -13; 25 | 346.2 mV | 375.9 mV | 8.6% |
 
 The model is higher at every corner. What it still leaves out is the order of limiting and

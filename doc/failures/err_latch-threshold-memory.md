@@ -2,7 +2,7 @@
 
 With the logic's codes at tt (CTLE 2 and 7, taps +7, -12, -7, dLev 18) the lane carried every
 bit, but `err_threshold_mismatches` read 4 of 108 clear samples in the second half
-(`make lane-bench CORNER=tt`, schematic, run folder `build/lane/tt`, recorded). The
+(`signoff run` in the clean-clone CI, and `make lane-bench CORNER=tt` by hand, schematic). The
 staircase puts the decision point at dLev 18 at 171.5 mV of summer output, and all four
 samples lay 11 to 16 mV below it, where the error latch still read a one. The fast lane on
 the logic's codes (dLev 25) read 7 of 101, and the slow lane 0 of 106. Earlier lanes on the
