@@ -249,3 +249,17 @@ order in the bench (or in the logic's gearbox) cannot hold for every state. The 
 was stopped to leave the cores to CI. The next steps are a stream order that does not
 rest on the dividers' start (a bit slip in the gearbox, or the order read from the
 divider's state), and a step limit that does not rest on breakpoints.
+
+## The fix: one transient, paced, at full precision
+
+The bench's lane deck now solves no operating point at every corner. The power-up goes on
+into the bit stream in one transient, with three changes against the trial above. Every
+stimulus time is written at full precision and the transmitter's PWL is shifted with `td=`,
+so no clock delay is rounded at the 6 us offset; with that, no divider kick is needed and
+the streams come out in the designed order. Two isolated sine nodes pace the steps in place
+of breakpoints. The clk2g converter's follower no longer cuts off on a falling edge
+(`doc/failures/cml2cmos-follower-cutoff.md`), and the transmitter holds half its swing
+through the power-up, which the slow power-up needed with the new converter. Its first
+attempt then ran at tt, slow and fast in the clean-clone CI, and every lane carried every bit
+in the fixed order (`doc/lane.md`, "Results"). The one-UI order change of the trial was a
+capture failure of phase 1, as the fifth review found, not a start state.
