@@ -9,7 +9,6 @@ import argparse
 import json
 import os
 import pathlib
-import resource
 import sys
 
 # one thread for numpy too: the benches share the machine's cores
@@ -33,6 +32,7 @@ from lanebase import (  # noqa: E402
     code_sources, cpu_now, dc_transfer, dc_transfers, encode, exact, run_from_power_up, run_plan,
     supplies)
 import rawfile  # noqa: E402
+import summer_range  # noqa: E402
 import transmitter  # noqa: E402
 
 ROOT = kit.ROOT
@@ -170,7 +170,6 @@ def summer_figures(ctx):
     figures["summer_limit_mv"] = mp.tanh_limit(span_in, span_out, gain) * 1e3
 
     # 10% compression, about the output at zero input
-    import summer_range
     try:
         level, _ = summer_range.compression_level(span_in, span_out - np.interp(0.0, span_in, span_out))
     except summer_range.RangeError as error:
