@@ -118,9 +118,10 @@ First review
        own CPU minutes. In the clean-clone CI of this tree the lane bench took
        38, 38 and 47 CPU minutes at tt, slow and fast (3.5 to 4.3 CPU seconds
        a compared bit in the transient), and the whole ``.ci/run`` 174 CPU
-       minutes and 65 minutes of wall time on 8 cores, under the 180 CPU
-       minutes that two cores allow and beyond the aim of 30 minutes of wall
-       time (listed as ``ci_time``); the lane's time-out is 100 minutes.
+       minutes and 65 minutes of wall time on 8 cores, and 206 CPU minutes in
+       a second run, against the 180 CPU minutes that two cores allow and the
+       aim of 30 minutes of wall time (listed as ``ci_time``); the lane's
+       time-out is 100 minutes.
    * - R10
      - The h1 loop was budgeted at typical only; slow resistors alone use most
        of the margin.

@@ -116,7 +116,8 @@ minutes at its end. In the clean-clone CI of this tree the lane bench took 38, 3
 CPU minutes at tt, slow and fast (30, 30 and 37 of them in the lane transient; the bench's
 printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 100 minutes,
 and the whole `.ci/run` took 65 minutes of wall time and 174 CPU minutes on 8 cores with
-the three corners side by side (recorded). The model bench takes 6 to 8 CPU minutes a
+the three corners side by side, and 206 CPU minutes in a second run of the same benches
+(recorded). The model bench takes 6 to 8 CPU minutes a
 corner and the logic bench
 under a minute. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
