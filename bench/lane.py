@@ -362,12 +362,13 @@ def flip_offset(offsets, took_new):
     if taken < MIN_EACH_SIDE or offsets.size - taken < MIN_EACH_SIDE:
         raise LaneError(f"the vernier found no flip: {taken} of {offsets.size} transitions taken")
     if not np.all(took_new[:taken]) or np.any(took_new[taken:]):
-        raise LaneError("L1 took a later transition and missed an earlier one")
+        raise LaneError("the latch took a later transition and missed an earlier one")
     return float(offsets[taken - 1] + offsets[taken]) / 2
 
 
 def aperture_from_cycles(offsets, rising, decisions):
-    """L1's aperture delay after the clock crossing, the mean of the rising and falling flips."""
+    """A latch's aperture delay after the clock crossing, the mean of the rising and falling
+    flips, so that its offset drops out."""
     offsets = np.asarray(offsets, float)
     rising = np.asarray(rising, bool)
     decisions = np.asarray(decisions, bool)
@@ -383,15 +384,20 @@ def aperture_figures(ctx, figures):
     wave = vernier_wave(first_crossing, figures["summer_delay_ps"] * 1e-12)
     stop = first_crossing + (VERNIER_CYCLES + 1) * 2 * UI
     data = run_from_power_up(ctx, "aperture", clock_deck(ctx, wave), stop=stop,
-                             vectors="v(k0p) v(k0n) v(s0p) v(s0n) v(d0p) v(d0n)", pace=2e-12)
-    offsets, rising, decisions = vernier_cycles(
-        data["time"], data["v(k0p)"] - data["v(k0n)"], data["v(s0p)"] - data["v(s0n)"],
-        data["v(d0p)"] - data["v(d0n)"], first_crossing - UI)
-    if offsets.size != VERNIER_CYCLES:
-        raise LaneError(f"the vernier saw {offsets.size} of {VERNIER_CYCLES} transitions")
-    aperture, (up, down) = aperture_from_cycles(offsets, rising, decisions)
-    return {"l1_aperture_ps": aperture * 1e12, "l1_aperture_rising_ps": up * 1e12,
-            "l1_aperture_falling_ps": down * 1e12}
+                             vectors="v(k0p) v(k0n) v(s0p) v(s0n) v(d0p) v(d0n) v(ep) v(en)",
+                             pace=2e-12)
+    result = {}
+    # the error latch samples on the same edge at dLev 0, so one run gives both
+    for latch, output in (("l1", "d0"), ("err", "e")):
+        offsets, rising, decisions = vernier_cycles(
+            data["time"], data["v(k0p)"] - data["v(k0n)"], data["v(s0p)"] - data["v(s0n)"],
+            data[f"v({output}p)"] - data[f"v({output}n)"], first_crossing - UI)
+        if offsets.size != VERNIER_CYCLES:
+            raise LaneError(f"the vernier saw {offsets.size} of {VERNIER_CYCLES} transitions")
+        aperture, (up, down) = aperture_from_cycles(offsets, rising, decisions)
+        result.update({f"{latch}_aperture_ps": aperture * 1e12, f"{latch}_aperture_rising_ps": up * 1e12,
+                       f"{latch}_aperture_falling_ps": down * 1e12})
+    return result
 
 
 # codes in DAC steps
@@ -637,6 +643,7 @@ def measure(ctx, plan, codes, figures, data):
     summer = diff("s0")
     e_bits = lc.bits_at(time, error, rising + hold)
     s_values = lc.sample(time, summer, rising)
+    s_at_err = lc.sample(time, summer, rising + figures["err_aperture_ps"] * 1e-12)
     switch = plan["dlev_switch"]
     first_half = (rising < switch - 0.2e-9)
     second_half = (rising > switch + SETTLE_AFTER_SWITCH)
@@ -647,8 +654,9 @@ def measure(ctx, plan, codes, figures, data):
         raise LaneError(f"decision point measured at dLev {figures['threshold_code']}, "
                         f"the lane runs {codes['dlev']}")
     threshold = figures["threshold_trained_mv"] * 1e-3
-    clear2 = np.abs(s_values - threshold) > DECISION_MARGIN_V
-    expected = (s_values > threshold).astype(np.int8)
+    # against the summer at the error latch's own sampling instant
+    clear2 = np.abs(s_at_err - threshold) > DECISION_MARGIN_V
+    expected = (s_at_err > threshold).astype(np.int8)
     results["err_threshold_mismatches"] = int(np.count_nonzero(
         (e_bits != expected) & second_half & clear2))
     results["err_threshold_samples"] = int(np.count_nonzero(second_half & clear2))

@@ -6,11 +6,14 @@ xrpp vcc pp vss rppd w=2u l=1.27u b=0  $ 200 ohm: keeps the latch inputs above v
 xrpn vcc pn vss rppd w=2u l=1.27u b=0  $ 200 ohm
 
 * preamplifier: degenerated pair
+* One tail behind the two emitter resistors: a tail device on each emitter put its 56 um
+* of drain on the degeneration, and the pair's 17% overshoot in the middle of a UI moved
+* the decision with the bit before (doc/failures/err_latch-threshold-memory.md).
 xqpa pn inp epa vss npn13G2 Nx=1  $ 0.7 mA a side
 xqpb pp inn epb vss npn13G2 Nx=1  $ 0.7 mA a side
-xrdeg epa epb vss rppd w=1u l=3.96u b=0  $ 1.1 kohm: 1.01 mA of threshold balances about 590 mV at s0, 350 mV at the summer input at the highest gain
-xmpa epa vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA: linear past the full threshold of 0.5 mA through the degeneration
-xmpb epb vbnh vss vss sg13_hv_nmos w=8u l=1u m=7  $ 0.7 mA
+xrdega epa et0 vss rppd w=1u l=1.88u b=0  $ 550 ohm: with its twin, 1.01 mA of threshold balances about 590 mV at s0, 350 mV at the summer input at the highest gain
+xrdegb epb et0 vss rppd w=1u l=1.88u b=0  $ 550 ohm
+xmpt et0 vbnh vss vss sg13_hv_nmos w=8u l=1u m=14  $ 1.4 mA: linear past the full threshold of 0.5 mA a side; 0.39 V under the emitters leaves it 0.8 V or more
 
 * threshold and trim cascodes
 * the DAC outputs carry about 100 fF each; straight on pp and pn they made the preamplifier

@@ -10,7 +10,8 @@ import transmitter
 
 
 BUDGET = {"peak_delay_ps": 9846.8, "channel_delay_ps": 9752.0, "sample_ps": -3}
-FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "l1_aperture_ps": 4.0, "dlev_lsb_mv": 5.0,
+FIGURES = {"summer_delay_ps": 18.0, "clock_delay_ps": 7.0, "l1_aperture_ps": 4.0, "err_aperture_ps": 4.0,
+           "dlev_lsb_mv": 5.0,
            "threshold_0_mv": 1.0, "summer_gain": 1.25, "threshold_code": 20,
            "threshold_trained_mv": 101.0}
 
@@ -503,6 +504,19 @@ def test_threshold_check_uses_the_measured_point(plan):
     assert results["err_threshold_samples"] > 50
     results = lane.measure(CONTEXT, plan, CODES, FIGURES, data)
     assert results["err_threshold_mismatches"] > 0.3 * results["err_threshold_samples"]
+
+
+def test_threshold_check_reads_the_error_latch_instant(plan):
+    # the summer reads the other bit within 2 ps of each crossing, and the error latch
+    # samples 4 ps after it
+    data = ideal_lane(plan, wrong_at_crossing=True)
+    results = lane.measure(CONTEXT, plan, CODES, FIGURES, data)
+    assert results["err_threshold_mismatches"] == 0
+    results = lane.measure(CONTEXT, plan, CODES, dict(FIGURES, err_aperture_ps=0.0), data)
+    assert results["err_threshold_mismatches"] > 0.3 * results["err_threshold_samples"]
+    with pytest.raises(KeyError):
+        lane.measure(CONTEXT, plan, CODES, {key: value for key, value in FIGURES.items()
+                                            if key != "err_aperture_ps"}, data)
 
 
 def test_threshold_check_needs_the_lane_code(plan):
