@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 import kit
+import rawfile
 
 CODES = 8
 F_START = 10e6
@@ -46,8 +47,9 @@ def summer_load_lines():
     ]
 
 
-def deck_text(header, circuits):
-    """One ngspice deck that sweeps all 64 code pairs in its own loop.
+def deck_text(header, circuits, nodeset=None):
+    """One ngspice deck that sweeps all 64 code pairs in its own loop, with an optional
+    file of .nodeset lines as every operating point's first guess.
 
     circuits must hold rx_input, ctle1, ctle2 and dfe_core.
     """
@@ -56,6 +58,7 @@ def deck_text(header, circuits):
         f".include {header}",
         *(f".include {path}" for path in circuits),
         ".param c1=0 c2=0",
+        *([f".include {nodeset}"] if nodeset else []),
         "vcc vcc 0 {vcc}",
         "",
         "* tail bias as the bias block delivers it",
@@ -111,6 +114,40 @@ def deck_text(header, circuits):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def guess_deck_text(header, circuits):
+    """The same circuit at code pair (0, 0), its operating point written to guess.raw."""
+    text = deck_text(header, circuits)
+    return text[:text.index(".control\n")] + \
+        ".control\nset filetype=binary\nop\nwrite guess.raw all\n.endc\n.end\n"
+
+
+def nodeset_text(raw):
+    """.nodeset lines for every node voltage of an operating point; device-internal
+    nodes (with '#') are left to the models."""
+    return "".join(f".nodeset {name}={float(value[0]):.12g}\n" for name, value in raw.items()
+                   if name.startswith("v(") and "#" not in name)
+
+
+def run(run_dir, header, circuits):
+    """The operating point at code pair (0, 0), then the 64-pair deck seeded with it;
+    returns the CPU seconds of both.
+
+    From zero, Newton fails on this deck and each of its 128 operating points took gmin
+    or source stepping (about 0.5 s each at tt). From the seed Newton converges in a few
+    iterations, to the same point within the printed digits.
+    """
+    run_dir = pathlib.Path(run_dir)
+    guess = run_dir / "ctle_guess.sp"
+    guess.write_text(guess_deck_text(header, circuits))
+    _, cpu = kit.run_ngspice(guess, run_dir)
+    nodeset = run_dir / "nodeset.spice"
+    nodeset.write_text(nodeset_text(rawfile.read(run_dir / "guess.raw")))
+    deck = run_dir / "ctle_ac.sp"
+    deck.write_text(deck_text(header, circuits, nodeset))
+    _, more = kit.run_ngspice(deck, run_dir)
+    return cpu + more
 
 
 def read_table(path):
@@ -262,9 +299,7 @@ def main(argv=None):
     for stale in [*run_dir.glob("ac_[0-9][0-9]"), *run_dir.glob("noise_[0-9][0-9]")]:
         stale.unlink()
     circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
-    deck = run_dir / "ctle_ac.sp"
-    deck.write_text(deck_text(header, circuits))
-    kit.run_ngspice(deck, run_dir)
+    cpu = run(run_dir, header, circuits)
 
     freq, gain, gain1 = collect(run_dir)
     noise = collect_noise(run_dir)
@@ -285,6 +320,7 @@ def main(argv=None):
         peak = int(np.argmax(np.abs(gain[i, j])))
         print(f"codes {i} {j}: peak {20 * np.log10(abs(gain[i, j, peak] / gain[i, j, 0])):.1f} dB over DC "
               f"at {freq[peak] / 1e9:.1f} GHz, bandwidth {bandwidth[i, j] / 1e9:.1f} GHz")
+    print(f"cpu_ctle_ac_s = {cpu:.1f}")
     print(f"wrote {target}")
     return 0
 

@@ -28,7 +28,7 @@ import lanecheck as lc  # noqa: E402
 import model_params as mp  # noqa: E402
 from lanebase import (  # noqa: E402
     BIAS_AND_DACS, BLOCK_SUPPLIES, CHANNEL_DELAY, CLOCK_CM_DROP, CLOCK_EDGE, CLOCK_SWING, CYCLE,
-    LANE_SUPPLIES, PREAMBLE_BITS, SETTLE_TIME, STREAM_CYCLES, TX_START, LaneError,
+    LANE_POWER_UP_ATTEMPTS, LANE_SUPPLIES, PREAMBLE_BITS, SETTLE_TIME, STREAM_CYCLES, TX_START, LaneError,
     code_sources, cpu_now, dc_transfer, dc_transfers, encode, exact, run_from_power_up, run_plan,
     supplies)
 import rawfile  # noqa: E402
@@ -113,10 +113,7 @@ def check_ip(ctx):
 
 def ctle_response(ctx):
     folder = ctx.step_dir("ctle_ac")
-    deck = folder / "ctle_ac.sp"
-    deck.write_text(ctle_ac.deck_text(folder / "header.spice", [ctx.netlist]))
-    _, cpu = kit.run_ngspice(deck, folder)
-    ctx.cpu["ctle_ac"] = cpu
+    ctx.cpu["ctle_ac"] = ctle_ac.run(folder, folder / "header.spice", [ctx.netlist])
     freq, gain, gain1 = ctle_ac.collect(folder)
     target = ctx.dir / f"ctle_ac_{ctx.corner}.npz"
     ctle_ac.write_npz(target, freq, gain, gain1, ctx.corner, ctle_ac.collect_noise(folder))
@@ -150,6 +147,7 @@ def equaliser_codes(ctx, ctle_file, figures):
 # dLev code for the threshold slope: mid-range, so that the threshold stays inside the
 # sweep at the corner with the largest LSB
 THRESHOLD_CODE = 16
+PREAMPLIFIER = "v(xerr.pp)-v(xerr.pn)"
 
 def slope_and_value(vin, out, at=0.05):
     gain = np.polyfit(vin[np.abs(vin) <= 0.02], out[np.abs(vin) <= 0.02], 1)[0]
@@ -166,7 +164,9 @@ def summer_figures(ctx):
         vin, out = dc_transfer(ctx, f"summer_{tap}", {tap: code}, probe)
         shifted = float(np.interp(0.05, vin, out))
         figures[f"{tap}_lsb_mv"] = (base_at - shifted) / code * 1e3
-    span_in, span_out = dc_transfer(ctx, "summer_span", {}, probe, span=0.3, points=121)
+    # the wide sweep at dLev 0 is also the error latch's threshold sweep at code 0
+    span_in, (span_out, pre_zero) = dc_transfers(ctx, "summer_span", {}, [probe, PREAMPLIFIER],
+                                                 span=0.3, points=121)
     figures["summer_limit_mv"] = mp.tanh_limit(span_in, span_out, gain) * 1e3
 
     # 10% compression, about the output at zero input
@@ -178,8 +178,11 @@ def summer_figures(ctx):
 
     # threshold: the error latch's preamplifier output crosses zero at the threshold
     for code in (0, THRESHOLD_CODE):
-        vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code},
-                               "v(xerr.pp)-v(xerr.pn)", span=0.3, points=121)
+        if code == 0:
+            vin, pre = span_in, pre_zero
+        else:
+            vin, pre = dc_transfer(ctx, f"threshold_{code}", {"dlev": code}, PREAMPLIFIER,
+                                   span=0.3, points=121)
         s0 = np.interp(vin, span_in, span_out)
         crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
         if crossing.size != 1:
@@ -307,6 +310,10 @@ VERNIER_LEAD = 4
 VERNIER_LEVEL = 0.1
 VERNIER_EDGE = 15e-12
 
+# Sine pacing (mean step 1.3 ps) in place of breakpoints every 2 ps took 3,400 points
+# instead of 11,000 and moved the aperture by 0.04 ps at tt and 0.11 ps at fast.
+APERTURE_PACING = (62e9, 86e9)
+
 
 def vernier_wave(first_crossing, summer_delay, cycles=VERNIER_CYCLES, first=VERNIER_FIRST,
                  step=VERNIER_STEP, level=VERNIER_LEVEL, edge=VERNIER_EDGE):
@@ -383,7 +390,8 @@ def aperture_figures(ctx, figures):
     wave = vernier_wave(first_crossing, figures["summer_delay_ps"] * 1e-12)
     stop = first_crossing + (VERNIER_CYCLES + 1) * 2 * UI
     data = run_from_power_up(ctx, "aperture", clock_deck(ctx, wave), stop=stop,
-                             vectors="v(k0p) v(k0n) v(s0p) v(s0n) v(d0p) v(d0n)", pace=2e-12)
+                             vectors="v(k0p) v(k0n) v(s0p) v(s0n) v(d0p) v(d0n)",
+                             paced=APERTURE_PACING)
     offsets, rising, decisions = vernier_cycles(
         data["time"], data["v(k0p)"] - data["v(k0n)"], data["v(s0p)"] - data["v(s0n)"],
         data["v(d0p)"] - data["v(d0n)"], first_crossing - UI)
@@ -536,10 +544,13 @@ xlane {' '.join(ports)} rx_lane
 
 
 def run_lane(ctx, codes, plan, integration=INTEGRATION):
-    """Power-up and bit stream in one transient; times come back from the stimulus start."""
+    """Power-up and bit stream in one transient; times come back from the stimulus start.
+
+    The lane keeps its own attempts: its power-ups have stopped as late as 496 ns, past
+    the opening window of the block decks' extra attempt."""
     data = run_from_power_up(ctx, "lane", lane_deck(ctx, codes, plan, integration),
                              stop=SETTLE_TIME + plan["stop"], vectors=" ".join(SAVED),
-                             save=" ".join(SAVED))
+                             save=" ".join(SAVED), attempts=LANE_POWER_UP_ATTEMPTS)
     return from_stimulus(data)
 
 

@@ -165,8 +165,16 @@ SETTLE_TIME = 6e-6
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
 # "timestep too small" in a cml2cmos follower while vdd passes 0.5 to 0.9 V (seen at
 # 10.4 ns of a 20 ns ramp of the tt lane, and at 3 ns of a 5 ns ramp of the clock deck
-# at fast); another ramp or smaller steps carry it through.
-POWER_UP_ATTEMPTS = ((1e-9, 10e-9), (20e-9, 10e-9), (20e-9, 1e-9), (1e-9, 1e-9))
+# at fast); another ramp or smaller steps carry it through. The third element is the
+# length of an opening window paced by breakpoints every STARTUP_PACE.
+LANE_POWER_UP_ATTEMPTS = ((1e-9, 10e-9, 0), (20e-9, 10e-9, 0), (20e-9, 1e-9, 0), (1e-9, 1e-9, 0))
+
+# Block decks that stop in the first attempts do so within tens of nanoseconds (36 ns at
+# fast in xerr.xq6 with a tap code on), so they first try 1 ns steps over the opening
+# 100 ns only. That reached the same sweep within 0.1 uV of the 1 ns steps over the
+# whole 6 us power-up, for a third of its CPU.
+POWER_UP_ATTEMPTS = LANE_POWER_UP_ATTEMPTS[:2] + ((20e-9, 10e-9, 100e-9),) + LANE_POWER_UP_ATTEMPTS[2:]
+STARTUP_PACE = 1e-9
 
 
 def exact(value):
@@ -174,31 +182,64 @@ def exact(value):
     return repr(float(value))
 
 
-def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None, save=None):
+# Sine pacing: the truncation error of an isolated 1 pF capacitor driven by a sine limits
+# the step with no breakpoints. At 62 and 86 GHz the block decks took mean steps of 1.2 to
+# 1.6 ps (3 ps at most). A pwl pacing source instead cuts the step to a tenth after each
+# corner and restarts at first order there, which costs about four points a corner.
+
+def pacing_lines(windows, frequencies):
+    """Sine pacing nodes that are live only inside each (start, stop) window.
+
+    Each window holds whole periods of every sine, so that the node leaves it at zero.
+    """
+    lines = []
+    for window, (start, stop) in enumerate(windows):
+        for index, frequency in enumerate(frequencies):
+            periods = np.ceil((stop - start) * frequency)
+            end = start + periods / frequency
+            node = f"pace{window}_{index}"
+            lines.append(f"bpace{window}_{index} {node} 0 v=sin({2 * np.pi * frequency!r}*(time-{exact(start)}))"
+                         f"*u(time-{exact(start)})*u({exact(end)}-time)")
+            lines.append(f"cpace{window}_{index} {node} 0 1p")
+    return "\n".join(lines)
+
+
+def run_from_power_up(ctx, name, text, stop, vectors="all", before_write="", pace=None, save=None,
+                      paced=None, attempts=POWER_UP_ATTEMPTS):
     """Run a deck (its control section as {control}) from zero under uic and read it.
 
     The record starts 10 ns before the end of the power-up. Where an attempt stops, the
-    next of POWER_UP_ATTEMPTS runs. The step limit holds for the whole run, so a
+    next of `attempts` runs. The step limit holds for the whole run, so a
     transient measured after the power-up gets a pacing source whose corners, every
-    `pace` seconds from the end of the power-up, are breakpoints. `save` limits the
-    vectors kept in memory.
+    `pace` seconds from the end of the power-up, are breakpoints, or with `paced` the
+    sine pacing of pacing_lines from the end of the power-up to the stop, at those
+    frequencies. `save` limits the vectors kept in memory.
     """
     if pace is not None:
         corners = np.arange(SETTLE_TIME, stop + pace / 2, pace)
         points = " ".join(f"{time:.9g} 0" for time in corners)
         text = text.replace(".control\n", f"vpace pace 0 pwl(0 0 {points})\nrpace pace 0 1k\n.control\n", 1)
+    if paced is not None:
+        lines = pacing_lines([(SETTLE_TIME, stop)], paced)
+        text = text.replace(".control\n", f"{lines}\n.control\n", 1)
     keep = f"save {save}\n" if save else ""
-    for ramp, step in POWER_UP_ATTEMPTS:
+    for ramp, step, opening in attempts:
         control = (f"set filetype=binary\n{keep}tran 1n {exact(stop)} {exact(SETTLE_TIME - 10e-9)} "
                    f"{step:.3g} uic\n{before_write}\nwrite {name}.raw {vectors}")
+        deck = text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}")
+        if opening:
+            corners = np.arange(0.0, opening + STARTUP_PACE / 2, STARTUP_PACE)
+            points = " ".join(f"{time:.9g} 0" for time in corners)
+            deck = deck.replace(".control\n", f"vstartup startup 0 pwl({points})\nrstartup startup 0 1k\n"
+                                ".control\n", 1)
         try:
-            folder, _ = ctx.run(name, text.replace("{control}", control).replace("{ramp}", f"{ramp:.3g}"))
+            folder, _ = ctx.run(name, deck)
         except RuntimeError as error:
             # the simulator's own message stays in the step folder: a sign-off run reads
             # such lines in a bench's output as a failed run, though the next attempt may hold
             record = ctx.dir / name / "power_up_attempts.txt"
             with record.open("a") as handle:
-                handle.write(f"ramp {ramp:.3g} s, step {step:.3g} s: {error}\n")
+                handle.write(f"ramp {ramp:.3g} s, step {step:.3g} s, opening {opening:.3g} s: {error}\n")
             print(f"{name}: power-up over {ramp * 1e9:g} ns with {step * 1e9:g} ns steps did not "
                   f"finish; next attempt (see {name}/power_up_attempts.txt)", file=sys.stderr)
             continue

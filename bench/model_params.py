@@ -63,7 +63,10 @@ LOOP_LEVEL = 0.05
 LOOP_DAC_SETTLE = 2e-9
 LOOP_BITS = 48
 LOOP_RUN = 6
-LOOP_PACE = 1e-12
+
+# Sine pacing on the step record and the loop (mean steps 1.6 and 1.2 ps at tt). The
+# breakpoints every picosecond that it replaced put 17,000 points there.
+STEP_PACING = (62e9, 86e9)
 
 # front-end transient for the CTLE's large-signal limit: a preamble for the channel's
 # memory, then two PRBS7 periods, the second one read
@@ -560,11 +563,12 @@ def summer_step_deck(ctx, start):
         raise ParameterError("the DFE deck's h1 code lines have changed")
     text = text.replace(tap_static, code_pins_switched("t1", "t1b", LOOP_CODE, code_on))
 
-    pace = np.concatenate([np.arange(bench.SETTLE_TIME, start + STEP_RECORD, budget.STEP),
-                           np.arange(start + STEP_RECORD, clock_on - UI, TAIL_PACE),
-                           np.arange(clock_on - UI, stop + LOOP_PACE / 2, LOOP_PACE)])
+    # sine pacing on the step and the loop, breakpoints through the tail
+    pace = np.arange(start + STEP_RECORD, clock_on - UI, TAIL_PACE)
     points = " ".join(f"{t:.12g} 0" for t in pace)
-    text = text.replace(".control\n", f"vpace pace 0 pwl({points})\nrpace pace 0 1k\n.control\n", 1)
+    sines = bench.pacing_lines([(bench.SETTLE_TIME, start + STEP_RECORD), (clock_on - UI, stop)],
+                               STEP_PACING)
+    text = text.replace(".control\n", f"vpace pace 0 pwl({points})\nrpace pace 0 1k\n{sines}\n.control\n", 1)
     return text, stop, clock_on, bits
 
 

@@ -51,21 +51,32 @@ LIMIT = 0.55
 
 
 def fake_transfers(gain=1.3, steps=(2.5, 1.3, 0.8), threshold0=0.2, dlev_step=9.5, sign=1.0):
-    """Stand-in for dc_transfer: a tanh summer whose taps and threshold shift known amounts."""
+    """Stand-ins for dc_transfer and dc_transfers: a tanh summer whose taps and threshold
+    shift known amounts."""
     def transfer(ctx, name, codes, probe, clock_high=True, span=0.1, points=41):
         vin = np.linspace(-span, span, points)
         out = LIMIT * np.tanh(gain * vin / LIMIT)
         for index, tap in enumerate(("tap1", "tap2", "tap3")):
             out = out - sign * steps[index] * 1e-3 * codes.get(tap, 0)
-        if name.startswith("threshold"):
+        if probe == lane.PREAMPLIFIER:
             threshold = (threshold0 + dlev_step * codes.get("dlev", 0)) * 1e-3
             return vin, 0.33 * (LIMIT * np.tanh(gain * vin / LIMIT) - threshold)
         return vin, out
-    return transfer
+
+    def transfers(ctx, name, codes, probes, clock_high=True, span=0.1, points=41):
+        outputs = [transfer(ctx, name, codes, probe, clock_high, span, points) for probe in probes]
+        return outputs[0][0], [out for _, out in outputs]
+    return transfer, transfers
+
+
+def fake_sweeps(monkeypatch, **settings):
+    transfer, transfers = fake_transfers(**settings)
+    monkeypatch.setattr(lane, "dc_transfer", transfer)
+    monkeypatch.setattr(lane, "dc_transfers", transfers)
 
 
 def test_summer_figures_known_answer(monkeypatch):
-    monkeypatch.setattr(lane, "dc_transfer", fake_transfers())
+    fake_sweeps(monkeypatch)
     figures = lane.summer_figures(None)
     assert figures["summer_gain"] == pytest.approx(1.3, rel=2e-3)
     assert figures["summer_limit_mv"] == pytest.approx(LIMIT * 1e3, rel=0.02)
@@ -82,20 +93,20 @@ def test_summer_figures_known_answer(monkeypatch):
 def test_summer_figures_need_the_compression_inside_the_sweep(monkeypatch):
     # a summer four times as wide stays within 10% of straight over the +-300 mV sweep
     monkeypatch.setitem(globals(), "LIMIT", 4 * LIMIT)
-    monkeypatch.setattr(lane, "dc_transfer", fake_transfers())
+    fake_sweeps(monkeypatch)
     with pytest.raises(lane.LaneError, match="compression"):
         lane.summer_figures(None)
 
 
 def test_summer_figures_refuse_a_reversed_tap(monkeypatch):
-    monkeypatch.setattr(lane, "dc_transfer", fake_transfers(sign=-1.0))
+    fake_sweeps(monkeypatch, sign=-1.0)
     with pytest.raises(lane.LaneError):
         lane.summer_figures(None)
 
 
 def test_summer_figures_need_a_threshold_crossing(monkeypatch):
     # a threshold beyond the sweep: the preamplifier never crosses zero
-    monkeypatch.setattr(lane, "dc_transfer", fake_transfers(threshold0=900.0))
+    fake_sweeps(monkeypatch, threshold0=900.0)
     with pytest.raises(lane.LaneError):
         lane.summer_figures(None)
 

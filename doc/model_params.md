@@ -20,11 +20,11 @@ is divided by the summer gain of the same run.
 | `summer_gain` | `summer_base` | slope of the static summer sweep within ±20 mV (the lane's own figure) |
 | `summer_curve`, `summer_span` | `summer_curve` | the static summer sweep over ±0.5 V, 101 levels, less its output at zero input |
 | `tap_lsb` 1 to 3 | `summer_tap1` to `summer_tap3` | shift of the summer output at 50 mV in for code 32 (the lane's own figures) |
-| `dlev_lsb` | `threshold_0`, `threshold_16` | move of the error latch's decision point from code 0 to code 16 |
+| `dlev_lsb` | `summer_span`, `threshold_16` | move of the error latch's decision point from code 0 to code 16 |
 | `trim_lsb` 0, 1 | `drift_corner` | shift of each summer output for trim code 32 at 50 mV in |
 | `trim_lsb` 2 | `error_trim` | move of the error latch's decision point for trime 32 from its point at code 0 |
 | `offset` 0, 1 | `drift_corner` | summer output midway between ±20 mV in, so the schematic's own offset |
-| `offset` 2 | `drift_corner`, `threshold_0` | the summer's offset less the error latch's decision point at dLev 0 |
+| `offset` 2 | `drift_corner`, `summer_span` | the summer's offset less the error latch's decision point at dLev 0 |
 | `offset_tc` | `drift_cold`, `drift_hot` | the same offsets at -40 and 105 C |
 | `gain_tc`, `gain_vc` | `drift_*` | summer gain at -40 and 105 C, and with both supplies 5% down |
 | `trim_tc` | `drift_*` | trim step of L1 0 at -40 and 105 C |
@@ -56,8 +56,7 @@ output after the electrical settling, a single exponential of about 12 ns that a
 0.1% of the swing or the record is shorter than three time constants.
 
 Then h1 of summer 0 is set to code 32 (summer 1 has no taps), and 2 ns later the clock
-starts and the input carries 48 bits of ±50 mV at 1 ps pace: six ones, six zeros and
-PRBS7. L1 1 decides the even bits on the falling crossings of the buffered clock and
+starts and the input carries 48 bits of ±50 mV: six ones, six zeros and PRBS7. L1 1 decides the even bits on the falling crossings of the buffered clock and
 steers h1 into summer 0, so s0 - s1 is the h1 share there. It is read at the next rising
 crossing, where L1 0 takes the following bit, and compared with its settled levels after
 the runs of ones and zeros. `h1_share` is the mean over L1 1's changes of decision; the
@@ -172,6 +171,78 @@ the tracking margin is a share of that trained value.
 
 Training ends at nearly the same time at every corner because each step of the sequencer
 runs for a fixed number of cycles.
+
+## CPU of the block decks
+
+The parameter part of a run is about twenty ngspice decks, and the model bench, the lane
+bench and the planted summer-load fault each run it, so CI runs every block deck nine times.
+Four changes to the benches took the dearest decks (`ctle_ac`, `summer_step`, the lane
+bench's `aperture`, `drift_supply`, `summer_tap1` to `summer_tap3`, `threshold_16` and
+`error_trim`) from 386 to 142 CPU s at tt and from 527 to 149 s at fast.
+
+- `ctle_ac` gives every operating point the node voltages of one solved point as a
+  `.nodeset` (doc/frontend.md), so no pair needs gmin or source stepping.
+- `summer_step` paces its step record and its h1 loop with two sines of 62 and 86 GHz on
+  isolated 1 pF capacitors instead of breakpoints every picosecond. ngspice follows each
+  breakpoint with a step a tenth as long at first order, so the two windows held 17,000
+  time points, and now hold 2,800 (mean steps 1.6 and 1.2 ps at tt). The tail keeps its
+  100 ps breakpoints. The aperture run is paced the same way (doc/lane.md).
+- A block deck whose power-up stops in the first two attempts (one with a tap, dLev or
+  trim code on at fast, and `drift_supply` at tt) stops within 40 ns, so its next attempt
+  limits the step to 1 ns over the first 100 ns only, where it used to do so over the whole
+  6 us. On `summer_tap1` at fast that gave the same sweep within 0.1 uV. The lane deck keeps
+  its own attempts.
+- `summer_span` also saves the error latch's preamplifier output. That sweep is the
+  threshold sweep at dLev 0, which used to run again as a deck of its own (`threshold_0`).
+
+The CPU and figures below were made with `python3 bench/lane.py model --corner tt --dir DIR`
+(and `--corner fast`) before and after the changes, from the schematic, and recorded by
+hand. The aperture figures are in doc/lane.md. The CPU rows of the results table above
+predate the changes.
+
+| Step | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| `ctle_ac` | 92.7 s | 15.8 s | 133.5 s | 15.7 s |
+| `summer_step` | 125.2 s | 35.5 s | 136.7 s | 37.0 s |
+| `summer_tap1`, `summer_tap2`, `summer_tap3` | 5.3, 5.7, 5.3 s | 5.6, 6.4, 7.0 s | 27.2, 21.9, 19.6 s | 6.6, 6.9, 6.7 s |
+| `summer_span` and `threshold_0` | 8.3 and 8.8 s | 11.9 s | 8.5 and 9.5 s | 8.8 s |
+| `threshold_16` | 9.0 s | 9.0 s | 25.8 s | 9.6 s |
+| `drift_supply` | 20.0 s | 5.6 s | 4.1 s | 5.9 s |
+| `error_trim` | 9.6 s | 10.0 s | 33.6 s | 12.2 s |
+| every ngspice step of the bench | 354 s | 170 s | 494 s | 182 s |
+
+The machine was shared, so a deck that did not change can differ by 10 to 30%. Every
+printed figure that is not in the next table came out the same.
+
+| Figure | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| `param_h0_mv` | 139.5 | 139.5 | 143.1 | 143.2 |
+| `param_summer_delay_ps` | 16.81 | 16.81 | 14.18 | 14.3 |
+| `param_summer_tail` | 0.04707 | 0.04708 | 0.05945 | 0.05948 |
+| `param_summer_tail_ns` | 11.88 | 11.87 | 12.07 | 12.07 |
+| `param_h1_share` (lowest, highest) | 0.9722 (0.9609, 0.9898) | 0.9724 (0.9608, 0.9897) | 0.9955 (0.9849, 1) | 0.9957 (0.9851, 1) |
+| `param_gain_vc` | 0.01022 | 0.01018 | 0.009749 | 0.009749 |
+| `param_tap_vc` | 0.1237 | 0.1243 | 0.09411 | 0.09411 |
+| `train_margin_mv`, `train_inner_eye_mv` | 242.54, 270.07 | 242.53, 270.06 | 253.78, 282.17 | 253.19, 281.61 |
+| `train_sigma_mv` | 1.482 | 1.482 | 1.406 | 1.408 |
+| `code_tap3` of the training | -8 | -8 | -4 | -6 |
+| `tracking_margin_pct` | 76.79 | 75.46 | 74.56 | 75.55 |
+| `trained_margin_mv`, `worst_margin_mv` | 293.72, 225.54 | 328.84, 248.16 | 253.78, 189.21 | 253.19, 191.3 |
+
+The step's parameters moved by 3e-4 of their value or less. The summer delay at fast moved
+by 0.12 ps because the step is now read on 1.6 ps steps, and the pulse rows read it
+rounded to 1 ps, 14 ps both times. `gain_vc` and `tap_vc` come from the difference of two
+nearly equal readings, so the few 1e-6 by which `drift_supply` moved with its new power-up
+show as 0.4 and 0.5% there.
+
+The ramp's margins moved by up to 12%, although no parameter moved by more than 3e-4. The
+ramp trains at -40 C and lands on one of a few code sets, and which one turns on such small
+changes. At tt, the before run's parameter file with only `h1_share` replaced by the after
+run's value (0.9722 to 0.9724) gave the after run's ramp exactly (CTLE2 code 7 instead of 3,
+75.46%). At fast, replacing `h1_share` alone gave 74.23%, the tail alone 74.23% and the pulse
+rows alone 75.87%, against 74.56% before and 75.55% after. So these margins carry a spread
+of about a point from parameter noise far below any bench's accuracy, and the row (at least
+70%) holds either way.
 
 ## Agreement with the transistor lane
 
