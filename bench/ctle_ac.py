@@ -116,27 +116,32 @@ def deck_text(header, circuits, nodeset=None):
     return "\n".join(lines) + "\n"
 
 
-def guess_deck_text(header, circuits):
+def guess_deck_text(header, circuits, nodeset=None):
     """The same circuit at code pair (0, 0), its operating point written to guess.raw."""
-    text = deck_text(header, circuits)
+    text = deck_text(header, circuits, nodeset)
     return text[:text.index(".control\n")] + \
         ".control\nset filetype=binary\nop\nwrite guess.raw all\n.endc\n.end\n"
 
 
 def nodeset_text(raw):
     """.nodeset lines for every node voltage of an operating point; device-internal
-    nodes (with '#') are left to the models."""
+    nodes (with '#') cannot take one."""
     return "".join(f".nodeset {name}={float(value[0]):.12g}\n" for name, value in raw.items()
                    if name.startswith("v(") and "#" not in name)
 
 
+STEPPING = ("gmin stepping", "source stepping")
+
+
 def run(run_dir, header, circuits):
     """The operating point at code pair (0, 0), then the 64-pair deck seeded with it;
-    returns the CPU seconds of both.
+    returns the CPU seconds of every deck.
 
-    From zero, Newton fails on this deck and each of its 128 operating points took gmin
+    From zero, Newton fails on this deck, and each of its 128 operating points took gmin
     or source stepping (about 0.5 s each at tt). From the seed Newton converges in a few
-    iterations, to the same point within the printed digits.
+    iterations at tt and fast, to the same point within the printed digits. At slow it
+    does not, and stepping from the seed is five times slower than from zero, so a seed
+    that needs stepping on its own point again is dropped.
     """
     run_dir = pathlib.Path(run_dir)
     guess = run_dir / "ctle_guess.sp"
@@ -144,6 +149,14 @@ def run(run_dir, header, circuits):
     _, cpu = kit.run_ngspice(guess, run_dir)
     nodeset = run_dir / "nodeset.spice"
     nodeset.write_text(nodeset_text(rawfile.read(run_dir / "guess.raw")))
+
+    check = run_dir / "ctle_seed_check.sp"
+    check.write_text(guess_deck_text(header, circuits, nodeset))
+    log, more = kit.run_ngspice(check, run_dir)
+    cpu += more
+    if any(words in log.lower() for words in STEPPING):
+        nodeset = None
+
     deck = run_dir / "ctle_ac.sp"
     deck.write_text(deck_text(header, circuits, nodeset))
     _, more = kit.run_ngspice(deck, run_dir)

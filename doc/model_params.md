@@ -181,7 +181,8 @@ bench's `aperture`, `drift_supply`, `summer_tap1` to `summer_tap3`, `threshold_1
 `error_trim`) from 386 to 142 CPU s at tt and from 527 to 149 s at fast.
 
 - `ctle_ac` gives every operating point the node voltages of one solved point as a
-  `.nodeset` (doc/frontend.md), so no pair needs gmin or source stepping.
+  `.nodeset` (doc/frontend.md), so no pair needs gmin or source stepping at tt and fast.
+  At slow the seed does not help and is dropped.
 - `summer_step` paces its step record and its h1 loop with two sines of 62 and 86 GHz on
   isolated 1 pF capacitors instead of breakpoints every picosecond. ngspice follows each
   breakpoint with a step a tenth as long at first order, so the two windows held 17,000
