@@ -87,7 +87,7 @@ after a breakpoint and restarts at first order, so the 4.65 ns record took 11,00
 points. The run is now paced by two sines of 62 and 86 GHz on isolated 1 pF capacitors
 (`APERTURE_PACING` in `bench/lane.py`), whose truncation error holds the mean step at 1.3 ps
 with no breakpoints, about 3,400 points. Every L1 decision of the vernier stayed the same,
-at both corners, and the aperture moved only because its offsets, read by linear
+at all three corners, and the aperture moved only because its offsets, read by linear
 interpolation on the coarser steps, moved by 0.04 ps at tt and 0.08 ps at fast on average. A third run at fast, paced at 124 and 172 GHz (0.7 ps
 steps), gave -4.02 ps, so the old figure was the nearer one by 0.09 ps, which is well under
 the 2 ps resolution of each direction. The aperture step was run alone by hand
@@ -98,6 +98,7 @@ the second on the clock and summer delays of the first run), schematic, recorded
 |---|---|---|
 | tt | -4.106 ps (-6.732, -1.480), 113.5 s | -4.148 ps (-6.776, -1.520), 47.5 s |
 | fast | -4.002 ps (-6.560, -1.445), 124.2 s | -4.111 ps (-6.642, -1.580), 48.4 s |
+| slow | -4.444 ps (-7.162, -1.725), 126.2 s | -4.482 ps (-7.200, -1.764), 42.8 s |
 
 The clock deck ahead of it (`clock_delay_ps`, `summer_delay_ps`) keeps its 2 ps breakpoints,
 as its 700 ps record costs little (19 s at tt).

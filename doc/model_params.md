@@ -245,6 +245,17 @@ rows alone 75.87%, against 74.56% before and 75.55% after. So these margins carr
 of about a point from parameter noise far below any bench's accuracy, and the row (at least
 70%) holds either way.
 
+The same pair of runs at slow (with the `ctle_ac` fallback run alone by
+`python3 bench/ctle_ac.py --corner slow`) took the dearest decks from 473 to 264 CPU s, a
+cut of 44% only, because `ctle_ac` keeps its 128 stepped operating points there (127 s
+before, 122 s after, the npz file unchanged). `summer_step` went from 144 to 37 s and
+`drift_supply` from 19.5 to 6.7 s. Its step figures moved by 1e-4 as at the other corners,
+and the ramp hardly at all (76.86 to 76.88%), but the training scenario landed on other
+codes (CTLE 3 and 7 instead of 5 and 3) with a trained margin of 235.17 instead of
+196.44 mV. Replacing only the pulse rows of the before run's file with the after run's
+(a change of 1.2e-4) gave the after run's codes and margin, and replacing only `h1_share`
+gave CTLE 3 and 5 at 222.27 mV. The training's code search at slow is that close to a tie.
+
 ## Agreement with the transistor lane
 
 The lane bench compares the model's `eye` scenario with the transistor lane at the lane's
