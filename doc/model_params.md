@@ -191,8 +191,9 @@ bench's `aperture`, `drift_supply`, `summer_tap1` to `summer_tap3`, `threshold_1
 - A block deck whose power-up stops in the first two attempts (one with a tap, dLev or
   trim code on at fast, and `drift_supply` at tt) stops within 40 ns, so its next attempt
   limits the step to 1 ns over the first 100 ns only, where it used to do so over the whole
-  6 us. On `summer_tap1` at fast that gave the same sweep within 0.1 uV. The lane deck keeps
-  its own attempts.
+  6 us. On `summer_tap1` at fast that gave the same sweep within 0.1 uV. At slow,
+  `summer_curve` and `summer_tap1` stopped in this attempt too and went on to the old one.
+  The lane deck keeps its own attempts.
 - `summer_span` also saves the error latch's preamplifier output. That sweep is the
   threshold sweep at dLev 0, which used to run again as a deck of its own (`threshold_0`).
 
