@@ -13,7 +13,7 @@ xqpa pn inp epa vss npn13G2 Nx=1  $ 0.7 mA a side
 xqpb pp inn epb vss npn13G2 Nx=1  $ 0.7 mA a side
 xrdega epa et0 vss rppd w=1u l=1.88u b=0  $ 550 ohm: with its twin, 1.01 mA of threshold balances about 590 mV at s0, 350 mV at the summer input at the highest gain
 xrdegb epb et0 vss rppd w=1u l=1.88u b=0  $ 550 ohm
-xmpt et0 vbnh vss vss sg13_hv_nmos w=8u l=1u m=14  $ 1.4 mA: linear past the full threshold of 0.5 mA a side; 0.39 V under the emitters leaves it 0.8 V or more
+xmpt et0 vbnh vss vss sg13_hv_nmos w=8u l=1u m=14  $ 1.4 mA: linear past the full threshold of 0.5 mA a side; 0.39 V under the emitters leaves it 0.74 V or more (make headroom)
 
 * threshold and trim cascodes
 * the DAC outputs carry about 100 fF each; straight on pp and pn they made the preamplifier

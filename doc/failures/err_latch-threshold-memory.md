@@ -43,8 +43,8 @@ the 1.1 kohm degeneration above a few GHz, and a transition gets more gain than 
 
 The preamplifier now has one tail (m=14, 1.4 mA) behind two 550 ohm emitter resistors, so the
 tail's drain sits on the pair's common-mode node, where differential signals do not reach it.
-The gain and the threshold current are unchanged. The tail's Vds falls by 0.39 V, to 0.8 V or
-more at 2.375 V and -40 C (make headroom). In the step bench the preamplifier now settles
+The gain and the threshold current are unchanged. The tail's Vds falls by 0.39 V, to 0.74 V or
+more at 2.375 V and -40 C with full-scale codes (make headroom). In the step bench the preamplifier now settles
 within 0.2 mV 62.5 ps after the step, and its output at 160 mV of input reads -5.76 mV after a
 high level and -5.85 mV after a low one, where the memory had been 14 mV.
 
