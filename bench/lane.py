@@ -297,15 +297,16 @@ def clock_figures(ctx):
             "summer_delay_ps": float(step_out[0] - step_in[0]) * 1e12}
 
 
-# L1 aperture from a vernier
+# L1 and error latch apertures from a vernier
 
 # The summer input makes one transition a clock cycle, alternately up and down, each
 # VERNIER_STEP later against its rising clock edge than the one before, so that the
-# summer output's zero crossing walks through L1's sampling instant. Every transition
-# has a whole cycle to settle.
-VERNIER_FIRST = -20e-12
+# summer output's zero crossing walks through both latches' sampling instants. Every
+# transition has a whole cycle to settle. The sweep starts 35 ps early because the error
+# latch's preamplifier puts its instant about 15 ps ahead of the crossing.
+VERNIER_FIRST = -35e-12
 VERNIER_STEP = 1e-12
-VERNIER_CYCLES = 31
+VERNIER_CYCLES = 46
 VERNIER_LEAD = 4
 VERNIER_LEVEL = 0.1
 VERNIER_EDGE = 15e-12

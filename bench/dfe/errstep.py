@@ -30,14 +30,14 @@ def input_wave(start, sign):
     return "pwl(" + " ".join(f"{lanebase.exact(time)} {value:.4f}" for time, value in corners) + ")"
 
 
-def step_deck(ctx, start):
+def step_deck(ctx, start, dlev):
     pacing = "\n".join(f"vpace{index} pace{index} 0 sin(0 1 {frequency:.6g} {lanebase.exact(start)})\n"
                        f"cpace{index} pace{index} 0 1p" for index, frequency in lane.PACING)
     return f"""* error latch preamplifier step
 {ctx.includes()}
 {lanebase.supplies(True, lanebase.BLOCK_SUPPLIES)}
 {lanebase.BIAS_AND_DACS}
-{lanebase.code_sources('dl', [f'dlb{index}' for index in range(7)], DLEV)}
+{lanebase.code_sources('dl', [f'dlb{index}' for index in range(7)], dlev)}
 vcm cm vcc {COMMON_MODE}
 vip s0p cm {input_wave(start, 1)}
 vin s0n cm {input_wave(start, -1)}
@@ -63,12 +63,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", required=True)
+    parser.add_argument("--dlev", type=int, default=DLEV)
     args = parser.parse_args()
-    ctx = lane.Context.by_hand(args.corner, pathlib.Path(args.dir).resolve() / f"err_step_{args.corner}")
+    ctx = lane.Context.by_hand(args.corner, pathlib.Path(args.dir).resolve() / f"err_step_{args.corner}_{args.dlev}")
 
     start = lanebase.SETTLE_TIME
     stop = start + len(LEVELS) * HOLD
-    data = lanebase.run_from_power_up(ctx, "step", step_deck(ctx, start), stop=stop,
+    data = lanebase.run_from_power_up(ctx, "step", step_deck(ctx, start, args.dlev), stop=stop,
                                       vectors="v(xerr.pp) v(xerr.pn)")
     time = data["time"] - start
     out = data["v(xerr.pp)"] - data["v(xerr.pn)"]

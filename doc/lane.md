@@ -130,8 +130,15 @@ the same time (budget codes, 2 us power-up, the converter before its follower fi
 The two agree within 0.6 mV, and each point costs about the same. Gear takes 30% more
 points because its truncation-error estimate keeps the steps shorter around the pacing
 sines. Earlier short windows had put gear at 0.67 of the trapezoidal rule's CPU, with
-the Newton-started deck. The trapezoidal rule has not been run at slow or fast with this
-start, so gear stays in the bench.
+the Newton-started deck.
+
+The trapezoidal rule was then run on whole lanes at slow and fast (`python3 bench/lane.py
+lane --corner X --dir <folder> --trapezoidal` on af84938, logic's codes, by hand). Neither
+powered up. All four power-up attempts stopped at both corners, the first at 0.585 ns of the
+ramp at slow with "timestep too small" in the clk2g converter's follower (`xc2cck.xq2`),
+after the device model's temperature function had received NaN. Gear powers up the same
+decks, so gear stays in the bench at every corner, and the lane's CPU must come down by
+other settings.
 
 ## Figures
 
@@ -147,7 +154,8 @@ start, so gear stays in the bench.
 | `energy_pj` | mean power of vcc and vdd over the compared bits, divided by 16 Gb/s; the vdd of the two transistor deserialisers counts four times for the eight streams, and the six input-stage copies are left out |
 | `pad_mean_abs_mv` | magnitude of the mean differential pad voltage over the last four whole PRBS7 periods of the window |
 | `err_zero_threshold_mismatches` | error latch against L1 0 in the first half, on samples whose summer output is more than 10 mV from zero |
-| `err_threshold_mismatches` | error latch against the sign of the summer output less the decision point measured at the trained dLev code, in the second half, from 2 ns after the switch, on samples more than 10 mV from that point |
+| `block_err_aperture_ps` | the error latch's aperture delay, from the same vernier run at dLev 0: the offset of a summer output zero crossing from the buffered I clock's rising crossing at which the error latch stops taking it, averaged over the rising and falling transitions. The error latch's sampling instant is that crossing plus this delay |
+| `err_threshold_mismatches` | error latch against the sign of the summer output less the decision point measured at the trained dLev code, the summer read at the error latch's sampling instant, in the second half, from 2 ns after the switch, on samples more than 10 mV from that point |
 | `model_eye_error_pct` | the model's `inner_eye_mv` from the `eye` scenario at the lane's codes, less `eye_height_mv`, in magnitude, as a share of `eye_height_mv` |
 | `stream_margin_ps` | closest approach of a stream transition to a sampling edge of `clk2g` |
 | `lane_cpu_per_bit_s` | CPU seconds of the lane transient over `bits_compared` |
