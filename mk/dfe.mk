@@ -1,7 +1,7 @@
 # DFE core, latches and error latch: block benches (run folder build/dfe)
 DFE_BUILD := $(BUILD)/dfe
 
-.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom err-replay
+.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom err-replay err-step
 
 dfe: dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains
 
@@ -20,6 +20,10 @@ dfe-errlevel:
 
 dfe-gains:
 	$(PYTHON) bench/dfe/gains.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+# error latch preamplifier step, overshoot and the level before, about 20 CPU seconds
+err-step:
+	$(PYTHON) bench/dfe/errstep.py --corner $(CORNER) --dir $(DFE_BUILD)
 
 # five supply, temperature and tap-code points; rewrites doc/headroom.md
 headroom:

@@ -69,8 +69,13 @@ stays 6% over the card's rating (see the open points).
 Each output carries 12 fF of wire for the next latch, one tap pair and the
 demultiplexer.
 
-`err_latch` has a degenerated preamplifier (1.1 kohm between the emitters, two
-0.7 mA sg13_hv tails, 200 ohm loads) ahead of a latch like `cml_latch` (its track pair has two stripes, since it loads only the preamplifier).
+`err_latch` has a degenerated preamplifier (a 550 ohm resistor on each emitter, one
+1.4 mA sg13_hv tail behind both, 200 ohm loads) ahead of a latch like `cml_latch` (its track pair has two stripes, since it loads only the preamplifier).
+The tail sits on the pair's common-mode node on purpose. With a tail device on each
+emitter and 1.1 kohm between them, the devices' drains bypassed the degeneration above a
+few GHz, and the preamplifier overshot a 20 ps step by 45 to 47% of its swing, so that the
+error latch's decision near its threshold followed the bit before
+(`doc/failures/err_latch-threshold-memory.md`). `make err-step CORNER=tt` reads the step.
 The dLev DAC (`thp`/`thn`) and the error trim (`trp`/`trn`) sink from the
 preamplifier outputs, `thp` on the positive one, so a positive code raises the
 threshold and the latch decides the sign of (s0 - dLev). The degeneration sets
@@ -88,8 +93,15 @@ whose bases sit 0.3 V below vcc (a 2.9 kohm rppd from vcc into one 100 uA
 sg13_hv tail unit). The DAC output devices carry about 100 fF each, and on the
 200 ohm outputs directly they delayed the preamplifier by 29 ps, so that the
 error latch decided on the previous bit in a fifth of the lane's samples
-(`doc/failures/err_latch-slow-preamplifier.md`). Behind the cascodes the
-preamplifier output crosses zero 9.5 ps ahead of `s0` in a step test at tt.
+(`doc/failures/err_latch-slow-preamplifier.md`).
+
+Without the overshoot the preamplifier's delay shows in the error latch's sampling
+instant, which the lane's aperture vernier measures beside L1's. At tt the error latch
+takes a transition of `s0` that crosses zero up to 15 ps ahead of the buffered clock
+crossing, where L1 takes one up to 4 ps ahead (a vernier run by hand on the present
+circuits, schematic, recorded), so the error latch reads the summer about 11 ps earlier
+in the UI than L1 does. The lane's threshold check reads `s0` at the error latch's own
+instant.
 
 Current of L2, L3 and the error latch: 4 x 2 mA + 1.4 mA + 0.1 mA + 2 mA =
 11.5 mA.

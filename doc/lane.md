@@ -60,8 +60,8 @@ L1 does not decide at the crossing of its clock. The aperture bench (`aperture`,
 clock deck: clock buffer, DFE core, the L2 and L3 retimers, error latch, subsampler,
 bias and real `idac` cells at code zero) finds where it does. The summer input makes
 one transition per clock cycle, alternately up and down, and each one comes 1 ps later
-against its rising clock edge than the one before. Over 31 cycles the summer output's
-zero crossing walks from about 20 ps before the buffered crossing to 10 ps after it,
+against its rising clock edge than the one before. Over 46 cycles the summer output's
+zero crossing walks from about 35 ps before the buffered crossing to 10 ps after it,
 and L1 0's decision is read 0.6 UI after each edge. Transitions early enough are taken
 and later ones are missed. The aperture delay is the middle between the last transition
 taken and the first missed, averaged over the rising and the falling transitions. The
@@ -105,6 +105,23 @@ as its 700 ps record costs little (19 s at tt).
 
 Phase 1 is taken to sample the same delay after the falling crossing, as its latch
 mirrors phase 0's.
+
+The same vernier run reads the error latch (`err_latch`, at dLev 0 and trim 0, on the
+same clock edge as L1 0) and gives its aperture delay the same way
+(`block_err_aperture_ps`). Its preamplifier delays the summer output, so the error latch
+takes a transition that crosses zero 14 to 17 ps ahead of the buffered crossing, against
+about 4 ps for L1. The lane's threshold check reads the summer output at that instant. The
+sweep therefore starts 35 ps ahead of the crossing and runs 46 cycles. From the lane bench
+on this tree (schematic, `python3 bench/lane.py lane --corner X --dir <folder>`, by hand):
+
+| Corner | `block_err_aperture_ps` (rising, falling) | `block_l1_aperture_ps` (rising, falling) |
+|---|---|---|
+| tt | -15.99 ps (-19.84, -12.13) | -4.14 ps (-5.92, -2.35) |
+| slow | -17.12 ps (-22.20, -12.05) | -4.49 ps (-6.37, -2.62) |
+| fast | -14.01 ps (-17.71, -10.31) | -4.09 ps (-5.81, -2.37) |
+
+The error latch's rising and falling flips lie 7 to 10 ps apart, against 3.5 to 3.8 ps
+for L1, as a larger offset at the summer would make them.
 
 ## Run plan
 

@@ -30,29 +30,44 @@ sg13_hv tail devices (8u x 1u, m=7 each) sit on the emitters of a pair degenerat
 
 ## Cause
 
-A step bench shows it (`build/errac`-style deck: the error latch alone with its bias block and
-DACs at dLev 18, powered up from zero as the lane is, a 340 mV differential step with a
-20 ps edge at its input, tt, schematic, by hand). With the two sg13_hv tail devices on the
-emitters, the preamplifier output jumped from -111.5 mV to +17.9 mV 30 ps after the step and
-settled at -1.0 mV, an overshoot of 17% of its swing that peaks close to the middle of a UI.
-With the two tails replaced by ideal current sources the same step rose to -8.9 mV at 30 ps
-and settled at -1.8 mV with no overshoot. So each tail device's drain (56 um wide) bypasses
-the 1.1 kohm degeneration above a few GHz, and a transition gets more gain than a level.
+The step bench shows it (`make err-step CORNER=tt`, `bench/dfe/errstep.py`: the error latch
+alone with its bias block and DACs at dLev 18, in track, powered up from zero as the lane
+is, a 340 mV differential step with a 20 ps edge at its input, schematic, by hand). With the
+two sg13_hv tail devices on the emitters (the cell of af84938) the preamplifier output
+overshot its final level by 46.8% of its 110.5 mV swing, 1.6 ps after the end of the edge.
+With the two tails replaced by ideal 0.7 mA sources in a copy of that cell the same step
+did not overshoot at all. So each tail device's drain (56 um wide) bypasses the 1.1 kohm
+degeneration above a few GHz, and a transition gets more gain than a level.
 
 ## Fix
 
-The preamplifier now has one tail (m=14, 1.4 mA) behind two 550 ohm emitter resistors, so the
-tail's drain sits on the pair's common-mode node, where differential signals do not reach it.
-The gain and the threshold current are unchanged. The tail's Vds falls by 0.39 V, to 0.74 V or
-more at 2.375 V and -40 C with full-scale codes (make headroom). In the step bench the preamplifier now settles
-within 0.2 mV 62.5 ps after the step, and its output at 160 mV of input reads -5.76 mV after a
-high level and -5.85 mV after a low one, where the memory had been 14 mV.
+The preamplifier now has one tail (m=14, 1.4 mA) behind two 550 ohm emitter resistors, so
+the tail's drain sits on the pair's common-mode node, where differential signals do not
+reach it. The gain and the threshold current are unchanged. The tail's Vds falls by
+0.39 V, to 0.74 V or more at 2.375 V and -40 C with full-scale codes (make headroom). In the
+step bench the overshoot is 0.00%, as with the ideal tails. Half a UI after a step to
+160 mV, the output differs by -0.65 mV between a step from above and one from below (ideal
+tails -0.66 mV, the old cell +1.87 mV).
 
-A replay of the same recorded tt lane (clean-clone CI of d4ad4c8) through the new latch took
-its decisions against a static decision point with one miss in 133 edges, where the summer is
-read 10 to 12.5 ps before the buffered clock crossing, and with 12 misses where it is read at
-the crossing. A peaking preamplifier had hidden its own delay; without the peaking the error
-latch samples later in the preamplifier's terms and earlier in the clock's, so the lane's
-check now reads the summer at the error latch's own sampling instant, measured on the same
-vernier run as L1's aperture (at dLev 0, the mean of the rising and falling flips), as it does
-for L1.
+A replay of the same recorded tt lane (clean-clone CI of d4ad4c8, `make err-replay`) through
+the new latch took its decisions against one static decision point with one miss in 133
+edges where the summer is read 10 to 12.5 ps before the buffered clock crossing, and with 12
+misses where it is read at the crossing. The overshoot had hidden the preamplifier's
+delay. The lane's aperture vernier now also reads the error latch (at dLev 0, the mean of
+its rising and falling flips), which puts its instant 15 ps ahead of the crossing at tt,
+against L1's 4 ps, and the lane's threshold check reads the summer at that instant, as the
+eye is read at L1's. The vernier starts 35 ps ahead of the crossing instead of 20, as the
+first sweep saw none of the error latch's rising flips.
+
+## Still open
+
+On the logic's codes (trained on the model from the cheaper parameter benches) the lane by
+hand read 2 of 107 clear samples at tt (dLev 24, point 235.5 mV), 1 of 113 at slow and 0 of
+97 at fast (schematic, `python3 bench/lane.py lane --corner X --dir <folder>`). Every miss
+lies 10 to 25 mV above the point, on a summer output that falls from a high level, and the
+latch read a zero. Read at other instants, no instant and static point of the tt lane leave
+fewer than one miss in 110 except 7.5 ps ahead of the crossing at 244.5 mV. The staircase
+finds the point where the preamplifier's output crosses zero, so an offset of the latch
+stage behind the preamplifier's gain of 0.31 is not in it, and the error latch's rising and
+falling flips in the vernier lie 7 to 10 ps apart where L1's lie 3.5 ps apart. A preamplifier
+with more gain (less degeneration, within the dLev range) is the next thing to try.
