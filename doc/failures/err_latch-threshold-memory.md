@@ -65,9 +65,19 @@ On the logic's codes (trained on the model from the cheaper parameter benches) t
 hand read 2 of 107 clear samples at tt (dLev 24, point 235.5 mV), 1 of 113 at slow and 0 of
 97 at fast (schematic, `python3 bench/lane.py lane --corner X --dir <folder>`). Every miss
 lies 10 to 25 mV above the point, on a summer output that falls from a high level, and the
-latch read a zero. Read at other instants, no instant and static point of the tt lane leave
-fewer than one miss in 110 except 7.5 ps ahead of the crossing at 244.5 mV. The staircase
+latch read a zero. Over instants from 30 ps ahead of the crossing to 10 ps after it, only
+one instant and point of the tt lane (7.5 ps ahead, 244.5 mV) leave no miss. The staircase
 finds the point where the preamplifier's output crosses zero, so an offset of the latch
 stage behind the preamplifier's gain of 0.31 is not in it, and the error latch's rising and
-falling flips in the vernier lie 7 to 10 ps apart where L1's lie 3.5 ps apart. A preamplifier
-with more gain (less degeneration, within the dLev range) is the next thing to try.
+falling flips in the vernier lie 7 to 10 ps apart where L1's lie 3.5 ps apart.
+
+A third attempt gave the preamplifier more gain: 275 ohm emitter resistors (gain 0.55 in the
+step bench, dLev 34 at tt on the logic's codes), on a copy of this tree. The error latch's flips did
+not move (-17.97 and -12.03 ps at tt, against -17.93 and -12.02 ps with 550 ohm, from the
+bench's vernier functions run alone by hand over 56 cycles from 45 ps ahead), and the
+tt lane by hand read 2 of 114, both misses 14 mV above the point of 190.2 mV, one on a rising
+and one on a falling summer output, where the best static point at the error latch's instant
+lies at 200 to 205 mV. So the misses do not shrink with the preamplifier's gain, and the
+change was not kept. The staircase's point, read where the preamplifier output crosses zero
+with the summer held, sits about 10 to 15 mV below the lane's own decision point; measuring
+the point with the latch clocking on a held summer level is the next step.
