@@ -58,10 +58,10 @@ First review
        the two deserialisers (``tests/test_lanecheck.py``). The lane bench rows
        ``lane_err_zero_threshold`` (error latch against L1 0 at zero threshold)
        and ``lane_err_threshold`` (error latch against the summer output at the
-       trained dLev). On the logic's codes the first is met at tt, slow and
-       fast; the second is met at slow and missed at tt (4 of 108) and fast
-       (7 of 101), where the error latch's threshold follows the bit before
-       (pending, with its failure note).
+       trained dLev, read at the error latch's own sampling instant). On the
+       logic's codes the first is met at tt, slow and fast; the second is met
+       at fast and missed at tt (2 of 107) and slow (1 of 113) after three
+       recorded attempts (pending, with its failure note).
        The slot of ``rx_err`` in the words is checked by ``make cmos`` (12 words);
        the lane's half window holds only four words, too few to single out one
        slot of 32.
@@ -115,13 +115,15 @@ First review
      - A budget per bench; no planted fault re-runs a lane; the lane trains but
        does not run the ramp.
      - The lane bench prints the CPU time of every step, and ``.ci/run`` its
-       own CPU minutes. In the clean-clone CI of this tree the lane bench took
-       38, 38 and 47 CPU minutes at tt, slow and fast (3.5 to 4.3 CPU seconds
-       a compared bit in the transient), and the whole ``.ci/run`` 174 CPU
-       minutes and 65 minutes of wall time on 8 cores, and 206 CPU minutes in
-       a second run, against the 180 CPU minutes that two cores allow and the
-       aim of 30 minutes of wall time (listed as ``ci_time``); the lane's
-       time-out is 100 minutes.
+       own CPU minutes. The block benches that feed the model now start their
+       operating points from a solved seed and are paced by sines, which took
+       their sum down by 44 to 72% a corner. In the clean-clone CI of this tree
+       the lane bench took 43, 45 and 48 CPU minutes at tt, slow and fast (4.4
+       to 5.0 CPU seconds a compared bit in the transient), and the whole
+       ``.ci/run`` 174 CPU minutes and 58 minutes of wall time on 8 cores,
+       inside the 180 CPU minutes that two cores allow with little margin; the
+       aim of 30 minutes of wall time is missed (listed as ``ci_time``). The
+       lane's time-out is 100 minutes.
    * - R10
      - The h1 loop was budgeted at typical only; slow resistors alone use most
        of the margin.

@@ -34,13 +34,13 @@ The values quoted here are those of `signoff run` in the clean-clone CI of this 
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams and 0 in 96 bits of the two transistor deserialisers, at tt, slow and fast | schematic | `signoff run` (bench `lane`) in CI, recorded |
-| Eye at the DFE summer output at L1's sampling instant | 294.1 mV and 0.920 UI at tt, 269.5 mV and 0.856 UI at slow, 346.2 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
-| Model's inner eye against the lane's | 316.6 mV (7.7%) at tt, 300.6 mV (11.5%) at slow, 375.9 mV (8.6%) at fast (row: within 20%) | model and schematic | same |
-| Energy per bit, both supplies | 14.03 pJ at tt (vcc 83.1 mA, vdd 13.8 mA; row: at most 20), 12.85 pJ at slow, 15.39 pJ at fast | schematic | same |
+| Eye at the DFE summer output at L1's sampling instant | 346.4 mV and 0.888 UI at tt, 278.6 mV and 0.856 UI at slow, 351.3 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 390.8 mV (12.8%) at tt, 306.3 mV (10.0%) at slow, 371.8 mV (5.9%) at fast (row: within 20%) | model and schematic | same |
+| Energy per bit, both supplies | 13.99 pJ at tt (vcc 83.0 mA, vdd 13.7 mA; row: at most 20), 12.81 pJ at slow, 15.37 pJ at fast | schematic | same |
 | Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
-| Error latch against the summer output at the trained dLev | 4 of 108 clear samples at tt, 0 of 106 at slow, 7 of 101 at fast; not met (row: 0) | schematic | same |
+| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 2 of 107 clear samples at tt, 1 of 113 at slow, 0 of 97 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
-| Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.8 ps at tt, slow and fast | schematic | same |
+| Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.9 ps at tt, slow and fast | schematic | same |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
@@ -54,7 +54,7 @@ The values quoted here are those of `signoff run` in the clean-clone CI of this 
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
 | Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 76.79% tt, 76.86% slow, 74.56% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.58% tt, 76.83% slow, 76.55% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`, before the converter's follower fix) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
@@ -112,14 +112,12 @@ Two commands cover the normal work:
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`), which prints its own CPU
-minutes at its end. In the clean-clone CI of this tree the lane bench took 38, 38 and 47
-CPU minutes at tt, slow and fast (30, 30 and 37 of them in the lane transient; the bench's
+minutes at its end. In the clean-clone CI of this tree the lane bench took 43, 45 and 48
+CPU minutes at tt, slow and fast (38, 39 and 43 of them in the lane transient; the bench's
 printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 100 minutes,
-and the whole `.ci/run` took 65 minutes of wall time and 174 CPU minutes on 8 cores with
-the three corners side by side, and 206 CPU minutes in a second run of the same benches
-(recorded). The model bench takes 6 to 8 CPU minutes a
-corner and the logic bench
-under a minute. `make lane-bench CORNER=tt` runs the
+and the whole `.ci/run` took 58 minutes of wall time and 174 CPU minutes on 8 cores with
+the three corners side by side (recorded). The model bench takes 4 to 6 CPU minutes a
+corner and the logic bench under a minute. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
 eye (`make eye-plot` copies the three corners' eyes to `doc/plots`). Block benches have their own
 targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make

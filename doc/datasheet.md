@@ -88,11 +88,11 @@ each corner. The bench and its figures are described in `doc/lane.md`. The figur
 |---|---|---|---|---|
 | Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | `signoff run` (bench `lane`) in CI, recorded |
 | Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
-| Eye at the DFE summer output at L1's sampling instant (schematic) | 294.1 mV, 0.920 UI | 269.5 mV, 0.856 UI | 346.2 mV, 0.928 UI | same |
-| Energy per bit, both supplies, clock buffers included | 14.03 pJ | 12.85 pJ | 15.39 pJ | same |
-| vcc, vdd current | 83.1 mA, 13.8 mA | 80.7 mA, 12.3 mA | 86.7 mA, 14.7 mA | same |
-| Model's inner eye against the lane's | 316.6 mV (7.7%) | 300.6 mV (11.5%) | 375.9 mV (8.6%) | same |
-| Error latch against the trained threshold, clear samples | 4 of 108 disagree | 0 of 106 | 7 of 101 disagree | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 346.4 mV, 0.888 UI | 278.6 mV, 0.856 UI | 351.3 mV, 0.928 UI | same |
+| Energy per bit, both supplies, clock buffers included | 13.99 pJ | 12.81 pJ | 15.37 pJ | same |
+| vcc, vdd current | 83.0 mA, 13.7 mA | 80.4 mA, 12.3 mA | 86.7 mA, 14.5 mA | same |
+| Model's inner eye against the lane's | 390.8 mV (12.8%) | 306.3 mV (10.0%) | 371.8 mV (5.9%) | same |
+| Error latch against the trained threshold at its own sampling instant, clear samples | 2 of 107 disagree | 1 of 113 disagree | 0 of 97 | same |
 
 ## Logic and model
 
@@ -106,7 +106,7 @@ Figures from the model are estimates with the noise and jitter stated.
 | Output bits unknown after reset (Icarus) | 0 | | | same |
 | Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 76.79% | 76.86% | 74.56% | `signoff run` (bench `model`) in CI, recorded |
+| Tracking margin through the ramp, share of trained | 75.58% | 76.83% | 76.55% | `signoff run` (bench `model`) in CI, recorded |
 | Noise (front end, rms) and clock jitter (stated, rms) | 1.16 mV, 0.5 ps | 1.18 mV, 0.5 ps | 1.13 mV, 0.5 ps | same |
 | Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
 

@@ -111,8 +111,8 @@ same clock edge as L1 0) and gives its aperture delay the same way
 (`block_err_aperture_ps`). Its preamplifier delays the summer output, so the error latch
 takes a transition that crosses zero 14 to 17 ps ahead of the buffered crossing, against
 about 4 ps for L1. The lane's threshold check reads the summer output at that instant. The
-sweep therefore starts 35 ps ahead of the crossing and runs 46 cycles. From the lane bench
-on this tree (schematic, `python3 bench/lane.py lane --corner X --dir <folder>`, by hand):
+sweep therefore starts 35 ps ahead of the crossing and runs 46 cycles. From `signoff run`
+(bench `lane`) in the clean-clone CI of this tree, schematic:
 
 | Corner | `block_err_aperture_ps` (rising, falling) | `block_l1_aperture_ps` (rising, falling) |
 |---|---|---|
@@ -206,26 +206,27 @@ an inverted latch, a garbled record and an aperture outside its sweep.
 ## Results
 
 Schematic, ngspice 45 with one thread, the logic's codes trained on the model at each
-corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of this tree; the same bench by hand (`make lane-bench CORNER=...`) drew the eyes below, on an aperture vernier of 61 cycles whose mean differed by 0.01 ps.
+corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of this tree; the eyes below are the ones that run drew.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| CTLE codes; taps h1, h2, h3; dLev; trims | 2 and 7; +7, -12, -7; 18; -2, -1, -1 | 3 and 7; +13, -16, -13; 19; -1, -1, -1 | 3 and 4; +5, -14, -13; 25; -2, -2, -2 |
-| Budget's codes, for reference | 2 and 4; -3, -11, -5; 25 | 2 and 4; +0, -10, -5; 20 | 2 and 4; -6, -6, -3; 30 |
-| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.11 ps, 79.33 ps | -4.44 ps, 84.34 ps | -4.00 ps, 74.23 ps |
+| CTLE codes; taps h1, h2, h3; dLev; trims | 4 and 7; +7, -22, -20; 24; -2, -1, -1 | 4 and 5; +16, -16, -19; 19; -1, -1, -1 | 3 and 4; +6, -14, -13; 24; -2, -2, -2 |
+| Budget's codes, for reference | 2 and 4; -3, -11, -5; 24 | 2 and 4; +0, -10, -5; 19 | 2 and 4; -6, -6, -3; 28 |
+| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.14 ps, 79.27 ps | -4.49 ps, 84.27 ps | -4.09 ps, 74.25 ps |
+| Error latch aperture | -15.99 ps | -17.12 ps | -14.01 ps |
 | Bit errors of the eight streams, bits compared | 0 of 520 | 0 of 520 | 0 of 520 |
 | Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 96 |
 | L1 errors | 0 | 0 | 0 |
-| Summer eye at L1's sampling instant | 294.1 mV, 0.920 UI | 269.5 mV, 0.856 UI | 346.2 mV, 0.928 UI |
-| Model's inner eye, error (row: at most 20%) | 316.6 mV, 7.7% | 300.6 mV, 11.5% | 375.9 mV, 8.6% |
+| Summer eye at L1's sampling instant | 346.4 mV, 0.888 UI | 278.6 mV, 0.856 UI | 351.3 mV, 0.928 UI |
+| Model's inner eye, error (row: at most 20%) | 390.8 mV, 12.8% | 306.3 mV, 10.0% | 371.8 mV, 5.9% |
 | Error latch against L1 0 at zero threshold | 0 disagreements | 0 disagreements | 0 disagreements |
-| Error latch against the decision point at the trained dLev (row: 0) | 4 of 108 | 0 of 106 | 7 of 101 |
-| First demultiplexer stage, setup and hold, phase 0 | 99.6, 24.0 ps | 101.1, 22.6 ps | 98.6, 25.1 ps |
-| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.8, 88.7 ps |
+| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 2 of 107 (point 235.5 mV) | 1 of 113 (201.2 mV) | 0 of 97 (215.5 mV) |
+| First demultiplexer stage, setup and hold, phase 0 | 99.6, 24.0 ps | 101.1, 22.8 ps | 98.6, 25.2 ps |
+| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.9, 88.7 ps |
 | Closest stream transition to a `clk2g` falling edge | 234 ps | 227 ps | 220 ps |
-| Energy per bit (vcc, vdd current) | 14.03 pJ (83.1 mA, 13.8 mA) | 12.85 pJ (80.7 mA, 12.3 mA) | 15.39 pJ (86.7 mA, 14.7 mA) |
+| Energy per bit (vcc, vdd current) | 13.99 pJ (83.0 mA, 13.7 mA) | 12.81 pJ (80.4 mA, 12.3 mA) | 15.37 pJ (86.7 mA, 14.5 mA) |
 | Mean pad voltage (row: under 5 mV) | 3.5 mV | 3.7 mV | 3.4 mV |
-| CPU of the lane transient, a compared bit | 1805 s, 3.47 s | 1794 s, 3.45 s | 2226 s, 4.28 s |
+| CPU of the lane transient, a compared bit | 2307 s, 4.44 s | 2343 s, 4.51 s | 2608 s, 5.01 s |
 
 Every lane carried every bit: the eight streams in the designed order at one latency, and
 the two transistor deserialisers' words. The phase-1 streams reach their first
@@ -234,9 +235,16 @@ the shorter setup, 36 to 38 ps, and phase 0 the shorter hold, 23 to 25 ps. A pha
 capture one UI late would show as a setup near zero and as errors of the fixed-order
 compare.
 
-The error latch's threshold check misses at tt and fast: near its decision point the
-latch follows the bit before as well as the summer output
-(`doc/failures/err_latch-threshold-memory.md`).
+The error latch's threshold check misses at tt and slow: every miss lies 10 to 25 mV above
+the measured point and was read as a zero (`doc/failures/err_latch-threshold-memory.md`).
+
+The tt and slow lanes powered up only at their fourth attempt (1 ns ramp, 1 ns steps),
+fast at its first. In the by-hand tt run the first three attempts stopped 12.2 ns into the
+power-up with "timestep too small" in the clk2g converter's follower (`xc2cck.xq2`), after
+the device model's temperature function had received NaN. The fourth attempt's 1 ns step
+limit holds through the whole 6 us power-up. The two earlier clean-clone runs, whose lanes
+powered up at their first attempt, took 1805 and 2229 s of lane transient at tt. The follower's current through clock edges is mended
+(`doc/failures/cml2cmos-follower-cutoff.md`), but its power-up is not.
 
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)

@@ -136,16 +136,23 @@ scenario that exits non-zero or a figure that the model does not print stops the
 the block decks started 2 us after the power-up, the tracking margins were 75.68%, 79.7%
 and 75.06%.
 
+At tt the ramp's training ended on CTLE codes 3 and 0 with a trained margin of 86.9 mV,
+where the clean-clone CI before the error latch's tail change and the cheaper block benches
+ended on 2 and 5 with 293.7 mV. The two runs' parameters agree within 0.6%, except the error
+trim's LSB (1.038 and 1.070 mV) and the supply slope of the gain (0.0102 and 0.0105), and the trained eye of the training scenario is close in both (264.0 and 270.1 mV),
+so the ramp's code search sits near a tie between two outcomes (third review, U7). The row
+holds at 75.58%.
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 76.79% | 76.86% | 74.56% |
-| Trained and worst margin at an estimated 1e-12 | 293.7, 225.5 mV | 275.2, 211.5 mV | 253.8, 189.2 mV |
-| Codes found (CTLE; h1, h2, h3; dLev; trims) | 2, 5; 10, -9, -8; 18; -2, -1, -1 | 5, 3; 20, -13, -18; 20; -1, -1, -1 | 2, 4; 7, -8, -4; 21; -2, -2, -2 |
-| Main cursor at the summer input | 139.5 mV | 130.2 mV | 143.1 mV |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 75.58% | 76.83% | 76.55% |
+| Trained and worst margin at an estimated 1e-12 | 86.9, 65.7 mV | 276.7, 212.6 mV | 247.2, 189.2 mV |
+| Codes found (CTLE; h1, h2, h3; dLev; trims) | 3, 0; 14, -8, -11; 17; -2, -1, -1 | 2, 4; 14, -7, -8; 14; -1, -1, -1 | 2, 4; 7, -6, -4; 20; -2, -2, -2 |
+| Main cursor at the summer input | 139.4 mV | 130.2 mV | 143.1 mV |
 | Front end's gain against its pulse response, its limit | 1.001, 917 mV | 1.032, 921 mV | 0.959, 1025 mV |
-| Summer step delay to half swing | 16.8 ps | 19.8 ps | 14.2 ps |
+| Summer step delay to half swing | 16.7 ps | 19.7 ps | 14.1 ps |
 | Summer tail: share of the step, time constant | 4.71%, 11.9 ns | 3.68%, 11.7 ns | 5.95%, 12.1 ns |
 | h1 share at the receiving clock crossing: mean, lowest, highest | 0.972, 0.961, 0.990 | 0.946, 0.930, 0.972 | 0.996, 0.985, 1.000 |
 | CPU of `summer_step` (step, tail and h1 loop in one deck) | 121 s | 119 s | 134 s |
@@ -266,9 +273,9 @@ lane's at L1's sampling instant (doc/lane.md). The figures are those of `signoff
 
 | Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model | Error (row: at most 20%) |
 |---|---|---|---|
-| tt, 2 and 7; +7, -12, -7; 18 | 294.1 mV | 316.6 mV | 7.7% |
-| slow, 3 and 7; +13, -16, -13; 19 | 269.5 mV | 300.6 mV | 11.5% |
-| fast, 3 and 4; +5, -14, -13; 25 | 346.2 mV | 375.9 mV | 8.6% |
+| tt, 4 and 7; +7, -22, -20; 24 | 346.4 mV | 390.8 mV | 12.8% |
+| slow, 4 and 5; +16, -16, -19; 19 | 278.6 mV | 306.3 mV | 10.0% |
+| fast, 3 and 4; +6, -14, -13; 24 | 351.3 mV | 371.8 mV | 5.9% |
 
 The model is higher at every corner. What it still leaves out is the order of limiting and
 settling in the summer (the model settles first and limits after, the circuit the other
@@ -293,6 +300,6 @@ rppd, sized for about the same value at 25 C, is planted against `tracking_margi
 (`tests/faults/summer_load_rhigh.patch`). rhigh's temperature coefficient of -2300 ppm/K
 takes the summer gain down as the ramp warms, and no loop of the logic restores gain. In
 the clean-clone CI of this tree `signoff run` applied it to a copy and ran the model
-bench at every corner: the tracking margin fell to 52.89% at tt, 57.56% at slow and
-55.75% at fast against the row's 70% (76.79%, 76.86% and 74.56% without it), so the row
+bench at every corner: the tracking margin fell to 54.97% at tt, 59.18% at slow and
+55.35% at fast against the row's 70% (75.58%, 76.83% and 76.55% without it), so the row
 catches it at every corner.

@@ -63,7 +63,8 @@ first sweep saw none of the error latch's rising flips.
 
 On the logic's codes (trained on the model from the cheaper parameter benches) the lane by
 hand read 2 of 107 clear samples at tt (dLev 24, point 235.5 mV), 1 of 113 at slow and 0 of
-97 at fast (schematic, `python3 bench/lane.py lane --corner X --dir <folder>`). Every miss
+97 at fast (schematic, `python3 bench/lane.py lane --corner X --dir <folder>`), and `signoff run`
+in the clean-clone CI of this tree read the same. Every miss
 lies 10 to 25 mV above the point, on a summer output that falls from a high level, and the
 latch read a zero. Over instants from 30 ps ahead of the crossing to 10 ps after it, only
 one instant and point of the tt lane (7.5 ps ahead, 244.5 mV) leave no miss. The staircase
