@@ -78,7 +78,7 @@ not move (-17.97 and -12.03 ps at tt, against -17.93 and -12.02 ps with 550 ohm,
 bench's vernier functions run alone by hand over 56 cycles from 45 ps ahead), and the
 tt lane by hand read 2 of 114, both misses 14 mV above the point of 190.2 mV, one on a rising
 and one on a falling summer output, where the best static point at the error latch's instant
-lies at 200 to 205 mV. So the misses do not shrink with the preamplifier's gain, and the
+lies at 200 to 205 mV; the slow lane read 2 of 110. So the misses do not shrink with the preamplifier's gain, and the
 change was not kept. The staircase's point, read where the preamplifier output crosses zero
 with the summer held, sits about 10 to 15 mV below the lane's own decision point; measuring
 the point with the latch clocking on a held summer level is the next step.
