@@ -46,13 +46,13 @@ Because every branch has the same time constant, the code moves the zero and lea
 
 ## Measured response
 
-`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs after a small operating-point deck that gives it its first guess (about 15 CPU s with the noise analysis at tt) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 50 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic:
+`make ctle-ac CORNER=...` runs one ngspice deck over all 64 code pairs after a small operating-point deck that gives it its first guess (about 15 CPU s with the noise analysis at tt) and writes `build/frontend/ctle_ac_CORNER.npz` with `freq` (10 MHz to 100 GHz, 60 points a decade), `gain` (complex, [ctle1 code, ctle2 code, freq], differential output of ctle2 over the difference at ctle1's bases), `gain_ctle1` (ctle1's output over the same input), and `noise_freq` and `noise_density` (the differential noise density at the summer input for every pair, 10 MHz to 50 GHz). The drive comes through the real pads and termination from a 50 ohm a side source, and ctle2 drives `dfe_core`. Figures from the schematic (the noise column from `make ctle-ac` on this tree, recorded; the earlier table's noise figures were stale):
 
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
-| tt | -6.4 dB | 7.7 dB | 18.9 dB | 19.6 dB at 12.1 GHz | 28.0 to 46.4 GHz | 0.63 to 1.04 mV rms |
-| slow | -6.6 dB | 7.8 dB | 17.8 dB | 17.9 dB at 9.6 GHz | 22.8 to 36.2 GHz | 0.71 to 1.09 mV rms |
-| fast | -6.3 dB | 7.3 dB | 19.6 dB | 21.2 dB at 15.3 GHz | 34.5 to 60.4 GHz | 0.55 to 0.95 mV rms |
+| tt | -6.4 dB | 7.7 dB | 18.9 dB | 19.6 dB at 12.1 GHz | 28.0 to 46.4 GHz | 0.95 to 1.47 mV rms |
+| slow | -6.6 dB | 7.8 dB | 17.8 dB | 17.9 dB at 9.6 GHz | 22.8 to 36.2 GHz | 0.99 to 1.43 mV rms |
+| fast | -6.3 dB | 7.3 dB | 19.6 dB | 21.2 dB at 15.3 GHz | 34.5 to 60.3 GHz | 0.89 to 1.48 mV rms |
 
 The deck's cost is almost all operating points. Newton fails from zero on this circuit (the latches of `dfe_core`), and the AC and the noise run of every pair each solve their own point, so the deck used to spend 128 gmin or source stepping runs of about 0.5 s each. The bench now first solves the point at codes 0, 0 in a small deck of its own (`ctle_guess.sp`) and hands every node voltage of it to the 64-pair deck as a `.nodeset` (`nodeset.spice` in the run folder). From there Newton converges in a few iterations at every pair at tt and fast, and no stepping is left in the log. At slow it does not, and gmin stepping from the seed took five times as long as from zero (with the same results within 1e-9), so the bench first solves the seeded point once more at codes 0, 0 (`ctle_seed_check.sp`) and drops the seed when that log shows any stepping. The CPU below is that of the `ctle_ac` step of the model bench (`python3 bench/lane.py model --corner tt --dir DIR`, and the same at fast), before and after the change, from the schematic and recorded by hand. `python3 bench/ctle_ac.py --corner tt` took 14.8 s after it.
 
