@@ -1,5 +1,5 @@
 * ctle1: low-frequency shelf equaliser, HBT pair with a switched RC bank
-.subckt ctle1 inp inn outp outn sw0 sw1 sw2 vbn vbnh vcc vss
+.subckt ctle1 inp inn outp outn sw0 sw1 sw2 vbn vbnh mute vcc vss
 
 * loads
 * 100 ohm at 2.5 mA a side puts the output common mode at vcc - 0.25 V
@@ -25,6 +25,22 @@ xrsp ep tp vss rppd w=6u l=4.35u b=0
 xrsn en tn vss rppd w=6u l=4.35u b=0
 xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=25
 xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=25
+
+* mute steering
+* Under mute both steering bases go to vcc, so each tail leaves the input pair for its own
+* load and the outputs keep the mission common mode. In mission the bases sit 0.3 V above
+* the emitters: a steering HBT at zero or reverse Vbe makes Newton fail from the seed in
+* make ctle-ac, which then steps all 128 points (102 against 16 CPU s at tt).
+xqmp outn mbp ep vss npn13G2 Nx=2  $ 1.25 mA a stripe under mute; Nx=4 left more at slow (0.54 against 0.43 mV)
+xqmn outp mbn en vss npn13G2 Nx=2  $ matches xqmp
+xrmp1 inp mbp vss rhigh w=0.5u l=70u b=0  $ 228 kohm over 124 kohm: steering Vbe 0.27 to 0.33 V in mission
+xrmp2 mbp ep vss rhigh w=0.5u l=38u b=0  $ lower half of the divider
+xrmn1 inn mbn vss rhigh w=0.5u l=70u b=0  $ matches xrmp1
+xrmn2 mbn en vss rhigh w=0.5u l=38u b=0  $ matches xrmp2
+xmib muteb mute vcc vcc sg13_hv_pmos w=1u l=0.45u  $ static gate, minimum drive
+xmin muteb mute vss vss sg13_hv_nmos w=0.5u l=0.45u  $ static gate, minimum drive
+xmup mbp muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ base and divider current, 19 to 24 mV under vcc at slow; 2u left 88 mV
+xmun mbn muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ matches xmup
 
 * boost bank
 * Each bit is a series RC across the emitters, binary in R and C, so every bit

@@ -1,5 +1,5 @@
 * ctle2: high-frequency peaking stage, HBT pair with switched emitter capacitance
-.subckt ctle2 inp inn outp outn sw0 sw1 sw2 vbn vbnh vcc vss
+.subckt ctle2 inp inn outp outn sw0 sw1 sw2 vbn vbnh mute vcc vss
 
 * loads
 * 83 ohm at 3 mA a side, output common mode vcc - 0.25 V for the summer bases
@@ -25,10 +25,23 @@ xrsn en tn vss rppd w=6u l=4.35u b=0
 xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=30
 xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=30
 
+* mute steering
+* as in ctle1; ctle1 is muted too, so the bases here stand 0.25 V above a quiet input
+xqmp outn mbp ep vss npn13G2 Nx=2  $ 1.5 mA a stripe under mute, half the 3 mA rating
+xqmn outp mbn en vss npn13G2 Nx=2  $ matches xqmp
+xrmp1 inp mbp vss rhigh w=0.5u l=70u b=0  $ 228 kohm over 124 kohm: steering Vbe 0.28 to 0.33 V in mission
+xrmp2 mbp ep vss rhigh w=0.5u l=38u b=0  $ lower half of the divider
+xrmn1 inn mbn vss rhigh w=0.5u l=70u b=0  $ matches xrmp1
+xrmn2 mbn en vss rhigh w=0.5u l=38u b=0  $ matches xrmp2
+xmib muteb mute vcc vcc sg13_hv_pmos w=1u l=0.45u  $ static gate, minimum drive
+xmin muteb mute vss vss sg13_hv_nmos w=0.5u l=0.45u  $ static gate, minimum drive
+xmup mbp muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ base and divider current, 27 mV under vcc at slow
+xmun mbn muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ matches xmup
+
 * fixed branch
 * Every RC branch across the emitters has the same 8 ps time constant, so the code
-* moves the zero and not the pole. The cascade peaks at 12.1 GHz at codes 7, 7 and
-* falls 3 dB under the peak at 27.8 GHz (tt).
+* moves the zero and not the pole. The cascade peaks at 11.7 GHz at codes 7, 7 and
+* falls 3 dB under the peak at 26.3 GHz (tt).
 xrfp ep fp vss rppd w=8u l=0.73u b=0
 xcf fp fn cap_cmim w=9u l=9u
 xrfn fn en vss rppd w=8u l=0.73u b=0
