@@ -20,8 +20,8 @@ xls0 vdd sw0 sw0b vdd vcc 0 lvl_shift
 xls1 vdd sw1 sw1b vdd vcc 0 lvl_shift
 xls2 vdd sw2 sw2b vdd vcc 0 lvl_shift
 xin inp inn vct vcc 0 rx_input
-x1 inp inn c1p c1n sw0 sw1 sw2 vbn vbnh vcc 0 ctle1
-x2 c1p c1n c2p c2n sw0 sw1 sw2 vbn vbnh vcc 0 ctle2
+x1 inp inn c1p c1n sw0 sw1 sw2 vbn vbnh 0 vcc 0 ctle1
+x2 c1p c1n c2p c2n sw0 sw1 sw2 vbn vbnh 0 vcc 0 ctle2
 
 * summer input estimate
 cl1 c2p 0 40f

@@ -626,8 +626,8 @@ xmbnh vbnh vbnh 0 0 sg13_hv_nmos w=8u l=1u
 
 {tx}xchannel txp txn inp inn 0 channel delay={bench.CHANNEL_DELAY}
 xin inp inn vct vcc 0 rx_input
-x1 inp inn c1p c1n s10 s11 s12 vbn vbnh vcc 0 ctle1
-x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh vcc 0 ctle2
+x1 inp inn c1p c1n s10 s11 s12 vbn vbnh 0 vcc 0 ctle1
+x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh 0 vcc 0 ctle2
 {chr(10).join(ctle_ac.summer_load_lines())}
 
 .control

@@ -38,8 +38,8 @@ xlsm mute mute_h mute_hb vdd vcc 0 lvl_shift
 
 * front end; CTLE codes at zero, since the banks are capacitive and move no DC level
 xin inp inn vct vcc 0 rx_input
-xctle1 inp inn c1p c1n 0 0 0 vbn vbnh vcc 0 ctle1
-xctle2 c1p c1n c2p c2n 0 0 0 vbn vbnh vcc 0 ctle2
+xctle1 inp inn c1p c1n 0 0 0 vbn vbnh 0 vcc 0 ctle1
+xctle2 c1p c1n c2p c2n 0 0 0 vbn vbnh 0 vcc 0 ctle2
 
 * DFE core and error latch; tap and threshold DACs left out (code zero), retimer inputs at a one
 xdfe c2p c2n mute_h k0p k0n s0p s0n s1p s1n d0p d0n d1p d1n

@@ -112,8 +112,8 @@ def front_end_input(settings, bits, amplitude, lead=INPUT_LEAD):
         dfebench.pwl_bits("line", "pad_p", "pad_n", bits, UI, half, -half, delay=-0.5 * UI - lead)
         .replace("_src 0 pwl", "_src vct pwl"),
         "xinput pad_p pad_n vct vcc 0 rx_input",
-        "xctle1 pad_p pad_n c1p c1n 0 0 0 vbn vbnh vcc 0 ctle1",
-        "xctle2 c1p c1n inp inn 0 0 0 vbn vbnh vcc 0 ctle2",
+        "xctle1 pad_p pad_n c1p c1n 0 0 0 vbn vbnh 0 vcc 0 ctle1",
+        "xctle2 c1p c1n inp inn 0 0 0 vbn vbnh 0 vcc 0 ctle2",
     ])
 
 

@@ -38,8 +38,8 @@ JUDGED_FROM = 2 * dfebench.CLOCK_PERIOD
 
 # instance in the bench, its cell, and the bench nets on its ports
 INSTANCES = {
-    "xctle1": ("ctle1", "pad_p pad_n c1p c1n 0 0 0 vbn vbnh vcc 0"),
-    "xctle2": ("ctle2", "c1p c1n inp inn 0 0 0 vbn vbnh vcc 0"),
+    "xctle1": ("ctle1", "pad_p pad_n c1p c1n 0 0 0 vbn vbnh 0 vcc 0"),
+    "xctle2": ("ctle2", "c1p c1n inp inn 0 0 0 vbn vbnh 0 vcc 0"),
     "xdfe": ("dfe_core", "inp inn mute_h ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2_0p l2_0n l2_1p "
              "l2_1n l3_0p l3_0n l3_1p l3_1n t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n "
              "t3_1p t3_1n tr0p tr0n tr1p tr1n vbn vbnh vcc 0"),

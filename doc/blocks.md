@@ -85,7 +85,7 @@ threshold, so that the error latch decides the sign of (summer output - dLev).
 | Block | Ports |
 |---|---|
 | `rx_input` | `inp inn vct vcc vss` |
-| `ctle1`, `ctle2` | `inp inn outp outn sw0 sw1 sw2 vbn vbnh vcc vss` |
+| `ctle1`, `ctle2` | `inp inn outp outn sw0 sw1 sw2 vbn vbnh mute vcc vss` |
 | `dfe_core` | `inp inn mute_h ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2_0p l2_0n l2_1p l2_1n l3_0p l3_0n l3_1p l3_1n t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n tr0p tr0n tr1p tr1n vbn vbnh vcc vss` |
 | `cml_latch` | `dp dn ckp ckn qp qn vbn vcc vss` |
 | `err_latch` | `inp inn ckp ckn qp qn thp thn trp trn vbn vbnh vcc vss` |

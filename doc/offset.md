@@ -20,7 +20,7 @@ and waveforms afterwards and prints the figures.
 | Part | In the deck |
 |---|---|
 | bench transmitter | pad EMF through 50 ohm a side, DC-coupled at the centre tap `vct`; the EMF follows its source through a 100 ps RC |
-| `rx_input`, `ctle1`, `ctle2` | as in the lane, CTLE codes at 0 (the boost banks are capacitive, so the code moves no DC level) |
+| `rx_input`, `ctle1`, `ctle2` | as in the lane, CTLE codes at 0 (the boost banks are capacitive, so the code moves no DC level); the CTLEs' own `mute` is held at 0, so mute still acts only through the switch in `dfe_core` |
 | `dfe_core` | both summers and both L1, h2 and h3 tap inputs held at a static one (vcc and vcc - 0.3 V) |
 | `err_latch` | on `s0`, as in the lane |
 | `clk_buffer` | I clock from a bench source (vcc - 0.3 V +-0.15 V through 50 ohm, 15 ps edges) |
