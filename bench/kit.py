@@ -130,12 +130,16 @@ def leaf_files():
     return sorted(path for path in (ROOT / "circuits").glob("*.sp") if path.stem != "rx_lane")
 
 
-def simulate(deck, corner, run_dir):
-    """Run a plain bench deck by hand as signoff would: kit header and leaf cells ahead of it."""
+def simulate(deck, corner, run_dir, extra=()):
+    """Run a plain bench deck by hand as signoff would: kit header and leaf cells ahead of it.
+
+    extra names more files to include after the cells (the channel model, for example).
+    """
     run_dir = pathlib.Path(run_dir).resolve()
     header = prepare(run_dir, corner_settings(corner))
     body = pathlib.Path(deck).read_text().splitlines()
-    cells = "\n".join(f".include {path}" for path in leaf_files())
+    files = leaf_files() + [pathlib.Path(path).resolve() for path in extra]
+    cells = "\n".join(f".include {path}" for path in files)
     text = "\n".join([body[0], f".include {header}", cells] + body[1:]) + "\n"
     target = run_dir / pathlib.Path(deck).name
     target.write_text(text)
@@ -148,7 +152,8 @@ if __name__ == "__main__":
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", required=True)
+    parser.add_argument("--include", action="append", default=[], help="another file to include")
     args = parser.parse_args()
-    log, cpu = simulate(args.deck, args.corner, args.dir)
+    log, cpu = simulate(args.deck, args.corner, args.dir, args.include)
     print(log)
     print(f"cpu_seconds = {cpu:.1f}")

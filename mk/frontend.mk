@@ -1,7 +1,7 @@
 # front end: pads, termination and the two CTLE stages
 FRONTEND := $(CURDIR)/$(BUILD)/frontend
 
-.PHONY: ctle-ac ctle-op input-rl input-fault summer-range frontend-levels mute-residual
+.PHONY: ctle-ac ctle-op input-rl input-fault summer-range frontend-levels mute
 
 # 8 x 8 code table for the budget, one ngspice run
 ctle-ac:
@@ -35,6 +35,7 @@ frontend-levels:
 	done
 	$(PYTHON) budget/summer_range.py --table tt slow fast --build $(FRONTEND) --budget $(CURDIR)/$(BUILD)/budget
 
-# what mute leaves at the summer input with PRBS7 on the line, against the idle value
-mute-residual:
-	$(PYTHON) bench/ctle_op.py --mute $(CORNER) --build $(FRONTEND)
+# what mute leaves of the summer input difference with PRBS7 on the line (plain deck)
+mute:
+	$(PYTHON) bench/kit.py bench/mute.sp --corner $(CORNER) --dir $(FRONTEND)/mute_$(CORNER) \
+		--include channel/channel.sp | grep -E "^(mute_residual_mv|pad_swing_mv|summer_cm_mute_v|cpu_seconds)"

@@ -12,8 +12,8 @@ for folder in ("bench", "budget", "channel"):
         sys.path.insert(0, str(ROOT / folder))
 
 import ctle_ac  # noqa: E402
-import ctle_op  # noqa: E402
 import summer_range  # noqa: E402
+import transmitter  # noqa: E402
 
 INPUT_DECK = ROOT / "bench" / "input.sp"
 
@@ -325,39 +325,80 @@ def test_sweep_file_read_and_refused(tmp_path):
         summer_range.read_sweep(path)
 
 
-# mute residual
+# mute residual: the measurement of bench/mute.sp on known waveforms
+
+MUTE_DECK = ROOT / "bench" / "mute.sp"
 
 
-def mute_waveforms(residual):
-    time = np.linspace(0, 10e-9, 2001)
-    pads = 0.3 * np.sign(np.sin(2 * np.pi * time / 1e-9))
-    summer = 0.004 + residual * np.sin(2 * np.pi * time / 0.3e-9) * (time > 2e-9)
-    return time, summer, pads
+def mute_measure():
+    """The .save line and .control block of the mute bench, without its circuit."""
+    lines = MUTE_DECK.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".save"))
+    return lines[start:lines.index(".endc") + 1]
 
 
-@pytest.mark.parametrize("residual", [0.5e-3, 5e-3])
-def test_mute_residual_is_taken_against_the_idle_value(residual):
-    time, summer, pads = mute_waveforms(residual)
-    found, swing = ctle_op.mute_residual(time, summer, pads, 1e-9)
-    assert found == pytest.approx(residual, rel=0.01)
-    assert swing == pytest.approx(0.3)
-    # a negative idle offset must not count
-    found, _ = ctle_op.mute_residual(time, summer - 0.008, pads, 1e-9)
-    assert found == pytest.approx(residual, rel=0.01)
+def mute_run(tmp_path, summer, pads="pulse(-0.3 0.3 0 10p 10p 0.5n 1n)", tap=2.5 * 6 / 7):
+    deck = ["mute measurement on known waveforms", "vvcc vcc 0 2.5", f"vvct vct 0 {tap!r}",
+            f"vinp inp 0 {pads}", "vinn inn 0 0", f"vc2p c2p 0 {summer}", "vc2n c2n 0 2.2",
+            *mute_measure(), ".end"]
+    (tmp_path / "mute.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "mute.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return result.stdout + result.stderr
 
 
-def test_mute_residual_refuses_a_dead_line_or_an_empty_window():
-    time, summer, pads = mute_waveforms(1e-3)
-    with pytest.raises(RuntimeError, match="no data"):
-        ctle_op.mute_residual(time, summer, 0 * pads, 1e-9)
-    with pytest.raises(RuntimeError, match="window"):
-        ctle_op.mute_residual(time, summer, pads, 20e-9)
-    with pytest.raises(RuntimeError):
-        ctle_op.mute_residual(time[::-1], summer, pads, 1e-9)
+def figure(log, name):
+    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    assert len(found) == 1, log
+    return float(found[0])
 
 
-def test_mute_deck_asserts_mute_and_drives_prbs7():
-    deck = ctle_op.mute_deck_text("header.spice", ["a.sp"])
-    assert "vmute mute_h 0 {vcc}" in deck and "vmute mute_h 0 0" not in deck
+@pytest.mark.parametrize("idle", [4e-3, -8e-3])
+@pytest.mark.parametrize("first, second", [(0.5e-3, -0.2e-3), (-0.2e-3, 0.5e-3), (5e-3, -2e-3)])
+def test_mute_residual_is_the_largest_excursion_from_the_idle_value(tmp_path, idle, first, second):
+    level = 2.2 + idle
+    summer = (f"pwl(0 {level!r} 2n {level!r} 2.1n {level + first!r} 3n {level + first!r} "
+              f"3.1n {level + second!r} 4n {level + second!r} 4.1n {level!r})")
+    log = mute_run(tmp_path, summer)
+    assert "Error" not in log, log
+    assert figure(log, "mute_residual_mv") == pytest.approx(1e3 * max(abs(first), abs(second)), rel=1e-3)
+    assert figure(log, "pad_swing_mv") == pytest.approx(300, rel=1e-3)
+    assert figure(log, "summer_cm_mute_v") == pytest.approx(2.2 + idle / 2, abs=1e-9)
+
+
+def test_mute_residual_ignores_the_time_before_the_data_arrives(tmp_path):
+    log = mute_run(tmp_path, "pwl(0 2.2 0.3n 2.2 0.4n 2.21 0.5n 2.2 2n 2.2 2.1n 2.2001)")
+    assert figure(log, "mute_residual_mv") == pytest.approx(0.1, rel=1e-3)
+
+
+def test_mute_bench_refuses_a_dead_line(tmp_path):
+    log = mute_run(tmp_path, "2.2", pads="0")
+    assert re.search(r"^Error: no data reached the pads", log, re.M), log
+
+
+def test_mute_bench_refuses_a_transient_operating_point(tmp_path):
+    # the transient operating point leaves the centre tap near zero with the channel's T lines
+    log = mute_run(tmp_path, "2.2", tap=0.044)
+    assert re.search(r"^Error: centre tap", log, re.M), log
+
+
+def test_mute_deck_drives_prbs7_into_both_muted_ctles():
+    deck = MUTE_DECK.read_text()
+    expected = transmitter.netlist(transmitter.bit_levels(transmitter.prbs7(127)), 0.3e-9)
+    assert "\n".join(expected.splitlines()[1:]) in deck
+    assert "vmute mute 0 {vcc}" in deck and "vmuteh mute_h 0 0" in deck
+    assert "x1 inp inn c1p c1n s10 s11 s12 vbn vbnh mute vcc 0 ctle1" in deck
+    assert "x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh mute vcc 0 ctle2" in deck
+    assert "xdfe c2p c2n mute_h " in deck
     assert "xchannel txp txn inp inn 0 channel" in deck
-    assert "vs11 s11 0 {vcc}" in deck and "vs20 s20 0 {vcc}" in deck and "vs22 s22 0 {0}" in deck
+    # codes 2 and 3
+    assert all(f"{name} 0 {{vcc}}" in deck for name in ("vs11 s11", "vs20 s20", "vs21 s21"))
+    assert all(f"{name} 0 0" in deck for name in ("vs10 s10", "vs12 s12", "vs22 s22"))
+
+
+def test_every_bench_gives_the_ctles_their_mute_port():
+    benches = [*ROOT.glob("bench/*.py"), *ROOT.glob("bench/*.sp"), *ROOT.glob("bench/dfe/*.py")]
+    lines = [line for path in benches for line in path.read_text().splitlines()
+             if re.search(r"\bctle[12]\"?,?\)?$", line.strip()) and "vbn vbnh" in line]
+    assert len(lines) >= 10
+    for line in lines:
+        assert re.search(r"vbn vbnh (0|mute|mute_h) vcc (0|vss)", line), line
