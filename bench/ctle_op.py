@@ -30,6 +30,8 @@ PROBES = {
     "vct": "v(vct)",
     "ctle1_out_cm": "(v(c1p)+v(c1n))/2",
     "ctle2_out_cm": "(v(c2p)+v(c2n))/2",
+    "ctle1_out_diff_mv": "1000*(v(c1p)-v(c1n))",
+    "ctle2_out_diff_mv": "1000*(v(c2p)-v(c2n))",
     "ctle1_mute_base": "v(x1.mbp)",
     "ctle2_mute_base": "v(x2.mbp)",
     "ctle1_mute_vbe": "v(x1.mbp)-v(x1.ep)",
