@@ -231,11 +231,13 @@ cells still carry the fault and it stands in ``signoff/pending``.
        mute (about 0.75 kohm, not 200 ohm), so calibration with the far end
        transmitting lands wherever the data balance puts it.
      - high
-     - Open. A trial that steers both CTLEs' tails into their own loads under
-       mute left 0.19 to 0.40 mV against a 0.8 mV trim step; it needs a mute port
-       on both CTLEs and an off level for the steering bases.
-     - ``make mute-residual`` (175.1 mV at tt with the committed cells); pending
-       ``mute_residual``.
+     - Both CTLEs have a ``mute`` port that steers each tail into its own loads
+       through an HBT pair on the emitters; in mission a divider holds the
+       steering bases 0.3 V forward. PRBS7 through the channel leaves 0.21 to 0.31 mV
+       at the summer input against a 0.8 mV trim step, and the common mode moves
+       by 3 to 9 mV. The lane's CTLE instances take ``mute_h`` with the lane
+       rewrite.
+     - ``make mute CORNER=...`` (175.1 mV at tt before); ``make ctle-op``.
    * - T4
      - ``bench/ctle_ac.py`` looked for a 3 dB drop below the DC gain above the
        peak, found none on a peaked stage and returned ``inf`` for every pair.
@@ -258,7 +260,7 @@ cells still carry the fault and it stands in ``signoff/pending``.
      - medium
      - The bench applies every floor at every point and adds 2.375 V/105 C and
        2.375 V/-40 C with full-scale codes. Open: tap pairs read 0.229 V at
-       2.625 V/105 C and 0.121 V at 2.375 V/105 C.
+       2.625 V/105 C and 0.195 V at 2.375 V/105 C.
      - ``make headroom``; pending ``tap_headroom``.
    * - T7
      - L1's track and hold pairs carried the full 3 mA at Nx=1, one at 3.02 mA

@@ -217,7 +217,8 @@ above it. The error latch therefore sees the summer output after the taps.
 - Tap pairs are short of headroom when hot or at full-scale codes. A conducting tap
   device has a Vce of its Vbe less the summer drop on its side, whatever vcc is, and
   its base is a latch output whose high level is vcc. At 2.375 V and 105 C with every
-  tap at full scale the lowest is 0.121 V (h3 of phase 1), and at 2.625 V and 105 C
+  tap at full scale the lowest is 0.195 V (h2 of phase 0; 0.121 V before the CTLEs got
+  their mute steering), and at 2.625 V and 105 C
   with half-scale codes 0.229 V, against the 0.3 V floor. Raising it needs a lower
   summer drop (smaller loads, which cost tap range, trim range and the output common
   mode) or tap bases below vcc (a level shift in the latches, which costs their own

@@ -7,13 +7,13 @@ The front end is three leaves: `rx_input` (pads, ESD, termination and centre tap
 | Block | Ports |
 |---|---|
 | `rx_input` | `inp inn vct vcc vss` |
-| `ctle1`, `ctle2` | `inp inn outp outn sw0 sw1 sw2 vbn vbnh vcc vss` |
+| `ctle1`, `ctle2` | `inp inn outp outn sw0 sw1 sw2 vbn vbnh mute vcc vss` |
 
-`sw0` to `sw2` are 2.5 V gates (0 or vcc) from the level shifters, `sw0` the LSB, and code 0 is the least boost. The tails take `vbn`; `vbnh` is kept as a port and is not used inside.
+`sw0` to `sw2` are 2.5 V gates (0 or vcc) from the level shifters, `sw0` the LSB, and code 0 is the least boost. `mute` is a 2.5 V level from its level shifter as well, asserted at vcc and held at 0 in mission; the lane drives both CTLEs from the same `mute_h`. The tails take `vbn`; `vbnh` is kept as a port and is not used inside.
 
 ## rx_input
 
-Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model is empty) and one `diodevdd_2kv` and one `diodevss_2kv`. The diodes add about 48 fF at the pad common mode, so pad and ESD come to about 150 fF a side. The 50 ohm rppd halves (w=10u) meet at `vct`. A 6:1 rppd divider from vcc sets `vct` to 6/7 vcc (2.142 V at 2.5 V) with 1.23 kohm source resistance, bypassed by a 2 pF cap_cmim. The CTLE1 base currents pull it to 2.134 V at tt (`make ctle-op`). The transmitter in every bench is DC-coupled with its common mode at `vct`.
+Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model is empty) and one `diodevdd_2kv` and one `diodevss_2kv`. The diodes add about 48 fF at the pad common mode, so pad and ESD come to about 150 fF a side. The 50 ohm rppd halves (w=10u) meet at `vct`. A 6:1 rppd divider from vcc sets `vct` to 6/7 vcc (2.142 V at 2.5 V) with 1.23 kohm source resistance, bypassed by a 2 pF cap_cmim. The CTLE1 base currents and the mute dividers (see Mute) pull it to 2.128 V at tt in mission and 2.146 V under mute (`make ctle-op`). The transmitter in every bench is DC-coupled with its common mode at `vct`.
 
 ## ctle1
 
@@ -25,6 +25,7 @@ Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model 
 | tails | 200 ohm rppd to 25 sg13_lv units each | hides the tail capacitance, tail node near 0.77 V |
 | bank | bit k: 500/2^k ohm (switch included) with 152 x 2^k fF | same pole for every bit, code sets the shelf height |
 | switches | sg13_hv_nmos 8u, 16u, 32u at l=0.45u | about 210, 105, 53 ohm at a 2.5 V gate |
+| mute steering | npn13G2 Nx=2 on each emitter, bases from a 228 / 124 kohm rhigh divider or an 8u sg13_hv_pmos | see Mute |
 
 Each bank bit is split around its switch (rppd, cap_cmim, switch, cap_cmim, rppd), so that the switch sits at the differential null. Its channel is held at vss by two 20 kohm rhigh resistors, so it sees the full vcc gate drive.
 
@@ -41,8 +42,9 @@ At DC the gain is -5.6 dB at tt (-5.8 to -5.4 dB over the corners and codes, `ma
 | fixed branch | 65 ohm with 123 fF | code-0 zero |
 | bank | bit k: 320/2^k ohm (switch included), 25 x 2^k fF | every branch has an 8 ps time constant |
 | switches | sg13_hv_nmos 16u, 32u, 64u at l=0.45u | |
+| mute steering | as in ctle1 | see Mute |
 
-Because every branch has the same time constant, the code moves the zero and leaves the pole. ctle2 has 10 fF of wire on each output, and every front-end bench loads it with `dfe_core` itself (both summers and the mute switch, mute off, clock static, taps at zero).
+Because every branch has the same time constant, the code moves the zero and leaves the pole. ctle2 has 10 fF of wire on each output, and every front-end bench loads it with `dfe_core` itself (both summers and its old mute switch, mute off, clock static, taps at zero).
 
 ## Measured response
 
@@ -50,11 +52,15 @@ Because every branch has the same time constant, the code moves the zero and lea
 
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
-| tt | -6.4 dB | 7.7 dB | 18.9 dB | 19.6 dB at 12.1 GHz | 28.0 to 46.4 GHz | 0.95 to 1.47 mV rms |
+| tt | -6.4 dB | 7.7 dB | 18.8 dB | 19.4 dB at 11.7 GHz | 26.3 to 43.2 GHz | 0.92 to 1.42 mV rms |
 | slow | -6.6 dB | 7.8 dB | 17.8 dB | 17.9 dB at 9.6 GHz | 22.8 to 36.2 GHz | 0.99 to 1.43 mV rms |
 | fast | -6.3 dB | 7.3 dB | 19.6 dB | 21.2 dB at 15.3 GHz | 34.5 to 60.3 GHz | 0.89 to 1.48 mV rms |
 
-The deck's cost is almost all operating points. Newton fails from zero on this circuit (the latches of `dfe_core`), and the AC and the noise run of every pair each solve their own point, so the deck used to spend 128 gmin or source stepping runs of about 0.5 s each. The bench now first solves the point at codes 0, 0 in a small deck of its own (`ctle_guess.sp`) and hands every node voltage of it to the 64-pair deck as a `.nodeset` (`nodeset.spice` in the run folder). From there Newton converges in a few iterations at every pair at tt and fast, and no stepping is left in the log. At slow it does not, and gmin stepping from the seed took five times as long as from zero (with the same results within 1e-9), so the bench first solves the seeded point once more at codes 0, 0 (`ctle_seed_check.sp`) and drops the seed when that log shows any stepping. The CPU below is that of the `ctle_ac` step of the model bench (`python3 bench/lane.py model --corner tt --dir DIR`, and the same at fast), before and after the change, from the schematic and recorded by hand. `python3 bench/ctle_ac.py --corner tt` took 14.8 s after it.
+The tt row is from the cells with the mute steering. The slow and fast rows are from the cells before it and have not been rerun. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
+
+These small moves still change the budget's choice at tt. With the new table `make budget CORNER=tt` picks codes 2, 0 instead of 2, 3. The same four pairs meet every rule, but the ranking figure (the LMS eye less the noise) at 2, 3 fell from 0.861 to 0.829 of twice dLev (inner eye 308.0 to 301.2 mV), and 2, 0 now leads with 0.860. The signal-level table below is from the cells before the steering devices and has not been rerun.
+
+The deck's cost is almost all operating points. Newton fails from zero on this circuit (the latches of `dfe_core`), and the AC and the noise run of every pair each solve their own point, so the deck used to spend 128 gmin or source stepping runs of about 0.5 s each. The bench now first solves the point at codes 0, 0 in a small deck of its own (`ctle_guess.sp`) and hands every node voltage of it to the 64-pair deck as a `.nodeset` (`nodeset.spice` in the run folder). From there Newton converges in a few iterations at every pair at tt and fast, and no stepping is left in the log. At slow it does not, and gmin stepping from the seed took five times as long as from zero (with the same results within 1e-9), so the bench first solves the seeded point once more at codes 0, 0 (`ctle_seed_check.sp`) and drops the seed when that log shows any stepping. The CPU below is that of the `ctle_ac` step of the model bench (`python3 bench/lane.py model --corner tt --dir DIR`, and the same at fast), before and after the change, from the schematic and recorded by hand. `python3 bench/ctle_ac.py --corner tt` took 14.8 s after it, and 15.9 s with the mute steering.
 
 | Corner | CPU before | CPU after | Largest relative change of any gain or noise density in the npz file |
 |---|---|---|---|
@@ -87,36 +93,62 @@ The largest level is the peak of the steady-state PRBS7 waveform over every 1 ps
 
 | Corner | return_loss_db |
 |---|---|
-| tt | 13.03 |
+| tt | 12.96 |
 | slow | 12.03 |
 | fast | 13.87 |
+
+The tt figure is from the cells with the mute steering (13.03 dB before it). The slow and fast figures are from the cells before it.
 
 The planted fault `tests/faults/input_pad_cap_tenfold.patch` enters the pad metal as 1 pF. `make input-fault` applies it to a copy in `build/frontend/fault/` and gives 1.89 dB at tt.
 
 ## Operating points
 
-`make ctle-op` runs the operating point idle and with the transmitter held at +0.8 V open-circuit difference (a long run of ones at full swing), both CTLEs at code 7, ctle2 loaded by `dfe_core`. Results, schematic:
+`make ctle-op` runs the operating point idle and with the transmitter held at +0.8 V open-circuit difference (a long run of ones at full swing), both CTLEs at code 7, ctle2 loaded by `dfe_core`, in mission and again with `mute` asserted. Mission results, schematic:
 
 | Case | vcc | temp | HBT Vce, idle | HBT Vce, full input | tail nodes, idle | tail nodes, full input | vcc current |
 |---|---|---|---|---|---|---|---|
-| tt | 2.5 | 25 | 0.97 / 0.87 | 0.68 to 1.25 | 0.77 / 0.77 | 0.60 to 0.94 | 23.2 mA |
-| slow | 2.375 | 105 | 0.90 / 0.82 | 0.60 to 1.19 | 0.66 / 0.64 | 0.50 to 0.83 | 22.6 mA |
-| fast | 2.625 | -40 | 1.04 / 0.90 | 0.72 to 1.31 | 0.87 / 0.91 | 0.71 to 1.04 | 24.0 mA |
-| slow, -40 C | 2.375 | -40 | 1.00 / 0.93 | 0.70 to 1.30 | 0.58 / 0.55 | 0.41 to 0.75 | 22.5 mA |
-| fast, 105 C | 2.625 | 105 | 0.92 / 0.79 | 0.62 to 1.18 | 0.99 / 1.02 | 0.83 to 1.15 | 23.8 mA |
+| tt | 2.5 | 25 | 0.97 / 0.87 | 0.68 to 1.26 | 0.76 / 0.77 | 0.60 to 0.93 | 23.2 mA |
+| slow | 2.375 | 105 | 0.90 / 0.82 | 0.61 to 1.19 | 0.66 / 0.64 | 0.49 to 0.83 | 22.6 mA |
+| fast | 2.625 | -40 | 1.04 / 0.90 | 0.72 to 1.32 | 0.87 / 0.91 | 0.70 to 1.03 | 24.0 mA |
+| slow, -40 C | 2.375 | -40 | 1.00 / 0.93 | 0.70 to 1.30 | 0.57 / 0.54 | 0.41 to 0.74 | 22.4 mA |
+| fast, 105 C | 2.625 | 105 | 0.93 / 0.79 | 0.62 to 1.19 | 0.98 / 1.02 | 0.82 to 1.14 | 23.8 mA |
 
-Idle figures are ctle1 / ctle2. The vcc current now includes `dfe_core` (its summers and L1s), the centre-tap divider and the bench's bias references. Every CTLE HBT stays under 1.5 V Vce and above 0.6 V, and every tail node between 0.41 V and 1.15 V, inside both the 0.25 V minimum and the 1.2 V ceiling of the sg13_lv tails.
+Idle figures are ctle1 / ctle2. The vcc current includes `dfe_core` (its summers and L1s), the centre-tap divider and the bench's bias references. In mission every CTLE HBT stays under 1.5 V Vce and above 0.6 V, and every tail node between 0.41 V and 1.14 V, inside both the 0.25 V minimum and the 1.2 V ceiling of the sg13_lv tails. The mute figures are in the Mute section. The deck raises Newton's iteration limit to 500, because under mute at 2.625 V and 105 C with full input the default 100 ended in a failed operating point.
 
-The chain's headroom bench (`bench/dfe/headroom.py`, CTLEs at code 0, 31 ones at 700 mVppd into CTLE1) was run with the new CTLE1 at its three crossed points. At the two -40 C points every worst figure belongs to the DFE core or the error latch. At 2.625 V and 105 C ctle1 holds the highest Vce (1.204 V), the largest sg13_lv voltage (1.091 V, a tail) and the lowest tail (0.768 V), all inside their limits. The one failure is the L1 tail in `dfe_core` at 2.375 V and -40 C (0.289 V against 0.3 V).
+The chain's headroom bench (`bench/dfe/headroom.py`, CTLEs at code 0, 31 ones at 700 mVppd into CTLE1) was run with the new CTLE1 at its three crossed points. At the two -40 C points every worst figure belongs to the DFE core or the error latch. At 2.625 V and 105 C ctle1 holds the highest Vce (1.209 V), the largest sg13_lv voltage (1.077 V, a tail) and the lowest tail (0.768 V), all inside their limits (rerun with the mute steering, which is held off there). The one failure is the L1 tail in `dfe_core` at 2.375 V and -40 C (0.289 V against 0.3 V).
 
 ## Mute
 
-`mute` should zero the difference at the summer inputs. Today it does so through an sg13_hv_pmos across ctle2's outputs inside `dfe_core`, which is about 0.75 kohm on, so most of ctle2's difference is left. Offset calibration with the far end transmitting would then land wherever the data balance puts it.
+Under `mute` the summer inputs must carry no difference while the far end keeps transmitting, at the common mode they have in mission, so that offset calibration sees only the offsets. Each CTLE does this itself. A steering pair of npn13G2 (Nx=2) sits on the emitters beside the input pair, with its collectors on the same loads (the one on `ep` on `outn`, the one on `en` on `outp`). When `mute` is asserted, an inverter and two 8u sg13_hv_pmos pull both steering bases to within 6 to 27 mV of vcc. The emitters then rise to about vcc - 0.85 V, above the highest input base, so the input pair is cut off and each tail flows through the steering device into its own load. The outputs sit at vcc less one tail current times the load, as in mission at balance.
 
-`make mute-residual CORNER=...` runs PRBS7 from the bench transmitter through the channel into the front end with `mute` asserted, codes 2 and 3, and prints the largest difference at the summer input against its idle value (the operating point, where the transmitter is idle). The trim step it must stay under is 0.8 mV. At tt it gives 175.1 mV (schematic), so the row is far from met.
+ctle1's input bases reach 6/7 vcc plus 0.2 V at the top of a pad swing, so its steering bases must be at vcc. ctle2 follows a muted ctle1, so its inputs are quiet and sit 0.25 V under vcc.
 
-Steering each CTLE's tail currents into its own loads needs a mute gate on the CTLE ports and a change in the lane top, which has not been made yet.
+In mission each steering base hangs on a rhigh divider from its own input base to its own emitter (228 kohm over 124 kohm). It holds the base 0.27 to 0.33 V above the emitter at every case of `make ctle-op`, and it follows the input, so the device carries no current worth counting and its Vbe stays far from the 1.6 V rating of the model card. A steering base held at the tail node (0.5 V reverse) was tried first. It works as a circuit, but with any HBT at zero or reverse Vbe in the deck, Newton no longer converges from the seed of `make ctle-ac` (doc/failures/ctle-mute-steering-off-level.md).
+
+`make mute CORNER=...` runs the plain deck `bench/mute.sp` through `bench/kit.py`. PRBS7 (127 bits) from the bench transmitter at 800 mVppd goes through the channel into the pads, both CTLEs at codes 2 and 3 (the budget's tt pair before the steering devices, with more boost than its present 2, 0) with `mute` asserted, and `dfe_core` as the load with its own mute switch off, since that switch leaves with the lane's rewrite. The deck prints the largest difference at the summer input against its idle value (the transient's first point, with the transmitter idle), from the time the first bit reaches the front end to the end of the pattern. It raises an error if no data reaches the pads, or if the centre tap is more than 30 mV from 6/7 vcc, which is what a fall-back onto the transient operating point leaves with the channel's T lines. The residual must stay under the 0.8 mV trim step. Schematic:
+
+| Corner | Pad swing, peak | Residual at the summer input | CPU |
+|---|---|---|---|
+| tt | 341.4 mV | 0.26 mV | 19.1 s |
+| slow | 356.3 mV | 0.31 mV | 22.7 s |
+| fast | 326.2 mV | 0.21 mV | 18.6 s |
+
+Before this change, with only the pmos across ctle2's outputs in `dfe_core`, the same measurement gave 175.1 mV at tt.
+
+Under a held full-swing input (`make ctle-op`, the mute rows, input held at +0.8 V open-circuit) ctle1's output keeps 0.6 to 10.7 mV of difference, the most at slow, where its steering bases stand lowest against its input. ctle2 takes that down to 0.001 to 0.18 mV at the summer input, against 173 to 212 mV in mission with the same input, so a long run at full swing stays under the trim step too.
+
+`make ctle-op` also gives the common mode at the summer input under mute against mission, both with the transmitter idle:
+
+| Case | HBT Vce under mute | Tail nodes under mute | Steering base under vcc | Summer input common mode, mute less mission | Steering Vbe in mission | vct, mute / mission | vcc current under mute |
+|---|---|---|---|---|---|---|---|
+| tt | 0.64 to 0.66 | 0.95 to 1.06 | 0.010 to 0.011 V | -5.9 mV | 0.30 to 0.31 V | 2.146 / 2.128 V | 23.6 mA |
+| slow | 0.57 to 0.62 | 0.81 to 0.95 | 0.019 to 0.027 V | -6.0 mV | 0.28 to 0.29 V | 2.041 / 2.005 V | 22.9 mA |
+| fast | 0.69 to 0.70 | 1.09 to 1.19 | 0.006 to 0.007 V | -5.6 mV | 0.32 V | 2.251 / 2.238 V | 24.3 mA |
+| slow, -40 C | 0.69 to 0.71 | 0.73 to 0.85 | 0.009 to 0.010 V | -9.1 mV | 0.32 to 0.33 V | 2.038 / 2.022 V | 22.9 mA |
+| fast, 105 C | 0.58 to 0.60 | 1.19 to 1.30 | 0.012 to 0.013 V | -3.4 mV | 0.27 to 0.28 V | 2.255 / 2.234 V | 24.1 mA |
+
+The common mode drops by 3 to 9 mV under mute because the emitters, and with them the tail drains, rise by 0.2 to 0.3 V, and the sg13_lv tails carry about 3% more current there. The steering HBTs run with their bases 0.25 V above their collectors, which costs nothing in a static state. The tail nodes reach 1.19 V at fast and 1.30 V at 2.625 V and 105 C, over the 1.2 V ceiling of this page but under the 1.32 V that `make headroom` allows an sg13_lv device (pending `mute_tail_headroom`).
 
 ## Not yet done
 
-The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute fix above is open.
+The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast CTLE tables and return loss have not been rerun with the steering devices.

@@ -9,7 +9,7 @@ and full-scale codes add their current to the drop.
 The bench now applies every floor at every point and has two full-scale points. With
 the clock through `clk_buffer` and the other fixes of this round, the lowest
 conducting tap Vce is 0.229 V at 2.625 V and 105 C (half-scale codes), 0.121 V at
-2.375 V and 105 C (full scale) and 0.226 V at 2.375 V and -40 C (full scale). The
+2.375 V and 105 C (full scale, 0.195 V once the CTLEs got their mute steering) and 0.226 V at 2.375 V and -40 C (full scale). The
 same full-scale points drive the summer main pair to an internal Vbc of +0.88 V.
 
 This is not fixed. The summer drop at full input and full codes is about 0.6 V, and
