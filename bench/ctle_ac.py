@@ -141,7 +141,7 @@ def run(run_dir, header, circuits):
     or source stepping (about 0.5 s each at tt). From the seed Newton converges in a few
     iterations at tt and fast, to the same point within the printed digits. At slow it
     does not, and stepping from the seed is five times slower than from zero, so a seed
-    that needs stepping on its own point again is dropped.
+    that needs stepping on its own point again, or fails there, is dropped.
     """
     run_dir = pathlib.Path(run_dir)
     guess = run_dir / "ctle_guess.sp"
@@ -152,9 +152,15 @@ def run(run_dir, header, circuits):
 
     check = run_dir / "ctle_seed_check.sp"
     check.write_text(guess_deck_text(header, circuits, nodeset))
-    log, more = kit.run_ngspice(check, run_dir)
-    cpu += more
-    if any(words in log.lower() for words in STEPPING):
+    try:
+        log, more = kit.run_ngspice(check, run_dir)
+        cpu += more
+        seeded = not any(words in log.lower() for words in STEPPING)
+    except RuntimeError:
+        # At slow every method fails from the seed since the CTLEs have their mute
+        # steering, while stepping from zero still converges.
+        seeded = False
+    if not seeded:
         nodeset = None
 
     deck = run_dir / "ctle_ac.sp"

@@ -244,7 +244,7 @@ cells still carry the fault and it stands in ``signoff/pending``.
      - medium
      - The bandwidth is taken 3 dB under the peak over a sweep to 100 GHz, and a
        missing crossing raises an error. CTLE2 is loaded by the DFE core.
-     - ``tests/test_frontend.py``; ``make ctle-ac`` (28.0 to 46.4 GHz at tt).
+     - ``tests/test_frontend.py``; ``make ctle-ac`` (26.3 to 43.2 GHz at tt).
    * - T5
      - The second-stage gate node of ``cml2cmos`` (and its copy in
        ``err_subsampler``) reached 1.342 V at tt and 1.396 V at ff, at 2.625 V

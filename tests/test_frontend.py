@@ -402,3 +402,23 @@ def test_every_bench_gives_the_ctles_their_mute_port():
     assert len(lines) >= 10
     for line in lines:
         assert re.search(r"vbn vbnh (0|mute|mute_h) vcc (0|vss)", line), line
+
+
+# seed of the CTLE AC deck
+
+@pytest.mark.parametrize("check, seeded", [("ok", True), ("stepping", False), ("fails", False)])
+def test_ctle_ac_keeps_the_seed_only_where_newton_takes_it(tmp_path, monkeypatch, check, seeded):
+    def fake_run(deck, run_dir):
+        name = pathlib.Path(deck).name
+        if name == "ctle_seed_check.sp":
+            if check == "fails":
+                raise RuntimeError("ngspice failed")
+            return ("Note: Starting true gmin stepping" if check == "stepping" else "op done"), 1.0
+        return "", 2.0
+
+    monkeypatch.setattr(ctle_ac.kit, "run_ngspice", fake_run)
+    monkeypatch.setattr(ctle_ac.rawfile, "read", lambda path: {"v(a)": np.array([1.5])})
+    cpu = ctle_ac.run(tmp_path, "header.spice", ["a.sp"])
+    deck = (tmp_path / "ctle_ac.sp").read_text()
+    assert ("nodeset.spice" in deck) == seeded
+    assert cpu == pytest.approx(4.0 if check == "fails" else 5.0)

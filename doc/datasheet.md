@@ -40,7 +40,7 @@ the peak (`make channel_check`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| CTLE boost at 8 GHz over DC, over the 64 code pairs | 7.7 to 18.9 dB | 7.8 to 17.8 dB | 7.3 to 19.6 dB | `make ctle-ac CORNER=...`, recorded |
+| CTLE boost at 8 GHz over DC, over the 64 code pairs | 7.7 to 18.8 dB | 7.8 to 17.6 dB | 7.4 to 19.5 dB | `make ctle-ac CORNER=...`, recorded |
 | CTLE cascade DC gain | -6.4 dB | -6.6 dB | -6.3 dB | same |
 | Summer input level at 10% compression | 252.0 mV | 282.3 mV | 221.9 mV | `make summer-range`, recorded |
 | Largest PRBS7 level at the summer input at the chosen codes | 212.2 mV | 218.5 mV | 215.9 mV | `make frontend-levels`, recorded |

@@ -53,14 +53,14 @@ Because every branch has the same time constant, the code moves the zero and lea
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
 | tt | -6.4 dB | 7.7 dB | 18.8 dB | 19.4 dB at 11.7 GHz | 26.3 to 43.2 GHz | 0.92 to 1.42 mV rms |
-| slow | -6.6 dB | 7.8 dB | 17.8 dB | 17.9 dB at 9.6 GHz | 22.8 to 36.2 GHz | 0.99 to 1.43 mV rms |
-| fast | -6.3 dB | 7.3 dB | 19.6 dB | 21.2 dB at 15.3 GHz | 34.5 to 60.3 GHz | 0.89 to 1.48 mV rms |
+| slow | -6.6 dB | 7.8 dB | 17.6 dB | 17.7 dB at 9.3 GHz | 21.5 to 33.9 GHz | 0.96 to 1.38 mV rms |
+| fast | -6.3 dB | 7.4 dB | 19.5 dB | 21.0 dB at 14.7 GHz | 32.4 to 55.7 GHz | 0.86 to 1.42 mV rms |
 
-The tt row is from the cells with the mute steering. The slow and fast rows are from the cells before it and have not been rerun. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
+Every row is from the cells with the mute steering. Before it the bandwidth read 28.0 to 46.4 GHz at tt, 22.8 to 36.2 GHz at slow and 34.5 to 60.3 GHz at fast. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
 
 These small moves still change the budget's choice at tt. With the new table `make budget CORNER=tt` picks codes 2, 0 instead of 2, 3. The same four pairs meet every rule, but the ranking figure (the LMS eye less the noise) at 2, 3 fell from 0.861 to 0.829 of twice dLev (inner eye 308.0 to 301.2 mV), and 2, 0 now leads with 0.860. The signal-level table below is from the cells before the steering devices and has not been rerun.
 
-The deck's cost is almost all operating points. Newton fails from zero on this circuit (the latches of `dfe_core`), and the AC and the noise run of every pair each solve their own point, so the deck used to spend 128 gmin or source stepping runs of about 0.5 s each. The bench now first solves the point at codes 0, 0 in a small deck of its own (`ctle_guess.sp`) and hands every node voltage of it to the 64-pair deck as a `.nodeset` (`nodeset.spice` in the run folder). From there Newton converges in a few iterations at every pair at tt and fast, and no stepping is left in the log. At slow it does not, and gmin stepping from the seed took five times as long as from zero (with the same results within 1e-9), so the bench first solves the seeded point once more at codes 0, 0 (`ctle_seed_check.sp`) and drops the seed when that log shows any stepping. The CPU below is that of the `ctle_ac` step of the model bench (`python3 bench/lane.py model --corner tt --dir DIR`, and the same at fast), before and after the change, from the schematic and recorded by hand. `python3 bench/ctle_ac.py --corner tt` took 14.8 s after it, and 15.9 s with the mute steering.
+The deck's cost is almost all operating points. Newton fails from zero on this circuit (the latches of `dfe_core`), and the AC and the noise run of every pair each solve their own point, so the deck used to spend 128 gmin or source stepping runs of about 0.5 s each. The bench now first solves the point at codes 0, 0 in a small deck of its own (`ctle_guess.sp`) and hands every node voltage of it to the 64-pair deck as a `.nodeset` (`nodeset.spice` in the run folder). From there Newton converges in a few iterations at every pair at tt and fast, and no stepping is left in the log. At slow it does not, and gmin stepping from the seed took five times as long as from zero (with the same results within 1e-9), so the bench first solves the seeded point once more at codes 0, 0 (`ctle_seed_check.sp`) and drops the seed when that log shows any stepping or the point fails. Since the mute steering the seeded point fails outright at slow, while stepping from zero converges, so slow runs unseeded (162 and 176 CPU s in two runs on a shared machine). The CPU below is that of the `ctle_ac` step of the model bench (`python3 bench/lane.py model --corner tt --dir DIR`, and the same at fast), before and after the change, from the schematic and recorded by hand. `python3 bench/ctle_ac.py --corner tt` took 14.8 s after it, and 15.9 s with the mute steering.
 
 | Corner | CPU before | CPU after | Largest relative change of any gain or noise density in the npz file |
 |---|---|---|---|
@@ -69,7 +69,7 @@ The deck's cost is almost all operating points. Newton fails from zero on this c
 
 The bandwidth is measured from the peak, because a peaked stage never falls 3 dB under its DC gain near the band. A sweep that ends before the drop is an error, not an infinite bandwidth. Noise is integrated from 10 MHz to 40 GHz, for the budget and the model alike. The full 8 x 8 boost table is printed by the target.
 
-The boost now runs from 7.3 to 19.6 dB at 8 GHz over the corners, so the 6 to 14 dB range of the plan is covered at the top but not at the bottom (codes 0, 0 give at least 7.3 dB). The channel never asks for less: the search picks 12.5 to 13.7 dB at every corner.
+The boost now runs from 7.4 to 19.5 dB at 8 GHz over the corners, so the 6 to 14 dB range of the plan is covered at the top but not at the bottom (codes 0, 0 give at least 7.4 dB). The channel never asks for less: the search picks 12.5 to 13.7 dB at every corner.
 
 The zero and pole table of the earlier CTLE1 (code 1 at 1.9 GHz, outside the 0.5 to 1.5 GHz window) was not refitted after the degeneration change. The larger degeneration moves every CTLE1 bank zero down by the ratio of (180 + 500/2^k) to (100 + 500/2^k) ohm in the first-order formula, which brings code 1 towards the window, but no fit has confirmed it. ctle2 is unchanged.
 
@@ -151,4 +151,4 @@ The common mode drops by 3 to 9 mV under mute because the emitters, and with the
 
 ## Not yet done
 
-The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast CTLE tables and return loss have not been rerun with the steering devices.
+The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast return loss and the signal-level table have not been rerun with the steering devices.
