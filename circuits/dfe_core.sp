@@ -7,7 +7,7 @@
 * mute
 xmmp muteb mute_h vcc vcc sg13_hv_pmos w=1u l=0.45u  $ static gate, minimum drive
 xmmn muteb mute_h vss vss sg13_hv_nmos w=0.5u l=0.45u  $ static gate, minimum drive
-xmsw inp muteb inn vcc sg13_hv_pmos w=10u l=0.45u ng=2  $ about 750 ohm on, so most of the CTLE2 difference is left (pending: mute_residual); 10 fF a side when off
+xmsw inp muteb inn vcc sg13_hv_pmos w=10u l=0.45u ng=2  $ about 750 ohm on, 82% of the CTLE2 difference left by itself; the CTLEs' mute steering does the muting; 10 fF a side when off
 
 * phase 0 summer: loads
 xrs0p vcc s0p vss rppd w=2u l=1.04u b=0  $ 170 ohm: small drop for the tap pairs, still 61 mV of trim at the highest gain

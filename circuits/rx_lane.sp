@@ -26,8 +26,8 @@ xls_c2_2 ctle2_code2 c2s2 c2s2b vdd vcc vss lvl_shift
 xls_mute mute mute_h mute_hb vdd vcc vss lvl_shift
 
 * equaliser
-xctle1 inp inn c1p c1n c1s0 c1s1 c1s2 vbn vbnh vcc vss ctle1
-xctle2 c1p c1n c2p c2n c2s0 c2s1 c2s2 vbn vbnh vcc vss ctle2
+xctle1 inp inn c1p c1n c1s0 c1s1 c1s2 vbn vbnh mute_h vcc vss ctle1
+xctle2 c1p c1n c2p c2n c2s0 c2s1 c2s2 vbn vbnh mute_h vcc vss ctle2
 
 * half-rate DFE: summers, L1, and the h1 loop
 xdfe c2p c2n mute_h k0p k0n s0p s0n s1p s1n d0p d0n d1p d1n
