@@ -462,10 +462,11 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
 
 
 # Pacing: the truncation error of two isolated capacitors driven by sines keeps the steps
-# near 1.4 ps (3.5 ps at most) once the stimulus starts, with no breakpoints. Breakpoints
-# every 5 ps cut the step to a tenth after each and doubled the lane's CPU, and one sine
-# alone let a power-up stop at 496 ns.
-PACING = ((0, 31e9), (1, 43e9))
+# near 1.8 ps (4.4 ps in the longest 1%) once the stimulus starts, with no breakpoints.
+# Breakpoints every 5 ps cut the step to a tenth after each and doubled the lane's CPU.
+# Sines at 31 and 43 GHz held 1.5 ps for 23% more Newton iterations, and the summer at
+# L1's instants moved by 0.3 mV on average between the two (2.1 mV at most).
+PACING = ((0, 21.7e9), (1, 30.1e9))
 
 # Gear with second order needs about 2.6 times fewer Newton iterations a point than the
 # trapezoidal rule on the lane (doc/lane.md has the figures of both).
@@ -476,6 +477,23 @@ INTEGRATION = ".option method=gear maxord=2"
 # path's latches sit on their balanced point as their loop gain passes one, where a step of
 # the integration grows their difference until an iterate goes NaN (slow, at about 0.5 us).
 POWER_UP_LEVEL = 0.5
+
+# The two dividers have no reset and, with their clocks static, power up on their balanced
+# point, so the clk2g converter's pair sees no input. Its output then flipped inside one
+# 10 ns step while the bias came up (847 ns at tt), and xc2cck.xq2 stopped the run with a
+# NaN in its self-heating. A bench current into each divider's slave output during the
+# power-up (15 mV on its 375 ohm load) gives both a defined state, and it is released
+# long before the clocks start, so the dividers only hold that state.
+DIVIDER_START_CURRENT = 40e-6
+DIVIDER_START_NODES = ("xlane.k4dn", "xlane.k2dn")
+DIVIDER_RELEASE = (SETTLE_TIME - 1e-6, SETTLE_TIME - 0.9e-6)
+
+
+def divider_start_lines():
+    release, end = DIVIDER_RELEASE
+    wave = (f"pwl(0 0 {{ramp}} {DIVIDER_START_CURRENT!r} {exact(release)} {DIVIDER_START_CURRENT!r} "
+            f"{exact(end)} 0)")
+    return "\n".join(f"istart{index} {node} 0 {wave}" for index, node in enumerate(DIVIDER_START_NODES))
 
 
 def lane_deck(ctx, codes, plan, integration=INTEGRATION):
@@ -531,6 +549,9 @@ def lane_deck(ctx, codes, plan, integration=INTEGRATION):
 
 * pacing nodes, isolated
 {pacing}
+
+* divider start, off before the clocks start
+{divider_start_lines()}
 
 * codes
 {chr(10).join(code_pins)}
