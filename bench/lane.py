@@ -462,11 +462,11 @@ SAVED = ["v(inp)", "v(inn)", "v(xlane.s0p)", "v(xlane.s0n)", "v(xlane.s1p)", "v(
 
 
 # Pacing: the truncation error of two isolated capacitors driven by sines keeps the steps
-# near 1.8 ps (4.4 ps in the longest 1%) once the stimulus starts, with no breakpoints.
+# near 1.5 ps (3.1 ps in the longest 1%) once the stimulus starts, with no breakpoints.
 # Breakpoints every 5 ps cut the step to a tenth after each and doubled the lane's CPU.
-# Sines at 31 and 43 GHz held 1.5 ps for 23% more Newton iterations, and the summer at
-# L1's instants moved by 0.3 mV on average between the two (2.1 mV at most).
-PACING = ((0, 21.7e9), (1, 30.1e9))
+# Sines at 21.7 and 30.1 GHz (1.8 ps) took 19% fewer Newton iterations, but a whole tt
+# lane then stopped 8.35 ns into the stimulus with the NaN in xc2cck.xq2 on a clk2g edge.
+PACING = ((0, 31e9), (1, 43e9))
 
 # Gear with second order needs about 2.6 times fewer Newton iterations a point than the
 # trapezoidal rule on the lane (doc/lane.md has the figures of both).

@@ -121,3 +121,21 @@ def test_missing_model_parameters_stop_the_lane(tmp_path, monkeypatch):
     ctx = types.SimpleNamespace(dir=tmp_path, cpu={})
     with pytest.raises(lane.mp.ParameterError):
         lane.lane_codes(ctx, {}, None, {})
+
+
+# divider start in the lane deck
+
+def test_divider_start_is_off_before_the_clocks_start():
+    for line in lane.divider_start_lines().replace("{ramp}", "1e-09").splitlines():
+        corners = line.split("pwl(")[1].rstrip(")").split()
+        times, values = [float(text) for text in corners[::2]], [float(text) for text in corners[1::2]]
+        assert times == sorted(times)
+        assert values[-1] == 0 and max(values) == pytest.approx(40e-6)
+        assert times[-1] < lane.SETTLE_TIME - 0.5e-6
+
+
+def test_divider_start_drives_the_slave_outputs_of_both_dividers():
+    top = (lane.ROOT / "circuits" / "rx_lane.sp").read_text().splitlines()
+    slaves = {f"xlane.{line.split()[6]}" for line in top if line.split()[-1:] == ["cml_div2"]}
+    assert len(slaves) == 2
+    assert set(lane.DIVIDER_START_NODES) == slaves
