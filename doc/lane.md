@@ -35,14 +35,15 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 4. **Power-up and lane transient, in one run.** The lane deck solves no operating
    point. The supplies and `iref` ramp from zero under `uic` with every signal source
    static (the transmitter at half its swing, clocks at their first level, dLev at
-   zero), and 6 us later,
+   zero). A bench current of 40 uA into each divider's slave output gives the two
+   dividers a defined state, and it is released at 5 us. 6 us after the start,
    where the bias has settled, the stimulus starts in the same transient: the
    transmitter's PWL moved by `td=`, the clock delays and the dLev switch written at full
    precision. Two isolated pacing nodes (sines at 31 and 43 GHz on 1 pF, starting with the
-   stimulus) keep the steps near 1.4 ps without breakpoints, and the run is integrated
+   stimulus) keep the steps near 1.5 ps without breakpoints, and the run is integrated
    with `.option method=gear maxord=2`. A power-up that stops is tried again with another
-   ramp or step (`POWER_UP_ATTEMPTS`). The threshold code is zero until the middle of the
-   compared window and the trained dLev after it.
+   ramp or step (`LANE_POWER_UP_ATTEMPTS`). The threshold code is zero until the middle of
+   the compared window and the trained dLev after it.
 5. **Time axis.** The record starts 10 ns before the stimulus, and the bench takes 6 us off
    its time axis, so that every figure below is timed from the start of the stimulus.
 6. **Compare** on the saved waveforms, then the figures below.
@@ -157,6 +158,57 @@ after the device model's temperature function had received NaN. Gear powers up t
 decks, so gear stays in the bench at every corner, and the lane's CPU must come down by
 other settings.
 
+### Where the lane transient's CPU goes
+
+We ran short windows of the tt lane deck by hand (logic's codes, the bench's deck with the
+divider start, first attempt's power-up, stopped 6 ns after the stimulus start). The
+machine was shared, so the Newton iterations are the figure to compare:
+
+| Setting | CPU | Newton iterations | Time points after the stimulus start (mean step) | Summer at L1's instants, change against the bench, mean and largest |
+|---|---|---|---|---|
+| power-up alone, to the stimulus start | 54.4 s | 3615 | | |
+| bench (gear, sines at 31 and 43 GHz) | 272.1 s | 21440 | 4083 (1.47 ps) | |
+| sines at 21.7 and 30.1 GHz | 225.9 s | 18062 | 3343 (1.80 ps) | 0.31 mV, 2.07 mV |
+| `.option reltol=2e-3` | 245.2 s | 17344 | 3404 (1.76 ps) | 0.31 mV, 1.41 mV |
+
+Matrix load, which is device evaluation, took 82% of the bench row's transient, factoring
+11% and solving 4%. A point costs nearly the same in every row, so only fewer points or
+fewer iterations a point help, and both cheaper rows get there by longer steps. The
+sines at 21.7 and 30.1 GHz did not hold on a whole lane: the tt deck stopped 8.35 ns into
+the stimulus, on a falling `clk2g` edge, with the temperature NaN in `xc2cck.xq2` (steps
+of 2.5 to 3.3 ps just before). `reltol=2e-3` lengthens the steps as much and was not run
+on a whole lane. So the bench keeps the 31 and 43 GHz sines and the default tolerances.
+The saved vectors are already only those that the compare reads, and the window before
+the compared bits carries the clock start and the channel's latency, which the first
+compared bits need.
+
+The power-up is the part that could be cut without touching the stream. A lane that
+needed its fourth attempt paid for three stopped attempts (the first stopped at 847 ns
+after 44 CPU s) and then for 6 us at 1 ns steps, which took 319.7 CPU s and 18418
+iterations alone in the same deck, against 54.4 s and 3615 iterations at the first
+attempt's 10 ns steps. With the divider start (`doc/failures/lane-divider-power-up.md`)
+the first attempt holds, so a lane that needed the fourth saves about 5 CPU minutes.
+
+The whole tt lane was then run with the divider start and nothing else changed
+(`python3 bench/lane.py lane --corner tt --dir <folder>` on this tree, by hand, with other
+jobs on the machine). It powered up at its first attempt and gave the clean-clone CI's
+figures:
+
+| Figure | Clean-clone CI (fourth attempt) | Divider start (first attempt) |
+|---|---|---|
+| Codes, clock phase | 4 and 7; +7, -22, -20; 24; -2, -1, -1; 79.27 ps | the same |
+| Bit errors, deserialised bits, L1 errors | 0 of 520, 0 of 96, 0 | 0 of 520, 0 of 96, 0 |
+| Summer eye at L1's instant | 346.4 mV, 0.888 UI | 346.43 mV, 0.888 UI |
+| Error latch at zero threshold, at the trained one | 0, 2 of 107 | 0, 2 of 107 |
+| Energy per bit (vcc, vdd current) | 13.99 pJ (83.0, 13.7 mA) | 13.99 pJ (83.0, 13.6 mA) |
+| Mean pad voltage | 3.5 mV | 3.54 mV |
+| Phase 0 setup and hold, phase 1 setup and hold | 99.6, 24.0, 37.0, 87.4 ps | 99.6, 24.0, 37.0, 87.4 ps |
+| Closest stream transition to a `clk2g` edge | 234 ps | 234 ps |
+| CPU of the lane transient, a compared bit | 2307 s, 4.44 s | 1889 s, 3.63 s |
+
+Every figure agrees within the rounding of the CI's table. The two runs were on
+differently loaded machines, so the CPU ratio (0.82) is only a guide.
+
 ## Figures
 
 | Figure | Definition |
@@ -243,8 +295,12 @@ fast at its first. In the by-hand tt run the first three attempts stopped 12.2 n
 power-up with "timestep too small" in the clk2g converter's follower (`xc2cck.xq2`), after
 the device model's temperature function had received NaN. The fourth attempt's 1 ns step
 limit holds through the whole 6 us power-up. The two earlier clean-clone runs, whose lanes
-powered up at their first attempt, took 1805 and 2229 s of lane transient at tt. The follower's current through clock edges is mended
-(`doc/failures/cml2cmos-follower-cutoff.md`), but its power-up is not.
+powered up at their first attempt, took 1805 and 2229 s of lane transient at tt. The
+follower's current through clock edges is mended
+(`doc/failures/cml2cmos-follower-cutoff.md`). The stops in the power-up came from the
+balanced dividers, and the lane deck now gives them a defined state
+(`doc/failures/lane-divider-power-up.md`), with which a whole tt lane powered up at its
+first attempt and gave the figures above (see "Integration and CPU").
 
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)
