@@ -723,14 +723,18 @@ def eye_plot(path, ctx, plan, data):
 MODEL_SEED = 1
 
 
-def model_parameters(ctx, budget_codes, ctle_file, figures):
+def model_parameters(ctx, budget_codes, ctle_file, figures, temperatures=True):
     """Write the model's parameter file for this corner into the run folder and print its
     main figures; returns its path."""
     start = cpu_now()
-    entries, summary = mp.extract(ctx, budget_codes, ctle_file, figures)
+    entries, summary = mp.extract(ctx, budget_codes, ctle_file, figures, temperatures)
     path = ctx.dir / "model_params.txt"
-    mp.write_parameters(path, entries, [f"piatrack-rx model parameters, corner {ctx.corner}, "
-                                        "from the block benches of bench/lane.py (schematic)"])
+    comments = [f"piatrack-rx model parameters, corner {ctx.corner}, "
+                "from the block benches of bench/lane.py (schematic)"]
+    if not temperatures:
+        comments.append("summer step and front end not run at -40 and 105 C: "
+                        "their cold and hot entries repeat the corner's")
+    mp.write_parameters(path, entries, comments)
     ctx.cpu["model_parameters"] = cpu_now() - start
     print(f"param_h0_mv = {summary['h0_mv']:.4g}")
     print(f"param_summer_gain = {summary['summer_gain']:.4g}")
@@ -752,8 +756,19 @@ def model_parameters(ctx, budget_codes, ctle_file, figures):
         print(f"param_offset_{slicer}_mv = {value:.4g}")
     for slicer, value in zip(("l1_0", "l1_1", "error"), summary["offset_tc_uv_per_k"]):
         print(f"param_offset_tc_{slicer}_uv_per_k = {value:.4g}")
-    for key in ("gain_tc", "gain_vc", "tap_tc", "tap_vc", "trim_tc", "pulse_tc", "pulse_vc"):
+    for key in ("gain_tc", "gain_vc", "tap1_tc", "tap1_vc", "tap2_tc", "tap2_vc", "tap3_tc", "tap3_vc",
+                "dlev_tc", "dlev_vc", "trim_tc", "pulse_tc", "pulse_vc"):
         print(f"param_{key} = {summary[key]:.4g}")
+    print(f"param_dlev_lsb_out_mv = {summary['dlev_lsb_out_mv']:.4g}")
+    for label in ("cold", "hot"):
+        print(f"param_summer_delay_{label}_ps = {summary[f'summer_delay_{label}_ps']:.4g}")
+        print(f"param_h0_{label}_mv = {summary[f'h0_{label}_mv']:.4g}")
+        print(f"param_ctle_gain_{label} = {summary[f'ctle_gain_{label}']:.4g}")
+        print(f"param_ctle_limit_{label}_mv = {summary[f'ctle_limit_{label}_mv']:.4g}")
+    print(f"param_summer_step_delay_ps = {summary['summer_step_delay_ps']:.4g}")
+    print(f"param_clock_noise_mv = {summary['clock_noise_mv']:.4g}")
+    print(f"param_clock_slope_mv_per_ps = {summary['clock_slope_mv_per_ps']:.4g}")
+    print(f"param_phase1_delay_ps = {summary['phase1_delay_ps']:.4g}")
     print(f"noise_mv = {summary['noise_mv']:.4g}")
     print(f"jitter_ps = {summary['jitter_ps']:.4g}")
     return path
@@ -818,7 +833,7 @@ def lane_codes(ctx, budget_codes, ctle_file, figures):
 
     A model that cannot be built or trained stops the bench.
     """
-    parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
+    parameters = model_parameters(ctx, budget_codes, ctle_file, figures, False)
     codes, cpu, output = logic_codes(parameters)
     (ctx.dir / "model_train.log").write_text(output)
     ctx.cpu["model_train"] = cpu

@@ -32,6 +32,7 @@ HEADER = """\
 #   budget's table has no slopes, so this case carries no jitter.
 # offsets and every temperature and supply slope are zero except the PTAT trim step (1/298.15 K).
 # summer_tail is zero and h1_share one: the summer has no slow tail and h1 settles within the UI.
+# The cold and hot pulse rows and front-end figures repeat the corner's, and phase 1 samples on time.
 """
 
 
@@ -48,7 +49,12 @@ def write(cursors_mv, out):
               ("summer_span", 0, SUMMER_SPAN_V),
               ("dlev_lsb", 0, DLEV_LSB_V), ("trim_tc", 0, 1 / 298.15), ("gain_tc", 0, 0.0),
               ("gain_vc", 0, 0.0), ("pulse_tc", 0, 0.0), ("pulse_vc", 0, 0.0), ("noise_v", 0, NOISE_V),
-              ("jitter_s", 0, 0.0), ("summer_tail", 0, 0.0), ("summer_tail_s", 0, 1e-8), ("h1_share", 0, 1.0)]
+              ("jitter_s", 0, 0.0), ("summer_tail", 0, 0.0), ("summer_tail_s", 0, 1e-8), ("h1_share", 0, 1.0),
+              ("corner_vcc", 0, 2.5), ("temp_cold_c", 0, -40.0), ("temp_hot_c", 0, 105.0),
+              ("ctle_gain_cold", 0, 1.0), ("ctle_gain_hot", 0, 1.0), ("ctle_limit_cold", 0, CTLE_LIMIT_V),
+              ("ctle_limit_hot", 0, CTLE_LIMIT_V), ("dlev_tc", 0, 0.0), ("dlev_vc", 0, 0.0),
+              ("phase1_delay_s", 0, 0.0)]
+    single += [(name, i + 1, 0.0) for name in ("tap_tc", "tap_vc") for i in range(3)]
     single += [("tap_lsb", i + 1, TAP_LSB_OUT_V[i] / SUMMER_GAIN) for i in range(3)]
     single += [("trim_lsb", i, TRIM_LSB_V[i]) for i in range(3)]
     single += [("offset", i, 0.0) for i in range(3)] + [("offset_tc", i, 0.0) for i in range(3)]
@@ -56,13 +62,14 @@ def write(cursors_mv, out):
     curve = SUMMER_LIMIT_V * np.tanh(SUMMER_GAIN * grid / SUMMER_LIMIT_V)
     single += [("summer_curve", i, value) for i, value in enumerate(curve)]
     lines += [f"{name} {index} {value:.6g}" for name, index, value in single]
-    for ctle1 in range(8):
-        for ctle2 in range(8):
-            pair = ctle1 * 8 + ctle2
-            for k in range(length):
-                lines.append(f"pulse {pair * length + k} {cursors[ctle1, ctle2, k] * 1e-3:.6e}")
-    for index in range(64 * length):
-        lines.append(f"pulse_slope {index} 0")
+    for suffix in ("", "_cold", "_hot"):
+        for ctle1 in range(8):
+            for ctle2 in range(8):
+                pair = ctle1 * 8 + ctle2
+                for k in range(length):
+                    lines.append(f"pulse{suffix} {pair * length + k} {cursors[ctle1, ctle2, k] * 1e-3:.6e}")
+        for index in range(64 * length):
+            lines.append(f"pulse_slope{suffix} {index} 0")
     out.write("\n".join(lines) + "\n")
 
 

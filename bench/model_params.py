@@ -25,19 +25,43 @@ UI = lc.UI
 PULSE_PRE = budget.PRE_CURSORS
 PULSE_LEN = budget.PRE_CURSORS + 1 + budget.POST_CURSORS
 
-# Stated, not measured: the bench clocks are ideal sources and ngspice's devices are silent
-# in transient. The figure covers a clean 8 GHz reference and its two CML buffers.
-JITTER_S = 0.5e-12
+# Nodes of the DFE core and the error latch that the measurements read, as ngspice
+# expressions. The decks' instance lines are in DFE_BENCH; a new core changes these two.
+PROBES = {
+    "summer0": "v(s0p)-v(s0n)",
+    "summer1": "v(s1p)-v(s1n)",
+    "decision1": "v(d1p)-v(d1n)",
+    "preamplifier": "v(xerr.pp)-v(xerr.pn)",
+    "clock": "v(ck0p)-v(ck0n)",
+}
+CLOCK_NODES = ("ck0p", "ck0n")
 
 # temperatures of the drift runs, and the supply drop
 TEMP_LOW = -40.0
 TEMP_HIGH = 105.0
 SUPPLY_DROP = 0.05
 
-# drift staircase: (vin, tap1, trim) per level; code 32 is bit 5 alone
+# drift staircase: (vin, tap1, tap2, tap3, trim) per level; code 32 is bit 5 alone
 DRIFT_CODE = 32
-DRIFT_LEVELS = ((-0.02, 0, 0), (0.02, 0, 0), (0.05, 0, 0), (0.05, DRIFT_CODE, 0), (0.05, 0, DRIFT_CODE))
+DRIFT_LEVELS = ((-0.02, 0, 0, 0, 0), (0.02, 0, 0, 0, 0), (0.05, 0, 0, 0, 0), (0.05, DRIFT_CODE, 0, 0, 0),
+                (0.05, 0, 0, 0, DRIFT_CODE), (0.05, 0, DRIFT_CODE, 0, 0), (0.05, 0, 0, DRIFT_CODE, 0))
 TRIM_CODE = 32
+
+# The same staircase goes on through two short windows of input levels around the error
+# latch's decision point at dLev 0 and at DLEV_CODE, as the corner's threshold sweeps found
+# them, so that the dLev step is read at every drift temperature and supply.
+DLEV_CODE = 16
+THRESHOLD_WINDOW_0 = np.linspace(-0.01, 0.01, 9)
+THRESHOLD_WINDOW_SPAN = (0.75, 1.35)
+THRESHOLD_WINDOW_POINTS = 13
+
+# Clock jitter: the clock buffer's differential output noise at its balanced point, which
+# is the state at a crossing, over the slope of its edges in the h1 loop. The bench
+# clock's 50 ohm sources are left noiseless, because the reference is not ours.
+JITTER_BAND = (1e7, 4e10)
+JITTER_SWEEP_STOP = 1e11
+NOISE_POINTS_PER_DECADE = 10
+JITTER_SLOPE_SPAN = 1e-12
 
 # summer curve: a sweep wide enough for the largest summer input of any pair to bend
 CURVE_SPAN = 0.5
@@ -414,14 +438,15 @@ def trim_dacs(text):
     return text
 
 
-def dfe_deck(ctx, vin, taps, trims, extra=""):
+def dfe_deck(ctx, vin, taps, trims, extra="", tap2=0, tap3=0, dlev=0):
     """DFE core and error latch at a static clock (L1 of phase 1 transparent), from zero.
 
-    taps and trims are per-level code lists (or one code), vin a pwl or a level.
+    taps (h1), tap2, tap3, dlev and trims are per-level code lists (or one code), vin a pwl
+    or a level.
     """
     nodes = {"t1": "t1b", "t2": "t2b", "t3": "t3b", "dl": "dlb", "r0": "r0b", "r1": "r1b", "re": "reb"}
     lines = []
-    for name, codes in (("t1", taps), ("t2", [0]), ("t3", [0]), ("dl", [0]),
+    for name, codes in (("t1", taps), ("t2", tap2), ("t3", tap3), ("dl", dlev),
                         ("r0", trims), ("r1", trims), ("re", trims)):
         codes = list(np.atleast_1d(codes))
         lines.append(code_wave_lines(name, nodes[name], codes))
@@ -440,21 +465,64 @@ vin inp inn {vin}
 """
 
 
-def drift_figures(ctx, name, temp=None, supply=None):
-    """Summer gain, h1 step and trim steps of both phases from one staircase, at the output."""
-    vin = [level[0] for level in DRIFT_LEVELS]
-    taps = [level[1] for level in DRIFT_LEVELS]
-    trims = [level[2] for level in DRIFT_LEVELS]
-    text = dfe_deck(ctx, level_wave(vin), taps, trims, overrides(temp, supply, ctx))
-    at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(len(DRIFT_LEVELS)) + 1)
-    data = bench.run_from_power_up(ctx, name, text, stop=at[-1],
-                                   vectors="v(inp) v(inn) s0 s1",
-                                   before_write="let s0 = v(s0p)-v(s0n)\nlet s1 = v(s1p)-v(s1n)")
-    read = {key: np.interp(at, data["time"], data[key]) for key in ("s0", "s1")}
+def threshold_levels(gain, threshold_0, threshold_code):
+    """Input levels and dLev codes of the two threshold windows, and the indices of the levels
+    to read for each code. Each window opens with its first level twice while the DAC
+    settles. Thresholds are the corner's, in V at the summer output."""
+    windows = ((0, threshold_0 / gain + THRESHOLD_WINDOW_0),
+               (DLEV_CODE, threshold_code / gain * np.linspace(*THRESHOLD_WINDOW_SPAN, THRESHOLD_WINDOW_POINTS)))
+    levels, read = [], {}
+    for code, window in windows:
+        levels.append((float(window[0]), code))
+        read[code] = list(range(len(levels), len(levels) + window.size))
+        levels += [(float(vin), code) for vin in window]
+    return levels, read
+
+
+def threshold_crossing(s0, pre):
+    """Summer output where the error latch's preamplifier output crosses zero, exactly once
+    along a rising window; a flat summer or no single crossing raises."""
+    s0 = np.asarray(s0, float)
+    pre = np.asarray(pre, float)
+    if s0.size < 3 or s0.shape != pre.shape or not np.all(np.isfinite(s0) & np.isfinite(pre)):
+        raise ParameterError("the threshold window is short or broken")
+    if np.any(np.diff(s0) <= 0):
+        raise ParameterError("the summer output does not rise through the threshold window")
+    steps = np.arange(s0.size, dtype=float)
+    crossing = lc.crossings(steps, pre, rising=pre[-1] > pre[0])
+    if crossing.size != 1:
+        raise ParameterError(f"{crossing.size} threshold crossings in the window")
+    return float(np.interp(crossing[0], steps, s0))
+
+
+def drift_figures(ctx, name, figures, temp=None, supply=None):
+    """Summer gain, tap steps, trim steps of both phases and the dLev step from one
+    staircase, at the summer output."""
+    windows, read = threshold_levels(figures["summer_gain"], figures["threshold_0_mv"] * 1e-3,
+                                     figures[f"threshold_{DLEV_CODE}_mv"] * 1e-3)
+    levels = [level[:4] + (0, level[4]) for level in DRIFT_LEVELS] + [(vin, 0, 0, 0, code, 0) for vin, code in windows]
+    vin, tap1, tap2, tap3, dlev, trims = (list(column) for column in zip(*levels))
+    text = dfe_deck(ctx, level_wave(vin), tap1, trims, overrides(temp, supply, ctx), tap2=tap2, tap3=tap3,
+                    dlev=dlev)
+    at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(len(levels)) + 1)
+    lets, vectors = probe_lines(("summer0", "summer1", "preamplifier"))
+    data = bench.run_from_power_up(ctx, name, text, stop=at[-1], vectors=f"v(inp) v(inn) {vectors}",
+                                   before_write=lets)
+    values = {key: np.interp(at, data["time"], data[key]) for key in ("summer0", "summer1", "preamplifier")}
     vin_read = np.interp(at, data["time"], data["v(inp)"] - data["v(inn)"])
     if np.max(np.abs(vin_read - vin)) > 1e-6:
         raise ParameterError(f"{name}: the staircase was not read at its levels")
-    return staircase_figures(read["s0"], read["s1"])
+    result = staircase_figures(values["summer0"], values["summer1"])
+    try:
+        points = {code: threshold_crossing(values["summer0"][len(DRIFT_LEVELS) + np.array(index)],
+                                           values["preamplifier"][len(DRIFT_LEVELS) + np.array(index)])
+                  for code, index in read.items()}
+    except ParameterError as error:
+        raise ParameterError(f"{name}: {error}") from error
+    result["dlev_out"] = (points[DLEV_CODE] - points[0]) / DLEV_CODE
+    if not result["dlev_out"] > 0:
+        raise ParameterError(f"{name}: dLev step {result['dlev_out'] * 1e3:.3f} mV, a positive code must raise the threshold")
+    return result
 
 
 def staircase_figures(s0, s1):
@@ -465,6 +533,8 @@ def staircase_figures(s0, s1):
         "tap1_out": (s0[2] - s0[3]) / DRIFT_CODE,
         "trim0_out": (s0[2] - s0[4]) / DRIFT_CODE,
         "trim1_out": (s1[2] - s1[4]) / DRIFT_CODE,
+        "tap2_out": (s0[2] - s0[5]) / DRIFT_CODE,
+        "tap3_out": (s0[2] - s0[6]) / DRIFT_CODE,
     }
     for key, value in figures.items():
         if not value > 0:
@@ -482,11 +552,11 @@ def error_trim(ctx, threshold_0_mv):
     levels = np.linspace(-span, span, points)
     text = dfe_deck(ctx, level_wave(levels), 0, TRIM_CODE)
     at = bench.SETTLE_TIME + bench.SWEEP_STEP * (np.arange(points) + 1)
-    data = bench.run_from_power_up(ctx, "error_trim", text, stop=at[-1],
-                                   vectors="v(inp) v(inn) s0 pre",
-                                   before_write="let s0 = v(s0p)-v(s0n)\nlet pre = v(xerr.pp)-v(xerr.pn)")
-    s0 = np.interp(at, data["time"], data["s0"])
-    pre = np.interp(at, data["time"], data["pre"])
+    lets, vectors = probe_lines(("summer0", "preamplifier"))
+    data = bench.run_from_power_up(ctx, "error_trim", text, stop=at[-1], vectors=f"v(inp) v(inn) {vectors}",
+                                   before_write=lets)
+    s0 = np.interp(at, data["time"], data["summer0"])
+    pre = np.interp(at, data["time"], data["preamplifier"])
     crossing = lc.crossings(s0, pre, rising=pre[-1] > pre[0])
     if crossing.size != 1:
         raise ParameterError(f"error latch with trim {TRIM_CODE}: {crossing.size} threshold crossings")
@@ -508,8 +578,8 @@ def ctle_pair_deck(ctx, pair, extra=""):
     return text.replace(".param c1=0 c2=0", f".param c1=0 c2=0\n{extra}", 1)
 
 
-def pair_main_cursor(ctx, name, pair, index, temp=None, supply=None):
-    """Main cursor at the fixed sampling index for one pair, from its own AC run."""
+def pair_cursors(ctx, name, pair, index, temp=None, supply=None):
+    """Cursors at the fixed sampling index for one pair, from its own AC run."""
     folder = ctx.step_dir(name)
     deck = folder / f"{name}.sp"
     deck.write_text(ctle_pair_deck(ctx, pair, overrides(temp, supply, ctx)))
@@ -519,7 +589,7 @@ def pair_main_cursor(ctx, name, pair, index, temp=None, supply=None):
     bins, time = budget.fft_grid()
     shaped = budget.ctle_on_grid(freq, gain[None, None, :], bins)
     _, after = budget.pulses(make_channel.build(), shaped, bins, time)
-    return float(after[0, 0, index])
+    return budget.cursors_at(after[0, 0], index)
 
 
 def loop_bits():
@@ -527,7 +597,7 @@ def loop_bits():
     return [1] * LOOP_RUN + [0] * LOOP_RUN + list(transmitter.prbs7(LOOP_BITS - 2 * LOOP_RUN))
 
 
-def summer_step_deck(ctx, start):
+def summer_step_deck(ctx, start, extra=""):
     """DFE deck whose clock comes through clk_buffer, held high for the step and its tail
     and then running, with h1 of summer 0 at LOOP_CODE and bits at the summer input."""
     tail_end = start + TAIL_RECORD
@@ -550,12 +620,12 @@ def summer_step_deck(ctx, start):
     first = clock_on - clock_edge / 2
     clock = []
     for node, (one, other) in (("ckp", (high, low)), ("ckn", (low, high))):
-        clock.append(f"v{node} {node}_s vcc pulse({one:.3f} {other:.3f} {first:.6e} {clock_edge} {clock_edge} "
-                     f"{UI - clock_edge:.6e} {2 * UI:.6e})")
+        clock.append(f"v{node} {node}_s vcc pulse({one:.3f} {other:.3f} {bench.exact(first)} {clock_edge} "
+                     f"{clock_edge} {bench.exact(UI - clock_edge)} {bench.exact(2 * UI)})")
         clock.append(f"r{node} {node}_s {node} 50")
-    clock.append("xck ckp ckn ck0p ck0n vbn vcc 0 clk_buffer")
+    clock.append(f"xck ckp ckn {CLOCK_NODES[0]} {CLOCK_NODES[1]} vbn vcc 0 clk_buffer")
 
-    text = dfe_deck(ctx, wave, 0, 0).replace("vckp ck0p vcc -0.9\nvckn ck0n vcc -1.2\n", "\n".join(clock) + "\n")
+    text = dfe_deck(ctx, wave, 0, 0, extra).replace("vckp ck0p vcc -0.9\nvckn ck0n vcc -1.2\n", "\n".join(clock) + "\n")
     if "xck ckp ckn" not in text:
         raise ParameterError("the DFE deck's static clock lines have changed")
     tap_static = code_wave_lines("t1", "t1b", [0])
@@ -584,27 +654,119 @@ def code_pins_switched(name, stem, code, at):
     return "\n".join(lines)
 
 
+def probe_lines(names):
+    """`let` lines that name the PROBES expressions, and the vector list to write."""
+    return "\n".join(f"let {name} = {PROBES[name]}" for name in names), " ".join(names)
+
+
 def summer_step(ctx):
     """The summer's kernel, half-swing delay and self-heating tail from a small step at its
-    input, and the h1 share from the loop that follows in the same run."""
+    input, and the h1 share and the buffered clock's edges from the loop that follows in
+    the same run."""
     start = bench.SETTLE_TIME + STEP_START
     text, stop, clock_on, bits = summer_step_deck(ctx, start)
-    data = bench.run_from_power_up(ctx, "summer_step", text, stop=stop,
-                                   vectors="v(inp) v(inn) s0 s1 ck d1",
-                                   before_write="let s0 = v(s0p)-v(s0n)\nlet s1 = v(s1p)-v(s1n)\n"
-                                                "let ck = v(ck0p)-v(ck0n)\nlet d1 = v(d1p)-v(d1n)")
+    lets, vectors = probe_lines(("summer0", "summer1", "clock", "decision1"))
+    data = bench.run_from_power_up(ctx, "summer_step", text, stop=stop, vectors=f"v(inp) v(inn) {vectors}",
+                                   before_write=lets)
     time = data["time"]
     step = time <= start + STEP_RECORD
-    kernel, delay = summer_kernel(time[step], data["s0"][step], start)
+    kernel, delay = summer_kernel(time[step], data["summer0"][step], start)
     tail = time <= start + TAIL_RECORD
-    share, tau = summer_tail(time[tail], data["s0"][tail], start)
+    share, tau = summer_tail(time[tail], data["summer0"][tail], start)
     loop = time >= clock_on - UI
-    h1 = h1_share(time[loop], data["ck"][loop], data["d1"][loop], (data["s0"] - data["s1"])[loop],
-                  bits, clock_on)
-    return kernel, delay, share, tau, h1
+    h1 = h1_share(time[loop], data["clock"][loop], data["decision1"][loop],
+                  (data["summer0"] - data["summer1"])[loop], bits, clock_on)
+    edges = clock_edges(time[loop], data["clock"][loop], clock_on)
+    return kernel, delay, share, tau, h1, edges
 
 
-def front_end_deck(ctx, pair, bits, drive=1.0):
+def summer_step_at(ctx, name, temp):
+    """The summer's kernel and half-swing delay at another temperature, from the step alone."""
+    start = bench.SETTLE_TIME + STEP_START
+    text, _, _, _ = summer_step_deck(ctx, start, overrides(temp=temp))
+    lets, vectors = probe_lines(("summer0",))
+    data = bench.run_from_power_up(ctx, name, text, stop=start + STEP_RECORD, vectors=vectors, before_write=lets)
+    return summer_kernel(data["time"], data["summer0"], start)
+
+
+def clock_edges(time, clock, first, ui=UI, span=JITTER_SLOPE_SPAN):
+    """Mean slope of the clock's crossings (V/s) and the delay of its falling crossings, where
+    phase 1 samples, from one UI after the rising crossings, where phase 0 does (s).
+
+    A record with fewer than four crossings each way, or with edges of mixed steepness, raises.
+    """
+    time = np.asarray(time, float)
+    clock = np.asarray(clock, float)
+    if time.size < 10 or clock.shape != time.shape or not np.all(np.isfinite(clock)):
+        raise ParameterError("the clock record is too short or broken")
+    rising = lc.crossings(time, clock, rising=True)
+    falling = lc.crossings(time, clock, rising=False)
+    rising = rising[(rising > first) & (rising < time[-1] - span)]
+    falling = falling[(falling > first) & (falling < time[-1] - span)]
+    if rising.size < 4 or falling.size < 4:
+        raise ParameterError("the clock does not switch through its record")
+    slopes = [abs(np.interp(t + span, time, clock) - np.interp(t - span, time, clock)) / (2 * span)
+              for t in np.concatenate([rising, falling])]
+    if np.min(slopes) < 0.8 * np.max(slopes):
+        raise ParameterError("the clock's edges differ in steepness by more than 20%")
+    pairs = [later[0] - edge for edge in rising for later in [falling[falling > edge]] if later.size]
+    if len(pairs) < 4 or max(pairs) > 1.5 * ui or min(pairs) < 0.5 * ui:
+        raise ParameterError("the clock's falling crossings do not follow its rising ones by about a UI")
+    return float(np.mean(slopes)), float(np.mean(pairs) - ui)
+
+
+def clock_jitter(noise_rms, slope):
+    """rms time jitter of a crossing from the output noise there (V) and the edge slope (V/s)."""
+    if not (np.isfinite(noise_rms) and noise_rms > 0 and np.isfinite(slope) and slope > 0):
+        raise ParameterError(f"no jitter from {noise_rms} V rms over {slope} V/s")
+    return float(noise_rms / slope)
+
+
+def clock_noise_deck(ctx, power_up):
+    """The DFE deck with the clock through clk_buffer and its inputs held balanced, with
+    the supplies ramped for the power-up run or static for the noise run."""
+    clock = [f"vckp ckp_s vcc dc {-bench.CLOCK_CM_DROP:.3f} ac 1",
+             "rckp ckp_s ckp 50 noisy=0",
+             f"vckn ckn_s vcc {-bench.CLOCK_CM_DROP:.3f}",
+             "rckn ckn_s ckn 50 noisy=0",
+             f"xck ckp ckn {CLOCK_NODES[0]} {CLOCK_NODES[1]} vbn vcc 0 clk_buffer"]
+    text = dfe_deck(ctx, "0", 0, 0)
+    changes = [("vckp ck0p vcc -0.9\nvckn ck0n vcc -1.2\n", "\n".join(clock) + "\n")]
+    if not power_up:
+        changes.append((bench.supplies(True, bench.BLOCK_SUPPLIES), bench.supplies(False, bench.BLOCK_SUPPLIES)))
+    for old, new in changes:
+        if old not in text:
+            raise ParameterError("the DFE deck's supply or static clock lines have changed")
+        text = text.replace(old, new)
+    return text
+
+
+def clock_noise(ctx):
+    """rms differential noise of the clock buffer's output at its balanced point, V.
+
+    Newton finds no operating point of this deck from zero, and a transient operating point
+    (optran) stopped at fast, so the deck powers up like the other block decks and its
+    node voltages at the end of the power-up seed Newton for the noise run.
+    """
+    data = bench.run_from_power_up(ctx, "clock_noise_power_up", clock_noise_deck(ctx, True),
+                                   stop=bench.SETTLE_TIME, vectors="all")
+    seed = ctx.step_dir("clock_noise") / "nodeset.spice"
+    seed.write_text("".join(f".nodeset {name}={float(value[-1]):.12g}\n" for name, value in data.items()
+                            if name.startswith("v(") and "#" not in name))
+    control = ("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+               f"noise v({CLOCK_NODES[0]},{CLOCK_NODES[1]}) vckp dec {NOISE_POINTS_PER_DECADE} "
+               f"{JITTER_BAND[0]:g} {JITTER_SWEEP_STOP:g}\n"
+               "setplot previous\nlet density = onoise_spectrum\nwrdata clock_noise density")
+    text = clock_noise_deck(ctx, False).replace("{control}", control).replace(".control\n", f".include {seed}\n.control\n", 1)
+    folder, _ = ctx.run("clock_noise", text)
+    try:
+        freq, density = ctle_ac.read_noise(folder / "clock_noise")
+        return float(ctle_ac.rms_noise(freq, density[None, :], band=JITTER_BAND[1])[0])
+    except ctle_ac.ResponseError as error:
+        raise ParameterError(f"clock noise: {error}") from error
+
+
+def front_end_deck(ctx, pair, bits, drive=1.0, extra=""):
     """Transmitter, channel, pads and both CTLE stages at one code pair, loaded as in the
     AC deck, with PRBS7 from the bench transmitter at `drive` times its swing."""
     tx = transmitter.netlist(transmitter.bit_levels(bits), bench.TX_START, outp="txp", outn="txn",
@@ -615,6 +777,7 @@ def front_end_deck(ctx, pair, bits, drive=1.0):
     return f"""* front end at one code pair, PRBS7 through the channel
 {ctx.includes()}
 .include {ROOT / 'channel' / 'channel.sp'}
+{extra}
 vcc vcc 0 {{vcc}}
 
 * tail bias as in the AC deck
@@ -639,7 +802,7 @@ write front_end.raw v(c2p) v(c2n)
 """
 
 
-def front_end_limit(ctx, pair, cursors, budget_codes):
+def front_end_limit(ctx, pair, cursors, budget_codes, extra="", suffix=""):
     """The CTLE pair's gain against its pulse response and its output limit, from PRBS7 at
     the summer input at the transmitter's swing and at FRONT_STRONG times it."""
     bits = transmitter.prbs7(FRONT_PREAMBLE + FRONT_PERIODS * 127)
@@ -649,14 +812,36 @@ def front_end_limit(ctx, pair, cursors, budget_codes):
     levels = transmitter.bit_levels(bits)
     linear = np.array([sum(cursors[j] * levels[k + PULSE_PRE - j] for j in range(PULSE_LEN)
                            if 0 <= k + PULSE_PRE - j < levels.size) for k in read])
+    if extra:
+        extra += "\n.include " + str(front_end_seed(ctx, pair, extra, suffix))
     predicted, measured = [], []
     for name, drive in (("front_end", 1.0), ("front_end_strong", FRONT_STRONG)):
-        folder, _ = ctx.run(name, front_end_deck(ctx, pair, bits, drive))
+        folder, _ = ctx.run(name + suffix, front_end_deck(ctx, pair, bits, drive, extra))
         data = rawfile.read(folder / "front_end.raw")
         measured.append(lc.sample(data["time"], data["v(c2p)"] - data["v(c2n)"],
                                   bench.TX_START + plan["at_summer"] + read * UI))
         predicted.append(drive * linear)
     return ctle_limit(np.concatenate(predicted), np.concatenate(measured))
+
+
+def front_end_seed(ctx, pair, extra, suffix):
+    """.nodeset file of the front end at `extra`'s temperature, from the operating point of
+    the CTLE AC deck at the same pair and temperature.
+
+    At 105 C Newton met the HBT temperature limiter's NaN at the front-end deck's first
+    iteration (tt and fast), while the AC deck, without transmitter and channel, converges;
+    from its node voltages gmin stepping reaches the front end's point.
+    """
+    name = f"front_end_seed{suffix}"
+    text = re.sub(r"\.control\n.*?\.endc", ".control\nset filetype=binary\nop\nwrite seed.raw all\n.endc",
+                  ctle_pair_deck(ctx, pair, extra), flags=re.S)
+    folder, _ = ctx.run(name, text)
+    # the AC deck's own source nodes are not in the front-end deck
+    lines = [line for line in ctle_ac.nodeset_text(rawfile.read(folder / "seed.raw")).splitlines()
+             if not line.startswith((".nodeset v(tp)=", ".nodeset v(tn)="))]
+    seed = folder / "nodeset.spice"
+    seed.write_text("\n".join(lines) + "\n")
+    return seed
 
 
 def noise_table(ctle_file):
@@ -678,15 +863,21 @@ def front_end_noise(ctle_file, pair):
 
 # the whole extraction
 
-def extract(ctx, budget_codes, ctle_file, figures):
-    """Every parameter of the model at ctx's corner; returns (entries, summary)."""
+def extract(ctx, budget_codes, ctle_file, figures, temperatures=True):
+    """Every parameter of the model at ctx's corner; returns (entries, summary).
+
+    Without `temperatures` the summer step and the front end are not run again at the ends
+    of the ramp, and their cold and hot entries repeat the corner's: the lane bench, which
+    never runs the ramp, saves those decks.
+    """
     pair = (int(budget_codes["ctle1"]), int(budget_codes["ctle2"]))
     gain = figures["summer_gain"]
 
     # summer output pulses at the lane's sampling instant, and the summer's static curve
     # The lane bench reads its summer at the clock deck's summer delay, so the model does too;
     # the model bench has no clock deck and takes the step's own.
-    kernel, summer_delay, tail_share, tail_tau, h1 = summer_step(ctx)
+    kernel, summer_delay, tail_share, tail_tau, h1, (edge_slope, phase1_delay) = summer_step(ctx)
+    step_delay = summer_delay
     if "summer_delay_ps" in figures:
         summer_delay = figures["summer_delay_ps"] * 1e-12
     start = bench.cpu_now()
@@ -696,23 +887,23 @@ def extract(ctx, budget_codes, ctle_file, figures):
     sample = budget_codes["sample_ps"] * 1e-12 / budget.STEP
     pulse, slope, index = pulse_rows(after, pair, sample, kernel=kernel, delay=summer_delay)
     at_ctle = budget.cursors_at(after[pair], index)
-    del after
     ctx.cpu["pulses"] = bench.cpu_now() - start
     front_gain, limit = front_end_limit(ctx, pair, at_ctle, budget_codes)
-    vin, out = bench.dc_transfer(ctx, "summer_curve", {}, "v(s0p)-v(s0n)", span=CURVE_SPAN,
+    vin, out = bench.dc_transfer(ctx, "summer_curve", {}, PROBES["summer0"], span=CURVE_SPAN,
                                  points=CURVE_POINTS)
     curve = summer_curve(vin, out)
 
     # drift of the pulse, the summer and the DACs
     h0 = pulse[pair_index(*pair), PULSE_PRE]
     h0_ctle = at_ctle[PULSE_PRE]
-    cursor = {"low": pair_main_cursor(ctx, "pulse_cold", pair, index, temp=TEMP_LOW),
-              "high": pair_main_cursor(ctx, "pulse_hot", pair, index, temp=TEMP_HIGH),
-              "supply": pair_main_cursor(ctx, "pulse_supply", pair, index, supply=1 - SUPPLY_DROP)}
-    drift = {"corner": drift_figures(ctx, "drift_corner"),
-             "low": drift_figures(ctx, "drift_cold", temp=TEMP_LOW),
-             "high": drift_figures(ctx, "drift_hot", temp=TEMP_HIGH),
-             "supply": drift_figures(ctx, "drift_supply", supply=1 - SUPPLY_DROP)}
+    cursors = {"low": pair_cursors(ctx, "pulse_cold", pair, index, temp=TEMP_LOW),
+               "high": pair_cursors(ctx, "pulse_hot", pair, index, temp=TEMP_HIGH),
+               "supply": pair_cursors(ctx, "pulse_supply", pair, index, supply=1 - SUPPLY_DROP)}
+    cursor = {key: row[PULSE_PRE] for key, row in cursors.items()}
+    drift = {"corner": drift_figures(ctx, "drift_corner", figures),
+             "low": drift_figures(ctx, "drift_cold", figures, temp=TEMP_LOW),
+             "high": drift_figures(ctx, "drift_hot", figures, temp=TEMP_HIGH),
+             "supply": drift_figures(ctx, "drift_supply", figures, supply=1 - SUPPLY_DROP)}
     span_t = TEMP_HIGH - TEMP_LOW
     span_v = -SUPPLY_DROP * ctx.vcc
 
@@ -721,10 +912,24 @@ def extract(ctx, budget_codes, ctle_file, figures):
                 relative_slope(drift["corner"][key], drift["supply"][key], span_v, reference))
 
     gain_tc, gain_vc = slopes("gain", drift["corner"]["gain"])
-    tap_tc, tap_vc = slopes("tap1_in", drift["corner"]["tap1_in"])
+    tap_slopes = {tap: slopes(f"tap{tap}_out", drift["corner"][f"tap{tap}_out"]) for tap in (1, 2, 3)}
+    dlev_tc, dlev_vc = slopes("dlev_out", drift["corner"]["dlev_out"])
     trim_tc, _ = slopes("trim_in", drift["corner"]["trim_in"])
     pulse_tc = relative_slope(cursor["low"], cursor["high"], span_t, h0_ctle)
     pulse_vc = relative_slope(h0_ctle, cursor["supply"], span_v, h0_ctle)
+
+    # Summer settling and the front end's limit at the ends of the ramp. The rows are read at
+    # the corner's instant, because the lane's clock phase is set once.
+    ends = {}
+    for key, temp, label in (("low", TEMP_LOW, "cold"), ("high", TEMP_HIGH, "hot")):
+        if not temperatures or temp == ctx.temp:
+            ends[key] = {"pulse": pulse, "slope": slope, "delay": step_delay, "gain": front_gain, "limit": limit}
+            continue
+        kernel_t, delay_t = summer_step_at(ctx, f"summer_step_{label}", temp)
+        pulse_t, slope_t, _ = pulse_rows(after, pair, sample, kernel=kernel_t, delay=summer_delay)
+        gain_t, limit_t = front_end_limit(ctx, pair, cursors[key], budget_codes, overrides(temp=temp), f"_{label}")
+        ends[key] = {"pulse": pulse_t, "slope": slope_t, "delay": delay_t, "gain": gain_t, "limit": limit_t}
+    del after
 
     # trims at the summer input
     trim_e = error_trim(ctx, figures["threshold_0_mv"]) / gain
@@ -740,34 +945,55 @@ def extract(ctx, budget_codes, ctle_file, figures):
     offset_tcs = tuple((drift["high"][key] - drift["low"][key]) / span_t
                        for key in ("offset0_in", "offset1_in", "offset0_in"))
 
-    # noise
+    # noise and jitter
     noise_v = front_end_noise(ctle_file, pair)
+    clock_noise_v = clock_noise(ctx)
+    jitter_s = clock_jitter(clock_noise_v, edge_slope)
 
-    entries = [("corner_temp_c", 0, ctx.temp), ("ui_s", 0, UI),
-               ("pulse_pre", 0, PULSE_PRE), ("pulse_len", 0, PULSE_LEN)]
-    entries += [("pulse", position, value) for position, value in enumerate(pulse.reshape(-1))]
-    entries += [("pulse_slope", position, value) for position, value in enumerate(slope.reshape(-1))]
+    entries = [("corner_temp_c", 0, ctx.temp), ("corner_vcc", 0, ctx.vcc), ("ui_s", 0, UI),
+               ("pulse_pre", 0, PULSE_PRE), ("pulse_len", 0, PULSE_LEN),
+               ("temp_cold_c", 0, TEMP_LOW), ("temp_hot_c", 0, TEMP_HIGH)]
+    for suffix, rows, rates in (("", pulse, slope), ("_cold", ends["low"]["pulse"], ends["low"]["slope"]),
+                                ("_hot", ends["high"]["pulse"], ends["high"]["slope"])):
+        entries += [(f"pulse{suffix}", position, value) for position, value in enumerate(rows.reshape(-1))]
+        entries += [(f"pulse_slope{suffix}", position, value) for position, value in enumerate(rates.reshape(-1))]
     entries += [("ctle_gain", 0, front_gain), ("ctle_limit", 0, limit), ("summer_gain", 0, gain),
+                ("ctle_gain_cold", 0, ends["low"]["gain"]), ("ctle_limit_cold", 0, ends["low"]["limit"]),
+                ("ctle_gain_hot", 0, ends["high"]["gain"]), ("ctle_limit_hot", 0, ends["high"]["limit"]),
                 ("summer_span", 0, CURVE_SPAN)]
     entries += [("summer_tail", 0, tail_share), ("summer_tail_s", 0, tail_tau), ("h1_share", 0, h1[0])]
     entries += [("summer_curve", point, value) for point, value in enumerate(curve)]
     entries += [("tap_lsb", tap, figures[f"tap{tap}_lsb_mv"] * 1e-3 / gain) for tap in (1, 2, 3)]
-    entries += [("dlev_lsb", 0, figures["dlev_lsb_mv"] * 1e-3 / gain)]
+    entries += [("tap_tc", tap, tap_slopes[tap][0]) for tap in (1, 2, 3)]
+    entries += [("tap_vc", tap, tap_slopes[tap][1]) for tap in (1, 2, 3)]
+    entries += [("dlev_lsb", 0, figures["dlev_lsb_mv"] * 1e-3 / gain), ("dlev_tc", 0, dlev_tc),
+                ("dlev_vc", 0, dlev_vc)]
     entries += [("trim_lsb", slicer, value) for slicer, value in enumerate(trims)]
     entries += [("offset", slicer, value) for slicer, value in enumerate(offsets)]
     entries += [("offset_tc", slicer, value) for slicer, value in enumerate(offset_tcs)]
     entries += [("trim_tc", 0, trim_tc), ("gain_tc", 0, gain_tc), ("gain_vc", 0, gain_vc),
                 ("pulse_tc", 0, pulse_tc), ("pulse_vc", 0, pulse_vc),
-                ("noise_v", 0, noise_v), ("jitter_s", 0, JITTER_S)]
+                ("noise_v", 0, noise_v), ("jitter_s", 0, jitter_s), ("phase1_delay_s", 0, phase1_delay)]
     summary = {"pair": pair, "h0_mv": h0 * 1e3, "h0_ctle_mv": h0_ctle * 1e3, "summer_gain": gain,
                "summer_limit_mv": figures["summer_limit_mv"], "ctle_limit_mv": limit * 1e3,
                "summer_delay_ps": summer_delay * 1e12, "summer_tail": tail_share,
                "summer_tail_ns": tail_tau * 1e9, "h1_share": h1, "summer_max_mv": curve[-1] * 1e3, "ctle_gain": front_gain, "trim_lsb_mv": [t * 1e3 for t in trims],
                "offset_mv": [value * 1e3 for value in offsets],
                "offset_tc_uv_per_k": [value * 1e6 for value in offset_tcs],
-               "gain_tc": gain_tc, "gain_vc": gain_vc, "tap_tc": tap_tc, "tap_vc": tap_vc,
-               "trim_tc": trim_tc, "pulse_tc": pulse_tc, "pulse_vc": pulse_vc,
-               "noise_mv": noise_v * 1e3, "jitter_ps": JITTER_S * 1e12}
+               "gain_tc": gain_tc, "gain_vc": gain_vc, "trim_tc": trim_tc, "pulse_tc": pulse_tc,
+               "pulse_vc": pulse_vc, "dlev_tc": dlev_tc, "dlev_vc": dlev_vc,
+               "noise_mv": noise_v * 1e3, "jitter_ps": jitter_s * 1e12,
+               "clock_noise_mv": clock_noise_v * 1e3, "clock_slope_mv_per_ps": edge_slope * 1e-9,
+               "phase1_delay_ps": phase1_delay * 1e12,
+               "dlev_lsb_out_mv": drift["corner"]["dlev_out"] * 1e3}
+    for tap in (1, 2, 3):
+        summary[f"tap{tap}_tc"], summary[f"tap{tap}_vc"] = tap_slopes[tap]
+    for key, label in (("low", "cold"), ("high", "hot")):
+        summary[f"summer_delay_{label}_ps"] = ends[key]["delay"] * 1e12
+        summary[f"ctle_gain_{label}"] = ends[key]["gain"]
+        summary[f"ctle_limit_{label}_mv"] = ends[key]["limit"] * 1e3
+        summary[f"h0_{label}_mv"] = ends[key]["pulse"][pair_index(*pair), PULSE_PRE] * 1e3
+    summary["summer_step_delay_ps"] = step_delay * 1e12
     return entries, summary
 
 

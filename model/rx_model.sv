@@ -38,6 +38,7 @@ module rx_model
     output real          jitter_rms,
     output real          main_cursor_code,
     output real          corner_temp,
+    output real          corner_supply,
     output logic         failed
 );
 
@@ -50,20 +51,33 @@ module rx_model
   logic [2:0] ctle1, ctle2;
 
   // temperature and supply
-  real dt, p_scale, g_scale, trim_scale, main_slope;
+  real dt, p_scale, g_scale, trim_scale, main_slope, dlev_scale;
+  real cold_share, hot_share, front_gain, front_limit, main_pulse;
   real offset_v [3];
+  real tap_scale [4];
+  int  main_index;
 
   always_comb begin
     dt         = temp_c - corner_temp_c;
     p_scale    = 1.0 + pulse_tc * dt + pulse_vc * vcc_delta;
     g_scale    = 1.0 + gain_tc * dt + gain_vc * vcc_delta;
     trim_scale = 1.0 + trim_tc * dt;
+    tap_scale[0] = 0.0;
+    for (int i = 1; i < 4; i++) tap_scale[i] = 1.0 + tap_tc[i] * dt + tap_vc[i] * vcc_delta;
+    dlev_scale = 1.0 + dlev_tc * dt + dlev_vc * vcc_delta;
     for (int i = 0; i < 3; i++) offset_v[i] = offset[i] + offset_tc[i] * dt;
+    temperature_weights(temp_c, cold_share, hot_share);
+    front_gain  = ctle_gain + cold_share * (ctle_gain_cold - ctle_gain) + hot_share * (ctle_gain_hot - ctle_gain);
+    front_limit = ctle_limit + cold_share * (ctle_limit_cold - ctle_limit) + hot_share * (ctle_limit_hot - ctle_limit);
     gain_now   = g_scale * summer_gain;
     noise_rms  = noise_v;
     corner_temp = corner_temp_c;
+    corner_supply = corner_vcc;
     jitter_rms = jitter_s;
-    main_cursor_code = summer_output(ctle_output(ctle_gain * p_scale * pulse[int'({ctle1, ctle2}) * pulse_len + pulse_pre]), main_slope)
+    main_index = int'({ctle1, ctle2}) * pulse_len + pulse_pre;
+    main_pulse = pulse[main_index] + cold_share * (pulse_cold[main_index] - pulse[main_index])
+                 + hot_share * (pulse_hot[main_index] - pulse[main_index]);
+    main_cursor_code = summer_output(ctle_output(front_gain * p_scale * main_pulse, front_limit), main_slope)
                        / (summer_gain * dlev_lsb);
   end
 
@@ -110,13 +124,15 @@ module rx_model
   rxm_transmitter transmitter (.clk250, .pattern, .bits(sent_bits), .idle);
 
   rxm_channel channel (
-      .clk250, .bits(sent_bits), .idle, .ctle1, .ctle2, .p_scale, .x, .slope, .sent
+      .clk250, .bits(sent_bits), .idle, .ctle1, .ctle2, .p_scale, .cold_share, .hot_share, .front_gain,
+      .front_limit, .x, .slope, .sent
   );
 
   rxm_noise noise_source (.clk250, .seed, .load_seed, .noise, .jitter);
 
   rxm_dac dac (
-      .tap1, .tap2, .tap3, .dlev, .trim0, .trim1, .trime, .g_scale, .trim_scale, .tap_v, .dlev_v, .trim_v
+      .tap1, .tap2, .tap3, .dlev, .trim0, .trim1, .trime, .tap_scale, .dlev_scale, .trim_scale, .tap_v, .dlev_v,
+      .trim_v
   );
 
   rxm_dfe dfe (

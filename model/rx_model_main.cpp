@@ -26,6 +26,7 @@ enum Pattern { PRBS31 = 0, PRBS7 = 1, IDLE = 2, ZEROS = 3 };
 const char *kCodeNames[9] = {"ctle1", "ctle2", "tap1", "tap2", "tap3", "dlev", "trim0", "trim1", "trime"};
 const double kClk125 = 8e-9;
 const int kTrainingLimit = 40000;  // clk125 cycles, 320 us
+const double kSupplyDrop = 0.05;    // of the corner's vcc, vdd moving with it
 
 // Exit 3 means the design failed the scenario, any other non-zero exit that the run cannot be made.
 [[noreturn]] void fail(const std::string &message) {
@@ -277,7 +278,7 @@ int scenario_train(Lane &lane, bool ramp) {
     print_eye(top, trained);
     if (!ramp) return 0;
 
-    // ramp: -40 C to 105 C and vcc down 0.125 V over 1.6e8 UI, in windows of 2^20 UI
+    // ramp: -40 C to 105 C and both supplies down 5% over 1.6e8 UI, in windows of 2^20 UI
     const double total_ui = 1.6e8;
     const long window_words = (1L << 20) / 64;
     const int windows = static_cast<int>(std::ceil(total_ui / (1L << 20)));
@@ -285,7 +286,7 @@ int scenario_train(Lane &lane, bool ramp) {
     for (int w = 0; w < windows; w++) {
         double fraction = (w + 0.5) / windows;
         top->temp_c = -40.0 + 145.0 * fraction;
-        top->vcc_delta = -0.125 * fraction;
+        top->vcc_delta = -kSupplyDrop * top->corner_supply * fraction;
         top->monitor_clear = 1;
         for (long i = 0; i < window_words / 2; i++) lane.cycle();
         top->monitor_check = 1;
@@ -460,6 +461,12 @@ int main(int argc, char **argv) {
     top->vcc_delta = 0.0;
     top->eval();
     top->temp_c = top->corner_temp;
+    std::string temp = plusarg("temp_c");
+    if (!temp.empty()) {
+        char *end = nullptr;
+        top->temp_c = std::strtod(temp.c_str(), &end);
+        if (*end != '\0' || top->temp_c < -40.0 || top->temp_c > 105.0) fail("+temp_c needs a temperature from -40 to 105");
+    }
 
     std::string trace = plusarg("trace");
     if (!trace.empty()) {

@@ -1,4 +1,4 @@
-// Channel with CTLE1 and CTLE2: x(k) = ctle_limit * tanh(ctle_gain * p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j) / ctle_limit)
+// Channel with CTLE1 and CTLE2: x(k) = L * tanh(g * p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j) / L)
 module rxm_channel
   import rxm_pkg::*;
 (
@@ -8,6 +8,10 @@ module rxm_channel
     input  logic [2:0]  ctle1,
     input  logic [2:0]  ctle2,
     input  real         p_scale,
+    input  real         cold_share,
+    input  real         hot_share,
+    input  real         front_gain,
+    input  real         front_limit,
     output real         x [64],
     output real         slope [64],
     output logic [63:0] sent
@@ -20,16 +24,28 @@ module rxm_channel
   int          groups;
   bit          has_slope;
   int          pair_built = -1;
+  real         cold_built = 0.0;
+  real         hot_built = 0.0;
   logic [63:0] recent = '0;
   logic [63:0] older = '0;
 
   function automatic void build(input int pair);
     int  base;
     real level, rate, sign_value;
+    real row [MAX_LEN];
+    real row_slope [MAX_LEN];
     base      = pair * pulse_len;
     groups    = (pulse_len + 7) / 8;
     has_slope = 0;
-    for (int k = 0; k < pulse_len; k++) if (pulse_slope[base + k] != 0.0) has_slope = 1;
+
+    // the rows at this temperature, between the corner's and the cold or hot ones
+    for (int k = 0; k < pulse_len; k++) begin
+      row[k] = pulse[base + k] + cold_share * (pulse_cold[base + k] - pulse[base + k])
+               + hot_share * (pulse_hot[base + k] - pulse[base + k]);
+      row_slope[k] = pulse_slope[base + k] + cold_share * (pulse_slope_cold[base + k] - pulse_slope[base + k])
+                     + hot_share * (pulse_slope_hot[base + k] - pulse_slope[base + k]);
+      if (row_slope[k] != 0.0) has_slope = 1;
+    end
     for (int g = 0; g < 16; g++)
       for (int pattern = 0; pattern < 256; pattern++) begin
         level = 0.0;
@@ -37,14 +53,16 @@ module rxm_channel
         for (int b = 0; b < 8; b++) begin
           if (g * 8 + b < pulse_len) begin
             sign_value = pattern[b] ? 1.0 : -1.0;
-            level += sign_value * pulse[base + g * 8 + b];
-            rate  += sign_value * pulse_slope[base + g * 8 + b];
+            level += sign_value * row[g * 8 + b];
+            rate  += sign_value * row_slope[g * 8 + b];
           end
         end
         level_sum[g][pattern] = level;
         slope_sum[g][pattern] = rate;
       end
     pair_built = pair;
+    cold_built = cold_share;
+    hot_built  = hot_share;
   endfunction
 
   function automatic logic [7:0] group(input int g);
@@ -55,7 +73,7 @@ module rxm_channel
     int  pair;
     real level, rate, limited;
     pair = int'({ctle1, ctle2});
-    if (pair != pair_built) build(pair);
+    if (pair != pair_built || cold_share != cold_built || hot_share != hot_built) build(pair);
 
     // {older, recent}[j] is the bit sent j UI before the newest, which is pulse_pre UI
     // ahead of k. Two 64-bit halves keep the shifts and group reads cheap.
@@ -67,9 +85,13 @@ module rxm_channel
       for (int g = 0; g < groups; g++) level += level_sum[g][group(g)];
       if (has_slope)
         for (int g = 0; g < groups; g++) rate += slope_sum[g][group(g)];
-      limited  = ctle_output(ctle_gain * p_scale * level) / ctle_limit;
-      x[i]     <= idle ? 0.0 : ctle_limit * limited;
-      slope[i] <= idle ? 0.0 : ctle_gain * p_scale * rate * (1.0 - limited * limited);
+
+      // Phase 1 samples phase1_delay_s after its ideal instant, half a clock period after
+      // phase 0, because the buffered clock's duty cycle is not exactly 50%.
+      if (i % 2 == 1) level += phase1_delay_s * rate;
+      limited  = ctle_output(front_gain * p_scale * level, front_limit) / front_limit;
+      x[i]     <= idle ? 0.0 : front_limit * limited;
+      slope[i] <= idle ? 0.0 : front_gain * p_scale * rate * (1.0 - limited * limited);
       sent[i]  <= recent[pulse_pre];
     end
   end

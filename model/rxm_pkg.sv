@@ -9,13 +9,21 @@ package rxm_pkg;
   real gain_tc, gain_vc, pulse_tc, pulse_vc, noise_v, jitter_s;
   real summer_tail, summer_tail_s, h1_share, ctle_gain;
   real tail_step;
+  real corner_vcc, dlev_tc, dlev_vc, phase1_delay_s;
+  real temp_cold_c, temp_hot_c, ctle_gain_cold, ctle_gain_hot, ctle_limit_cold, ctle_limit_hot;
   real tap_lsb [4];
+  real tap_tc [4];
+  real tap_vc [4];
   real trim_lsb [3];
   real offset [3];
   real offset_tc [3];
   int  pulse_pre, pulse_len;
   real pulse [PAIRS * MAX_LEN];
   real pulse_slope [PAIRS * MAX_LEN];
+  real pulse_cold [PAIRS * MAX_LEN];
+  real pulse_slope_cold [PAIRS * MAX_LEN];
+  real pulse_hot [PAIRS * MAX_LEN];
+  real pulse_slope_hot [PAIRS * MAX_LEN];
   real summer_curve [CURVE_POINTS];
   real curve_scale;
 
@@ -70,6 +78,22 @@ package rxm_pkg;
       "pulse_len":     if (index == 0) pulse_len = int'(value); else return 1;
       "pulse":         if (index >= 0 && index < row_limit) pulse[index] = value; else return 1;
       "pulse_slope":   if (index >= 0 && index < row_limit) pulse_slope[index] = value; else return 1;
+      "pulse_cold":    if (index >= 0 && index < row_limit) pulse_cold[index] = value; else return 1;
+      "pulse_slope_cold": if (index >= 0 && index < row_limit) pulse_slope_cold[index] = value; else return 1;
+      "pulse_hot":     if (index >= 0 && index < row_limit) pulse_hot[index] = value; else return 1;
+      "pulse_slope_hot": if (index >= 0 && index < row_limit) pulse_slope_hot[index] = value; else return 1;
+      "temp_cold_c":   if (index == 0) temp_cold_c = value; else return 1;
+      "temp_hot_c":    if (index == 0) temp_hot_c = value; else return 1;
+      "corner_vcc":    if (index == 0) corner_vcc = value; else return 1;
+      "ctle_gain_cold": if (index == 0) ctle_gain_cold = value; else return 1;
+      "ctle_gain_hot": if (index == 0) ctle_gain_hot = value; else return 1;
+      "ctle_limit_cold": if (index == 0) ctle_limit_cold = value; else return 1;
+      "ctle_limit_hot": if (index == 0) ctle_limit_hot = value; else return 1;
+      "tap_tc":        if (index >= 1 && index <= 3) tap_tc[index] = value; else return 1;
+      "tap_vc":        if (index >= 1 && index <= 3) tap_vc[index] = value; else return 1;
+      "dlev_tc":       if (index == 0) dlev_tc = value; else return 1;
+      "dlev_vc":       if (index == 0) dlev_vc = value; else return 1;
+      "phase1_delay_s": if (index == 0) phase1_delay_s = value; else return 1;
       "summer_gain":   if (index == 0) summer_gain = value; else return 1;
       "ctle_limit":    if (index == 0) ctle_limit = value; else return 1;
       "ctle_gain":     if (index == 0) ctle_gain = value; else return 1;
@@ -110,6 +134,10 @@ package rxm_pkg;
     for (int i = 0; i < PAIRS * MAX_LEN; i++) begin
       pulse[i] = 0.0;
       pulse_slope[i] = 0.0;
+      pulse_cold[i] = 0.0;
+      pulse_slope_cold[i] = 0.0;
+      pulse_hot[i] = 0.0;
+      pulse_slope_hot[i] = 0.0;
     end
     if (read_entries(path, 0, seen) != 0) return 1;
 
@@ -118,15 +146,19 @@ package rxm_pkg;
                 "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0", "offset 1",
                 "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "trim_tc 0", "gain_tc 0", "gain_vc 0",
                 "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0", "summer_tail 0", "summer_tail_s 0",
-                "h1_share 0", "ctle_gain 0"};
+                "h1_share 0", "ctle_gain 0", "corner_vcc 0", "temp_cold_c 0", "temp_hot_c 0", "ctle_gain_cold 0",
+                "ctle_gain_hot 0", "ctle_limit_cold 0", "ctle_limit_hot 0", "tap_tc 1", "tap_tc 2", "tap_tc 3",
+                "tap_vc 1", "tap_vc 2", "tap_vc 3", "dlev_tc 0", "dlev_vc 0", "phase1_delay_s 0"};
     missing = 0;
     foreach (singles[i]) if (!seen.exists(singles[i])) begin
       $display("error: %s: missing %s", path, singles[i]);
       missing++;
     end
     for (int i = 0; i < PAIRS * pulse_len; i++) begin
-      if (!seen.exists($sformatf("pulse %0d", i)) || !seen.exists($sformatf("pulse_slope %0d", i))) begin
-        $display("error: %s: missing pulse or pulse_slope %0d", path, i);
+      if (!seen.exists($sformatf("pulse %0d", i)) || !seen.exists($sformatf("pulse_slope %0d", i)) ||
+          !seen.exists($sformatf("pulse_cold %0d", i)) || !seen.exists($sformatf("pulse_slope_cold %0d", i)) ||
+          !seen.exists($sformatf("pulse_hot %0d", i)) || !seen.exists($sformatf("pulse_slope_hot %0d", i))) begin
+        $display("error: %s: missing a pulse or pulse_slope row entry %0d (corner, cold or hot)", path, i);
         missing++;
         break;
       end
@@ -147,15 +179,28 @@ package rxm_pkg;
       $display("error: %s: ctle_limit, ctle_gain, summer_span, summer_gain and dlev_lsb must be positive", path);
       missing++;
     end
+    if (ctle_limit_cold <= 0.0 || ctle_limit_hot <= 0.0 || ctle_gain_cold <= 0.0 || ctle_gain_hot <= 0.0 ||
+        corner_vcc <= 0.0) begin
+      $display("error: %s: the CTLE gains and limits at every temperature and corner_vcc must be positive", path);
+      missing++;
+    end
+    if (temp_cold_c > corner_temp_c || temp_hot_c < corner_temp_c) begin
+      $display("error: %s: temp_cold_c and temp_hot_c must lie either side of corner_temp_c", path);
+      missing++;
+    end
+    if (phase1_delay_s < -0.5 * ui_s || phase1_delay_s > 0.5 * ui_s) begin
+      $display("error: %s: phase1_delay_s must lie within half a UI", path);
+      missing++;
+    end
     if (summer_tail <= -0.5 || summer_tail >= 0.5 || summer_tail_s <= 0.0 || h1_share <= 0.0 || h1_share > 1.5) begin
       $display("error: %s: summer_tail must lie within +-0.5, summer_tail_s be positive and h1_share 0 to 1.5", path);
       missing++;
     end
     curve_scale = real'(CURVE_POINTS - 1) / (2.0 * summer_span);
     tail_step   = 1.0 - $exp(-ui_s / summer_tail_s);
-    limit_scale = real'(LIMIT_POINTS - 1) / (2.0 * LIMIT_SPAN * ctle_limit);
+    limit_scale = real'(LIMIT_POINTS - 1) / (2.0 * LIMIT_SPAN);
     for (int i = 0; i < LIMIT_POINTS; i++)
-      limit_table[i] = ctle_limit * $tanh(LIMIT_SPAN * (2.0 * real'(i) / real'(LIMIT_POINTS - 1) - 1.0));
+      limit_table[i] = $tanh(LIMIT_SPAN * (2.0 * real'(i) / real'(LIMIT_POINTS - 1) - 1.0));
     return missing == 0 ? 0 : 1;
   endfunction
 
@@ -173,15 +218,25 @@ package rxm_pkg;
     return summer_curve[below] + fraction * (summer_curve[below + 1] - summer_curve[below]);
   endfunction
 
-  // ctle_limit * tanh(v / ctle_limit)
-  function automatic real ctle_output(input real v);
+  // limit * tanh(v / limit)
+  function automatic real ctle_output(input real v, input real limit);
     real position, fraction;
     int  below;
-    position = (v + LIMIT_SPAN * ctle_limit) * limit_scale;
-    if (position <= 0.0 || position >= real'(LIMIT_POINTS - 1)) return ctle_limit * $tanh(v / ctle_limit);
+    position = (v / limit + LIMIT_SPAN) * limit_scale;
+    if (position <= 0.0 || position >= real'(LIMIT_POINTS - 1)) return limit * $tanh(v / limit);
     below    = $rtoi(position);
     fraction = position - real'(below);
-    return limit_table[below] + fraction * (limit_table[below + 1] - limit_table[below]);
+    return limit * (limit_table[below] + fraction * (limit_table[below + 1] - limit_table[below]));
+  endfunction
+
+  // shares of the cold and hot measurements at temperature t, linear on either side of the corner
+  function automatic void temperature_weights(input real t, output real cold, output real hot);
+    cold = 0.0;
+    hot  = 0.0;
+    if (t < corner_temp_c && temp_cold_c < corner_temp_c)
+      cold = (corner_temp_c - t) / (corner_temp_c - temp_cold_c);
+    if (t > corner_temp_c && temp_hot_c > corner_temp_c)
+      hot = (t - corner_temp_c) / (temp_hot_c - corner_temp_c);
   endfunction
 
   // signed value of a sign-and-magnitude code

@@ -1,5 +1,6 @@
 import functools
 import pathlib
+import subprocess
 
 import numpy as np
 import pytest
@@ -311,13 +312,15 @@ def test_model_output_is_read_by_name():
 
 # staircase of the drift runs
 
-def staircase(gain=1.3, tap=2.5e-3, trim=1.4e-3):
+def staircase(gain=1.3, tap=2.5e-3, trim=1.4e-3, tap2=1.2e-3, tap3=0.8e-3):
     vin = np.array([level[0] for level in mp.DRIFT_LEVELS])
     s0 = gain * vin
     s1 = gain * vin
     s0[3] -= tap * mp.DRIFT_CODE
     s0[4] -= trim * mp.DRIFT_CODE
     s1[4] -= 0.5 * trim * mp.DRIFT_CODE
+    s0[5] -= tap2 * mp.DRIFT_CODE
+    s0[6] -= tap3 * mp.DRIFT_CODE
     return s0, s1
 
 
@@ -329,6 +332,11 @@ def test_staircase_figures():
     assert figures["trim1_out"] == pytest.approx(0.7e-3)
     assert figures["trim_in"] == pytest.approx(1.4e-3 / 1.3)
     assert figures["offset0_in"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["tap2_out"] == pytest.approx(1.2e-3)
+    assert figures["tap3_out"] == pytest.approx(0.8e-3)
+    swapped = mp.staircase_figures(*staircase(tap2=0.8e-3, tap3=1.2e-3))
+    assert swapped["tap2_out"] == pytest.approx(0.8e-3)
+    assert swapped["tap3_out"] == pytest.approx(1.2e-3)
 
 
 def test_staircase_offset_keeps_its_sign():
@@ -344,6 +352,83 @@ def test_staircase_refuses_a_trim_of_the_wrong_sign():
         mp.staircase_figures(*staircase(trim=-1.4e-3))
     with pytest.raises(mp.ParameterError):
         mp.staircase_figures(*staircase(tap=-2.5e-3))
+    with pytest.raises(mp.ParameterError):
+        mp.staircase_figures(*staircase(tap3=-0.8e-3))
+
+
+def test_threshold_windows_sit_around_the_corners_points():
+    levels, read = mp.threshold_levels(1.3, -0.0013, 0.13)
+    vin = np.array([level[0] for level in levels])
+    codes = np.array([level[1] for level in levels])
+    assert len(read[0]) == mp.THRESHOLD_WINDOW_0.size
+    assert len(read[mp.DLEV_CODE]) == mp.THRESHOLD_WINDOW_POINTS
+    assert np.all(codes[read[0]] == 0) and np.all(codes[read[mp.DLEV_CODE]] == mp.DLEV_CODE)
+    assert np.mean(vin[read[0]]) == pytest.approx(-0.001)
+    assert vin[read[mp.DLEV_CODE]].min() == pytest.approx(0.075)
+    assert vin[read[mp.DLEV_CODE]].max() == pytest.approx(0.135)
+    # each window opens on its first level while the DAC settles
+    assert levels[0] == levels[1] and read[0][0] == 1
+    first = read[mp.DLEV_CODE][0]
+    assert levels[first - 1] == levels[first]
+
+
+def test_threshold_crossing_reads_the_summer_there():
+    s0 = np.linspace(0.10, 0.20, 11)
+    assert mp.threshold_crossing(s0, 5 * (s0 - 0.137)) == pytest.approx(0.137)
+    assert mp.threshold_crossing(s0, -5 * (s0 - 0.163)) == pytest.approx(0.163)
+
+
+def test_threshold_crossing_refuses_a_window_without_one_crossing():
+    s0 = np.linspace(0.10, 0.20, 11)
+    with pytest.raises(mp.ParameterError):
+        mp.threshold_crossing(s0, s0 + 1.0)
+    with pytest.raises(mp.ParameterError):
+        mp.threshold_crossing(s0, np.sin(100 * s0))
+    with pytest.raises(mp.ParameterError):
+        mp.threshold_crossing(np.full(11, 0.15), s0 - 0.15)
+    with pytest.raises(mp.ParameterError):
+        mp.threshold_crossing(s0[:5], s0[:4])
+
+
+# clock edges and jitter
+
+def trapezoid_clock(ui=mp.UI, edge=20e-12, swing=0.3, late=0.7e-12, cycles=12, step=0.25e-12):
+    """Differential clock of +-swing with linear edges; its falling crossings come UI + late
+    after its rising ones."""
+    time = np.arange(0, cycles * 2 * ui, step)
+    phase = np.mod(time, 2 * ui)
+    rise = np.clip((phase - (ui / 2 - edge / 2)) / edge, 0, 1)
+    fall = np.clip((phase - (ui / 2 + ui + late - edge / 2)) / edge, 0, 1)
+    return time, swing * (2 * (rise - fall) - 1)
+
+
+def test_clock_edges_give_the_slope_and_the_late_phase():
+    time, clock = trapezoid_clock()
+    slope, delay = mp.clock_edges(time, clock, 0.0)
+    assert slope == pytest.approx(0.6 / 20e-12, rel=1e-3)
+    assert delay == pytest.approx(0.7e-12, abs=0.01e-12)
+    _, early = mp.clock_edges(*trapezoid_clock(late=-0.4e-12), 0.0)
+    assert early == pytest.approx(-0.4e-12, abs=0.01e-12)
+
+
+def test_clock_edges_refuse_a_still_or_uneven_clock():
+    time, clock = trapezoid_clock()
+    with pytest.raises(mp.ParameterError):
+        mp.clock_edges(time, np.full_like(time, 0.2), 0.0)
+    with pytest.raises(mp.ParameterError):
+        mp.clock_edges(time, clock, time[-1] - 100e-12)
+    uneven = np.where(np.mod(time, 2 * mp.UI) > mp.UI, clock, np.clip(2 * clock, -0.3, 0.3))
+    with pytest.raises(mp.ParameterError):
+        mp.clock_edges(time, uneven, 0.0)
+    with pytest.raises(mp.ParameterError):
+        mp.clock_edges(time[:5], clock[:5], 0.0)
+
+
+def test_clock_jitter_is_noise_over_slope():
+    assert mp.clock_jitter(1.0e-3, 50e-3 / 1e-12) == pytest.approx(0.02e-12)
+    for noise, slope in ((0.0, 5e10), (1e-3, -5e10), (float("nan"), 5e10)):
+        with pytest.raises(mp.ParameterError):
+            mp.clock_jitter(noise, slope)
 
 
 def test_code_pins_follow_the_levels():
@@ -447,6 +532,64 @@ def test_model_h1_share_leaves_the_rest_on_the_bit_before(tmp_path):
     swapped = model_eye(tmp_path, "swapped", equal, {"tap1": 10, "tap2": 10})
     assert split == pytest.approx(whole, rel=1e-6)
     assert abs(swapped - whole) > 5.0
+
+
+def model_eye_with(tmp_path, name, text, codes, temp=None):
+    params = tmp_path / f"{name}.txt"
+    params.write_text(text)
+    code_file = tmp_path / f"{name}_codes.txt"
+    mp.write_codes(code_file, {"ctle1": 2, "ctle2": 3, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 20,
+                               "trim0": 0, "trim1": 0, "trime": 0, **codes})
+    command = [str(mp.MODEL), f"+params={params}", "+seed=1", "+scenario=eye", f"+codes={code_file}"]
+    if temp is not None:
+        command.append(f"+temp_c={temp}")
+    result = subprocess.run(command, capture_output=True, text=True, check=True)
+    return mp.read_figures(result.stdout)["inner_eye_mv"]
+
+
+def case_with(replace):
+    """The logic case with every entry named in `replace` given by replace[name](value)."""
+    lines = []
+    for line in CASE.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in replace:
+            line = f"{words[0]} {words[1]} {replace[words[0]](float(words[2])):.9g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@needs_model
+def test_model_takes_the_hot_rows_halfway_at_65_c(tmp_path):
+    # corner 25 C, hot 105 C: at 65 C the rows are halfway between P and 2P
+    ramp = model_eye_with(tmp_path, "ramp", case_with({"pulse_hot": lambda v: 2 * v}), {}, temp=65)
+    flat = model_eye_with(tmp_path, "flat", case_with({name: lambda v: 1.5 * v
+                                                       for name in ("pulse", "pulse_cold", "pulse_hot")}), {})
+    corner = model_eye_with(tmp_path, "corner", case_with({"pulse_hot": lambda v: 2 * v}), {})
+    assert ramp == pytest.approx(flat, rel=1e-6)
+    assert abs(ramp - corner) > 5.0
+    # the cold rows play no part above the corner
+    cold = model_eye_with(tmp_path, "cold", case_with({"pulse_hot": lambda v: 2 * v, "pulse_cold": lambda v: 0 * v}),
+                          {}, temp=65)
+    assert cold == pytest.approx(ramp, rel=1e-9)
+
+
+@needs_model
+def test_model_takes_the_cold_front_end_limit_at_minus_40_c(tmp_path):
+    tight = {"ctle_limit_cold": lambda v: 0.1, "ctle_gain_cold": lambda v: 0.8}
+    cold = model_eye_with(tmp_path, "cold", case_with(tight), {}, temp=-40)
+    same = model_eye_with(tmp_path, "same", case_with({"ctle_limit": lambda v: 0.1, "ctle_gain": lambda v: 0.8,
+                                                       **tight}), {})
+    warm = model_eye_with(tmp_path, "warm", case_with(tight), {})
+    assert cold == pytest.approx(same, rel=1e-6)
+    assert abs(cold - warm) > 5.0
+
+
+@needs_model
+def test_model_tap_step_follows_its_own_slope(tmp_path):
+    # 1% a kelvin: 40 K above the corner, code 10 of h1 acts as code 14
+    sloped = model_eye_with(tmp_path, "sloped", case_with({"tap_tc": lambda v: 0.01}), {"tap1": 10}, temp=65)
+    plain = model_eye_with(tmp_path, "plain", CASE.read_text(), {"tap1": 14})
+    assert sloped == pytest.approx(plain, rel=1e-6)
 
 
 @needs_model
