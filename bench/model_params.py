@@ -745,8 +745,9 @@ def clock_noise(ctx):
     """rms differential noise of the clock buffer's output at its balanced point, V.
 
     Newton finds no operating point of this deck from zero, and a transient operating point
-    (optran) stopped at fast, so the deck powers up like the other block decks and its
-    node voltages at the end of the power-up seed Newton for the noise run.
+    (optran) from zero stopped at fast, so the deck powers up like the other block decks and
+    its node voltages at the end of the power-up seed Newton for the noise run. At slow
+    Newton fails from that seed too, and a transient operating point from it holds.
     """
     data = bench.run_from_power_up(ctx, "clock_noise_power_up", clock_noise_deck(ctx, True),
                                    stop=bench.SETTLE_TIME, vectors="all")
@@ -757,8 +758,14 @@ def clock_noise(ctx):
                f"noise v({CLOCK_NODES[0]},{CLOCK_NODES[1]}) vckp dec {NOISE_POINTS_PER_DECADE} "
                f"{JITTER_BAND[0]:g} {JITTER_SWEEP_STOP:g}\n"
                "setplot previous\nlet density = onoise_spectrum\nwrdata clock_noise density")
-    text = clock_noise_deck(ctx, False).replace("{control}", control).replace(".control\n", f".include {seed}\n.control\n", 1)
-    folder, _ = ctx.run("clock_noise", text)
+    text = clock_noise_deck(ctx, False).replace(".control\n", f".include {seed}\n.control\n", 1)
+    try:
+        folder, _ = ctx.run("clock_noise", text.replace("{control}", control))
+    except RuntimeError as error:
+        with (ctx.dir / "clock_noise" / "operating_point_attempts.txt").open("a") as handle:
+            handle.write(f"Newton from the power-up's node voltages: {error}\n")
+        optran = f"optran 0 0 0 1n {bench.exact(bench.SETTLE_TIME)} 0\n"
+        folder, _ = ctx.run("clock_noise", text.replace("{control}", optran + control))
     try:
         freq, density = ctle_ac.read_noise(folder / "clock_noise")
         return float(ctle_ac.rms_noise(freq, density[None, :], band=JITTER_BAND[1])[0])
