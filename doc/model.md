@@ -12,21 +12,28 @@ UI. For a sent bit stream a(k) of +1 and -1 and the pulse row of the CTLE pair
 (ctle1, ctle2), the summer input is
 
     y(k) = p_scale * sum_j pulse[pair][j] * a(k + pulse_pre - j)
-    x(k) = ctle_limit * tanh(ctle_gain * y(k) / ctle_limit)
+    x(k) = L * tanh(g * y(k) / L)
 
-Noise and jitter add w(k) = n(k) + t_j(k) * r(k) to it, where r(k) is the pulse slope
-summed the same way and scaled by `ctle_gain` and the tanh's derivative, n(k) is Gaussian of rms
-`noise_v` and t_j(k) Gaussian of rms `jitter_s`, both seeded (xorshift64* and
-Marsaglia's polar method). The pulse rows already hold the summer's own settling (see
+with g and L the front end's gain and limit at the present temperature (`ctle_gain` and
+`ctle_limit` at the corner). On odd UIs, which phase 1 samples, y(k) also gets
+`phase1_delay_s` * r(k), because the buffered clock's falling crossing, where phase 1
+samples, comes that much later than half a period after the rising one. Noise and jitter
+add w(k) = n(k) + t_j(k) * r(k) to x(k), where r(k) is the pulse slope summed the same
+way and scaled by g and the tanh's derivative, n(k) is Gaussian of rms `noise_v` and
+t_j(k) Gaussian of rms `jitter_s`, both seeded (xorshift64* and Marsaglia's polar
+method). The pulse rows already hold the summer's own settling (see
 below), so the summer is static apart from its self-heating. Its main pair follows the
 measured curve F, and the tap, trim and threshold currents add at its output, as they do
 in the circuit. With G = g_scale * `summer_gain`, c = `summer_tail`,
 a = 1 - exp(-`ui_s` / `summer_tail_s`) and σ = `h1_share`:
 
     m(k)  = (1 - c) * F(x(k)) + c * h(k)            h(k+1) = h(k) + a * (F(x(k)) - h(k)),  h(0) = 0
-    s(k)  = g_scale * (m(k) + (1 - c) * F'(x(k)) * w(k)) - G * (tap1 * tap_lsb[1] * (σ d(k-1) + (1 - σ) d(k-2)) + tap2 * tap_lsb[2] * d(k-2) + tap3 * tap_lsb[3] * d(k-3))
+    s(k)  = g_scale * (m(k) + (1 - c) * F'(x(k)) * w(k)) - summer_gain * (tap1 * t[1] * (σ d(k-1) + (1 - σ) d(k-2)) + tap2 * t[2] * d(k-2) + tap3 * t[3] * d(k-3))
     d(k)  = sign(s(k) + G * (offset[p] - trim_p * trim_lsb[p]))            p = 0 on even UIs, 1 on odd UIs
-    e(k)  = sign(s(k) + G * (offset[2] - trime * trim_lsb[2] - dlev * dlev_lsb))   even UIs only
+    e(k)  = sign(s(k) + G * (offset[2] - trime * trim_lsb[2]) - summer_gain * dlev * t[0])   even UIs only
+
+where t[i] = `tap_lsb[i]` and t[0] = `dlev_lsb`, each scaled by its own temperature and
+supply slope (below).
 
 F interpolates linearly between the 101 points of `summer_curve`, which span
 ±`summer_span` at the summer input, and holds its end values beyond them. F' is the
@@ -58,14 +65,25 @@ trains on this, so it finds the h1 and h2 codes that the transistors need with a
 ## Temperature and supply
 
 At temperature T and supply vcc, with dT = T - `corner_temp_c` and dV = vcc less
-the corner's vcc:
+`corner_vcc` (vdd moves by the same share as vcc, as in the benches):
 
 | Quantity | Scale |
 |---|---|
 | pulse and pulse slope | p_scale = 1 + `pulse_tc` dT + `pulse_vc` dV |
-| summer gain, tap and dLev steps | g_scale = 1 + `gain_tc` dT + `gain_vc` dV |
+| summer gain | g_scale = 1 + `gain_tc` dT + `gain_vc` dV |
+| h1, h2 and h3 steps at the summer output | 1 + `tap_tc[i]` dT + `tap_vc[i]` dV |
+| dLev step at the summer output | 1 + `dlev_tc` dT + `dlev_vc` dV |
 | trim steps | 1 + `trim_tc` dT |
 | slicer offsets | `offset[i]` + `offset_tc[i]` dT |
+
+Three things are measured at -40 and 105 C instead of taken as slopes, because they do
+not scale: the pulse rows, which hold the summer's settling, and the front end's gain and
+limit. Between the corner and `temp_cold_c` the model takes the share
+(`corner_temp_c` - T) / (`corner_temp_c` - `temp_cold_c`) of the cold value and the
+rest of the corner's, and the same on the hot side, so the figures follow straight lines
+through the three temperatures. At a corner that sits at one end of the ramp (fast at
+-40 C, slow at 105 C), that end is the corner itself. The CTLE pair's tables are rebuilt
+whenever the temperature moves, once a ramp step.
 
 ## Parameter file
 
@@ -77,26 +95,33 @@ not a number stops the run.
 | Name | Index | Meaning |
 |---|---|---|
 | `corner_temp_c` | 0 | temperature of the corner, C |
+| `corner_vcc` | 0 | vcc of the corner, V; the ramp lowers it by 5% |
+| `temp_cold_c`, `temp_hot_c` | 0 | temperatures of the cold and hot measurements, C, at or either side of the corner's |
 | `ui_s` | 0 | unit interval, s |
 | `pulse_pre` | 0 | cursors before the main one in each pulse row, at most 63 |
 | `pulse_len` | 0 | cursors a row, at most 128 |
 | `pulse` | pair * pulse_len + k | pulse response of channel, CTLE1, CTLE2 and the summer's settling at the sampling phase, referred to the summer input, V; pair = ctle1 * 8 + ctle2, k = 0 is `pulse_pre` UI before the main cursor |
 | `pulse_slope` | as `pulse` | its time derivative at the sampling phase, V/s |
+| `pulse_cold`, `pulse_slope_cold`, `pulse_hot`, `pulse_slope_hot` | as `pulse` | the same rows with the summer's settling at `temp_cold_c` and `temp_hot_c`, read at the corner's instant |
 | `ctle_gain` | 0 | gain of the front end's transient against its pulse response, ahead of the limit |
 | `ctle_limit` | 0 | output level of the CTLE pair's tanh limit at the summer input, V |
+| `ctle_gain_cold`, `ctle_limit_cold`, `ctle_gain_hot`, `ctle_limit_hot` | 0 | the same two at `temp_cold_c` and `temp_hot_c`, the gain against the pulse response at that temperature |
 | `summer_gain` | 0 | small-signal gain of the summer |
 | `summer_span` | 0 | half the input span of `summer_curve`, V |
 | `summer_curve` | 0 to 100 | static summer output at evenly spaced inputs from -`summer_span` to +`summer_span`, zero at zero input, V; it must not fall |
 | `tap_lsb` | 1, 2, 3 | h1, h2, h3 step per code, V |
+| `tap_tc`, `tap_vc` | 1, 2, 3 | relative slopes of each tap step at the summer output, 1/K and 1/V |
 | `dlev_lsb` | 0 | error threshold step per code, V |
+| `dlev_tc`, `dlev_vc` | 0 | relative slopes of the dLev step at the summer output, 1/K and 1/V |
 | `trim_lsb` | 0, 1, 2 | trim step of L1 0, L1 1 and the error latch at the corner temperature, V |
 | `offset` | 0, 1, 2 | slicer offsets at the corner temperature, V |
 | `offset_tc` | 0, 1, 2 | their slopes, V/K |
 | `trim_tc` | 0 | relative slope of the trim step, 1/K |
-| `gain_tc`, `gain_vc` | 0 | relative slopes of summer gain, tap and dLev steps, 1/K and 1/V |
+| `gain_tc`, `gain_vc` | 0 | relative slopes of the summer gain, 1/K and 1/V |
 | `pulse_tc`, `pulse_vc` | 0 | relative slopes of the pulse response, 1/K and 1/V |
 | `noise_v` | 0 | rms noise at the summer input, V |
 | `jitter_s` | 0 | rms clock jitter, s |
+| `phase1_delay_s` | 0 | delay of phase 1's sampling instant from half a clock period after phase 0's, s, within half a UI |
 | `summer_tail` | 0 | share of the summer's settled step that comes with its self-heating, c above, within ±0.5 |
 | `summer_tail_s` | 0 | time constant of that slow part, s |
 | `h1_share` | 0 | share of the h1 step settled at the sampling instant of the other phase, σ above, above 0 and at most 1.5 |
@@ -117,7 +142,8 @@ mode and every code each 16 `clk125` cycles.
 The seed sets the noise and jitter and the dividers' power-up state, which gives
 the word boundary and the true error slot (even positions 0 to 62). At the start
 of every scenario reset is held for 4 `clk125` cycles, and times are counted from
-its release. The temperature is the corner's unless the scenario says otherwise.
+its release. The temperature is the corner's unless the scenario says otherwise, or
+`+temp_c=T` (-40 to 105) sets it for the scenarios other than `ramp`.
 
 The margin at an estimated 1e-12 is
 
@@ -134,7 +160,7 @@ the sampling instants over the same window.
 | Scenario | What it does |
 |---|---|
 | `train` | training to MISSION, then PRBS31 until the checker has counted 1e6 bits (7813 words) after a clear |
-| `ramp` | `train` at -40 C, then -40 to 105 C over 1.6e8 UI (10 ms) in 153 steps of 2^20 UI, with vcc falling linearly by 0.125 V (5% of 2.5 V), background tracking on |
+| `ramp` | `train` at -40 C, then -40 to 105 C over 1.6e8 UI (10 ms) in 153 steps of 2^20 UI, with both supplies falling linearly by 5% (dV = -0.05 `corner_vcc` at the end), background tracking on |
 | `eye` | codes from `+codes=FILE` (lines `code_NAME = value`, NAME one of ctle1 ctle2 tap1 tap2 tap3 dlev trim0 trim1 trime, signed integers, every one needed), no training, no noise or jitter (the decisions too, as on the transistor lane), PRBS7 for 65536 UI after 16 cycles |
 | `start` | a start request in mode `+start_mode=M` (0 to 5), then training again; FROZEN is reached by a 100-cycle DFE time-out |
 | `timeout` | training with the time-outs given by `+timeout_reset=`, `+timeout_offset=`, `+timeout_ctle=`, `+timeout_dfe=`, `+timeout_mission=` (cycles); `+idle_in_mission=1` makes the transmitter idle once MISSION is reached |
@@ -186,3 +212,8 @@ temperature or supply slopes, so its tracking figure (99.0%) says nothing about 
 lane. Two choices keep the cost down: the CTLE's tanh comes from a table of 4097 points
 over ±4 `ctle_limit`, and the noise takes the summer curve's local slope instead of a
 second look-up.
+
+With the rows, the front end's gain and limit moving with temperature and the phase-1
+delay, the ramp ran at 5.9 million UI a second in the model benches at tt and fast
+(`python3 bench/lane.py model`, 27.6 and 27.5 CPU s for the ramp), against 6.6 million
+and 24.7 s at tt in a run of the bench before them on the same day.

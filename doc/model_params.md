@@ -21,18 +21,24 @@ is divided by the summer gain of the same run.
 | `summer_curve`, `summer_span` | `summer_curve` | the static summer sweep over ±0.5 V, 101 levels, less its output at zero input |
 | `tap_lsb` 1 to 3 | `summer_tap1` to `summer_tap3` | shift of the summer output at 50 mV in for code 32 (the lane's own figures) |
 | `dlev_lsb` | `summer_span`, `threshold_16` | move of the error latch's decision point from code 0 to code 16 |
+| `tap_tc`, `tap_vc` 1 to 3 | `drift_*` | each tap's step at the summer output for code 32 at 50 mV in, at -40 and 105 C and with both supplies 5% down |
+| `dlev_tc`, `dlev_vc` | `drift_*` | move of the error latch's decision point from dLev 0 to 16 at the summer output, at the same temperatures and supply |
 | `trim_lsb` 0, 1 | `drift_corner` | shift of each summer output for trim code 32 at 50 mV in |
 | `trim_lsb` 2 | `error_trim` | move of the error latch's decision point for trime 32 from its point at code 0 |
 | `offset` 0, 1 | `drift_corner` | summer output midway between ±20 mV in, so the schematic's own offset |
 | `offset` 2 | `drift_corner`, `summer_span` | the summer's offset less the error latch's decision point at dLev 0 |
 | `offset_tc` | `drift_cold`, `drift_hot` | the same offsets at -40 and 105 C |
 | `gain_tc`, `gain_vc` | `drift_*` | summer gain at -40 and 105 C, and with both supplies 5% down |
+| `corner_vcc` | the corner | vcc of the corner, from which the ramp takes its 5% |
 | `trim_tc` | `drift_*` | trim step of L1 0 at -40 and 105 C |
 | `pulse_tc`, `pulse_vc` | `pulse_cold`, `pulse_hot`, `pulse_supply` | main cursor of the chosen pair from one-pair AC runs of the CTLE at the same temperatures and supplies |
 | `noise_v` | `ctle_ac` | `.noise` of pads, termination and both CTLE stages at the chosen pair, integrated from 10 MHz to 40 GHz at the summer input, the budget's own noise figure |
+| `pulse_cold`, `pulse_hot` and their slopes | `summer_step_cold`, `summer_step_hot` | the corner's CTLE pulses convolved with the summer's step response at -40 and 105 C, read at the corner's instant |
+| `ctle_gain_cold`, `ctle_limit_cold`, `ctle_gain_hot`, `ctle_limit_hot` | `front_end_cold`, `front_end_strong_cold`, `front_end_hot`, `front_end_strong_hot` | as `ctle_gain` and `ctle_limit`, at -40 and 105 C against the pair's pulse from `pulse_cold` and `pulse_hot` |
 | `summer_tail`, `summer_tail_s` | `summer_step` | one exponential fitted to the summer's step from 400 ps to 50 ns after it: its share of the whole swing and its time constant |
 | `h1_share` | `summer_step` | mean settled share of the h1 step of summer 0 at L1 0's clock crossing, over the changes of L1 1's decision in a short clocked loop |
-| `jitter_s` | stated | 0.5 ps rms, see below |
+| `jitter_s` | `clock_noise`, `summer_step` | the clock buffer's output noise at its balanced point over the slope of its crossings, see below |
+| `phase1_delay_s` | `summer_step` | the buffered clock's falling crossings less one UI after its rising ones |
 
 The sampling instant is that of the budget's chosen pair: its pulse peak plus the budget's
 offset from the peak. Every other pair is read at that same instant, because the lane's
@@ -80,18 +86,48 @@ line by under 0.1%. Each run costs about 14 s of CPU.
 
 The drift runs are one staircase deck each (`drift_corner`, `drift_cold`, `drift_hot`,
 `drift_supply`): the DFE core and the error latch with the bias block and every DAC,
-powered up from zero like the lane's other block decks, then five levels of 2 ns (-20 mV,
-+20 mV, +50 mV, +50 mV with tap1 at 32, +50 mV with both trims at 32). A cold or hot run
-changes only `.temp`, and the supply run lowers vcc and vdd together by 5% at the corner's
+powered up from zero like the lane's other block decks, then levels of 2 ns. The first
+seven are -20 mV, +20 mV, +50 mV, and +50 mV with tap1, both trims, tap2 and tap3 in turn
+at 32. Two short windows follow in which dLev is 0 and then 16 and the input steps through
+the error latch's decision point, as the corner's threshold sweeps found it (9 levels
+within ±10 mV of the code-0 point, 13 levels from 0.75 to 1.35 times the code-16 point,
+each window opened by one extra level while the DAC settles). The decision point is the
+summer output where the preamplifier output crosses zero, so the dLev step comes out at
+the summer output at every temperature and supply. A cold or hot run changes only
+`.temp`, and the supply run lowers vcc and vdd together by 5% at the corner's
 temperature, because the ramp lowers both. Relative slopes are (x(105 C) - x(-40 C)) /
-145 K / x(corner) and (x(5% down) - x(corner)) / (-0.05 vcc) / x(corner), so `gain_vc`
-and `pulse_vc` are per volt of vcc with vdd moving along.
+145 K / x(corner) and (x(5% down) - x(corner)) / (-0.05 vcc) / x(corner), so `gain_vc`,
+`tap_vc`, `dlev_vc` and `pulse_vc` are per volt of vcc with vdd moving along. The ramp
+takes its supply drop from the same 5% of the corner's own vcc (0.119 V at slow, 0.125 V
+at tt, 0.131 V at fast).
 
-The model scales summer gain, tap and dLev steps by one factor. The staircase also measures
-the h1 step's own slopes at the summer input, which the bench prints as `param_tap_tc` and
-`param_tap_vc` for comparison. At tt they are -3.3e-4 /K and 0.13 /V against -6.2e-4 /K and
-0.0098 /V for the gain, so the model's tap steps follow the gain rather than their own
-slopes. The tracking loops adapt the taps anyway, so this moves the margin little.
+Each tap and the dLev threshold have slopes of their own at the summer output, because a
+DAC current times the summer load follows neither the main pair's gain nor the other
+DACs. The model used to scale every step with the summer gain.
+
+## Settling and the front end's limit across the ramp
+
+The summer's settling and the CTLE pair's large-signal behaviour do not scale with one
+factor, so they are measured again at -40 and 105 C, except at the end of the ramp that
+is the corner's own temperature. `summer_step_cold` and `summer_step_hot` are the
+`summer_step` deck with `.temp` changed, stopped at the end of its 400 ps step record.
+Their step responses are turned into kernels and convolved with the corner's CTLE pulses
+exactly as at the corner, and the rows are read at the corner's sampling instant, because
+the lane's clock phase is set once. A summer that is slower hot therefore shows as a
+smaller main cursor. The clock path's own delay change with temperature is not in the
+model.
+
+`front_end_cold` and `front_end_strong_cold` (and the hot pair) are the front-end runs
+with `.temp` changed, fitted against the chosen pair's pulse from `pulse_cold` or
+`pulse_hot`, the AC run at the same temperature, so their gain and limit are those of
+the front end at that temperature. At 105 C Newton met the HBT temperature limiter's NaN
+at the first iteration of the front-end deck at tt and at fast, where the AC deck at the
+same temperature converges, so each temperature run is seeded with the node voltages of
+that AC deck's operating point (`front_end_seed_cold`, `front_end_seed_hot`). From the
+seed gmin stepping finds the point.
+
+The lane bench, which never runs the ramp, runs none of these six decks. Its parameter
+file repeats the corner's rows, gain and limit for both ends and says so in its header.
 
 ## Noise and jitter
 
@@ -103,10 +139,27 @@ summer's own noise, and that of the latches, is missing from the model's margin.
 degenerated pairs and the termination are expected to dominate, but this is not shown by a
 run.
 
-`jitter_s` is stated, not measured: 0.5 ps rms. The bench clocks are ideal pulse sources
-and ngspice's devices are silent in transient, so no run here can give a clock jitter. We
-take 0.5 ps rms as an allowance for a clean 8 GHz reference through the two CML clock
-buffers, about 0.8% of the UI. The model turns it into voltage through the pulse slope.
+`jitter_s` is the random jitter of the clock buffer that drives the first latches. The
+bench clocks are ideal pulse sources and ngspice's devices are silent in transient, so it
+comes from a noise analysis instead. `clock_noise` is the DFE deck with the clock through
+`clk_buffer` from 50 ohm sources, both inputs held at the clock's common mode, which is the
+buffer's state at a crossing. Newton does not find this deck's operating point from zero,
+and a transient operating point (`optran`) from zero stopped at fast, so the deck first
+powers up like the other block decks (`clock_noise_power_up`) and its node voltages at the
+end seed Newton for the noise run. At slow Newton fails from that seed as well, and the
+bench then takes a transient operating point of 6 us from the seed, which holds there but
+costs about 26 CPU s instead of 1. The differential
+noise at the buffer output is integrated from 10 MHz to 40 GHz, and the source resistors
+are noiseless, because the reference is not ours. The slope of the crossings comes from
+the h1 loop of `summer_step`, the same buffer under the same load, as the mean over its
+rising and falling crossings of the slope across ±1 ps. The jitter is their ratio. The
+8 GHz reference's own jitter, the first latches' clock pairs and the L2, L3 and
+subsampler clock loads of the lane are left out.
+
+The same loop gives `phase1_delay_s`, a deterministic term. Phase 1 samples on the
+falling crossing of the buffered clock and phase 0 on the rising one, and the clock's
+high time is not exactly one UI. The model adds `phase1_delay_s` times the pulse slope to
+every phase-1 sample ahead of the CTLE limit, so the eye and the margin both see it.
 
 ## The model bench
 
@@ -125,13 +178,73 @@ scenario that exits non-zero or a figure that the model does not print stops the
 | `train_inner_eye_mv`, `train_margin_mv`, `train_sigma_mv` | the trained eye and its margin at an estimated 1e-12 |
 | `code_*`, `budget_code_*` | codes at the end of training, and the budget's own LMS codes in DAC steps beside them |
 | `model_train_ui_per_s`, `model_ramp_ui_per_s` | the model's speed in UI a second of CPU |
-| `param_*` | main parameters, for reading the log |
+| `param_*` | main parameters, for reading the log, among them the summer delay, main cursor and front-end gain and limit at both ends of the ramp (`param_summer_delay_cold_ps` and so on), each step's slopes, and the clock's noise, edge slope and phase-1 delay |
 | `cpu_*_s` | CPU seconds of each step |
 
 ## Results
 
-`signoff run` in the clean-clone CI of this tree ran the model bench at each corner
-(bench `model`, schematic parameters, seed 1). All four rows are met at every corner; the
+### With the measured temperature, supply and jitter terms
+
+`python3 bench/lane.py model --corner X --dir build/model_params/X` ran the bench by hand
+at each corner on this tree (schematic parameters, seed 1). The training time, PRBS31
+and tracking rows are met at every corner, and the 85% stretch row is missed. The slow
+run took 538 s of user CPU, of which 117 s were `ctle_ac`, on a loaded machine.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
+| PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
+| Tracking margin through the ramp (row: at least 70%) | 75.32% | 74.35% | 73.40% |
+| Trained and worst margin at an estimated 1e-12 | 271.7, 204.7 mV | 260.1, 193.4 mV | 316.4, 232.3 mV |
+| Codes of the ramp's training at -40 C (CTLE; h1, h2, h3; dLev) | 2, 4; 13, -9, -7; 20 | 2, 3; 18, -8, -7; 18 | 3, 4; 6, -13, -13; 23 |
+| Jitter: clock noise over edge slope | 0.0190 ps (1.008 mV, 53.1 mV/ps) | 0.0230 ps (1.025 mV, 44.6 mV/ps) | 0.0148 ps (0.950 mV, 64.0 mV/ps) |
+| Phase 1's delay | 0.67 ps | 0.59 ps | 0.77 ps |
+| Summer delay to half swing at -40 C, corner, 105 C | 16.59, 16.72, 16.96 ps | 19.25, 19.69 ps (corner) | 14.14 (corner), 14.42 ps |
+| Main cursor at the summer input, same | 139.6, 139.4, 138.9 mV | 131.0, 130.2 mV (corner) | 143.1 (corner), 142.4 mV |
+| Front end's gain against its pulse, same | 1.007, 1.001, 0.996 | 1.053, 1.032 (corner) | 0.959 (corner), 0.957 |
+| Front end's limit, same | 964, 917, 877 mV | 922, 921 mV (corner) | 1025 (corner), 819 mV |
+| Relative slopes of h1, h2, h3 and dLev, 1/K | -2.6e-4, 3.8e-4, 1.5e-4, 3.0e-4 | -3.9e-4, 3.9e-4, 3.6e-4, 3.2e-4 | -2.5e-4, 2.0e-4, 1.1e-4, 2.9e-4 |
+| The same against vcc, 1/V | 0.134, 0.180, -0.003, 0.108 | 0.115, 0.060, 0.046, 0.156 | 0.103, 0.082, -0.032, 0.062 |
+| Summer gain's slopes, 1/K and 1/V | -6.2e-4, 0.0105 | -5.4e-4, 0.0124 | -7.3e-4, 0.0097 |
+| CPU of the whole bench (user, by `time`) | 260 s | 538 s | 263 s |
+
+The taps and dLev no longer follow the summer gain. Their steps at the summer output move
+by -3 to +4e-4 a kelvin where the gain falls by 6 to 7e-4, and h1, h2 and dLev
+lose about 10 to 18% a volt of vcc where the gain loses 1%. The front end's limit falls by
+about 9% from -40 to 105 C at tt and by 20% at fast, and hardly at all at slow, while its
+gain and the summer's settling move little (the summer takes 0.3 to 0.4 ps longer to half
+swing at 105 C than at -40 C).
+The clock buffer's random jitter is about 0.02 ps, so the jitter term of the margin's
+sigma is now negligible next to the front end's noise. The deterministic phase-1 delay of
+0.7 ps is larger than the stated 0.5 ps rms used before, but it costs each phase-1 sample
+only its own slope times 0.7 ps.
+
+Each term is tie-breaking for the ramp. At tt, this run's parameter file with its
+tap and dLev slopes replaced by the gain's slopes made the ramp's training land on CTLE 0
+and 4 again (third review, U7) and the tracking margin fall to 67.97%; with the stated
+0.5 ps jitter and no phase-1 delay instead, 69.01% on the same codes; with the rows at
+both ends equal to the corner's, 74.99% on CTLE 3 and 4; with the front end's gain and
+limit equal to the corner's, 75.58% on CTLE 2 and 4. So the row at tt still rests on which
+pair the CTLE search picks (doc/failures/rx_train-ctle-probe-lag.md).
+
+| Added step | CPU at tt | CPU at slow | CPU at fast |
+|---|---|---|---|
+| `summer_step_cold`, `summer_step_hot` | 5.1, 5.1 s | 5.5 s, corner | corner, 4.7 s |
+| `front_end_seed_*`, `front_end_*`, `front_end_strong_*` (cold, then hot) | 1.1, 9.9, 10.5 s; 0.8, 11.8, 12.4 s | 1.1, 12.2, 12.5 s; corner | corner; 0.9, 12.2, 12.2 s |
+| `clock_noise_power_up`, `clock_noise` | 4.1, 0.8 s | 4.1, 31.0 s (the transient operating point) | 3.5, 0.8 s |
+| longer drift staircases (four decks) | 20.5 s against 14.2 s before | 24.3 s | 21.2 s |
+| model ramp | 27.6 s against 24.7 s before | 30.5 s | 27.5 s |
+| sum of the additions | about 70 s | about 80 s | about 45 s |
+
+The whole bench took 260 s of user CPU at tt against 217 s in a run of the bench before
+these changes on the same day, a smaller difference than the sum because the machine's load
+changed between the runs. The lane bench runs the drift staircases and the clock noise
+but none of the six temperature decks, so it gains about 12 s a corner.
+
+### Before them
+
+`signoff run` in the clean-clone CI of the tree before these terms ran the model bench at
+each corner (bench `model`, schematic parameters, seed 1). All four rows are met at every corner; the
 85% stretch row is missed. Before the tail, the h1 share and the front end's gain, and with
 the block decks started 2 us after the power-up, the tracking margins were 75.68%, 79.7%
 and 75.06%.
@@ -269,7 +382,7 @@ gave CTLE 3 and 5 at 222.27 mV. The training's code search at slow is that close
 The lane bench compares the model's `eye` scenario with the transistor lane at the lane's
 own codes, the logic's, on the parameter file that the same bench measured
 (`model_eye_error_pct`). Both eyes are noiseless and read at the sampling instant, the
-lane's at L1's sampling instant (doc/lane.md). The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of this tree, schematic.
+lane's at L1's sampling instant (doc/lane.md). The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of the tree before the measured temperature, supply and jitter terms, schematic. The lane bench was not run again with them; its parameter file now carries the measured jitter and the phase-1 delay, which moves each phase-1 sample of the eye by its slope times about 0.7 ps.
 
 | Corner, codes (CTLE; h1, h2, h3; dLev) | Transistor lane | Model | Error (row: at most 20%) |
 |---|---|---|---|
@@ -299,7 +412,7 @@ A slip that draws the four summer load resistors of the DFE core in rhigh instea
 rppd, sized for about the same value at 25 C, is planted against `tracking_margin`
 (`tests/faults/summer_load_rhigh.patch`). rhigh's temperature coefficient of -2300 ppm/K
 takes the summer gain down as the ramp warms, and no loop of the logic restores gain. In
-the clean-clone CI of this tree `signoff run` applied it to a copy and ran the model
+the clean-clone CI of the tree before the measured temperature, supply and jitter terms `signoff run` applied it to a copy and ran the model
 bench at every corner: the tracking margin fell to 54.97% at tt, 59.18% at slow and
 55.35% at fast against the row's 70% (75.58%, 76.83% and 76.55% without it), so the row
 catches it at every corner.
