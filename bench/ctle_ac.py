@@ -161,6 +161,8 @@ def run(run_dir, header, circuits):
         # steering, while stepping from zero still converges.
         seeded = False
     if not seeded:
+        # the file goes too, so that the model bench's single-pair decks do not take it
+        nodeset.unlink()
         nodeset = None
 
     deck = run_dir / "ctle_ac.sp"

@@ -567,8 +567,14 @@ def error_trim(ctx, threshold_0_mv):
 
 
 def ctle_pair_deck(ctx, pair, extra=""):
-    """The front end's AC deck reduced to one code pair, with optional overrides."""
-    text = ctle_ac.deck_text(ctx.dir / "header.spice", [ctx.netlist])
+    """The front end's AC deck reduced to one code pair, with optional overrides.
+
+    Where the corner's own AC deck kept its seed, this deck takes it too: at 105 C and tt
+    every method failed from zero on the CTLEs with their mute steering, and from the
+    corner's point gmin stepping converged in 4 s.
+    """
+    seed = ctx.dir / "ctle_ac" / "nodeset.spice"
+    text = ctle_ac.deck_text(ctx.dir / "header.spice", [ctx.netlist], seed if seed.exists() else None)
     first, second = pair
     full = " ".join(str(code) for code in range(ctle_ac.CODES))
     for old, new in ((f"foreach i {full}", f"foreach i {first}"), (f"foreach j {full}", f"foreach j {second}")):
