@@ -49,11 +49,14 @@ TRIM_CODE = 32
 
 # The same staircase goes on through two short windows of input levels around the error
 # latch's decision point at dLev 0 and at DLEV_CODE, as the corner's threshold sweeps found
-# them, so that the dLev step is read at every drift temperature and supply.
+# them, so that the dLev step is read at every drift temperature and supply. The dLev
+# window reaches 1.7 times the corner's input because the threshold sits at a fixed summer
+# output: summer loads drawn in rhigh lose about 18% of gain at 105 C, and the 1.35 of the
+# first window then ended 1 mV short of the crossing.
 DLEV_CODE = 16
 THRESHOLD_WINDOW_0 = np.linspace(-0.01, 0.01, 9)
-THRESHOLD_WINDOW_SPAN = (0.75, 1.35)
-THRESHOLD_WINDOW_POINTS = 13
+THRESHOLD_WINDOW_SPAN = (0.7, 1.7)
+THRESHOLD_WINDOW_POINTS = 21
 
 # Clock jitter: the clock buffer's differential output noise at its balanced point, which
 # is the state at a crossing, over the slope of its edges in the h1 loop. The bench

@@ -364,8 +364,8 @@ def test_threshold_windows_sit_around_the_corners_points():
     assert len(read[mp.DLEV_CODE]) == mp.THRESHOLD_WINDOW_POINTS
     assert np.all(codes[read[0]] == 0) and np.all(codes[read[mp.DLEV_CODE]] == mp.DLEV_CODE)
     assert np.mean(vin[read[0]]) == pytest.approx(-0.001)
-    assert vin[read[mp.DLEV_CODE]].min() == pytest.approx(0.075)
-    assert vin[read[mp.DLEV_CODE]].max() == pytest.approx(0.135)
+    assert vin[read[mp.DLEV_CODE]].min() == pytest.approx(0.07)
+    assert vin[read[mp.DLEV_CODE]].max() == pytest.approx(0.17)
     # each window opens on its first level while the DAC settles
     assert levels[0] == levels[1] and read[0][0] == 1
     first = read[mp.DLEV_CODE][0]
