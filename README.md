@@ -29,18 +29,19 @@ their first lines. The lane top `circuits/rx_lane.sp` wires them together.
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
 at each corner on the codes that the logic trained on the model at that corner.
-The values quoted here are those of `signoff run` in the clean-clone CI of this tree (`.ci/run`, recorded). Block figures come from the block benches named.
+The values quoted here are those of `signoff run` in the clean-clone CI of 60af3a3 (`.ci/run`, recorded), whose planted summer-load fault gave no figure at slow and fast. Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams and 0 in 96 bits of the two transistor deserialisers, at tt, slow and fast | schematic | `signoff run` (bench `lane`) in CI, recorded |
-| Eye at the DFE summer output at L1's sampling instant | 346.4 mV and 0.888 UI at tt, 278.6 mV and 0.856 UI at slow, 351.3 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
-| Model's inner eye against the lane's | 390.8 mV (12.8%) at tt, 306.3 mV (10.0%) at slow, 371.8 mV (5.9%) at fast (row: within 20%) | model and schematic | same |
-| Energy per bit, both supplies | 13.99 pJ at tt (vcc 83.0 mA, vdd 13.7 mA; row: at most 20), 12.81 pJ at slow, 15.37 pJ at fast | schematic | same |
+| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams at tt, slow and fast, and 0 in 96, 96 and 112 bits of the two transistor deserialisers | schematic | `signoff run` (bench `lane`) in CI, recorded |
+| Eye at the DFE summer output at L1's sampling instant | 293.2 mV and 0.920 UI at tt, 293.9 mV and 0.816 UI at slow, 157.0 mV and 0.872 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 309.9 mV (5.7%) at tt, 318.1 mV (8.2%) at slow, 176.1 mV (12.1%) at fast (row: within 20%) | model and schematic | same |
+| Energy per bit, both supplies | 13.93 pJ at tt (vcc 82.7 mA, vdd 13.6 mA; row: at most 20), 12.82 pJ at slow, 15.28 pJ at fast | schematic | same |
 | Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
-| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 2 of 107 clear samples at tt, 1 of 113 at slow, 0 of 97 at fast; not met after three recorded attempts (row: 0) | schematic | same |
+| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 6 of 108 clear samples at tt, 3 of 115 at slow, 1 of 96 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
-| Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.9 ps at tt, slow and fast | schematic | same |
+| Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.8 ps at tt, slow and fast | schematic | same |
+| Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.26, 0.31 and 0.21 mV at tt, slow and fast (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
@@ -52,9 +53,9 @@ The values quoted here are those of `signoff run` in the clean-clone CI of this 
 | Deserialiser | words recovered at tt; at slow the divider counts but one word in five repeats (before the converter's follower fix) | schematic | `make cmos CORNER=...`, recorded |
 | Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
-| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt and slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt, 127.05 us at slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.58% tt, 76.83% slow, 76.55% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 71.81% tt, 74.71% slow, 73.28% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter's duty cycle (43.7 to 61.7%) and the h1 loop (75.2 and 97.6 ps) miss, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`, before the converter's follower fix) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same

@@ -23,6 +23,7 @@ the run that made it. A figure from the channel model or the budget says so.
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Differential return loss, worst to 8 GHz | 13.0 dB | 12.0 dB | 13.9 dB | `make input-rl CORNER=...` (`bench/input.sp`) |
+| Mute residual at the summer input, PRBS7 on the line | 0.26 mV | 0.31 mV | 0.21 mV | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
 | Pad and ESD capacitance a side | 150 fF | | | `circuits/rx_input.sp` (100 fF metal stated, diodes about 48 fF) |
 | Centre tap `vct` | 2.142 V open circuit (6/7 vcc), 2.134 V with CTLE1's bases | | | `make ctle-op`, recorded |
 
@@ -87,12 +88,12 @@ each corner. The bench and its figures are described in `doc/lane.md`. The figur
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | `signoff run` (bench `lane`) in CI, recorded |
-| Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
-| Eye at the DFE summer output at L1's sampling instant (schematic) | 346.4 mV, 0.888 UI | 278.6 mV, 0.856 UI | 351.3 mV, 0.928 UI | same |
-| Energy per bit, both supplies, clock buffers included | 13.99 pJ | 12.81 pJ | 15.37 pJ | same |
-| vcc, vdd current | 83.0 mA, 13.7 mA | 80.4 mA, 12.3 mA | 86.7 mA, 14.5 mA | same |
-| Model's inner eye against the lane's | 390.8 mV (12.8%) | 306.3 mV (10.0%) | 371.8 mV (5.9%) | same |
-| Error latch against the trained threshold at its own sampling instant, clear samples | 2 of 107 disagree | 1 of 113 disagree | 0 of 97 | same |
+| Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 112 bits | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 293.2 mV, 0.920 UI | 293.9 mV, 0.816 UI | 157.0 mV, 0.872 UI | same |
+| Energy per bit, both supplies, clock buffers included | 13.93 pJ | 12.82 pJ | 15.28 pJ | same |
+| vcc, vdd current | 82.7 mA, 13.6 mA | 80.5 mA, 12.1 mA | 86.1 mA, 14.5 mA | same |
+| Model's inner eye against the lane's | 309.9 mV (5.7%) | 318.1 mV (8.2%) | 176.1 mV (12.1%) | same |
+| Error latch against the trained threshold at its own sampling instant, clear samples | 6 of 108 disagree | 3 of 115 disagree | 1 of 96 disagree | same |
 
 ## Logic and model
 
@@ -106,8 +107,8 @@ Figures from the model are estimates with the noise and jitter stated.
 | Output bits unknown after reset (Icarus) | 0 | | | same |
 | Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 75.58% | 76.83% | 76.55% | `signoff run` (bench `model`) in CI, recorded |
-| Noise (front end, rms) and clock jitter (stated, rms) | 1.16 mV, 0.5 ps | 1.18 mV, 0.5 ps | 1.13 mV, 0.5 ps | same |
+| Tracking margin through the ramp, share of trained | 71.81% | 74.71% | 73.28% | `signoff run` (bench `model`) in CI, recorded |
+| Noise (front end, rms) and clock jitter (clock buffer, rms) | 1.17 mV, 0.019 ps | 1.11 mV, 0.023 ps | 1.09 mV, 0.015 ps | same |
 | Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
 
 ## Not measured yet

@@ -262,23 +262,23 @@ corner, the one-transient start with gear. The figures are those of `signoff run
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| CTLE codes; taps h1, h2, h3; dLev; trims | 4 and 7; +7, -22, -20; 24; -2, -1, -1 | 4 and 5; +16, -16, -19; 19; -1, -1, -1 | 3 and 4; +6, -14, -13; 24; -2, -2, -2 |
-| Budget's codes, for reference | 2 and 4; -3, -11, -5; 24 | 2 and 4; +0, -10, -5; 19 | 2 and 4; -6, -6, -3; 28 |
-| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.14 ps, 79.27 ps | -4.49 ps, 84.27 ps | -4.09 ps, 74.25 ps |
+| CTLE codes; taps h1, h2, h3; dLev; trims | 2 and 7; +8, -12, -6; 18; -2, -1, -1 | 5 and 5; +18, -18, -18; 20; -1, -1, -1 | 0 and 4; +12, +9, +12; 13; -2, -2, -2 |
+| Budget's codes, for reference | 2 and 6; -6, -16, -8; 25 | 2 and 3; +3, -5, -7; 19 | 2 and 4; -6, -10, -3; 28 |
+| L1 aperture, clock phase (rising EMF crossing, modulo 125 ps) | -4.13 ps, 79.27 ps | -4.49 ps, 84.37 ps | -4.09 ps, 75.25 ps |
 | Error latch aperture | -15.99 ps | -17.12 ps | -14.01 ps |
 | Bit errors of the eight streams, bits compared | 0 of 520 | 0 of 520 | 0 of 520 |
-| Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 96 |
+| Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 112 |
 | L1 errors | 0 | 0 | 0 |
-| Summer eye at L1's sampling instant | 346.4 mV, 0.888 UI | 278.6 mV, 0.856 UI | 351.3 mV, 0.928 UI |
-| Model's inner eye, error (row: at most 20%) | 390.8 mV, 12.8% | 306.3 mV, 10.0% | 371.8 mV, 5.9% |
+| Summer eye at L1's sampling instant | 293.2 mV, 0.920 UI | 293.9 mV, 0.816 UI | 157.0 mV, 0.872 UI |
+| Model's inner eye, error (row: at most 20%) | 309.9 mV, 5.7% | 318.1 mV, 8.2% | 176.1 mV, 12.1% |
 | Error latch against L1 0 at zero threshold | 0 disagreements | 0 disagreements | 0 disagreements |
-| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 2 of 107 (point 235.5 mV) | 1 of 113 (201.2 mV) | 0 of 97 (215.5 mV) |
-| First demultiplexer stage, setup and hold, phase 0 | 99.6, 24.0 ps | 101.1, 22.8 ps | 98.6, 25.2 ps |
-| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.9, 88.7 ps |
-| Closest stream transition to a `clk2g` falling edge | 234 ps | 227 ps | 220 ps |
-| Energy per bit (vcc, vdd current) | 13.99 pJ (83.0 mA, 13.7 mA) | 12.81 pJ (80.4 mA, 12.3 mA) | 15.37 pJ (86.7 mA, 14.5 mA) |
+| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 6 of 108 (point 176.8 mV) | 3 of 115 (point 211.7 mV) | 1 of 96 (point 117.5 mV) |
+| First demultiplexer stage, setup and hold, phase 0 | 99.6, 24.0 ps | 101.1, 22.8 ps | 98.5, 25.1 ps |
+| Same, phase 1 (`phase1_setup_ps`, `phase1_hold_ps`) | 37.0, 87.4 ps | 38.4, 86.2 ps | 35.8, 88.7 ps |
+| Closest stream transition to a `clk2g` falling edge | 234 ps | 227 ps | 219 ps |
+| Energy per bit (vcc, vdd current) | 13.93 pJ (82.7 mA, 13.6 mA) | 12.82 pJ (80.5 mA, 12.1 mA) | 15.28 pJ (86.1 mA, 14.5 mA) |
 | Mean pad voltage (row: under 5 mV) | 3.5 mV | 3.7 mV | 3.4 mV |
-| CPU of the lane transient, a compared bit | 2307 s, 4.44 s | 2343 s, 4.51 s | 2608 s, 5.01 s |
+| CPU of the lane transient, a compared bit | 1797 s, 3.46 s | 1822 s, 3.50 s | 2301 s, 4.42 s |
 
 Every lane carried every bit: the eight streams in the designed order at one latency, and
 the two transistor deserialisers' words. The phase-1 streams reach their first

@@ -260,8 +260,8 @@ holds at 75.58%.
 |---|---|---|---|
 | Training from reset to the end of the first clean PRBS31 window | 127.05 us | 127.05 us | 127.24 us |
 | PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
-| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 75.58% | 76.83% | 76.55% |
-| Trained and worst margin at an estimated 1e-12 | 86.9, 65.7 mV | 276.7, 212.6 mV | 247.2, 189.2 mV |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 71.81% | 74.71% | 73.28% |
+| Trained and worst margin at an estimated 1e-12 | 296.3, 212.8 mV | 261.7, 195.5 mV | 316.1, 231.7 mV |
 | Codes found (CTLE; h1, h2, h3; dLev; trims) | 3, 0; 14, -8, -11; 17; -2, -1, -1 | 2, 4; 14, -7, -8; 14; -1, -1, -1 | 2, 4; 7, -6, -4; 20; -2, -2, -2 |
 | Main cursor at the summer input | 139.4 mV | 130.2 mV | 143.1 mV |
 | Front end's gain against its pulse response, its limit | 1.001, 917 mV | 1.032, 921 mV | 0.959, 1025 mV |
