@@ -49,14 +49,19 @@ TRIM_CODE = 32
 
 # The same staircase goes on through two short windows of input levels around the error
 # latch's decision point at dLev 0 and at DLEV_CODE, as the corner's threshold sweeps found
-# them, so that the dLev step is read at every drift temperature and supply. The dLev
-# window reaches 1.7 times the corner's input because the threshold sits at a fixed summer
-# output: summer loads drawn in rhigh lose about 18% of gain at 105 C, and the 1.35 of the
-# first window then ended 1 mV short of the crossing.
+# them, so that the dLev step is read at every drift temperature and supply. The threshold
+# sits at a fixed summer output, so a summer whose gain moves with temperature moves the
+# crossing in input: summer loads drawn in rhigh gain about a third at -40 C at slow and
+# lose about a fifth at 105 C. A window that the crossing misses is moved once, with its
+# width, so that its middle sits where a line through its points nearest zero crosses, and
+# the staircase runs again (THRESHOLD_RUNS runs at most).
 DLEV_CODE = 16
 THRESHOLD_WINDOW_0 = np.linspace(-0.01, 0.01, 9)
 THRESHOLD_WINDOW_SPAN = (0.7, 1.7)
 THRESHOLD_WINDOW_POINTS = 21
+THRESHOLD_FIT_POINTS = 5
+THRESHOLD_RUNS = 2
+THRESHOLD_REACH = 3
 
 # Clock jitter: the clock buffer's differential output noise at its balanced point, which
 # is the state at a crossing, over the slope of its edges in the h1 loop. The bench
@@ -468,18 +473,40 @@ vin inp inn {vin}
 """
 
 
-def threshold_levels(gain, threshold_0, threshold_code):
-    """Input levels and dLev codes of the two threshold windows, and the indices of the levels
-    to read for each code. Each window opens with its first level twice while the DAC
-    settles. Thresholds are the corner's, in V at the summer output."""
-    windows = ((0, threshold_0 / gain + THRESHOLD_WINDOW_0),
-               (DLEV_CODE, threshold_code / gain * np.linspace(*THRESHOLD_WINDOW_SPAN, THRESHOLD_WINDOW_POINTS)))
+def threshold_windows(gain, threshold_0, threshold_code):
+    """Input levels of the two threshold windows by dLev code, placed from the corner's
+    thresholds (V at the summer output) and its summer gain."""
+    return {0: threshold_0 / gain + THRESHOLD_WINDOW_0,
+            DLEV_CODE: threshold_code / gain * np.linspace(*THRESHOLD_WINDOW_SPAN, THRESHOLD_WINDOW_POINTS)}
+
+
+def threshold_levels(windows):
+    """Input levels and dLev codes of the threshold windows ({code: input levels}), and the
+    indices of the levels to read for each code. Each window opens with its first level
+    twice while the DAC settles."""
     levels, read = [], {}
-    for code, window in windows:
+    for code, window in windows.items():
         levels.append((float(window[0]), code))
         read[code] = list(range(len(levels), len(levels) + window.size))
         levels += [(float(vin), code) for vin in window]
     return levels, read
+
+
+def recentred_window(vin, pre):
+    """The window moved, with its width, so that its middle sits where a line through its
+    THRESHOLD_FIT_POINTS points nearest zero crosses zero; a crossing further than
+    THRESHOLD_REACH window widths away, as a flat preamplifier gives, raises."""
+    vin = np.asarray(vin, float)
+    pre = np.asarray(pre, float)
+    nearest = np.argsort(np.abs(pre))[:THRESHOLD_FIT_POINTS]
+    slope, offset = np.polyfit(vin[nearest], pre[nearest], 1)
+    middle = (vin[0] + vin[-1]) / 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        crossing = -offset / slope
+    if not np.isfinite(crossing) or abs(crossing - middle) > THRESHOLD_REACH * np.ptp(vin):
+        raise ParameterError("the preamplifier gives no crossing within "
+                             f"{THRESHOLD_REACH} window widths to extrapolate to")
+    return vin - middle + crossing
 
 
 def threshold_crossing(s0, pre):
@@ -500,10 +527,31 @@ def threshold_crossing(s0, pre):
 
 def drift_figures(ctx, name, figures, temp=None, supply=None):
     """Summer gain, tap steps, trim steps of both phases and the dLev step from one
-    staircase, at the summer output."""
-    windows, read = threshold_levels(figures["summer_gain"], figures["threshold_0_mv"] * 1e-3,
-                                     figures[f"threshold_{DLEV_CODE}_mv"] * 1e-3)
-    levels = [level[:4] + (0, level[4]) for level in DRIFT_LEVELS] + [(vin, 0, 0, 0, code, 0) for vin, code in windows]
+    staircase, at the summer output. A threshold window that the crossing misses is moved
+    and the staircase runs again, THRESHOLD_RUNS runs at most."""
+    windows = threshold_windows(figures["summer_gain"], figures["threshold_0_mv"] * 1e-3,
+                                figures[f"threshold_{DLEV_CODE}_mv"] * 1e-3)
+    for run in range(1, THRESHOLD_RUNS + 1):
+        run_name = name if run == 1 else f"{name}_window{run}"
+        result, missed = drift_run(ctx, run_name, windows, temp, supply)
+        if not missed:
+            return result
+        for code, (error, vin, pre) in missed.items():
+            if run == THRESHOLD_RUNS:
+                raise ParameterError(f"{run_name}: dLev code {code}: {error}")
+            try:
+                windows[code] = recentred_window(vin, pre)
+            except ParameterError as flat:
+                raise ParameterError(f"{run_name}: dLev code {code}: {error}; {flat}") from flat
+            print(f"{run_name}: dLev code {code}: {error}; window moved to "
+                  f"{windows[code][0] * 1e3:.1f} .. {windows[code][-1] * 1e3:.1f} mV at the input")
+
+
+def drift_run(ctx, name, windows, temp, supply):
+    """One drift staircase with the given threshold windows: its figures, and for each window
+    with no single crossing the reason, its input levels and its preamplifier outputs."""
+    threshold, read = threshold_levels(windows)
+    levels = [level[:4] + (0, level[4]) for level in DRIFT_LEVELS] + [(vin, 0, 0, 0, code, 0) for vin, code in threshold]
     vin, tap1, tap2, tap3, dlev, trims = (list(column) for column in zip(*levels))
     text = dfe_deck(ctx, level_wave(vin), tap1, trims, overrides(temp, supply, ctx), tap2=tap2, tap3=tap3,
                     dlev=dlev)
@@ -516,16 +564,19 @@ def drift_figures(ctx, name, figures, temp=None, supply=None):
     if np.max(np.abs(vin_read - vin)) > 1e-6:
         raise ParameterError(f"{name}: the staircase was not read at its levels")
     result = staircase_figures(values["summer0"], values["summer1"])
-    try:
-        points = {code: threshold_crossing(values["summer0"][len(DRIFT_LEVELS) + np.array(index)],
-                                           values["preamplifier"][len(DRIFT_LEVELS) + np.array(index)])
-                  for code, index in read.items()}
-    except ParameterError as error:
-        raise ParameterError(f"{name}: {error}") from error
+    points, missed = {}, {}
+    for code, index in read.items():
+        index = len(DRIFT_LEVELS) + np.array(index)
+        try:
+            points[code] = threshold_crossing(values["summer0"][index], values["preamplifier"][index])
+        except ParameterError as error:
+            missed[code] = (str(error), vin_read[index], values["preamplifier"][index])
+    if missed:
+        return None, missed
     result["dlev_out"] = (points[DLEV_CODE] - points[0]) / DLEV_CODE
     if not result["dlev_out"] > 0:
         raise ParameterError(f"{name}: dLev step {result['dlev_out'] * 1e3:.3f} mV, a positive code must raise the threshold")
-    return result
+    return result, {}
 
 
 def staircase_figures(s0, s1):

@@ -357,7 +357,7 @@ def test_staircase_refuses_a_trim_of_the_wrong_sign():
 
 
 def test_threshold_windows_sit_around_the_corners_points():
-    levels, read = mp.threshold_levels(1.3, -0.0013, 0.13)
+    levels, read = mp.threshold_levels(mp.threshold_windows(1.3, -0.0013, 0.13))
     vin = np.array([level[0] for level in levels])
     codes = np.array([level[1] for level in levels])
     assert len(read[0]) == mp.THRESHOLD_WINDOW_0.size
@@ -370,6 +370,23 @@ def test_threshold_windows_sit_around_the_corners_points():
     assert levels[0] == levels[1] and read[0][0] == 1
     first = read[mp.DLEV_CODE][0]
     assert levels[first - 1] == levels[first]
+
+
+def test_a_missed_window_moves_onto_the_extrapolated_crossing():
+    # a preamplifier that bends away from its crossing: the line through the points
+    # nearest zero still lands the window's middle near it
+    vin = np.linspace(0.103, 0.250, 21)
+    pre = 0.3 * (vin - 0.095) - 0.4 * (vin - 0.095) ** 2
+    moved = mp.recentred_window(vin, pre)
+    assert np.ptp(moved) == pytest.approx(np.ptp(vin))
+    assert np.diff(moved) == pytest.approx(np.diff(vin))
+    assert (moved[0] + moved[-1]) / 2 == pytest.approx(0.095, abs=0.01)
+    assert moved[0] < 0.095 < moved[-1]
+
+
+def test_a_flat_window_gives_no_extrapolated_crossing():
+    with pytest.raises(mp.ParameterError):
+        mp.recentred_window(np.linspace(0.1, 0.2, 21), np.full(21, 0.02))
 
 
 def test_threshold_crossing_reads_the_summer_there():

@@ -18,6 +18,12 @@ clean-clone CI of 60af3a3 the fault was then caught at tt (59.43%), but the benc
 stopped at slow (drift_cold) and fast (drift_hot), where the rhigh gain moves by about a
 third across -40 to 105 C.
 
-Still open: a second staircase centred on the crossing that the first window's slope
-extrapolates, so that the window follows the gain at any temperature. Until then the
-fault is not caught at slow and fast, and this tree does not pass CI.
+Fix: a window that the crossing misses is moved once, with its width, so that its middle
+sits where a line through its five points nearest zero crosses, and the staircase runs
+again (`drift_figures`, two runs at most; a crossing more than three window widths away
+stops the bench). The first window stays as it was. With the fault patched into a copy,
+`python3 bench/lane.py model` moved the window at slow (drift_cold, to 22.2 to 169.0 mV;
+at -40 C the rhigh summer gains so much that the crossing sat below the window) and at fast
+(drift_hot, to 127.6 to 231.7 mV), and printed tracking margins of 68.62% at slow and
+59.02% at fast, under the 70% of `tracking_margin`. These two runs were made by hand on
+the patched copy; the clean-clone CI's faults check is the record.
