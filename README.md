@@ -29,7 +29,7 @@ their first lines. The lane top `circuits/rx_lane.sp` wires them together.
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
 at each corner on the codes that the logic trained on the model at that corner.
-The values quoted here are those of `signoff run` in the clean-clone CI of 60af3a3 (`.ci/run`, recorded), whose planted summer-load fault gave no figure at slow and fast. Block figures come from the block benches named.
+The values quoted here are those of `signoff run` in the clean-clone CI of 60af3a3 (`.ci/run`, recorded); the clean-clone CI of fd7f072, which changed only how the model bench finds the dLev threshold when a window misses it, printed the same lane and model figures (CPU figures aside). Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -97,8 +97,8 @@ of `rx_offset_cal` on the transistor slicers with fixed-seed mismatch. It is not
 `signoff run` also plants three faults in copies of the project, each of which must fail
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
-coefficient pulls the tracking margin down to 52.9%, 57.6% and 55.8% at tt, slow and fast
-(`signoff run` in CI, recorded).
+coefficient pulls the tracking margin down to 59.43%, 68.62% and 59.02% at tt, slow and fast
+(`signoff run` in the clean-clone CI of fd7f072, recorded).
 
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.

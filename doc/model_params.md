@@ -412,7 +412,10 @@ A slip that draws the four summer load resistors of the DFE core in rhigh instea
 rppd, sized for about the same value at 25 C, is planted against `tracking_margin`
 (`tests/faults/summer_load_rhigh.patch`). rhigh's temperature coefficient of -2300 ppm/K
 takes the summer gain down as the ramp warms, and no loop of the logic restores gain. In
-the clean-clone CI of the tree before the measured temperature, supply and jitter terms `signoff run` applied it to a copy and ran the model
-bench at every corner: the tracking margin fell to 54.97% at tt, 59.18% at slow and
-55.35% at fast against the row's 70% (75.58%, 76.83% and 76.55% without it), so the row
-catches it at every corner.
+the clean-clone CI of fd7f072 `signoff run` applied it to a copy and ran the model bench at
+every corner: the tracking margin fell to 59.43% at tt, 68.62% at slow and 59.02% at fast
+against the row's 70% (71.81%, 74.71% and 73.28% without it), so the row catches it at
+every corner. With the fault the error latch's threshold moves so far in input across the
+ramp that the drift staircase's dLev window missed it at slow (-40 C) and fast (105 C);
+the window then moves onto the crossing that its points extrapolate and the staircase runs
+once more (doc/failures/model-bench-fault-window.md).
