@@ -98,7 +98,8 @@ of `rx_offset_cal` on the transistor slicers with fixed-seed mismatch. It is not
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
 coefficient pulls the tracking margin down to 59.43%, 68.62% and 59.02% at tt, slow and fast
-(`signoff run` in the clean-clone CI of fd7f072, recorded).
+(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of fd7f072,
+recorded).
 
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.
