@@ -11,6 +11,13 @@ CASE = ROOT / "tests" / "cases" / "logic_params_tt.txt"
 MODEL_MAIN = "model/rx_model_main.cpp"
 DESIGN_FAILED = 3
 
+# Slicers that remember their last run: each trip moves 10 mV at the summer input towards the
+# decision it has been holding, about the error latch's late stop in the offset bench. The
+# offsets put the true trips at -14.7, +7.8 and +19.0 codes.
+MEMORY_CASE = ["memory 0 0.010", "memory 1 0.010", "memory 2 0.010",
+               "offset 0 -0.0150", "offset 1 0.0080", "offset 2 0.0200"]
+SLICERS = (("l1_0", "trim0"), ("l1_1", "trim1"), ("error", "trime"))
+
 # Icarus reset test: every input driven from time zero, reset held for 8 clk125 cycles, every
 # output bit sampled at each clk125 edge from 2 cycles after power-up to 400 cycles
 RESET_SETTLE_CYCLES = 2
@@ -171,6 +178,15 @@ class Runner:
         return figures
 
 
+def trip_misses(figures):
+    """How far each slicer's kept trim lies from its true trip, in codes, by slicer."""
+    misses = {}
+    for slicer, trim in SLICERS:
+        kept, trip = need(figures, f"code_{trim}", f"trip_code_{slicer}")
+        misses[slicer] = abs(kept - trip)
+    return misses
+
+
 def derived_case(directory, name, lines):
     """The parameter case with some entries replaced; a later line wins in the model's reader."""
     path = directory / f"{name}.txt"
@@ -197,6 +213,14 @@ def bench(runner, directory):
         params = derived_case(directory, name, [line])
         case(name, run(name, "+seed=1", "+scenario=timeout", params=params),
              mode=5, status=6, cal_fail=1, reached_mission=0)
+
+    # calibration sees through the slicers' memory of their last run
+    params = derived_case(directory, "memory", MEMORY_CASE)
+    figures = case("memory", run("memory", "+seed=1", "+scenario=offset", params=params),
+                   mode=2, status=0, cal_fail=0)
+    if figures:
+        for slicer, miss in trip_misses(figures).items():
+            check(f"memory.{slicer}", miss <= 2, f"kept trim {miss:.2f} codes from the true trip")
 
     # a start request in every mode goes through RESET and trains again
     for mode in range(6):

@@ -10,7 +10,7 @@ import numpy as np
 SUMMER_GAIN = 1.317
 TAP_LSB_OUT_V = (2.71e-3, 1.35e-3, 0.85e-3)
 DLEV_LSB_V = 7.39e-3
-TRIM_LSB_V = (1.02e-3, 1.02e-3, 3.68e-3)
+TRIM_LSB_V = (1.02e-3, 1.02e-3, 1.05e-3)
 SUMMER_LIMIT_V = 0.40
 SUMMER_SPAN_V = 0.5
 CURVE_POINTS = 101
@@ -30,7 +30,8 @@ HEADER = """\
 #   compress and follows its pulse response.
 # noise_v: a stated 2 mV rms, not measured. pulse_slope and jitter_s are zero because the
 #   budget's table has no slopes, so this case carries no jitter.
-# offsets and every temperature and supply slope are zero except the PTAT trim step (1/298.15 K).
+# offsets, slicer memories and every temperature and supply slope are zero except the PTAT trim
+#   step (1/298.15 K).
 # summer_tail is zero and h1_share one: the summer has no slow tail and h1 settles within the UI.
 # The cold and hot pulse rows and front-end figures repeat the corner's, and phase 1 samples on time.
 """
@@ -58,6 +59,7 @@ def write(cursors_mv, out):
     single += [("tap_lsb", i + 1, TAP_LSB_OUT_V[i] / SUMMER_GAIN) for i in range(3)]
     single += [("trim_lsb", i, TRIM_LSB_V[i]) for i in range(3)]
     single += [("offset", i, 0.0) for i in range(3)] + [("offset_tc", i, 0.0) for i in range(3)]
+    single += [("memory", i, 0.0) for i in range(3)]
     grid = np.linspace(-SUMMER_SPAN_V, SUMMER_SPAN_V, CURVE_POINTS)
     curve = SUMMER_LIMIT_V * np.tanh(SUMMER_GAIN * grid / SUMMER_LIMIT_V)
     single += [("summer_curve", i, value) for i, value in enumerate(curve)]

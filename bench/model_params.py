@@ -1038,6 +1038,8 @@ def extract(ctx, budget_codes, ctle_file, figures, temperatures=True):
     entries += [("trim_lsb", slicer, value) for slicer, value in enumerate(trims)]
     entries += [("offset", slicer, value) for slicer, value in enumerate(offsets)]
     entries += [("offset_tc", slicer, value) for slicer, value in enumerate(offset_tcs)]
+    # the latches' run-length memory is not measured yet, so the model carries none
+    entries += [("memory", slicer, 0.0) for slicer in range(3)]
     entries += [("trim_tc", 0, trim_tc), ("gain_tc", 0, gain_tc), ("gain_vc", 0, gain_vc),
                 ("pulse_tc", 0, pulse_tc), ("pulse_vc", 0, pulse_vc),
                 ("noise_v", 0, noise_v), ("jitter_s", 0, jitter_s), ("phase1_delay_s", 0, phase1_delay)]

@@ -91,8 +91,10 @@ module rx_logic (
       .trim(trim_value[1]), .done(trim_done[1]), .fail(trim_fail[1])
   );
 
+  // The error latch reads the summer output that L1 0's trim moves, so its search
+  // starts once L1 0 holds its kept code.
   rx_offset_cal trim_error (
-      .clk(clk125), .rst_n, .start(trim_start), .run(trim_run),
+      .clk(clk125), .rst_n, .start(trim_start), .run(trim_run && trim_done[0]),
       .ones({5'b0, word_err[0]} + {5'b0, word_err[1]}), .seen(6'd2),
       .trim(trim_value[2]), .done(trim_done[2]), .fail(trim_fail[2])
   );

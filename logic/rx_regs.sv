@@ -35,7 +35,7 @@ module rx_regs (
       start_taps        <= '0;
       start_ctle        <= 6'o40;
       timeout_reset     <= 16'd64;
-      timeout_offset    <= 16'd2500;
+      timeout_offset    <= 16'd4500;
       timeout_ctle      <= 16'd7500;
       timeout_dfe       <= 16'd5000;
       timeout_mission   <= 16'd1250;

@@ -1,8 +1,9 @@
 // Training sequencer. After reset or a start request it runs RESET, OFFSET_CAL
-// (three trim searches under mute, then the error-slot search at zero
-// threshold), CTLE_SEARCH, DFE_ADAPT and MISSION, where the loops track in the
-// background. Every step has a time-out in clk125 cycles. A time-out or a failed
-// calibration ends in FROZEN with its status, where every code and loop stops.
+// (trim searches under mute, the error latch's after L1 0's, then the error-slot
+// search at zero threshold), CTLE_SEARCH, DFE_ADAPT and MISSION, where the loops
+// track in the background. Every step has a time-out in clk125 cycles. A time-out
+// or a failed calibration ends in FROZEN with its status, where every code and
+// loop stops.
 module rx_train #(
     parameter int RESET_CYCLES = 16,
     parameter int SETTLE       = 8,
@@ -167,7 +168,7 @@ module rx_train #(
         OFFSET_CAL: begin
           case (phase)
             TRIMMING: begin
-              if (&trim_done) begin
+              if (&trim_done || |trim_fail) begin
                 phase_count <= '0;
                 if (|trim_fail) begin
                   mode     <= FROZEN;

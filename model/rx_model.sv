@@ -39,6 +39,7 @@ module rx_model
     output real          main_cursor_code,
     output real          corner_temp,
     output real          corner_supply,
+    output real          trip_code [3],
     output logic         failed
 );
 
@@ -66,6 +67,7 @@ module rx_model
     for (int i = 1; i < 4; i++) tap_scale[i] = 1.0 + tap_tc[i] * dt + tap_vc[i] * vcc_delta;
     dlev_scale = 1.0 + dlev_tc * dt + dlev_vc * vcc_delta;
     for (int i = 0; i < 3; i++) offset_v[i] = offset[i] + offset_tc[i] * dt;
+    for (int i = 0; i < 3; i++) trip_code[i] = offset_v[i] / (trim_lsb[i] * trim_scale);
     temperature_weights(temp_c, cold_share, hot_share);
     front_gain  = ctle_gain + cold_share * (ctle_gain_cold - ctle_gain) + hot_share * (ctle_gain_hot - ctle_gain);
     front_limit = ctle_limit + cold_share * (ctle_limit_cold - ctle_limit) + hot_share * (ctle_limit_hot - ctle_limit);

@@ -433,6 +433,26 @@ int scenario_zeros(Lane &lane) {
     return 0;
 }
 
+// offset calibration alone: the kept trims against each slicer's true trip
+int scenario_offset(Lane &lane) {
+    lane.power_up(plusarg_int("seed", 1));
+    apply_settings(lane);
+    double trimmed_us = -1.0;
+    for (long i = 0; i < kTrainingLimit; i++) {
+        lane.cycle();
+        if (trimmed_us < 0 && lane.top->mode == OFFSET_CAL && !lane.top->mute) trimmed_us = lane.time_us();
+        if (lane.top->mode != RESET && lane.top->mode != OFFSET_CAL) break;
+    }
+    if (lane.top->mode == RESET || lane.top->mode == OFFSET_CAL) design_fail("offset calibration never ended");
+    std::printf("offset_cal_us = %.3f\n", lane.time_us());
+    if (trimmed_us >= 0) std::printf("trim_us = %.3f\n", trimmed_us);
+    const char *slicers[3] = {"l1_0", "l1_1", "error"};
+    for (int i = 0; i < 3; i++) std::printf("trip_code_%s = %.3f\n", slicers[i], lane.top->trip_code[i]);
+    print_codes(lane);
+    print_state(lane);
+    return 0;
+}
+
 // codes against time for the plot: training, then 40 us of MISSION
 int scenario_trace(Lane &lane) {
     if (lane.trace == nullptr) fail("the trace scenario needs +trace=FILE");
@@ -498,6 +518,8 @@ int main(int argc, char **argv) {
         result = scenario_prbs(lane);
     } else if (scenario == "zeros") {
         result = scenario_zeros(lane);
+    } else if (scenario == "offset") {
+        result = scenario_offset(lane);
     } else if (scenario == "trace") {
         result = scenario_trace(lane);
     } else {

@@ -22,10 +22,18 @@ module rxm_dfe
 
   logic [2:0] past = '0;
   real        heat = 0.0;
+  real        held [3] = '{0.0, 0.0, 0.0};
 
   // d(k-1), d(k-2), d(k-3) as +1 or -1
   function automatic real level(input logic value);
     return value ? 1.0 : -1.0;
+  endfunction
+
+  // A slicer's trip moves by the whole of memory[i] towards the decision it has been
+  // holding, the sign of its decisions' low-pass over MEMORY_S (held). The shift does not
+  // follow the low-pass itself, so noise near the trip cannot wear the stated memory down.
+  function automatic real leaning(input int slicer, input real low_pass);
+    return low_pass > 0.0 ? memory[slicer] : low_pass < 0.0 ? -memory[slicer] : 0.0;
   endfunction
 
   // Everything below is at the summer output. The main pair follows the static curve, and
@@ -35,7 +43,7 @@ module rxm_dfe
   // that has settled at the sampling instant; the rest still carries the decision before.
   always_ff @(posedge clk250) begin
     logic [2:0] d;
-    real        gain, input_v, main, feedback, s, s_clean, slicer, local_gain, h1;
+    real        gain, input_v, main, feedback, s, s_clean, slicer, error, local_gain, h1, lean;
     int         phase;
     d    = past;
     gain = g_scale * summer_gain;
@@ -53,12 +61,19 @@ module rxm_dfe
       if (!quiet)
         s += g_scale * (1.0 - summer_tail) * local_gain * (noise[i] + (mute ? 0.0 : jitter[i] * slope[i]));
 
-      slicer       = s + gain * (offset_v[phase] - trim_v[phase]);
+      lean         = leaning(phase, held[phase]);
+      slicer       = s + gain * (offset_v[phase] - trim_v[phase] + lean);
       decisions[i] <= slicer > 0.0;
-      if (phase == 0) errors[i] <= s + gain * (offset_v[2] - trim_v[2]) - summer_gain * dlev_v > 0.0;
-      else            errors[i] <= 1'b0;
+      held[phase] += memory_step * (level(slicer > 0.0) - held[phase]);
+      if (phase == 0) begin
+        error      = s + gain * (offset_v[2] - trim_v[2] + leaning(2, held[2])) - summer_gain * dlev_v;
+        errors[i] <= error > 0.0;
+        held[2]   += memory_step * (level(error > 0.0) - held[2]);
+      end else begin
+        errors[i] <= 1'b0;
+      end
 
-      clean[i] <= s_clean + gain * (offset_v[phase] - trim_v[phase]);
+      clean[i] <= s_clean + gain * (offset_v[phase] - trim_v[phase] + lean);
       rate[i]  <= mute ? 0.0 : slope[i];
       d = {d[1:0], slicer > 0.0};
     end

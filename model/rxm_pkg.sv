@@ -5,6 +5,9 @@ package rxm_pkg;
   localparam int MAX_LEN = 128;
   localparam int CURVE_POINTS = 101;
 
+  // thermal time constant of a latch's hold pair (npn13G2, Nx=1), for the slicer memory
+  localparam real MEMORY_S = 5e-9;
+
   real corner_temp_c, ui_s, ctle_limit, summer_gain, summer_span, dlev_lsb, trim_tc;
   real gain_tc, gain_vc, pulse_tc, pulse_vc, noise_v, jitter_s;
   real summer_tail, summer_tail_s, h1_share, ctle_gain;
@@ -17,6 +20,8 @@ package rxm_pkg;
   real trim_lsb [3];
   real offset [3];
   real offset_tc [3];
+  real memory [3];
+  real memory_step;
   int  pulse_pre, pulse_len;
   real pulse [PAIRS * MAX_LEN];
   real pulse_slope [PAIRS * MAX_LEN];
@@ -104,6 +109,7 @@ package rxm_pkg;
       "trim_lsb":      if (index >= 0 && index <= 2) trim_lsb[index] = value; else return 1;
       "offset":        if (index >= 0 && index <= 2) offset[index] = value; else return 1;
       "offset_tc":     if (index >= 0 && index <= 2) offset_tc[index] = value; else return 1;
+      "memory":        if (index >= 0 && index <= 2) memory[index] = value; else return 1;
       "trim_tc":       if (index == 0) trim_tc = value; else return 1;
       "gain_tc":       if (index == 0) gain_tc = value; else return 1;
       "gain_vc":       if (index == 0) gain_vc = value; else return 1;
@@ -142,13 +148,14 @@ package rxm_pkg;
     if (read_entries(path, 0, seen) != 0) return 1;
 
     // every entry must be there
-    singles = '{"corner_temp_c 0", "ui_s 0", "ctle_limit 0", "summer_gain 0", "summer_span 0", "tap_lsb 1", "tap_lsb 2",
-                "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0", "offset 1",
-                "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "trim_tc 0", "gain_tc 0", "gain_vc 0",
-                "pulse_tc 0", "pulse_vc 0", "noise_v 0", "jitter_s 0", "summer_tail 0", "summer_tail_s 0",
-                "h1_share 0", "ctle_gain 0", "corner_vcc 0", "temp_cold_c 0", "temp_hot_c 0", "ctle_gain_cold 0",
-                "ctle_gain_hot 0", "ctle_limit_cold 0", "ctle_limit_hot 0", "tap_tc 1", "tap_tc 2", "tap_tc 3",
-                "tap_vc 1", "tap_vc 2", "tap_vc 3", "dlev_tc 0", "dlev_vc 0", "phase1_delay_s 0"};
+    singles = '{"corner_temp_c 0", "ui_s 0", "ctle_limit 0", "summer_gain 0", "summer_span 0", "tap_lsb 1",
+                "tap_lsb 2", "tap_lsb 3", "dlev_lsb 0", "trim_lsb 0", "trim_lsb 1", "trim_lsb 2", "offset 0",
+                "offset 1", "offset 2", "offset_tc 0", "offset_tc 1", "offset_tc 2", "memory 0", "memory 1",
+                "memory 2", "trim_tc 0", "gain_tc 0", "gain_vc 0", "pulse_tc 0", "pulse_vc 0", "noise_v 0",
+                "jitter_s 0", "summer_tail 0", "summer_tail_s 0", "h1_share 0", "ctle_gain 0", "corner_vcc 0",
+                "temp_cold_c 0", "temp_hot_c 0", "ctle_gain_cold 0", "ctle_gain_hot 0", "ctle_limit_cold 0",
+                "ctle_limit_hot 0", "tap_tc 1", "tap_tc 2", "tap_tc 3", "tap_vc 1", "tap_vc 2", "tap_vc 3",
+                "dlev_tc 0", "dlev_vc 0", "phase1_delay_s 0"};
     missing = 0;
     foreach (singles[i]) if (!seen.exists(singles[i])) begin
       $display("error: %s: missing %s", path, singles[i]);
@@ -198,6 +205,7 @@ package rxm_pkg;
     end
     curve_scale = real'(CURVE_POINTS - 1) / (2.0 * summer_span);
     tail_step   = 1.0 - $exp(-ui_s / summer_tail_s);
+    memory_step = 1.0 - $exp(-2.0 * ui_s / MEMORY_S);
     limit_scale = real'(LIMIT_POINTS - 1) / (2.0 * LIMIT_SPAN);
     for (int i = 0; i < LIMIT_POINTS; i++)
       limit_table[i] = $tanh(LIMIT_SPAN * (2.0 * real'(i) / real'(LIMIT_POINTS - 1) - 1.0));
