@@ -31,7 +31,7 @@ RESET and clears the status and `cal_fail`.
 | Mode | Code | What happens | Ends |
 |---|---|---|---|
 | RESET | 0 | codes at zero, trims cleared, `mute` asserted | after 16 cycles |
-| OFFSET_CAL | 1 | trim search of L1 0, L1 1 and the error latch together under `mute`, then the error-slot search with `mute` released, dLev and taps at zero | slot found |
+| OFFSET_CAL | 1 | trim searches of L1 0 and L1 1 together under `mute`, then the error latch's, then the error-slot search with `mute` released, dLev and taps at zero | slot found |
 | CTLE_SEARCH | 2 | 16 CTLE candidates, each adapted and probed | best pair set |
 | DFE_ADAPT | 3 | taps and dLev from their start registers, majority of 4 | after 2000 cycles |
 | MISSION | 4 | background tracking of h1 to h3, dLev and CTLE2, majority of 16 | start request or time-out |
@@ -59,31 +59,67 @@ in FROZEN, so the link never enters MISSION after a failed calibration.
 | 8 | dLev at 0 or at 63 at the end of DFE_ADAPT | 0 |
 | 9 | no CTLE pair with dLev inside its range | 0 |
 
-The default time-outs follow the training budget of the plan, 20 us for offset
-calibration and the slot search, 60 us for the CTLE search and 40 us for DFE
-adaptation. The steps themselves take about 2 us, 47 us and 16 us with the
-typical parameter case.
+The CTLE and DFE time-outs follow the training budget of the plan, 60 us for the
+CTLE search and 40 us for DFE adaptation. The offset time-out, 36 us for the trim
+searches and the slot search, covers the longest calibration that can succeed
+(see "Offset calibration" below), which is more than the plan's 20 us. The three
+time-outs and the 62.5 us of the 1e6-bit PRBS31 window still add up to 198.5 us,
+inside the 200 us of the training row. The steps themselves take about 18 us,
+47 us and 16 us with the typical parameter case.
 
 | Register | Default | Time |
 |---|---|---|
 | TIMEOUT_RESET | 64 | 0.5 us |
-| TIMEOUT_OFFSET | 2500 | 20 us |
+| TIMEOUT_OFFSET | 4500 | 36 us |
 | TIMEOUT_CTLE | 7500 | 60 us |
 | TIMEOUT_DFE | 5000 | 40 us |
 | TIMEOUT_MISSION | 1250 | 10 us of quiet windows |
 
 ### Offset calibration
 
-Each slicer has its own `rx_offset_cal`. The trim starts at code 0. A step waits
-8 cycles for the DAC and the pipeline to settle, then takes the majority of 32
-decisions of that slicer: the 32 even bits (L1 0) or odd bits (L1 1) of the first
-half of one word, or 32 error bits, which arrive two a cycle. More than 16 ones
-means the slicer output sits positive, so the trim goes one code up (a positive
-trim moves the summer output negative), otherwise one code down. The search stops
-at the first step whose majority differs from the previous one and keeps the
-later of the two codes, the one at which the majority turned. A trim that would
-have to pass +63 or -63 raises `cal_fail` with status 6. With no offset the noise
-decides the first step, so a trim of +1 or -1 is the normal result.
+Each slicer has its own `rx_offset_cal`. L1 0 and L1 1 search side by side. The
+error latch reads the summer output that L1 0's trim moves (about 1 mV a code at
+`s0`), so its search starts only when L1 0's is done and L1 0 holds its kept code.
+A failed search ends the calibration at once.
+
+The trim starts at code 0. A step waits 8 cycles for the DAC and the pipeline to
+settle, then takes the majority of 32 decisions of that slicer: the 32 even bits
+(L1 0) or odd bits (L1 1) of the first half of one word, or 32 error bits, which
+arrive two a cycle. More than 16 ones means the slicer output sits positive, so
+the trim goes one code up (a positive trim moves the summer output negative),
+otherwise one code down. The first step whose majority differs from the one
+before is the flip, at code k0. The search does not stop there. It goes on by the
+same rule until 64 majorities have been taken, counting the flip's own, at codes
+k0 to k63, and keeps their mean rounded half up, (sum + 32) >>> 6 in two's
+complement. With no offset the noise decides the walk, and a kept trim of 0 is
+the normal result.
+
+We dither because the latches remember their decisions. After a run of equal
+decisions the hold device that carried them is warmer than its partner and
+favours the same decision, so a search that stops at the flip stops late: the
+offset bench saw the error latch stop 9 to 18 codes past its trip (schematic,
+"Offset bench", "Results"). Past the flip the walk turns late in
+both directions, so a memory that is alike both ways cancels in the mean. For
+example, with the trip at +5.4 codes and a memory worth 2.7 codes, the walk goes
+up to code 9 before its majority turns, then swings between codes 2 and 9, and
+the mean of the 64 codes is 5.5, so the search keeps 6. A search that stopped at
+the flip would keep 9.
+
+A step that would pass +63 or -63 raises `cal_fail` with status 6, before or
+during the dither. Noise can carry the dither onto the end of the range, so a
+trip within a code or two of +-63 can fail where a search without dither would
+have stopped on it.
+
+A search takes |k0| + 64 majorities, 9 cycles each on L1 and 24 on the error
+latch. The longest that can succeed has its flip at +-63, 127 majorities, so the
+calibration can take 127 x 9 cycles for L1 0, 127 x 24 for the error latch after
+it, and 137 for the slot search, 4328 cycles (34.6 us). The model with trips at
++62 codes on L1 0 and -62 codes on the error latch left OFFSET_CAL after 34.69 us
+(`+scenario=offset`, by hand), and TIMEOUT_OFFSET's 4500 cycles cover it. With
+no offset the calibration takes 18.4 us against 1.6 us for the search that
+stopped at the flip, so the dither moved the logic bench's training time from
+127.05 us to 143.83 us (seed 1). Each `rx_offset_cal` holds a 6-bit count of
+majorities and a 13-bit sum of codes.
 
 ### Error slot
 
@@ -160,12 +196,15 @@ cycle later.
 
 `make logic-lint` runs `verilator --lint-only -Wall` (clean), and `make
 logic-synth` reads the logic with yosys's built-in `read_slang` and maps it with
-`synth` (11934 generic cells, 1256 of them flops). The kit's OpenROAD flow
+`synth` (12450 generic cells, 1316 of them flops). The kit's OpenROAD flow
 is a separate step. `python3 -m pytest -q tests/test_logic.py` tests the bench's
 own measurements and, in Icarus, the update of `rx_sslms`: 32 samples whose
 decision is against the threshold's sign move nothing (review R3), and 32 usable
 samples at a majority of 4 move dLev and h1 by exactly 8 codes in the right
-direction.
+direction. It also runs `rx_offset_cal` in Icarus against slicers with and without
+memory, trips of either sign and trips beyond the range, and requires the code,
+`fail` and the number of cycles that the search rule gives when written out
+in Python.
 
 ## Logic bench
 
@@ -185,6 +224,7 @@ temperature or supply slopes, because it tests the loops, not the margins.
 |---|---|
 | `train` | MISSION, status 0, PRBS31 error-free over at least 1e6 bits, training at most 200 us, slot found equals the true slot, positive margin |
 | `offset_l1_0`, `offset_error` | an offset of +90 mV on L1 0 or -300 mV on the error latch, beyond the trim range: FROZEN, status 6, `cal_fail`, MISSION never reached |
+| `memory` | each slicer's trip moves 10 mV at the summer input towards the decision it has been holding (model parameter `memory`, about the error latch's late stop in the offset bench), with offsets that put the true trips at -14.7, +7.8 and +19.0 codes: calibration passes (CTLE_SEARCH, status 0), and each kept trim lies within 2 codes of its slicer's true trip |
 | `start_0` to `start_5` | a start request in each mode: RESET on the next cycle, then MISSION again |
 | `timeout_reset`, `timeout_offset`, `timeout_ctle`, `timeout_dfe` | a time-out shorter than the step: FROZEN with statuses 1 to 4, MISSION never reached |
 | `timeout_mission_1`, `timeout_mission_2` | the transmitter goes idle in MISSION (seeds 1 and 2): FROZEN with status 5 |
@@ -204,17 +244,24 @@ asserted.
 
 ### Results
 
-From `signoff sim signoff/lane.toml logic --corner tt` (model, typical parameter
-case): 93 checks, `failures = 0`, `reset_unknowns = 0`, about 45 s.
+From `signoff sim signoff/lane.toml logic --corner tt -j 1` (model, typical
+parameter case, run folder `build/signoff/cal_logic`): 99 checks, `failures = 0`,
+`reset_unknowns = 0`, 32 CPU s.
 
 | Figure (seed 1) | Value |
 |---|---|
-| Training to the end of the PRBS31 window | 127.05 us (MISSION reached at 64.5 us) |
+| Training to the end of the PRBS31 window | 143.83 us (MISSION reached at 81.25 us) |
 | PRBS31 bits and errors | 1000320 bits, 0 errors |
-| Codes at the end (CTLE1, CTLE2, tap1, tap2, tap3, dLev) | 3, 4, 3, -8, -6, 33 |
-| Trims (trim0, trim1, trime) | -1, -1, -1 |
-| Mean dLev over the window against the main cursor | 33.7 against 33.2 codes |
-| Inner eye and margin at an estimated 1e-12 | 470 mV and 433 mV at the summer output, 2 mV rms noise, no jitter |
+| Codes at the end (CTLE1, CTLE2, tap1, tap2, tap3, dLev) | 5, 4, 0, -9, -5, 30 |
+| Trims (trim0, trim1, trime) | 0, 0, 0 |
+| Mean dLev over the window against the main cursor | 30.4 against 30.5 codes |
+| Inner eye and margin at an estimated 1e-12 | 532 mV and 495 mV at the summer output, 2 mV rms noise, no jitter |
+
+In the `memory` case the kept trims were -14, 7 and 19 against true trips of
+-14.71, +7.84 and +19.05 codes, 0.71, 0.84 and 0.05 codes away. The same case on
+the search that stopped at the flip (the logic of main before the dither, in a
+scratch copy with this model and bench) kept trims 10.29, 9.16 and 9.95 codes
+away, and failed those three checks of 99.
 
 ![Training trace](plots/training_trace.png)
 

@@ -29,8 +29,8 @@ a = 1 - exp(-`ui_s` / `summer_tail_s`) and σ = `h1_share`:
 
     m(k)  = (1 - c) * F(x(k)) + c * h(k)            h(k+1) = h(k) + a * (F(x(k)) - h(k)),  h(0) = 0
     s(k)  = g_scale * (m(k) + (1 - c) * F'(x(k)) * w(k)) - summer_gain * (tap1 * t[1] * (σ d(k-1) + (1 - σ) d(k-2)) + tap2 * t[2] * d(k-2) + tap3 * t[3] * d(k-3))
-    d(k)  = sign(s(k) + G * (offset[p] - trim_p * trim_lsb[p]))            p = 0 on even UIs, 1 on odd UIs
-    e(k)  = sign(s(k) + G * (offset[2] - trime * trim_lsb[2]) - summer_gain * dlev * t[0])   even UIs only
+    d(k)  = sign(s(k) + G * (offset[p] - trim_p * trim_lsb[p] + memory[p] * sign(u_p)))     p = 0 on even UIs, 1 on odd UIs
+    e(k)  = sign(s(k) + G * (offset[2] - trime * trim_lsb[2] + memory[2] * sign(u_2)) - summer_gain * dlev * t[0])   even UIs only
 
 where t[i] = `tap_lsb[i]` and t[0] = `dlev_lsb`, each scaled by its own temperature and
 supply slope (below).
@@ -43,6 +43,16 @@ outputs. The error latch sits on phase 0. The deserialiser delivers the
 decisions as 64-bit words whose boundary is set by the divider's power-up state, and the
 subsampler passes on one error decision a word, at an even position (the true error
 slot) that is also drawn from that state. Both are drawn from `+seed`.
+
+The slicers can remember their last run, as the latches' hold pairs do through their
+self-heating (review W4). u_p is a low-pass of slicer p's own decisions (+1 or -1), with
+u_p(0) = 0 and b = 1 - exp(-2 `ui_s` / 5 ns) at each of its decisions, 5 ns being about
+the thermal time constant of an npn13G2 with Nx=1 ("Offset bench", "How the search
+equals the logic's"). The trip then moves by the whole of `memory[p]` towards the
+decision that the slicer has mostly been taking, not in proportion to u_p, because
+with a proportional term 2 mV of noise near the trip wore a 10 mV memory down to
+under 6 mV. The logic bench's nominal case has no memory, and its `memory` case 10 mV
+on each slicer.
 
 The pulse rows are the response of channel, CTLE and summer to one bit, referred to the
 summer input and read at the lane's sampling instant of the summer output. That puts the
@@ -116,6 +126,7 @@ not a number stops the run.
 | `trim_lsb` | 0, 1, 2 | trim step of L1 0, L1 1 and the error latch at the corner temperature, V |
 | `offset` | 0, 1, 2 | slicer offsets at the corner temperature, V |
 | `offset_tc` | 0, 1, 2 | their slopes, V/K |
+| `memory` | 0, 1, 2 | trip shift of each slicer towards the decision it has been holding, V (0 for none) |
 | `trim_tc` | 0 | relative slope of the trim step, 1/K |
 | `gain_tc`, `gain_vc` | 0 | relative slopes of the summer gain, 1/K and 1/V |
 | `pulse_tc`, `pulse_vc` | 0 | relative slopes of the pulse response, 1/K and 1/V |
@@ -167,6 +178,7 @@ the sampling instants over the same window.
 | `prbs` | training, then `+planted=N` single bits flipped at the deserialiser output, 8 cycles apart |
 | `zeros` | training, then 1000 cycles of all zeros (`+zero_cycles=N`) |
 | `trace` | training and 5000 cycles of MISSION, for `+trace=FILE` |
+| `offset` | from reset until OFFSET_CAL ends (trim searches and slot search), time-outs as in `timeout` |
 
 `+start_taps=tap1,tap2,tap3,dlev` (signed) sets the START_TAPS register of the
 logic for every training scenario.
@@ -178,9 +190,9 @@ logic for every training scenario.
 | `training_us` | train, ramp | from the release of reset to the end of the first window of 1e6 PRBS31 bits, us |
 | `training_mode_us` | train, ramp | from the release of reset to MISSION or FROZEN, us |
 | `prbs31_errors`, `prbs31_bits` | train, ramp | errors and bits of the checker over that window |
-| `code_ctle1`, `code_ctle2`, `code_tap1`, `code_tap2`, `code_tap3`, `code_dlev`, `code_trim0`, `code_trim1`, `code_trime` | train, ramp, eye, start | codes at the end of the window (signed) |
+| `code_ctle1`, `code_ctle2`, `code_tap1`, `code_tap2`, `code_tap3`, `code_dlev`, `code_trim0`, `code_trim1`, `code_trime` | train, ramp, eye, start, offset | codes at the end of the window (signed) |
 | `mean_code_NAME` | train, ramp | mean of each code over the PRBS31 window |
-| `mode`, `status`, `cal_fail`, `error_slot` | train, ramp, start, timeout, zeros, trace | sequencer state at the end (doc/logic.md) |
+| `mode`, `status`, `cal_fail`, `error_slot` | train, ramp, start, timeout, zeros, trace, offset | sequencer state at the end (doc/logic.md) |
 | `true_slot` | as above | the error slot drawn from the seed |
 | `reached_mission` | as above | 1 if MISSION was seen |
 | `main_cursor_code` | as above | the main cursor of the present CTLE pair at the summer output, through the CTLE limit and F, in dLev codes |
@@ -192,6 +204,8 @@ logic for every training scenario.
 | `reached_mode`, `mode_after_start`, `final_mode` | start | the mode was reached, the mode after the request, the mode at the end |
 | `errors_before`, `planted`, `counted`, `locked` | prbs | checker errors before planting, bits flipped, errors counted for them |
 | `moved_NAME` | zeros | change of each code over the run of zeros |
+| `offset_cal_us`, `trim_us` | offset | from the release of reset to the end of OFFSET_CAL, and to the release of `mute` at the end of the trim searches, us |
+| `trip_code_l1_0`, `trip_code_l1_1`, `trip_code_error` | offset | each slicer's true trip in trim codes, its offset over its trim step at the present temperature |
 | `ui_simulated`, `ui_per_s` | all | UI run and model speed in UI a second of CPU |
 
 ## Assertions
