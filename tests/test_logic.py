@@ -237,3 +237,111 @@ def test_missing_icarus_fails_rather_than_skips(monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda tool: None)
     with pytest.raises(pytest.fail.Exception, match="iverilog and vvp not found"):
         need_icarus()
+
+
+def test_trip_misses_reads_each_slicer_against_its_own_trip():
+    figures = {"code_trim0": -14.0, "trip_code_l1_0": -14.706, "code_trim1": 9.0, "trip_code_l1_1": 7.8,
+               "code_trime": 29.0, "trip_code_error": 19.048}
+    misses = logic.trip_misses(figures)
+    assert misses["l1_0"] == pytest.approx(0.706)
+    assert misses["l1_1"] == pytest.approx(1.2)
+    assert misses["error"] == pytest.approx(9.952)
+    # a kept code of the wrong sign is far off
+    figures["code_trim0"] = 14.0
+    assert logic.trip_misses(figures)["l1_0"] == pytest.approx(28.706)
+
+
+def test_trip_misses_refuses_a_missing_trip():
+    with pytest.raises(logic.BenchError):
+        logic.trip_misses({"code_trim0": 1.0, "code_trim1": 1.0, "code_trime": 1.0,
+                           "trip_code_l1_0": 1.0, "trip_code_l1_1": 1.0})
+
+
+OFFSET_CAL_TESTBENCH = """
+`timescale 1ns/1ps
+module offset_cal_tb;
+  localparam int SEEN = %(seen)d;
+  logic clk = 0, rst_n = 0, start = 0, run = 0;
+  logic [5:0] ones;
+  logic signed [6:0] trim;
+  logic done, fail;
+  int held = 0, decision, cycles = 0;
+
+  rx_offset_cal dut (.clk, .rst_n, .start, .run, .ones, .seen(6'(SEEN)), .trim, .done, .fail);
+
+  // a slicer whose trip, in hundredths of a code, moves by memory towards its last decision
+  always_comb begin
+    decision = %(trip)d - 100 * int'(trim) + %(memory)d * held > 0 ? 1 : -1;
+    ones = decision > 0 ? 6'(SEEN) : 6'd0;
+  end
+
+  always @(posedge clk) held <= decision;
+  always #4 clk = ~clk;
+
+  initial begin
+    #10 rst_n = 1;
+    @(negedge clk) start = 1;
+    @(negedge clk) start = 0;
+    run = 1;
+    while (!done && cycles < 20000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    $display("trim = %%0d", trim);
+    $display("fail = %%0d", fail);
+    $display("cycles = %%0d", cycles);
+    $finish;
+  end
+endmodule
+"""
+
+
+def offset_search(trip, memory, dither=64):
+    """The trim search rule on a slicer that leans by memory towards its last majority."""
+    code, held, last, codes, majorities = 0, 1 if trip > 0 else -1, None, [], 0
+    while True:
+        high = trip - code + memory * held > 0
+        majorities += 1
+        if codes or (last is not None and high != last):
+            codes.append(code)
+        if len(codes) == dither:
+            return (sum(codes) + dither // 2) >> 6, False, majorities
+        if code == (63 if high else -63):
+            return code, True, majorities
+        last, held = high, 1 if high else -1
+        code += 1 if high else -1
+
+
+def _offset_cal(tmp_path, trip, memory, seen):
+    import subprocess
+    need_icarus()
+    bench = tmp_path / "offset_cal_tb.sv"
+    bench.write_text(OFFSET_CAL_TESTBENCH % {"trip": round(trip * 100), "memory": round(memory * 100),
+                                             "seen": seen})
+    image = tmp_path / "offset_cal.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "logic" / "rx_offset_cal.sv")],
+                   check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    return logic.parse_figures(run.stdout)
+
+
+def test_offset_search_rounds_the_mean_half_up():
+    # a trip just off zero either way dithers between two codes with a mean of exactly a half
+    assert offset_search(0.3, 0)[0] == 1
+    assert offset_search(-0.3, 0)[0] == 0
+    # a memory of 9.8 codes either way still keeps a code next to the trip
+    assert abs(offset_search(-14.71, 9.8)[0] + 14.71) < 1
+    assert abs(offset_search(14.71, 9.8)[0] - 14.71) < 1
+
+
+@pytest.mark.parametrize("trip, memory, seen", [(0.3, 0, 32), (-0.3, 0, 32), (5.43, 2.7, 32), (-14.71, 9.8, 32),
+                                                (19.05, 9.5, 2), (62.0, 0, 32), (70.0, 0, 32), (-70.0, 0, 2)])
+def test_offset_cal_keeps_the_rule_s_code(tmp_path, trip, memory, seen):
+    kept, failed, majorities = offset_search(trip, memory)
+    figures = _offset_cal(tmp_path, trip, memory, seen)
+    assert figures["trim"] == kept
+    assert figures["fail"] == (1 if failed else 0)
+    # 8 cycles to settle and 32 decisions a step
+    assert figures["cycles"] == majorities * (8 + 32 // seen)
+    if not failed:
+        assert abs(kept - trip) <= 1

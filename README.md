@@ -77,7 +77,7 @@ the same transient, paced by two isolated sine nodes and integrated with gear
 
 The eyes at slow and fast are in `doc/plots` beside it (`eye_slow.png`, `eye_fast.png`).
 
-The logic trains on the model from reset to MISSION in about 65 us; the trace below is
+The logic trains on the model from reset to MISSION in about 81 us; the trace below is
 the model with the logic bench's typical parameter case (`make training-plot`).
 
 ![Training trace](doc/plots/training_trace.png)
