@@ -118,8 +118,12 @@ it, and 137 for the slot search, 4328 cycles (34.6 us). The model with trips at
 (`+scenario=offset`, by hand), and TIMEOUT_OFFSET's 4500 cycles cover it. With
 no offset the calibration takes 18.4 us against 1.6 us for the search that
 stopped at the flip, so the dither moved the logic bench's training time from
-127.05 us to 143.83 us (seed 1). Each `rx_offset_cal` holds a 6-bit count of
-majorities and a 13-bit sum of codes.
+127.05 us to 143.83 us (seed 1). The model bench at tt on the schematic's
+parameters (`signoff sim signoff/lane.toml model --corner tt -j 1`, run folder
+`build/signoff/cal_model_tt`, 288 CPU s) trained in 144.09 us against 127.05 us
+in the clean-clone CI before the dither, with 0 errors in 1000320 PRBS31 bits and
+a tracking margin of 72.70% (71.81% before). Each `rx_offset_cal` holds a 6-bit
+count of majorities and a 13-bit sum of codes.
 
 ### Error slot
 
