@@ -18,7 +18,7 @@ search that stops there keeps that code.
 
 The search now goes on past the flip by the same rule until 64 majorities have been
 taken, counting the flip's own, and keeps the mean of their codes rounded half up
-(`Receiver logic`, "Offset calibration"). Past the flip the walk turns late in both
+("Receiver logic", "Offset calibration"). Past the flip the walk turns late in both
 directions, so a memory that is alike both ways cancels in the mean. The error
 latch's search now starts when L1 0's is done, because it reads the summer output
 that L1 0's trim moves. The same case now keeps -14, 7 and 19, 0.71, 0.84 and 0.05
