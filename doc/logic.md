@@ -265,7 +265,9 @@ In the `memory` case the kept trims were -14, 7 and 19 against true trips of
 -14.71, +7.84 and +19.05 codes, 0.71, 0.84 and 0.05 codes away. The same case on
 the search that stopped at the flip (the logic of main before the dither, in a
 scratch copy with this model and bench) kept trims 10.29, 9.16 and 9.95 codes
-away, and failed those three checks of 99.
+away, and failed those three checks of 99. Over seeds 1 to 8 of the same case (by
+hand, `+scenario=offset`) the dithering search kept every trim within 1.05 codes of
+its trip, and the search that stopped at the flip 8.95 codes or more away.
 
 ![Training trace](plots/training_trace.png)
 
