@@ -241,3 +241,36 @@ def test_follower_evaluation_rejects_a_garbled_table():
         converter.followers(table, 1.2)
     with pytest.raises(measure.MeasureError):
         converter.followers(table[table[:, 0] < 2e-9], 1.2)
+
+
+def test_latch_windows_take_the_earlier_opening_and_the_later_closing():
+    opens, closes = measure.latch_windows([1.00e-9, 5.00e-9], [1.30e-9, 5.30e-9], [1.05e-9, 4.98e-9],
+                                          [1.36e-9, 5.28e-9], 0.5e-9)
+    assert opens == pytest.approx([1.00e-9, 4.98e-9])
+    assert closes == pytest.approx([1.36e-9, 5.30e-9])
+
+
+def test_latch_windows_fail_without_pairs():
+    with pytest.raises(measure.MeasureError):
+        measure.latch_windows([1e-9], [1.3e-9], [2e-9], [2.3e-9], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.latch_windows([], [], [], [], 0.0)
+
+
+def test_window_margins_known_answer():
+    shift = 0.5e-9 * np.arange(20)
+    after, ahead = measure.window_margins(shift, [2.1e-9, 6.05e-9], [2.4e-9, 6.3e-9])
+    assert after == pytest.approx(50e-12)
+    assert ahead == pytest.approx(100e-12)
+    after, ahead = measure.window_margins(shift, [6.05e-9, 2.1e-9], [6.3e-9, 2.4e-9])
+    assert (after, ahead) == (pytest.approx(50e-12), pytest.approx(100e-12))
+
+
+def test_window_margins_reject_bad_windows():
+    shift = 0.5e-9 * np.arange(4)
+    with pytest.raises(measure.MeasureError):
+        measure.window_margins(shift, [1.2e-9], [1.1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.window_margins(shift, [1.7e-9], [1.8e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.window_margins(shift, [], [])

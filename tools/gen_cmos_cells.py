@@ -1,4 +1,4 @@
-"""Writes the flat CMOS back-end cells: deserialiser, its input stage, clock divider, error subsampler."""
+"""Writes the generated CMOS back-end cells: clock divider and error subsampler."""
 import pathlib
 
 N = "sg13_lv_nmos"
@@ -78,71 +78,6 @@ def write(path, lines):
     open(path, "w").write("\n".join(lines) + "\n")
 
 ROOT = str(pathlib.Path(__file__).resolve().parent.parent / "circuits") + "/"
-
-# deserialiser input stage
-def input_stage():
-    return (inv("di", "din", "dinb", 0.5, 1.0, "one flop input: lightest load on the converter") +
-            inv("ci", "clk2g", "ckd", 3, 6.6, "twenty flop clocks and 20 fF of wire"))
-
-def tg_mux(name, select, select_n, one, zero, y):
-    """y = select ? one : zero, two transmission gates into the flop's own input gate."""
-    return ([f"* {name}"] + tg(name + "a", one, y, select, select_n, why="mux TG, minimum") +
-            tg(name + "b", zero, y, select_n, select))
-
-deser = ["* cmos_deser18: 1:8 deserialiser, 2 Gb/s in, 250 Mb/s out",
-         ".subckt cmos_deser18 din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss",
-         "",
-         "* input stage (cmos_deser18_input holds the same devices)"]
-deser += input_stage()
-deser += ["xcw1 ckd vss cparasitic c=20f", ""]
-deser += ["* shift register, clk2g falling edge (mid-bit)"]
-for k in range(8):
-    deser += flop(f"s{k}", "dinb" if k == 0 else f"r{k-1}", "ckd", f"r{k}")
-deser += ["",
-          "* load enable: two clk2g cycles after clk250 is seen falling",
-          "* clk250 moves a divider delay (300 to 590 ps over the corners) after a clk2g rising edge, so no clk2g",
-          "* edge is clear of it at every corner. y1 may sample it mid-edge, and y2 and y3 only see y1 after it",
-          "* has had a whole cycle to settle; a sample one cycle late only moves the load by one cycle."]
-deser += inv("wi", "clk250", "ckw", 1.0, 2.2, "one gate on the shared clk250 line")
-deser += flop("y1", "ckw", "ckd", "y1")
-deser += flop("y2", "y1", "ckd", "y2")
-deser += flop("y3", "y2", "ckd", "y3")
-deser += inv("ly", "y3", "y3n", 0.5, 1.0, "one nand input")
-deser += nand("lp", ["y2", "y3n"], "pren")
-deser += ["* the select is registered so that a whole cycle is left for the mux and the word register"]
-deser += ["* the flop drives one inverter only and two buffers drive the sixteen mux gates: at slow the flop",
-          "* loaded with them raised load only 73 ps ahead of the capturing edge"]
-deser += flop("l", "pren", "ckd", "loadr")
-deser += inv("lb", "loadr", "load", 2, 4.4, "eight mux selects")
-deser += inv("lc", "load", "loadn", 2, 4.4, "eight mux selects")
-deser += ["",
-          "* word register: takes the shift register on the same clk2g edge, so the transfer has no race"]
-for i in range(8):
-    deser += tg_mux(f"m{i}", "load", "loadn", f"r{7-i}", f"h{i}", f"e{i}")
-    deser += flop(f"w{i}", f"e{i}", "ckd", f"h{i}")
-deser += ["",
-          "* output register, clk250 falling edge; the word register has been still for at least 2.5 ns"]
-deser += ["xcw2 ckw vss cparasitic c=15f"]
-for i in range(8):
-    deser += flop(f"o{i}", f"h{i}", "ckw", f"g{i}")
-deser += ["", "* output drivers"]
-for i in range(8):
-    deser += inv(f"d{i}", f"g{i}", f"q{i}", 1.0, 2.2, "logic input and route to it")
-    deser += [f"xcw{3+i} q{i} vss cparasitic c=5f"]
-deser += [".ends cmos_deser18"]
-write(ROOT + "cmos_deser18.sp", deser)
-
-inp = ["* cmos_deser18_input: input stage of cmos_deser18 as a load",
-       ".subckt cmos_deser18_input din clk2g vdd vss",
-       ""]
-inp += input_stage()
-inp += ["", "* fan-out of the missing flops",
-        "* s0 input gate",
-        "xcl1 dinb vss cparasitic c=2f",
-        "* twenty flop clock inverters and the 20 fF clock wire",
-        "xcl2 ckd vss cparasitic c=60f",
-        ".ends cmos_deser18_input"]
-write(ROOT + "cmos_deser18_input.sp", inp)
 
 # clock divider
 div = ["* cmos_clkdiv: divide clk2g by 8 and 16",

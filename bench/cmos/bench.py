@@ -22,10 +22,17 @@ CK0_LEAD = 80e-12      # ck0 rises this long before ck2: a quarter period and tw
 EDGE = 20e-12
 SWING = 0.3
 SEED = 7
+# Newton's operating point of this deck fails at some corners with either deserialiser, at the
+# converter's followers, so a failed one is retried from a supply ramp under uic. There the
+# bias source gives 1 mA for 0.2 ns to charge the tail gates on vbn, which otherwise take
+# some 6 ns from 100 uA.
+RAMP = 100e-12
+BIAS_KICK = "pwl(0 0 1e-10 1m 3e-10 1m 3.5e-10 100u)"
 CLOCK_SOURCE_LAG = 200e-12
 STRESS = {"temp": 105, "vcc": 2.625, "vdd": 1.26}   # the highest supplies, hot
 STRESS_STOP = 4e-9
 LV_LIMIT = 1.32
+READ_AFTER = 2e-9      # words are read where the lane reads them, at the next rising edge of clk250
 
 
 def prbs7(count):
@@ -60,7 +67,15 @@ def differential(name, plus, minus, anchor, times, levels, offset):
             f"r{name}n {name}na {minus} 50"]
 
 
-def build(settings, words, clock_source=False, probe=None):
+def supplies(power_up):
+    if not power_up:
+        return ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vccc vccc 0 {vcc}", "vddc vddc 0 {vdd}"]
+    return ["* supplies ramped from zero under uic, as in the lane",
+            *(f"{name} {name} 0 pwl(0 0 {RAMP!r} {{{level}}})"
+              for name, level in (("vcc", "vcc"), ("vdd", "vdd"), ("vccc", "vcc"), ("vddc", "vdd")))]
+
+
+def build(settings, words, clock_source=False, probe=None, power_up=False):
     stop = STRESS_STOP if probe else FIRST_EDGE + (8 * words + 18) * BIT
     periods = int(stop / BIT) + 2
     clock_edges = FIRST_EDGE + BIT * np.arange(periods)
@@ -88,12 +103,9 @@ def build(settings, words, clock_source=False, probe=None):
              f".include {kit.prepare(settings['run_dir'], settings)}"]
     lines += [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in CELLS]
     lines += [
-        "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
-        "vccc vccc 0 {vcc}",
-        "vddc vddc 0 {vdd}",
+        *supplies(power_up),
         "* bias stand-in: one unit device on the bench's 100 uA",
-        "iref vdd vbn 100u",
+        f"iref vdd vbn {BIAS_KICK if power_up else '100u'}",
         "xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=1u",
     ]
     lines += differential("ckd", "qdp", "qdn", "vcc", clock_times, clock_levels, 0.0)
@@ -121,10 +133,10 @@ def build(settings, words, clock_source=False, probe=None):
         "ck125w clk125 0 50f",
         *[f"cq{k} q{k} 0 5f" for k in range(8)],
         "crx rx_err 0 5f",
-        "* 1 Gohm from every node to ground: without it the operating point meets nodes between off",
-        "* transistors (transmission gates, stacks) and fails; 1 nA a volt moves a 1 fF node 1 mV a ns",
+        "* 1 Gohm from every node to ground for nodes between off transistors; 1 nA a volt moves a",
+        "* 1 fF node 1 mV a ns",
         ".option rshunt=1e9",
-        f".tran 2p {stop:.4e}",
+        f".tran 2p {stop:.4e}{' uic' if power_up else ''}",
         ".control",
     ]
     if probe:
@@ -133,10 +145,11 @@ def build(settings, words, clock_source=False, probe=None):
     else:
         lines += [
             "save v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) " + " ".join(f"v(q{k})" for k in range(8))
-            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn)",
+            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn) v(xdes.ckd) v(xdes.en) v(xdes.enb)",
             "run",
             "wrdata waves.txt v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) "
-            + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)"]
+            + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)"
+            + " v(xdes.ckd) v(xdes.en) v(xdes.enb)"]
     lines += [".endc", ".end"]
     truth = {"clock_edges": clock_edges, "data": data, "ck0_rise": ck0_rise,
              "errors": errors, "stop": stop}
@@ -204,13 +217,12 @@ def stress(settings_name, clock_source, run_dir):
     deck = converters_only(deck)
     devices = lv_devices(deck)
     nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
-    deck, _ = build(settings, 1, clock_source, probe=nodes)
-    deck = converters_only(deck)
-    (run_dir / "stress.sp").write_text(deck)
     target = run_dir / "stress.txt"
-    if target.exists():
-        target.unlink()
-    _, cpu = kit.run_ngspice(run_dir / "stress.sp", run_dir)
+
+    def deck_for(power_up):
+        return converters_only(build(settings, 1, clock_source, probe=nodes, power_up=power_up)[0])
+
+    cpu, _ = run_with_retry(deck_for, run_dir / "stress.sp", target)
     table = np.loadtxt(target)
     if table.ndim != 2 or table.shape[1] != 2 * len(nodes):
         raise measure.MeasureError(f"{target}: unexpected columns")
@@ -219,8 +231,25 @@ def stress(settings_name, clock_source, run_dir):
     return volts, device, len(devices), cpu
 
 
+def run_with_retry(deck_for, path, target):
+    """Runs the deck, and once more from a supply ramp if its operating point fails.
+
+    Returns (CPU seconds, True if the ramp was used)."""
+    for power_up in (False, True):
+        path.write_text(deck_for(power_up))
+        if target.exists():
+            target.unlink()
+        try:
+            _, cpu = kit.run_ngspice(path, path.parent)
+            return cpu, power_up
+        except RuntimeError as error:
+            if power_up or "operating point" not in str(error):
+                raise
+            print("operating point failed; run again from a supply ramp")
+
+
 COLUMNS = ["clk2g", "clk250", "clk125", "din", "rx_err"] + [f"q{k}" for k in range(8)] + [
-    "ivcc", "ivdd", "data_in", "clock_in"]
+    "ivcc", "ivdd", "data_in", "clock_in", "shift_clock", "enable", "enable_n"]
 
 
 def load(path):
@@ -264,17 +293,33 @@ def evaluate(time, waves, truth, vdd):
     result["clk125_after_clk250"] = (float(phase.min()), float(phase.max()))
     result["clk250_duty"] = measure.duty_cycle(time, waves["clk250"], half, settle)
 
+    # the deserialiser samples clk250 on the falling edge of clk2g to place its word load,
+    # so a falling edge of clk250 must keep clear of the clk2g falling edges on both sides
+    result["load_setup"], result["load_hold"] = measure.capture_margins(
+        falling[falling > settle], fall250[fall250 > settle])
+
+    # word latches: transparent while either half of their clocked inverters conducts
+    shift = measure.crossings(time, waves["shift_clock"], half, True)
+    opens, closes = measure.latch_windows(
+        *(measure.crossings(time, waves[name], half, rising)
+          for name, rising in (("enable", True), ("enable", False), ("enable_n", False), ("enable_n", True))),
+        settle)
+    result["window_after"], result["window_ahead"] = measure.window_margins(shift, opens, closes)
+
     # words
     # the first word out after start-up precedes the first load of the word register
     launches = fall250[fall250 > settle][1:]
-    launches = launches[launches + 2e-9 < time[-1]]
+    launches = launches[launches + READ_AFTER < time[-1]]
     if launches.size < 4:
         raise measure.MeasureError("fewer than four words")
     output_edges = [np.sort(np.concatenate([measure.crossings(time, waves[f"q{k}"], half, True),
                                             measure.crossings(time, waves[f"q{k}"], half, False)]))
                     for k in range(8)]
     result["launch_delay"] = measure.launch_delays(launches, output_edges, 2e-9)
-    samples = launches + 1e-9
+    # the logic captures the words on the rising edge of clk250
+    result["word_setup"], result["word_hold"] = measure.capture_margins(
+        rise250[rise250 > launches[0]], np.concatenate(output_edges))
+    samples = launches + READ_AFTER
     words = np.array([measure.logic_at(time, waves[f"q{k}"], samples, vdd) for k in range(8)]).T
     received = words.reshape(-1)
     offsets = measure.stream_offsets(received, truth["data"])
@@ -307,14 +352,14 @@ def main():
     settings["run_dir"] = run_dir
     run_dir.mkdir(parents=True, exist_ok=True)
     deck, truth = build(settings, args.words, args.clock_source)
-    (run_dir / "cmos.sp").write_text(deck)
     waves = run_dir / "waves.txt"
     if args.no_run:
         cpu = float("nan")
     else:
-        if waves.exists():
-            waves.unlink()
-        _, cpu = kit.run_ngspice(run_dir / "cmos.sp", run_dir)
+        def deck_for(power_up):
+            return build(settings, args.words, args.clock_source, power_up=power_up)[0]
+
+        cpu, _ = run_with_retry(deck_for, run_dir / "cmos.sp", waves)
     time, table = load(waves)
     result = evaluate(time, table, truth, settings["vdd"])
     if not args.no_stress:
@@ -335,6 +380,12 @@ def main():
     print(f"clk250 fall to q0..q7       {low * 1e12:.0f} to {high * 1e12:.0f} ps")
     print(f"din setup to clk2g fall     {result['capture_setup'] * 1e12:.0f} ps")
     print(f"din hold after clk2g fall   {result['capture_hold'] * 1e12:.0f} ps")
+    print(f"clk250 fall, clk2g falls    next {result['load_setup'] * 1e12:.0f} ps after, "
+          f"last {result['load_hold'] * 1e12:.0f} ps before")
+    print(f"word latch window           opens {result['window_after'] * 1e12:.0f} ps after the shift clock, "
+          f"closes {result['window_ahead'] * 1e12:.0f} ps ahead of the next")
+    print(f"words at clk250 rise        setup {result['word_setup'] * 1e12:.0f} ps, "
+          f"hold {result['word_hold'] * 1e12:.0f} ps")
     print(f"data offsets                {result['data_offsets']}")
     print(f"error lags                  {result['error_lags']} over {result['error_words']} words")
     failures = []

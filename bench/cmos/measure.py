@@ -131,6 +131,54 @@ def capture_margins(edges, changes):
     return float(setup.min()), float(hold.min())
 
 
+def latch_windows(en_rise, en_fall, enb_fall, enb_rise, start):
+    """Windows of a latch whose clocked inverter conducts while en is high or enb is low.
+
+    Each window opens at the earlier of an en rise and the enb fall beside it (within
+    0.3 ns) and closes at the later of the following en fall and enb rise. Windows that
+    open after start and close inside the record are returned as (opens, closes).
+    """
+    en_rise, en_fall, enb_fall, enb_rise = (np.sort(np.asarray(x, dtype=float))
+                                            for x in (en_rise, en_fall, enb_fall, enb_rise))
+    opens, closes = [], []
+    for rise in en_rise[en_rise > start]:
+        partner = enb_fall[np.abs(enb_fall - rise) < 0.3e-9]
+        if partner.size != 1:
+            raise MeasureError("enable edges do not pair up")
+        first = min(rise, partner[0])
+        fall, back = en_fall[en_fall > rise], enb_rise[enb_rise > partner[0]]
+        if fall.size == 0 or back.size == 0:
+            continue
+        opens.append(first)
+        closes.append(max(fall[0], back[0]))
+    if not opens:
+        raise MeasureError("no word latch window")
+    return np.array(opens), np.array(closes)
+
+
+def window_margins(shift_edges, opens, closes):
+    """Word latch windows against the shift clock.
+
+    A window runs from opens[i] to closes[i]. For each, the time from the last shift edge
+    before it opens, and the time from its close to the next shift edge.
+    Returns (smallest time after the edge, smallest time ahead of the next one).
+    """
+    shift_edges = np.sort(np.asarray(shift_edges, dtype=float))
+    opens = np.asarray(opens, dtype=float)
+    closes = np.asarray(closes, dtype=float)
+    if opens.size == 0 or opens.size != closes.size or np.any(closes <= opens):
+        raise MeasureError("no windows, or windows that do not pair up")
+    after, ahead = [], []
+    for start, end in zip(opens, closes):
+        before = shift_edges[shift_edges <= start]
+        later = shift_edges[shift_edges > before[-1] + 1e-15] if before.size else np.array([])
+        if before.size == 0 or later.size == 0:
+            raise MeasureError("a window without shift edges on both sides")
+        after.append(start - before[-1])
+        ahead.append(later[0] - end)
+    return float(min(after)), float(min(ahead))
+
+
 def terminal_stress(devices, voltages):
     """Largest voltage between any two terminals of any device.
 
