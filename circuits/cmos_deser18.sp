@@ -4,93 +4,102 @@
 * input stage (cmos_deser18_input holds the same devices)
 xdin dinb din vss vss sg13_lv_nmos w=0.5u l=0.13u  $ one flop input: lightest load on the converter
 xdip dinb din vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xcin ckd clk2g vss vss sg13_lv_nmos w=3u l=0.13u  $ ten flops (22.5 um of clock gate) and 20 fF of wire
+xcin ckd clk2g vss vss sg13_lv_nmos w=3u l=0.13u  $ the clk2g load of the static cell that the converter was sized for
 xcip ckd clk2g vdd vdd sg13_lv_pmos w=6.6u l=0.13u
-xcw1 ckd vss cparasitic c=20f
+
+* shift clock
+* The shift register runs two inverters behind ckd, so its outputs move well after the
+* word latches, which close on h, have shut.
+xckn ck ckd vss vss sg13_lv_nmos w=2.5u l=0.13u  $ taper of 2 into ckf
+xckp ck ckd vdd vdd sg13_lv_pmos w=5.5u l=0.13u
+xcfn ckf ck vss vss sg13_lv_nmos w=5u l=0.13u  $ eight flops (17.6 um of clock gate) and 20 fF of wire
+xcfp ckf ck vdd vdd sg13_lv_pmos w=11u l=0.13u
+xcw1 ckd vss cparasitic c=5f
+xcw2 ckf vss cparasitic c=20f
 
 * shift register
-* Dynamic single-phase flops on the rising edge of ckd (the falling edge of clk2g). Every
+* Dynamic single-phase flops on the rising edge of ckf (the falling edge of clk2g). Every
 * flop inverts, so r0, r2, r4, r6 hold the bits as sent and r1, r3, r5, r7 inverted.
-* Their outputs float while ckd is low, so only gates may read them.
+* Their outputs float while ckf is low, so only gates may read them.
 * s0
 xs01 s0_p dinb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ input stage: a ckd-low phase at slow settles it
-xs02 s0_a ckd s0_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs02 s0_a ckf s0_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs03 s0_a dinb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs04 s0_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ precharge, small: a slow one lets the output hold as ckd falls
+xs04 s0_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ precharge, small: a slow one lets the output hold as ckf falls
 xs05 s0_b s0_a s0_n vss sg13_lv_nmos w=1.0u l=0.13u  $ evaluate: a fast fall of b keeps the dip of a high output short
-xs06 s0_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs06 s0_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs07 r0 s0_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u  $ output: next flop and a latch input
-xs08 r0 ckd s0_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs08 r0 ckf s0_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs09 s0_m s0_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s1
 xs11 s1_p r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs12 s1_a ckd s1_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs12 s1_a ckf s1_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs13 s1_a r0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs14 s1_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs14 s1_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs15 s1_b s1_a s1_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs16 s1_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs16 s1_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs17 r1 s1_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs18 r1 ckd s1_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs18 r1 ckf s1_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs19 s1_m s1_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s2
 xs21 s2_p r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs22 s2_a ckd s2_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs22 s2_a ckf s2_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs23 s2_a r1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs24 s2_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs24 s2_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs25 s2_b s2_a s2_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs26 s2_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs26 s2_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs27 r2 s2_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs28 r2 ckd s2_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs28 r2 ckf s2_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs29 s2_m s2_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s3
 xs31 s3_p r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs32 s3_a ckd s3_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs32 s3_a ckf s3_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs33 s3_a r2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs34 s3_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs34 s3_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs35 s3_b s3_a s3_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs36 s3_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs36 s3_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs37 r3 s3_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs38 r3 ckd s3_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs38 r3 ckf s3_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs39 s3_m s3_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s4
 xs41 s4_p r3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs42 s4_a ckd s4_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs42 s4_a ckf s4_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs43 s4_a r3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs44 s4_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs44 s4_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs45 s4_b s4_a s4_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs46 s4_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs46 s4_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs47 r4 s4_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs48 r4 ckd s4_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs48 r4 ckf s4_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs49 s4_m s4_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s5
 xs51 s5_p r4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs52 s5_a ckd s5_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs52 s5_a ckf s5_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs53 s5_a r4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs54 s5_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs54 s5_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs55 s5_b s5_a s5_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs56 s5_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs56 s5_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs57 r5 s5_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs58 r5 ckd s5_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs58 r5 ckf s5_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs59 s5_m s5_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s6
 xs61 s6_p r5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs62 s6_a ckd s6_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs62 s6_a ckf s6_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs63 s6_a r5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs64 s6_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs64 s6_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs65 s6_b s6_a s6_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs66 s6_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs66 s6_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs67 r6 s6_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs68 r6 ckd s6_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs68 r6 ckf s6_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs69 s6_m s6_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * s7
 xs71 s7_p r6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs72 s7_a ckd s7_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xs72 s7_a ckf s7_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs73 s7_a r6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs74 s7_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs74 s7_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xs75 s7_b s7_a s7_n vss sg13_lv_nmos w=1.0u l=0.13u
-xs76 s7_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
+xs76 s7_n ckf vss vss sg13_lv_nmos w=1.0u l=0.13u
 xs77 r7 s7_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xs78 r7 ckd s7_m vss sg13_lv_nmos w=0.4u l=0.13u
+xs78 r7 ckf s7_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs79 s7_m s7_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 * word window

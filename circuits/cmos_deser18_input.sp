@@ -10,6 +10,6 @@ xcip ckd clk2g vdd vdd sg13_lv_pmos w=6.6u l=0.13u
 * fan-out of the missing devices
 * first shift flop's input pair, 0.9 um of gate
 xcl1 dinb vss cparasitic c=1f
-* ten flops' clock gates (22.5 um) and the 20 fF clock wire
-xcl2 ckd vss cparasitic c=50f
+* two flops' clock gates and the shift clock inverter (12.9 um) and 5 fF of wire
+xcl2 ckd vss cparasitic c=22f
 .ends cmos_deser18_input

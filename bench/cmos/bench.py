@@ -145,11 +145,11 @@ def build(settings, words, clock_source=False, probe=None, power_up=False):
     else:
         lines += [
             "save v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) " + " ".join(f"v(q{k})" for k in range(8))
-            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn) v(xdes.ckd) v(xdes.en) v(xdes.enb)",
+            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn) v(xdes.ckf) v(xdes.en) v(xdes.enb)",
             "run",
             "wrdata waves.txt v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) "
             + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)"
-            + " v(xdes.ckd) v(xdes.en) v(xdes.enb)"]
+            + " v(xdes.ckf) v(xdes.en) v(xdes.enb)"]
     lines += [".endc", ".end"]
     truth = {"clock_edges": clock_edges, "data": data, "ck0_rise": ck0_rise,
              "errors": errors, "stop": stop}
