@@ -130,19 +130,21 @@ xh3 h_x p vss vss sg13_lv_nmos w=0.4u l=0.13u
 xh4 h_b ckd vss vss sg13_lv_nmos w=0.3u l=0.13u  $ predischarge, small
 xh5 h_y h_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ evaluate through two pmos: twice the width of the n flop's pair
 xh6 h_b ckd h_y vdd sg13_lv_pmos w=1.5u l=0.13u
-xh7 h h_b vss vss sg13_lv_nmos w=0.8u l=0.13u  $ output: one nand input
+xh7 h h_b vss vss sg13_lv_nmos w=0.8u l=0.13u  $ output: one inverter
 xh8 h_z h_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xh9 h ckd h_z vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * enable
-* A small nand keeps the enable edges from coupling back into h while it floats; h is the
-* lower device of the stack for the same reason.
-xe1 wb p e_s vss sg13_lv_nmos w=1.2u l=0.13u  $ stack of two: 0.6 um matches a 0.3 um inverter
-xe2 e_s h vss vss sg13_lv_nmos w=1.2u l=0.13u
-xe3 wb p vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xe4 wb h vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xe5 en wb vss vss sg13_lv_nmos w=2.0u l=0.13u  $ eight latch nmos gates, 4 um
-xe6 en wb vdd vdd sg13_lv_pmos w=4.0u l=0.13u
+* p and h float for half of each period and drive inverters only: with the nand on p, its
+* output lifted p to 1.75 V at fast, and on h it pulled the floating input down.
+xpin pb p vss vss sg13_lv_nmos w=0.3u l=0.13u  $ small: least charge back into p
+xpip pb p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xhin hb h vss vss sg13_lv_nmos w=0.3u l=0.13u  $ small: least charge back into h
+xhip hb h vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xe1 en pb vss vss sg13_lv_nmos w=1.5u l=0.13u  $ eight latch nmos gates (4 um) and the enb inverter
+xe2 en hb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xe3 e_s pb vdd vdd sg13_lv_pmos w=4.0u l=0.13u  $ stack of two
+xe4 en hb e_s vdd sg13_lv_pmos w=4.0u l=0.13u
 xe7 enb en vss vss sg13_lv_nmos w=2.5u l=0.13u  $ eight latch pmos gates, 8 um
 xe8 enb en vdd vdd sg13_lv_pmos w=5.0u l=0.13u
 
