@@ -8,8 +8,8 @@ xcin ckd clk2g vss vss sg13_lv_nmos w=3u l=0.13u  $ the clk2g load of the static
 xcip ckd clk2g vdd vdd sg13_lv_pmos w=6.6u l=0.13u
 
 * shift clock
-* The shift register runs two inverters behind ckd, so its outputs move well after the
-* word latches, which close on h, have shut.
+* The shift register runs two inverters behind ckd, so its outputs move after the word
+* latches, which close from h on ckd, have shut (42 ps before the ckf edge at slow).
 xckn ck ckd vss vss sg13_lv_nmos w=2.5u l=0.13u  $ taper of 2 into ckf
 xckp ck ckd vdd vdd sg13_lv_pmos w=5.5u l=0.13u
 xcfn ckf ck vss vss sg13_lv_nmos w=5u l=0.13u  $ eight flops (17.6 um of clock gate) and 20 fF of wire
@@ -22,7 +22,7 @@ xcw2 ckf vss cparasitic c=20f
 * flop inverts, so r0, r2, r4, r6 hold the bits as sent and r1, r3, r5, r7 inverted.
 * Their outputs float while ckf is low, so only gates may read them.
 * s0
-xs01 s0_p dinb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ input stage: a ckd-low phase at slow settles it
+xs01 s0_p dinb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ input pair, as in every flop here
 xs02 s0_a ckf s0_p vdd sg13_lv_pmos w=0.6u l=0.13u
 xs03 s0_a dinb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs04 s0_b ckf vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ precharge, small: a slow one lets the output hold as ckf falls
@@ -103,10 +103,10 @@ xs78 r7 ckf s7_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs79 s7_m s7_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 * word window
-* p samples clk250 at each ckd edge with the shift register, and h takes p half a cycle
-* later, so (p and h) is true from the first edge that sees clk250 low until the next
-* ckd fall: a window of half a cycle that opens once the shift register has moved and
-* closes a quarter period before it moves again.
+* p samples clk250 on each rising edge of ckd and h takes p on the falling edge, so
+* (p and h) is true from the first edge that sees clk250 low until about half a period
+* later. The latches open as the shift register settles on that edge and shut before
+* its next move, which comes through two more inverters.
 xwin ckw clk250 vss vss sg13_lv_nmos w=1.0u l=0.13u  $ one gate on the shared clk250 line
 xwip ckw clk250 vdd vdd sg13_lv_pmos w=2.2u l=0.13u
 xwjn ckv ckw vss vss sg13_lv_nmos w=0.3u l=0.13u  $ back to the polarity of clk250 for p
@@ -130,21 +130,19 @@ xh3 h_x p vss vss sg13_lv_nmos w=0.4u l=0.13u
 xh4 h_b ckd vss vss sg13_lv_nmos w=0.3u l=0.13u  $ predischarge, small
 xh5 h_y h_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ evaluate through two pmos: twice the width of the n flop's pair
 xh6 h_b ckd h_y vdd sg13_lv_pmos w=1.5u l=0.13u
-xh7 h h_b vss vss sg13_lv_nmos w=0.8u l=0.13u  $ output: one inverter
+xh7 h h_b vss vss sg13_lv_nmos w=0.8u l=0.13u  $ output: one nand input
 xh8 h_z h_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xh9 h ckd h_z vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * enable
-* p and h float for half of each period and drive inverters only: with the nand on p, its
-* output lifted p to 1.75 V at fast, and on h it pulled the floating input down.
-xpin pb p vss vss sg13_lv_nmos w=0.3u l=0.13u  $ small: least charge back into p
-xpip pb p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xhin hb h vss vss sg13_lv_nmos w=0.3u l=0.13u  $ small: least charge back into h
-xhip hb h vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xe1 en pb vss vss sg13_lv_nmos w=1.5u l=0.13u  $ eight latch nmos gates (4 um) and the enb inverter
-xe2 en hb vss vss sg13_lv_nmos w=1.5u l=0.13u
-xe3 e_s pb vdd vdd sg13_lv_pmos w=4.0u l=0.13u  $ stack of two
-xe4 en hb e_s vdd sg13_lv_pmos w=4.0u l=0.13u
+* A small nand keeps the enable edges from coupling back into h while it floats; h is the
+* lower device of the stack for the same reason.
+xe1 wb p e_s vss sg13_lv_nmos w=1.2u l=0.13u  $ stack of two: 0.6 um matches a 0.3 um inverter
+xe2 e_s h vss vss sg13_lv_nmos w=1.2u l=0.13u
+xe3 wb p vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xe4 wb h vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xe5 en wb vss vss sg13_lv_nmos w=2.0u l=0.13u  $ eight latch nmos gates, 4 um
+xe6 en wb vdd vdd sg13_lv_pmos w=4.0u l=0.13u
 xe7 enb en vss vss sg13_lv_nmos w=2.5u l=0.13u  $ eight latch pmos gates, 8 um
 xe8 enb en vdd vdd sg13_lv_pmos w=5.0u l=0.13u
 
@@ -153,7 +151,7 @@ xe8 enb en vdd vdd sg13_lv_pmos w=5.0u l=0.13u
 * floating output is never loaded. q0 takes r7, the oldest bit. Latches of inverted
 * flops (q0, q2, q4, q6) add one inverter ahead of the output driver.
 * q0
-xw01 w0_p r7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ clocked inverter: writes x against the keeper in a quarter of the window at slow
+xw01 w0_p r7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ clocked inverter: gates only on the floating flop output
 xw02 x0 enb w0_p vdd sg13_lv_pmos w=1.0u l=0.13u
 xw03 x0 en w0_n vss sg13_lv_nmos w=0.5u l=0.13u
 xw04 w0_n r7 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -165,7 +163,7 @@ xw09 q0 y0 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ output: logic input and route,
 xw010 q0 y0 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq0 q0 vss cparasitic c=5f
 * q1
-xw11 w1_p r6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ clocked inverter: writes x against the keeper in a quarter of the window at slow
+xw11 w1_p r6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ clocked inverter: gates only on the floating flop output
 xw12 x1 enb w1_p vdd sg13_lv_pmos w=1.0u l=0.13u
 xw13 x1 en w1_n vss sg13_lv_nmos w=0.5u l=0.13u
 xw14 w1_n r6 vss vss sg13_lv_nmos w=0.5u l=0.13u

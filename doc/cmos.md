@@ -105,40 +105,86 @@ time from that edge to the next change, each the smallest over the run.
 | setup (ps) | 240 | 242 | 221 (`make cmos-converter`) |
 | hold (ps) | 256 | 232 | 258 (`make cmos-converter`) |
 
-The flops add their own setup and hold inside the cell (an input inverter on
-`din` and one on `clk2g`, then the flop's local clock inverters), a few tens of ps
-at slow, so more than 150 ps remain on both sides at every corner and no change
-of the timing was needed.
+Inside the cell `din` passes one inverter and `clk2g` three (the input inverter and
+the two of the shift clock) before the shift flops, so the flops sample about two gate
+delays later than the port edge, some 100 to 150 ps at slow in the trial decks, which the
+margins at the ports below leave out.
 
 ## cmos_deser18
 
-Each input goes through one inverter: `din` into a 0.5u inverter that feeds the
-first flop, `clk2g` into a 3u inverter whose rising output (the falling edge of
-`clk2g`) clocks every flop of the shift side. The shift register has eight
-stages. A word register of eight flops on the same clock takes the shift register
-once every eight cycles through a transmission-gate mux, so that transfer is an
-ordinary flop-to-flop path with no race. The output register (eight flops on the
-falling edge of `clk250`, after one 1u inverter) then reads a word register that
-has been still for at least 2 ns, and a 1u inverter on each output drives the
-route to the logic. Word flop `i` takes shift stage `7 - i`, so `q0` holds the
-oldest bit. The flops are static transmission-gate master-slave flops with 0.3u
-keepers.
+The deserialiser is a shift register of eight dynamic flops and a bank of eight static
+latches that takes the shift register once a word. It is written by hand and holds 182
+MOSFETs, against 624 in the static version that it replaced (transmission-gate flops
+with keepers, once generated).
 
-The load select comes from `clk250`. It changes one divider delay after a rising
-edge of `clk2g`, 300 ps at fast to about 590 ps at slow, so no edge of `clk2g` is
-clear of it at every corner. Three flops on the shift clock take the inverted
-`clk250` (`ckw`, the output register's clock): the first may sample it mid-edge,
-and the other two only see its output after it has had a whole cycle to settle.
-A nand of the second and third marks the falling edge, and a fourth flop
-registers the select, which drives the sixteen mux gates through two 2u/4.4u
-inverters. A sample one cycle late only moves the load by one cycle, which the
-output register does not see. In the previous version the flop's own output
-inverter drove the mux gates, and at slow `load` rose only 73 ps ahead of the
-capturing edge.
+| Part | MOSFETs | Clock |
+|---|---|---|
+| input inverters on `din` and `clk2g` (`ckd`) | 4 | |
+| shift clock `ckf`, two inverters behind `ckd` | 4 | |
+| shift register, eight flops of nine devices | 72 | rising edge of `ckf` |
+| `clk250` inverters, window flops `p` and `h`, nand and two enable inverters | 30 | `ckd` |
+| word latches and output drivers | 72 | `en`, `enb` |
 
-`cmos_deser18_input` contains exactly the two input inverters. Their outputs carry
-cparasitic loads for the fan-out that is missing (2 fF on the data side, 60 fF on
-the clock side for the twenty flop clock inverters and the clock wire).
+`din` goes through one 0.5u/1u inverter to the first flop and `clk2g` through one
+3u/6.6u inverter, which keeps the `clk2g` load of the static cell that the converter was
+sized for. `cmos_deser18_input` holds exactly these four devices, with 1 fF on the data
+side and 22 fF on `ckd` for the devices that it leaves out.
+
+The shift flops are single-phase dynamic flops (a precharged middle stage) on `ckf`, so
+they sample on the falling edge of `clk2g`, as before. Each one inverts, so the register
+holds the bits alternately true and inverted. A flop output is driven while `ckf` is
+high and floats for the quarter period while it is low, too short to leak away at slow,
+and only gates read it. A held high output dips for a moment after each clock edge,
+while the middle stage discharges.
+
+The word window comes from two more flops on `ckd`. `p` samples `clk250` on the rising
+edge of `ckd`, and `h`, the same flop with its nmos and pmos exchanged, copies `p` on the
+falling edge. Both are high only from the first falling edge of `clk2g` that sees
+`clk250` low until about half a period later, and a nand and two inverters make the
+latch enables `en` and `enb` from them. `clk250` falls one divider
+delay after a rising edge of `clk2g`, from about 300 ps at fast to 630 ps at slow. For
+any delay between 250 and 750 ps the first falling edge of `clk2g` to see it is the next
+one, so the window falls on the same cycle at every corner and the words keep one
+alignment. The testbench prints how far the `clk250` falling edge stays from the
+`clk2g` falling edges on both sides. The latches open as the shift register settles on
+that edge and close before its next move, because the shift register's clock runs two
+inverters behind the window flops' clock.
+
+Each latch is a clocked inverter, which reads its flop through gates only, into a node
+held by a weak keeper (0.15u/0.39u), and an output inverter (0.6u/1.3u) that drives the
+port. The latches behind inverted flops (`q0`, `q2`, `q4`, `q6`) add one inverter to
+restore the polarity. The latches are static, so each word holds for the whole 4 ns.
+
+A word holds the bits sampled on the eight falling edges of `clk2g` up to and including
+the first one after `clk250` falls, `q0` the oldest. The static cell loaded its word
+register a few cycles after the `clk250` edge and sent it out on the next one, so every
+bit now leaves about one word earlier, and the outputs change 0.6 to 0.8 ns after the
+falling edge of `clk250` instead of 0.3 to 0.5 ns. The logic still takes them on the
+next rising edge of `clk250`. The lane reads the words 2 ns after the falling edge and
+finds their latency itself, so its reading stands. The testbench now reads them there
+too (it read them at 1 ns).
+
+Figures from `make cmos CORNER=...` with twelve words (run folders `build/cmos/CORNER`),
+schematic:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 17) | yes (offset 16) |
+| `clk250` falling edge to `q0`..`q7` | 629 to 723 ps | 622 to 742 ps | 654 to 719 ps |
+| words at the `clk250` rising edge, setup / hold | 1275 / 2633 ps | 1257 / 2620 ps | 1280 / 2655 ps |
+| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 365 / 125 ps | 101 / 398 ps |
+| latch window opens after the rising edge of `ckf` | 100 ps | 129 ps | 76 ps |
+| latch window closes ahead of the next rising edge of `ckf` | 79 ps | 42 ps | 114 ps |
+
+The latches close ahead of the `ckf` edge, and the shift flops move a flop delay after
+it. The tightest margin is the `clk250` sample, which is set by the divider delay and
+not by this cell: at fast `clk250` falls only 101 ps after the `clk2g` edge that must
+still see it high, and at slow 125 ps before the edge that must see it low.
+
+The cell costs a third of the old one in simulation too. `make cmos-converter
+CORNER=tt`, whose deck holds two `cmos_deser18`, fourteen input stages and `cmos_clkdiv`,
+took 125 CPU s with the static cell (run folder `build/cmos/converter_tt_old`) and 44
+CPU s with the dynamic one (`build/cmos/converter_tt`), with the same converter figures.
 
 ## err_subsampler
 
@@ -176,15 +222,17 @@ device on a 100 uA source. The clock converter drives one deserialiser, seven
 150 fF for the other word registers, the logic clock tree and its wire, `clk125`
 50 fF, and each output 5 fF.
 
-The bench reads each word 1 ns after the falling edge of `clk250` and requires
-the words, in order, to match the sent stream at exactly one offset. It requires
+The bench reads each word 2 ns after the falling edge of `clk250`, where the lane
+reads it, and requires the words, in order, to match the sent stream at exactly one
+offset. It requires
 `rx_err` to match the error stream at exactly one lag (0 to 63 decisions) over all
 words. It also checks the `clk2g` duty cycle (45 to 55%) and that `clk125` moves
 with the rising edge of `clk250`. The first word after start-up is skipped because
 it leaves before the first load of the word register. It prints the capture
-margin of `din` at the falling edge of `clk2g` (see above). Twelve words take
-about 18 CPU minutes at tt; `--words 5` (the least that gives four words to
-compare) takes about a third of that. `--no-run` evaluates the waveforms already in
+margin of `din` at the falling edge of `clk2g` (see above), the margins of the
+deserialiser's `clk250` sample and of its latch window, and the setup and hold of the
+words at the rising edge of `clk250`. Twelve words take 5 to 6 CPU minutes
+(`--words 5`, the least that gives four words to compare, about half of that). `--no-run` evaluates the waveforms already in
 a run folder, and `--clock-source` drives `clk2g` from a 50 ohm source (200 ps
 after `qdp/qdn`) instead of the converter, to check the CMOS blocks apart from it.
 
@@ -195,8 +243,19 @@ That run keeps the converters and the deserialiser input stages only: the cells
 that run from `vdd` alone cannot see more than 1.26 V, their flops keep the
 operating point from converging there, and the subsampler's converter is a
 generated copy of `cml2cmos`. `--no-stress` leaves that run out and says so. Both decks carry
-`.option rshunt=1e9`: without it the operating point meets nodes between off
-transistors (transmission gates, stacks) and fails, at tt as well as at 105 C.
+`.option rshunt=1e9` for nodes between off transistors. The operating point of the
+deck still fails at some corners at the converters' followers, with either
+deserialiser, and then the bench runs the deck again from supplies ramped from zero
+under `uic`, with a 1 mA bias kick for the first 0.2 ns, and says so (see the failure
+note on the bench's operating point).
+
+The terminal-voltage run leaves out `cmos_deser18` on the argument that a cell on
+`vdd` alone sees no more than 1.26 V. That does not hold for dynamic nodes, which
+clock edges lift above the supply. A deck of the fast corner with every node of the
+deserialiser saved (by hand, `build/overshoot/fast`) found 1.808 V across the input
+pmos of `h`, because the nand's output lifts the floating output of `p` to 1.75 V when
+the window closes. The static cell reached 1.381 V in the same deck
+(`build/overshoot/old_fast`). Neither is in the bench's check yet (see open items).
 
 `make cmos-converter` runs the clock and data converters from 20 ps sources
 through 50 ohm, with eight deserialiser input stages, the divider's input
@@ -212,45 +271,43 @@ two CPU minutes.
 
 ## Results
 
-Schematic, full testbench with the clock converter driving `clk2g`, `--words 5`
-(four words compared after the first), run folders `build/cmos/tt` and
-`build/cmos/slow`; the slow run left out the terminal-voltage run. The fast
-corner of this version was not run in the testbench. Some of its figures come from
-`make cmos-converter CORNER=fast` (the two converters alone with the `clk2g` load
-of eight deserialiser input stages, the divider's input inverter and 100 fF).
+Schematic, full testbench with the clock converter driving `clk2g`, twelve words (eleven
+compared after the first), run folders `build/cmos/tt`, `build/cmos/slow` and
+`build/cmos/fast`. All three solved their operating point, so none needed the supply
+ramp. The deserialiser's own figures are in its section.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| words match the sent stream at exactly one offset | yes (offset 10) | no: the word launched at 20.7 ns repeats the one before it, and the first compared word is not in the stream | not run |
-| `rx_err` lags that match all four words | 12, 27, 33 (four words cannot tell them apart; lag 12 matched alone over 12 words of the previous version) | 3, 8, 14, 25 (not conclusive) | not run |
-| `clk2g` duty cycle (45 to 55% required) | 46.5% | 55.6% (fails) | not run (44.6% in `make cmos-converter`) |
-| `clk250` duty cycle | 50.1% | 50.0% | not run |
-| converter delay, clock / data | 279 / 232 ps | 317 / 289 ps | not run (231 / 193 ps in `make cmos-converter`) |
-| converter current, `vcc` / `vdd` | 0.64 / 0.89 mA | 0.55 / 0.73 mA | not run |
-| `clk125` edges against `clk250` rising edges | -25 to -17 ps | -40 to -34 ps | not run |
-| `clk250` falling edge to `q0`..`q7` | 317 to 318 ps | 472 to 473 ps | not run |
-| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (output nmos of a converter, overshoot) | not run | not run in the testbench; pair gates 1.008 to 1.277 V in `make cmos-converter CORNER=fast CMOS_STRESS=--stress` |
+| words match the sent stream at exactly one offset | yes (16) | yes (17) | yes (16) |
+| `rx_err` lags that match all eleven words | 20 only | 22 only | 19 only |
+| `clk2g` duty cycle (45 to 55% required) | 46.4% | 53.9% | 44.7% (fails) |
+| `clk250` duty cycle | 50.1% | 50.0% | 50.0% |
+| converter delay, clock / data | 276 / 228 ps | 318 / 283 ps | 231 / 193 ps |
+| converter current, `vcc` / `vdd` | 0.64 / 0.90 mA | 0.55 / 0.75 mA | 0.75 / 0.96 mA |
+| `clk125` edges against `clk250` rising edges | -25 to -18 ps | -43 to -36 ps | -18 to -13 ps |
+| `din` setup / hold at the falling edge of `clk2g` | 241 / 254 ps | 241 / 233 ps | 221 / 258 ps |
+| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C (converters and input stages) | 1.298 V | 1.296 V | 1.293 V |
 
-The logic captures on the rising edge of `clk250`, 2 ns after the launching
-edge, so at tt the outputs leave about 1.7 ns of setup and 2.3 ns of hold margin,
-less the insertion delay of the logic's clock tree.
+The logic captures on the rising edge of `clk250`, 2 ns after the launching edge, so
+the outputs leave at least 1.25 ns of setup and 2.6 ns of hold, less the insertion
+delay of the logic's clock tree.
 
 ## Open items
 
-- The clock converter's duty cycle. It reads 46.5% at tt and 55.6% at slow in
-  the testbench, and 44.6% at fast in `make cmos-converter`, against 45 to 55%.
+- The clock converter's duty cycle. It reads 46.4% at tt, 53.9% at slow and 44.7% at
+  fast in the testbench, against 45 to 55%.
   Skewing the inverters further breaks the slow corner. Two matched amplifiers
   with crossed inputs whose outputs are averaged (two inverters driving one node),
   at the full 400 uA each, would cancel the mirror's edge asymmetry and were not
   tried yet; so would a duty-cycle corrector after the converter.
-- The slow corner still fails. With the Johnson divider, the buffered load select
-  and the third sync flop the outputs move and three of five words are
-  consecutive eight-bit pieces of the stream, but the word launched at 20.7 ns
-  repeats the one before it (a load was missed about 18 ns into the run) and the
-  word at 12.7 ns is not in the stream. The cause is not found; the next run saves
-  the load select, the word register and the sync flops over the whole run.
-- The fast corner of this version in the full testbench, and twelve-word runs at
-  every corner, which also pin the `rx_err` slot down to one lag.
+- The deserialiser's dynamic nodes rise above `vdd` on clock edges: 1.808 V across
+  the input pmos of `h` at fast, where the nand lifts the floating output of `p` to
+  1.75 V, against 1.32 V in the bench's rule. Small inverters on `p` and `h` removed
+  that but broke the slow corner (see the failure note on the word window). The
+  terminal-voltage run should include the deserialiser.
+- The deserialiser's `clk250` sample has 101 ps at fast and 125 ps at slow, set by the
+  divider's delay. At a condition where `clk250` falls on a falling edge of `clk2g`
+  the words can slip by one bit.
 - The error subsampler's CMOS flop samples the converted decision one clock
   converter and one divider delay after the `ck2` edge that made it, and those
   delays spread by about 400 ps over the corners against a 500 ps period. The
