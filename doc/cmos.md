@@ -305,6 +305,11 @@ delay of the logic's clock tree.
   1.75 V, against 1.32 V in the bench's rule. Small inverters on `p` and `h` removed
   that but broke the slow corner (see the failure note on the word window). The
   terminal-voltage run should include the deserialiser.
+- The crossed case of ss devices at -40 C (`python3 bench/cmos/bench.py --corner
+  slow_cold --words 5 --no-stress`, run folder `build/cmos/slow_cold`) fails: no
+  offset matches the words, the latch window reads as closing 399 ps after the next
+  rising edge of `ckf`, and `clk2g` comes out of the converter at 59.9% duty cycle.
+  The cause inside the deserialiser has not been looked at.
 - The deserialiser's `clk250` sample has 101 ps at fast and 125 ps at slow, set by the
   divider's delay. At a condition where `clk250` falls on a falling edge of `clk2g`
   the words can slip by one bit.
