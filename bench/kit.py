@@ -24,6 +24,11 @@ CROSSED = {
     "fast_hot_low": ("fast", {"temp": 105, "vdd": 1.14, "vcc": 2.375}),
     "fast_passives_wcs": ("fast", {"res": "wcs", "cap": "wcs", "temp": 25, "vdd": 1.2, "vcc": 2.5}),
     "slow_passives_bcs": ("slow", {"res": "bcs", "cap": "bcs", "temp": 25, "vdd": 1.2, "vcc": 2.5}),
+    # split supplies: each inside its 5%, at opposite ends
+    "slow_vcc_high_vdd_low": ("slow", {"vcc": 2.625}),
+    "slow_vcc_low_vdd_high": ("slow", {"vdd": 1.26}),
+    "fast_vcc_high_vdd_low": ("fast", {"vdd": 1.14}),
+    "fast_vcc_low_vdd_high": ("fast", {"vcc": 2.375}),
 }
 
 

@@ -203,15 +203,15 @@ conv = open(ROOT + "cml2cmos.sp").read().splitlines()
 body = [l for l in conv[2:-1] if l.strip()]
 ren = {}
 out = ["* conversion: the devices of cml2cmos, sized as there, with the inputs crossed because the output driver inverts"]
+ports = {"inp": "fn", "inn": "fp", "out": "ce", "vbn": "vbn", "vcc": "vcc", "vdd": "vdd", "vss": "vss"}
 for l in body:
     if l.startswith("*"):
         continue
     parts = l.split("$")[0].split()
-    parts[0] = "xc" + parts[0][1:]
-    mapping = {"inp": "fn", "inn": "fp", "out": "ce", "ep": "c_ep", "en": "c_en", "sp": "c_sp",
-               "sn": "c_sn", "a": "c_a", "b": "c_b", "c": "c_c", "d": "c_d", "tail": "c_tail"}
-    parts = [parts[0]] + [mapping.get(x, x) for x in parts[1:]]
-    out.append(" ".join(parts))
+    # nodes run up to the model name, the last word ahead of the first parameter
+    model = next(i for i, x in enumerate(parts) if "=" in x) - 1 if any("=" in x for x in parts) else len(parts) - 1
+    nodes = [ports.get(x, "c_" + x) for x in parts[1:model]]
+    out.append(" ".join(["xc" + parts[0][1:]] + nodes + parts[model:]))
 sub += out
 sub += ["", "* word flop, clk250 falling edge"]
 sub += inv("wi", "clk250", "ckw", 1.0, 2.2, "same clk250 load as a deserialiser")
