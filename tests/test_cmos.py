@@ -6,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 from cmos import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 from cmos.bench import prbs7  # noqa: E402
 
 
@@ -185,59 +187,119 @@ def test_converter_evaluation_rejects_a_garbled_table():
     from cmos import converter
     with pytest.raises(measure.MeasureError):
         converter.evaluate(np.zeros((10, 3)), 1.2)
+    table = converter_table()
+    table[-5, 2 * converter.COLUMNS.index("xcvd.sp") + 1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        converter.evaluate(table, 1.2)
+    with pytest.raises(measure.MeasureError):
+        converter.evaluate(converter_table()[:100], 1.2)
 
 
-def test_converter_evaluation_known_answer():
+def converter_table(low_headroom="xcvl", high_gate="xcvd", start=0.0):
     from cmos import converter
     step = 1e-12
     time = np.arange(0, 7e-9, step)
     period = 500e-12
-    clock_in = np.where((time % period) < period / 2, 0.3, -0.3)
-    clk2g = np.where(((time - 280e-12) % period) < 0.45 * period, 1.2, 0.0)
-    data_in = np.where((time // period) % 2 == 0, -0.3, 0.3)
-    din = np.where(((time - 230e-12) // period) % 2 == 0, 0.0, 1.2)
-    columns = [clk2g, din, clock_in, data_in, np.full_like(time, 1.1), np.full_like(time, 0.9),
-               np.full_like(time, 0.3)]
-    table = np.column_stack([x for column in columns for x in (time, column)])
-    result = converter.evaluate(table, 1.2)
+    waves = {
+        "clock_in": np.where((time % period) < period / 2, 0.3, -0.3),
+        "clk2g": np.where(((time - 280e-12) % period) < 0.45 * period, 1.2, 0.0),
+        "clk2g_lane": np.where(((time - 300e-12) % period) < 0.55 * period, 1.2, 0.0),
+        "data_in": np.where((time // period) % 2 == 0, -0.3, 0.3),
+        "din": np.where(((time - 230e-12) // period) % 2 == 0, 0.0, 1.2),
+        "ivcck": np.full_like(time, -42e-6), "ivddk": np.full_like(time, -1.5e-3),
+        "ivccd": np.full_like(time, -40e-6), "ivddd": np.full_like(time, -0.8e-3),
+    }
+    for name in converter.CONVERTERS:
+        waves[f"{name}.sp"] = np.full_like(time, 1.1 if name == high_gate else 1.0)
+        waves[f"{name}.sn"] = np.full_like(time, 0.8 if name == "xcvk" else 0.9)
+        waves[f"{name}.tail"] = np.full_like(time, 0.3)
+        waves[f"{name}.a"] = np.full_like(time, 0.45 if name == low_headroom else 0.6)
+        waves[f"{name}.b"] = np.full_like(time, 0.7)
+    return np.column_stack([x for column in converter.COLUMNS for x in (time + start, waves[column])])
+
+
+@pytest.mark.parametrize("low_headroom, high_gate", [("xcvl", "xcvd"), ("xcvk", "xcvk")])
+def test_converter_evaluation_known_answer(low_headroom, high_gate):
+    from cmos import converter
+    result = converter.evaluate(converter_table(low_headroom, high_gate, 200e-9), 1.2, 200e-9)
     assert result["duty"] == pytest.approx(0.45, abs=0.01)
+    assert result["lane_duty"] == pytest.approx(0.55, abs=0.01)
     assert result["clock_delay"] == pytest.approx(280e-12, abs=2e-12)
     assert result["data_delay"] == pytest.approx(230e-12, abs=2e-12)
-    assert result["gate"] == pytest.approx((0.9, 1.1))
     assert result["capture"] == pytest.approx((275e-12, 225e-12), abs=2e-12)
+    assert result["gate"] == pytest.approx((0.8, 1.1))
+    assert result["lane_gate"] == pytest.approx((0.9, 1.1 if high_gate == "xcvl" else 1.0))
+    assert result["pair_vds"] == pytest.approx(0.15)
+    assert result["current_clock"] == pytest.approx((42e-6, 1.5e-3))
+    assert result["current_data"] == pytest.approx((40e-6, 0.8e-3))
 
 
-def follower_table(current_dip):
-    from cmos import converter
+def follower_table(dip_on):
     step = 1e-12
     time = np.arange(0, 7e-9, step)
-    clock = np.where(((time - 280e-12) % 500e-12) < 250e-12, 1.2, 0.0)
-    current = np.where((time % 500e-12) < 10e-12, 300e-6 - current_dip, 300e-6)
-    vbe = np.where((time % 500e-12) < 10e-12, 0.75, 0.83)
-    gates = [np.full_like(time, 1.1), np.where(time > 5e-9, 1.25, 1.0)]
-    columns = [clock] + [x for _ in converter.FOLLOWERS for x in (current, vbe)] + gates
+    columns = []
+    for name in ("xcvk.xq1", "xcvk.xq2"):
+        dip = (time % 500e-12) < 10e-12
+        current = np.where(dip, 100e-6 if name == dip_on else 250e-6, 300e-6)
+        vbe = np.where(dip, 0.70 if name == dip_on else 0.78, 0.83)
+        columns += [current, vbe]
     return np.column_stack([x for column in columns for x in (time, column)])
 
 
-def test_follower_evaluation_known_answer():
+@pytest.mark.parametrize("dip_on", ["xcvk.xq1", "xcvk.xq2"])
+def test_follower_figures_known_answer(dip_on):
     from cmos import converter
-    result = converter.followers(follower_table(200e-6), 1.2)
-    assert result["duty"] == pytest.approx(0.5, abs=0.01)
-    assert set(result["followers"]) == {f"{c}.{q}" for c, q, _, _ in converter.FOLLOWERS}
-    lowest, mean, vbe = result["followers"]["xcvl.xq2"]
+    result = converter.follower_figures(follower_table(dip_on), ["xcvk.xq1", "xcvk.xq2"])
+    other = ({"xcvk.xq1", "xcvk.xq2"} - {dip_on}).pop()
+    lowest, mean, vbe = result[dip_on]
     assert lowest == pytest.approx(100e-6)
     assert 290e-6 < mean < 300e-6
-    assert vbe == pytest.approx(0.75)
-    assert result["gate"] == pytest.approx(1.25)
+    assert vbe == pytest.approx(0.70)
+    assert result[other][0] == pytest.approx(250e-6)
+    assert result[other][2] == pytest.approx(0.78)
 
 
-def test_follower_evaluation_rejects_a_garbled_table():
+def test_follower_figures_reject_a_garbled_table():
     from cmos import converter
+    table = follower_table("xcvk.xq1")
     with pytest.raises(measure.MeasureError):
-        converter.followers(np.zeros((10, 5)), 1.2)
-    table = follower_table(0.0)
+        converter.follower_figures(table, ["xcvk.xq1"])
     table[-5, 3] = np.nan
     with pytest.raises(measure.MeasureError):
-        converter.followers(table, 1.2)
+        converter.follower_figures(table, ["xcvk.xq1", "xcvk.xq2"])
     with pytest.raises(measure.MeasureError):
-        converter.followers(table[table[:, 0] < 2e-9], 1.2)
+        converter.follower_figures(table[table[:, 0] < 2e-9], ["xcvk.xq1", "xcvk.xq2"])
+
+
+def test_followers_found_in_a_converter_file(tmp_path):
+    from cmos import converter
+    cell = tmp_path / "old.sp"
+    cell.write_text(".subckt cml2cmos inp inn out vbn vcc vdd vss\n"
+                    "xq1 vcc inp ep vss npn13G2 Nx=1  $ one stripe\n"
+                    "xq2 vcc inn en vss npn13G2 Nx=1\n"
+                    "xr1 ep sp vss rppd w=1u l=6u b=0\n.ends cml2cmos\n")
+    assert converter.followers(cell) == [("xq1", "vcc", "inp", "ep"), ("xq2", "vcc", "inn", "en")]
+    vectors = converter.follower_vectors(cell)
+    assert ("xcvl.xq2", "@q.xcvl.xq2.qnpn13g2[ic]", "k2dn", "xcvl.en") in vectors
+    assert converter.followers(ROOT / "circuits" / "cml2cmos.sp") == []
+
+
+def test_balanced_source_starts_between_the_levels():
+    from cmos import converter
+    text = converter.balanced_pwl([1e-9, 1.5e-9, 2e-9], [0, 1, 1], 0.0, -0.3)
+    values = [float(x) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[:2] == [-0.15, -0.15]
+    assert levels[2] == -0.3 and levels[-1] == 0.0
+    assert times == sorted(times) and len(times) == 5
+
+
+def test_stress_covers_every_converter_device_only():
+    from cmos import converter
+    deck = ("xcvk qdp qdn clk2g vbn vcck vddk 0 cml2cmos\n"
+            "xdes0 0 clk2g_lane clk250 q00 q01 q02 q03 q04 q05 q06 q07 vdd 0 cmos_deser18\n")
+    devices = converter.converter_devices(deck)
+    assert devices and all(name.startswith("xcvk.") for name in devices)
+    assert devices["xcvk.xm15"] == ["xcvk.bs", "xcvk.g", "xcvk.t", "xcvk.t"]
+    assert devices["xcvk.xm1"] == ["xcvk.sp", "xcvk.bs", "0", "0"]
+    assert devices["xcvk.xm13"] == ["clk2g", "xcvk.d", "vddk", "vddk"]

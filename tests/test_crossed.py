@@ -38,6 +38,17 @@ def test_crossed_cases_move_what_they_name():
     assert (cold["process"], cold["hbt"], cold["temp"], cold["vdd"], cold["vcc"]) == ("ss", "wcs", -40, 1.14, 2.375)
     hot = kit.corner_settings("fast_hot_low")
     assert (hot["process"], hot["res"], hot["temp"], hot["vdd"], hot["vcc"]) == ("ff", "bcs", 105, 1.14, 2.375)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("slow_vcc_high_vdd_low", ("ss", 105, 2.625, 1.14)),
+    ("slow_vcc_low_vdd_high", ("ss", 105, 2.375, 1.26)),
+    ("fast_vcc_high_vdd_low", ("ff", -40, 2.625, 1.14)),
+    ("fast_vcc_low_vdd_high", ("ff", -40, 2.375, 1.26)),
+])
+def test_split_supply_cases_put_the_supplies_at_opposite_ends(name, expected):
+    settings = kit.corner_settings(name)
+    assert (settings["process"], settings["temp"], settings["vcc"], settings["vdd"]) == expected
     wcs = kit.corner_settings("fast_passives_wcs")
     assert (wcs["process"], wcs["res"], wcs["cap"], wcs["hbt"]) == ("ff", "wcs", "wcs", "bcs")
     bcs = kit.corner_settings("slow_passives_bcs")

@@ -69,14 +69,15 @@ def clock_levels(edges, period):
     return times, levels
 
 
-def balanced_pwl(times, levels, high, low):
+def balanced_pwl(times, levels, high, low, balanced=True):
     """Piecewise-linear text that starts halfway between the levels and reaches levels[0] at times[0].
 
     The converter's gates settle to their input's mean through a 3 ns time constant, so a
     source that started at one level would leave them an offset that decays through the run.
     """
     value = {1: high, 0: low}
-    points = [(0.0, (high + low) / 2), (times[0], (high + low) / 2), (times[0] + EDGE, value[levels[0]])]
+    first = (high + low) / 2 if balanced else value[levels[0]]
+    points = [(0.0, first), (times[0], first), (times[0] + EDGE, value[levels[0]])]
     current = levels[0]
     for when, level in zip(times[1:], levels[1:]):
         if level != current:
@@ -85,11 +86,15 @@ def balanced_pwl(times, levels, high, low):
     return "pwl(" + " ".join(f"{exact(t)} {v:.4f}" for t, v in points) + ")"
 
 
-def source(name, plus, minus, anchor, times, levels, offset, ohms):
-    """Two sources hung from the anchor rail, SWING a side below offset, behind ohms each."""
+def source(name, plus, minus, anchor, times, levels, offset, ohms, balanced=True):
+    """Two sources hung from the anchor rail, SWING a side below offset, behind ohms each.
+
+    Unbalanced, they hold their first levels from time zero: the divider powers up with
+    its clock static at one state, as in the lane.
+    """
     high, low = -offset, -offset - SWING
-    return [f"v{name}p {name}pa {anchor} {balanced_pwl(times, levels, high, low)}",
-            f"v{name}n {name}na {anchor} {balanced_pwl(times, [1 - b for b in levels], high, low)}",
+    return [f"v{name}p {name}pa {anchor} {balanced_pwl(times, levels, high, low, balanced)}",
+            f"v{name}n {name}na {anchor} {balanced_pwl(times, [1 - b for b in levels], high, low, balanced)}",
             f"r{name}p {name}pa {plus} {ohms}",
             f"r{name}n {name}na {minus} {ohms}"]
 
@@ -122,7 +127,7 @@ def build(settings, cell, guess=GUESSES[0], power_up=False, stress_nodes=()):
              "xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=1u"]
     lines += source("ckd", "qdp", "qdn", "vcc", times, levels, 0.0, CLOCK_SOURCE_OHMS)
     lines += source("dat", "dp", "dn", "vcc", edges + 30e-12, list(prbs7(PERIODS)), 0.0, DATA_SOURCE_OHMS)
-    lines += source("ck4", "k4p", "k4n", "vcc", fast_times, fast_levels, vbe, 50)
+    lines += source("ck4", "k4p", "k4n", "vcc", fast_times, fast_levels, vbe, 50, balanced=not power_up)
     lines += ["* the lane's clock converter: driven by a cml_div2 on a 4 GHz clock, and loaded as in the lane",
               "xdiv k4n k4p k2p k2n k2dp k2dn vbn vcc 0 cml_div2",
               *([] if power_up else [f".nodeset v(vbn)={guess}"]),
