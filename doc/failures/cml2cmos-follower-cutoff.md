@@ -37,3 +37,7 @@ The table shows `xq1` of the lane-driven and of the clock converter. Every follo
 The error subsampler's generated copy of the converter has the same change.
 
 The full CMOS testbench at tt (`make cmos CORNER=tt CMOS_WORDS=5`, run folder `build/cmos/tt`) still recovers the words at one offset (10), with a `clk2g` duty cycle of 46.4%, converter delays of 276 / 228 ps, setup and hold at `din` of 240 / 255 ps and converter currents of 0.64 mA (`vcc`) and 0.89 mA (`vdd`) as before. The `rx_err` slot is still not pinned down by four words (lags 12, 27 and 33 match), as with the old circuit, so the run reports a failure. The largest sg13_lv terminal voltage in its stress run is 1.298 V. The slow and fast corners of the full testbench were not run.
+
+## Followers removed
+
+The fix above kept the followers at 86% of their bias in this deck, but whole lanes still stopped in `xlane.xc2cck.xq2`: the clean-clone CI's fast lane stopped at 38.9 ns of its first power-up with the device's temperature NaN, and every earlier stop of the lane named the same follower. The converter now has no HBT at all. Each gate hangs from its CML input through a resistor with a current sink, and the level is set from `vdd` (see the failure note on split supplies), so no device can cut off or reverse between the CML stage and the gates. `bench/cmos/converter.py` still reads every npn13G2 it finds in the converter file and prints none for this one. Its `--power-up` option starts the same deck from zero supplies under `uic` with gear, as the lane does; the runs are listed in the CMOS back end page.
