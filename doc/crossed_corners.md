@@ -10,8 +10,14 @@ The locked corners move everything together. Slow puts ss devices, wcs resistors
 | `fast_hot_low` | ff | bcs | bcs | 105 C | 1.14 V | 2.375 V |
 | `fast_passives_wcs` | ff | bcs | wcs | 25 C | 1.2 V | 2.5 V |
 | `slow_passives_bcs` | ss | wcs | bcs | 25 C | 1.2 V | 2.5 V |
+| `slow_vcc_high_vdd_low` | ss | wcs | wcs | 105 C | 1.14 V | 2.625 V |
+| `slow_vcc_low_vdd_high` | ss | wcs | wcs | 105 C | 1.26 V | 2.375 V |
+| `fast_vcc_high_vdd_low` | ff | bcs | bcs | -40 C | 1.14 V | 2.625 V |
+| `fast_vcc_low_vdd_high` | ff | bcs | bcs | -40 C | 1.26 V | 2.375 V |
 
 The two passive cases run at 25 C and the nominal supplies. They are there to separate the passives from the transistors, and the temperature end that hurts differs from block to block (cold for tail headroom and the converter's gates, hot for Vce and the tap pairs). Both temperature ends are already taken with skewed devices by the first two cases, so we keep the passive cases at room temperature rather than pick an end that suits some blocks and not others.
+
+The last four cases split the supplies. Each supply moves by its own 5%, so a block fed from both can see `vcc` at one end while `vdd` is at the other, which neither locked corner nor the first four cases reach. They keep the devices, passives and temperature of the slow and fast corners.
 
 The cases are defined in `kit.CROSSED` (`bench/kit.py`), each as a locked corner plus the settings it moves, and `kit.corner_settings` returns them by name like a locked corner. Every block bench that takes `--corner` therefore accepts a case name (for example `python3 bench/dfe/latch.py --corner slow_cold`), and `bench/ctle_op.py` takes `--case` for one case instead of its own table. At the locked corners the benches behave as before.
 
@@ -51,9 +57,20 @@ All figures are from the schematic, made by `make crossed` with run folders `bui
 | `bias` | operating point, start-up | pass, `ir_t1_0` 63.61 uA, `ir_tr0` 22.64 uA, vcc 607 uA, settled by 225 ns | pass, 63.84 uA, 44.53 uA, 719 uA, 202 ns | pass, 63.95 uA, 28.98 uA, 642 uA, 204 ns | pass, 63.71 uA, 35.26 uA, 671 uA, 200 ns |
 | `idac` | transfer, compliance, step | pass, DNL 0.017 LSB, INL 0.27 LSB, highest node 0.85 V | pass, 0.053 LSB, 0.49 LSB, 0.88 V | pass, 0.052 LSB, 0.47 LSB, 0.81 V | pass, 0.031 LSB, 0.38 LSB, 0.91 V |
 | `lvl_shift` | rail to rail | pass, delays 735 to 954 ps | pass, 644 to 884 ps | pass, 536 to 722 ps | pass, 724 to 964 ps |
-| `cml2cmos` | converters | fail, duty 61.7%, setup / hold 253 / 204 ps, gates 0.759 to 1.027 V | fail, duty 43.7%, 226 / 255 ps, gates 0.855 to 1.108 V | fail, duty 44.3%, 226 / 255 ps, gates 0.888 to 1.154 V | pass, duty 51.1%, 243 / 240 ps, gates 0.873 to 1.131 V |
+| `cml2cmos` | converters | pass, duty 52.5%, setup / hold 238 / 259 ps, gates 0.754 to 0.978 V | pass, duty 48.3%, 190 / 248 ps, gates 0.810 to 1.055 V | pass, duty 49.1%, 219 / 261 ps, gates 0.795 to 1.024 V | pass, duty 49.3%, 192 / 247 ps, gates 0.863 to 1.103 V |
 | `clk_buffer`, `cml_div2`, `cml_demux12` | clock tree | pass, 76 bits a phase, k0 edges 11.2 ps, phase-0 hold 22.3 ps, phase-1 setup 38.8 ps | pass, 76 bits, 9.5 ps, 23.9 ps, 37.4 ps | pass, 76 bits, 10.3 ps, 23.4 ps, 37.6 ps | pass, 72 bits, 11.6 ps, 22.8 ps, 38.4 ps |
 | `dfe_core` | h1 loop | fail, 75.2 ps, 6 wrong decisions, phase 0 to 1 not timed | fail, 97.6 ps, no wrong decision | fail, no operating point | fail, no operating point |
+
+Only the converter's bench has run at the split-supply cases so far (`make crossed CROSSED_BLOCKS=converter`, which also produced the converter row above, run folders `build/crossed/CASE/converter`). The duty cycle of the converter driven from `cml_div2` with the lane's `clk2g` load is given beside the bench's own figure.
+
+| Case | `clk2g` duty, 375 ohm source / from `cml_div2` | setup / hold at `din` | delay clock / data | pair gates | result |
+|---|---|---|---|---|---|
+| `slow_vcc_high_vdd_low` | 50.1% / 52.4% | 213 / 261 ps | 363 / 361 ps | 0.820 to 1.055 V | pass |
+| `slow_vcc_low_vdd_high` | 49.4% / 51.1% | 218 / 253 ps | 328 / 317 ps | 0.863 to 1.101 V | pass |
+| `fast_vcc_high_vdd_low` | 49.3% / 49.9% | 205 / 253 ps | 270 / 271 ps | 0.795 to 1.026 V | pass |
+| `fast_vcc_low_vdd_high` | 49.3% / 49.5% | 197 / 257 ps | 239 / 249 ps | 0.848 to 1.081 V | pass |
+
+At the first four cases the converter driven from `cml_div2` read 54.3% (slow_cold), 48.5%, 49.7% and 51.5%.
 
 The k0 edges are the worse single-ended 20-80% edge of the I buffer, and the setup and hold figures are those of the first demultiplexer stage, the tight sides at the locked corners. The boost range is given from codes 0, 0 to codes 7, 7. The lower end of the plan's 6 to 14 dB range is not met at the locked corners either (7.3 dB at fast), and the budget's code search never asks for less, so it is not held here. The slow_cold operating point agrees with the front-end page's own slow, -40 C row (0.70 to 1.30 V and 0.41 to 0.75 V).
 
@@ -61,7 +78,7 @@ The k0 edges are the worse single-ended 20-80% edge of the I buffer, and the set
 
 ### Clock converter duty cycle
 
-`cml2cmos` misses the 45 to 55% `clk2g` duty cycle at slow_cold (61.7%), fast_hot_low (43.7%) and fast_passives_wcs (44.3%). At slow_cold the converter pair's tail is left with 0.140 V, because cold followers and cold ss devices both lower the pair's headroom, and the starved pair slows the mirror's rising edge. The two fast cases fail as the locked fast corner already does in the same bench (44.8%). The proposed fixes (a tail with a lower saturation voltage, and the duty-cycle fix that the CMOS back end page lists as open) change the circuit and are left to the block. See `doc/failures/cml2cmos-duty-crossed.md`.
+The first run missed the `clk2g` duty cycle at slow_cold (61.7%), fast_hot_low (43.7%) and fast_passives_wcs (44.3%), and a split-supply case found later (ss, 105 C, `vcc` 2.625 V, `vdd` 1.14 V) gave no clock at all. The converter was rebuilt with its gate level set from `vdd` and two cross-coupled mirror amplifiers, and it now passes at all eight cases (tables above). At slow_cold the pair's tail still falls to 0.133 V at its lowest, and the converter driven from `cml_div2` reads 54.3% there, the closest figure to the limit. See the failure notes on the crossed duty cycle, on split supplies and on the single mirror's duty cycle.
 
 ### No operating point with `dfe_core` at 25 C
 
