@@ -20,40 +20,78 @@ loads), made by `make cmos CORNER=...` (`bench/cmos/bench.py`) with run folders
 
 ## cml2cmos
 
-Two npn13G2 followers take the level D inputs one Vbe down, and each drives a
-rppd divider of 1.6 kohm over 3.2 kohm to ground (about 300 uA), so the gates of
-the sg13_lv pair sit at two thirds of the follower output (0.92 to 1.19 V at
-fast, `make cmos-converter CORNER=fast`, which runs the clock and data converters
-alone with the `clk2g` load). An 8u x 8u cap_cmim (96 fF) from each follower's
-base to its gate carries the edges past the divider and the gate load, and
-peaks the gate swing on each edge. Its charge comes from the load resistor of
-the CML stage that drives the converter, not from the follower. Placed across
-the upper resistor it cut the follower off on every falling edge from a
-`cml_div2` (see the failure note on follower cut-off). From the base the
-followers keep at least 86% of their bias at every corner. The
-pair (w=10u, 400 uA tail from `vbn`) has a wide pmos mirror load (w=16u), and
-three inverters (0.7u/2.8u, 3u/4u, 10u/22u) give the CMOS output.
+The converter takes a level D pair (high at `vcc`, low 300 mV under it) and gives a
+rail-to-rail output on `vdd`. It has no follower and no HBT. Each input drives the
+gate of its sg13_lv pair through a 26 kohm rhigh resistor with a 96 fF cap_cmim
+across it, and an nmos sink on the gate draws a current through the resistor. The
+sinks mirror the current of a third rhigh resistor, 1.13 times as long, which runs
+from `vcc` to a node held close to `vdd` by the source of a pmos (`xm15`) whose gate
+sits one Vsg under `vdd` (the diode `xm16` on one `vbn` unit). That current is
+about (`vcc` - `vdd`) / R, so the drop in each input resistor follows `vcc` - `vdd`,
+the input's own common mode (`vcc` - 0.15 V) cancels, and the gates sit a fixed
+distance under `vdd`. The resistor ratio does not depend on the resistor corner.
+The 13% by which the reference resistor is longer lifts the gates by about 0.15 V
+and leaves them about 40 mV of `vcc` dependence across its 5%.
 
-The divider replaced a fixed 300 uA shift current in 1.6 kohm. That drop did not
-follow `vcc` or the Vbe of a hot follower, and at 2.625 V and 105 C it left the
-pair's gates at 1.342 V (tt) and 1.396 V (ff), over the 1.32 V rating, at a
-condition that no corner of the testbench reaches. With the divider they reach
-1.279 V (tt) and 1.277 V (ff) there (`make cmos-converter CMOS_STRESS=--stress`). With the divider the gates move
-by two thirds of any change of `vcc` or Vbe, and the ratio does not depend on the
-resistor corner. The gate level still follows `vcc`, not `vdd`. The testbench
-checks every sg13_lv terminal pair at 2.625 V, 1.26 V and 105 C (see Testbench).
+| Level | tt | ss 105 C, `vdd` 1.14 V | ss 105 C, `vdd` 1.26 V | ff -40 C, `vdd` 1.14 V | ff -40 C, `vdd` 1.26 V |
+|---|---|---|---|---|---|
+| pair gates, `vcc` high | | 0.820 to 1.055 V | | 0.795 to 1.026 V | 0.876 to 1.109 V |
+| pair gates, `vcc` low | 0.828 to 1.062 V (2.5 V) | 0.783 to 1.019 V | 0.863 to 1.101 V | | 0.848 to 1.081 V |
 
-The duty cycle of the clock converter is the hard part. The mirror amplifier's
-rising and falling edges differ, and the difference grows at slow, where the
-pair's common mode is lowest and `vdd` is 1.14 V. The 16u mirror keeps the pair
-out of triode at slow, and the first and second inverters are skewed to centre
-the duty cycle. Stronger skews tried in a standalone deck of two converters with
-the `clk2g` load (a weaker pmos in the second inverter, a narrower nmos in the
-first) moved tt and fast into range but drove the slow output off the rails. Two
-mirror amplifiers with crossed inputs and cross-coupled inverters between them
-were also tried there, at 200 uA each, and made the slow output worse. The
-converters also carry the whole `clk2g` net (about 250 fF), so the output stage is
-large even though the eight data converters drive a single inverter each.
+The table gives the clock converter's gates with its 375 ohm source (`make
+cmos-converter` at tt, slow and fast, `make crossed CROSSED_BLOCKS=converter` at
+the split-supply cases). The capacitors carry the edges past the resistor. On an
+edge the gate takes about three quarters of the input step, and the resistor
+brings it to the whole step with a time constant of about 3 ns, so a long run of
+equal data bits ends with a somewhat larger swing than a clock. Each sink takes
+about 50 uA from its input, which lowers the driving stage's levels by 19 mV
+(`cml_div2`, 375 ohm), 30 mV (`cml_demux12`, 600 ohm) or 37 mV (the subsampler's
+latch, 750 ohm).
+
+Two mirror amplifiers take the gates, the second with its inputs crossed. Each is a
+w=10u pair on a 400 uA tail from `vbn` with a w=16u pmos mirror. A mirror output rises
+more slowly than it falls, and the two amplifiers do so on opposite edges. Every
+buffer stage after them is a pair of inverters, one for each side, with weak
+cross-coupled inverters between the two outputs, so on each edge the fast side
+pulls the slow one and both sides cross together. The stages are 0.7u/2.8u (its
+threshold sits in the middle of the mirror output's swing), 3u/4.4u (the n to p
+ratio centres the duty cycle) and 10u/22u, which drives the whole `clk2g` net
+(about 250 fF). The complementary output is unloaded. With one amplifier and a
+skewed inverter chain the duty cycle reached 60 to 76% with ss devices at 1.14 V,
+whatever the gate level (see the failure note on the single mirror's duty cycle).
+
+| `clk2g` duty cycle, 375 ohm source / from `cml_div2` | `vcc` 2.375 V | `vcc` 2.625 V |
+|---|---|---|
+| ss, 105 C, `vdd` 1.14 V | 50.8% / 53.0% (slow) | 50.1% / 52.4% |
+| ss, 105 C, `vdd` 1.26 V | 49.4% / 51.1% | |
+| ff, -40 C, `vdd` 1.14 V | | 49.3% / 49.9% |
+| ff, -40 C, `vdd` 1.26 V | 49.3% / 49.5% | 49.0% / 49.3% (fast) |
+| tt, 25 C, 1.2 V and 2.5 V | 49.3% / 50.3% | |
+
+The four earlier crossed cases read 48.3 to 52.5% with the 375 ohm source and up to
+54.3% from `cml_div2` (slow_cold), as listed in the crossed corners page.
+
+The converter replaced two npn13G2 followers, each driving a 1.6 kohm over 3.2 kohm
+rppd divider to ground. The gates then sat at two thirds of the follower output,
+a level that followed `vcc` and the follower's Vbe, not `vdd`. With ss devices at
+105 C, `vcc` at 2.625 V and `vdd` at 1.14 V the pair was left with about 0.09 V
+between drain and source and `clk2g` stuck near 1.14 V (see the failure note on
+split supplies). The followers were also where every whole-lane stop so far was
+reported (see the failure note on follower cut-off).
+
+| Supply current at tt, each converter | before | now |
+|---|---|---|
+| `vcc`, own pin | 0.638 mA | 0.042 mA |
+| `vcc`, drawn through the driving stage's load | none | 0.09 mA (two sinks) |
+| `vdd`, clock converter with the `clk2g` load | 1.260 mA | 2.074 mA |
+| `vdd`, data converter | 0.427 mA | 0.923 mA |
+
+Over the lane's ten copies (eight data, one clock, the subsampler's) that moves
+about 5 mA from `vcc` to `vdd`, so the total current is about the same and the
+power about 6 mW lower. The "before" figures come from the same bench with the
+previous circuit (`bench/cmos/converter.py --cell`, run folder `build/conv/old_tt`),
+the others from `make cmos-converter CORNER=tt` (run folder
+`build/cmos/converter_tt`).
 
 ## Clocks
 
@@ -89,8 +127,9 @@ about 200 fF on `clk250`). The logic's clock tree balances the two.
 The demultiplexer outputs change within 40 ps after the rising edge of the 2 GHz
 CML clock, and the clock converter is fed from `qdp/qdn`, which are in phase with
 that clock. Data and clock pass through identical converters, so `din` changes
-close to the rising edge of `clk2g` (the clock converter is 30 to 50 ps slower
-than the data converter because it drives the whole `clk2g` net). The shift
+close to the rising edge of `clk2g` (the two converter delays are within 15 ps of
+each other in `make cmos-converter`, where each is driven through the load
+resistance of its CML stage).The shift
 register therefore samples on the falling edge of `clk2g`, in the middle of the
 500 ps bit. The lane has the same timing: its compare reads the converter outputs
 at the same falling edge.
@@ -102,8 +141,13 @@ time from that edge to the next change, each the smallest over the run.
 
 | Capture margin at `din` | tt | slow | fast |
 |---|---|---|---|
-| setup (ps) | 240 | 242 | 221 (`make cmos-converter`) |
-| hold (ps) | 256 | 232 | 258 (`make cmos-converter`) |
+| setup (ps), `make cmos-converter` | 215 | 217 | 197 |
+| hold (ps), `make cmos-converter` | 253 | 258 | 257 |
+| setup / hold (ps), full testbench | 217 / 239 | not run | not run |
+
+The converter figures come from run folders `build/cmos/converter_CORNER`, the
+full testbench's from `build/cmos/tt`. At the eight crossed cases setup is at
+least 190 ps and hold at least 247 ps (crossed corners page).
 
 The flops add their own setup and hold inside the cell (an input inverter on
 `din` and one on `clk2g`, then the flop's local clock inverters), a few tens of ps
@@ -198,38 +242,53 @@ generated copy of `cml2cmos`. `--no-stress` leaves that run out and says so. Bot
 `.option rshunt=1e9`: without it the operating point meets nodes between off
 transistors (transmission gates, stacks) and fails, at tt as well as at 105 C.
 
-`make cmos-converter` runs the clock and data converters from 20 ps sources
-through 50 ohm, with eight deserialiser input stages, the divider's input
-inverter and 100 fF on `clk2g`. Next to them a third converter is fed from a
-`cml_div2` on a 4 GHz CML source and carries the lane's own `clk2g` load (two
-`cmos_deser18`, six `cmos_deser18_input` and `cmos_clkdiv`). The divider's edges
-are much faster than the sources', so this is the converter that shows the
-followers' worst case. The deck prints the lowest and mean collector current and
-the lowest Vbe of all six followers, and the duty cycle of both clock outputs.
-The divider's operating point is its metastable state, so the deck is retried
-with other first guesses for `vbn` when the operating point fails. It takes about
-two CPU minutes.
+`make cmos-converter` runs the clock converter from a 375 ohm source and the data
+converter from a 600 ohm source, the load resistors of `cml_div2` and
+`cml_demux12`, with 20 ps edges and 300 mV a side. Both start halfway between their
+levels, because the gates settle to their input's mean with a 3 ns time constant
+and a source that started at one level would leave an offset that decays through
+the run. The clock converter carries eight deserialiser input stages, the
+divider's input inverter and 100 fF on `clk2g`. Next to them a third converter is
+fed from a `cml_div2` on a 4 GHz CML source and carries the lane's own `clk2g` load
+(two `cmos_deser18`, six `cmos_deser18_input` and `cmos_clkdiv`). The clock and
+data converters have their own supply sources, so the deck prints their currents.
+It also prints the duty cycle of both clock outputs, delays, the capture margin at
+`din`, the gate levels, the tail and the pair's headroom on the mirror's diode side,
+and the lowest and mean collector current and lowest Vbe of every npn13G2 it finds
+in the converter file (none in this one). The divider's operating point is its
+metastable state, so the deck is retried with other first guesses for `vbn` when
+the operating point fails. It takes about three CPU minutes.
+
+`CMOS_STRESS=--stress` runs the deck at 2.625 V, 1.26 V and 105 C with the corner's
+devices and fails if any two terminals of any sg13_lv device of the three
+converters are more than 1.32 V apart. `--power-up` (by hand, `python3
+bench/cmos/converter.py --power-up --corner CORNER --dir DIR`) starts the same deck
+from zero instead of an operating point, as the lane does: supplies and the bias
+current ramp over 1 ns under `uic` with gear, the sources stay static for 200 ns,
+and the stimulus then runs in the same transient, paced by two isolated sine nodes
+as in the lane bench. `--vcc` and `--vdd` move one supply, and `--cell` runs another
+version of the converter for a comparison.
 
 ## Results
 
-Schematic, full testbench with the clock converter driving `clk2g`, `--words 5`
-(four words compared after the first), run folders `build/cmos/tt` and
-`build/cmos/slow`; the slow run left out the terminal-voltage run. The fast
-corner of this version was not run in the testbench. Some of its figures come from
-`make cmos-converter CORNER=fast` (the two converters alone with the `clk2g` load
-of eight deserialiser input stages, the divider's input inverter and 100 fF).
+Schematic, full testbench with the clock converter driving `clk2g`. The tt column
+is the present converter with twelve words (eleven compared after the first, run
+folder `build/cmos/tt`, 861 CPU s). The slow column is from `--words 5` with the
+follower converter before its follower fix (run folder `build/cmos/slow`, without
+the terminal-voltage run) and was not run again. The fast corner was not run in
+the testbench; its converter figures are in the cml2cmos section.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | words match the sent stream at exactly one offset | yes (offset 10) | no: the word launched at 20.7 ns repeats the one before it, and the first compared word is not in the stream | not run |
-| `rx_err` lags that match all four words | 12, 27, 33 (four words cannot tell them apart; lag 12 matched alone over 12 words of the previous version) | 3, 8, 14, 25 (not conclusive) | not run |
-| `clk2g` duty cycle (45 to 55% required) | 46.5% | 55.6% (fails) | not run (44.6% in `make cmos-converter`) |
+| `rx_err` lags that match every word | 12 alone, over 11 words | 3, 8, 14, 25 (not conclusive) | not run |
+| `clk2g` duty cycle (45 to 55% required) | 49.0% | 55.6% (fails) | not run |
 | `clk250` duty cycle | 50.1% | 50.0% | not run |
-| converter delay, clock / data | 279 / 232 ps | 317 / 289 ps | not run (231 / 193 ps in `make cmos-converter`) |
-| converter current, `vcc` / `vdd` | 0.64 / 0.89 mA | 0.55 / 0.73 mA | not run |
+| converter delay, clock / data | 284 / 270 ps | 317 / 289 ps | not run |
+| converter current on its own pins, `vcc` / `vdd`, mean of clock and data | 0.04 / 1.58 mA | 0.55 / 0.73 mA | not run |
 | `clk125` edges against `clk250` rising edges | -25 to -17 ps | -40 to -34 ps | not run |
 | `clk250` falling edge to `q0`..`q7` | 317 to 318 ps | 472 to 473 ps | not run |
-| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (output nmos of a converter, overshoot) | not run | not run in the testbench; pair gates 1.008 to 1.277 V in `make cmos-converter CORNER=fast CMOS_STRESS=--stress` |
+| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (`xcvk.xm37`, output nmos of the clock converter's cross-coupled pair, overshoot) | not run | not run in the testbench; see the cml2cmos section |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching
 edge, so at tt the outputs leave about 1.7 ns of setup and 2.3 ns of hold margin,
@@ -237,12 +296,6 @@ less the insertion delay of the logic's clock tree.
 
 ## Open items
 
-- The clock converter's duty cycle. It reads 46.5% at tt and 55.6% at slow in
-  the testbench, and 44.6% at fast in `make cmos-converter`, against 45 to 55%.
-  Skewing the inverters further breaks the slow corner. Two matched amplifiers
-  with crossed inputs whose outputs are averaged (two inverters driving one node),
-  at the full 400 uA each, would cancel the mirror's edge asymmetry and were not
-  tried yet; so would a duty-cycle corrector after the converter.
 - The slow corner still fails. With the Johnson divider, the buffered load select
   and the third sync flop the outputs move and three of five words are
   consecutive eight-bit pieces of the stream, but the word launched at 20.7 ns
@@ -256,5 +309,7 @@ less the insertion delay of the logic's clock tree.
   delays spread by about 400 ps over the corners against a 500 ps period. The
   margin has not been measured.
 - The `ck0` to `ck2` phase is a testbench assumption until the lane runs.
-- No mismatch or crossed supply and temperature runs were made, apart from the
-  terminal-voltage run at 2.625 V and 105 C.
+- The full testbench was not run at the crossed cases. The converter's own deck
+  ran at all eight of them (crossed corners page), and the terminal-voltage run at
+  2.625 V, 1.26 V and 105 C. No mismatch was run; the converter's gate level
+  depends on the match of three rhigh resistors and of `xm15` against `xm16`.
