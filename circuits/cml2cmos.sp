@@ -9,6 +9,10 @@ xr1 inp sp vss rhigh w=0.5u l=9.6u b=0  $ 26 kohm: about 1.3 V of shift at 50 uA
 xr2 inn sn vss rhigh w=0.5u l=9.6u b=0
 xc1 inp sp cap_cmim w=8u l=8u  $ 96 fF, twice the gate load: carries the edges past the resistor
 xc2 inn sn cap_cmim w=8u l=8u
+* The capacitors give the gates about three quarters of an input step and the resistors
+* bring them to all of it in about 3 ns, which delayed the first edge after 31 equal bits
+* by 60 ps. xr4 takes the resting difference down to the same share.
+xr4 sp sn vss rhigh w=0.5u l=44u b=0  $ 120 kohm: within 10 ps after 31 equal bits
 xm1 sp bs vss vss sg13_lv_nmos w=2u l=1u  $ mirror of xm14
 xm2 sn bs vss vss sg13_lv_nmos w=2u l=1u
 
