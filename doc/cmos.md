@@ -31,7 +31,7 @@ about (`vcc` - `vdd`) / R, so the drop in each input resistor follows `vcc` - `v
 the input's own common mode (`vcc` - 0.15 V) cancels, and the gates sit a fixed
 distance under `vdd`. The resistor ratio does not depend on the resistor corner.
 The 13% by which the reference resistor is longer lifts the gates by about 0.15 V
-and leaves them about 40 mV of `vcc` dependence across its 5%.
+and leaves them moving by about 40 mV between the two ends of `vcc`'s range.
 
 | Level | tt | ss 105 C, `vdd` 1.14 V | ss 105 C, `vdd` 1.26 V | ff -40 C, `vdd` 1.14 V | ff -40 C, `vdd` 1.26 V |
 |---|---|---|---|---|---|
@@ -41,12 +41,13 @@ and leaves them about 40 mV of `vcc` dependence across its 5%.
 The table gives the clock converter's gates with its 375 ohm source (`make
 cmos-converter` at tt, slow and fast, `make crossed CROSSED_BLOCKS=converter` at
 the split-supply cases). The capacitors carry the edges past the resistor. On an
-edge the gate takes about three quarters of the input step, and the resistor
-brings it to the whole step with a time constant of about 3 ns, so a long run of
-equal data bits ends with a somewhat larger swing than a clock. Each sink takes
-about 50 uA from its input, which lowers the driving stage's levels by 19 mV
-(`cml_div2`, 375 ohm), 30 mV (`cml_demux12`, 600 ohm) or 37 mV (the subsampler's
-latch, 750 ohm).
+edge the gate takes about three quarters of the input step, and a 120 kohm rhigh
+resistor between the two gates sets their resting difference to the same share,
+so a long run of equal data bits leaves the gates where a clock takes them and the
+next edge is not delayed (see the failure note on long runs). That resistor
+carries no common-mode current. Each sink takes about 50 uA from its input, which
+lowers the driving stage's levels by 19 mV (`cml_div2`, 375 ohm), 30 mV
+(`cml_demux12`, 600 ohm) or 37 mV (the subsampler's latch, 750 ohm).
 
 Two mirror amplifiers take the gates, the second with its inputs crossed. Each is a
 w=10u pair on a 400 uA tail from `vbn` with a w=16u pmos mirror. A mirror output rises
