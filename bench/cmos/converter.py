@@ -106,15 +106,12 @@ def build(settings, cell, guess=GUESSES[0], power_up=False, stress_nodes=()):
     times, levels = clock_levels(edges, BIT)
     vbe = 0.85 - 1.8e-3 * (settings["temp"] - 25)
     fast_times, fast_levels = clock_levels(start + 0.3e-9 + CLOCK4 * np.arange(2 * PERIODS), CLOCK4)
+    rails = (("vcc", "vcc"), ("vdd", "vdd"), ("vcck", "vcc"), ("vddk", "vdd"), ("vccd", "vcc"), ("vddd", "vdd"))
     if power_up:
-        supplies = [f"v{name} {name} 0 pwl(0 0 {RAMP:.3g} {{{value}}})"
-                    for name, value in (("vcc", "vcc"), ("vdd", "vdd"), ("vcck", "vcc"), ("vddk", "vdd"),
-                                        ("vccd", "vcc"), ("vddd", "vdd"))]
+        supplies = [f"v{node} {node} 0 pwl(0 0 {RAMP:.3g} {{{value}}})" for node, value in rails]
         supplies.append(f"iref vdd vbn pwl(0 0 {RAMP:.3g} 100u)")
     else:
-        supplies = [f"v{name} {name} 0 {{{value}}}" for name, value in
-                    (("vcc", "vcc"), ("vdd", "vdd"), ("vcck", "vcc"), ("vddk", "vdd"), ("vccd", "vcc"),
-                     ("vddd", "vdd"))]
+        supplies = [f"v{node} {node} 0 {{{value}}}" for node, value in rails]
         supplies.append("iref vdd vbn 100u")
     lines = ["* converters with the clk2g load",
              f".include {kit.prepare(settings['run_dir'], settings)}",
