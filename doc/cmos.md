@@ -80,6 +80,10 @@ between drain and source and `clk2g` stuck near 1.14 V (see the failure note on
 split supplies). The followers were also where every whole-lane stop so far was
 reported (see the failure note on follower cut-off).
 
+A power-up from zero, as the lane does it (supplies ramped over 1 ns under `uic`
+with gear, sources static for 200 ns, then the stimulus in the same transient), runs
+through with the converter: POWERUP_TEXT
+
 | Supply current at tt, each converter | before | now |
 |---|---|---|
 | `vcc`, own pin | 0.638 mA | 0.042 mA |
@@ -144,7 +148,7 @@ time from that edge to the next change, each the smallest over the run.
 |---|---|---|---|
 | setup (ps), `make cmos-converter` | 215 | 217 | 197 |
 | hold (ps), `make cmos-converter` | 253 | 258 | 257 |
-| setup / hold (ps), full testbench | 217 / 239 | not run | not run |
+| setup / hold (ps), full testbench | 240 / 252 | not run | not run |
 
 The converter figures come from run folders `build/cmos/converter_CORNER`, the
 full testbench's from `build/cmos/tt`. At the eight crossed cases setup is at
@@ -274,7 +278,7 @@ version of the converter for a comparison.
 
 Schematic, full testbench with the clock converter driving `clk2g`. The tt column
 is the present converter with twelve words (eleven compared after the first, run
-folder `build/cmos/tt`, 861 CPU s). The slow column is from `--words 5` with the
+folder `build/cmos/tt`, 927 CPU s). The slow column is from `--words 5` with the
 follower converter before its follower fix (run folder `build/cmos/slow`, without
 the terminal-voltage run) and was not run again. The fast corner was not run in
 the testbench; its converter figures are in the cml2cmos section.
@@ -283,13 +287,13 @@ the testbench; its converter figures are in the cml2cmos section.
 |---|---|---|---|
 | words match the sent stream at exactly one offset | yes (offset 10) | no: the word launched at 20.7 ns repeats the one before it, and the first compared word is not in the stream | not run |
 | `rx_err` lags that match every word | 12 alone, over 11 words | 3, 8, 14, 25 (not conclusive) | not run |
-| `clk2g` duty cycle (45 to 55% required) | 49.0% | 55.6% (fails) | not run |
+| `clk2g` duty cycle (45 to 55% required) | 48.8% | 55.6% (fails) | not run |
 | `clk250` duty cycle | 50.1% | 50.0% | not run |
-| converter delay, clock / data | 284 / 270 ps | 317 / 289 ps | not run |
+| converter delay, clock / data | 290 / 252 ps | 317 / 289 ps | not run |
 | converter current on its own pins, `vcc` / `vdd`, mean of clock and data | 0.04 / 1.58 mA | 0.55 / 0.73 mA | not run |
 | `clk125` edges against `clk250` rising edges | -25 to -17 ps | -40 to -34 ps | not run |
 | `clk250` falling edge to `q0`..`q7` | 317 to 318 ps | 472 to 473 ps | not run |
-| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.298 V (`xcvk.xm37`, output nmos of the clock converter's cross-coupled pair, overshoot) | not run | not run in the testbench; see the cml2cmos section |
+| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C | 1.301 V (`xcvk.xm37`, output nmos of the clock converter's cross-coupled pair, overshoot) | not run | not run in the testbench; see the cml2cmos section |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching
 edge, so at tt the outputs leave about 1.7 ns of setup and 2.3 ns of hold margin,
