@@ -49,14 +49,14 @@ The values quoted here are those of `signoff run` in the clean-clone CI of 60af3
 | Summer gain, h1 LSB at the summer output | 1.32, 2.64 mV at tt | schematic | lane bench at each corner (`block_*` figures) |
 | h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 66.6 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
-| `clk2g` converter duty cycle, 375 ohm source / from `cml_div2` (45 to 55% needed) | 49.3 / 50.3% at tt, 50.8 / 53.0% at slow, 49.0 / 49.3% at fast; 49.3 to 52.4% with either supply at either end at ss 105 C and ff -40 C; no follower left in the converter | schematic | `make cmos-converter CORNER=...` and `make crossed CROSSED_BLOCKS=converter`, recorded |
+| `clk2g` converter duty cycle, 375 ohm source / from `cml_div2` (45 to 55% needed) | 49.2 / 50.3% at tt, 50.4 / 52.8% at slow, 48.9 / 49.3% at fast; 49.2 to 52.0% with either supply at either end at ss 105 C and ff -40 C; no follower left in the converter | schematic | `make cmos-converter CORNER=...` and `make crossed CROSSED_BLOCKS=converter`, recorded |
 | Deserialiser | words recovered at tt with the present converter (eleven words, `rx_err` at one lag); at slow the divider counts but one word in five repeats (follower converter, not run since) | schematic | `make cmos CORNER=...`, recorded |
 | Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
 | Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt, 127.05 us at slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
 | Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 71.81% tt, 74.71% slow, 73.28% fast of trained (row: at least 70; stretch 85 missed) | same | same |
-| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.3 to 52.5%); the h1 loop (75.2 and 97.6 ps) misses, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
+| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); the h1 loop (75.2 and 97.6 ps) misses, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
 corner. It measures the model's parameters at its corner from the block benches, trains

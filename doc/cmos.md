@@ -35,8 +35,8 @@ and leaves them moving by about 40 mV between the two ends of `vcc`'s range.
 
 | Level | tt | ss 105 C, `vdd` 1.14 V | ss 105 C, `vdd` 1.26 V | ff -40 C, `vdd` 1.14 V | ff -40 C, `vdd` 1.26 V |
 |---|---|---|---|---|---|
-| pair gates, `vcc` high | | 0.820 to 1.055 V | | 0.795 to 1.026 V | 0.876 to 1.109 V |
-| pair gates, `vcc` low | 0.828 to 1.062 V (2.5 V) | 0.783 to 1.019 V | 0.863 to 1.101 V | | 0.848 to 1.081 V |
+| pair gates, `vcc` high | | 0.843 to 1.053 V | | 0.819 to 1.023 V | 0.901 to 1.106 V |
+| pair gates, `vcc` low | 0.851 to 1.059 V (2.5 V) | 0.807 to 1.016 V | 0.887 to 1.099 V | | 0.873 to 1.078 V |
 
 The table gives the clock converter's gates with its 375 ohm source (`make
 cmos-converter` at tt, slow and fast, `make crossed CROSSED_BLOCKS=converter` at
@@ -63,14 +63,14 @@ whatever the gate level (see the failure note on the single mirror's duty cycle)
 
 | `clk2g` duty cycle, 375 ohm source / from `cml_div2` | `vcc` 2.375 V | `vcc` 2.625 V |
 |---|---|---|
-| ss, 105 C, `vdd` 1.14 V | 50.8% / 53.0% (slow) | 50.1% / 52.4% |
-| ss, 105 C, `vdd` 1.26 V | 49.4% / 51.1% | |
-| ff, -40 C, `vdd` 1.14 V | | 49.3% / 49.9% |
-| ff, -40 C, `vdd` 1.26 V | 49.3% / 49.5% | 49.0% / 49.3% (fast) |
-| tt, 25 C, 1.2 V and 2.5 V | 49.3% / 50.3% | |
+| ss, 105 C, `vdd` 1.14 V | 50.4% / 52.8% (slow) | 49.7% / 52.0% |
+| ss, 105 C, `vdd` 1.26 V | 49.2% / 50.8% | |
+| ff, -40 C, `vdd` 1.14 V | | 49.2% / 49.9% |
+| ff, -40 C, `vdd` 1.26 V | 49.2% / 49.5% | 48.9% / 49.3% (fast) |
+| tt, 25 C, 1.2 V and 2.5 V | 49.2% / 50.3% | |
 
-The four earlier crossed cases read 48.3 to 52.5% with the 375 ohm source and up to
-54.3% from `cml_div2` (slow_cold), as listed in the crossed corners page.
+The four earlier crossed cases read 48.1 to 52.4% with the 375 ohm source and up to
+54.4% from `cml_div2` (slow_cold), as listed in the crossed corners page.
 
 The converter replaced two npn13G2 followers, each driving a 1.6 kohm over 3.2 kohm
 rppd divider to ground. The gates then sat at two thirds of the follower output,
@@ -88,8 +88,8 @@ through with the converter: POWERUP_TEXT
 |---|---|---|
 | `vcc`, own pin | 0.638 mA | 0.042 mA |
 | `vcc`, drawn through the driving stage's load | none | 0.09 mA (two sinks) |
-| `vdd`, clock converter with the `clk2g` load | 1.260 mA | 2.074 mA |
-| `vdd`, data converter | 0.427 mA | 0.923 mA |
+| `vdd`, clock converter with the `clk2g` load | 1.260 mA | 2.073 mA |
+| `vdd`, data converter | 0.427 mA | 0.925 mA |
 
 Over the lane's ten copies (eight data, one clock, the subsampler's) that moves
 about 5 mA from `vcc` to `vdd`, so the total current is about the same and the
@@ -132,9 +132,9 @@ about 200 fF on `clk250`). The logic's clock tree balances the two.
 The demultiplexer outputs change within 40 ps after the rising edge of the 2 GHz
 CML clock, and the clock converter is fed from `qdp/qdn`, which are in phase with
 that clock. Data and clock pass through identical converters, so `din` changes
-close to the rising edge of `clk2g` (the two converter delays are within 15 ps of
-each other in `make cmos-converter`, where each is driven through the load
-resistance of its CML stage).The shift
+close to the rising edge of `clk2g` (the clock converter is 15 to 35 ps slower
+than the data converter in `make cmos-converter`, where each is driven through the
+load resistance of its CML stage, because it drives the whole `clk2g` net).The shift
 register therefore samples on the falling edge of `clk2g`, in the middle of the
 500 ps bit. The lane has the same timing: its compare reads the converter outputs
 at the same falling edge.
@@ -146,13 +146,13 @@ time from that edge to the next change, each the smallest over the run.
 
 | Capture margin at `din` | tt | slow | fast |
 |---|---|---|---|
-| setup (ps), `make cmos-converter` | 215 | 217 | 197 |
-| hold (ps), `make cmos-converter` | 253 | 258 | 257 |
+| setup (ps), `make cmos-converter` | 233 | 228 | 218 |
+| hold (ps), `make cmos-converter` | 264 | 265 | 267 |
 | setup / hold (ps), full testbench | 240 / 252 | not run | not run |
 
 The converter figures come from run folders `build/cmos/converter_CORNER`, the
 full testbench's from `build/cmos/tt`. At the eight crossed cases setup is at
-least 190 ps and hold at least 247 ps (crossed corners page).
+least 219 ps and hold at least 250 ps (crossed corners page).
 
 The flops add their own setup and hold inside the cell (an input inverter on
 `din` and one on `clk2g`, then the flop's local clock inverters), a few tens of ps

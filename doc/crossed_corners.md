@@ -57,7 +57,7 @@ All figures are from the schematic, made by `make crossed` with run folders `bui
 | `bias` | operating point, start-up | pass, `ir_t1_0` 63.61 uA, `ir_tr0` 22.64 uA, vcc 607 uA, settled by 225 ns | pass, 63.84 uA, 44.53 uA, 719 uA, 202 ns | pass, 63.95 uA, 28.98 uA, 642 uA, 204 ns | pass, 63.71 uA, 35.26 uA, 671 uA, 200 ns |
 | `idac` | transfer, compliance, step | pass, DNL 0.017 LSB, INL 0.27 LSB, highest node 0.85 V | pass, 0.053 LSB, 0.49 LSB, 0.88 V | pass, 0.052 LSB, 0.47 LSB, 0.81 V | pass, 0.031 LSB, 0.38 LSB, 0.91 V |
 | `lvl_shift` | rail to rail | pass, delays 735 to 954 ps | pass, 644 to 884 ps | pass, 536 to 722 ps | pass, 724 to 964 ps |
-| `cml2cmos` | converters | pass, duty 52.5%, setup / hold 238 / 259 ps, gates 0.754 to 0.978 V | pass, duty 48.3%, 190 / 248 ps, gates 0.810 to 1.055 V | pass, duty 49.1%, 219 / 261 ps, gates 0.795 to 1.024 V | pass, duty 49.3%, 192 / 247 ps, gates 0.863 to 1.103 V |
+| `cml2cmos` | converters | pass, duty 52.4%, setup / hold 231 / 250 ps, gates 0.772 to 0.976 V | pass, duty 48.1%, 222 / 261 ps, gates 0.840 to 1.049 V | pass, duty 49.0%, 230 / 269 ps, gates 0.815 to 1.022 V | pass, duty 49.0%, 226 / 262 ps, gates 0.891 to 1.101 V |
 | `clk_buffer`, `cml_div2`, `cml_demux12` | clock tree | pass, 76 bits a phase, k0 edges 11.2 ps, phase-0 hold 22.3 ps, phase-1 setup 38.8 ps | pass, 76 bits, 9.5 ps, 23.9 ps, 37.4 ps | pass, 76 bits, 10.3 ps, 23.4 ps, 37.6 ps | pass, 72 bits, 11.6 ps, 22.8 ps, 38.4 ps |
 | `dfe_core` | h1 loop | fail, 75.2 ps, 6 wrong decisions, phase 0 to 1 not timed | fail, 97.6 ps, no wrong decision | fail, no operating point | fail, no operating point |
 
@@ -65,12 +65,12 @@ Only the converter's bench has run at the split-supply cases so far (`make cross
 
 | Case | `clk2g` duty, 375 ohm source / from `cml_div2` | setup / hold at `din` | delay clock / data | pair gates | result |
 |---|---|---|---|---|---|
-| `slow_vcc_high_vdd_low` | 50.1% / 52.4% | 213 / 261 ps | 363 / 361 ps | 0.820 to 1.055 V | pass |
-| `slow_vcc_low_vdd_high` | 49.4% / 51.1% | 218 / 253 ps | 328 / 317 ps | 0.863 to 1.101 V | pass |
-| `fast_vcc_high_vdd_low` | 49.3% / 49.9% | 205 / 253 ps | 270 / 271 ps | 0.795 to 1.026 V | pass |
-| `fast_vcc_low_vdd_high` | 49.3% / 49.5% | 197 / 257 ps | 239 / 249 ps | 0.848 to 1.081 V | pass |
+| `slow_vcc_high_vdd_low` | 49.7% / 52.0% | 225 / 269 ps | 365 / 338 ps | 0.843 to 1.053 V | pass |
+| `slow_vcc_low_vdd_high` | 49.2% / 50.8% | 236 / 264 ps | 329 / 296 ps | 0.887 to 1.099 V | pass |
+| `fast_vcc_high_vdd_low` | 49.2% / 49.9% | 227 / 264 ps | 271 / 246 ps | 0.819 to 1.023 V | pass |
+| `fast_vcc_low_vdd_high` | 49.2% / 49.5% | 219 / 266 ps | 240 / 224 ps | 0.873 to 1.078 V | pass |
 
-At the first four cases the converter driven from `cml_div2` read 54.3% (slow_cold), 48.5%, 49.7% and 51.5%.
+At the first four cases the converter driven from `cml_div2` read 54.4% (slow_cold), 48.7%, 49.7% and 51.5%.
 
 The k0 edges are the worse single-ended 20-80% edge of the I buffer, and the setup and hold figures are those of the first demultiplexer stage, the tight sides at the locked corners. The boost range is given from codes 0, 0 to codes 7, 7. The lower end of the plan's 6 to 14 dB range is not met at the locked corners either (7.3 dB at fast), and the budget's code search never asks for less, so it is not held here. The slow_cold operating point agrees with the front-end page's own slow, -40 C row (0.70 to 1.30 V and 0.41 to 0.75 V).
 
@@ -78,7 +78,7 @@ The k0 edges are the worse single-ended 20-80% edge of the I buffer, and the set
 
 ### Clock converter duty cycle
 
-The first run missed the `clk2g` duty cycle at slow_cold (61.7%), fast_hot_low (43.7%) and fast_passives_wcs (44.3%), and a split-supply case found later (ss, 105 C, `vcc` 2.625 V, `vdd` 1.14 V) gave no clock at all. The converter was rebuilt with its gate level set from `vdd` and two cross-coupled mirror amplifiers, and it now passes at all eight cases (tables above). At slow_cold the pair's tail still falls to 0.133 V at its lowest, and the converter driven from `cml_div2` reads 54.3% there, the closest figure to the limit. See the failure notes on the crossed duty cycle, on split supplies and on the single mirror's duty cycle.
+The first run missed the `clk2g` duty cycle at slow_cold (61.7%), fast_hot_low (43.7%) and fast_passives_wcs (44.3%), and a split-supply case found later (ss, 105 C, `vcc` 2.625 V, `vdd` 1.14 V) gave no clock at all. The converter was rebuilt with its gate level set from `vdd` and two cross-coupled mirror amplifiers, and it now passes at all eight cases (tables above). At slow_cold the pair's tail still falls to 0.135 V at its lowest, and the converter driven from `cml_div2` reads 54.4% there, the closest figure to the limit. See the failure notes on the crossed duty cycle, on split supplies, on the single mirror's duty cycle and on long runs.
 
 ### No operating point with `dfe_core` at 25 C
 
@@ -90,4 +90,4 @@ The h1 loop misses its 56.25 ps at both crossed cases that gave a figure. At slo
 
 ## Not covered
 
-These runs use no mismatch. Each bench ran once at each crossed case. Only the operating points of the failing decks were run again, as the variants above. The summer range, the gains table, the headroom bench and the full CMOS back end testbench were not run at the crossed cases, because they are longer than one bench a block or repeat what a shorter bench shows.
+These runs use no mismatch. Each bench ran once at each crossed case. Only the operating points of the failing decks were run again, as the variants above. The summer range, the gains table, the headroom bench and the full CMOS back end testbench were not run at the crossed cases, because they are longer than one bench a block or repeat what a shorter bench shows. At the four split-supply cases only the converter's bench has run.

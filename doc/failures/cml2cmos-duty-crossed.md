@@ -15,4 +15,4 @@ Proposed fix, not tried: lower the tail's saturation voltage at cold (a wider an
 
 ## Outcome
 
-The converter was rebuilt: the gates are set from `vdd` through a resistor and sink from each input, and two mirror amplifiers with crossed inputs feed complementary cross-coupled buffers (see the failure notes on split supplies and on the single mirror's duty cycle). The tail fix proposed above was not needed. At the same four cases `make crossed CROSSED_BLOCKS=converter` (run folders `build/crossed/CASE/converter`, schematic) now reads 52.5% at slow_cold, 48.3% at fast_hot_low, 49.1% at fast_passives_wcs and 49.3% at slow_passives_bcs.
+The converter was rebuilt: the gates are set from `vdd` through a resistor and sink from each input, and two mirror amplifiers with crossed inputs feed complementary cross-coupled buffers (see the failure notes on split supplies and on the single mirror's duty cycle). The tail fix proposed above was not needed. At the same four cases `make crossed CROSSED_BLOCKS=converter` (run folders `build/crossed/CASE/converter`, schematic) now reads 52.4% at slow_cold, 48.1% at fast_hot_low, 49.0% at fast_passives_wcs and 49.0% at slow_passives_bcs.

@@ -6,6 +6,6 @@ The pair's gates came from the followers and their 2:1 divider, so their level w
 
 ## Fix
 
-The level is now set from `vdd`. Each input reaches its gate through a 26 kohm rhigh resistor with a 96 fF cap_cmim across it, and an nmos sink on the gate draws a current through it. The sinks mirror the current of a third resistor of the same kind from `vcc` to a node held close to `vdd` by a pmos source, so the drop in each input resistor follows `vcc - vdd` and the gates sit at a fixed distance under `vdd`. The followers are gone with it. At the same case the gates now read 0.82 to 1.055 V, the tail 0.23 V at its lowest, and `clk2g` 50.1% (`make crossed CROSSED_BLOCKS=converter`, run folder `build/crossed/slow_vcc_high_vdd_low/converter`, schematic). The amplifier also changed on the way (see the failure note on the single mirror's duty cycle).
+The level is now set from `vdd`. Each input reaches its gate through a 26 kohm rhigh resistor with a 96 fF cap_cmim across it, and an nmos sink on the gate draws a current through it. The sinks mirror the current of a third resistor of the same kind from `vcc` to a node held close to `vdd` by a pmos source, so the drop in each input resistor follows `vcc - vdd` and the gates sit at a fixed distance under `vdd`. The followers are gone with it. At the same case the gates now read 0.843 to 1.053 V, the tail 0.235 V at its lowest, and `clk2g` 49.7% (52.0% from `cml_div2`) (`make crossed CROSSED_BLOCKS=converter`, run folder `build/crossed/slow_vcc_high_vdd_low/converter`, schematic). The amplifier also changed on the way (see the failure note on the single mirror's duty cycle).
 
 `kit.CROSSED` gained four split-supply cases (`vcc` high with `vdd` low and the reverse, at ss 105 C and at ff -40 C), and `make crossed` runs them for every block.
