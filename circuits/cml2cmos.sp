@@ -18,7 +18,7 @@ xm2 sn bs vss vss sg13_lv_nmos w=2u l=1u
 
 * shift reference
 * The source of xm15 sits one Vsg above g, which sits one Vsg under vdd, so t stays a
-* fixed 0.15 to 0.2 V under vdd and xr3 carries about (vcc - vdd) / R into xm14.
+* fixed 0.14 to 0.19 V under vdd and xr3 carries about (vcc - vdd) / R into xm14.
 xr3 vcc t vss rhigh w=0.5u l=10.8u b=0  $ 1.13 times xr1: gates at 0.95 V (tt), 0.91 to 0.95 V (1.14 V, 105 C)
 xm15 bs g t t sg13_lv_pmos w=20u l=0.5u  $ own well, so that its Vsb matches xm16
 xm16 g g vdd vdd sg13_lv_pmos w=40u l=0.5u  $ wide: low overdrive keeps xm15 saturated

@@ -25,7 +25,7 @@ rail-to-rail output on `vdd`. It has no follower and no HBT. Each input drives t
 gate of its sg13_lv pair through a 26 kohm rhigh resistor with a 96 fF cap_cmim
 across it, and an nmos sink on the gate draws a current through the resistor. The
 sinks mirror the current of a third rhigh resistor, 1.13 times as long, which runs
-from `vcc` to a node held 0.15 to 0.2 V under `vdd` by the source of a pmos (`xm15`)
+from `vcc` to a node held 0.14 to 0.19 V under `vdd` by the source of a pmos (`xm15`)
 whose gate sits one Vsg under `vdd` (the diode `xm16` on one `vbn` unit). That current is
 about (`vcc` - `vdd`) / R, so the drop in each input resistor follows `vcc` - `vdd`,
 the input's own common mode (`vcc` - 0.15 V) cancels, and the gates sit a fixed
