@@ -82,7 +82,19 @@ reported (see the failure note on follower cut-off).
 
 A power-up from zero, as the lane does it (supplies ramped over 1 ns under `uic`
 with gear, sources static for 200 ns, then the stimulus in the same transient), runs
-through with the converter: POWERUP_TEXT
+through and gives the figures of the Newton start (`bench/cmos/converter.py
+--power-up`, run folders `build/cmos/powerup_CASE`):
+
+| Power-up from zero | CPU | `clk2g` duty, 375 ohm source / from `cml_div2` |
+|---|---|---|
+POWERUP_ROWS
+
+At 2.625 V, 1.26 V and 105 C (`make cmos-converter CMOS_STRESS=--stress`, run
+folders `build/cmos/converter_tt_stress` and `build/cmos/converter_fast_stress`) the
+largest voltage between two terminals of any sg13_lv device of the three converters
+is 1.311 V with tt devices and 1.306 V with ff devices, in both cases on `xm37` of
+the data converter, whose lightly loaded output overshoots `vdd` on its edges. The
+gates reach 1.149 and 1.172 V.
 
 | Supply current at tt, each converter | before | now |
 |---|---|---|

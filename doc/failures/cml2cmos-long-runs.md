@@ -12,4 +12,4 @@ That is up to 100 ps of data-dependent jitter at `din` at slow, taken out of the
 
 ## Fix
 
-A 120 kohm rhigh resistor (`xr4`) between the two gates sets the resting difference to the same share of the input as the capacitors give on an edge (a compensated divider; the resistor carries no common-mode current, so the gate level is unchanged). In the same trial deck the first edge after 31 equal bits then comes within 8 ps of the 1010 pattern's delay at tt (275.5 against 261 to 268 ps) and within 5 ps at slow (352 against 335 to 348 ps). Without it, 185 kohm (68u) left 289 ps at tt, still 21 ps late. The clock converter's duty cycle in the trial deck moved by at most 0.3 points. The bench figures of the converter with this resistor are in the CMOS back end page.
+A 120 kohm rhigh resistor (`xr4`) between the two gates sets the resting difference to the same share of the input as the capacitors give on an edge (a compensated divider; the resistor carries no common-mode current, so the gate level is unchanged). In the same trial deck the first edge after 31 equal bits then comes within 8 ps of the 1010 pattern's delay at tt (275.5 against 261 to 268 ps) and within 5 ps at slow (352 against 335 to 348 ps). Without it, 185 kohm (68u) left 289 ps at tt, still 21 ps late. The clock converter's duty cycle in the trial deck moved by at most 0.3 points. The bench figures of the converter with this resistor are in the CMOS back end page. The same offset showed after a power-up from zero: with the divider's clock held in one state for 200 ns, the converter driven from `cml_div2` read 57.0% over the first 7 ns of clock at tt before this fix (`bench/cmos/converter.py --power-up`, run folder `build/first_cut/powerup_tt`), and 52.2% against 52.0% from Newton after it at ss, 105 C, 2.625 V and 1.14 V (`build/cmos/powerup_slow_vcc_high_vdd_low`).
