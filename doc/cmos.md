@@ -87,7 +87,10 @@ through and gives the figures of the Newton start (`bench/cmos/converter.py
 
 | Power-up from zero | CPU | `clk2g` duty, 375 ohm source / from `cml_div2` |
 |---|---|---|
-POWERUP_ROWS
+| tt | 300 s | 49.1% / 50.3% |
+| fast | 315 s | 48.9% / 50.4% |
+| ss, 105 C, `vcc` 2.625 V, `vdd` 1.14 V | 308 s | 49.7% / 52.2% |
+| ff, -40 C, `vcc` 2.625 V, `vdd` 1.14 V | 321 s | 49.2% / 51.0% |
 
 At 2.625 V, 1.26 V and 105 C (`make cmos-converter CMOS_STRESS=--stress`, run
 folders `build/cmos/converter_tt_stress` and `build/cmos/converter_fast_stress`) the
