@@ -20,40 +20,98 @@ loads), made by `make cmos CORNER=...` (`bench/cmos/bench.py`) with run folders
 
 ## cml2cmos
 
-Two npn13G2 followers take the level D inputs one Vbe down, and each drives a
-rppd divider of 1.6 kohm over 3.2 kohm to ground (about 300 uA), so the gates of
-the sg13_lv pair sit at two thirds of the follower output (0.92 to 1.19 V at
-fast, `make cmos-converter CORNER=fast`, which runs the clock and data converters
-alone with the `clk2g` load). An 8u x 8u cap_cmim (96 fF) from each follower's
-base to its gate carries the edges past the divider and the gate load, and
-peaks the gate swing on each edge. Its charge comes from the load resistor of
-the CML stage that drives the converter, not from the follower. Placed across
-the upper resistor it cut the follower off on every falling edge from a
-`cml_div2` (see the failure note on follower cut-off). From the base the
-followers keep at least 86% of their bias at every corner. The
-pair (w=10u, 400 uA tail from `vbn`) has a wide pmos mirror load (w=16u), and
-three inverters (0.7u/2.8u, 3u/4u, 10u/22u) give the CMOS output.
+The converter takes a level D pair (high at `vcc`, low 300 mV under it) and gives a
+rail-to-rail output on `vdd`. It has no follower and no HBT. Each input drives the
+gate of its sg13_lv pair through a 26 kohm rhigh resistor with a 96 fF cap_cmim
+across it, and an nmos sink on the gate draws a current through the resistor. The
+sinks mirror the current of a third rhigh resistor, 1.13 times as long, which runs
+from `vcc` to a node held 0.14 to 0.19 V under `vdd` by the source of a pmos (`xm15`)
+whose gate sits one Vsg under `vdd` (the diode `xm16` on one `vbn` unit). That current is
+about (`vcc` - `vdd`) / R, so the drop in each input resistor follows `vcc` - `vdd`,
+the input's own common mode (`vcc` - 0.15 V) cancels, and the gates sit a fixed
+distance under `vdd`. The resistor ratio does not depend on the resistor corner.
+The 13% by which the reference resistor is longer lifts the gates by about 0.15 V
+and leaves them moving by about 40 mV between the two ends of `vcc`'s range.
 
-The divider replaced a fixed 300 uA shift current in 1.6 kohm. That drop did not
-follow `vcc` or the Vbe of a hot follower, and at 2.625 V and 105 C it left the
-pair's gates at 1.342 V (tt) and 1.396 V (ff), over the 1.32 V rating, at a
-condition that no corner of the testbench reaches. With the divider they reach
-1.279 V (tt) and 1.277 V (ff) there (`make cmos-converter CMOS_STRESS=--stress`). With the divider the gates move
-by two thirds of any change of `vcc` or Vbe, and the ratio does not depend on the
-resistor corner. The gate level still follows `vcc`, not `vdd`. The testbench
-checks every sg13_lv terminal pair at 2.625 V, 1.26 V and 105 C (see Testbench).
+| Level | tt | ss 105 C, `vdd` 1.14 V | ss 105 C, `vdd` 1.26 V | ff -40 C, `vdd` 1.14 V | ff -40 C, `vdd` 1.26 V |
+|---|---|---|---|---|---|
+| pair gates, `vcc` high | | 0.843 to 1.053 V | | 0.819 to 1.023 V | 0.901 to 1.106 V |
+| pair gates, `vcc` low | 0.851 to 1.059 V (2.5 V) | 0.807 to 1.016 V | 0.887 to 1.099 V | | 0.873 to 1.078 V |
 
-The duty cycle of the clock converter is the hard part. The mirror amplifier's
-rising and falling edges differ, and the difference grows at slow, where the
-pair's common mode is lowest and `vdd` is 1.14 V. The 16u mirror keeps the pair
-out of triode at slow, and the first and second inverters are skewed to centre
-the duty cycle. Stronger skews tried in a standalone deck of two converters with
-the `clk2g` load (a weaker pmos in the second inverter, a narrower nmos in the
-first) moved tt and fast into range but drove the slow output off the rails. Two
-mirror amplifiers with crossed inputs and cross-coupled inverters between them
-were also tried there, at 200 uA each, and made the slow output worse. The
-converters also carry the whole `clk2g` net (about 250 fF), so the output stage is
-large even though the eight data converters drive a single inverter each.
+The table gives the clock converter's gates with its 375 ohm source (`make
+cmos-converter` at tt, slow and fast, `make crossed CROSSED_BLOCKS=converter` at
+the split-supply cases). The capacitors carry the edges past the resistor. On an
+edge the gate takes about three quarters of the input step, and a 120 kohm rhigh
+resistor between the two gates sets their resting difference to the same share,
+so a long run of equal data bits leaves the gates where a clock takes them and the
+next edge is not delayed (see the failure note on long runs). That resistor
+carries no common-mode current. Each sink takes about 50 uA from its input, which
+lowers the driving stage's levels by 19 mV (`cml_div2`, 375 ohm), 30 mV
+(`cml_demux12`, 600 ohm) or 37 mV (the subsampler's latch, 750 ohm).
+
+Two mirror amplifiers take the gates, the second with its inputs crossed. Each is a
+w=10u pair on a 400 uA tail from `vbn` with a w=16u pmos mirror. A mirror output rises
+more slowly than it falls, and the two amplifiers do so on opposite edges. Every
+buffer stage after them is a pair of inverters, one for each side, with weak
+cross-coupled inverters between the two outputs, so on each edge the fast side
+pulls the slow one and both sides cross together. The stages are 0.7u/2.8u (its
+threshold sits in the middle of the mirror output's swing), 3u/4.4u (the n to p
+ratio centres the duty cycle) and 10u/22u, which drives the whole `clk2g` net
+(about 250 fF). The complementary output is unloaded. With one amplifier and a
+skewed inverter chain the duty cycle reached 60 to 76% with ss devices at 1.14 V,
+whatever the gate level (see the failure note on the single mirror's duty cycle).
+
+| `clk2g` duty cycle, 375 ohm source / from `cml_div2` | `vcc` 2.375 V | `vcc` 2.625 V |
+|---|---|---|
+| ss, 105 C, `vdd` 1.14 V | 50.4% / 52.8% (slow) | 49.7% / 52.0% |
+| ss, 105 C, `vdd` 1.26 V | 49.2% / 50.8% | |
+| ff, -40 C, `vdd` 1.14 V | | 49.2% / 49.9% |
+| ff, -40 C, `vdd` 1.26 V | 49.2% / 49.5% | 48.9% / 49.3% (fast) |
+| tt, 25 C, 1.2 V and 2.5 V | 49.2% / 50.3% | |
+
+The four earlier crossed cases read 48.1 to 52.4% with the 375 ohm source and up to
+54.4% from `cml_div2` (slow_cold), as listed in the crossed corners page.
+
+The converter replaced two npn13G2 followers, each driving a 1.6 kohm over 3.2 kohm
+rppd divider to ground. The gates then sat at two thirds of the follower output,
+a level that followed `vcc` and the follower's Vbe, not `vdd`. With ss devices at
+105 C, `vcc` at 2.625 V and `vdd` at 1.14 V the pair was left with about 0.09 V
+between drain and source and `clk2g` stuck near 1.14 V (see the failure note on
+split supplies). The followers were also where every whole-lane stop so far was
+reported (see the failure note on follower cut-off).
+
+A power-up from zero, as the lane does it (supplies ramped over 1 ns under `uic`
+with gear, sources static for 200 ns, then the stimulus in the same transient), runs
+through and gives the figures of the Newton start (`bench/cmos/converter.py
+--power-up`, run folders `build/cmos/powerup_CASE`):
+
+| Power-up from zero | CPU | `clk2g` duty, 375 ohm source / from `cml_div2` |
+|---|---|---|
+| tt | 300 s | 49.1% / 50.3% |
+| fast | 315 s | 48.9% / 50.4% |
+| ss, 105 C, `vcc` 2.625 V, `vdd` 1.14 V | 308 s | 49.7% / 52.2% |
+| ff, -40 C, `vcc` 2.625 V, `vdd` 1.14 V | 321 s | 49.2% / 51.0% |
+
+At 2.625 V, 1.26 V and 105 C (`make cmos-converter CMOS_STRESS=--stress`, run
+folders `build/cmos/converter_tt_stress` and `build/cmos/converter_fast_stress`) the
+largest voltage between two terminals of any sg13_lv device of the three converters
+is 1.311 V with tt devices and 1.306 V with ff devices, in both cases on `xm37` of
+the data converter, whose lightly loaded output overshoots `vdd` on its edges. The
+gates reach 1.149 and 1.172 V.
+
+| Supply current at tt, each converter | before | now |
+|---|---|---|
+| `vcc`, own pin | 0.638 mA | 0.042 mA |
+| `vcc`, drawn through the driving stage's load | none | 0.09 mA (two sinks) |
+| `vdd`, clock converter with the `clk2g` load | 1.260 mA | 2.073 mA |
+| `vdd`, data converter | 0.427 mA | 0.925 mA |
+
+Over the lane's ten copies (eight data, one clock, the subsampler's) that moves
+about 5 mA from `vcc` to `vdd`, so the total current is about the same and the
+power about 6 mW lower. The "before" figures come from the same bench with the
+previous circuit (`bench/cmos/converter.py --cell`, run folder `build/conv/old_tt`),
+the others from `make cmos-converter CORNER=tt` (run folder
+`build/cmos/converter_tt`).
 
 ## Clocks
 
@@ -89,8 +147,9 @@ about 200 fF on `clk250`). The logic's clock tree balances the two.
 The demultiplexer outputs change within 40 ps after the rising edge of the 2 GHz
 CML clock, and the clock converter is fed from `qdp/qdn`, which are in phase with
 that clock. Data and clock pass through identical converters, so `din` changes
-close to the rising edge of `clk2g` (the clock converter is 30 to 50 ps slower
-than the data converter because it drives the whole `clk2g` net). The shift
+close to the rising edge of `clk2g` (the clock converter is 15 to 35 ps slower
+than the data converter in `make cmos-converter`, where each is driven through the
+load resistance of its CML stage, because it drives the whole `clk2g` net).The shift
 register therefore samples on the falling edge of `clk2g`, in the middle of the
 500 ps bit. The lane has the same timing: its compare reads the converter outputs
 at the same falling edge.
@@ -102,8 +161,13 @@ time from that edge to the next change, each the smallest over the run.
 
 | Capture margin at `din` | tt | slow | fast |
 |---|---|---|---|
-| setup (ps) | 240 | 242 | 221 (`make cmos-converter`) |
-| hold (ps) | 256 | 232 | 258 (`make cmos-converter`) |
+| setup (ps), `make cmos-converter` | 233 | 228 | 218 |
+| hold (ps), `make cmos-converter` | 264 | 265 | 267 |
+| setup / hold (ps), full testbench | 240 / 252 | not run | not run |
+
+The converter figures come from run folders `build/cmos/converter_CORNER`, the
+full testbench's from `build/cmos/tt`. At the eight crossed cases setup is at
+least 219 ps and hold at least 250 ps (crossed corners page).
 
 Inside the cell `din` passes one inverter and `clk2g` three (the input inverter and
 the two of the shift clock) before the shift flops, so the flops sample about two gate
@@ -257,24 +321,40 @@ pmos of `h`, because the nand's output lifts the floating output of `p` to 1.75 
 the window closes. The static cell reached 1.381 V in the same deck
 (`build/overshoot/old_fast`). Neither is in the bench's check yet (see open items).
 
-`make cmos-converter` runs the clock and data converters from 20 ps sources
-through 50 ohm, with eight deserialiser input stages, the divider's input
-inverter and 100 fF on `clk2g`. Next to them a third converter is fed from a
-`cml_div2` on a 4 GHz CML source and carries the lane's own `clk2g` load (two
-`cmos_deser18`, six `cmos_deser18_input` and `cmos_clkdiv`). The divider's edges
-are much faster than the sources', so this is the converter that shows the
-followers' worst case. The deck prints the lowest and mean collector current and
-the lowest Vbe of all six followers, and the duty cycle of both clock outputs.
-The divider's operating point is its metastable state, so the deck is retried
-with other first guesses for `vbn` when the operating point fails. It takes about
-two CPU minutes.
+`make cmos-converter` runs the clock converter from a 375 ohm source and the data
+converter from a 600 ohm source, the load resistors of `cml_div2` and
+`cml_demux12`, with 20 ps edges and 300 mV a side. Both start halfway between their
+levels, because the gates settle to their input's mean with a 3 ns time constant
+and a source that started at one level would leave an offset that decays through
+the run. The clock converter carries eight deserialiser input stages, the
+divider's input inverter and 100 fF on `clk2g`. Next to them a third converter is
+fed from a `cml_div2` on a 4 GHz CML source and carries the lane's own `clk2g` load
+(two `cmos_deser18`, six `cmos_deser18_input` and `cmos_clkdiv`). The clock and
+data converters have their own supply sources, so the deck prints their currents.
+It also prints the duty cycle of both clock outputs, delays, the capture margin at
+`din`, the gate levels, the tail and the pair's headroom on the mirror's diode side,
+and the lowest and mean collector current and lowest Vbe of every npn13G2 it finds
+in the converter file (none in this one). The divider's operating point is its
+metastable state, so the deck is retried with other first guesses for `vbn` when
+the operating point fails. It takes about three CPU minutes.
+
+`CMOS_STRESS=--stress` runs the deck at 2.625 V, 1.26 V and 105 C with the corner's
+devices and fails if any two terminals of any sg13_lv device of the three
+converters are more than 1.32 V apart. `--power-up` (by hand, `python3
+bench/cmos/converter.py --power-up --corner CORNER --dir DIR`) starts the same deck
+from zero instead of an operating point, as the lane does: supplies and the bias
+current ramp over 1 ns under `uic` with gear, the sources stay static for 200 ns,
+and the stimulus then runs in the same transient, paced by two isolated sine nodes
+as in the lane bench. `--vcc` and `--vdd` move one supply, and `--cell` runs another
+version of the converter for a comparison.
 
 ## Results
 
 Schematic, full testbench with the clock converter driving `clk2g`, twelve words (eleven
 compared after the first), run folders `build/cmos/tt`, `build/cmos/slow` and
 `build/cmos/fast`. All three solved their operating point, so none needed the supply
-ramp. The deserialiser's own figures are in its section.
+ramp. The deserialiser's own figures are in its section. These three runs used the
+converter with followers; the present converter's figures are in its section.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -294,12 +374,6 @@ delay of the logic's clock tree.
 
 ## Open items
 
-- The clock converter's duty cycle. It reads 46.4% at tt, 53.9% at slow and 44.7% at
-  fast in the testbench, against 45 to 55%.
-  Skewing the inverters further breaks the slow corner. Two matched amplifiers
-  with crossed inputs whose outputs are averaged (two inverters driving one node),
-  at the full 400 uA each, would cancel the mirror's edge asymmetry and were not
-  tried yet; so would a duty-cycle corrector after the converter.
 - The deserialiser's dynamic nodes rise above `vdd` on clock edges: 1.808 V across
   the input pmos of `h` at fast, where the nand lifts the floating output of `p` to
   1.75 V, against 1.32 V in the bench's rule. Small inverters on `p` and `h` removed
@@ -318,5 +392,7 @@ delay of the logic's clock tree.
   delays spread by about 400 ps over the corners against a 500 ps period. The
   margin has not been measured.
 - The `ck0` to `ck2` phase is a testbench assumption until the lane runs.
-- No mismatch or crossed supply and temperature runs were made, apart from the
-  terminal-voltage run at 2.625 V and 105 C.
+- The full testbench was not run at the crossed cases. The converter's own deck
+  ran at all eight of them (crossed corners page), and the terminal-voltage run at
+  2.625 V, 1.26 V and 105 C. No mismatch was run; the converter's gate level
+  depends on the match of three rhigh resistors and of `xm15` against `xm16`.
