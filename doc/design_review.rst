@@ -369,3 +369,76 @@ built yet; those entries stand open with it.
      - The lane at tt, slow and fast: eight streams in the designed order with
        no error, phase-1 setup 36 to 38 ps; ``tests/test_lanecheck.py`` for the
        margins and the planted slips.
+
+Review of the lanes at every corner
+-----------------------------------
+
+A sixth review read the blocks that stay beside the new core, the lane bench and the
+model, and ran short decks on the kit's corner headers, a profile of the tt lane deck
+and two channels past the specification's. W2, W3, W7 and W8 belong to the margins
+work and W6 to the speculative core; they stand open with those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - ``cml2cmos`` stops with vcc at 2.625 V and vdd at 1.14 V at ss and 105 C:
+       the pair's gates follow vcc through the follower divider while its mirror
+       follows vdd, so ``clk2g`` sits at 1.12 to 1.16 V and ``clk250`` never
+       toggles.
+     - high
+     - The converter has no follower. Each gate hangs from its CML input
+       through an rhigh resistor whose sink carries (vcc - vdd) / R, so the
+       gates sit a fixed drop under vdd; two mirror amplifiers with crossed
+       inputs keep the duty cycle centred.
+     - ``make crossed CROSSED_BLOCKS=converter``: four split-supply cases and
+       the four crossed cases, ``clk2g`` at 48.1 to 54.4%; ``make
+       cmos-converter`` at tt, slow, fast and under stress.
+   * - W2
+     - The model's margin takes the inner eye, in which a slicer offset cancels.
+     - high
+     - Open, with the margins work.
+     - Pending ``w2_margin_offset``.
+   * - W3
+     - The model's jitter is the clock buffer's thermal noise alone.
+     - medium
+     - Open, with the margins work.
+     - Pending ``w3_source_jitter``.
+   * - W4
+     - The latches' thermal memory makes the offset search stop up to 18 codes
+       late.
+     - high
+     - ``rx_offset_cal`` dithers 64 majorities past the first flip and keeps
+       their mean; the error latch's search starts when L1 0's is done. The
+       latches themselves are not resized yet.
+     - Logic bench case ``memory`` (10 mV of memory on every slicer: 9 codes or
+       more off with the old search, within 1.05 codes with the new one over
+       eight seeds); the offset bench in sign-off; pending ``thermal_memory``.
+   * - W5
+     - The two transistor deserialisers cost half of the lane's CPU.
+     - medium
+     - ``cmos_deser18`` is hand-written with dynamic shift flops and static word
+       latches, 182 MOSFETs against 624.
+     - ``make cmos`` at tt, slow and fast; the lane's ``lane_cpu_per_bit_s``.
+   * - W6
+     - The error latch samples about 12 ps ahead of L1.
+     - medium
+     - Open, with the speculative core.
+     - Pending ``err_latch_phase``.
+   * - W7
+     - The front end's model-parameter decks still solve an operating point by
+       Newton.
+     - medium
+     - Open, with the margins work.
+     - Pending ``w7_bench_start``.
+   * - W8
+     - Past the specification's channel nothing trains.
+     - low
+     - Open, with the margins work.
+     - Pending ``w8_budget_gate``.
