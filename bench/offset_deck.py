@@ -27,12 +27,19 @@ IREF = 100e-6
 # vbn is within 0.4% of its final value after 2 us (tt sample 1)
 SETTLE = 2e-6
 
-# The slicers sit at code 0 for a while before their search, so that the heating of
-# their own devices matches that of a search that starts there.
-DWELL_PERIODS = 4
+# A latch remembers a run of equal decisions through the heating of its hold pair
+# (about 5 ns), so a threshold is read only after this many equal decisions, which the
+# logic's majority also counts. At 3 ns a period the run lasts 96 ns, longer than the
+# 72 ns that the logic dwells on an L1 code.
+DWELL = 32
+# majorities kept from the flip on, and the rounding of their mean
+DITHER = 64
 FULL_CODE = 63
-# error search: DWELL_PERIODS after L1 0 is done; a two-sided search may walk the range twice
-MAX_PERIODS = 2 * DWELL_PERIODS + 4 * (FULL_CODE + 2)
+# first decision that a search acts on
+START_PERIOD = DWELL - 1
+# each slicer: dwell, walk over the range, dwell, walk back; or the whole dithered
+# search; the error latch after L1 0
+MAX_PERIODS = 2 * (2 * DWELL + 4 * (FULL_CODE + 2) + DITHER)
 
 # mission windows: one pad EMF level a slot, read at the end of the slot; flat time
 # is cheap, and the track pairs' heating lags each level by a few nanoseconds. A slot
@@ -127,44 +134,157 @@ def decision_lines(slicer):
             "let one = held gt 0"]
 
 
-def step_lines(slicer):
-    """One step of rx_offset_cal for a slicer: a one moves the code up and a zero down,
-    and the first decision that differs from the one before ends the search with the
-    code it was made at. A step past full code ends it with cal_fail.
+SHORT = {"l1_0": "a", "l1_1": "b", "error": "e"}
 
-    With both_sides=1 (a proposal, not the logic) the first change does not end the
-    search: it turns back and ends at the next change, keeping the lower middle of
-    the two changed codes, so that a hysteresis that is alike both ways cancels."""
-    short = {"l1_0": "a", "l1_1": "b", "error": "e"}[slicer]
-    code, prev, first, done, fail, turned, turn = (
-        f"{name}_{short}" for name in ("code", "prev", "first", "done", "fail", "turned", "turn"))
+# search states of a slicer
+WAIT, DWELL_ZERO, WALK, DWELL_FLIP, WALK_BACK, DITHERING, DONE = range(7)
+
+
+def move_lines(short, slicer):
+    """Step the code one code against the present decision; a step past full code
+    ends the search with cal_fail at the code it has."""
+    code = f"code_{short}"
+    lines = [f"if ((one eq 1) and ({code} eq {FULL_CODE})) or ((one eq 0) and ({code} eq {-FULL_CODE}))",
+             f"  let fail_{short} = 1",
+             f"  let state_{short} = {DONE}",
+             f"  let kept_{short} = {code}",
+             "else",
+             f"  let {code} = {code} + 2*one - 1"]
+    lines += ["  " + line for line in code_lines(slicer, code)]
+    lines += ["end"]
+    return lines
+
+
+def kept_lines(short):
+    """The logic's dithered search run on the two thresholds that the walks found:
+    after a majority of ones the next code decides a one below up_S, after zeros at or
+    below low_S. It keeps the mean of DITHER codes from the flip on, rounded half up."""
+    return [f"let k = 0", "let m = init_" + short, "let p = -1", "let counted = 0", "let total = 0",
+            "let going = 1",
+            "while going eq 1",
+            "  if p eq 1",
+            f"    let m = k lt up_{short}",
+            "  end",
+            "  if p eq 0",
+            f"    let m = k le low_{short}",
+            "  end",
+            "  if counted gt 0",
+            "    let counted = counted + 1",
+            "    let total = total + k",
+            "  end",
+            "  if (counted eq 0) and (p ge 0) and (m ne p)",
+            "    let counted = 1",
+            "    let total = k",
+            "  end",
+            f"  if counted ge {DITHER}",
+            "    let going = 0",
+            f"    let kept_{short} = floor((total + {DITHER // 2})/{DITHER})",
+            f"  else",
+            f"    if ((m eq 1) and (k eq {FULL_CODE})) or ((m eq 0) and (k eq {-FULL_CODE}))",
+            "      let going = 0",
+            f"      let fail_{short} = 1",
+            f"      let kept_{short} = k",
+            "    end",
+            "    let p = m",
+            "    let k = k + 2*m - 1",
+            "  end",
+            "end"]
+
+
+def step_lines(slicer):
+    """One decision of a slicer and the search state it drives.
+
+    Short way: a run of DWELL equal decisions at code 0, a walk against the decision
+    to the first change (the logic's flip), a run of DWELL at that code, and a walk
+    back to the next change. The walks give the code where a one turns to a zero after
+    a run of ones (up_S) and where a zero turns to a one after a run of zeros (low_S);
+    the dithered search is then applied to them (kept_lines).
+
+    full_search=1: the logic's dithered search itself, one decision a majority."""
+    short = SHORT[slicer]
+    code, state, run, sign = (f"{name}_{short}" for name in ("code", "state", "run", "sign"))
     lines = decision_lines(slicer)
-    lines += [f"echo offset_step {slicer} $&period $&{code} $&one",
-              f"let changed = ({first} eq 0) and (one ne {prev})",
-              f"if (changed eq 1) and ((both_sides eq 0) or ({turned} eq 1))",
-              f"  let {done} = 1",
-              "  if both_sides eq 1",
-              f"    let {code} = floor(({code} + {turn})/2)"]
-    lines += ["    " + line for line in code_lines(slicer, code)]
-    lines += ["  end",
+    lines += [f"let changed = ({run} gt 0) and (one ne {sign})",
+              f"if ({run} eq 0) or (changed eq 1)",
+              f"  let {run} = 1",
+              f"  let {sign} = one",
               "else",
-              "  if changed eq 1",
-              f"    let {turned} = 1",
-              f"    let {turn} = {code}",
-              f"    echo offset_turn {slicer} $&{code}",
-              "  end",
-              f"  if ((one eq 1) and ({code} eq {FULL_CODE})) or ((one eq 0) and ({code} eq {-FULL_CODE}))",
-              f"    let {done} = 1",
-              f"    let {fail} = 1",
-              "  else",
-              f"    let {code} = {code} + 2*one - 1"]
-    lines += ["    " + line for line in code_lines(slicer, code)]
-    lines += ["  end",
+              f"  let {run} = {run} + 1",
               "end",
-              f"let {first} = 0",
-              f"let {prev} = one",
-              f"if {done} eq 1",
-              f"  echo offset_final {slicer} $&{code} $&{fail}",
+              f"echo offset_step {slicer} $&period $&{code} $&one $&{state}",
+              f"if {state} eq {DWELL_ZERO}",
+              f"  if {run} ge {DWELL}",
+              f"    let init_{short} = one",
+              "    if full_search eq 1",
+              f"      let {state} = {DITHERING}",
+              f"      let prev_{short} = one",
+              f"      let counted_{short} = 0",
+              f"      let total_{short} = 0",
+              "    else",
+              f"      let {state} = {WALK}",
+              "    end"]
+    lines += ["    " + line for line in move_lines(short, slicer)]
+    lines += ["  end",
+              f"else",
+              f"  if {state} eq {WALK}",
+              "    if changed eq 1",
+              f"      let flip_{short} = {code}",
+              f"      let {state} = {DWELL_FLIP}",
+              "    else"]
+    lines += ["      " + line for line in move_lines(short, slicer)]
+    lines += ["    end",
+              "  else",
+              f"    if {state} eq {DWELL_FLIP}",
+              f"      if {run} ge {DWELL}",
+              f"        let {state} = {WALK_BACK}",
+              f"        let turn_{short} = one"]
+    lines += ["        " + line for line in move_lines(short, slicer)]
+    lines += ["      end",
+              "    else",
+              f"      if {state} eq {WALK_BACK}",
+              "        if changed eq 1",
+              f"          let back_{short} = {code}",
+              f"          if init_{short} eq 1",
+              f"            let up_{short} = flip_{short}",
+              f"            let low_{short} = back_{short}",
+              "          else",
+              f"            let low_{short} = flip_{short}",
+              f"            let up_{short} = back_{short}",
+              "          end",
+              f"          echo offset_walks {slicer} $&init_{short} $&flip_{short} $&turn_{short} $&back_{short}"]
+    lines += ["          " + line for line in kept_lines(short)]
+    lines += [f"          let {state} = {DONE}",
+              "        else"]
+    lines += ["          " + line for line in move_lines(short, slicer)]
+    lines += ["        end",
+              "      else",
+              f"        if {state} eq {DITHERING}",
+              f"          if (counted_{short} eq 0) and (one ne prev_{short})",
+              f"            let counted_{short} = 1",
+              f"            let total_{short} = {code}",
+              "          else",
+              f"            if counted_{short} gt 0",
+              f"              let counted_{short} = counted_{short} + 1",
+              f"              let total_{short} = total_{short} + {code}",
+              "            end",
+              "          end",
+              f"          let prev_{short} = one",
+              f"          if counted_{short} ge {DITHER}",
+              f"            let kept_{short} = floor((total_{short} + {DITHER // 2})/{DITHER})",
+              f"            let {state} = {DONE}",
+              "          else"]
+    lines += ["            " + line for line in move_lines(short, slicer)]
+    lines += ["          end",
+              "        end",
+              "      end",
+              "    end",
+              "  end",
+              "end",
+              f"if ({state} eq {DONE}) and (final_{short} eq 0)",
+              f"  let final_{short} = 1",
+              f"  let {code} = kept_{short}"]
+    lines += ["  " + line for line in code_lines(slicer, code)]
+    lines += [f"  echo offset_final {slicer} $&{code} $&fail_{short}",
               "end"]
     return lines
 
@@ -181,42 +301,43 @@ def stop_at(time_var):
 
 
 def search_lines():
-    """Both L1 searches from the first period after the dwell; the error search starts
-    a dwell after L1 0 is done, with L1 0's code held."""
-    lines = [f"let period = {DWELL_PERIODS}",
-             "let start_e = 1000"]
+    """Every decision from the first clock edge on is read. L1 0 and L1 1 search
+    at once; the error latch waits for L1 0's kept code and then searches, its run
+    counted across the wait."""
+    lines = ["let period = 0"]
     for short in "abe":
-        lines += [f"let code_{short} = 0", f"let prev_{short} = 0", f"let first_{short} = 1",
-                  f"let done_{short} = 0", f"let fail_{short} = 0", f"let turned_{short} = 0",
-                  f"let turn_{short} = 0"]
-    lines += ["if both_sides eq 1", "  echo offset_both_sides", "end"]
+        lines += [f"let code_{short} = 0", f"let state_{short} = {DWELL_ZERO}", f"let run_{short} = 0",
+                  f"let sign_{short} = 0", f"let fail_{short} = 0", f"let final_{short} = 0",
+                  f"let kept_{short} = 0", f"let init_{short} = 0", f"let flip_{short} = 0",
+                  f"let turn_{short} = 0", f"let back_{short} = 0", f"let up_{short} = 0",
+                  f"let low_{short} = 0", f"let prev_{short} = 0", f"let counted_{short} = 0",
+                  f"let total_{short} = 0"]
+    lines += [f"let state_e = {WAIT}",
+              "if full_search eq 1", "  echo offset_full_search", "end"]
     # held codes from another run (review R8) take the place of the searches
     lines += ["if hold_codes eq 1"]
-    for slicer, short in (("l1_0", "a"), ("l1_1", "b"), ("error", "e")):
-        lines += [f"  let code_{short} = hold_{slicer}", f"  let done_{short} = 1"]
-        lines += ["  " + line for line in code_lines(slicer, f"code_{short}")]
-        lines += [f"  echo offset_final {slicer} $&code_{short} 0"]
+    for slicer, short in SHORT.items():
+        lines += [f"  let kept_{short} = hold_{slicer}", f"  let state_{short} = {DONE}"]
     lines += ["  echo offset_held",
               "end"]
-    lines += [f"let when = {read_time(DWELL_PERIODS, 'rise')!r}",
+    lines += [f"let when = {read_time(0, 'rise')!r}",
               "stop when time = $&when",
               "tran 1n $&stop_bound $&save_from 10n uic",
-              f"while ((done_a eq 0) or (done_b eq 0) or (done_e eq 0)) and (period lt {MAX_PERIODS})",
-              f"  if (period ge {DWELL_PERIODS}) and (done_a eq 0)"]
-    lines += ["    " + line for line in step_lines("l1_0")]
-    lines += ["    if done_a eq 1",
-              f"      let start_e = period + {DWELL_PERIODS}",
-              "    end",
+              f"while ((final_a eq 0) or (final_b eq 0) or (final_e eq 0)) and (period lt {MAX_PERIODS})"]
+    for slicer in ("l1_0", "error"):
+        lines += [f"  if final_{SHORT[slicer]} eq 0"]
+        lines += ["    " + line for line in step_lines(slicer)]
+        lines += ["  end"]
+    # the error latch's next decision is the first with L1 0 at its kept code
+    lines += [f"  if (state_e eq {WAIT}) and (final_a eq 1)",
+              f"    let state_e = {DWELL_ZERO}",
               "  end",
-              "  if (period ge start_e) and (done_e eq 0)"]
-    lines += ["    " + line for line in step_lines("error")]
-    lines += ["  end",
               f"  let when = when + {PERIOD / 2!r}"]
     lines += ["  " + line for line in stop_at("when")]
-    lines += [f"  if (period ge {DWELL_PERIODS}) and (done_b eq 0)"]
+    lines += ["  if final_b eq 0"]
     lines += ["    " + line for line in step_lines("l1_1")]
-    lines += ["  end",
-              "  let period = period + 1",
+    lines += ["  end"]
+    lines += ["  let period = period + 1",
               f"  let when = when + {PERIOD / 2!r}"]
     lines += ["  " + line for line in stop_at("when")]
     lines += ["end",
@@ -379,10 +500,11 @@ rmute mute_r mute {MUTE_SMOOTH_R:g}
 cmute mute 0 {SMOOTH_C:g}
 xlsm mute mute_h mute_hb vdd vcc 0 lvl_shift
 
-* front end; CTLE codes at zero, since the banks are capacitive and move no DC level
+* front end, muted as in the lane; CTLE codes at zero, since the banks are capacitive
+* and move no DC level
 xin inp inn vct vcc 0 rx_input
-xctle1 inp inn c1p c1n 0 0 0 vbn vbnh 0 vcc 0 ctle1
-xctle2 c1p c1n c2p c2n 0 0 0 vbn vbnh 0 vcc 0 ctle2
+xctle1 inp inn c1p c1n 0 0 0 vbn vbnh mute_h vcc 0 ctle1
+xctle2 c1p c1n c2p c2n 0 0 0 vbn vbnh mute_h vcc 0 ctle2
 
 * DFE core and error latch; tap and threshold DACs left out (code zero), retimer inputs at a one
 xdfe c2p c2n mute_h k0p k0n s0p s0n s1p s1n d0p d0n d1p d1n
@@ -399,10 +521,10 @@ xdac_tr1 {' '.join(nodes['l1_1'])} tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre {' '.join(nodes['error'])} trep tren ir_tre vdd vcc 0 idac
 
 * trim bits, set by .control; hold_codes=1 holds the codes given here in place of the
-* searches, and both_sides=1 runs the proposed two-sided search
-.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0 both_sides=0
+* searches, and full_search=1 runs the logic's dithered search decision by decision
+.param hold_codes=0 hold_l1_0=0 hold_l1_1=0 hold_error=0 full_search=0
 .csparam hold_codes={{hold_codes}}
-.csparam both_sides={{both_sides}}
+.csparam full_search={{full_search}}
 .csparam hold_l1_0={{hold_l1_0}}
 .csparam hold_l1_1={{hold_l1_1}}
 .csparam hold_error={{hold_error}}

@@ -32,32 +32,114 @@ def decision(value):
     return value > 0
 
 
-def search(steps, full=plan.FULL_CODE, both_sides=False):
-    """The trim search of rx_offset_cal from code 0 on (code, decision) pairs in the
-    order they were made. A one moves the code up and a zero down; the first decision
-    that differs from the one before ends the search at the code it was made at, and a
-    step past full code ends it with cal_fail. Returns (final code, cal_fail).
+def kept_code(codes):
+    """The logic's kept code: the mean of the DITHER codes from the flip on, rounded
+    half up, (sum + 32) >>> 6 in two's complement."""
+    if len(codes) != plan.DITHER or any(int(code) != code for code in codes):
+        raise MeasurementError(f"{len(codes)} codes where the logic averages {plan.DITHER}")
+    return (sum(int(code) for code in codes) + plan.DITHER // 2) >> 6
 
-    both_sides: the proposed search, which turns back at the first change and keeps
-    the lower middle of the two changed codes."""
-    expected, previous, turned = 0, None, None
-    for index, (code, one) in enumerate(steps):
-        if code != expected:
-            raise MeasurementError(f"step {index} was made at code {code} where the search is at {expected}")
-        changed = previous is not None and one != previous
-        if changed and (not both_sides or turned is not None):
-            if index != len(steps) - 1:
-                raise MeasurementError("the search went on after its decision changed")
-            return (code + turned) // 2 if both_sides else code, False
-        if changed:
-            turned = code
-        if abs(code) == full and one == (code > 0):
-            if index != len(steps) - 1:
-                raise MeasurementError("the search went on past full code")
-            return code, True
+
+def dithered(majority, full=plan.FULL_CODE):
+    """The trim search of rx_offset_cal. majority(code, previous) gives the majority at
+    a code after the majority before it (None at code 0). From code 0 the code moves one
+    code against each majority; the first majority that differs from the one before is
+    the flip, and the code kept is the rounded mean of the DITHER codes from the flip
+    on. A step past full code ends the search with cal_fail at the code it has.
+    Returns (kept code, cal_fail, codes visited)."""
+    code, previous, counted, visited = 0, None, [], []
+    while True:
+        one = bool(majority(code, previous))
+        visited.append(code)
+        if counted or (previous is not None and one != previous):
+            counted.append(code)
+            if len(counted) == plan.DITHER:
+                return kept_code(counted), False, visited
+        if (one and code == full) or (not one and code == -full):
+            return code, True, visited
         previous = one
-        expected = code + (1 if one else -1)
-    raise MeasurementError(f"the search stops at code {expected} with no change, short of its end")
+        code += 1 if one else -1
+
+
+def thresholds(init, up, low):
+    """The majority after a long run of equal decisions, from the two walks: after ones a
+    code below up decides a one, after zeros a code at or below low does."""
+    def majority(code, previous):
+        if previous is None:
+            return init
+        return code < up if previous else code <= low
+    return majority
+
+
+def replay(steps, full_search=False):
+    """The deck's search of one slicer from its decisions in order, as (period, code,
+    one, state) with the state the deck was in; returns what the search found. The
+    codes must follow from the decisions, and the search must end where it did."""
+    if not steps:
+        raise MeasurementError("a slicer made no decision")
+    waiting = [index for index, step in enumerate(steps) if step[3] == plan.WAIT]
+    if waiting != list(range(len(waiting))):
+        raise MeasurementError("a slicer waited after its search started")
+    run, sign, state, code = 0, None, plan.DWELL_ZERO, 0
+    found = {"fail": False}
+    counted = []
+    for index, (period, at, one, recorded) in enumerate(steps):
+        one = bool(one)
+        if at != code:
+            raise MeasurementError(f"period {period}: the decision was made at code {at} where the search is at {code}")
+        changed = run > 0 and one != sign
+        run, sign = (1, one) if run == 0 or changed else (run + 1, sign)
+        if index < len(waiting):
+            continue
+        if recorded != state:
+            raise MeasurementError(f"period {period}: the deck was in state {recorded}, the search in {state}")
+        move = False
+        if state == plan.DWELL_ZERO:
+            if run >= plan.DWELL:
+                found["init"] = one
+                state = plan.DITHERING if full_search else plan.WALK
+                previous = one
+                move = True
+        elif state == plan.WALK:
+            if changed:
+                found["flip"], state = code, plan.DWELL_FLIP
+            else:
+                move = True
+        elif state == plan.DWELL_FLIP:
+            if run >= plan.DWELL:
+                found["turn"], state, move = one, plan.WALK_BACK, True
+        elif state == plan.WALK_BACK:
+            if changed:
+                found["back"] = code
+                if found["turn"] == found["init"]:
+                    raise MeasurementError("the latch went back to its first decision in the run after its flip")
+                found["up"], found["low"] = ((found["flip"], code) if found["init"] else (code, found["flip"]))
+                kept, failed, _ = dithered(thresholds(found["init"], found["up"], found["low"]))
+                found.update(kept=kept, fail=failed)
+                state = plan.DONE
+            else:
+                move = True
+        elif state == plan.DITHERING:
+            if counted or one != previous:
+                counted.append(code)
+            previous = one
+            if len(counted) == plan.DITHER:
+                found["kept"], state = kept_code(counted), plan.DONE
+            else:
+                move = True
+        else:
+            raise MeasurementError(f"period {period}: a decision after the search ended")
+        if move:
+            if (one and code == plan.FULL_CODE) or (not one and code == -plan.FULL_CODE):
+                found.update(kept=code, fail=True)
+                state = plan.DONE
+            else:
+                code += 1 if one else -1
+        if state == plan.DONE:
+            if index != len(steps) - 1:
+                raise MeasurementError("the search went on after it ended")
+            return found
+    raise MeasurementError(f"the search stops in state {state} at code {code}, short of its end")
 
 
 def trip(levels, outputs):
@@ -90,12 +172,13 @@ def at(data, time, names):
     return float(np.interp(time, data["time"], data[positive] - data[negative]))
 
 
-TRACE = re.compile(r"^offset_(step|final|level|windows|held|both_sides)\b\s*(.*)$")
+TRACE = re.compile(r"^offset_(step|final|walks|level|windows|held|full_search)\b\s*(.*)$")
 
 
 def trace(log):
     """The search and window records that .control echoed into the run log."""
-    found = {"step": [], "final": {}, "level": [], "windows": [], "held": False, "both_sides": False}
+    found = {"step": [], "final": {}, "walks": {}, "level": [], "windows": [], "held": False,
+             "full_search": False}
     for line in log.splitlines():
         match = TRACE.match(line.strip())
         if not match:
@@ -103,10 +186,14 @@ def trace(log):
         kind, words = match.group(1), match.group(2).split()
         try:
             if kind == "step":
-                found["step"].append((words[0], int(float(words[1])), int(float(words[2])), int(float(words[3]))))
+                if len(words) != 5 or words[0] not in plan.SLICERS:
+                    raise ValueError(words)
+                found["step"].append((words[0],) + tuple(int(float(word)) for word in words[1:]))
             elif kind == "final":
                 found["final"][words[0]] = (int(float(words[1])), int(float(words[2])))
-            elif kind in ("held", "both_sides"):
+            elif kind == "walks":
+                found["walks"][words[0]] = tuple(int(float(word)) for word in words[1:5])
+            elif kind in ("held", "full_search"):
                 found[kind] = True
             elif kind == "level":
                 found["level"].append((words[0], words[1], int(float(words[2])), float(words[3])))
@@ -120,20 +207,24 @@ def trace(log):
 
 
 def searched(data, records, slicer):
-    """Final code and cal_fail of one slicer, from its decisions read back off the
-    waveforms; they must agree with what .control did."""
+    """What one slicer's search found, from its decisions read back off the waveforms;
+    they and the code kept must agree with what .control did."""
     steps = []
-    for name, period, code, one in records["step"]:
+    for name, period, code, one, state in records["step"]:
         if name != slicer:
             continue
         held = decision(at(data, plan.read_time(period, plan.GROUP[slicer]), probes(slicer)))
         if held != bool(one):
             raise MeasurementError(f"{slicer}: the waveform disagrees with the decision at period {period}")
-        steps.append((code, held))
-    final, failed = search(steps, both_sides=records["both_sides"])
-    if records["final"].get(slicer) != (final, int(failed)):
-        raise MeasurementError(f"{slicer}: the deck kept {records['final'].get(slicer)}, the search gives {final}")
-    return final, failed
+        steps.append((period, code, held, state))
+    found = replay(steps, records["full_search"])
+    if records["final"].get(slicer) != (found["kept"], int(found["fail"])):
+        raise MeasurementError(f"{slicer}: the deck kept {records['final'].get(slicer)}, the search gives {found['kept']}")
+    if not records["full_search"] and not found["fail"]:
+        walks = (int(found["init"]), found["flip"], int(found["turn"]), found["back"])
+        if records["walks"].get(slicer) != walks:
+            raise MeasurementError(f"{slicer}: the deck's walks {records['walks'].get(slicer)} are not {walks}")
+    return found
 
 
 def window_table(data, records):
@@ -173,7 +264,12 @@ def figures(data, log):
         if records["held"]:
             final, failed = records["final"][slicer][0], False
         else:
-            final, failed = searched(data, records, slicer)
+            found = searched(data, records, slicer)
+            final, failed = found["kept"], found["fail"]
+            if "up" in found:
+                result[f"up_{slicer}"] = found["up"]
+                result[f"low_{slicer}"] = found["low"]
+                result[f"band_{slicer}"] = found["up"] - found["low"] - 1
         for window in plan.WINDOWS:
             if (slicer, window) not in windows:
                 raise MeasurementError(f"{slicer} has no {window} window")

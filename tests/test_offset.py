@@ -14,45 +14,130 @@ MV = 1e-3
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
-# the search
+# the logic's rule
 
-def test_search_walks_up_and_keeps_the_changed_code():
-    steps = [(0, True), (1, True), (2, True), (3, False)]
-    assert measure.search(steps) == (3, False)
+def test_kept_code_rounds_the_mean_half_up():
+    assert measure.kept_code([5] * 32 + [6] * 32) == 6
+    assert measure.kept_code([5] * 33 + [6] * 31) == 5
+    assert measure.kept_code([-5] * 32 + [-6] * 32) == -5
+    assert measure.kept_code([-5] * 31 + [-6] * 33) == -6
+    assert measure.kept_code([-1] * 32 + [0] * 32) == 0
+    assert measure.kept_code([-1] * 33 + [0] * 31) == -1
 
 
-def test_search_walks_down_after_a_zero():
-    steps = [(0, False), (-1, False), (-2, True)]
-    assert measure.search(steps) == (-2, False)
-
-
-def test_search_rejects_a_step_the_wrong_way():
+@pytest.mark.parametrize("codes", [[3] * 63, [3] * 65, [3] * 63 + [2.5], []])
+def test_kept_code_needs_64_whole_codes(codes):
     with pytest.raises(measure.MeasurementError):
-        measure.search([(0, True), (-1, True), (-2, False)])
+        measure.kept_code(codes)
 
 
-def test_search_rejects_steps_after_the_end():
+def test_dithering_without_memory_alternates_about_the_trip():
+    # a one below 7.5 whatever came before: the flip comes at 8, then 7, 8, 7, ...
+    kept, failed, visited = measure.dithered(lambda code, previous: code < 7.5)
+    assert visited[:10] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 7]
+    assert (kept, failed) == (8, False)   # 32 x 8 + 32 x 7 = 480, (480 + 32) >> 6 = 8
+    kept, failed, _ = measure.dithered(lambda code, previous: code < -7.5)
+    # the flip at -8, then -7, -8, ...: the mean -7.5 rounds up to -7, (-480 + 32) >> 6
+    assert (kept, failed) == (-7, False)
+
+
+def test_dithering_with_memory_walks_the_band():
+    # after ones a one below up=5, after zeros a one at or below low=0
+    kept, failed, visited = measure.dithered(measure.thresholds(True, 5, 0))
+    assert visited[:13] == [0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0, 1, 2]
+    # from the flip 5 4 3 2 1 0 1 2 3 4 six times and 5 4 3 2: sum 164, (164 + 32) >> 6 = 3
+    assert (kept, failed) == (3, False)
+    down, _, _ = measure.dithered(measure.thresholds(False, -11, -17))
+    assert down == -14
+
+
+def test_dithering_takes_the_flip_in_either_order_of_the_thresholds():
+    # mirror images: sums 352 and -352, means 5.5 and -5.5, rounded half up
+    up_first, _, _ = measure.dithered(measure.thresholds(True, 9, 2))
+    down_first, _, _ = measure.dithered(measure.thresholds(False, -2, -9))
+    assert (up_first, down_first) == (6, -5)
+
+
+def test_dithering_saturates_with_cal_fail():
+    assert measure.dithered(lambda code, previous: True)[:2] == (63, True)
+    assert measure.dithered(lambda code, previous: False)[:2] == (-63, True)
+    # a flip at +63 that would walk past full code in the dither
+    kept, failed, _ = measure.dithered(measure.thresholds(True, 64, 61))
+    assert (kept, failed) == (63, True)
+
+
+def steps_for(decide, wait=0, full_search=False):
+    """Decisions (period, code, one, state) of a slicer as the deck would make them;
+    decide(code, previous) gives a decision after the one before (None at first)."""
+    steps, period, code, previous = [], 0, 0, None
+    for _ in range(wait):
+        previous = decide(0, previous)
+        steps.append((period, 0, int(previous), plan.WAIT))
+        period += 1
+    state, run, sign, counted = plan.DWELL_ZERO, wait, previous, []
+    while True:
+        one = bool(decide(code, previous))
+        steps.append((period, code, int(one), state))
+        period += 1
+        changed = sign is not None and one != sign
+        run, sign = (1, one) if sign is None or changed else (run + 1, sign)
+        move = False
+        if state == plan.DWELL_ZERO and run >= plan.DWELL:
+            state, move = (plan.DITHERING if full_search else plan.WALK), True
+            if full_search:
+                move = True
+        elif state == plan.WALK:
+            if changed:
+                state = plan.DWELL_FLIP
+            else:
+                move = True
+        elif state == plan.DWELL_FLIP and run >= plan.DWELL:
+            state, move = plan.WALK_BACK, True
+        elif state == plan.WALK_BACK:
+            if changed:
+                return steps
+            move = True
+        elif state == plan.DITHERING:
+            if counted or one != previous:
+                counted.append(code)
+            if len(counted) == plan.DITHER:
+                return steps
+            move = True
+        previous = one
+        if move:
+            code += 1 if one else -1
+
+
+def banded(init, up, low):
+    return measure.thresholds(init, up, low)
+
+
+def test_replay_of_the_short_way_finds_both_thresholds():
+    found = measure.replay(steps_for(banded(True, 5, 0)))
+    assert (found["init"], found["flip"], found["back"], found["up"], found["low"]) == (True, 5, 0, 5, 0)
+    assert (found["kept"], found["fail"]) == (3, False)
+    found = measure.replay(steps_for(banded(False, -11, -17), wait=40))
+    assert (found["up"], found["low"], found["kept"]) == (-11, -17, -14)
+
+
+def test_replay_of_the_full_search_keeps_the_logics_code():
+    found = measure.replay(steps_for(banded(True, 5, 0), full_search=True), full_search=True)
+    assert found["kept"] == measure.dithered(measure.thresholds(True, 5, 0))[0]
+
+
+def test_replay_rejects_a_wrong_step_and_a_cut_search():
+    steps = steps_for(banded(True, 5, 0))
+    bad = list(steps)
+    period, code, one, state = bad[plan.DWELL + 1]
+    bad[plan.DWELL + 1] = (period, code - 2, one, state)
     with pytest.raises(measure.MeasurementError):
-        measure.search([(0, True), (1, False), (0, False)])
-
-
-def test_search_saturates_with_cal_fail():
-    steps = [(code, True) for code in range(0, 64)]
-    assert measure.search(steps) == (63, True)
-
-
-def test_two_sided_search_keeps_the_lower_middle():
-    steps = [(0, True), (1, True), (2, True), (3, True), (4, False), (3, False), (2, False), (1, True)]
-    assert measure.search(steps, both_sides=True) == (2, False)
-    down = [(0, False), (-1, False), (-2, True), (-1, True), (0, False)]
-    assert measure.search(down, both_sides=True) == (-1, False)
+        measure.replay(bad)
     with pytest.raises(measure.MeasurementError):
-        measure.search(steps[:5], both_sides=True)
-
-
-def test_search_fails_when_it_never_ends():
+        measure.replay(steps[:-1])
     with pytest.raises(measure.MeasurementError):
-        measure.search([(0, False), (-1, False), (-2, False)])
+        measure.replay(steps + [steps[-1]])
+    with pytest.raises(measure.MeasurementError):
+        measure.replay([])
 
 
 # trip points
@@ -82,20 +167,22 @@ def test_trip_rejects_none_two_or_garbled(outputs):
 
 def test_trace_reads_a_known_log():
     found = measure.trace((CASES / "offset_trace.log").read_text())
-    assert found["step"][:2] == [("l1_0", 4, 0, 1), ("l1_1", 4, 0, 1)]
-    assert found["final"] == {"l1_1": (2, 0), "l1_0": (2, 0), "error": (-1, 0)}
-    assert found["windows"] == [9]
+    assert found["step"][:3] == [("l1_0", 0, 0, 1, 1), ("error", 0, 0, 0, 0), ("l1_1", 0, 0, 0, 1)]
+    assert found["final"] == {"l1_1": (-1, 0), "l1_0": (2, 0), "error": (-1, 0)}
+    assert found["walks"] == {"l1_0": (1, 2, 0, 1)}
+    assert found["windows"] == [90]
     assert found["level"][1] == ("l1_1", "final", 2, 0.0101649)
+    assert not found["full_search"]
 
 
 def test_trace_rejects_a_garbled_line():
-    text = (CASES / "offset_trace.log").read_text().replace("offset_step l1_0 5 1 1", "offset_step l1_0 5 x")
+    text = (CASES / "offset_trace.log").read_text().replace("offset_step l1_0 32 1 1 2", "offset_step l1_0 32 x 1 2")
     with pytest.raises(measure.MeasurementError):
         measure.trace(text)
 
 
 def test_trace_needs_its_window_start():
-    text = (CASES / "offset_trace.log").read_text().replace("offset_windows 9", "")
+    text = (CASES / "offset_trace.log").read_text().replace("offset_windows 90", "")
     with pytest.raises(measure.MeasurementError):
         measure.trace(text)
 
@@ -107,16 +194,24 @@ ZERO = 2 * MV   # summer input with the pads at zero, mission mode
 MUTED = 0.4 * MV  # summer input left by mute
 
 
-def slicer(offset, step):
-    """A slicer that trips at offset + step * code at the summer input."""
-    return {"offset": offset, "step": step}
+def slicer(offset, step, memory=0.0):
+    """A slicer that trips at offset + step * code at the summer input, and after a
+    run of equal decisions favours the same decision by memory."""
+    return {"offset": offset, "step": step, "memory": memory}
 
 
 def trip_at(model, code):
     return model["offset"] + model["step"] * code
 
 
-def run(models):
+def decider(model):
+    def decide(code, previous):
+        pull = 0.0 if previous is None else (model["memory"] if previous else -model["memory"])
+        return MUTED + pull > trip_at(model, code)
+    return decide
+
+
+def run(models, full_search=False):
     """What the deck's .control would do with these slicers: the log it echoes and
     the waveforms at its reads."""
     points = {name: [] for slicer_name in plan.SLICERS for name in measure.probes(slicer_name)}
@@ -131,23 +226,24 @@ def run(models):
             points[positive].append((time, value))
             points[negative].append((time, 0.0))
 
-    period = plan.DWELL_PERIODS
-    for name in ("l1_0", "l1_1", "error"):
-        code, previous = 0, None
-        while True:
-            one = MUTED > trip_at(models[name], code)
-            time = plan.read_time(period, plan.GROUP[name])
-            put(time, MUTED, {name: 0.3 if one else -0.3})
-            log.append(f"offset_step {name} {period} {code} {int(one)}")
-            period += 1
-            if previous is not None and one != previous:
-                break
-            previous = one
-            code += 1 if one else -1
-        codes[name] = code
-        log.append(f"offset_final {name} {code} 0")
-    log.append(f"offset_windows {period}")
-    start, slot = plan.windows_start(period), 0
+    if full_search:
+        log.append("offset_full_search")
+    traces = {"l1_0": steps_for(decider(models["l1_0"]), full_search=full_search),
+              "l1_1": steps_for(decider(models["l1_1"]), full_search=full_search)}
+    traces["error"] = steps_for(decider(models["error"]), wait=len(traces["l1_0"]), full_search=full_search)
+    end = 0
+    for name, steps in traces.items():
+        for period, code, one, state in steps:
+            put(plan.read_time(period, plan.GROUP[name]), MUTED, {name: 0.3 if one else -0.3})
+            log.append(f"offset_step {name} {period} {code} {one} {state}")
+        found = measure.replay(steps, full_search)
+        codes[name] = found["kept"]
+        if not full_search:
+            log.append(f"offset_walks {name} {int(found['init'])} {found['flip']} {int(found['turn'])} {found['back']}")
+        log.append(f"offset_final {name} {found['kept']} 0")
+        end = max(end, steps[-1][0] + 1)
+    log.append(f"offset_windows {end}")
+    start, slot = plan.windows_start(end), 0
     for name in plan.SLICERS:
         for window, code in (("final", codes[name]), ("up", plan.FULL_CODE), ("down", -plan.FULL_CODE)):
             centre = trip_at(models[name], code)
@@ -166,19 +262,25 @@ def run(models):
     return data, "\n".join(log) + "\n"
 
 
-BASE = {"l1_0": slicer(-10.3 * MV, 1.0 * MV), "l1_1": slicer(4.6 * MV, 1.1 * MV),
+BASE = {"l1_0": slicer(-10.3 * MV, 1.0 * MV, 2.5 * MV), "l1_1": slicer(4.6 * MV, 1.1 * MV),
         "error": slicer(-5.0 * MV, 0.9 * MV)}
 
 
 def test_known_slicers():
     result = measure.figures(*run(BASE))
+    # L1 0: a one below 13.2 after ones and below 8.2 after zeros, so it walks 14 down to
+    # 8 and back; 64 codes from the flip sum to 710, (710 + 32) >> 6 = 11
+    assert (result["up_l1_0"], result["low_l1_0"], result["band_l1_0"]) == (14, 8, 5)
     assert result["code_l1_0"] == 11
-    assert result["code_l1_1"] == -4
+    # L1 1 trips at -3.8 codes: flip at -4, then -3, -4, ...; the mean -3.5 rounds to -3
+    assert (result["up_l1_1"], result["low_l1_1"]) == (-3, -4)
+    assert result["code_l1_1"] == -3
+    # error: trips at 6 codes, dithers 6, 5; the mean 5.5 rounds to 6
     assert result["code_error"] == 6
     assert result["residual_l1_0_mv"] == pytest.approx(-10.3 + 11.0 - 2.0, abs=1e-6)
-    assert result["residual_l1_1_mv"] == pytest.approx(4.6 - 4.4 - 2.0, abs=1e-6)
+    assert result["residual_l1_1_mv"] == pytest.approx(4.6 - 3.3 - 2.0, abs=1e-6)
     assert result["residual_error_mv"] == pytest.approx(-5.0 + 5.4 - 2.0, abs=1e-6)
-    assert result["residual_mv"] == pytest.approx(1.8, abs=1e-6)
+    assert result["residual_mv"] == pytest.approx(1.6, abs=1e-6)
     assert result["untrimmed_l1_0_mv"] == pytest.approx(-12.3, abs=1e-6)
     assert result["range_up_l1_0_mv"] == pytest.approx(63.0, abs=1e-6)
     assert result["range_down_error_mv"] == pytest.approx(63 * 0.9, abs=1e-6)
@@ -187,6 +289,22 @@ def test_known_slicers():
     assert result["track_gain_l1_0"] == pytest.approx(GAIN)
     assert result["summer_zero_mv"] == pytest.approx(2.0, abs=1e-6)
     assert measure.analysis_seconds(run(BASE)[1]) == 12.5
+
+
+def test_the_worst_residual_is_found_in_either_order():
+    # with 4 mV of memory L1 1 walks -8 to 0 and back, keeps -4 and leaves -1.8 mV,
+    # worse than the error latch's -1.6 mV
+    swapped = dict(BASE, l1_1=slicer(4.6 * MV, 1.1 * MV, 4.0 * MV))
+    result = measure.figures(*run(swapped))
+    assert (result["up_l1_1"], result["low_l1_1"], result["code_l1_1"]) == (0, -8, -4)
+    assert result["residual_l1_1_mv"] == pytest.approx(-1.8, abs=1e-6)
+    assert result["residual_mv"] == pytest.approx(1.8, abs=1e-6)
+
+
+def test_full_search_keeps_the_logics_code():
+    result = measure.figures(*run(BASE, full_search=True))
+    assert result["code_l1_0"] == measure.dithered(decider(BASE["l1_0"]))[0]
+    assert "up_l1_0" not in result
 
 
 def test_a_deck_that_kept_another_code_fails():
@@ -255,11 +373,31 @@ def test_committed_deck_is_the_generators():
     assert (pathlib.Path(plan.DECK)).read_text() == plan.deck()
 
 
-# review R8 runner
+# the command bench
 
-def test_r8_reads_printed_figures_and_fails_without_waveforms(tmp_path):
-    import offset_r8
-    assert offset_r8.values("code_l1_0 = 12\nresidual_l1_0_mv = -7.2\nnoise\n") == {
-        "code_l1_0": 12.0, "residual_l1_0_mv": -7.2}
+def test_deck_text_sets_parameters_and_tolerance(tmp_path):
+    import offset
+    text = offset.deck_text(tmp_path / "h.spice", tmp_path / "n.spice",
+                            {"hold_codes": 1, "hold_l1_0": -7, "full_search": 0}, "reltol=0.8e-4")
+    lines = text.splitlines()
+    assert lines[1] == f".include {tmp_path / 'h.spice'}"
+    assert ".param hold_codes=1 hold_l1_0=-7 full_search=0" in lines
+    assert ".option method=gear reltol=0.8e-4" in lines
+    assert sum(line.startswith(".param hold_codes=") for line in lines) == 1
+
+
+def test_temperature_header_and_a_header_without_one(tmp_path):
+    import offset
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x mos_tt\n.temp 25\n.param vdd=1.2\n")
+    copy = offset.with_temperature(header, tmp_path / "cold", -40)
+    assert copy.read_text() == ".lib x mos_tt\n.temp -40\n.param vdd=1.2\n"
+    header.write_text(".lib x mos_tt\n")
     with pytest.raises(measure.MeasurementError):
-        offset_r8.sample_folder(tmp_path, 1)
+        offset.with_temperature(header, tmp_path / "hot", 105)
+
+
+def test_trace_rejects_a_step_with_a_missing_field():
+    text = (CASES / "offset_trace.log").read_text().replace("offset_step l1_0 32 1 1 2", "offset_step l1_0 32 1 1")
+    with pytest.raises(measure.MeasurementError):
+        measure.trace(text)
