@@ -22,10 +22,10 @@ import rawfile  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# A run that stops with the bias block's NaN or misses a stop is run again from the
-# start with the next tolerance; any of them changes every time step after the first
-# clock edge. Other errors are not retried.
-ATTEMPTS = ("reltol=1e-4", "reltol=0.8e-4", "reltol=1.25e-4")
+# A run that stops with the self-heating NaN at a clock edge, or misses a stop, is run
+# again from the start with the next tolerance, which moves every time step after the
+# power-up. Other errors are not retried.
+ATTEMPTS = ("reltol=1e-4", "reltol=0.8e-4", "reltol=1.25e-4", "reltol=0.9e-4", "reltol=1.1e-4")
 RETRIED = ("temperature limiting function received NaN", "offset_stopped_early")
 
 R8_COLD = -40
