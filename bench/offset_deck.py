@@ -35,8 +35,6 @@ DWELL = 32
 # majorities kept from the flip on, and the rounding of their mean
 DITHER = 64
 FULL_CODE = 63
-# first decision that a search acts on
-START_PERIOD = DWELL - 1
 # each slicer: dwell, walk over the range, dwell, walk back; or the whole dithered
 # search; the error latch after L1 0
 MAX_PERIODS = 2 * (2 * DWELL + 4 * (FULL_CODE + 2) + DITHER)
@@ -323,6 +321,12 @@ def search_lines():
     lines += [f"let when = {read_time(0, 'rise')!r}",
               "stop when time = $&when",
               "tran 1n $&stop_bound $&save_from 10n uic",
+              # a resume after an aborted run starts the transient again from zero, so
+              # a run that stopped before its first read must leave at once
+              f"if abs(time[length(time) - 1] - when) gt 1e-12",
+              "  echo offset_stopped_early",
+              "  quit 1",
+              "end",
               f"while ((final_a eq 0) or (final_b eq 0) or (final_e eq 0)) and (period lt {MAX_PERIODS})"]
     for slicer in ("l1_0", "error"):
         lines += [f"  if final_{SHORT[slicer]} eq 0"]
