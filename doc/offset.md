@@ -1,297 +1,254 @@
 # Offset bench
 
-The offset bench runs the trim search of `rx_offset_cal` on the transistor slicers,
-with the CTLE in front, under mute and with fixed-seed mismatch. It then measures
-what is left of each slicer's offset at the code the search kept, and how far each
-trim moves its slicer, both referred to the summer input. It serves the
-specification's rows `offset_residual` (at most 8 mV) and `offset_trim_range` (at
-least 30 mV), each with 30 samples at tt, slow and fast. Every figure here is from
-the schematic.
+The offset bench runs the trim search of `rx_offset_cal` on the transistor slicers
+under mute, with the front end in place and fixed-seed mismatch, and then measures
+in mission mode what is left of each slicer's offset at the code the search kept, and
+how far each trim moves its slicer. Both are referred to the summer input. It serves
+the specification's rows `offset_residual` (at most 8 mV) and `offset_trim_range` (at
+least 30 mV), each with 30 samples at tt, slow and fast. Every figure here is from the
+schematic.
+
+The bench is `offset` in `signoff/lane.toml`, a command bench (`bench/offset.py`) that
+`signoff run` calls once for every corner and sample. It runs the plain deck
+`bench/offset.sp`, written by `bench/offset_deck.py` (`make offset-deck`), with the
+corner's header and cells, and `bench/offset_measure.py` reads the run log and the
+waveforms. `make offset CORNER=...` runs the 30 samples of one corner as sign-off does,
+two at a time.
 
 ## What the deck holds
-
-`bench/offset.sp` is a plain deck, written by `bench/offset_deck.py` (`make
-offset-deck`). `make offset` adds it as the bench `offset` to a copy of
-`signoff/lane.toml` in `build/offset/offset.toml` and runs `signoff sim` on that copy,
-once for every sample. The bench is not in `signoff/lane.toml` itself yet, because its 90
-runs of 83 to 115 CPU s would add about 2.5 CPU hours to CI. `signoff sim` runs it and `bench/offset_measure.py` reads its run log
-and waveforms afterwards and prints the figures.
 
 | Part | In the deck |
 |---|---|
 | bench transmitter | pad EMF through 50 ohm a side, DC-coupled at the centre tap `vct`; the EMF follows its source through a 100 ps RC |
-| `rx_input`, `ctle1`, `ctle2` | as in the lane, CTLE codes at 0 (the boost banks are capacitive, so the code moves no DC level); the CTLEs' own `mute` is held at 0, so mute still acts only through the switch in `dfe_core` |
+| `rx_input`, `ctle1`, `ctle2` | as in the lane, both CTLEs muted by `mute_h` as in the lane top; CTLE codes at 0 (the boost banks are capacitive, so the code moves no DC level) |
 | `dfe_core` | both summers and both L1, h2 and h3 tap inputs held at a static one (vcc and vcc - 0.3 V) |
 | `err_latch` | on `s0`, as in the lane |
 | `clk_buffer` | I clock from a bench source (vcc - 0.3 V +-0.15 V through 50 ohm, 15 ps edges) |
 | `lvl_shift` | drives `mute_h` from the bench's `mute` |
 | `bias`, three `idac` | trims of L1 0, L1 1 and the error latch; each bit line follows a source that `.control` sets, through a 20 ps RC |
 
-The tap and dLev DACs are left out. At code zero their only current is the
-keep-alive sink of about an eighth of an LSB (2 uA for h1 and dLev), equal on the
-two sides, so a mismatch of a few percent between the two moves the summer output
-by well under 0.1 mV. Without them the tap pairs and the threshold cascodes carry
-no current. The L2 and L3 retimers and the error subsampler are left out too, and
-the L1 and error latch outputs carry only their own wire.
+The tap and dLev DACs are left out. At code zero their only current is the keep-alive
+sink of about an eighth of an LSB (2 uA for h1 and dLev), equal on the two sides, so a
+mismatch of a few percent between the two moves the summer output by well under
+0.1 mV. Without them the tap pairs and the threshold cascodes carry no current. The L2
+and L3 retimers and the error subsampler are left out too, and the L1 and error latch
+outputs carry only their own wire.
+
+## The logic's search
+
+`rx_offset_cal` starts each slicer at code 0 under mute. Each step takes the majority
+of 32 decisions at the present code and moves the trim one code against it (a majority
+of ones raises the code). The first step whose majority differs from the one before is
+the flip, at code k0. The search then goes on by the same rule until 64 majorities
+have been taken, the flip's own included, at codes k0 to k63, and keeps
+(k0 + ... + k63 + 32) >>> 6, the mean rounded half up. A step that would pass +-63
+raises `cal_fail`. L1 0 and L1 1 search together, and the error latch starts when L1 0
+is done, with L1 0 at its kept code, because L1 0's trim moves `s0`, which the error
+latch reads.
+
+For example, a slicer whose decision turns at 7.5 codes flips at 8 and then dithers
+8, 7, 8, ..., so it keeps (32 x 8 + 32 x 7 + 32) >> 6 = 8. Its mirror image dithers
+-8, -7, ... and keeps -7, because -7.5 rounds up.
+
+## Memory of the latches
+
+A latch remembers a run of equal decisions. The hold device that carries a held state
+dissipates a few milliwatts, and the kit's npn13G2 has a thermal time constant of about
+5 ns (1.6 pF x 3.26 kK/W scaled to the stripes). After a run of ones that device is
+warmer than its partner and favours another one, so the decision turns some codes
+later than the track output does. In the logic every code is held for 72 ns (L1) or
+192 ns (error latch) of decisions that are all equal, because ngspice has no noise and
+neither has a muted input, so each majority is taken with the memory of a long run of
+the majority before it.
+
+The search then depends on two codes of each slicer:
+
+| Code | Meaning |
+|---|---|
+| `up` | after a run of ones at the code below, the lowest code that decides a zero |
+| `low` | after a run of zeros at the code above, the highest code that decides a one |
+
+After a majority of ones at k the next code k + 1 decides a one if k + 1 < `up`, and
+after zeros the next code k - 1 decides a one if k - 1 <= `low`. With memory, `up` lies
+above `low` + 1, and the dither walks the whole band between them and back, so the kept
+code is near its middle. Without memory `up` = `low` + 1 and the dither alternates two
+codes. The majority at code 0 before the search (`init`) sets the direction of the first
+walk.
 
 ## Sequence
 
-The supplies and `iref` ramp from zero in 20 ns under `uic`, because Newton from
-zero fails on these circuits (see the lane's operating-point note). After 2 us,
-when `vbn` is within 0.4% of its final value (tt sample 1), the bench clock starts with a period
-of 3 ns. L1 1 tracks while ck0 is high and decides on its falling edge, while L1 0
-and the error latch track while ck0 is low and decide on the next rising edge.
+The supplies and `iref` ramp from zero in 20 ns under `uic`, because Newton from zero
+fails on these circuits (see the lane's operating-point note). After 2 us, when `vbn`
+is within 0.4% of its final value (tt sample 1), the bench clock starts with a period of
+3 ns. L1 1 tracks while ck0 is high and decides on its falling edge; L1 0 and the error
+latch track while ck0 is low and decide on the next rising edge.
 
-The searches run in the deck's `.control` block. It stops the transient where a
-latch's hold phase ends, just before the next clock edge, reads the held decision,
-applies the search rule and sets the next code at once, so the new code settles
-for the whole track phase that follows. The steps are:
+The deck's `.control` block stops the transient where each hold phase ends, just before
+the next clock edge, reads every held decision and sets the next codes at once, so each
+new code settles for the whole track phase that follows. Each slicer goes through these
+states:
 
-1. Under mute, all slicers sit at code 0 for 4 periods (12 ns).
-2. L1 0 and L1 1 then search together, one step a period each.
-3. When L1 0 is done, the error latch waits 4 more periods at code 0 and then
-   searches, with L1 0 held at its final code. L1 1 goes on meanwhile if it is not
-   done.
-4. When all three are done, the clock is held high and mute is released. The
-   windows start 6.75 ns later.
-5. With the clock held high (L1 1 tracking) and then low (L1 0 and the error latch
-   tracking), each slicer's trip point is found at its final code and at code +63
-   and -63, with the other slicers at their final codes.
+1. Dwell: the clock runs at code 0 until the slicer has made 32 equal decisions in a
+   row. That decision is `init`.
+2. Walk: the code moves one code a period against the decision, as the logic's search
+   does up to its flip, until the decision changes. That code is the flip, and gives
+   `up` (after ones) or `low` (after zeros).
+3. Dwell at the flip until 32 equal decisions of the new sign.
+4. Walk back one code a period until the decision changes again, which gives the other
+   code.
+5. The logic's dithered search is applied to `init`, `up` and `low`, and the slicer is
+   set to the kept code.
 
-Each trip point is found by a short search over pad EMF levels of 3 ns each. The
-first level of a window comes 15 ns after its code changes, because the trim DAC
-and the track pair's heating take tens of nanoseconds to settle after a step to
-full code (the earlier deck, with 2 ns levels right after each code change, read
-ranges 18 mV apart up and down on L1 0 of fast sample 1). The search first steps by 1.5 times the output over the guessed track
-gain, never by less than 1 mV, until the output changes sign. Then it interpolates
-between the two sides (Illinois), until a level lands within 1.5 mV of the trip. A
-step of more than 4 mV gets two more slots to settle, because after a 30 mV step
-the track output still moved by 7 mV in 6 ns. Usually 2 to 3 levels a window are
-needed, 24 to 29 in all.
+At 3 ns a period a run of 32 decisions lasts 96 ns, as long as the logic's own dwell on
+a code. The error latch counts its decisions from the first edge, so its first dwell is
+usually complete when L1 0 is done, and its first decision with L1 0 at the kept code
+starts its walk.
 
-Two details of ngspice shape the timing. A stop that falls 8 ps after a breakpoint
-of the clock source, or 60 ps after the stop before it, was missed, and the run went
-on to its end. The window slots therefore sit a quarter period away from the clock
-source's edges (which it keeps setting while disabled), the clock goes low at the
-last read of the high pass, and every stop checks that it landed on its time, so a
-missed stop voids the run. The disabled clock's breakpoints cost about 15 time points
-each, but they must stay: with the source's period lifted for the windows, the steps
-there grew to 600 ps and more, and tt sample 3 and both slow samples stopped in the
-windows with the NaN of the bias block (runs in
-`build/signoff/tried_no_clock_breakpoints`), while tt samples 1 and 2 ran 20% faster
-with the same figures.
+When all three are done, the clock is held high, mute is released, and each slicer's
+trip point is found in track mode at its kept code and at code +63 and -63, with the
+clock held high (L1 1) and then low (L1 0 and the error latch), and the other slicers at
+their kept codes. Each trip point is found by a short search over pad EMF levels of
+3 ns each, which starts 15 ns after the code changes, steps from a guessed track gain
+until the output changes sign and then interpolates (Illinois) until a level lands
+within 1.5 mV of the trip. A step of more than 4 mV gets two more slots to settle. The
+windows' timing is that of the earlier deck: the slots sit a quarter period away from
+the disabled clock source's edges, whose breakpoints must stay (without them runs
+stopped with the NaN below), and every stop checks that it landed on its time.
 
-The pad EMF for a summer input level uses 4.08 V/V, the tt figure on nominal
-devices. It only places the levels, because every level is read back at the
-summer input itself.
-
-The deck parameters `hold_codes=1` and `hold_l1_0`, `hold_l1_1`, `hold_error` set
-the codes in place of the searches (review R8 below).
+The deck parameter `full_search=1` runs the logic's search decision by decision in
+place of steps 2 to 5: after the dwell each period is one majority, as the earlier deck
+did. `hold_codes=1` with `hold_l1_0`, `hold_l1_1` and `hold_error` sets the codes in
+place of the searches (review R8).
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| `code_l1_0`, `code_l1_1`, `code_error` | final code of the trim search |
-| `cal_fail_SLICER` | 1 where the search saturated |
-| `residual_SLICER_mv` | trip point at the final code less the summer input with the pads at zero, mission mode |
+| `code_SLICER`, `cal_fail_SLICER` | kept code, and 1 where the search saturated |
+| `up_SLICER`, `low_SLICER`, `band_SLICER` | the two codes of the memory, and `up` - `low` - 1, the codes where either decision holds itself |
+| `residual_SLICER_mv` | trip point at the kept code less the summer input with the pads at zero, mission mode |
 | `residual_mv` | the largest magnitude of the three (row `offset_residual`) |
 | `range_up_SLICER_mv`, `range_down_SLICER_mv` | trip point at code +63 less that at code 0, and at code 0 less that at -63 |
 | `trim_range_mv` | the least of the six (row `offset_trim_range`) |
 | `untrimmed_SLICER_mv` | trip point at code 0 less the summer zero |
 | `summer_zero_mv` | summer input difference with the pads at zero, mission mode (the CTLE offset), the mean of all such levels |
 | `step_SLICER_mv` | trim step at the summer input, the two full-code trips' difference over 126 |
-| `track_gain_SLICER` | track output per volt at the summer input at the final-code trip |
-| `search_periods` | clock periods from the start of the clock to the end of the searches |
-| `window_levels` | pad EMF levels in all windows |
-| `cpu_seconds` | ngspice analysis time of the run |
+| `track_gain_SLICER` | track output per volt at the summer input at the kept-code trip |
+| `search_periods`, `window_levels` | clock periods of the searches, pad EMF levels of the windows |
+| `attempts` | runs needed (see the failure note on the self-heating NaN) |
+| `full_code_SLICER`, `full_residual_SLICER_mv`, `full_minus_short_*` | sample 1 only: the whole dithered search and its differences from the short way |
+| `r8_code_SLICER`, `r8_cold_residual_SLICER_mv`, `r8_hot_residual_SLICER_mv`, `r8_drift_SLICER_mv` | sample 1 only: review R8 |
+| `cpu_short_s`, `cpu_full_s`, `cpu_r8_cold_s`, `cpu_r8_hot_s`, `cpu_seconds` | CPU of each part and of the sample, failed attempts included |
 
-A trip point is where a slicer's output in track mode crosses zero. It is taken
-from the level nearest the crossing and the slope to the nearest level on the other
-side. The trip at code 0 is not measured but taken back from the final code along
-the mean step (trip at the final code less the final code times the step). This
-saves three windows, and it errs only by the DAC's nonlinearity between code 0 and
-the final code.
+A trip point is where a slicer's output in track mode crosses zero. It is taken from
+the level nearest the crossing and the slope to the nearest level on the other side.
+The trip at code 0 is taken back from the kept code along the mean step, which errs
+only by the DAC's nonlinearity between code 0 and the kept code.
 
-The measurement reads every decision that `.control` acted on back from the
-waveforms, applies the search rule to them by itself and requires the code that
-the deck kept. A held output under 100 mV, a decision the waveform does not show, a
-search that does not end, a window with no crossing or with two, a garbled trace
-line or waveforms that stop early raise an error, so the run gives no figures.
+The measurement reads every decision that `.control` acted on back from the waveforms,
+replays the states and the logic's rule by itself, and requires the codes and the kept
+code that the deck printed. A held output under 100 mV, a decision the waveform does
+not show, a search that does not end, a window with no crossing or with two, a garbled
+trace line or waveforms that stop early raise an error, so the sample gives no figures
+and fails.
 
-## How the search equals the logic's
+## What the residual holds
 
-The search of `rx_offset_cal` starts at code 0 under mute, takes the majority of
-32 decisions at each code, moves up after a majority of ones and down after a
-majority of zeros, and stops at the first step whose majority differs from the
-one before, keeping that later code. Transient noise is absent in ngspice, so the
-32 decisions at one code are all equal and one held decision stands for their
-majority. The deck applies exactly this rule, and the dwell at code 0 gives each
-latch a run of equal decisions before the first step, as mute does before the
-logic's search starts.
+The residual is taken against the summer input with the pads at zero. The search runs
+with both CTLEs muted, as in the lane, so it cannot see the CTLEs' own offset, which
+returns at the summer input when mute is released. The residual therefore holds the
+CTLE offset (`summer_zero_mv`) as well as what the trims leave of the slicers' own
+offsets (`untrimmed_SLICER_mv` + `summer_zero_mv` is the slicer's trip at code 0 against
+a zero summer input). Cancelling the CTLE offset is the logic's work after adaptation
+(second review, S1), which is not built.
 
-This matters, because the latches' own heating moves their decisions. The hold
-pair device that carries a held state dissipates about 2.7 mW while it holds (3 mA
-at about 0.9 V in L1), and the kit's npn13G2 (Nx=1) has about 11 kK/W with a
-thermal time constant near 5 ns. A run of equal decisions therefore keeps that
-device warmer than its partner, which favours the same decision, so the search
-stops late. With data, both devices of the pair warm alike, so in mission the trip
-sits near the track crossing, and the residual carries the difference.
-
-The deck steps every 3 ns, faster than the logic's steps (72 ns for L1 and 192 ns
-for the error latch), but the decisions before the step that changes are all equal
-in both, so the heating at that step is the same.
-
-The error latch reads `s0`, which L1 0's trim moves by about 1 mV a code, so its
-search is only valid with L1 0 at its final code. The deck therefore runs it after
-L1 0's. The logic runs the three searches together, L1 0 a step every 9 cycles and
-the error latch every 24, so the logic reaches the same error code only where L1 0
-finishes first, which is where the error code is more than 3/8 of L1 0's (see the
-open points).
-
-## What the residual leaves out
-
-The mission trip point is read in track mode. It holds every offset of the CTLE,
-summer and track pair, and the trim, but not the hold pair's own offset, which a
-decision with balanced heating would add. The kit's 10% sigma of emitter area gives
-that pair about 3.6 mV of sigma at the latch output, about 1 mV at the summer input
-through the track gain of 3 to 4.
-
-## Results
-
-Schematic, `signoff sim build/offset/offset.toml offset --corner CORNER --samples N -j 1
---out build/signoff/offset_CORNER` (`make offset CORNER=... OFFSET_SAMPLES=N`), with
-sample k at seed k as in `signoff run`. These are the runs that were made: samples
-1 to 3 at tt and 1 and 2 at slow and fast. Residuals and trips are signed and
-referred to the summer input.
-
-| Corner, sample | Final code L1 0 / L1 1 / error | Residual (mV) | Untrimmed trip (mV) | Summer zero (mV) | `residual_mv` | `trim_range_mv` | Step (mV) | Periods / levels | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 1 | 12 / 11 / -17 | -6.5 / 2.2 / -13.1 | -17.8 / -8.2 / 4.1 | 8.2 | 13.1 | 59.1 | 0.94 / 0.95 / 1.01 | 38 / 25 | 87.1 |
-| tt 2 | 21 / 11 / -10 | -0.0 / 1.4 / -6.7 | -21.6 / -9.4 / 5.7 | 8.3 | 6.7 | 61.6 | 1.03 / 0.98 / 1.24 | 40 / 25 | 92.4 |
-| tt 3 | -24 / 16 / -18 | -10.5 / 6.0 / -1.1 | 16.9 / -10.8 / 17.9 | -1.1 | 10.5 | 60.6 | 1.14 / 1.05 / 1.06 | 51 / 25 | 115.4 |
-| slow 1 | 9 / 10 / -17 | -11.4 / 2.8 / -20.4 | -22.5 / -9.7 / 3.5 | 10.1 | 20.4 | 76.8 | 1.23 / 1.25 / 1.41 | 35 / 26 | 83.1 |
-| slow 2 | 20 / 11 / -9 | -1.2 / 1.5 / -9.3 | -28.2 / -12.8 / 6.2 | 10.7 | 9.3 | 81.2 | 1.35 / 1.29 / 1.72 | 38 / 26 | 96.5 |
-| fast 1 | 15 / 12 / -17 | -2.9 / 1.4 / -7.5 | -13.3 / -7.0 / 4.6 | 6.4 | 7.5 | 42.2 | 0.70 / 0.71 / 0.71 | 41 / 27 | 105.5 |
-| fast 2 | 21 / 10 / -11 | 0.1 / 0.8 / -4.6 | -15.4 / -6.5 / 5.0 | 6.1 | 4.6 | 45.1 | 0.74 / 0.73 / 0.88 | 41 / 25 | 104.8 |
-
-In these runs the worst residual is 20.4 mV (slow sample 1), and only the two fast
-runs meet the 8 mV of `offset_residual`. The error latch decides the worst residual
-in six of the seven runs, and its residual is always negative: its untrimmed trip
-sits 3.5 to 17.9 mV above the summer zero, but its search stops 9 to 18 codes down,
-so it ends 1.1 to 20.4 mV below. Its held decision therefore changes up to 14 codes
-after its track output did, more than L1's, whose residuals lie between -11.4 and
-+6.0 mV. The least range is 59.1 mV at tt, 76.8 mV at slow
-and 42.2 mV at fast, over the 30 mV of `offset_trim_range` in every run made. With
-the windows settled, each slicer's up and down ranges now agree within 3.2 mV, except
-the error latch of tt sample 3 (12.2 mV).
-
-Where the earlier deck ran the same samples, the L1 codes agree within one code (tt
-1, 2 and 3, fast 1 and 2, slow 1 and 2), and the L1 residuals within 2.1 mV. The error
-codes differ, because L1 0 no longer moves with them.
+The mission trip point is read in track mode. It holds every offset of the CTLE, summer
+and track pair, and the trim, but not the hold pair's own offset, which a decision with
+balanced heating would add (about 1 mV of sigma at the summer input).
 
 ## Run time
 
-A run takes 83 to 115 CPU s (tt sample 2 in `build/exp`: 86.5 s, 26400 Newton
-iterations at 7350 time points). About 3 ms goes to an iteration, 80% of it in device evaluation, so
-the cost follows the time points:
+A sample takes 121 to 164 clock periods of search and about 25 window levels. On the
+machine shared with five other benches the short way took 90 to 209 CPU s at tt (mean
+116 s) and 82 to 114 CPU s at slow (mean 94 s), failed attempts included; tt sample 2
+alone on a quieter machine took 72 CPU s. About 80 time points go to a clock period and
+40 to a window slot, at about 4.5 ms each. Sample 1 adds the whole search, which costs
+as much as the short way, and review R8 (a second short way at -40 C and a run with the
+codes held at 105 C): 539 CPU s in all at tt and 355 at slow.
 
-| Part | Time points |
-|---|---|
-| power-up, 2 us | about 1000 |
-| search, 35 to 41 periods | about 100 a period, nearly all in the 100 ps after each clock edge |
-| windows, 24 to 29 levels | about 100 a level, mostly the small steps after each breakpoint of the disabled clock source |
+The CI budget of about 20 CPU s a sample is not reached. Runs of 32 real decisions of
+each sign are what the logic's memory needs, and the error latch's walks must come after
+L1 0's, so a sample holds at least 96 clock periods (see the failure note on the run
+time). `minutes = 30` in the configuration is three times the wall time of the heaviest
+run seen, sample 1 at tt (about 9 minutes).
 
-The earlier deck spent 268 ns on walks over every code and 78 window levels, for 109
-to 195 CPU s. The searches now end where the logic's end, and the error search no
-longer needs a walk of its own for each L1 0 code, but the error latch searches after
-L1 0, so a sample with codes near 20 still takes about 40 periods. The levers that
-were measured are listed in the failure note on the run time. The plan's 10 CPU s a
-run, or even 30, is not reached.
+## Results
 
-## Review R8 and R12
+Schematic, `signoff sim signoff/lane.toml offset --corner CORNER --samples N -j 2 --out
+build/signoff/offset_CORNER`, with sample k at seed k as in `signoff run`: 30 samples at
+tt and 15 at slow and fast, because 30 at every corner did not fit the time of this work.
+Residuals are signed and referred to the summer input.
 
-R12 asks for the trim range at the summer input at the highest summer gain of any
-corner, the fast corner (1.43 in the DFE document's gains), against the plan's
-+-50 mV in 0.8 mV steps. In the two fast runs the step is 0.70 to 0.74 mV on L1
-and 0.71 to 0.88 mV on the error latch, and the ranges are 42.2 to 48.0 mV on L1 and
-43.9 to 55.9 mV on the error latch, against the plan's 50 mV and over the row's
-30 mV.
+| Corner | Samples with figures | Worst `residual_mv` (sample, slicer, code) | Within 8 mV | Least `trim_range_mv` (sample) | `summer_zero_mv` | `band` L1 0 / L1 1 / error (codes) | Attempts over 1 |
+|---|---|---|---|---|---|---|---|
+| tt | 29 of 30 | 33.52 (8, error latch, -13) | 9 of 29 | 51.65 (28) | -15.41 to 13.23 | 3-7 / 3-7 / 4-11 | samples 1 (3), 26 and 27 (2) |
+| slow | 15 of 15 | 46.79 (8, error latch, -17) | 2 of 15 | 77.54 (1) | -19.17 to 15.98 | 2-6 / 3-6 / 5-8 | sample 8 (2) |
+| fast | FAST_ROW |
 
-R8 asks for the residual at 105 C with the codes found at -40 C. `make offset-r8
-OFFSET_SAMPLES=N` runs the bench at tt process and supplies at -40 C, passes the
-final codes to a second run of the same sample at 105 C with `hold_codes=1`, and
-prints both residuals. The hot residual is the trip at the held code less the hot
-summer zero, found in the same windows as the cold one.
+tt sample 12 gives no figures: its first attempt was stopped by hand after 9 CPU minutes,
+at period 106 in the error latch's second dwell, where it advanced at about 5 CPU s a
+period against the usual 0.35. Whether it would have ended is not known.
 
-One sample was run (`make offset-r8 OFFSET_SAMPLES=1`, runs in `build/offset/r8`,
-tt process and supplies):
+`offset_trim_range` is met in every sample with figures. `offset_residual` is not: the
+worst residual is 33.5 mV at tt and 46.8 mV at slow, and within 8 mV in 9 of 29 and 2
+of 15 samples. Most of it is the CTLE offset (see above): the summer input under mute
+and with the pads at zero in mission differ by -23.7 to 19.9 mV at tt (sigma 9.9 mV)
+and -29.2 to 25.0 mV at slow (sigma 14.3 mV), read from the same runs' waveforms. Against
+the summer input under mute, which is all the search can see, the trips at the kept codes
+lie within 7.6 mV (L1 0), 7.7 mV (L1 1) and 12.3 mV (error latch) at tt, and within 10.9,
+11.2 and 17.6 mV at slow. The error latch's larger share is its track trip against its
+clocked decision (see the open points).
 
-| Slicer | Code at -40 C | Residual at -40 C (mV) | Residual at 105 C, code held (mV) |
+### The whole search against the short way
+
+Sample 1 of each corner runs the logic's dithered search decision by decision
+(`full_search=1`), one majority a period after the first dwell, so its later majorities
+carry the memory of a single decision, not of a run.
+
+| Corner | Codes, short way (L1 0 / L1 1 / error) | Whole search less short way, codes | Whole search less short way, residual (mV) |
 |---|---|---|---|
-| L1 0 | 16 | -4.5 | 0.3 |
-| L1 1 | 14 | 2.0 | 9.1 |
-| error latch | -18 | -9.0 | -12.3 |
+| tt | -5 / -4 / 29 | 0 / 0 / +1 | +0.03 / +0.02 / +1.26 |
+| slow | -5 / -4 / 29 | 0 / 0 / 0 | +0.01 / +0.01 / -0.01 |
+| fast | FAST_FULL |
 
-The residuals move by 4.8 mV (L1 0), 7.1 mV (L1 1) and 3.4 mV (error latch) from
--40 to 105 C with the codes held, so R8 is not met on this sample, and L1 1 alone
-would already exceed 8 mV hot. The cold run took 94.9 CPU s, and the hot run, which
-has no search, 40.6 CPU s.
+### Review R8
 
-## Proposal: a search from both sides
+R8 trims at -40 C by the logic's rule (the short way), holds the codes and reads the
+residual at 105 C, at the corner's process and supplies, on sample 1.
 
-The residual comes from the slicers' own decisions: a held decision changes some
-codes away from the code where the track output changes sign, mostly late (the
-heating of a long run of equal decisions), and for some samples early (the hold
-pair's own offset, as L1 0 of tt sample 1). A search that does not stop at the first
-change but turns back there, and stops at the next change, brackets the trip from
-both sides. Keeping the lower middle of the two changed codes cancels a hysteresis
-that is alike both ways. In `rx_offset_cal` this is one more state and a 7-bit
-register for the first changed code. The search takes about twice the hysteresis
-in extra steps (8 to 13 more periods in the deck), well inside the offset time-out.
+| Corner | Codes at -40 C (L1 0 / L1 1 / error) | Residual at -40 C (mV) | Residual at 105 C, codes held (mV) | Drift (mV) |
+|---|---|---|---|---|
+| tt | -5 / -4 / 34 | 11.95 / 8.39 / 8.27 | 15.79 / 9.70 / 22.59 | +3.85 / +1.31 / +14.32 |
+| slow | -5 / -5 / 37 | 14.17 / 9.33 / 8.28 | 17.92 / 9.98 / 23.92 | +3.75 / +0.65 / +15.64 |
+| fast | FAST_R8 |
 
-The deck runs this search with `both_sides=1` (`signoff sim signoff/lane.toml
-offset --corner CORNER --samples N -j 1 --at both_sides=1 --out
-build/signoff/offset_both_CORNER`), on the same samples (slow and tt only):
-
-| Corner, sample | Final code L1 0 / L1 1 / error | Residual (mV) | `residual_mv`, both sides (one side) | Periods, both sides (one side) | CPU (s) |
-|---|---|---|---|---|---|
-| tt 1 | 9 / 8 / -10 | -9.3 / -0.9 / -8.5 | 9.3 (13.1) | 48 (38) | 101.7 |
-| tt 2 | 19 / 8 / -5 | -2.5 / -1.8 / -2.5 | 2.5 (6.7) | 49 (40) | 101.7 |
-| tt 3 | -22 / 13 / -17 | -8.4 / 2.8 / 2.7 | 8.4 (10.5) | 64 (51) | 130.8 |
-| slow 1 | 7 / 8 / -12 | -13.9 / 0.2 / -15.3 | 15.3 (20.4) | 43 (35) | 93.3 |
-| slow 2 | 18 / 9 / -3 | -4.2 / -1.3 / -1.4 | 4.2 (9.3) | 47 (38) | 93.4 |
-
-The proposal is not applied to the logic. Over these five runs it lowers the worst
-residual from 20.4 to 15.3 mV and meets 8 mV in two runs against none. It helps most
-where the error latch's late change dominates (slow sample 2: -9.3 to -1.4 mV), but
-it moves L1 0 of tt sample 1 and slow sample 1 further from zero (-6.5 to -9.3 mV
-and -11.4 to -13.9 mV), because there the first change comes early, not late. The 8 mV row needs
-both this and a smaller difference between the held decision and the track trip,
-for example hold pairs with more emitter stripes (the kit's thermal resistance falls
-roughly as Nx^-0.9).
+The error latch's residual moves by about 15 mV between -40 and 105 C with its code
+held, the L1 residuals by under 4 mV.
 
 ## Open points
 
-- The row `offset_residual` is not met. The search stops where the held decision
-  changes, which the latches' heating and hold-pair offsets move by several trim
-  steps (see the proposal above).
-- The mission trip is read in track mode, so the residual leaves out the hold pair's
-  offset, which the decision in mission carries. A figure from clocked decisions
-  with data-like heating would settle which of the two the row should judge.
-- `rx_logic` starts the error latch's search with L1 0's. Where the error search
-  ends first (error code under 3/8 of L1 0's), the error latch is trimmed against
-  an L1 0 code that later moves by a few codes, about 1 mV each at `s0`. Starting
-  the error search when L1 0's is done fits the offset time-out (at most 64 x 9 +
-  64 x 24 = 2112 cycles against 2500) and makes the logic's error code the bench's.
-- A run takes 83 to 115 CPU s, against under 10 s in the plan's CI budget, so 90
-  runs take about 2.5 CPU hours (see the failure note on the run time).
-- The bias block's PTAT core can stop a run with a NaN ("Timestep too small ...
-  xbias.xqb8"). It happened when mute was released with the clock running (now held
-  first), when a stop came 0.7 ns before an edge (now just before it), and with
-  relaxed tolerances (see the failure notes). None of the runs reported here showed
-  it, but it remains a numerical hazard of every deck that clocks this bias block,
-  and a voided run leaves both rows unmeasured.
-- Mute leaves most of the CTLE offset at the summer input, not under 20% as the
-  mute switch's comment in `dfe_core` says. The trims then cancel what mute leaves.
-- The full 30 samples at each corner were not run.
+- `offset_residual` is not met. The search cannot see the CTLE offset under the lane's
+  mute, so it returns in mission (the failure note on the mute level); the logic's
+  correction after adaptation (second review, S1) is not built.
+- The residual is read in track mode, which leaves out each latch's own hold-pair
+  offset and counts the difference between the track trip and the clocked decision
+  that the search centred. For the error latch this difference reaches 12 mV at tt and
+  18 mV at slow. A figure from clocked decisions with balanced heating would settle which
+  of the two the row should judge.
+- The error latch drifts by about 15 mV from -40 to 105 C with its code held (R8).
+- A sample takes about 100 CPU s against the 20 that CI allows it, so the 90 runs take
+  about 2.7 CPU hours (the failure note on the run time).
+- Runs can stop at a rising clock edge with the self-heating NaN, and are run again with
+  other tolerances; a sample whose five attempts all stop fails. One run (tt sample 12)
+  crawled at about 5 CPU s a period and was stopped by hand.
+- Only 15 samples were run at slow and fast.

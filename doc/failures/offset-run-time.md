@@ -1,32 +1,41 @@
 # Offset bench: a sample run costs several times the CI budget
 
-The plan allows the offset bench under 10 CPU s a run, 90 runs in CI. The earlier
-deck took 109 to 195 CPU s, because it walked every trim over all 126 codes and swept
-78 window levels. The deck now stops each search where the logic stops, and finds
-each trip point with a short level search, but a run still takes 83 to 115 CPU
-s (seven sample runs at tt, slow and fast).
+CI allows the offset bench about 30 CPU minutes for its 90 sample runs, 20 CPU s a
+sample. The earlier deck, which stopped each search at its first change, took 83 to
+115 CPU s on the circuits of its time and 27 CPU s on today's (tt sample 2,
+`build/signoff/base_tt`). The logic's search now dithers 64 majorities after the flip,
+and the bench reads each slicer's two turning codes after runs of 32 equal decisions
+(the latches' memory). A sample now takes about 100 CPU s on a loaded machine (tt
+sample 2: 130 clock periods and 25 window levels, 72 CPU s alone and 87 to 103 CPU s
+beside the other helpers' runs), and sample 1 about 460 CPU s with the whole search,
+review R8 and the retries of the self-heating NaN.
 
-The cost is set by time points, not by simulated time. Each Newton iteration costs
-about 3 ms (80% in device evaluation), with 3.6 iterations a time point. Each half
-clock period takes about 45 time points, most of them in the 100 ps after the edge,
-where the step falls to 0.2 to 3 ps at `reltol=1e-4`. A search takes one period a
-code for the longer L1 search, plus the error latch's search after L1 0's, so a
-sample with codes near 20 needs about 40 periods. The 3 us power-up took 2200
-iterations (6 s) and now takes 2 us.
+The cost is set by time points, about 4.5 ms each with 4 Newton iterations. Measured on
+tt sample 1 with the clock running and every code at 0 (`build/exp`, schematic):
 
-Tried and measured on tt samples 1 and 2 (schematic, `build/exp`):
+| Part | Time points |
+|---|---|
+| power-up, 2 us | about 420 |
+| a clock period, 3 ns | about 82, nearly all in the 100 ps after each edge |
+| a clock period, 1 ns | about 75 |
+| a window slot, 3 ns | about 40, mostly after the disabled clock's breakpoints |
+
+A run of 32 decisions costs 32 periods whatever the period, and each slicer needs two
+runs (one of each sign) before its turning codes mean what the logic sees. The error
+latch must search with L1 0 at its kept code, so its walk and second run come after L1
+0's. That is at least 64 + 32 periods, about 7900 time points, before the windows, or
+35 CPU s on an idle machine. The 20 CPU s a sample is therefore out of reach with runs
+of 32 real decisions.
+
+Tried and measured (`build/exp`, schematic, tt sample 1):
 
 | Change | Effect |
 |---|---|
-| one stop a half period at 0.3 ns after the edge | about 20 extra time points a stop (ngspice restarts from a small step after each stop) |
-| stop moved to just before the next edge | no extra points, the restart merges into the edge |
-| `trtol=25` alone, `chgtol=1e-13` alone | about 20% fewer iterations each, same codes |
-| both together | NaN in the bias block at the fifth edge |
-| `reltol=3e-4` or `1e-3` | NaN in the bias block at the first edges |
-| 40 ps clock edges | fewer points, but twice the iterations |
-| the disabled clock source's breakpoints removed in the windows | 20% less CPU (tt samples 1 and 2, same figures), but three of five runs stopped in the windows with the NaN of the bias block, so this was undone |
+| 1 ns clock period | 75 time points a period against 82; the windows would need the clock source's period lifted again |
+| `trtol=20` | 57 time points a period at 1 ns, but the self-heating NaN before the first clock edge |
+| 40 ps clock edges | the self-heating NaN at the third edge |
 
-The remaining lever is the number of clock periods. A search can skip the codes whose
-track output is far from zero, but the hold pairs' own offset shifts a held decision
-by up to about 20 mV of track output, so the margin leaves little to skip below 15
-codes. The bench stays over its budget, and the row is on the pending list.
+Levers not built: a jump from code 0 to a few codes short of the track crossing (the
+track output at the end of each track phase gives the distance) would save about half of
+each first walk, 10 to 20 periods a sample; reading the error latch beside L1 0 needs a
+fractional turning code, which walks in whole codes do not give.
