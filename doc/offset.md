@@ -53,13 +53,13 @@ For example, a slicer whose decision turns at 7.5 codes flips at 8 and then dith
 ## Memory of the latches
 
 A latch remembers a run of equal decisions. The hold device that carries a held state
-dissipates a few milliwatts, and the kit's npn13G2 has a thermal time constant of about
-5 ns (1.6 pF x 3.26 kK/W scaled to the stripes). After a run of ones that device is
+dissipates a few milliwatts, and the kit's card gives the two-stripe npn13G2 a thermal
+time constant of about 5 ns (0.83 pF and 6.1 kK/W). After a run of ones that device is
 warmer than its partner and favours another one, so the decision turns some codes
 later than the track output does. In the logic every code is held for 72 ns (L1) or
-192 ns (error latch) of decisions that are all equal, because ngspice has no noise and
-neither has a muted input, so each majority is taken with the memory of a long run of
-the majority before it.
+192 ns (error latch) of decisions that are all equal (the input is muted and ngspice
+has no noise), so each majority is taken with the memory of a long run of the majority
+before it.
 
 The search then depends on two codes of each slicer:
 
@@ -99,8 +99,8 @@ states:
 5. The logic's dithered search is applied to `init`, `up` and `low`, and the slicer is
    set to the kept code.
 
-At 3 ns a period a run of 32 decisions lasts 96 ns, as long as the logic's own dwell on
-a code. The error latch counts its decisions from the first edge, so its first dwell is
+At 3 ns a period a run of 32 decisions lasts 96 ns, about as long as the logic's dwell
+on an L1 code. The error latch counts its decisions from the first edge, so its first dwell is
 usually complete when L1 0 is done, and its first decision with L1 0 at the kept code
 starts its walk.
 
@@ -112,8 +112,9 @@ their kept codes. Each trip point is found by a short search over pad EMF levels
 until the output changes sign and then interpolates (Illinois) until a level lands
 within 1.5 mV of the trip. A step of more than 4 mV gets two more slots to settle. The
 windows' timing is that of the earlier deck: the slots sit a quarter period away from
-the disabled clock source's edges, whose breakpoints must stay (without them runs
-stopped with the NaN below), and every stop checks that it landed on its time.
+the disabled clock source's edges, whose breakpoints must stay (without them three of
+five runs of the earlier deck stopped with the self-heating NaN), and every stop checks
+that it landed on its time.
 
 The deck parameter `full_search=1` runs the logic's search decision by decision in
 place of steps 2 to 5: after the dwell each period is one majority, as the earlier deck
@@ -157,24 +158,28 @@ and fails.
 The residual is taken against the summer input with the pads at zero. The search runs
 with both CTLEs muted, as in the lane, so it cannot see the CTLEs' own offset, which
 returns at the summer input when mute is released. The residual therefore holds the
-CTLE offset (`summer_zero_mv`) as well as what the trims leave of the slicers' own
+difference between the summer input under mute and in mission (the CTLE offset, of which
+`summer_zero_mv` is the mission part) as well as what the trims leave of the slicers' own
 offsets (`untrimmed_SLICER_mv` + `summer_zero_mv` is the slicer's trip at code 0 against
 a zero summer input). Cancelling the CTLE offset is the logic's work after adaptation
 (second review, S1), which is not built.
 
 The mission trip point is read in track mode. It holds every offset of the CTLE, summer
 and track pair, and the trim, but not the hold pair's own offset, which a decision with
-balanced heating would add (about 1 mV of sigma at the summer input).
+balanced heating would add (about 1 mV of sigma at the summer input for L1, more for the
+error latch, whose track gain is 1.3 against L1's 3.5 to 4.5).
 
 ## Run time
 
 A sample takes 121 to 164 clock periods of search and about 25 window levels. On the
 machine shared with five other benches the short way took 90 to 209 CPU s at tt (mean
-116 s) and 82 to 114 CPU s at slow (mean 94 s), failed attempts included; tt sample 2
-alone on a quieter machine took 72 CPU s. About 80 time points go to a clock period and
+116 s), 82 to 114 CPU s at slow (mean 94 s) and 97 to 655 CPU s at fast (mean 149 s, the
+655 s being a crawled attempt and its retry), failed attempts included; tt sample 2
+alone on a quieter machine took 72 CPU s. The 30 tt samples took 4270 CPU s in all, the
+15 slow ones 1671 and the 15 fast ones 2519. About 80 time points go to a clock period and
 40 to a window slot, at about 4.5 ms each. Sample 1 adds the whole search, which costs
 as much as the short way, and review R8 (a second short way at -40 C and a run with the
-codes held at 105 C): 539 CPU s in all at tt and 355 at slow.
+codes held at 105 C): 539 CPU s in all at tt, 355 at slow and 402 at fast.
 
 The CI budget of about 20 CPU s a sample is not reached. Runs of 32 real decisions of
 each sign are what the logic's memory needs, and the error latch's walks must come after
@@ -193,21 +198,24 @@ Residuals are signed and referred to the summer input.
 |---|---|---|---|---|---|---|---|
 | tt | 29 of 30 | 33.52 (8, error latch, -13) | 9 of 29 | 51.65 (28) | -15.41 to 13.23 | 3-7 / 3-7 / 4-11 | samples 1 (3), 26 and 27 (2) |
 | slow | 15 of 15 | 46.79 (8, error latch, -17) | 2 of 15 | 77.54 (1) | -19.17 to 15.98 | 2-6 / 3-6 / 5-8 | sample 8 (2) |
-| fast | FAST_ROW |
+| fast | 15 of 15 | 22.74 (8, error latch, -10) | 10 of 15 | 41.12 (3) | -12.29 to 10.66 | 4-7 / 4-6 / 6-9 | samples 4 (2), 15 (3) |
 
 tt sample 12 gives no figures: its first attempt was stopped by hand after 9 CPU minutes,
 at period 106 in the error latch's second dwell, where it advanced at about 5 CPU s a
-period against the usual 0.35. Whether it would have ended is not known.
+period against the usual 0.35. The first attempt of fast sample 4 crawled the same way
+and then missed a stop, so it was run again (see the failure note on the self-heating
+NaN).
 
 `offset_trim_range` is met in every sample with figures. `offset_residual` is not: the
-worst residual is 33.5 mV at tt and 46.8 mV at slow, and within 8 mV in 9 of 29 and 2
-of 15 samples. Most of it is the CTLE offset (see above): the summer input under mute
-and with the pads at zero in mission differ by -23.7 to 19.9 mV at tt (sigma 9.9 mV)
-and -29.2 to 25.0 mV at slow (sigma 14.3 mV), read from the same runs' waveforms. Against
-the summer input under mute, which is all the search can see, the trips at the kept codes
-lie within 7.6 mV (L1 0), 7.7 mV (L1 1) and 12.3 mV (error latch) at tt, and within 10.9,
-11.2 and 17.6 mV at slow. The error latch's larger share is its track trip against its
-clocked decision (see the open points).
+worst residual is 33.5 mV at tt, 46.8 mV at slow and 22.7 mV at fast, and within 8 mV in
+9 of 29, 2 of 15 and 10 of 15 samples. Most of it is the CTLE offset (see above): the
+summer input under mute and with the pads at zero in mission differ by -23.7 to 19.9 mV
+at tt (sigma 9.9 mV), -29.2 to 25.0 mV at slow (sigma 14.3 mV) and -18.3 to 15.1 mV at
+fast (sigma 8.9 mV), read from the same runs' waveforms. Against the summer input under
+mute, which is all the search can see, the trips at the kept codes lie within 7.6 mV
+(L1 0), 7.7 mV (L1 1) and 12.3 mV (error latch) at tt, within 10.9, 11.2 and 17.6 mV at
+slow, and within 3.7, 4.0 and 4.5 mV at fast. The error latch's larger share is its track
+trip against its clocked decision (see the open points).
 
 ### The whole search against the short way
 
@@ -219,7 +227,7 @@ carry the memory of a single decision, not of a run.
 |---|---|---|---|
 | tt | -5 / -4 / 29 | 0 / 0 / +1 | +0.03 / +0.02 / +1.26 |
 | slow | -5 / -4 / 29 | 0 / 0 / 0 | +0.01 / +0.01 / -0.01 |
-| fast | FAST_FULL |
+| fast | -4 / -3 / 30 | -1 / 0 / 0 | -0.67 / 0.00 / -0.69 |
 
 ### Review R8
 
@@ -230,10 +238,13 @@ residual at 105 C, at the corner's process and supplies, on sample 1.
 |---|---|---|---|---|
 | tt | -5 / -4 / 34 | 11.95 / 8.39 / 8.27 | 15.79 / 9.70 / 22.59 | +3.85 / +1.31 / +14.32 |
 | slow | -5 / -5 / 37 | 14.17 / 9.33 / 8.28 | 17.92 / 9.98 / 23.92 | +3.75 / +0.65 / +15.64 |
-| fast | FAST_R8 |
+| fast | -4 / -3 / 30 | 10.05 / 7.31 / 7.45 | 14.86 / 9.36 / 19.93 | +4.81 / +2.05 / +12.47 |
 
-The error latch's residual moves by about 15 mV between -40 and 105 C with its code
-held, the L1 residuals by under 4 mV.
+The error latch's residual moves by 12.5 to 15.6 mV between -40 and 105 C with its code
+held, the L1 residuals by 0.6 to 4.8 mV.
+
+The whole search and the short way keep the same codes except for one code of the error
+latch at tt and of L1 0 at fast, which moves the residuals by 1.3 mV or less.
 
 ## Open points
 
@@ -245,10 +256,11 @@ held, the L1 residuals by under 4 mV.
   that the search centred. For the error latch this difference reaches 12 mV at tt and
   18 mV at slow. A figure from clocked decisions with balanced heating would settle which
   of the two the row should judge.
-- The error latch drifts by about 15 mV from -40 to 105 C with its code held (R8).
+- The error latch drifts by 12.5 to 15.6 mV from -40 to 105 C with its code held (R8).
 - A sample takes about 100 CPU s against the 20 that CI allows it, so the 90 runs take
   about 2.7 CPU hours (the failure note on the run time).
 - Runs can stop at a rising clock edge with the self-heating NaN, and are run again with
-  other tolerances; a sample whose five attempts all stop fails. One run (tt sample 12)
-  crawled at about 5 CPU s a period and was stopped by hand.
+  other tolerances; a sample whose five attempts all stop fails. Two first attempts
+  crawled with tiny time steps (tt sample 12, stopped by hand, and fast sample 4, which
+  missed a stop and was run again).
 - Only 15 samples were run at slow and fast.

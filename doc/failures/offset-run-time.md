@@ -7,8 +7,10 @@ sample. The earlier deck, which stopped each search at its first change, took 83
 and the bench reads each slicer's two turning codes after runs of 32 equal decisions
 (the latches' memory). A sample now takes about 100 CPU s on a loaded machine (tt
 sample 2: 130 clock periods and 25 window levels, 72 CPU s alone and 87 to 103 CPU s
-beside the other helpers' runs), and sample 1 about 460 CPU s with the whole search,
-review R8 and the retries of the self-heating NaN.
+beside the other helpers' runs), and sample 1 355 to 539 CPU s with the whole search,
+review R8 and the retries of the self-heating NaN. The sign-off runs of this work took
+4270 CPU s for 30 samples at tt, 1671 for 15 at slow and 2519 for 15 at fast
+(`build/signoff/offset_*`).
 
 The cost is set by time points, about 4.5 ms each with 4 Newton iterations. Measured on
 tt sample 1 with the clock running and every code at 0 (`build/exp`, schematic):

@@ -38,3 +38,10 @@ a missed stop are run again; any other ngspice error fails the sample at once. t
 1 needed three attempts for the short way and two for the whole search
 (`build/signoff/t2_tt`), so the hazard costs CPU and remains: a sample whose five
 attempts all stop fails the check.
+
+A second hazard came up in the sign-off runs. The first attempt of fast sample 4 took
+88,735 time points for its first 23 clock periods (about 3,900 a period against 80) and
+then missed a stop, so it was run again and passed; the sample cost 655 CPU s. The first
+attempt of tt sample 12 crawled the same way, at about 5 CPU s a period, and was stopped
+by hand after 9 CPU minutes at period 106, so that sample gave no figures. A crawl that
+never misses a stop would run into the bench's 30 minutes.
