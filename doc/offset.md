@@ -184,8 +184,9 @@ codes held at 105 C): 539 CPU s in all at tt, 355 at slow and 402 at fast.
 The CI budget of about 20 CPU s a sample is not reached. Runs of 32 real decisions of
 each sign are what the logic's memory needs, and the error latch's walks must come after
 L1 0's, so a sample holds at least 96 clock periods (see the failure note on the run
-time). `minutes = 30` in the configuration is three times the wall time of the heaviest
-run seen, sample 1 at tt (about 9 minutes).
+time). `minutes = 35` in the configuration is three times the CPU of the heaviest run
+seen, fast sample 4 (655 CPU s, a crawled attempt and its retry); sample 1 at tt took
+539 CPU s.
 
 ## Results
 
@@ -229,10 +230,14 @@ carry the memory of a single decision, not of a run.
 | slow | -5 / -4 / 29 | 0 / 0 / 0 | +0.01 / +0.01 / -0.01 |
 | fast | -4 / -3 / 30 | -1 / 0 / 0 | -0.67 / 0.00 / -0.69 |
 
+The whole search and the short way keep the same codes except for one code of the error
+latch at tt and of L1 0 at fast, which moves the residuals by 1.3 mV or less.
+
 ### Review R8
 
 R8 trims at -40 C by the logic's rule (the short way), holds the codes and reads the
-residual at 105 C, at the corner's process and supplies, on sample 1.
+residual at 105 C, at the corner's process and supplies, on sample 1. `make offset-r8
+CORNER=... SEED=...` runs it alone on one sample by hand.
 
 | Corner | Codes at -40 C (L1 0 / L1 1 / error) | Residual at -40 C (mV) | Residual at 105 C, codes held (mV) | Drift (mV) |
 |---|---|---|---|---|
@@ -243,8 +248,6 @@ residual at 105 C, at the corner's process and supplies, on sample 1.
 The error latch's residual moves by 12.5 to 15.6 mV between -40 and 105 C with its code
 held, the L1 residuals by 0.6 to 4.8 mV.
 
-The whole search and the short way keep the same codes except for one code of the error
-latch at tt and of L1 0 at fast, which moves the residuals by 1.3 mV or less.
 
 ## Open points
 

@@ -44,4 +44,4 @@ A second hazard came up in the sign-off runs. The first attempt of fast sample 4
 then missed a stop, so it was run again and passed; the sample cost 655 CPU s. The first
 attempt of tt sample 12 crawled the same way, at about 5 CPU s a period, and was stopped
 by hand after 9 CPU minutes at period 106, so that sample gave no figures. A crawl that
-never misses a stop would run into the bench's 30 minutes.
+never misses a stop would run into the bench's 35 minutes.
