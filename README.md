@@ -89,14 +89,15 @@ model with the parameters that the model bench measured at tt (`python3 bench/la
 
 ![Margin through the ramp](doc/plots/ramp_margin.png)
 
-The slicer offset bench (`offset` in `signoff/lane.toml`, `make offset CORNER=...`,
+The slicer offset bench (`make offset CORNER=...`,
 `doc/offset.md`) runs the trim search of `rx_offset_cal` on the transistor slicers under
 the lane's mute with fixed-seed mismatch, and reads the residual and the trim range in
 mission mode. The trim range is met in every sample run. The residual is not, because the
 trims centre each slicer on the summer input under mute, and the CTLE offset returns when
 mute is released (schematic, `signoff sim ... offset`, 30 samples at tt and 15 at slow and
 fast; figures in `doc/offset.md`). A sample takes about 100 CPU s, five times the share
-that CI allows it.
+that CI allows it, so the bench is not in `signoff/lane.toml` yet and runs by hand on a
+copy of the configuration.
 
 `signoff run` also plants three faults in copies of the project, each of which must fail
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data

@@ -8,12 +8,15 @@ the specification's rows `offset_residual` (at most 8 mV) and `offset_trim_range
 least 30 mV), each with 30 samples at tt, slow and fast. Every figure here is from the
 schematic.
 
-The bench is `offset` in `signoff/lane.toml`, a command bench (`bench/offset.py`) that
-`signoff run` calls once for every corner and sample. It runs the plain deck
-`bench/offset.sp`, written by `bench/offset_deck.py` (`make offset-deck`), with the
-corner's header and cells, and `bench/offset_measure.py` reads the run log and the
-waveforms. `make offset CORNER=...` runs the 30 samples of one corner as sign-off does,
-two at a time.
+The bench is a command bench (`bench/offset.py`) that sign-off would call once for every
+corner and sample. It runs the plain deck `bench/offset.sp`, written by
+`bench/offset_deck.py` (`make offset-deck`), with the corner's header and cells, and
+`bench/offset_measure.py` reads the run log and the waveforms. It is not in
+`signoff/lane.toml` yet, because a sample takes about 100 CPU s and the 90 samples of
+the two rows would take about 2.7 CPU hours against the CI's 180 CPU minutes (see the
+failure note on the run time). `make offset CORNER=...` adds it as the bench `offset` to
+a copy of the configuration (`build/offset/offset.toml`) and runs the 30 samples of one
+corner as sign-off would, two at a time.
 
 ## What the deck holds
 
@@ -184,14 +187,14 @@ codes held at 105 C): 539 CPU s in all at tt, 355 at slow and 402 at fast.
 The CI budget of about 20 CPU s a sample is not reached. Runs of 32 real decisions of
 each sign are what the logic's memory needs, and the error latch's walks must come after
 L1 0's, so a sample holds at least 96 clock periods (see the failure note on the run
-time). `minutes = 35` in the configuration is three times the CPU of the heaviest run
+time). `minutes = 35` in the copied configuration is three times the CPU of the heaviest run
 seen, fast sample 4 (655 CPU s, a crawled attempt and its retry); sample 1 at tt took
 539 CPU s.
 
 ## Results
 
-Schematic, `signoff sim signoff/lane.toml offset --corner CORNER --samples N -j 2 --out
-build/signoff/offset_CORNER`, with sample k at seed k as in `signoff run`: 30 samples at
+Schematic, `signoff sim build/offset/offset.toml offset --corner CORNER --samples N -j 2
+--out build/signoff/offset_CORNER` (the configuration that `make offset` writes), with sample k at seed k as in `signoff run`: 30 samples at
 tt and 15 at slow and fast, because 30 at every corner did not fit the time of this work.
 Residuals are signed and referred to the summer input.
 

@@ -20,5 +20,5 @@ list as `offset_after_adaptation`). A mute that keeps the CTLE offset at the sum
 (the CTLEs' tails left on, inputs shorted) would let the search see it, but then the
 CTLE's share of the input offset must stay the same in mission.
 
-Runs: `signoff sim signoff/lane.toml offset --corner CORNER --samples N -j 2 --out
+Runs: `signoff sim build/offset/offset.toml offset --corner CORNER --samples N -j 2 --out
 build/signoff/offset_CORNER`, 30 samples at tt and 15 at slow and fast, schematic.
