@@ -135,10 +135,12 @@ xh8 h_z h_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xh9 h ckd h_z vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * enable
-* A small nand keeps the enable edges from coupling back into h while it floats; h is the
-* lower device of the stack for the same reason.
-xe1 wb p e_s vss sg13_lv_nmos w=1.2u l=0.13u  $ stack of two: 0.6 um matches a 0.3 um inverter
-xe2 e_s h vss vss sg13_lv_nmos w=1.2u l=0.13u
+* Each window flop floats at the edge where the other one moves the nand, p as the window
+* closes and h as it opens. p sits at the foot of the stack, where the channel under it
+* stays at vss: on top, the rising channel lifted the floating high p to 1.75 V at fast.
+* On top, h is pulled down instead of up as the window opens, which only slows the enable.
+xe1 wb h e_s vss sg13_lv_nmos w=1.2u l=0.13u  $ stack of two: 0.6 um matches a 0.3 um inverter
+xe2 e_s p vss vss sg13_lv_nmos w=1.2u l=0.13u
 xe3 wb p vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xe4 wb h vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xe5 en wb vss vss sg13_lv_nmos w=2.0u l=0.13u  $ eight latch nmos gates, 4 um
