@@ -119,14 +119,14 @@ xp3 p_a ckv vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp4 p_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xp5 p_b p_a p_n vss sg13_lv_nmos w=1.0u l=0.13u
 xp6 p_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
-xp7 p p_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xp7 p p_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u  $ p and then h_a must settle while ckd is high, 218 ps at ss -40 C
 xp8 p ckd p_m vss sg13_lv_nmos w=0.4u l=0.13u
 xp9 p_m p_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * h = not p at the falling edge of ckd, the same flop with n and p exchanged
 * The clocked device sits next to each output, so h floats alone while ckd is high.
 xh1 h_a p vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ input stage
-xh2 h_a ckd h_x vss sg13_lv_nmos w=0.4u l=0.13u
-xh3 h_x p vss vss sg13_lv_nmos w=0.4u l=0.13u
+xh2 h_a ckd h_x vss sg13_lv_nmos w=1.0u l=0.13u  $ at 0.4 um h_a stopped at 0.45 V at ss -40 C and h missed its edge
+xh3 h_x p vss vss sg13_lv_nmos w=1.0u l=0.13u
 xh4 h_b ckd vss vss sg13_lv_nmos w=0.3u l=0.13u  $ predischarge, small
 xh5 h_y h_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ evaluate through two pmos: twice the width of the n flop's pair
 xh6 h_b ckd h_y vdd sg13_lv_pmos w=1.5u l=0.13u
