@@ -1,0 +1,22 @@
+# cmos_deser18: nodes of the dynamic deserialiser above the 1.32 V rating
+
+A deck of the fast corner with every node of the dynamic deserialiser saved found 1.808 V across the input pmos of the window flop `h`. The floating high output of the window flop `p` drove the upper nmos of the enable nand. When `h` turned the lower nmos off as the window closed, the nand output and the node between the two devices rose together, and the channel of the upper device lifted `p` to 1.75 V through its gate capacitance. The static cell reached 1.381 V in the same deck. Neither cell was in the testbench's terminal check, which left out every cell on `vdd` alone.
+
+## Fix
+
+`p` now drives the lower device of the nand, whose channel stays at `vss` while `p` floats, and `h` the upper one. `h` floats while the window opens, so it is now pulled down rather than up at that edge, which only slows the enable. This costs no device. In the full testbench at fast (five words, run folder `build/cmos/fast`, schematic) `p` now peaks at 1.447 V and `h` at 1.480 V, from the clock edges of their own output stages.
+
+Small inverters on `p` and `h` ahead of a nor also removed the overshoot, but no output moved at slow (see the failure note on the word window).
+
+## What remains
+
+The testbench now checks every sg13_lv device of the deserialiser in its main run at the corner, and keeps the deserialiser and the divider in its run at 2.625 V, 1.26 V and 105 C. Both fail, and not at `p` any more. The largest voltages sit on the nodes inside series stacks, which float while both devices are off and are kicked past the rails by the gate edges of those devices.
+
+| Run (schematic, five words) | Largest terminal voltage | Device and node |
+|---|---|---|
+| fast, main run, `build/cmos/fast` | 1.553 V | `xs02`, `s0_p` at 1.554 V (shift flop input stack) |
+| fast, 2.625 V, 1.26 V, 105 C, `build/cmos/fast/stress` | 1.482 V | `xh1` |
+| slow, main run, `build/cmos/slow` | see the CMOS back end document | |
+| slow_cold, main run, `build/cmos/slow_cold` | 1.436 V | `xs02` |
+
+At fast the same class of nodes reaches 1.534 V inside `p` (`p_p`), 1.525 V in the pmos stack of every word latch (`w0_p` to `w7_p`) and -0.25 V in the nmos stacks (`s0_n` to `s7_n`, `w0_n`). The static divider `cmos_clkdiv`, which is a generated cell, reaches 1.430 V (ff) and 1.477 V (ss) in the same 2.625 V, 105 C runs (device `xa0n0`, over 1.32 V for 454 and 463 ps of the 6 ns). So the rule, read at every time point on every internal node, is broken by stacked static logic as well, and it cannot be met by reordering one gate. Whether the rating applies to excursions of a few tens of picoseconds on stack nodes is for the specification to say. Until then the testbench fails and prints the device.
