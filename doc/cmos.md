@@ -170,24 +170,25 @@ next rising edge of `clk250`. The lane reads the words 2 ns after the falling ed
 finds their latency itself, so its reading stands. The testbench now reads them there
 too (it read them at 1 ns).
 
-Figures from `make cmos CORNER=...` on the cell with the reordered nand (schematic;
-run folders `build/cmos/CORNER` for five words, `build12/cmos/CORNER` for twelve):
+Figures from `make cmos CORNER=...` on the cell with the reordered nand, twelve words
+(schematic; run folders `build/cmos/tt`, `build12/cmos/slow` and `build12/cmos/fast`):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| words | TTWORDS | SLOWWORDS | 5 |
-| words match the sent stream at exactly one offset | TTOFF | SLOWOFF | yes (offset 16) |
-| `clk250` falling edge to `q0`..`q7` | TTLAUNCH | SLOWLAUNCH | 671 to 734 ps |
-| words at the `clk250` rising edge, setup / hold | TTSH | SLOWSH | 1265 / 2672 ps |
-| `clk250` falling edge after the last `clk2g` falling edge / before the next | TTLOAD | SLOWLOAD | 101 / 398 ps |
-| latch window opens after the rising edge of `ckf` | TTOPEN | SLOWOPEN | 89 ps |
-| latch window closes ahead of the next rising edge of `ckf` | TTCLOSE | SLOWCLOSE | 125 ps |
-| largest sg13_lv terminal voltage in the cell at the corner | TTV | SLOWV | 1.553 V (`xs02`) |
-| the same at 2.625 V, 1.26 V and 105 C with the corner's devices | TTSV | SLOWSV | 1.482 V (`xh1`) |
+| words | 12 (11 compared) | 12 (11 compared) | 5 |
+| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 13) | yes (offset 16) |
+| `clk250` falling edge to `q0`..`q7` | 650 to 742 ps | 653 to 774 ps | 671 to 734 ps |
+| words at the `clk250` rising edge, setup / hold | 1256 / 2653 ps | 1226 / 2646 ps | 1265 / 2672 ps |
+| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 365 / 101 ps | 101 / 398 ps |
+| latch window opens after the rising edge of `ckf` | 117 ps | 88 ps | 89 ps |
+| latch window closes ahead of the next rising edge of `ckf` | 94 ps | 68 ps | 125 ps |
+| largest sg13_lv terminal voltage in the cell at the corner | 1.478 V (`xs02`) | 1.419 V (`xp2`) | 1.553 V (`xs02`) |
+| the same at 2.625 V, 1.26 V and 105 C with the corner's devices | 1.494 V (`xs02`) | 1.524 V (`xs02`) | 1.482 V (`xh1`) |
 
-The words now change up to SLOWLATE ps after the falling edge of `clk250` at slow, later
-than the 742 ps of the cell before the nand was reordered, because `h`, now the upper
-device, is pulled down as the window opens. The lane reads them 2 ns after that edge.
+The words now change up to 774 ps after the falling edge of `clk250` at slow, later
+than the 742 ps of the cell before the nand was reordered. `h`, now the upper device,
+dips to 0.82 V (`vdd` at 1.14 V) as the window opens and slows the enable. The lane reads
+the words 2 ns after that edge.
 
 The latches close ahead of the `ckf` edge, and the shift flops move a flop delay after
 it. The tightest margin is the `clk250` sample, which is set by the divider delay and
@@ -302,7 +303,7 @@ ramp. The deserialiser's own figures are in its section.
 | `clk125` edges against `clk250` rising edges | -25 to -18 ps | -43 to -36 ps | -18 to -13 ps |
 | `din` setup / hold at the falling edge of `clk2g` | 241 / 254 ps | 241 / 233 ps | 221 / 258 ps |
 | largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C (converters and input stages) | 1.298 V | 1.296 V | 1.293 V |
-| the same with the deserialiser and divider in the run (reordered nand) | TTSV | SLOWSV5 | 1.482 V |
+| the same with the deserialiser and divider in the run (reordered nand) | 1.494 V (`xs02`) | 1.524 V | 1.482 V |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching edge, so
 the outputs leave at least 1.25 ns of setup and 2.6 ns of hold, less the insertion
