@@ -159,7 +159,10 @@ inverters behind the window flops' clock.
 Each latch is a clocked inverter, which reads its flop through gates only, into a node
 held by a weak keeper (0.15u/0.39u), and an output inverter (0.6u/1.3u) that drives the
 port. The latches behind inverted flops (`q0`, `q2`, `q4`, `q6`) add one inverter to
-restore the polarity. The latches are static, so each word holds for the whole 4 ns.
+restore the polarity. In the others (`q1`, `q3`, `q5`, `q7`) the clocked inverter drives the
+output inverter directly, so it is wider (1.4u/0.7u against 1.0u/0.5u) and the output
+inverter smaller (0.45u/1.0u). At 1.0u/0.5u those four latches stopped part way in the
+160 ps enable of the cold ss case. The latches are static, so each word holds for the whole 4 ns.
 
 A word holds the bits sampled on the eight falling edges of `clk2g` up to and including
 the first one after `clk250` falls, `q0` the oldest. The static cell loaded its word
@@ -170,30 +173,40 @@ next rising edge of `clk250`. The lane reads the words 2 ns after the falling ed
 finds their latency itself, so its reading stands. The testbench now reads them there
 too (it read them at 1 ns).
 
-Figures from `make cmos CORNER=...` on the cell with the reordered nand, twelve words
-(schematic; run folders `build/cmos/tt`, `build12/cmos/slow` and `build12/cmos/fast`):
+Figures from `make cmos CORNER=... CMOS_WORDS=5` on the cell as it is (schematic, run
+folders `build/cmos/CORNER`, four words compared), and from
+`python3 bench/cmos/bench.py --corner slow_cold --words 5 --no-stress` for the crossed
+case of ss devices at -40 C with low supplies:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| words | 12 (11 compared) | 12 (11 compared) | 5 |
-| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 13) | yes (offset 16) |
-| `clk250` falling edge to `q0`..`q7` | 650 to 742 ps | 653 to 774 ps | 671 to 734 ps |
-| words at the `clk250` rising edge, setup / hold | 1256 / 2653 ps | 1226 / 2646 ps | 1265 / 2672 ps |
-| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 365 / 101 ps | 101 / 398 ps |
-| latch window opens after the rising edge of `ckf` | 117 ps | 88 ps | 89 ps |
-| latch window closes ahead of the next rising edge of `ckf` | 94 ps | 68 ps | 125 ps |
-| largest sg13_lv terminal voltage in the cell at the corner | 1.478 V (`xs02`) | 1.419 V (`xp2`) | 1.553 V (`xs02`) |
-| the same at 2.625 V, 1.26 V and 105 C with the corner's devices | 1.494 V (`xs02`) | 1.524 V (`xs02`) | 1.482 V (`xh1`) |
+| Figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 13) | yes (offset 19) | yes (offset 16) |
+| `clk250` falling edge to `q0`..`q7` | 639 to 746 ps | 639 to 773 ps | 664 to 735 ps | 687 to 878 ps |
+| words at the `clk250` rising edge, setup / hold | 1252 / 2642 ps | 1227 / 2636 ps | 1263 / 2666 ps | 1128 / 2688 ps |
+| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 368 / 101 ps | 101 / 399 ps | 309 / 181 ps |
+| latch window opens after the rising edge of `ckf` | 118 ps | 89 ps | 90 ps | 173 ps |
+| latch window closes ahead of the next rising edge of `ckf` | 91 ps | 64 ps | 122 ps | 122 ps |
+| largest sg13_lv terminal voltage in the cell at the corner | 1.478 V (`xs02`) | 1.419 V (`xp2`) | 1.553 V (`xs02`) | 1.436 V (`xs02`) |
+| the same at 2.625 V, 1.26 V and 105 C with the corner's devices | 1.494 V (`xs02`) | 1.524 V (`xs02`) | 1.482 V (`xh1`) | not run |
 
-The words now change up to 774 ps after the falling edge of `clk250` at slow, later
-than the 742 ps of the cell before the nand was reordered. `h`, now the upper device,
+The same cell before the wider odd latches (commit 08f3db5) also recovered twelve words
+(eleven compared) at tt and slow, at offsets 16 and 13 with one `rx_err` lag each
+(`build12/cmos/slow`; the tt folder has since been overwritten). At slow_cold the
+`clk2g` duty cycle (59.9%) fails the testbench's 45 to 55% rule, and that figure
+belongs to the converter.
+
+The words now change up to 773 ps after the falling edge of `clk250` at slow, later
+than the 742 ps of the cell before the nand was reordered, and 878 ps in the cold ss
+case, where the enable is short. `h`, now the upper device,
 dips to 0.82 V (`vdd` at 1.14 V) as the window opens and slows the enable. The lane reads
 the words 2 ns after that edge.
 
 The latches close ahead of the `ckf` edge, and the shift flops move a flop delay after
 it. The tightest margin is the `clk250` sample, which is set by the divider delay and
 not by this cell: at fast `clk250` falls only 101 ps after the `clk2g` edge that must
-still see it high, and at slow 125 ps before the edge that must see it low.
+still see it high, and at slow 101 ps before the edge that must see it low (125 ps in
+the twelve-word run of the first dynamic cell, which started from Newton's operating
+point rather than the supply ramp).
 
 The cell costs a third of the old one in simulation too. `make cmos-converter
 CORNER=tt`, whose deck holds two `cmos_deser18`, fourteen input stages and `cmos_clkdiv`,
@@ -303,7 +316,7 @@ ramp. The deserialiser's own figures are in its section.
 | `clk125` edges against `clk250` rising edges | -25 to -18 ps | -43 to -36 ps | -18 to -13 ps |
 | `din` setup / hold at the falling edge of `clk2g` | 241 / 254 ps | 241 / 233 ps | 221 / 258 ps |
 | largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C (converters and input stages) | 1.298 V | 1.296 V | 1.293 V |
-| the same with the deserialiser and divider in the run (reordered nand) | 1.494 V (`xs02`) | 1.524 V | 1.482 V |
+| the same with the deserialiser and divider in the run (five words, the cell as it is) | 1.494 V | 1.524 V | 1.482 V |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching edge, so
 the outputs leave at least 1.25 ns of setup and 2.6 ns of hold, less the insertion
@@ -322,19 +335,13 @@ delay of the logic's clock tree.
   1.477 V and 1.430 V in the divider at 2.625 V, 1.26 V and 105 C. The lift of `p` by
   the nand is gone. Whether the rating covers stack-node excursions of some tens of
   picoseconds is for the specification to say; the testbench fails until then.
-- The crossed case of ss devices at -40 C (`python3 bench/cmos/bench.py --corner
-  slow_cold --words 5 --no-stress`, run folder `build/cmos/slow_cold`) still fails with
-  the landed converter, whose `clk2g` comes out at 59.9% duty cycle there. `ckd` is then
-  high for only 218 ps. With the first dynamic cell `h` missed its edge, so the window
-  closed a period late (399 ps after the next shift edge); with the wider `p` and `h`
-  stages it closes 125 ps ahead, but the enable is high for only 160 ps and the latches
-  of `q1`, `q3` and `q5` do not finish (6 wrong bits in 32). With the reworked
-  converter in a trial copy (by hand, not committed) `clk2g` comes out at 51.1%, `ckd`
-  is high for about 244 ps, and the words match at one offset (19). So the cell works at
-  244 ps of `ckd` high and fails at 218 ps there; the 225 ps at the 55% end of the
-  converter's range has not been run. The odd latches drive the large output inverter
-  directly, so they are the ones to widen if more margin is needed.
-- The deserialiser's `clk250` sample has 101 ps at fast and 125 ps at slow, set by the
+- At the crossed case of ss devices at -40 C the landed converter gives `clk2g` a
+  59.9% duty cycle, so `ckd` is high for only 218 ps and the latch enable for 160 ps.
+  The cell now recovers the words there (see its section and the failure note on the
+  word window), but with no margin measured: a shorter `ckd` high half has not been run.
+  With the reworked converter in a trial copy (by hand, not committed) `clk2g` comes
+  out at 51.1% there.
+- The deserialiser's `clk250` sample has 101 ps at fast and 101 to 125 ps at slow, set by the
   divider's delay. At a condition where `clk250` falls on a falling edge of `clk2g`
   the words can slip by one bit.
 - The error subsampler's CMOS flop samples the converted decision one clock

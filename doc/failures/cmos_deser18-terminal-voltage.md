@@ -12,11 +12,12 @@ Small inverters on `p` and `h` ahead of a nor also removed the overshoot, but no
 
 The testbench now checks every sg13_lv device of the deserialiser in its main run at the corner, and keeps the deserialiser and the divider in its run at 2.625 V, 1.26 V and 105 C. Both fail, and not at `p` any more. The largest voltages sit on the nodes inside series stacks, which float while both devices are off and are kicked past the rails by the gate edges of those devices.
 
-| Run (schematic, five words) | Largest terminal voltage | Device and node |
+| Run (schematic, five words, the cell as it is) | Largest terminal voltage | Device and node |
 |---|---|---|
 | fast, main run, `build/cmos/fast` | 1.553 V | `xs02`, `s0_p` at 1.554 V (shift flop input stack) |
 | fast, 2.625 V, 1.26 V, 105 C, `build/cmos/fast/stress` | 1.482 V | `xh1` |
-| slow, main run, `build/cmos/slow` | see the CMOS back end document | |
+| slow, main run, `build/cmos/slow` | 1.419 V | `xp2`, `p_p` at 1.42 V (input stack of `p`) |
+| slow, 2.625 V, 1.26 V, 105 C, `build/cmos/slow/stress` | 1.524 V | `xs02` |
 | slow_cold, main run, `build/cmos/slow_cold` | 1.436 V | `xs02` |
 
 At fast the same class of nodes reaches 1.534 V inside `p` (`p_p`), 1.525 V in the pmos stack of every word latch (`w0_p` to `w7_p`) and -0.25 V in the nmos stacks (`s0_n` to `s7_n`, `w0_n`). The static divider `cmos_clkdiv`, which is a generated cell, reaches 1.430 V (ff) and 1.477 V (ss) in the same 2.625 V, 105 C runs (device `xa0n0`, over 1.32 V for 454 and 463 ps of the 6 ns). So the rule, read at every time point on every internal node, is broken by stacked static logic as well, and it cannot be met by reordering one gate. Whether the rating applies to excursions of a few tens of picoseconds on stack nodes is for the specification to say. Until then the testbench fails and prints the device.
