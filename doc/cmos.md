@@ -333,7 +333,9 @@ delay of the logic's clock tree.
 - The deserialiser and the divider fail the terminal rule on nodes inside series
   stacks: 1.553 V in the deserialiser at fast, 1.524 V (ss) and 1.482 V (ff) in it and
   1.477 V and 1.430 V in the divider at 2.625 V, 1.26 V and 105 C. The lift of `p` by
-  the nand is gone. Whether the rating covers stack-node excursions of some tens of
+  the nand is gone, but its own precharge still lifts it to 1.35 to 1.44 V while it
+  floats, which puts the input pmos of `h` over 1.32 V for 1.6 ns of 6 at 2.625 V and
+  105 C with ff devices. Whether the rating covers stack-node excursions of some tens of
   picoseconds is for the specification to say; the testbench fails until then.
 - At the crossed case of ss devices at -40 C the landed converter gives `clk2g` a
   59.9% duty cycle, so `ckd` is high for only 218 ps and the latch enable for 160 ps.

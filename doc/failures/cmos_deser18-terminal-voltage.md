@@ -20,4 +20,4 @@ The testbench now checks every sg13_lv device of the deserialiser in its main ru
 | slow, 2.625 V, 1.26 V, 105 C, `build/cmos/slow/stress` | 1.524 V | `xs02` |
 | slow_cold, main run, `build/cmos/slow_cold` | 1.436 V | `xs02` |
 
-At 2.625 V, 1.26 V and 105 C with ff devices the worst device is the input pmos of `h` (`xh1`, between the lifted `p` and `h_a`), over 1.32 V for 1.6 ns of the 6 ns run. At fast the stack nodes reach 1.534 V inside `p` (`p_p`), 1.525 V in the pmos stack of every word latch (`w0_p` to `w7_p`) and -0.25 V in the nmos stacks (`s0_n` to `s7_n`, `w0_n`). The static divider `cmos_clkdiv`, which is a generated cell, reaches 1.461 V (tt), 1.477 V (ss) and 1.430 V (ff) in the same 2.625 V, 105 C runs (device `xa0n0`, over 1.32 V for 463 to 609 ps of the 6 ns). So the rule, read at every time point on every internal node, is broken by stacked static logic as well, and it cannot be met by reordering one gate. Whether the rating applies to excursions of a few tens of picoseconds on stack nodes is for the specification to say. Until then the testbench fails and prints the device.
+At 2.625 V, 1.26 V and 105 C with ff devices the worst device is the input pmos of `h` (`xh1`, between the lifted `p` and `h_a`), over 1.32 V for 1.6 ns of the 6 ns run. At fast the stack nodes reach 1.534 V inside `p` (`p_p`), 1.51 to 1.54 V in the pmos stack of every word latch (`w0_p` to `w7_p`) and -0.25 V in the nmos stacks (`s0_n` to `s7_n`, `w0_n`). The static divider `cmos_clkdiv`, which is a generated cell, reaches 1.461 V (tt), 1.477 V (ss) and 1.430 V (ff) in the same 2.625 V, 105 C runs (device `xa0n0`, over 1.32 V for 463 to 609 ps of the 6 ns). So the rule, read at every time point on every internal node, is broken by stacked static logic as well, and it cannot be met by reordering one gate. Whether the rating applies to excursions of a few tens of picoseconds on stack nodes is for the specification to say. The lift of `p` is not such an excursion, because `p` stays high and floating for half of each of four periods a word, and it is still open: a keeper on `p`, or a smaller output pmos with another way to meet the cold ss timing, was not tried in the time. Until then the testbench fails and prints the device.
