@@ -119,14 +119,14 @@ xp3 p_a ckv vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp4 p_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xp5 p_b p_a p_n vss sg13_lv_nmos w=1.0u l=0.13u
 xp6 p_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
-xp7 p p_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u  $ p and then h_a must settle while ckd is high, 218 ps at ss -40 C
+xp7 p p_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xp8 p ckd p_m vss sg13_lv_nmos w=0.4u l=0.13u
 xp9 p_m p_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * h = not p at the falling edge of ckd, the same flop with n and p exchanged
 * The clocked device sits next to each output, so h floats alone while ckd is high.
 xh1 h_a p vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ input stage
-xh2 h_a ckd h_x vss sg13_lv_nmos w=1.0u l=0.13u  $ at 0.4 um h_a stopped at 0.45 V at ss -40 C and h missed its edge
-xh3 h_x p vss vss sg13_lv_nmos w=1.0u l=0.13u
+xh2 h_a ckd h_x vss sg13_lv_nmos w=0.4u l=0.13u
+xh3 h_x p vss vss sg13_lv_nmos w=0.4u l=0.13u
 xh4 h_b ckd vss vss sg13_lv_nmos w=0.3u l=0.13u  $ predischarge, small
 xh5 h_y h_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ evaluate through two pmos: twice the width of the n flop's pair
 xh6 h_b ckd h_y vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -135,12 +135,10 @@ xh8 h_z h_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xh9 h ckd h_z vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * enable
-* Each window flop floats at the edge where the other one moves the nand, p as the window
-* closes and h as it opens. p sits at the foot of the stack, where the channel under it
-* stays at vss: on top, the rising channel lifted the floating high p to 1.75 V at fast.
-* On top, h is pulled down instead of up as the window opens, which only slows the enable.
-xe1 wb h e_s vss sg13_lv_nmos w=1.2u l=0.13u  $ stack of two: 0.6 um matches a 0.3 um inverter
-xe2 e_s p vss vss sg13_lv_nmos w=1.2u l=0.13u
+* A small nand keeps the enable edges from coupling back into h while it floats; h is the
+* lower device of the stack for the same reason.
+xe1 wb p e_s vss sg13_lv_nmos w=1.2u l=0.13u  $ stack of two: 0.6 um matches a 0.3 um inverter
+xe2 e_s h vss vss sg13_lv_nmos w=1.2u l=0.13u
 xe3 wb p vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xe4 wb h vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xe5 en wb vss vss sg13_lv_nmos w=2.0u l=0.13u  $ eight latch nmos gates, 4 um
@@ -165,14 +163,14 @@ xw09 q0 y0 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ output: logic input and route,
 xw010 q0 y0 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq0 q0 vss cparasitic c=5f
 * q1
-xw11 w1_p r6 vdd vdd sg13_lv_pmos w=1.4u l=0.13u  $ wider in q1, q3, q5, q7, which drive their output inverter directly: at 1.0u/0.5u they stopped part way in the 160 ps enable at ss -40 C
-xw12 x1 enb w1_p vdd sg13_lv_pmos w=1.4u l=0.13u
-xw13 x1 en w1_n vss sg13_lv_nmos w=0.7u l=0.13u
-xw14 w1_n r6 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xw11 w1_p r6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  $ clocked inverter: gates only on the floating flop output
+xw12 x1 enb w1_p vdd sg13_lv_pmos w=1.0u l=0.13u
+xw13 x1 en w1_n vss sg13_lv_nmos w=0.5u l=0.13u
+xw14 w1_n r6 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xw17 x1 q1 vss vss sg13_lv_nmos w=0.15u l=0.39u  $ keeper, weak
 xw18 x1 q1 vdd vdd sg13_lv_pmos w=0.15u l=0.39u
-xw19 q1 x1 vss vss sg13_lv_nmos w=0.45u l=0.13u  $ output, smaller than in q0: a lighter load on x1, and 10 fF still settles long before the word is read
-xw110 q1 x1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw19 q1 x1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ output: logic input and route, 10 fF
+xw110 q1 x1 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq1 q1 vss cparasitic c=5f
 * q2
 xw21 w2_p r5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
@@ -187,14 +185,14 @@ xw29 q2 y2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xw210 q2 y2 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq2 q2 vss cparasitic c=5f
 * q3
-xw31 w3_p r4 vdd vdd sg13_lv_pmos w=1.4u l=0.13u
-xw32 x3 enb w3_p vdd sg13_lv_pmos w=1.4u l=0.13u
-xw33 x3 en w3_n vss sg13_lv_nmos w=0.7u l=0.13u
-xw34 w3_n r4 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xw31 w3_p r4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw32 x3 enb w3_p vdd sg13_lv_pmos w=1.0u l=0.13u
+xw33 x3 en w3_n vss sg13_lv_nmos w=0.5u l=0.13u
+xw34 w3_n r4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xw37 x3 q3 vss vss sg13_lv_nmos w=0.15u l=0.39u
 xw38 x3 q3 vdd vdd sg13_lv_pmos w=0.15u l=0.39u
-xw39 q3 x3 vss vss sg13_lv_nmos w=0.45u l=0.13u
-xw310 q3 x3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw39 q3 x3 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xw310 q3 x3 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq3 q3 vss cparasitic c=5f
 * q4
 xw41 w4_p r3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
@@ -209,14 +207,14 @@ xw49 q4 y4 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xw410 q4 y4 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq4 q4 vss cparasitic c=5f
 * q5
-xw51 w5_p r2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u
-xw52 x5 enb w5_p vdd sg13_lv_pmos w=1.4u l=0.13u
-xw53 x5 en w5_n vss sg13_lv_nmos w=0.7u l=0.13u
-xw54 w5_n r2 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xw51 w5_p r2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw52 x5 enb w5_p vdd sg13_lv_pmos w=1.0u l=0.13u
+xw53 x5 en w5_n vss sg13_lv_nmos w=0.5u l=0.13u
+xw54 w5_n r2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xw57 x5 q5 vss vss sg13_lv_nmos w=0.15u l=0.39u
 xw58 x5 q5 vdd vdd sg13_lv_pmos w=0.15u l=0.39u
-xw59 q5 x5 vss vss sg13_lv_nmos w=0.45u l=0.13u
-xw510 q5 x5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw59 q5 x5 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xw510 q5 x5 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq5 q5 vss cparasitic c=5f
 * q6
 xw61 w6_p r1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
@@ -231,13 +229,13 @@ xw69 q6 y6 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xw610 q6 y6 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq6 q6 vss cparasitic c=5f
 * q7
-xw71 w7_p r0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u
-xw72 x7 enb w7_p vdd sg13_lv_pmos w=1.4u l=0.13u
-xw73 x7 en w7_n vss sg13_lv_nmos w=0.7u l=0.13u
-xw74 w7_n r0 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xw71 w7_p r0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw72 x7 enb w7_p vdd sg13_lv_pmos w=1.0u l=0.13u
+xw73 x7 en w7_n vss sg13_lv_nmos w=0.5u l=0.13u
+xw74 w7_n r0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xw77 x7 q7 vss vss sg13_lv_nmos w=0.15u l=0.39u
 xw78 x7 q7 vdd vdd sg13_lv_pmos w=0.15u l=0.39u
-xw79 q7 x7 vss vss sg13_lv_nmos w=0.45u l=0.13u
-xw710 q7 x7 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xw79 q7 x7 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xw710 q7 x7 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 xcq7 q7 vss cparasitic c=5f
 .ends cmos_deser18

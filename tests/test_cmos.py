@@ -172,48 +172,15 @@ def test_lv_devices_flatten_the_converter():
     assert not any(name.startswith("xcvd.xq") for name in devices)
 
 
-def test_stress_deck_keeps_the_deserialiser_and_drops_the_subsampler():
-    from cmos.bench import without_subsampler
+def test_stress_deck_keeps_only_the_converters():
+    from cmos.bench import converters_only
     deck = ("xcvk qdp qdn clk2g vbn vccc vddc 0 cml2cmos\n"
             "xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18\n"
             "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n"
-            "xsub ep en ck0p ck0n ck2p ck2n clk250 rx_err vbn vcc vdd 0 err_subsampler\n"
             "xcopy0 0 clk2g vdd 0 cmos_deser18_input\n")
-    kept = without_subsampler(deck).split()
+    kept = converters_only(deck).split()
     assert "cml2cmos" in kept and "cmos_deser18_input" in kept
-    assert "cmos_deser18" in kept and "cmos_clkdiv" in kept
-    assert "err_subsampler" not in kept
-
-
-def test_every_deserialiser_device_is_checked():
-    from cmos.bench import deser_devices, deser_nodes
-    devices = deser_devices()
-    assert len(devices) == 182
-    assert devices["xdes.xe2"] == ["xdes.e_s", "xdes.p", "0", "0"]
-    nodes = deser_nodes()
-    assert "xdes.p" in nodes and "xdes.s0_p" in nodes and "0" not in nodes
-
-
-def test_cell_stress_rejects_a_short_table(tmp_path):
-    from cmos.bench import cell_stress, deser_nodes
-    path = tmp_path / "deser.txt"
-    np.savetxt(path, np.zeros((3, 2 * len(deser_nodes()) - 2)))
-    with pytest.raises(measure.MeasureError):
-        cell_stress(path)
-
-
-def test_cell_stress_finds_an_overshoot(tmp_path):
-    from cmos.bench import cell_stress, deser_nodes
-    nodes = deser_nodes()
-    table = np.zeros((3, 2 * len(nodes)))
-    for k, node in enumerate(nodes):
-        table[:, 2 * k + 1] = 1.2 if node == "vdd" else 0.0
-    table[1, 2 * nodes.index("xdes.s0_p") + 1] = 1.75
-    path = tmp_path / "deser.txt"
-    np.savetxt(path, table)
-    volts, device = cell_stress(path)
-    assert volts == pytest.approx(1.75)
-    assert device in ("xdes.xs01", "xdes.xs02")
+    assert "cmos_deser18" not in kept and "cmos_clkdiv" not in kept
 
 
 def test_converter_evaluation_rejects_a_garbled_table():

@@ -205,13 +205,7 @@ The word window comes from two more flops on `ckd`. `p` samples `clk250` on the 
 edge of `ckd`, and `h`, the same flop with its nmos and pmos exchanged, copies `p` on the
 falling edge. Both are high only from the first falling edge of `clk2g` that sees
 `clk250` low until about half a period later, and a nand and two inverters make the
-latch enables `en` and `enb` from them. Each window flop floats at the edge where the
-other one moves the nand, so `p` drives the lower device of the nand, whose channel
-stays at `vss` while `p` floats, and `h` the upper one (see the failure note on the
-deserialiser's terminal voltages). `p` and then the input stage of `h` must settle
-while `ckd` is high, which is 218 ps at ss and -40 C with the landed converter, so
-`p`'s output pmos (1.6u) and `h`'s input nmos pair (1u) are wider than in the shift
-flops. `clk250` falls one divider
+latch enables `en` and `enb` from them. `clk250` falls one divider
 delay after a rising edge of `clk2g`, from about 300 ps at fast to 630 ps at slow. For
 any delay between 250 and 750 ps the first falling edge of `clk2g` to see it is the next
 one, so the window falls on the same cycle at every corner and the words keep one
@@ -223,10 +217,7 @@ inverters behind the window flops' clock.
 Each latch is a clocked inverter, which reads its flop through gates only, into a node
 held by a weak keeper (0.15u/0.39u), and an output inverter (0.6u/1.3u) that drives the
 port. The latches behind inverted flops (`q0`, `q2`, `q4`, `q6`) add one inverter to
-restore the polarity. In the others (`q1`, `q3`, `q5`, `q7`) the clocked inverter drives the
-output inverter directly, so it is wider (1.4u/0.7u against 1.0u/0.5u) and the output
-inverter smaller (0.45u/1.0u). At 1.0u/0.5u those four latches stopped part way in the
-160 ps enable of the cold ss case. The latches are static, so each word holds for the whole 4 ns.
+restore the polarity. The latches are static, so each word holds for the whole 4 ns.
 
 A word holds the bits sampled on the eight falling edges of `clk2g` up to and including
 the first one after `clk250` falls, `q0` the oldest. The static cell loaded its word
@@ -237,40 +228,22 @@ next rising edge of `clk250`. The lane reads the words 2 ns after the falling ed
 finds their latency itself, so its reading stands. The testbench now reads them there
 too (it read them at 1 ns).
 
-Figures from `make cmos CORNER=... CMOS_WORDS=5` on the cell as it is (schematic, run
-folders `build/cmos/CORNER`, four words compared), and from
-`python3 bench/cmos/bench.py --corner slow_cold --words 5 --no-stress` for the crossed
-case of ss devices at -40 C with low supplies:
+Figures from `make cmos CORNER=...` with twelve words (run folders `build/cmos/CORNER`),
+schematic:
 
-| Figure | tt | slow | fast | slow_cold |
-|---|---|---|---|---|
-| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 13) | yes (offset 19) | yes (offset 16) |
-| `clk250` falling edge to `q0`..`q7` | 639 to 746 ps | 639 to 773 ps | 664 to 735 ps | 687 to 878 ps |
-| words at the `clk250` rising edge, setup / hold | 1252 / 2642 ps | 1227 / 2636 ps | 1263 / 2666 ps | 1128 / 2688 ps |
-| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 368 / 101 ps | 101 / 399 ps | 309 / 181 ps |
-| latch window opens after the rising edge of `ckf` | 118 ps | 89 ps | 90 ps | 173 ps |
-| latch window closes ahead of the next rising edge of `ckf` | 91 ps | 64 ps | 122 ps | 122 ps |
-| largest sg13_lv terminal voltage in the cell at the corner | 1.478 V (`xs02`) | 1.419 V (`xp2`) | 1.553 V (`xs02`) | 1.436 V (`xs02`) |
-| the same at 2.625 V, 1.26 V and 105 C with the corner's devices | 1.494 V (`xs02`) | 1.524 V (`xs02`) | 1.482 V (`xh1`) | not run |
-
-The same cell before the wider odd latches (commit 08f3db5) also recovered twelve words
-(eleven compared) at tt and slow, at offsets 16 and 13 with one `rx_err` lag each
-(`build12/cmos/slow`; the tt folder has since been overwritten). At slow_cold the
-`clk2g` duty cycle (59.9%) fails the testbench's 45 to 55% rule, and that figure
-belongs to the converter.
-
-The words now change up to 773 ps after the falling edge of `clk250` at slow, later
-than the 742 ps of the cell before the nand was reordered, and 878 ps in the cold ss
-case, where the enable is short. `h`, now the upper device,
-dips to 0.82 V (`vdd` at 1.14 V) as the window opens and slows the enable. The lane reads
-the words 2 ns after that edge.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 17) | yes (offset 16) |
+| `clk250` falling edge to `q0`..`q7` | 629 to 723 ps | 622 to 742 ps | 654 to 719 ps |
+| words at the `clk250` rising edge, setup / hold | 1275 / 2633 ps | 1257 / 2620 ps | 1280 / 2655 ps |
+| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 365 / 125 ps | 101 / 398 ps |
+| latch window opens after the rising edge of `ckf` | 100 ps | 129 ps | 76 ps |
+| latch window closes ahead of the next rising edge of `ckf` | 79 ps | 42 ps | 114 ps |
 
 The latches close ahead of the `ckf` edge, and the shift flops move a flop delay after
 it. The tightest margin is the `clk250` sample, which is set by the divider delay and
 not by this cell: at fast `clk250` falls only 101 ps after the `clk2g` edge that must
-still see it high, and at slow 101 ps before the edge that must see it low (125 ps in
-the twelve-word run of the first dynamic cell, which started from Newton's operating
-point rather than the supply ramp).
+still see it high, and at slow 125 ps before the edge that must see it low.
 
 The cell costs a third of the old one in simulation too. `make cmos-converter
 CORNER=tt`, whose deck holds two `cmos_deser18`, fourteen input stages and `cmos_clkdiv`,
@@ -327,28 +300,26 @@ words at the rising edge of `clk250`. Twelve words take 5 to 6 CPU minutes
 a run folder, and `--clock-source` drives `clk2g` from a 50 ohm source (200 ps
 after `qdp/qdn`) instead of the converter, to check the CMOS blocks apart from it.
 
-The main run saves every node of the deserialiser and fails if any two terminals of
-any of its sg13_lv devices are more than 1.32 V apart at any time point, so the cell is
-checked at every corner it runs (fast included). After the main run the bench repeats
-6 ns of the same deck at 2.625 V, 1.26 V and 105 C with the corner's devices (run folder
-`stress`) and applies the same rule to every sg13_lv device in it. That run leaves out
-the error subsampler, whose converter is a generated copy of `cml2cmos` and whose flop is
-static on `vdd`, and keeps the converters, the deserialiser, its input stage copies and
-the divider that clocks it. 6 ns hold at least one word window whatever state the
-divider starts in. `--no-stress` leaves that run out and says so. Both decks carry
+After the main run the bench repeats 4 ns of the same deck at 2.625 V, 1.26 V
+and 105 C with the corner's devices (run folder `stress`) and fails if any two
+terminals of any sg13_lv device are more than 1.32 V apart at any time point.
+That run keeps the converters and the deserialiser input stages only: the cells
+that run from `vdd` alone cannot see more than 1.26 V, their flops keep the
+operating point from converging there, and the subsampler's converter is a
+generated copy of `cml2cmos`. `--no-stress` leaves that run out and says so. Both decks carry
 `.option rshunt=1e9` for nodes between off transistors. The operating point of the
 deck still fails at some corners at the converters' followers, with either
 deserialiser, and then the bench runs the deck again from supplies ramped from zero
 under `uic`, with a 1 mA bias kick for the first 0.2 ns, and says so (see the failure
 note on the bench's operating point).
 
-Dynamic nodes and the nodes inside series stacks float while both neighbouring devices
-are off, and the gate edges of those devices kick them past the rails. The first dynamic
-cell lifted the floating output of `p` to 1.75 V through the enable nand at fast (1.808 V
-across the input pmos of `h`), against 1.381 V for the static cell in the same deck
-(`build/overshoot/fast` and `build/overshoot/old_fast`, by hand). The reordered nand
-removed that, but stack nodes still reach 1.55 V, and the divider's stacks 1.48 V (see
-the failure note on the deserialiser's terminal voltages).
+The terminal-voltage run leaves out `cmos_deser18` on the argument that a cell on
+`vdd` alone sees no more than 1.26 V. That does not hold for dynamic nodes, which
+clock edges lift above the supply. A deck of the fast corner with every node of the
+deserialiser saved (by hand, `build/overshoot/fast`) found 1.808 V across the input
+pmos of `h`, because the nand's output lifts the floating output of `p` to 1.75 V when
+the window closes. The static cell reached 1.381 V in the same deck
+(`build/overshoot/old_fast`). Neither is in the bench's check yet (see open items).
 
 `make cmos-converter` runs the clock converter from a 375 ohm source and the data
 converter from a 600 ohm source, the load resistors of `cml_div2` and
@@ -396,7 +367,6 @@ converter with followers; the present converter's figures are in its section.
 | `clk125` edges against `clk250` rising edges | -25 to -18 ps | -43 to -36 ps | -18 to -13 ps |
 | `din` setup / hold at the falling edge of `clk2g` | 241 / 254 ps | 241 / 233 ps | 221 / 258 ps |
 | largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C (converters and input stages) | 1.298 V | 1.296 V | 1.293 V |
-| the same with the deserialiser and divider in the run (five words, the cell as it is) | 1.494 V | 1.524 V | 1.482 V |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching edge, so
 the outputs leave at least 1.25 ns of setup and 2.6 ns of hold, less the insertion
@@ -404,20 +374,17 @@ delay of the logic's clock tree.
 
 ## Open items
 
-- The deserialiser and the divider fail the terminal rule on nodes inside series
-  stacks: 1.553 V in the deserialiser at fast, 1.524 V (ss) and 1.482 V (ff) in it and
-  1.477 V and 1.430 V in the divider at 2.625 V, 1.26 V and 105 C. The lift of `p` by
-  the nand is gone, but its own precharge still lifts it to 1.35 to 1.44 V while it
-  floats, which puts the input pmos of `h` over 1.32 V for 1.6 ns of 6 at 2.625 V and
-  105 C with ff devices. Whether the rating covers stack-node excursions of some tens of
-  picoseconds is for the specification to say; the testbench fails until then.
-- At the crossed case of ss devices at -40 C the converter with followers gave `clk2g`
-  a 59.9% duty cycle, so `ckd` is high for only 218 ps and the latch enable for 160 ps.
-  The cell now recovers the words there (see its section and the failure note on the
-  word window), but with no margin measured: a shorter `ckd` high half has not been run.
-  With the present converter in a trial copy (by hand, not committed) `clk2g` comes
-  out at 51.1% there; the full testbench has not run the two together there.
-- The deserialiser's `clk250` sample has 101 ps at fast and 101 to 125 ps at slow, set by the
+- The deserialiser's dynamic nodes rise above `vdd` on clock edges: 1.808 V across
+  the input pmos of `h` at fast, where the nand lifts the floating output of `p` to
+  1.75 V, against 1.32 V in the bench's rule. Small inverters on `p` and `h` removed
+  that but broke the slow corner (see the failure note on the word window). The
+  terminal-voltage run should include the deserialiser.
+- The crossed case of ss devices at -40 C (`python3 bench/cmos/bench.py --corner
+  slow_cold --words 5 --no-stress`, run folder `build/cmos/slow_cold`) fails: no
+  offset matches the words, the latch window reads as closing 399 ps after the next
+  rising edge of `ckf`, and `clk2g` comes out of the converter at 59.9% duty cycle.
+  The cause inside the deserialiser has not been looked at.
+- The deserialiser's `clk250` sample has 101 ps at fast and 125 ps at slow, set by the
   divider's delay. At a condition where `clk250` falls on a falling edge of `clk2g`
   the words can slip by one bit.
 - The error subsampler's CMOS flop samples the converted decision one clock
