@@ -1,13 +1,8 @@
-slicer thermal memory: trip at the summer input after runs of equal decisions at 16 Gb/s
-* slicer = 0 probes L1 0, 1 probes L1 1, 2 probes the error latch
+slicer thermal memory: trips at the summer input after runs of equal decisions at 16 Gb/s
 
-.param slicer=0
-.param phase={slicer == 1 ? 62.5e-12 : 0}
-.param start=200e-9
+.param start=40e-9
 .param delay=15e-12
-.csparam slicer={slicer}
 .csparam start={start}
-.csparam phase={phase}
 .csparam delay={delay}
 
 * supplies from zero
@@ -34,34 +29,28 @@ bir_tr0 vcc ir_tr0 i = 32e-6*(temper + 273.15)/298.15*min(time/20e-9, 1)
 bir_tr1 vcc ir_tr1 i = 32e-6*(temper + 273.15)/298.15*min(time/20e-9, 1)
 bir_tre vcc ir_tre i = 32e-6*(temper + 273.15)/298.15*min(time/20e-9, 1)
 
-* I clock: 8 GHz through 50 ohm a side into the clock buffer, faded in over about 1 ns
-* A sine sets no breakpoints, so every stop of .control lands where it asks.
-vckon ckon_s 0 pwl(0 0 {start - 2e-9} 0 {start} 1)
-rckon ckon_s ckon 1k
-cckon ckon 0 1p
-bck0p ck0p_s vcc v = -0.3 + 0.15*v(ckon)*sin(2*pi*8e9*(time - {start}))
-bck0n ck0n_s vcc v = -0.3 - 0.15*v(ckon)*sin(2*pi*8e9*(time - {start}))
+* I clock: 8 GHz through 50 ohm a side into the clock buffer, running from the start
+* with the supplies, because every deck that started it after the power-up stopped with
+* a NaN in the first latch that it clocked
+bck0p ck0p_s vcc v = -0.3 + 0.15*min(time/20e-9, 1)*sin(2*pi*8e9*time)
+bck0n ck0n_s vcc v = -0.3 - 0.15*min(time/20e-9, 1)*sin(2*pi*8e9*time)
 rck0p ck0p_s ck0p 50
 rck0n ck0n_s ck0n 50
 xck0 ck0p ck0n k0p k0n vbn vcc 0 clk_buffer
 
-* breakpoints that shorten the power-up's 1 ns steps ahead of the clock
-vpace pace 0 pwl(0 0 {start - 66e-9} 0 {start - 34e-9} 0 {start - 18e-9} 0 {start - 10e-9} 0
-+ {start - 6e-9} 0 {start - 4e-9} 0 {start - 3e-9} 0 {start - 2.5e-9} 0 {start - 2.25e-9} 0
-+ {start - 2e-9} 0 {start - 1.75e-9} 0 {start - 1.5e-9} 0 {start - 1.25e-9} 0 {start - 1e-9} 0
-+ {start - 0.75e-9} 0 {start - 0.5e-9} 0 {start - 0.25e-9} 0 {start} 0)
-rpace pace 0 1k
-
 * summer input: 50 ohm a side, common mode as CTLE2 gives it
-* With gate at 1 the probed slicer decides alternately (ones at odd periods); with gate
-* at 0 the input follows level. Both come through 10 ps RCs, so every edge is real.
+* With gate at 1 every slicer decides alternately (ones in odd periods); with gate at 0
+* the input follows level. Both come through 10 ps RCs, so every edge is real.
+vdataon dataon_s 0 pwl(0 0 {start - 1e-9} 0 {start} 1)
+rdataon dataon_s dataon 1k
+cdataon dataon 0 0.1p
 vgate gate_s 0 dc 1
 rgate gate_s gate 1k
 cgate gate 0 10f
 vlevel level_s 0 dc 0
 rlevel level_s level 1k
 clevel level 0 10f
-bdiff diff 0 v = v(ckon)*v(gate)*0.05*tanh(3*sin(2*pi*4e9*(time - {start + phase + delay + 31.25e-12})))
+bdiff diff 0 v = v(dataon)*v(gate)*0.05*tanh(3*sin(2*pi*4e9*(time - {start + delay + 31.25e-12})))
 + + (1 - v(gate))*v(level)
 binp inp_s vcc v = -0.25 + 0.5*v(diff)
 binn inn_s vcc v = -0.25 - 0.5*v(diff)
@@ -80,9 +69,11 @@ xl2_1 d1p d1n k0n k0p l2_1p l2_1n vbn vcc 0 cml_latch
 xl3_1 l2_1p l2_1n k0p k0n l3_1p l3_1n vbn vcc 0 cml_latch
 xerr s0p s0n k0n k0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
 
-* the subsampler's first latch loads the error latch; its 2 GHz clock is held
-vk2p k2p vcc -0.9
-vk2n k2n vcc -1.2
+* the subsampler's first latch loads the error latch; its 2 GHz clock comes from the
+* bench at level K, because with the clock held its flop sat metastable after the
+* power-up and stopped the run with a NaN in its converter follower when it flipped
+bk2p k2p vcc v = -1.05 + 0.15*min(time/20e-9, 1)*sin(2*pi*2e9*time)
+bk2n k2n vcc v = -1.05 - 0.15*min(time/20e-9, 1)*sin(2*pi*2e9*time)
 vclk250 clk250 0 0
 xsub ep en k0p k0n k2p k2n clk250 rx_err vbn vcc vdd 0 err_subsampler
 
@@ -98,277 +89,282 @@ xdac_tr0 0 0 0 0 0 0 0 tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 0 0 0 0 0 0 0 tr1p tr1n ir_tr1 vdd vcc 0 idac
 xdac_tre 0 0 0 0 0 0 0 trep tren ir_tre vdd vcc 0 idac
 
-.option method=gear maxord=2
+* gear and reltol 1e-4: with the default reltol the decks stopped with a NaN in the
+* subsampler's converter follower while the clock started
+.option method=gear maxord=2 reltol=1e-4
 
 .control
 set filetype=binary
-save v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(diff) v(k0p) v(k0n)
+save v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(k0p) v(k0n)
 
-* schedule, in clock periods of the probed slicer
+* Period k holds L1 1's decision half a period ahead of ts and L1 0's and the error
+* latch's at ts = start + delay + k period. Every stop time stays under 1 us on a 1 ps
+* grid, because a stop time is passed with six digits.
 let period = 125e-12
 let lead = 30e-12
-let read = 20e-12
+let read = 45e-12
 let amplitude = 0.05
 let calibration = 0.004
-let warm = 200
+let warm = 160
 let spacing = 128
 let long = 1600
-let again = 64
 compose runs values 1 4 16 31
-compose delays values 2 4 8 16 32 64 128
-* first guess of the read output per volt at the summer input
-let gain = 30
-let tau = 5e-9
-
-if slicer eq 0
-  echo memory_slicer l1_0
-end
-if slicer eq 1
-  echo memory_slicer l1_1
-end
-if slicer eq 2
-  echo memory_slicer error
-end
+compose sweep values 0.1e-3 0.2e-3 0.4e-3 0.8e-3 1.6e-3 3.2e-3 6.4e-3 12.8e-3 25.6e-3
+compose recovery values 2 4 6 10 14 22 30 46 62 94 126
 echo memory_spacing $&spacing
+echo memory_timing $&start $&delay $&period
 
 * power-up and warm-up under alternating data
 let k = warm
-let when = start + phase + delay + k*period + lead
+let when = start + delay + k*period + lead
 let reached = 0
 stop when time = $&when
-tran 1n 4e-06 $&start 1n uic
+tran 1n 1.2e-06 $&start 1n uic
 let reached = time[length(time) - 1]
-if abs(reached - when) gt 1e-12
+if abs(reached - when) gt 0.5e-12
   echo memory_stopped_early
   quit 1
 end
 
-* runs of 1, 4, 16 and 31 decisions, ones then zeros, two probes each
-let trip_ones = 0
-let trip_zeros = 0
+* Calibration: each slicer's trip after alternating data found by halving, then levels
+* around it whose regeneration times map a read to a level. Probes follow a one.
+let center_a = 0
+let center_b = 0
+let center_e = 0
+let target = 0
+while target lt 3
+  let phase = target eq 1
+  let low = -0.032
+  let high = 0.032
+  let step = 0
+  while step lt 24
+    if step lt 6
+      let x = (low + high)/2
+    else
+      let index = floor((step - 6)/2)
+      let side = 2*((step - 6) - 2*index) - 1
+      let x = (low + high)/2 + side*sweep[index]
+    end
+    let p = k + 8
+    let odd = (p - 1) - 2*floor((p - 1)/2)
+    if odd eq 0
+      let p = p + 1
+    end
+    let when = start + delay + (p - 1)*period - phase*62e-12 + lead
+    let reached = 0
+    stop when time = $&when
+    resume
+    let reached = time[length(time) - 1]
+    if abs(reached - when) gt 0.5e-12
+      echo memory_stopped_early
+      quit 1
+    end
+    alter vlevel dc = $&x
+    alter vgate dc = 0
+    let when = start + delay + p*period - phase*62e-12 + read
+    let reached = 0
+    stop when time = $&when
+    resume
+    let reached = time[length(time) - 1]
+    if abs(reached - when) gt 0.5e-12
+      echo memory_stopped_early
+      quit 1
+    end
+    alter vgate dc = 1
+    let last = length(time) - 1
+    if target eq 0
+      let one = v(d0p)[last] gt v(d0n)[last]
+    end
+    if target eq 1
+      let one = v(d1p)[last] gt v(d1n)[last]
+    end
+    if target eq 2
+      let one = v(ep)[last] gt v(en)[last]
+    end
+    echo memory_probe $&target cal 0 1 $&p $&x
+    if step lt 6
+      if one eq 1
+        let high = x
+      else
+        let low = x
+      end
+    end
+    let k = p
+    let step = step + 1
+  end
+  if target eq 0
+    let center_a = (low + high)/2
+  end
+  if target eq 1
+    let center_b = (low + high)/2
+  end
+  if target eq 2
+    let center_e = (low + high)/2
+  end
+  let target = target + 1
+end
+let center_0 = (center_a + center_e)/2
+
+* Runs of 1, 4, 16 and 31 decisions, ones then zeros, each phase probed in its own
+* sequence at its trip after alternating data. The decision before a run is the other one.
 let index = 0
 while index lt 4
   let n = runs[index]
   let sign = 1
   while sign ge -1
-    if sign gt 0
-      let x = trip_ones
-    else
-      let x = trip_zeros
-    end
-    let probe = 1
-    while probe le 2
+    let phase = 0
+    while phase le 1
       let p = k + spacing + n + 1
-      * the decision before the run is the other one; ones fall on odd periods
       let before = p - n - 1
       let odd = before - 2*floor(before/2)
       if ((sign gt 0) and (odd eq 1)) or ((sign lt 0) and (odd eq 0))
         let p = p + 1
       end
-      let when = start + phase + delay + (p - n - 1)*period + lead
+      let when = start + delay + (p - n - 1)*period - phase*62e-12 + lead
       let reached = 0
       stop when time = $&when
       resume
       let reached = time[length(time) - 1]
-      if abs(reached - when) gt 1e-12
+      if abs(reached - when) gt 0.5e-12
         echo memory_stopped_early
         quit 1
       end
       let value = sign*amplitude
       alter vlevel dc = $&value
       alter vgate dc = 0
-      let when = start + phase + delay + (p - 1)*period + lead
+      let when = start + delay + (p - 1)*period - phase*62e-12 + lead
       let reached = 0
       stop when time = $&when
       resume
       let reached = time[length(time) - 1]
-      if abs(reached - when) gt 1e-12
+      if abs(reached - when) gt 0.5e-12
         echo memory_stopped_early
         quit 1
+      end
+      if phase eq 0
+        let x = center_0
+      else
+        let x = center_b
       end
       alter vlevel dc = $&x
-      let when = start + phase + delay + p*period + read
+      let when = start + delay + p*period - phase*62e-12 + read
       let reached = 0
       stop when time = $&when
       resume
       let reached = time[length(time) - 1]
-      if abs(reached - when) gt 1e-12
+      if abs(reached - when) gt 0.5e-12
         echo memory_stopped_early
         quit 1
       end
-      let last = length(time) - 1
-      if slicer eq 0
-        let out = v(d0p)[last] - v(d0n)[last]
-      end
-      if slicer eq 1
-        let out = v(d1p)[last] - v(d1n)[last]
-      end
-      if slicer eq 2
-        let out = v(ep)[last] - v(en)[last]
-      end
       alter vgate dc = 1
-      echo memory_probe run $&n $&sign $&probe $&x $&out
+      echo memory_probe $&phase run $&n $&sign $&p $&x
       let k = p
-      * second probe one Newton step on, at least 0.5 mV and at most 4 mV away
-      if probe eq 1
-        let x1 = x
-        let out1 = out
-        let move = -out/gain
-        if abs(move) lt 0.5e-3
-          let move = 0.5e-3*(1 - 2*(out gt 0))
-        end
-        if abs(move) gt 4e-3
-          let move = 4e-3*(1 - 2*(out gt 0))
-        end
-        let x = x + move
-      else
-        let slope = (out - out1)/(x - x1)
-        if slope gt 0
-          let gain = slope
-        end
-        let trip = x - out/gain
-        if sign gt 0
-          let trip_ones = trip
-        else
-          let trip_zeros = trip
-        end
-      end
-      let probe = probe + 1
+      let phase = phase + 1
     end
     let sign = sign - 2
   end
   let index = index + 1
 end
-let trip_single = trip_zeros
 
-* long runs at the calibration level, ones and then zeros at once
-let sign = 1
+* Long runs at the calibration level, ones and then zeros, each phase probed at the end;
+* the zeros end on an odd period, so that the recovery's probes follow a zero.
 let p = k + spacing
-let when = start + phase + delay + p*period + lead
+let when = start + delay + p*period + lead
 let reached = 0
 stop when time = $&when
 resume
 let reached = time[length(time) - 1]
-if abs(reached - when) gt 1e-12
+if abs(reached - when) gt 0.5e-12
   echo memory_stopped_early
   quit 1
 end
 alter vgate dc = 0
+let sign = 1
 while sign ge -1
-  let value = sign*calibration
-  alter vlevel dc = $&value
-  if sign gt 0
-    let x = trip_ones
-  else
-    let x = trip_zeros
-  end
+  let hold = sign*calibration
+  alter vlevel dc = $&hold
   let k = p + long
-  * the recovery after the zeros starts at an odd period, so its probes follow a zero
-  let odd = (k + again) - 2*floor((k + again)/2)
+  let odd = (k + 40) - 2*floor((k + 40)/2)
   if (sign lt 0) and (odd eq 0)
     let k = k + 1
   end
-  let probe = 1
-  while probe le 2
-    let p = k + (probe - 1)*again
-    let when = start + phase + delay + (p - 1)*period + lead
+  let phase = 1
+  while phase ge 0
+    let p = k + 40*(1 - phase)
+    let when = start + delay + (p - 1)*period - phase*62e-12 + lead
     let reached = 0
     stop when time = $&when
     resume
     let reached = time[length(time) - 1]
-    if abs(reached - when) gt 1e-12
+    if abs(reached - when) gt 0.5e-12
       echo memory_stopped_early
       quit 1
+    end
+    if phase eq 0
+      let x = center_0
+    else
+      let x = center_b
     end
     alter vlevel dc = $&x
-    let when = start + phase + delay + p*period + read
+    let when = start + delay + p*period - phase*62e-12 + read
     let reached = 0
     stop when time = $&when
     resume
     let reached = time[length(time) - 1]
-    if abs(reached - when) gt 1e-12
+    if abs(reached - when) gt 0.5e-12
       echo memory_stopped_early
       quit 1
     end
-    let last = length(time) - 1
-    if slicer eq 0
-      let out = v(d0p)[last] - v(d0n)[last]
-    end
-    if slicer eq 1
-      let out = v(d1p)[last] - v(d1n)[last]
-    end
-    if slicer eq 2
-      let out = v(ep)[last] - v(en)[last]
-    end
-    alter vlevel dc = $&value
-    echo memory_probe long 0 $&sign $&probe $&x $&out
-    if probe eq 1
-      let x1 = x
-      let out1 = out
-      let move = -out/gain
-      if abs(move) lt 0.5e-3
-        let move = 0.5e-3*(1 - 2*(out gt 0))
-      end
-      if abs(move) gt 4e-3
-        let move = 4e-3*(1 - 2*(out gt 0))
-      end
-      let x = x + move
-    else
-      let slope = (out - out1)/(x - x1)
-      if slope gt 0
-        let gain = slope
-      end
-      let trip_long = x - out/gain
-    end
-    let probe = probe + 1
+    alter vlevel dc = $&hold
+    echo memory_probe $&phase long 0 $&sign $&p $&x
+    let phase = phase - 1
   end
   let sign = sign - 2
 end
 
-* recovery under alternating data after the zeros, one probe a delay
+* recovery under alternating data after the zeros, the two phases in turn
 alter vgate dc = 1
 let end_run = p
 let index = 0
-while index lt length(delays)
-  let p = end_run + delays[index]
-  let x = trip_single + (trip_long - trip_single)*exp(-delays[index]*period/tau)
-  let when = start + phase + delay + (p - 1)*period + lead
+while index lt length(recovery)
+  let p = end_run + recovery[index]
+  let phase = index - 2*floor(index/2)
+  let when = start + delay + (p - 1)*period - phase*62e-12 + lead
   let reached = 0
   stop when time = $&when
   resume
   let reached = time[length(time) - 1]
-  if abs(reached - when) gt 1e-12
+  if abs(reached - when) gt 0.5e-12
     echo memory_stopped_early
     quit 1
+  end
+  if phase eq 0
+    let x = center_0
+  else
+    let x = center_b
   end
   alter vlevel dc = $&x
   alter vgate dc = 0
-  let when = start + phase + delay + p*period + read
+  let when = start + delay + p*period - phase*62e-12 + read
   let reached = 0
   stop when time = $&when
   resume
   let reached = time[length(time) - 1]
-  if abs(reached - when) gt 1e-12
+  if abs(reached - when) gt 0.5e-12
     echo memory_stopped_early
     quit 1
   end
-  let last = length(time) - 1
-  if slicer eq 0
-    let out = v(d0p)[last] - v(d0n)[last]
-  end
-  if slicer eq 1
-    let out = v(d1p)[last] - v(d1n)[last]
-  end
-  if slicer eq 2
-    let out = v(ep)[last] - v(en)[last]
-  end
   alter vgate dc = 1
-  let delay_now = delays[index]
-  echo memory_probe recovery $&delay_now -1 1 $&x $&out
+  let delay_now = recovery[index]
+  echo memory_probe $&phase recovery $&delay_now -1 $&p $&x
   let index = index + 1
 end
+let when = start + delay + (p + 2)*period
+let reached = 0
+stop when time = $&when
+resume
 echo memory_end
+write memory.raw
 rusage time
 .endc
 .end
-

@@ -1,5 +1,10 @@
-"""Thermal memory of a slicer from the memory bench's probe lines: trips after runs of
-equal decisions, their shift, and the time constant of the shift."""
+"""Thermal memory of the slicers from the memory bench: trips after runs of equal
+decisions, their shift at the summer input and the time constant of the shift.
+
+A probe's trip is read from how fast its latch regenerates. The calibration probes of
+each slicer, at known levels after alternating data, map the signed regeneration time
+to the level's distance from that slicer's trip; every other probe is one level, and
+its trip is the level less the distance that its regeneration time maps to."""
 import argparse
 import pathlib
 import re
@@ -8,21 +13,26 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-PERIOD = 125e-12
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import rawfile  # noqa: E402
+
 RUNS = (1, 4, 16, 31)
 SIGNS = (1, -1)
 SLICERS = ("l1_0", "l1_1", "error")
+OUTPUTS = {"l1_0": ("v(d0p)", "v(d0n)"), "l1_1": ("v(d1p)", "v(d1n)"), "error": ("v(ep)", "v(en)")}
+PHASE = {"l1_0": 0, "l1_1": 1, "error": 0}
+CALIBRATION_TARGET = {"0": "l1_0", "1": "l1_1", "2": "error"}
 
-# A probe whose output at the read instant is larger than this has left the range where
-# the output is a straight line through the trip (checked on the tt trial runs).
-LINEAR = 0.12
-# Each point's slope must lie within this factor of the median slope, because a probe
-# that regenerated too far flattens its pair's slope.
-SLOPE_SPREAD = 2.0
+# a latch has decided once its output difference passes this, in volts
+DECIDED = 0.2
+# a latch holds for half a period after its edge; regeneration is read within this
+HOLD = 60e-12
+# calibration probes this close to the trip set the exponential law near it
+NEAR = 1.7e-3
 # what the sequences' spacing may leave of a shift when the next run starts, in percent
 LEFT_LIMIT = 5.0
 
-PROBE = re.compile(r"^memory_probe (run|long|recovery) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+PROBE = re.compile(r"^memory_probe (\S+) (cal|run|long|recovery) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 class MeasurementError(RuntimeError):
@@ -30,208 +40,290 @@ class MeasurementError(RuntimeError):
 
 
 def parse(text):
-    """Probe lines of one run: {(kind, length, sign): [(x, f), ...]}, the slicer's name
-    and the spacing between sequences in periods."""
-    slicer, spacing, ended = None, None, False
-    points = {}
+    """Probe lines, timing and spacing of one run. Each probe is a dict with its slicers,
+    kind, run length, sign, period and level."""
+    timing, spacing, ended = None, None, False
+    probes = []
     for line in text.splitlines():
         if line.startswith("memory_stopped_early"):
             raise MeasurementError("a stop of the deck missed its time; the run is void")
         if "simulation(s) aborted" in line or "Timestep too small" in line:
             raise MeasurementError(f"the transient stopped: {line.strip()}")
-        if line.startswith("memory_slicer "):
-            fields = line.split()
-            if len(fields) != 2 or fields[1] not in SLICERS:
-                raise MeasurementError(f"garbled slicer line: {line!r}")
-            slicer = fields[1]
-        elif line.startswith("memory_spacing "):
-            fields = line.split()
-            try:
-                spacing = int(float(fields[1]))
-            except (IndexError, ValueError):
-                raise MeasurementError(f"garbled spacing line: {line!r}") from None
-        elif line.startswith("memory_end"):
+        try:
+            if line.startswith("memory_timing "):
+                start, delay, period = (float(field) for field in line.split()[1:4])
+                timing = {"start": start, "delay": delay, "period": period}
+            elif line.startswith("memory_spacing "):
+                spacing = int(float(line.split()[1]))
+        except (IndexError, ValueError):
+            raise MeasurementError(f"garbled line: {line!r}") from None
+        if line.startswith("memory_end"):
             ended = True
         elif line.startswith("memory_probe"):
             match = PROBE.match(line)
             if not match:
                 raise MeasurementError(f"garbled probe line: {line!r}")
-            kind, length, sign, _, x, f = match.groups()
+            target, kind, length, sign, period, level = match.groups()
             try:
-                length, sign, level, out = int(float(length)), int(float(sign)), float(x), float(f)
+                length, sign, period, level = int(float(length)), int(float(sign)), int(float(period)), float(level)
             except ValueError:
                 raise MeasurementError(f"garbled probe line: {line!r}") from None
-            if sign not in SIGNS:
+            if sign not in SIGNS or not np.isfinite(level):
                 raise MeasurementError(f"garbled probe line: {line!r}")
-            if not (np.isfinite(level) and np.isfinite(out)):
-                raise MeasurementError(f"probe with no value: {line!r}")
-            points.setdefault((kind, length, sign), []).append((level, out))
-    if slicer is None:
-        raise MeasurementError("no slicer line in the log")
-    if spacing is None:
-        raise MeasurementError("no spacing line in the log")
+            if kind == "cal":
+                if target not in CALIBRATION_TARGET:
+                    raise MeasurementError(f"garbled probe line: {line!r}")
+                slicers = (CALIBRATION_TARGET[target],)
+            elif target == "0":
+                slicers = ("l1_0", "error")
+            elif target == "1":
+                slicers = ("l1_1",)
+            else:
+                raise MeasurementError(f"garbled probe line: {line!r}")
+            probes.append({"slicers": slicers, "kind": kind, "length": length, "sign": sign,
+                           "period": period, "level": level})
+    if timing is None or spacing is None:
+        raise MeasurementError("no timing or spacing line in the log")
     if not ended:
         raise MeasurementError("the log stops before the deck's end")
-    return slicer, spacing, points
+    return timing, spacing, probes
 
 
-def pair_slope(probes):
-    if len(probes) != 2:
-        raise MeasurementError(f"a point needs two probes, it has {len(probes)}")
-    (x1, f1), (x2, f2) = probes
-    if x1 == x2:
-        raise MeasurementError("both probes of a point sit at the same level")
-    slope = (f2 - f1) / (x2 - x1)
-    if not slope > 0:
-        raise MeasurementError("the output falls with the input level; the probes are garbled")
-    return slope
+def crossings(time, signal, direction):
+    below = signal[:-1] < 0 if direction > 0 else signal[:-1] > 0
+    after = signal[1:] >= 0 if direction > 0 else signal[1:] <= 0
+    index = np.nonzero(below & after)[0]
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def trip_of(probes, slope):
-    """Trip from the probe nearest its crossing along the given slope."""
-    x, f = min(probes, key=lambda probe: abs(probe[1]))
-    if abs(f) > LINEAR:
-        raise MeasurementError(f"the nearest probe reads {f * 1e3:.1f} mV, outside the linear range")
-    return x - f / slope
+def regeneration(time, out, edge, hold=HOLD, decided=DECIDED):
+    """Signed time from the clock edge until the output difference passes the decided
+    level. A latch already past it at the edge, or undecided when its hold ends, gives no
+    reading."""
+    if not time[0] < edge < edge + hold < time[-1]:
+        raise MeasurementError("the waveform does not cover a probe's hold")
+    at_edge = float(np.interp(edge, time, out))
+    if abs(at_edge) >= decided:
+        raise MeasurementError(f"the latch reads {at_edge * 1e3:.0f} mV at its edge; the probe is too far from the trip")
+    span = (time > edge) & (time < edge + hold)
+    times = np.concatenate(([edge], time[span], [edge + hold]))
+    values = np.interp(times, time, out)
+    past = np.nonzero(np.abs(values) >= decided)[0]
+    if past.size == 0:
+        raise MeasurementError("the latch does not decide within its hold; the probe is too near the trip")
+    index = past[0]
+    v0, v1 = abs(values[index - 1]), abs(values[index])
+    crossing = times[index - 1] + (decided - v0) / (v1 - v0) * (times[index] - times[index - 1])
+    return np.sign(values[index]) * (crossing - edge)
 
 
-def trips(points):
-    """Trip point of every probed state, in volts at the summer input."""
-    pairs = {key: value for key, value in points.items() if key[0] != "recovery"}
+def readings(raw, timing, probes):
+    """Signed regeneration time of every probe, for each slicer that it serves."""
+    time = raw["time"]
+    clock = raw["v(k0p)"] - raw["v(k0n)"]
+    rising = crossings(time, clock, +1)
+    falling = crossings(time, clock, -1)
+    if rising.size == 0 or falling.size == 0:
+        raise MeasurementError("the clock does not switch")
+    period = timing["period"]
+    result = []
+    for probe in probes:
+        for slicer in probe["slicers"]:
+            nominal = timing["start"] + timing["delay"] + probe["period"] * period - PHASE[slicer] * period / 2
+            edges = rising if PHASE[slicer] == 0 else falling
+            edge = edges[np.argmin(np.abs(edges - nominal))]
+            if abs(edge - nominal) > period / 4:
+                raise MeasurementError(f"no clock edge near the probe of period {probe['period']}")
+            positive, negative = OUTPUTS[slicer]
+            reading = regeneration(time, raw[positive] - raw[negative], edge)
+            result.append(dict(probe, slicer=slicer, reading=reading))
+    return result
+
+
+def calibrate(levels, readings_):
+    """Law from a signed regeneration time to the distance from the trip, fitted on the
+    calibration probes: distance = sign exp(a_sign - t / tau_sign) near the trip, and
+    interpolated in log distance farther out. Returns (trip, law)."""
+    levels, readings_ = np.asarray(levels, dtype=float), np.asarray(readings_, dtype=float)
+    if len(levels) != len(readings_):
+        raise MeasurementError("levels and readings differ in number")
+    ones, zeros = levels[readings_ > 0], levels[readings_ < 0]
+    if ones.size < 3 or zeros.size < 3:
+        raise MeasurementError("the calibration needs three probes on each side of the trip")
+    if ones.min() <= zeros.max():
+        raise MeasurementError("the calibration's decisions do not split at one level")
+    guess = (ones.min() + zeros.max()) / 2
+    near = np.abs(levels - guess) <= NEAR
+    if np.count_nonzero(near & (readings_ > 0)) < 2 or np.count_nonzero(near & (readings_ < 0)) < 2:
+        raise MeasurementError("the calibration has too few probes near the trip")
+    times = np.abs(readings_)
+    up = readings_ > 0
+
+    def residual(parameters):
+        trip, a_up, a_down, log_tau_up, log_tau_down = parameters
+        model = np.where(up, trip + np.exp(a_up - times / np.exp(log_tau_up)),
+                         trip - np.exp(a_down - times / np.exp(log_tau_down)))
+        return (model - levels)[near] / 1e-4
+
+    span = max(times[near].max() - times[near].min(), 1e-12)
+    start = [guess, np.log(1e-3) + times[near].mean() / (span / 2), np.log(1e-3) + times[near].mean() / (span / 2),
+             np.log(span / 2), np.log(span / 2)]
+    fit = least_squares(residual, start)
+    trip, a_up, a_down, log_tau_up, log_tau_down = fit.x
+    if not fit.success or not zeros.max() - 1e-4 <= trip <= ones.min() + 1e-4:
+        raise MeasurementError("the calibration finds no trip between its decisions")
+    branches = {}
+    for sign, mask, a, log_tau in ((1, up, a_up, log_tau_up), (-1, ~up, a_down, log_tau_down)):
+        distance = sign * (levels[mask] - trip)
+        if np.any(distance <= 0):
+            raise MeasurementError("a calibration probe decided against its side of the trip")
+        order = np.argsort(times[mask])
+        branches[sign] = (times[mask][order], np.log(distance[order]), a, np.exp(log_tau))
+
+    def law(reading):
+        sign = 1 if reading > 0 else -1
+        times_, logs, a, tau = branches[sign]
+        t = abs(reading)
+        if t < times_[0]:
+            raise MeasurementError(f"a regeneration of {t * 1e12:.1f} ps is faster than any calibration probe")
+        if t <= times_[-1]:
+            return sign * float(np.exp(np.interp(t, times_, logs)))
+        # nearer the trip than the nearest calibration probe: the exponential law, anchored there
+        return sign * float(np.exp(logs[-1] - (t - times_[-1]) / tau))
+
+    return float(trip), law
+
+
+def trips(readings_):
+    """Trip point of every probed state of every slicer, in volts at the summer input."""
+    result, calibrations = {}, {}
+    for slicer in SLICERS:
+        calibration = [item for item in readings_ if item["slicer"] == slicer and item["kind"] == "cal"]
+        if not calibration:
+            raise MeasurementError(f"no calibration probes for {slicer}")
+        trip, law = calibrate([item["level"] for item in calibration], [item["reading"] for item in calibration])
+        calibrations[slicer] = trip
+        for item in readings_:
+            if item["slicer"] != slicer or item["kind"] == "cal":
+                continue
+            key = (slicer, item["kind"], item["length"], item["sign"])
+            if key in result:
+                raise MeasurementError(f"two probes of {key}")
+            result[key] = item["level"] - law(item["reading"])
+    return result, calibrations
+
+
+def shifts(trip, slicer):
+    """Shift of the trip after each run, positive where it favours the held decision. The
+    balanced trip is the mean of the trips after a single one and a single zero, since a
+    probe within alternating data always follows one or the other."""
     for length in RUNS:
         for sign in SIGNS:
-            if ("run", length, sign) not in pairs:
-                raise MeasurementError(f"no probes after a run of {length} ({'ones' if sign > 0 else 'zeros'})")
+            if (slicer, "run", length, sign) not in trip:
+                raise MeasurementError(f"{slicer}: no probe after a run of {length} ({'ones' if sign > 0 else 'zeros'})")
     for sign in SIGNS:
-        if ("long", 0, sign) not in pairs:
-            raise MeasurementError("no probes after the long run")
-    slopes = {key: pair_slope(value) for key, value in pairs.items()}
-    median = float(np.median(list(slopes.values())))
-    for key, slope in slopes.items():
-        if not median / SLOPE_SPREAD <= slope <= median * SLOPE_SPREAD:
-            raise MeasurementError(f"slope of {key} is {slope / median:.2f} of the median; a probe left the linear range")
-    result = {key: trip_of(pairs[key], slopes[key]) for key in pairs}
-    for key, probes in points.items():
-        if key[0] == "recovery":
-            result[key] = trip_of(probes, median)
-    return result, median
-
-
-def shifts(trip):
-    """Shift of the trip after each run, positive where it favours the held decision.
-
-    The balanced trip is the mean of the two trips after a single decision, because a
-    probe within alternating data always follows one decision or the other."""
-    balanced = (trip[("run", 1, 1)] + trip[("run", 1, -1)]) / 2
+        if (slicer, "long", 0, sign) not in trip:
+            raise MeasurementError(f"{slicer}: no probe after a long run")
+    balanced = (trip[(slicer, "run", 1, 1)] + trip[(slicer, "run", 1, -1)]) / 2
     table = {}
     for kind, lengths in (("run", RUNS), ("long", (0,))):
         for length in lengths:
-            ones = balanced - trip[(kind, length, 1)]
-            zeros = trip[(kind, length, -1)] - balanced
+            ones = balanced - trip[(slicer, kind, length, 1)]
+            zeros = trip[(slicer, kind, length, -1)] - balanced
             table[(kind, length)] = {"ones": ones, "zeros": zeros,
                                      "memory": (ones + zeros) / 2, "asymmetry": (zeros - ones) / 2}
     return balanced, table
 
 
-def recovery_curve(trip, balanced):
+def recovery_curve(trip, slicer, balanced):
     """Shift left after the long run against the periods of alternating data since its
     end, positive where it still favours the run's decision."""
-    keys = sorted(key for key in trip if key[0] == "recovery")
-    signs = {key[2] for key in keys}
-    if len(signs) != 1:
-        raise MeasurementError(f"the recovery must follow one run, it follows {len(signs)}")
+    keys = sorted(key for key in trip if key[0] == slicer and key[1] == "recovery")
+    if len({key[3] for key in keys}) != 1:
+        raise MeasurementError(f"{slicer}: the recovery must follow one run")
     if len(keys) < 3:
-        raise MeasurementError(f"the recovery has {len(keys)} delays, at least 3 are needed")
-    delays = np.array([key[1] for key in keys], dtype=float)
-    values = np.array([-key[2] * (trip[key] - balanced) for key in keys])
+        raise MeasurementError(f"{slicer}: the recovery has {len(keys)} delays, at least 3 are needed")
+    delays = np.array([key[2] for key in keys], dtype=float)
+    values = np.array([-key[3] * (trip[key] - balanced) for key in keys])
     return delays, values
 
 
-def fit_recovery(delays, memory, period=PERIOD):
-    """memory = rest + amplitude exp(-delay period / tau); returns (tau, amplitude, rest)."""
-    if len(delays) != len(memory) or len(delays) < 3:
+def fit_recovery(delays, values, period):
+    """values = rest + amplitude exp(-delay period / tau); returns (tau, amplitude, rest)."""
+    delays, values = np.asarray(delays, dtype=float), np.asarray(values, dtype=float)
+    if len(delays) != len(values) or len(delays) < 3:
         raise MeasurementError("the recovery fit needs at least three delays")
-    time = np.asarray(delays) * period
+    time = delays * period
 
     def residual(parameters):
         amplitude, rest, log_tau = parameters
-        return rest + amplitude * np.exp(-time / np.exp(log_tau)) - memory
+        return (rest + amplitude * np.exp(-time / np.exp(log_tau)) - values) / 1e-4
 
-    start = [memory[0] - memory[-1], memory[-1], np.log(max(time[-1] / 3, period))]
+    start = [values[0] - values[-1], values[-1], np.log(max(time[-1] / 4, period))]
     result = least_squares(residual, start)
     amplitude, rest, log_tau = result.x
     tau = float(np.exp(log_tau))
-    if not result.success or not period / 10 < tau < 100 * time[-1]:
+    if not result.success or not period / 10 < tau < 10 * time[-1]:
         raise MeasurementError("the recovery fit finds no time constant")
     return tau, float(amplitude), float(rest)
 
 
-def fit_joint(lengths, memory, delays, recovery, period=PERIOD):
-    """One time constant for the rise with run length and the fall after the long run:
-    memory(N) = first + rise (1 - exp(-(N - 1) period / tau)) and
-    recovery(D) = rest + amplitude exp(-D period / tau)."""
-    lengths, memory = np.asarray(lengths, dtype=float), np.asarray(memory)
-    delays, recovery = np.asarray(delays, dtype=float), np.asarray(recovery)
+def fit_runs(lengths, memory, tau, period):
+    """memory(N) = first + rise (1 - exp(-(N - 1) period / tau)) at the recovery's tau;
+    returns (first, rise, rms of the residual)."""
+    lengths, memory = np.asarray(lengths, dtype=float), np.asarray(memory, dtype=float)
     if len(lengths) < 3:
         raise MeasurementError("the run-length fit needs at least three lengths")
-    tau0, amplitude0, rest0 = fit_recovery(delays, recovery, period)
-
-    def residual(parameters):
-        first, rise, amplitude, rest, log_tau = parameters
-        tau = np.exp(log_tau)
-        runs = first + rise * (1 - np.exp(-(lengths - 1) * period / tau)) - memory
-        falls = rest + amplitude * np.exp(-delays * period / tau) - recovery
-        return np.concatenate((runs, falls))
-
-    start = [memory[0], memory[-1] - memory[0], amplitude0, rest0, np.log(tau0)]
-    result = least_squares(residual, start)
-    first, rise, amplitude, rest, log_tau = result.x
-    tau = float(np.exp(log_tau))
-    if not result.success or not period / 10 < tau < 1e-6:
-        raise MeasurementError("the joint fit finds no time constant")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    return tau, float(first), float(rise), rms
+    basis = np.column_stack((np.ones_like(lengths), 1 - np.exp(-(lengths - 1) * period / tau)))
+    (first, rise), *_ = np.linalg.lstsq(basis, memory, rcond=None)
+    rms = float(np.sqrt(np.mean((basis @ [first, rise] - memory) ** 2)))
+    return float(first), float(rise), rms
 
 
-def report(text):
-    slicer, spacing, points = parse(text)
-    trip, slope = trips(points)
-    balanced, table = shifts(trip)
-    lines = [f"slicer = {slicer}",
-             f"trip_balanced_mv = {balanced * 1e3:.3f}",
-             f"read_gain = {slope:.2f}"]
-    for length in RUNS:
-        row = table[("run", length)]
-        lines += [f"shift_ones_{length}_mv = {row['ones'] * 1e3:.3f}",
-                  f"shift_zeros_{length}_mv = {row['zeros'] * 1e3:.3f}",
-                  f"memory_{length}_mv = {row['memory'] * 1e3:.3f}",
-                  f"asymmetry_{length}_mv = {row['asymmetry'] * 1e3:.3f}"]
-    row = table[("long", 0)]
-    lines += [f"shift_ones_long_mv = {row['ones'] * 1e3:.3f}",
-              f"shift_zeros_long_mv = {row['zeros'] * 1e3:.3f}",
-              f"memory_long_mv = {row['memory'] * 1e3:.3f}",
-              f"asymmetry_long_mv = {row['asymmetry'] * 1e3:.3f}"]
-    delays, recovery = recovery_curve(trip, balanced)
-    for delay, value in zip(delays, recovery):
-        lines.append(f"recovery_{int(delay)}_mv = {value * 1e3:.3f}")
-    tau_recovery, _, _ = fit_recovery(delays, recovery)
-    memory = [table[("run", length)]["memory"] for length in RUNS]
-    tau, _, _, rms = fit_joint(RUNS, memory, delays, recovery)
-    left = 100 * np.exp(-spacing * PERIOD / tau_recovery)
-    lines += [f"tau_recovery_ns = {tau_recovery * 1e9:.2f}",
-              f"tau_ns = {tau * 1e9:.2f}",
-              f"fit_rms_mv = {rms * 1e3:.3f}",
-              f"spacing_left_pct = {left:.2f}"]
-    if left > LEFT_LIMIT:
-        raise MeasurementError(f"the sequences' spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
+def report(text, raw):
+    timing, spacing, probes = parse(text)
+    period = timing["period"]
+    trip, calibrations = trips(readings(raw, timing, probes))
+    lines = []
+    for slicer in SLICERS:
+        balanced, table = shifts(trip, slicer)
+        lines += [f"{slicer}_trip_balanced_mv = {balanced * 1e3:.3f}",
+                  f"{slicer}_trip_calibration_mv = {calibrations[slicer] * 1e3:.3f}"]
+        for length in RUNS:
+            row = table[("run", length)]
+            lines += [f"{slicer}_shift_ones_{length}_mv = {row['ones'] * 1e3:.3f}",
+                      f"{slicer}_shift_zeros_{length}_mv = {row['zeros'] * 1e3:.3f}",
+                      f"{slicer}_memory_{length}_mv = {row['memory'] * 1e3:.3f}",
+                      f"{slicer}_asymmetry_{length}_mv = {row['asymmetry'] * 1e3:.3f}"]
+        row = table[("long", 0)]
+        lines += [f"{slicer}_shift_ones_long_mv = {row['ones'] * 1e3:.3f}",
+                  f"{slicer}_shift_zeros_long_mv = {row['zeros'] * 1e3:.3f}",
+                  f"{slicer}_memory_long_mv = {row['memory'] * 1e3:.3f}",
+                  f"{slicer}_asymmetry_long_mv = {row['asymmetry'] * 1e3:.3f}"]
+        delays, recovery = recovery_curve(trip, slicer, balanced)
+        for delay, value in zip(delays, recovery):
+            lines.append(f"{slicer}_recovery_{int(delay)}_mv = {value * 1e3:.3f}")
+        tau, _, _ = fit_recovery(delays, recovery, period)
+        memory = [table[("run", length)]["memory"] for length in RUNS]
+        first, rise, rms = fit_runs(RUNS, memory, tau, period)
+        left = 100 * np.exp(-spacing * period / tau)
+        lines += [f"{slicer}_tau_ns = {tau * 1e9:.2f}",
+                  f"{slicer}_memory_first_mv = {first * 1e3:.3f}",
+                  f"{slicer}_memory_rise_mv = {rise * 1e3:.3f}",
+                  f"{slicer}_fit_rms_mv = {rms * 1e3:.3f}",
+                  f"{slicer}_spacing_left_pct = {left:.2f}"]
+        if left > LEFT_LIMIT:
+            raise MeasurementError(f"{slicer}: the spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="ngspice log of the memory deck")
+    parser.add_argument("raw", help="its memory.raw")
     args = parser.parse_args(argv)
-    print(report(pathlib.Path(args.log).read_text()))
+    print(report(pathlib.Path(args.log).read_text(), rawfile.read(args.raw)))
     return 0
 
 

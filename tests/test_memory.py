@@ -1,4 +1,4 @@
-"""Tests of the thermal memory figures on made-up slicers with known trips."""
+"""Tests of the thermal memory figures on made-up latches with known trips."""
 import math
 import pathlib
 import sys
@@ -10,159 +10,221 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench")
 import memory_fit as fit  # noqa: E402
 
 MV = 1e-3
-PERIOD = fit.PERIOD
-DELAYS = (2, 4, 8, 16, 32, 64, 128)
+PS = 1e-12
+PERIOD = 125e-12
+SWEEP = (0.1, 0.2, 0.4, 0.8, 1.6, 3.2, 6.4, 12.8)
+
+
+# a latch whose distance from its trip regenerates as K exp(t / tau) to the decided level
+
+def reading_of(distance, scale=2e-3, tau=3 * PS, slower=1.0):
+    """Signed regeneration time of a made-up latch; slower stretches the zeros' side."""
+    sign = 1 if distance > 0 else -1
+    stretch = 1.0 if sign > 0 else slower
+    return sign * stretch * tau * math.log(scale / abs(distance)) + sign * 20 * PS
+
+
+def calibration(trip, slicer="l1_0", slower=1.0):
+    items = []
+    for step in SWEEP:
+        for sign in (1, -1):
+            level = trip + sign * step * MV
+            items.append({"slicer": slicer, "kind": "cal", "length": 0, "sign": 1, "period": 0,
+                          "level": level, "reading": reading_of(level - trip, slower=slower)})
+    return items
+
+
+def probe(slicer, kind, length, sign, level, trip, slower=1.0):
+    return {"slicer": slicer, "kind": kind, "length": length, "sign": sign, "period": 0,
+            "level": level, "reading": reading_of(level - trip, slower=slower)}
 
 
 def memory_after(length, first=0.4 * MV, rise=3 * MV, tau=5e-9):
     return first + rise * (1 - math.exp(-(length - 1) * PERIOD / tau))
 
 
-def make_log(gain=30.0, offset=0.3 * MV, asymmetry=0.0, tau=5e-9, first=0.4 * MV, rise=3 * MV,
-             long_memory=4 * MV, spacing=128, recovery_sign=-1, drop=(), end=True, extra=()):
-    """A log of a slicer whose read output is gain (x - trip) near each trip."""
-    lines = ["memory_slicer l1_0", f"memory_spacing {spacing}"]
-
-    def probes(kind, length, sign, trip, count=2):
-        for index, x in enumerate((trip + 1.3 * MV, trip - 0.6 * MV)[:count]):
-            out = gain * (x - trip)
-            lines.append(f"memory_probe {kind} {length} {sign} {index + 1} {x:.6e} {out:.6e}")
-
-    for length in fit.RUNS:
-        if length in drop:
-            continue
-        shift = memory_after(length, first, rise, tau)
-        probes("run", length, 1, offset - shift + asymmetry)
-        probes("run", length, -1, offset + shift + asymmetry)
-    probes("long", 0, 1, offset - long_memory)
-    probes("long", 0, -1, offset + long_memory)
-    rest = memory_after(1, first, rise, tau)
-    for delay in DELAYS:
-        shift = rest + (long_memory - rest) * math.exp(-delay * PERIOD / tau)
-        probes("recovery", delay, recovery_sign, offset - recovery_sign * shift, count=1)
-    lines += list(extra)
-    if end:
-        lines.append("memory_end")
-    return "\n".join(lines) + "\n"
+def made_up_readings(offset=0.3 * MV, first=0.4 * MV, rise=3 * MV, tau=5e-9, long_memory=4 * MV,
+                     asymmetry=0.0, drop=(), slower=1.0):
+    items = []
+    for slicer in fit.SLICERS:
+        calibration_trip = offset - memory_after(1, first, rise, tau)
+        items += calibration(calibration_trip, slicer, slower)
+        for length in fit.RUNS:
+            if length in drop:
+                continue
+            shift = memory_after(length, first, rise, tau)
+            for sign in fit.SIGNS:
+                trip = offset - sign * shift + asymmetry * (length > 1)
+                items.append(probe(slicer, "run", length, sign, calibration_trip + 0.5 * MV, trip, slower))
+        for sign in fit.SIGNS:
+            items.append(probe(slicer, "long", 0, sign, calibration_trip, offset - sign * long_memory, slower))
+        rest = memory_after(1, first, rise, tau)
+        for delay in (2, 6, 14, 30, 62, 126):
+            shift = rest + (long_memory - rest) * math.exp(-delay * PERIOD / tau)
+            items.append(probe(slicer, "recovery", delay, -1, calibration_trip, offset + shift, slower))
+    return items
 
 
-def figures(text):
+# regeneration times
+
+def regenerating(distance, edge=100 * PS, tau=3 * PS, gain=20.0, hold=fit.HOLD):
+    time = np.linspace(0, edge + 2 * hold, 4001)
+    out = np.clip(gain * distance * np.exp(np.clip(time - edge, 0, None) / tau), -0.3, 0.3)
+    return time, out
+
+
+def test_regeneration_time_of_an_exponential_latch():
+    time, out = regenerating(1 * MV)
+    expected = 3 * PS * math.log(fit.DECIDED / (20 * MV))
+    assert fit.regeneration(time, out, 100 * PS) == pytest.approx(expected, abs=0.05 * PS)
+    time, out = regenerating(-1 * MV)
+    assert fit.regeneration(time, out, 100 * PS) == pytest.approx(-expected, abs=0.05 * PS)
+
+
+def test_nearer_the_trip_regenerates_later():
+    near = fit.regeneration(*regenerating(0.1 * MV), 100 * PS)
+    far = fit.regeneration(*regenerating(2 * MV), 100 * PS)
+    assert near > far > 0
+
+
+def test_latch_decided_at_its_edge_gives_no_reading():
+    with pytest.raises(fit.MeasurementError):
+        fit.regeneration(*regenerating(20 * MV), 100 * PS)
+
+
+def test_undecided_latch_gives_no_reading():
+    with pytest.raises(fit.MeasurementError):
+        fit.regeneration(*regenerating(1e-12), 100 * PS)
+
+
+# calibration
+
+def test_calibration_finds_its_trip_and_inverts_its_law():
+    items = calibration(0.7 * MV)
+    trip, law = fit.calibrate([item["level"] for item in items], [item["reading"] for item in items])
+    assert trip == pytest.approx(0.7 * MV, abs=0.01 * MV)
+    for distance in (-5 * MV, -0.3 * MV, 0.05 * MV, 2.5 * MV):
+        assert law(reading_of(distance)) == pytest.approx(distance, rel=0.02)
+
+
+def test_calibration_with_unequal_sides_in_both_orders():
+    for slower in (1.3, 0.7):
+        items = calibration(-1.1 * MV, slower=slower)
+        trip, law = fit.calibrate([item["level"] for item in items], [item["reading"] for item in items])
+        assert trip == pytest.approx(-1.1 * MV, abs=0.01 * MV)
+        assert law(reading_of(-0.6 * MV, slower=slower)) == pytest.approx(-0.6 * MV, rel=0.02)
+        assert law(reading_of(0.6 * MV, slower=slower)) == pytest.approx(0.6 * MV, rel=0.02)
+
+
+def test_calibration_that_does_not_split_fails():
+    items = calibration(0.0)
+    levels = [item["level"] for item in items]
+    readings = [abs(item["reading"]) for item in items]
+    with pytest.raises(fit.MeasurementError):
+        fit.calibrate(levels, readings)
+
+
+def test_reading_faster_than_the_calibration_fails():
+    items = calibration(0.0)
+    _, law = fit.calibrate([item["level"] for item in items], [item["reading"] for item in items])
+    with pytest.raises(fit.MeasurementError):
+        law(reading_of(40 * MV))
+
+
+# shifts, recovery and the time constant
+
+def figures(items, spacing=128):
+    trip, _ = fit.trips(items)
     result = {}
-    for line in fit.report(text).splitlines():
-        name, value = line.split(" = ")
-        result[name] = value
+    for slicer in fit.SLICERS:
+        balanced, table = fit.shifts(trip, slicer)
+        delays, recovery = fit.recovery_curve(trip, slicer, balanced)
+        tau, _, _ = fit.fit_recovery(delays, recovery, PERIOD)
+        first, rise, rms = fit.fit_runs(fit.RUNS, [table[("run", n)]["memory"] for n in fit.RUNS], tau, PERIOD)
+        result[slicer] = {"balanced": balanced, "table": table, "tau": tau, "first": first, "rise": rise}
     return result
 
 
-def test_known_slicer_gives_its_shifts_and_time_constant():
-    result = figures(make_log())
-    assert result["slicer"] == "l1_0"
-    assert float(result["trip_balanced_mv"]) == pytest.approx(0.3, abs=1e-3)
+def test_known_latch_gives_its_shifts_and_time_constant():
+    result = figures(made_up_readings())["l1_0"]
+    assert result["balanced"] == pytest.approx(0.3 * MV, abs=0.01 * MV)
     for length in fit.RUNS:
-        expected = memory_after(length) / MV
-        assert float(result[f"memory_{length}_mv"]) == pytest.approx(expected - memory_after(1) / MV + 0.4, abs=2e-3)
-        assert float(result[f"shift_ones_{length}_mv"]) == pytest.approx(float(result[f"shift_zeros_{length}_mv"]), abs=2e-3)
-    assert float(result["memory_long_mv"]) == pytest.approx(4.0, abs=2e-3)
-    assert float(result["tau_ns"]) == pytest.approx(5.0, rel=0.02)
-    assert float(result["tau_recovery_ns"]) == pytest.approx(5.0, rel=0.02)
-    assert float(result["read_gain"]) == pytest.approx(30.0, rel=1e-3)
+        row = result["table"][("run", length)]
+        assert row["memory"] == pytest.approx(memory_after(length), abs=0.02 * MV)
+        assert row["ones"] == pytest.approx(row["zeros"], abs=0.02 * MV)
+    assert result["table"][("long", 0)]["memory"] == pytest.approx(4 * MV, abs=0.03 * MV)
+    assert result["tau"] == pytest.approx(5e-9, rel=0.05)
+    assert result["rise"] == pytest.approx(3 * MV, rel=0.05)
 
 
-def test_memory_is_half_the_difference_and_twice_the_memory_reads_twice():
-    one = figures(make_log(rise=2 * MV))
-    two = figures(make_log(rise=4 * MV, first=0.8 * MV))
-    assert float(two["memory_31_mv"]) == pytest.approx(2 * float(one["memory_31_mv"]), rel=1e-3)
+def test_twice_the_memory_reads_twice():
+    one = figures(made_up_readings(first=0.2 * MV, rise=1.5 * MV))["error"]["table"][("run", 31)]["memory"]
+    two = figures(made_up_readings(first=0.4 * MV, rise=3 * MV))["error"]["table"][("run", 31)]["memory"]
+    assert two == pytest.approx(2 * one, rel=0.02)
 
 
 def test_memory_that_favours_the_other_decision_reads_negative():
-    result = figures(make_log(rise=-3 * MV, first=-0.4 * MV, long_memory=-4 * MV))
-    assert float(result["memory_31_mv"]) < -1.5
-    assert float(result["memory_long_mv"]) == pytest.approx(-4.0, abs=2e-3)
+    result = figures(made_up_readings(first=-0.4 * MV, rise=-3 * MV, long_memory=-4 * MV))["l1_1"]
+    assert result["table"][("run", 31)]["memory"] < -1.5 * MV
+    assert result["table"][("long", 0)]["memory"] == pytest.approx(-4 * MV, abs=0.03 * MV)
 
 
-def test_asymmetry_moves_both_trips_the_same_way():
-    result = figures(make_log(asymmetry=0.7 * MV))
-    # the balanced trip is taken after single decisions, so it moves with them
-    assert float(result["asymmetry_1_mv"]) == pytest.approx(0.0, abs=1e-3)
-    assert float(result["trip_balanced_mv"]) == pytest.approx(1.0, abs=1e-3)
-    assert float(result["memory_16_mv"]) == pytest.approx(figures(make_log())["memory_16_mv"] and
-                                                          float(figures(make_log())["memory_16_mv"]), abs=1e-3)
+def test_asymmetry_and_memory_are_told_apart():
+    result = figures(made_up_readings(asymmetry=0.7 * MV))["l1_0"]
+    row = result["table"][("run", 16)]
+    assert row["asymmetry"] == pytest.approx(0.7 * MV, abs=0.02 * MV)
+    assert row["memory"] == pytest.approx(memory_after(16), abs=0.02 * MV)
+    assert row["zeros"] - row["ones"] == pytest.approx(1.4 * MV, abs=0.03 * MV)
 
 
-def test_ones_and_zeros_are_told_apart():
-    # a shift on the runs of ones only: ones and zeros must differ, and swap with the sign
-    text = make_log()
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:2] == ["memory_probe", "run"] and fields[2] == "31" and fields[3] == "1":
-            x, out = float(fields[5]), float(fields[6])
-            out += 30.0 * 1 * MV
-            line = " ".join(fields[:6] + [f"{out:.6e}"])
-        lines.append(line)
-    result = figures("\n".join(lines) + "\n")
-    assert float(result["shift_ones_31_mv"]) == pytest.approx(float(result["shift_zeros_31_mv"]) + 1.0, abs=2e-3)
-
-
-def test_time_constant_follows_the_slicer():
-    result = figures(make_log(tau=2e-9))
-    assert float(result["tau_ns"]) == pytest.approx(2.0, rel=0.02)
+def test_time_constant_follows_the_latch():
+    assert figures(made_up_readings(tau=2e-9))["l1_0"]["tau"] == pytest.approx(2e-9, rel=0.05)
 
 
 def test_missing_run_fails():
     with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(drop=(16,)))
+        figures(made_up_readings(drop=(16,)))
 
 
-def test_log_without_its_end_fails():
-    with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(end=False))
-
-
-def test_missed_stop_fails():
-    with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(extra=["memory_stopped_early"]))
-
-
-def test_garbled_probe_fails():
-    with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(extra=["memory_probe run 4 1 1 nan"]))
-    with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(extra=["memory_probe run 4 2 1 0.001 0.002"]))
-
-
-def test_probe_outside_the_linear_range_fails():
-    text = make_log()
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith("memory_probe long 0 1 "):
-            fields = line.split()
-            lines[index] = " ".join(fields[:6] + ["0.35"])
-            break
-    with pytest.raises(fit.MeasurementError):
-        fit.report("\n".join(lines) + "\n")
-
-
-def test_short_spacing_fails():
-    with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(spacing=40))
-
-
-def test_recovery_after_ones_reads_the_same():
-    after_zeros = figures(make_log())
-    after_ones = figures(make_log(recovery_sign=1))
-    assert float(after_ones["tau_recovery_ns"]) == pytest.approx(float(after_zeros["tau_recovery_ns"]), rel=1e-3)
-
-
-def test_fit_recovery_known_curve():
-    delays = np.array(DELAYS, dtype=float)
-    values = 1e-3 + 4e-3 * np.exp(-delays * PERIOD / 3e-9)
-    tau, amplitude, rest = fit.fit_recovery(delays, values)
+def test_recovery_fit_on_a_known_curve():
+    delays = np.array([2, 6, 14, 30, 62, 126], dtype=float)
+    values = 1 * MV + 4 * MV * np.exp(-delays * PERIOD / 3e-9)
+    tau, amplitude, rest = fit.fit_recovery(delays, values, PERIOD)
     assert tau == pytest.approx(3e-9, rel=1e-3)
-    assert amplitude == pytest.approx(4e-3, rel=1e-3)
-    assert rest == pytest.approx(1e-3, rel=1e-3)
+    assert amplitude == pytest.approx(4 * MV, rel=1e-3)
+    assert rest == pytest.approx(1 * MV, rel=1e-3)
 
 
-def test_aborted_transient_fails():
+# the log
+
+LOG = """memory_spacing 128
+memory_timing 4e-08 1.5e-11 1.25e-10
+memory_probe 0 cal 0 1 171 0
+memory_probe 1 run 4 -1 900 0.00012
+memory_probe 0 long 0 1 3000 -0.0002
+memory_end
+"""
+
+
+def test_log_is_read():
+    timing, spacing, probes = fit.parse(LOG)
+    assert spacing == 128
+    assert timing["period"] == pytest.approx(125e-12)
+    assert probes[0]["slicers"] == ("l1_0",)
+    assert probes[1]["slicers"] == ("l1_1",)
+    assert probes[1]["sign"] == -1 and probes[1]["length"] == 4
+    assert probes[2]["slicers"] == ("l1_0", "error")
+
+
+@pytest.mark.parametrize("text", [
+    LOG.replace("memory_end\n", ""),
+    LOG + "memory_stopped_early\n",
+    LOG + "tran simulation(s) aborted\n",
+    LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 2 900 0.00012"),
+    LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 -1 900"),
+    LOG.replace("memory_probe 0 cal 0 1 171 0", "memory_probe 7 cal 0 1 171 0"),
+    LOG.replace("memory_timing 4e-08 1.5e-11 1.25e-10\n", ""),
+])
+def test_garbled_or_short_log_fails(text):
     with pytest.raises(fit.MeasurementError):
-        fit.report(make_log(extra=["tran simulation(s) aborted"]))
+        fit.parse(text)
