@@ -136,7 +136,13 @@ def readings(raw, timing, probes):
             if abs(edge - nominal) > period / 4:
                 raise MeasurementError(f"no clock edge near the probe of period {probe['period']}")
             positive, negative = OUTPUTS[slicer]
-            reading = regeneration(time, raw[positive] - raw[negative], edge)
+            try:
+                reading = regeneration(time, raw[positive] - raw[negative], edge)
+            except MeasurementError:
+                # a calibration probe too near or too far from the trip only narrows the law
+                if probe["kind"] == "cal":
+                    continue
+                raise
             result.append(dict(probe, slicer=slicer, reading=reading))
     return result
 

@@ -228,3 +228,36 @@ def test_log_is_read():
 def test_garbled_or_short_log_fails(text):
     with pytest.raises(fit.MeasurementError):
         fit.parse(text)
+
+
+# readings from waveforms
+
+def test_readings_follow_each_probes_own_edge_and_phase():
+    start, delay = 100 * PS, 8 * PS
+    time = np.arange(0, 1.6e-9, 0.1 * PS)
+    clock = np.sin(2 * np.pi * 8e9 * (time - start))
+    raw = {"time": time, "v(k0p)": clock / 2, "v(k0n)": -clock / 2}
+    distances = {"v(d0p)": (3, 1 * MV), "v(d1p)": (5, -0.5 * MV), "v(ep)": (3, -2 * MV)}
+    for name, (period, distance) in distances.items():
+        edge = start + period * PERIOD - (PERIOD / 2 if name == "v(d1p)" else 0)
+        out = np.where(time < edge, 0.0, 20 * distance * np.exp(np.clip(time - edge, 0, 80 * PS) / (3 * PS)))
+        raw[name] = np.clip(out, -0.3, 0.3)
+        raw[name.replace("p)", "n)")] = np.zeros_like(time)
+    timing = {"start": start, "delay": delay, "period": PERIOD}
+    probes = [{"slicers": ("l1_0", "error"), "kind": "run", "length": 4, "sign": 1, "period": 3, "level": 0.0},
+              {"slicers": ("l1_1",), "kind": "run", "length": 4, "sign": 1, "period": 5, "level": 0.0}]
+    result = {item["slicer"]: item["reading"] for item in fit.readings(raw, timing, probes)}
+    for slicer, name in (("l1_0", "v(d0p)"), ("l1_1", "v(d1p)"), ("error", "v(ep)")):
+        distance = distances[name][1]
+        expected = math.copysign(3 * PS * math.log(fit.DECIDED / (20 * abs(distance))), distance)
+        assert result[slicer] == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_readings_without_a_clock_fail():
+    time = np.linspace(0, 1e-9, 1001)
+    raw = {"time": time, "v(k0p)": np.ones_like(time), "v(k0n)": np.zeros_like(time)}
+    for name in ("v(d0p)", "v(d0n)", "v(d1p)", "v(d1n)", "v(ep)", "v(en)"):
+        raw[name] = np.zeros_like(time)
+    probes = [{"slicers": ("l1_1",), "kind": "run", "length": 1, "sign": 1, "period": 2, "level": 0.0}]
+    with pytest.raises(fit.MeasurementError):
+        fit.readings(raw, {"start": 0.0, "delay": 0.0, "period": PERIOD}, probes)

@@ -1,0 +1,32 @@
+# Memory bench: NaN when the latches start clocking
+
+The first memory decks held the I clock static through a power-up from zero under `uic` and
+then started it. Every one of them stopped within a few nanoseconds of the clock start with
+"Timestep too small" and "The temperature limiting function received NaN" in an npn13G2
+(tt, nominal devices, schematic, run folders `build/memory/try_*` and `build/memory/t*`,
+by hand).
+
+| Deck | Stopped in | When |
+|---|---|---|
+| bias block, gear, reltol 1e-4, 2 us power-up | `xbias.xqb8` (PTAT core) | 4.8 ns after the clock start |
+| bench bias, pacing breakpoints or a 0.1 ns step limit | `xsub.xcq2` (subsampler's converter follower) | within 1 ns of the clock start |
+| the same with the subsampler's 2 GHz clock held the other way, or the I clock held low through the power-up | `xsub.xcq2` | within 1 ns of the clock start |
+| a `cml_latch` in place of the subsampler | its clock pair, `xsubload.xq6` | at the clock start, and at the data start with the clock running from zero |
+| clock running from zero, default reltol | `xsub.xcq2` | 39.5 ns |
+| clock running from zero, reltol 1e-4 | `xsub.xcq2` | 110 ns, after 50 ns of probes |
+
+The decks whose data square wave ran through the power-up also spent about 100 CPU s on the
+first 0.3 us and stopped in `xbias.xqb8` there, so the data is now faded in with the clock.
+
+The subsampler's 2 GHz clock was held static, so its flop kept whatever state the power-up
+left it in, and a symmetric latch powered up from zero sits at its balance point. The late
+stops at 39.5 and 110 ns fit a flop that leaves that point at a random time and drives its
+converter follower hard, the device that stops the lane too (the lane's start and cost
+notes). This cause is inferred from where and when the runs stopped, and was not traced
+further.
+
+The deck now takes its tail bias and DAC references from bench sources as the bias block
+delivers them (the trims at code zero, so their PTAT slope does not matter), runs the I clock
+from time zero with the supplies, clocks the subsampler at 2 GHz from the bench at level K,
+and sets `reltol=1e-4` with gear. Pacing sines at 31 and 43 GHz, as in the lane, also carried
+the clock start, but at 0.45 CPU s a period.
