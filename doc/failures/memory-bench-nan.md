@@ -25,8 +25,16 @@ converter follower hard, the device that stops the lane too (the lane's start an
 notes). This cause is inferred from where and when the runs stopped, and was not traced
 further.
 
-The deck now takes its tail bias and DAC references from bench sources as the bias block
+The deck takes its tail bias and DAC references from bench sources as the bias block
 delivers them (the trims at code zero, so their PTAT slope does not matter), runs the I clock
-from time zero with the supplies, clocks the subsampler at 2 GHz from the bench at level K,
-and sets `reltol=1e-4` with gear. Pacing sines at 31 and 43 GHz, as in the lane, also carried
-the clock start, but at 0.45 CPU s a period.
+from time zero with the supplies, and sets `reltol=1e-4` with gear. Pacing sines at 31 and
+43 GHz, as in the lane, also carried the clock start, but at 0.45 CPU s a period.
+
+With those changes and the subsampler clocked at 2 GHz from the bench at level K, the
+follower still stopped the whole-schedule runs: tt at 168 ns (640 CPU s,
+`build/memory/tt_subsampler`) and fast at 37.7 ns (`build/memory/fast_subsampler`), while
+slow ran 1136 CPU s before it was stopped by hand (`build/memory/slow_subsampler`). So the
+deck now leaves the subsampler out and puts an estimate of its first latch's track bases on
+the error latch outputs (10 fF a side, on top of the error latch's own 10 fF of wire). The
+error latch's regeneration then runs a little faster than in the lane, alike in the
+calibration and in every probe, so the trips are not moved by it.
