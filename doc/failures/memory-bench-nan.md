@@ -35,6 +35,5 @@ follower still stopped the whole-schedule runs: tt at 168 ns (640 CPU s,
 `build/memory/tt_subsampler`) and fast at 37.7 ns (`build/memory/fast_subsampler`), while
 slow ran 1136 CPU s before it was stopped by hand (`build/memory/slow_subsampler`). So the
 deck now leaves the subsampler out and puts an estimate of its first latch's track bases on
-the error latch outputs (10 fF a side, on top of the error latch's own 10 fF of wire). The
-error latch's regeneration then runs a little faster than in the lane, alike in the
-calibration and in every probe, so the trips are not moved by it.
+the error latch outputs (10 fF a side, on top of the error latch's own 10 fF of wire). How much
+the lighter load moves the error latch's figures was not measured.
