@@ -209,6 +209,80 @@ With dLev at 22 codes (about 162 mV at the summer input) and h1 at 25 codes,
 a one after a one falls under the threshold and a one after a zero stays
 above it. The error latch therefore sees the summer output after the taps.
 
+## Thermal memory
+
+The kit gives every npn13G2 one thermal node: 3.26 kK/W x (4/Nx)^0.9 behind 1.60 pJ/K x
+(Nx/4)^0.95, the same at every corner. That is 11.4 kK/W and 4.9 ns for one stripe and
+6.1 kK/W and 5.0 ns for two, so every device of the slicers warms and cools with nearly
+the same 5 ns time constant. A conducting hold device of L1 carries the 3 mA tail at
+about 0.9 V for the half period that it holds, which warms it some 8 K above its partner
+over a long run of equal decisions. Its Vbe then falls by about 1.7 mV/K, so the pair
+favours the decision that it has been holding. The track pair and the error latch's
+preamplifier warm the same way on the side that the input level steers. Alternating data
+warms both sides alike.
+
+### Bench
+
+`bench/memory.sp` is a plain deck for all three slicers at once, and
+`bench/memory_fit.py` turns its log and waveforms into the figures (`make memory
+CORNER=...`, run folder `build/memory/CORNER`).
+
+| Part | In the deck |
+|---|---|
+| summer input | 50 ohm a side from the bench at CTLE2's output common mode (vcc - 0.25 V); levels and the alternating data pass 10 ps RCs |
+| I clock | an 8 GHz sine through 50 ohm a side into `clk_buffer`, running from time zero |
+| `dfe_core` | as in the lane, with `cml_latch` L2 and L3 of both phases on `d0`, `d1` and the tap inputs |
+| `err_latch` | on `s0`; in place of `err_subsampler`, 10 fF a side estimated for its first latch's track bases |
+| `idac` | all ten at code zero (taps, dLev, trims) |
+| bias | `vbn` and `vbnh` from 100 uA into unit diodes with the bias block's capacitors, DAC references from bench sources at the bias block's currents (trims PTAT) |
+
+The bias block and the subsampler are left out, because the PTAT core of the one and the
+converter follower of the other stopped the decks with a NaN (failure note "Memory bench: NaN
+when the latches start clocking"). The supplies ramp from zero under `uic` with the clock
+running, and the data starts at 40 ns.
+
+A period k holds a decision of L1 1 half a period ahead of those of L1 0 and the error
+latch. The alternating data gives every slicer a one in odd periods and a zero in even ones.
+A probe holds the summer input at a level for the two UIs ahead of one phase's decision and
+lets that slicer decide once. The steps are:
+
+1. Calibration, in alternating data after a one. For each slicer, six probes halve a
+   +-32 mV bracket around its trip, then 18 probes sit 0.1 to 25.6 mV either side of it.
+2. Runs of 1, 4, 16 and 31 decisions at +-50 mV, of ones and of zeros, each ended by one
+   probe of phase 0 (L1 0 and the error latch) or of phase 1 (L1 1) at the slicer's
+   calibration trip. The decision before each run is the other one, and 128 periods
+   (16 ns) of alternating data separate the sequences.
+3. 200 ns of ones at +4 mV and then 200 ns of zeros at -4 mV, each ended by one probe of
+   each phase. This is the summer input that the offset search sees under mute, a few trim
+   steps from the trip.
+4. The recovery after the zeros: alternating data, with probes of phase 0 at 2, 6, 14, 30,
+   62 and 126 periods and of phase 1 at 4, 10, 22, 46 and 94 periods.
+
+The trip of a probe is read from how fast its latch regenerates: the time from the
+buffered clock crossing to where the output difference passes 200 mV, signed by the
+decision. The calibration probes map that time to the level's distance from the trip, by
+interpolation in the log of the distance and, nearer the trip than any calibration probe,
+by the exponential law fitted to the probes within 1.7 mV. A probe at level x that reads a
+distance u puts the trip of its state at x - u. A read at one instant does not serve: 28 ps
+after the crossing every output had regenerated to its full swing at -4, 0 and +4 mV.
+
+Every stop time of the deck stays under 1 us on a 1 ps grid, because ngspice hands a
+vector to `stop when` with six significant digits.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| `SLICER_trip_balanced_mv` | mean of the trips after a single one and a single zero |
+| `SLICER_shift_ones_N_mv`, `SLICER_shift_zeros_N_mv` | balanced trip less the trip after N ones, and the trip after N zeros less the balanced trip; positive favours the held decision |
+| `SLICER_memory_N_mv` | half the difference of the trips after N zeros and N ones (the mean of the two shifts) |
+| `SLICER_asymmetry_N_mv` | mean of the two trips less the balanced trip |
+| `..._long_mv` | the same after the 200 ns runs |
+| `SLICER_recovery_D_mv` | shift left D periods after the 200 ns of zeros |
+| `SLICER_tau_ns` | time constant of the recovery (exponential with a free end value) |
+| `SLICER_memory_first_mv`, `SLICER_memory_rise_mv` | fit of the memory against run length N as first + rise (1 - exp(-(N - 1) T / tau)) at that tau |
+| `SLICER_spacing_left_pct` | share of a shift that the 128 periods between sequences leave; over 5% voids the run |
+
 ## Open points
 
 - The direct h1 loop does not close at slow: 66.6 ps against 56.25 ps, with wrong
