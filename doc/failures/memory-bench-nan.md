@@ -37,3 +37,11 @@ slow ran 1136 CPU s before it was stopped by hand (`build/memory/slow_subsampler
 deck now leaves the subsampler out and puts an estimate of its first latch's track bases on
 the error latch outputs (10 fF a side, on top of the error latch's own 10 fF of wire). How much
 the lighter load moves the error latch's figures was not measured.
+
+Without the subsampler the stops moved into the error latch itself, to its clock pair
+(`xerr.xq6`), at nearly the same times: tt at 164 ns (512 CPU s, `build/memory/tt_dac0`) and
+fast at 31.8 ns, in the power-up (`build/memory/fast_dac0`). So the subsampler was not the
+cause. Every DAC was at code zero in these decks, which leaves the error latch's threshold
+and trim cascodes on the DACs' keep-alive of a few microamps, a state that the lane never
+runs in. The deck now sets dLev 1 and error trim -4, which give those cascodes 16 and
+32 uA and move the error latch's trip by a few millivolts; the calibration finds it there.
