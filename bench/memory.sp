@@ -75,19 +75,17 @@ xerr s0p s0n k0n k0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
 xcsubp ep 0 cparasitic c=10f
 xcsubn en 0 cparasitic c=10f
 
-* every DAC at code zero but the error latch's: at code zero its threshold and trim
-* cascodes carried only the DACs' keep-alive, and the tt and fast decks stopped with a NaN
-* in its clock pair; dLev 1 and trim -4 give them 16 and 32 uA
+* every DAC at code zero
 xdac_t1_0 0 0 0 0 0 0 0 t1_0p t1_0n ir_t1_0 vdd vcc 0 idac
 xdac_t1_1 0 0 0 0 0 0 0 t1_1p t1_1n ir_t1_1 vdd vcc 0 idac
 xdac_t2_0 0 0 0 0 0 0 0 t2_0p t2_0n ir_t2_0 vdd vcc 0 idac
 xdac_t2_1 0 0 0 0 0 0 0 t2_1p t2_1n ir_t2_1 vdd vcc 0 idac
 xdac_t3_0 0 0 0 0 0 0 0 t3_0p t3_0n ir_t3_0 vdd vcc 0 idac
 xdac_t3_1 0 0 0 0 0 0 0 t3_1p t3_1n ir_t3_1 vdd vcc 0 idac
-xdac_dlev vdd 0 0 0 0 0 0 thp thn ir_dlev vdd vcc 0 idac
+xdac_dlev 0 0 0 0 0 0 0 thp thn ir_dlev vdd vcc 0 idac
 xdac_tr0 0 0 0 0 0 0 0 tr0p tr0n ir_tr0 vdd vcc 0 idac
 xdac_tr1 0 0 0 0 0 0 0 tr1p tr1n ir_tr1 vdd vcc 0 idac
-xdac_tre 0 0 vdd 0 0 0 vdd trep tren ir_tre vdd vcc 0 idac
+xdac_tre 0 0 0 0 0 0 0 trep tren ir_tre vdd vcc 0 idac
 
 * gear and reltol 1e-4: with the default reltol the decks stopped with a NaN when the
 * clock or the data started

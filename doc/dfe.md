@@ -233,7 +233,7 @@ CORNER=...`, run folder `build/memory/CORNER`).
 | I clock | an 8 GHz sine through 50 ohm a side into `clk_buffer`, running from time zero |
 | `dfe_core` | as in the lane, with `cml_latch` L2 and L3 of both phases on `d0`, `d1` and the tap inputs |
 | `err_latch` | on `s0`; in place of `err_subsampler`, 10 fF a side estimated for its first latch's track bases |
-| `idac` | all ten, the taps and L1 trims at code zero, dLev at 1 and the error trim at -4, so that the error latch's cascodes carry 16 and 32 uA |
+| `idac` | all ten at code zero (taps, dLev, trims) |
 | bias | `vbn` and `vbnh` from 100 uA into unit diodes with the bias block's capacitors, DAC references from bench sources at the bias block's currents (trims PTAT) |
 
 The bias block and the subsampler are left out, because the PTAT core of the one and the

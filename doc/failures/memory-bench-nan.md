@@ -41,7 +41,13 @@ the lighter load moves the error latch's figures was not measured.
 Without the subsampler the stops moved into the error latch itself, to its clock pair
 (`xerr.xq6`), at nearly the same times: tt at 164 ns (512 CPU s, `build/memory/tt_dac0`) and
 fast at 31.8 ns, in the power-up (`build/memory/fast_dac0`). So the subsampler was not the
-cause. Every DAC was at code zero in these decks, which leaves the error latch's threshold
-and trim cascodes on the DACs' keep-alive of a few microamps, a state that the lane never
-runs in. The deck now sets dLev 1 and error trim -4, which give those cascodes 16 and
-32 uA and move the error latch's trip by a few millivolts; the calibration finds it there.
+cause. Two more remedies did not help, and the deck was returned to the state of those runs:
+
+- dLev 1 and error trim -4, which give the error latch's threshold and trim cascodes 16 and
+  32 uA in place of the DACs' keep-alive of a few microamps: tt stopped at 193 ns (596 CPU
+  s, `build/memory/tt_dlev1`), fast at 36.9 ns (`build/memory/fast_dlev1`).
+- +50 mV at the summer input through the power-up, so that no latch sits at its balance
+  point before the data starts: fast stopped at 32.8 ns (`build/memory/e1`).
+
+The fast corner reproduces the stop in about 30 CPU s, before any stop of `.control`, so it
+is the deck to find the cause with. The slow corner ran on.
