@@ -49,5 +49,12 @@ cause. Two more remedies did not help, and the deck was returned to the state of
 - +50 mV at the summer input through the power-up, so that no latch sits at its balance
   point before the data starts: fast stopped at 32.8 ns (`build/memory/e1`).
 
-The fast corner reproduces the stop in about 30 CPU s, before any stop of `.control`, so it
-is the deck to find the cause with. The slow corner ran on.
+- the error latch left out: fast stopped at 32.9 ns in the clock pair of a retimer,
+  `xl3_1.xq6` (`build/memory/e2`).
+
+So the stop is not the error latch's either: at fast, a latch's hold-side clock device meets
+the NaN about 13 ns after the supplies and the clock reach full scale, whichever latches
+are in the deck. The offset and lane decks clock the same latches only after 2 to 6 us of
+power-up with the clock held; this deck clocks them from time zero, which was needed to get
+past the clock start at all. The cause is not found. The fast corner reproduces the stop in
+about 30 CPU s, before any stop of `.control`, so it is the deck to find it with.
