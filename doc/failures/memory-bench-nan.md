@@ -58,3 +58,8 @@ are in the deck. The offset and lane decks clock the same latches only after 2 t
 power-up with the clock held; this deck clocks them from time zero, which was needed to get
 past the clock start at all. The cause is not found. The fast corner reproduces the stop in
 about 30 CPU s, before any stop of `.control`, so it is the deck to find it with.
+
+One lead: the same fast deck with the transient's step limit at 5 ps in place of 1 ns
+(`build/memory/e3`) ran over 460 CPU s without stopping, where every deck above stopped
+within 34 CPU s. It had not reached its end when this note was written, so neither the
+whole run nor its cost is known, and the committed deck keeps the 1 ns limit.
