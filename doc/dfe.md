@@ -283,8 +283,25 @@ vector to `stop when` with six significant digits.
 | `SLICER_memory_first_mv`, `SLICER_memory_rise_mv` | fit of the memory against run length N as first + rise (1 - exp(-(N - 1) T / tau)) at that tau |
 | `SLICER_spacing_left_pct` | share of a shift that the 128 periods between sequences leave; over 5% voids the run |
 
+### Results
+
+No corner has given figures yet. The tt and fast decks stopped with a NaN in a latch's
+clock pair (failure note "Memory bench: NaN when the latches start clocking"), and the
+slow run of the committed deck (`make memory CORNER=slow`, `build/memory/slow`) was still
+running when this section was written. The memory after 31 decisions against the 2 mV
+that the next core is sized for is therefore still open.
+
+The one probe reading so far is from an earlier deck that read each latch's output at a
+fixed instant (tt, `build/memory/tJ`, schematic): L1 0 read a one at -4 mV after a single
+one and a zero at +4 mV after a single zero, so its trip after one decision already moves
+by more than 4 mV either way. The heating of one decision is worth well under 0.1 mV by the
+kit's thermal figures above, so this is electrical: the summer's settling from the level
+before, or the held output that L1's track pair must pull back within half a period. The
+two were not separated.
+
 ## Open points
 
+- The thermal memory has no figures yet at any corner (see the thermal memory results).
 - The direct h1 loop does not close at slow: 66.6 ps against 56.25 ps, with wrong
   decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
   the plan and waits for its review. The extracted core is not drawn yet.
