@@ -3,7 +3,7 @@ MEMORY_RUN = $(BUILD)/memory/$(CORNER)
 
 .PHONY: memory
 
-# about 40 CPU minutes a corner, most of it in the two 200 ns runs
+# more than 45 CPU minutes a corner (slow), most of it in the two 200 ns runs
 memory:
 	mkdir -p $(MEMORY_RUN)
 	$(PYTHON) bench/kit.py bench/memory.sp --corner $(CORNER) --dir $(MEMORY_RUN) > $(MEMORY_RUN)/run.txt
