@@ -286,10 +286,11 @@ vector to `stop when` with six significant digits.
 ### Results
 
 No corner has given figures yet. The tt and fast decks stopped with a NaN in a latch's
-clock pair (failure note "Memory bench: NaN when the latches start clocking"), and the
-slow run of the committed deck (`make memory CORNER=slow`, `build/memory/slow`) was still
-running when this section was written. The memory after 31 decisions against the 2 mV
-that the next core is sized for is therefore still open.
+clock pair (failure note "Memory bench: NaN when the latches start clocking"). The slow run
+of the committed deck (`make memory CORNER=slow`, `build/memory/slow`, 3126 CPU s) passed
+five calibration probes, then missed the stop at 65.92 ns and ran on to the transient's
+1.2 us bound, so the deck voided it. The memory after 31 decisions against the 2 mV that
+the next core is sized for is therefore still open.
 
 The one probe reading so far is from an earlier deck that read each latch's output at a
 fixed instant (tt, `build/memory/tJ`, schematic): L1 0 read a one at -4 mV after a single

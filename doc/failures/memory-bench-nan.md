@@ -63,3 +63,8 @@ One lead: the same fast deck with the transient's step limit at 5 ps in place of
 (`build/memory/e3`) ran over 460 CPU s without stopping, where every deck above stopped
 within 34 CPU s. It had not reached its end when this note was written, so neither the
 whole run nor its cost is known, and the committed deck keeps the 1 ns limit.
+
+A second hazard met at slow: the run of the committed deck (`build/memory/slow`) missed its
+`.control` stop at 65.92 ns after 19 stops that landed, and ran on to the transient's bound
+of 1.2 us before the deck's landing check voided it (3126 CPU s). A tighter bound on each
+`resume` would cut the loss of such a run.
