@@ -1,9 +1,11 @@
 slicer thermal memory: trips at the summer input after runs of equal decisions at 16 Gb/s
 
-.param start=40e-9
+.param start=30e-9
 .param delay=15e-12
 .csparam start={start}
 .csparam delay={delay}
+.csparam side={side}
+.csparam long={long}
 
 * supplies from zero
 vvcc vcc 0 pwl(0 0 20n {vcc})
@@ -103,29 +105,40 @@ let lead = 30e-12
 let read = 45e-12
 let amplitude = 0.05
 let calibration = 0.004
-let warm = 160
+let warm = 120
+let gap = 6
 let spacing = 128
-let long = 1600
 compose runs values 1 4 16 31
 compose sweep values 0.1e-3 0.2e-3 0.4e-3 0.8e-3 1.6e-3 3.2e-3 6.4e-3 12.8e-3 25.6e-3
 compose recovery values 2 4 6 10 14 22 30 46 62 94 126
+echo memory_side $&side
 echo memory_spacing $&spacing
 echo memory_timing $&start $&delay $&period
+
+* Each stop is set twice: at its time, which ngspice makes a breakpoint, and just after
+* it, because a slow run once stepped over the breakpoint and ran on to the transient's
+* end. A stop up to 6 ps late still leaves the level 24 ps to settle before the next
+* edge, so it is logged and kept.
+let limit_early = -0.5e-12
+let limit_late = 6e-12
+let worst = 0
 
 * power-up and warm-up under alternating data
 let k = warm
 let when = start + delay + k*period + lead
-let reached = 0
+let late = when + 1e-12
 stop when time = $&when
-tran 1n 1.2e-06 $&start 1n uic
-let reached = time[length(time) - 1]
-if abs(reached - when) gt 0.5e-12
-  echo memory_stopped_early
+stop when time > $&late
+tran 1n 9.9e-07 $&start 5p uic
+delete all
+let miss = time[length(time) - 1] - when
+if (miss lt limit_early) or (miss gt limit_late)
+  echo memory_stopped_early $&when
   quit 1
 end
 
 * Calibration: each slicer's trip after alternating data found by halving, then levels
-* around it whose regeneration times map a read to a level. Probes follow a one.
+* around it whose regeneration times map a read to a level.
 let center_a = 0
 let center_b = 0
 let center_e = 0
@@ -140,33 +153,43 @@ while target lt 3
       let x = (low + high)/2
     else
       let index = floor((step - 6)/2)
-      let side = 2*((step - 6) - 2*index) - 1
-      let x = (low + high)/2 + side*sweep[index]
+      let side_now = 2*((step - 6) - 2*index) - 1
+      let x = (low + high)/2 + side_now*sweep[index]
     end
-    let p = k + 8
+    let p = k + gap
     let odd = (p - 1) - 2*floor((p - 1)/2)
     if odd eq 0
       let p = p + 1
     end
     let when = start + delay + (p - 1)*period - phase*62e-12 + lead
-    let reached = 0
+    let late = when + 1e-12
     stop when time = $&when
+    stop when time > $&late
     resume
-    let reached = time[length(time) - 1]
-    if abs(reached - when) gt 0.5e-12
-      echo memory_stopped_early
+    delete all
+    let miss = time[length(time) - 1] - when
+    if (miss lt limit_early) or (miss gt limit_late)
+      echo memory_stopped_early $&when
       quit 1
+    end
+    if miss gt worst
+      let worst = miss
     end
     alter vlevel dc = $&x
     alter vgate dc = 0
     let when = start + delay + p*period - phase*62e-12 + read
-    let reached = 0
+    let late = when + 1e-12
     stop when time = $&when
+    stop when time > $&late
     resume
-    let reached = time[length(time) - 1]
-    if abs(reached - when) gt 0.5e-12
-      echo memory_stopped_early
+    delete all
+    let miss = time[length(time) - 1] - when
+    if (miss lt limit_early) or (miss gt limit_late)
+      echo memory_stopped_early $&when
       quit 1
+    end
+    if miss gt worst
+      let worst = miss
     end
     alter vgate dc = 1
     let last = length(time) - 1
@@ -203,100 +226,50 @@ while target lt 3
 end
 let center_0 = (center_a + center_e)/2
 
-* Runs of 1, 4, 16 and 31 decisions, ones then zeros, each phase probed in its own
+* Runs of 1, 4, 16 and 31 decisions of this run's side, each phase probed in its own
 * sequence at its trip after alternating data. The decision before a run is the other one.
+let sign = side
 let index = 0
 while index lt 4
   let n = runs[index]
-  let sign = 1
-  while sign ge -1
-    let phase = 0
-    while phase le 1
-      let p = k + spacing + n + 1
-      let before = p - n - 1
-      let odd = before - 2*floor(before/2)
-      if ((sign gt 0) and (odd eq 1)) or ((sign lt 0) and (odd eq 0))
-        let p = p + 1
-      end
-      let when = start + delay + (p - n - 1)*period - phase*62e-12 + lead
-      let reached = 0
-      stop when time = $&when
-      resume
-      let reached = time[length(time) - 1]
-      if abs(reached - when) gt 0.5e-12
-        echo memory_stopped_early
-        quit 1
-      end
-      let value = sign*amplitude
-      alter vlevel dc = $&value
-      alter vgate dc = 0
-      let when = start + delay + (p - 1)*period - phase*62e-12 + lead
-      let reached = 0
-      stop when time = $&when
-      resume
-      let reached = time[length(time) - 1]
-      if abs(reached - when) gt 0.5e-12
-        echo memory_stopped_early
-        quit 1
-      end
-      if phase eq 0
-        let x = center_0
-      else
-        let x = center_b
-      end
-      alter vlevel dc = $&x
-      let when = start + delay + p*period - phase*62e-12 + read
-      let reached = 0
-      stop when time = $&when
-      resume
-      let reached = time[length(time) - 1]
-      if abs(reached - when) gt 0.5e-12
-        echo memory_stopped_early
-        quit 1
-      end
-      alter vgate dc = 1
-      echo memory_probe $&phase run $&n $&sign $&p $&x
-      let k = p
-      let phase = phase + 1
+  let phase = 0
+  while phase le 1
+    let p = k + spacing + n + 1
+    let before = p - n - 1
+    let odd = before - 2*floor(before/2)
+    if ((sign gt 0) and (odd eq 1)) or ((sign lt 0) and (odd eq 0))
+      let p = p + 1
     end
-    let sign = sign - 2
-  end
-  let index = index + 1
-end
-
-* Long runs at the calibration level, ones and then zeros, each phase probed at the end;
-* the zeros end on an odd period, so that the recovery's probes follow a zero.
-let p = k + spacing
-let when = start + delay + p*period + lead
-let reached = 0
-stop when time = $&when
-resume
-let reached = time[length(time) - 1]
-if abs(reached - when) gt 0.5e-12
-  echo memory_stopped_early
-  quit 1
-end
-alter vgate dc = 0
-let sign = 1
-while sign ge -1
-  let hold = sign*calibration
-  alter vlevel dc = $&hold
-  let k = p + long
-  let odd = (k + 40) - 2*floor((k + 40)/2)
-  if (sign lt 0) and (odd eq 0)
-    let k = k + 1
-  end
-  let phase = 1
-  while phase ge 0
-    let p = k + 40*(1 - phase)
-    let when = start + delay + (p - 1)*period - phase*62e-12 + lead
-    let reached = 0
+    let when = start + delay + (p - n - 1)*period - phase*62e-12 + lead
+    let late = when + 1e-12
     stop when time = $&when
+    stop when time > $&late
     resume
-    let reached = time[length(time) - 1]
-    if abs(reached - when) gt 0.5e-12
-      echo memory_stopped_early
+    delete all
+    let miss = time[length(time) - 1] - when
+    if (miss lt limit_early) or (miss gt limit_late)
+      echo memory_stopped_early $&when
       quit 1
+    end
+    if miss gt worst
+      let worst = miss
+    end
+    let value = sign*amplitude
+    alter vlevel dc = $&value
+    alter vgate dc = 0
+    let when = start + delay + (p - 1)*period - phase*62e-12 + lead
+    let late = when + 1e-12
+    stop when time = $&when
+    stop when time > $&late
+    resume
+    delete all
+    let miss = time[length(time) - 1] - when
+    if (miss lt limit_early) or (miss gt limit_late)
+      echo memory_stopped_early $&when
+      quit 1
+    end
+    if miss gt worst
+      let worst = miss
     end
     if phase eq 0
       let x = center_0
@@ -305,22 +278,97 @@ while sign ge -1
     end
     alter vlevel dc = $&x
     let when = start + delay + p*period - phase*62e-12 + read
-    let reached = 0
+    let late = when + 1e-12
     stop when time = $&when
+    stop when time > $&late
     resume
-    let reached = time[length(time) - 1]
-    if abs(reached - when) gt 0.5e-12
-      echo memory_stopped_early
+    delete all
+    let miss = time[length(time) - 1] - when
+    if (miss lt limit_early) or (miss gt limit_late)
+      echo memory_stopped_early $&when
       quit 1
     end
-    alter vlevel dc = $&hold
-    echo memory_probe $&phase long 0 $&sign $&p $&x
-    let phase = phase - 1
+    if miss gt worst
+      let worst = miss
+    end
+    alter vgate dc = 1
+    echo memory_probe $&phase run $&n $&sign $&p $&x
+    let k = p
+    let phase = phase + 1
   end
-  let sign = sign - 2
+  let index = index + 1
+end
+write memory.raw v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(k0p) v(k0n)
+
+* Long run at the calibration level, each phase probed at its end. The run ends on a
+* period of the parity that puts the other decision in the probes' slots, so that the
+* recovery's probes follow the run's own decision.
+let p = k + spacing
+let when = start + delay + p*period + lead
+let late = when + 1e-12
+stop when time = $&when
+stop when time > $&late
+resume
+delete all
+let miss = time[length(time) - 1] - when
+if (miss lt limit_early) or (miss gt limit_late)
+  echo memory_stopped_early $&when
+  quit 1
+end
+if miss gt worst
+  let worst = miss
+end
+alter vgate dc = 0
+let hold = sign*calibration
+alter vlevel dc = $&hold
+let k = p + long
+let odd = (k + 40) - 2*floor((k + 40)/2)
+if ((sign lt 0) and (odd eq 0)) or ((sign gt 0) and (odd eq 1))
+  let k = k + 1
+end
+let phase = 1
+while phase ge 0
+  let p = k + 40*(1 - phase)
+  let when = start + delay + (p - 1)*period - phase*62e-12 + lead
+  let late = when + 1e-12
+  stop when time = $&when
+  stop when time > $&late
+  resume
+  delete all
+  let miss = time[length(time) - 1] - when
+  if (miss lt limit_early) or (miss gt limit_late)
+    echo memory_stopped_early $&when
+    quit 1
+  end
+  if miss gt worst
+    let worst = miss
+  end
+  if phase eq 0
+    let x = center_0
+  else
+    let x = center_b
+  end
+  alter vlevel dc = $&x
+  let when = start + delay + p*period - phase*62e-12 + read
+  let late = when + 1e-12
+  stop when time = $&when
+  stop when time > $&late
+  resume
+  delete all
+  let miss = time[length(time) - 1] - when
+  if (miss lt limit_early) or (miss gt limit_late)
+    echo memory_stopped_early $&when
+    quit 1
+  end
+  if miss gt worst
+    let worst = miss
+  end
+  alter vlevel dc = $&hold
+  echo memory_probe $&phase long 0 $&sign $&p $&x
+  let phase = phase - 1
 end
 
-* recovery under alternating data after the zeros, the two phases in turn
+* recovery under alternating data, the two phases in turn
 alter vgate dc = 1
 let end_run = p
 let index = 0
@@ -328,13 +376,18 @@ while index lt length(recovery)
   let p = end_run + recovery[index]
   let phase = index - 2*floor(index/2)
   let when = start + delay + (p - 1)*period - phase*62e-12 + lead
-  let reached = 0
+  let late = when + 1e-12
   stop when time = $&when
+  stop when time > $&late
   resume
-  let reached = time[length(time) - 1]
-  if abs(reached - when) gt 0.5e-12
-    echo memory_stopped_early
+  delete all
+  let miss = time[length(time) - 1] - when
+  if (miss lt limit_early) or (miss gt limit_late)
+    echo memory_stopped_early $&when
     quit 1
+  end
+  if miss gt worst
+    let worst = miss
   end
   if phase eq 0
     let x = center_0
@@ -344,25 +397,33 @@ while index lt length(recovery)
   alter vlevel dc = $&x
   alter vgate dc = 0
   let when = start + delay + p*period - phase*62e-12 + read
-  let reached = 0
+  let late = when + 1e-12
   stop when time = $&when
+  stop when time > $&late
   resume
-  let reached = time[length(time) - 1]
-  if abs(reached - when) gt 0.5e-12
-    echo memory_stopped_early
+  delete all
+  let miss = time[length(time) - 1] - when
+  if (miss lt limit_early) or (miss gt limit_late)
+    echo memory_stopped_early $&when
     quit 1
+  end
+  if miss gt worst
+    let worst = miss
   end
   alter vgate dc = 1
   let delay_now = recovery[index]
-  echo memory_probe $&phase recovery $&delay_now -1 $&p $&x
+  echo memory_probe $&phase recovery $&delay_now $&sign $&p $&x
   let index = index + 1
 end
 let when = start + delay + (p + 2)*period
-let reached = 0
+let late = when + 1e-12
 stop when time = $&when
+stop when time > $&late
 resume
+delete all
+echo memory_worst_late $&worst
 echo memory_end
-write memory.raw
+write memory.raw v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(k0p) v(k0n)
 rusage time
 .endc
 .end
