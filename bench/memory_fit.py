@@ -32,6 +32,8 @@ NEAR = 1.7e-3
 # what the sequences' spacing may leave of a shift when the next run starts, in percent
 LEFT_LIMIT = 5.0
 
+SIDES = {1: "ones", -1: "zeros"}
+
 PROBE = re.compile(r"^memory_probe (\S+) (cal|run|long|recovery) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
@@ -40,9 +42,9 @@ class MeasurementError(RuntimeError):
 
 
 def parse(text):
-    """Probe lines, timing and spacing of one run. Each probe is a dict with its slicers,
-    kind, run length, sign, period and level."""
-    timing, spacing, ended = None, None, False
+    """One run's log: its side, timing, spacing, latest stop and probes. Each probe is a
+    dict with its slicers, kind, run length, sign, period and level."""
+    timing, spacing, side, late, ended = None, None, None, None, False
     probes = []
     for line in text.splitlines():
         if line.startswith("memory_stopped_early"):
@@ -55,6 +57,10 @@ def parse(text):
                 timing = {"start": start, "delay": delay, "period": period}
             elif line.startswith("memory_spacing "):
                 spacing = int(float(line.split()[1]))
+            elif line.startswith("memory_side "):
+                side = int(float(line.split()[1]))
+            elif line.startswith("memory_worst_late "):
+                late = float(line.split()[1])
         except (IndexError, ValueError):
             raise MeasurementError(f"garbled line: {line!r}") from None
         if line.startswith("memory_end"):
@@ -80,13 +86,17 @@ def parse(text):
                 slicers = ("l1_1",)
             else:
                 raise MeasurementError(f"garbled probe line: {line!r}")
+            if kind != "cal" and sign != side:
+                raise MeasurementError(f"a probe of the other side: {line!r}")
             probes.append({"slicers": slicers, "kind": kind, "length": length, "sign": sign,
                            "period": period, "level": level})
     if timing is None or spacing is None:
         raise MeasurementError("no timing or spacing line in the log")
-    if not ended:
+    if side not in SIDES:
+        raise MeasurementError("no side line in the log, or a side other than 1 or -1")
+    if not ended or late is None:
         raise MeasurementError("the log stops before the deck's end")
-    return timing, spacing, probes
+    return {"timing": timing, "spacing": spacing, "side": side, "late": late, "probes": probes}
 
 
 def crossings(time, signal, direction):
@@ -243,16 +253,22 @@ def shifts(trip, slicer):
 
 
 def recovery_curve(trip, slicer, balanced):
-    """Shift left after the long run against the periods of alternating data since its
-    end, positive where it still favours the run's decision."""
-    keys = sorted(key for key in trip if key[0] == slicer and key[1] == "recovery")
-    if len({key[3] for key in keys}) != 1:
-        raise MeasurementError(f"{slicer}: the recovery must follow one run")
-    if len(keys) < 3:
-        raise MeasurementError(f"{slicer}: the recovery has {len(keys)} delays, at least 3 are needed")
-    delays = np.array([key[2] for key in keys], dtype=float)
-    values = np.array([-key[3] * (trip[key] - balanced) for key in keys])
-    return delays, values
+    """Shift left after the long runs against the periods of alternating data since their
+    end, positive where it still favours the run's decision. Where both sides recovered,
+    each delay takes the mean of the two, so that an asymmetry of the trip drops out."""
+    keys = [key for key in trip if key[0] == slicer and key[1] == "recovery"]
+    by_sign = {}
+    for key in keys:
+        by_sign.setdefault(key[3], {})[key[2]] = -key[3] * (trip[key] - balanced)
+    if not by_sign:
+        raise MeasurementError(f"{slicer}: no recovery probes")
+    delays = sorted(next(iter(by_sign.values())))
+    if any(sorted(curve) != delays for curve in by_sign.values()):
+        raise MeasurementError(f"{slicer}: the two sides recovered at different delays")
+    if len(delays) < 3:
+        raise MeasurementError(f"{slicer}: the recovery has {len(delays)} delays, at least 3 are needed")
+    values = np.array([np.mean([curve[delay] for curve in by_sign.values()]) for delay in delays])
+    return np.array(delays, dtype=float), values
 
 
 def fit_recovery(delays, values, period):
@@ -287,15 +303,42 @@ def fit_runs(lengths, memory, tau, period):
     return float(first), float(rise), rms
 
 
-def report(text, raw):
-    timing, spacing, probes = parse(text)
-    period = timing["period"]
-    trip, calibrations = trips(readings(raw, timing, probes))
+def merge(runs):
+    """Trips of the runs of both sides as one table, and each slicer's calibration trip in
+    each run. The runs share their deck up to the first sequence, so their calibrations
+    must agree."""
+    sides = sorted(run["side"] for run in runs)
+    if sides != [-1, 1]:
+        raise MeasurementError(f"one run of each side is needed, got sides {sides}")
+    trip, calibrations = {}, {slicer: {} for slicer in SLICERS}
+    for run in runs:
+        for key, value in run["trip"].items():
+            if key in trip:
+                raise MeasurementError(f"two probes of {key}")
+            trip[key] = value
+        for slicer in SLICERS:
+            calibrations[slicer][run["side"]] = run["calibration"][slicer]
+    return trip, calibrations
+
+
+def report(logs):
+    """Figures from (log text, raw vectors) of the two runs."""
+    runs = []
+    for text, raw in logs:
+        log = parse(text)
+        trip, calibration = trips(readings(raw, log["timing"], log["probes"]))
+        runs.append(dict(log, trip=trip, calibration=calibration))
+    if len({run["timing"]["period"] for run in runs}) != 1 or len({run["spacing"] for run in runs}) != 1:
+        raise MeasurementError("the runs differ in period or spacing")
+    period, spacing = runs[0]["timing"]["period"], runs[0]["spacing"]
+    trip, calibrations = merge(runs)
     lines = []
     for slicer in SLICERS:
         balanced, table = shifts(trip, slicer)
+        ones, zeros = calibrations[slicer][1], calibrations[slicer][-1]
         lines += [f"{slicer}_trip_balanced_mv = {balanced * 1e3:.3f}",
-                  f"{slicer}_trip_calibration_mv = {calibrations[slicer] * 1e3:.3f}"]
+                  f"{slicer}_trip_calibration_mv = {(ones + zeros) / 2 * 1e3:.3f}",
+                  f"{slicer}_calibration_spread_mv = {(ones - zeros) * 1e3:.3f}"]
         for length in RUNS:
             row = table[("run", length)]
             lines += [f"{slicer}_shift_ones_{length}_mv = {row['ones'] * 1e3:.3f}",
@@ -321,15 +364,18 @@ def report(text, raw):
                   f"{slicer}_spacing_left_pct = {left:.2f}"]
         if left > LEFT_LIMIT:
             raise MeasurementError(f"{slicer}: the spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
+    lines.append(f"memory_latest_stop_ps = {max(run['late'] for run in runs) * 1e12:.2f}")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", help="ngspice log of the memory deck")
-    parser.add_argument("raw", help="its memory.raw")
+    parser.add_argument("runs", nargs=2, help="run folders of the two sides, each with memory.log and memory.raw")
     args = parser.parse_args(argv)
-    print(report(pathlib.Path(args.log).read_text(), rawfile.read(args.raw)))
+    logs = []
+    for folder in map(pathlib.Path, args.runs):
+        logs.append(((folder / "memory.log").read_text(errors="replace"), rawfile.read(folder / "memory.raw")))
+    print(report(logs))
     return 0
 
 

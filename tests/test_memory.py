@@ -197,19 +197,22 @@ def test_recovery_fit_on_a_known_curve():
 
 # the log
 
-LOG = """memory_spacing 128
+LOG = """memory_side -1
+memory_spacing 128
 memory_timing 4e-08 1.5e-11 1.25e-10
 memory_probe 0 cal 0 1 171 0
 memory_probe 1 run 4 -1 900 0.00012
-memory_probe 0 long 0 1 3000 -0.0002
+memory_probe 0 long 0 -1 3000 -0.0002
+memory_worst_late 0
 memory_end
 """
 
 
 def test_log_is_read():
-    timing, spacing, probes = fit.parse(LOG)
-    assert spacing == 128
-    assert timing["period"] == pytest.approx(125e-12)
+    log = fit.parse(LOG)
+    assert log["spacing"] == 128 and log["side"] == -1
+    assert log["timing"]["period"] == pytest.approx(125e-12)
+    probes = log["probes"]
     assert probes[0]["slicers"] == ("l1_0",)
     assert probes[1]["slicers"] == ("l1_1",)
     assert probes[1]["sign"] == -1 and probes[1]["length"] == 4
@@ -218,8 +221,12 @@ def test_log_is_read():
 
 @pytest.mark.parametrize("text", [
     LOG.replace("memory_end\n", ""),
+    LOG.replace("memory_worst_late 0\n", ""),
     LOG + "memory_stopped_early\n",
     LOG + "tran simulation(s) aborted\n",
+    LOG.replace("memory_side -1\n", ""),
+    LOG.replace("memory_side -1", "memory_side 0"),
+    LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 1 900 0.00012"),
     LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 2 900 0.00012"),
     LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 -1 900"),
     LOG.replace("memory_probe 0 cal 0 1 171 0", "memory_probe 7 cal 0 1 171 0"),
@@ -228,6 +235,47 @@ def test_log_is_read():
 def test_garbled_or_short_log_fails(text):
     with pytest.raises(fit.MeasurementError):
         fit.parse(text)
+
+
+# the two sides' runs
+
+def split_by_side(items):
+    """Trips of made-up readings as two runs, one a side, each with its own calibration."""
+    runs = []
+    for side in fit.SIDES:
+        own = [item for item in items if item["kind"] == "cal" or item["sign"] == side]
+        trip, calibration = fit.trips(own)
+        runs.append({"side": side, "trip": trip, "calibration": calibration})
+    return runs
+
+
+def made_up_both_sides(**options):
+    items = made_up_readings(**options)
+    for item in [item for item in items if item["kind"] == "recovery"]:
+        mirrored = dict(item, sign=1, level=2 * 0.3 * MV - item["level"],
+                        reading=-item["reading"])
+        items.append(mirrored)
+    return items
+
+
+def test_runs_of_both_sides_merge_in_either_order():
+    runs = split_by_side(made_up_both_sides())
+    for order in (runs, runs[::-1]):
+        trip, calibrations = fit.merge(order)
+        balanced, table = fit.shifts(trip, "l1_0")
+        assert table[("run", 31)]["memory"] == pytest.approx(memory_after(31), abs=0.02 * MV)
+        assert calibrations["error"][1] == pytest.approx(calibrations["error"][-1], abs=1e-9)
+        delays, values = fit.recovery_curve(trip, "l1_0", balanced)
+        tau, _, _ = fit.fit_recovery(delays, values, PERIOD)
+        assert tau == pytest.approx(5e-9, rel=0.05)
+
+
+def test_two_runs_of_one_side_fail():
+    runs = split_by_side(made_up_both_sides())
+    with pytest.raises(fit.MeasurementError):
+        fit.merge([runs[0], runs[0]])
+    with pytest.raises(fit.MeasurementError):
+        fit.merge(runs[:1])
 
 
 # readings from waveforms
