@@ -1,6 +1,6 @@
 slicer thermal memory: trips at the summer input after runs of equal decisions at 16 Gb/s
 
-.param start=30e-9
+.param start=40e-9
 .param delay=15e-12
 .csparam start={start}
 .csparam delay={delay}
@@ -18,6 +18,14 @@ xcbn vbn 0 cap_cmim w=50u l=50u
 ibnh vcc vbnh pwl(0 0 20n 100u)
 xmbnh vbnh vbnh 0 0 sg13_hv_nmos w=8u l=1u
 xcbnh vbnh 0 cap_cmim w=50u l=50u
+
+* Bench start-up: each bias node is pulled to its settled voltage (bias_n and bias_nh from
+* bench/memory_bias.sp) between 20 and 35 ns, after the supplies are up, by at most 0.5 mA
+* either way. 100 uA alone charges the mirrors' 10 pF of gates in about 100 ns, so the
+* first decks took their calibration with the clock and the latches at a third of their
+* swing. Pulling the nodes up during the supply ramp stopped the fast deck at 20.4 ns.
+bstartn vcc vbn i = 0.5e-3*max(-1, min(1, ({bias_n} - v(vbn))/0.02))*max(0, min(1, min((time - 20e-9)/1e-9, (35e-9 - time)/1e-9)))
+bstartnh vcc vbnh i = 0.5e-3*max(-1, min(1, ({bias_nh} - v(vbnh))/0.02))*max(0, min(1, min((time - 20e-9)/1e-9, (35e-9 - time)/1e-9)))
 
 * DAC references as the bias block delivers them; the trims' are PTAT, 32 uA at 25 C
 iir_t1_0 vcc ir_t1_0 pwl(0 0 20n 64u)

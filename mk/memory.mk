@@ -4,13 +4,18 @@ MEMORY_LONG ?= 1600
 
 .PHONY: memory memory-ones memory-zeros
 
-# about 2000 CPU s a side at tt; run with -j2 to take the two sides at once
+# about 1300 CPU s a side at tt; make -j2 runs the two sides at once
 memory: memory-ones memory-zeros
 	$(PYTHON) bench/memory_fit.py $(MEMORY_RUN)/ones $(MEMORY_RUN)/zeros > $(MEMORY_RUN)/figures.txt
 	grep -h cpu_seconds $(MEMORY_RUN)/ones/run.txt $(MEMORY_RUN)/zeros/run.txt >> $(MEMORY_RUN)/figures.txt
 	cat $(MEMORY_RUN)/figures.txt
 
-memory-ones memory-zeros: memory-%:
+$(MEMORY_RUN)/bias.txt:
+	mkdir -p $(MEMORY_RUN)/bias
+	$(PYTHON) bench/kit.py bench/memory_bias.sp --corner $(CORNER) --dir $(MEMORY_RUN)/bias > $@
+
+memory-ones memory-zeros: memory-%: $(MEMORY_RUN)/bias.txt
 	mkdir -p $(MEMORY_RUN)/$*
-	echo ".param side=$(if $(filter ones,$*),1,-1) long=$(MEMORY_LONG)" > $(MEMORY_RUN)/$*/side.sp
+	awk '/^vbn = /{low=$$3} /^vbnh = /{high=$$3} END{if (low == "" || high == "") exit 1; \
+	  print ".param side=$(if $(filter ones,$*),1,-1) long=$(MEMORY_LONG) bias_n=" low " bias_nh=" high}' $< > $(MEMORY_RUN)/$*/side.sp
 	$(PYTHON) bench/kit.py bench/memory.sp --corner $(CORNER) --dir $(MEMORY_RUN)/$* --include $(MEMORY_RUN)/$*/side.sp > $(MEMORY_RUN)/$*/run.txt
