@@ -234,37 +234,121 @@ while target lt 3
 end
 let center_0 = (center_a + center_e)/2
 
-* Runs of 1, 4, 16 and 31 decisions of this run's side, each phase probed in its own
-* sequence at its trip after alternating data. The decision before a run is the other one.
-let sign = side
+* Runs of 1, 4, 16 and 31 decisions of this run's side (side 0 takes ones and then zeros),
+* each phase probed in its own sequence at its trip after alternating data. The decision
+* before a run is the other one.
+let first_sign = side
+let last_sign = side
+if side eq 0
+  let first_sign = 1
+  let last_sign = -1
+end
 let index = 0
 while index lt 4
   let n = runs[index]
-  let phase = 0
-  while phase le 1
-    let p = k + spacing + n + 1
-    let before = p - n - 1
-    let odd = before - 2*floor(before/2)
-    if ((sign gt 0) and (odd eq 1)) or ((sign lt 0) and (odd eq 0))
-      let p = p + 1
+  let sign = first_sign
+  while sign ge last_sign
+    let phase = 0
+    while phase le 1
+      let p = k + spacing + n + 1
+      let before = p - n - 1
+      let odd = before - 2*floor(before/2)
+      if ((sign gt 0) and (odd eq 1)) or ((sign lt 0) and (odd eq 0))
+        let p = p + 1
+      end
+      let when = start + delay + (p - n - 1)*period - phase*62e-12 + lead
+      let late = when + 1e-12
+      stop when time = $&when
+      stop when time > $&late
+      resume
+      delete all
+      let miss = time[length(time) - 1] - when
+      if (miss lt limit_early) or (miss gt limit_late)
+        echo memory_stopped_early $&when
+        quit 1
+      end
+      if miss gt worst
+        let worst = miss
+      end
+      let value = sign*amplitude
+      alter vlevel dc = $&value
+      alter vgate dc = 0
+      let when = start + delay + (p - 1)*period - phase*62e-12 + lead
+      let late = when + 1e-12
+      stop when time = $&when
+      stop when time > $&late
+      resume
+      delete all
+      let miss = time[length(time) - 1] - when
+      if (miss lt limit_early) or (miss gt limit_late)
+        echo memory_stopped_early $&when
+        quit 1
+      end
+      if miss gt worst
+        let worst = miss
+      end
+      if phase eq 0
+        let x = center_0
+      else
+        let x = center_b
+      end
+      alter vlevel dc = $&x
+      let when = start + delay + p*period - phase*62e-12 + read
+      let late = when + 1e-12
+      stop when time = $&when
+      stop when time > $&late
+      resume
+      delete all
+      let miss = time[length(time) - 1] - when
+      if (miss lt limit_early) or (miss gt limit_late)
+        echo memory_stopped_early $&when
+        quit 1
+      end
+      if miss gt worst
+        let worst = miss
+      end
+      alter vgate dc = 1
+      echo memory_probe $&phase run $&n $&sign $&p $&x
+      let k = p
+      let phase = phase + 1
     end
-    let when = start + delay + (p - n - 1)*period - phase*62e-12 + lead
-    let late = when + 1e-12
-    stop when time = $&when
-    stop when time > $&late
-    resume
-    delete all
-    let miss = time[length(time) - 1] - when
-    if (miss lt limit_early) or (miss gt limit_late)
-      echo memory_stopped_early $&when
-      quit 1
-    end
-    if miss gt worst
-      let worst = miss
-    end
-    let value = sign*amplitude
-    alter vlevel dc = $&value
-    alter vgate dc = 0
+    let sign = sign - 2
+  end
+  let index = index + 1
+end
+write memory.raw v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(k0p) v(k0n)
+
+* Long run at the calibration level, each phase probed at its end. The run ends on a
+* period of the parity that puts the other decision in the probes' slots, so that the
+* recovery's probes follow the run's own decision.
+let p = k + spacing
+let when = start + delay + p*period + lead
+let late = when + 1e-12
+stop when time = $&when
+stop when time > $&late
+resume
+delete all
+let miss = time[length(time) - 1] - when
+if (miss lt limit_early) or (miss gt limit_late)
+  echo memory_stopped_early $&when
+  quit 1
+end
+if miss gt worst
+  let worst = miss
+end
+alter vgate dc = 0
+let sign = first_sign
+while sign ge last_sign
+  let hold = sign*calibration
+  alter vlevel dc = $&hold
+  let k = p + long
+  let odd = (k + 40) - 2*floor((k + 40)/2)
+  if ((sign lt 0) and (odd eq 0)) or ((sign gt 0) and (odd eq 1))
+    let k = k + 1
+  end
+  let phase = 1
+  while phase ge 0
+    let p = k + 40*(1 - phase)
     let when = start + delay + (p - 1)*period - phase*62e-12 + lead
     let late = when + 1e-12
     stop when time = $&when
@@ -299,82 +383,13 @@ while index lt 4
     if miss gt worst
       let worst = miss
     end
-    alter vgate dc = 1
-    echo memory_probe $&phase run $&n $&sign $&p $&x
-    let k = p
-    let phase = phase + 1
+    alter vlevel dc = $&hold
+    echo memory_probe $&phase long 0 $&sign $&p $&x
+    let phase = phase - 1
   end
-  let index = index + 1
+  let sign = sign - 2
 end
-write memory.raw v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(k0p) v(k0n)
-
-* Long run at the calibration level, each phase probed at its end. The run ends on a
-* period of the parity that puts the other decision in the probes' slots, so that the
-* recovery's probes follow the run's own decision.
-let p = k + spacing
-let when = start + delay + p*period + lead
-let late = when + 1e-12
-stop when time = $&when
-stop when time > $&late
-resume
-delete all
-let miss = time[length(time) - 1] - when
-if (miss lt limit_early) or (miss gt limit_late)
-  echo memory_stopped_early $&when
-  quit 1
-end
-if miss gt worst
-  let worst = miss
-end
-alter vgate dc = 0
-let hold = sign*calibration
-alter vlevel dc = $&hold
-let k = p + long
-let odd = (k + 40) - 2*floor((k + 40)/2)
-if ((sign lt 0) and (odd eq 0)) or ((sign gt 0) and (odd eq 1))
-  let k = k + 1
-end
-let phase = 1
-while phase ge 0
-  let p = k + 40*(1 - phase)
-  let when = start + delay + (p - 1)*period - phase*62e-12 + lead
-  let late = when + 1e-12
-  stop when time = $&when
-  stop when time > $&late
-  resume
-  delete all
-  let miss = time[length(time) - 1] - when
-  if (miss lt limit_early) or (miss gt limit_late)
-    echo memory_stopped_early $&when
-    quit 1
-  end
-  if miss gt worst
-    let worst = miss
-  end
-  if phase eq 0
-    let x = center_0
-  else
-    let x = center_b
-  end
-  alter vlevel dc = $&x
-  let when = start + delay + p*period - phase*62e-12 + read
-  let late = when + 1e-12
-  stop when time = $&when
-  stop when time > $&late
-  resume
-  delete all
-  let miss = time[length(time) - 1] - when
-  if (miss lt limit_early) or (miss gt limit_late)
-    echo memory_stopped_early $&when
-    quit 1
-  end
-  if miss gt worst
-    let worst = miss
-  end
-  alter vlevel dc = $&hold
-  echo memory_probe $&phase long 0 $&sign $&p $&x
-  let phase = phase - 1
-end
+let sign = last_sign
 
 * recovery under alternating data, the two phases in turn
 alter vgate dc = 1

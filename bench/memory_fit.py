@@ -32,7 +32,7 @@ NEAR = 1.7e-3
 # what the sequences' spacing may leave of a shift when the next run starts, in percent
 LEFT_LIMIT = 5.0
 
-SIDES = {1: "ones", -1: "zeros"}
+SIDES = {1: "ones", -1: "zeros", 0: "both"}
 
 PROBE = re.compile(r"^memory_probe (\S+) (cal|run|long|recovery) (\S+) (\S+) (\S+) (\S+)\s*$")
 
@@ -86,14 +86,14 @@ def parse(text):
                 slicers = ("l1_1",)
             else:
                 raise MeasurementError(f"garbled probe line: {line!r}")
-            if kind != "cal" and sign != side:
+            if kind != "cal" and side != 0 and sign != side:
                 raise MeasurementError(f"a probe of the other side: {line!r}")
             probes.append({"slicers": slicers, "kind": kind, "length": length, "sign": sign,
                            "period": period, "level": level})
     if timing is None or spacing is None:
         raise MeasurementError("no timing or spacing line in the log")
     if side not in SIDES:
-        raise MeasurementError("no side line in the log, or a side other than 1 or -1")
+        raise MeasurementError("no side line in the log, or a side other than 1, -1 or 0")
     if not ended or late is None:
         raise MeasurementError("the log stops before the deck's end")
     return {"timing": timing, "spacing": spacing, "side": side, "late": late, "probes": probes}
@@ -304,12 +304,12 @@ def fit_runs(lengths, memory, tau, period):
 
 
 def merge(runs):
-    """Trips of the runs of both sides as one table, and each slicer's calibration trip in
-    each run. The runs share their deck up to the first sequence, so their calibrations
-    must agree."""
+    """Trips of one run of both sides, or of a run of each side, as one table, and each
+    slicer's calibration trip in each run. Runs of one corner share their deck up to the
+    first sequence, so their calibrations must agree."""
     sides = sorted(run["side"] for run in runs)
-    if sides != [-1, 1]:
-        raise MeasurementError(f"one run of each side is needed, got sides {sides}")
+    if sides not in ([0], [-1, 1]):
+        raise MeasurementError(f"one run of both sides or one run of each side is needed, got sides {sides}")
     trip, calibrations = {}, {slicer: {} for slicer in SLICERS}
     for run in runs:
         for key, value in run["trip"].items():
@@ -322,7 +322,7 @@ def merge(runs):
 
 
 def report(logs):
-    """Figures from (log text, raw vectors) of the two runs."""
+    """Figures from (log text, raw vectors) of each run."""
     runs = []
     for text, raw in logs:
         log = parse(text)
@@ -335,10 +335,11 @@ def report(logs):
     lines = []
     for slicer in SLICERS:
         balanced, table = shifts(trip, slicer)
-        ones, zeros = calibrations[slicer][1], calibrations[slicer][-1]
+        values = list(calibrations[slicer].values())
         lines += [f"{slicer}_trip_balanced_mv = {balanced * 1e3:.3f}",
-                  f"{slicer}_trip_calibration_mv = {(ones + zeros) / 2 * 1e3:.3f}",
-                  f"{slicer}_calibration_spread_mv = {(ones - zeros) * 1e3:.3f}"]
+                  f"{slicer}_trip_calibration_mv = {np.mean(values) * 1e3:.3f}"]
+        if len(values) > 1:
+            lines.append(f"{slicer}_calibration_spread_mv = {(max(values) - min(values)) * 1e3:.3f}")
         for length in RUNS:
             row = table[("run", length)]
             lines += [f"{slicer}_shift_ones_{length}_mv = {row['ones'] * 1e3:.3f}",
@@ -370,7 +371,7 @@ def report(logs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs=2, help="run folders of the two sides, each with memory.log and memory.raw")
+    parser.add_argument("runs", nargs="+", help="run folders (both sides, or ones and zeros), each with memory.log and memory.raw")
     args = parser.parse_args(argv)
     logs = []
     for folder in map(pathlib.Path, args.runs):

@@ -225,7 +225,7 @@ def test_log_is_read():
     LOG + "memory_stopped_early\n",
     LOG + "tran simulation(s) aborted\n",
     LOG.replace("memory_side -1\n", ""),
-    LOG.replace("memory_side -1", "memory_side 0"),
+    LOG.replace("memory_side -1", "memory_side 2"),
     LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 1 900 0.00012"),
     LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 2 900 0.00012"),
     LOG.replace("memory_probe 1 run 4 -1 900 0.00012", "memory_probe 1 run 4 -1 900"),
@@ -242,7 +242,7 @@ def test_garbled_or_short_log_fails(text):
 def split_by_side(items):
     """Trips of made-up readings as two runs, one a side, each with its own calibration."""
     runs = []
-    for side in fit.SIDES:
+    for side in (1, -1):
         own = [item for item in items if item["kind"] == "cal" or item["sign"] == side]
         trip, calibration = fit.trips(own)
         runs.append({"side": side, "trip": trip, "calibration": calibration})
@@ -270,12 +270,22 @@ def test_runs_of_both_sides_merge_in_either_order():
         assert tau == pytest.approx(5e-9, rel=0.05)
 
 
+def test_one_run_of_both_sides_merges():
+    items = made_up_both_sides()
+    trip, calibration = fit.trips(items)
+    merged, calibrations = fit.merge([{"side": 0, "trip": trip, "calibration": calibration}])
+    _, table = fit.shifts(merged, "l1_1")
+    assert table[("run", 16)]["memory"] == pytest.approx(memory_after(16), abs=0.02 * MV)
+
+
 def test_two_runs_of_one_side_fail():
     runs = split_by_side(made_up_both_sides())
     with pytest.raises(fit.MeasurementError):
         fit.merge([runs[0], runs[0]])
     with pytest.raises(fit.MeasurementError):
         fit.merge(runs[:1])
+    with pytest.raises(fit.MeasurementError):
+        fit.merge([dict(runs[0], side=0), runs[1]])
 
 
 # readings from waveforms
