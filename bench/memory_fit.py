@@ -47,6 +47,9 @@ def parse(text):
     timing, spacing, side, late, ended = None, None, None, None, False
     probes = []
     for line in text.splitlines():
+        # ngspice's progress reports carry no newline, so a deck's line can follow one
+        if "memory_" in line:
+            line = line[line.index("memory_"):]
         if line.startswith("memory_stopped_early"):
             raise MeasurementError("a stop of the deck missed its time; the run is void")
         if "simulation(s) aborted" in line or "Timestep too small" in line:

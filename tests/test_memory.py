@@ -219,6 +219,11 @@ def test_log_is_read():
     assert probes[2]["slicers"] == ("l1_0", "error")
 
 
+def test_log_lines_behind_a_progress_report_are_read():
+    text = LOG.replace("memory_probe 1 run", " Reference value :  9.92043e-08memory_probe 1 run")
+    assert fit.parse(text)["probes"][1]["length"] == 4
+
+
 @pytest.mark.parametrize("text", [
     LOG.replace("memory_end\n", ""),
     LOG.replace("memory_worst_late 0\n", ""),
