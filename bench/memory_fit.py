@@ -28,7 +28,10 @@ DECIDED = 0.2
 # a latch holds for half a period after its edge; regeneration is read within this
 HOLD = 60e-12
 # calibration probes this close to the trip set the exponential law near it
-NEAR = 1.7e-3
+NEAR = 2.5e-3
+# Each slicer's first calibration probes halve the bracket onto its trip. They are left out
+# of the law, because at tt they decided against the later probes 0.3 mV from the trip.
+SEARCH = 6
 # what the sequences' spacing may leave of a shift when the next run starts, in percent
 LEFT_LIMIT = 5.0
 
@@ -188,9 +191,13 @@ def calibrate(levels, readings_):
     span = max(times[near].max() - times[near].min(), 1e-12)
     start = [guess, np.log(1e-3) + times[near].mean() / (span / 2), np.log(1e-3) + times[near].mean() / (span / 2),
              np.log(span / 2), np.log(span / 2)]
-    fit = least_squares(residual, start)
+    # the trip is held between the nearest decisions of either side
+    margin = (ones.min() - zeros.max()) / 100
+    lower = [zeros.max() + margin, -np.inf, -np.inf, -np.inf, -np.inf]
+    upper = [ones.min() - margin, np.inf, np.inf, np.inf, np.inf]
+    fit = least_squares(residual, start, bounds=(lower, upper))
     trip, a_up, a_down, log_tau_up, log_tau_down = fit.x
-    if not fit.success or not zeros.max() - 1e-4 <= trip <= ones.min() + 1e-4:
+    if not fit.success:
         raise MeasurementError("the calibration finds no trip between its decisions")
     branches = {}
     for sign, mask, a, log_tau in ((1, up, a_up, log_tau_up), (-1, ~up, a_down, log_tau_down)):
@@ -219,6 +226,7 @@ def trips(readings_):
     result, calibrations = {}, {}
     for slicer in SLICERS:
         calibration = [item for item in readings_ if item["slicer"] == slicer and item["kind"] == "cal"]
+        calibration = sorted(calibration, key=lambda item: item["period"])[SEARCH:]
         if not calibration:
             raise MeasurementError(f"no calibration probes for {slicer}")
         trip, law = calibrate([item["level"] for item in calibration], [item["reading"] for item in calibration])
