@@ -297,7 +297,7 @@ def fit_recovery(delays, values, period):
     result = least_squares(residual, start)
     amplitude, rest, log_tau = result.x
     tau = float(np.exp(log_tau))
-    if not result.success or not period / 10 < tau < 10 * time[-1]:
+    if not result.success or not 2 * period < tau < 10 * time[-1]:
         raise MeasurementError("the recovery fit finds no time constant")
     return tau, float(amplitude), float(rest)
 
@@ -333,7 +333,8 @@ def merge(runs):
 
 
 def report(logs):
-    """Figures from (log text, raw vectors) of each run."""
+    """Figures from (log text, raw vectors) of each run, and the checks that they failed.
+    A slicer whose recovery gives no time constant has no figures that need one."""
     runs = []
     for text, raw in logs:
         log = parse(text)
@@ -343,7 +344,7 @@ def report(logs):
         raise MeasurementError("the runs differ in period or spacing")
     period, spacing = runs[0]["timing"]["period"], runs[0]["spacing"]
     trip, calibrations = merge(runs)
-    lines = []
+    lines, failures = [], []
     for slicer in SLICERS:
         balanced, table = shifts(trip, slicer)
         values = list(calibrations[slicer].values())
@@ -365,7 +366,11 @@ def report(logs):
         delays, recovery = recovery_curve(trip, slicer, balanced)
         for delay, value in zip(delays, recovery):
             lines.append(f"{slicer}_recovery_{int(delay)}_mv = {value * 1e3:.3f}")
-        tau, _, _ = fit_recovery(delays, recovery, period)
+        try:
+            tau, _, _ = fit_recovery(delays, recovery, period)
+        except MeasurementError as error:
+            failures.append(f"{slicer}: {error}")
+            continue
         memory = [table[("run", length)]["memory"] for length in RUNS]
         first, rise, rms = fit_runs(RUNS, memory, tau, period)
         left = 100 * np.exp(-spacing * period / tau)
@@ -375,9 +380,9 @@ def report(logs):
                   f"{slicer}_fit_rms_mv = {rms * 1e3:.3f}",
                   f"{slicer}_spacing_left_pct = {left:.2f}"]
         if left > LEFT_LIMIT:
-            raise MeasurementError(f"{slicer}: the spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
+            failures.append(f"{slicer}: the spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
     lines.append(f"memory_latest_stop_ps = {max(run['late'] for run in runs) * 1e12:.2f}")
-    return "\n".join(lines)
+    return "\n".join(lines), failures
 
 
 def main(argv=None):
@@ -387,7 +392,11 @@ def main(argv=None):
     logs = []
     for folder in map(pathlib.Path, args.runs):
         logs.append(((folder / "memory.log").read_text(errors="replace"), rawfile.read(folder / "memory.raw")))
-    print(report(logs))
+    text, failures = report(logs)
+    print(text)
+    if failures:
+        # the figures stay in the output so that a voided run can be read, but the run fails
+        raise MeasurementError("; ".join(failures))
     return 0
 
 

@@ -324,3 +324,10 @@ def test_readings_without_a_clock_fail():
     probes = [{"slicers": ("l1_1",), "kind": "run", "length": 1, "sign": 1, "period": 2, "level": 0.0}]
     with pytest.raises(fit.MeasurementError):
         fit.readings(raw, {"start": 0.0, "delay": 0.0, "period": PERIOD}, probes)
+
+
+def test_recovery_faster_than_two_periods_gives_no_time_constant():
+    delays = np.array([2, 6, 14, 30, 62, 126], dtype=float)
+    values = np.array([1.0, -0.5, 0.8, -0.2, 0.1, 0.0]) * MV
+    with pytest.raises(fit.MeasurementError):
+        fit.fit_recovery(delays, values, PERIOD)

@@ -61,10 +61,26 @@ about 30 CPU s, before any stop of `.control`, so it is the deck to find it with
 
 One lead: the same fast deck with the transient's step limit at 5 ps in place of 1 ns
 (`build/memory/e3`) ran over 460 CPU s without stopping, where every deck above stopped
-within 34 CPU s. It had not reached its end when this note was written, so neither the
-whole run nor its cost is known, and the committed deck keeps the 1 ns limit.
+within 34 CPU s. It was stopped from outside at 318 ns after 1290 CPU s, with 186 stops of
+`.control` landed and no NaN.
 
 A second hazard met at slow: the run of the committed deck (`build/memory/slow`) missed its
 `.control` stop at 65.92 ns after 19 stops that landed, and ran on to the transient's bound
 of 1.2 us before the deck's landing check voided it (3126 CPU s). A tighter bound on each
 `resume` would cut the loss of such a run.
+
+## What made it run
+
+The deck now runs with the 5 ps step limit. At tt it ran through from the power-up to its
+end, once for ones and once for zeros, with no NaN (`build/memory/tt/ones` and
+`build/memory/tt/zeros`, CPU_TT). A 48 ns start of the fast deck with the same limit
+passed the point where the 1 ns decks had stopped (`build/memory/start_fast`). The cause of
+the NaN at the larger limit is still not found. The limit only keeps the steps short
+enough that the clock pairs' edges never meet it.
+
+Each `.control` stop is now set twice, at its time and 1 ps later, so that a stop which
+ngspice steps over lands one time step late and is logged, where the slow run above lost
+the rest of its transient. A stop more than 6 ps late still voids the run.
+
+The runs also met a second fault, the bias settling (failure note "Memory bench:
+calibration taken before the bias had settled").
