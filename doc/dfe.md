@@ -224,8 +224,12 @@ warms both sides alike.
 ### Bench
 
 `bench/memory.sp` is a plain deck for all three slicers at once, and
-`bench/memory_fit.py` turns its log and waveforms into the figures (`make memory
-CORNER=...`, run folder `build/memory/CORNER`).
+`bench/memory_fit.py` turns the logs and waveforms into the figures (`make memory
+CORNER=...`, run folder `build/memory/CORNER`). At tt we run it once for each side, ones
+and zeros, so that each transient stays near 490 ns and the two share the machine
+(`make -j2 memory CORNER=tt`). The two runs are the same deck up to the first run of equal
+decisions, so they calibrate alike. `MEMORY_SIDES=both` runs ones and then zeros in one
+deck, and `MEMORY_LONG` sets the length of the long runs in periods (1600, 200 ns).
 
 | Part | In the deck |
 |---|---|
@@ -238,36 +242,57 @@ CORNER=...`, run folder `build/memory/CORNER`).
 
 The bias block and the subsampler are left out, because the PTAT core of the one and the
 converter follower of the other stopped the decks with a NaN (failure note "Memory bench: NaN
-when the latches start clocking"). The supplies ramp from zero under `uic` with the clock
-running, and the data starts at 40 ns.
+when the latches start clocking"). How much the lighter load on the error latch's outputs
+moves its figures was not measured. The supplies ramp from zero in 20 ns under `uic` with
+the clock running, and the data starts at 40 ns.
+
+The 100 uA of a bias diode takes about 100 ns to charge the 10 pF of mirror gates on `vbn`,
+so the deck pulls both bias nodes to their settled voltages between 20 and 35 ns, by at most
+0.5 mA either way, and then leaves them to the diodes. `bench/memory_bias.sp` finds those
+voltages at the corner (an operating point of the two diodes alone), and `make memory`
+hands them to the deck. At tt the clock swings 316 mV and L1 371 mV at 47 ns, against 317
+and 369 mV once settled.
 
 A period k holds a decision of L1 1 half a period ahead of those of L1 0 and the error
 latch. The alternating data gives every slicer a one in odd periods and a zero in even ones.
 A probe holds the summer input at a level for the two UIs ahead of one phase's decision and
 lets that slicer decide once. The steps are:
 
-1. Calibration, in alternating data after a one. For each slicer, six probes halve a
-   +-32 mV bracket around its trip, then 18 probes sit 0.1 to 25.6 mV either side of it.
-2. Runs of 1, 4, 16 and 31 decisions at +-50 mV, of ones and of zeros, each ended by one
-   probe of phase 0 (L1 0 and the error latch) or of phase 1 (L1 1) at the slicer's
-   calibration trip. The decision before each run is the other one, and 128 periods
-   (16 ns) of alternating data separate the sequences.
-3. 200 ns of ones at +4 mV and then 200 ns of zeros at -4 mV, each ended by one probe of
-   each phase. This is the summer input that the offset search sees under mute, a few trim
-   steps from the trip.
-4. The recovery after the zeros: alternating data, with probes of phase 0 at 2, 6, 14, 30,
-   62 and 126 periods and of phase 1 at 4, 10, 22, 46 and 94 periods.
+1. Warm-up, 120 periods (15 ns) of alternating data.
+2. Calibration, in alternating data, one probe every six or seven periods. For each
+   slicer, six probes halve a +-32 mV bracket around its trip, then 18 probes sit 0.1 to
+   25.6 mV either side of it.
+3. Runs of 1, 4, 16 and 31 decisions at +-50 mV, each ended by one probe of phase 0 (L1 0
+   and the error latch) or of phase 1 (L1 1) at the slicer's calibration trip. The decision
+   before each run is the other one, and 128 periods (16 ns) of alternating data separate
+   the sequences.
+4. 200 ns at +4 mV (ones) or -4 mV (zeros), ended by one probe of each phase. This is the
+   summer input that the offset search sees under mute, a few trim steps from the trip.
+5. The recovery: alternating data, with probes of phase 0 at 2, 6, 14, 30, 62 and 126
+   periods and of phase 1 at 4, 10, 22, 46 and 94 periods. At tt the probes of phase 0
+   turned out to follow the other decision of the alternating data, not the long run's
+   own, so the recovery curve tends to minus the single-decision shift and its fit's free
+   end value takes that up.
 
 The trip of a probe is read from how fast its latch regenerates: the time from the
 buffered clock crossing to where the output difference passes 200 mV, signed by the
-decision. The calibration probes map that time to the level's distance from the trip, by
-interpolation in the log of the distance and, nearer the trip than any calibration probe,
-by the exponential law fitted to the probes within 1.7 mV. A probe at level x that reads a
+decision. The 18 probes of each slicer's sweep map that time to the level's distance from
+the trip, by interpolation in the log of the distance and, nearer the trip than any of them,
+by the exponential law fitted to the probes within 2.5 mV. The six search probes are left
+out: at tt the first ones decided against sweep probes taken 7 ns later and 0.3 mV nearer
+the trip (L1 0 read a one at 6.0 mV and then a zero at 6.3 mV), so the trip was still
+moving by a few tenths of a millivolt during the calibration. A common drift of this kind
+drops out of the shifts, which are differences of trips read through one law. A probe at level x that reads a
 distance u puts the trip of its state at x - u. A read at one instant does not serve: 28 ps
 after the crossing every output had regenerated to its full swing at -4, 0 and +4 mV.
 
-Every stop time of the deck stays under 1 us on a 1 ps grid, because ngspice hands a
-vector to `stop when` with six significant digits.
+The transient's step is limited to 5 ps. The earlier tt and fast decks, with a 1 ns limit,
+stopped with the HBT NaN in a latch's clock pair. Every stop time of the deck stays under 1 us on a
+1 ps grid, because ngspice hands a vector to `stop when` with six significant digits. Each
+stop is also set 1 ps after its time, so that a stop which ngspice steps over costs one time
+step and not the rest of the run. A stop up to 6 ps late is kept and the latest is reported
+(`memory_latest_stop_ps`), since the level then still has 24 ps to settle before the next
+edge. A later one voids the run.
 
 ### Figures
 
@@ -278,31 +303,60 @@ vector to `stop when` with six significant digits.
 | `SLICER_memory_N_mv` | half the difference of the trips after N zeros and N ones (the mean of the two shifts) |
 | `SLICER_asymmetry_N_mv` | mean of the two trips less the balanced trip |
 | `..._long_mv` | the same after the 200 ns runs |
-| `SLICER_recovery_D_mv` | shift left D periods after the 200 ns of zeros |
+| `SLICER_recovery_D_mv` | shift left D periods after the long runs, the mean of the two sides |
 | `SLICER_tau_ns` | time constant of the recovery (exponential with a free end value) |
 | `SLICER_memory_first_mv`, `SLICER_memory_rise_mv` | fit of the memory against run length N as first + rise (1 - exp(-(N - 1) T / tau)) at that tau |
 | `SLICER_spacing_left_pct` | share of a shift that the 128 periods between sequences leave; over 5% voids the run |
+| `SLICER_calibration_spread_mv` | difference of the calibration trips of the two sides' runs, which share their deck to that point (0 expected) |
+| `memory_latest_stop_ps` | latest landing of a `.control` stop; over 6 ps voids the run |
+
+`bench/memory_fit.py` prints every figure that it can find and then fails on a voided run,
+so that a voided run can still be read.
 
 ### Results
 
-No corner has given figures yet. The tt and fast decks stopped with a NaN in a latch's
-clock pair (failure note "Memory bench: NaN when the latches start clocking"). The slow run
-of the committed deck (`make memory CORNER=slow`, `build/memory/slow`, 3126 CPU s) passed
-five calibration probes, then missed the stop at 65.92 ns and ran on to the transient's
-1.2 us bound, so the deck voided it. The memory after 31 decisions against the 2 mV that
-the next core is sized for is therefore still open.
+The tt corner ran through, once for each side (schematic, `build/memory/tt/ones` and
+`build/memory/tt/zeros`, 1348 and 1352 CPU s, run as the decks that `make memory CORNER=tt`
+assembles, with ngspice started by hand on each so that its log could be followed). Every
+stop landed on its time. The fit voids the run: the recovery gives a time constant of 8.35 ns
+for L1 0 and 6.93 ns for the error latch, not the 5 ns of the kit's thermal nodes, so the
+128 periods between sequences leave 14.7% and 9.9% of a shift (limit 5%), and L1 1's
+recovery gives no time constant at all. The figures below are therefore read with that
+caveat (`python3 bench/memory_fit.py build/memory/tt/ones build/memory/tt/zeros`, which
+prints them and then fails). Each sequence follows one of the same side in these runs, so the
+residual adds to the shifts after 16 and 31 decisions, by some 0.3 to 0.5 mV at these
+time constants.
 
-The one probe reading so far is from an earlier deck that read each latch's output at a
-fixed instant (tt, `build/memory/tJ`, schematic): L1 0 read a one at -4 mV after a single
-one and a zero at +4 mV after a single zero, so its trip after one decision already moves
-by more than 4 mV either way. The heating of one decision is worth well under 0.1 mV by the
-kit's thermal figures above, so this is electrical: the summer's settling from the level
-before, or the held output that L1's track pair must pull back within half a period. The
-two were not separated.
+| Shift at the summer input, mV (ones / zeros) | L1 0 | L1 1 | error latch |
+|---|---|---|---|
+| after 1 decision | 7.31 / 7.31 | 7.13 / 7.13 | 10.62 / 10.62 |
+| after 4 | 7.54 / 7.36 | 7.41 / 7.43 | 10.87 / 11.38 |
+| after 16 | 8.87 / 9.38 | 8.80 / 8.92 | 12.60 / 13.28 |
+| after 31 | 10.16 / 10.60 | 10.08 / 10.27 | 14.34 / 15.03 |
+| after 200 ns at +-4 mV | 5.07 / 4.94 | 5.02 / 4.97 | 7.47 / 8.06 |
+| growth from 1 to 31 decisions (memory) | 3.07 | 3.05 | 4.07 |
+| recovery time constant | 8.35 ns | not found | 6.93 ns |
+
+The shift after a single decision is 7 to 11 mV and is electrical, since one decision's
+heating is worth well under 0.1 mV by the kit's thermal figures. It is the summer's settling
+from the level before, or the held output that the track pair must pull back. The balanced
+trip is the mean of the trips after a single one and a single zero (0.14, 0.42 and 0.51 mV).
+What grows with the run length is the heating: 3.1 mV for both L1 slicers and 4.1 mV for the
+error latch after 31 decisions, so the present core misses the 2 mV that the next one is
+sized for by about half again, before the electrical part is counted at all. After 200 ns
+at +-4 mV the shift is smaller than after 31 decisions at +-50 mV, because the level that
+follows the long run steps by 4 mV and not 50 mV, and at 4 mV the track pair is hardly
+steered, so only the hold pair warms.
+
+The slow and fast corners were started as one run each of both sides with 30 ns long runs
+(`MEMORY_SIDES=both MEMORY_LONG=240`, `build/memory/slow/both` and `build/memory/fast/both`).
+They had not finished when this section was written.
 
 ## Open points
 
-- The thermal memory has no figures yet at any corner (see the thermal memory results).
+- The thermal memory at tt is 3.1 to 4.1 mV after 31 decisions, against 2 mV, and its run
+  is voided by the spacing check (see the thermal memory results). The spacing must grow
+  to about 200 periods for the measured time constants.
 - The direct h1 loop does not close at slow: 66.6 ps against 56.25 ps, with wrong
   decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
   the plan and waits for its review. The extracted core is not drawn yet.
