@@ -250,8 +250,9 @@ The 100 uA of a bias diode takes about 100 ns to charge the 10 pF of mirror gate
 so the deck pulls both bias nodes to their settled voltages between 20 and 35 ns, by at most
 0.5 mA either way, and then leaves them to the diodes. `bench/memory_bias.sp` finds those
 voltages at the corner (an operating point of the two diodes alone), and `make memory`
-hands them to the deck. At tt the clock swings 316 mV and L1 371 mV at 47 ns, against 317
-and 369 mV once settled.
+hands them to the deck. At tt the clock swings 316 mV and L1 371 mV at 47 ns
+(`build/memory/start_tt`), against 317 and 369 mV after 180 ns in a run without the pull
+(`build/memory/tt_settling`).
 
 A period k holds a decision of L1 1 half a period ahead of those of L1 0 and the error
 latch. The alternating data gives every slicer a one in odd periods and a zero in even ones.
@@ -279,7 +280,7 @@ buffered clock crossing to where the output difference passes 200 mV, signed by 
 decision. The 18 probes of each slicer's sweep map that time to the level's distance from
 the trip, by interpolation in the log of the distance and, nearer the trip than any of them,
 by the exponential law fitted to the probes within 2.5 mV. The six search probes are left
-out: at tt the first ones decided against sweep probes taken 7 ns later and 0.3 mV nearer
+out: at tt the first ones decided against sweep probes taken 6 ns later and 0.3 mV nearer
 the trip (L1 0 read a one at 6.0 mV and then a zero at 6.3 mV), so the trip was still
 moving by a few tenths of a millivolt during the calibration. A common drift of this kind
 drops out of the shifts, which are differences of trips read through one law. A probe at level x that reads a
@@ -344,9 +345,10 @@ trip is the mean of the trips after a single one and a single zero (0.14, 0.42 a
 What grows with the run length is the heating: 3.1 mV for both L1 slicers and 4.1 mV for the
 error latch after 31 decisions, so the present core misses the 2 mV that the next one is
 sized for by about half again, before the electrical part is counted at all. After 200 ns
-at +-4 mV the shift is smaller than after 31 decisions at +-50 mV, because the level that
-follows the long run steps by 4 mV and not 50 mV, and at 4 mV the track pair is hardly
-steered, so only the hold pair warms.
+at +-4 mV the shift is smaller than after 31 decisions at +-50 mV. We read this as two
+effects, not separated: the probe level that follows the long run steps by 4 mV and not
+50 mV, so the electrical part is smaller, and at 4 mV the track pair is hardly steered, so
+mainly the hold pair warms.
 
 The slow and fast corners were started as one run each of both sides with 30 ns long runs
 (`MEMORY_SIDES=both MEMORY_LONG=240`, `build/memory/slow/both` and `build/memory/fast/both`).
