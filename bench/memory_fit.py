@@ -221,24 +221,38 @@ def calibrate(levels, readings_):
     return float(trip), law
 
 
-def trips(readings_):
-    """Trip point of every probed state of every slicer, in volts at the summer input."""
+def trips(readings_, failures=None):
+    """Trip point of every probed state of every slicer, in volts at the summer input.
+    Given a list of failures, a slicer that cannot be read is noted there and left out;
+    without one it raises."""
     result, calibrations = {}, {}
     for slicer in SLICERS:
-        calibration = [item for item in readings_ if item["slicer"] == slicer and item["kind"] == "cal"]
-        calibration = sorted(calibration, key=lambda item: item["period"])[SEARCH:]
-        if not calibration:
-            raise MeasurementError(f"no calibration probes for {slicer}")
-        trip, law = calibrate([item["level"] for item in calibration], [item["reading"] for item in calibration])
-        calibrations[slicer] = trip
-        for item in readings_:
-            if item["slicer"] != slicer or item["kind"] == "cal":
-                continue
-            key = (slicer, item["kind"], item["length"], item["sign"])
-            if key in result:
-                raise MeasurementError(f"two probes of {key}")
-            result[key] = item["level"] - law(item["reading"])
+        try:
+            own, calibrations[slicer] = slicer_trips(readings_, slicer)
+        except MeasurementError as error:
+            if failures is None:
+                raise
+            failures.append(f"{slicer}: {error}")
+            continue
+        result.update(own)
     return result, calibrations
+
+
+def slicer_trips(readings_, slicer):
+    result = {}
+    calibration = [item for item in readings_ if item["slicer"] == slicer and item["kind"] == "cal"]
+    calibration = sorted(calibration, key=lambda item: item["period"])[SEARCH:]
+    if not calibration:
+        raise MeasurementError(f"no calibration probes for {slicer}")
+    trip, law = calibrate([item["level"] for item in calibration], [item["reading"] for item in calibration])
+    for item in readings_:
+        if item["slicer"] != slicer or item["kind"] == "cal":
+            continue
+        key = (slicer, item["kind"], item["length"], item["sign"])
+        if key in result:
+            raise MeasurementError(f"two probes of {key}")
+        result[key] = item["level"] - law(item["reading"])
+    return result, trip
 
 
 def shifts(trip, slicer):
@@ -328,24 +342,27 @@ def merge(runs):
                 raise MeasurementError(f"two probes of {key}")
             trip[key] = value
         for slicer in SLICERS:
-            calibrations[slicer][run["side"]] = run["calibration"][slicer]
+            if slicer in run["calibration"]:
+                calibrations[slicer][run["side"]] = run["calibration"][slicer]
     return trip, calibrations
 
 
 def report(logs):
     """Figures from (log text, raw vectors) of each run, and the checks that they failed.
     A slicer whose recovery gives no time constant has no figures that need one."""
-    runs = []
+    runs, failures = [], []
     for text, raw in logs:
         log = parse(text)
-        trip, calibration = trips(readings(raw, log["timing"], log["probes"]))
+        trip, calibration = trips(readings(raw, log["timing"], log["probes"]), failures)
         runs.append(dict(log, trip=trip, calibration=calibration))
     if len({run["timing"]["period"] for run in runs}) != 1 or len({run["spacing"] for run in runs}) != 1:
         raise MeasurementError("the runs differ in period or spacing")
     period, spacing = runs[0]["timing"]["period"], runs[0]["spacing"]
     trip, calibrations = merge(runs)
-    lines, failures = [], []
+    lines = []
     for slicer in SLICERS:
+        if len(calibrations[slicer]) != len(runs):
+            continue
         balanced, table = shifts(trip, slicer)
         values = list(calibrations[slicer].values())
         lines += [f"{slicer}_trip_balanced_mv = {balanced * 1e3:.3f}",

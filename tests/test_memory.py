@@ -331,3 +331,13 @@ def test_recovery_faster_than_two_periods_gives_no_time_constant():
     values = np.array([1.0, -0.5, 0.8, -0.2, 0.1, 0.0]) * MV
     with pytest.raises(fit.MeasurementError):
         fit.fit_recovery(delays, values, PERIOD)
+
+
+def test_a_slicer_out_of_reach_is_noted_and_the_others_kept():
+    items = [item for item in made_up_readings() if not (item["slicer"] == "error" and item["kind"] == "cal")]
+    with pytest.raises(fit.MeasurementError):
+        fit.trips(items)
+    failures = []
+    trip, calibrations = fit.trips(items, failures)
+    assert set(calibrations) == {"l1_0", "l1_1"} and len(failures) == 1
+    assert not any(key[0] == "error" for key in trip)
