@@ -350,15 +350,36 @@ effects, not separated: the probe level that follows the long run steps by 4 mV 
 50 mV, so the electrical part is smaller, and at 4 mV the track pair is hardly steered, so
 mainly the hold pair warms.
 
-The slow and fast corners were started as one run each of both sides with 30 ns long runs
-(`MEMORY_SIDES=both MEMORY_LONG=240`, `build/memory/slow/both` and `build/memory/fast/both`).
-They had not finished when this section was written.
+The slow corner ran as one run of both sides with 30 ns long runs (schematic,
+`MEMORY_SIDES=both MEMORY_LONG=240`, `build/memory/slow/both`, 1278 CPU s, started by hand
+as at tt). Every stop landed. The run is voided as well: L1 0's time constant of 5.59 ns
+leaves 5.7% of a shift across the spacing, L1 1's recovery again gives no time constant,
+and the error latch cannot be read at all. After a run of ones its probes at 11.5 mV
+regenerate faster than the calibration probe 25.6 mV above its trip, so its trip has moved
+by more than the calibration reaches. The L1 figures (`python3 bench/memory_fit.py
+build/memory/slow/both`):
+
+| Shift at the summer input at slow, mV (ones / zeros) | L1 0 | L1 1 |
+|---|---|---|
+| after 1 decision | 9.45 / 9.45 | 9.45 / 9.45 |
+| after 4 | 9.92 / 9.97 | 9.98 / 9.94 |
+| after 16 | 11.03 / 11.39 | 11.33 / 11.17 |
+| after 31 | 12.04 / 12.29 | 12.62 / 12.35 |
+| after 30 ns at +-4 mV | 5.97 / 5.77 | 6.10 / 5.99 |
+| growth from 1 to 31 decisions (memory) | 2.72 | 3.03 |
+| recovery time constant | 5.59 ns | not found |
+
+The fast corner was not measured. Its run (`build/memory/fast/both`) reached 150 ns, through
+the calibration and with no NaN, in 603 CPU s, and was stopped because it could not finish
+in the time left.
 
 ## Open points
 
-- The thermal memory at tt is 3.1 to 4.1 mV after 31 decisions, against 2 mV, and its run
-  is voided by the spacing check (see the thermal memory results). The spacing must grow
-  to about 200 periods for the measured time constants.
+- The thermal memory is 3.1 to 4.1 mV after 31 decisions at tt and 2.7 to 3.0 mV for L1 at
+  slow, against 2 mV, and both runs are voided by the spacing check (see the thermal memory
+  results). The spacing must grow to about 200 periods for the measured time constants,
+  L1 1's recovery needs probes that give a time constant, the error latch at slow needs a
+  wider calibration, and fast has not been run through.
 - The direct h1 loop does not close at slow: 66.6 ps against 56.25 ps, with wrong
   decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
   the plan and waits for its review. The extracted core is not drawn yet.
