@@ -73,7 +73,8 @@ of 1.2 us before the deck's landing check voided it (3126 CPU s). A tighter boun
 
 The deck now runs with the 5 ps step limit. At tt it ran through from the power-up to its
 end, once for ones and once for zeros, with no NaN (`build/memory/tt/ones` and
-`build/memory/tt/zeros`, 1348 and 1352 CPU s). At fast, a 48 ns start with the same limit passed the
+`build/memory/tt/zeros`, 1348 and 1352 CPU s), and so did slow, as one run of both sides
+(`build/memory/slow/both`, 1278 CPU s). At fast, a 48 ns start with the same limit passed the
 point where the 1 ns decks had stopped (`build/memory/start_fast`), and a whole-schedule run
 reached 150 ns with no NaN before it was stopped for lack of time (`build/memory/fast/both`,
 603 CPU s). The cause of
