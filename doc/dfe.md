@@ -209,8 +209,177 @@ With dLev at 22 codes (about 162 mV at the summer input) and h1 at 25 codes,
 a one after a one falls under the threshold and a one after a zero stays
 above it. The error latch therefore sees the summer output after the taps.
 
+## Thermal memory
+
+The kit gives every npn13G2 one thermal node: 3.26 kK/W x (4/Nx)^0.9 behind 1.60 pJ/K x
+(Nx/4)^0.95, the same at every corner. That is 11.4 kK/W and 4.9 ns for one stripe and
+6.1 kK/W and 5.0 ns for two, so every device of the slicers warms and cools with nearly
+the same 5 ns time constant. A conducting hold device of L1 carries the 3 mA tail at
+about 0.9 V for the half period that it holds, which warms it some 8 K above its partner
+over a long run of equal decisions. Its Vbe then falls by about 1.7 mV/K, so the pair
+favours the decision that it has been holding. The track pair and the error latch's
+preamplifier warm the same way on the side that the input level steers. Alternating data
+warms both sides alike.
+
+### Bench
+
+`bench/memory.sp` is a plain deck for all three slicers at once, and
+`bench/memory_fit.py` turns the logs and waveforms into the figures (`make memory
+CORNER=...`, run folder `build/memory/CORNER`). At tt we run it once for each side, ones
+and zeros, so that each transient stays near 490 ns and the two share the machine
+(`make -j2 memory CORNER=tt`). The two runs are the same deck up to the first run of equal
+decisions, so they calibrate alike. `MEMORY_SIDES=both` runs ones and then zeros in one
+deck, and `MEMORY_LONG` sets the length of the long runs in periods (1600, 200 ns).
+
+| Part | In the deck |
+|---|---|
+| summer input | 50 ohm a side from the bench at CTLE2's output common mode (vcc - 0.25 V); levels and the alternating data pass 10 ps RCs |
+| I clock | an 8 GHz sine through 50 ohm a side into `clk_buffer`, running from time zero |
+| `dfe_core` | as in the lane, with `cml_latch` L2 and L3 of both phases on `d0`, `d1` and the tap inputs |
+| `err_latch` | on `s0`; in place of `err_subsampler`, 10 fF a side estimated for its first latch's track bases |
+| `idac` | all ten at code zero (taps, dLev, trims) |
+| bias | `vbn` and `vbnh` from 100 uA into unit diodes with the bias block's capacitors, DAC references from bench sources at the bias block's currents (trims PTAT) |
+
+The bias block and the subsampler are left out, because the PTAT core of the one and the
+converter follower of the other stopped the decks with a NaN (failure note "Memory bench: NaN
+when the latches start clocking"). How much the lighter load on the error latch's outputs
+moves its figures was not measured. The supplies ramp from zero in 20 ns under `uic` with
+the clock running, and the data starts at 40 ns.
+
+The 100 uA of a bias diode takes about 100 ns to charge the 10 pF of mirror gates on `vbn`,
+so the deck pulls both bias nodes to their settled voltages between 20 and 35 ns, by at most
+0.5 mA either way, and then leaves them to the diodes. `bench/memory_bias.sp` finds those
+voltages at the corner (an operating point of the two diodes alone), and `make memory`
+hands them to the deck. At tt the clock swings 316 mV and L1 371 mV at 47 ns
+(`build/memory/start_tt`), against 317 and 369 mV after 180 ns in a run without the pull
+(`build/memory/tt_settling`).
+
+A period k holds a decision of L1 1 half a period ahead of those of L1 0 and the error
+latch. The alternating data gives every slicer a one in odd periods and a zero in even ones.
+A probe holds the summer input at a level for the two UIs ahead of one phase's decision and
+lets that slicer decide once. The steps are:
+
+1. Warm-up, 120 periods (15 ns) of alternating data.
+2. Calibration, in alternating data, one probe every six or seven periods. For each
+   slicer, six probes halve a +-32 mV bracket around its trip, then 18 probes sit 0.1 to
+   25.6 mV either side of it.
+3. Runs of 1, 4, 16 and 31 decisions at +-50 mV, each ended by one probe of phase 0 (L1 0
+   and the error latch) or of phase 1 (L1 1) at the slicer's calibration trip. The decision
+   before each run is the other one, and 128 periods (16 ns) of alternating data separate
+   the sequences.
+4. 200 ns at +4 mV (ones) or -4 mV (zeros), ended by one probe of each phase. This is the
+   summer input that the offset search sees under mute, a few trim steps from the trip.
+5. The recovery: alternating data, with probes of phase 0 at 2, 6, 14, 30, 62 and 126
+   periods and of phase 1 at 4, 10, 22, 46 and 94 periods. At tt the probes of phase 0
+   turned out to follow the other decision of the alternating data, not the long run's
+   own, so the recovery curve tends to minus the single-decision shift and its fit's free
+   end value takes that up.
+
+The trip of a probe is read from how fast its latch regenerates: the time from the
+buffered clock crossing to where the output difference passes 200 mV, signed by the
+decision. The 18 probes of each slicer's sweep map that time to the level's distance from
+the trip, by interpolation in the log of the distance and, nearer the trip than any of them,
+by the exponential law fitted to the probes within 2.5 mV. The six search probes are left
+out: at tt the first ones decided against sweep probes taken 6 ns later and 0.3 mV nearer
+the trip (L1 0 read a one at 6.0 mV and then a zero at 6.3 mV), so the trip was still
+moving by a few tenths of a millivolt during the calibration. A common drift of this kind
+drops out of the shifts, which are differences of trips read through one law. A probe at level x that reads a
+distance u puts the trip of its state at x - u. A read at one instant does not serve: 28 ps
+after the crossing every output had regenerated to its full swing at -4, 0 and +4 mV.
+
+The transient's step is limited to 5 ps. The earlier tt and fast decks, with a 1 ns limit,
+stopped with the HBT NaN in a latch's clock pair. Every stop time of the deck stays under 1 us on a
+1 ps grid, because ngspice hands a vector to `stop when` with six significant digits. Each
+stop is also set 1 ps after its time, so that a stop which ngspice steps over costs one time
+step and not the rest of the run. A stop up to 6 ps late is kept and the latest is reported
+(`memory_latest_stop_ps`), since the level then still has 24 ps to settle before the next
+edge. A later one voids the run.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| `SLICER_trip_balanced_mv` | mean of the trips after a single one and a single zero |
+| `SLICER_shift_ones_N_mv`, `SLICER_shift_zeros_N_mv` | balanced trip less the trip after N ones, and the trip after N zeros less the balanced trip; positive favours the held decision |
+| `SLICER_memory_N_mv` | half the difference of the trips after N zeros and N ones (the mean of the two shifts) |
+| `SLICER_asymmetry_N_mv` | mean of the two trips less the balanced trip |
+| `..._long_mv` | the same after the 200 ns runs |
+| `SLICER_recovery_D_mv` | shift left D periods after the long runs, the mean of the two sides |
+| `SLICER_tau_ns` | time constant of the recovery (exponential with a free end value) |
+| `SLICER_memory_first_mv`, `SLICER_memory_rise_mv` | fit of the memory against run length N as first + rise (1 - exp(-(N - 1) T / tau)) at that tau |
+| `SLICER_spacing_left_pct` | share of a shift that the 128 periods between sequences leave; over 5% voids the run |
+| `SLICER_calibration_spread_mv` | difference of the calibration trips of the two sides' runs, which share their deck to that point (0 expected) |
+| `memory_latest_stop_ps` | latest landing of a `.control` stop; over 6 ps voids the run |
+
+`bench/memory_fit.py` prints every figure that it can find and then fails on a voided run,
+so that a voided run can still be read.
+
+### Results
+
+The tt corner ran through, once for each side (schematic, `build/memory/tt/ones` and
+`build/memory/tt/zeros`, 1348 and 1352 CPU s, run as the decks that `make memory CORNER=tt`
+assembles, with ngspice started by hand on each so that its log could be followed). Every
+stop landed on its time. The fit voids the run: the recovery gives a time constant of 8.35 ns
+for L1 0 and 6.93 ns for the error latch, not the 5 ns of the kit's thermal nodes, so the
+128 periods between sequences leave 14.7% and 9.9% of a shift (limit 5%), and L1 1's
+recovery gives no time constant at all. The figures below are therefore read with that
+caveat (`python3 bench/memory_fit.py build/memory/tt/ones build/memory/tt/zeros`, which
+prints them and then fails). Each sequence follows one of the same side in these runs, so the
+residual adds to the shifts after 16 and 31 decisions, by some 0.3 to 0.5 mV at these
+time constants.
+
+| Shift at the summer input, mV (ones / zeros) | L1 0 | L1 1 | error latch |
+|---|---|---|---|
+| after 1 decision | 7.31 / 7.31 | 7.13 / 7.13 | 10.62 / 10.62 |
+| after 4 | 7.54 / 7.36 | 7.41 / 7.43 | 10.87 / 11.38 |
+| after 16 | 8.87 / 9.38 | 8.80 / 8.92 | 12.60 / 13.28 |
+| after 31 | 10.16 / 10.60 | 10.08 / 10.27 | 14.34 / 15.03 |
+| after 200 ns at +-4 mV | 5.07 / 4.94 | 5.02 / 4.97 | 7.47 / 8.06 |
+| growth from 1 to 31 decisions (memory) | 3.07 | 3.05 | 4.07 |
+| recovery time constant | 8.35 ns | not found | 6.93 ns |
+
+The shift after a single decision is 7 to 11 mV and is electrical, since one decision's
+heating is worth well under 0.1 mV by the kit's thermal figures. It is the summer's settling
+from the level before, or the held output that the track pair must pull back. The balanced
+trip is the mean of the trips after a single one and a single zero (0.14, 0.42 and 0.51 mV).
+What grows with the run length is the heating: 3.1 mV for both L1 slicers and 4.1 mV for the
+error latch after 31 decisions, so the present core misses the 2 mV that the next one is
+sized for by about half again, before the electrical part is counted at all. After 200 ns
+at +-4 mV the shift is smaller than after 31 decisions at +-50 mV. We read this as two
+effects, not separated: the probe level that follows the long run steps by 4 mV and not
+50 mV, so the electrical part is smaller, and at 4 mV the track pair is hardly steered, so
+mainly the hold pair warms.
+
+The slow corner ran as one run of both sides with 30 ns long runs (schematic,
+`MEMORY_SIDES=both MEMORY_LONG=240`, `build/memory/slow/both`, 1278 CPU s, started by hand
+as at tt). Every stop landed. The run is voided as well: L1 0's time constant of 5.59 ns
+leaves 5.7% of a shift across the spacing, L1 1's recovery again gives no time constant,
+and the error latch cannot be read at all. After a run of ones its probes at 11.5 mV
+regenerate faster than the calibration probe 25.6 mV above its trip, so its trip has moved
+by more than the calibration reaches. The L1 figures (`python3 bench/memory_fit.py
+build/memory/slow/both`):
+
+| Shift at the summer input at slow, mV (ones / zeros) | L1 0 | L1 1 |
+|---|---|---|
+| after 1 decision | 9.45 / 9.45 | 9.45 / 9.45 |
+| after 4 | 9.92 / 9.97 | 9.98 / 9.94 |
+| after 16 | 11.03 / 11.39 | 11.33 / 11.17 |
+| after 31 | 12.04 / 12.29 | 12.62 / 12.35 |
+| after 30 ns at +-4 mV | 5.97 / 5.77 | 6.10 / 5.99 |
+| growth from 1 to 31 decisions (memory) | 2.72 | 3.03 |
+| recovery time constant | 5.59 ns | not found |
+
+The fast corner was not measured. Its run (`build/memory/fast/both`) reached 150 ns, through
+the calibration and with no NaN, in 603 CPU s, and was stopped because it could not finish
+in the time left.
+
 ## Open points
 
+- The thermal memory is 3.1 to 4.1 mV after 31 decisions at tt and 2.7 to 3.0 mV for L1 at
+  slow, against 2 mV, and both runs are voided by the spacing check (see the thermal memory
+  results). The spacing must grow to about 200 periods for the measured time constants,
+  L1 1's recovery needs probes that give a time constant, the error latch at slow needs a
+  wider calibration, and fast has not been run through.
 - The direct h1 loop does not close at slow: 66.6 ps against 56.25 ps, with wrong
   decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
   the plan and waits for its review. The extracted core is not drawn yet.
