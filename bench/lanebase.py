@@ -163,9 +163,8 @@ def supplies(power_up, names):
 SETTLE_TIME = 6e-6
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
-# "timestep too small" in a cml2cmos follower while vdd passes 0.5 to 0.9 V (seen at
-# 10.4 ns of a 20 ns ramp of the tt lane, and at 3 ns of a 5 ns ramp of the clock deck
-# at fast); another ramp or smaller steps carry it through. The third element is the
+# "timestep too small" (seen in the converter's former followers, and in the fast lane
+# after they went); another ramp or smaller steps carry it through. The third element is the
 # length of an opening window paced by breakpoints every STARTUP_PACE.
 LANE_POWER_UP_ATTEMPTS = ((1e-9, 10e-9, 0), (20e-9, 10e-9, 0), (20e-9, 1e-9, 0), (1e-9, 1e-9, 0))
 

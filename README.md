@@ -28,16 +28,16 @@ hand; two CMOS back-end cells (`cmos_clkdiv` and `err_subsampler`) are generated
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
 at each corner on the codes that the logic trained on the model at that corner.
-The values quoted here are those of `signoff run` in the clean-clone CI of 60af3a3 (`.ci/run`, recorded); the clean-clone CI of fd7f072, which changed only how the model bench finds the dLev threshold when a window misses it, printed the same lane and model figures (CPU figures aside). Block figures come from the block benches named.
+The values quoted here are those of `signoff run` in the clean-clone CI of b9e89f4 (`.ci/run`, recorded), the first with the hand-written deserialiser, the converter without followers and the dithered offset search. Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams at tt, slow and fast, and 0 in 96, 96 and 112 bits of the two transistor deserialisers | schematic | `signoff run` (bench `lane`) in CI, recorded |
-| Eye at the DFE summer output at L1's sampling instant | 293.2 mV and 0.920 UI at tt, 293.9 mV and 0.816 UI at slow, 157.0 mV and 0.872 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
-| Model's inner eye against the lane's | 309.9 mV (5.7%) at tt, 318.1 mV (8.2%) at slow, 176.1 mV (12.1%) at fast (row: within 20%) | model and schematic | same |
-| Energy per bit, both supplies | 13.93 pJ at tt (vcc 82.7 mA, vdd 13.6 mA; row: at most 20), 12.82 pJ at slow, 15.28 pJ at fast | schematic | same |
+| PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams at tt, slow and fast, and 0 in 96 bits of the two transistor deserialisers at each | schematic | `signoff run` (bench `lane`) in CI, recorded |
+| Eye at the DFE summer output at L1's sampling instant | 292.4 mV and 0.912 UI at tt, 303.7 mV and 0.824 UI at slow, 281.2 mV and 0.944 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 335.5 mV (14.8%) at tt, 332.9 mV (9.6%) at slow, 300.4 mV (6.8%) at fast (row: within 20%) | model and schematic | same |
+| Energy per bit, both supplies | 13.25 pJ at tt (vcc 77.6 mA, vdd 15.1 mA; row: at most 20), 12.26 pJ at slow, 14.36 pJ at fast | schematic | same |
 | Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
-| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 6 of 108 clear samples at tt, 3 of 115 at slow, 1 of 96 at fast; not met after three recorded attempts (row: 0) | schematic | same |
+| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 2 of 114 clear samples at tt, 4 of 115 at slow, 0 of 100 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
 | Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.8 ps at tt, slow and fast | schematic | same |
 | Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.26, 0.31 and 0.21 mV at tt, slow and fast (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
@@ -49,18 +49,18 @@ The values quoted here are those of `signoff run` in the clean-clone CI of 60af3
 | h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 66.6 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
 | `clk2g` converter duty cycle, 375 ohm source / from `cml_div2` (45 to 55% needed) | 49.2 / 50.3% at tt, 50.4 / 52.8% at slow, 48.9 / 49.3% at fast; 49.2 to 52.0% with either supply at either end at ss 105 C and ff -40 C; no follower left in the converter | schematic | `make cmos-converter CORNER=...` and `make crossed CROSSED_BLOCKS=converter`, recorded |
-| Deserialiser (dynamic, 182 MOSFETs against 624) | words recovered at one offset over eleven words at tt, slow and fast; `clk250` falls 101 ps (fast) and 125 ps (slow) clear of the `clk2g` edges that sample it | schematic | `make cmos CORNER=...` |
-| Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 93 checks, 0 failures | model | `signoff run` (bench `logic`) |
+| Deserialiser (dynamic, 182 MOSFETs against 624) | words recovered at one offset over eleven words at tt, slow and fast with the converter that had followers; `clk250` falls 101 ps (fast) and 125 ps (slow) clear of the `clk2g` edges that sample it; with the present converter the testbench recovers the words at tt and fast and gives no slow figures, and the floating window flop `p` reaches 1.75 V at fast (pending) | schematic | `make cmos CORNER=...`, recorded |
+| Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 99 checks, 0 failures (with the memory case: a slicer that remembers its last run, kept trims within 1.05 codes of the true trip) | model | `signoff run` (bench `logic`) in CI, recorded |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
-| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us at tt, 127.05 us at slow, 127.24 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us at tt, 143.83 us at slow, 144.28 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 71.81% tt, 74.71% slow, 73.28% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 72.70% tt, 75.00% slow, 74.12% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); the h1 loop (75.2 and 97.6 ps) misses, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
 corner. It measures the model's parameters at its corner from the block benches, trains
-the logic on the model, and runs the codes that the logic ends with (CTLE 2 and 7, taps
-+7, -12, -7, dLev 18 at tt). The budget's codes are printed beside them for reference.
+the logic on the model, and runs the codes that the logic ends with (CTLE 3 and 4, taps
++8, -14, -13, dLev 19 at tt). The budget's codes are printed beside them for reference.
 Its h1 has the other sign, because the budget takes its cursors ahead of the summer,
 whose slow settling adds a positive first post-cursor (`doc/lane.md`, "Sign of h1"). The
 bench places the I clock so that L1's sampling instant, the buffered crossing plus L1's
@@ -102,8 +102,8 @@ copy of the configuration.
 `signoff run` also plants three faults in copies of the project, each of which must fail
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
-coefficient pulls the tracking margin down to 59.43%, 68.62% and 59.02% at tt, slow and fast
-(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of fd7f072,
+coefficient pulls the tracking margin down to 60.14%, 66.71% and 58.50% at tt, slow and fast
+(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of b9e89f4,
 recorded).
 
 The rows that are not met yet, and the parts that are not built yet, stand in
@@ -119,12 +119,13 @@ Two commands cover the normal work:
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`), which prints its own CPU
-minutes at its end. In the clean-clone CI of this tree the lane bench took 43, 45 and 48
-CPU minutes at tt, slow and fast (38, 39 and 43 of them in the lane transient; the bench's
+minutes at its end. In the clean-clone CI of b9e89f4 the lane bench took 33, 36 and 43
+CPU minutes at tt, slow and fast (28, 27 and 37 of them in the lane transient; the bench's
 printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 100 minutes,
-and the whole `.ci/run` took 58 minutes of wall time and 174 CPU minutes on 8 cores with
-the three corners side by side (recorded). The model bench takes 4 to 6 CPU minutes a
-corner and the logic bench under a minute. `make lane-bench CORNER=tt` runs the
+and the whole `.ci/run` took 60 minutes of wall time and 169.0 CPU minutes on 8 cores with
+the three corners side by side (recorded). The model bench takes 5 to 9 CPU minutes a
+corner (time-out 30 minutes) and the logic bench under a minute. The offset bench, about
+100 CPU s a sample, does not fit beside them yet. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
 eye (`make eye-plot` copies the three corners' eyes to `doc/plots`). Block benches have their own
 targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make

@@ -65,10 +65,11 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 | I clock buffer duty cycle | 49.65% | 49.69% | 49.59% | `make clocks-tree CORNER=...` |
 | I clock buffer 20-80% edge | 9.9 ps | 12.3 ps | 7.8 ps | same |
 | 1:4 tree, PRBS7 of each phase recovered | yes | yes | yes | same |
-| 2 GHz CMOS clock duty cycle (45 to 55%) | 46.5% | 55.6% | 44.6% (converter deck) | `make cmos CORNER=...`, `make cmos-converter`, recorded |
-| Deserialiser words recovered (5 words) | yes | no, one word in five repeats | not run | `make cmos CORNER=...`, recorded |
+| 2 GHz CMOS clock duty cycle (45 to 55%), 375 ohm source / from `cml_div2` | 49.2 / 50.3% | 50.4 / 52.8% | 48.9 / 49.3% | `make cmos-converter CORNER=...`, recorded |
+| Same, either supply at either end of its 5% | 49.2 to 52.0% at ss 105 C and ff -40 C | | | `make crossed CROSSED_BLOCKS=converter`, recorded |
+| Deserialiser words recovered (hand-written dynamic cell, 182 MOSFETs), converter with followers / present converter | yes (11 words) / yes (4 words) | yes (11 words) / no figures, the testbench stops | yes (11 words) / yes (4 words) | `make cmos CORNER=...`, recorded |
 | Capture setup and hold at the deserialiser input | 240, 256 ps | 242, 232 ps | 221, 258 ps (converter deck) | same |
-| clk250 falling edge to q0..q7 | 317 to 318 ps | 472 to 473 ps | | `make cmos CORNER=...`, recorded |
+| clk250 falling edge to q0..q7 | 629 to 723 ps | 622 to 742 ps | 654 to 719 ps | `make cmos CORNER=...`, recorded (converter with followers) |
 
 ## Bias and DACs
 
@@ -83,17 +84,17 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 
 Transistor lane with PRBS7 at 16 Gb/s through the channel model and the pads, from
 the lane bench (`bench/lane.py`), on the codes that the logic trained on the model at
-each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of this tree.
+each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of b9e89f4.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | `signoff run` (bench `lane`) in CI, recorded |
-| Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 112 bits | same |
-| Eye at the DFE summer output at L1's sampling instant (schematic) | 293.2 mV, 0.920 UI | 293.9 mV, 0.816 UI | 157.0 mV, 0.872 UI | same |
-| Energy per bit, both supplies, clock buffers included | 13.93 pJ | 12.82 pJ | 15.28 pJ | same |
-| vcc, vdd current | 82.7 mA, 13.6 mA | 80.5 mA, 12.1 mA | 86.1 mA, 14.5 mA | same |
-| Model's inner eye against the lane's | 309.9 mV (5.7%) | 318.1 mV (8.2%) | 176.1 mV (12.1%) | same |
-| Error latch against the trained threshold at its own sampling instant, clear samples | 6 of 108 disagree | 3 of 115 disagree | 1 of 96 disagree | same |
+| Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 292.4 mV, 0.912 UI | 303.7 mV, 0.824 UI | 281.2 mV, 0.944 UI | same |
+| Energy per bit, both supplies, clock buffers included | 13.25 pJ | 12.26 pJ | 14.36 pJ | same |
+| vcc, vdd current | 77.6 mA, 15.1 mA | 76.1 mA, 13.6 mA | 79.8 mA, 16.0 mA | same |
+| Model's inner eye against the lane's | 335.5 mV (14.8%) | 332.9 mV (9.6%) | 300.4 mV (6.8%) | same |
+| Error latch against the trained threshold at its own sampling instant, clear samples | 2 of 114 disagree | 4 of 115 disagree | 0 of 100 disagree | same |
 
 ## Logic and model
 
@@ -103,13 +104,13 @@ Figures from the model are estimates with the noise and jitter stated.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Logic bench checks, failures | 93, 0 | | | `signoff run` (bench `logic`, typical parameter case) |
+| Logic bench checks, failures | 99, 0 | | | `signoff run` (bench `logic`, typical parameter case) in CI, recorded |
 | Output bits unknown after reset (Icarus) | 0 | | | same |
-| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 127.05 us | 127.05 us | 127.24 us | `signoff run` (bench `model`) in CI, recorded |
+| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us | 143.83 us | 144.28 us | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 71.81% | 74.71% | 73.28% | `signoff run` (bench `model`) in CI, recorded |
+| Tracking margin through the ramp, share of trained | 72.70% | 75.00% | 74.12% | `signoff run` (bench `model`) in CI, recorded |
 | Noise (front end, rms) and clock jitter (clock buffer, rms) | 1.17 mV, 0.019 ps | 1.11 mV, 0.023 ps | 1.09 mV, 0.015 ps | same |
-| Generic cells after `synth` | 11934, 1256 of them flops | | | `make logic-synth`, recorded |
+| Generic cells after `synth` | 12450, 1316 of them flops | | | `make logic-synth`, recorded |
 
 ## Not measured yet
 
