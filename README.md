@@ -121,7 +121,7 @@ Two commands cover the normal work:
 `make test` is the test command that CI runs (`.ci/run`), which prints its own CPU
 minutes at its end. In the clean-clone CI of b9e89f4 the lane bench took 33, 36 and 43
 CPU minutes at tt, slow and fast (28, 27 and 37 of them in the lane transient; the bench's
-printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 100 minutes,
+printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 130 minutes, three times the fast bench's CPU,
 and the whole `.ci/run` took 60 minutes of wall time and 169.0 CPU minutes on 8 cores with
 the three corners side by side (recorded). The model bench takes 5 to 9 CPU minutes a
 corner (time-out 30 minutes) and the logic bench under a minute. The offset bench, about
