@@ -292,8 +292,9 @@ transient took 7 to 11% less CPU than in the clean-clone CI of 60af3a3 (1797, 18
 2301 s), and in by-hand runs of the same tree on a less loaded machine 1405, 1284 and
 1834 s (2.70, 2.47 and 3.53 s a compared bit), against 2.5 s. At tt and slow the lane
 deck powered up at its first attempt. At fast its first three attempts ended with "tran
-simulation(s) aborted" both by hand and in CI; where they stop has not been read now that
-the converter has no follower.
+simulation(s) aborted" both by hand and in CI. The CI's first-attempt deck, run again alone,
+stops 217 ns into the power-up with the temperature NaN in `xlane.xdm11.xqe6`, the hold-side
+clock device of a latch in a 1:2 demultiplexer, now that the converter has no follower.
 
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)
