@@ -112,8 +112,10 @@ Figures from the model are estimates with the noise and jitter stated.
 | Noise (front end, rms) and clock jitter (clock buffer, rms) | 1.17 mV, 0.019 ps | 1.11 mV, 0.023 ps | 1.09 mV, 0.015 ps | same |
 | Generic cells after `synth` | 12450, 1316 of them flops | | | `make logic-synth`, recorded |
 
-## Not measured yet
+## Not met or not measured yet
 
-The extracted eye at slow (the DFE core is not drawn), the offset after trim (its bench
-is not in sign-off yet) and the logic's flow are not measured yet. The reasons stand in
-`signoff/pending`.
+The residual slicer offset after trim fails the specification's 8 mV in the offset bench
+run by hand (schematic, fixed-seed mismatch, 30 samples at tt and 15 at slow and fast;
+"Offset bench", section Results): worst 33.5 mV at tt, 46.8 mV at slow and 22.7 mV at
+fast; the bench is not in sign-off yet. The extracted eye at slow (the DFE core is not
+drawn) and the logic's flow are not measured yet. The reasons stand in `signoff/pending`.
