@@ -31,7 +31,7 @@ xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=25
 * load and the outputs keep the mission common mode. In mission the bases sit 0.3 V above
 * the emitters: a steering HBT at zero or reverse Vbe makes Newton fail from the seed in
 * make ctle-ac, which then steps all 128 points (102 against 16 CPU s at tt).
-xqmp outn mbp ep vss npn13G2 Nx=2  $ 1.25 mA a stripe under mute; Nx=4 left more at slow (0.54 against 0.43 mV)
+xqmp outn mbp ep vss npn13G2 Nx=2  $ 1.7 mA a stripe under mute with the tail load; Nx=4 left more at slow (0.54 against 0.43 mV)
 xqmn outp mbn en vss npn13G2 Nx=2  $ matches xqmp
 xrmp1 inp mbp vss rhigh w=0.5u l=70u b=0  $ 228 kohm over 124 kohm: steering Vbe 0.27 to 0.33 V in mission
 xrmp2 mbp ep vss rhigh w=0.5u l=38u b=0  $ lower half of the divider
@@ -39,8 +39,17 @@ xrmn1 inn mbn vss rhigh w=0.5u l=70u b=0  $ matches xrmp1
 xrmn2 mbn en vss rhigh w=0.5u l=38u b=0  $ matches xrmp2
 xmib muteb mute vcc vcc sg13_hv_pmos w=1u l=0.45u  $ static gate, minimum drive
 xmin muteb mute vss vss sg13_hv_nmos w=0.5u l=0.45u  $ static gate, minimum drive
-xmup mbp muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ base and divider current, 19 to 24 mV under vcc at slow; 2u left 88 mV
-xmun mbn muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ matches xmup
+xmup mbp muteb vcc vcc sg13_hv_pmos w=16u l=0.45u  $ base and divider current, 14 mV under vcc at slow; 8u left 29 mV, 2u 88 mV
+xmun mbn muteb vcc vcc sg13_hv_pmos w=16u l=0.45u  $ matches xmup
+
+* mute tail load
+* Under mute the emitters follow the steering bases up by about 0.3 V, and the lv tails
+* with them (1.30 V at 2.625 V and 105 C). Each tail node then gets a switch to vss that
+* draws about 1 mA more through the 200 ohm above it. The outputs drop by 0.1 V, which
+* only cuts ctle2's input pair off further. The switch is the resistor, because any
+* device on the tail node moves the boost, and a resistor in series added 0.03 dB.
+xmqp tp mute vss vss sg13_hv_nmos w=3u l=0.45u  $ tail node 1.12 V at 2.625 V and 105 C; 8u behind 800 ohm moved the boost at 8 GHz by 0.1 dB
+xmqn tn mute vss vss sg13_hv_nmos w=3u l=0.45u  $ matches xmqp
 
 * boost bank
 * Each bit is a series RC across the emitters, binary in R and C, so every bit

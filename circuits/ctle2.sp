@@ -26,9 +26,12 @@ xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=30
 xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=30
 
 * mute steering
-* as in ctle1; ctle1 is muted too, so the bases here stand 0.25 V above a quiet input
-xqmp outn mbp ep vss npn13G2 Nx=2  $ 1.5 mA a stripe under mute, half the 3 mA rating
-xqmn outp mbn en vss npn13G2 Nx=2  $ matches xqmp
+* as in ctle1; ctle1 is muted too, so the bases here stand 0.35 V above a quiet input
+* and the steering emitters can afford a resistor that keeps the lv tails under 1.2 V
+xqmp outn mbp qp vss npn13G2 Nx=2  $ 1.5 mA a stripe under mute, half the 3 mA rating
+xqmn outp mbn qn vss npn13G2 Nx=2  $ matches xqmp
+xrqp qp ep vss rppd w=12u l=0.652u b=0  $ 20 ohm: tail node 1.14 V under mute at 2.625 V and 105 C, 1.19 V without
+xrqn qn en vss rppd w=12u l=0.652u b=0  $ matches xrqp
 xrmp1 inp mbp vss rhigh w=0.5u l=70u b=0  $ 228 kohm over 124 kohm: steering Vbe 0.28 to 0.33 V in mission
 xrmp2 mbp ep vss rhigh w=0.5u l=38u b=0  $ lower half of the divider
 xrmn1 inn mbn vss rhigh w=0.5u l=70u b=0  $ matches xrmp1
