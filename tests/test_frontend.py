@@ -422,3 +422,26 @@ def test_ctle_ac_keeps_the_seed_only_where_newton_takes_it(tmp_path, monkeypatch
     deck = (tmp_path / "ctle_ac.sp").read_text()
     assert ("nodeset.spice" in deck) == seeded
     assert cpu == pytest.approx(4.0 if check == "fails" else 5.0)
+
+
+# lv tails under mute
+
+def subckt_devices(name):
+    text = (ROOT / "circuits" / f"{name}.sp").read_text()
+    return {line.split()[0]: line.split("$")[0].split() for line in text.splitlines() if line.startswith("x")}
+
+
+def test_ctle1_tail_nodes_have_a_mute_switch_to_vss():
+    devices = subckt_devices("ctle1")
+    for tail in ("tp", "tn"):
+        switches = [d for d in devices.values() if d[1:5] == [tail, "mute", "vss", "vss"]]
+        assert len(switches) == 1 and switches[0][5] == "sg13_hv_nmos", tail
+
+
+def test_ctle2_steering_emitters_sit_behind_a_resistor():
+    devices = subckt_devices("ctle2")
+    for steering, emitter in (("xqmp", "ep"), ("xqmn", "en")):
+        node = devices[steering][3]
+        assert node != emitter
+        resistors = [d for d in devices.values() if d[4] == "rppd" and {d[1], d[2]} == {node, emitter}]
+        assert len(resistors) == 1, steering

@@ -25,7 +25,8 @@ Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model 
 | tails | 200 ohm rppd to 25 sg13_lv units each | hides the tail capacitance, tail node near 0.77 V |
 | bank | bit k: 500/2^k ohm (switch included) with 152 x 2^k fF | same pole for every bit, code sets the shelf height |
 | switches | sg13_hv_nmos 8u, 16u, 32u at l=0.45u | about 210, 105, 53 ohm at a 2.5 V gate |
-| mute steering | npn13G2 Nx=2 on each emitter, bases from a 228 / 124 kohm rhigh divider or an 8u sg13_hv_pmos | see Mute |
+| mute steering | npn13G2 Nx=2 on each emitter, bases from a 228 / 124 kohm rhigh divider or a 16u sg13_hv_pmos | see Mute |
+| mute tail load | sg13_hv_nmos 3u at l=0.45u from each tail node to vss, gate on `mute` | about 1 mA more through the 200 ohm under mute, see Mute |
 
 Each bank bit is split around its switch (rppd, cap_cmim, switch, cap_cmim, rppd), so that the switch sits at the differential null. Its channel is held at vss by two 20 kohm rhigh resistors, so it sees the full vcc gate drive.
 
@@ -42,7 +43,7 @@ At DC the gain is -5.6 dB at tt (-5.8 to -5.4 dB over the corners and codes, `ma
 | fixed branch | 65 ohm with 123 fF | code-0 zero |
 | bank | bit k: 320/2^k ohm (switch included), 25 x 2^k fF | every branch has an 8 ps time constant |
 | switches | sg13_hv_nmos 16u, 32u, 64u at l=0.45u | |
-| mute steering | as in ctle1 | see Mute |
+| mute steering | as in ctle1, pull-ups 8u, with 20 ohm rppd in each steering emitter | see Mute |
 
 Because every branch has the same time constant, the code moves the zero and leaves the pole. ctle2 has 10 fF of wire on each output, and every front-end bench loads it with `dfe_core` itself (both summers and its old mute switch, mute off, clock static, taps at zero).
 
@@ -52,11 +53,11 @@ Because every branch has the same time constant, the code moves the zero and lea
 
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
-| tt | -6.4 dB | 7.7 dB | 18.8 dB | 19.4 dB at 11.7 GHz | 26.3 to 43.2 GHz | 0.92 to 1.42 mV rms |
+| tt | -6.4 dB | 7.8 dB | 18.9 dB | 19.4 dB at 11.7 GHz | 26.2 to 43.1 GHz | 0.92 to 1.42 mV rms |
 | slow | -6.6 dB | 7.8 dB | 17.6 dB | 17.7 dB at 9.3 GHz | 21.5 to 33.9 GHz | 0.96 to 1.38 mV rms |
 | fast | -6.3 dB | 7.4 dB | 19.5 dB | 21.0 dB at 14.7 GHz | 32.4 to 55.7 GHz | 0.86 to 1.42 mV rms |
 
-Every row is from the cells with the mute steering. Before it the bandwidth read 28.0 to 46.4 GHz at tt, 22.8 to 36.2 GHz at slow and 34.5 to 60.3 GHz at fast. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
+Every row is from the cells with the mute steering. The tt row also has the mute tail guards of the Mute section, which moved the boost at 8 GHz by +0.02 to +0.06 dB over all 64 pairs (7.71 to 7.77 dB at codes 0, 0, 13.06 to 13.09 dB at 2, 3), the bandwidth by -0.1 to -0.3% (26.30 to 26.25 GHz at codes 7, 7) and the DC gain and noise by nothing visible (`make ctle-ac CORNER=tt` before and after, schematic). The slow and fast rows are from before the guards. Before the steering the bandwidth read 28.0 to 46.4 GHz at tt, 22.8 to 36.2 GHz at slow and 34.5 to 60.3 GHz at fast. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
 
 These small moves still change the budget's choice at tt. With the new table `make budget CORNER=tt` picks codes 2, 0 instead of 2, 3. The same four pairs meet every rule, but the ranking figure (the LMS eye less the noise) at 2, 3 fell from 0.861 to 0.829 of twice dLev (inner eye 308.0 to 301.2 mV), and 2, 0 now leads with 0.860. The signal-level table below is from the cells before the steering devices and has not been rerun.
 
@@ -119,9 +120,20 @@ The chain's headroom bench (`bench/dfe/headroom.py`, CTLEs at code 0, 31 ones at
 
 ## Mute
 
-Under `mute` the summer inputs must carry no difference while the far end keeps transmitting, at the common mode they have in mission, so that offset calibration sees only the offsets. Each CTLE does this itself. A steering pair of npn13G2 (Nx=2) sits on the emitters beside the input pair, with its collectors on the same loads (the one on `ep` on `outn`, the one on `en` on `outp`). When `mute` is asserted, an inverter and two 8u sg13_hv_pmos pull both steering bases to within 6 to 27 mV of vcc. The emitters then rise to about vcc - 0.85 V, above the highest input base, so the input pair is cut off and each tail flows through the steering device into its own load. The outputs sit at vcc less one tail current times the load, as in mission at balance.
+Under `mute` the summer inputs must carry no difference while the far end keeps transmitting, at the common mode they have in mission, so that offset calibration sees only the offsets. Each CTLE does this itself. A steering pair of npn13G2 (Nx=2) sits on the emitters beside the input pair, with its collectors on the same loads (the one on `ep` on `outn`, the one on `en` on `outp`). When `mute` is asserted, an inverter and two sg13_hv_pmos (16u in ctle1, 8u in ctle2) pull both steering bases to within 4 to 28 mV of vcc. The emitters then rise to about vcc - 0.85 V, above the highest input base, so the input pair is cut off and each tail flows through the steering device into its own load. ctle2's outputs sit at vcc less one tail current times the load, as in mission at balance.
 
-ctle1's input bases reach 6/7 vcc plus 0.2 V at the top of a pad swing, so its steering bases must be at vcc. ctle2 follows a muted ctle1, so its inputs are quiet and sit 0.25 V under vcc.
+ctle1's input bases reach 6/7 vcc plus 0.2 V at the top of a pad swing, so its steering bases must be at vcc. ctle2 follows a muted ctle1, so its inputs are quiet and sit 0.33 to 0.36 V under vcc (see the tail guards below).
+
+### Tail guards
+
+The emitters rise by 0.2 to 0.3 V under mute, and with steering alone the sg13_lv tail drains followed them to 1.19 V at fast and 1.30 V at 2.625 V and 105 C, over the 1.2 V ceiling of the tails. Mute is asserted for the whole offset calibration at every link-up, so this is a stress the part sees in use. Each CTLE therefore lowers its own tails under mute, in a way that suits its input (doc/failures/ctle-mute-tail-headroom.md):
+
+| Block | Guard | Mission | Under mute |
+|---|---|---|---|
+| ctle1 | sg13_hv_nmos 3u switch from each tail node to vss, gate on `mute` | off, a few fF on the tail node | draws about 0.9 mA more through the 200 ohm, tail node 1.12 V at 2.625 V and 105 C |
+| ctle2 | 20 ohm rppd between each steering emitter and its emitter node | carries no current | drops the emitters by 60 mV, tail node 1.14 V at 2.625 V and 105 C |
+
+ctle1 can't lower its emitters, because its input pair is cut off by only about 0.16 V at the top of a pad swing. The extra current instead drops the tail node below the 200 ohm, and it also flows through the steering device and the load, so ctle1's outputs fall by 0.07 to 0.12 V. That only deepens the cut-off of ctle2's input pair, which is what pays for ctle2's emitter resistor. The 16u pull-ups in ctle1 make up for the higher steering Vbe at the larger current (8u left the bases 29 mV under vcc at slow). The switch has no resistor in series, because every device on the tail node moves the boost. An 800 ohm rppd ahead of an 8u switch moved the boost at 8 GHz by up to 0.1 dB at tt, the resistor alone by 0.03 dB.
 
 In mission each steering base hangs on a rhigh divider from its own input base to its own emitter (228 kohm over 124 kohm). It holds the base 0.27 to 0.33 V above the emitter at every case of `make ctle-op`, and it follows the input, so the device carries no current worth counting and its Vbe stays far from the 1.6 V rating of the model card. A steering base held at the tail node (0.5 V reverse) was tried first. It works as a circuit, but with any HBT at zero or reverse Vbe in the deck, Newton no longer converges from the seed of `make ctle-ac` (doc/failures/ctle-mute-steering-off-level.md).
 
@@ -129,26 +141,28 @@ In mission each steering base hangs on a rhigh divider from its own input base t
 
 | Corner | Pad swing, peak | Residual at the summer input | CPU |
 |---|---|---|---|
-| tt | 341.4 mV | 0.26 mV | 19.1 s |
-| slow | 356.3 mV | 0.31 mV | 22.7 s |
-| fast | 326.2 mV | 0.21 mV | 18.6 s |
+| tt | 341.4 mV | 0.26 mV | 18.9 s |
+| slow | 356.3 mV | 0.35 mV | 23.3 s |
+| fast | 326.2 mV | 0.19 mV | 26.3 s |
 
-Before this change, with only the pmos across ctle2's outputs in `dfe_core`, the same measurement gave 175.1 mV at tt.
+The table is from the cells with the tail guards. Without them the residual read 0.26, 0.31 and 0.21 mV. Before the steering pairs, with only the pmos across ctle2's outputs in `dfe_core`, the same measurement gave 175.1 mV at tt.
 
-Under a held full-swing input (`make ctle-op`, the mute rows, input held at +0.8 V open-circuit) ctle1's output keeps 0.6 to 10.7 mV of difference, the most at slow, where its steering bases stand lowest against its input. ctle2 takes that down to 0.001 to 0.18 mV at the summer input, against 173 to 212 mV in mission with the same input, so a long run at full swing stays under the trim step too.
+Under a held full-swing input (`make ctle-op`, the mute rows, input held at +0.8 V open-circuit) ctle1's output keeps 0.4 to 11.1 mV of difference, the most at slow, where its steering bases stand lowest against its input. ctle2 takes that down to 0.001 to 0.26 mV at the summer input, against 173 to 212 mV in mission with the same input, so a long run at full swing stays under the trim step too.
 
 `make ctle-op` also gives the common mode at the summer input under mute against mission, both with the transmitter idle:
 
-| Case | HBT Vce under mute | Tail nodes under mute | Steering base under vcc | Summer input common mode, mute less mission | Steering Vbe in mission | vct, mute / mission | vcc current under mute |
-|---|---|---|---|---|---|---|---|
-| tt | 0.64 to 0.66 | 0.95 to 1.06 | 0.010 to 0.011 V | -5.9 mV | 0.30 to 0.31 V | 2.146 / 2.128 V | 23.6 mA |
-| slow | 0.57 to 0.62 | 0.81 to 0.95 | 0.019 to 0.027 V | -6.0 mV | 0.28 to 0.29 V | 2.041 / 2.005 V | 22.9 mA |
-| fast | 0.69 to 0.70 | 1.09 to 1.19 | 0.006 to 0.007 V | -5.6 mV | 0.32 V | 2.251 / 2.238 V | 24.3 mA |
-| slow, -40 C | 0.69 to 0.71 | 0.73 to 0.85 | 0.009 to 0.010 V | -9.1 mV | 0.32 to 0.33 V | 2.038 / 2.022 V | 22.9 mA |
-| fast, 105 C | 0.58 to 0.60 | 1.19 to 1.30 | 0.012 to 0.013 V | -3.4 mV | 0.27 to 0.28 V | 2.255 / 2.234 V | 24.1 mA |
+| Case | HBT Vce under mute | Tail nodes under mute | Steering base under vcc, ctle1 / ctle2 | ctle1 output common mode, mute / mission | Summer input common mode, mute less mission | Steering Vbe in mission | vct, mute / mission | vcc current under mute |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.57 to 0.72 | 0.88 to 0.89 | 0.006 / 0.012 V | 2.154 / 2.245 V | -3.9 mV | 0.30 to 0.31 V | 2.146 / 2.128 V | 25.2 mA |
+| slow | 0.52 to 0.69 | 0.75 to 0.82 | 0.014 / 0.028 V | 2.038 / 2.104 V | -3.9 mV | 0.28 to 0.29 V | 2.041 / 2.005 V | 24.0 mA |
+| fast | 0.60 to 0.76 | 0.96 to 1.03 | 0.004 / 0.007 V | 2.268 / 2.385 V | -3.8 mV | 0.32 V | 2.251 / 2.238 V | 26.7 mA |
+| slow, -40 C | 0.62 to 0.78 | 0.67 to 0.68 | 0.006 / 0.011 V | 2.020 / 2.108 V | -6.3 mV | 0.32 to 0.33 V | 2.038 / 2.022 V | 24.2 mA |
+| fast, 105 C | 0.52 to 0.66 | 1.12 to 1.14 | 0.008 / 0.014 V | 2.297 / 2.385 V | -2.1 mV | 0.27 to 0.28 V | 2.255 / 2.234 V | 25.9 mA |
 
-The common mode drops by 3 to 9 mV under mute because the emitters, and with them the tail drains, rise by 0.2 to 0.3 V, and the sg13_lv tails carry about 3% more current there. The steering HBTs run with their bases 0.25 V above their collectors, which costs nothing in a static state. The tail nodes reach 1.19 V at fast and 1.30 V at 2.625 V and 105 C, over the 1.2 V ceiling of this page but under the 1.32 V that `make headroom` allows an sg13_lv device (pending `mute_tail_headroom`).
+Every tail node stays between 0.67 and 1.14 V under mute, inside the 0.25 to 1.2 V of the sg13_lv tails, and the mission rows of `make ctle-op` moved by no more than 1 mV with the guards. The summer input common mode drops by 2 to 6 mV under mute, less than the 3 to 9 mV before the guards, because ctle2's emitters now rise less. ctle1's extra tail current costs about 2 mA of vcc under mute. The steering HBTs run with their bases up to 0.25 V above their collectors in ctle2 and up to 0.35 V in ctle1, which costs nothing in a static state.
+
+Three crossed cases were run through the same bench with the guards (`python3 bench/ctle_op.py --case CASE`): the tail nodes under mute reach 1.011 V with slow devices at 2.625 V and 105 C, 0.924 V with fast devices at 2.375 V and 105 C, and 0.850 V with fast devices and wcs passives at 25 C. The case with slow devices and bcs passives at 25 C finds no operating point, with or without the guards (pending `crossed_op_25c`).
 
 ## Not yet done
 
-The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast return loss and the signal-level table have not been rerun with the steering devices.
+The CTLE table has no mismatch run, and its slow and fast rows have not been rerun with the mute tail guards. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast return loss and the signal-level table have not been rerun with the steering devices.
