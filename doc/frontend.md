@@ -59,7 +59,7 @@ Because every branch has the same time constant, the code moves the zero and lea
 
 Every row is from the cells with the mute steering. The tt row also has the mute tail guards of the Mute section, which moved the boost at 8 GHz by +0.02 to +0.06 dB over all 64 pairs (7.71 to 7.77 dB at codes 0, 0, 13.06 to 13.09 dB at 2, 3), the bandwidth by -0.1 to -0.3% (26.30 to 26.25 GHz at codes 7, 7) and the DC gain and noise by nothing visible (`make ctle-ac CORNER=tt` before and after, schematic). The slow and fast rows are from before the guards. Before the steering the bandwidth read 28.0 to 46.4 GHz at tt, 22.8 to 36.2 GHz at slow and 34.5 to 60.3 GHz at fast. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
 
-These small moves still change the budget's choice at tt. With the new table `make budget CORNER=tt` picks codes 2, 0 instead of 2, 3. The same four pairs meet every rule, but the ranking figure (the LMS eye less the noise) at 2, 3 fell from 0.861 to 0.829 of twice dLev (inner eye 308.0 to 301.2 mV), and 2, 0 now leads with 0.860. The signal-level table below is from the cells before the steering devices and has not been rerun.
+These small moves still change the budget's choice at tt. With the new table `make budget CORNER=tt` picks codes 2, 0 instead of 2, 3. The same four pairs meet every rule, but the ranking figure (the LMS eye less the noise) at 2, 3 fell from 0.861 to 0.829 of twice dLev (inner eye 308.0 to 301.2 mV), and 2, 0 now leads with 0.860. The mute tail guards moved it once more: on their tt table `make budget CORNER=tt` picks 2, 2 (h0 167.2 mV, inner eye 294.7 mV, residual 18.7% of h0) where the table before them gave 2, 0 (157.2 mV, 283.4 mV, 19.7%), again among the same four pairs that meet every rule. The signal-level table below is from the cells before the steering devices and has not been rerun.
 
 The deck's cost is almost all operating points. Newton fails from zero on this circuit (the latches of `dfe_core`), and the AC and the noise run of every pair each solve their own point, so the deck used to spend 128 gmin or source stepping runs of about 0.5 s each. The bench now first solves the point at codes 0, 0 in a small deck of its own (`ctle_guess.sp`) and hands every node voltage of it to the 64-pair deck as a `.nodeset` (`nodeset.spice` in the run folder). From there Newton converges in a few iterations at every pair at tt and fast, and no stepping is left in the log. At slow it does not, and gmin stepping from the seed took five times as long as from zero (with the same results within 1e-9), so the bench first solves the seeded point once more at codes 0, 0 (`ctle_seed_check.sp`) and drops the seed when that log shows any stepping or the point fails. Since the mute steering the seeded point fails outright at slow, while stepping from zero converges, so slow runs unseeded (162 and 176 CPU s in two runs on a shared machine). The CPU below is that of the `ctle_ac` step of the model bench (`python3 bench/lane.py model --corner tt --dir DIR`, and the same at fast), before and after the change, from the schematic and recorded by hand. `python3 bench/ctle_ac.py --corner tt` took 14.8 s after it, and 15.9 s with the mute steering.
 
