@@ -54,10 +54,10 @@ Because every branch has the same time constant, the code moves the zero and lea
 | Corner | DC gain of the cascade | Boost at 8 GHz, codes 0, 0 | Boost at 8 GHz, codes 7, 7 | Peak at codes 7, 7 | Bandwidth, 3 dB under the peak | Noise at the summer input |
 |---|---|---|---|---|---|---|
 | tt | -6.4 dB | 7.8 dB | 18.9 dB | 19.4 dB at 11.7 GHz | 26.2 to 43.1 GHz | 0.92 to 1.42 mV rms |
-| slow | -6.6 dB | 7.8 dB | 17.6 dB | 17.7 dB at 9.3 GHz | 21.5 to 33.9 GHz | 0.96 to 1.38 mV rms |
-| fast | -6.3 dB | 7.4 dB | 19.5 dB | 21.0 dB at 14.7 GHz | 32.4 to 55.7 GHz | 0.86 to 1.42 mV rms |
+| slow | -6.6 dB | 7.9 dB | 17.6 dB | 17.7 dB at 9.3 GHz | 21.4 to 33.9 GHz | 0.96 to 1.38 mV rms |
+| fast | -6.3 dB | 7.4 dB | 19.5 dB | 21.0 dB at 14.7 GHz | 32.3 to 55.6 GHz | 0.86 to 1.42 mV rms |
 
-Every row is from the cells with the mute steering. The tt row also has the mute tail guards of the Mute section, which moved the boost at 8 GHz by +0.02 to +0.06 dB over all 64 pairs (7.71 to 7.77 dB at codes 0, 0, 13.06 to 13.09 dB at 2, 3), the bandwidth by -0.1 to -0.3% (26.30 to 26.25 GHz at codes 7, 7) and the DC gain and noise by nothing visible (`make ctle-ac CORNER=tt` before and after, schematic). The slow and fast rows are from before the guards. Before the steering the bandwidth read 28.0 to 46.4 GHz at tt, 22.8 to 36.2 GHz at slow and 34.5 to 60.3 GHz at fast. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
+Every row is from the cells with the mute steering and the mute tail guards of the Mute section. The guards moved the boost at 8 GHz by +0.02 to +0.06 dB over all 64 pairs at tt (7.71 to 7.77 dB at codes 0, 0, 13.06 to 13.09 dB at 2, 3) and by +0.02 to +0.07 dB at slow and fast, the bandwidth by -0.1 to -0.3% at every corner (26.30 to 26.25 GHz at codes 7, 7 at tt), and the DC gain and noise by nothing visible (`make ctle-ac CORNER=...` before and after, schematic). Before the steering the bandwidth read 28.0 to 46.4 GHz at tt, 22.8 to 36.2 GHz at slow and 34.5 to 60.3 GHz at fast. At tt the steering devices moved the boost at 8 GHz by -0.09 to +0.03 dB over all 64 pairs (13.10 to 13.06 dB at the budget's codes 2, 3), the bandwidth down by 5.5 to 7.0% (28.0 to 26.3 GHz at the narrowest pair), the DC gain by 0.002 dB and the noise by -3 to -4%, as the narrower band integrates less of it. Most of the loss comes from the collector capacitance of the steering pair on the outputs (26.6 GHz without the dividers).
 
 These small moves still change the budget's choice at tt. With the new table `make budget CORNER=tt` picks codes 2, 0 instead of 2, 3. The same four pairs meet every rule, but the ranking figure (the LMS eye less the noise) at 2, 3 fell from 0.861 to 0.829 of twice dLev (inner eye 308.0 to 301.2 mV), and 2, 0 now leads with 0.860. The mute tail guards moved it once more: on their tt table `make budget CORNER=tt` picks 2, 2 (h0 167.2 mV, inner eye 294.7 mV, residual 18.7% of h0) where the table before them gave 2, 0 (157.2 mV, 283.4 mV, 19.7%), again among the same four pairs that meet every rule. The signal-level table below is from the cells before the steering devices and has not been rerun.
 
@@ -126,7 +126,7 @@ ctle1's input bases reach 6/7 vcc plus 0.2 V at the top of a pad swing, so its s
 
 ### Tail guards
 
-The emitters rise by 0.2 to 0.3 V under mute, and with steering alone the sg13_lv tail drains followed them to 1.19 V at fast and 1.30 V at 2.625 V and 105 C, over the 1.2 V ceiling of the tails. Mute is asserted for the whole offset calibration at every link-up, so this is a stress the part sees in use. Each CTLE therefore lowers its own tails under mute, in a way that suits its input (doc/failures/ctle-mute-tail-headroom.md):
+The emitters rise by 0.2 to 0.3 V under mute, and with steering alone the sg13_lv tail drains followed them to 1.19 V at fast and 1.30 V at 2.625 V and 105 C, over the 1.2 V ceiling of the tails. Mute is asserted for the whole offset calibration at every link-up, so this is a stress the part sees in use. Each CTLE therefore lowers its own tails under mute, in a way that suits its input (failure note "ctle1, ctle2: lv tail drains over 1.2 V under mute"):
 
 | Block | Guard | Mission | Under mute |
 |---|---|---|---|
@@ -165,4 +165,4 @@ Three crossed cases were run through the same bench with the guards (`python3 be
 
 ## Not yet done
 
-The CTLE table has no mismatch run, and its slow and fast rows have not been rerun with the mute tail guards. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast return loss and the signal-level table have not been rerun with the steering devices.
+The CTLE table has no mismatch run. The zero and pole fit has not been repeated with the new CTLE1. The mute residual has no mismatch run either, so the offsets that calibration removes are not in it, and the slow and fast return loss and the signal-level table have not been rerun with the steering devices.
