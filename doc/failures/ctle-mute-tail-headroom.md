@@ -4,7 +4,7 @@ With the steering pairs alone, `make ctle-op` put the sg13_lv tail drains at 1.1
 
 The fix is different in the two stages, because their inputs differ. ctle1's input pair is cut off by only about 0.16 V at the top of a pad swing, so its emitters must stay where they are. A 3u sg13_hv_nmos from each tail node to vss, gated by `mute`, draws about 0.9 mA more through the 200 ohm, and the tail node drops to 1.12 V at 2.625 V and 105 C. The extra current also lowers ctle1's outputs by 0.07 to 0.12 V, which gives ctle2's input pair that much more cut-off. ctle2 spends part of it on a 20 ohm rppd between each steering emitter and its emitter node, which drops the emitters and the tails by 60 mV under mute (1.14 V at 2.625 V and 105 C) and carries no current in mission. ctle1's steering pull-ups went from 8u to 16u, because the larger steering current raised the steering Vbe and with it the ctle1 leakage (12.1 mV against 16.1 mV at slow with a held full-swing input).
 
-Figures after the fix (schematic): every tail node from 0.67 to 1.14 V under mute at the five cases of `make ctle-op`, the mission rows within 1 mV of before, `make mute` 0.26, 0.35 and 0.19 mV at tt, slow and fast against 0.26, 0.31 and 0.21 mV before, and `make ctle-ac CORNER=tt` with the boost at 8 GHz +0.02 to +0.06 dB and the bandwidth -0.1 to -0.3% over all 64 pairs.
+Figures after the fix (schematic): every tail node from 0.67 to 1.14 V under mute at the five cases of `make ctle-op`, the mission rows within 1 mV of before, `make mute` 0.26, 0.35 and 0.19 mV at tt, slow and fast against 0.26, 0.31 and 0.21 mV before, and `make ctle-ac` with the boost at 8 GHz +0.02 to +0.06 dB at tt (+0.02 to +0.07 dB at slow and fast) and the bandwidth -0.1 to -0.3% at every corner over all 64 pairs.
 
 What was tried and not kept:
 
