@@ -288,6 +288,8 @@ def main(argv=None):
         for block in args.blocks or [entry[0] for entry in BLOCKS]:
             for case in args.cases:
                 entry = run_one(block, case, build)
+                # a second make crossed on other blocks may have stored results meanwhile
+                results = json.loads(store.read_text()) if store.exists() else {}
                 results[f"{block}/{case}"] = entry
                 store.write_text(json.dumps(results, indent=1) + "\n")
                 print(f"{block:10s} {case:18s} {'pass' if entry['passed'] else 'FAIL'}  {entry['figure']}",

@@ -131,9 +131,21 @@ def nodeset_text(raw):
 
 
 STEPPING = ("gmin stepping", "source stepping")
+# nodes that only the power-up deck holds
+POWER_UP_NODES = ("_held)", "(startup)", "(pace)")
 
 
-def run(run_dir, header, circuits):
+def powered_up_guess(run_dir, header, circuits):
+    """Node voltages at code pair (0, 0) at the end of a power-up from zero, in the form of
+    guess.raw, and the CPU seconds."""
+    text = guess_deck_text(header, circuits)
+    data, cpu = kit.from_power_up(run_dir, header, "guess_power_up", text, 0.0)
+    nodes = {name: values[-1:] for name, values in data.items()
+             if name.startswith("v(") and not name.endswith(POWER_UP_NODES)}
+    return nodes, cpu
+
+
+def run(run_dir, header, circuits, power_up=False):
     """The operating point at code pair (0, 0), then the 64-pair deck seeded with it;
     returns the CPU seconds of every deck.
 
@@ -142,13 +154,34 @@ def run(run_dir, header, circuits):
     iterations at tt and fast, to the same point within the printed digits. At slow it
     does not, and stepping from the seed is five times slower than from zero, so a seed
     that needs stepping on its own point again, or fails there, is dropped.
+
+    Where no method finds the point at (0, 0) (ss devices at 25 C), the seed is read at
+    the end of a power-up from zero instead, and it must then carry Newton alone.
+    With power_up the seed comes from the power-up at every corner.
     """
     run_dir = pathlib.Path(run_dir)
     guess = run_dir / "ctle_guess.sp"
     guess.write_text(guess_deck_text(header, circuits))
-    _, cpu = kit.run_ngspice(guess, run_dir)
+    started = power_up
+    cpu = 0.0
+    if not power_up:
+        before = kit.children_cpu()
+        try:
+            _, cpu = kit.run_ngspice(guess, run_dir)
+        except RuntimeError as error:
+            if not kit.no_operating_point(error):
+                raise
+            print("ctle_ac: no operating point by Newton at codes 0 0; seed from a power-up from zero",
+                  flush=True)
+            started = True
+            cpu = kit.children_cpu() - before
+    if started:
+        point, more = powered_up_guess(run_dir, header, circuits)
+        cpu += more
+    else:
+        point = rawfile.read(run_dir / "guess.raw")
     nodeset = run_dir / "nodeset.spice"
-    nodeset.write_text(nodeset_text(rawfile.read(run_dir / "guess.raw")))
+    nodeset.write_text(nodeset_text(point))
 
     check = run_dir / "ctle_seed_check.sp"
     check.write_text(guess_deck_text(header, circuits, nodeset))
@@ -160,6 +193,9 @@ def run(run_dir, header, circuits):
         # At slow every method fails from the seed since the CTLEs have their mute
         # steering, while stepping from zero still converges.
         seeded = False
+    if started and not seeded:
+        raise ResponseError("no operating point at codes 0 0, not even by Newton from the node "
+                            "voltages at the end of a power-up")
     if not seeded:
         # the file goes too, so that the model bench's single-pair decks do not take it
         nodeset.unlink()
@@ -313,6 +349,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"))
     parser.add_argument("--build", default=str(kit.ROOT / "build" / "frontend"))
+    parser.add_argument("--power-up", action="store_true",
+                        help="seed from a power-up from zero even where Newton converges")
     args = parser.parse_args(argv)
 
     run_dir = pathlib.Path(args.build) / f"ctle_ac_{args.corner}"
@@ -320,7 +358,7 @@ def main(argv=None):
     for stale in [*run_dir.glob("ac_[0-9][0-9]"), *run_dir.glob("noise_[0-9][0-9]")]:
         stale.unlink()
     circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
-    cpu = run(run_dir, header, circuits)
+    cpu = run(run_dir, header, circuits, args.power_up)
 
     freq, gain, gain1 = collect(run_dir)
     noise = collect_noise(run_dir)

@@ -89,10 +89,56 @@ def parse(log):
     return values
 
 
+# a power-up must hold every probe within this over its last microsecond
+SETTLED_V = 1e-4
+SETTLE_CHECK = 1e-6
+GEAR = ".option method=gear maxord=2"
+
+
+def powered_up(run_dir, header, circuits, drive, mute):
+    """The probes at the end of a power-up from zero, for a deck that Newton cannot solve."""
+    # the trapezoidal rule rings by half a millivolt from step to step at the 10 ns steps
+    # of the power-up, so it runs under gear
+    text = deck_text(header, circuits, drive, mute).replace(".control\n", f"{GEAR}\n.control\n", 1)
+    lets = "\n".join(f"let {name} = {expr}" for name, expr in PROBES.items())
+    data, _ = kit.from_power_up(run_dir, header, "op_power_up", text, SETTLE_CHECK,
+                                vectors=" ".join(PROBES), before_write=lets)
+    values = {}
+    for name in PROBES:
+        # a probe that is a bare node voltage comes back under v()
+        wave = data[name] if name in data else data[f"v({name})"]
+        # currents in mA and differences in mV are judged on their own scale
+        scale = 1e3 if name.endswith(("_ma", "_mv")) else 1.0
+        drift = abs(wave[-1] - wave[0]) / scale
+        if drift > SETTLED_V:
+            raise RuntimeError(f"{name} still moves by {drift * 1e3:.3f} mV over the last "
+                               f"{SETTLE_CHECK * 1e6:g} us of the power-up")
+        values[name] = float(wave[-1])
+    return values
+
+
+def operating_point(run_dir, header, circuits, drive, mute, power_up=False):
+    """The probes by Newton, or from a power-up where Newton finds no operating point (or
+    with power_up); the second item says which."""
+    if power_up:
+        return powered_up(run_dir, header, circuits, drive, mute), True
+    deck = run_dir / "op.sp"
+    deck.write_text(deck_text(header, circuits, drive, mute))
+    try:
+        log, _ = kit.run_ngspice(deck, run_dir)
+    except RuntimeError as error:
+        if not kit.no_operating_point(error):
+            raise
+        return powered_up(run_dir, header, circuits, drive, mute), True
+    return parse(log), False
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(kit.ROOT / "build" / "frontend"))
     parser.add_argument("--case", help="one locked corner or crossed case instead of the table's five")
+    parser.add_argument("--power-up", action="store_true",
+                        help="read every point at the end of a power-up from zero, even where Newton converges")
     args = parser.parse_args(argv)
     circuits = [kit.ROOT / "circuits" / f"{name}.sp" for name in ("rx_input", "ctle1", "ctle2", "dfe_core")]
     cases = [(args.case, args.case, {})] if args.case else CASES
@@ -103,10 +149,10 @@ def main(argv=None):
         for drive_label, drive, mute in DRIVES:
             run_dir = pathlib.Path(args.build) / "op" / f"{label}_{drive_label}"
             header = kit.prepare(run_dir, settings)
-            deck = run_dir / "op.sp"
-            deck.write_text(deck_text(header, circuits, drive, mute))
-            log, _ = kit.run_ngspice(deck, run_dir)
-            rows.append((label, settings, drive_label, parse(log)))
+            values, started = operating_point(run_dir, header, circuits, drive, mute, args.power_up)
+            if started:
+                print(f"{label} {drive_label}: read at the end of a power-up from zero")
+            rows.append((label, settings, drive_label, values))
 
     names = list(PROBES)
     print("case        vcc   temp input     " + " ".join(f"{name[:13]:>13}" for name in names))

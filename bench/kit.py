@@ -10,6 +10,8 @@ import resource
 import subprocess
 import tomllib
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
@@ -149,6 +151,148 @@ def simulate(deck, corner, run_dir, extra=()):
     target = run_dir / pathlib.Path(deck).name
     target.write_text(text)
     return run_ngspice(target, run_dir)
+
+
+# power-up from zero for block decks
+
+# Newton, gmin and source stepping find no operating point for the decks that hold dfe_core
+# at some crossed cases (ss devices at 25 C). A deck that fails there is run again
+# from a power-up from zero under uic, as the lane bench runs, with its stimulus moved by
+# lanebase.SETTLE_TIME. A deck whose operating point is found runs as it always did.
+NO_OPERATING_POINT = ("operating point could not be simulated", "transient op failed",
+                      "dc solution failed", "gmin stepping failed", "source stepping failed",
+                      "op simulation(s) aborted")
+SUPPLY_NODES = ("vcc", "vdd")
+ANALYSES = (".tran", ".dc", ".op", ".ac", ".noise", ".end")
+
+
+SCALES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+          ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
+def spice_number(text):
+    """A number as ngspice reads it, with its scale letters (2m, 0.25p, 1meg)."""
+    lowered = text.lower()
+    for suffix, scale in SCALES:
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * scale
+    return float(lowered)
+
+
+def no_operating_point(error):
+    """True when a failed run stopped for want of an operating point and for nothing else."""
+    message = str(error).lower()
+    return any(words in message for words in NO_OPERATING_POINT)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class RunFolder:
+    """A bench folder for lanebase.run_from_power_up: each deck runs in its own subfolder."""
+
+    def __init__(self, run_dir, header):
+        self.dir = pathlib.Path(run_dir).resolve()
+        self.header = pathlib.Path(header).resolve()
+        self.cpu = {}
+
+    def run(self, name, text):
+        folder = self.dir / name
+        prepare(folder, header=self.header)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        before = children_cpu()
+        try:
+            log, _ = run_ngspice(deck, folder)
+        finally:
+            # failed attempts are paid for too
+            self.cpu[name] = self.cpu.get(name, 0.0) + children_cpu() - before
+        return folder, log
+
+
+def _shifted(spec, start):
+    """A source value with its waveform moved later by start; a DC value is kept."""
+    lowered = spec.lower()
+    if lowered.startswith("pulse"):
+        inner = spec[spec.index("(") + 1:spec.rindex(")")].split()
+        if len(inner) < 3:
+            raise ValueError(f"pulse without a delay: {spec}")
+        inner[2] = repr(spice_number(inner[2]) + start)
+        return "pulse(" + " ".join(inner) + ")"
+    if lowered.startswith("pwl"):
+        if "td=" in lowered:
+            raise ValueError(f"pwl with its own delay: {spec}")
+        return f"{spec} td={start!r}"
+    if lowered.startswith(("sin", "exp", "sffm", "am", "trnoise", "trrandom")):
+        raise ValueError(f"no time shift for {spec}")
+    return spec
+
+
+def power_up_text(text, start, sweep=None):
+    """A Newton-started deck rewritten for lanebase.run_from_power_up.
+
+    Supplies and current sources ramp from zero over {ramp}; every other ground-referred
+    voltage source is scaled by v(vcc) / vcc, so that bench levels near vcc follow the ramp
+    and are exact once it ends; waveforms start at `start`. The analysis lines and the
+    control section go, and {control} takes the control section's place. sweep, as
+    (source name, waveform), replaces a swept DC source by a waveform such as a slow ramp.
+    """
+    lines = []
+    control = False
+    for line in text.splitlines():
+        words = line.split()
+        lowered = line.strip().lower()
+        if lowered == ".control":
+            control = True
+            lines += [".control", "{control}", ".endc"]
+            continue
+        if control:
+            control = lowered != ".endc"
+            continue
+        if words and words[0].lower() in ANALYSES:
+            continue
+        if not words or words[0][0].lower() not in "vi" or words[0].startswith("*"):
+            lines.append(line)
+            continue
+        name, plus, minus = words[0], words[1], words[2]
+        spec = " ".join(words[3:])
+        if sweep is not None and name.lower() == sweep[0].lower():
+            spec = sweep[1]
+        if name[0].lower() == "i":
+            if spec.lower().startswith(("pulse", "pwl", "sin")):
+                raise ValueError(f"current source with a waveform: {line}")
+            lines.append(f"{name} {plus} {minus} pwl(0 0 {{ramp}} {spec})")
+        elif minus == "0" and plus.lower() in SUPPLY_NODES:
+            lines.append(f"{name} {plus} 0 pwl(0 0 {{ramp}} {spec})")
+        elif minus == "0":
+            lines.append(f"{name} {plus}_held 0 {_shifted(spec, start)}")
+            lines.append(f"b{name} {plus} 0 v=v({plus}_held)*v(vcc)/{{vcc}}")
+        else:
+            lines.append(f"{name} {plus} {minus} {_shifted(spec, start)}")
+    if "{control}" not in lines:
+        raise ValueError("deck without a control section")
+    return "\n".join(lines) + "\n.end\n"
+
+
+def from_power_up(run_dir, header, name, text, stop, pace=None, vectors="all", before_write=""):
+    """Run a Newton-started transient deck from a power-up instead; returns its vectors on
+    the deck's own time axis (from its time zero) and the CPU seconds of every attempt.
+
+    pace is the deck's largest step, kept after the power-up by breakpoints.
+    """
+    import lanebase
+    folder = RunFolder(run_dir, header)
+    start = lanebase.SETTLE_TIME
+    data = lanebase.run_from_power_up(folder, name, power_up_text(text, start), stop=start + stop,
+                                      vectors=vectors, before_write=before_write, pace=pace)
+    time = data["time"] - start
+    # keep the last point at or before the deck's time zero
+    first = max(int(np.searchsorted(time, 0.0, side="right")) - 1, 0)
+    result = {key: values[first:] for key, values in data.items()}
+    result["time"] = time[first:]
+    return result, folder.cpu.get(name, 0.0)
 
 
 if __name__ == "__main__":

@@ -149,3 +149,116 @@ def test_level_shifter_reads_its_own_case(tmp_path):
     assert not passed and "900 to 1200 ps" in figure
     with pytest.raises(crossed.ResultError):
         crossed.judge_lvl_shift("", tmp_path, "other")
+
+
+# power-up from zero where Newton finds no operating point
+
+DECK = """* a block deck
+.include header.spice
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+iref_lv vcc vbn 100u
+vckp ck0p_src 0 pulse(1.3100 1.6100 5.5000e-11 1.500e-14 1.500e-14 4.7500e-11 1.2500e-10)
+vsigp inp_src 0 pwl(0.00000e+00 2.20000 7.75000e-11 2.20000)
+vcksp cks_p_src vcc pulse(-0.4500 -0.1500 5.5000e-11 1.500e-14 1.500e-14 4.7500e-11 1.2500e-10)
+itap t1_0p 0 4.0000e-04
+.options method=gear
+.save v(s0p) v(s0n)
+.tran 2.500e-13 2.6875e-09 0 2.500e-13
+.control
+set filetype=binary
+run
+write pulse.raw
+.endc
+.end
+"""
+
+
+def test_power_up_deck_ramps_supplies_and_moves_the_stimulus():
+    start = 6e-6
+    lines = kit.power_up_text(DECK, start).splitlines()
+    assert "vvcc vcc 0 pwl(0 0 {ramp} {vcc})" in lines
+    assert "vvdd vdd 0 pwl(0 0 {ramp} {vdd})" in lines
+    assert "iref_lv vcc vbn pwl(0 0 {ramp} 100u)" in lines
+    assert "itap t1_0p 0 pwl(0 0 {ramp} 4.0000e-04)" in lines
+    # ground-referred sources follow the supply ramp and keep their waveform, moved by start
+    assert (f"vckp ck0p_src_held 0 pulse(1.3100 1.6100 {start + 5.5e-11!r} 1.500e-14 1.500e-14 "
+            "4.7500e-11 1.2500e-10)") in lines
+    assert "bvckp ck0p_src 0 v=v(ck0p_src_held)*v(vcc)/{vcc}" in lines
+    assert f"vsigp inp_src_held 0 pwl(0.00000e+00 2.20000 7.75000e-11 2.20000) td={start!r}" in lines
+    # a source referred to vcc follows it already
+    assert lines[lines.index("vcksp cks_p_src vcc pulse(-0.4500 -0.1500 "
+                             f"{start + 5.5e-11!r} 1.500e-14 1.500e-14 4.7500e-11 1.2500e-10)")]
+    assert ".options method=gear" in lines and ".save v(s0p) v(s0n)" in lines
+    assert not any(line.startswith((".tran", "run", "write")) for line in lines)
+    assert lines[-4:] == [".control", "{control}", ".endc", ".end"]
+
+
+def test_power_up_deck_replaces_a_swept_source():
+    deck = DECK.replace(".tran 2.500e-13 2.6875e-09 0 2.500e-13", ".dc vdiff -0.5 0.5 2m") + "vdiff vd 0 0\n"
+    deck = deck.replace("\n.end\n", "\n") + ".end\n"
+    lines = kit.power_up_text(deck, 6e-6, sweep=("vdiff", "pwl(0 -0.5 1e-06 0.5)")).splitlines()
+    assert "vdiff vd_held 0 pwl(0 -0.5 1e-06 0.5) td=6e-06" in lines
+    assert not any(line.startswith(".dc") for line in lines)
+
+
+def test_power_up_deck_refuses_what_it_cannot_move():
+    with pytest.raises(ValueError):
+        kit.power_up_text(DECK.replace("pwl(0.00000e+00", "pwl(td=1n 0.00000e+00"), 6e-6)
+    with pytest.raises(ValueError):
+        kit.power_up_text(DECK.replace("itap t1_0p 0 4.0000e-04", "itap t1_0p 0 pulse(0 1m 1n)"), 6e-6)
+    with pytest.raises(ValueError):
+        kit.power_up_text(DECK.replace(".control", "").replace(".endc", ""), 6e-6)
+
+
+def test_only_a_missing_operating_point_starts_a_power_up():
+    assert kit.no_operating_point(RuntimeError(
+        "ngspice failed on pulse.sp: exit 1; Error: Transient op failed, timestep too small"))
+    assert kit.no_operating_point(RuntimeError("op simulation(s) aborted"))
+    assert not kit.no_operating_point(RuntimeError("Error: Could not find include file header.spice"))
+    assert not kit.no_operating_point(RuntimeError("tran simulation(s) aborted; timestep too small"))
+
+
+@pytest.mark.parametrize("check", ["ok", "fails"])
+def test_ctle_ac_seeds_from_a_power_up_where_newton_fails(tmp_path, monkeypatch, check):
+    import ctle_ac
+    import numpy as np
+
+    def fake_run(deck, run_dir):
+        name = pathlib.Path(deck).name
+        if name == "ctle_guess.sp":
+            raise RuntimeError("ngspice failed: Error: The operating point could not be simulated successfully.")
+        if name == "ctle_seed_check.sp" and check == "fails":
+            raise RuntimeError("ngspice failed")
+        return "op done", 1.0
+
+    powered = {"v(a)": np.array([0.0, 1.25]), "v(a_held)": np.array([0.0, 1.0]), "time": np.array([0.0, 1.0])}
+    monkeypatch.setattr(ctle_ac.kit, "run_ngspice", fake_run)
+    monkeypatch.setattr(ctle_ac.kit, "from_power_up", lambda *args, **kwargs: (powered, 3.0))
+    if check == "fails":
+        with pytest.raises(ctle_ac.ResponseError):
+            ctle_ac.run(tmp_path, "header.spice", ["a.sp"])
+        return
+    ctle_ac.run(tmp_path, "header.spice", ["a.sp"])
+    assert (tmp_path / "nodeset.spice").read_text() == ".nodeset v(a)=1.25\n"
+    assert "nodeset.spice" in (tmp_path / "ctle_ac.sp").read_text()
+
+
+def test_other_failures_of_the_ctle_seed_still_stop_the_bench(tmp_path, monkeypatch):
+    import ctle_ac
+
+    def fake_run(deck, run_dir):
+        raise RuntimeError("ngspice failed: Error: Could not find include file header.spice")
+
+    monkeypatch.setattr(ctle_ac.kit, "run_ngspice", fake_run)
+    with pytest.raises(RuntimeError, match="include file"):
+        ctle_ac.run(tmp_path, "header.spice", ["a.sp"])
+
+
+def test_spice_numbers_with_scale_letters():
+    assert kit.spice_number("2m") == pytest.approx(2e-3)
+    assert kit.spice_number("2.500e-13") == 2.5e-13
+    assert kit.spice_number("1MEG") == pytest.approx(1e6)
+    assert kit.spice_number("0.25p") == pytest.approx(0.25e-12)
+    with pytest.raises(ValueError):
+        kit.spice_number("2mil5")

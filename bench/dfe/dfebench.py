@@ -2,6 +2,8 @@
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 
@@ -108,6 +110,70 @@ def read_raw(path):
     return rawfile.read(path)
 
 
+def analysis_line(text, keyword):
+    found = [line.split() for line in text.splitlines() if line.lower().startswith(keyword + " ")]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} {keyword} lines in the deck, expected one")
+    return found[0]
+
+
+def simulate(text, run_dir, name, raw_name, power_up=False):
+    """Run a deck and read the vectors it writes to raw_name; returns (vectors, CPU seconds).
+
+    Where Newton finds no operating point, a transient deck runs again from a power-up from
+    zero and a DC sweep becomes a slow ramp after one (see power_up_sweep), both on the
+    deck's own axis. power_up takes that way at once.
+    """
+    run_dir = pathlib.Path(run_dir).resolve()
+    spent = 0.0
+    if not power_up:
+        before = kit.children_cpu()
+        try:
+            _, cpu = run(text, run_dir, name)
+            return read_raw(run_dir / raw_name), cpu
+        except RuntimeError as error:
+            if not kit.no_operating_point(error):
+                raise
+        spent = kit.children_cpu() - before
+        print(f"{name}: no operating point by Newton", flush=True)
+    print(f"{name}: run from a power-up from zero", flush=True)
+    header = run_dir / "header.spice"
+    if any(line.lower().startswith(".dc ") for line in text.splitlines()):
+        data, more = power_up_sweep(text, run_dir, header, f"{name}_power_up")
+    else:
+        _, step, stop, *rest = analysis_line(text, ".tran")
+        largest = kit.spice_number(rest[1]) if len(rest) > 1 else kit.spice_number(step)
+        data, more = kit.from_power_up(run_dir, header, f"{name}_power_up", text, kit.spice_number(stop),
+                                       pace=largest)
+    return data, spent + more
+
+
+# a DC sweep after a power-up: one sweep step every DWELL, read at the end of each
+DWELL = 2e-9
+
+
+def power_up_sweep(text, run_dir, header, name):
+    """A DC sweep deck run as a ramp of its source after a power-up from zero.
+
+    The ramp moves by one sweep step every DWELL, some ten thousand times the summer's time
+    constant, so it reads as DC; breakpoints every DWELL put a time point on every level.
+    Returns the vectors at the sweep's levels, as the DC run would give them.
+    """
+    _, source, first, last, step = analysis_line(text, ".dc")
+    first, last, step = kit.spice_number(first), kit.spice_number(last), kit.spice_number(step)
+    count = int(round((last - first) / step))
+    length = count * DWELL
+    ramp = f"pwl(0 {first!r} {length!r} {first + count * step!r})"
+    import lanebase
+    folder = kit.RunFolder(run_dir, header)
+    start = lanebase.SETTLE_TIME
+    deck = kit.power_up_text(text, start, sweep=(source, ramp))
+    data = lanebase.run_from_power_up(folder, name, deck, stop=start + length, pace=DWELL)
+    at = start + DWELL * np.arange(count + 1)
+    result = {key: np.interp(at, data["time"], values) for key, values in data.items() if key != "time"}
+    return result, folder.cpu.get(name, 0.0)
+
+
 def corner_from_args(argv=None):
     import argparse
     parser = argparse.ArgumentParser()
@@ -116,6 +182,8 @@ def corner_from_args(argv=None):
     parser.add_argument("--vcc", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--dir", default=str(ROOT / "build" / "dfe"))
+    parser.add_argument("--power-up", action="store_true",
+                        help="run every deck from a power-up from zero, even where Newton converges")
     args = parser.parse_args(argv)
     settings = kit.corner_settings(args.corner, temp=args.temp, vdd=args.vdd, vcc=args.vcc)
     return args, settings

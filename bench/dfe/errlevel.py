@@ -53,9 +53,9 @@ def main(argv=None):
             name = f"err_h{h1}_d{dlev}"
             text = core_bench.deck(settings, header, bits, AMPLITUDE, {"h1": h1 * H1_LSB},
                                    dlev=dlev * DLEV_LSB, raw_name=f"{name}.raw")
-            log, cpu = dfebench.run(text, run_dir, name)
+            raw, cpu = dfebench.simulate(text, run_dir, name, f"{name}.raw", args.power_up)
             cpu_total += cpu
-            decisions, previous = error_decisions(dfebench.read_raw(run_dir / f"{name}.raw"), bits)
+            decisions, previous = error_decisions(raw, bits)
             after_one = decisions[(ones == 1) & (previous == 1)]
             after_zero = decisions[(ones == 1) & (previous == 0)]
             print(f"{h1:7d} {dlev:9d} {dfemeasure.ones_fraction(decisions):19.3f}"

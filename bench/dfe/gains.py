@@ -128,9 +128,9 @@ def main(argv=None):
     raws = {}
     cpu_total = 0.0
     for case in CASES:
-        log, cpu = dfebench.run(deck(settings, header, case), run_dir, f"gains_{case}")
+        raws[case], cpu = dfebench.simulate(deck(settings, header, case), run_dir, f"gains_{case}",
+                                            f"gains_{case}.raw", args.power_up)
         cpu_total += cpu
-        raws[case] = dfebench.read_raw(run_dir / f"gains_{case}.raw")
     result = analyse(raws)
     print(f"corner {settings['name']} temp {settings['temp']} vcc {settings['vcc']} (schematic)")
     for name, value in result.items():

@@ -262,9 +262,9 @@ def main(argv=None):
     # marginal input from this corner's own summer gain and h1 step
     raws = {}
     for case in ("base", "h1"):
-        log, cpu = dfebench.run(gains.deck(settings, header, case), run_dir, f"gains_{case}")
+        raws[case], cpu = dfebench.simulate(gains.deck(settings, header, case), run_dir, f"gains_{case}",
+                                            f"gains_{case}.raw", args.power_up)
         cpu_total += cpu
-        raws[case] = dfebench.read_raw(run_dir / f"gains_{case}.raw")
     gain, h1_lsb = gains.summer_and_h1(raws)
     full = H1_CODE * h1_lsb
     eyes = eye_halves(BITS, EYE_HALF, PREAMBLE_EYE_HALF, FIRST_JUDGED)
@@ -280,9 +280,9 @@ def main(argv=None):
         text = core_bench.deck(settings, header, BITS, 0.0, {"h1": h1}, raw_name=f"{name}.raw",
                                step=0.25e-12, clock_buffer=True, duty=duty, clock_lead=CLOCK_LEAD,
                                levels=levels, input_lead=INPUT_LEAD - edge_offset)
-        log, cpu = dfebench.run(text, run_dir, name)
+        raw, cpu = dfebench.simulate(text, run_dir, name, f"{name}.raw", args.power_up)
         cpu_total += cpu
-        return dfebench.read_raw(run_dir / f"{name}.raw")
+        return raw
 
     # one correction of the input, so that the summer output without h1 hits its targets
     first = simulate("h1_zero_calibration", DUTIES[0], 0.0, levels)

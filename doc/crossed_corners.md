@@ -40,6 +40,10 @@ The cases are defined in `kit.CROSSED` (`bench/kit.py`), each as a locked corner
 | `clk_buffer`, `cml_div2`, `cml_demux12` | `bench/clocks/clocktree.py`, 88 bits a phase | every compared bit of both phases in order at one offset |
 | `dfe_core` (h1 loop) | `bench/dfe/h1loop.py` | loop at most 56.25 ps with no wrong decision |
 
+Some decks that hold `dfe_core` find no operating point by Newton, gmin or source stepping at the crossed cases (ss devices at 25 C). The block benches then run such a deck again from a power-up from zero under `uic`, which is how the lane bench starts (`run_from_power_up` in `bench/lanebase.py`), and print a line saying so. The supplies and the bench's current sources ramp up from zero, and every other bench source referred to ground is scaled by `v(vcc)/vcc` so that it follows the ramp. The deck's own stimulus starts 6 us later, once the bias has settled. After that point the transient keeps the deck's own largest step (breakpoints every 0.25 ps in the DFE decks), and the vectors are read on the deck's own time axis. A DC sweep (the summer gain decks of the h1 loop bench) becomes a ramp of its source after the power-up, one 2 mV step every 2 ns, read at the end of each step. The CTLE operating points are read at the end of a power-up run with gear integration, and every probe must have moved by less than 0.1 mV over the last microsecond. The AC table takes the node voltages at the end of a power-up at codes 0, 0 as the seed for its Newton runs. A deck whose operating point Newton finds runs exactly as before. `bench/ctle_op.py`, `bench/ctle_ac.py` and the DFE benches also take `--power-up`, which uses the power-up start at any corner so that the two starts can be compared.
+
+The two starts agree where both work. At tt, `python3 bench/dfe/pulse.py --corner tt` prints the same tap windows and decisions with and without `--power-up` (22.5 and 68.8 CPU s). `python3 bench/ctle_op.py --case tt` prints the same 19 probes at all four drives to the printed digits either way. `python3 bench/ctle_ac.py --corner tt --power-up` gives a table within 1e-4 of the Newton-seeded one in relative terms, with the same printed figures. Newton-started runs did not move when the power-up start was added. `python3 bench/ctle_ac.py --corner tt` and `python3 bench/dfe/pulse.py --corner tt` printed identical figures before and after the change, and the AC table file is identical to the bit. The power-up start costs about three times the CPU of a Newton start (pulse 63 CPU s against 22, the error decisions 274 against 82 to 114).
+
 The h1 loop is the longest of these (about 5 CPU minutes at slow), and the clock tree takes 6 to 10 minutes a case. The error-decision bench is the shortest that shows the error latch reading the summer after the taps. For the DACs the whole bench of each cell is short, so it runs as it is.
 
 ## Results
@@ -49,19 +53,33 @@ All figures are from the schematic, made by `make crossed` with run folders `bui
 | Block | Bench | `slow_cold` | `fast_hot_low` | `fast_passives_wcs` | `slow_passives_bcs` |
 |---|---|---|---|---|---|
 | `rx_input` | return loss | pass, 12.22 dB | pass, 13.78 dB | pass, 12.29 dB | pass, 13.66 dB |
-| `ctle1`, `ctle2` | operating point | pass, Vce 0.697 to 1.297 V, tails 0.409 to 0.746 V | pass, Vce 0.620 to 1.153 V, tails 0.628 to 0.946 V | pass, Vce 0.624 to 1.229 V, tails 0.561 to 0.910 V | fail, no operating point |
-| `ctle1`, `ctle2` | AC table | pass, boost 8.0 to 19.7 dB, bandwidth at least 24.4 GHz, ctle1 -5.36 to -5.29 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 32.6 GHz, ctle1 -5.82 to -5.76 dB | pass, boost 8.4 to 20.5 dB, bandwidth at least 26.5 GHz, ctle1 -5.35 to -5.27 dB | fail, no operating point |
+| `ctle1`, `ctle2` | operating point | pass, Vce 0.697 to 1.297 V, tails 0.409 to 0.746 V | pass, Vce 0.620 to 1.153 V, tails 0.628 to 0.946 V | pass, Vce 0.597 to 1.234 V, tails 0.557 to 1.030 V | pass, Vce 0.690 to 1.280 V, tails 0.636 to 1.092 V (power-up) |
+| `ctle1`, `ctle2` | AC table | pass, boost 8.0 to 19.7 dB, bandwidth at least 24.4 GHz, ctle1 -5.36 to -5.29 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 32.6 GHz, ctle1 -5.82 to -5.76 dB | pass, boost 8.4 to 20.4 dB, bandwidth at least 25.0 GHz, ctle1 -5.35 to -5.27 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 28.0 GHz, ctle1 -5.89 to -5.83 dB (power-up seed) |
 | `cml_latch` | clock-to-Q | pass, 9.03 ps, 354 mV | pass, 7.42 ps, 334 mV | pass, 7.38 ps, 383 mV | pass, 8.92 ps, 321 mV |
-| `dfe_core` | isolated pulse | pass | pass | pass | fail, no operating point |
-| `err_latch` | error decisions | pass, 0/7 after a one, 4/4 after a zero | pass, 0/7 and 4/4 | fail, no operating point in the third of four decks | fail, no operating point |
+| `dfe_core` | isolated pulse | pass | pass | pass | pass (power-up) |
+| `err_latch` | error decisions | pass, 0/7 after a one, 4/4 after a zero | pass, 0/7 and 4/4 | fail, 0/7 and 4/4, but 0/4 after a zero at h1 0 and dLev 22 | fail, 0/7 and 4/4, but 0/4 after a zero at h1 0 and dLev 22 (power-up) |
 | `bias` | operating point, start-up | pass, `ir_t1_0` 63.61 uA, `ir_tr0` 22.64 uA, vcc 607 uA, settled by 225 ns | pass, 63.84 uA, 44.53 uA, 719 uA, 202 ns | pass, 63.95 uA, 28.98 uA, 642 uA, 204 ns | pass, 63.71 uA, 35.26 uA, 671 uA, 200 ns |
 | `idac` | transfer, compliance, step | pass, DNL 0.017 LSB, INL 0.27 LSB, highest node 0.85 V | pass, 0.053 LSB, 0.49 LSB, 0.88 V | pass, 0.052 LSB, 0.47 LSB, 0.81 V | pass, 0.031 LSB, 0.38 LSB, 0.91 V |
 | `lvl_shift` | rail to rail | pass, delays 735 to 954 ps | pass, 644 to 884 ps | pass, 536 to 722 ps | pass, 724 to 964 ps |
 | `cml2cmos` | converters | pass, duty 52.4%, setup / hold 231 / 250 ps, gates 0.772 to 0.976 V | pass, duty 48.1%, 222 / 261 ps, gates 0.840 to 1.049 V | pass, duty 49.0%, 230 / 269 ps, gates 0.815 to 1.022 V | pass, duty 49.0%, 226 / 262 ps, gates 0.891 to 1.101 V |
 | `clk_buffer`, `cml_div2`, `cml_demux12` | clock tree | pass, 76 bits a phase, k0 edges 11.2 ps, phase-0 hold 22.3 ps, phase-1 setup 38.8 ps | pass, 76 bits, 9.5 ps, 23.9 ps, 37.4 ps | pass, 76 bits, 10.3 ps, 23.4 ps, 37.6 ps | pass, 72 bits, 11.6 ps, 22.8 ps, 38.4 ps |
-| `dfe_core` | h1 loop | fail, 75.2 ps, 6 wrong decisions, phase 0 to 1 not timed | fail, 97.6 ps, no wrong decision | fail, no operating point | fail, no operating point |
+| `dfe_core` | h1 loop | fail, 75.2 ps, 6 wrong decisions, phase 0 to 1 not timed | fail, 97.6 ps, no wrong decision | fail, 81.2 ps, 6 wrong decisions, phase 0 to 1 not timed | fail, 80.0 ps, no wrong decision (power-up) |
 
-Only the converter's bench has run at the split-supply cases so far (`make crossed CROSSED_BLOCKS=converter`, which also produced the converter row above, run folders `build/crossed/CASE/converter`). The duty cycle of the converter driven from `cml_div2` with the lane's `clk2g` load is given beside the bench's own figure.
+In the last two columns the rows of the CTLE, the isolated pulse, the error decisions and the h1 loop come from a later run on a later tree, with the power-up start (`make crossed CROSSED_BLOCKS="ctle_op ctle_ac h1loop pulse errlevel" CROSSED_CASES="slow_passives_bcs fast_passives_wcs"`, run as two make runs side by side). "Power-up" marks a case where every deck of the bench ran from a power-up because Newton found no operating point. At fast_passives_wcs every deck converged by Newton in that run, including the two decks that had failed before. The first two columns of those rows were not run again.
+
+At the split-supply cases the bias, DAC, level-shifter, isolated-pulse and error-decision benches were run by `make crossed CROSSED_BLOCKS="bias idac lvl_shift pulse errlevel" CROSSED_CASES="slow_vcc_high_vdd_low slow_vcc_low_vdd_high fast_vcc_high_vdd_low fast_vcc_low_vdd_high"` (schematic, run folders `build/crossed/CASE/BLOCK`). Every deck found its operating point by Newton.
+
+| Block | `slow_vcc_high_vdd_low` | `slow_vcc_low_vdd_high` | `fast_vcc_high_vdd_low` | `fast_vcc_low_vdd_high` |
+|---|---|---|---|---|
+| `bias` | pass, `ir_t1_0` 63.79 uA, `ir_tr0` 36.73 uA, vcc 679 uA, settled by 199 ns | pass, 63.52 uA, 36.55 uA, 677 uA, 208 ns | pass, 64.03 uA, 27.45 uA, 634 uA, 203 ns | pass, 63.87 uA, 27.38 uA, 633 uA, 204 ns |
+| `idac` | pass, DNL 0.029 LSB, INL 0.38 LSB, highest node 0.99 V | pass, 0.044 LSB, 0.43 LSB, 0.99 V | pass, 0.048 LSB, 0.45 LSB, 0.75 V | pass, 0.050 LSB, 0.46 LSB, 0.75 V |
+| `lvl_shift` | pass, delays 942 to 1190 ps | pass, 810 to 1114 ps | pass, 475 to 638 ps | pass, 442 to 622 ps |
+| `dfe_core`, isolated pulse | pass | pass | pass | pass |
+| `err_latch`, error decisions | fail, 0/7 and 0/4 | fail, 0/7 and 0/4 | fail, 7/7 and 4/4 | fail, 7/7 and 4/4 |
+
+The vbn and vbnh references read 0.713 and 1.176 V at the slow cases and 0.556 and 1.043 V at the fast ones. The idac's h1 full scale reads 957.4 to 993.8 uA.
+
+The converter's bench has also run at the split-supply cases (`make crossed CROSSED_BLOCKS=converter`, which also produced the converter row above, run folders `build/crossed/CASE/converter`). The duty cycle of the converter driven from `cml_div2` with the lane's `clk2g` load is given beside the bench's own figure.
 
 | Case | `clk2g` duty, 375 ohm source / from `cml_div2` | setup / hold at `din` | delay clock / data | pair gates | result |
 |---|---|---|---|---|---|
@@ -82,12 +100,24 @@ The first run missed the `clk2g` duty cycle at slow_cold (61.7%), fast_hot_low (
 
 ### No operating point with `dfe_core` at 25 C
 
-At slow_passives_bcs ngspice finds no operating point for any deck that holds `dfe_core`, so the CTLE operating point and AC table (whose load is `dfe_core`), the isolated pulse, the error decisions and the h1 loop give no figure. Variants of the same decks fail with typical resistors, capacitors or HBTs and at 24 C, and converge with tt MOS devices, so the trigger there is the ss MOS models near room temperature. At fast_passives_wcs (ff at 25 C) the error-decision bench and the h1 loop bench each lost one deck the same way. Nothing here shows that the circuit works at these cases, or that it does not. The proposed fix is in the benches: start these decks from a power-up under `uic`, as the lane bench does, or from a `.nodeset`. See `doc/failures/dfe_core-operating-point-25c.md`.
+At slow_passives_bcs ngspice found no operating point by Newton, gmin or source stepping for any deck that holds `dfe_core`, so the CTLE operating point and AC table (whose load is `dfe_core`), the isolated pulse, the error decisions and the h1 loop gave no figure there. The trigger is the ss MOS models near room temperature. The benches now run such a deck from a power-up from zero (see Running), and every one of them gives a figure at that case. The CTLE operating point, the AC table and the isolated pulse pass. The error decisions and the h1 loop miss their limits there, in the same way as at other corners (below). See the failure note on the operating point of `dfe_core` with ss or ff devices at 25 C.
+
+### Error decisions at fixed codes
+
+The error-decision bench holds the tap and threshold codes fixed (h1 25 and dLev 22, each 16 uA a step), and judges the decisions against the pattern those codes give. It misses at all six cases run on this tree, and at the locked slow and fast corners too, so the miss does not come from the crossed cases.
+
+| Run | h1 0, dLev 22: ones after a one / after a zero | h1 25, dLev 22: ones after a one / after a zero |
+|---|---|---|
+| tt, fast_passives_wcs, slow_passives_bcs | 7/7, 0/4 | 0/7, 4/4 |
+| slow (locked) and both slow split-supply cases | 0/7, 0/4 | 0/7, 0/4 |
+| fast (locked) and both fast split-supply cases | 7/7, 4/4 | 7/7, 4/4 |
+
+The locked corners and tt were run by hand (`python3 bench/dfe/errlevel.py --corner tt`, `slow` and `fast`, schematic). With dLev 22 the threshold sits above every one at 105 C with ss devices and under every one at -40 C with ff devices, whichever the supplies, so h1 makes no difference there. At 25 C it sits between the ones after a zero and the ones after a one even without h1. The DFE page's tt table, made on an earlier tree, reads 4/4 after a zero at h1 0 and dLev 22, so the threshold has moved against the summer output since then. Nothing here shows a wrong decision of the error latch itself. The threshold is a fixed current while the summer's levels move with the corner, and in the lane the logic adapts dLev to the level it sees. The proposed fix is in the bench: take the dLev and h1 codes for each corner from that corner's summer gain and threshold step (the gains bench measures both), and judge the same pattern against them. Until then the bench is no test of the error latch away from tt.
 
 ### h1 loop
 
-The h1 loop misses its 56.25 ps at both crossed cases that gave a figure. At slow_cold it reads 75.2 ps with 6 wrong decisions, and the loop from phase 0 to phase 1 could not be timed because no right decision flipped the h1 pair. This is the slow corner's open failure (66.6 ps there) made worse by the cold, and the L1 tails are known to sit under their floor at 2.375 V and -40 C. At fast_hot_low it reads 97.6 ps with no wrong decision. The whole figure comes from one bit (16) from phase 1 to phase 0, whose h1 share took 120 ps to settle within 5% at both duty cycles, while phase 0 to phase 1 gives 38.9 to 44.2 ps. That looks like the tt figure from phase 1 to 0 (80.6 ps from one bit, no wrong decision), which the DFE page takes to be a limit of the method more than of the loop. Its cause was not found here. At slow_cold the proposed fix is the speculative first tap that the DFE page names, which waits for a review of the plan. The fast_hot_low figure first needs the h1 share of bit 16 read from the waveforms, to tell the method from the loop. See `doc/failures/dfe_core-h1-loop-crossed.md`.
+The h1 loop misses its 56.25 ps at every crossed case where it ran. At slow_cold it reads 75.2 ps with 6 wrong decisions, and the loop from phase 0 to phase 1 could not be timed because no right decision flipped the h1 pair. This is the slow corner's open failure (66.6 ps there) made worse by the cold, and the L1 tails are known to sit under their floor at 2.375 V and -40 C. At fast_hot_low it reads 97.6 ps with no wrong decision. The whole figure comes from one bit (16) from phase 1 to phase 0, whose h1 share took 120 ps to settle within 5% at both duty cycles, while phase 0 to phase 1 gives 38.9 to 44.2 ps. That looks like the tt figure from phase 1 to 0 (80.6 ps from one bit, no wrong decision), which the DFE page takes to be a limit of the method more than of the loop. Its cause was not found here. At slow_cold the proposed fix is the speculative first tap that the DFE page names, which waits for a review of the plan. The fast_hot_low figure first needs the h1 share of bit 16 read from the waveforms, to tell the method from the loop. At the two passive cases, now run, it misses as well. At slow_passives_bcs it reads 80.0 ps with no wrong decision, from bit 24 from phase 1 to phase 0, whose summer took 98 ps to settle to 95%, while phase 0 to phase 1 gives 47.8 to 53.3 ps. That is the tt kind of figure again. At fast_passives_wcs it reads 81.2 ps with 6 wrong decisions, and phase 0 to phase 1 could not be timed at either duty cycle, as at slow_cold. See the failure note on the h1 loop at the crossed cases.
 
 ## Not covered
 
-These runs use no mismatch. Each bench ran once at each crossed case. Only the operating points of the failing decks were run again, as the variants above. The summer range, the gains table, the headroom bench and the full CMOS back end testbench were not run at the crossed cases, because they are longer than one bench a block or repeat what a shorter bench shows. At the four split-supply cases only the converter's bench has run.
+These runs use no mismatch. Each bench ran once at each crossed case. The summer range, the gains table, the headroom bench and the full CMOS back end testbench were not run at the crossed cases, because they are longer than one bench a block or repeat what a shorter bench shows. At the split-supply cases the CTLE benches, the latch, the clock tree and the h1 loop were not run, since their blocks are fed from `vcc` alone. The first four cases were not run again on the present tree, except the CTLE, pulse, error-decision and h1-loop benches at the two passive cases.
