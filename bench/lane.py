@@ -479,12 +479,14 @@ INTEGRATION = ".option method=gear maxord=2"
 POWER_UP_LEVEL = 0.5
 
 # The two dividers have no reset and, with their clocks static, power up on their balanced
-# point, so the clk2g converter's pair sees no input. Its output then flipped inside one
-# 10 ns step while the bias came up (847 ns at tt), and xc2cck.xq2 stopped the run with a
-# NaN in its self-heating. A bench current into each divider's slave output during the
-# power-up (15 mV on its 375 ohm load) gives both a defined state, and it is released
-# long before the clocks start, so the dividers only hold that state.
-DIVIDER_START_CURRENT = 40e-6
+# point, so the clk2g converter's pair sees no input. A bench current into each divider's
+# slave output during the power-up gives both a defined state, and it is released long
+# before the clocks start, so the dividers only hold that state. The converter's CMOS
+# stages take a state of their own in the supply ramp, and this input must be large enough
+# to force them over early and at once. At 40 uA (15 mV on the 375 ohm load) the fast
+# corner's converter crept through its threshold and flipped at 217 ns, inside a 10 ns
+# step, and the run stopped; 120 uA (45 mV) forces it within 100 ns at every corner.
+DIVIDER_START_CURRENT = 120e-6
 DIVIDER_START_NODES = ("xlane.k4dn", "xlane.k2dn")
 DIVIDER_RELEASE = (SETTLE_TIME - 1e-6, SETTLE_TIME - 0.9e-6)
 

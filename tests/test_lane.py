@@ -130,7 +130,7 @@ def test_divider_start_is_off_before_the_clocks_start():
         corners = line.split("pwl(")[1].rstrip(")").split()
         times, values = [float(text) for text in corners[::2]], [float(text) for text in corners[1::2]]
         assert times == sorted(times)
-        assert values[-1] == 0 and max(values) == pytest.approx(40e-6)
+        assert values[-1] == 0 and max(values) == pytest.approx(120e-6)
         assert times[-1] < lane.SETTLE_TIME - 0.5e-6
 
 
