@@ -485,7 +485,7 @@ POWER_UP_LEVEL = 0.5
 # stages take a state of their own in the supply ramp, and this input must be large enough
 # to force them over early and at once. At 40 uA (15 mV on the 375 ohm load) the fast
 # corner's converter crept through its threshold and flipped at 217 ns, inside a 10 ns
-# step, and the run stopped; 120 uA (45 mV) forces it within 100 ns at every corner.
+# step, and the run stopped; 120 uA (45 mV) forces it within 200 ns at every corner.
 DIVIDER_START_CURRENT = 120e-6
 DIVIDER_START_NODES = ("xlane.k4dn", "xlane.k2dn")
 DIVIDER_RELEASE = (SETTLE_TIME - 1e-6, SETTLE_TIME - 0.9e-6)
