@@ -35,9 +35,13 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 4. **Power-up and lane transient, in one run.** The lane deck solves no operating
    point. The supplies and `iref` ramp from zero under `uic` with every signal source
    static (the transmitter at half its swing, clocks at their first level, dLev at
-   zero). A bench current of 40 uA into each divider's slave output gives the two
-   dividers a defined state, and it is released at 5 us. 6 us after the start,
-   where the bias has settled, the stimulus starts in the same transient: the
+   zero). A bench current of 120 uA into each divider's slave output gives the two
+   dividers a defined state, and it is released at 5 us. It also gives the `clk2g`
+   converter 45 mV of input, enough to force its CMOS stages over within 200 ns of the
+   start at every corner. With 40 uA the fast converter crept through its threshold and
+   the first attempt stopped at 217 ns (failure note "Lane bench: the fast power-up
+   stopped in the clk2g converter's CMOS stages"). 6 us after the start, where the bias
+   has settled, the stimulus starts in the same transient: the
    transmitter's PWL moved by `td=`, the clock delays and the dLev switch written at full
    precision. Two isolated pacing nodes (sines at 31 and 43 GHz on 1 pF, starting with the
    stimulus) keep the steps near 1.5 ps without breakpoints, and the run is integrated
@@ -292,9 +296,28 @@ transient took 7 to 11% less CPU than in the clean-clone CI of 60af3a3 (1797, 18
 2301 s), and in by-hand runs of the same tree on a less loaded machine 1405, 1284 and
 1834 s (2.70, 2.47 and 3.53 s a compared bit), against 2.5 s. At tt and slow the lane
 deck powered up at its first attempt. At fast its first three attempts ended with "tran
-simulation(s) aborted" both by hand and in CI. The CI's first-attempt deck, run again alone,
-stops 217 ns into the power-up with the temperature NaN in `xlane.xdm11.xqe6`, the hold-side
-clock device of a latch in a 1:2 demultiplexer, now that the converter has no follower.
+simulation(s) aborted" both by hand and in CI. The first one stopped 217 ns into the
+power-up with the temperature NaN in `xlane.xdm11.xqe6`, but that device, the last HBT of the
+netlist, only read the NaN. The `clk2g` converter's CMOS stages, with 15 mV at the
+converter's input, crept through their threshold and flipped inside a 10 ns step. The
+divider start current is now 120 uA, and the fast lane then powered up at its first attempt.
+
+We ran the lanes of this tree by hand with that change, one core each, side by side on a
+loaded machine (`signoff sim signoff/lane.toml lane --corner fast` and `--corner tt`,
+schematic, the codes and clock phase of the table). Each powered up at its first attempt
+and repeated the table's figures.
+
+| Figure | tt | fast |
+|---|---|---|
+| Bit errors, deserialised bits, L1 errors | 0 of 520, 0 of 96, 0 | 0 of 520, 0 of 96, 0 |
+| Summer eye at L1's instant | 292.4 mV, 0.912 UI | 281.2 mV, 0.944 UI |
+| Error latch at zero threshold, at the trained dLev | 0, 2 of 114 | 0, 0 of 100 |
+| Energy per bit (vcc, vdd current) | 13.25 pJ (77.6, 15.1 mA) | 14.36 pJ (79.9, 16.0 mA) |
+| CPU of the lane transient, a compared bit | 1563 s, 3.01 s | 1870 s, 3.60 s |
+
+The fast lane no longer pays for three stopped attempts and 6 us of 1 ns steps, but its CPU
+a compared bit is still over 2.5 s. The machine was loaded, so compare the two corners of
+this run with each other (1.20) rather than with the CI's (1.32).
 
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)
