@@ -119,16 +119,16 @@ dLev steps are referred to the summer input.
 | h2 LSB at the summer output | 1.35 mV | 1.26 mV | 1.45 mV |
 | h3 LSB at the summer output | 0.85 mV | 0.79 mV | 0.91 mV |
 | L1 trim LSB at the summer input | 1.02 mV | 0.87 mV | 1.18 mV |
-| dLev LSB at the summer input | 7.38 mV | 6.02 mV | 8.94 mV |
-| Error trim LSB at the summer input | 1.05 mV | 0.85 mV | 1.27 mV |
+| dLev LSB at the summer input | 7.61 mV | 6.27 mV | 9.13 mV |
+| Error trim LSB at the summer input | 1.08 mV | 0.89 mV | 1.30 mV |
 
 The DAC currents in these runs are the 25 C values at every corner, so the PTAT
 drift of the trims is not in the table. A tap step at the summer output is the
 DAC step times the 170 ohm load, so the lane turns a budget tap fraction into a
 code as code = fraction x main cursor at the summer output / tap LSB. The
 highest gain found is 1.430 at the fast corner, where 63 codes of L1 trim cover
-55 mV at the summer input (at least 50 mV is needed), 63 codes of error trim 54 mV,
-and 63 codes of dLev 379 mV (at least 350 mV is needed). Crossed points (typical resistors at -40 C)
+55 mV at the summer input (at least 50 mV is needed), 63 codes of error trim 56 mV,
+and 63 codes of dLev 395 mV (at least 350 mV is needed). Crossed points (typical resistors at -40 C)
 were not run, and the trim margin there is small.
 
 ## Measured figures
@@ -137,10 +137,10 @@ All on schematic.
 
 | Check | Result | Run |
 |---|---|---|
-| `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.11 ps at tt, 10.40 ps at slow (limit 15 ps), 354 mV a side | `make dfe-latch`, `build/dfe/latch_*` |
+| `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.31 ps at tt, 10.73 ps at slow and 6.50 ps at fast (limit 15 ps), 330 mV of differential swing at tt (354 mV at the former 2 mA) | `make dfe-latch`, `build/dfe/latch_*` |
 | Isolated pulse (R2), one on each phase, tt | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
 | Error decision against tap and dLev codes (R1), tt | table below | `make dfe-errlevel`, `build/dfe/errlevel_tt_25C` |
-| h1 loop (R10) at slow, h1 at full code, marginal decisions | 66.6 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
+| h1 loop (R10) at slow, h1 at full code, marginal decisions | 67.0 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
 | h1 loop (R10) at tt | 80.6 ps from phase 1 to 0 and 50.5 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
 
