@@ -2,11 +2,11 @@
 .subckt cml_latch dp dn ckp ckn qp qn vbn vcc vss
 
 * loads
-xrlp vcc qp vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA
-xrln vcc qn vss rppd w=2u l=0.88u b=0  $ 150 ohm: 300 mV a side at 2 mA
+xrlp vcc qp vss rppd w=2u l=1.01u b=0  $ 167 ohm: 300 mV a side at 1.8 mA
+xrln vcc qn vss rppd w=2u l=1.01u b=0  $ 167 ohm: 300 mV a side at 1.8 mA
 
 * track pair
-xq1 qn dp et vss npn13G2 Nx=1  $ one stripe keeps the load on the driving latch small; peaks at 3.18 mA on the clock edge
+xq1 qn dp et vss npn13G2 Nx=1  $ one stripe keeps the load on the driving latch small; peaks at 2.71 mA on the clock edge
 xq2 qp dn et vss npn13G2 Nx=1  $ matches xq1
 
 * hold pair
@@ -18,7 +18,9 @@ xq5 et ckp tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current nea
 xq6 eh ckn tail vss npn13G2 Nx=2  $ two stripes carry the whole tail current near peak fT
 
 * tail
-xmt tail vbn vss vss sg13_lv_nmos w=4u l=1u m=20  $ 20 units: 2 mA
+* On the clock edge the track pair carries the tail current and the recharge of the tail
+* node, so the tail is 1.8 mA and its fingers share drains to nearly halve the drain area there.
+xmt tail vbn vss vss sg13_lv_nmos w=72u l=1u ng=18  $ 18 units: 1.8 mA
 
 * wire loads
 xcwp qp vss cparasitic c=12f  $ output wire to the next latch, a tap pair and the demultiplexer

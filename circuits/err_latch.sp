@@ -2,8 +2,9 @@
 .subckt err_latch inp inn ckp ckn qp qn thp thn trp trn vbn vbnh vcc vss
 
 * preamplifier: loads
-xrpp vcc pp vss rppd w=2u l=1.27u b=0  $ 200 ohm: keeps the latch inputs above vcc - 0.5 V with the threshold at full scale
-xrpn vcc pn vss rppd w=2u l=1.27u b=0  $ 200 ohm
+xrcm vcc pt vss rppd w=12u l=0.5u b=0  $ 17 ohm: the tail's 1.4 mA lowers the loads by 24 mV, so xqpa stays at 1.48 V Vce or less with full-scale taps at 2.375 V and -40 C
+xrpp pt pp vss rppd w=2u l=1.27u b=0  $ 200 ohm: keeps the latch inputs above vcc - 0.5 V with the threshold at full scale
+xrpn pt pn vss rppd w=2u l=1.27u b=0  $ 200 ohm
 
 * preamplifier: degenerated pair
 * One tail behind the two emitter resistors: a tail device on each emitter put its 56 um

@@ -201,6 +201,19 @@ def test_stripes_read_from_a_cell():
     assert sizes == {"xq1": 1, "xq2": 4}
 
 
+def test_latch_cells_read_whole():
+    for cell in ("cml_latch", "err_latch"):
+        text = (dfebench.ROOT / "circuits" / f"{cell}.sp").read_text()
+        ports, devices = headroom.parse_cell(text)
+        hbts = {name for name, model, _ in devices if model.lower().startswith("npn13g2")}
+        assert hbts and hbts == set(headroom.stripes(text))
+        assert ports[-2:] == ["vcc", "vss"]
+    _, devices = headroom.parse_cell((dfebench.ROOT / "circuits" / "err_latch.sp").read_text())
+    nodes = {name: nodes for name, _, nodes in devices}
+    assert nodes["xrcm"][:2] == ["vcc", "pt"]
+    assert nodes["xrpp"][:2] == ["pt", "pp"] and nodes["xrpn"][:2] == ["pt", "pn"]
+
+
 def test_internal_node_names():
     raw = {"v(q.xdfe.xql0a.qnpn13g2#collci)": np.ones(3)}
     assert headroom.internal_vector(raw, "xdfe.xql0a", "collci")[0] == 1

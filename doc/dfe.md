@@ -60,17 +60,36 @@ loads.
 ## Latches
 
 `cml_latch` is a track pair over a clock pair, with a cross-coupled hold pair,
-150 ohm loads and a 2 mA tail (20 units). The clock and hold pairs use two-stripe
-devices, because a single-stripe hold device peaked at 3.08 mA on the clock edge
-(`doc/failures/cml_latch-hold-current.md`). The track pair keeps one stripe,
-because it loads the latch before it: with two stripes on L2 the h1 loop at slow
-and 52% duty went from 58.4 to 69.6 ps. Its peak of 3.18 mA on the clock edge at 2.625 V and -40 C
-stays 6% over the card's rating (see the open points).
+167 ohm loads and a 1.8 mA tail (18 units), so each output swings 300 mV. The clock
+and hold pairs use two-stripe devices, because a single-stripe hold device peaked at
+3.08 mA on the clock edge (`doc/failures/cml_latch-hold-current.md`). The track pair
+keeps one stripe, because it loads the latch before it: with two stripes on L2 the h1
+loop at slow and 52% duty went from 58.4 to 69.6 ps.
+
+On the clock edge the track device that turns on carries the tail current and the
+recharge of the tail node, which dips while the clock pair crosses. At 2 mA with 20
+separate tail units this peaked at 3.18 mA in one stripe at 2.625 V and -40 C. The tail
+is now 1.8 mA, and its 18 units are one device of 18 fingers that share their drains,
+which nearly halves the drain area and perimeter on the tail node. The peak is then
+2.71 mA, 0.90 of the card's 3 mA (`make headroom`). The lower current costs 0.2 to 0.3 ps
+of clock-to-Q (see the measured figures), and the h1 loop at slow reads 67.0 ps, where
+the 2 mA latch gave 67.6 ps on the same core
+(`doc/failures/cml_latch-hold-current.md`).
 Each output carries 12 fF of wire for the next latch, one tap pair and the
 demultiplexer.
 
 `err_latch` has a degenerated preamplifier (a 550 ohm resistor on each emitter, one
-1.4 mA sg13_hv tail behind both, 200 ohm loads) ahead of a latch like `cml_latch` (its track pair has two stripes, since it loads only the preamplifier).
+1.4 mA sg13_hv tail behind both, 200 ohm loads) ahead of a latch with 150 ohm loads and
+a 2 mA tail (its track pair has two stripes, since it loads only the preamplifier).
+The two preamplifier loads hang from a shared 17 ohm rppd to vcc. With full-scale taps
+the summer output falls to about vcc - 0.68 V, and the preamplifier device on that side,
+almost off, then has its collector close to vcc and its emitter far below it. At 2.375 V
+and -40 C it reached 1.504 V Vce with the loads on vcc. The tail's 1.4 mA through the
+shared resistor lowers both loads by 24 mV and brings it to 1.479 V (`make headroom`).
+The resistor carries only common-mode current, so the threshold, trim and gain are
+unchanged: at 32 dLev codes the decision point moves by 0.16 mV at `s0` (0.12 mV at
+the summer input, tt), and the dLev LSB reads 7.605 mV against 7.602 mV before at tt.
+With the threshold at full scale the latch inputs still stay above vcc - 0.48 V.
 The tail sits on the pair's common-mode node on purpose. With a tail device on each
 emitter and 1.1 kohm between them, the devices' drains bypassed the degeneration above a
 few GHz, and the preamplifier overshot a 20 ps step by 45 to 47% of its swing, so that the
@@ -103,8 +122,8 @@ circuits, schematic, recorded), so the error latch reads the summer about 11 ps 
 in the UI than L1 does. The lane's threshold check reads `s0` at the error latch's own
 instant.
 
-Current of L2, L3 and the error latch: 4 x 2 mA + 1.4 mA + 0.1 mA + 2 mA =
-11.5 mA.
+Current of L2, L3 and the error latch: 4 x 1.8 mA + 1.4 mA + 0.1 mA + 2 mA =
+10.7 mA.
 
 ## Gains for the lane
 
@@ -119,16 +138,20 @@ dLev steps are referred to the summer input.
 | h2 LSB at the summer output | 1.35 mV | 1.26 mV | 1.45 mV |
 | h3 LSB at the summer output | 0.85 mV | 0.79 mV | 0.91 mV |
 | L1 trim LSB at the summer input | 1.02 mV | 0.87 mV | 1.18 mV |
-| dLev LSB at the summer input | 7.38 mV | 6.02 mV | 8.94 mV |
-| Error trim LSB at the summer input | 1.05 mV | 0.85 mV | 1.27 mV |
+| dLev LSB at the summer input | 7.61 mV | 6.27 mV | 9.13 mV |
+| Error trim LSB at the summer input | 1.08 mV | 0.89 mV | 1.30 mV |
+
+The dLev and error trim rows were read again with the error latch's shared load
+resistor in place. The same runs on the core without it gave 7.602, 6.268 and 9.126 mV
+for dLev and the same error trim steps, so the resistor moves neither.
 
 The DAC currents in these runs are the 25 C values at every corner, so the PTAT
 drift of the trims is not in the table. A tap step at the summer output is the
 DAC step times the 170 ohm load, so the lane turns a budget tap fraction into a
 code as code = fraction x main cursor at the summer output / tap LSB. The
 highest gain found is 1.430 at the fast corner, where 63 codes of L1 trim cover
-55 mV at the summer input (at least 50 mV is needed), 63 codes of error trim 54 mV,
-and 63 codes of dLev 379 mV (at least 350 mV is needed). Crossed points (typical resistors at -40 C)
+55 mV at the summer input (at least 50 mV is needed), 63 codes of error trim 56 mV,
+and 63 codes of dLev 395 mV (at least 350 mV is needed). Crossed points (typical resistors at -40 C)
 were not run, and the trim margin there is small.
 
 ## Measured figures
@@ -137,11 +160,11 @@ All on schematic.
 
 | Check | Result | Run |
 |---|---|---|
-| `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.11 ps at tt, 10.40 ps at slow (limit 15 ps), 354 mV a side | `make dfe-latch`, `build/dfe/latch_*` |
+| `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.31 ps at tt, 10.73 ps at slow and 6.50 ps at fast (limit 15 ps), 330 mV of differential swing at tt (354 mV at the former 2 mA) | `make dfe-latch`, `build/dfe/latch_*` |
 | Isolated pulse (R2), one on each phase, tt | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
 | Error decision against tap and dLev codes (R1), tt | table below | `make dfe-errlevel`, `build/dfe/errlevel_tt_25C` |
-| h1 loop (R10) at slow, h1 at full code, marginal decisions | 66.6 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
-| h1 loop (R10) at tt | 80.6 ps from phase 1 to 0 and 50.5 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
+| h1 loop (R10) at slow, h1 at full code, marginal decisions | 67.0 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
+| h1 loop (R10) at tt | 80.9 ps from phase 1 to 0 and 50.7 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
 
 ### h1 loop
@@ -164,12 +187,12 @@ decisions are counted and left out of the timing.
 
 | Corner, duty | Loop | Phase | L1 output crossing after the edge | Wrong decisions |
 |---|---|---|---|---|
-| slow, 48% | 66.6 ps | 0 to 1 | 4.8 ps | 4 of 21 |
-| slow, 52% | 58.4 ps | 1 to 0 | -2.5 ps | 0 of 21 |
-| tt, 48% | 50.5 ps | 0 to 1 | -2.9 ps | 0 of 21 |
-| tt, 48% and 52% | 80.6 ps | 1 to 0 | -5.6 and -10.7 ps | 0 of 21 |
+| slow, 48% | 67.0 ps | 0 to 1 | 5.1 ps | 4 of 21 |
+| slow, 52% | 59.1 ps | 1 to 0 | -2.6 ps | 0 of 21 |
+| tt, 48% | 50.7 ps | 0 to 1 | -2.0 ps | 0 of 21 |
+| tt, 48% and 52% | 80.8 and 80.9 ps | 1 to 0 | -5.6 and -10.7 ps | 0 of 21 |
 
-The tt figure from phase 1 to 0 is the same at both duty cycles and comes from one
+The tt figure from phase 1 to 0 is nearly the same at both duty cycles and comes from one
 bit (24), where the h1 share settles about 15 mV beyond the level read in the run of
 ones ahead of the patterns, just outside the 5% band. The share is a difference of two
 runs whose L1 decisions differ, so it carries their kickback; that figure is more
@@ -201,11 +224,11 @@ Error decisions on a fixed 40-bit pattern with 400 mVppd at the summer input
 | h1 code | dLev code | Error ones | Ones after a one | Ones after a zero |
 |---|---|---|---|---|
 | 0 | 0 | 0.688 | 7/7 | 4/4 |
-| 0 | 22 | 0.688 | 7/7 | 4/4 |
+| 0 | 22 | 0.438 | 7/7 | 0/4 |
 | 25 | 0 | 0.688 | 7/7 | 4/4 |
 | 25 | 22 | 0.250 | 0/7 | 4/4 |
 
-With dLev at 22 codes (about 162 mV at the summer input) and h1 at 25 codes,
+With dLev at 22 codes (about 167 mV at the summer input) and h1 at 25 codes,
 a one after a one falls under the threshold and a one after a zero stays
 above it. The error latch therefore sees the summer output after the taps.
 
@@ -392,10 +415,7 @@ in the time left.
   summer drop (smaller loads, which cost tap range, trim range and the output common
   mode) or tap bases below vcc (a level shift in the latches, which costs their own
   Vbc). Neither is done.
-- At full-scale codes the summer's main pair reaches an internal Vbc of +0.88 V and
-  the error latch preamplifier a Vce of 1.503 V, over the 1.5 V limit.
-- The single-stripe track pair of `cml_latch` peaks at 3.18 mA on the clock edge at
-  2.625 V and -40 C, 6% over the card's 3 mA.
+- At full-scale codes the summer's main pair reaches an internal Vbc of +0.88 V.
 - The L1 track and hold pairs now run inside the model's current range, but their
   internal Vbc (base terminal to the VBIC node collCI) still reaches +0.20 to +0.59 V.
   A conducting hold device has its base on the high output and its collector on the

@@ -7,7 +7,7 @@ latch as loads, the clock through the lane's clk_buffer, driven with 4 zeros, 31
 4 zeros at 16 Gb/s and 700 mVppd at the CTLE1 input. Taps are ideal sinks at half scale
 (h1 0.5 mA, h2 0.25 mA, h3 0.15 mA) or full scale (63 codes: 1.01, 0.50 and 0.32 mA).
 Each point is the typical process with the stated supply and temperature, on schematic
-(run folders `build/dfe/headroom_*`, 108 CPU seconds in all).
+(run folders `build/dfe/headroom_*`, 97 CPU seconds in all).
 
 Limits at every point: Vce at most 1.5 V, at least 0.3 V on every conducting HBT,
 every tail at least 0.3 V, no sg13_lv device over 1.32 V between two terminals,
@@ -19,75 +19,70 @@ where the bench settles from its operating point, are not judged.
 
 | Point | Highest Vce | Lowest Vce | Highest internal Vbc | Highest Ic per rating | Lowest tail Vds | Largest sg13_lv voltage | Result |
 |---|---|---|---|---|---|---|---|
-| 2.375 V, -40 C, half | 1.341 V (xerr.xqpa) | 0.379 V (xdfe.xq10a) | +0.750 V (xdfe.xqm0n) | 1.01 (xl2_0.xq1) | 0.424 V (xdfe.xml1) | 0.777 V (xctle1.xmtn) | fail (10) |
-| 2.625 V, -40 C, half | 1.345 V (xerr.xqpa) | 0.374 V (xdfe.xq10a) | +0.758 V (xdfe.xqm0n) | 1.06 (xl2_0.xq1) | 0.663 V (xdfe.xml1) | 0.975 V (xctle1.xmtn) | fail (10) |
-| 2.625 V, 105 C, half | 1.209 V (xctle1.xq1) | 0.229 V (xdfe.xq30a) | +0.693 V (xdfe.xqm0n) | 0.96 (xl2_0.xq2) | 0.768 V (xctle1.xmtp) | 1.077 V (xctle1.xmtn) | fail (15) |
-| 2.375 V, 105 C, full | 1.279 V (xerr.xqpa) | 0.195 V (xdfe.xq20a) | +0.758 V (xdfe.xqm0n) | 0.92 (xl2_0.xq2) | 0.572 V (xctle1.xmtp) | 0.874 V (xctle1.xmtn) | fail (13) |
-| 2.375 V, -40 C, full | 1.504 V (xerr.xqpa) | 0.226 V (xdfe.xq20a) | +0.878 V (xdfe.xqm0n) | 1.01 (xl2_0.xq2) | 0.423 V (xdfe.xml1) | 0.777 V (xctle1.xmtn) | fail (13) |
+| 2.375 V, -40 C, half | 1.318 V (xerr.xqpa) | 0.380 V (xdfe.xq10a) | +0.750 V (xdfe.xqm0n) | 0.88 (xdfe.xqm1n) | 0.421 V (xdfe.xml1) | 0.775 V (xctle1.xmtn) | fail (8) |
+| 2.625 V, -40 C, half | 1.335 V (xctle1.xq1) | 0.374 V (xdfe.xq10a) | +0.758 V (xdfe.xqm0n) | 0.90 (xl2_0.xq1) | 0.661 V (xdfe.xml0) | 0.974 V (xctle1.xmtn) | fail (8) |
+| 2.625 V, 105 C, half | 1.209 V (xctle1.xq1) | 0.227 V (xdfe.xq30a) | +0.694 V (xdfe.xqm0n) | 0.83 (xdfe.xqm1n) | 0.769 V (xctle1.xmtp) | 1.075 V (xctle1.xmtn) | fail (15) |
+| 2.375 V, 105 C, full | 1.329 V (xdfe.xqdlb) | 0.122 V (xdfe.xq31b) | +0.750 V (xdfe.xqm1p) | 0.82 (xdfe.xqm1n) | 0.573 V (xctle1.xmtp) | 0.873 V (xctle1.xmtn) | fail (15) |
+| 2.375 V, -40 C, full | 1.479 V (xerr.xqpa) | 0.229 V (xdfe.xq20a) | +0.878 V (xdfe.xqm0n) | 0.88 (xdfe.xqm1n) | 0.421 V (xdfe.xml0) | 0.775 V (xctle1.xmtn) | fail (10) |
 
 Devices past a limit:
 
-- 2.375 V, -40 C, half: xl2_0.xq1 Ic 1.01 of its stripes' 3 mA
-- 2.375 V, -40 C, half: xl2_0.xq2 Ic 1.00 of its stripes' 3 mA
-- 2.375 V, -40 C, half: xdfe.xql0a internal Vbc +0.394 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql0b internal Vbc +0.435 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql0c internal Vbc +0.550 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql0d internal Vbc +0.555 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql1a internal Vbc +0.426 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql1b internal Vbc +0.388 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql1c internal Vbc +0.565 V above 0.0 V
-- 2.375 V, -40 C, half: xdfe.xql1d internal Vbc +0.562 V above 0.0 V
-- 2.625 V, -40 C, half: xl2_0.xq1 Ic 1.06 of its stripes' 3 mA
-- 2.625 V, -40 C, half: xl2_0.xq2 Ic 1.06 of its stripes' 3 mA
-- 2.625 V, -40 C, half: xdfe.xql0a internal Vbc +0.414 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql0b internal Vbc +0.457 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql0c internal Vbc +0.578 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql0d internal Vbc +0.583 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql1a internal Vbc +0.447 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql1b internal Vbc +0.409 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql1c internal Vbc +0.593 V above 0.0 V
-- 2.625 V, -40 C, half: xdfe.xql1d internal Vbc +0.590 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xq10a Vce 0.288 V under 0.3 V
+- 2.375 V, -40 C, half: xdfe.xql0a internal Vbc +0.402 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql0b internal Vbc +0.438 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql0c internal Vbc +0.561 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql0d internal Vbc +0.566 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql1a internal Vbc +0.429 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql1b internal Vbc +0.396 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql1c internal Vbc +0.577 V above 0.0 V
+- 2.375 V, -40 C, half: xdfe.xql1d internal Vbc +0.573 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql0a internal Vbc +0.423 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql0b internal Vbc +0.460 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql0c internal Vbc +0.590 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql0d internal Vbc +0.595 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql1a internal Vbc +0.451 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql1b internal Vbc +0.415 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql1c internal Vbc +0.607 V above 0.0 V
+- 2.625 V, -40 C, half: xdfe.xql1d internal Vbc +0.603 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xq10a Vce 0.284 V under 0.3 V
 - 2.625 V, 105 C, half: xdfe.xq11b Vce 0.292 V under 0.3 V
-- 2.625 V, 105 C, half: xdfe.xq20a Vce 0.257 V under 0.3 V
-- 2.625 V, 105 C, half: xdfe.xq21b Vce 0.263 V under 0.3 V
-- 2.625 V, 105 C, half: xdfe.xq30a Vce 0.229 V under 0.3 V
-- 2.625 V, 105 C, half: xdfe.xq31a Vce 0.292 V under 0.3 V
-- 2.625 V, 105 C, half: xdfe.xq31b Vce 0.240 V under 0.3 V
-- 2.625 V, 105 C, half: xdfe.xql0a internal Vbc +0.375 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql0b internal Vbc +0.470 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql0c internal Vbc +0.564 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql0d internal Vbc +0.566 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql1a internal Vbc +0.461 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql1b internal Vbc +0.373 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql1c internal Vbc +0.573 V above 0.0 V
-- 2.625 V, 105 C, half: xdfe.xql1d internal Vbc +0.572 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xq10a Vce 0.238 V under 0.3 V
-- 2.375 V, 105 C, full: xdfe.xq20a Vce 0.195 V under 0.3 V
-- 2.375 V, 105 C, full: xdfe.xq21a Vce 0.280 V under 0.3 V
-- 2.375 V, 105 C, full: xdfe.xq31a Vce 0.255 V under 0.3 V
-- 2.375 V, 105 C, full: xdfe.xq31b Vce 0.289 V under 0.3 V
-- 2.375 V, 105 C, full: xdfe.xql0a internal Vbc +0.260 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql0b internal Vbc +0.404 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql0c internal Vbc +0.551 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql0d internal Vbc +0.549 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql1a internal Vbc +0.269 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql1b internal Vbc +0.273 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql1c internal Vbc +0.557 V above 0.0 V
-- 2.375 V, 105 C, full: xdfe.xql1d internal Vbc +0.556 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xq10a Vce 0.260 V under 0.3 V
-- 2.375 V, -40 C, full: xdfe.xq20a Vce 0.226 V under 0.3 V
-- 2.375 V, -40 C, full: xerr.xqpa Vce 1.504 V above 1.5 V
-- 2.375 V, -40 C, full: xl2_0.xq1 Ic 1.01 of its stripes' 3 mA
-- 2.375 V, -40 C, full: xl2_0.xq2 Ic 1.01 of its stripes' 3 mA
-- 2.375 V, -40 C, full: xdfe.xql0a internal Vbc +0.204 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql0b internal Vbc +0.438 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql0c internal Vbc +0.548 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql0d internal Vbc +0.558 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql1a internal Vbc +0.340 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql1b internal Vbc +0.302 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql1c internal Vbc +0.569 V above 0.0 V
-- 2.375 V, -40 C, full: xdfe.xql1d internal Vbc +0.565 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xq20a Vce 0.255 V under 0.3 V
+- 2.625 V, 105 C, half: xdfe.xq21b Vce 0.266 V under 0.3 V
+- 2.625 V, 105 C, half: xdfe.xq30a Vce 0.227 V under 0.3 V
+- 2.625 V, 105 C, half: xdfe.xq31a Vce 0.291 V under 0.3 V
+- 2.625 V, 105 C, half: xdfe.xq31b Vce 0.239 V under 0.3 V
+- 2.625 V, 105 C, half: xdfe.xql0a internal Vbc +0.384 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql0b internal Vbc +0.465 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql0c internal Vbc +0.572 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql0d internal Vbc +0.575 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql1a internal Vbc +0.456 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql1b internal Vbc +0.377 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql1c internal Vbc +0.585 V above 0.0 V
+- 2.625 V, 105 C, half: xdfe.xql1d internal Vbc +0.582 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xq10a Vce 0.259 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xq11b Vce 0.191 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xq20b Vce 0.293 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xq21b Vce 0.149 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xq30a Vce 0.193 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xq30b Vce 0.273 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xq31b Vce 0.122 V under 0.3 V
+- 2.375 V, 105 C, full: xdfe.xql0a internal Vbc +0.280 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql0b internal Vbc +0.366 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql0c internal Vbc +0.560 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql0d internal Vbc +0.562 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql1a internal Vbc +0.444 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql1b internal Vbc +0.237 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql1c internal Vbc +0.567 V above 0.0 V
+- 2.375 V, 105 C, full: xdfe.xql1d internal Vbc +0.566 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xq10a Vce 0.263 V under 0.3 V
+- 2.375 V, -40 C, full: xdfe.xq20a Vce 0.229 V under 0.3 V
+- 2.375 V, -40 C, full: xdfe.xql0a internal Vbc +0.215 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql0b internal Vbc +0.440 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql0c internal Vbc +0.560 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql0d internal Vbc +0.569 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql1a internal Vbc +0.346 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql1b internal Vbc +0.309 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql1c internal Vbc +0.582 V above 0.0 V
+- 2.375 V, -40 C, full: xdfe.xql1d internal Vbc +0.578 V above 0.0 V
 
 ## Every HBT
 
@@ -95,76 +90,76 @@ Lowest Vce and highest internal Vbc while conducting (a dash where the device ne
 
 | Device | 2.375 V, -40 C, half | 2.625 V, -40 C, half | 2.625 V, 105 C, half | 2.375 V, 105 C, full | 2.375 V, -40 C, full | Highest Vce | Ic per rating |
 |---|---|---|---|---|---|---|---|
-| xctle1.xq1 | 0.722 / +0.297 | 0.751 / +0.271 | 0.647 / +0.265 | 0.616 / +0.294 | 0.722 / +0.297 | 1.335 | 0.31 |
-| xctle1.xq2 | 0.698 / +0.335 | 0.726 / +0.311 | 0.627 / +0.300 | 0.597 / +0.328 | 0.698 / +0.336 | 1.316 | 0.38 |
-| xctle1.xqmn | - | - | - | - | - | 1.316 | 0.00 |
+| xctle1.xq1 | 0.722 / +0.297 | 0.751 / +0.271 | 0.647 / +0.265 | 0.616 / +0.295 | 0.722 / +0.297 | 1.335 | 0.31 |
+| xctle1.xq2 | 0.698 / +0.335 | 0.726 / +0.311 | 0.627 / +0.300 | 0.597 / +0.328 | 0.698 / +0.335 | 1.315 | 0.38 |
+| xctle1.xqmn | - | - | - | - | - | 1.315 | 0.00 |
 | xctle1.xqmp | - | - | - | - | - | 1.335 | 0.00 |
-| xctle2.xq1 | 0.651 / +0.405 | 0.653 / +0.406 | 0.541 / +0.414 | 0.538 / +0.414 | 0.651 / +0.405 | 1.239 | 0.39 |
-| xctle2.xq2 | 0.534 / +0.583 | 0.529 / +0.593 | 0.460 / +0.548 | 0.462 / +0.541 | 0.534 / +0.582 | 1.184 | 0.57 |
+| xctle2.xq1 | 0.651 / +0.405 | 0.653 / +0.406 | 0.541 / +0.414 | 0.539 / +0.413 | 0.651 / +0.405 | 1.239 | 0.39 |
+| xctle2.xq2 | 0.533 / +0.583 | 0.529 / +0.594 | 0.460 / +0.548 | 0.462 / +0.541 | 0.534 / +0.583 | 1.184 | 0.57 |
 | xctle2.xqmn | - | - | - | - | - | 1.184 | 0.00 |
 | xctle2.xqmp | - | - | - | - | - | 1.239 | 0.00 |
-| xdfe.xq10a | 0.379 / +0.573 | 0.374 / +0.578 | 0.288 / +0.549 | 0.238 / +0.694 | 0.260 / +0.775 | 0.825 | 0.42 |
-| xdfe.xq10b | 0.659 / +0.296 | 0.655 / +0.301 | 0.526 / +0.312 | 0.372 / +0.553 | 0.588 / +0.452 | 1.008 | 0.40 |
-| xdfe.xq10c | - | - | - | - | - | 0.756 | 0.00 |
+| xdfe.xq10a | 0.380 / +0.572 | 0.374 / +0.577 | 0.284 / +0.550 | 0.259 / +0.670 | 0.263 / +0.774 | 0.824 | 0.43 |
+| xdfe.xq10b | 0.662 / +0.294 | 0.659 / +0.298 | 0.531 / +0.309 | 0.373 / +0.552 | 0.589 / +0.449 | 1.007 | 0.41 |
+| xdfe.xq10c | - | - | - | - | - | 0.756 | 0.01 |
 | xdfe.xq10d | - | - | - | - | - | 0.694 | 0.00 |
-| xdfe.xq11a | 0.652 / +0.305 | 0.647 / +0.310 | 0.527 / +0.312 | 0.372 / +0.556 | 0.587 / +0.455 | 0.990 | 0.38 |
-| xdfe.xq11b | 0.408 / +0.544 | 0.408 / +0.544 | 0.292 / +0.542 | 0.372 / +0.554 | 0.364 / +0.670 | 0.849 | 0.41 |
+| xdfe.xq11a | 0.655 / +0.303 | 0.651 / +0.307 | 0.531 / +0.309 | 0.374 / +0.554 | 0.587 / +0.456 | 0.990 | 0.39 |
+| xdfe.xq11b | 0.408 / +0.544 | 0.408 / +0.544 | 0.292 / +0.542 | 0.191 / +0.739 | 0.366 / +0.669 | 0.849 | 0.40 |
 | xdfe.xq11c | - | - | - | - | - | 0.669 | 0.00 |
-| xdfe.xq11d | - | - | - | - | - | 0.745 | 0.00 |
-| xdfe.xq20a | 0.751 / +0.182 | 0.740 / +0.193 | 0.257 / +0.520 | 0.195 / +0.644 | 0.226 / +0.727 | 0.820 | 0.23 |
-| xdfe.xq20b | 0.816 / +0.117 | 0.802 / +0.131 | 0.341 / +0.437 | 0.414 / +0.421 | 0.466 / +0.487 | 0.959 | 0.23 |
-| xdfe.xq20c | - | - | - | - | - | 0.748 | 0.01 |
-| xdfe.xq20d | - | - | - | - | - | 0.682 | 0.01 |
-| xdfe.xq21a | 0.812 / +0.121 | 0.797 / +0.136 | 0.315 / +0.460 | 0.280 / +0.556 | 0.378 / +0.575 | 0.924 | 0.23 |
-| xdfe.xq21b | 0.757 / +0.177 | 0.745 / +0.188 | 0.263 / +0.518 | 0.306 / +0.529 | 0.510 / +0.448 | 0.828 | 0.23 |
-| xdfe.xq21c | - | - | - | - | - | 0.656 | 0.01 |
-| xdfe.xq21d | - | - | - | - | - | 0.772 | 0.01 |
-| xdfe.xq30a | - | - | 0.229 / +0.516 | 0.310 / +0.407 | 0.529 / +0.405 | 0.794 | 0.17 |
-| xdfe.xq30b | - | - | 0.322 / +0.426 | 0.347 / +0.447 | 0.666 / +0.270 | 0.890 | 0.17 |
-| xdfe.xq30c | - | - | - | - | - | 0.744 | 0.01 |
-| xdfe.xq30d | - | - | - | - | - | 0.684 | 0.01 |
-| xdfe.xq31a | - | - | 0.292 / +0.449 | 0.255 / +0.536 | 0.475 / +0.460 | 0.859 | 0.16 |
-| xdfe.xq31b | - | - | 0.240 / +0.511 | 0.289 / +0.509 | 0.511 / +0.425 | 0.788 | 0.16 |
-| xdfe.xq31c | - | - | - | - | - | 0.656 | 0.01 |
-| xdfe.xq31d | - | - | - | - | - | 0.771 | 0.01 |
-| xdfe.xqdla | 0.676 / +0.390 | 0.675 / +0.393 | 0.584 / +0.371 | 0.775 / +0.153 | 0.767 / +0.295 | 1.349 | 0.42 |
-| xdfe.xqdlb | 0.797 / +0.240 | 0.796 / +0.243 | 0.699 / +0.228 | 0.787 / +0.135 | 0.885 / +0.150 | 1.377 | 0.39 |
-| xdfe.xql0a | 0.757 / +0.394 | 0.749 / +0.414 | 0.471 / +0.375 | 0.526 / +0.260 | 0.925 / +0.204 | 1.277 | 0.73 |
-| xdfe.xql0b | 0.655 / +0.435 | 0.644 / +0.457 | 0.383 / +0.470 | 0.453 / +0.404 | 0.653 / +0.438 | 1.249 | 0.69 |
-| xdfe.xql0c | 0.608 / +0.550 | 0.593 / +0.578 | 0.364 / +0.564 | 0.366 / +0.551 | 0.610 / +0.548 | 1.000 | 0.75 |
-| xdfe.xql0d | 0.604 / +0.555 | 0.590 / +0.583 | 0.347 / +0.566 | 0.358 / +0.549 | 0.601 / +0.558 | 1.001 | 0.75 |
-| xdfe.xql0e | 0.665 / +0.511 | 0.661 / +0.529 | 0.563 / +0.513 | 0.488 / +0.582 | 0.580 / +0.601 | 1.117 | 0.75 |
-| xdfe.xql0f | 0.853 / +0.346 | 0.848 / +0.368 | 0.698 / +0.399 | 0.653 / +0.416 | 0.846 / +0.353 | 1.198 | 0.74 |
-| xdfe.xql1a | 0.666 / +0.426 | 0.655 / +0.447 | 0.373 / +0.461 | 0.521 / +0.269 | 0.752 / +0.340 | 1.237 | 0.68 |
-| xdfe.xql1b | 0.758 / +0.388 | 0.750 / +0.409 | 0.460 / +0.373 | 0.526 / +0.273 | 0.844 / +0.302 | 1.269 | 0.71 |
-| xdfe.xql1c | 0.593 / +0.565 | 0.578 / +0.593 | 0.416 / +0.573 | 0.352 / +0.557 | 0.590 / +0.569 | 0.998 | 0.77 |
-| xdfe.xql1d | 0.598 / +0.562 | 0.583 / +0.590 | 0.353 / +0.572 | 0.362 / +0.556 | 0.595 / +0.565 | 0.997 | 0.77 |
-| xdfe.xql1e | 0.667 / +0.509 | 0.664 / +0.528 | 0.565 / +0.511 | 0.487 / +0.581 | 0.580 / +0.600 | 1.106 | 0.73 |
-| xdfe.xql1f | 0.850 / +0.347 | 0.846 / +0.367 | 0.695 / +0.401 | 0.677 / +0.404 | 0.792 / +0.406 | 1.200 | 0.75 |
-| xdfe.xqm0n | 0.474 / +0.750 | 0.473 / +0.758 | 0.423 / +0.693 | 0.336 / +0.758 | 0.332 / +0.878 | 1.123 | 0.89 |
-| xdfe.xqm0p | 0.635 / +0.512 | 0.647 / +0.497 | 0.548 / +0.511 | 0.535 / +0.524 | 0.611 / +0.535 | 1.233 | 0.60 |
-| xdfe.xqm1n | 0.542 / +0.689 | 0.540 / +0.697 | 0.486 / +0.640 | 0.417 / +0.701 | 0.479 / +0.747 | 1.232 | 0.90 |
-| xdfe.xqm1p | 0.550 / +0.596 | 0.562 / +0.582 | 0.465 / +0.594 | 0.472 / +0.587 | 0.477 / +0.669 | 1.126 | 0.60 |
-| xerr.xq1 | 0.764 / +0.255 | 0.760 / +0.263 | 0.421 / +0.245 | 0.405 / +0.260 | 0.809 / +0.179 | 1.098 | 0.39 |
-| xerr.xq2 | 0.694 / +0.331 | 0.685 / +0.347 | 0.371 / +0.322 | 0.377 / +0.329 | 0.664 / +0.364 | 1.092 | 0.42 |
-| xerr.xq3 | 0.580 / +0.484 | 0.566 / +0.507 | 0.477 / +0.478 | 0.475 / +0.479 | 0.597 / +0.460 | 0.972 | 0.55 |
-| xerr.xq4 | 0.574 / +0.493 | 0.559 / +0.517 | 0.401 / +0.500 | 0.398 / +0.486 | 0.571 / +0.496 | 0.974 | 0.55 |
-| xerr.xq5 | 0.780 / +0.319 | 0.777 / +0.333 | 0.683 / +0.305 | 0.684 / +0.297 | 0.778 / +0.321 | 1.080 | 0.53 |
-| xerr.xq6 | 0.801 / +0.308 | 0.794 / +0.328 | 0.648 / +0.344 | 0.634 / +0.340 | 0.801 / +0.308 | 1.169 | 0.52 |
-| xerr.xqcdrn | - | - | - | - | - | 1.013 | 0.00 |
-| xerr.xqcdrp | - | - | - | - | - | 1.013 | 0.00 |
-| xerr.xqcthn | - | - | - | - | - | 1.023 | 0.00 |
-| xerr.xqcthp | - | - | - | - | - | 0.961 | 0.00 |
-| xerr.xqctrn | - | - | - | - | - | 0.983 | 0.00 |
-| xerr.xqctrp | - | - | - | - | - | 0.922 | 0.00 |
-| xerr.xqpa | 0.810 / +0.212 | 0.807 / +0.215 | 0.712 / +0.198 | 0.831 / +0.073 | 0.958 / +0.047 | 1.504 | 0.33 |
-| xerr.xqpb | 0.692 / +0.359 | 0.689 / +0.363 | 0.599 / +0.343 | 0.650 / +0.295 | 0.673 / +0.396 | 1.230 | 0.42 |
-| xl2_0.xq1 | 0.619 / +0.629 | 0.604 / +0.660 | 0.400 / +0.605 | 0.365 / +0.622 | 0.652 / +0.569 | 1.086 | 1.06 |
-| xl2_0.xq2 | 0.619 / +0.630 | 0.604 / +0.662 | 0.370 / +0.640 | 0.456 / +0.573 | 0.617 / +0.630 | 1.095 | 1.06 |
-| xl2_0.xq3 | 0.580 / +0.480 | 0.566 / +0.502 | 0.334 / +0.490 | 0.315 / +0.474 | 0.583 / +0.475 | 0.968 | 0.54 |
-| xl2_0.xq4 | 0.580 / +0.480 | 0.566 / +0.503 | 0.312 / +0.490 | 0.376 / +0.468 | 0.576 / +0.482 | 0.967 | 0.54 |
-| xl2_0.xq5 | 0.786 / +0.320 | 0.778 / +0.339 | 0.630 / +0.364 | 0.598 / +0.374 | 0.779 / +0.327 | 1.179 | 0.52 |
-| xl2_0.xq6 | 0.833 / +0.268 | 0.829 / +0.283 | 0.719 / +0.270 | 0.729 / +0.256 | 0.835 / +0.267 | 1.195 | 0.53 |
+| xdfe.xq11d | - | - | - | - | - | 0.744 | 0.01 |
+| xdfe.xq20a | 0.771 / +0.162 | 0.754 / +0.178 | 0.255 / +0.521 | 0.414 / +0.420 | 0.229 / +0.724 | 0.827 | 0.23 |
+| xdfe.xq20b | 0.836 / +0.097 | 0.832 / +0.102 | 0.338 / +0.439 | 0.293 / +0.542 | 0.467 / +0.486 | 0.964 | 0.23 |
+| xdfe.xq20c | - | - | - | - | - | 0.751 | 0.00 |
+| xdfe.xq20d | - | - | - | - | - | 0.683 | 0.01 |
+| xdfe.xq21a | 0.823 / +0.109 | 0.818 / +0.114 | 0.313 / +0.462 | 0.323 / +0.512 | 0.376 / +0.578 | 0.927 | 0.23 |
+| xdfe.xq21b | 0.778 / +0.155 | 0.760 / +0.174 | 0.266 / +0.513 | 0.149 / +0.693 | 0.515 / +0.442 | 0.834 | 0.23 |
+| xdfe.xq21c | - | - | - | - | - | 0.657 | 0.01 |
+| xdfe.xq21d | - | - | - | - | - | 0.774 | 0.01 |
+| xdfe.xq30a | - | - | 0.227 / +0.519 | 0.193 / +0.600 | 0.546 / +0.391 | 0.796 | 0.17 |
+| xdfe.xq30b | - | - | 0.318 / +0.428 | 0.273 / +0.521 | 0.679 / +0.257 | 0.890 | 0.16 |
+| xdfe.xq30c | - | - | - | - | - | 0.747 | 0.01 |
+| xdfe.xq30d | - | - | - | - | - | 0.689 | 0.01 |
+| xdfe.xq31a | - | - | 0.291 / +0.452 | 0.392 / +0.395 | 0.476 / +0.459 | 0.860 | 0.16 |
+| xdfe.xq31b | - | - | 0.239 / +0.508 | 0.122 / +0.679 | 0.528 / +0.407 | 0.790 | 0.16 |
+| xdfe.xq31c | - | - | - | - | - | 0.657 | 0.01 |
+| xdfe.xq31d | - | - | - | - | - | 0.774 | 0.01 |
+| xdfe.xqdla | 0.676 / +0.391 | 0.673 / +0.395 | 0.584 / +0.370 | 0.573 / +0.397 | 0.766 / +0.296 | 1.351 | 0.43 |
+| xdfe.xqdlb | 0.798 / +0.239 | 0.796 / +0.242 | 0.700 / +0.228 | 0.817 / +0.097 | 0.886 / +0.149 | 1.377 | 0.38 |
+| xdfe.xql0a | 0.752 / +0.402 | 0.743 / +0.423 | 0.463 / +0.384 | 0.523 / +0.280 | 0.914 / +0.215 | 1.279 | 0.76 |
+| xdfe.xql0b | 0.653 / +0.438 | 0.642 / +0.460 | 0.374 / +0.465 | 0.477 / +0.366 | 0.653 / +0.440 | 1.251 | 0.72 |
+| xdfe.xql0c | 0.602 / +0.561 | 0.588 / +0.590 | 0.368 / +0.572 | 0.379 / +0.560 | 0.603 / +0.560 | 1.005 | 0.79 |
+| xdfe.xql0d | 0.599 / +0.566 | 0.584 / +0.595 | 0.348 / +0.575 | 0.355 / +0.562 | 0.595 / +0.569 | 1.006 | 0.79 |
+| xdfe.xql0e | 0.665 / +0.527 | 0.661 / +0.546 | 0.561 / +0.527 | 0.485 / +0.595 | 0.581 / +0.616 | 1.117 | 0.78 |
+| xdfe.xql0f | 0.845 / +0.367 | 0.840 / +0.389 | 0.692 / +0.413 | 0.646 / +0.428 | 0.835 / +0.377 | 1.202 | 0.77 |
+| xdfe.xql1a | 0.663 / +0.429 | 0.652 / +0.451 | 0.362 / +0.456 | 0.403 / +0.444 | 0.750 / +0.346 | 1.243 | 0.71 |
+| xdfe.xql1b | 0.753 / +0.396 | 0.746 / +0.415 | 0.452 / +0.377 | 0.521 / +0.237 | 0.839 / +0.309 | 1.271 | 0.74 |
+| xdfe.xql1c | 0.587 / +0.577 | 0.569 / +0.607 | 0.426 / +0.585 | 0.344 / +0.567 | 0.589 / +0.582 | 1.007 | 0.81 |
+| xdfe.xql1d | 0.592 / +0.573 | 0.581 / +0.603 | 0.368 / +0.582 | 0.430 / +0.566 | 0.587 / +0.578 | 1.002 | 0.80 |
+| xdfe.xql1e | 0.667 / +0.523 | 0.664 / +0.542 | 0.566 / +0.520 | 0.485 / +0.596 | 0.579 / +0.614 | 1.107 | 0.76 |
+| xdfe.xql1f | 0.843 / +0.367 | 0.836 / +0.390 | 0.698 / +0.407 | 0.658 / +0.426 | 0.747 / +0.448 | 1.195 | 0.79 |
+| xdfe.xqm0n | 0.475 / +0.750 | 0.474 / +0.758 | 0.423 / +0.694 | 0.360 / +0.743 | 0.332 / +0.878 | 1.123 | 0.89 |
+| xdfe.xqm0p | 0.635 / +0.512 | 0.646 / +0.498 | 0.546 / +0.512 | 0.462 / +0.602 | 0.613 / +0.534 | 1.233 | 0.61 |
+| xdfe.xqm1n | 0.542 / +0.689 | 0.540 / +0.697 | 0.487 / +0.641 | 0.461 / +0.664 | 0.477 / +0.751 | 1.232 | 0.90 |
+| xdfe.xqm1p | 0.550 / +0.596 | 0.562 / +0.582 | 0.465 / +0.594 | 0.317 / +0.750 | 0.478 / +0.669 | 1.125 | 0.64 |
+| xerr.xq1 | 0.787 / +0.229 | 0.785 / +0.235 | 0.433 / +0.232 | 0.423 / +0.242 | 0.816 / +0.179 | 1.127 | 0.40 |
+| xerr.xq2 | 0.715 / +0.311 | 0.706 / +0.328 | 0.387 / +0.296 | 0.397 / +0.282 | 0.686 / +0.342 | 1.119 | 0.43 |
+| xerr.xq3 | 0.576 / +0.493 | 0.562 / +0.516 | 0.476 / +0.481 | 0.471 / +0.485 | 0.591 / +0.471 | 0.977 | 0.58 |
+| xerr.xq4 | 0.569 / +0.503 | 0.553 / +0.527 | 0.402 / +0.509 | 0.415 / +0.500 | 0.566 / +0.505 | 0.978 | 0.58 |
+| xerr.xq5 | 0.745 / +0.367 | 0.741 / +0.383 | 0.650 / +0.350 | 0.655 / +0.338 | 0.744 / +0.369 | 1.057 | 0.56 |
+| xerr.xq6 | 0.788 / +0.331 | 0.778 / +0.354 | 0.634 / +0.360 | 0.630 / +0.349 | 0.777 / +0.340 | 1.170 | 0.55 |
+| xerr.xqcdrn | - | - | - | - | - | 1.014 | 0.00 |
+| xerr.xqcdrp | - | - | - | - | - | 1.014 | 0.00 |
+| xerr.xqcthn | - | - | - | - | - | 1.002 | 0.00 |
+| xerr.xqcthp | - | - | - | - | - | 0.938 | 0.00 |
+| xerr.xqctrn | - | - | - | - | - | 0.962 | 0.00 |
+| xerr.xqctrp | - | - | - | - | - | 0.899 | 0.00 |
+| xerr.xqpa | 0.785 / +0.236 | 0.783 / +0.240 | 0.689 / +0.221 | 0.774 / +0.130 | 0.932 / +0.072 | 1.479 | 0.33 |
+| xerr.xqpb | 0.670 / +0.381 | 0.667 / +0.386 | 0.578 / +0.364 | 0.670 / +0.266 | 0.652 / +0.418 | 1.207 | 0.42 |
+| xl2_0.xq1 | 0.626 / +0.558 | 0.614 / +0.583 | 0.421 / +0.545 | 0.368 / +0.561 | 0.646 / +0.482 | 1.079 | 0.90 |
+| xl2_0.xq2 | 0.626 / +0.558 | 0.614 / +0.584 | 0.394 / +0.575 | 0.353 / +0.565 | 0.625 / +0.559 | 1.086 | 0.90 |
+| xl2_0.xq3 | 0.596 / +0.434 | 0.587 / +0.453 | 0.343 / +0.448 | 0.333 / +0.435 | 0.603 / +0.428 | 0.954 | 0.46 |
+| xl2_0.xq4 | 0.596 / +0.434 | 0.583 / +0.453 | 0.325 / +0.448 | 0.328 / +0.435 | 0.591 / +0.437 | 0.958 | 0.46 |
+| xl2_0.xq5 | 0.786 / +0.284 | 0.779 / +0.299 | 0.629 / +0.328 | 0.592 / +0.343 | 0.775 / +0.294 | 1.185 | 0.45 |
+| xl2_0.xq6 | 0.836 / +0.227 | 0.831 / +0.238 | 0.724 / +0.229 | 0.730 / +0.218 | 0.838 / +0.225 | 1.198 | 0.45 |
 
 ## Every tail
 
@@ -172,19 +167,19 @@ Lowest Vds per point, against the 0.3 V floor.
 
 | Device | 2.375 V, -40 C, half | 2.625 V, -40 C, half | 2.625 V, 105 C, half | 2.375 V, 105 C, full | 2.375 V, -40 C, full |
 |---|---|---|---|---|---|
-| xctle1.xmtn | 0.472 | 0.664 | 0.769 | 0.573 | 0.472 |
-| xctle1.xmtp | 0.471 | 0.663 | 0.768 | 0.572 | 0.471 |
-| xctle2.xmtn | 0.537 | 0.752 | 0.865 | 0.642 | 0.537 |
-| xctle2.xmtp | 0.539 | 0.753 | 0.867 | 0.644 | 0.539 |
-| xdfe.xmdla | 1.036 | 1.280 | 1.427 | 1.108 | 0.969 |
-| xdfe.xmdlb | 0.996 | 1.244 | 1.379 | 1.127 | 0.923 |
-| xdfe.xml0 | 0.424 | 0.663 | 0.886 | 0.645 | 0.424 |
-| xdfe.xml1 | 0.424 | 0.663 | 0.887 | 0.647 | 0.423 |
-| xdfe.xmt0n | 1.156 | 1.396 | 1.517 | 1.274 | 1.155 |
-| xdfe.xmt0p | 1.154 | 1.394 | 1.510 | 1.267 | 1.154 |
-| xdfe.xmt1n | 1.157 | 1.396 | 1.517 | 1.274 | 1.156 |
-| xdfe.xmt1p | 1.154 | 1.394 | 1.510 | 1.267 | 1.154 |
-| xerr.xmcb | 2.064 | 2.311 | 2.309 | 2.062 | 2.064 |
-| xerr.xmpt | 0.821 | 1.062 | 1.183 | 0.865 | 0.742 |
-| xerr.xmt | 0.440 | 0.680 | 0.909 | 0.668 | 0.441 |
-| xl2_0.xmt | 0.440 | 0.680 | 0.909 | 0.668 | 0.440 |
+| xctle1.xmtn | 0.473 | 0.665 | 0.770 | 0.574 | 0.473 |
+| xctle1.xmtp | 0.472 | 0.664 | 0.769 | 0.573 | 0.472 |
+| xctle2.xmtn | 0.538 | 0.753 | 0.866 | 0.643 | 0.538 |
+| xctle2.xmtp | 0.539 | 0.754 | 0.868 | 0.644 | 0.539 |
+| xdfe.xmdla | 1.036 | 1.280 | 1.427 | 1.145 | 0.968 |
+| xdfe.xmdlb | 0.996 | 1.244 | 1.379 | 1.013 | 0.923 |
+| xdfe.xml0 | 0.422 | 0.661 | 0.885 | 0.643 | 0.421 |
+| xdfe.xml1 | 0.421 | 0.661 | 0.885 | 0.643 | 0.422 |
+| xdfe.xmt0n | 1.156 | 1.396 | 1.516 | 1.274 | 1.156 |
+| xdfe.xmt0p | 1.154 | 1.394 | 1.509 | 1.267 | 1.154 |
+| xdfe.xmt1n | 1.157 | 1.396 | 1.516 | 1.274 | 1.157 |
+| xdfe.xmt1p | 1.154 | 1.394 | 1.509 | 1.267 | 1.154 |
+| xerr.xmcb | 2.063 | 2.309 | 2.308 | 2.060 | 2.063 |
+| xerr.xmpt | 0.821 | 1.061 | 1.183 | 0.864 | 0.742 |
+| xerr.xmt | 0.438 | 0.677 | 0.907 | 0.665 | 0.438 |
+| xl2_0.xmt | 0.437 | 0.677 | 0.909 | 0.667 | 0.438 |
