@@ -207,12 +207,12 @@ at 0.4, 0.2 and 0.12 mA, input 400 mVppd):
 
 | Bit (phase) | Tap | On | Off | Subtracts at |
 |---|---|---|---|---|
-| 13 (0) | h1 | -0.48 | 1.18 | +1 |
-| 13 (0) | h2 | 0.23 | 2.23 | +2 |
-| 13 (0) | h3 | 1.24 | 3.24 | +3 |
-| 30 (1) | h1 | -0.51 | 1.19 | +1 |
-| 30 (1) | h2 | 0.22 | 2.22 | +2 |
-| 30 (1) | h3 | 1.24 | 3.25 | +3 |
+| 13 (0) | h1 | -0.47 | 1.19 | +1 |
+| 13 (0) | h2 | 0.25 | 2.25 | +2 |
+| 13 (0) | h3 | 1.25 | 3.26 | +3 |
+| 30 (1) | h1 | -0.47 | 1.20 | +1 |
+| 30 (1) | h2 | 0.24 | 2.24 | +2 |
+| 30 (1) | h3 | 1.26 | 3.27 | +3 |
 
 The h1 window opens before the bit's own edge because L1 is transparent in the
 half cycle before it samples. The early part falls between the receiving
@@ -424,6 +424,7 @@ in the time left.
   follower level shift would need two Vbe above the clock pair and its tail, which
   2.375 V does not leave at -40 C.
 - The mute switch resistance and the mute common mode were not simulated.
-- The isolated-pulse and error-decision runs and the error latch step test were not
-  repeated after the L1, latch, error trim and `s1` load changes.
+- The isolated-pulse run, the error decisions and the error latch step test were
+  repeated at tt on the present circuits, and the error decisions at slow and fast too.
+  They were not repeated at the other corners.
 - Aperture is taken from the budget (8 ps), not measured.
