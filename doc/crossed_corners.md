@@ -116,7 +116,7 @@ The locked corners and tt were run by hand (`python3 bench/dfe/errlevel.py --cor
 
 ### h1 loop
 
-The h1 loop misses its 56.25 ps at every crossed case where it ran. At slow_cold it reads 75.2 ps with 6 wrong decisions, and the loop from phase 0 to phase 1 could not be timed because no right decision flipped the h1 pair. This is the slow corner's open failure (66.6 ps there) made worse by the cold, and the L1 tails are known to sit under their floor at 2.375 V and -40 C. At fast_hot_low it reads 97.6 ps with no wrong decision. The whole figure comes from one bit (16) from phase 1 to phase 0, whose h1 share took 120 ps to settle within 5% at both duty cycles, while phase 0 to phase 1 gives 38.9 to 44.2 ps. That looks like the tt figure from phase 1 to 0 (80.6 ps from one bit, no wrong decision), which the DFE page takes to be a limit of the method more than of the loop. Its cause was not found here. At slow_cold the proposed fix is the speculative first tap that the DFE page names, which waits for a review of the plan. The fast_hot_low figure first needs the h1 share of bit 16 read from the waveforms, to tell the method from the loop. At the two passive cases, now run, it misses as well. At slow_passives_bcs it reads 80.0 ps with no wrong decision, from bit 24 from phase 1 to phase 0, whose summer took 98 ps to settle to 95%, while phase 0 to phase 1 gives 47.8 to 53.3 ps. That is the tt kind of figure again. At fast_passives_wcs it reads 81.2 ps with 6 wrong decisions, and phase 0 to phase 1 could not be timed at either duty cycle, as at slow_cold. See the failure note on the h1 loop at the crossed cases.
+The h1 loop misses its 56.25 ps at every crossed case where it ran. At slow_cold it reads 75.2 ps with 6 wrong decisions, and the loop from phase 0 to phase 1 could not be timed because no right decision flipped the h1 pair. This is the slow corner's open failure (67.0 ps there) made worse by the cold, and the L1 tails are known to sit under their floor at 2.375 V and -40 C. At fast_hot_low it reads 97.6 ps with no wrong decision. The whole figure comes from one bit (16) from phase 1 to phase 0, whose h1 share took 120 ps to settle within 5% at both duty cycles, while phase 0 to phase 1 gives 38.9 to 44.2 ps. That looks like the tt figure from phase 1 to 0 (80.6 ps from one bit, no wrong decision), which the DFE page takes to be a limit of the method more than of the loop. Its cause was not found here. At slow_cold the proposed fix is the speculative first tap that the DFE page names, which waits for a review of the plan. The fast_hot_low figure first needs the h1 share of bit 16 read from the waveforms, to tell the method from the loop. At the two passive cases, now run, it misses as well. At slow_passives_bcs it reads 80.0 ps with no wrong decision, from bit 24 from phase 1 to phase 0, whose summer took 98 ps to settle to 95%, while phase 0 to phase 1 gives 47.8 to 53.3 ps. That is the tt kind of figure again. At fast_passives_wcs it reads 81.2 ps with 6 wrong decisions, and phase 0 to phase 1 could not be timed at either duty cycle, as at slow_cold. See the failure note on the h1 loop at the crossed cases.
 
 ## Not covered
 
