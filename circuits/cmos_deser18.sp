@@ -103,32 +103,37 @@ xs78 r7 ckf s7_m vss sg13_lv_nmos w=0.4u l=0.13u
 xs79 s7_m s7_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 * word window
-* p samples clk250 on each rising edge of ckd and h takes p on the falling edge, so
-* (p and h) is true from the first edge that sees clk250 low until about half a period
-* later. The latches open as the shift register settles on that edge and shut before
-* its next move, which comes through two more inverters.
+* pb samples clk250 on each rising edge of ckd, and an inverter gives the static p that the
+* nand and h read. h takes p on the falling edge, so (p and h) is true from the first edge
+* that sees clk250 low until about half a period later. The latches open as the shift
+* register settles on that edge and shut before its next move, which comes through two
+* more inverters.
 xwin ckw clk250 vss vss sg13_lv_nmos w=1.0u l=0.13u  $ one gate on the shared clk250 line
 xwip ckw clk250 vdd vdd sg13_lv_pmos w=2.2u l=0.13u
-xwjn ckv ckw vss vss sg13_lv_nmos w=0.3u l=0.13u  $ back to the polarity of clk250 for p
-xwjp ckv ckw vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* p = not clk250 at the edge; it is high in the window, where it rises, so the dip of a
-* held high output after an edge never opens the window
-xp1 p_p ckv vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as a shift flop
+* pb = clk250 at the edge, read from ckw with no second inverter: 98 ps of setup at slow
+xp1 p_p ckw vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ as a shift flop
 xp2 p_a ckd p_p vdd sg13_lv_pmos w=0.6u l=0.13u
-xp3 p_a ckv vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp3 p_a ckw vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp4 p_b ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xp5 p_b p_a p_n vss sg13_lv_nmos w=1.0u l=0.13u
 xp6 p_n ckd vss vss sg13_lv_nmos w=1.0u l=0.13u
-xp7 p p_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xp8 p ckd p_m vss sg13_lv_nmos w=0.4u l=0.13u
-xp9 p_m p_b vss vss sg13_lv_nmos w=0.4u l=0.13u
+xp7 pb p_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xp8 pb ckd p_m vss sg13_lv_nmos w=0.6u l=0.13u  $ the falling pb opens the window, against the keeper
+xp9 p_m p_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* p, static
+* The nand used to read the floating flop output, and as h shut the window the nand's
+* channel lifted it to 1.75 V at fast. The nand now reads an inverter, and a weak keeper
+* holds pb between clock edges (1.29 V at fast).
+xpi p pb vss vss sg13_lv_nmos w=0.6u l=0.13u  $ nand and h
+xpj p pb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpk pb p vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ keeper, weak
+xpl pb p vss vss sg13_lv_nmos w=0.15u l=0.13u
 * h = not p at the falling edge of ckd, the same flop with n and p exchanged
-* The clocked device sits next to each output, so h floats alone while ckd is high.
-xh1 h_a p vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ input stage
-xh2 h_a ckd h_x vss sg13_lv_nmos w=0.4u l=0.13u
-xh3 h_x p vss vss sg13_lv_nmos w=0.4u l=0.13u
+* pb holds still while ckd is low, so h evaluates from it directly and needs no input
+* stage; that shuts the window 31 ps ahead of the next ckf edge at slow. The clocked
+* device sits next to each output, so h floats alone while ckd is high.
 xh4 h_b ckd vss vss sg13_lv_nmos w=0.3u l=0.13u  $ predischarge, small
-xh5 h_y h_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ evaluate through two pmos: twice the width of the n flop's pair
+xh5 h_y pb vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ evaluate through two pmos: twice the width of the n flop's pair
 xh6 h_b ckd h_y vdd sg13_lv_pmos w=1.5u l=0.13u
 xh7 h h_b vss vss sg13_lv_nmos w=0.8u l=0.13u  $ output: one nand input
 xh8 h_z h_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u

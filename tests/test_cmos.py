@@ -172,15 +172,45 @@ def test_lv_devices_flatten_the_converter():
     assert not any(name.startswith("xcvd.xq") for name in devices)
 
 
-def test_stress_deck_keeps_only_the_converters():
-    from cmos.bench import converters_only
+def test_stress_deck_drops_only_the_subsampler():
+    from cmos.bench import without_subsampler
     deck = ("xcvk qdp qdn clk2g vbn vccc vddc 0 cml2cmos\n"
             "xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18\n"
             "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n"
+            "xsub ep en ck0p ck0n ck2p ck2n clk250 rx_err vbn vcc vdd 0 err_subsampler\n"
             "xcopy0 0 clk2g vdd 0 cmos_deser18_input\n")
-    kept = converters_only(deck).split()
+    kept = without_subsampler(deck).split()
     assert "cml2cmos" in kept and "cmos_deser18_input" in kept
-    assert "cmos_deser18" not in kept and "cmos_clkdiv" not in kept
+    assert "cmos_deser18" in kept and "cmos_clkdiv" in kept
+    assert "err_subsampler" not in kept
+
+
+def test_terminal_check_takes_in_every_deserialiser_device():
+    from cmos.bench import CHECKED, lv_devices, terminal_nodes
+    deck = ("xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18\n"
+            "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n")
+    checked = lv_devices(deck, CHECKED, kinds=True)
+    assert len(checked) == len(devices("cmos_deser18"))
+    assert checked["xdes.xp7"] == (["xdes.p", "xdes.p_b", "vdd", "vdd"], "pmos")
+    assert "xdes.p" in terminal_nodes(checked) and "0" not in terminal_nodes(checked)
+    assert not any(name.startswith("xdiv.") for name in checked)
+
+
+def test_junction_forward_known_answer():
+    voltages = {"d": np.array([0.5, -0.2]), "s": np.array([0.0, 0.0]), "g": np.array([1.2, 1.2]),
+                "vdd": np.array([1.2, 1.2]), "x": np.array([1.2, 1.45])}
+    devices = {"n": (["d", "g", "0", "0"], "nmos"), "p": (["x", "g", "vdd", "vdd"], "pmos")}
+    volts, where = measure.junction_forward(devices, voltages)
+    assert (volts, where) == (pytest.approx(-0.25), "p")
+    volts, where = measure.junction_forward({"n": devices["n"]}, voltages)
+    assert (volts, where) == (pytest.approx(-0.2), "n")
+
+
+def test_junction_forward_rejects_missing_nodes():
+    with pytest.raises(measure.MeasureError):
+        measure.junction_forward({"n": (["d", "g", "0", "0"], "nmos")}, {"d": np.array([0.0])})
+    with pytest.raises(measure.MeasureError):
+        measure.junction_forward({}, {})
 
 
 def test_converter_evaluation_rejects_a_garbled_table():

@@ -27,11 +27,16 @@ SEED = 7
 # bias source gives 1 mA for 0.2 ns to charge the tail gates on vbn, which otherwise take
 # some 6 ns from 100 uA.
 RAMP = 100e-12
+# After the ramp clk2g starts toggling about 11 ns later at slow (the converter's bias and
+# gates settle first), so a ramped deck runs four words longer and is measured from then on.
+POWER_UP_WORDS = 4
 BIAS_KICK = "pwl(0 0 1e-10 1m 3e-10 1m 3.5e-10 100u)"
 CLOCK_SOURCE_LAG = 200e-12
 STRESS = {"temp": 105, "vcc": 2.625, "vdd": 1.26}   # the highest supplies, hot
-STRESS_STOP = 4e-9
+STRESS_STOP = 6e-9     # one whole word after the divider has started
 LV_LIMIT = 1.32
+JUNCTION_LIMIT = -0.3  # forward bias of a drain or source junction
+CHECKED = ("cml2cmos", "cmos_deser18", "cmos_deser18_input")
 READ_AFTER = 2e-9      # words are read where the lane reads them, at the next rising edge of clk250
 
 
@@ -75,8 +80,11 @@ def supplies(power_up):
               for name, level in (("vcc", "vcc"), ("vdd", "vdd"), ("vccc", "vcc"), ("vddc", "vdd")))]
 
 
-def build(settings, words, clock_source=False, probe=None, power_up=False):
+def build(settings, words, clock_source=False, probe=None, power_up=False, terminals=None):
     stop = STRESS_STOP if probe else FIRST_EDGE + (8 * words + 18) * BIT
+    late = 8 * POWER_UP_WORDS if power_up else 0
+    stop += late * BIT
+    settle_edge = 12 + late
     periods = int(stop / BIT) + 2
     clock_edges = FIRST_EDGE + BIT * np.arange(periods)
     data = prbs7(periods)
@@ -145,14 +153,19 @@ def build(settings, words, clock_source=False, probe=None, power_up=False):
     else:
         lines += [
             "save v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) " + " ".join(f"v(q{k})" for k in range(8))
-            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn) v(xdes.ckf) v(xdes.en) v(xdes.enb)",
+            + " vccc#branch vddc#branch v(dp) v(dn) v(qdp) v(qdn) v(xdes.ckf) v(xdes.en) v(xdes.enb) "
+            + " ".join(f"v({node})" for node in terminals or ()),
             "run",
             "wrdata waves.txt v(clk2g) v(clk250) v(clk125) v(din) v(rx_err) "
             + " ".join(f"v(q{k})" for k in range(8)) + " i(vccc) i(vddc) v(dp)-v(dn) v(qdp)-v(qdn)"
             + " v(xdes.ckf) v(xdes.en) v(xdes.enb)"]
+        if terminals:
+            vectors = " ".join(f"v({node})" for node in terminals)
+            lines += [f"wrdata terminals.txt {vectors}"]
     lines += [".endc", ".end"]
     truth = {"clock_edges": clock_edges, "data": data, "ck0_rise": ck0_rise,
-             "errors": errors, "stop": stop}
+             "errors": errors, "stop": stop, "settle": clock_edges[settle_edge],
+             "start": clock_edges[late] if power_up else 0.0}
     return "\n".join(lines) + "\n", truth
 
 
@@ -166,8 +179,11 @@ def instances(deck):
     return found
 
 
-def lv_devices(deck):
-    """Terminal nodes of every sg13_lv device inside the bench's cells, by flattened name."""
+def lv_devices(deck, cells=CELLS, kinds=False):
+    """Terminal nodes of every sg13_lv device inside the given cells, by flattened name.
+
+    With kinds, each value is (nodes, "nmos" or "pmos").
+    """
     ports, bodies = {}, {}
     for cell in CELLS:
         current = None
@@ -182,53 +198,73 @@ def lv_devices(deck):
             elif words[0].lower() == ".ends":
                 current = None
             elif current and len(words) > 5 and words[5].startswith("sg13_lv_"):
-                bodies[current].append((words[0], words[1:5]))
+                bodies[current].append((words[0], words[1:5], words[5][len("sg13_lv_"):]))
     devices = {}
     for name, cell, nets in instances(deck):
+        if cell not in cells:
+            continue
         mapping = dict(zip(ports[cell], nets))
-        for device, nodes in bodies[cell]:
-            devices[f"{name}.{device}"] = [mapping.get(node, f"{name}.{node}") for node in nodes]
+        for device, nodes, kind in bodies[cell]:
+            flat = [mapping.get(node, f"{name}.{node}") for node in nodes]
+            devices[f"{name}.{device}"] = (flat, kind) if kinds else flat
     return devices
 
 
-def converters_only(deck):
-    """The bench deck without the cells that run from vdd alone.
+def terminal_nodes(devices):
+    return sorted({node for nodes, _ in devices.values() for node in nodes if node != "0"})
 
-    Their sg13_lv devices cannot see more than vdd (1.26 V) between two terminals, and
-    their flops keep the operating point from converging at 105 C and 2.625 V. The
-    subsampler's converter is a generated copy of cml2cmos, so the two converters of
-    the deck stand for it.
+
+def without_subsampler(deck):
+    """The bench deck without the error subsampler.
+
+    Its converter is a generated copy of cml2cmos, so the two converters of the deck
+    stand for it, and the divider stays to clock the deserialiser.
     """
-    keep = []
-    for line in deck.splitlines():
-        words = line.split()
-        if words and words[-1] in ("cmos_deser18", "cmos_clkdiv", "err_subsampler"):
-            continue
-        keep.append(line)
+    keep = [line for line in deck.splitlines() if not line.split() or line.split()[-1] != "err_subsampler"]
     return "\n".join(keep) + "\n"
 
 
+def read_terminals(path, nodes, start=0.0):
+    """Node voltages from start on; a ramped deck is judged once its clocks run."""
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 2 * len(nodes):
+        raise measure.MeasureError(f"{path}: unexpected columns")
+    table = table[table[:, 0] >= start]
+    if table.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: nothing after {start:.4e} s")
+    return table[:, 0], {node: table[:, 2 * k + 1] for k, node in enumerate(nodes)}
+
+
+def terminal_figures(devices, voltages):
+    """Largest terminal pair and worst junction, each as (volts, device)."""
+    pairs = measure.terminal_stress({name: nodes for name, (nodes, _) in devices.items()}, voltages)
+    junction = measure.junction_forward(devices, voltages)
+    return pairs, junction
+
+
 def stress(settings_name, clock_source, run_dir):
-    """Short run at the highest supplies and 105 C; the largest sg13_lv terminal voltage."""
+    """Short run at the highest supplies and 105 C: terminal figures of the checked cells,
+    the divider's largest terminal pair apart (it is generated), and the window count."""
     settings = kit.corner_settings(settings_name, **STRESS)
     run_dir = run_dir / "stress"
     settings["run_dir"] = run_dir
-    deck, _ = build(settings, 1, clock_source, probe=["0"])
-    deck = converters_only(deck)
-    devices = lv_devices(deck)
-    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    deck = without_subsampler(build(settings, 1, clock_source, probe=["0"])[0])
+    devices = lv_devices(deck, CHECKED, kinds=True)
+    divider = lv_devices(deck, ("cmos_clkdiv",), kinds=True)
+    nodes = terminal_nodes({**devices, **divider})
     target = run_dir / "stress.txt"
 
     def deck_for(power_up):
-        return converters_only(build(settings, 1, clock_source, probe=nodes, power_up=power_up)[0])
+        return without_subsampler(build(settings, 1, clock_source, probe=nodes, power_up=power_up)[0])
 
-    cpu, _ = run_with_retry(deck_for, run_dir / "stress.sp", target)
-    table = np.loadtxt(target)
-    if table.ndim != 2 or table.shape[1] != 2 * len(nodes):
-        raise measure.MeasureError(f"{target}: unexpected columns")
-    voltages = {node: table[:, 2 * k + 1] for k, node in enumerate(nodes)}
-    volts, device = measure.terminal_stress(devices, voltages)
-    return volts, device, len(devices), cpu
+    cpu, ramped = run_with_retry(deck_for, run_dir / "stress.sp", target)
+    start = build(settings, 1, clock_source, probe=["0"], power_up=ramped)[1]["start"]
+    time, voltages = read_terminals(target, nodes, start)
+    windows = measure.crossings(time, voltages["xdes.en"], settings["vdd"] / 2, False).size
+    pairs, junction = terminal_figures(devices, voltages)
+    divider_pairs = measure.terminal_stress({name: nodes for name, (nodes, _) in divider.items()}, voltages)
+    return {"pairs": pairs, "junction": junction, "divider": divider_pairs, "count": len(devices),
+            "windows": windows, "cpu": cpu}
 
 
 def run_with_retry(deck_for, path, target):
@@ -262,7 +298,7 @@ def load(path):
 
 def evaluate(time, waves, truth, vdd):
     half = vdd / 2
-    settle = truth["clock_edges"][12]
+    settle = truth["settle"]
     result = {}
 
     # converters
@@ -335,6 +371,15 @@ def evaluate(time, waves, truth, vdd):
     return result
 
 
+def terminal_failures(case, volts, junction):
+    failures = []
+    if volts > LV_LIMIT:
+        failures.append(f"sg13_lv terminal voltage {volts:.3f} V over {LV_LIMIT} V at {case}")
+    if junction < JUNCTION_LIMIT:
+        failures.append(f"junction forward-biased by {-junction:.3f} V at {case}")
+    return failures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -352,21 +397,28 @@ def main():
     settings["run_dir"] = run_dir
     run_dir.mkdir(parents=True, exist_ok=True)
     deck, truth = build(settings, args.words, args.clock_source)
+    checked = lv_devices(deck, CHECKED, kinds=True)
+    nodes = terminal_nodes(checked)
     waves = run_dir / "waves.txt"
     if args.no_run:
-        cpu = float("nan")
+        cpu, ramped = float("nan"), None
     else:
         def deck_for(power_up):
-            return build(settings, args.words, args.clock_source, power_up=power_up)[0]
+            return build(settings, args.words, args.clock_source, power_up=power_up, terminals=nodes)[0]
 
-        cpu, _ = run_with_retry(deck_for, run_dir / "cmos.sp", waves)
+        cpu, ramped = run_with_retry(deck_for, run_dir / "cmos.sp", waves)
+    if ramped or (ramped is None and "pwl(0 0" in (run_dir / "cmos.sp").read_text()):
+        truth = build(settings, args.words, args.clock_source, power_up=True)[1]
     time, table = load(waves)
     result = evaluate(time, table, truth, settings["vdd"])
+    result["terminals"] = terminal_figures(
+        checked, read_terminals(run_dir / "terminals.txt", nodes, truth["start"])[1])
     if not args.no_stress:
         result["stress"] = stress(args.corner, args.clock_source, run_dir)
 
     source = "bench source" if args.clock_source else "clock converter"
-    print(f"corner {args.corner}, clk2g from the {source}, {result['words']} words, cpu {cpu:.0f} s")
+    start = {None: "", False: ", operating point", True: ", supply ramp"}[ramped]
+    print(f"corner {args.corner}, clk2g from the {source}, {result['words']} words, cpu {cpu:.0f} s{start}")
     if not args.clock_source:
         print(f"clk2g duty cycle            {result['clk2g_duty'] * 100:.1f} %")
     print(f"clk250 duty cycle           {result['clk250_duty'] * 100:.1f} %")
@@ -397,14 +449,22 @@ def main():
         failures.append("clk2g duty cycle outside 45 to 55%")
     if result["clk125_follows"] != "rise":
         failures.append("clk125 does not follow the rising edge of clk250")
+    (volts, device), (junction, junction_device) = result["terminals"]
+    print(f"largest sg13_lv terminal voltage at {args.corner}: {volts:.3f} V ({device}), "
+          f"junction {junction:+.3f} V ({junction_device}), {len(checked)} devices")
+    failures += terminal_failures(args.corner, volts, junction)
     if "stress" in result:
-        volts, device, count, stress_cpu = result["stress"]
-        print(f"largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C: {volts:.3f} V ({device}, "
-              f"{count} devices, cpu {stress_cpu:.0f} s)")
-        if volts > LV_LIMIT:
-            failures.append(f"sg13_lv terminal voltage {volts:.3f} V over {LV_LIMIT} V")
+        figures = result["stress"]
+        (volts, device), (junction, junction_device) = figures["pairs"], figures["junction"]
+        print(f"largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C: {volts:.3f} V ({device}), "
+              f"junction {junction:+.3f} V ({junction_device}), {figures['count']} devices, "
+              f"{figures['windows']} word windows, cpu {figures['cpu']:.0f} s")
+        print(f"generated divider, not judged here: {figures['divider'][0]:.3f} V ({figures['divider'][1]})")
+        failures += terminal_failures("2.625 V, 1.26 V, 105 C", volts, junction)
+        if figures["windows"] < 1:
+            failures.append("no word window closed in the terminal-voltage run")
     else:
-        print("sg13_lv terminal check: not run (--no-stress)")
+        print("sg13_lv terminal check at 2.625 V, 1.26 V, 105 C: not run (--no-stress)")
     for failure in failures:
         print("FAIL:", failure)
     return 1 if failures else 0

@@ -206,3 +206,35 @@ def terminal_stress(devices, voltages):
         if spread > worst:
             worst, where = spread, name
     return worst, where
+
+
+def junction_forward(devices, voltages):
+    """Most forward-biased drain or source junction of any device.
+
+    devices maps a device name to ([drain, gate, source, body], "nmos" or "pmos").
+    Returns (volts, device name), negative when a junction is forward-biased.
+    """
+    if not devices:
+        raise MeasureError("no devices to check")
+    worst, where = np.inf, None
+    for name, (nodes, kind) in devices.items():
+        if kind not in ("nmos", "pmos"):
+            raise MeasureError(f"{name}: unknown device kind {kind}")
+        waves = {}
+        for node in nodes:
+            if node == "0":
+                continue
+            if node not in voltages:
+                raise MeasureError(f"{name}: node {node} not saved")
+            wave = np.asarray(voltages[node], dtype=float)
+            if wave.size == 0 or not np.all(np.isfinite(wave)):
+                raise MeasureError(f"{name}: node {node} missing or garbled")
+            waves[node] = wave
+        size = next(iter(waves.values())).size
+        level = {node: waves.get(node, np.zeros(size)) for node in nodes}
+        drain, _, source, body = nodes
+        for terminal in (drain, source):
+            bias = level[terminal] - level[body] if kind == "nmos" else level[body] - level[terminal]
+            if float(bias.min()) < worst:
+                worst, where = float(bias.min()), name
+    return worst, where
