@@ -191,7 +191,7 @@ def test_terminal_check_takes_in_every_deserialiser_device():
             "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n")
     checked = lv_devices(deck, CHECKED, kinds=True)
     assert len(checked) == len(devices("cmos_deser18"))
-    assert checked["xdes.xp7"] == (["xdes.p", "xdes.p_b", "vdd", "vdd"], "pmos")
+    assert checked["xdes.xpk"] == (["xdes.pb", "xdes.p", "vdd", "vdd"], "pmos")
     assert "xdes.p" in terminal_nodes(checked) and "0" not in terminal_nodes(checked)
     assert not any(name.startswith("xdiv.") for name in checked)
 

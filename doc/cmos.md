@@ -163,10 +163,10 @@ time from that edge to the next change, each the smallest over the run.
 |---|---|---|---|
 | setup (ps), `make cmos-converter` | 233 | 228 | 218 |
 | hold (ps), `make cmos-converter` | 264 | 265 | 267 |
-| setup / hold (ps), full testbench | 240 / 252 | not run | not run |
+| setup / hold (ps), full testbench | 240 / 251 | 234 / 253 | 228 / 259 |
 
 The converter figures come from run folders `build/cmos/converter_CORNER`, the
-full testbench's from `build/cmos/tt`. At the eight crossed cases setup is at
+full testbench's from `make cmos CORNER=...` (run folders `build/cmos/CORNER`). At the eight crossed cases setup is at
 least 219 ps and hold at least 250 ps (crossed corners page).
 
 Inside the cell `din` passes one inverter and `clk2g` three (the input inverter and
@@ -177,7 +177,7 @@ margins at the ports below leave out.
 ## cmos_deser18
 
 The deserialiser is a shift register of eight dynamic flops and a bank of eight static
-latches that takes the shift register once a word. It is written by hand and holds 182
+latches that takes the shift register once a word. It is written by hand and holds 181
 MOSFETs, against 624 in the static version that it replaced (transmission-gate flops
 with keepers, once generated).
 
@@ -186,7 +186,7 @@ with keepers, once generated).
 | input inverters on `din` and `clk2g` (`ckd`) | 4 | |
 | shift clock `ckf`, two inverters behind `ckd` | 4 | |
 | shift register, eight flops of nine devices | 72 | rising edge of `ckf` |
-| `clk250` inverters, window flops `p` and `h`, nand and two enable inverters | 30 | `ckd` |
+| `clk250` inverter, window flops `pb` and `h`, `p` inverter and keeper, nand and two enable inverters | 29 | `ckd` |
 | word latches and output drivers | 72 | `en`, `enb` |
 
 `din` goes through one 0.5u/1u inverter to the first flop and `clk2g` through one
@@ -201,18 +201,26 @@ high and floats for the quarter period while it is low, too short to leak away a
 and only gates read it. A held high output dips for a moment after each clock edge,
 while the middle stage discharges.
 
-The word window comes from two more flops on `ckd`. `p` samples `clk250` on the rising
-edge of `ckd`, and `h`, the same flop with its nmos and pmos exchanged, copies `p` on the
-falling edge. Both are high only from the first falling edge of `clk2g` that sees
-`clk250` low until about half a period later, and a nand and two inverters make the
-latch enables `en` and `enb` from them. `clk250` falls one divider
-delay after a rising edge of `clk2g`, from about 300 ps at fast to 630 ps at slow. For
-any delay between 250 and 750 ps the first falling edge of `clk2g` to see it is the next
+The word window comes from two more flops on `ckd`. `pb` samples `clk250`, through one
+inverter, on the rising edge of `ckd`, and an inverter makes the static `p` from it. `h`, the
+same flop with its nmos and pmos exchanged, copies `p` on the falling edge. It reads `pb`
+directly, since `pb` cannot move while `ckd` is low. `p` and `h` are both high only from the
+first falling edge of `clk2g` that sees `clk250` low until about half a period later, and a
+nand and two inverters make the latch enables `en` and `enb` from them. `clk250` falls one
+divider delay after a rising edge of `clk2g`, from about 330 ps at fast to 650 ps at slow.
+For any delay between 250 and 750 ps the first falling edge of `clk2g` to see it is the next
 one, so the window falls on the same cycle at every corner and the words keep one
-alignment. The testbench prints how far the `clk250` falling edge stays from the
-`clk2g` falling edges on both sides. The latches open as the shift register settles on
-that edge and close before its next move, because the shift register's clock runs two
-inverters behind the window flops' clock.
+alignment. The testbench prints how far the `clk250` falling edge stays from the `clk2g`
+falling edges on both sides. The latches open as the shift register settles on that edge
+and close before its next move, because the shift register's clock runs two inverters
+behind the window flops' clock.
+
+The nand must not read a floating node. In the first version it read the flop output
+directly, and when `h` shut the window, the channel of the nand's upper device lifted that
+floating node to 1.75 V at fast (see the failure note on terminal voltages). A weak keeper
+(0.15u devices) on `pb` now holds it between clock edges, so it stays under 1.32 V at every
+corner. The keeper slows the falling `pb` that opens the window, which is why the flop's
+output nmos are 0.6u.
 
 Each latch is a clocked inverter, which reads its flop through gates only, into a node
 held by a weak keeper (0.15u/0.39u), and an output inverter (0.6u/1.3u) that drives the
@@ -228,22 +236,45 @@ next rising edge of `clk250`. The lane reads the words 2 ns after the falling ed
 finds their latency itself, so its reading stands. The testbench now reads them there
 too (it read them at 1 ns).
 
-Figures from `make cmos CORNER=...` with twelve words (run folders `build/cmos/CORNER`),
-schematic:
+Figures from `make cmos CORNER=...` with twelve words and the converter without followers
+(run folders `build/cmos/CORNER`), schematic. The slow deck starts from the supply ramp
+(see the testbench section), so its offset counts 32 more bits.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 17) | yes (offset 16) |
-| `clk250` falling edge to `q0`..`q7` | 629 to 723 ps | 622 to 742 ps | 654 to 719 ps |
-| words at the `clk250` rising edge, setup / hold | 1275 / 2633 ps | 1257 / 2620 ps | 1280 / 2655 ps |
-| `clk250` falling edge after the last `clk2g` falling edge / before the next | 220 / 278 ps | 365 / 125 ps | 101 / 398 ps |
-| latch window opens after the rising edge of `ckf` | 100 ps | 129 ps | 76 ps |
-| latch window closes ahead of the next rising edge of `ckf` | 79 ps | 42 ps | 114 ps |
+| words match the sent stream at exactly one offset | yes (offset 16) | yes (offset 44) | yes (offset 20) |
+| `rx_err` lags that match every word | 20 only | 22 only | 19 only |
+| `clk250` falling edge to `q0`..`q7` | 670 to 762 ps | 642 to 762 ps | 696 to 760 ps |
+| words at the `clk250` rising edge, setup / hold | 1234 / 2674 ps | 1242 / 2638 ps | 1239 / 2698 ps |
+| `clk250` falling edge after the last `clk2g` falling edge / before the next | 204 / 295 ps | 398 / 98 ps | 79 / 421 ps |
+| latch window opens after the rising edge of `ckf` | 130 ps | 188 ps | 98 ps |
+| latch window closes ahead of the next rising edge of `ckf` | 87 ps | 31 ps | 131 ps |
+| CPU of the main run | 375 s | 448 s | 415 s |
 
 The latches close ahead of the `ckf` edge, and the shift flops move a flop delay after
-it. The tightest margin is the `clk250` sample, which is set by the divider delay and
-not by this cell: at fast `clk250` falls only 101 ps after the `clk2g` edge that must
-still see it high, and at slow 125 ps before the edge that must see it low.
+it. The tightest margins are the `clk250` sample, which is set by the divider delay and
+not by this cell (at fast `clk250` falls only 79 ps after the `clk2g` edge that must still
+see it high, and at slow 98 ps before the edge that must see it low), and the close of the
+latch window at slow, 31 ps.
+
+The window flop output `pb` and the static `p` stay within -0.043 to 1.306 V and -0.035 to
+1.317 V in all six runs below. The rest of the cell does not meet the 1.32 V rating:
+
+| Largest sg13_lv figure of the checked cells | tt | slow | fast |
+|---|---|---|---|
+| terminal pair, corner | 1.485 V (`xs02`) | 1.395 V (`xs02`) | 1.564 V (`xs02`) |
+| junction, corner | -0.286 V | -0.256 V | -0.305 V |
+| terminal pair, 2.625 V, 1.26 V, 105 C | 1.508 V (`xs02`) | 1.535 V (`xp5`) | 1.472 V (`xs02`) |
+| junction, 2.625 V, 1.26 V, 105 C | -0.249 V | -0.301 V | -0.227 V |
+| generated divider, 2.625 V, 1.26 V, 105 C (printed, not judged) | 1.459 V | 1.478 V | 1.436 V |
+
+Every one of these is in the deserialiser. Its dynamic flops and clocked inverters have
+stack and precharge nodes that clock edges push 0.2 to 0.25 V past a rail: the input stack
+node of a shift flop (`s0_p`) for up to about 230 ps while `ckf` is high, the nmos stack
+node of a word latch (`w1_n`) for as long as 2.5 ns after the latch closes, and `h` and
+the flop outputs for up to about 250 ps after a clock edge. The static inverters overshoot
+by a few tens of millivolts for under 15 ps. The converters and the input-stage copies
+stay under the rating. See the failure note on terminal voltages.
 
 The cell costs a third of the old one in simulation too. `make cmos-converter
 CORNER=tt`, whose deck holds two `cmos_deser18`, fourteen input stages and `cmos_clkdiv`,
@@ -295,31 +326,32 @@ with the rising edge of `clk250`. The first word after start-up is skipped becau
 it leaves before the first load of the word register. It prints the capture
 margin of `din` at the falling edge of `clk2g` (see above), the margins of the
 deserialiser's `clk250` sample and of its latch window, and the setup and hold of the
-words at the rising edge of `clk250`. Twelve words take 5 to 6 CPU minutes
+words at the rising edge of `clk250`. Twelve words take 6 to 7.5 CPU minutes
 (`--words 5`, the least that gives four words to compare, about half of that). `--no-run` evaluates the waveforms already in
 a run folder, and `--clock-source` drives `clk2g` from a 50 ohm source (200 ps
 after `qdp/qdn`) instead of the converter, to check the CMOS blocks apart from it.
 
-After the main run the bench repeats 4 ns of the same deck at 2.625 V, 1.26 V
-and 105 C with the corner's devices (run folder `stress`) and fails if any two
-terminals of any sg13_lv device are more than 1.32 V apart at any time point.
-That run keeps the converters and the deserialiser input stages only: the cells
-that run from `vdd` alone cannot see more than 1.26 V, their flops keep the
-operating point from converging there, and the subsampler's converter is a
-generated copy of `cml2cmos`. `--no-stress` leaves that run out and says so. Both decks carry
-`.option rshunt=1e9` for nodes between off transistors. The operating point of the
-deck still fails at some corners at the converters' followers, with either
-deserialiser, and then the bench runs the deck again from supplies ramped from zero
-under `uic`, with a 1 mA bias kick for the first 0.2 ns, and says so (see the failure
-note on the bench's operating point).
+The bench judges terminal voltages on every sg13_lv device of the converters, the
+deserialiser and its input-stage copies. Clock edges lift dynamic nodes past the supply,
+so a cell on `vdd` alone is not safe by its supply. The main run saves every terminal node
+of those cells, and after it the bench repeats 6 ns of the same deck at 2.625 V, 1.26 V
+and 105 C with the corner's devices (run folder `stress`), enough for a word window to
+close after the divider has started. Either run fails if any two terminals of a device are
+more than 1.32 V apart at any time point, or if a drain or source junction is
+forward-biased by more than 0.3 V. A node that was not saved is an error, and so is a
+stress run in which no word window closed. The stress deck leaves out the error
+subsampler, whose converter is a generated copy of `cml2cmos`, and keeps the divider to
+clock the deserialiser. The divider is generated, so its largest terminal voltage is
+printed but not judged here. `--no-stress` leaves the stress run out and says so.
 
-The terminal-voltage run leaves out `cmos_deser18` on the argument that a cell on
-`vdd` alone sees no more than 1.26 V. That does not hold for dynamic nodes, which
-clock edges lift above the supply. A deck of the fast corner with every node of the
-deserialiser saved (by hand, `build/overshoot/fast`) found 1.808 V across the input
-pmos of `h`, because the nand's output lifts the floating output of `p` to 1.75 V when
-the window closes. The static cell reached 1.381 V in the same deck
-(`build/overshoot/old_fast`). Neither is in the bench's check yet (see open items).
+Both decks carry `.option rshunt=1e9` for nodes between off transistors. When the operating
+point fails, the bench runs the deck again from supplies ramped from zero under `uic`, with
+a 1 mA bias kick for the first 0.2 ns, and says so (see the failure note on the bench's
+operating point). At slow it always fails, because Newton meets the HBT temperature
+limiter's NaN in the subsampler. After the ramp `clk2g` starts about 11 ns later, so a
+ramped deck runs four words longer and both its waveforms and its terminal voltages are
+measured from 16 ns later than a deck started from its operating point (see the failure
+note on the bench's slow start).
 
 `make cmos-converter` runs the clock converter from a 375 ohm source and the data
 converter from a 600 ohm source, the load resistors of `cml_div2` and
@@ -350,41 +382,39 @@ version of the converter for a comparison.
 
 ## Results
 
-Schematic, full testbench with the clock converter driving `clk2g`, twelve words (eleven
-compared after the first), run folders `build/cmos/tt`, `build/cmos/slow` and
-`build/cmos/fast`. All three solved their operating point, so none needed the supply
-ramp. The deserialiser's own figures are in its section. These three runs used the
-converter with followers; the present converter's figures are in its section.
+Schematic, full testbench with the clock converter (no followers) driving `clk2g`, twelve
+words, `make cmos CORNER=...` (run folders `build/cmos/CORNER`). tt and fast solved their
+operating point and compared eleven words after the first. Slow started from the supply
+ramp and, with its longer record, compared twelve. The deserialiser's own figures and
+the terminal voltages are in its section.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| words match the sent stream at exactly one offset | yes (16) | yes (17) | yes (16) |
-| `rx_err` lags that match all eleven words | 20 only | 22 only | 19 only |
-| `clk2g` duty cycle (45 to 55% required) | 46.4% | 53.9% | 44.7% (fails) |
-| `clk250` duty cycle | 50.1% | 50.0% | 50.0% |
-| converter delay, clock / data | 276 / 228 ps | 318 / 283 ps | 231 / 193 ps |
-| converter current, `vcc` / `vdd` | 0.64 / 0.90 mA | 0.55 / 0.75 mA | 0.75 / 0.96 mA |
-| `clk125` edges against `clk250` rising edges | -25 to -18 ps | -43 to -36 ps | -18 to -13 ps |
-| `din` setup / hold at the falling edge of `clk2g` | 241 / 254 ps | 241 / 233 ps | 221 / 258 ps |
-| largest sg13_lv terminal voltage at 2.625 V, 1.26 V, 105 C (converters and input stages) | 1.298 V | 1.296 V | 1.293 V |
+| words match the sent stream at exactly one offset | yes (16) | yes (44) | yes (20) |
+| `rx_err` lags that match every word | 20 only | 22 only | 19 only |
+| `clk2g` duty cycle (45 to 55% required) | 48.8% | 48.7% | 48.6% |
+| `clk250` duty cycle | 50.1% | 49.9% | 50.0% |
+| converter delay, clock / data | 291 / 252 ps | 364 / 322 ps | 237 / 211 ps |
+| converter current, `vcc` / `vdd`, each | 0.04 / 1.59 mA | 0.04 / 1.35 mA | 0.05 / 1.69 mA |
+| `clk125` edges against `clk250` rising edges | -25 to -17 ps | -48 ps | -18 to -13 ps |
+| `din` setup / hold at the falling edge of `clk2g` | 240 / 251 ps | 234 / 253 ps | 228 / 259 ps |
 
 The logic captures on the rising edge of `clk250`, 2 ns after the launching edge, so
-the outputs leave at least 1.25 ns of setup and 2.6 ns of hold, less the insertion
+the outputs leave at least 1.23 ns of setup and 2.6 ns of hold, less the insertion
 delay of the logic's clock tree.
 
 ## Open items
 
-- The deserialiser's dynamic nodes rise above `vdd` on clock edges: 1.808 V across
-  the input pmos of `h` at fast, where the nand lifts the floating output of `p` to
-  1.75 V, against 1.32 V in the bench's rule. Small inverters on `p` and `h` removed
-  that but broke the slow corner (see the failure note on the word window). The
-  terminal-voltage run should include the deserialiser.
+- The deserialiser fails the 1.32 V rating on its stack, precharge and dynamic output
+  nodes at every corner (1.395 to 1.564 V, junctions to -0.305 V, table in its section),
+  and `make cmos` fails on it. The lift of the window flop's output, 1.75 V at fast, is
+  mended.
 - The crossed case of ss devices at -40 C (`python3 bench/cmos/bench.py --corner
   slow_cold --words 5 --no-stress`, run folder `build/cmos/slow_cold`) fails: no
   offset matches the words, the latch window reads as closing 399 ps after the next
   rising edge of `ckf`, and `clk2g` comes out of the converter at 59.9% duty cycle.
   The cause inside the deserialiser has not been looked at.
-- The deserialiser's `clk250` sample has 101 ps at fast and 125 ps at slow, set by the
+- The deserialiser's `clk250` sample has 79 ps at fast and 98 ps at slow, set by the
   divider's delay. At a condition where `clk250` falls on a falling edge of `clk2g`
   the words can slip by one bit.
 - The error subsampler's CMOS flop samples the converted decision one clock
