@@ -123,7 +123,7 @@ xp9 p_m p_b vss vss sg13_lv_nmos w=0.6u l=0.13u
 * p, static
 * The nand used to read the floating flop output, and as h shut the window the nand's
 * channel lifted it to 1.75 V at fast. The nand now reads an inverter, and a weak keeper
-* holds pb between clock edges (1.29 V at fast).
+* holds pb between clock edges (at most 1.31 V in the testbench).
 xpi p pb vss vss sg13_lv_nmos w=0.6u l=0.13u  $ nand and h
 xpj p pb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpk pb p vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ keeper, weak

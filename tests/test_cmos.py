@@ -396,3 +396,28 @@ def test_stress_covers_every_converter_device_only():
     assert devices["xcvk.xm15"] == ["xcvk.bs", "xcvk.g", "xcvk.t", "xcvk.t"]
     assert devices["xcvk.xm1"] == ["xcvk.sp", "xcvk.bs", "0", "0"]
     assert devices["xcvk.xm13"] == ["clk2g", "xcvk.d", "vddk", "vddk"]
+
+
+def test_ramped_deck_runs_longer_and_is_measured_later(tmp_path, monkeypatch):
+    from cmos import bench
+    settings = {"temp": 27, "vdd": 1.2, "vcc": 2.5, "run_dir": tmp_path}
+    monkeypatch.setattr(bench.kit, "prepare", lambda folder, corner: "header.spice")
+    _, plain = bench.build(settings, 5)
+    deck, ramped = bench.build(settings, 5, power_up=True)
+    words = bench.POWER_UP_WORDS * 8 * bench.BIT
+    assert ramped["stop"] == pytest.approx(plain["stop"] + words)
+    assert ramped["settle"] == pytest.approx(plain["settle"] + words)
+    assert plain["start"] == 0.0 and ramped["start"] == pytest.approx(bench.FIRST_EDGE + words)
+    assert " uic" in deck
+
+
+def test_terminals_read_from_the_start_on(tmp_path):
+    from cmos import bench
+    path = tmp_path / "terminals.txt"
+    path.write_text("0 0.1 0 1.0\n1e-9 0.2 1e-9 1.1\n2e-9 0.3 2e-9 1.2\n")
+    time, voltages = bench.read_terminals(path, ["a", "b"], 1e-9)
+    assert list(time) == [1e-9, 2e-9] and list(voltages["b"]) == [1.1, 1.2]
+    with pytest.raises(measure.MeasureError):
+        bench.read_terminals(path, ["a"])
+    with pytest.raises(measure.MeasureError):
+        bench.read_terminals(path, ["a", "b"], 5e-9)

@@ -218,8 +218,8 @@ behind the window flops' clock.
 The nand must not read a floating node. In the first version it read the flop output
 directly, and when `h` shut the window, the channel of the nand's upper device lifted that
 floating node to 1.75 V at fast (see the failure note on terminal voltages). A weak keeper
-(0.15u devices) on `pb` now holds it between clock edges, so it stays under 1.32 V at every
-corner. The keeper slows the falling `pb` that opens the window, which is why the flop's
+(0.15u devices) on `pb` now holds it between clock edges, and it stays at or under
+1.306 V in every run of the testbench. The keeper slows the falling `pb` that opens the window, which is why the flop's
 output nmos are 0.6u.
 
 Each latch is a clocked inverter, which reads its flop through gates only, into a node
