@@ -276,6 +276,12 @@ the flop outputs for up to about 250 ps after a clock edge. The static inverters
 by a few tens of millivolts for under 15 ps. The converters and the input-stage copies
 stay under the rating. See the failure note on terminal voltages.
 
+The whole lane was run with this cell at slow (`signoff sim signoff/lane.toml lane --corner
+slow`, schematic, the logic's codes). It gave no bit error in 520 and no error in the 96
+bits of the two transistor deserialisers, 12.26 pJ a bit, and 1604.7 CPU s for the lane
+transient (3.09 CPU s a bit). Its power-up stopped twice 19 ns in, with the temperature
+NaN in a demultiplexer HBT (`xlane.xdm11.xqe6`), and held at the third attempt.
+
 The cell costs a third of the old one in simulation too. `make cmos-converter
 CORNER=tt`, whose deck holds two `cmos_deser18`, fourteen input stages and `cmos_clkdiv`,
 took 125 CPU s with the static cell (run folder `build/cmos/converter_tt_old`) and 44
