@@ -281,6 +281,9 @@ slow`, schematic, the logic's codes). It gave no bit error in 520 and no error i
 bits of the two transistor deserialisers, 12.26 pJ a bit, and 1604.7 CPU s for the lane
 transient (3.09 CPU s a bit). Its power-up stopped twice 19 ns in, with the temperature
 NaN in a demultiplexer HBT (`xlane.xdm11.xqe6`), and held at the third attempt.
+The same run at fast (`--corner fast`) powered up at its first attempt and gave no bit
+error in 520, none in the 96 deserialised bits, 14.36 pJ a bit, and 1729.5 CPU s for the
+lane transient (3.33 CPU s a bit).
 
 The cell costs a third of the old one in simulation too. `make cmos-converter
 CORNER=tt`, whose deck holds two `cmos_deser18`, fourteen input stages and `cmos_clkdiv`,

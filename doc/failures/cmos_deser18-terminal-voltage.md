@@ -20,7 +20,7 @@ Two steps did not hold. A keeper on `p` alone, a 0.5u pmos from `vdd` gated by `
 | `p` | | 1.251 V | 1.317 V |
 | `h` | -0.20 to 1.43 V | -0.208 to 1.364 V | -0.198 to 1.422 V |
 
-With this cell `make cmos` recovers the words at tt, slow and fast, and the slow lane (`signoff sim signoff/lane.toml lane --corner slow`, schematic) read its 96 deserialised bits with no error.
+With this cell `make cmos` recovers the words at tt, slow and fast, and the lanes at slow (`signoff sim signoff/lane.toml lane --corner slow`, schematic) and fast (`--corner fast`) each read their 96 deserialised bits with no error.
 
 The tt figures are from `make cmos CORNER=tt` (run folders `build/cmos/tt` and `build/cmos/tt/stress`), the fast figure before the change from the testbench's deck at fast with every node saved. The slow and fast figures are in the CMOS back end document.
 
