@@ -172,15 +172,45 @@ def test_lv_devices_flatten_the_converter():
     assert not any(name.startswith("xcvd.xq") for name in devices)
 
 
-def test_stress_deck_keeps_only_the_converters():
-    from cmos.bench import converters_only
+def test_stress_deck_drops_only_the_subsampler():
+    from cmos.bench import without_subsampler
     deck = ("xcvk qdp qdn clk2g vbn vccc vddc 0 cml2cmos\n"
             "xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18\n"
             "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n"
+            "xsub ep en ck0p ck0n ck2p ck2n clk250 rx_err vbn vcc vdd 0 err_subsampler\n"
             "xcopy0 0 clk2g vdd 0 cmos_deser18_input\n")
-    kept = converters_only(deck).split()
+    kept = without_subsampler(deck).split()
     assert "cml2cmos" in kept and "cmos_deser18_input" in kept
-    assert "cmos_deser18" not in kept and "cmos_clkdiv" not in kept
+    assert "cmos_deser18" in kept and "cmos_clkdiv" in kept
+    assert "err_subsampler" not in kept
+
+
+def test_terminal_check_takes_in_every_deserialiser_device():
+    from cmos.bench import CHECKED, lv_devices, terminal_nodes
+    deck = ("xdes din clk2g clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 cmos_deser18\n"
+            "xdiv clk2g clk250 clk125 vdd 0 cmos_clkdiv\n")
+    checked = lv_devices(deck, CHECKED, kinds=True)
+    assert len(checked) == len(devices("cmos_deser18"))
+    assert checked["xdes.xpk"] == (["xdes.pb", "xdes.p", "vdd", "vdd"], "pmos")
+    assert "xdes.p" in terminal_nodes(checked) and "0" not in terminal_nodes(checked)
+    assert not any(name.startswith("xdiv.") for name in checked)
+
+
+def test_junction_forward_known_answer():
+    voltages = {"d": np.array([0.5, -0.2]), "s": np.array([0.0, 0.0]), "g": np.array([1.2, 1.2]),
+                "vdd": np.array([1.2, 1.2]), "x": np.array([1.2, 1.45])}
+    devices = {"n": (["d", "g", "0", "0"], "nmos"), "p": (["x", "g", "vdd", "vdd"], "pmos")}
+    volts, where = measure.junction_forward(devices, voltages)
+    assert (volts, where) == (pytest.approx(-0.25), "p")
+    volts, where = measure.junction_forward({"n": devices["n"]}, voltages)
+    assert (volts, where) == (pytest.approx(-0.2), "n")
+
+
+def test_junction_forward_rejects_missing_nodes():
+    with pytest.raises(measure.MeasureError):
+        measure.junction_forward({"n": (["d", "g", "0", "0"], "nmos")}, {"d": np.array([0.0])})
+    with pytest.raises(measure.MeasureError):
+        measure.junction_forward({}, {})
 
 
 def test_converter_evaluation_rejects_a_garbled_table():
@@ -366,3 +396,28 @@ def test_stress_covers_every_converter_device_only():
     assert devices["xcvk.xm15"] == ["xcvk.bs", "xcvk.g", "xcvk.t", "xcvk.t"]
     assert devices["xcvk.xm1"] == ["xcvk.sp", "xcvk.bs", "0", "0"]
     assert devices["xcvk.xm13"] == ["clk2g", "xcvk.d", "vddk", "vddk"]
+
+
+def test_ramped_deck_runs_longer_and_is_measured_later(tmp_path, monkeypatch):
+    from cmos import bench
+    settings = {"temp": 27, "vdd": 1.2, "vcc": 2.5, "run_dir": tmp_path}
+    monkeypatch.setattr(bench.kit, "prepare", lambda folder, corner: "header.spice")
+    _, plain = bench.build(settings, 5)
+    deck, ramped = bench.build(settings, 5, power_up=True)
+    words = bench.POWER_UP_WORDS * 8 * bench.BIT
+    assert ramped["stop"] == pytest.approx(plain["stop"] + words)
+    assert ramped["settle"] == pytest.approx(plain["settle"] + words)
+    assert plain["start"] == 0.0 and ramped["start"] == pytest.approx(bench.FIRST_EDGE + words)
+    assert " uic" in deck
+
+
+def test_terminals_read_from_the_start_on(tmp_path):
+    from cmos import bench
+    path = tmp_path / "terminals.txt"
+    path.write_text("0 0.1 0 1.0\n1e-9 0.2 1e-9 1.1\n2e-9 0.3 2e-9 1.2\n")
+    time, voltages = bench.read_terminals(path, ["a", "b"], 1e-9)
+    assert list(time) == [1e-9, 2e-9] and list(voltages["b"]) == [1.1, 1.2]
+    with pytest.raises(measure.MeasureError):
+        bench.read_terminals(path, ["a"])
+    with pytest.raises(measure.MeasureError):
+        bench.read_terminals(path, ["a", "b"], 5e-9)
