@@ -40,7 +40,7 @@ The values quoted here are those of `signoff run` in the clean-clone CI of b9e89
 | Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 2 of 114 clear samples at tt, 4 of 115 at slow, 0 of 100 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
 | Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.8 ps at tt, slow and fast | schematic | same |
-| Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.26, 0.31 and 0.21 mV at tt, slow and fast (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
+| Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.26, 0.35 and 0.19 mV at tt, slow and fast with the tail guards that keep every CTLE tail node at or under 1.14 V under mute (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
@@ -49,13 +49,13 @@ The values quoted here are those of `signoff run` in the clean-clone CI of b9e89
 | h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 67.0 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
 | `clk2g` converter duty cycle, 375 ohm source / from `cml_div2` (45 to 55% needed) | 49.2 / 50.3% at tt, 50.4 / 52.8% at slow, 48.9 / 49.3% at fast; 49.2 to 52.0% with either supply at either end at ss 105 C and ff -40 C; no follower left in the converter | schematic | `make cmos-converter CORNER=...` and `make crossed CROSSED_BLOCKS=converter`, recorded |
-| Deserialiser (dynamic, 182 MOSFETs against 624) | words recovered at one offset over eleven words at tt, slow and fast with the converter that had followers; `clk250` falls 101 ps (fast) and 125 ps (slow) clear of the `clk2g` edges that sample it; with the present converter the testbench recovers the words at tt and fast and gives no slow figures, and the floating window flop `p` reaches 1.75 V at fast (pending) | schematic | `make cmos CORNER=...`, recorded |
+| Deserialiser (dynamic, 181 MOSFETs against 624) | words recovered at one offset at tt, slow and fast with the present converter (slow from a ramped start); `clk250` sampled 79 ps (fast) and 98 ps (slow) clear of the nearer `clk2g` edge; the window flop's output, formerly lifted to 1.75 V at fast, stays under 1.32 V, but stack, precharge and dynamic nodes reach 1.395 to 1.564 V at the corners, against the 1.32 V rating (pending) | schematic | `make cmos CORNER=...`, recorded |
 | Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 99 checks, 0 failures (with the memory case: a slicer that remembers its last run, kept trims within 1.05 codes of the true trip) | model | `signoff run` (bench `logic`) in CI, recorded |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
 | Training from reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us at tt, 143.83 us at slow, 144.28 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
 | Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 72.70% tt, 75.00% slow, 74.12% fast of trained (row: at least 70; stretch 85 missed) | same | same |
-| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); the h1 loop (75.2 and 97.6 ps) misses, and decks holding `dfe_core` find no operating point with ss devices at 25 C (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
+| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); at the two 25 C cases, where decks holding `dfe_core` now start from a power-up, the CTLE and the isolated pulse pass; bias, DACs, level shifters and the isolated pulse pass at the four split-supply cases; the h1 loop (75.2, 97.6, 80.0 and 81.2 ps) misses, and the error-decision bench misses wherever its fixed codes do not suit the corner's levels (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
 corner. It measures the model's parameters at its corner from the block benches, trains

@@ -23,7 +23,7 @@ the run that made it. A figure from the channel model or the budget says so.
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Differential return loss, worst to 8 GHz | 13.0 dB | 12.0 dB | 13.9 dB | `make input-rl CORNER=...` (`bench/input.sp`) |
-| Mute residual at the summer input, PRBS7 on the line | 0.26 mV | 0.31 mV | 0.21 mV | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
+| Mute residual at the summer input, PRBS7 on the line | 0.26 mV | 0.35 mV | 0.19 mV | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
 | Pad and ESD capacitance a side | 150 fF | | | `circuits/rx_input.sp` (100 fF metal stated, diodes about 48 fF) |
 | Centre tap `vct` | 2.142 V open circuit (6/7 vcc), 2.134 V with CTLE1's bases | | | `make ctle-op`, recorded |
 
@@ -67,8 +67,9 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 | 1:4 tree, PRBS7 of each phase recovered | yes | yes | yes | same |
 | 2 GHz CMOS clock duty cycle (45 to 55%), 375 ohm source / from `cml_div2` | 49.2 / 50.3% | 50.4 / 52.8% | 48.9 / 49.3% | `make cmos-converter CORNER=...`, recorded |
 | Same, either supply at either end of its 5% | 49.2 to 52.0% at ss 105 C and ff -40 C | | | `make crossed CROSSED_BLOCKS=converter`, recorded |
-| Deserialiser words recovered (hand-written dynamic cell, 182 MOSFETs), converter with followers / present converter | yes (11 words) / yes (4 words) | yes (11 words) / no figures, the testbench stops | yes (11 words) / yes (4 words) | `make cmos CORNER=...`, recorded |
-| Capture setup and hold at the deserialiser input | 240, 256 ps | 242, 232 ps | 221, 258 ps (converter deck) | same |
+| Deserialiser words recovered (hand-written dynamic cell, 181 MOSFETs, present converter, twelve words) | yes | yes (ramped start) | yes | `make cmos CORNER=...`, recorded |
+| Capture setup and hold at the deserialiser input | 240, 251 ps | 234, 253 ps | 228, 259 ps | same |
+| Largest terminal pair in the deserialiser (1.32 V rating; not met) | 1.485 V | 1.395 V | 1.564 V | same |
 | clk250 falling edge to q0..q7 | 629 to 723 ps | 622 to 742 ps | 654 to 719 ps | `make cmos CORNER=...`, recorded (converter with followers) |
 
 ## Bias and DACs
@@ -118,4 +119,4 @@ The residual slicer offset after trim fails the specification's 8 mV in the offs
 run by hand (schematic, fixed-seed mismatch, 30 samples at tt and 15 at slow and fast;
 "Offset bench", section Results): worst 33.5 mV at tt, 46.8 mV at slow and 22.7 mV at
 fast; the bench is not in sign-off yet. The extracted eye at slow (the DFE core is not
-drawn) and the logic's flow are not measured yet. The reasons stand in `signoff/pending`.
+drawn) and the logic's flow are not measured yet. The deserialiser's stack, precharge and dynamic nodes exceed the 1.32 V rating of sg13_lv devices at every corner (table above). The reasons stand in `signoff/pending`.
