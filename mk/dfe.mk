@@ -15,6 +15,7 @@ dfe-pulse:
 dfe-h1loop:
 	$(PYTHON) bench/dfe/h1loop.py --corner $(CORNER) --dir $(DFE_BUILD)
 
+# h1 and dLev codes from the corner's own levels, about 2 CPU minutes
 dfe-errlevel:
 	$(PYTHON) bench/dfe/errlevel.py --corner $(CORNER) --dir $(DFE_BUILD)
 

@@ -32,7 +32,7 @@ The cases are defined in `kit.CROSSED` (`bench/kit.py`), each as a locked corner
 | `ctle1`, `ctle2` | `bench/ctle_ac.py`, all 64 code pairs | boost at 8 GHz at least 14 dB at codes 7, 7, bandwidth at least 12 GHz at every pair, ctle1 DC gain -6 to 0 dB |
 | `cml_latch` | `bench/dfe/latch.py`, clock-to-Q at 8 GHz | at most 15 ps |
 | `dfe_core` | `bench/dfe/pulse.py`, isolated pulse | each tap subtracts exactly 1, 2 and 3 UI after its bit, every L1 decision right |
-| `err_latch` | `bench/dfe/errlevel.py`, four tap and threshold code pairs | with h1 at 25 and dLev at 22, no error one after a one and every one after a zero; all ones for the other pairs |
+| `err_latch` | `bench/dfe/errlevel.py`, four tap and threshold code pairs set from the case's own levels (DFE page, Error decisions) | with both codes on, no error one after a one and every one after a zero; all ones for the other pairs; every margin positive |
 | `bias` | `bench/dac/run.py bias`, operating point and start-up | every reference within 50% of nominal, vcc under 3 mA, vdd under 2 mA |
 | `idac` | `bench/dac/run.py idac`, code sweeps, compliance and step | worst DNL under 1 LSB, every lv switch node under 1.32 V |
 | `lvl_shift` | `bench/dac/run.py lvl_shift` | both outputs within 5% of each rail |

@@ -139,7 +139,7 @@ All on schematic.
 |---|---|---|
 | `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.31 ps at tt, 10.73 ps at slow and 6.50 ps at fast (limit 15 ps), 330 mV of differential swing at tt (354 mV at the former 2 mA) | `make dfe-latch`, `build/dfe/latch_*` |
 | Isolated pulse (R2), one on each phase, tt | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
-| Error decision against tap and dLev codes (R1), tt | table below | `make dfe-errlevel`, `build/dfe/errlevel_tt_25C` |
+| Error decision against tap and dLev codes set from the corner's own levels (R1) | pass at tt and fast, fail at slow (table below) | `make dfe-errlevel CORNER=X`, `build/dfe/errlevel_*` |
 | h1 loop (R10) at slow, h1 at full code, marginal decisions | 67.0 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
 | h1 loop (R10) at tt | 80.6 ps from phase 1 to 0 and 50.5 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
@@ -195,19 +195,63 @@ The h1 window opens before the bit's own edge because L1 is transparent in the
 half cycle before it samples. The early part falls between the receiving
 phase's sampling instants, so it does no harm.
 
-Error decisions on a fixed 40-bit pattern with 400 mVppd at the summer input
-(16 phase-0 decisions, 11 of them ones):
+### Error decisions
 
-| h1 code | dLev code | Error ones | Ones after a one | Ones after a zero |
-|---|---|---|---|---|
-| 0 | 0 | 0.688 | 7/7 | 4/4 |
-| 0 | 22 | 0.688 | 7/7 | 4/4 |
-| 25 | 0 | 0.688 | 7/7 | 4/4 |
-| 25 | 22 | 0.250 | 0/7 | 4/4 |
+The error-decision bench drives the summer input with a fixed 40-bit pattern at
+400 mVppd. Of its 16 phase-0 decisions, 11 are ones, 7 of them after a one and 4
+after a zero. With h1 on, the threshold must lie between the ones after a one and
+the ones after a zero, and without h1 it must lie under both, so that the error latch
+is seen to read the summer output after the taps. The summer levels move with the
+corner while the DAC steps do not, so the bench sets its h1 and dLev codes at each
+corner from that corner's own levels:
 
-With dLev at 22 codes (about 162 mV at the summer input) and h1 at 25 codes,
-a one after a one falls under the threshold and a one after a zero stays
-above it. The error latch therefore sees the summer output after the taps.
+1. Three DC sweeps of the gains deck (base, h1 and dLev at 32 codes) give the summer
+   gain, the h1 step at the summer output and the threshold line, which is the summer
+   output at which the error preamplifier balances, as a function of the dLev code.
+2. A transient at h1 0 and dLev 0 gives the levels of the ones after a one and after a
+   zero. Each one is read on `s0` from 22 to 10 ps ahead of its clock crossing, the
+   span of the error latch's rising and falling flips in the lane's aperture vernier at
+   the three locked corners, and each class is taken at its worst reading.
+3. h1 is the smallest code that puts the highest one after a one 30 mV (at the summer
+   input) under the lowest one without h1.
+4. A transient at that h1 code and dLev 0 gives the ones with h1 on, and dLev is the
+   code nearest the middle between the highest one after a one with h1 and the lowest
+   one without h1. The threshold therefore sits about 15 mV from each of these, on the
+   two tight sides, give or take half a dLev step.
+5. The two remaining pairs (h1 0 with that dLev, and both codes on) are run.
+
+The check passes when both codes on give no error one after a one and every one after
+a zero, the other three pairs give every one as an error one, and every margin is
+positive. A margin is the distance of a class's worst reading from the DC threshold
+line, referred to the summer input, positive on the expected side. The DC line leaves
+out the latch's own dynamic offset, which only the decisions show.
+
+Note that without h1 the ones after a zero are the tight side, not the ones after a
+one. At the error latch's early instant the summer is still rising from the zero, and
+at tt those ones read 108 to 162 mV at the summer input against 188 to 190 mV after a
+one. The old fixed pair (h1 25, dLev 22, about 167 mV) put the threshold above them,
+which is why it gave no error one after a zero at tt on the present circuits, and why
+fixed codes missed at the slow and fast corners.
+
+From `make dfe-errlevel CORNER=tt`, `slow` and `fast` (schematic, run folders
+`build/dfe/errlevel_*`). The margins are at the summer input, and "others" are the
+pairs h1 0 / dLev 0, h1 on / dLev 0 and h1 0 / dLev on.
+
+| Corner | h1, dLev codes | Both on: error ones after a one, margin | h1 0: error ones after a zero, margin | Others all ones | Result | CPU |
+|---|---|---|---|---|---|---|
+| tt | 55, 12 | 0/7, 14.7 mV | 4/4, 16.3 mV | yes | pass | 87 s |
+| slow | 58, 7 | 6/7, 12.3 mV | 4/4, 19.9 mV | yes | fail | 109 s |
+| fast | 50, 18 | 0/7, 14.9 mV | 4/4, 16.4 mV | yes | pass | 114 s |
+
+At slow the ones after a one with h1 on lie 12.3 mV under the DC threshold line and
+six of seven still read as error ones, so the clocked latch decides well below its DC
+balance point there (see the failure note on the error latch's decision point at
+slow). The one that reads right is bit 15, whose bit two before is a zero and which
+sits a few mV lower than the others.
+
+The check fails on a planted fault. A copy of the bench with the sign of dLev reversed
+in the transients (one line) gave 7/7 error ones after a one with both codes on at tt
+and `error_decisions_right = 0`.
 
 ## Thermal memory
 
