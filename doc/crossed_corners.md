@@ -57,7 +57,7 @@ All figures are from the schematic, made by `make crossed` with run folders `bui
 | `ctle1`, `ctle2` | AC table | pass, boost 8.0 to 19.7 dB, bandwidth at least 24.4 GHz, ctle1 -5.36 to -5.29 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 32.6 GHz, ctle1 -5.82 to -5.76 dB | pass, boost 8.4 to 20.4 dB, bandwidth at least 25.0 GHz, ctle1 -5.35 to -5.27 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 28.0 GHz, ctle1 -5.89 to -5.83 dB (power-up seed) |
 | `cml_latch` | clock-to-Q | pass, 9.03 ps, 354 mV | pass, 7.42 ps, 334 mV | pass, 7.38 ps, 383 mV | pass, 8.92 ps, 321 mV |
 | `dfe_core` | isolated pulse | pass | pass | pass | pass (power-up) |
-| `err_latch` | error decisions | pass, 0/7 after a one, 4/4 after a zero | pass, 0/7 and 4/4 | fail, 0/7 and 4/4, but 0/4 after a zero at h1 0 and dLev 22 | fail, 0/7 and 4/4, but 0/4 after a zero at h1 0 and dLev 22 (power-up) |
+| `err_latch` | error decisions | not run with the case's own codes | not run with the case's own codes | pass, h1 55, dLev 13, 0/7 (17.8 mV) and 4/4 (12.5 mV) | SPB |
 | `bias` | operating point, start-up | pass, `ir_t1_0` 63.61 uA, `ir_tr0` 22.64 uA, vcc 607 uA, settled by 225 ns | pass, 63.84 uA, 44.53 uA, 719 uA, 202 ns | pass, 63.95 uA, 28.98 uA, 642 uA, 204 ns | pass, 63.71 uA, 35.26 uA, 671 uA, 200 ns |
 | `idac` | transfer, compliance, step | pass, DNL 0.017 LSB, INL 0.27 LSB, highest node 0.85 V | pass, 0.053 LSB, 0.49 LSB, 0.88 V | pass, 0.052 LSB, 0.47 LSB, 0.81 V | pass, 0.031 LSB, 0.38 LSB, 0.91 V |
 | `lvl_shift` | rail to rail | pass, delays 735 to 954 ps | pass, 644 to 884 ps | pass, 536 to 722 ps | pass, 724 to 964 ps |
@@ -75,7 +75,7 @@ At the split-supply cases the bias, DAC, level-shifter, isolated-pulse and error
 | `idac` | pass, DNL 0.029 LSB, INL 0.38 LSB, highest node 0.99 V | pass, 0.044 LSB, 0.43 LSB, 0.99 V | pass, 0.048 LSB, 0.45 LSB, 0.75 V | pass, 0.050 LSB, 0.46 LSB, 0.75 V |
 | `lvl_shift` | pass, delays 942 to 1190 ps | pass, 810 to 1114 ps | pass, 475 to 638 ps | pass, 442 to 622 ps |
 | `dfe_core`, isolated pulse | pass | pass | pass | pass |
-| `err_latch`, error decisions | fail, 0/7 and 0/4 | fail, 0/7 and 0/4 | fail, 7/7 and 4/4 | fail, 7/7 and 4/4 |
+| `err_latch`, error decisions | fail, h1 59, dLev 7, 6/7 (14.2 mV) and 4/4 (19.4 mV) | fail, h1 58, dLev 7, 6/7 (12.3 mV) and 4/4 (19.9 mV) | pass, h1 50, dLev 18, 0/7 (14.9 mV) and 4/4 (16.4 mV) | pass, h1 49, dLev 18, 0/7 (13.1 mV) and 4/4 (16.7 mV) |
 
 The vbn and vbnh references read 0.713 and 1.176 V at the slow cases and 0.556 and 1.043 V at the fast ones. The idac's h1 full scale reads 957.4 to 993.8 uA.
 
@@ -104,15 +104,11 @@ At slow_passives_bcs ngspice found no operating point by Newton, gmin or source 
 
 ### Error decisions at fixed codes
 
-The error-decision bench holds the tap and threshold codes fixed (h1 25 and dLev 22, each 16 uA a step), and judges the decisions against the pattern those codes give. It misses at all six cases run on this tree, and at the locked slow and fast corners too, so the miss does not come from the crossed cases.
+The error-decision bench used to hold h1 at 25 and dLev at 22 codes at every case. The summer levels move with the corner while the DAC steps do not, so those codes put the threshold above every one at 105 C with ss devices, under every one at -40 C with ff devices, and above the ones after a zero at 25 C, and the bench missed at all six cases run and at the locked slow and fast corners. That was a defect of the bench, not of the error latch. The bench now sets both codes at each case from the case's own summer gain, h1 step, threshold line and summer levels, by the rule on the DFE page (section Error decisions), and prints the margin of each decision class at the summer input. The error-decision rows above give the codes, then the error ones after a one with both codes on and the error ones after a zero with h1 at zero, each with its margin.
 
-| Run | h1 0, dLev 22: ones after a one / after a zero | h1 25, dLev 22: ones after a one / after a zero |
-|---|---|---|
-| tt, fast_passives_wcs, slow_passives_bcs | 7/7, 0/4 | 0/7, 4/4 |
-| slow (locked) and both slow split-supply cases | 0/7, 0/4 | 0/7, 0/4 |
-| fast (locked) and both fast split-supply cases | 7/7, 4/4 | 7/7, 4/4 |
+These rows were run with the bench called directly at each case, one run at a time (`python3 bench/dfe/errlevel.py --corner CASE --dir build/crossed/CASE/errlevel`, schematic), because the judge in `bench/crossed.py` still expects the fixed pairs and rejects the new table. Every deck found its operating point by Newton except at slow_passives_bcs, where every deck ran from a power-up.
 
-The locked corners and tt were run by hand (`python3 bench/dfe/errlevel.py --corner tt`, `slow` and `fast`, schematic). With dLev 22 the threshold sits above every one at 105 C with ss devices and under every one at -40 C with ff devices, whichever the supplies, so h1 makes no difference there. At 25 C it sits between the ones after a zero and the ones after a one even without h1. The DFE page's tt table, made on an earlier tree, reads 4/4 after a zero at h1 0 and dLev 22, so the threshold has moved against the summer output since then. Nothing here shows a wrong decision of the error latch itself. The threshold is a fixed current while the summer's levels move with the corner, and in the lane the logic adapts dLev to the level it sees. The proposed fix is in the bench: take the dLev and h1 codes for each corner from that corner's summer gain and threshold step (the gains bench measures both), and judge the same pattern against them. Until then the bench is no test of the error latch away from tt.
+The bench passes at every case with ff devices and at 25 C. At 105 C with ss devices it misses in the same way as the locked slow corner: six of the seven ones after a one read as error ones although they lie 12 to 14 mV under the DC threshold line. So the clocked error latch decides well below its preamplifier's DC balance point there. See the failure note on the error latch's decision point at slow. slow_cold and fast_hot_low were not run again.
 
 ### h1 loop
 

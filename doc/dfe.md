@@ -220,6 +220,10 @@ corner from that corner's own levels:
    two tight sides, give or take half a dLev step.
 5. The two remaining pairs (h1 0 with that dLev, and both codes on) are run.
 
+The old fixed pair at tt (h1 25, dLev 22), taken against ideal ones of 200 mV and the
+gains above, left 19 mV with h1 on and 33 mV without it, so the 15 mV here is the
+stricter test.
+
 The check passes when both codes on give no error one after a one and every one after
 a zero, the other three pairs give every one as an error one, and every margin is
 positive. A margin is the distance of a class's worst reading from the DC threshold
