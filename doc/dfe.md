@@ -253,9 +253,11 @@ balance point there (see the failure note on the error latch's decision point at
 slow). The one that reads right is bit 15, whose bit two before is a zero and which
 sits a few mV lower than the others.
 
-The check fails on a planted fault. A copy of the bench with the sign of dLev reversed
-in the transients (one line) gave 7/7 error ones after a one with both codes on at tt
-and `error_decisions_right = 0`.
+The check fails on a planted fault. Two copies of the bench at tt, each with one line
+changed, both gave 7/7 error ones after a one with both codes on and
+`error_decisions_right = 0`: one with the sign of dLev reversed in the transients (h1 55,
+dLev 12), and one with the error latch on the summer input, ahead of the taps, in the
+transients only (h1 50, dLev 14).
 
 ## Thermal memory
 

@@ -22,6 +22,18 @@ the DC balance point of the error preamplifier at dLev 7. So the instant of the 
 not matter here. The clocked latch decides at least 15 mV (summer output) below the
 point where its preamplifier balances with the summer held.
 
+A scan of dLev at h1 58 with the same pattern at slow (the bench's deck, one transient a
+code, 25 to 27 CPU s each, run by hand with the bench's functions) puts the clocked point
+of these ones between dLev 7 and 8. At dLev 8 (21.4 mV of margin on the DC line) five of
+the seven read as zeros and two stay within 25 mV of undecided half a UI after the
+clock, and at dLev 10 and 12 all seven read as clear zeros. So at slow the latch's
+clocked point lies some 12 to 21 mV (summer input) under its DC line.
+
+At slow_passives_bcs (ss devices, bcs passives, 25 C) the bench chose h1 55 and dLev 11
+and the error latch was still undecided (-0.048 V) half a UI after the clock on bit 31,
+a one after a one 13 mV under the DC line, so the bench stopped there
+(`python3 bench/dfe/errlevel.py --corner slow_passives_bcs`, every deck from a power-up).
+
 ## Measured cause
 
 Not found. The DC line is the gains bench's figure (preamplifier balance in a sweep
@@ -39,7 +51,8 @@ the present window's 14.7 mV gives 0/7. No circuit was changed.
 
 ## Next
 
-Measure the error latch's clocked decision point on a held summer level at slow (dLev
-steps at fixed h1), and compare it with the DC line at the three corners. If the offset
+Measure the error latch's clocked decision point on a held summer level at the three
+corners and compare it with the DC line, so that the bench's threshold line can be the
+clocked one. If the offset
 is the latch's own, the lane's threshold check and the logic's dLev adaptation see it
 too.
