@@ -1,4 +1,4 @@
-# err_latch: ones under the threshold read as errors at slow
+# err_latch: ones under the threshold read as errors when hot
 
 The error-decision bench held h1 at 25 and dLev at 22 codes at every corner. The summer
 levels move with the corner while the DAC steps do not, so those codes missed at the
@@ -33,6 +33,12 @@ At slow_passives_bcs (ss devices, bcs passives, 25 C) the bench chose h1 55 and 
 and the error latch was still undecided (-0.048 V) half a UI after the clock on bit 31,
 a one after a one 13 mV under the DC line, so the bench stopped there
 (`python3 bench/dfe/errlevel.py --corner slow_passives_bcs`, every deck from a power-up).
+
+The same bench at the crossed cases (`python3 bench/dfe/errlevel.py --corner CASE`,
+schematic) shows that the miss follows the temperature more than the devices. It passes
+at slow_cold (ss devices, -40 C, h1 58, dLev 10, 17.0 and 14.7 mV) and misses at
+fast_hot_low (ff devices, 105 C, h1 49, dLev 14, 6/7 at 14.2 mV), as at both slow
+split-supply cases (105 C).
 
 ## Measured cause
 
