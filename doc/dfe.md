@@ -249,9 +249,10 @@ pairs h1 0 / dLev 0, h1 on / dLev 0 and h1 0 / dLev on.
 
 At slow the ones after a one with h1 on lie 12.3 mV under the DC threshold line and
 six of seven still read as error ones, so the clocked latch decides well below its DC
-balance point there (see the failure note on the error latch's decision point when
-hot, where the crossed cases show that the miss follows 105 C rather than the devices). The one that reads right is bit 15, whose bit two before is a zero and which
-sits a few mV lower than the others.
+balance point there. The one that reads right is bit 15, whose bit two before is a
+zero and which sits a few mV lower than the others. The crossed cases show that the
+miss follows 105 C rather than the devices (see the failure note on the error latch's
+decision point when hot).
 
 The check fails on a planted fault. Two copies of the bench at tt, each with one line
 changed, both gave 7/7 error ones after a one with both codes on and
