@@ -107,27 +107,34 @@ def judge_pulse(output, folder, case):
                     f"L1 decisions right: {'yes' if decisions == 1 else 'no'}")
 
 
-ERROR_ROW = r"^\s*(\d+)\s+(\d+)\s+([0-9.]+)\s+(\d+)/(\d+)\s+(\d+)/(\d+)\s*$"
+ERROR_ROW = (r"^\s*(\d+)\s+(\d+)\s+([0-9.]+)\s+(\d+)/(\d+)\s+(\d+)/(\d+)"
+             r"\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s*$")
 
 
 def judge_errlevel(output, folder, case):
-    """h1 at 25 with dLev at 22 must clear every one after a one and no one after a zero; the other
-    code pairs leave every one an error one."""
+    """With the corner's own h1 and dLev codes both on, every one after a one is cleared and no one
+    after a zero; the other three pairs leave every one an error one; every margin is positive. The
+    table is judged here and must agree with the bench's own verdict."""
+    h1, dlev = int(value(output, "h1_code")), int(value(output, "dlev_code"))
     rows = {}
     for match in re.finditer(ERROR_ROW, output, re.M):
-        h1, dlev, _, after_one, ones, after_zero, zeros = (float(group) for group in match.groups())
-        rows[(int(h1), int(dlev))] = (after_one, ones, after_zero, zeros)
-    if sorted(rows) != [(0, 0), (0, 22), (25, 0), (25, 22)]:
-        raise ResultError(f"error table holds code pairs {sorted(rows)}")
+        groups = match.groups()
+        codes = (int(groups[0]), int(groups[1]))
+        if codes in rows:
+            raise ResultError(f"error table holds code pair {codes} twice")
+        rows[codes] = tuple(float(group) for group in groups[3:])
+    if sorted(rows) != sorted([(0, 0), (0, dlev), (h1, 0), (h1, dlev)]):
+        raise ResultError(f"error table holds code pairs {sorted(rows)}, codes {h1}, {dlev}")
     passed = True
-    for codes, (after_one, ones, after_zero, zeros) in rows.items():
-        expected_after_one = 0 if codes == (25, 22) else ones
-        passed &= after_one == expected_after_one and after_zero == zeros
-    after_one, ones, after_zero, zeros = rows[(25, 22)]
-    others = all(row[0] == row[1] and row[2] == row[3] for codes, row in rows.items() if codes != (25, 22))
-    return passed, (f"h1 25, dLev 22: error ones after a one {after_one:.0f}/{ones:.0f} (0 expected), "
-                    f"after a zero {after_zero:.0f}/{zeros:.0f}; other code pairs all ones: "
-                    f"{'yes' if others else 'no'}")
+    for codes, (after_one, ones, after_zero, zeros, margin_one, margin_zero) in rows.items():
+        expected_after_one = 0 if codes == (h1, dlev) else ones
+        passed &= after_one == expected_after_one and after_zero == zeros and min(margin_one, margin_zero) > 0
+    if passed != (value(output, "error_decisions_right") == 1):
+        raise ResultError("error table and error_decisions_right disagree")
+    after_one, ones, after_zero, zeros, margin_one, margin_zero = rows[(h1, dlev)]
+    return passed, (f"h1 {h1}, dLev {dlev}: error ones after a one {after_one:.0f}/{ones:.0f} (0 expected, "
+                    f"margin {margin_one:.1f} mV), after a zero {after_zero:.0f}/{zeros:.0f} "
+                    f"(margin {margin_zero:.1f} mV)")
 
 
 def judge_bias(output, folder, case):

@@ -100,21 +100,33 @@ def test_latch_delay_limit():
     assert not crossed.judge_latch(text.format(15.1), None, "x")[0]
 
 
-ERROR_TABLE = """h1_code dlev_code error_ones_fraction ones_after_one ones_after_zero
-      0         0               0.688 7/7            4/4
-      0        22               0.688 7/7            4/4
-     25         0               0.688 7/7            4/4
-     25        22               0.250 {}/7            {}/4
+ERROR_TABLE = """h1_code = 55
+dlev_code = 12
+h1_code dlev_code error_ones_fraction ones_after_one ones_after_zero margin_one_mv margin_zero_mv
+      0         0               0.688 7/7            4/4          60.1           70.2
+      0        12               0.688 7/7            4/4          20.3           16.3
+     55         0               0.688 7/7            4/4          40.0           50.0
+     55        12               0.250 {}/7            {}/4          {}           15.2
+error_decisions_right = {}
 """
 
 
 def test_error_table_wants_the_taps_ahead_of_the_threshold():
-    assert crossed.judge_errlevel(ERROR_TABLE.format(0, 4), None, "x")[0]
-    assert not crossed.judge_errlevel(ERROR_TABLE.format(7, 4), None, "x")[0]
-    assert not crossed.judge_errlevel(ERROR_TABLE.format(0, 3), None, "x")[0]
-    short = "\n".join(ERROR_TABLE.format(0, 4).splitlines()[:-1])
+    assert crossed.judge_errlevel(ERROR_TABLE.format(0, 4, 14.7, 1), None, "x")[0]
+    assert not crossed.judge_errlevel(ERROR_TABLE.format(7, 4, 14.7, 0), None, "x")[0]
+    assert not crossed.judge_errlevel(ERROR_TABLE.format(0, 3, 14.7, 0), None, "x")[0]
+    assert not crossed.judge_errlevel(ERROR_TABLE.format(0, 4, -2.0, 0), None, "x")[0]
+
+
+def test_error_table_must_be_whole_and_agree_with_the_bench():
+    short = "\n".join(line for line in ERROR_TABLE.format(0, 4, 14.7, 1).splitlines()
+                      if not line.lstrip().startswith("55        12"))
     with pytest.raises(crossed.ResultError):
         crossed.judge_errlevel(short, None, "x")
+    with pytest.raises(crossed.ResultError):
+        crossed.judge_errlevel(ERROR_TABLE.format(0, 4, 14.7, 0), None, "x")
+    with pytest.raises(crossed.ResultError):
+        crossed.judge_errlevel(ERROR_TABLE.format(0, 4, 14.7, 1).replace("dlev_code = 12", ""), None, "x")
 
 
 CONVERTER = """corner x, cpu 30 s

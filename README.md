@@ -55,7 +55,7 @@ The values quoted here are those of `signoff run` in the clean-clone CI of b9e89
 | Training from reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us at tt, 143.83 us at slow, 144.28 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
 | Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 72.70% tt, 75.00% slow, 74.12% fast of trained (row: at least 70; stretch 85 missed) | same | same |
-| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); at the two 25 C cases, where decks holding `dfe_core` now start from a power-up, the CTLE and the isolated pulse pass; bias, DACs, level shifters and the isolated pulse pass at the four split-supply cases; the h1 loop (75.2, 97.6, 80.0 and 81.2 ps) misses, and the error-decision bench misses wherever its fixed codes do not suit the corner's levels (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
+| Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); at the two 25 C cases, where decks holding `dfe_core` now start from a power-up, the CTLE and the isolated pulse pass; bias, DACs, level shifters and the isolated pulse pass at the four split-supply cases; the h1 loop (75.2, 97.6, 80.0 and 81.2 ps) misses, and the error-decision bench, with codes set from each case's own levels, misses at every 105 C case and with ss devices at 25 C, where the clocked error latch decides 12 to 21 mV under its DC threshold (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
 corner. It measures the model's parameters at its corner from the block benches, trains

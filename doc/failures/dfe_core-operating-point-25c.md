@@ -34,4 +34,4 @@ Run by `make crossed CROSSED_BLOCKS="ctle_op ctle_ac h1loop pulse errlevel" CROS
 | error decisions | fail, h1 25 and dLev 22 right (0/7, 4/4), but dLev 22 alone clears the ones after a zero (0/4) (274 CPU s) | fail, the same table (82 CPU s) |
 | h1 loop | fail, 80.0 ps, no wrong decision (374 CPU s) | fail, 81.2 ps, 6 wrong decisions, phase 0 to 1 not timed (125 CPU s) |
 
-The idle CTLE point at slow_passives_bcs (Vce 1.017 and 0.878 V, tail nodes 0.791 and 0.834 V) lies close to the tt-devices variant above. The error decisions give the same table at tt on this tree, so that miss is the bench's fixed codes and not this case (the crossed-case page, section Error decisions at fixed codes). The h1 loop misses are recorded in the failure note on the h1 loop at the crossed cases.
+The idle CTLE point at slow_passives_bcs (Vce 1.017 and 0.878 V, tail nodes 0.791 and 0.834 V) lies close to the tt-devices variant above. The error decisions first gave the same table as at tt on this tree, a miss of the bench's fixed codes. With codes set from the case's own levels the bench still fails here: the error latch is left undecided at bit 31 with a one after a one 13 mV under the threshold line (the crossed-case page, section Error decisions at fixed codes, and the failure note on the error latch's decision point when hot). The h1 loop misses are recorded in the failure note on the h1 loop at the crossed cases.
