@@ -179,6 +179,21 @@ def window_margins(shift_edges, opens, closes):
     return float(min(after)), float(min(ahead))
 
 
+def saved_waves(name, nodes, voltages):
+    """Waveforms of a device's terminal nodes other than ground, each saved and finite."""
+    waves = {}
+    for node in nodes:
+        if node == "0":
+            continue
+        if node not in voltages:
+            raise MeasureError(f"{name}: node {node} not saved")
+        wave = np.asarray(voltages[node], dtype=float)
+        if wave.size == 0 or not np.all(np.isfinite(wave)):
+            raise MeasureError(f"{name}: node {node} missing or garbled")
+        waves[node] = wave
+    return waves
+
+
 def terminal_stress(devices, voltages):
     """Largest voltage between any two terminals of any device.
 
@@ -189,16 +204,7 @@ def terminal_stress(devices, voltages):
         raise MeasureError("no devices to check")
     worst, where = -1.0, None
     for name, nodes in devices.items():
-        waves = []
-        for node in nodes:
-            if node == "0":
-                continue
-            if node not in voltages:
-                raise MeasureError(f"{name}: node {node} not saved")
-            wave = np.asarray(voltages[node], dtype=float)
-            if wave.size == 0 or not np.all(np.isfinite(wave)):
-                raise MeasureError(f"{name}: node {node} missing or garbled")
-            waves.append(wave)
+        waves = list(saved_waves(name, nodes, voltages).values())
         if "0" in nodes:
             waves.append(np.zeros_like(waves[0]))
         stack = np.array(waves)
@@ -220,16 +226,7 @@ def junction_forward(devices, voltages):
     for name, (nodes, kind) in devices.items():
         if kind not in ("nmos", "pmos"):
             raise MeasureError(f"{name}: unknown device kind {kind}")
-        waves = {}
-        for node in nodes:
-            if node == "0":
-                continue
-            if node not in voltages:
-                raise MeasureError(f"{name}: node {node} not saved")
-            wave = np.asarray(voltages[node], dtype=float)
-            if wave.size == 0 or not np.all(np.isfinite(wave)):
-                raise MeasureError(f"{name}: node {node} missing or garbled")
-            waves[node] = wave
+        waves = saved_waves(name, nodes, voltages)
         size = next(iter(waves.values())).size
         level = {node: waves.get(node, np.zeros(size)) for node in nodes}
         drain, _, source, body = nodes

@@ -134,3 +134,13 @@ def worst(values, largest=True):
     pick = max if largest else min
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def preamp_zero(raw):
+    """Summer output at which the error preamplifier balances in a DC sweep."""
+    difference = raw["v(xerr.pp)"] - raw["v(xerr.pn)"]
+    zeros = crossings(raw["v(vd)"], difference, direction=+1)
+    if zeros.size != 1:
+        raise MeasurementError("error preamplifier has no single balance point")
+    # refer the input sweep to the summer output through the summer's own curve
+    return np.interp(zeros[0], raw["v(vd)"], raw["v(s0p)"] - raw["v(s0n)"])

@@ -67,15 +67,6 @@ def summer_levels(raw, bits):
             for previous, found in levels.items()}
 
 
-def preamp_zero(raw):
-    """Summer output at which the error preamplifier balances in a DC sweep."""
-    difference = raw["v(xerr.pp)"] - raw["v(xerr.pn)"]
-    zeros = dfemeasure.crossings(raw["v(vd)"], difference, direction=+1)
-    if zeros.size != 1:
-        raise dfemeasure.MeasurementError("error preamplifier has no single balance point")
-    return np.interp(zeros[0], raw["v(vd)"], raw["v(s0p)"] - raw["v(s0n)"])
-
-
 def static_figures(settings, header, run_dir, power_up):
     """Summer gain, h1 step at the summer output and the dLev threshold line, from DC sweeps."""
     raws, cpu_total = {}, 0.0
@@ -84,8 +75,8 @@ def static_figures(settings, header, run_dir, power_up):
                                             f"gains_{case}.raw", power_up)
         cpu_total += cpu
     gain, h1_step = gains.summer_and_h1(raws)
-    offset = preamp_zero(raws["base"])
-    dlev_step = (preamp_zero(raws["dlev"]) - offset) / gains.CODE
+    offset = dfemeasure.preamp_zero(raws["base"])
+    dlev_step = (dfemeasure.preamp_zero(raws["dlev"]) - offset) / gains.CODE
     if not dlev_step > 0:
         raise dfemeasure.MeasurementError("a positive dLev code must raise the threshold")
     return {"gain": gain, "h1_step": h1_step, "offset": offset, "dlev_step": dlev_step}, cpu_total

@@ -106,17 +106,9 @@ def analyse(raws):
     result["h3_lsb_mv_out"] = (at(base, 0.3) - at(raws["h3"], 0.3)) / CODE * 1e3
     result["trim_lsb_mv_in"] = (at(base, 0.0) - at(raws["trim"], 0.0)) / CODE / gain * 1e3
 
-    def preamp_zero(raw):
-        difference = raw["v(xerr.pp)"] - raw["v(xerr.pn)"]
-        zeros = dfemeasure.crossings(raw["v(vd)"], difference, direction=+1)
-        if zeros.size != 1:
-            raise dfemeasure.MeasurementError("error preamplifier has no single balance point")
-        # refer the input sweep to the summer output through the summer's own curve
-        return np.interp(zeros[0], raw["v(vd)"], raw["v(s0p)"] - raw["v(s0n)"])
-
-    zero = preamp_zero(base)
-    result["dlev_lsb_mv_in"] = (preamp_zero(raws["dlev"]) - zero) / CODE / gain * 1e3
-    result["trime_lsb_mv_in"] = (preamp_zero(raws["trime"]) - zero) / CODE / gain * 1e3
+    zero = dfemeasure.preamp_zero(base)
+    result["dlev_lsb_mv_in"] = (dfemeasure.preamp_zero(raws["dlev"]) - zero) / CODE / gain * 1e3
+    result["trime_lsb_mv_in"] = (dfemeasure.preamp_zero(raws["trime"]) - zero) / CODE / gain * 1e3
     result["s0_span_mv"] = (s0.max() - s0.min()) / 2 * 1e3
     return result
 
