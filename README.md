@@ -28,18 +28,18 @@ hand; two CMOS back-end cells (`cmos_clkdiv` and `err_subsampler`) are generated
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
 at each corner on the codes that the logic trained on the model at that corner.
-The values quoted here are those of `signoff run` in the clean-clone CI of b9e89f4 (`.ci/run`, recorded), the first with the hand-written deserialiser, the converter without followers and the dithered offset search. Block figures come from the block benches named.
+The values quoted here are those of `signoff run` in the clean-clone CI of 24dd733 (`.ci/run`, recorded), the first with the CTLEs' mute tail guards, the 1.8 mA retimers, the mended window flop of the deserialiser and the 120 uA divider start. Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams at tt, slow and fast, and 0 in 96 bits of the two transistor deserialisers at each | schematic | `signoff run` (bench `lane`) in CI, recorded |
-| Eye at the DFE summer output at L1's sampling instant | 292.4 mV and 0.912 UI at tt, 303.7 mV and 0.824 UI at slow, 281.2 mV and 0.944 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
-| Model's inner eye against the lane's | 335.5 mV (14.8%) at tt, 332.9 mV (9.6%) at slow, 300.4 mV (6.8%) at fast (row: within 20%) | model and schematic | same |
-| Energy per bit, both supplies | 13.25 pJ at tt (vcc 77.6 mA, vdd 15.1 mA; row: at most 20), 12.26 pJ at slow, 14.36 pJ at fast | schematic | same |
+| Eye at the DFE summer output at L1's sampling instant | 265.7 mV and 0.912 UI at tt, 243.9 mV and 0.896 UI at slow, 297.0 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 299.8 mV (12.8%) at tt, 271.8 mV (11.4%) at slow, 330.0 mV (11.1%) at fast (row: within 20%) | model and schematic | same |
+| Energy per bit, both supplies | 13.14 pJ at tt (vcc 76.8 mA, vdd 15.1 mA; row: at most 20), 12.09 pJ at slow, 14.26 pJ at fast | schematic | same |
 | Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
-| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 2 of 114 clear samples at tt, 4 of 115 at slow, 0 of 100 at fast; not met after three recorded attempts (row: 0) | schematic | same |
+| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 3 of 112 clear samples at tt, 3 of 108 at slow, 3 of 107 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
-| Setup of phase 1's first demultiplexer stage | 37.0, 38.4 and 35.8 ps at tt, slow and fast | schematic | same |
+| Setup of phase 1's first demultiplexer stage | 36.7, 38.0 and 35.5 ps at tt, slow and fast | schematic | same |
 | Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.26, 0.35 and 0.19 mV at tt, slow and fast with the tail guards that keep every CTLE tail node at or under 1.14 V under mute (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
@@ -54,13 +54,13 @@ The values quoted here are those of `signoff run` in the clean-clone CI of b9e89
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
 | Training from reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us at tt, 143.83 us at slow, 144.28 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 72.70% tt, 75.00% slow, 74.12% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.07% tt, 74.01% slow, 72.05% fast of trained (row: at least 70; stretch 85 missed) | same | same |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); at the two 25 C cases, where decks holding `dfe_core` now start from a power-up, the CTLE and the isolated pulse pass; bias, DACs, level shifters and the isolated pulse pass at the four split-supply cases; the h1 loop (75.2, 97.6, 80.0 and 81.2 ps) misses, and the error-decision bench, with codes set from each case's own levels, misses at every 105 C case and with ss devices at 25 C, where the clocked error latch decides 12 to 21 mV under its DC threshold (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
 corner. It measures the model's parameters at its corner from the block benches, trains
-the logic on the model, and runs the codes that the logic ends with (CTLE 3 and 4, taps
-+8, -14, -13, dLev 19 at tt). The budget's codes are printed beside them for reference.
+the logic on the model, and runs the codes that the logic ends with (CTLE 3 and 1, taps
++11, -11, -11, dLev 18 at tt). The budget's codes are printed beside them for reference.
 Its h1 has the other sign, because the budget takes its cursors ahead of the summer,
 whose slow settling adds a positive first post-cursor (`doc/lane.md`, "Sign of h1"). The
 bench places the I clock so that L1's sampling instant, the buffered crossing plus L1's
@@ -102,8 +102,8 @@ copy of the configuration.
 `signoff run` also plants three faults in copies of the project, each of which must fail
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
-coefficient pulls the tracking margin down to 60.14%, 66.71% and 58.50% at tt, slow and fast
-(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of b9e89f4,
+coefficient pulls the tracking margin down to 60.43%, 71.18% and 59.57% at tt, slow and fast
+(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of 24dd733,
 recorded).
 
 The rows that are not met yet, and the parts that are not built yet, stand in
@@ -119,10 +119,10 @@ Two commands cover the normal work:
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`), which prints its own CPU
-minutes at its end. In the clean-clone CI of b9e89f4 the lane bench took 33, 36 and 43
-CPU minutes at tt, slow and fast (28, 27 and 37 of them in the lane transient; the bench's
-printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` is 130 minutes, three times the fast bench's CPU,
-and the whole `.ci/run` took 60 minutes of wall time and 169.0 CPU minutes on 8 cores with
+minutes at its end. In the clean-clone CI of 24dd733 the lane bench took 34, 35 and 39
+CPU minutes at tt, slow and fast (28, 26 and 33 of them in the lane transient; the bench's
+printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` of 130 minutes is more than three times the fast bench's CPU,
+and the whole `.ci/run` took 56 minutes of wall time and 158.2 CPU minutes on 8 cores with
 the three corners side by side (recorded). The model bench takes 5 to 9 CPU minutes a
 corner (time-out 30 minutes) and the logic bench under a minute. The offset bench, about
 100 CPU s a sample, does not fit beside them yet. `make lane-bench CORNER=tt` runs the

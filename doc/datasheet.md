@@ -85,17 +85,17 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 
 Transistor lane with PRBS7 at 16 Gb/s through the channel model and the pads, from
 the lane bench (`bench/lane.py`), on the codes that the logic trained on the model at
-each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of b9e89f4.
+each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of 24dd733.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | `signoff run` (bench `lane`) in CI, recorded |
 | Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
-| Eye at the DFE summer output at L1's sampling instant (schematic) | 292.4 mV, 0.912 UI | 303.7 mV, 0.824 UI | 281.2 mV, 0.944 UI | same |
-| Energy per bit, both supplies, clock buffers included | 13.25 pJ | 12.26 pJ | 14.36 pJ | same |
-| vcc, vdd current | 77.6 mA, 15.1 mA | 76.1 mA, 13.6 mA | 79.8 mA, 16.0 mA | same |
-| Model's inner eye against the lane's | 335.5 mV (14.8%) | 332.9 mV (9.6%) | 300.4 mV (6.8%) | same |
-| Error latch against the trained threshold at its own sampling instant, clear samples | 2 of 114 disagree | 4 of 115 disagree | 0 of 100 disagree | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 265.7 mV, 0.912 UI | 243.9 mV, 0.896 UI | 297.0 mV, 0.928 UI | same |
+| Energy per bit, both supplies, clock buffers included | 13.14 pJ | 12.09 pJ | 14.26 pJ | same |
+| vcc, vdd current | 76.8 mA, 15.1 mA | 74.9 mA, 13.6 mA | 79.2 mA, 16.1 mA | same |
+| Model's inner eye against the lane's | 299.8 mV (12.8%) | 271.8 mV (11.4%) | 330.0 mV (11.1%) | same |
+| Error latch against the trained threshold at its own sampling instant, clear samples | 3 of 112 disagree | 3 of 108 disagree | 3 of 107 disagree | same |
 
 ## Logic and model
 
@@ -109,8 +109,8 @@ Figures from the model are estimates with the noise and jitter stated.
 | Output bits unknown after reset (Icarus) | 0 | | | same |
 | Training, reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us | 143.83 us | 144.28 us | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 72.70% | 75.00% | 74.12% | `signoff run` (bench `model`) in CI, recorded |
-| Noise (front end, rms) and clock jitter (clock buffer, rms) | 1.17 mV, 0.019 ps | 1.11 mV, 0.023 ps | 1.09 mV, 0.015 ps | same |
+| Tracking margin through the ramp, share of trained | 75.07% | 74.01% | 72.05% | `signoff run` (bench `model`) in CI, recorded |
+| Noise (front end, rms) and clock jitter (clock buffer, rms) | 1.07 mV, 0.019 ps | 1.18 mV, 0.023 ps | 1.09 mV, 0.015 ps | same |
 | Generic cells after `synth` | 12450, 1316 of them flops | | | `make logic-synth`, recorded |
 
 ## Not met or not measured yet

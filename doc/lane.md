@@ -262,62 +262,39 @@ an inverted latch, a garbled record and an aperture outside its sweep.
 ## Results
 
 Schematic, ngspice 45 with one thread, the logic's codes trained on the model at each
-corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of b9e89f4, the first with the hand-written deserialiser and the converter without followers; the eyes below are the ones that run drew.
+corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of 24dd733, the first with the CTLEs' mute tail guards, the 1.8 mA retimers, the error latch's shared preamplifier load, the mended window flop of the deserialiser and the 120 uA divider start; the eyes below are the ones that run drew.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| CTLE codes; taps h1, h2, h3; dLev; trims | 3 and 4; +8, -14, -13; 19; -1, -1, -1 | 6 and 5; +16, -16, -26; 21; 0, 0, 0 | 2 and 1; +9, -4, -4; 20; -1, -1, -2 |
-| Clock phase (rising EMF crossing, modulo 125 ps) | 79.27 ps | 84.37 ps | 75.25 ps |
+| CTLE codes; taps h1, h2, h3; dLev; trims | 3 and 1; +11, -11, -11; 18; -1, -1, -1 | 3 and 2; +15, -7, -10; 16; 0, 0, 0 | 3 and 0; +9, -11, -10; 21; -1, -1, -2 |
+| Clock phase (rising EMF crossing, modulo 125 ps) | 80.36 ps | 84.58 ps | 75.32 ps |
 | Bit errors of the eight streams, bits compared | 0 of 520 | 0 of 520 | 0 of 520 |
 | Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 96 |
-| Summer eye at L1's sampling instant | 292.4 mV, 0.912 UI | 303.7 mV, 0.824 UI | 281.2 mV, 0.944 UI |
-| Model's inner eye, error (row: at most 20%) | 335.5 mV, 14.8% | 332.9 mV, 9.6% | 300.4 mV, 6.8% |
+| Summer eye at L1's sampling instant | 265.7 mV, 0.912 UI | 243.9 mV, 0.896 UI | 297.0 mV, 0.928 UI |
+| Model's inner eye, error (row: at most 20%) | 299.8 mV, 12.8% | 271.8 mV, 11.4% | 330.0 mV, 11.1% |
 | Error latch against L1 0 at zero threshold | 0 disagreements | 0 disagreements | 0 disagreements |
-| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 2 of 114 | 4 of 115 | 0 of 100 |
-| Phase-1 setup of the first demultiplexer stage (`phase1_setup_ps`) | 37.0 ps | 38.4 ps | 35.8 ps |
-| Energy per bit (vcc, vdd current) | 13.25 pJ (77.6 mA, 15.1 mA) | 12.26 pJ (76.1 mA, 13.6 mA) | 14.36 pJ (79.8 mA, 16.0 mA) |
+| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 3 of 112 | 3 of 108 | 3 of 107 |
+| Phase-1 setup of the first demultiplexer stage (`phase1_setup_ps`) | 36.7 ps | 38.0 ps | 35.5 ps |
+| Energy per bit (vcc, vdd current) | 13.14 pJ (76.8 mA, 15.1 mA) | 12.09 pJ (74.9 mA, 13.6 mA) | 14.26 pJ (79.2 mA, 16.1 mA) |
 | Mean pad voltage (row: under 5 mV) | 3.5 mV | 3.7 mV | 3.4 mV |
-| CPU of the lane transient, a compared bit | 1669 s, 3.21 s | 1618 s, 3.11 s | 2210 s, 4.25 s |
-| Power-up attempts of the lane deck | first | first | fourth |
+| CPU of the lane transient, a compared bit | 1668 s, 3.21 s | 1572 s, 3.02 s | 1990 s, 3.83 s |
+| Power-up attempts of the lane deck | first | first | first |
 
 Every lane carried every bit: the eight streams in the designed order at one latency, and
 the two transistor deserialisers' words. The phase-1 streams reach their first
 demultiplexer stage one UI later against the 4 GHz clock than phase 0's, so phase 1 has
-the shorter setup, 36 to 38 ps, and phase 0 the shorter hold, 23 to 25 ps. A phase-1
+the shorter setup, 35 to 38 ps, and phase 0 the shorter hold. A phase-1
 capture one UI late would show as a setup near zero and as errors of the fixed-order
 compare.
 
-The error latch's threshold check misses at tt and slow (`doc/failures/err_latch-threshold-memory.md`).
+The error latch's threshold check misses at every corner now, by 3 samples each (`doc/failures/err_latch-threshold-memory.md`). The error-decision bench, with its codes set from each corner's own levels, finds the clocked error latch deciding 12 to 21 mV under its DC threshold at 105 C (the failure note on the error latch's decision point when hot).
 
-The deserialiser and the converter changed under these figures. The two transistor
-deserialisers hold 182 MOSFETs each instead of 624, and the nine converters hold 40 each
-instead of 13 MOSFETs and two HBTs, which moved about 5 mA from vcc to vdd. The lane
-transient took 7 to 11% less CPU than in the clean-clone CI of 60af3a3 (1797, 1822 and
-2301 s), and in by-hand runs of the same tree on a less loaded machine 1405, 1284 and
-1834 s (2.70, 2.47 and 3.53 s a compared bit), against 2.5 s. At tt and slow the lane
-deck powered up at its first attempt. At fast its first three attempts ended with "tran
-simulation(s) aborted" both by hand and in CI. The first one stopped 217 ns into the
-power-up with the temperature NaN in `xlane.xdm11.xqe6`, but that device, the last HBT of the
+The fast lane deck powered up at its first attempt, as tt and slow did. Its first attempt used to stop 217 ns into the power-up with the temperature NaN in `xlane.xdm11.xqe6`, but that device, the last HBT of the
 netlist, only read the NaN. The `clk2g` converter's CMOS stages, with 15 mV at the
 converter's input, crept through their threshold and flipped inside a 10 ns step. The
-divider start current is now 120 uA, and the fast lane then powered up at its first attempt.
+divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). Some block decks of the bench still need their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them), which the bench's retries carry.
 
-We ran the lanes of this tree by hand with that change, one core each, side by side on a
-loaded machine (`signoff sim signoff/lane.toml lane --corner fast` and `--corner tt`,
-schematic, the codes and clock phase of the table). Each powered up at its first attempt
-and repeated the table's figures.
-
-| Figure | tt | fast |
-|---|---|---|
-| Bit errors, deserialised bits, L1 errors | 0 of 520, 0 of 96, 0 | 0 of 520, 0 of 96, 0 |
-| Summer eye at L1's instant | 292.4 mV, 0.912 UI | 281.2 mV, 0.944 UI |
-| Error latch at zero threshold, at the trained dLev | 0, 2 of 114 | 0, 0 of 100 |
-| Energy per bit (vcc, vdd current) | 13.25 pJ (77.6, 15.1 mA) | 14.36 pJ (79.9, 16.0 mA) |
-| CPU of the lane transient, a compared bit | 1563 s, 3.01 s | 1870 s, 3.60 s |
-
-The fast lane no longer pays for three stopped attempts and 6 us of 1 ns steps, but its CPU
-a compared bit is still over 2.5 s. The machine was loaded, so compare the two corners of
-this run with each other (1.20) rather than with the CI's (1.32).
+The lane transient's CPU a compared bit, 3.21, 3.02 and 3.83 s, is over 2.5 s at every corner. The clean-clone CI of e804c29 read 1.96, 1.95 and 2.72 s on the tree before these changes, and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.19 times tt, against 1.39 in the CI of e804c29, where fast paid for three stopped power-up attempts.
 
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)
