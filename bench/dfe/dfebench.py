@@ -164,14 +164,10 @@ def power_up_sweep(text, run_dir, header, name):
     count = int(round((last - first) / step))
     length = count * DWELL
     ramp = f"pwl(0 {first!r} {length!r} {first + count * step!r})"
-    import lanebase
-    folder = kit.RunFolder(run_dir, header)
-    start = lanebase.SETTLE_TIME
-    deck = kit.power_up_text(text, start, sweep=(source, ramp))
-    data = lanebase.run_from_power_up(folder, name, deck, stop=start + length, pace=DWELL)
-    at = start + DWELL * np.arange(count + 1)
+    data, cpu = kit.from_power_up(run_dir, header, name, text, length, pace=DWELL, sweep=(source, ramp))
+    at = DWELL * np.arange(count + 1)
     result = {key: np.interp(at, data["time"], values) for key, values in data.items() if key != "time"}
-    return result, folder.cpu.get(name, 0.0)
+    return result, cpu
 
 
 def corner_from_args(argv=None):
