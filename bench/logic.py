@@ -8,6 +8,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "logic_params_tt.txt"
+MODEL_CASE = ROOT / "tests" / "cases" / "model_params_tt.txt"
 MODEL_MAIN = "model/rx_model_main.cpp"
 DESIGN_FAILED = 3
 
@@ -17,6 +18,12 @@ DESIGN_FAILED = 3
 MEMORY_CASE = ["memory 0 0.010", "memory 1 0.010", "memory 2 0.010",
                "offset 0 -0.0150", "offset 1 0.0080", "offset 2 0.0200"]
 SLICERS = (("l1_0", "trim0"), ("l1_1", "trim1"), ("error", "trime"))
+
+# Third review, U7: on the model bench's own tt parameters, training cold and at 25 C must
+# end on a pair whose inner eye is at least this, in mV at the summer output.
+CTLE_SEARCH_EYE_MV = 260
+CTLE_SEARCH_TEMPERATURES = {"cold": -40, "warm": 25}
+CTLE_SEARCH_SEEDS = range(1, 9)
 
 # Icarus reset test: every input driven from time zero, reset held for 8 clk125 cycles, every
 # output bit sampled at each clk125 edge from 2 cycles after power-up to 400 cycles
@@ -268,6 +275,19 @@ def bench(runner, directory):
         zero, full = ends.values()
         for index, code in enumerate(("ctle1", "ctle2", "tap1", "tap2", "tap3", "dlev")):
             check(f"r1.{code}", within(zero[index], full[index], 2), f"{zero[index]:g} and {full[index]:g}")
+
+    # third review U7: the CTLE search ranks the pairs by their eye, cold as well
+    if not MODEL_CASE.is_file():
+        raise BenchError(f"no parameter case {MODEL_CASE}")
+    for label, temperature in CTLE_SEARCH_TEMPERATURES.items():
+        for seed in CTLE_SEARCH_SEEDS:
+            name = f"ctle_search_{label}_{seed}"
+            figures = case(name, run(name, f"+seed={seed}", "+scenario=train", f"+temp_c={temperature}",
+                                     params=MODEL_CASE), mode=4, status=0, prbs31_errors=0)
+            if figures:
+                eye, ctle1, ctle2 = need(figures, "inner_eye_mv", "code_ctle1", "code_ctle2")
+                check(f"{name}.inner_eye", eye >= CTLE_SEARCH_EYE_MV,
+                      f"{eye:g} mV on CTLE {ctle1:g} and {ctle2:g}")
 
     # review R7: divider power-up state from the seed
     for seed in (2, 3, 4, 5):

@@ -102,8 +102,9 @@ module rx_logic (
   // loops
   logic signed [6:0] tap1_value, tap2_value, tap3_value, dlev_value;
   logic              lms_load, lms_load_zero, lms_adapt, lms_mission;
-  logic              probe_clear, probe, dlev_zero, dlev_probe;
-  logic [11:0]       probe_low;
+  logic              probe_load, probe, probe_sum, dlev_zero, dlev_probe;
+  logic [5:0]        probe_level;
+  logic [11:0]       probe_score;
   logic [1:0]        sampled;
 
   rx_sslms sslms (
@@ -115,9 +116,9 @@ module rx_logic (
       .dlev_start(lms_load_zero ? 7'sd0 : from_code(start_taps[27:21])),
       .adapt(lms_adapt),
       .majority(lms_mission ? majority_mission : majority_training),
-      .probe_clear, .probe,
+      .probe_load, .probe, .probe_sum,
       .tap1(tap1_value), .tap2(tap2_value), .tap3(tap3_value), .dlev(dlev_value),
-      .probe_low, .sampled
+      .probe_level, .probe_score, .sampled
   );
 
   // sequencer
@@ -126,11 +127,11 @@ module rx_logic (
       .timeout_reset, .timeout_offset, .timeout_ctle, .timeout_dfe, .timeout_mission,
       .ctle1_start(start_ctle[2:0]), .ctle2_start(start_ctle[5:3]),
       .trim_done, .trim_fail, .word(rx_word), .err(word_err),
-      .tap1(tap1_value), .dlev(dlev_value), .probe_low, .sampled,
+      .tap1(tap1_value), .dlev(dlev_value), .probe_score, .sampled,
       .mode, .status, .cal_fail, .slot,
       .ctle1(ctle1_code), .ctle2(ctle2_code), .mute,
       .trim_start, .trim_run, .lms_load, .lms_load_zero, .lms_adapt, .lms_mission,
-      .probe_clear, .probe, .dlev_zero, .dlev_probe
+      .probe_load, .probe, .probe_sum, .dlev_zero, .dlev_probe
   );
 
   // PRBS
@@ -145,17 +146,8 @@ module rx_logic (
 
   // codes to the lane
   logic signed [6:0] dlev_out;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [9:0]        dlev_scaled;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [5:0]        dlev_reduced;
 
-  // the CTLE probe lowers the threshold to 15/16 of its code, rounded towards zero
-  assign dlev_scaled  = {3'b0, dlev_value[6] ? 7'(-dlev_value) : dlev_value} * 10'd15;
-  assign dlev_reduced = dlev_scaled[9:4];
-  assign dlev_out     = dlev_zero ? 7'sd0 :
-                        dlev_probe ? (dlev_value[6] ? -$signed({1'b0, dlev_reduced}) : $signed({1'b0, dlev_reduced})) :
-                        dlev_value;
+  assign dlev_out = dlev_zero ? 7'sd0 : dlev_probe ? $signed({1'b0, probe_level}) : dlev_value;
 
   assign tap1  = to_code(tap1_value);
   assign tap2  = to_code(tap2_value);

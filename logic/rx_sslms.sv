@@ -2,8 +2,12 @@
 // clk125 word carries two error samples at the error slot. A sample counts only
 // when its own decision has the threshold's sign. It then votes sign(e) for dLev
 // and sign(e) * sign(d(k-i)) for tap i. After `majority` counted samples each
-// code moves one LSB towards its vote, and stays on a tie.
-module rx_sslms (
+// code moves one LSB towards its vote, and stays on a tie. For the CTLE search a
+// probe walks a second threshold down from dLev to a low quantile of the ones,
+// with the taps held, and sums its level as an estimate of the inner eye.
+module rx_sslms #(
+    parameter int PROBE_CLIMB = 15
+) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [127:0]      word,
@@ -16,13 +20,15 @@ module rx_sslms (
     input  logic signed [6:0] dlev_start,
     input  logic              adapt,
     input  logic [5:0]        majority,
-    input  logic              probe_clear,
+    input  logic              probe_load,
     input  logic              probe,
+    input  logic              probe_sum,
     output logic signed [6:0] tap1,
     output logic signed [6:0] tap2,
     output logic signed [6:0] tap3,
     output logic signed [6:0] dlev,
-    output logic [11:0]       probe_low,
+    output logic [5:0]        probe_level,
+    output logic [11:0]       probe_score,
     output logic [1:0]        sampled
 );
 
@@ -133,14 +139,37 @@ module rx_sslms (
     end
   end
 
-  // eye probe: counted samples below the threshold
+  // Eye probe. A usable one under the probe threshold steps it down a code at once,
+  // and PROBE_CLIMB usable ones above it step it up a code, so it settles where about
+  // 1 / (PROBE_CLIMB + 1) of the ones fall under it. That level is in threshold codes,
+  // the same volts for every CTLE pair, unlike a count relative to each pair's dLev.
+  logic [6:0] probe_above;
+  logic       probe_low;
+  logic [1:0] probe_high;
+
+  assign probe_low  = |(use_sample & ~e);
+  assign probe_high = {1'b0, use_sample[0] & e[0]} + {1'b0, use_sample[1] & e[1]};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      probe_low <= '0;
-    end else if (probe_clear) begin
-      probe_low <= '0;
+      probe_level <= '0;
+      probe_above <= '0;
+      probe_score <= '0;
+    end else if (probe_load) begin
+      probe_level <= dlev[6] ? '0 : dlev[5:0];
+      probe_above <= '0;
+      probe_score <= '0;
     end else if (probe) begin
-      probe_low <= probe_low + 12'({1'b0, use_sample[0] & ~e[0]} + {1'b0, use_sample[1] & ~e[1]});
+      if (probe_low) begin
+        if (probe_level != '0) probe_level <= probe_level - 6'd1;
+        probe_above <= '0;
+      end else if (probe_above + 7'(probe_high) >= 7'(PROBE_CLIMB)) begin
+        if (probe_level != '1) probe_level <= probe_level + 6'd1;
+        probe_above <= '0;
+      end else begin
+        probe_above <= probe_above + 7'(probe_high);
+      end
+      if (probe_sum) probe_score <= probe_score + 12'(probe_level);
     end
   end
 

@@ -8,8 +8,10 @@ module rx_train #(
     parameter int RESET_CYCLES = 16,
     parameter int SETTLE       = 8,
     parameter int SLOT_CYCLES  = 128,
-    parameter int CTLE_ADAPT   = 250,
-    parameter int CTLE_PROBE   = 100,
+    parameter int CTLE_ADAPT   = 200,
+    parameter int CTLE_LONGEST = 300,
+    parameter int CTLE_PROBE   = 150,
+    parameter int CTLE_SUM     = 64,
     parameter int DFE_CYCLES   = 2000,
     parameter int CTLE_PERIOD  = 4096,
     parameter int CTLE_BAND    = 24,
@@ -32,7 +34,7 @@ module rx_train #(
     input  logic [1:0]        err,
     input  logic signed [6:0] tap1,
     input  logic signed [6:0] dlev,
-    input  logic [11:0]       probe_low,
+    input  logic [11:0]       probe_score,
     input  logic [1:0]        sampled,
     output logic [2:0]        mode,
     output logic [3:0]        status,
@@ -47,8 +49,9 @@ module rx_train #(
     output logic              lms_load_zero,
     output logic              lms_adapt,
     output logic              lms_mission,
-    output logic              probe_clear,
+    output logic              probe_load,
     output logic              probe,
+    output logic              probe_sum,
     output logic              dlev_zero,
     output logic              dlev_probe
 );
@@ -62,7 +65,7 @@ module rx_train #(
                          ST_NO_CTLE = 4'd9;
 
   typedef enum logic [2:0] {TRIMMING, SLOT_SETTLE, SLOT_COUNT, CANDIDATE_SETTLE, CANDIDATE_ADAPT,
-                            PROBE_SETTLE, PROBING} phase_t;
+                            PROBING} phase_t;
 
   phase_t      phase;
   logic [15:0] step_count;
@@ -95,13 +98,23 @@ module rx_train #(
 
   // CTLE candidates: CTLE1 swept at the start CTLE2, then CTLE2 at the best CTLE1
   logic [3:0]  candidate;
-  logic [12:0] best_score, score;
+  logic [11:0] best_score, score;
   logic [2:0]  best_ctle1, best_ctle2;
 
   logic better;
 
-  assign better = score < best_score;
-  assign score = (dlev <= 7'sd0 || dlev == 7'sd63) ? 13'h1fff : {1'b0, probe_low};
+  // A pair whose dLev ended at 0 or at full scale scores nothing, and the earlier
+  // candidate wins a tie.
+  assign score  = (dlev <= 7'sd0 || dlev == 7'sd63) ? '0 : probe_score;
+  assign better = score > best_score;
+
+  // The probe starts from dLev, so dLev must have settled first: a candidate adapts
+  // until dLev has stepped both up and down since half of CTLE_ADAPT, and at most
+  // CTLE_LONGEST cycles. A dLev still climbing after a CTLE change has not settled.
+  logic signed [6:0] dlev_last;
+  logic              dlev_rose, dlev_fell, settled;
+
+  assign settled = dlev_rose && dlev_fell;
 
   logic timed_out;
   logic [15:0] timeout;
@@ -134,9 +147,12 @@ module rx_train #(
       ctle1            <= '0;
       ctle2            <= '0;
       candidate        <= '0;
-      best_score       <= '1;
+      best_score       <= '0;
       best_ctle1       <= '0;
       best_ctle2       <= '0;
+      dlev_last        <= '0;
+      dlev_rose        <= 1'b0;
+      dlev_fell        <= 1'b0;
       for (int p = 0; p < 32; p++) agree[p] <= '0;
     end else if (start) begin
       mode        <= RESET;
@@ -199,7 +215,7 @@ module rx_train #(
                   mode        <= CTLE_SEARCH;
                   phase       <= CANDIDATE_SETTLE;
                   candidate   <= '0;
-                  best_score  <= '1;
+                  best_score  <= '0;
                   ctle1       <= '0;
                   ctle2       <= ctle2_start;
                   step_count  <= '0;
@@ -216,23 +232,26 @@ module rx_train #(
 
         CTLE_SEARCH: begin
           case (phase)
-            CANDIDATE_SETTLE:
+            CANDIDATE_SETTLE: begin
+              dlev_rose <= 1'b0;
+              dlev_fell <= 1'b0;
               if (phase_count == 16'(SETTLE - 1)) begin
                 phase       <= CANDIDATE_ADAPT;
                 phase_count <= '0;
               end
+            end
 
-            CANDIDATE_ADAPT:
-              if (phase_count == 16'(CTLE_ADAPT - 1)) begin
-                phase       <= PROBE_SETTLE;
-                phase_count <= '0;
+            CANDIDATE_ADAPT: begin
+              dlev_last <= dlev;
+              if (phase_count >= 16'(CTLE_ADAPT / 2)) begin
+                if (dlev > dlev_last) dlev_rose <= 1'b1;
+                if (dlev < dlev_last) dlev_fell <= 1'b1;
               end
-
-            PROBE_SETTLE:
-              if (phase_count == 16'(SETTLE - 1)) begin
+              if ((phase_count >= 16'(CTLE_ADAPT - 1) && settled) || phase_count == 16'(CTLE_LONGEST - 1)) begin
                 phase       <= PROBING;
                 phase_count <= '0;
               end
+            end
 
             default:
               if (phase_count == 16'(CTLE_PROBE - 1)) begin
@@ -251,7 +270,7 @@ module rx_train #(
                 end else if (candidate == 4'd15) begin
                   ctle1 <= better ? ctle1 : best_ctle1;
                   ctle2 <= better ? ctle2 : best_ctle2;
-                  if ((better ? score : best_score) == 13'h1fff) begin
+                  if ((better ? score : best_score) == '0) begin
                     mode   <= FROZEN;
                     status <= ST_NO_CTLE;
                   end else begin
@@ -329,10 +348,11 @@ module rx_train #(
     lms_adapt     = (mode == CTLE_SEARCH && phase == CANDIDATE_ADAPT) ||
                     (mode == DFE_ADAPT && phase_count >= 16'(SETTLE)) || mode == MISSION;
     lms_mission   = mode == MISSION;
-    probe_clear   = mode == CTLE_SEARCH && phase == PROBE_SETTLE;
+    probe_load    = mode == CTLE_SEARCH && phase == CANDIDATE_ADAPT;
     probe         = mode == CTLE_SEARCH && phase == PROBING;
+    probe_sum     = probe && phase_count >= 16'(CTLE_PROBE - CTLE_SUM - 1);
     dlev_zero     = mode == RESET || mode == OFFSET_CAL;
-    dlev_probe    = mode == CTLE_SEARCH && (phase == PROBE_SETTLE || phase == PROBING);
+    dlev_probe    = probe;
   end
 
 endmodule

@@ -105,8 +105,9 @@ def test_case_generator_refuses_a_garbled_table():
         logic_case.write(bad, io.StringIO())
 
 
-def test_committed_case_holds_every_pulse_row():
-    text = (ROOT / "tests" / "cases" / "logic_params_tt.txt").read_text()
+@pytest.mark.parametrize("name", ["logic_params_tt.txt", "model_params_tt.txt"])
+def test_committed_case_holds_every_pulse_row(name):
+    text = (ROOT / "tests" / "cases" / name).read_text()
     entries = [line.split() for line in text.splitlines() if line and not line.startswith("#")]
     length = int(next(float(e[2]) for e in entries if e[0] == "pulse_len"))
     assert sum(1 for e in entries if e[0] == "pulse") == 64 * length
@@ -171,12 +172,13 @@ module sslms_tb;
   logic [127:0] word = '0;
   logic [1:0] err = '0;
   logic signed [6:0] tap1, tap2, tap3, dlev;
-  logic [11:0] probe_low;
+  logic [5:0] probe_level;
+  logic [11:0] probe_score;
   logic [1:0] sampled;
 
   rx_sslms dut (.clk, .rst_n, .word, .err, .slot(6'd10), .load, .tap1_start(7'sd0), .tap2_start(7'sd0),
-                .tap3_start(7'sd0), .dlev_start(7'sd%(dlev)d), .adapt, .majority(6'd4), .probe_clear(1'b0),
-                .probe(1'b0), .tap1, .tap2, .tap3, .dlev, .probe_low, .sampled);
+                .tap3_start(7'sd0), .dlev_start(7'sd%(dlev)d), .adapt, .majority(6'd4), .probe_load(1'b0),
+                .probe(1'b0), .probe_sum(1'b0), .tap1, .tap2, .tap3, .dlev, .probe_level, .probe_score, .sampled);
 
   always #4 clk = ~clk;
 
@@ -231,6 +233,91 @@ def test_sslms_steps_once_per_majority(tmp_path):
     figures = _sslms(tmp_path, d=1, e=0, dlev=20)
     assert figures["dlev"] == 12.0
     assert figures["tap1"] == -8.0
+
+
+PROBE_TESTBENCH = """
+`timescale 1ns/1ps
+module probe_tb;
+  logic clk = 0, rst_n = 0, load = 0, probe_load = 0, probe = 0, probe_sum = 0;
+  logic [127:0] word = '0;
+  logic [1:0] err = '0;
+  logic signed [6:0] tap1, tap2, tap3, dlev;
+  logic [5:0] probe_level;
+  logic [11:0] probe_score;
+  logic [1:0] sampled;
+
+  rx_sslms dut (.clk, .rst_n, .word, .err, .slot(6'd10), .load, .tap1_start(7'sd0), .tap2_start(7'sd0),
+                .tap3_start(7'sd0), .dlev_start(7'sd20), .adapt(1'b0), .majority(6'd4), .probe_load,
+                .probe, .probe_sum, .tap1, .tap2, .tap3, .dlev, .probe_level, .probe_score, .sampled);
+
+  always #4 clk = ~clk;
+
+  // one clocked cycle of two samples at the slot: d(k) as given, e as given
+  task automatic samples(input logic d, input logic [1:0] e);
+    @(negedge clk);
+    word = '0;
+    word[10] = d;
+    word[74] = d;
+    err = e;
+    @(posedge clk);
+    #1;
+  endtask
+
+  initial begin
+    #10 rst_n = 1;
+    @(negedge clk) load = 1;
+    @(negedge clk) load = 0;
+    probe_load = 1;
+    @(negedge clk) probe_load = 0;
+    probe = 1;
+    // against the threshold's sign: nothing moves
+    repeat (%(against)d) samples(1'b0, 2'b00);
+    $display("level_against = %%0d", probe_level);
+    // a cycle with a one under the threshold: one code down, whatever the other sample
+    repeat (%(low)d) samples(1'b1, 2'b01);
+    $display("level_low = %%0d", probe_level);
+    // two ones above it a cycle: one code up for every 15 of them
+    repeat (%(high)d) samples(1'b1, 2'b11);
+    $display("level_high = %%0d", probe_level);
+    // the score sums the level of every cycle that probe_sum is asserted in
+    probe_sum = 1;
+    repeat (4) samples(1'b0, 2'b00);
+    @(negedge clk);
+    probe = 0;
+    probe_sum = 0;
+    @(negedge clk);
+    $display("score = %%0d", probe_score);
+    $finish;
+  end
+endmodule
+"""
+
+
+def _probe(tmp_path, against=8, low=6, high=24):
+    import subprocess
+    need_icarus()
+    bench = tmp_path / "probe_tb.sv"
+    bench.write_text(PROBE_TESTBENCH % {"against": against, "low": low, "high": high})
+    image = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "logic" / "rx_sslms.sv")],
+                   check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    return logic.parse_figures(run.stdout)
+
+
+def test_probe_walks_from_dlev_to_a_low_quantile(tmp_path):
+    # from dLev 20: 6 cycles with a low one take it to 14, and 24 cycles of 48 ones above
+    # it climb 3 codes (one each time the count of ones above reaches 15, so every 8 cycles)
+    figures = _probe(tmp_path)
+    assert figures["level_against"] == 20
+    assert figures["level_low"] == 14
+    assert figures["level_high"] == 17
+    assert figures["score"] == 4 * 17
+
+
+def test_probe_stops_at_zero(tmp_path):
+    figures = _probe(tmp_path, low=30, high=0)
+    assert figures["level_low"] == 0
 
 
 def test_missing_icarus_fails_rather_than_skips(monkeypatch):
