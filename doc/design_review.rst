@@ -351,8 +351,15 @@ built yet; those entries stand open with it.
    * - U7
      - Cold training takes CTLE1 to its lowest code with positive h2 and h3.
      - medium
-     - Open, with the speculative core's model.
-     - Not covered yet.
+     - The CTLE search scores each pair by a probe threshold that starts at the
+       settled dLev and walks down to where about one usable one in 16 falls
+       below it, with the taps held, so pairs are ranked by where their lowest
+       ones sit in threshold codes and a lagging dLev scores low.
+     - Logic bench cases ``ctle_search_cold_1`` to ``_8`` and
+       ``ctle_search_warm_1`` to ``_8``: seeds 1 to 8 at -40 and 25 C on the
+       model bench's tt parameters each end with at least 260 mV of inner eye
+       (two of them failed on the search before). ``tests/test_logic.py`` runs
+       the probe's walk in Icarus.
    * - V1 to V4
      - Error samples from the other branch, selectors that select each other,
        calibration of a latch that a selector hides, and the sign alternation

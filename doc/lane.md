@@ -296,6 +296,19 @@ divider start current is now 120 uA, which decides them early (`doc/failures/lan
 
 The lane transient's CPU a compared bit, 3.21, 3.02 and 3.83 s, is over 2.5 s at every corner. The clean-clone CI of e804c29 read 1.96, 1.95 and 2.72 s on the tree before these changes, and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.19 times tt, against 1.39 in the CI of e804c29, where fast paid for three stopped power-up attempts.
 
+After these runs the logic's CTLE search was changed to rank the pairs by their eye
+(page "Receiver logic", section "CTLE search"), and the training now ends on high boost
+codes. One lane was run by hand at fast on the new logic (`signoff sim signoff/lane.toml
+lane --corner fast`, schematic, run folder `build/signoff/lane_fast`). The model trained
+CTLE 7 and 7, taps +1, -18, -17, dLev 31, trims -1, -1, -2, and the lane carried 0 errors
+in 520 bits of the eight streams and 0 in 96 deserialised bits. The summer eye read
+430.6 mV and 0.776 UI (297.0 mV and 0.928 UI on the old codes above), so the eye is
+higher and narrower, and the model read 446.3 mV (3.6%). The energy was 14.26 pJ
+(79.3 mA, 16.0 mA), the mean pad voltage 3.4 mV and phase 1's setup 35.5 ps. The error
+latch disagreed with its decision point on 4 of 112 clear samples, and the lane
+transient took 1865 CPU s (3.59 s a compared bit). tt and slow were not run on the new
+codes.
+
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)
 ![Summer eye at fast](plots/eye_fast.png)

@@ -57,7 +57,7 @@ in FROZEN, so the link never enters MISSION after a failed calibration.
 | 6 | a trim reached +63 or -63 without its majority changing | 1 |
 | 7 | no unique error slot | 1 |
 | 8 | dLev at 0 or at 63 at the end of DFE_ADAPT | 0 |
-| 9 | no CTLE pair with dLev inside its range | 0 |
+| 9 | no CTLE pair with dLev inside its range and an open probe | 0 |
 
 The CTLE and DFE time-outs follow the training budget of the plan, 60 us for the
 CTLE search and 40 us for DFE adaptation. The offset time-out, 36 us for the trim
@@ -65,7 +65,7 @@ searches and the slot search, covers the longest calibration that can succeed
 (see "Offset calibration" below), which is more than the plan's 20 us. The three
 time-outs and the 62.5 us of the 1e6-bit PRBS31 window still add up to 198.5 us,
 inside the 200 us of the training row. The steps themselves take about 18 us,
-47 us and 16 us with the typical parameter case.
+46 us and 16 us with the typical parameter case.
 
 | Register | Default | Time |
 |---|---|---|
@@ -137,14 +137,54 @@ previous word where the slot is below 3.
 
 ### CTLE search
 
-CTLE1 is swept from 0 to 7 with CTLE2 at its start code (4), then CTLE2 from 0 to
-7 with the best CTLE1. Taps and dLev start at zero for the first candidate and
-carry over from one candidate to the next. Each candidate gets 8 settling cycles,
-250 cycles of adaptation, 8 more and a probe of 100 cycles in which the loops
-stand still and the error threshold is lowered to 15/16 of the adapted dLev. The
-score is the number of usable samples that fall below that lowered threshold, so
-a pair whose ones spread less about their level wins. A pair whose dLev ended at 0
-or at full scale is never chosen, and the earlier candidate wins a tie.
+CTLE1 is swept from 0 to 7 with CTLE2 at its start code (4), then CTLE2 from 0 to 7
+with the best CTLE1. Taps and dLev start at zero for the first candidate and carry
+over from one candidate to the next. Each candidate gets 8 settling cycles and then
+adapts taps and dLev, and the loops then stand still for a probe of 150 cycles that
+scores the pair.
+
+The probe estimates how far the lowest ones sit above the slicer, in threshold
+codes, which are the same volts for every pair. Its threshold starts at the adapted
+dLev, near the median of the ones, and walks. A cycle with a usable one below it
+moves it down a code at once, and 15 usable ones above it since the last move lift
+it a code, so it settles where about one usable one in 16 falls below it. Over
+the last 64 cycles of the probe the threshold's code is summed, and the pair with
+the highest sum wins. For example, at tt on the model bench's parameters (seed 1, 25
+C) the sum went from 467 on CTLE 0 and 4 (probe near 7 codes) to 1492 on CTLE 7 and
+7 (near 24 codes). The model's `eye` scenario on each candidate's own codes gave 160
+and 417 mV of inner eye on PRBS7 for the two, and where the sums of two of the 16
+candidates ranked them against their eyes, the eyes differed by at most 10.3 mV (by
+hand, with a copy of the logic that prints each candidate).
+
+Because the probe reads the error latch itself, noise counts against a pair as ISI
+does, so on silicon a pair whose boost lifts the noise scores lower. The model's
+noise is the same at every pair, which is one reason why its trainings end on the
+high boost codes (CTLE1 6 or 7).
+
+The probe starts from dLev, so dLev must have settled first. A candidate adapts for
+at least 200 cycles and then until dLev has stepped both up and down since cycle
+100, with at most 300 cycles. In the 16 trainings at tt below, every candidate's
+dLev had settled by cycle 200, the first candidate's and the one after CTLE2 jumps
+from 7 to 0 included. Had dLev lagged all the same, the probe would start below the
+ones, climb one code for every 15 of them and score low, so a lagging dLev reads as
+a small eye and never as a large one. A pair whose dLev ended at 0 or at full scale
+scores 0, and so does a pair whose probe sits at 0, which is a closed eye. The
+earlier candidate wins a tie. With no pair above 0 the search ends in FROZEN with
+status 9.
+
+The search this replaces counted the usable ones under 15/16 of each pair's own
+dLev. That is a spread relative to each pair's level, not an inner eye, and a dLev
+that had lagged below the ones read as a perfect score (failure note "CTLE search:
+the probe's score does not rank the pairs by their eye").
+
+A candidate takes 358 cycles when dLev has settled at 200 and 458 at most, so the
+search takes 45.8 us in the model and at most 58.6 us, within TIMEOUT_CTLE.
+
+A quantile of about 1 in 16 is not the inner eye over 1e6 bits, which rare patterns
+set. At slow this ranks the high boost pairs too well. On the model bench's slow
+parameters 9 of 16 trainings ended under 260 mV of inner eye against 3 of 16 before,
+although the lowest rose from 107.8 to 235.9 mV (failure note above, section "What
+is still open at slow").
 
 ### Sign-sign LMS
 
@@ -198,17 +238,19 @@ cycle later.
 | `make logic-reset` | the Icarus reset test alone |
 | `make training-plot` | the training trace below |
 
-`make logic-lint` runs `verilator --lint-only -Wall` (clean), and `make
-logic-synth` reads the logic with yosys's built-in `read_slang` and maps it with
-`synth` (12450 generic cells, 1316 of them flops). The kit's OpenROAD flow
-is a separate step. `python3 -m pytest -q tests/test_logic.py` tests the bench's
-own measurements and, in Icarus, the update of `rx_sslms`: 32 samples whose
-decision is against the threshold's sign move nothing (review R3), and 32 usable
-samples at a majority of 4 move dLev and h1 by exactly 8 codes in the right
-direction. It also runs `rx_offset_cal` in Icarus against slicers with and without
-memory, trips of either sign and trips beyond the range, and requires the code,
-`fail` and the number of cycles that the search rule gives when written out
-in Python.
+`make logic-lint` runs `verilator --lint-only -Wall` (clean), and `make logic-synth`
+reads the logic with yosys's built-in `read_slang` and maps it with `synth` (12500
+generic cells, 1333 of them flops). The kit's OpenROAD flow is a separate step.
+`python3 -m pytest -q tests/test_logic.py` tests the bench's own measurements and,
+in Icarus, the update of `rx_sslms`: 32 samples whose decision is against the
+threshold's sign move nothing (review R3), and 32 usable samples at a majority of 4
+move dLev and h1 by exactly 8 codes in the right direction. The CTLE probe is run on
+its own too: from dLev 20, six cycles with a usable one below the threshold take it
+to 14, 48 usable ones above it take it up 3 codes, and the sum holds the level of
+exactly the cycles it was asked for. It also runs `rx_offset_cal` in Icarus against
+slicers with and without memory, trips of either sign and trips beyond the range,
+and requires the code, `fail` and the number of cycles that the search rule gives
+when written out in Python.
 
 ## Logic bench
 
@@ -222,7 +264,10 @@ run that stops because the design failed (exit 3) counts as a failed check.
 The parameter case comes from the budget's cursor table at tt (`make budget
 CORNER=tt`) and the DFE core's gains at tt in doc/dfe.md, written by
 `bench/logic_case.py`. It has a stated noise of 2 mV rms and no jitter, and no
-temperature or supply slopes, because it tests the loops, not the margins.
+temperature or supply slopes, because it tests the loops, not the margins. The
+CTLE search cases run instead on `tests/cases/model_params_tt.txt`, a copy of the
+parameter file that the model bench wrote at tt (schematic blocks, with the
+temperature rows and slopes), because the search's fault showed only there.
 
 | Case | Checks |
 |---|---|
@@ -237,6 +282,7 @@ temperature or supply slopes, because it tests the loops, not the margins.
 | `r3_dlev_0`, `r3_dlev_63` | dLev started at 0 and at 63 ends within 2 LSB of the main cursor (mean over the PRBS window) |
 | `r1_taps_0`, `r1_taps_63` | taps started at 0 and at +63 end within 2 LSB of each other, CTLE codes equal |
 | `r7_seed_2` to `r7_seed_5` | divider power-up state from four more seeds: MISSION, PRBS31 error-free, slot found equals the true slot |
+| `ctle_search_cold_1` to `_8`, `ctle_search_warm_1` to `_8` | third review, U7: training with seeds 1 to 8 at -40 and 25 C on the model bench's tt parameters: MISSION, status 0, PRBS31 error-free, and an inner eye of at least 260 mV |
 
 The reset test compiles the logic in Icarus (`iverilog -g2012`) with a testbench
 that drives every input from time zero (random data and error bits, clocks
@@ -249,17 +295,23 @@ asserted.
 ### Results
 
 From `signoff sim signoff/lane.toml logic --corner tt -j 1` (model, typical
-parameter case, run folder `build/signoff/cal_logic`): 99 checks, `failures = 0`,
-`reset_unknowns = 0`, 32 CPU s.
+parameter case, run folder `build/signoff/logic_tt`): 163 checks, `failures = 0`,
+`reset_unknowns = 0`, 62 CPU s with the model's build.
 
 | Figure (seed 1) | Value |
 |---|---|
-| Training to the end of the PRBS31 window | 143.83 us (MISSION reached at 81.25 us) |
+| Training to the end of the PRBS31 window | 142.80 us (MISSION reached at 80.22 us) |
 | PRBS31 bits and errors | 1000320 bits, 0 errors |
-| Codes at the end (CTLE1, CTLE2, tap1, tap2, tap3, dLev) | 5, 4, 0, -9, -5, 30 |
+| Codes at the end (CTLE1, CTLE2, tap1, tap2, tap3, dLev) | 7, 7, -4, -11, -10, 33 |
 | Trims (trim0, trim1, trime) | 0, 0, 0 |
-| Mean dLev over the window against the main cursor | 30.4 against 30.5 codes |
-| Inner eye and margin at an estimated 1e-12 | 532 mV and 495 mV at the summer output, 2 mV rms noise, no jitter |
+| Mean dLev over the window against the main cursor | 33.5 against 33.8 codes |
+| Inner eye and margin at an estimated 1e-12 | 570 mV and 532 mV at the summer output, 2 mV rms noise, no jitter |
+
+The CTLE search cases ended on CTLE1 6 or 7 and CTLE2 6 or 7 in all 16 runs, with
+inner eyes of 333.5 to 376.1 mV at -40 C and 314.9 to 348.9 mV at 25 C. The same
+bench on the logic before this search (a scratch copy of the tree with this bench
+and case) failed two of them, `ctle_search_warm_5` at 187.8 mV on CTLE 1 and 4 and
+`ctle_search_warm_6` at 256.7 mV on CTLE 2 and 4, and passed every other check.
 
 In the `memory` case the kept trims were -14, 7 and 19 against true trips of
 -14.71, +7.84 and +19.05 codes, 0.71, 0.84 and 0.05 codes away. The same case on
@@ -277,5 +329,6 @@ The trace comes from `make training-plot` (model, seed 1, typical parameter case
 
 `tests/faults/logic_filter_sign.patch` inverts the data filter's sign test in
 `rx_sslms`, so the loops learn from the zeros. dLev then runs down to 0 and
-training ends in FROZEN. On a patched copy the bench gave 25 failed checks of 60
-(`[[fault]]` entry `logic_filter_sign`, row `logic_bench`).
+training ends in FROZEN. On a patched copy the bench gave 41 failed checks of 82
+(by hand, `python3 bench/logic.py` on the patched tree; `[[fault]]` entry
+`logic_filter_sign`, row `logic_bench`).

@@ -183,6 +183,37 @@ scenario that exits non-zero or a figure that the model does not print stops the
 
 ## Results
 
+### With the eye-ranked CTLE search
+
+`make model-bench CORNER=X` ran the bench by hand at each corner on the logic whose CTLE
+search ranks the pairs by a probe walked down to a low quantile of the ones (page
+"Receiver logic", section "CTLE search"); schematic parameters, seed 1. The parameter
+part of the bench does not involve the logic, and at tt, where the bench was also run
+before the change, it wrote the same file. The figures in parentheses are the old
+logic's model on this run's files (by hand). Every row is met at every corner, and the
+85% stretch row is now met at tt and slow.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Training from reset to the end of the first clean PRBS31 window | 143.07 us | 142.80 us | 143.26 us |
+| PRBS31 errors and bits after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 |
+| Tracking margin through the ramp (row: at least 70%, stretch 85%) | 86.21% (75.07% before) | 86.65% (74.01%) | 83.70% (72.05%) |
+| Trained and worst margin at an estimated 1e-12 | 322.9, 278.4 mV (289.0, 217.0) | 219.2, 189.9 mV (273.4, 202.3) | 355.7, 297.8 mV (228.0, 164.2) |
+| Codes of the ramp's training at -40 C (CTLE; h1, h2, h3; dLev) | 7, 7; 6, -21, -22; 32 | 7, 4; 18, -15, -22; 30 | 7, 5; 2, -19, -20; 31 |
+| Inner eye of the `train` scenario at the corner's temperature | 327.1 mV (274.2) | 249.3 mV (268.1) | 377.8 mV (250.0) |
+
+The search now lands on the high boost codes, and the tracking margins no longer rest on
+a near tie between pairs (see "Before them" below). At slow it ranks less well. There the
+ramp's training at -40 C chose CTLE 7 and 4, whose PRBS7 eye at the candidate's own codes
+was 399 mV against 339 mV for CTLE 2 and 4, but whose inner eye over the PRBS31 window
+after DFE_ADAPT was 241 mV, so the trained and worst margins fell below the old search's
+on CTLE 2 and 4. The probe sees about one usable one in 16, and the rare patterns that
+set the inner eye over 1e6 bits lie further below that on the high boost pairs. Over
+seeds 1 to 8 at -40 and 25 C on this run's slow file, 9 of 16 trainings ended under
+260 mV of inner eye (lowest 235.9 mV, mean 266.3 mV) against 3 of 16 (lowest 107.8 mV,
+mean 266.1 mV) before, and none of 16 at tt or fast (lowest 314.9 and 368.0 mV, against
+2 and 5 of 16 before).
+
 ### With the measured temperature, supply and jitter terms
 
 `python3 bench/lane.py model --corner X --dir build/model_params/X` ran the bench by hand
@@ -224,8 +255,9 @@ tap and dLev slopes replaced by the gain's slopes made the ramp's training land 
 and 4 again (third review, U7) and the tracking margin fall to 67.97%; with the stated
 0.5 ps jitter and no phase-1 delay instead, 69.01% on the same codes; with the rows at
 both ends equal to the corner's, 74.99% on CTLE 3 and 4; with the front end's gain and
-limit equal to the corner's, 75.58% on CTLE 2 and 4. So the row at tt still rests on which
-pair the CTLE search picks (doc/failures/rx_train-ctle-probe-lag.md).
+limit equal to the corner's, 75.58% on CTLE 2 and 4. So the row at tt rested on which
+pair the CTLE search picked (failure note "CTLE search: the probe's score does not rank
+the pairs by their eye"), until the search was changed (above).
 
 | Added step | CPU at tt | CPU at slow | CPU at fast |
 |---|---|---|---|
