@@ -104,7 +104,9 @@ its row: ten times the pad capacitance (return loss), a wrong sign in the logic'
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
 coefficient pulls the tracking margin down to 60.43%, 71.18% and 59.57% at tt, slow and fast
 (model bench on the schematic's parameters, `signoff run` in the clean-clone CI of 24dd733,
-recorded).
+recorded). With the CTLE search that ranks pairs by their eye the same bench read 76.91%,
+86.07% and 62.61% on a patched copy by hand, so only fast still catches it
+(`doc/model_params.md`, "Planted fault").
 
 The rows that are not met yet, and the parts that are not built yet, stand in
 `signoff/pending` with their reasons. CI prints that list.

@@ -451,3 +451,14 @@ every corner. With the fault the error latch's threshold moves so far in input a
 ramp that the drift staircase's dLev window missed it at slow (-40 C) and fast (105 C);
 the window then moves onto the crossing that its points extrapolate and the staircase runs
 once more (doc/failures/model-bench-fault-window.md).
+
+With the eye-ranked CTLE search the row catches the fault at fast only. On a patched copy
+of this tree (`make model-bench CORNER=X` by hand, schematic parameters, seed 1) the
+tracking margin read 76.91% at tt, 86.07% at slow and 62.61% at fast, where the fault
+still fails the row. The old search on the same patched parameter files read 60.43%,
+71.18% and 59.57% (the model by hand on the files of this run at tt and slow, the
+clean-clone CI of 24dd733 at fast). The new search trains the faulted lane on CTLE 7 and
+4 at tt and 6 and 5 at slow, whose larger eyes lose a smaller share to the falling gain:
+the worst margin at tt rose from 173.9 to 227.2 mV. The fault is therefore caught, but
+by one corner, and a design change that lifts fast's figure over 70% would leave the
+`[[fault]]` entry without a row to fail.
