@@ -301,7 +301,7 @@ def loss_plot(ladder, path, run_name):
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     axes.plot(freq / 1e9, -with_pads, label="with 200 fF and 150 fF pads")
     axes.plot(freq / 1e9, -bare, "--", label="line alone")
-    axes.plot([8], [-make_channel.TARGET_DB], "o", color="black")
+    axes.plot([8], [-ladder.target_db], "o", color="black")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S21 differential (dB)")
     axes.set_title(f"channel model, {run_name}", fontsize=9)
@@ -313,12 +313,14 @@ def loss_plot(ladder, path, run_name):
     plt.close(figure)
 
 
-def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise_v=None):
+def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise_v=None,
+        channel="specification"):
     """The budget at one corner; writes its files into out_dir and returns the codes.
 
     summer_linear_mv and noise_v ([ctle1, ctle2], volts rms) are the measured figures of
     a bench run. Without them the documented default level and the noise in the CTLE file,
-    if any, are used, and the output says so.
+    if any, are used, and the output says so. channel names a variant of the channel
+    generator.
     """
     if summer_linear_mv is None:
         summer_linear_mv = SUMMER_LINEAR_MV
@@ -330,7 +332,7 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise
         noise_v = checked_noise(noise_v, "noise passed to the budget")
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    ladder = make_channel.build()
+    ladder = make_channel.build(channel)
     bins, time = fft_grid()
 
     # CTLE response
@@ -424,8 +426,11 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise
     converged, summer_long, decisions_long = sslms.adapt(
         raw, TAP_LSB_MV, DLEV_LSB_MV, MAJORITY, taps=restart_taps,
         dlev=np.rint(first_try.mean_dlev).astype(int))
+    # Codes that still make errors break a rule of their own, so that the lane stops on
+    # them and the model bench can still train past the specification's channel.
     if np.any(sslms.prbs7_errors(decisions_long[:, settle_long:]) > 0):
-        raise RuntimeError("the chosen codes still make errors after the restart")
+        rules_met = False
+        broken = broken + ["error-free after the restart"]
     taps_codes = np.rint(converged.mean_taps).astype(int)
     dlev_codes = np.rint(converged.mean_dlev).astype(int)
     spread = int(max(np.max(np.abs(taps_codes[0] - taps_codes[1])), abs(dlev_codes[0] - dlev_codes[1])))
@@ -453,7 +458,8 @@ def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise
     codes = {
         "corner": corner,
         "ctle_source": ctle_name,
-        "channel": "channel/channel.sp, the project's model of the channel",
+        "channel": ("channel/channel.sp, the project's model of the channel" if channel == "specification"
+                    else f"{channel}, a variant of the channel generator, not the specification's channel"),
         "ctle1": int(first),
         "ctle2": int(second),
         "h0_mv": round(float(h0), 2),
