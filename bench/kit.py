@@ -277,18 +277,18 @@ def power_up_text(text, start, sweep=None):
 
 
 def from_power_up(run_dir, header, name, text, stop, pace=None, vectors="all", before_write="",
-                  sweep=None):
+                  sweep=None, paced=None):
     """Run a Newton-started transient deck from a power-up instead; returns its vectors on
     the deck's own time axis (from its time zero) and the CPU seconds of every attempt.
 
-    pace is the deck's largest step, kept after the power-up by breakpoints; sweep goes to
-    power_up_text.
+    pace is the deck's largest step, kept after the power-up by breakpoints, and paced the
+    frequencies of lanebase's sine pacing after the power-up; sweep goes to power_up_text.
     """
     import lanebase
     folder = RunFolder(run_dir, header)
     start = lanebase.SETTLE_TIME
     data = lanebase.run_from_power_up(folder, name, power_up_text(text, start, sweep), stop=start + stop,
-                                      vectors=vectors, before_write=before_write, pace=pace)
+                                      vectors=vectors, before_write=before_write, pace=pace, paced=paced)
     time = data["time"] - start
     # keep the last point at or before the deck's time zero
     first = max(int(np.searchsorted(time, 0.0, side="right")) - 1, 0)

@@ -14,7 +14,6 @@ import kit
 import lanebase as bench
 import lanecheck as lc
 import make_channel
-import rawfile
 import transmitter
 
 ROOT = kit.ROOT
@@ -104,7 +103,9 @@ STEP_PACING = (62e9, 86e9)
 # memory, then two PRBS7 periods, the second one read
 FRONT_PREAMBLE = 40
 FRONT_PERIODS = 3
-FRONT_MAX_STEP = 5e-12
+# Sine pacing of the stimulus, the lane's frequencies. At tt the samples lie within 1.1 mV
+# of a run with 2.5 ps breakpoints, for 32 CPU s against its 110 s.
+FRONT_PACING = (31e9, 43e9)
 # At the transmitter's own swing the front end barely bends at the chosen pair, so a second
 # run at twice the swing finds the limit, and the first pins the gain.
 FRONT_STRONG = 2.0
@@ -638,6 +639,21 @@ def ctle_pair_deck(ctx, pair, extra=""):
     return text.replace(".param c1=0 c2=0", f".param c1=0 c2=0\n{extra}", 1)
 
 
+def channel_file(ctx):
+    """The channel netlist that the front-end decks include: the specification's, or a
+    variant of the generator written into the run folder."""
+    variant = getattr(ctx, "channel", "specification")
+    if variant == "specification":
+        return ROOT / "channel" / "channel.sp"
+    path = ctx.dir / f"channel_{variant}.sp"
+    path.write_text(make_channel.netlist(make_channel.build(variant), variant))
+    return path
+
+
+def channel_ladder(ctx):
+    return make_channel.build(getattr(ctx, "channel", "specification"))
+
+
 def pair_cursors(ctx, name, pair, index, temp=None, supply=None):
     """Cursors at the fixed sampling index for one pair, from its own AC run."""
     folder = ctx.step_dir(name)
@@ -648,7 +664,7 @@ def pair_cursors(ctx, name, pair, index, temp=None, supply=None):
     freq, _, gain = ctle_ac.read_table(folder / f"ac_{pair[0]}{pair[1]}")
     bins, time = budget.fft_grid()
     shaped = budget.ctle_on_grid(freq, gain[None, None, :], bins)
-    _, after = budget.pulses(make_channel.build(), shaped, bins, time)
+    _, after = budget.pulses(channel_ladder(ctx), shaped, bins, time)
     return budget.cursors_at(after[0, 0], index)
 
 
@@ -835,15 +851,15 @@ def clock_noise(ctx):
 
 def front_end_deck(ctx, pair, bits, drive=1.0, extra=""):
     """Transmitter, channel, pads and both CTLE stages at one code pair, loaded as in the
-    AC deck, with PRBS7 from the bench transmitter at `drive` times its swing."""
+    AC deck, with PRBS7 from the bench transmitter at `drive` times its swing. The deck is
+    written for Newton and runs through kit.power_up_text."""
     tx = transmitter.netlist(transmitter.bit_levels(bits), bench.TX_START, outp="txp", outn="txn",
                              vct="vct", ref="0", swing=drive * transmitter.SWING)
-    stop = bench.TX_START + bench.CHANNEL_DELAY + (len(bits) + 4) * UI
     code_pins = [f"vs{stage}{bit} s{stage}{bit} 0 {{vcc*{(code >> bit) & 1}}}"
                  for stage, code in ((1, pair[0]), (2, pair[1])) for bit in range(3)]
     return f"""* front end at one code pair, PRBS7 through the channel
 {ctx.includes()}
-.include {ROOT / 'channel' / 'channel.sp'}
+.include {channel_file(ctx)}
 {extra}
 vcc vcc 0 {{vcc}}
 
@@ -861,12 +877,29 @@ x2 c1p c1n c2p c2n s20 s21 s22 vbn vbnh 0 vcc 0 ctle2
 {chr(10).join(ctle_ac.summer_load_lines())}
 
 .control
-set filetype=binary
-tran 1p {stop:.6g} 0 {FRONT_MAX_STEP:.3g}
-write front_end.raw v(c2p) v(c2n)
 .endc
 .end
 """
+
+
+def front_end_stop(bits):
+    return bench.TX_START + bench.CHANNEL_DELAY + (len(bits) + 4) * UI
+
+
+def front_end_run(ctx, name, text, stop):
+    """One front-end deck from a power-up from zero; its record from the deck's time zero.
+
+    Newton from zero met the HBT temperature limiter's NaN and failed gmin stepping on
+    this deck at tt before it recovered, and with a receive-end line in two sections it
+    ended with every node NaN at 105 C, so the deck powers up as the lane does.
+    """
+    # the transmitter's pwl runs over continuation lines, and power_up_text moves a
+    # source's waveform on its first line only
+    text = text.replace("\n+ ", " ")
+    data, cpu = kit.from_power_up(ctx.dir, ctx.header, name, text, stop, paced=FRONT_PACING,
+                                  vectors="v(c2p) v(c2n)")
+    ctx.cpu[name] = ctx.cpu.get(name, 0.0) + cpu
+    return data
 
 
 def front_end_limit(ctx, pair, cursors, budget_codes, extra="", suffix=""):
@@ -879,36 +912,14 @@ def front_end_limit(ctx, pair, cursors, budget_codes, extra="", suffix=""):
     levels = transmitter.bit_levels(bits)
     linear = np.array([sum(cursors[j] * levels[k + PULSE_PRE - j] for j in range(PULSE_LEN)
                            if 0 <= k + PULSE_PRE - j < levels.size) for k in read])
-    if extra:
-        extra += "\n.include " + str(front_end_seed(ctx, pair, extra, suffix))
     predicted, measured = [], []
     for name, drive in (("front_end", 1.0), ("front_end_strong", FRONT_STRONG)):
-        folder, _ = ctx.run(name + suffix, front_end_deck(ctx, pair, bits, drive, extra))
-        data = rawfile.read(folder / "front_end.raw")
+        data = front_end_run(ctx, name + suffix, front_end_deck(ctx, pair, bits, drive, extra),
+                             front_end_stop(bits))
         measured.append(lc.sample(data["time"], data["v(c2p)"] - data["v(c2n)"],
                                   bench.TX_START + plan["at_summer"] + read * UI))
         predicted.append(drive * linear)
     return ctle_limit(np.concatenate(predicted), np.concatenate(measured))
-
-
-def front_end_seed(ctx, pair, extra, suffix):
-    """.nodeset file of the front end at `extra`'s temperature, from the operating point of
-    the CTLE AC deck at the same pair and temperature.
-
-    At 105 C Newton met the HBT temperature limiter's NaN at the front-end deck's first
-    iteration (tt and fast), while the AC deck, without transmitter and channel, converges;
-    from its node voltages gmin stepping reaches the front end's point.
-    """
-    name = f"front_end_seed{suffix}"
-    text = re.sub(r"\.control\n.*?\.endc", ".control\nset filetype=binary\nop\nwrite seed.raw all\n.endc",
-                  ctle_pair_deck(ctx, pair, extra), flags=re.S)
-    folder, _ = ctx.run(name, text)
-    # the AC deck's own source nodes are not in the front-end deck
-    lines = [line for line in ctle_ac.nodeset_text(rawfile.read(folder / "seed.raw")).splitlines()
-             if not line.startswith((".nodeset v(tp)=", ".nodeset v(tn)="))]
-    seed = folder / "nodeset.spice"
-    seed.write_text("\n".join(lines) + "\n")
-    return seed
 
 
 def noise_table(ctle_file):
@@ -950,7 +961,7 @@ def extract(ctx, budget_codes, ctle_file, figures, temperatures=True):
     start = bench.cpu_now()
     freq, ctle_gain = budget.load_ctle(ctle_file)
     bins, time = budget.fft_grid()
-    _, after = budget.pulses(make_channel.build(), budget.ctle_on_grid(freq, ctle_gain, bins), bins, time)
+    _, after = budget.pulses(channel_ladder(ctx), budget.ctle_on_grid(freq, ctle_gain, bins), bins, time)
     sample = budget_codes["sample_ps"] * 1e-12 / budget.STEP
     pulse, slope, index = pulse_rows(after, pair, sample, kernel=kernel, delay=summer_delay)
     at_ctle = budget.cursors_at(after[pair], index)
