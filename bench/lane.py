@@ -25,6 +25,7 @@ import budget  # noqa: E402
 import ctle_ac  # noqa: E402
 import kit  # noqa: E402
 import lanecheck as lc  # noqa: E402
+import make_channel  # noqa: E402
 import model_params as mp  # noqa: E402
 from lanebase import (  # noqa: E402
     BIAS_AND_DACS, BLOCK_SUPPLIES, CHANNEL_DELAY, CLOCK_CM_DROP, CLOCK_EDGE, CLOCK_SWING, CYCLE,
@@ -48,8 +49,9 @@ PAD_PERIODS = 4
 # context
 
 class Context:
-    def __init__(self, corner, run_dir, header, netlist, vdd, vcc, temp):
+    def __init__(self, corner, run_dir, header, netlist, vdd, vcc, temp, channel="specification"):
         self.corner = corner
+        self.channel = channel
         self.dir = pathlib.Path(run_dir)
         self.header = pathlib.Path(header)
         self.netlist = pathlib.Path(netlist)
@@ -68,14 +70,14 @@ class Context:
                    float(env["SIGNOFF_TEMP"]))
 
     @classmethod
-    def by_hand(cls, corner, run_dir):
+    def by_hand(cls, corner, run_dir, channel="specification"):
         run_dir = pathlib.Path(run_dir)
         settings = kit.corner_settings(corner)
         header = kit.prepare(run_dir, settings)
         netlist = run_dir / "cells.spice"
         netlist.write_text("".join(path.read_text() for path in kit.leaf_files()))
         return cls(corner, run_dir, header, netlist, settings["vdd"], settings["vcc"],
-                   settings["temp"])
+                   settings["temp"], channel)
 
     def step_dir(self, name):
         path = self.dir / name
@@ -120,9 +122,10 @@ def ctle_response(ctx):
     return target
 
 
-def equaliser_codes(ctx, ctle_file, figures):
+def equaliser_codes(ctx, ctle_file, figures, gate=True):
     """The budget on this run's CTLE response, with its noise and the summer's measured
-    compression level; raises when no code pair meets the budget's rules."""
+    compression level. With gate, it raises when no code pair meets the budget's rules;
+    without, it returns the best pair and the rules it breaks."""
     try:
         noise = mp.noise_table(ctle_file)
     except mp.ParameterError as error:
@@ -132,14 +135,20 @@ def equaliser_codes(ctx, ctle_file, figures):
     start = cpu_now()
     try:
         codes = budget.run(ctx.corner, ctx.dir / "budget", ctle_file=ctle_file, noise_v=noise,
-                           summer_linear_mv=figures["summer_compression_mv"])
+                           summer_linear_mv=figures["summer_compression_mv"], channel=ctx.channel)
     except ValueError as error:
         raise LaneError(f"budget: {error}") from error
     ctx.cpu["budget"] = cpu_now() - start
-    if codes.get("rules_met") is not True:
-        raise LaneError(f"budget: no CTLE pair meets its rules; codes {codes.get('ctle1')} "
-                        f"{codes.get('ctle2')} break {', '.join(codes.get('rules_broken', ['?']))}")
+    if codes.get("rules_met") not in (True, False) or "rules_broken" not in codes:
+        raise LaneError("budget: the codes do not say whether a pair meets its rules")
+    if gate and not codes["rules_met"]:
+        raise LaneError(rules_message(codes))
     return codes
+
+
+def rules_message(codes):
+    return (f"budget: no CTLE pair meets its rules; codes {codes.get('ctle1')} {codes.get('ctle2')} "
+            f"break {', '.join(codes['rules_broken'])}")
 
 
 # block figures that the lane needs
@@ -801,11 +810,18 @@ MODEL_FIGURES = ("training_us", "prbs31_errors", "prbs31_bits")
 
 
 def model_bench(ctx):
-    """Parameters from the blocks, then training and the temperature and supply ramp."""
+    """Parameters from the blocks, then training and the temperature and supply ramp.
+
+    The bench trains and reports its margins even where no CTLE pair meets the budget's
+    rules, taking the budget's best pair for its sampling instant. On the specification's
+    channel such a run then fails, because the lane could not start from those codes.
+    """
     check_ip(ctx)
     ctle_file = ctle_response(ctx)
     figures = summer_figures(ctx)
-    budget_codes = equaliser_codes(ctx, ctle_file, figures)
+    budget_codes = equaliser_codes(ctx, ctle_file, figures, gate=False)
+    if not budget_codes["rules_met"]:
+        print(f"{rules_message(budget_codes)}; the model trains on", file=sys.stderr)
     parameters = model_parameters(ctx, budget_codes, ctle_file, figures)
 
     trained, cpu, output = mp.run_model(parameters, "train", MODEL_SEED)
@@ -834,8 +850,14 @@ def model_bench(ctx):
         for key in ("ui_simulated", "ui_per_s"):
             if key in figures_of:
                 print(f"model_{scenario}_{key} = {figures_of[key]:.6g}")
+    print(f"budget_rules_met = {int(budget_codes['rules_met'])}")
+    print(f"budget_pairs_meeting_rules = {budget_codes.get('pairs_meeting_rules', 0)}")
+    for rule in budget_codes["rules_broken"]:
+        print(f"budget rule broken: {rule}")
     for step, cpu in ctx.cpu.items():
         print(f"cpu_{step}_s = {cpu:.1f}")
+    if not budget_codes["rules_met"] and ctx.channel == "specification":
+        raise LaneError(rules_message(budget_codes))
     return 0
 
 
@@ -893,14 +915,18 @@ def main(argv=None):
                         help="measure the waveforms of an earlier run in --dir again, by hand")
     parser.add_argument("--trapezoidal", action="store_true",
                         help="run the lane transient with the trapezoidal rule, for comparison by hand")
+    parser.add_argument("--channel", default="specification", choices=list(make_channel.VARIANTS),
+                        help="model bench by hand on another channel of the generator")
     args = parser.parse_args(argv)
+    if args.channel != "specification" and (args.mode != "model" or "SIGNOFF_DIR" in os.environ):
+        parser.error("only the model bench by hand runs on another channel")
 
     if "SIGNOFF_DIR" in os.environ:
         ctx = Context.from_environment()
     else:
         part = "lane" if args.mode == "lane" else "model_params"
         run_dir = pathlib.Path(args.dir).resolve() if args.dir else ROOT / "build" / part / args.corner
-        ctx = Context.by_hand(args.corner, run_dir)
+        ctx = Context.by_hand(args.corner, run_dir, args.channel)
         if args.measure_only:
             return measure_again(ctx)
     if args.mode == "model":

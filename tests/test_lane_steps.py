@@ -127,16 +127,18 @@ def noise_file(path, with_noise=True):
     return path
 
 
-def budget_context(tmp_path):
-    return types.SimpleNamespace(corner="tt", dir=tmp_path, cpu={})
+def budget_context(tmp_path, channel="specification"):
+    return types.SimpleNamespace(corner="tt", dir=tmp_path, cpu={}, channel=channel)
 
 
 def fake_budget(met, seen=None):
-    def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise_v=None):
+    def run(corner, out_dir, plot=None, ctle_file=None, summer_linear_mv=None, noise_v=None,
+            channel="specification"):
         if seen is not None:
-            seen.update(level=summer_linear_mv, noise=noise_v, ctle_file=ctle_file)
+            seen.update(level=summer_linear_mv, noise=noise_v, ctle_file=ctle_file, channel=channel)
         return {"ctle1": 2, "ctle2": 3, "rules_met": met, "pairs_meeting_rules": 4 if met else 0,
-                "rules_broken": [] if met else ["residual within its limit"]}
+                "rules_broken": [] if met else ["residual within its limit"],
+                "h1_mv": -5.0, "h2_mv": -9.0, "h3_mv": -4.0, "dlev_mv": 170.0}
     return run
 
 
@@ -155,6 +157,16 @@ def test_budget_without_a_pair_meeting_its_rules_stops_the_bench(tmp_path, monke
     monkeypatch.setattr(lane.budget, "run", fake_budget(False))
     with pytest.raises(lane.LaneError, match="no CTLE pair meets its rules"):
         lane.equaliser_codes(budget_context(tmp_path), noise_file(tmp_path / "ctle.npz"), BUDGET_FIGURES)
+
+
+def test_budget_without_its_gate_returns_the_best_pair_and_the_broken_rules(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(lane.budget, "run", fake_budget(False, seen))
+    codes = lane.equaliser_codes(budget_context(tmp_path, "loss_20db"), noise_file(tmp_path / "ctle.npz"),
+                                 BUDGET_FIGURES, gate=False)
+    assert (codes["ctle1"], codes["ctle2"]) == (2, 3) and not codes["rules_met"]
+    assert codes["rules_broken"] == ["residual within its limit"]
+    assert seen["channel"] == "loss_20db"
 
 
 def test_budget_that_does_not_report_its_rules_stops_the_bench(tmp_path, monkeypatch):
@@ -188,7 +200,8 @@ def benches_up_to_the_budget(tmp_path, monkeypatch, order):
     """Both benches' steps before the budget as fakes; later steps must not be reached."""
     ctle = noise_file(tmp_path / "ctle.npz")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.setattr(lane.Context, "by_hand", classmethod(lambda cls, corner, run_dir: budget_context(tmp_path)))
+    monkeypatch.setattr(lane.Context, "by_hand", classmethod(
+        lambda cls, corner, run_dir, channel="specification": budget_context(tmp_path, channel)))
     monkeypatch.setattr(lane, "check_ip", lambda ctx: order.append("ip"))
     monkeypatch.setattr(lane, "ctle_response", lambda ctx: order.append("ctle") or ctle)
     monkeypatch.setattr(lane, "summer_figures", lambda ctx: order.append("summer") or dict(BUDGET_FIGURES))
@@ -199,14 +212,62 @@ def benches_up_to_the_budget(tmp_path, monkeypatch, order):
         monkeypatch.setattr(lane, name, later)
 
 
-@pytest.mark.parametrize("mode", ["lane", "model"])
-def test_both_benches_stop_when_no_pair_meets_the_rules(tmp_path, monkeypatch, mode):
+def test_the_lane_stops_when_no_pair_meets_the_rules(tmp_path, monkeypatch):
     order = []
     benches_up_to_the_budget(tmp_path, monkeypatch, order)
     monkeypatch.setattr(lane.budget, "run", fake_budget(False))
     with pytest.raises(lane.LaneError, match="no CTLE pair meets its rules"):
-        lane.main([mode, "--corner", "tt", "--dir", str(tmp_path)])
+        lane.main(["lane", "--corner", "tt", "--dir", str(tmp_path)])
     assert order == ["ip", "ctle", "summer"]
+
+
+MODEL_RUNS = {"train": {"training_us": 127.0, "prbs31_errors": 0.0, "prbs31_bits": 1000320.0,
+                        "inner_eye_mv": 250.0},
+              "ramp": {"tracking_margin_pct": 72.0, "trained_margin_mv": 280.0, "worst_margin_mv": 200.0}}
+MODEL_FIGURES = dict(BUDGET_FIGURES, summer_gain=1.25, tap1_lsb_mv=5.0, tap2_lsb_mv=2.5, tap3_lsb_mv=1.5,
+                     dlev_lsb_mv=5.0)
+
+
+def model_bench_past_the_budget(tmp_path, monkeypatch, order):
+    benches_up_to_the_budget(tmp_path, monkeypatch, order)
+    monkeypatch.setattr(lane, "summer_figures", lambda ctx: order.append("summer") or dict(MODEL_FIGURES))
+    monkeypatch.setattr(lane.budget, "run", fake_budget(False))
+    monkeypatch.setattr(lane, "model_parameters",
+                        lambda ctx, codes, ctle_file, figures: order.append("parameters") or tmp_path / "p.txt")
+
+    def run_model(parameters, scenario, seed=1, codes=None, executable=None):
+        order.append(scenario)
+        return MODEL_RUNS[scenario], 1.0, ""
+    monkeypatch.setattr(lane.mp, "run_model", run_model)
+
+
+def test_the_model_bench_trains_past_the_rules_and_then_fails_on_the_specifications_channel(
+        tmp_path, monkeypatch, capsys):
+    order = []
+    model_bench_past_the_budget(tmp_path, monkeypatch, order)
+    with pytest.raises(lane.LaneError, match="no CTLE pair meets its rules"):
+        lane.main(["model", "--corner", "tt", "--dir", str(tmp_path)])
+    assert order == ["ip", "ctle", "summer", "parameters", "train", "ramp"]
+    printed = capsys.readouterr().out
+    assert "tracking_margin_pct = 72" in printed and "budget_rules_met = 0" in printed
+
+
+def test_the_model_bench_trains_and_reports_on_a_channel_past_the_specifications(tmp_path, monkeypatch, capsys):
+    order = []
+    model_bench_past_the_budget(tmp_path, monkeypatch, order)
+    assert lane.main(["model", "--corner", "tt", "--dir", str(tmp_path), "--channel", "loss_20db"]) == 0
+    assert order[-2:] == ["train", "ramp"]
+    printed = capsys.readouterr().out
+    assert "budget_rules_met = 0" in printed and "budget rule broken: residual within its limit" in printed
+    assert "worst_margin_mv = 200" in printed
+
+
+def test_only_the_model_bench_by_hand_takes_another_channel(tmp_path, monkeypatch):
+    order = []
+    benches_up_to_the_budget(tmp_path, monkeypatch, order)
+    with pytest.raises(SystemExit):
+        lane.main(["lane", "--corner", "tt", "--dir", str(tmp_path), "--channel", "loss_20db"])
+    assert order == []
 
 
 # decision point of the error latch at the trained code

@@ -57,6 +57,17 @@ S21 between 100 ohm ports, with the transmitter's 200 fF and the receiver's 150 
 `make budget CORNER=tt` (build/budget/channel_loss.png, copied by `make budget-plot`).
 The dot marks the 16 dB target at 8 GHz.*
 
+The generator also writes channels beside the specification's for benches run by hand,
+`python3 channel/make_channel.py --variant NAME --output FILE`. `loss_20db` scales the skin
+and dielectric loss to 20.0 dB at 8 GHz with the pads (scale 1.3269). `package_step`
+splits the receive end's T line into two sections, the last 100 ps at 42.5 ohm, and is
+scaled to 16.0 dB like the specification's. Their netlists say in their first line that
+they are not the specification's channel, and they are not committed. On `loss_20db` at
+tt, with the transistor CTLE of the model bench's own run (`build/model_tt_loss20`), no
+pair keeps the residual within 20% of h0, and the best score goes to CTLE 3 and 6 with a
+residual of 24.4%, h0 of 159.2 mV and a largest PRBS7 level of 214.8 mV. Sign-off and the
+lane bench use only `channel/channel.sp`.
+
 The `delay` parameter of the subcircuit holds the T line's share. A lane bench may set it
 shorter, for example `xch ... channel delay=0.5n`, because a pure delay changes nothing
 but the latency, and every nanosecond saved is 16 UI less to simulate.
@@ -130,8 +141,12 @@ input over every 1 ps phase. The trims are zero because the budget's lane has no
 
 Where no pair meets every rule, the best score is still taken, but the budget says so. The
 codes file then holds `rules_met` false and the rules that the chosen pair breaks
-(`rules_broken`), and the output prints a line starting with RULES NOT MET. The lane and
-model benches stop with an error on it.
+(`rules_broken`), and the output prints a line starting with RULES NOT MET. Chosen codes
+that still make errors after the restart below break a rule of their own, "error-free
+after the restart". The lane bench stops with an error on a broken rule, because it has
+no codes to start from. The model bench trains on, with the best pair's sampling instant,
+and reports its margins; on the specification's channel it then fails with the same error
+(Model parameters page, "The model bench").
 
 The noise and the compression level come from the run that calls the budget:
 

@@ -55,7 +55,9 @@ under 6 mV. The logic bench's nominal case has no memory, and its `memory` case 
 on each slicer.
 
 The pulse rows are the response of channel, CTLE and summer to one bit, referred to the
-summer input and read at the lane's sampling instant of the summer output. That puts the
+summer input and read at the lane's sampling instant of the summer output. The channel is
+the specification's, except where the model bench is run by hand on another channel of
+the generator (Model parameters page, "The model bench"). That puts the
 summer's settling (about 16 ps to half of a small step at tt, with a tail of several tens
 of picoseconds) into the linear part ahead of F. In the circuit the order is the other
 way round: the main pair limits its current first, and the load settles after it. Doing

@@ -73,7 +73,11 @@ as on a lane eye, and the share is read at the clock crossing, without L1's aper
 `front_end` runs the pads, both CTLE stages at the chosen pair and the channel (line at
 1 ns, as in the lane) with the bench transmitter's PRBS7, and reads the CTLE2 output at the
 budget's sampling instants over the second of three PRBS7 periods. The bias is ideal, as in
-the AC deck, so Newton finds its operating point. `front_end_strong` is the same run at
+the AC deck. The deck powers up from zero like the lane and the block decks (6 us with the
+transmitter idle, then the stimulus, paced by the lane's two sines at 31 and 43 GHz), because
+Newton from zero met the HBT temperature limiter's NaN and failed dynamic gmin stepping
+before true gmin stepping recovered (failure note "Model parameters: the front-end decks
+started by Newton"). `front_end_strong` is the same run at
 twice the transmitter's swing. At the lane's own swing the front end hardly bends, but its
 samples differ from the pulse response by a gain that is the same for small and large
 samples (0.987 at tt, 1.020 at slow and 0.950 at fast, fitted by hand on that run alone), which a
@@ -82,7 +86,12 @@ fitted together, and the gain comes out of the first and the limit out of the se
 fit raises when the samples do not follow the pulse (correlation under 0.9) or the gain
 reaches the end of its search (0.5 to 2). Where even the strong run does not bend, the
 limit is set 20 times above its largest sample, where the tanh departs from a straight
-line by under 0.1%. Each run costs about 14 s of CPU.
+line by under 0.1%. Each run costs 32 to 46 s of CPU at tt, against 15 to 22 s when
+Newton started it. The pacing puts about 9,900 time points into the stimulus where the
+Newton-started run, limited to 5 ps steps, took 6,800, and its samples lie within 1.1 mV
+of a run with breakpoints every 2.5 ps, against 2.2 mV for the Newton-started one. The
+gain and limit moved by at most 0.3% and 4.2% with the change (the failure note has the
+table).
 
 The drift runs are one staircase deck each (`drift_corner`, `drift_cold`, `drift_hot`,
 `drift_supply`): the DFE core and the error latch with the bias block and every DAC,
@@ -120,11 +129,12 @@ model.
 `front_end_cold` and `front_end_strong_cold` (and the hot pair) are the front-end runs
 with `.temp` changed, fitted against the chosen pair's pulse from `pulse_cold` or
 `pulse_hot`, the AC run at the same temperature, so their gain and limit are those of
-the front end at that temperature. At 105 C Newton met the HBT temperature limiter's NaN
-at the first iteration of the front-end deck at tt and at fast, where the AC deck at the
-same temperature converges, so each temperature run is seeded with the node voltages of
-that AC deck's operating point (`front_end_seed_cold`, `front_end_seed_hot`). From the
-seed gmin stepping finds the point.
+the front end at that temperature. Like the corner's runs they power up from zero, so
+they need no seed. The AC runs `pulse_cold`, `pulse_hot` and `pulse_supply` still start
+Newton from the node voltages of the corner's AC deck, because a small-signal analysis
+needs an operating point. At 105 C and tt that Newton meets the temperature limiter's NaN
+and fails dynamic gmin stepping before true gmin stepping converges, and Newton from the
+node voltages at the end of a power-up of the same deck at 105 C failed outright.
 
 The lane bench, which never runs the ramp, runs none of these six decks. Its parameter
 file repeats the corner's rows, gain and limit for both ends and says so in its header.
@@ -179,9 +189,44 @@ scenario that exits non-zero or a figure that the model does not print stops the
 | `code_*`, `budget_code_*` | codes at the end of training, and the budget's own LMS codes in DAC steps beside them |
 | `model_train_ui_per_s`, `model_ramp_ui_per_s` | the model's speed in UI a second of CPU |
 | `param_*` | main parameters, for reading the log, among them the summer delay, main cursor and front-end gain and limit at both ends of the ramp (`param_summer_delay_cold_ps` and so on), each step's slopes, and the clock's noise, edge slope and phase-1 delay |
+| `budget_rules_met`, `budget_pairs_meeting_rules` | 1 when the budget found a CTLE pair that meets all of its rules, and how many did; each rule that the chosen pair breaks is printed on a line of its own |
 | `cpu_*_s` | CPU seconds of each step |
 
+The budget's pair only fixes the sampling instant and the pair at which the front end is
+measured, because the logic searches the CTLE codes on the model itself. So the bench goes
+on where no pair meets the budget's rules, with the pair of the best score, and trains and
+reports its margins. On the specification's channel it then exits with the budget's error,
+after its figures, because the lane bench stops at the same point and the lane has no
+codes. By hand the bench also runs on another channel of the channel generator, for
+example `python3 bench/lane.py model --corner tt --dir build/model_tt_loss20 --channel
+loss_20db`. The variants are listed in `VARIANTS` of `channel/make_channel.py`.
+
+| Channel | Change from the specification's |
+|---|---|
+| `loss_20db` | skin and dielectric loss scaled to 20.0 dB at 8 GHz with the pads, 4 dB past the specification |
+| `package_step` | the receive end's line in two sections, the last 100 ps at 42.5 ohm, scaled to 16.0 dB at 8 GHz |
+
+On such a channel the bench writes the channel's netlist into its run folder, the budget
+and the pulse rows use its S-parameters, and a run that breaks the budget's rules exits
+normally with `budget_rules_met = 0`. Sign-off and the lane bench always use the
+specification's channel.
+
 ## Results
+
+### With the front-end decks powered up
+
+`python3 bench/lane.py model --corner tt --dir build/model_tt` ran the bench by hand on
+this tree (schematic parameters, seed 1), beside the same command on the tree before
+(`build/base_tt`). Only the six front-end entries moved (gain 0.9965 to 0.9986 and limit
+952.9 to 939.0 mV at 25 C, 1.0010 to 1.0038 and 1011.3 to 987.0 mV at -40 C, 0.9907 to
+0.9922 and 931.0 to 927.5 mV at 105 C). Every other entry agreed within 1e-3 of its value,
+the pulse slopes being the largest change. The training still took 144.09 us with no
+PRBS31 error in 1,000,320 bits, but it ended on CTLE 1 and 4 with an inner eye of 193.3 mV
+where it had ended on 2 and 6 with 274.2 mV, and the ramp read 74.63% (trained 274.81 mV,
+worst 205.10 mV) against 75.07% (288.99, 216.95 mV). The new parameter file with the six
+old entries put back gave the old run's figures exactly, so the move is the CTLE search's
+tie between pairs (third review, U7) and not a change of the bench. The whole bench took
+501 CPU s against 351 s before.
 
 ### With the measured temperature, supply and jitter terms
 
