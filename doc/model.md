@@ -55,13 +55,13 @@ under 6 mV. The logic bench's nominal case has no memory, and its `memory` case 
 on each slicer.
 
 The pulse rows are the response of channel, CTLE and summer to one bit, referred to the
-summer input and read at the lane's sampling instant of the summer output. The channel is
-the specification's, except where the model bench is run by hand on another channel of
-the generator (Model parameters page, "The model bench"). That puts the
+summer input and read at the lane's sampling instant of the summer output. That puts the
 summer's settling (about 16 ps to half of a small step at tt, with a tail of several tens
 of picoseconds) into the linear part ahead of F. In the circuit the order is the other
 way round: the main pair limits its current first, and the load settles after it. Doing
-it in this order keeps one value per UI.
+it in this order keeps one value per UI. The channel is the specification's, except where
+the model bench is run by hand on another channel of the generator (Model parameters
+page, "The model bench").
 
 The static curve F is swept slowly, so it holds the main pair's self-heating in full. Data
 moves faster than the pair's thermal time constant (about 12 ns), so only the fast part
