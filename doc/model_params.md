@@ -228,6 +228,19 @@ old entries put back gave the old run's figures exactly, so the move is the CTLE
 tie between pairs (third review, U7) and not a change of the bench. The whole bench took
 501 CPU s against 351 s before.
 
+The same command at slow and fast (`build/model_slow`, `build/model_fast`) ran through with
+no second attempt of a front-end deck. These two corners were not run on the tree before
+in the same session, so only their own figures are given.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Front end's gain and limit at the corner | 0.9986, 939.0 mV | 1.036, 864.8 mV | 0.9611, 960.2 mV |
+| Training, PRBS31 errors after it | 144.09 us, 0 in 1,000,320 | 143.83 us, 0 in 1,000,320 | 144.28 us, 0 in 1,000,320 |
+| CTLE codes found in training, trained inner eye | 1 and 4, 193.3 mV | 3 and 5, 253.7 mV | 3 and 0, 292.0 mV |
+| Tracking margin through the ramp (row: at least 70%) | 74.63% | 72.60% | 75.93% |
+| Trained and worst margin of the ramp | 274.8, 205.1 mV | 246.7, 179.1 mV | 270.0, 205.0 mV |
+| CPU of the whole bench (user) | 501 s | 634 s | 356 s |
+
 ### With the measured temperature, supply and jitter terms
 
 `python3 bench/lane.py model --corner X --dir build/model_params/X` ran the bench by hand
