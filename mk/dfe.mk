@@ -1,7 +1,7 @@
 # DFE core, latches and error latch: block benches (run folder build/dfe)
 DFE_BUILD := $(BUILD)/dfe
 
-.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom err-replay err-step
+.PHONY: dfe dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains headroom err-replay err-step err-point
 
 dfe: dfe-latch dfe-pulse dfe-h1loop dfe-errlevel dfe-gains
 
@@ -25,6 +25,11 @@ dfe-gains:
 # error latch preamplifier step, overshoot and the level before, about 20 CPU seconds
 err-step:
 	$(PYTHON) bench/dfe/errstep.py --corner $(CORNER) --dir $(DFE_BUILD)
+
+# clocked decision point of the error latch, staircases up and down after a balanced
+# preamble, about 5 CPU minutes at slow
+err-point:
+	$(PYTHON) bench/dfe/errpoint.py --corner $(CORNER) --dir $(DFE_BUILD)
 
 # five supply, temperature and tap-code points; rewrites doc/headroom.md
 headroom:
