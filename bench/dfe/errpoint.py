@@ -35,17 +35,18 @@ def staircase(line, direction):
 
 
 def decisions_by_level(raw, steps):
+    """Share of error ones at each level; a decision still under 0.1 V counts as half a one."""
     time = raw["time"]
     error = core_bench.differential(raw, "e")
-    found = []
+    found, undecided = [], 0
     for index in range(len(steps)):
         first = PREAMBLE_BITS + index * BITS_PER_LEVEL
-        values = [np.interp(core_bench.sampling_instant(bit) + 0.6 * UI, time, error)
-                  for bit in range(first, first + BITS_PER_LEVEL) if core_bench.phase_of(bit) == 0]
-        if min(abs(value) for value in values) < 0.1:
-            raise dfemeasure.MeasurementError(f"error latch undecided at level {index}")
-        found.append(sum(value > 0 for value in values) / len(values))
-    return np.array(found)
+        values = np.array([np.interp(core_bench.sampling_instant(bit) + 0.6 * UI, time, error)
+                           for bit in range(first, first + BITS_PER_LEVEL) if core_bench.phase_of(bit) == 0])
+        slow = np.abs(values) < 0.1
+        undecided += int(slow.sum())
+        found.append((np.count_nonzero((values > 0) & ~slow) + 0.5 * slow.sum()) / values.size)
+    return np.array(found), undecided
 
 
 def flip_point(steps, ones, direction):
@@ -73,14 +74,15 @@ def main(argv=None):
     gain = static["gain"]
     line = (static["offset"] + DLEV * static["dlev_step"]) / gain
 
-    points, heating = {}, {}
+    points, heating, undecided = {}, {}, {}
     for direction, name in ((1, "up"), (-1, "down")):
         levels, steps = staircase(line, direction)
         text = core_bench.deck(settings, header, [1] * len(levels), 0.4, {}, dlev=DLEV * errlevel.DLEV_LSB,
                                levels=levels, raw_name=f"point_{name}.raw", extra_save=TRACK_NODES)
         raw, cpu = dfebench.simulate(text, run_dir, f"point_{name}", f"point_{name}.raw", args.power_up)
         cpu_total += cpu
-        points[name] = flip_point(steps, decisions_by_level(raw, steps), direction)
+        ones, undecided[name] = decisions_by_level(raw, steps)
+        points[name] = flip_point(steps, ones, direction)
         heating[name] = (track_difference(raw, 1), track_difference(raw, PREAMBLE_BITS))
 
     print(f"corner {settings['name']} temp {settings['temp']} vcc {settings['vcc']} (schematic)")
@@ -89,6 +91,7 @@ def main(argv=None):
     for name in ("up", "down"):
         print(f"point_{name}_mv_in = {points[name] * 1e3:+.1f}")
         start, after = heating[name]
+        print(f"undecided_{name} = {undecided[name]}")
         print(f"track_pair_dt_{name}_k = {start:+.2f} at the start, {after:+.2f} after the preamble")
     print(f"point_centre_mv_in = {(points['up'] + points['down']) / 2 * 1e3:+.1f}")
     print(f"point_hysteresis_mv_in = {(points['up'] - points['down']) / 2 * 1e3:.1f}")

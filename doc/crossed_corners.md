@@ -108,7 +108,7 @@ The error-decision bench used to hold h1 at 25 and dLev at 22 codes at every cas
 
 These rows were run with the bench called directly at each case, one run at a time (`python3 bench/dfe/errlevel.py --corner CASE --dir build/crossed/CASE/errlevel`, schematic), because the judge in `bench/crossed.py` still expects the fixed pairs and rejects the new table. Every deck found its operating point by Newton except at slow_passives_bcs, where every deck ran from a power-up.
 
-The bench passes at slow_cold and at the three other cases with ff devices. Every case at 105 C misses in the same way as the locked slow corner, whatever the devices: six of the seven ones after a one read as error ones although they lie 12 to 14 mV under the DC threshold line (fast_hot_low, both slow split-supply cases). At slow_passives_bcs the pairs without both codes are right, but with both codes on the error latch is still undecided half a UI after the clock at bit 31, a one after a one 13 mV under the threshold line, and the bench stops there. So hot, and with ss devices at 25 C, the clocked error latch decides well below its preamplifier's DC balance point, while at -40 C it does not. See the failure note on the error latch's decision point when hot.
+The bench passes at slow_cold and at the three other cases with ff devices. Every case at 105 C misses in the same way as the locked slow corner, whatever the devices: six of the seven ones after a one read as error ones although they lie 12 to 14 mV under the DC threshold line (fast_hot_low, both slow split-supply cases). At slow_passives_bcs the pairs without both codes are right, but with both codes on the error latch is still undecided half a UI after the clock at bit 31, a one after a one 13 mV under the threshold line, and the bench stops there. So hot, and with ss devices at 25 C, the clocked error latch decides well below its preamplifier's DC balance point, while at -40 C it does not. At slow the cause was measured: the bench's operating point leaves the whole latch tail in one track device, which stays 4 to 6 K warmer than its partner over the judged bits, and the latch remembers its previous decision by about 11 mV at the summer input. Six of the seven misses follow an error one. See the failure note on the error latch's decision point when hot. The crossed cases were not run again for that work, since no circuit changed.
 
 ### h1 loop
 

@@ -260,22 +260,63 @@ one. The old fixed pair (h1 25, dLev 22, about 167 mV) put the threshold above t
 which is why it gave no error one after a zero at tt on the present circuits, and why
 fixed codes missed at the slow and fast corners.
 
-From `make dfe-errlevel CORNER=tt`, `slow` and `fast` (schematic, run folders
+From `make dfe-errlevel CORNER=tt`, `slow` and `fast` on 25e4e46's circuits (schematic, run folders
 `build/dfe/errlevel_*`). The margins are at the summer input, and "others" are the
 pairs h1 0 / dLev 0, h1 on / dLev 0 and h1 0 / dLev on.
 
 | Corner | h1, dLev codes | Both on: error ones after a one, margin | h1 0: error ones after a zero, margin | Others all ones | Result | CPU |
 |---|---|---|---|---|---|---|
-| tt | 55, 12 | 0/7, 14.7 mV | 4/4, 16.3 mV | yes | pass | 87 s |
-| slow | 58, 7 | 6/7, 12.3 mV | 4/4, 19.9 mV | yes | fail | 109 s |
-| fast | 50, 18 | 0/7, 14.9 mV | 4/4, 16.4 mV | yes | pass | 114 s |
+| tt | 55, 12 | 0/7, 14.9 mV | 4/4, 15.9 mV | yes | pass | 85 s |
+| slow | 58, 7 | 6/7, 12.3 mV | 4/4, 19.7 mV | yes | fail | 106 s |
+| fast | 50, 18 | 0/7, 15.6 mV | 4/4, 16.5 mV | yes | pass | 93 s |
 
 At slow the ones after a one with h1 on lie 12.3 mV under the DC threshold line and
-six of seven still read as error ones, so the clocked latch decides well below its DC
-balance point there. The one that reads right is bit 15, whose bit two before is a
-zero and which sits a few mV lower than the others. The crossed cases show that the
-miss follows 105 C rather than the devices (see the failure note on the error latch's
-decision point when hot).
+six of seven still read as error ones. The one that reads right is bit 15, the only one
+whose error decision two bits before was a zero. Two measured effects add up there, and
+neither is in the DC line (see the failure note on the error latch's decision point when
+hot):
+
+- The transient starts from an operating point with the error latch in track and the
+  first bit, a one, steering the whole 2 mA tail into one track device. That device
+  starts 6.0 K above its partner and is still 4.4 to 5.6 K above it over the judged bits,
+  worth 17 to 22 mV at the summer input towards a one. With the kit's self-heating off in
+  the track pair alone, a copy of the bench passes at slow.
+- The latch remembers its previous decision. The subsampler's first latch starts to track
+  as the error latch starts to regenerate, and both it and the error latch's own track
+  pair couple the latch outputs back through their base-collector capacitance. Behind
+  the preamplifier's gain of 0.33 this moves the point by about 10 mV at the summer
+  input towards the decision that the latch holds.
+
+The crossed cases show that the miss follows 105 C rather than the devices.
+
+### Clocked decision point
+
+`make err-point` (`bench/dfe/errpoint.py`) reads where the clocked error latch turns,
+on the deck of the error decisions with the taps at zero and dLev at 8 codes. After
+256 bits that alternate the phase-0 decisions 100 mV either side of the DC line, so that
+both track devices share the same temperature, the summer input steps across the line in
+2 mV steps of four decisions each, once upwards and once downwards. The point of each
+staircase is the middle between the last level that still reads the old decision and the
+first that reads only the new one, and a decision still under 0.1 V half a UI after the
+clock counts as half. The centre of the two points is the clocked point's offset from the
+DC line, and half their distance is the memory of the decision that the latch holds.
+
+From `make err-point CORNER=tt`, `slow` and `fast` (schematic, run folders
+`build/dfe/errpoint_*`), at the summer input:
+
+| Corner | DC line | Point upwards | Point downwards | Centre | Memory | Track pair apart after the preamble | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 60.8 mV | +7.0 mV | -9.0 mV | -1.0 mV | 8.0 mV | 0.27 K (3.98 K at the start) | 297 s |
+| slow | 73.0 mV | +12.0 mV | -10.0 mV | +1.0 mV | 11.0 mV | 0.14 K (2.55 K at the start) | 398 s |
+| fast | 50.2 mV | +3.0 mV | -7.0 mV | -2.0 mV | 5.0 mV | 0.46 K (5.99 K at the start) | 347 s |
+
+So on average the clocked latch decides within 2 mV of its DC line at the three corners,
+and the DC line is the right threshold for the bench. What moves the decision is the
+memory, which grows as the latch's gain falls with the temperature and lies between 5 and
+11 mV. At slow one decision upwards and four downwards were still undecided half a UI after
+the clock. The staircase keeps each decision for four clock periods and then moves on, so
+a long run of equal decisions also warms one track device, and the memory includes that.
+
 
 The check fails on a planted fault. Two copies of the bench at tt, each with one line
 changed, both gave 7/7 error ones after a one with both codes on and
@@ -449,6 +490,12 @@ in the time left.
 
 ## Open points
 
+- The error latch remembers its previous decision by 8 mV at tt and 11 mV at slow at the
+  summer input (`make err-point`), and its track pair warms on the side that it reads most.
+  The preamplifier's gain of 0.33 multiplies both by about 2.5, and the threshold range and
+  the latch's input common mode leave no room to raise it. The error decisions at slow and
+  at every crossed case at 105 C miss for these reasons, and so does the lane's threshold
+  check. The speculative core's error latch must answer both.
 - The thermal memory is 3.1 to 4.1 mV after 31 decisions at tt and 2.7 to 3.0 mV for L1 at
   slow, against 2 mV, and both runs are voided by the spacing check (see the thermal memory
   results). The spacing must grow to about 200 periods for the measured time constants,

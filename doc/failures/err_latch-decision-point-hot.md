@@ -7,7 +7,7 @@ alone already put the threshold above the ones after a zero (0/4 error ones, whe
 DFE page of an earlier tree showed 4/4). That was a bench defect. The bench now sets
 both codes from the corner's own summer gain, h1 step, dLev threshold line and summer
 levels (rule on the DFE page, section Error decisions), and passes at tt (h1 55, dLev 12)
-and fast (h1 50, dLev 18) with 14.7 to 16.4 mV of margin at the summer input on the tight
+and fast (h1 50, dLev 18) with 14.9 to 16.5 mV of margin at the summer input on the tight
 sides (`make dfe-errlevel CORNER=tt` and `fast`, schematic).
 
 ## What stopped
@@ -80,6 +80,19 @@ make it up, both read on the preamplifier and latch outputs:
 
 In the failing case the two add. Six of the seven ones after a one follow an error one two
 bits before, and the one that reads right (bit 15) follows an error zero.
+
+`make err-point` (schematic, on 25e4e46's circuits) reads the same staircases after 16 ns of
+alternating decisions, which brings the two track devices within 0.5 K of each other. The
+clocked point then centres within 2 mV of the DC line at every corner (-1.0 mV at tt,
++1.0 mV at slow, -2.0 mV at fast, summer input), and moves 8.0, 11.0 and 5.0 mV towards the
+decision held. So the DC line is the right threshold, and the memory is what the bench's
+15 mV margin must cover.
+
+The lane sees the other face of both. In a lane by hand at slow (`signoff sim
+signoff/lane.toml lane --corner slow`, schematic, the logic's codes, dLev 16) the error latch
+read a one in 4.9% of its decisions, so the track device of the zero side carries the tail in
+almost every track phase. All three of its threshold misses (of 108 clear samples) are zeros
+read 12.6 to 19.6 mV of summer output above the point, each after an error zero.
 
 The preamplifier's gain of 0.33 is what makes both large. It multiplies every millivolt at
 the latch stage by about 2.5 when referred to the summer input, and the threshold range
