@@ -57,7 +57,7 @@ All figures are from the schematic, made by `make crossed` with run folders `bui
 | `ctle1`, `ctle2` | AC table | pass, boost 8.0 to 19.7 dB, bandwidth at least 24.4 GHz, ctle1 -5.36 to -5.29 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 32.6 GHz, ctle1 -5.82 to -5.76 dB | pass, boost 8.4 to 20.4 dB, bandwidth at least 25.0 GHz, ctle1 -5.35 to -5.27 dB | pass, boost 7.0 to 17.2 dB, bandwidth at least 28.0 GHz, ctle1 -5.89 to -5.83 dB (power-up seed) |
 | `cml_latch` | clock-to-Q | pass, 9.03 ps, 354 mV | pass, 7.42 ps, 334 mV | pass, 7.38 ps, 383 mV | pass, 8.92 ps, 321 mV |
 | `dfe_core` | isolated pulse | pass | pass | pass | pass (power-up) |
-| `err_latch` | error decisions | pass, h1 58, dLev 10, 0/7 (17.0 mV) and 4/4 (14.7 mV) | fail, h1 49, dLev 14, 6/7 (14.2 mV) and 4/4 (16.7 mV) | pass, h1 55, dLev 13, 0/7 (17.8 mV) and 4/4 (12.5 mV) | fail, h1 55, dLev 11, 4/4 (20.4 mV) with h1 at zero, but the error latch undecided at bit 31 with both codes on (power-up) |
+| `err_latch` | error decisions | pass, h1 58, dLev 10, 0/7 (17.2 mV) and 4/4 (14.4 mV) | fail, h1 49, dLev 14, 6/7 (14.8 mV) and 4/4 (16.3 mV) | pass, h1 55, dLev 13, 0/7 (17.8 mV) and 4/4 (12.5 mV) | pass, h1 55, dLev 12, 0/7 (19.9 mV) and 4/4 (12.3 mV) (power-up) |
 | `bias` | operating point, start-up | pass, `ir_t1_0` 63.61 uA, `ir_tr0` 22.64 uA, vcc 607 uA, settled by 225 ns | pass, 63.84 uA, 44.53 uA, 719 uA, 202 ns | pass, 63.95 uA, 28.98 uA, 642 uA, 204 ns | pass, 63.71 uA, 35.26 uA, 671 uA, 200 ns |
 | `idac` | transfer, compliance, step | pass, DNL 0.017 LSB, INL 0.27 LSB, highest node 0.85 V | pass, 0.053 LSB, 0.49 LSB, 0.88 V | pass, 0.052 LSB, 0.47 LSB, 0.81 V | pass, 0.031 LSB, 0.38 LSB, 0.91 V |
 | `lvl_shift` | rail to rail | pass, delays 735 to 954 ps | pass, 644 to 884 ps | pass, 536 to 722 ps | pass, 724 to 964 ps |
@@ -108,7 +108,9 @@ The error-decision bench used to hold h1 at 25 and dLev at 22 codes at every cas
 
 These rows were run with the bench called directly at each case, one run at a time (`python3 bench/dfe/errlevel.py --corner CASE --dir build/crossed/CASE/errlevel`, schematic), because the judge in `bench/crossed.py` still expects the fixed pairs and rejects the new table. Every deck found its operating point by Newton except at slow_passives_bcs, where every deck ran from a power-up.
 
-The bench passes at slow_cold and at the three other cases with ff devices. Every case at 105 C misses in the same way as the locked slow corner, whatever the devices: six of the seven ones after a one read as error ones although they lie 12 to 14 mV under the DC threshold line (fast_hot_low, both slow split-supply cases). At slow_passives_bcs the pairs without both codes are right, but with both codes on the error latch is still undecided half a UI after the clock at bit 31, a one after a one 13 mV under the threshold line, and the bench stops there. So hot, and with ss devices at 25 C, the clocked error latch decides well below its preamplifier's DC balance point, while at -40 C it does not. At slow the cause was measured: the bench's operating point leaves the whole latch tail in one track device, which stays 4 to 6 K warmer than its partner over the judged bits, and the latch remembers its previous decision by about 11 mV at the summer input. Six of the seven misses follow an error one. See the failure note on the error latch's decision point when hot. The crossed cases were not run again for that work, since no circuit changed.
+The bench passes at slow_cold and at the three other cases with ff devices. Every case at 105 C misses in the same way as the locked slow corner, whatever the devices: six of the seven ones after a one read as error ones although they lie 12 to 14 mV under the DC threshold line (fast_hot_low, both slow split-supply cases). At slow_passives_bcs an earlier tree chose dLev 11, and with both codes on the error latch was still undecided half a UI after the clock at bit 31, a one after a one 13 mV under the threshold line. On 25e4e46's circuits the same case chose dLev 12 and passed (below). So hot, the clocked error latch decides well below its preamplifier's DC balance point, while at -40 C it does not. At slow the cause was measured: the bench's operating point leaves the whole latch tail in one track device, which stays 4 to 6 K warmer than its partner over the judged bits, and the latch remembers its previous decision by about 11 mV at the summer input. Six of the seven misses follow an error one. See the failure note on the error latch's decision point when hot.
+
+For that work the error-decision bench ran again at three cases on 25e4e46's circuits, with no circuit changed (`make crossed CROSSED_BLOCKS=errlevel CROSSED_CASES="fast_hot_low slow_cold slow_passives_bcs"`, schematic, run folders `build/crossed/CASE/errlevel`). Their cells in the table above come from that run. fast_hot_low misses as before (6/7, 14.8 mV under the line), slow_cold passes as before, and slow_passives_bcs now passes at dLev 12 with 19.9 and 12.3 mV, every deck from a power-up (322 CPU s). The split-supply cases were not run again.
 
 ### h1 loop
 
