@@ -53,10 +53,17 @@ xdac_tre 0 0 0 0 0 0 0 trep tren ir_tre vdd vcc 0 idac
 
 
 def code_sources(prefix, nodes, code):
-    """DC sources for a 7-bit sign and magnitude code (bit 6 is the sign)."""
+    """Sources for a 7-bit sign and magnitude code (bit 6 is the sign), loaded at CODE_LOAD."""
     bits = encode(code)
-    return "\n".join(f"v{prefix}{index} {node} 0 {{vdd*{bit}}}"
+    return "\n".join(f"v{prefix}{index} {node} 0 {code_pin(bit)}"
                      for index, (node, bit) in enumerate(zip(nodes, bits)))
+
+
+def code_pin(bit):
+    """A code pin's source value: zero through the power-up, then the bit from CODE_LOAD."""
+    if not bit:
+        return "{vdd*0}"
+    return f"pwl(0 0 {exact(CODE_LOAD)} 0 {exact(CODE_LOAD + CODE_EDGE)} {{vdd}})"
 
 
 def encode(code):
@@ -94,6 +101,7 @@ xdfe inp inn 0 ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2p l2n l2p l2n l2p l2n
 + t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
 + tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
 xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
+{latch_start_lines("en")}
 .control
 {{control}}
 .endc
@@ -162,17 +170,45 @@ def supplies(power_up, names):
 # current is 10.6% short of its final 82.6 mA after 2 us and 0.06% short after 6 us.
 SETTLE_TIME = 6e-6
 
+# The logic holds every code at zero from its reset, so the DACs power up at code zero and
+# get their codes once the bias has settled. Held from time zero, a large code sank its full
+# current into a tap pair or error-latch emitter node as the DAC reference came up, while
+# that node had floated near its base with the pair still off, and the 10 ns steps of the
+# first attempt stopped there at fast (doc/failures/lane-block-power-up.md).
+CODE_LOAD = SETTLE_TIME - 1e-6
+CODE_EDGE = 1e-9
+
+# With the clock static the error latch holds from the supply ramp on, and it powered up on
+# its balanced point at slow. There it regenerated only once the sweep's edges shortened
+# the steps, and the run stopped 16 to 18 ns into the sweep. A bench current into one of
+# its outputs stands for the mismatch and noise that decide it on the chip, and it is
+# released with the codes' load, so that the latch only holds that state.
+LATCH_START_CURRENT = 100e-6
+LATCH_START = (30e-9, 40e-9)
+LATCH_RELEASE = (CODE_LOAD, CODE_LOAD + 100e-9)
+
+
+def latch_start_lines(node):
+    """The start current into node, from LATCH_START after the supply ramp until the release."""
+    begin, full = LATCH_START
+    release, end = LATCH_RELEASE
+    return (f"istart_latch {node} 0 pwl(0 0 {exact(begin)} 0 {exact(full)} {LATCH_START_CURRENT!r} "
+            f"{exact(release)} {LATCH_START_CURRENT!r} {exact(end)} 0)")
+
+
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with
 # "timestep too small" (seen in the converter's former followers, and in the fast lane
 # after they went); another ramp or smaller steps carry it through. The third element is the
 # length of an opening window paced by breakpoints every STARTUP_PACE.
 LANE_POWER_UP_ATTEMPTS = ((1e-9, 10e-9, 0), (20e-9, 10e-9, 0), (20e-9, 1e-9, 0), (1e-9, 1e-9, 0))
 
-# Block decks that stop in the first attempts do so within tens of nanoseconds (36 ns at
-# fast in xerr.xq6 with a tap code on), so they first try 1 ns steps over the opening
-# 100 ns only. That reached the same sweep within 0.1 uV of the 1 ns steps over the
-# whole 6 us power-up, for a third of its CPU.
-POWER_UP_ATTEMPTS = LANE_POWER_UP_ATTEMPTS[:2] + ((20e-9, 10e-9, 100e-9),) + LANE_POWER_UP_ATTEMPTS[2:]
+# Block decks ramp their supplies over 20 ns first. At slow the clock deck stopped 0.70 ns
+# into the 1 ns ramp, where the error latch's threshold and trim nodes rose at 3.5 V/ns,
+# faster than vcc, as their common-base devices charged the DAC outputs. The later
+# attempts stay for a deck that still stops: 1 ns steps over the opening 100 ns gave the
+# same sweep within 0.1 uV of 1 ns steps over the whole 6 us, for a third of its CPU.
+POWER_UP_ATTEMPTS = ((LANE_POWER_UP_ATTEMPTS[1], LANE_POWER_UP_ATTEMPTS[0], (20e-9, 10e-9, 100e-9))
+                     + LANE_POWER_UP_ATTEMPTS[2:])
 STARTUP_PACE = 1e-9
 
 

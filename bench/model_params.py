@@ -399,13 +399,18 @@ def overrides(temp=None, supply=None, ctx=None):
     return "\n".join(lines)
 
 
-def level_wave(values, scale=None):
+def level_wave(values, scale=None, load=False):
     """pwl through `values`, one a level, each held SWEEP_STEP after the power-up; with
-    scale, every value is a multiple of that parameter, so that it follows the supply."""
+    scale, every value is a multiple of that parameter, so that it follows the supply.
+    With load, the wave is zero until the codes load at CODE_LOAD."""
     starts = bench.SETTLE_TIME + bench.SWEEP_STEP * np.arange(len(values))
     edge = bench.SWEEP_EDGE
     text = [f"{{{scale}*{value:g}}}" if scale else f"{value:.6g}" for value in values]
     corners = [f"0 {text[0]}"]
+    if load:
+        zero = f"{{{scale}*0}}" if scale else "0"
+        corners = [f"0 {zero}", f"{bench.exact(bench.CODE_LOAD)} {zero}",
+                   f"{bench.exact(bench.CODE_LOAD + bench.CODE_EDGE)} {text[0]}"]
     for start, before, value in zip(starts[1:], text[:-1], text[1:]):
         corners += [f"{start:.9g} {before}", f"{start + edge:.9g} {value}"]
     return "pwl(" + " ".join(corners) + ")"
@@ -417,10 +422,12 @@ def code_wave_lines(name, stem, codes):
     lines = []
     for index in range(7):
         column = bits[:, index]
-        if np.all(column == column[0]):
-            lines.append(f"v{name}{index} {stem}{index} 0 {{vdd*{column[0]}}}")
+        if np.all(column == 0):
+            lines.append(f"v{name}{index} {stem}{index} 0 {{vdd*0}}")
+        elif np.all(column == column[0]):
+            lines.append(f"v{name}{index} {stem}{index} 0 {bench.code_pin(column[0])}")
         else:
-            lines.append(f"v{name}{index} {stem}{index} 0 {level_wave(column, scale='vdd')}")
+            lines.append(f"v{name}{index} {stem}{index} 0 {level_wave(column, scale='vdd', load=column[0] != 0)}")
     return "\n".join(lines)
 
 
@@ -465,7 +472,7 @@ def dfe_deck(ctx, vin, taps, trims, extra="", tap2=0, tap3=0, dlev=0):
 {trim_dacs(bench.BIAS_AND_DACS)}
 {chr(10).join(lines)}
 vin inp inn {vin}
-{DFE_BENCH}
+{DFE_BENCH}{bench.latch_start_lines("en")}
 .control
 {{control}}
 .endc
