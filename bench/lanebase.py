@@ -101,7 +101,7 @@ xdfe inp inn 0 ck0p ck0n s0p s0n s1p s1n d0p d0n d1p d1n l2p l2n l2p l2n l2p l2n
 + t1_0p t1_0n t1_1p t1_1n t2_0p t2_0n t2_1p t2_1n t3_0p t3_0n t3_1p t3_1n
 + tr0p tr0n tr1p tr1n vbn vbnh vcc 0 dfe_core
 xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch
-{latch_start_lines("en")}
+{latch_start_lines()}
 .control
 {{control}}
 .endc
@@ -178,22 +178,25 @@ SETTLE_TIME = 6e-6
 CODE_LOAD = SETTLE_TIME - 1e-6
 CODE_EDGE = 1e-9
 
-# With the clock static the error latch holds from the supply ramp on, and it powered up on
-# its balanced point at slow. There it regenerated only once the sweep's edges shortened
-# the steps, and the run stopped 16 to 18 ns into the sweep. A bench current into one of
-# its outputs stands for the mismatch and noise that decide it on the chip, and it is
-# released with the codes' load, so that the latch only holds that state.
+# With the clock static the error latch and L1 of phase 0 hold from the supply ramp on, and
+# each could power up on its balanced point (the error latch at slow, L1 at fast with the
+# 20 ns ramp). There it regenerated only once the sweep's edges shortened the steps, and the
+# run stopped a few nanoseconds into the sweep. A bench current into one output of each
+# stands for the mismatch and noise that decide them on the chip, and it is released with
+# the codes' load, so that the latches only hold that state.
+HELD_OUTPUTS = ("en", "d0n")
 LATCH_START_CURRENT = 100e-6
 LATCH_START = (30e-9, 40e-9)
 LATCH_RELEASE = (CODE_LOAD, CODE_LOAD + 100e-9)
 
 
-def latch_start_lines(node):
-    """The start current into node, from LATCH_START after the supply ramp until the release."""
+def latch_start_lines(nodes=HELD_OUTPUTS):
+    """The start current into each node, from LATCH_START after the supply ramp until the release."""
     begin, full = LATCH_START
     release, end = LATCH_RELEASE
-    return (f"istart_latch {node} 0 pwl(0 0 {exact(begin)} 0 {exact(full)} {LATCH_START_CURRENT!r} "
+    wave = (f"pwl(0 0 {exact(begin)} 0 {exact(full)} {LATCH_START_CURRENT!r} "
             f"{exact(release)} {LATCH_START_CURRENT!r} {exact(end)} 0)")
+    return "\n".join(f"istart_latch{index} {node} 0 {wave}" for index, node in enumerate(nodes))
 
 
 # Supply ramp and largest step of each attempt, in order. A power-up can stop with

@@ -472,7 +472,7 @@ def dfe_deck(ctx, vin, taps, trims, extra="", tap2=0, tap3=0, dlev=0):
 {trim_dacs(bench.BIAS_AND_DACS)}
 {chr(10).join(lines)}
 vin inp inn {vin}
-{DFE_BENCH}{bench.latch_start_lines("en")}
+{DFE_BENCH}{bench.latch_start_lines()}
 .control
 {{control}}
 .endc

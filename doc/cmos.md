@@ -419,10 +419,21 @@ delay of the logic's clock tree.
   and `make cmos` fails on it. The lift of the window flop's output, 1.75 V at fast, is
   mended.
 - The crossed case of ss devices at -40 C (`python3 bench/cmos/bench.py --corner
-  slow_cold --words 5 --no-stress`, run folder `build/cmos/slow_cold`) fails: no
-  offset matches the words, the latch window reads as closing 399 ps after the next
-  rising edge of `ckf`, and `clk2g` comes out of the converter at 59.9% duty cycle.
-  The cause inside the deserialiser has not been looked at.
+  slow_cold --words 5 --no-stress`, run folder `build/cmos/slow_cold`, schematic) now
+  matches the words at one offset and reads `clk2g` at 51.1% duty cycle out of the
+  converter (clock and data delays 337 and 292 ps, `din` setup and hold 241 and 238 ps).
+  The word latch window opens 183 ps after the shift clock and closes 40 ps ahead of the
+  next. The earlier 59.9% was recorded with the tree of ae5fe3c, whose `cml2cmos` was still the
+  follower converter that starved its tail at -40 C (61.7% in its own deck, failure note
+  on the crossed duty cycle), while the converter's deck had already run the rebuilt one. The case still
+  fails: the deserialiser's terminal voltages (1.441 V on `xdes.xs02`, a junction at
+  -0.302 V on `xdes.xs01`) and `rx_err`, which matches three slots (22, 37 and 43) of the
+  error stream over the four words that this short run compares.
+- A small static input, as during a power-up, makes the converter's first buffer stage
+  contend, because its inverters' threshold does not follow the mirrors' balanced level
+  (7 to 141 mV apart over the corners and slow_cold). With 15 mV the output comes out low
+  at slow_cold. The lane bench's divider start covers it. See the failure note on the
+  fast power-up, section The converter at a small input.
 - The deserialiser's `clk250` sample has 79 ps at fast and 98 ps at slow, set by the
   divider's delay. At a condition where `clk250` falls on a falling edge of `clk2g`
   the words can slip by one bit.

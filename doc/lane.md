@@ -57,7 +57,13 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 Every deck of the bench, the sweeps and the clock deck included, powers up from
 zero the same way and starts its stimulus 6 us later, because Newton from a guess failed
 on them at the slow corner (`doc/failures/lane-operating-point.md`,
-`doc/failures/lane-bias-settling.md`).
+`doc/failures/lane-bias-settling.md`). The block decks differ from the lane deck in three
+points. Their DAC codes are zero until 5 us and then load over 1 ns, as the logic writes
+its codes after reset. The error latch, which holds from the ramp on under their static
+clock, gets 100 uA into one output from 30 ns until 5 us, as the divider start does for
+the dividers. Their first attempt ramps the supplies over 20 ns. With these, every block
+deck powers up at its first attempt at tt, slow and fast (failure note "Lane bench: block
+decks that needed a second or third power-up attempt").
 
 ## L1's sampling instant
 
@@ -292,7 +298,7 @@ The error latch's threshold check misses at every corner now, by 3 samples each 
 The fast lane deck powered up at its first attempt, as tt and slow did. Its first attempt used to stop 217 ns into the power-up with the temperature NaN in `xlane.xdm11.xqe6`, but that device, the last HBT of the
 netlist, only read the NaN. The `clk2g` converter's CMOS stages, with 15 mV at the
 converter's input, crept through their threshold and flipped inside a 10 ns step. The
-divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). Some block decks of the bench still need their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them), which the bench's retries carry.
+divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). In that run some block decks of the bench still needed their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them). They now power up at their first (section Power-up and lane transient above).
 
 The lane transient's CPU a compared bit, 3.21, 3.02 and 3.83 s, is over 2.5 s at every corner. The clean-clone CI of e804c29 read 1.96, 1.95 and 2.72 s on the tree before these changes, and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.19 times tt, against 1.39 in the CI of e804c29, where fast paid for three stopped power-up attempts.
 

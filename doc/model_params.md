@@ -308,11 +308,13 @@ bench's `aperture`, `drift_supply`, `summer_tap1` to `summer_tap3`, `threshold_1
   breakpoint with a step a tenth as long at first order, so the two windows held 17,000
   time points, and now hold 2,800 (mean steps 1.6 and 1.2 ps at tt). The tail keeps its
   100 ps breakpoints. The aperture run is paced the same way (doc/lane.md).
-- A block deck whose power-up stops in the first two attempts (one with a tap, dLev or
-  trim code on at fast, and `drift_supply` at tt) stops within 40 ns, so its next attempt
+- A block deck whose power-up stopped in the first two attempts (one with a tap, dLev or
+  trim code on at fast, and `drift_supply` at tt) stopped within 40 ns, so a later attempt
   limits the step to 1 ns over the first 100 ns only, where it used to do so over the whole
-  6 us. On `summer_tap1` at fast that gave the same sweep within 0.1 uV. At slow,
-  `summer_curve` and `summer_tap1` stopped in this attempt too and went on to the old one.
+  6 us. On `summer_tap1` at fast that gave the same sweep within 0.1 uV. The causes of those
+  stops are now mended (codes loaded after the bias settles, a start current for the error
+  latch, a 20 ns ramp first; failure note "Lane bench: block decks that needed a second or
+  third power-up attempt"), and the attempts stay for a deck that still stops.
   The lane deck keeps its own attempts.
 - `summer_span` also saves the error latch's preamplifier output. That sweep is the
   threshold sweep at dLev 0, which used to run again as a deck of its own (`threshold_0`).

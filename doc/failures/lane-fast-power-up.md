@@ -96,4 +96,32 @@ slow lane was not run whole, only its power-up above.
 The power-up from zero stays fragile wherever a regenerating stage passes its threshold
 slowly during the 10 ns steps, so the bench keeps its attempts. A converter whose CMOS
 stages power up in a defined state, or follow a small input without contention, would
-remove this hazard in the circuit. That is a change to `cml2cmos`, which was not tried.
+remove this hazard in the circuit.
+
+## The converter at a small input
+
+A DC deck of one `cml2cmos` (the bench's 100 uA reference on one unit device, both inputs
+at vcc - 0.15 V, Newton operating point, schematic, by hand) shows why a small input
+makes its first buffer stage contend. At zero input both mirror outputs sit at the
+mirror's diode level, and with +15 mV they part by 0.10 to 0.14 V. The inverters behind
+them (0.7u/2.8u) switch at a level that does not follow the diode level:
+
+| Case | `b` = `b2` at zero input | First inverter's threshold | `b` / `b2` at +15 mV | `out` at +15 mV |
+|---|---|---|---|---|
+| tt | 0.597 V | 0.657 V | 0.542 / 0.660 V | high |
+| slow | 0.515 V | 0.619 V | 0.471 / 0.570 V | high |
+| fast | 0.691 V | 0.698 V | 0.630 / 0.759 V | high |
+| slow_cold (ss, -40 C) | 0.458 V | 0.599 V | 0.394 / 0.530 V | low |
+
+At slow and slow_cold both outputs stay under the threshold with 15 mV, so both
+inverters drive `c` and `c2` high and the weak cross-coupled pair alone decides. At
+slow_cold it decides against the input. At fast the diode level lies 7 mV under the
+threshold at full bias, and during the power-up, with less current, it lies above it,
+which is the creep of the stopped run. A plain n to p ratio moves the threshold by about
+the same amount at every corner, while the gap ranges from 7 to 141 mV, so no ratio
+removes the contention. It would take a first stage whose threshold follows the diode
+level (for example a pmos on `b` against a current-source load mirrored from the diode,
+or a differential comparison of `b` with `b2`). Such a stage adds bias current or a
+ratioed pull-down to each side and changes both edges, and its duty and delay would have
+to be shown at the corners and the crossed cases. It was not tried, so the bench's
+120 uA divider start stays.
