@@ -457,6 +457,37 @@ def test_code_pins_follow_the_levels():
     assert lines[3] == "vt13 t1b3 0 {vdd*0}"
 
 
+def pwl_points(line):
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return list(zip(words[::2], words[1::2]))
+
+
+def test_codes_load_after_the_power_up():
+    load = repr(mp.bench.CODE_LOAD)
+    assert mp.bench.CODE_LOAD < mp.bench.SETTLE_TIME
+    text = mp.code_wave_lines("t1", "t1b", [32, 0, 5])
+    lines = text.split("\n")
+    # bit 5 is on from the first level, so it is zero until the load
+    assert pwl_points(lines[5])[:3] == [("0", "{vdd*0}"), (load, "{vdd*0}"),
+                                        (repr(mp.bench.CODE_LOAD + mp.bench.CODE_EDGE), "{vdd*1}")]
+    # bit 0 first turns on at the third level, after the load
+    assert pwl_points(lines[0])[0] == ("0", "{vdd*0}")
+    static = mp.bench.code_sources("t2", [f"t2b{index}" for index in range(7)], -1).split("\n")
+    assert static[0] == f"vt20 t2b0 0 pwl(0 0 {load} 0 {repr(mp.bench.CODE_LOAD + mp.bench.CODE_EDGE)} {{vdd}})"
+    assert static[1] == "vt21 t2b1 0 {vdd*0}"
+    assert static[6].startswith("vt26 t2b6 0 pwl(0 0 ")
+
+
+def test_latch_start_is_released_before_the_stimulus():
+    lines = mp.bench.latch_start_lines().split("\n")
+    assert [line.split()[1] for line in lines] == list(mp.bench.HELD_OUTPUTS)
+    for line in lines:
+        points = [(float(time), float(value)) for time, value in pwl_points(line)]
+        assert points[0] == (0.0, 0.0)
+        assert points[-1][1] == 0.0 and points[-1][0] < mp.bench.SETTLE_TIME
+        assert max(value for _, value in points) == mp.bench.LATCH_START_CURRENT
+
+
 # agreement
 
 def test_eye_error_both_ways():

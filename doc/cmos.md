@@ -63,12 +63,15 @@ whatever the gate level (see the failure note on the single mirror's duty cycle)
 
 | `clk2g` duty cycle, 375 ohm source / from `cml_div2` | `vcc` 2.375 V | `vcc` 2.625 V |
 |---|---|---|
-| ss, 105 C, `vdd` 1.14 V | 50.4% / 52.8% (slow) | 49.7% / 52.0% |
+| ss, 105 C, `vdd` 1.14 V | 49.6% / 52.0% (slow) | 49.7% / 52.0% |
 | ss, 105 C, `vdd` 1.26 V | 49.2% / 50.8% | |
 | ff, -40 C, `vdd` 1.14 V | | 49.2% / 49.9% |
 | ff, -40 C, `vdd` 1.26 V | 49.2% / 49.5% | 48.9% / 49.3% (fast) |
-| tt, 25 C, 1.2 V and 2.5 V | 49.2% / 50.3% | |
+| tt, 25 C, 1.2 V and 2.5 V | 49.2% / 50.4% | |
 
+The tt, slow and fast entries come from `make cmos-converter` on the present
+deserialiser (run folders `build/cmos/converter_CORNER`), where the clock delay reads 296,
+366 and 242 ps. The slow entry read 50.4% / 52.8% in an earlier run of the same bench.
 The four earlier crossed cases read 48.1 to 52.4% with the 375 ohm source and up to
 54.4% from `cml_div2` (slow_cold), as listed in the crossed corners page.
 

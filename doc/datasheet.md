@@ -65,7 +65,7 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 | I clock buffer duty cycle | 49.65% | 49.69% | 49.59% | `make clocks-tree CORNER=...` |
 | I clock buffer 20-80% edge | 9.9 ps | 12.3 ps | 7.8 ps | same |
 | 1:4 tree, PRBS7 of each phase recovered | yes | yes | yes | same |
-| 2 GHz CMOS clock duty cycle (45 to 55%), 375 ohm source / from `cml_div2` | 49.2 / 50.3% | 50.4 / 52.8% | 48.9 / 49.3% | `make cmos-converter CORNER=...`, recorded |
+| 2 GHz CMOS clock duty cycle (45 to 55%), 375 ohm source / from `cml_div2` | 49.2 / 50.4% | 49.6 / 52.0% | 48.9 / 49.3% | `make cmos-converter CORNER=...`, recorded |
 | Same, either supply at either end of its 5% | 49.2 to 52.0% at ss 105 C and ff -40 C | | | `make crossed CROSSED_BLOCKS=converter`, recorded |
 | Deserialiser words recovered (hand-written dynamic cell, 181 MOSFETs, present converter, twelve words) | yes | yes (ramped start) | yes | `make cmos CORNER=...`, recorded |
 | Capture setup and hold at the deserialiser input | 240, 251 ps | 234, 253 ps | 228, 259 ps | same |

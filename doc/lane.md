@@ -59,9 +59,9 @@ zero the same way and starts its stimulus 6 us later, because Newton from a gues
 on them at the slow corner (`doc/failures/lane-operating-point.md`,
 `doc/failures/lane-bias-settling.md`). The block decks differ from the lane deck in three
 points. Their DAC codes are zero until 5 us and then load over 1 ns, as the logic writes
-its codes after reset. The error latch, which holds from the ramp on under their static
-clock, gets 100 uA into one output from 30 ns until 5 us, as the divider start does for
-the dividers. Their first attempt ramps the supplies over 20 ns. With these, every block
+its codes after reset. The error latch and L1 of phase 0, which hold from the ramp on under
+their static clock, get 100 uA into one output each from 30 ns until 5 us, as the divider
+start does for the dividers. Their first attempt ramps the supplies over 20 ns. With these, every block
 deck powers up at its first attempt at tt, slow and fast (failure note "Lane bench: block
 decks that needed a second or third power-up attempt").
 

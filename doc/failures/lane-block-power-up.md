@@ -49,6 +49,11 @@ in for them with 100 uA into `en`, ramped in from 30 to 40 ns and released from 
 5.1 us, with the codes' load (`LATCH_START_CURRENT`). The latch then holds its state by
 itself. The error latch's outputs are not read in these decks.
 
+L1 of phase 0 holds under the same static clock. With the 20 ns ramp below, the drift
+staircases `drift_corner` and `drift_cold` at fast stopped 8 ns into the staircase, with
+`d0p` and `d0n` moving at 2500 V/us: L1 had powered up balanced in the same way. It gets
+the same start current into `d0n`, and both drift decks then ran at their first attempt.
+
 ## The 1 ns supply ramp (slow)
 
 The clock deck at slow stopped 0.70 ns into the 1 ns ramp, naming the subsampler's
@@ -61,11 +66,19 @@ whose first is still the 1 ns ramp.
 
 ## Result
 
-The lane bench's steps up to the lane transient, run by hand at slow and tt on the tree
-with all three changes, powered up every deck at its first attempt (no
-`power_up_attempts.txt` anywhere) and trained the codes of the clean-clone CI: 3 and 2,
-+15, -7, -10, dLev 16, trims 0 at slow, 3 and 1, +11, -11, -11, dLev 18, trims -1 at tt.
-The fast run with all three changes is the by-hand lane of the lane page.
+The lane bench's steps up to the lane transient were run by hand (schematic) at each
+corner. At fast, with every change, every deck powered up at its first attempt (no
+`power_up_attempts.txt` anywhere). At slow and tt they did so with the error latch's start
+current alone, before L1's was added, and trained the codes of the clean-clone CI (3 and 2,
++15, -7, -10, dLev 16, trims 0 at slow, 3 and 1, +11, -11, -11, dLev 18, trims -1 at tt).
+
+The block figures at fast moved by a few hundredths of a percent (L1 aperture -4.100
+against -4.094 ps, `threshold_0` 0.26079 against 0.26076 mV), and some drift
+coefficients of the model more (the supply coefficient of the h2 step from 0.079 to
+0.029 per volt). The logic's training on the model is sensitive to such
+changes, and at fast it now ends on CTLE 2 and 4, taps +3, -10, -4, dLev 21, trims -1, -1,
+-2, where the CI's run ended on 3 and 0, +9, -11, -10. The by-hand lane at fast on these
+codes is in the lane page.
 
 ## What did not work
 
