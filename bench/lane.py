@@ -27,10 +27,10 @@ import kit  # noqa: E402
 import lanecheck as lc  # noqa: E402
 import model_params as mp  # noqa: E402
 from lanebase import (  # noqa: E402
-    BIAS_AND_DACS, BLOCK_SUPPLIES, CHANNEL_DELAY, CLOCK_CM_DROP, CLOCK_EDGE, CLOCK_SWING, CYCLE,
-    LANE_POWER_UP_ATTEMPTS, LANE_SUPPLIES, PREAMBLE_BITS, SETTLE_TIME, STREAM_CYCLES, TX_START, LaneError,
-    code_sources, cpu_now, dc_transfer, dc_transfers, encode, exact, run_from_power_up, run_plan,
-    supplies)
+    BIAS_AND_DACS, BLOCK_SUPPLIES, CHANNEL_DELAY, CLOCK_CM_DROP, CLOCK_EDGE, CLOCK_SWING, CODE_EDGE, CODE_LOAD,
+    CYCLE, LANE_POWER_UP_ATTEMPTS, LANE_SUPPLIES, PREAMBLE_BITS, SETTLE_TIME, STREAM_CYCLES, TX_START,
+    LaneError, code_pin, code_sources, cpu_now, dc_transfer, dc_transfers, encode, exact, run_from_power_up,
+    run_plan, supplies)
 import rawfile  # noqa: E402
 import summer_range  # noqa: E402
 import transmitter  # noqa: E402
@@ -437,18 +437,19 @@ def clock_source(name, node, delay, invert):
 
 
 def code_lines(name, stem, code, width=7, switch=None, later=None):
-    """Code pins from DC sources; with switch, the code changes to `later` at that time."""
+    """Code pins, zero until CODE_LOAD as after the logic's reset; with switch, the code
+    changes to `later` at that time."""
     bits = encode(code) if width == 7 else [(code >> i) & 1 for i in range(width)]
     after = encode(later) if later is not None else bits
     lines = []
     for index in range(width):
         pin = f"{stem}{index}"
         if switch is None or bits[index] == after[index]:
-            lines.append(f"v{name}{index} {pin} 0 {{vdd*{bits[index]}}}")
+            lines.append(f"v{name}{index} {pin} 0 {code_pin(bits[index])}")
         else:
             a, b = bits[index], after[index]
-            lines.append(f"v{name}{index} {pin} 0 pwl(0 {{vdd*{a}}} {exact(switch)} {{vdd*{a}}} "
-                         f"{exact(switch + 50e-12)} {{vdd*{b}}})")
+            lines.append(f"v{name}{index} {pin} 0 pwl(0 0 {exact(CODE_LOAD)} 0 {exact(CODE_LOAD + CODE_EDGE)} "
+                         f"{{vdd*{a}}} {exact(switch)} {{vdd*{a}}} {exact(switch + 50e-12)} {{vdd*{b}}})")
     return "\n".join(lines)
 
 
