@@ -35,7 +35,8 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 4. **Power-up and lane transient, in one run.** The lane deck solves no operating
    point. The supplies and `iref` ramp from zero under `uic` with every signal source
    static (the transmitter at half its swing, clocks at their first level, dLev at
-   zero). A bench current of 120 uA into each divider's slave output gives the two
+   zero). Every code is zero until 5 us and then loads over 1 ns, as the logic writes
+   its codes after reset. A bench current of 120 uA into each divider's slave output gives the two
    dividers a defined state, and it is released at 5 us. It also gives the `clk2g`
    converter 45 mV of input, enough to force its CMOS stages over within 200 ns of the
    start at every corner. With 40 uA the fast converter crept through its threshold and
@@ -57,11 +58,10 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 Every deck of the bench, the sweeps and the clock deck included, powers up from
 zero the same way and starts its stimulus 6 us later, because Newton from a guess failed
 on them at the slow corner (`doc/failures/lane-operating-point.md`,
-`doc/failures/lane-bias-settling.md`). The block decks differ from the lane deck in three
-points. Their DAC codes are zero until 5 us and then load over 1 ns, as the logic writes
-its codes after reset. The error latch and L1 of phase 0, which hold from the ramp on under
-their static clock, get 100 uA into one output each from 30 ns until 5 us, as the divider
-start does for the dividers. Their first attempt ramps the supplies over 20 ns. With these, every block
+`doc/failures/lane-bias-settling.md`). Their codes load at 5 us as the lane deck's do. The error
+latch and L1 of phase 0, which hold from the ramp on under the block decks' static clock,
+get 100 uA into one output each from 30 ns until 5 us, as the divider start does for the
+dividers, and the block decks' first attempt ramps the supplies over 20 ns. With these, every block
 deck powers up at its first attempt at tt, slow and fast (failure note "Lane bench: block
 decks that needed a second or third power-up attempt").
 

@@ -77,8 +77,18 @@ against -4.094 ps, `threshold_0` 0.26079 against 0.26076 mV), and some drift
 coefficients of the model more (the supply coefficient of the h2 step from 0.079 to
 0.029 per volt). The logic's training on the model is sensitive to such
 changes, and at fast it now ends on CTLE 2 and 4, taps +3, -10, -4, dLev 21, trims -1, -1,
--2, where the CI's run ended on 3 and 0, +9, -11, -10. The by-hand lane at fast on these
-codes is in the lane page.
+-2, where the CI's run ended on 3 and 0, +9, -11, -10.
+
+## The lane deck on the new codes
+
+The first by-hand lane at fast on these codes (`signoff sim signoff/lane.toml lane
+--corner fast`) powered up every block deck at its first attempt, but the lane deck itself
+stopped in its first two attempts, the second 16.05 ns into its 20 ns ramp, naming
+`xlane.xdm11.xqe6`. The lane deck still held its codes from time zero. With its codes
+loaded at 5 us as well, the same deck, rebuilt from that run's codes and clock phase,
+powered up through 6 us at its first attempt and ran the first 10 ns of its stimulus
+(441.8 CPU s, by hand). The by-hand lane at fast on the finished bench is in the lane
+page.
 
 ## What did not work
 
