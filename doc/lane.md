@@ -300,6 +300,14 @@ netlist, only read the NaN. The `clk2g` converter's CMOS stages, with 15 mV at t
 converter's input, crept through their threshold and flipped inside a 10 ns step. The
 divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). In that run some block decks of the bench still needed their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them). They now power up at their first (section Power-up and lane transient above).
 
+A by-hand lane at fast on the present bench (`signoff sim signoff/lane.toml lane --corner
+fast`, schematic, codes CTLE 2 and 4, taps +3, -10, -4, dLev 21, trims -1, -1, -2, clock
+phase 75.32 ps) powered up every deck at its first attempt, the lane deck included. It
+carried 0 errors in 520 stream bits and 0 in 96 deserialised bits with no L1 error, a
+summer eye of 285.5 mV and 0.928 UI, the model's inner eye within 11.0%, 14.21 pJ a bit
+(79.0 mA, 16.0 mA), a mean pad voltage of 3.38 mV and 3 of 102 error-latch samples against
+the decision point. Its lane transient took 1831 CPU s (3.52 s a compared bit).
+
 The lane transient's CPU a compared bit, 3.21, 3.02 and 3.83 s, is over 2.5 s at every corner. The clean-clone CI of e804c29 read 1.96, 1.95 and 2.72 s on the tree before these changes, and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.19 times tt, against 1.39 in the CI of e804c29, where fast paid for three stopped power-up attempts.
 
 ![Summer eye at tt](plots/eye_tt.png)

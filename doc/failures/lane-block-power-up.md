@@ -87,8 +87,14 @@ stopped in its first two attempts, the second 16.05 ns into its 20 ns ramp, nami
 `xlane.xdm11.xqe6`. The lane deck still held its codes from time zero. With its codes
 loaded at 5 us as well, the same deck, rebuilt from that run's codes and clock phase,
 powered up through 6 us at its first attempt and ran the first 10 ns of its stimulus
-(441.8 CPU s, by hand). The by-hand lane at fast on the finished bench is in the lane
-page.
+(441.8 CPU s, by hand). The lane deck with its codes loaded at 5 us also powered up to
+5.99 us at its first attempt at tt and slow, on the CI's codes of those corners (41.2 and
+45.3 CPU s, by hand, the fast run's clock phase).
+
+The whole lane at fast on the finished bench (`signoff sim signoff/lane.toml lane --corner
+fast`, schematic, by hand) powered up every deck, the lane deck included, at its first
+attempt and wrote no `power_up_attempts.txt`. It carried 0 errors in 520 stream bits and
+96 deserialised bits (lane page).
 
 ## What did not work
 
