@@ -35,7 +35,8 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 4. **Power-up and lane transient, in one run.** The lane deck solves no operating
    point. The supplies and `iref` ramp from zero under `uic` with every signal source
    static (the transmitter at half its swing, clocks at their first level, dLev at
-   zero). A bench current of 120 uA into each divider's slave output gives the two
+   zero). Every code is zero until 5 us and then loads over 1 ns, as the logic writes
+   its codes after reset. A bench current of 120 uA into each divider's slave output gives the two
    dividers a defined state, and it is released at 5 us. It also gives the `clk2g`
    converter 45 mV of input, enough to force its CMOS stages over within 200 ns of the
    start at every corner. With 40 uA the fast converter crept through its threshold and
@@ -57,7 +58,12 @@ CORNER=tt` runs the same steps in `build/lane/tt`.
 Every deck of the bench, the sweeps and the clock deck included, powers up from
 zero the same way and starts its stimulus 6 us later, because Newton from a guess failed
 on them at the slow corner (`doc/failures/lane-operating-point.md`,
-`doc/failures/lane-bias-settling.md`).
+`doc/failures/lane-bias-settling.md`). Their codes load at 5 us as the lane deck's do. The error
+latch and L1 of phase 0, which hold from the ramp on under the block decks' static clock,
+get 100 uA into one output each from 30 ns until 5 us, as the divider start does for the
+dividers, and the block decks' first attempt ramps the supplies over 20 ns. With these, every block
+deck powers up at its first attempt at tt, slow and fast (failure note "Lane bench: block
+decks that needed a second or third power-up attempt").
 
 ## L1's sampling instant
 
@@ -292,7 +298,15 @@ The error latch's threshold check misses at every corner now, by 3 samples each 
 The fast lane deck powered up at its first attempt, as tt and slow did. Its first attempt used to stop 217 ns into the power-up with the temperature NaN in `xlane.xdm11.xqe6`, but that device, the last HBT of the
 netlist, only read the NaN. The `clk2g` converter's CMOS stages, with 15 mV at the
 converter's input, crept through their threshold and flipped inside a 10 ns step. The
-divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). Some block decks of the bench still need their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them), which the bench's retries carry.
+divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). In that run some block decks of the bench still needed their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them). They now power up at their first (section Power-up and lane transient above).
+
+A by-hand lane at fast on the present bench (`signoff sim signoff/lane.toml lane --corner
+fast`, schematic, codes CTLE 2 and 4, taps +3, -10, -4, dLev 21, trims -1, -1, -2, clock
+phase 75.32 ps) powered up every deck at its first attempt, the lane deck included. It
+carried 0 errors in 520 stream bits and 0 in 96 deserialised bits with no L1 error, a
+summer eye of 285.5 mV and 0.928 UI, the model's inner eye within 11.0%, 14.21 pJ a bit
+(79.0 mA, 16.0 mA), a mean pad voltage of 3.38 mV and 3 of 102 error-latch samples against
+the decision point. Its lane transient took 1831 CPU s (3.52 s a compared bit).
 
 The lane transient's CPU a compared bit, 3.21, 3.02 and 3.83 s, is over 2.5 s at every corner. The clean-clone CI of e804c29 read 1.96, 1.95 and 2.72 s on the tree before these changes, and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.19 times tt, against 1.39 in the CI of e804c29, where fast paid for three stopped power-up attempts.
 
