@@ -1,18 +1,19 @@
-"""DFE core testbench deck: core, L2 and L3 as in the lane, error latch, DAC sinks and loads."""
+"""DFE core testbench deck: core, L2 and L3 as in the lane, error latch and the lane's idac cells."""
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import dfebench  # noqa: E402
+import lanebase  # noqa: E402
 
 UI = dfebench.UI
 INPUT_COMMON_MODE_DROP = 0.2
 # summer input bits are centred this far ahead of their sampling edge
 INPUT_LEAD = 8e-12
-# estimated output capacitance of one idac cascode drain
-DAC_DRAIN = "10f"
-# a code-zero DAC output keeps a trickle so that its node stays defined
-DAC_TRICKLE = 0.5e-6
+# DAC references at the bias block's currents; the trims' are PTAT, 32 uA at 25 C
+REFERENCES = {"t1_0": 64e-6, "t1_1": 64e-6, "t2_0": 32e-6, "t2_1": 32e-6, "t3_0": 20e-6, "t3_1": 20e-6,
+              "dlev": 64e-6}
+TRIM_REFERENCE = 32e-6
 # bench clock ahead of clk_buffer, as the lane drives it: EMF vcc - 0.3 V +-0.15 V through 50 ohm
 BUFFER_INPUT_DROP = 0.3
 BUFFER_INPUT_SWING = 0.15
@@ -40,16 +41,36 @@ def phase_of(bit):
     return 0 if bit % 2 else 1
 
 
-def signed_sink(name, node_p, node_n, current):
-    """An ideal sign-magnitude DAC: sinks from node_p for a positive value, node_n for a negative one."""
-    positive = max(current, 0.0) + DAC_TRICKLE
-    negative = max(-current, 0.0) + DAC_TRICKLE
-    return "\n".join([
-        f"i{name}p {node_p} 0 {positive:.4e}",
-        f"i{name}n {node_n} 0 {negative:.4e}",
-        f"c{name}p {node_p} 0 {DAC_DRAIN}",
-        f"c{name}n {node_n} 0 {DAC_DRAIN}",
-    ])
+def trim_reference(temp):
+    return TRIM_REFERENCE * (temp + 273.15) / 298.15
+
+
+def dac(name, outputs, code):
+    """One idac at a sign-magnitude code, its bits tied to vdd or ground, as rx_lane wires it."""
+    bits = " ".join("vdd" if bit else "0" for bit in lanebase.encode(code))
+    return f"xdac_{name} {bits} {outputs} ir_{name} vdd vcc 0 idac"
+
+
+def dac_lines(settings, taps, dlev=0, trims=(0, 0, 0)):
+    """Every DAC of the lane on the core and the error latch: taps of both phases, dLev and trims.
+
+    taps maps h1, h2 and h3 to a code for both phases; the references are bench sources.
+    """
+    lines = ["* tap, threshold and trim DACs at their codes"]
+    for tap, (node0, node1) in TAP_NODES.items():
+        code = taps.get(tap, 0)
+        lines.append(dac(node0, f"{node0}p {node0}n", code))
+        lines.append(dac(node1, f"{node1}p {node1}n", code))
+    lines.append(dac("dlev", "thp thn", dlev))
+    for name, nodes, code in (("tr0", "tr0p tr0n", trims[0]), ("tr1", "tr1p tr1n", trims[1]),
+                              ("tre", "trep tren", trims[2])):
+        lines.append(dac(name, nodes, code))
+    lines.append("* DAC references")
+    for name, current in REFERENCES.items():
+        lines.append(f"iir_{name} vcc ir_{name} {current:.4e}")
+    for name in ("tr0", "tr1", "tre"):
+        lines.append(f"iir_{name} vcc ir_{name} {trim_reference(settings['temp']):.4e}")
+    return "\n".join(lines)
 
 
 def buffered_clock(settings, duty=0.5, lead=0.0):
@@ -117,10 +138,11 @@ def front_end_input(settings, bits, amplitude, lead=INPUT_LEAD):
     ])
 
 
-def deck(settings, header, bits, amplitude, taps, dlev=0.0, trims=(0.0, 0.0, 0.0),
+def deck(settings, header, bits, amplitude, taps, dlev=0, trims=(0, 0, 0),
          stop=None, step=0.25e-12, raw_name="core.raw", extra_save=(), front_end=False, save_all=False,
          clock_buffer=False, duty=0.5, clock_lead=0.0, levels=None, input_lead=INPUT_LEAD):
-    """taps: {'h1': amps, ...} applied to both phases; amplitude: peak-to-peak input difference, volts.
+    """taps: {'h1': code, ...} applied to both phases, dlev and trims codes; amplitude: peak-to-peak
+    input difference, volts.
 
     With clock_buffer the clock comes through the lane's clk_buffer at the given duty,
     its source advanced by clock_lead so that the buffered edges land near the bits'
@@ -128,7 +150,7 @@ def deck(settings, header, bits, amplitude, taps, dlev=0.0, trims=(0.0, 0.0, 0.0
     """
     if stop is None:
         stop = (len(bits) + 1) * UI
-    circuits = ["dfe_core", "cml_latch", "err_latch"]
+    circuits = ["dfe_core", "cml_latch", "err_latch", "idac"]
     if clock_buffer:
         circuits.append("clk_buffer")
         clock = buffered_clock(settings, duty, clock_lead)
@@ -163,16 +185,8 @@ def deck(settings, header, bits, amplitude, taps, dlev=0.0, trims=(0.0, 0.0, 0.0
         "* error latch on s0, the subsampler input estimated as one latch",
         "xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch",
         "xsub ep en ck0p ck0n sbp sbn vbn vcc 0 cml_latch",
-        "* DAC outputs",
+        dac_lines(settings, taps, dlev, trims),
     ]
-    for tap, (node0, node1) in TAP_NODES.items():
-        current = taps.get(tap, 0.0)
-        lines.append(signed_sink(f"{tap}_0", f"{node0}p", f"{node0}n", current))
-        lines.append(signed_sink(f"{tap}_1", f"{node1}p", f"{node1}n", current))
-    lines.append(signed_sink("dlev", "thp", "thn", dlev))
-    lines.append(signed_sink("tr0", "tr0p", "tr0n", trims[0]))
-    lines.append(signed_sink("tr1", "tr1p", "tr1n", trims[1]))
-    lines.append(signed_sink("tre", "trep", "tren", trims[2]))
     saved = ["v(ck0p)", "v(ck0n)", "v(inp)", "v(inn)", "v(s0p)", "v(s0n)", "v(s1p)", "v(s1n)",
              "v(d0p)", "v(d0n)", "v(d1p)", "v(d1n)", "v(l2_0p)", "v(l2_0n)", "v(l2_1p)", "v(l2_1n)",
              "v(l3_0p)", "v(l3_0n)", "v(l3_1p)", "v(l3_1n)", "v(ep)", "v(en)", "i(vvcc)"]

@@ -13,8 +13,6 @@ import gains  # noqa: E402
 
 UI = core_bench.UI
 AMPLITUDE = 0.4
-H1_LSB = 16e-6
-DLEV_LSB = 16e-6
 FULL_CODE = 63
 SKIP = 6
 # wanted distance of the threshold from the nearer level on each tight side, at the summer input
@@ -113,8 +111,7 @@ def main(argv=None):
 
     def transient(h1, dlev):
         name = f"err_h{h1}_d{dlev}"
-        text = core_bench.deck(settings, header, bits, AMPLITUDE, {"h1": h1 * H1_LSB},
-                               dlev=dlev * DLEV_LSB, raw_name=f"{name}.raw")
+        text = core_bench.deck(settings, header, bits, AMPLITUDE, {"h1": h1}, dlev=dlev, raw_name=f"{name}.raw")
         raw, cpu = dfebench.simulate(text, run_dir, name, f"{name}.raw", args.power_up)
         return raw, cpu
 

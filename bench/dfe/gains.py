@@ -9,7 +9,6 @@ import core_bench  # noqa: E402
 import dfebench  # noqa: E402
 import dfemeasure  # noqa: E402
 
-LSB = {"h1": 16e-6, "h2": 8e-6, "h3": 5e-6, "trim": 8e-6, "dlev": 16e-6, "trime": 8e-6}
 CODE = 32
 CASES = ["base", "h1", "h2", "h3", "trim", "dlev", "trime"]
 
@@ -18,14 +17,13 @@ def deck(settings, header, case):
     vcc = settings["vcc"]
     cm = vcc - core_bench.INPUT_COMMON_MODE_DROP
     kcm = dfebench.clock_common_mode(settings)
-    taps = {tap: (CODE * LSB[tap] if case == tap else 0.0) for tap in ("h1", "h2", "h3")}
-    trims = (CODE * LSB["trim"] if case == "trim" else 0.0, 0.0,
-             CODE * LSB["trime"] if case == "trime" else 0.0)
-    dlev = CODE * LSB["dlev"] if case == "dlev" else 0.0
+    taps = {tap: (CODE if case == tap else 0) for tap in ("h1", "h2", "h3")}
+    trims = (CODE if case == "trim" else 0, 0, CODE if case == "trime" else 0)
+    dlev = CODE if case == "dlev" else 0
     lines = [
         f"* DFE core DC gains, {case}",
         f".include {header}",
-        dfebench.circuit_includes(["dfe_core", "cml_latch", "err_latch"]),
+        dfebench.circuit_includes(["dfe_core", "cml_latch", "err_latch", "idac"]),
         dfebench.supply_lines(),
         dfebench.bias_lines(),
         "* static clock: L1 1 transparent, so d1 follows s1",
@@ -49,14 +47,8 @@ def deck(settings, header, case):
         "xl2_0 d0p d0n ck0p ck0n q20p q20n vbn vcc 0 cml_latch",
         "xl2_1 d1p d1n ck0n ck0p q21p q21n vbn vcc 0 cml_latch",
         "xerr s0p s0n ck0n ck0p ep en thp thn trep tren vbn vbnh vcc 0 err_latch",
+        core_bench.dac_lines(settings, taps, dlev, trims),
     ]
-    for tap, (node0, node1) in core_bench.TAP_NODES.items():
-        lines.append(core_bench.signed_sink(f"{tap}_0", f"{node0}p", f"{node0}n", taps[tap]))
-        lines.append(core_bench.signed_sink(f"{tap}_1", f"{node1}p", f"{node1}n", taps[tap]))
-    lines.append(core_bench.signed_sink("dlev", "thp", "thn", dlev))
-    lines.append(core_bench.signed_sink("tr0", "tr0p", "tr0n", trims[0]))
-    lines.append(core_bench.signed_sink("tr1", "tr1p", "tr1n", trims[1]))
-    lines.append(core_bench.signed_sink("tre", "trep", "tren", trims[2]))
     lines += [
         ".save v(vd) v(s0p) v(s0n) v(s1p) v(s1n) v(xerr.pp) v(xerr.pn)",
         # starting at -0.8 V the operating point failed at slow with h1 on; 0.5 V still covers the dLev point

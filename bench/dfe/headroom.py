@@ -16,8 +16,8 @@ UI = core_bench.UI
 SOURCE_AMPLITUDE = 1.4
 BITS = [0] * 4 + [1] * 31 + [0] * 4
 TAPS = {
-    "half": {"h1": 0.5e-3, "h2": 0.25e-3, "h3": 0.15e-3},
-    "full": {"h1": 63 * 16e-6, "h2": 63 * 8e-6, "h3": 63 * 5e-6},
+    "half": {"h1": 31, "h2": 31, "h3": 30},
+    "full": {"h1": 63, "h2": 63, "h3": 63},
 }
 POINTS = [(2.375, -40, "half"), (2.625, -40, "half"), (2.625, 105, "half"),
           (2.375, 105, "full"), (2.375, -40, "full")]
@@ -178,7 +178,7 @@ def check(raw, temp):
     return hbt, tails, lv_terminal
 
 
-def run_point(vcc, temp, codes, out_dir):
+def run_point(vcc, temp, codes, out_dir, power_up=False):
     settings = dfebench.kit.corner_settings("tt", temp=temp, vcc=vcc)
     run_dir = pathlib.Path(out_dir) / f"headroom_{vcc:g}V_{temp:g}C_{codes}"
     header = dfebench.prepare(run_dir, settings)
@@ -186,8 +186,7 @@ def run_point(vcc, temp, codes, out_dir):
     text = core_bench.deck(settings, header, BITS, SOURCE_AMPLITUDE, TAPS[codes], raw_name="headroom.raw",
                            step=0.5e-12, front_end=True, save_all=True, extra_save=currents,
                            clock_buffer=True)
-    log, cpu = dfebench.run(text, run_dir, "headroom")
-    raw = dfebench.read_raw(run_dir / "headroom.raw")
+    raw, cpu = dfebench.simulate(text, run_dir, "headroom", "headroom.raw", power_up)
     return check(raw, temp), cpu
 
 
@@ -235,8 +234,9 @@ def write_report(rows, results, path, cpu):
         "",
         "The chain is rx_input, CTLE1 and CTLE2 at code 0, the DFE core with L2 0 and the error",
         "latch as loads, the clock through the lane's clk_buffer, driven with 4 zeros, 31 ones and",
-        "4 zeros at 16 Gb/s and 700 mVppd at the CTLE1 input. Taps are ideal sinks at half scale",
-        "(h1 0.5 mA, h2 0.25 mA, h3 0.15 mA) or full scale (63 codes: 1.01, 0.50 and 0.32 mA).",
+        "4 zeros at 16 Gb/s and 700 mVppd at the CTLE1 input. The taps come from the lane's idac",
+        "cells at half scale (codes 31, 31 and 30: h1 0.50 mA, h2 0.25 mA, h3 0.15 mA) or full scale",
+        "(63 codes: 1.01, 0.50 and 0.32 mA), with dLev and the trims at code 0.",
         "Each point is the typical process with the stated supply and temperature, on schematic",
         f"(run folders `build/dfe/headroom_*`, {cpu:.0f} CPU seconds in all).",
         "",
@@ -246,9 +246,9 @@ def write_report(rows, results, path, cpu):
         f"of the L1 track and hold pairs must stay at or below {VBC_MAX:.1f} V while they conduct; it is",
         "listed for every other HBT too. A device conducts while its Vbe is within "
         f"{CONDUCTING_MARGIN} V of a 1 mA stripe, so the",
-        "off side of a tap pair whose DAC sinks nothing is left out. The first "
-        f"{JUDGED_FROM * 1e12:.0f} ps,",
-        "where the bench settles from its operating point, are not judged.",
+        "off side of a tap pair, whose DAC sinks only its keep-alive current, is left out. The first "
+        f"{JUDGED_FROM * 1e12:.0f} ps",
+        "of the stimulus, where the bench settles after its power-up, are not judged.",
         "",
         "| Point | Highest Vce | Lowest Vce | Highest internal Vbc | Highest Ic per rating | Lowest tail Vds | Largest sg13_lv voltage | Result |",
         "|---|---|---|---|---|---|---|---|",
@@ -294,10 +294,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=str(ROOT / "build" / "dfe"))
     parser.add_argument("--report", default=str(ROOT / "doc" / "headroom.md"))
+    parser.add_argument("--power-up", action="store_true",
+                        help="run every deck from a power-up from zero, even where Newton converges")
     args = parser.parse_args(argv)
     rows, results, cpu_total = [], [], 0.0
     for vcc, temp, codes in POINTS:
-        result, cpu = run_point(vcc, temp, codes, args.dir)
+        result, cpu = run_point(vcc, temp, codes, args.dir, args.power_up)
         cpu_total += cpu
         row = summary(vcc, temp, result)
         row["codes"] = codes

@@ -12,7 +12,8 @@ import dfemeasure  # noqa: E402
 UI = core_bench.UI
 ONES = (13, 30)
 LENGTH = 42
-TAPS = {"h1": 0.4e-3, "h2": 0.2e-3, "h3": 0.12e-3}
+# 0.4, 0.2 and 0.12 mA
+TAPS = {"h1": 25, "h2": 25, "h3": 24}
 AMPLITUDE = 0.4
 
 
