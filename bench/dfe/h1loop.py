@@ -12,7 +12,6 @@ import gains  # noqa: E402
 
 UI = core_bench.UI
 H1_CODE = 63
-H1_LSB = 16e-6
 # half of the specification's 40 mV eye height at the slow corner, at the summer output
 EYE_HALF = 0.020
 # eye ahead of the judged bits, where the settled h1 shares are read
@@ -24,6 +23,9 @@ APERTURE_PS = 8.0
 BUDGET_PS = 0.9 * UI * 1e12
 # clk_buffer delay into the core's clock load, so that buffered edges land on the sampling instants
 CLOCK_LEAD = 10e-12
+# further corrections of the input at most, and the residual at which they stop
+CORRECTIONS = 3
+RESIDUAL_LIMIT = 0.1 * EYE_HALF
 # input bits lead their sampling edges by this much, so that the main path has settled and
 # the decision is limited by the h1 loop alone
 INPUT_LEAD = 20e-12
@@ -285,19 +287,35 @@ def main(argv=None):
         return raw
 
     # one correction of the input, so that the summer output without h1 hits its targets
-    first = simulate("h1_zero_calibration", DUTIES[0], 0.0, levels)
+    first = simulate("h1_zero_calibration", DUTIES[0], 0, levels)
     levels = corrected_levels(levels, main_samples(first, BITS), targets, gain, first=len(START))
 
     # the buffer delay differs by corner, so the input follows the phase-0 edges it measured
     offset = edge_offset(first["time"], first["v(ck0p)"] - first["v(ck0n)"])
     print(f"phase-0 edges {offset * 1e12:+.1f} ps from their sampling instants; input moved with them")
 
+    def residual_of(raw):
+        return max(abs(value - target) for value, target in
+                   zip(main_samples(raw, BITS)[FIRST_JUDGED:], targets[FIRST_JUDGED:]))
+
+    # A slow summer carries more of each bit into the next than one correction takes out,
+    # so the input is corrected again, a limited number of times, until the judged bits sit
+    # within RESIDUAL_LIMIT of their targets. The last run is the first duty's run without h1.
+    checked = simulate(f"h1_zero_{DUTIES[0] * 100:.0f}", DUTIES[0], 0, levels, offset)
+    for count in range(CORRECTIONS):
+        residual = residual_of(checked)
+        if residual <= RESIDUAL_LIMIT:
+            break
+        print(f"correction {count + 1}: summer output without h1 within {residual * 1e3:.1f} mV of its targets;"
+              f" input corrected again")
+        levels = corrected_levels(levels, main_samples(checked, BITS), targets, gain, first=len(START))
+        checked = simulate(f"h1_zero_{DUTIES[0] * 100:.0f}", DUTIES[0], 0, levels, offset)
+
     worst, errors, failed = None, 0, []
     for duty in DUTIES:
-        without = simulate(f"h1_zero_{duty * 100:.0f}", duty, 0.0, levels, offset)
-        residual = max(abs(value - target) for value, target in
-                       zip(main_samples(without, BITS)[FIRST_JUDGED:], targets[FIRST_JUDGED:]))
-        with_h1 = simulate(f"h1_full_{duty * 100:.0f}", duty, H1_CODE * H1_LSB, levels, offset)
+        without = checked if duty == DUTIES[0] else simulate(f"h1_zero_{duty * 100:.0f}", duty, 0, levels, offset)
+        residual = residual_of(without)
+        with_h1 = simulate(f"h1_full_{duty * 100:.0f}", duty, H1_CODE, levels, offset)
         result = measure(with_h1, without)
         print(f"duty {duty * 100:.0f}%: summer output without h1 within {residual * 1e3:.1f} mV of its"
               f" targets at the sampling edges")
