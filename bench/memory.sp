@@ -6,6 +6,8 @@ slicer thermal memory: trips at the summer input after runs of equal decisions a
 .csparam delay={delay}
 .csparam side={side}
 .csparam long={long}
+.csparam spacing={spacing}
+.csparam part={part}
 
 * supplies from zero
 vvcc vcc 0 pwl(0 0 20n {vcc})
@@ -115,11 +117,14 @@ let amplitude = 0.05
 let calibration = 0.004
 let warm = 120
 let gap = 6
-let spacing = 128
 compose runs values 1 4 16 31
-compose sweep values 0.1e-3 0.2e-3 0.4e-3 0.8e-3 1.6e-3 3.2e-3 6.4e-3 12.8e-3 25.6e-3
+* The widest level reaches 51.2 mV from the trip, because at slow the error latch's trip
+* moved more than 25.6 mV from the shared phase-0 probe level after a run of ones.
+compose sweep values 0.1e-3 0.2e-3 0.4e-3 0.8e-3 1.6e-3 3.2e-3 6.4e-3 12.8e-3 25.6e-3 51.2e-3
+let probes = 6 + 2*length(sweep)
 compose recovery values 2 4 6 10 14 22 30 46 62 94 126
 echo memory_side $&side
+echo memory_part $&part
 echo memory_spacing $&spacing
 echo memory_timing $&start $&delay $&period
 
@@ -156,7 +161,7 @@ while target lt 3
   let low = -0.032
   let high = 0.032
   let step = 0
-  while step lt 24
+  while step lt probes
     if step lt 6
       let x = (low + high)/2
     else
@@ -236,7 +241,7 @@ let center_0 = (center_a + center_e)/2
 
 * Runs of 1, 4, 16 and 31 decisions of this run's side (side 0 takes ones and then zeros),
 * each phase probed in its own sequence at its trip after alternating data. The decision
-* before a run is the other one.
+* before a run is the other one. Part 2 leaves the runs out.
 let first_sign = side
 let last_sign = side
 if side eq 0
@@ -244,6 +249,9 @@ if side eq 0
   let last_sign = -1
 end
 let index = 0
+if part eq 2
+  let index = 4
+end
 while index lt 4
   let n = runs[index]
   let sign = first_sign
@@ -317,38 +325,90 @@ while index lt 4
   let index = index + 1
 end
 write memory.raw v(d0p) v(d0n) v(d1p) v(d1n) v(ep) v(en) v(k0p) v(k0n)
+let p = k
 
 * Long run at the calibration level, each phase probed at its end. The run ends on a
 * period of the parity that puts the other decision in the probes' slots, so that the
-* recovery's probes follow the run's own decision.
-let p = k + spacing
-let when = start + delay + p*period + lead
-let late = when + 1e-12
-stop when time = $&when
-stop when time > $&late
-resume
-delete all
-let miss = time[length(time) - 1] - when
-if (miss lt limit_early) or (miss gt limit_late)
-  echo memory_stopped_early $&when
-  quit 1
-end
-if miss gt worst
-  let worst = miss
-end
-alter vgate dc = 0
-let sign = first_sign
-while sign ge last_sign
-  let hold = sign*calibration
-  alter vlevel dc = $&hold
-  let k = p + long
-  let odd = (k + 40) - 2*floor((k + 40)/2)
-  if ((sign lt 0) and (odd eq 0)) or ((sign gt 0) and (odd eq 1))
-    let k = k + 1
+* recovery's probes follow the run's own decision. Part 1 leaves the long runs and the
+* recovery out.
+if part ne 1
+  let p = k + spacing
+  let when = start + delay + p*period + lead
+  let late = when + 1e-12
+  stop when time = $&when
+  stop when time > $&late
+  resume
+  delete all
+  let miss = time[length(time) - 1] - when
+  if (miss lt limit_early) or (miss gt limit_late)
+    echo memory_stopped_early $&when
+    quit 1
   end
-  let phase = 1
-  while phase ge 0
-    let p = k + 40*(1 - phase)
+  if miss gt worst
+    let worst = miss
+  end
+  alter vgate dc = 0
+  let sign = first_sign
+  while sign ge last_sign
+    let hold = sign*calibration
+    alter vlevel dc = $&hold
+    let k = p + long
+    let odd = (k + 40) - 2*floor((k + 40)/2)
+    if ((sign lt 0) and (odd eq 0)) or ((sign gt 0) and (odd eq 1))
+      let k = k + 1
+    end
+    let phase = 1
+    while phase ge 0
+      let p = k + 40*(1 - phase)
+      let when = start + delay + (p - 1)*period - phase*62e-12 + lead
+      let late = when + 1e-12
+      stop when time = $&when
+      stop when time > $&late
+      resume
+      delete all
+      let miss = time[length(time) - 1] - when
+      if (miss lt limit_early) or (miss gt limit_late)
+        echo memory_stopped_early $&when
+        quit 1
+      end
+      if miss gt worst
+        let worst = miss
+      end
+      if phase eq 0
+        let x = center_0
+      else
+        let x = center_b
+      end
+      alter vlevel dc = $&x
+      let when = start + delay + p*period - phase*62e-12 + read
+      let late = when + 1e-12
+      stop when time = $&when
+      stop when time > $&late
+      resume
+      delete all
+      let miss = time[length(time) - 1] - when
+      if (miss lt limit_early) or (miss gt limit_late)
+        echo memory_stopped_early $&when
+        quit 1
+      end
+      if miss gt worst
+        let worst = miss
+      end
+      alter vlevel dc = $&hold
+      echo memory_probe $&phase long 0 $&sign $&p $&x
+      let phase = phase - 1
+    end
+    let sign = sign - 2
+  end
+  let sign = last_sign
+
+* recovery under alternating data, the two phases in turn
+  alter vgate dc = 1
+  let end_run = p
+  let index = 0
+  while index lt length(recovery)
+    let p = end_run + recovery[index]
+    let phase = index - 2*floor(index/2)
     let when = start + delay + (p - 1)*period - phase*62e-12 + lead
     let late = when + 1e-12
     stop when time = $&when
@@ -369,6 +429,7 @@ while sign ge last_sign
       let x = center_b
     end
     alter vlevel dc = $&x
+    alter vgate dc = 0
     let when = start + delay + p*period - phase*62e-12 + read
     let late = when + 1e-12
     stop when time = $&when
@@ -383,60 +444,11 @@ while sign ge last_sign
     if miss gt worst
       let worst = miss
     end
-    alter vlevel dc = $&hold
-    echo memory_probe $&phase long 0 $&sign $&p $&x
-    let phase = phase - 1
+    alter vgate dc = 1
+    let delay_now = recovery[index]
+    echo memory_probe $&phase recovery $&delay_now $&sign $&p $&x
+    let index = index + 1
   end
-  let sign = sign - 2
-end
-let sign = last_sign
-
-* recovery under alternating data, the two phases in turn
-alter vgate dc = 1
-let end_run = p
-let index = 0
-while index lt length(recovery)
-  let p = end_run + recovery[index]
-  let phase = index - 2*floor(index/2)
-  let when = start + delay + (p - 1)*period - phase*62e-12 + lead
-  let late = when + 1e-12
-  stop when time = $&when
-  stop when time > $&late
-  resume
-  delete all
-  let miss = time[length(time) - 1] - when
-  if (miss lt limit_early) or (miss gt limit_late)
-    echo memory_stopped_early $&when
-    quit 1
-  end
-  if miss gt worst
-    let worst = miss
-  end
-  if phase eq 0
-    let x = center_0
-  else
-    let x = center_b
-  end
-  alter vlevel dc = $&x
-  alter vgate dc = 0
-  let when = start + delay + p*period - phase*62e-12 + read
-  let late = when + 1e-12
-  stop when time = $&when
-  stop when time > $&late
-  resume
-  delete all
-  let miss = time[length(time) - 1] - when
-  if (miss lt limit_early) or (miss gt limit_late)
-    echo memory_stopped_early $&when
-    quit 1
-  end
-  if miss gt worst
-    let worst = miss
-  end
-  alter vgate dc = 1
-  let delay_now = recovery[index]
-  echo memory_probe $&phase recovery $&delay_now $&sign $&p $&x
-  let index = index + 1
 end
 let when = start + delay + (p + 2)*period
 let late = when + 1e-12

@@ -36,6 +36,8 @@ SEARCH = 6
 LEFT_LIMIT = 5.0
 
 SIDES = {1: "ones", -1: "zeros", 0: "both"}
+# a whole deck, or its runs and its long runs with the recovery as two decks
+PARTS = {0: "whole", 1: "runs", 2: "long"}
 
 PROBE = re.compile(r"^memory_probe (\S+) (cal|run|long|recovery) (\S+) (\S+) (\S+) (\S+)\s*$")
 
@@ -44,19 +46,26 @@ class MeasurementError(RuntimeError):
     pass
 
 
-def parse(text):
+def parse(text, partial=False):
     """One run's log: its side, timing, spacing, latest stop and probes. Each probe is a
-    dict with its slicers, kind, run length, sign, period and level."""
-    timing, spacing, side, late, ended = None, None, None, None, False
+    dict with its slicers, kind, run length, sign, period and level. With partial, a run
+    that stopped is read up to its stop, which is returned as its reason."""
+    timing, spacing, side, late, ended, part, stopped = None, None, None, None, False, 0, None
     probes = []
     for line in text.splitlines():
         # ngspice's progress reports carry no newline, so a deck's line can follow one
         if "memory_" in line:
             line = line[line.index("memory_"):]
+        reason = None
         if line.startswith("memory_stopped_early"):
-            raise MeasurementError("a stop of the deck missed its time; the run is void")
-        if "simulation(s) aborted" in line or "Timestep too small" in line:
-            raise MeasurementError(f"the transient stopped: {line.strip()}")
+            reason = "a stop of the deck missed its time"
+        elif "simulation(s) aborted" in line or "Timestep too small" in line:
+            reason = f"the transient stopped: {line.strip()}"
+        if reason and not partial:
+            raise MeasurementError(f"{reason}; the run is void")
+        if reason:
+            stopped = reason
+            break
         try:
             if line.startswith("memory_timing "):
                 start, delay, period = (float(field) for field in line.split()[1:4])
@@ -65,6 +74,8 @@ def parse(text):
                 spacing = int(float(line.split()[1]))
             elif line.startswith("memory_side "):
                 side = int(float(line.split()[1]))
+            elif line.startswith("memory_part "):
+                part = int(float(line.split()[1]))
             elif line.startswith("memory_worst_late "):
                 late = float(line.split()[1])
         except (IndexError, ValueError):
@@ -100,9 +111,12 @@ def parse(text):
         raise MeasurementError("no timing or spacing line in the log")
     if side not in SIDES:
         raise MeasurementError("no side line in the log, or a side other than 1, -1 or 0")
-    if not ended or late is None:
+    if part not in PARTS:
+        raise MeasurementError(f"part {part} is not one of {sorted(PARTS)}")
+    if stopped is None and (not ended or late is None):
         raise MeasurementError("the log stops before the deck's end")
-    return {"timing": timing, "spacing": spacing, "side": side, "late": late, "probes": probes}
+    return {"timing": timing, "spacing": spacing, "side": side, "part": part, "late": late, "probes": probes,
+            "stopped": stopped}
 
 
 def crossings(time, signal, direction):
@@ -134,8 +148,9 @@ def regeneration(time, out, edge, hold=HOLD, decided=DECIDED):
     return np.sign(values[index]) * (crossing - edge)
 
 
-def readings(raw, timing, probes):
-    """Signed regeneration time of every probe, for each slicer that it serves."""
+def readings(raw, timing, probes, partial=False):
+    """Signed regeneration time of every probe, for each slicer that it serves. With
+    partial, a probe whose hold the waveform does not cover is left out."""
     time = raw["time"]
     clock = raw["v(k0p)"] - raw["v(k0n)"]
     rising = crossings(time, clock, +1)
@@ -152,6 +167,8 @@ def readings(raw, timing, probes):
             if abs(edge - nominal) > period / 4:
                 raise MeasurementError(f"no clock edge near the probe of period {probe['period']}")
             positive, negative = OUTPUTS[slicer]
+            if partial and edge + HOLD >= time[-1]:
+                continue
             try:
                 reading = regeneration(time, raw[positive] - raw[negative], edge)
             except MeasurementError:
@@ -255,21 +272,24 @@ def slicer_trips(readings_, slicer):
     return result, trip
 
 
-def shifts(trip, slicer):
+def shifts(trip, slicer, partial=False):
     """Shift of the trip after each run, positive where it favours the held decision. The
     balanced trip is the mean of the trips after a single one and a single zero, since a
-    probe within alternating data always follows one or the other."""
-    for length in RUNS:
-        for sign in SIGNS:
-            if (slicer, "run", length, sign) not in trip:
-                raise MeasurementError(f"{slicer}: no probe after a run of {length} ({'ones' if sign > 0 else 'zeros'})")
+    probe within alternating data always follows one or the other. With partial, a run
+    without both probes is left out of the table instead of failing."""
     for sign in SIGNS:
-        if (slicer, "long", 0, sign) not in trip:
-            raise MeasurementError(f"{slicer}: no probe after a long run")
+        if (slicer, "run", 1, sign) not in trip:
+            raise MeasurementError(f"{slicer}: no probe after a single {'one' if sign > 0 else 'zero'}")
     balanced = (trip[(slicer, "run", 1, 1)] + trip[(slicer, "run", 1, -1)]) / 2
     table = {}
     for kind, lengths in (("run", RUNS), ("long", (0,))):
         for length in lengths:
+            missing = [sign for sign in SIGNS if (slicer, kind, length, sign) not in trip]
+            if missing and partial:
+                continue
+            if missing:
+                what = f"a run of {length}" if kind == "run" else "a long run"
+                raise MeasurementError(f"{slicer}: no probe after {what} ({'ones' if missing[0] > 0 else 'zeros'})")
             ones = balanced - trip[(slicer, kind, length, 1)]
             zeros = trip[(slicer, kind, length, -1)] - balanced
             table[(kind, length)] = {"ones": ones, "zeros": zeros,
@@ -328,88 +348,131 @@ def fit_runs(lengths, memory, tau, period):
     return float(first), float(rise), rms
 
 
-def merge(runs):
-    """Trips of one run of both sides, or of a run of each side, as one table, and each
-    slicer's calibration trip in each run. Runs of one corner share their deck up to the
-    first sequence, so their calibrations must agree."""
-    sides = sorted(run["side"] for run in runs)
+def separate(memory, rise, tau, period):
+    """Growth of the memory from the shortest to the longest run, and the electrical part of
+    the single-decision memory: that memory less one period's heat at the fitted law, the
+    most that one decision can have warmed its pair."""
+    heat = rise * (1 - np.exp(-period / tau))
+    return float(memory[-1] - memory[0]), float(memory[0] - heat)
+
+
+def merge(runs, partial=False):
+    """Trips of the runs of one corner as one table, and each slicer's calibration trip in
+    each run, keyed by (side, part). The runs must hold ones and zeros, each side whole or
+    in its two parts. They share their deck up to the first sequence, so their calibrations
+    must agree."""
+    keys = [(run["side"], run.get("part", 0)) for run in runs]
+    if len(set(keys)) != len(keys):
+        raise MeasurementError(f"two runs of one side and part: {sorted(keys)}")
+    sides = sorted({side for side, _ in keys})
     if sides not in ([0], [-1, 1]):
         raise MeasurementError(f"one run of both sides or one run of each side is needed, got sides {sides}")
+    for side in sides:
+        parts = sorted(part for own, part in keys if own == side)
+        if parts not in ([0], [1, 2]) and not partial:
+            raise MeasurementError(f"side {side} needs a whole run or its two parts, got parts {parts}")
     trip, calibrations = {}, {slicer: {} for slicer in SLICERS}
-    for run in runs:
-        for key, value in run["trip"].items():
-            if key in trip:
-                raise MeasurementError(f"two probes of {key}")
-            trip[key] = value
+    for run, key in zip(runs, keys):
+        for probe, value in run["trip"].items():
+            if probe in trip:
+                raise MeasurementError(f"two probes of {probe}")
+            trip[probe] = value
         for slicer in SLICERS:
             if slicer in run["calibration"]:
-                calibrations[slicer][run["side"]] = run["calibration"][slicer]
+                calibrations[slicer][key] = run["calibration"][slicer]
     return trip, calibrations
 
 
-def report(logs):
+def report(logs, partial=False):
     """Figures from (log text, raw vectors) of each run, and the checks that they failed.
-    A slicer whose recovery gives no time constant has no figures that need one."""
+    A slicer whose recovery gives no time constant has no figures that need one. With
+    partial, runs that stopped are read up to their stop and counted as failures."""
     runs, failures = [], []
-    for text, raw in logs:
-        log = parse(text)
-        trip, calibration = trips(readings(raw, log["timing"], log["probes"]), failures)
+    for index, (text, raw) in enumerate(logs):
+        log = parse(text, partial)
+        if log["stopped"]:
+            failures.append(f"run {index + 1} ({SIDES[log['side']]}, {PARTS[log['part']]}): {log['stopped']}")
+        trip, calibration = trips(readings(raw, log["timing"], log["probes"], partial), failures)
         runs.append(dict(log, trip=trip, calibration=calibration))
     if len({run["timing"]["period"] for run in runs}) != 1 or len({run["spacing"] for run in runs}) != 1:
         raise MeasurementError("the runs differ in period or spacing")
     period, spacing = runs[0]["timing"]["period"], runs[0]["spacing"]
-    trip, calibrations = merge(runs)
+    trip, calibrations = merge(runs, partial)
     lines = []
     for slicer in SLICERS:
         if len(calibrations[slicer]) != len(runs):
             continue
-        balanced, table = shifts(trip, slicer)
-        values = list(calibrations[slicer].values())
-        lines += [f"{slicer}_trip_balanced_mv = {balanced * 1e3:.3f}",
-                  f"{slicer}_trip_calibration_mv = {np.mean(values) * 1e3:.3f}"]
-        if len(values) > 1:
-            lines.append(f"{slicer}_calibration_spread_mv = {(max(values) - min(values)) * 1e3:.3f}")
-        for length in RUNS:
-            row = table[("run", length)]
-            lines += [f"{slicer}_shift_ones_{length}_mv = {row['ones'] * 1e3:.3f}",
-                      f"{slicer}_shift_zeros_{length}_mv = {row['zeros'] * 1e3:.3f}",
-                      f"{slicer}_memory_{length}_mv = {row['memory'] * 1e3:.3f}",
-                      f"{slicer}_asymmetry_{length}_mv = {row['asymmetry'] * 1e3:.3f}"]
-        row = table[("long", 0)]
-        lines += [f"{slicer}_shift_ones_long_mv = {row['ones'] * 1e3:.3f}",
-                  f"{slicer}_shift_zeros_long_mv = {row['zeros'] * 1e3:.3f}",
-                  f"{slicer}_memory_long_mv = {row['memory'] * 1e3:.3f}",
-                  f"{slicer}_asymmetry_long_mv = {row['asymmetry'] * 1e3:.3f}"]
-        delays, recovery = recovery_curve(trip, slicer, balanced)
-        for delay, value in zip(delays, recovery):
-            lines.append(f"{slicer}_recovery_{int(delay)}_mv = {value * 1e3:.3f}")
         try:
-            tau, _, _ = fit_recovery(delays, recovery, period)
+            lines += slicer_report(trip, slicer, calibrations[slicer], period, spacing, failures, partial)
         except MeasurementError as error:
-            failures.append(f"{slicer}: {error}")
-            continue
-        memory = [table[("run", length)]["memory"] for length in RUNS]
-        first, rise, rms = fit_runs(RUNS, memory, tau, period)
-        left = 100 * np.exp(-spacing * period / tau)
-        lines += [f"{slicer}_tau_ns = {tau * 1e9:.2f}",
-                  f"{slicer}_memory_first_mv = {first * 1e3:.3f}",
-                  f"{slicer}_memory_rise_mv = {rise * 1e3:.3f}",
-                  f"{slicer}_fit_rms_mv = {rms * 1e3:.3f}",
-                  f"{slicer}_spacing_left_pct = {left:.2f}"]
-        if left > LEFT_LIMIT:
-            failures.append(f"{slicer}: the spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
-    lines.append(f"memory_latest_stop_ps = {max(run['late'] for run in runs) * 1e12:.2f}")
+            if not partial:
+                raise
+            failures.append(str(error))
+    late = [run["late"] for run in runs if run["late"] is not None]
+    if late:
+        lines.append(f"memory_latest_stop_ps = {max(late) * 1e12:.2f}")
     return "\n".join(lines), failures
+
+
+def slicer_report(trip, slicer, calibrations, period, spacing, failures, partial=False):
+    balanced, table = shifts(trip, slicer, partial)
+    values = list(calibrations.values())
+    lines = [f"{slicer}_trip_balanced_mv = {balanced * 1e3:.3f}",
+             f"{slicer}_trip_calibration_mv = {np.mean(values) * 1e3:.3f}"]
+    if len(values) > 1:
+        lines.append(f"{slicer}_calibration_spread_mv = {(max(values) - min(values)) * 1e3:.3f}")
+    for length in RUNS:
+        if ("run", length) not in table:
+            failures.append(f"{slicer}: no pair of probes after runs of {length}")
+            continue
+        row = table[("run", length)]
+        lines += [f"{slicer}_shift_ones_{length}_mv = {row['ones'] * 1e3:.3f}",
+                  f"{slicer}_shift_zeros_{length}_mv = {row['zeros'] * 1e3:.3f}",
+                  f"{slicer}_memory_{length}_mv = {row['memory'] * 1e3:.3f}",
+                  f"{slicer}_asymmetry_{length}_mv = {row['asymmetry'] * 1e3:.3f}"]
+    if ("long", 0) not in table:
+        failures.append(f"{slicer}: no pair of probes after the long runs")
+        return lines
+    row = table[("long", 0)]
+    lines += [f"{slicer}_shift_ones_long_mv = {row['ones'] * 1e3:.3f}",
+              f"{slicer}_shift_zeros_long_mv = {row['zeros'] * 1e3:.3f}",
+              f"{slicer}_memory_long_mv = {row['memory'] * 1e3:.3f}",
+              f"{slicer}_asymmetry_long_mv = {row['asymmetry'] * 1e3:.3f}"]
+    delays, recovery = recovery_curve(trip, slicer, balanced)
+    for delay, value in zip(delays, recovery):
+        lines.append(f"{slicer}_recovery_{int(delay)}_mv = {value * 1e3:.3f}")
+    try:
+        tau, _, _ = fit_recovery(delays, recovery, period)
+    except MeasurementError as error:
+        failures.append(f"{slicer}: {error}")
+        return lines
+    left = 100 * np.exp(-spacing * period / tau)
+    lines += [f"{slicer}_tau_ns = {tau * 1e9:.2f}", f"{slicer}_spacing_left_pct = {left:.2f}"]
+    if left > LEFT_LIMIT:
+        failures.append(f"{slicer}: the spacing leaves {left:.1f}% of a shift, over {LEFT_LIMIT}%")
+    if any(("run", length) not in table for length in RUNS):
+        return lines
+    memory = [table[("run", length)]["memory"] for length in RUNS]
+    first, rise, rms = fit_runs(RUNS, memory, tau, period)
+    growth, electrical = separate(memory, rise, tau, period)
+    lines += [f"{slicer}_memory_first_mv = {first * 1e3:.3f}",
+              f"{slicer}_memory_rise_mv = {rise * 1e3:.3f}",
+              f"{slicer}_growth_1_to_31_mv = {growth * 1e3:.3f}",
+              f"{slicer}_electrical_1_mv = {electrical * 1e3:.3f}",
+              f"{slicer}_fit_rms_mv = {rms * 1e3:.3f}"]
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="run folders (both sides, or ones and zeros), each with memory.log and memory.raw")
+    parser.add_argument("--partial", action="store_true",
+                        help="read runs that stopped up to their stop; their figures are printed and the check fails")
     args = parser.parse_args(argv)
     logs = []
     for folder in map(pathlib.Path, args.runs):
         logs.append(((folder / "memory.log").read_text(errors="replace"), rawfile.read(folder / "memory.raw")))
-    text, failures = report(logs)
+    text, failures = report(logs, args.partial)
     print(text)
     if failures:
         # the figures stay in the output so that a voided run can be read, but the run fails

@@ -186,6 +186,15 @@ def test_missing_run_fails():
         figures(made_up_readings(drop=(16,)))
 
 
+def test_growth_and_electrical_part_are_separated():
+    result = figures(made_up_readings())["l1_0"]
+    memory = [result["table"][("run", n)]["memory"] for n in fit.RUNS]
+    growth, electrical = fit.separate(memory, result["rise"], result["tau"], PERIOD)
+    assert growth == pytest.approx(memory_after(31) - memory_after(1), abs=0.03 * MV)
+    heat = 3 * MV * (1 - math.exp(-PERIOD / 5e-9))
+    assert electrical == pytest.approx(0.4 * MV - heat, abs=0.03 * MV)
+
+
 def test_recovery_fit_on_a_known_curve():
     delays = np.array([2, 6, 14, 30, 62, 126], dtype=float)
     values = 1 * MV + 4 * MV * np.exp(-delays * PERIOD / 3e-9)
@@ -269,7 +278,7 @@ def test_runs_of_both_sides_merge_in_either_order():
         trip, calibrations = fit.merge(order)
         balanced, table = fit.shifts(trip, "l1_0")
         assert table[("run", 31)]["memory"] == pytest.approx(memory_after(31), abs=0.02 * MV)
-        assert calibrations["error"][1] == pytest.approx(calibrations["error"][-1], abs=1e-9)
+        assert calibrations["error"][(1, 0)] == pytest.approx(calibrations["error"][(-1, 0)], abs=1e-9)
         delays, values = fit.recovery_curve(trip, "l1_0", balanced)
         tau, _, _ = fit.fit_recovery(delays, values, PERIOD)
         assert tau == pytest.approx(5e-9, rel=0.05)
@@ -281,6 +290,36 @@ def test_one_run_of_both_sides_merges():
     merged, calibrations = fit.merge([{"side": 0, "trip": trip, "calibration": calibration}])
     _, table = fit.shifts(merged, "l1_1")
     assert table[("run", 16)]["memory"] == pytest.approx(memory_after(16), abs=0.02 * MV)
+
+
+def test_runs_and_long_parts_merge():
+    items = made_up_both_sides()
+    runs = []
+    for part, kinds in ((1, ("cal", "run")), (2, ("cal", "long", "recovery"))):
+        trip, calibration = fit.trips([item for item in items if item["kind"] in kinds], [])
+        runs.append({"side": 0, "part": part, "trip": trip, "calibration": calibration})
+    merged, calibrations = fit.merge(runs)
+    balanced, table = fit.shifts(merged, "l1_0")
+    assert table[("run", 31)]["memory"] == pytest.approx(memory_after(31), abs=0.02 * MV)
+    assert fit.recovery_curve(merged, "l1_0", balanced)[0].size == 6
+    assert set(calibrations["l1_1"]) == {(0, 1), (0, 2)}
+    with pytest.raises(fit.MeasurementError):
+        fit.merge(runs[:1])
+
+
+def test_stopped_run_is_read_up_to_its_stop_only_when_partial():
+    text = LOG.replace("memory_probe 0 long", "memory_stopped_early 6.8e-07\nmemory_probe 0 long")
+    with pytest.raises(fit.MeasurementError):
+        fit.parse(text)
+    log = fit.parse(text, partial=True)
+    assert log["stopped"] and len(log["probes"]) == 2
+
+
+def test_part_line_is_read():
+    assert fit.parse(LOG)["part"] == 0
+    assert fit.parse(LOG.replace("memory_spacing", "memory_part 2\nmemory_spacing"))["part"] == 2
+    with pytest.raises(fit.MeasurementError):
+        fit.parse(LOG.replace("memory_spacing", "memory_part 3\nmemory_spacing"))
 
 
 def test_two_runs_of_one_side_fail():
