@@ -87,3 +87,21 @@ the rest of its transient. A stop more than 6 ps late still voids the run.
 
 The runs also met a second fault, the bias settling (failure note "Memory bench:
 calibration taken before the bias had settled").
+
+## A stop in the long runs at tt
+
+With the spacing between sequences raised from 128 to 240 periods, one whole deck of both
+sides at tt (`make memory CORNER=tt MEMORY_DECKS=both`, `build/memory/tt/both`, schematic)
+ran every run of equal decisions on both sides and then stopped at 668 ns, 16 ns into the
+long run of ones at +4 mV, with the same NaN in the error latch's clock pair (`xerr.xq6`),
+after about 29 minutes on one core. The 5 ps step limit was in place. The long run holds
+the error latch some 7 mV from its trip at every decision, so it regenerates from a small
+input each period, but that was not shown to be the cause; the earlier tt decks ran 200 ns
+at the same level without a stop.
+
+The loss was the recovery, which gives the time constant that the spacing check needs, and
+the last probe of L1 1, which fell past the waveform that the deck had written before its
+long runs. The deck now runs as two decks by default (`both-runs` and `both-long`), each
+ending with a stop two periods after its last probe, so that a NaN costs one of them.
+`bench/memory_fit.py --partial` reads a run that stopped up to its stop, prints what it can
+and fails.
