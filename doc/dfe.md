@@ -50,8 +50,8 @@ input stage inside the core: the same degenerated pair (1.1 kohm, two 0.7 mA
 sg13_hv tails), 200 ohm collector loads and 5 fF of wire a side. Both summers then
 see the same load and the same settling.
 
-In the benches `s0` is loaded by L1 0, the error latch and the core's own 6 fF
-of wire. The eye measurement is taken as an ideal voltage probe with no load.
+In the benches `s0` is loaded by L1 0, the error latch, the L1 0 trim DAC and the
+core's own 6 fF of wire. The eye measurement is taken as an ideal voltage probe with no load.
 
 The core draws 11.4 mA of vcc of its own (two summers at 2 mA, two L1 at 3 mA,
 the 1.4 mA error latch copy), plus the DAC currents that flow through the summer
@@ -129,24 +129,30 @@ Current of L2, L3 and the error latch: 4 x 1.8 mA + 1.4 mA + 0.1 mA + 2 mA =
 
 From `make dfe-gains` (DC sweeps of the core with the error latch, run folders
 `build/dfe/gains_*`, schematic). Tap steps are at the summer output, trim and
-dLev steps are referred to the summer input.
+dLev steps are referred to the summer input, each read at 32 codes.
 
-| Figure | tt (25 C, 2.5 V) | fast (-40 C, 2.625 V) | slow (105 C, 2.375 V) |
+Every DFE block bench loads the core and the error latch with the lane's ten `idac`
+cells, wired as `rx_lane` wires them, at the codes that the bench sets. Their references
+are bench sources at the bias block's currents (64 uA for h1 and dLev, 32 uA for h2,
+20 uA for h3, and 32 uA x T / 298.15 K for the trims, PTAT). The tt column comes from
+these cells. The fast and slow columns are older, from ideal current sinks with 10 fF on
+each DAC node at the 25 C currents, and have not been read again.
+
+| Figure | tt (25 C, 2.5 V) | fast (-40 C, 2.625 V), ideal sinks | slow (105 C, 2.375 V), ideal sinks |
 |---|---|---|---|
 | Summer gain | 1.317 | 1.430 | 1.222 |
-| h1 LSB at the summer output | 2.71 mV | 2.51 mV | 2.90 mV |
-| h2 LSB at the summer output | 1.35 mV | 1.26 mV | 1.45 mV |
+| h1 LSB at the summer output | 2.66 mV | 2.51 mV | 2.90 mV |
+| h2 LSB at the summer output | 1.36 mV | 1.26 mV | 1.45 mV |
 | h3 LSB at the summer output | 0.85 mV | 0.79 mV | 0.91 mV |
 | L1 trim LSB at the summer input | 1.02 mV | 0.87 mV | 1.18 mV |
-| dLev LSB at the summer input | 7.61 mV | 6.27 mV | 9.13 mV |
+| dLev LSB at the summer input | 7.47 mV | 6.27 mV | 9.13 mV |
 | Error trim LSB at the summer input | 1.08 mV | 0.89 mV | 1.30 mV |
 
-The dLev and error trim rows were read again with the error latch's shared load
-resistor in place. The same runs on the core without it gave 7.602, 6.268 and 9.126 mV
-for dLev and the same error trim steps, so the resistor moves neither.
+With the ideal sinks the tt column read 2.71 mV for h1 and 7.61 mV for dLev, so these two
+steps read 2% lower with the idac cells, and the other rows are unchanged. The run took
+470 CPU s.
 
-The DAC currents in these runs are the 25 C values at every corner, so the PTAT
-drift of the trims is not in the table. A tap step at the summer output is the
+A tap step at the summer output is the
 DAC step times the 170 ohm load, so the lane turns a budget tap fraction into a
 code as code = fraction x main cursor at the summer output / tap LSB. The
 highest gain found is 1.430 at the fast corner, where 63 codes of L1 trim cover
@@ -156,13 +162,14 @@ were not run, and the trim margin there is small.
 
 ## Measured figures
 
-All on schematic.
+All on schematic. Rows that name the idac cells come from the benches as they are now;
+the others are older, from ideal DAC sinks with 10 fF (see the gains section).
 
 | Check | Result | Run |
 |---|---|---|
 | `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.31 ps at tt, 10.73 ps at slow and 6.50 ps at fast (limit 15 ps), 330 mV of differential swing at tt (354 mV at the former 2 mA) | `make dfe-latch`, `build/dfe/latch_*` |
-| Isolated pulse (R2), one on each phase, tt | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
-| Error decision against tap and dLev codes set from the corner's own levels (R1) | pass at tt and fast, fail at slow (table below) | `make dfe-errlevel CORNER=X`, `build/dfe/errlevel_*` |
+| Isolated pulse (R2), one on each phase, tt, idac cells | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
+| Error decision against tap and dLev codes set from the corner's own levels (R1) | fail at tt with the idac cells; with ideal sinks pass at tt and fast, fail at slow (table below) | `make dfe-errlevel CORNER=X`, `build/dfe/errlevel_*` |
 | h1 loop (R10) at slow, h1 at full code, marginal decisions | 67.0 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
 | h1 loop (R10) at tt | 80.9 ps from phase 1 to 0 and 50.7 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
@@ -172,9 +179,13 @@ All on schematic.
 The h1 bench drives the summer inputs of both phases and clocks the core through
 `clk_buffer` from a 50 ohm source at 48% and 52% duty, so that each phase in turn
 gets the short half cycle. The input carries a post-cursor that h1 at full scale
-(63 codes) cancels. One run without h1 corrects each bit's input level so that the
-summer output at its sampling edge is exactly +-20 mV once h1 is subtracted, half of
-the 40 mV eye that the specification asks for at slow. The judged bits are 1100 and
+(63 codes) cancels. Runs without h1 correct each bit's input level so that the
+summer output at its sampling edge is +-20 mV once h1 is subtracted, half of the
+40 mV eye that the specification asks for at slow. The first correction uses the
+unshifted clock, and up to three more follow until every judged bit is within 2 mV of
+its target. One correction used to be enough, but with the idac cells the summer carries
+more of each bit into the next, and at tt one correction left the judged bits up to
+21.9 mV from their targets, more than the eye itself. The judged bits are 1100 and
 1010 patterns, after a run of ones and a run of zeros with a 100 mV eye that give
 the settled h1 share of each summer. The h1 share is the difference of the summer
 output between the runs with and without h1.
@@ -202,17 +213,22 @@ At slow the loop is limited by L1's regeneration from a marginal input while the
 buffered clock swings (about 20 ps at slow), and then by the summer's own time
 constant of 8 to 10 ps. `doc/failures/dfe_core-h1-loop-slow.md` has the attempts.
 
-Isolated pulse, tap current windows in UI after the bit's sampling edge (taps
-at 0.4, 0.2 and 0.12 mA, input 400 mVppd):
+Isolated pulse, tap current windows in UI after the bit's sampling edge (tap codes
+25, 25 and 24, which are 0.4, 0.2 and 0.12 mA, input 400 mVppd; `make dfe-pulse`,
+`build/dfe/pulse_tt_25C`, 182 CPU s):
 
 | Bit (phase) | Tap | On | Off | Subtracts at |
 |---|---|---|---|---|
-| 13 (0) | h1 | -0.47 | 1.19 | +1 |
-| 13 (0) | h2 | 0.25 | 2.25 | +2 |
-| 13 (0) | h3 | 1.25 | 3.26 | +3 |
-| 30 (1) | h1 | -0.47 | 1.20 | +1 |
-| 30 (1) | h2 | 0.24 | 2.24 | +2 |
-| 30 (1) | h3 | 1.26 | 3.27 | +3 |
+| 13 (0) | h1 | -0.36 | 1.21 | +1 |
+| 13 (0) | h2 | 0.30 | 2.29 | +2 |
+| 13 (0) | h3 | 1.31 | 3.31 | +3 |
+| 30 (1) | h1 | -0.36 | 1.22 | +1 |
+| 30 (1) | h2 | 0.29 | 2.29 | +2 |
+| 30 (1) | h3 | 1.32 | 3.32 | +3 |
+
+With ideal sinks the windows opened 0.04 to 0.11 UI earlier (h1 at -0.47, h2 at 0.25
+and h3 at 1.25 UI), so the DAC cells slow the tap pairs by a few picoseconds without
+moving any tap off its bit.
 
 The h1 window opens before the bit's own edge because L1 is transparent in the
 half cycle before it samples. The early part falls between the receiving
@@ -262,13 +278,27 @@ fixed codes missed at the slow and fast corners.
 
 From `make dfe-errlevel CORNER=tt`, `slow` and `fast` (schematic, run folders
 `build/dfe/errlevel_*`). The margins are at the summer input, and "others" are the
-pairs h1 0 / dLev 0, h1 on / dLev 0 and h1 0 / dLev on.
+pairs h1 0 / dLev 0, h1 on / dLev 0 and h1 0 / dLev on. Only the first row has the idac
+cells on the core. The other rows come from the earlier bench with ideal sinks.
 
-| Corner | h1, dLev codes | Both on: error ones after a one, margin | h1 0: error ones after a zero, margin | Others all ones | Result | CPU |
+| Corner, DAC load | h1, dLev codes | Both on: error ones after a one, margin | h1 0: error ones after a zero, margin | Others all ones | Result | CPU |
 |---|---|---|---|---|---|---|
-| tt | 55, 12 | 0/7, 14.7 mV | 4/4, 16.3 mV | yes | pass | 87 s |
-| slow | 58, 7 | 6/7, 12.3 mV | 4/4, 19.9 mV | yes | fail | 109 s |
-| fast | 50, 18 | 0/7, 14.9 mV | 4/4, 16.4 mV | yes | pass | 114 s |
+| tt, idac cells | 63, 3 | 7/7, -35.5 mV | 4/4, -28.8 mV | yes | fail | 782 s |
+| tt, ideal sinks | 55, 12 | 0/7, 14.7 mV | 4/4, 16.3 mV | yes | pass | 87 s |
+| slow, ideal sinks | 58, 7 | 6/7, 12.3 mV | 4/4, 19.9 mV | yes | fail | 109 s |
+| fast, ideal sinks | 50, 18 | 0/7, 14.9 mV | 4/4, 16.4 mV | yes | pass | 114 s |
+
+With the idac cells the summer output comes up from a zero much more slowly. In the error
+latch's window, 22 to 10 ps ahead of its clock crossing, the ones after a zero read -6.3 to
+71.0 mV at the summer input without h1, against 108 to 162 mV with the ideal sinks, while
+the ones after a one still read 166 to 188 mV. So h1 runs to its full 63 codes and leaves
+the ones after a one at 32 to 58 mV, not 30 mV under the ones after a zero, and the dLev
+code centred between the classes (3) sits under both. Both codes on then read 7 of 7 ones
+after a one as error ones, and the check fails at tt. The one new load on the summer
+outputs is the L1 trim DAC, whose output reaches each summer output through the 5 ohm
+wire, so it is the likely cause (the design review's U1 puts 105 to 118 fF there). No run
+has separated it from the tap DACs yet, and the slow and fast corners were not run with
+the cells.
 
 At slow the ones after a one with h1 on lie 12.3 mV under the DC threshold line and
 six of seven still read as error ones, so the clocked latch decides well below its DC
@@ -299,11 +329,17 @@ warms both sides alike.
 
 `bench/memory.sp` is a plain deck for all three slicers at once, and
 `bench/memory_fit.py` turns the logs and waveforms into the figures (`make memory
-CORNER=...`, run folder `build/memory/CORNER`). At tt we run it once for each side, ones
-and zeros, so that each transient stays near 490 ns and the two share the machine
-(`make -j2 memory CORNER=tt`). The two runs are the same deck up to the first run of equal
-decisions, so they calibrate alike. `MEMORY_SIDES=both` runs ones and then zeros in one
-deck, and `MEMORY_LONG` sets the length of the long runs in periods (1600, 200 ns).
+CORNER=...`, run folder `build/memory/CORNER`). `make memory` runs the deck twice, each
+time with ones and then zeros. The `both-runs` deck takes the runs of equal decisions,
+and the `both-long` deck takes the long runs and the recovery. The two decks are the same
+up to the end of the calibration, so they calibrate alike, and the fit checks that. We split
+the deck because a whole deck at tt stopped with the HBT NaN in its long runs after 28 CPU
+minutes, which lost the recovery that the spacing check needs (failure note "Memory bench:
+NaN when the latches start clocking"). A stop now costs one of two shorter decks.
+`MEMORY_DECKS` picks other decks (`both` for one whole deck, or `ones zeros`, or
+`ones-runs ones-long zeros-runs zeros-long`), `MEMORY_LONG` sets the length of the long
+runs in periods (240, 30 ns) and `MEMORY_SPACING` the alternating data between sequences
+(240 periods, 30 ns).
 
 | Part | In the deck |
 |---|---|
@@ -335,13 +371,14 @@ lets that slicer decide once. The steps are:
 
 1. Warm-up, 120 periods (15 ns) of alternating data.
 2. Calibration, in alternating data, one probe every six or seven periods. For each
-   slicer, six probes halve a +-32 mV bracket around its trip, then 18 probes sit 0.1 to
-   25.6 mV either side of it.
+   slicer, six probes halve a +-32 mV bracket around its trip, then 20 probes sit 0.1 to
+   51.2 mV either side of it. The widest pair was added after the error latch at slow moved
+   past 25.6 mV (see the results).
 3. Runs of 1, 4, 16 and 31 decisions at +-50 mV, each ended by one probe of phase 0 (L1 0
    and the error latch) or of phase 1 (L1 1) at the slicer's calibration trip. The decision
-   before each run is the other one, and 128 periods (16 ns) of alternating data separate
+   before each run is the other one, and 240 periods (30 ns) of alternating data separate
    the sequences.
-4. 200 ns at +4 mV (ones) or -4 mV (zeros), ended by one probe of each phase. This is the
+4. 30 ns at +4 mV (ones) or -4 mV (zeros), ended by one probe of each phase. This is the
    summer input that the offset search sees under mute, a few trim steps from the trip.
 5. The recovery: alternating data, with probes of phase 0 at 2, 6, 14, 30, 62 and 126
    periods and of phase 1 at 4, 10, 22, 46 and 94 periods. At tt the probes of phase 0
@@ -351,7 +388,7 @@ lets that slicer decide once. The steps are:
 
 The trip of a probe is read from how fast its latch regenerates: the time from the
 buffered clock crossing to where the output difference passes 200 mV, signed by the
-decision. The 18 probes of each slicer's sweep map that time to the level's distance from
+decision. The 20 probes of each slicer's sweep map that time to the level's distance from
 the trip, by interpolation in the log of the distance and, nearer the trip than any of them,
 by the exponential law fitted to the probes within 2.5 mV. The six search probes are left
 out: at tt the first ones decided against sweep probes taken 6 ns later and 0.3 mV nearer
@@ -377,12 +414,14 @@ edge. A later one voids the run.
 | `SLICER_shift_ones_N_mv`, `SLICER_shift_zeros_N_mv` | balanced trip less the trip after N ones, and the trip after N zeros less the balanced trip; positive favours the held decision |
 | `SLICER_memory_N_mv` | half the difference of the trips after N zeros and N ones (the mean of the two shifts) |
 | `SLICER_asymmetry_N_mv` | mean of the two trips less the balanced trip |
-| `..._long_mv` | the same after the 200 ns runs |
+| `..._long_mv` | the same after the long runs |
 | `SLICER_recovery_D_mv` | shift left D periods after the long runs, the mean of the two sides |
 | `SLICER_tau_ns` | time constant of the recovery (exponential with a free end value) |
 | `SLICER_memory_first_mv`, `SLICER_memory_rise_mv` | fit of the memory against run length N as first + rise (1 - exp(-(N - 1) T / tau)) at that tau |
-| `SLICER_spacing_left_pct` | share of a shift that the 128 periods between sequences leave; over 5% voids the run |
-| `SLICER_calibration_spread_mv` | difference of the calibration trips of the two sides' runs, which share their deck to that point (0 expected) |
+| `SLICER_growth_1_to_31_mv` | memory after 31 decisions less the memory after one, the heating of the longer run |
+| `SLICER_electrical_1_mv` | memory after one decision less one period's heat at the fitted law (rise (1 - exp(-T / tau))), so the electrical part of the single-decision shift |
+| `SLICER_spacing_left_pct` | share of a shift that the spacing between sequences leaves at that tau; over 5% voids the run |
+| `SLICER_calibration_spread_mv` | largest difference of the calibration trips of the decks, which are the same deck to that point (0 expected) |
 | `memory_latest_stop_ps` | latest landing of a `.control` stop; over 6 ps voids the run |
 
 `bench/memory_fit.py` prints every figure that it can find and then fails on a voided run,
@@ -390,9 +429,43 @@ so that a voided run can still be read.
 
 ### Results
 
+With the 240-period spacing the tt corner ran as one whole deck of both sides (schematic,
+`make memory CORNER=tt MEMORY_DECKS=both`, `build/memory/tt/both`). It finished every run
+of equal decisions on both sides and then stopped with the HBT NaN in the error latch's
+clock pair (`xerr.xq6`) at 668 ns, 16 ns into the long run of ones, after about 29 minutes
+on one core. So it has no long runs and no recovery, and L1 1's last probe (31 zeros) falls
+past the end of its waveform. The figures come from `python3 bench/memory_fit.py --partial
+build/memory/tt/both`, which reads the probes up to the stop and then fails.
+
+| Shift at the summer input at tt, mV (ones / zeros), 240-period spacing | L1 0 | L1 1 | error latch |
+|---|---|---|---|
+| after 1 decision | 6.99 / 6.99 | 6.68 / 6.68 | 10.55 / 10.55 |
+| after 4 | 7.68 / 7.04 | 7.06 / 7.08 | 11.36 / 11.21 |
+| after 16 | 8.95 / 8.94 | 8.37 / 8.47 | 12.95 / 12.89 |
+| after 31 | 10.12 / 9.91 | 9.71 / no probe | 14.45 / 14.68 |
+| growth from 1 to 31 decisions (memory) | 3.03 | 3.03 (ones only) | 4.01 |
+
+The `both-long` deck, which gives the time constants for the spacing check, was not run
+in the time left, so the run is not valid. The earlier tt runs below found 8.35 ns for L1 0
+and 6.93 ns for the error latch, at which 240 periods leave 2.8% and 1.3% of a shift, and
+none for L1 1.
+
+The growth from 1 to 31 decisions is 3.0 mV for both L1 slicers and 4.0 mV for the error
+latch, against the 2 mV that the next core is sized for. With the 128-period spacing below
+it read 3.07, 3.05 and 4.07 mV, so the shorter spacing had added at most 0.06 mV, much less
+than the 0.3 to 0.5 mV that its residual estimate allowed. The shift after a single
+decision is nearly all electrical. Fitting the memory against run length at the earlier
+time constants (`fit_runs` and `separate` of `bench/memory_fit.py`, by hand, on figures of
+two runs) puts one period's heat at 0.13 mV for L1 0 and 0.17 mV for the error latch, so
+the electrical part is 6.86 and 10.39 mV. Split this way, the present core misses the 2 mV
+by 1.0 to 2.0 mV on the heating alone, and the electrical part comes on top.
+
+#### Earlier runs, 128-period spacing
+
 The tt corner ran through, once for each side (schematic, `build/memory/tt/ones` and
-`build/memory/tt/zeros`, 1348 and 1352 CPU s, run as the decks that `make memory CORNER=tt`
-assembles, with ngspice started by hand on each so that its log could be followed). Every
+`build/memory/tt/zeros`, 1348 and 1352 CPU s, the decks that `MEMORY_DECKS="ones zeros"
+MEMORY_SPACING=128 MEMORY_LONG=1600` now assemble, less the widest calibration pair, with
+ngspice started by hand on each so that its log could be followed). Every
 stop landed on its time. The fit voids the run: the recovery gives a time constant of 8.35 ns
 for L1 0 and 6.93 ns for the error latch, not the 5 ns of the kit's thermal nodes, so the
 128 periods between sequences leave 14.7% and 9.9% of a shift (limit 5%), and L1 1's
@@ -425,8 +498,8 @@ effects, not separated: the probe level that follows the long run steps by 4 mV 
 mainly the hold pair warms.
 
 The slow corner ran as one run of both sides with 30 ns long runs (schematic,
-`MEMORY_SIDES=both MEMORY_LONG=240`, `build/memory/slow/both`, 1278 CPU s, started by hand
-as at tt). Every stop landed. The run is voided as well: L1 0's time constant of 5.59 ns
+`build/memory/slow/both`, 1278 CPU s, started by hand as at tt, the deck that
+`MEMORY_DECKS=both MEMORY_SPACING=128` now assembles, less the widest calibration pair). Every stop landed. The run is voided as well: L1 0's time constant of 5.59 ns
 leaves 5.7% of a shift across the spacing, L1 1's recovery again gives no time constant,
 and the error latch cannot be read at all. After a run of ones its probes at 11.5 mV
 regenerate faster than the calibration probe 25.6 mV above its trip, so its trip has moved
@@ -449,26 +522,32 @@ in the time left.
 
 ## Open points
 
-- The thermal memory is 3.1 to 4.1 mV after 31 decisions at tt and 2.7 to 3.0 mV for L1 at
-  slow, against 2 mV, and both runs are voided by the spacing check (see the thermal memory
-  results). The spacing must grow to about 200 periods for the measured time constants,
-  L1 1's recovery needs probes that give a time constant, the error latch at slow needs a
-  wider calibration, and fast has not been run through.
+- The thermal memory grows by 3.0 mV (L1) and 4.0 mV (error latch) from 1 to 31
+  decisions at tt with the 240-period spacing, and by 2.7 to 3.0 mV for L1 at slow with
+  the 128-period spacing, against 2 mV (see the thermal memory results). No run is valid
+  yet: the tt run stopped before its long runs, so it has no time constant for the spacing
+  check, and the slow and fast corners have not been run with the longer spacing and the
+  wider calibration. `make memory CORNER=X` with its two decks is the next run at each
+  corner.
 - The direct h1 loop does not close at slow: 67.0 ps against 56.25 ps, with wrong
   decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
   the plan and waits for its review. The extracted core is not drawn yet.
 - Tap pairs are short of headroom when hot or at full-scale codes. A conducting tap
   device has a Vce of its Vbe less the summer drop on its side, whatever vcc is, and
-  its base is a latch output whose high level is vcc. At 2.375 V and 105 C with every
-  tap at full scale the lowest is 0.195 V (h2 of phase 0; 0.121 V before the CTLEs got
-  their mute steering), and at 2.625 V and 105 C
-  with half-scale codes 0.229 V, against the 0.3 V floor. Raising it needs a lower
+  its base is a latch output whose high level is vcc. With the idac cells at tt devices
+  (`make headroom`, 1189 CPU s) the lowest is 0.235 V (h2 of phase 1) at 2.375 V and 105 C
+  with every tap at full scale, 0.274 V (h3 of phase 1) at 2.625 V and 105 C with
+  half-scale codes, and 0.268 V (h3 of phase 0) at 2.375 V and -40 C at full scale, against
+  the 0.3 V floor. With the ideal sinks the pending list had 0.195 and 0.229 V at the two
+  hot points. Raising it needs a lower
   summer drop (smaller loads, which cost tap range, trim range and the output common
   mode) or tap bases below vcc (a level shift in the latches, which costs their own
   Vbc). Neither is done.
-- At full-scale codes the summer's main pair reaches an internal Vbc of +0.88 V.
+- At full-scale codes the summer's main pair reaches an internal Vbc of +0.79 V (+0.88 V
+  with the ideal sinks).
 - The L1 track and hold pairs now run inside the model's current range, but their
-  internal Vbc (base terminal to the VBIC node collCI) still reaches +0.20 to +0.59 V.
+  internal Vbc (base terminal to the VBIC node collCI) still reaches +0.23 to +0.61 V
+  (`make headroom` with the idac cells).
   A conducting hold device has its base on the high output and its collector on the
   low one, so its Vbc is at least the 300 mV swing in this topology; a track device
   has its base on the summer output, which sits above the L1 low level. An emitter
