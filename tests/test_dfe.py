@@ -352,3 +352,16 @@ def test_replay_sources_follow_the_record_from_vcc():
     last_value = float(first[-1].rstrip(")"))
     assert last_value == pytest.approx(-0.2 + 1e6 * (grid[-1] - 25e-9), abs=1e-4)
     assert float(lines[3].split()[-1].rstrip(")")) == pytest.approx(2.0 - 2.5)
+
+
+def test_effective_gain_reads_the_sampled_step():
+    before = ([0.0, 0.10, -0.10, 0.05], [None, 0.10, -0.10, 0.05])
+    after = ([0.0, 0.12, -0.13, 0.05], [None, 0.11, -0.115, 0.05])
+    assert h1loop.effective_gain(before, after, 1, 1.3) == pytest.approx(0.5)
+
+
+def test_effective_gain_falls_back_on_an_untrusted_ratio():
+    before = ([0.1, 0.2], [0.1, 0.2])
+    assert h1loop.effective_gain(before, before, 0, 1.3) == 1.3
+    after = ([0.1, 0.3], [0.1, 0.2 - 0.5])
+    assert h1loop.effective_gain(before, after, 0, 1.3) == 1.3

@@ -89,6 +89,23 @@ def corrected_levels(levels, measured, targets, gain, first=0):
     return result
 
 
+def effective_gain(before, after, first, gain):
+    """Gain from the input to the sampled summer output over two runs, (levels, samples) each.
+
+    At a sampling edge the summer has not settled, so the DC gain overstates what a change of
+    the input moves; the least-squares ratio of the changes over the bits from first on does
+    not. A ratio outside a tenth to twice the DC gain is not trusted and gain is returned.
+    """
+    pairs = [(after[0][index] - before[0][index], after[1][index] - before[1][index])
+             for index in range(first, len(after[0]))
+             if after[1][index] is not None and before[1][index] is not None]
+    spread = sum(step * step for step, _ in pairs)
+    if spread <= 0:
+        return gain
+    ratio = sum(step * moved for step, moved in pairs) / spread
+    return ratio if 0.1 * gain < ratio < 2 * gain else gain
+
+
 def summer_outputs(raw):
     """Each bit's own summer output: s0 for phase-0 bits, s1 for phase-1 bits."""
     return {0: core_bench.differential(raw, "s0"), 1: core_bench.differential(raw, "s1")}
@@ -302,13 +319,18 @@ def main(argv=None):
     # so the input is corrected again, a limited number of times, until the judged bits sit
     # within RESIDUAL_LIMIT of their targets. The last run is the first duty's run without h1.
     checked = simulate(f"h1_zero_{DUTIES[0] * 100:.0f}", DUTIES[0], 0, levels, offset)
+    step_gain, before = gain, None
     for count in range(CORRECTIONS):
         residual = residual_of(checked)
         if residual <= RESIDUAL_LIMIT:
             break
+        samples = main_samples(checked, BITS)
+        if before is not None:
+            step_gain = effective_gain(before, (levels, samples), len(START), gain)
         print(f"correction {count + 1}: summer output without h1 within {residual * 1e3:.1f} mV of its targets;"
-              f" input corrected again")
-        levels = corrected_levels(levels, main_samples(checked, BITS), targets, gain, first=len(START))
+              f" input corrected again at a gain of {step_gain:.3f}")
+        before = (levels, samples)
+        levels = corrected_levels(levels, samples, targets, step_gain, first=len(START))
         checked = simulate(f"h1_zero_{DUTIES[0] * 100:.0f}", DUTIES[0], 0, levels, offset)
 
     worst, errors, failed = None, 0, []
