@@ -324,10 +324,11 @@ built yet; those entries stand open with it.
      - The DFE block benches load the DAC nodes with 10 fF, so their figures
        flatter the lane.
      - high
-     - Open for the block benches. The lane bench's own block figures (summer
-       gain, tap and dLev steps, aperture, decision point) load the core with
-       real ``idac`` cells.
-     - Pending ``dfe_bench_dac_load``.
+     - Done in the benches: every DFE block bench now loads the core and the
+       error latch with the lane's ``idac`` cells at its own codes. With them
+       the error-decision bench fails at tt, where it passed with the 10 fF
+       sinks, and the h1 loop, pulse and headroom figures moved (DFE page).
+     - Pending ``err_decisions_dac_load``, ``r10_slow``.
    * - U4
      - The direct first-tap loop does not close at slow, and the loop bench
        timed only right decisions.

@@ -170,8 +170,8 @@ the others are older, from ideal DAC sinks with 10 fF (see the gains section).
 | `cml_latch` clock-to-Q at 8 GHz, loaded with a latch, a tap pair and a demultiplexer latch | 8.31 ps at tt, 10.73 ps at slow and 6.50 ps at fast (limit 15 ps), 330 mV of differential swing at tt (354 mV at the former 2 mA) | `make dfe-latch`, `build/dfe/latch_*` |
 | Isolated pulse (R2), one on each phase, tt, idac cells | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
 | Error decision against tap and dLev codes set from the corner's own levels (R1) | fail at tt with the idac cells; with ideal sinks pass at tt and fast, fail at slow (table below) | `make dfe-errlevel CORNER=X`, `build/dfe/errlevel_*` |
-| h1 loop (R10) at slow, h1 at full code, marginal decisions | 67.0 ps against 56.25 ps, 4 wrong decisions of 42 (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
-| h1 loop (R10) at tt | 80.9 ps from phase 1 to 0 and 50.7 ps from phase 0 to 1, no wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
+| h1 loop (R10) at slow, h1 at full code, marginal decisions, idac cells | 87.8 ps against 56.25 ps, 4 wrong decisions of 21 at 48% duty, no loop timed at 52% (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
+| h1 loop (R10) at tt, idac cells, one input correction | 60.0 ps from phase 1 to 0, phase 0 to 1 not timed, 8 wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
 
 ### h1 loop
@@ -185,7 +185,12 @@ summer output at its sampling edge is +-20 mV once h1 is subtracted, half of the
 unshifted clock, and up to three more follow until every judged bit is within 2 mV of
 its target. One correction used to be enough, but with the idac cells the summer carries
 more of each bit into the next, and at tt one correction left the judged bits up to
-21.9 mV from their targets, more than the eye itself. The judged bits are 1100 and
+21.9 mV from their targets, more than the eye itself. From the second correction on, the
+error is divided by the gain that the previous correction showed at the sampling edges
+(the least-squares ratio of the output's change to the input's), because the summer has
+not settled there and the DC gain overstates the step. The slow run below predates that
+step and used the DC gain throughout, which took the residual from 36.2 to 18.7 mV and
+on by about half a correction. The judged bits are 1100 and
 1010 patterns, after a run of ones and a run of zeros with a 100 mV eye that give
 the settled h1 share of each summer. The h1 share is the difference of the summer
 output between the runs with and without h1.
@@ -196,7 +201,24 @@ aperture of the budget, and adds the shortfall of that half cycle from one UI
 (measured on the buffered clock). The loop figure is the worst of these. Wrong
 decisions are counted and left out of the timing.
 
-| Corner, duty | Loop | Phase | L1 output crossing after the edge | Wrong decisions |
+With the idac cells (`make dfe-h1loop CORNER=X`, schematic, run folders
+`build/dfe/h1loop_*`), each phase's loop into the other summer:
+
+| Corner, duty | Input residual | Phase 0 to 1: loop, L1 crossing, wrong | Phase 1 to 0: loop, L1 crossing, wrong | CPU |
+|---|---|---|---|---|
+| slow, 48% | 5.6 mV | 87.8 ps, 2.7 ps, 0 of 10 | 69.1 ps, -10.2 ps, 4 of 11 | 1322 s for both duties |
+| slow, 52% | 11.3 mV | not timed: the share is not within its band half a UI after the receiving edge | not timed, the same | |
+| tt, 48%, one correction | 21.9 mV | not timed: no right decision flipped | 57.7 ps, -9.2 ps, 4 of 11 | 944 s for both duties |
+| tt, 52%, one correction | 17.3 mV | not timed: no right decision flipped | 60.0 ps, -14.1 ps, 4 of 11 | |
+FAST_H1_ROWS
+The input residual is the farthest that the summer output without h1 lies from its
+target at a judged sampling edge. The tt run predates the repeated correction, so its
+residual is larger than the 20 mV eye and its wrong decisions and untimed loops say more
+about the stimulus than about the loop. At slow the loop is 87.8 ps against 56.25 ps, and
+at 52% duty it does not settle at all within the bench's window. With the ideal sinks the
+same bench (one correction) gave:
+
+| Corner, duty, ideal sinks | Loop | Phase | L1 output crossing after the edge | Wrong decisions |
 |---|---|---|---|---|
 | slow, 48% | 67.0 ps | 0 to 1 | 5.1 ps | 4 of 21 |
 | slow, 52% | 59.1 ps | 1 to 0 | -2.6 ps | 0 of 21 |
@@ -529,8 +551,9 @@ in the time left.
   check, and the slow and fast corners have not been run with the longer spacing and the
   wider calibration. `make memory CORNER=X` with its two decks is the next run at each
   corner.
-- The direct h1 loop does not close at slow: 67.0 ps against 56.25 ps, with wrong
-  decisions at the 48% duty cycle. The usual answer, a speculative first tap, changes
+- The direct h1 loop does not close at slow: 87.8 ps against 56.25 ps with the idac
+  cells (67.0 ps with the ideal sinks), with wrong decisions at the 48% duty cycle and no
+  settled loop at 52%. The usual answer, a speculative first tap, changes
   the plan and waits for its review. The extracted core is not drawn yet.
 - Tap pairs are short of headroom when hot or at full-scale codes. A conducting tap
   device has a Vce of its Vbe less the summer drop on its side, whatever vcc is, and
