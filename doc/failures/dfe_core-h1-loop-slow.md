@@ -49,10 +49,10 @@ lane's ten `idac` cells in their place (third review, U3), the same bench at slo
 | 48% | 5.6 mV | 87.8 ps, 0 of 10 wrong | 69.1 ps, 4 of 11 wrong |
 | 52% | 11.3 mV | not timed, the share does not settle | not timed, the share does not settle |
 
-The summer settles to 95% of the h1 step 70 to 74 ps after the edge, against 15 to 20 ps
-beyond L1's regeneration before. The cells put their output capacitance on the tap pairs'
-emitters and, through the trim wires, on the summer outputs, which the second review's U1
-reads as 105 to 118 fF. The bench's one correction of the input no longer reached the
+The h1 share in the receiving summer settles to 95% of its step 70 to 74 ps after the L1
+output crosses, where the summer's own time constant of 8 to 10 ps used to leave 15 to
+20 ps. The cells put their output capacitance on the tap pairs' emitters and, through the
+trim wires, on the summer outputs, which the third review's U1 reads as 105 to 118 fF. The bench's one correction of the input no longer reached the
 targets: at slow it left 36.2 mV, and corrections at the DC gain took that to 18.7, 10.1
 and 5.6 mV. So the loop is now about 32 ps over its budget at slow, where the speculative
 core with its DAC outputs behind common-base devices is the plan's answer.
