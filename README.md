@@ -46,7 +46,7 @@ The values quoted here are those of `signoff run` in the clean-clone CI of 24dd7
 | CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
 | Budget at the lane bench's own noise and summer compression level | CTLE 2 and 4 at every corner; residual beyond h3 17.5%, 17.7% and 19.1% of the main cursor (plan: at most 20%); largest PRBS7 level 0.89, 0.79 and 0.99 of the 10% compression level; 10, 10 and 2 pairs meet both rules | schematic blocks, channel model | lane bench's first steps, recorded (`doc/budget.md`) |
 | Summer gain, h1 LSB at the summer output | 1.32, 2.64 mV at tt | schematic | lane bench at each corner (`block_*` figures) |
-| h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 67.0 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
+| h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 87.8 ps at slow against 56.25 ps with the lane's idac cells on the core, 4 wrong decisions in 11 at 48% duty, no settled loop at 52%; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
 | `clk2g` converter duty cycle, 375 ohm source / from `cml_div2` (45 to 55% needed) | 49.2 / 50.3% at tt, 50.4 / 52.8% at slow, 48.9 / 49.3% at fast; 49.2 to 52.0% with either supply at either end at ss 105 C and ff -40 C; no follower left in the converter | schematic | `make cmos-converter CORNER=...` and `make crossed CROSSED_BLOCKS=converter`, recorded |
 | Deserialiser (dynamic, 181 MOSFETs against 624) | words recovered at one offset at tt, slow and fast with the present converter (slow from a ramped start); `clk250` sampled 79 ps (fast) and 98 ps (slow) clear of the nearer `clk2g` edge; the window flop's output, formerly lifted to 1.75 V at fast, stays under 1.32 V, but stack, precharge and dynamic nodes reach 1.395 to 1.564 V at the corners, against the 1.32 V rating (pending) | schematic | `make cmos CORNER=...`, recorded |

@@ -51,7 +51,7 @@ the peak (`make channel_check`).
 | L1 trim LSB at the summer input | 1.02 mV | 1.18 mV | 0.87 mV | same |
 | Error latch trim LSB at the summer input | 1.05 mV | 1.27 mV | 0.85 mV | same |
 | cml_latch clock-to-Q at 8 GHz | 7.45 ps | | | `make dfe-latch` |
-| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance), worst of 48 and 52% duty | | 67.0 ps of 56.25 ps, 4 wrong decisions in 21 | | `make dfe-h1loop CORNER=slow`, recorded |
+| h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance), worst of 48 and 52% duty | | 87.8 ps of 56.25 ps, 4 wrong decisions in 11, no settled loop at 52% (idac cells on the core) | | `make dfe-h1loop CORNER=slow`, recorded |
 
 At typical the budget on the channel model with the transistor CTLE's AC response
 picks CTLE codes 2 and 3. The main cursor at the summer input is then 171.1 mV and
