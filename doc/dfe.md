@@ -71,8 +71,9 @@ recharge of the tail node, which dips while the clock pair crosses. At 2 mA with
 separate tail units this peaked at 3.18 mA in one stripe at 2.625 V and -40 C. The tail
 is now 1.8 mA, and its 18 units are one device of 18 fingers that share their drains,
 which nearly halves the drain area and perimeter on the tail node. The peak is then
-2.71 mA, 0.90 of the card's 3 mA (`make headroom`). The lower current costs 0.2 to 0.3 ps
-of clock-to-Q (see the measured figures), and the h1 loop at slow reads 67.0 ps, where
+about 2.73 mA, 0.91 of the card's 3 mA (`make headroom` with the idac cells, 2.71 mA with the
+ideal sinks). The lower current costs 0.2 to 0.3 ps
+of clock-to-Q (see the measured figures), and the h1 loop at slow read 67.0 ps with the ideal DAC sinks, where
 the 2 mA latch gave 67.6 ps on the same core
 (`doc/failures/cml_latch-hold-current.md`).
 Each output carries 12 fF of wire for the next latch, one tap pair and the
