@@ -356,8 +356,8 @@ CORNER=...`, run folder `build/memory/CORNER`). `make memory` runs the deck twic
 time with ones and then zeros. The `both-runs` deck takes the runs of equal decisions,
 and the `both-long` deck takes the long runs and the recovery. The two decks are the same
 up to the end of the calibration, so they calibrate alike, and the fit checks that. We split
-the deck because a whole deck at tt stopped with the HBT NaN in its long runs after 28 CPU
-minutes, which lost the recovery that the spacing check needs (failure note "Memory bench:
+the deck because a whole deck at tt stopped with the HBT NaN in its long runs after about
+29 CPU minutes, which lost the recovery that the spacing check needs (failure note "Memory bench:
 NaN when the latches start clocking"). A stop now costs one of two shorter decks.
 `MEMORY_DECKS` picks other decks (`both` for one whole deck, or `ones zeros`, or
 `ones-runs ones-long zeros-runs zeros-long`), `MEMORY_LONG` sets the length of the long
@@ -453,7 +453,7 @@ so that a voided run can still be read.
 ### Results
 
 With the 240-period spacing the tt corner ran as one whole deck of both sides (schematic,
-`make memory CORNER=tt MEMORY_DECKS=both`, `build/memory/tt/both`). It finished every run
+`build/memory/tt/both`, the deck that `make memory CORNER=tt MEMORY_DECKS=both` assembles). It finished every run
 of equal decisions on both sides and then stopped with the HBT NaN in the error latch's
 clock pair (`xerr.xq6`) at 668 ns, 16 ns into the long run of ones, after about 29 minutes
 on one core. So it has no long runs and no recovery, and L1 1's last probe (31 zeros) falls

@@ -91,7 +91,8 @@ calibration taken before the bias had settled").
 ## A stop in the long runs at tt
 
 With the spacing between sequences raised from 128 to 240 periods, one whole deck of both
-sides at tt (`make memory CORNER=tt MEMORY_DECKS=both`, `build/memory/tt/both`, schematic)
+sides at tt (`build/memory/tt/both`, schematic, the deck that `make memory CORNER=tt
+MEMORY_DECKS=both` assembles)
 ran every run of equal decisions on both sides and then stopped at 668 ns, 16 ns into the
 long run of ones at +4 mV, with the same NaN in the error latch's clock pair (`xerr.xq6`),
 after about 29 minutes on one core. The 5 ps step limit was in place. The long run holds
