@@ -173,6 +173,7 @@ the others are older, from ideal DAC sinks with 10 fF (see the gains section).
 | Error decision against tap and dLev codes set from the corner's own levels (R1) | fail at tt with the idac cells; with ideal sinks pass at tt and fast, fail at slow (table below) | `make dfe-errlevel CORNER=X`, `build/dfe/errlevel_*` |
 | h1 loop (R10) at slow, h1 at full code, marginal decisions, idac cells | 87.8 ps against 56.25 ps, 4 wrong decisions of 21 at 48% duty, no loop timed at 52% (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
 | h1 loop (R10) at tt, idac cells, one input correction | 60.0 ps from phase 1 to 0, phase 0 to 1 not timed, 8 wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
+| h1 loop (R10) at fast, idac cells | 78.2 ps against 56.25 ps, no wrong decisions | `make dfe-h1loop CORNER=fast`, `build/dfe/h1loop_fast_-40C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
 
 ### h1 loop
@@ -211,13 +212,19 @@ With the idac cells (`make dfe-h1loop CORNER=X`, schematic, run folders
 | slow, 52% | 11.3 mV | not timed: the share is not within its band half a UI after the receiving edge | not timed, the same | |
 | tt, 48%, one correction | 21.9 mV | not timed: no right decision flipped | 57.7 ps, -9.2 ps, 4 of 11 | 944 s for both duties |
 | tt, 52%, one correction | 17.3 mV | not timed: no right decision flipped | 60.0 ps, -14.1 ps, 4 of 11 | |
-FAST_H1_ROWS
+| fast, 48% | 0.4 mV | 75.5 ps, 0.6 ps, 0 of 10 | 77.9 ps, 4.6 ps, 0 of 11 | 1236 s for both duties |
+| fast, 52% | 10.1 mV | 76.0 ps, 1.8 ps, 0 of 10 | 78.2 ps, -4.1 ps, 0 of 11 | |
+
 The input residual is the farthest that the summer output without h1 lies from its
 target at a judged sampling edge. The tt run predates the repeated correction, so its
 residual is larger than the 20 mV eye and its wrong decisions and untimed loops say more
 about the stimulus than about the loop. At slow the loop is 87.8 ps against 56.25 ps, and
-at 52% duty it does not settle at all within the bench's window. With the ideal sinks the
-same bench (one correction) gave:
+at 52% duty it does not settle at all within the bench's window. Even at fast, with every
+decision right and the input within 0.4 mV at 48% duty, the loop is 78.2 ps, because the
+h1 share takes 55 to 84 ps after the L1 crossing to settle within 5%. So the settling of
+the share, not L1, sets the loop there, and the only change from the ideal sinks is the DAC
+cells on the tap emitters and summer outputs. With the
+ideal sinks the same bench (one correction) gave:
 
 | Corner, duty, ideal sinks | Loop | Phase | L1 output crossing after the edge | Wrong decisions |
 |---|---|---|---|---|
