@@ -172,7 +172,7 @@ the others are older, from ideal DAC sinks with 10 fF (see the gains section).
 | Isolated pulse (R2), one on each phase, tt, idac cells | h1, h2 and h3 each subtract at exactly the bit 1, 2 and 3 UI later; windows below | `make dfe-pulse`, `build/dfe/pulse_tt_25C` |
 | Error decision against tap and dLev codes set from the corner's own levels (R1) | fail at tt with the idac cells; with ideal sinks pass at tt and fast, fail at slow (table below) | `make dfe-errlevel CORNER=X`, `build/dfe/errlevel_*` |
 | h1 loop (R10) at slow, h1 at full code, marginal decisions, idac cells | 87.8 ps against 56.25 ps, 4 wrong decisions of 21 at 48% duty, no loop timed at 52% (table below) | `make dfe-h1loop CORNER=slow`, `build/dfe/h1loop_slow_105C` |
-| h1 loop (R10) at tt, idac cells, one input correction | 60.0 ps from phase 1 to 0, phase 0 to 1 not timed, 8 wrong decisions (see below) | `make dfe-h1loop`, `build/dfe/h1loop_tt_25C` |
+| h1 loop (R10) at tt, idac cells | 79.5 ps against 56.25 ps, 6 wrong decisions at 48% duty (see below) | `make dfe-h1loop`, `build/dfe/h1loop_corrected/h1loop_tt_25C` |
 | h1 loop (R10) at fast, idac cells | 78.2 ps against 56.25 ps, no wrong decisions | `make dfe-h1loop CORNER=fast`, `build/dfe/h1loop_fast_-40C` |
 | Headroom (R6) | see `doc/headroom.md` and the open points below | `make headroom`, `build/dfe/headroom_*` |
 
@@ -210,15 +210,19 @@ With the idac cells (`make dfe-h1loop CORNER=X`, schematic, run folders
 |---|---|---|---|---|
 | slow, 48% | 5.6 mV | 87.8 ps, 2.7 ps, 0 of 10 | 69.1 ps, -10.2 ps, 4 of 11 | 1322 s for both duties |
 | slow, 52% | 11.3 mV | not timed: the share is not within its band half a UI after the receiving edge | not timed, the same | |
+| tt, 48% | 1.3 mV | 78.4 ps, -1.8 ps, 2 of 10 | 77.7 ps, -11.7 ps, 4 of 11 | 1138 s for both duties |
+| tt, 52% | 12.4 mV | 79.5 ps, -2.0 ps, 0 of 10 | 78.0 ps, 3.6 ps, 0 of 11 | |
 | tt, 48%, one correction | 21.9 mV | not timed: no right decision flipped | 57.7 ps, -9.2 ps, 4 of 11 | 944 s for both duties |
 | tt, 52%, one correction | 17.3 mV | not timed: no right decision flipped | 60.0 ps, -14.1 ps, 4 of 11 | |
 | fast, 48% | 0.4 mV | 75.5 ps, 0.6 ps, 0 of 10 | 77.9 ps, 4.6 ps, 0 of 11 | 1236 s for both duties |
 | fast, 52% | 10.1 mV | 76.0 ps, 1.8 ps, 0 of 10 | 78.2 ps, -4.1 ps, 0 of 11 | |
 
 The input residual is the farthest that the summer output without h1 lies from its
-target at a judged sampling edge. The tt run predates the repeated correction, so its
-residual is larger than the 20 mV eye and its wrong decisions and untimed loops say more
-about the stimulus than about the loop. At slow the loop is 87.8 ps against 56.25 ps, and
+target at a judged sampling edge. The tt run with one correction predates the repeated
+correction, so its residual is larger than the 20 mV eye and its wrong decisions and
+untimed loops say more about the stimulus than about the loop. With the repeated correction
+tt reads 79.5 ps, with 6 wrong decisions at 48% duty (run folder
+`build/dfe/h1loop_corrected/h1loop_tt_25C`). At slow the loop is 87.8 ps against 56.25 ps, and
 at 52% duty it does not settle at all within the bench's window. Even at fast, with every
 decision right and the input within 0.4 mV at 48% duty, the loop is 78.2 ps, because the
 h1 share takes 55 to 84 ps after the L1 crossing to settle within 5%. So the settling of
