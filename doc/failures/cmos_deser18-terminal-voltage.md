@@ -24,6 +24,12 @@ With this cell `make cmos` recovers the words at tt, slow and fast, and the lane
 
 The tt figures are from `make cmos CORNER=tt` (run folders `build/cmos/tt` and `build/cmos/tt/stress`), the fast figure before the change from the testbench's deck at fast with every node saved. The slow and fast figures are in the CMOS back end document.
 
+## A static rebuild, not kept
+
+The floating nodes are the cause, so a rebuild without them was tried: the shift register, the window and the word latches made of pass gates and inverters, every node driven by a gate or a weak keeper at all times, no device in a stack (208 MOSFETs against 181). With it `make cmos` recovered the words at tt, slow and fast, and the largest terminal pair fell to 1.335 V at tt, 1.273 V at slow (met) and 1.401 V at fast, and to 1.375 to 1.406 V at 2.625 V, 1.26 V and 105 C, because the pass gates still throw 60 to 150 mV onto the nodes they shut. The lane at fast read its 96 deserialised bits with no error. At ss devices and -40 C (`python3 bench/cmos/bench.py --corner slow_cold --words 5 --no-stress`) it lost the words: the enable rose over about 150 ps and a latch node that had to fall stopped at 0.46 to 0.66 V against its keeper, where the dynamic cell still recovers them. A cell that fails at a corner inside the specification's ranges was not kept in place of one that exceeds a rating, so the dynamic cell stays. A sharper enable or a wider latch pass gate is the next step for the static cell.
+
+The divider part of that work was kept. The generated divider had the same fault in two gates: the nmos stack of its and-or-invert gate fell to -0.23 V when `q1n` turned off under an open `q2`, and the pmos stack of its xor rose to 1.53 V at fast. The and-or-invert gate now puts `b` next to the output and `c` next to `vdd`, so its inner nodes float only where the output already sits at the same rail, and the xor is two pass gates. Beside the static cell the divider read 1.335 V at tt, 1.278 V at slow and 1.398 V at fast. Beside the dynamic cell, `python3 bench/cmos/bench.py --corner C --words 5 --no-stress` recovers the words at one offset at tt, fast and slow_cold with the mended divider (clk250 duty 50.0 to 50.1%); this bench does not judge the divider's terminals.
+
 ## What remains
 
 The lift of the window flop is gone, but the cell still fails the 1.32 V rating in many places, and `make cmos` says so at every corner. Every dynamic flop in the cell (the eight shift flops, the window flop's own stages and `h`) and every clocked inverter of the word latches has stack or precharge nodes that clock edges push 0.2 to 0.25 V past a rail. Examples at tt: the input stack node of a shift flop (`s0_p`) reaches 1.485 V across `xs02` for up to 146 ps while `ckf` is high, and the nmos stack node of a word latch (`w1_n`) sits near -0.2 V for as long as 2.5 ns after the latch closes, 1.44 V across `xw13`. The flop outputs and `h` also rise to about 1.4 V when a clock edge couples into them. These are not short, and no device count that the lane can afford was found to remove them in the time available. The static inverters reach 1.32 to 1.35 V for under 15 ps on their edges. The generated divider `cmos_clkdiv`, which the testbench prints but does not judge, reaches 1.459 V in the same run.
