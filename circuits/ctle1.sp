@@ -12,19 +12,19 @@ xq1 outn inp ep vss npn13G2 Nx=4
 xq2 outp inn en vss npn13G2 Nx=4
 
 * emitter degeneration
-* 2 x 180 ohm puts the DC gain at -5.6 dB, so that a run of ones at full swing stays
-* inside the summer's linear range (cascade -6.4 dB, 212 mV at the summer input at tt)
-xrdp ep em vss rppd w=3u l=1.815u b=0
-xrdn em en vss rppd w=3u l=1.815u b=0
+* 2 x 176 ohm puts the DC gain at -5.9 dB, so that a run of ones at full swing stays
+* inside the summer's linear range (cascade -6.3 dB at fast, where the summer compresses first)
+* The halves carry the tail current, so they are 6u wide like the loads.
+xrdp ep em vss rppd w=6u l=3.796u b=0
+xrdn em en vss rppd w=6u l=3.796u b=0
 
-* tails
-* 200 ohm between each emitter and its tail hides the tail drain capacitance from
-* the emitter and drops the tail node to about 0.8 V, so sg13_lv units from vbn can be used
-* 25 units: 2.5 mA a side
-xrsp ep tp vss rppd w=6u l=4.35u b=0
-xrsn en tn vss rppd w=6u l=4.35u b=0
-xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=25
-xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=25
+* tail
+* One tail at the degeneration midpoint, a differential null, so its drain capacitance
+* adds no boost. Split tails behind 200 ohm each gave 3.4 dB at 8 GHz at code 0 by themselves.
+* 12 ohm keeps the tail node where the split tails had it, about 0.77 V at tt.
+* 50 units: 2.5 mA a side
+xrs em tail vss rppd w=20u l=0.654u b=0
+xmt tail vbn vss vss sg13_lv_nmos w=4u l=1u m=50
 
 * mute steering
 * Under mute both steering bases go to vcc, so each tail leaves the input pair for its own
@@ -43,40 +43,42 @@ xmup mbp muteb vcc vcc sg13_hv_pmos w=16u l=0.45u  $ base and divider current, 1
 xmun mbn muteb vcc vcc sg13_hv_pmos w=16u l=0.45u  $ matches xmup
 
 * mute tail load
-* Under mute the emitters follow the steering bases up by about 0.3 V, and the lv tails
-* with them (1.30 V at 2.625 V and 105 C). Each tail node then gets a switch to vss that
-* draws about 1 mA more through the 200 ohm above it. The outputs drop by 0.1 V, which
-* only cuts ctle2's input pair off further. The switch is the resistor, because any
-* device on the tail node moves the boost, and a resistor in series added 0.03 dB.
-xmqp tp mute vss vss sg13_hv_nmos w=3u l=0.45u  $ tail node 1.12 V at 2.625 V and 105 C; 8u behind 800 ohm moved the boost at 8 GHz by 0.1 dB
-xmqn tn mute vss vss sg13_hv_nmos w=3u l=0.45u  $ matches xmqp
+* Under mute the emitters follow the steering bases up by about 0.3 V, and the lv tail
+* with them (1.30 V at 2.625 V and 105 C). The tail node then gets a switch to vss that
+* draws about 1.8 mA more through the degeneration halves and the 12 ohm. The outputs
+* drop by 0.1 V, which only cuts ctle2's input pair off further. The switch needs no
+* resistor of its own, because the tail node carries no difference.
+xmq tail mute vss vss sg13_hv_nmos w=6u l=0.45u
 
 * boost bank
-* Each bit is a series RC across the emitters, binary in R and C, so every bit
-* has the same 2.1 GHz pole and the code sets the height of the shelf (500 ohm,
-* 152 fF for bit 0 with the switch). The switch sits at the differential null
-* and its channel is held at vss by rhigh, so it sees the full vcc gate drive.
-xrb0p ep b0p vss rppd w=2u l=0.846u b=0
-xcb0p b0p s0p cap_cmim w=14.2u l=14.2u
+* Bit k is a series RC across the emitters of 750/2^k ohm with the switch, and each
+* bit alone puts the zero at 1.2 GHz (tt), so its capacitor grows less than its
+* conductance: 133, 192 and 256 fF. With all three bits the zero falls to 0.63 GHz.
+* Equal time constants would have spread the zeros 3.5:1 over the codes, and the 0.5
+* to 1.5 GHz window leaves 1.9:1 once rppd and cap_cmim move over the corners.
+* The switch sits at the differential null and its channel is held at vss by rhigh,
+* so it sees the full vcc gate drive.
+xrb0p ep b0p vss rppd w=2u l=1.813u b=0
+xcb0p b0p s0p cap_cmim w=13.25u l=13.25u
 xms0 s0p sw0 s0n vss sg13_hv_nmos w=8u l=0.45u
-xcb0n s0n b0n cap_cmim w=14.2u l=14.2u
-xrb0n b0n en vss rppd w=2u l=0.846u b=0
+xcb0n s0n b0n cap_cmim w=13.25u l=13.25u
+xrb0n b0n en vss rppd w=2u l=1.813u b=0
 xrh0p s0p vss vss rhigh w=0.5u l=7.4u b=0
 xrh0n s0n vss vss rhigh w=0.5u l=7.4u b=0
 
-xrb1p ep b1p vss rppd w=4u l=0.84u b=0
-xcb1p b1p s1p cap_cmim w=20.1u l=20.1u
+xrb1p ep b1p vss rppd w=4u l=1.810u b=0
+xcb1p b1p s1p cap_cmim w=15.95u l=15.95u
 xms1 s1p sw1 s1n vss sg13_hv_nmos w=16u l=0.45u ng=2
-xcb1n s1n b1n cap_cmim w=20.1u l=20.1u
-xrb1n b1n en vss rppd w=4u l=0.84u b=0
+xcb1n s1n b1n cap_cmim w=15.95u l=15.95u
+xrb1n b1n en vss rppd w=4u l=1.810u b=0
 xrh1p s1p vss vss rhigh w=0.5u l=7.4u b=0
 xrh1n s1n vss vss rhigh w=0.5u l=7.4u b=0
 
-xrb2p ep b2p vss rppd w=8u l=0.84u b=0
-xcb2p b2p s2p cap_cmim w=28.4u l=28.4u
+xrb2p ep b2p vss rppd w=8u l=1.801u b=0
+xcb2p b2p s2p cap_cmim w=18.41u l=18.41u
 xms2 s2p sw2 s2n vss sg13_hv_nmos w=32u l=0.45u ng=4
-xcb2n s2n b2n cap_cmim w=28.4u l=28.4u
-xrb2n b2n en vss rppd w=8u l=0.84u b=0
+xcb2n s2n b2n cap_cmim w=18.41u l=18.41u
+xrb2n b2n en vss rppd w=8u l=1.801u b=0
 xrh2p s2p vss vss rhigh w=0.5u l=7.4u b=0
 xrh2n s2n vss vss rhigh w=0.5u l=7.4u b=0
 

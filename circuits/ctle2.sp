@@ -7,23 +7,20 @@ xrlp vcc outp vss rppd w=6u l=1.646u b=0
 xrln vcc outn vss rppd w=6u l=1.646u b=0
 
 * input pair
-* Nx=4 keeps the extrinsic emitter resistance (7 ohm) well under the 75 ohm half degeneration
+* Nx=4 keeps the extrinsic emitter resistance (7 ohm) well under the 72.7 ohm half degeneration
 xq1 outn inp ep vss npn13G2 Nx=4
 xq2 outp inn en vss npn13G2 Nx=4
 
 * emitter degeneration
-* 2 x 75 ohm sets the DC gain near 0 dB and a peaking ceiling of about 4
-xrdp ep em vss rppd w=3u l=0.596u b=0
-xrdn em en vss rppd w=3u l=0.596u b=0
+* 2 x 72.7 ohm sets the DC gain near -0.9 dB and a peaking ceiling of about 4
+xrdp ep em vss rppd w=6u l=1.410u b=0
+xrdn em en vss rppd w=6u l=1.410u b=0
 
-* tails
-* 200 ohm between each emitter and its tail hides the tail drain capacitance from
-* the emitter and drops the tail node to about 0.8 V, so sg13_lv units from vbn can be used
-* 30 units: 3 mA a side for 600 mVppd into the summer
-xrsp ep tp vss rppd w=6u l=4.35u b=0
-xrsn en tn vss rppd w=6u l=4.35u b=0
-xmtp tp vbn vss vss sg13_lv_nmos w=4u l=1u m=30
-xmtn tn vbn vss vss sg13_lv_nmos w=4u l=1u m=30
+* tail
+* one tail at the degeneration midpoint, as in ctle1; 64 ohm keeps the tail node near 0.77 V
+* 60 units: 3 mA a side for 600 mVppd into the summer
+xrs em tail vss rppd w=12u l=2.672u b=0
+xmt tail vbn vss vss sg13_lv_nmos w=4u l=1u m=60
 
 * mute steering
 * as in ctle1; ctle1 is muted too, so the bases here stand 0.35 V above a quiet input
@@ -42,37 +39,38 @@ xmup mbp muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ base and divider current, 27
 xmun mbn muteb vcc vcc sg13_hv_pmos w=8u l=0.45u  $ matches xmup
 
 * fixed branch
-* Every RC branch across the emitters has the same 8 ps time constant, so the code
-* moves the zero and not the pole. The cascade peaks at 11.7 GHz at codes 7, 7 and
-* falls 3 dB under the peak at 26.3 GHz (tt).
-xrfp ep fp vss rppd w=8u l=0.73u b=0
-xcf fp fn cap_cmim w=9u l=9u
-xrfn fn en vss rppd w=8u l=0.73u b=0
+* Every RC branch across the emitters has the same 6 ps time constant, and the bank is
+* small beside the fixed branch (13 x 2^k fF against 158 fF), so the code moves the zero
+* only from 4.9 to 3.7 GHz at tt. The window of 3 to 6 GHz leaves no more, because
+* the zeros move by 0.84 to 1.19 times over the corners.
+xrfp ep fp vss rppd w=12u l=0.606u b=0
+xcf fp fn cap_cmim w=10.22u l=10.22u
+xrfn fn en vss rppd w=12u l=0.606u b=0
 
 * boost bank
 * binary in R and C with the switch resistance counted in R, switch channel held
 * at vss by rhigh so that it sees the full vcc gate drive
-xrb0p ep b0p vss rppd w=2u l=0.55u b=0
-xcb0p b0p s0p cap_cmim w=5.6u l=5.6u
+xrb0p ep b0p vss rppd w=2u l=1.105u b=0
+xcb0p b0p s0p cap_cmim w=4.11u l=4.11u
 xms0 s0p sw0 s0n vss sg13_hv_nmos w=16u l=0.45u ng=2
-xcb0n s0n b0n cap_cmim w=5.6u l=5.6u
-xrb0n b0n en vss rppd w=2u l=0.55u b=0
+xcb0n s0n b0n cap_cmim w=4.11u l=4.11u
+xrb0n b0n en vss rppd w=2u l=1.105u b=0
 xrh0p s0p vss vss rhigh w=0.5u l=7.4u b=0
 xrh0n s0n vss vss rhigh w=0.5u l=7.4u b=0
 
-xrb1p ep b1p vss rppd w=4u l=0.55u b=0
-xcb1p b1p s1p cap_cmim w=8u l=8u
+xrb1p ep b1p vss rppd w=4u l=1.100u b=0
+xcb1p b1p s1p cap_cmim w=5.83u l=5.83u
 xms1 s1p sw1 s1n vss sg13_hv_nmos w=32u l=0.45u ng=4
-xcb1n s1n b1n cap_cmim w=8u l=8u
-xrb1n b1n en vss rppd w=4u l=0.55u b=0
+xcb1n s1n b1n cap_cmim w=5.83u l=5.83u
+xrb1n b1n en vss rppd w=4u l=1.100u b=0
 xrh1p s1p vss vss rhigh w=0.5u l=7.4u b=0
 xrh1n s1n vss vss rhigh w=0.5u l=7.4u b=0
 
-xrb2p ep b2p vss rppd w=8u l=0.56u b=0
-xcb2p b2p s2p cap_cmim w=11.4u l=11.4u
+xrb2p ep b2p vss rppd w=8u l=1.107u b=0
+xcb2p b2p s2p cap_cmim w=8.27u l=8.27u
 xms2 s2p sw2 s2n vss sg13_hv_nmos w=64u l=0.45u ng=8
-xcb2n s2n b2n cap_cmim w=11.4u l=11.4u
-xrb2n b2n en vss rppd w=8u l=0.56u b=0
+xcb2n s2n b2n cap_cmim w=8.27u l=8.27u
+xrb2n b2n en vss rppd w=8u l=1.107u b=0
 xrh2p s2p vss vss rhigh w=0.5u l=7.4u b=0
 xrh2n s2n vss vss rhigh w=0.5u l=7.4u b=0
 

@@ -431,11 +431,21 @@ def subckt_devices(name):
     return {line.split()[0]: line.split("$")[0].split() for line in text.splitlines() if line.startswith("x")}
 
 
-def test_ctle1_tail_nodes_have_a_mute_switch_to_vss():
+def test_ctle1_tail_node_has_a_mute_switch_to_vss():
     devices = subckt_devices("ctle1")
-    for tail in ("tp", "tn"):
-        switches = [d for d in devices.values() if d[1:5] == [tail, "mute", "vss", "vss"]]
-        assert len(switches) == 1 and switches[0][5] == "sg13_hv_nmos", tail
+    switches = [d for d in devices.values() if d[1:5] == ["tail", "mute", "vss", "vss"]]
+    assert len(switches) == 1 and switches[0][5] == "sg13_hv_nmos"
+
+
+@pytest.mark.parametrize("name", ["ctle1", "ctle2"])
+def test_ctle_tail_sits_at_the_degeneration_midpoint(name):
+    devices = subckt_devices(name)
+    halves = [d for d in devices.values() if d[4] == "rppd" and "em" in d[1:3]
+              and {"ep", "en"} & set(d[1:3])]
+    assert len(halves) == 2
+    feed = [d for d in devices.values() if d[4] == "rppd" and set(d[1:3]) == {"em", "tail"}]
+    tails = [d for d in devices.values() if d[1:3] == ["tail", "vbn"]]
+    assert len(feed) == 1 and len(tails) == 1 and tails[0][5] == "sg13_lv_nmos"
 
 
 def test_ctle2_steering_emitters_sit_behind_a_resistor():
