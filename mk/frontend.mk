@@ -1,11 +1,16 @@
 # front end: pads, termination and the two CTLE stages
 FRONTEND := $(CURDIR)/$(BUILD)/frontend
 
-.PHONY: ctle-ac ctle-op input-rl input-fault summer-range frontend-levels mute
+.PHONY: ctle-ac ctle-zeros ctle-op input-rl input-fault summer-range frontend-levels mute
 
 # 8 x 8 code table for the budget, one ngspice run
 ctle-ac:
 	$(PYTHON) bench/ctle_ac.py --corner $(CORNER) --build $(FRONTEND)
+
+# zero and pole of each stage at every code, fitted to the ctle-ac tables of these corners
+CTLE_CORNERS ?= tt slow fast
+ctle-zeros:
+	$(PYTHON) bench/ctle_fit.py $(CTLE_CORNERS) --build $(FRONTEND)
 
 # Vce and tail nodes at the corners and the crossed headroom cases
 ctle-op:
