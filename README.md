@@ -40,10 +40,11 @@ The values quoted here are those of `signoff run` in the clean-clone CI of 24dd7
 | Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 3 of 112 clear samples at tt, 3 of 108 at slow, 3 of 107 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
 | Setup of phase 1's first demultiplexer stage | 36.7, 38.0 and 35.5 ps at tt, slow and fast | schematic | same |
-| Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.26, 0.35 and 0.19 mV at tt, slow and fast with the tail guards that keep every CTLE tail node at or under 1.14 V under mute (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
+| Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.28, 0.37 and 0.21 mV at tt, slow and fast with the single CTLE tails and the guards that keep every CTLE tail node at or under 1.14 V under mute (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
 | Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
-| CTLE boost at 8 GHz over DC, cascade DC gain | 7.7 to 18.9 dB over the codes, -6.4 dB, at tt | schematic | `make ctle-ac`, recorded |
+| CTLE boost at 8 GHz over DC, cascade DC gain | 5.1 to 15.7 dB over the codes, -6.8 dB, at tt (4.5 to 15.6 dB over the three corners, plan 6 to 14 dB) | schematic | `make ctle-ac`, recorded |
+| CTLE zeros over the codes, tt, slow and fast | ctle1 0.508 to 1.482 GHz (plan 0.5 to 1.5), ctle2 3.107 to 5.878 GHz (plan 3 to 6) | schematic | `make ctle-zeros`, recorded (`doc/frontend.md`) |
 | Budget at the lane bench's own noise and summer compression level | CTLE 2 and 4 at every corner; residual beyond h3 17.5%, 17.7% and 19.1% of the main cursor (plan: at most 20%); largest PRBS7 level 0.89, 0.79 and 0.99 of the 10% compression level; 10, 10 and 2 pairs meet both rules | schematic blocks, channel model | lane bench's first steps, recorded (`doc/budget.md`) |
 | Summer gain, h1 LSB at the summer output | 1.32, 2.64 mV at tt | schematic | lane bench at each corner (`block_*` figures) |
 | h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 67.0 ps at slow against 56.25 ps, 4 wrong decisions in 21 at 48% duty; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
@@ -128,7 +129,7 @@ corner (time-out 30 minutes) and the logic bench under a minute. The offset benc
 100 CPU s a sample, does not fit beside them yet. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer
 eye (`make eye-plot` copies the three corners' eyes to `doc/plots`). Block benches have their own
-targets: `make input-rl`, `make ctle-ac`, `make dfe`, `make headroom`, `make
+targets: `make input-rl`, `make ctle-ac`, `make ctle-zeros`, `make dfe`, `make headroom`, `make
 clocks`, `make cmos`, `make dac`, `make budget`, `make channel_check`, and `make
 crossed` runs each block's shortest bench once at the crossed corners. The logic
 has `make logic-lint` (Verilator, `-Wall`), `make logic-synth` (Yosys with
