@@ -30,11 +30,11 @@ Each pad carries 100 fF of metal (a `cparasitic`, since the kit's bondpad model 
 
 Each bank bit is split around its switch (rppd, cap_cmim, switch, cap_cmim, rppd), so that the switch sits at the differential null. Its channel is held at vss by two 20 kohm rhigh resistors, so it sees the full vcc gate drive.
 
-The stage used to have a tail on each emitter behind 200 ohm. The drain capacitance of those tails formed an RC branch across the degeneration of its own, which gave 2.7 dB of boost at 8 GHz at code 0 and made most of the cascade's 7.8 dB there. With one tail at the midpoint both emitters see it in common mode only, and code 0 is left with 0.8 dB (failure note "CTLE boost floor and zeros"). The 12 ohm under the midpoint keeps the tail node where the split tails had it.
+The stage used to have a tail on each emitter behind 200 ohm. The drain capacitance of those tails formed an RC branch across the degeneration of its own, which gave 2.7 dB of boost at 8 GHz at code 0, a third of the cascade's 7.8 dB there. With one tail at the midpoint both emitters see it in common mode only, and code 0 is left with 0.8 dB (failure note "CTLE boost floor and zeros"). The 12 ohm under the midpoint keeps the tail node where the split tails had it.
 
-The bank's bits don't share one time constant. A bank of equal time constants keeps the pole and moves the zero with the code, by (7 x 352 + R1) / (352 + R1) from code 1 to code 7, 3.5:1 for the old 500 ohm bit. The zero's window of 0.5 to 1.5 GHz is 3:1 wide, and the zeros move by 0.81 to 1.25 times from tt to slow and fast, which leaves less than 2:1 for the codes. So each bit is sized to put its own zero at 1.2 GHz, and the zero falls only as the bits add up, to 0.62 GHz at code 7.
+The bank's bits don't share one time constant. A bank of equal time constants keeps the pole and moves the zero with the code, by (7 x 352 + R) / (352 + R) from code 1 to code 7 for a code-1 branch of R ohm, 3.5:1 for the old 500 ohm bit. The zero's window of 0.5 to 1.5 GHz is 3:1 wide, and the zeros move by 0.81 to 1.25 times from tt to slow and fast, which leaves less than 2:1 for the codes. So each bit is sized to put its own zero at 1.2 GHz, and the zero falls only as the bits add up, to 0.62 GHz at code 7.
 
-At DC the gain is -5.9 dB at tt (-6.1 dB at slow, -5.7 dB at fast, `make ctle-ac`). With one tail the DC gain follows the rppd corner more than before (the cascade -7.3 to -6.3 dB over the corners against -6.6 to -6.3 dB), so the degeneration was set to keep the fast corner, where the summer compresses first, where it was. The 1.3% compression at 700 mVppd measured with the 100 ohm degeneration is an upper bound; the DC sweep has not been rerun.
+At DC the gain is -5.9 dB at tt (-6.1 dB at slow, -5.7 dB at fast, `make ctle-ac`). With one tail the DC gain varies more over the corners than before (the cascade -7.3 to -6.3 dB over the corners against -6.6 to -6.3 dB), so the degeneration was set to keep the fast corner, where the summer compresses first, where it was. The 1.3% compression at 700 mVppd measured with the 100 ohm degeneration is an upper bound; the DC sweep has not been rerun.
 
 ## ctle2
 
