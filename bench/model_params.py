@@ -879,8 +879,7 @@ def front_end_limit(ctx, pair, cursors, budget_codes, extra="", suffix=""):
     levels = transmitter.bit_levels(bits)
     linear = np.array([sum(cursors[j] * levels[k + PULSE_PRE - j] for j in range(PULSE_LEN)
                            if 0 <= k + PULSE_PRE - j < levels.size) for k in read])
-    if extra:
-        extra += "\n.include " + str(front_end_seed(ctx, pair, extra, suffix))
+    extra += "\n.include " + str(front_end_seed(ctx, pair, extra, suffix))
     predicted, measured = [], []
     for name, drive in (("front_end", 1.0), ("front_end_strong", FRONT_STRONG)):
         folder, _ = ctx.run(name + suffix, front_end_deck(ctx, pair, bits, drive, extra))
@@ -896,8 +895,10 @@ def front_end_seed(ctx, pair, extra, suffix):
     the CTLE AC deck at the same pair and temperature.
 
     At 105 C Newton met the HBT temperature limiter's NaN at the front-end deck's first
-    iteration (tt and fast), while the AC deck, without transmitter and channel, converges;
-    from its node voltages gmin stepping reaches the front end's point.
+    iteration (tt and fast), and with the CTLEs' single tails the same happened at the slow
+    corner itself, while the AC deck, without transmitter and channel, converges; from its
+    node voltages gmin stepping reaches the front end's point. So every front-end deck
+    starts from this seed.
     """
     name = f"front_end_seed{suffix}"
     text = re.sub(r"\.control\n.*?\.endc", ".control\nset filetype=binary\nop\nwrite seed.raw all\n.endc",
