@@ -24,3 +24,7 @@ These were trial decks of `make ctle-ac` at tt (and fast where named) on edited 
 - Doubled switches in ctle1's bank, to cut the part of the branch resistance that moves over the corners, raised the boost at codes 0, 0 by 0.85 dB and moved the fitted code-1 zero from 1.20 to 1.39 GHz at tt and 1.76 GHz at fast.
 - A larger ctle1 bit (850 instead of 750 ohm) left the fitted spread of the zeros where it was (1.91:1), because the fitted zero of a small shelf rises with its resistance, and it cost 0.5 dB at codes 7, 7.
 - Fitting each ctle1 code over ctle1 at code 0, to take the parasitic pair out, left errors of 1 to 2 dB, so the fit stays on each stage's own response.
+
+## Front-end deck of the model bench at slow
+
+The first lane run at slow with the single tails (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone) stopped in the model bench's front-end deck (transmitter, channel, both CTLEs and `dfe_core`, codes 5, 0). Its operating point from zero met the HBT temperature limiter's NaN at ctle1's input pair, and dynamic gmin, true gmin, source stepping and the transient operating point all failed (30 CPU s). The AC deck at codes 0, 0 still converges from zero at slow, and with its node voltages as a `.nodeset` the front-end deck's point converged by true gmin stepping in 3 CPU s. The bench already seeded the front-end decks at other temperatures this way, so it now seeds every one of them.
