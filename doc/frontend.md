@@ -76,6 +76,8 @@ The bandwidth is measured from the peak, because a peaked stage never falls 3 dB
 
 The boost runs from 4.5 to 15.7 dB at 8 GHz over the corners, so it covers the 6 to 14 dB of the plan at every corner.
 
+One lane was run by hand at slow on these cells (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone, schematic). It was error-free over 520 bits, with a summer eye of 79.3 mV and 0.752 UI and 12.07 pJ a bit. The logic's training had ended on CTLE codes 0 and 4, far under the budget's 5 and 0, and the model's agreement with the lane missed (23.5% against 20%, pending `lane:spec:model_agreement`). The tt and fast lanes have not been run on these cells.
+
 ### Zeros and poles
 
 `make ctle-zeros` (`bench/ctle_fit.py`) fits one zero and two poles to the magnitude of each stage from 100 MHz to 20 GHz, at every code, on the tables that `make ctle-ac` wrote. ctle1's response is its output over its input with ctle2 at code 0 as its load, and ctle2's is the cascade over ctle1's output with ctle1 at code 0. The higher pole stands in for the roll-off and the loads and is not listed. The target prints the table below for each corner it is given, with every code outside the plan's windows, and fails if any is. Schematic, tt:
