@@ -76,7 +76,7 @@ The bandwidth is measured from the peak, because a peaked stage never falls 3 dB
 
 The boost runs from 4.5 to 15.7 dB at 8 GHz over the corners, so it covers the 6 to 14 dB of the plan at every corner.
 
-One lane was run by hand at slow on these cells (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone, schematic). It was error-free over 520 bits, with a summer eye of 79.3 mV and 0.752 UI and 12.07 pJ a bit. The logic's training had ended on CTLE codes 0 and 4, far under the budget's 5 and 0, and the model's agreement with the lane missed (23.5% against 20%, pending `lane:spec:model_agreement`). The tt and fast lanes have not been run on these cells.
+One lane was run by hand at slow on these cells (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone, schematic). It was error-free over 520 bits, with a summer eye of 79.3 mV and 0.752 UI and 12.07 pJ a bit. The logic's training had ended on CTLE codes 0 and 4, far under the budget's 5 and 0, and the model's agreement with the lane missed (23.5% against 20%, pending `lane:spec:model_agreement`). The model bench at tt trained on 2 and 6 where the budget picks 5 and 6, and its tracking margin read 66.98% against 70% (pending `lane:spec:tracking_margin`). The tt and fast lanes have not been run on these cells.
 
 ### Zeros and poles
 
