@@ -129,7 +129,7 @@ The largest level is the peak of the steady-state PRBS7 waveform over every 1 ps
 | slow | 12.03 |
 | fast | 13.87 |
 
-The tt figure is from the cells with the mute steering (13.03 dB before it). The slow and fast figures are from the cells before it.
+The tt figure is from the cells with the mute steering (13.03 dB before it). The slow and fast figures are from the cells before it. With the single tails `make input-rl CORNER=tt` reads 13.22 dB.
 
 The planted fault `tests/faults/input_pad_cap_tenfold.patch` enters the pad metal as 1 pF. `make input-fault` applies it to a copy in `build/frontend/fault/` and gives 1.89 dB at tt.
 
