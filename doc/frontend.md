@@ -76,7 +76,7 @@ The bandwidth is measured from the peak, because a peaked stage never falls 3 dB
 
 The boost runs from 4.5 to 15.7 dB at 8 GHz over the corners, so it covers the 6 to 14 dB of the plan at every corner.
 
-One lane was run by hand at slow on these cells (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone, schematic). It was error-free over 520 bits, with a summer eye of 79.3 mV and 0.752 UI and 12.07 pJ a bit. The logic's training had ended on CTLE codes 0 and 4, far under the budget's 5 and 0, and the model's agreement with the lane missed (23.5% against 20%, pending `lane:spec:model_agreement`). The model bench at tt trained on 2 and 6 where the budget picks 5 and 6, and its tracking margin read 66.98% against 70% (pending `lane:spec:tracking_margin`). The tt and fast lanes have not been run on these cells.
+One lane was run by hand at slow on these cells (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone, schematic) before the logic's eye-ranked CTLE search landed. It was error-free over 520 bits, but the training had ended on CTLE codes 0 and 4, far under the budget's 5 and 0, so the summer eye was 79.3 mV and 0.752 UI and the model's agreement with the lane missed (23.5% against 20%). With the eye-ranked search and the front-end decks powered up from zero, the same command at slow (run folder `build/signoff/lane_slow` of the merged tree) trained on CTLE 6 and 7 with taps +10, -13, -12 and dLev 17, and met every row but the error latch's threshold (5 samples, pending): 0 errors in 520 bits, summer eye 242.0 mV and 0.864 UI, 12.09 pJ a bit, model agreement 13.7%. The model bench on that tree (`python3 bench/lane.py model`) read tracking margins of 74.22%, 75.56% and 74.10% at tt, slow and fast, on CTLE 7 and 4, 7 and 6, and 7 and 7.
 
 ### Zeros and poles
 

@@ -27,10 +27,12 @@ These were trial decks of `make ctle-ac` at tt (and fast where named) on edited 
 
 ## Front-end deck of the model bench at slow
 
-The first lane run at slow with the single tails (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone) stopped in the model bench's front-end deck (transmitter, channel, both CTLEs and `dfe_core`, codes 5, 0). Its operating point from zero met the HBT temperature limiter's NaN at ctle1's input pair, and dynamic gmin, true gmin, source stepping and the transient operating point all failed (30 CPU s). The AC deck at codes 0, 0 still converges from zero at slow, and with its node voltages as a `.nodeset` the front-end deck's point converged by true gmin stepping in 3 CPU s. The bench already seeded the front-end decks at other temperatures this way, so it now seeds every one of them.
+The first lane run at slow with the single tails (`signoff sim signoff/lane.toml lane --corner slow`, fresh clone) stopped in the model bench's front-end deck (transmitter, channel, both CTLEs and `dfe_core`, codes 5, 0). Its operating point from zero met the HBT temperature limiter's NaN at ctle1's input pair, and dynamic gmin, true gmin, source stepping and the transient operating point all failed (30 CPU s). The AC deck at codes 0, 0 still converges from zero at slow, and with its node voltages as a `.nodeset` the front-end deck's point converged by true gmin stepping in 3 CPU s. The bench already seeded the front-end decks at other temperatures this way, so on this branch it seeded every one of them. The merged tree instead powers every front-end deck up from zero (failure note "Model parameters: the front-end decks started by Newton"), and its slow lane went through that way, so the seed was dropped.
 
-## Open: the lane at slow trains on a weak pair
+## The lane at slow trained on a weak pair
 
 With the seeded front end the same lane run at slow went through (35 minutes of wall time, 1463 CPU s in the lane transient, fresh clone of 36f3043, schematic): 0 errors in 520 bits and in the 96 deserialiser bits, summer eye 79.3 mV and 0.752 UI, 12.07 pJ a bit. The logic's training on the model, however, ended on CTLE codes 0 and 4 with h2 +8, h3 +8 and dLev 8, where the budget picks 5 and 0. That is the first candidate of the CTLE search, which wins while dLev lags (failure note "CTLE search: the probe's score does not rank the pairs by their eye"). The new table has far less boost there than the old one (6.3 dB at 8 GHz at slow, against 9.4 dB at tt before), so the summer eye fell from 269.5 mV (clean-clone CI of 24dd733) to 79.3 mV, and the model's inner eye, 97.9 mV, is 23.5% above the lane's, over the 20% of the agreement row. The fix belongs in the CTLE search of `rx_train`. A higher floor in the CTLEs would only hide it and would give up the plan's 6 dB bottom.
 
 The model bench at tt on the same cells (`python3 bench/lane.py model --corner tt`) shows the same pattern. Its training ended on codes 2 and 6 (inner eye 171.5 mV) where the budget picks 5 and 6 (323.6 mV). Training took 144.09 us and PRBS31 ran 1.0e6 bits without error, but the tracking margin through the ramp read 66.98% of the trained margin, under the 70% of its row (75.07% on the old cells in the clean-clone CI of 24dd733).
+
+With the logic's eye-ranked CTLE search (failure note "CTLE search: the probe's score does not rank the pairs by their eye") the lane at slow on these cells trained on CTLE 6 and 7 and met every row but the error latch's threshold, with a summer eye of 242.0 mV and 0.864 UI and a model agreement of 13.7% (`signoff sim signoff/lane.toml lane --corner slow`, merged tree, schematic), and the model bench read tracking margins of 74.22%, 75.56% and 74.10% at tt, slow and fast. Both misses above are gone.
