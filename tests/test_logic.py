@@ -206,16 +206,20 @@ endmodule
 """
 
 
-def _sslms(tmp_path, d, e, dlev):
+def _run_with_sslms(tmp_path, name, text):
     import subprocess
     need_icarus()
-    bench = tmp_path / "sslms_tb.sv"
-    bench.write_text(SSLMS_TESTBENCH % {"d": d, "e": e, "dlev": dlev})
-    image = tmp_path / "sslms.vvp"
+    bench = tmp_path / f"{name}_tb.sv"
+    bench.write_text(text)
+    image = tmp_path / f"{name}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "logic" / "rx_sslms.sv")],
                    check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     return logic.parse_figures(run.stdout)
+
+
+def _sslms(tmp_path, d, e, dlev):
+    return _run_with_sslms(tmp_path, "sslms", SSLMS_TESTBENCH % {"d": d, "e": e, "dlev": dlev})
 
 
 def test_sslms_ignores_samples_against_the_threshold_sign(tmp_path):
@@ -294,15 +298,7 @@ endmodule
 
 
 def _probe(tmp_path, against=8, low=6, high=24):
-    import subprocess
-    need_icarus()
-    bench = tmp_path / "probe_tb.sv"
-    bench.write_text(PROBE_TESTBENCH % {"against": against, "low": low, "high": high})
-    image = tmp_path / "probe.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "logic" / "rx_sslms.sv")],
-                   check=True, capture_output=True)
-    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
-    return logic.parse_figures(run.stdout)
+    return _run_with_sslms(tmp_path, "probe", PROBE_TESTBENCH % {"against": against, "low": low, "high": high})
 
 
 def test_probe_walks_from_dlev_to_a_low_quantile(tmp_path):
