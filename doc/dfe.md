@@ -616,12 +616,13 @@ in the time left.
   the plan and waits for its review. The extracted core is not drawn yet.
 - Tap pairs are short of headroom when hot or at full-scale codes. A conducting tap
   device has a Vce of its Vbe less the summer drop on its side, whatever vcc is, and
-  its base is a latch output whose high level is vcc. With the idac cells at tt devices
-  (`make headroom`, 1189 CPU s) the lowest is 0.235 V (h2 of phase 1) at 2.375 V and 105 C
-  with every tap at full scale, 0.274 V (h3 of phase 1) at 2.625 V and 105 C with
-  half-scale codes, and 0.268 V (h3 of phase 0) at 2.375 V and -40 C at full scale, against
-  the 0.3 V floor. With the ideal sinks the pending list had 0.195 and 0.229 V at the two
-  hot points. Raising it needs a lower
+  its base is a latch output whose high level is vcc. With the idac cells and the single-tail CTLEs at tt
+  devices (`make headroom`, 1090 CPU s) the lowest is 0.254 V (h2 of phase 1) at 2.375 V
+  and 105 C with every tap at full scale, 0.286 V (h3 of phase 0) at 2.625 V and 105 C
+  with half-scale codes, and 0.284 V (h3 of phase 0) at 2.375 V and -40 C at full scale,
+  against the 0.3 V floor. On the earlier CTLEs the same run read 0.235, 0.274 and
+  0.268 V, and with ideal sinks the pending list had 0.195 and 0.229 V at the two hot
+  points. Raising it needs a lower
   summer drop (smaller loads, which cost tap range, trim range and the output common
   mode) or tap bases below vcc (a level shift in the latches, which costs their own
   Vbc). Neither is done.
