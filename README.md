@@ -28,40 +28,40 @@ hand; two CMOS back-end cells (`cmos_clkdiv` and `err_subsampler`) are generated
 Every figure below is from the schematic (no layout exists yet) and names the run
 that made it. The lane figures come from `bench/lane.py`, which `signoff run` runs
 at each corner on the codes that the logic trained on the model at that corner.
-The values quoted here are those of `signoff run` in the clean-clone CI of 24dd733 (`.ci/run`, recorded), the first with the CTLEs' mute tail guards, the 1.8 mA retimers, the mended window flop of the deserialiser and the 120 uA divider start. Block figures come from the block benches named.
+The values quoted here are those of `signoff run` in the clean-clone CI of cab799c (`.ci/run`, recorded), the first with the single-tail CTLEs, the logic's eye-ranked CTLE search, the front-end model decks powered up from zero and the lane bench's late code load. Block figures come from the block benches named.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | PRBS7 at 16 Gb/s through pads and channel, transistor lane, logic's codes | 0 errors in 520 bits of the eight streams at tt, slow and fast, and 0 in 96 bits of the two transistor deserialisers at each | schematic | `signoff run` (bench `lane`) in CI, recorded |
-| Eye at the DFE summer output at L1's sampling instant | 265.7 mV and 0.912 UI at tt, 243.9 mV and 0.896 UI at slow, 297.0 mV and 0.928 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
-| Model's inner eye against the lane's | 299.8 mV (12.8%) at tt, 271.8 mV (11.4%) at slow, 330.0 mV (11.1%) at fast (row: within 20%) | model and schematic | same |
-| Energy per bit, both supplies | 13.14 pJ at tt (vcc 76.8 mA, vdd 15.1 mA; row: at most 20), 12.09 pJ at slow, 14.26 pJ at fast | schematic | same |
+| Eye at the DFE summer output at L1's sampling instant | 295.8 mV and 0.896 UI at tt, 239.2 mV and 0.872 UI at slow, 345.2 mV and 0.896 UI at fast (slow row: 40 mV and 0.35 UI, on the extracted core, not drawn yet) | schematic | same |
+| Model's inner eye against the lane's | 334.4 mV (13.1%) at tt, 261.8 mV (9.5%) at slow, 376.9 mV (9.2%) at fast (row: within 20%) | model and schematic | same |
+| Energy per bit, both supplies | 13.13 pJ at tt (vcc 76.8 mA, vdd 15.1 mA; row: at most 20), 12.08 pJ at slow, 14.24 pJ at fast | schematic | same |
 | Error latch against L1 0 at zero threshold | 0 disagreements at each corner | schematic | same |
-| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 3 of 112 clear samples at tt, 3 of 108 at slow, 3 of 107 at fast; not met after three recorded attempts (row: 0) | schematic | same |
+| Error latch against the summer output at the trained dLev, read at the error latch's own sampling instant | 3 of 116 clear samples at tt, 5 of 110 at slow, 3 of 108 at fast; not met after three recorded attempts (row: 0) | schematic | same |
 | Mean differential pad voltage over four PRBS7 periods | 3.5, 3.7 and 3.4 mV (row: under 5) | schematic | same |
-| Setup of phase 1's first demultiplexer stage | 36.7, 38.0 and 35.5 ps at tt, slow and fast | schematic | same |
+| Setup of phase 1's first demultiplexer stage | 36.6, 38.0 and 35.5 ps at tt, slow and fast | schematic | same |
 | Mute residual at the summer input, PRBS7 on the line, both CTLEs muted | 0.28, 0.37 and 0.21 mV at tt, slow and fast with the single CTLE tails and the guards that keep every CTLE tail node at or under 1.14 V under mute (trim step 0.8 mV; 175.1 mV at tt before the CTLEs' own mute) | schematic | `make mute CORNER=...`, recorded (`doc/frontend.md`) |
-| Differential return loss to 8 GHz | 13.0 dB tt, 12.0 dB slow, 13.9 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
+| Differential return loss to 8 GHz | 13.2 dB tt, 12.2 dB slow, 14.1 dB fast (row: at least 8) | schematic | `make input-rl CORNER=...` and `signoff run` |
 | Channel loss at 8 GHz, pads included | 16.0 dB | model of the channel | `make budget` |
 | CTLE boost at 8 GHz over DC, cascade DC gain | 5.1 to 15.7 dB over the codes, -6.8 dB, at tt (4.5 to 15.6 dB over the three corners, plan 6 to 14 dB) | schematic | `make ctle-ac`, recorded |
 | CTLE zeros over the codes, tt, slow and fast | ctle1 0.508 to 1.482 GHz (plan 0.5 to 1.5), ctle2 3.107 to 5.878 GHz (plan 3 to 6) | schematic | `make ctle-zeros`, recorded (`doc/frontend.md`) |
-| Budget at the lane bench's own noise and summer compression level | CTLE 2 and 4 at every corner; residual beyond h3 17.5%, 17.7% and 19.1% of the main cursor (plan: at most 20%); largest PRBS7 level 0.89, 0.79 and 0.99 of the 10% compression level; 10, 10 and 2 pairs meet both rules | schematic blocks, channel model | lane bench's first steps, recorded (`doc/budget.md`) |
+| Budget at the lane bench's own noise and summer compression level | CTLE 5 and 6 at tt, 5 and 0 at slow, 5 and 4 at fast; residual beyond h3 16.6%, 18.9% and 18.6% of the main cursor (plan: at most 20%); largest PRBS7 level 0.91, 0.72 and 0.96 of the 10% compression level; 17, 23 and 7 pairs meet every rule | schematic blocks, channel model | lane bench's first steps, recorded (`doc/budget.md`) |
 | Summer gain, h1 LSB at the summer output | 1.32, 2.64 mV at tt | schematic | lane bench at each corner (`block_*` figures) |
 | h1 loop (clock through the buffer, marginal decisions, 1010 and 1100 at 48/52% duty) | 87.8 ps at slow against 56.25 ps with the lane's idac cells on the core, 4 wrong decisions in 11 at 48% duty, no settled loop at 52%; not met | schematic | `make dfe-h1loop CORNER=slow`, recorded |
 | 1:4 demultiplexer tree, PRBS7 of each phase | error-free at tt, slow, fast | schematic | `make clocks-tree CORNER=...` |
 | `clk2g` converter duty cycle, 375 ohm source / from `cml_div2` (45 to 55% needed) | 49.2 / 50.4% at tt, 49.6 / 52.0% at slow, 48.9 / 49.3% at fast; 49.2 to 52.0% with either supply at either end at ss 105 C and ff -40 C; no follower left in the converter | schematic | `make cmos-converter CORNER=...` and `make crossed CROSSED_BLOCKS=converter`, recorded |
 | Deserialiser (dynamic, 181 MOSFETs against 624) | words recovered at one offset at tt, slow and fast with the present converter (slow from a ramped start); `clk250` sampled 79 ps (fast) and 98 ps (slow) clear of the nearer `clk2g` edge; the window flop's output, formerly lifted to 1.75 V at fast, stays under 1.32 V, but stack, precharge and dynamic nodes reach 1.395 to 1.564 V at the corners, against the 1.32 V rating (pending) | schematic | `make cmos CORNER=...`, recorded |
-| Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 99 checks, 0 failures (with the memory case: a slicer that remembers its last run, kept trims within 1.05 codes of the true trip) | model | `signoff run` (bench `logic`) in CI, recorded |
+| Logic bench around the model (training, calibration failure, start requests, time-outs, PRBS checker, reviews R1, R3, R7) | 163 checks, 0 failures (with the memory case: a slicer that remembers its last run, kept trims within 1.05 codes of the true trip, and the CTLE search case of 16 trainings, each at or above 260 mV of inner eye) | model | `signoff run` (bench `logic`) in CI, recorded |
 | Logic reset test in Icarus | 0 unknown output bits | logic | same |
-| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us at tt, 143.83 us at slow, 144.28 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
+| Training from reset to the end of the first clean 1e6-bit PRBS31 window | 143.07 us at tt, 142.80 us at slow, 143.26 us at fast (row: at most 200) | model, schematic parameters | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 after training | 0 errors in 1,000,320 bits at each corner | same | same |
-| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.07% tt, 74.01% slow, 72.05% fast of trained (row: at least 70; stretch 85 missed) | same | same |
+| Tracking margin at an estimated 1e-12 through the -40 to 105 C ramp with both supplies 5% down | 75.98% tt, 75.53% slow, 73.96% fast of trained (trained 322.5, 292.5 and 330.5 mV; row: at least 70; stretch 85 missed) | same | same |
 | Crossed corners, each block's shortest bench once | return loss, CTLE, latch, DACs and the clock tree pass at all four cases; the `clk2g` converter passes at these four and at four split-supply cases (48.1 to 52.4%); at the two 25 C cases, where decks holding `dfe_core` now start from a power-up, the CTLE and the isolated pulse pass; bias, DACs, level shifters and the isolated pulse pass at the four split-supply cases; the h1 loop (75.2, 97.6, 80.0 and 81.2 ps) misses, and the error-decision bench, with codes set from each case's own levels, misses at every 105 C case and with ss devices at 25 C, where the clocked error latch decides 12 to 21 mV under its DC threshold (`doc/crossed_corners.md`) | schematic | `make crossed`, recorded |
 
 The lane bench runs the equaliser codes that the logic trains on the model at the same
 corner. It measures the model's parameters at its corner from the block benches, trains
-the logic on the model, and runs the codes that the logic ends with (CTLE 3 and 1, taps
-+11, -11, -11, dLev 18 at tt). The budget's codes are printed beside them for reference.
+the logic on the model, and runs the codes that the logic ends with (CTLE 7 and 5, taps
++8, -13, -14, dLev 19 at tt). The budget's codes are printed beside them for reference.
 Its h1 has the other sign, because the budget takes its cursors ahead of the summer,
 whose slow settling adds a positive first post-cursor (`doc/lane.md`, "Sign of h1"). The
 bench places the I clock so that L1's sampling instant, the buffered crossing plus L1's
@@ -84,9 +84,9 @@ the model with the logic bench's typical parameter case (`make training-plot`).
 
 Through the ramp (-40 to 105 C over 10 ms with both supplies falling 5%) the tracking loops
 hold the margin at an estimated 1e-12 above 70% of its trained value. The plot below is the
-model with the parameters that the model bench measured at tt (`python3 bench/lane.py model
---corner tt`, by hand, then `make ramp-plot RAMP_PARAMS=<its model_params.txt>`): trained
-293.7 mV, worst 225.5 mV near 100 C, 76.8%.
+model with the parameters that the model bench measured at tt in the clean-clone CI of
+cab799c (`make ramp-plot RAMP_PARAMS=<its model_params.txt>`, by hand): trained 322.5 mV,
+lowest plotted point 246.3 mV near 105 C, 76.4%.
 
 ![Margin through the ramp](doc/plots/ramp_margin.png)
 
@@ -103,10 +103,10 @@ copy of the configuration.
 `signoff run` also plants three faults in copies of the project, each of which must fail
 its row: ten times the pad capacitance (return loss), a wrong sign in the logic's data
 filter (logic bench), and the DFE summer loads drawn in rhigh, whose temperature
-coefficient pulls the tracking margin down to 60.43%, 71.18% and 59.57% at tt, slow and fast
-(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of 24dd733,
-recorded). With the CTLE search that ranks pairs by their eye the same bench read 76.91%,
-86.07% and 62.61% on a patched copy by hand, so only fast still catches it
+coefficient pulls the tracking margin down to 63.12%, 68.39% and 58.58% at tt, slow and fast
+(model bench on the schematic's parameters, `signoff run` in the clean-clone CI of cab799c,
+recorded), so every corner catches it. On the earlier CTLEs with the eye-ranked search the
+same bench read 76.91%, 86.07% and 62.61% on a patched copy by hand
 (`doc/model_params.md`, "Planted fault").
 
 The rows that are not met yet, and the parts that are not built yet, stand in
@@ -122,11 +122,11 @@ Two commands cover the normal work:
 | `make test` | builds everything (the channel, the budget and the Verilator model), runs the unit tests, then `signoff run` whole on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`), which prints its own CPU
-minutes at its end. In the clean-clone CI of 24dd733 the lane bench took 34, 35 and 39
-CPU minutes at tt, slow and fast (28, 26 and 33 of them in the lane transient; the bench's
+minutes at its end. In the clean-clone CI of cab799c the lane bench took 29, 33 and 36
+CPU minutes at tt, slow and fast (24, 25 and 30 of them in the lane transient; the bench's
 printed `cpu_*_s` figures, summed), so its time-out in `signoff/lane.toml` of 130 minutes is more than three times the fast bench's CPU,
-and the whole `.ci/run` took 56 minutes of wall time and 158.2 CPU minutes on 8 cores with
-the three corners side by side (recorded). The model bench takes 5 to 9 CPU minutes a
+and the whole `.ci/run` took 49 minutes of wall time and 144.8 CPU minutes on 8 cores with
+the three corners side by side (recorded). The model bench takes 6 to 9 CPU minutes a
 corner (time-out 30 minutes) and the logic bench under a minute. The offset bench, about
 100 CPU s a sample, does not fit beside them yet. `make lane-bench CORNER=tt` runs the
 same bench outside `signoff` in `build/lane/tt`, where it also draws the summer

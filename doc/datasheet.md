@@ -85,17 +85,17 @@ the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
 
 Transistor lane with PRBS7 at 16 Gb/s through the channel model and the pads, from
 the lane bench (`bench/lane.py`), on the codes that the logic trained on the model at
-each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of 24dd733.
+each corner. The bench and its figures are described in `doc/lane.md`. The figures are those of `signoff run` in the clean-clone CI of cab799c.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Bit errors, bits compared (eight streams) | 0 of 520 | 0 of 520 | 0 of 520 | `signoff run` (bench `lane`) in CI, recorded |
 | Transistor deserialiser words | 0 errors in 96 bits | 0 errors in 96 bits | 0 errors in 96 bits | same |
-| Eye at the DFE summer output at L1's sampling instant (schematic) | 265.7 mV, 0.912 UI | 243.9 mV, 0.896 UI | 297.0 mV, 0.928 UI | same |
-| Energy per bit, both supplies, clock buffers included | 13.14 pJ | 12.09 pJ | 14.26 pJ | same |
-| vcc, vdd current | 76.8 mA, 15.1 mA | 74.9 mA, 13.6 mA | 79.2 mA, 16.1 mA | same |
-| Model's inner eye against the lane's | 299.8 mV (12.8%) | 271.8 mV (11.4%) | 330.0 mV (11.1%) | same |
-| Error latch against the trained threshold at its own sampling instant, clear samples | 3 of 112 disagree | 3 of 108 disagree | 3 of 107 disagree | same |
+| Eye at the DFE summer output at L1's sampling instant (schematic) | 295.8 mV, 0.896 UI | 239.2 mV, 0.872 UI | 345.2 mV, 0.896 UI | same |
+| Energy per bit, both supplies, clock buffers included | 13.13 pJ | 12.08 pJ | 14.24 pJ | same |
+| vcc, vdd current | 76.8 mA, 15.1 mA | 74.9 mA, 13.6 mA | 79.1 mA, 16.0 mA | same |
+| Model's inner eye against the lane's | 334.4 mV (13.1%) | 261.8 mV (9.5%) | 376.9 mV (9.2%) | same |
+| Error latch against the trained threshold at its own sampling instant, clear samples | 3 of 116 disagree | 5 of 110 disagree | 3 of 108 disagree | same |
 
 ## Logic and model
 
@@ -105,13 +105,13 @@ Figures from the model are estimates with the noise and jitter stated.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Logic bench checks, failures | 99, 0 | | | `signoff run` (bench `logic`, typical parameter case) in CI, recorded |
+| Logic bench checks, failures | 163, 0 | | | `signoff run` (bench `logic`, typical parameter case) in CI, recorded |
 | Output bits unknown after reset (Icarus) | 0 | | | same |
-| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 144.09 us | 143.83 us | 144.28 us | `signoff run` (bench `model`) in CI, recorded |
+| Training, reset to the end of the first clean 1e6-bit PRBS31 window | 143.07 us | 142.80 us | 143.26 us | `signoff run` (bench `model`) in CI, recorded |
 | PRBS31 errors after training | 0 in 1,000,320 | 0 in 1,000,320 | 0 in 1,000,320 | same |
-| Tracking margin through the ramp, share of trained | 75.07% | 74.01% | 72.05% | `signoff run` (bench `model`) in CI, recorded |
+| Tracking margin through the ramp, share of trained | 75.98% | 75.53% | 73.96% | `signoff run` (bench `model`) in CI, recorded |
 | Noise (front end, rms) and clock jitter (clock buffer, rms) | 1.07 mV, 0.019 ps | 1.18 mV, 0.023 ps | 1.09 mV, 0.015 ps | same |
-| Generic cells after `synth` | 12450, 1316 of them flops | | | `make logic-synth`, recorded |
+| Generic cells after `synth` | 12500, 1333 of them flops | | | `make logic-synth`, recorded |
 
 ## Not met or not measured yet
 

@@ -268,23 +268,23 @@ an inverted latch, a garbled record and an aperture outside its sweep.
 ## Results
 
 Schematic, ngspice 45 with one thread, the logic's codes trained on the model at each
-corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of 24dd733, the first with the CTLEs' mute tail guards, the 1.8 mA retimers, the error latch's shared preamplifier load, the mended window flop of the deserialiser and the 120 uA divider start; the eyes below are the ones that run drew.
+corner, the one-transient start with gear. The figures are those of `signoff run` (bench `lane`) in the clean-clone CI of cab799c, the first with the single-tail CTLEs, the logic's eye-ranked CTLE search, the front-end model decks powered up from zero and the codes loaded at 5 us; the eyes below are the ones that run drew.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| CTLE codes; taps h1, h2, h3; dLev; trims | 3 and 1; +11, -11, -11; 18; -1, -1, -1 | 3 and 2; +15, -7, -10; 16; 0, 0, 0 | 3 and 0; +9, -11, -10; 21; -1, -1, -2 |
-| Clock phase (rising EMF crossing, modulo 125 ps) | 80.36 ps | 84.58 ps | 75.32 ps |
+| CTLE codes; taps h1, h2, h3; dLev; trims | 7 and 5; +8, -13, -14; 19; -1, -1, -1 | 6 and 4; +12, -9, -9; 16; 0, 0, 0 | 7 and 7; +3, -13, -11; 24; -1, -1, -2 |
+| Clock phase (rising EMF crossing, modulo 125 ps) | 79.36 ps | 84.58 ps | 75.32 ps |
 | Bit errors of the eight streams, bits compared | 0 of 520 | 0 of 520 | 0 of 520 |
 | Deserialised bits, errors | 0 of 96 | 0 of 96 | 0 of 96 |
-| Summer eye at L1's sampling instant | 265.7 mV, 0.912 UI | 243.9 mV, 0.896 UI | 297.0 mV, 0.928 UI |
-| Model's inner eye, error (row: at most 20%) | 299.8 mV, 12.8% | 271.8 mV, 11.4% | 330.0 mV, 11.1% |
+| Summer eye at L1's sampling instant | 295.8 mV, 0.896 UI | 239.2 mV, 0.872 UI | 345.2 mV, 0.896 UI |
+| Model's inner eye, error (row: at most 20%) | 334.4 mV, 13.1% | 261.8 mV, 9.5% | 376.9 mV, 9.2% |
 | Error latch against L1 0 at zero threshold | 0 disagreements | 0 disagreements | 0 disagreements |
-| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 3 of 112 | 3 of 108 | 3 of 107 |
-| Phase-1 setup of the first demultiplexer stage (`phase1_setup_ps`) | 36.7 ps | 38.0 ps | 35.5 ps |
-| Energy per bit (vcc, vdd current) | 13.14 pJ (76.8 mA, 15.1 mA) | 12.09 pJ (74.9 mA, 13.6 mA) | 14.26 pJ (79.2 mA, 16.1 mA) |
+| Error latch against the decision point at the trained dLev, at its own instant (row: 0) | 3 of 116 | 5 of 110 | 3 of 108 |
+| Phase-1 setup of the first demultiplexer stage (`phase1_setup_ps`) | 36.6 ps | 38.0 ps | 35.5 ps |
+| Energy per bit (vcc, vdd current) | 13.13 pJ (76.8 mA, 15.1 mA) | 12.08 pJ (74.9 mA, 13.6 mA) | 14.24 pJ (79.1 mA, 16.0 mA) |
 | Mean pad voltage (row: under 5 mV) | 3.5 mV | 3.7 mV | 3.4 mV |
-| CPU of the lane transient, a compared bit | 1668 s, 3.21 s | 1572 s, 3.02 s | 1990 s, 3.83 s |
-| Power-up attempts of the lane deck | first | first | first |
+| CPU of the lane transient, a compared bit | 1417 s, 2.73 s | 1474 s, 2.83 s | 1801 s, 3.46 s |
+| Power-up attempts of the lane deck | second | first | first |
 
 Every lane carried every bit: the eight streams in the designed order at one latency, and
 the two transistor deserialisers' words. The phase-1 streams reach their first
@@ -293,35 +293,13 @@ the shorter setup, 35 to 38 ps, and phase 0 the shorter hold. A phase-1
 capture one UI late would show as a setup near zero and as errors of the fixed-order
 compare.
 
-The error latch's threshold check misses at every corner now, by 3 samples each (`doc/failures/err_latch-threshold-memory.md`). The error-decision bench, with its codes set from each corner's own levels, finds the clocked error latch deciding 12 to 21 mV under its DC threshold at 105 C (the failure note on the error latch's decision point when hot).
+The error latch's threshold check misses at every corner, by 3, 5 and 3 samples (`doc/failures/err_latch-threshold-memory.md`). The error-decision bench, with its codes set from each corner's own levels, finds the clocked error latch deciding 12 to 21 mV under its DC threshold at 105 C (the failure note on the error latch's decision point when hot).
 
-The fast lane deck powered up at its first attempt, as tt and slow did. Its first attempt used to stop 217 ns into the power-up with the temperature NaN in `xlane.xdm11.xqe6`, but that device, the last HBT of the
-netlist, only read the NaN. The `clk2g` converter's CMOS stages, with 15 mV at the
-converter's input, crept through their threshold and flipped inside a 10 ns step. The
-divider start current is now 120 uA, which decides them early (`doc/failures/lane-fast-power-up.md`). In that run some block decks of the bench still needed their second or third power-up attempt (`error_trim`, `summer_tap1` to `summer_tap3` and `threshold_16` at slow and fast among them). They now power up at their first (section Power-up and lane transient above).
+In this run the lane deck powered up at its first attempt at slow and fast, and at its second at tt, where the first attempt (1 ns ramp) ended with "tran simulation(s) aborted". The front-end decks of the bench (`front_end`, `front_end_strong`) needed their second attempt at slow, in the lane bench and in the model bench alike, because the 20 ns ramp that block decks now try first did not finish there. Every other block deck powered up at its first attempt. The fast deck's earlier stop, 217 ns into the power-up in the `clk2g` converter's CMOS stages, is decided by the 120 uA divider start (`doc/failures/lane-fast-power-up.md`), and the block decks' retries by the codes loaded at 5 us and the latch start currents (section Power-up and lane transient above).
 
-A by-hand lane at fast on the present bench (`signoff sim signoff/lane.toml lane --corner
-fast`, schematic, codes CTLE 2 and 4, taps +3, -10, -4, dLev 21, trims -1, -1, -2, clock
-phase 75.32 ps) powered up every deck at its first attempt, the lane deck included. It
-carried 0 errors in 520 stream bits and 0 in 96 deserialised bits with no L1 error, a
-summer eye of 285.5 mV and 0.928 UI, the model's inner eye within 11.0%, 14.21 pJ a bit
-(79.0 mA, 16.0 mA), a mean pad voltage of 3.38 mV and 3 of 102 error-latch samples against
-the decision point. Its lane transient took 1831 CPU s (3.52 s a compared bit).
+The lane transient's CPU a compared bit, 2.73, 2.83 and 3.46 s, is over 2.5 s at every corner. The clean-clone CI of 24dd733 read 3.21, 3.02 and 3.83 s, that of e804c29 1.96, 1.95 and 2.72 s and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.27 times tt.
 
-The lane transient's CPU a compared bit, 3.21, 3.02 and 3.83 s, is over 2.5 s at every corner. The clean-clone CI of e804c29 read 1.96, 1.95 and 2.72 s on the tree before these changes, and that of b9e89f4 3.21, 3.11 and 4.25 s on nearly the same tree, so CPU seconds from different runs differ by more than the changes here. Within this run fast costs 1.19 times tt, against 1.39 in the CI of e804c29, where fast paid for three stopped power-up attempts.
-
-After these runs the logic's CTLE search was changed to rank the pairs by their eye
-(page "Receiver logic", section "CTLE search"), and the training now ends on high boost
-codes. One lane was run by hand at fast on the new logic (`signoff sim signoff/lane.toml
-lane --corner fast`, schematic, run folder `build/signoff/lane_fast`). The model trained
-CTLE 7 and 7, taps +1, -18, -17, dLev 31, trims -1, -1, -2, and the lane carried 0 errors
-in 520 bits of the eight streams and 0 in 96 deserialised bits. The summer eye read
-430.6 mV and 0.776 UI (297.0 mV and 0.928 UI on the old codes above), so the eye is
-higher and narrower, and the model read 446.3 mV (3.6%). The energy was 14.26 pJ
-(79.3 mA, 16.0 mA), the mean pad voltage 3.4 mV and phase 1's setup 35.5 ps. The error
-latch disagreed with its decision point on 4 of 112 clear samples, and the lane
-transient took 1865 CPU s (3.59 s a compared bit). tt and slow were not run on the new
-codes.
+Two lanes were run by hand at fast on the way, each on a branch before the merge (`signoff sim signoff/lane.toml lane --corner fast`, schematic). On the bench with the late code load and the earlier logic, the codes were CTLE 2 and 4, taps +3, -10, -4, dLev 21: every deck powered up at its first attempt, with 0 errors in 520 and 96 bits, a summer eye of 285.5 mV and 0.928 UI, 14.21 pJ a bit and 3 of 102 error-latch misses. On the logic's eye-ranked CTLE search with the earlier CTLEs, the codes were CTLE 7 and 7, taps +1, -18, -17, dLev 31: 0 errors in 520 and 96 bits, a summer eye of 430.6 mV and 0.776 UI, the model within 3.6%, 14.26 pJ a bit and 4 of 112 error-latch misses. A lane at slow on the single-tail CTLEs with the eye-ranked search, before the bench's late code load, trained on CTLE 6 and 7 and read 242.0 mV and 0.864 UI with no error and 5 error-latch misses.
 
 ![Summer eye at tt](plots/eye_tt.png)
 ![Summer eye at slow](plots/eye_slow.png)

@@ -521,3 +521,7 @@ clean-clone CI of 24dd733 at fast). The new search trains the faulted lane on CT
 the worst margin at tt rose from 173.9 to 227.2 mV. The fault is therefore caught, but
 by one corner, and a design change that lifts fast's figure over 70% would leave the
 `[[fault]]` entry without a row to fail.
+
+On the single-tail CTLEs the fault is caught at every corner again. In the clean-clone CI
+of cab799c `signoff run` read 63.12% at tt, 68.39% at slow and 58.58% at fast with it
+(75.98%, 75.53% and 73.96% without it).
