@@ -423,9 +423,7 @@ def code_wave_lines(name, stem, codes):
     lines = []
     for index in range(7):
         column = bits[:, index]
-        if np.all(column == 0):
-            lines.append(f"v{name}{index} {stem}{index} 0 {{vdd*0}}")
-        elif np.all(column == column[0]):
+        if np.all(column == column[0]):
             lines.append(f"v{name}{index} {stem}{index} 0 {bench.code_pin(column[0])}")
         else:
             lines.append(f"v{name}{index} {stem}{index} 0 {level_wave(column, scale='vdd', load=column[0] != 0)}")
