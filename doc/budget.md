@@ -173,6 +173,11 @@ We don't have the DFE core's measured gain yet, so the LSBs at the summer input 
 from the dLev range (350 mV in 63 steps of 16 uA, 0.347 mV per uA). That gives 5.56 mV for
 h1 and dLev, 2.78 mV for h2 and 1.74 mV for h3.
 
+The three tables that follow (Codes at typical, Other corners, In the benches) are
+from the CTLE cells with a tail on each emitter and have not been rerun on the present
+single-tail cells; the present picks are in Front end and CTLE (section Measured response)
+and in the README's budget row.
+
 ### Codes at typical
 
 From `make budget CORNER=tt` (build/budget/codes_tt.json), on the model of the channel

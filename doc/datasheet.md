@@ -41,10 +41,10 @@ the peak (`make channel_check`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| CTLE boost at 8 GHz over DC, over the 64 code pairs | 7.7 to 18.8 dB | 7.8 to 17.6 dB | 7.4 to 19.5 dB | `make ctle-ac CORNER=...`, recorded |
-| CTLE cascade DC gain | -6.4 dB | -6.6 dB | -6.3 dB | same |
+| CTLE boost at 8 GHz over DC, codes 0, 0 to 7, 7 | 5.1 to 15.7 dB | 5.5 to 15.3 dB | 4.5 to 15.6 dB | `make ctle-ac CORNER=...`, recorded (Front end and CTLE, Measured response) |
+| CTLE cascade DC gain | -6.8 dB | -7.3 dB | -6.3 dB | same |
 | Summer input level at 10% compression | 252.0 mV | 282.3 mV | 221.9 mV | `make summer-range`, recorded |
-| Largest PRBS7 level at the summer input at the chosen codes | 212.2 mV | 218.5 mV | 215.9 mV | `make frontend-levels`, recorded |
+| Largest PRBS7 level at the summer input at the budget's codes in the lane bench (5, 6 at tt; 5, 0 at slow; 5, 4 at fast), share of that bench's own 10% compression level | 0.91 | 0.72 | 0.96 | lane bench's first steps in `signoff run` (clean-clone CI of cab799c; budget on the channel model with the schematic blocks), recorded |
 | Summer gain | 1.32 | 1.22 | 1.43 | `make dfe-gains CORNER=...` |
 | h1, h2, h3 LSB at the summer output | 2.71, 1.35, 0.85 mV | 2.90, 1.45, 0.91 mV | 2.51, 1.26, 0.79 mV | same |
 | dLev LSB at the summer input | 7.39 mV | 8.97 mV | 6.02 mV | same |
@@ -53,10 +53,9 @@ the peak (`make channel_check`).
 | cml_latch clock-to-Q at 8 GHz | 7.45 ps | | | `make dfe-latch` |
 | h1 loop (clock-to-Q, settling to 95%, aperture and duty allowance), worst of 48 and 52% duty | | 87.8 ps of 56.25 ps, 4 wrong decisions in 11, no settled loop at 52% (idac cells on the core) | | `make dfe-h1loop CORNER=slow`, recorded |
 
-At typical the budget on the channel model with the transistor CTLE's AC response
-picks CTLE codes 2 and 3. The main cursor at the summer input is then 171.1 mV and
-the residual beyond h3, pre-cursor included, is 18.2% of it against 20%
-(`make budget`, recorded).
+At typical `make budget` on the present CTLE table picks codes 5 and 1, with a
+residual beyond h3, pre-cursor included, of 18.1% of the main cursor against 20%
+(channel model and the schematic CTLEs' AC response, recorded).
 
 ## Clocks and back end
 
